@@ -1,0 +1,50 @@
+CORNER ?= tt
+CELLS := refbuf pfd cp v2i dac ring div outbuf acqcmp
+BUILD := build
+VENV := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python
+NETLISTS := $(CELLS:%=$(BUILD)/netlists/%.spice) $(BUILD)/netlists/kitcells.spice
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+CONFIG := signoff/mdll.toml
+
+.PHONY: all setup netlists loop acquire test logic corners clean
+
+all: netlists
+
+setup: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+netlists: $(NETLISTS)
+
+# xschem wants a ~/.xschem folder even in batch mode
+$(BUILD)/netlists/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/symbols/*.sym)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) -o $(@D) $<
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+$(BUILD)/netlists/kitcells.spice: tools/kitcells.py
+	@mkdir -p $(@D)
+	python3 tools/kitcells.py --out $@
+
+loop: setup netlists
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+acquire: setup netlists
+	signoff sim $(CONFIG) loop --corner $(CORNER) --at acquire=1
+
+logic:
+	bash tests/logic/run.sh
+
+corners: setup netlists
+	signoff run $(CONFIG)
+
+test: setup netlists
+	$(PYTHON) -m pytest -q tests
+	bash tests/logic/run.sh
+
+clean:
+	rm -rf $(BUILD)

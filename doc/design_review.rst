@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed before design work started, and each finding below was worked as a concrete failing
+case. A second reading of the plan later added five cases (R1 to R5). The table gives the fix that is in the
+design, or the reason there is none, and the test or run that covers it. Where that test belongs to a part that
+is not built yet, the entry says so and the part stands in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With Icp tracking the ring current, g follows gm(vctrl)/Cf. A stacked square-law V-to-I doubles its gm
+       from 0.25 to 0.50 V, so g drops to 0.12 at ss (5.2 MHz) and rises to 0.38 at ff (1.85 dB).
+     - blocks bandwidth and peaking
+     - One short low-Vt NMOS in velocity saturation. Lock window 0.30 to 0.50 V. Fine range of at least four
+       band steps, so the lock point stays near vmid.
+     - Not yet covered. The ``model`` bench, which reports both window ends at every corner, is not built and is
+       listed as pending.
+   * - 2
+     - Two separate integrators each collect the PFD's reset overlap, which is larger than half a band step,
+       so no fixed threshold gives BYPASS in lock at ss and a half-step dead band at ff.
+     - blocks lock, cold lock, relock
+     - ``acqcmp`` has one integrator charged by up·dn_b and discharged by dn·up_b, so the overlap cancels,
+       with Schmitt thresholds at ±T.
+     - ``benches/acqcmp.sp`` at tt, ss and ff (block bench, outside sign-off). The ``make acquire`` run at tt.
+   * - 3
+     - The DAC's major carry has a sigma of 16 unit sigmas, which outgrows a two-step fine range on most
+       mismatch seeds.
+     - blocks band overlap on silicon
+     - DAC units sized for a sigma of at most 3 %. Fine range of at least four band steps.
+     - Not yet covered. ``overlap_mc_pct`` over ten seeds is not built and is listed as pending.
+   * - 4
+     - A 20 ps phase step gives the same first sample in model and transistors, so a model with any g agrees
+       within 20 %.
+     - blocks model agreement
+     - Step of 40 ps. The first eight loop-driven samples are compared, each as a share of the first
+       transistor sample.
+     - ``tests/test_measure.py`` holds the known-answer test in which g off by a factor of 2 fails. The row
+       itself waits for the model and is listed as pending.
+   * - 5
+     - The PFD and the mux time the same edge at different thresholds and edge rates, a skew of 2.9 to 5.7 ps.
+     - blocks static phase error and spur
+     - The mux's reference input comes through a starved replica stage biased from isum.
+     - The loaded path-skew bench ``benches/skew.py`` at tt. The ``loop`` rows.
+   * - 6
+     - At ss the search from 0x800 adds 0x400 twice and wraps at 0x1000. A target beyond either end never
+       reverses SUB, so the search never ends.
+     - blocks cold lock at ss
+     - Saturating add. Two windows with the same SUB at a clamp, or 40 windows in all, freeze the code and set
+       ``fail``.
+     - ``tests/logic`` (Icarus): top band, target above and below the range, window limit.
+   * - 7
+     - In standby the PFD latches UP, and at wake the pump dumps about 2 V onto vctrl before the first fb.
+     - degrades relock
+     - PFD held in reset through standby. Pump enabled one reference cycle after the first fb.
+     - Not yet covered. Standby is not built and is listed as pending.
+   * - 8
+     - After a wake the loop still settles while SUB is counted, so a band is stepped with vctrl inside its
+       window, and relock takes 0.48 us at ss.
+     - blocks relock at ss
+     - SUB ignored for 20 reference cycles after wake and 5 after a band step.
+     - Not yet covered. Standby and the model's relock row are not built and are listed as pending.
+   * - 9
+     - About 370 devices over 200 ns may take 37 to 51 minutes a corner, beyond the CI aim of 30 minutes.
+     - misses the CI aim
+     - CPU time measured in the first loop, corners run concurrently, and the split run if a corner exceeds
+       30 minutes.
+     - The CPU time of the ``loop`` run at each corner, recorded in the README.
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Under injection a tri-state PFD can pair an fb edge with the reference edge that restarted the ring.
+       After a step from a slow to a fast code UP then lasts 3.5 ns every cycle where DN should last 0.5 ns,
+       and nothing corrects it.
+     - blocks acquisition
+     - ``div`` gives a clear pulse after every injection, when sel closes, and it clears the PFD.
+     - To be filled from the run.
+   * - R2
+     - The replica stage delays the injected reference by one stage delay (25 ps at 4 GHz) but not the PFD's
+       reference, which makes the period after injection 25 ps too long.
+     - blocks static phase error
+     - The PFD's reference passes an identical replica stage in ``ring`` and a NOR2 in ``div`` matched to the
+       fb gate.
+     - To be filled from the run.
+   * - R3
+     - With the band frozen in operation, a drift of temperature or supply after lock moves the ring further
+       than the fine range, and vctrl reaches its limit.
+     - blocks lock over the specified conditions
+     - To be filled.
+     - To be filled.
+   * - R4
+     - Static phase error and spur are judged with identical devices, although pump mismatch alone can give
+       6.4 ps at three sigma.
+     - can hide a miss of static phase error and spur
+     - To be filled.
+     - To be filled.
+   * - R5
+     - A split run gives no valid transistor source for static phase error, spur and model agreement.
+     - can pass or fail those rows falsely
+     - To be filled.
+     - To be filled.

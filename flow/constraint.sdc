@@ -1,0 +1,20 @@
+current_design mdll_ctrl
+
+set period 4000
+set io_delay [expr {0.25 * $period}]
+
+create_clock -name clk -period $period [get_ports clk]
+set_clock_uncertainty -setup 100 [get_clocks clk]
+set_clock_uncertainty -hold 20 [get_clocks clk]
+set_clock_transition 20 [get_clocks clk]
+
+# inputs
+# rst_n keeps its input delay like the other inputs, so recovery and removal are timed. The block
+# has no reset synchronizer, so rst_n must be released by logic clocked from clk.
+set inputs [all_inputs -no_clocks]
+set_input_delay $io_delay -clock clk $inputs
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y $inputs
+
+# outputs
+set_output_delay $io_delay -clock clk [all_outputs]
+set_load 2 [all_outputs]

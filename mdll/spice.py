@@ -1,0 +1,61 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def corner_environment():
+    """The run folder, header and netlist that the sign-off tool hands a command bench."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("not set: " + ", ".join(missing))
+    return {
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+    }
+
+
+def write_spiceinit(folder):
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+    if not osdi.is_file():
+        raise SimulationError(f"no BSIM-CMG model library at {osdi}")
+    Path(folder, ".spiceinit").write_text(f"osdi {osdi}\n")
+
+
+def run(deck, folder, tstop=None):
+    """Runs one ngspice deck in batch mode and returns its log text.
+
+    ngspice can abandon a transient (timestep too small) and still exit 0,
+    so a transient deck echoes its last time point and that is checked here.
+    """
+    folder = Path(folder)
+    log = folder / (Path(deck).stem + ".log")
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited {result.returncode} on {deck}; see {log}")
+    for line in text.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "timestep too small" in lowered or "singular matrix" in lowered:
+            raise SimulationError(f"{deck}: {line.strip()} (see {log})")
+    if tstop is not None:
+        found = re.findall(r"^tran_end\s+(\S+)", text, flags=re.M)
+        if not found:
+            raise SimulationError(f"{deck}: no end time in the log; see {log}")
+        reached = float(found[-1])
+        if reached < tstop * (1 - 1e-6):
+            raise SimulationError(f"{deck}: transient stopped at {reached:.4g} s of {tstop:.4g} s")
+    return text

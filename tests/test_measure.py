@@ -1,0 +1,297 @@
+import math
+
+import numpy as np
+import pytest
+
+from mdll import measure
+
+F_REF = 250e6
+N = 16
+T_REF = 1 / F_REF
+T_OUT = T_REF / N
+
+
+def mdll_edges(e, n=N, cycles=14, delay=60e-12):
+    """Reference edges and output edges whose period ending at each injected edge is longer by e."""
+    ref = np.arange(cycles + 1) * T_REF
+    periods = np.full(n, T_OUT - e / n)
+    periods[-1] = T_OUT + e * (n - 1) / n
+    out = [ref[0] + delay]
+    for _ in range(cycles):
+        for period in periods:
+            out.append(out[-1] + period)
+    return ref, np.array(out)
+
+
+def square_wave(rng, level_high=0.7, period=250e-12, edge=10e-12, start=20e-12, count=8):
+    corners_t, corners_v = [0.0], [0.0]
+    for k in range(count):
+        rise = start + k * period
+        fall = rise + period / 2
+        corners_t += [rise, rise + edge, fall, fall + edge]
+        corners_v += [0.0, level_high, level_high, 0.0]
+    steps = rng.uniform(0.3e-12, 2e-12, size=int(count * period / 0.3e-12) + 10)
+    time = np.cumsum(np.concatenate(([0.0], steps)))
+    time = time[time <= corners_t[-1] + 20e-12]
+    return time, np.interp(time, corners_t, corners_v)
+
+
+# read_wrdata
+
+PLAIN = """\
+ 0.00000000e+00  0.00000000e+00  0.00000000e+00  7.00000000e-01 
+ 5.00000000e-12  3.50000000e-01  5.00000000e-12  6.50000000e-01 
+ 1.00000000e-11  7.00000000e-01  1.00000000e-11  1.00000000e-01 
+"""
+
+
+def write(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    return str(path)
+
+
+def test_wrdata_plain(tmp_path):
+    data = measure.read_wrdata(write(tmp_path, PLAIN), ["out", "ref"])
+    assert set(data) == {"time", "out", "ref"}
+    np.testing.assert_array_equal(data["time"], [0, 5e-12, 1e-11])
+    np.testing.assert_array_equal(data["out"], [0, 0.35, 0.7])
+    np.testing.assert_array_equal(data["ref"], [0.7, 0.65, 0.1])
+
+
+def test_wrdata_with_vecnames(tmp_path):
+    text = " time            v(out)          time            v(ref)          \n" + PLAIN
+    data = measure.read_wrdata(write(tmp_path, text), ["out", "ref"])
+    np.testing.assert_array_equal(data["ref"], [0.7, 0.65, 0.1])
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        "",
+        "\n\n",
+        " time v(out) time v(ref)\n",
+        PLAIN + " 1.5e-11 0.7 1.5e-11\n",
+        PLAIN.replace("3.50000000e-01", "3.5O000000e-01"),
+        PLAIN + " 1.5e-11 nan 1.5e-11 0.1\n",
+        PLAIN.replace(" 5.00000000e-12  6.5", " 6.00000000e-12  6.5"),
+    ],
+    ids=["empty", "blank", "header-only", "ragged", "garbled", "nan", "time-mismatch"],
+)
+def test_wrdata_rejects_bad_files(tmp_path, text):
+    with pytest.raises(ValueError):
+        measure.read_wrdata(write(tmp_path, text), ["out", "ref"])
+
+
+def test_wrdata_rejects_missing_file(tmp_path):
+    with pytest.raises(ValueError):
+        measure.read_wrdata(str(tmp_path / "none.txt"), ["out"])
+
+
+@pytest.mark.parametrize("names", [["out"], ["out", "ref", "fb"], ["out", "ref", "fb", "clr"]])
+def test_wrdata_rejects_wrong_name_count(tmp_path, names):
+    with pytest.raises(ValueError):
+        measure.read_wrdata(write(tmp_path, PLAIN), names)
+
+
+# crossings and periods
+
+def test_crossings_of_square_wave_on_uneven_grid():
+    time, value = square_wave(np.random.default_rng(7))
+    rises = 20e-12 + np.arange(8) * 250e-12
+    np.testing.assert_allclose(measure.crossings(time, value, 0.35, "rise"), rises + 5e-12, rtol=0, atol=1e-17)
+    np.testing.assert_allclose(measure.crossings(time, value, 0.35, "fall"), rises + 130e-12, rtol=0, atol=1e-17)
+
+    # off-centre level checks the interpolation itself
+    np.testing.assert_allclose(measure.crossings(time, value, 0.175, "rise"), rises + 2.5e-12, rtol=0, atol=1e-17)
+    np.testing.assert_allclose(measure.crossings(time, value, 0.175, "fall"), rises + 132.5e-12, rtol=0, atol=1e-17)
+
+
+def test_crossings_reject_unknown_edge():
+    with pytest.raises(ValueError):
+        measure.crossings([0, 1], [0, 1], 0.5, "rising")
+
+
+def test_periods():
+    np.testing.assert_allclose(measure.periods([1e-9, 1.25e-9, 1.75e-9]), [0.25e-9, 0.5e-9])
+    with pytest.raises(ValueError):
+        measure.periods([1e-9])
+    with pytest.raises(ValueError):
+        measure.periods([2e-9, 1e-9])
+
+
+# lock
+
+def test_lock_when_locked():
+    ref, out = mdll_edges(3e-12)
+    fb = ref + 2e-12 + np.where(np.arange(ref.size) % 2, 0.3e-12, -0.3e-12)
+    locked, errors = measure.lock_test(out, ref, fb, N)
+    assert locked == 1
+    assert errors.size == 10
+    np.testing.assert_allclose(np.abs(errors - 2e-12), 0.3e-12, rtol=0, atol=1e-18)
+
+
+def test_lock_ignores_cycles_before_window():
+    ref, out = mdll_edges(0.0)
+    out = np.delete(out, 5)
+    assert measure.lock_test(out, ref, ref - 1e-12, N)[0] == 1
+
+
+@pytest.mark.parametrize("index", [4 * N + 5, 13 * N + 15])
+def test_lock_fails_with_fifteen_periods(index):
+    ref, out = mdll_edges(0.0)
+    assert measure.lock_test(np.delete(out, index), ref, ref, N)[0] == 0
+
+
+def test_lock_fails_with_seventeen_periods():
+    ref, out = mdll_edges(0.0)
+    extra = out[8 * N + 3] + T_OUT / 2
+    assert measure.lock_test(np.sort(np.append(out, extra)), ref, ref, N)[0] == 0
+
+
+@pytest.mark.parametrize("step, expected", [(0.7e-12, 1), (1.4e-12, 0), (2e-12, 0), (-2e-12, 0)])
+def test_lock_against_pfd_drift(step, expected):
+    ref, out = mdll_edges(0.0)
+    fb = ref + step * np.arange(ref.size)
+    locked, errors = measure.lock_test(out, ref, fb, N)
+    assert locked == expected
+    np.testing.assert_allclose(np.diff(errors), step, rtol=0, atol=1e-18)
+
+
+def test_lock_needs_edges():
+    ref, out = mdll_edges(0.0, cycles=8)
+    with pytest.raises(ValueError):
+        measure.lock_test(out, ref, ref, N)
+    ref, out = mdll_edges(0.0)
+    with pytest.raises(ValueError):
+        measure.lock_test(out, ref, [], N)
+
+
+# static phase error
+
+@pytest.mark.parametrize("e", [3e-12, -3e-12])
+def test_static_phase_error_sign(e):
+    ref, out = mdll_edges(e)
+    assert measure.static_phase_error(out, ref, N) == pytest.approx(e, abs=1e-16)
+
+
+def test_static_phase_error_with_delay_over_a_period():
+    ref, out = mdll_edges(3e-12, delay=300e-12)
+    assert measure.static_phase_error(out, ref, N, delay=200e-12) == pytest.approx(3e-12, abs=1e-16)
+    assert measure.static_phase_error(out, ref, N) != pytest.approx(3e-12, abs=1e-13)
+
+
+def test_static_phase_error_drops_last_reference_edge_only():
+    ref, out = mdll_edges(3e-12)
+    later = np.append(ref, ref[-1] + T_REF)
+    assert measure.static_phase_error(out, later, N) == pytest.approx(3e-12, abs=1e-16)
+    with pytest.raises(ValueError):
+        measure.static_phase_error(out, np.append(later, later[-1] + T_REF), N)
+
+
+def test_static_phase_error_needs_locked_count():
+    ref, out = mdll_edges(3e-12)
+    with pytest.raises(ValueError):
+        measure.static_phase_error(np.delete(out, 12 * N + 3), ref, N)
+    ref, out = mdll_edges(3e-12, cycles=9)
+    with pytest.raises(ValueError):
+        measure.static_phase_error(out, ref, N)
+
+
+# reference spur
+
+def test_spur_of_static_phase_error_matches_plan():
+    ref, out = mdll_edges(5e-12)
+    spur = measure.reference_spur_dbc(out, F_REF, N)
+    exact = 20 * math.log10(math.pi * N * F_REF * 5e-12 / (N * math.sin(math.pi / N)))
+    assert spur == pytest.approx(exact, abs=1e-6)
+    assert spur == pytest.approx(20 * math.log10(N * F_REF * 5e-12), abs=0.1)
+    assert spur == pytest.approx(-34.0, abs=0.1)
+
+
+def test_spur_of_sinusoidal_modulation_with_frequency_offset():
+    amplitude = 1e-12
+    k = np.arange(12 * N + 1)
+    out = 3e-9 + k * T_OUT * (1 + 1e-4) + amplitude * np.sin(2 * np.pi * k / N + 0.3)
+    expected = 20 * math.log10(math.pi * N * F_REF * amplitude)
+    assert measure.reference_spur_dbc(out, F_REF, N) == pytest.approx(expected, abs=1e-6)
+
+
+def test_spur_of_clean_clock_and_short_record():
+    out = np.arange(10 * N + 1) * T_OUT
+    assert measure.reference_spur_dbc(out, F_REF, N) < -150
+    with pytest.raises(ValueError):
+        measure.reference_spur_dbc(out[:-1], F_REF, N)
+
+
+# phase step agreement
+
+def loop_samples(g, step=40e-12, count=8):
+    return g * step * (1 - g) ** np.arange(count)
+
+
+def test_step_error_known_value_and_normalisation():
+    model = [12.0] + [0.0] * 7
+    transistor = [10.0] + [0.0] * 6 + [-3.0]
+    assert measure.step_error_pct(model, transistor) == pytest.approx(30.0)
+    assert measure.step_error_pct(transistor, model) == pytest.approx(25.0)
+    assert measure.step_error_pct(model + [100.0], transistor + [0.0]) == pytest.approx(30.0)
+
+
+@pytest.mark.parametrize("g_transistor, passes", [(0.21, True), (0.22, True), (0.105, False), (0.42, False)])
+def test_step_error_sees_loop_gain(g_transistor, passes):
+    error = measure.step_error_pct(loop_samples(0.21), loop_samples(g_transistor))
+    assert (error <= 20) == passes
+
+
+def test_step_error_with_negative_step():
+    assert measure.step_error_pct(-loop_samples(0.21), -loop_samples(0.21) * 1.1) == pytest.approx(100 * 0.1 / 1.1)
+
+
+def test_step_error_rejects_bad_input():
+    with pytest.raises(ValueError):
+        measure.step_error_pct([1.0] * 7, [1.0] * 7)
+    with pytest.raises(ValueError):
+        measure.step_error_pct([1.0] * 8, [0.0] + [1.0] * 7)
+
+
+# worst
+
+@pytest.mark.parametrize("values", [[-31.0, -33.5], [-33.5, -31.0]])
+def test_worst_in_both_orders(values):
+    assert measure.worst(values, "max") == -31.0
+    assert measure.worst(values, "min") == -33.5
+
+
+def test_worst_rejects_and_propagates():
+    assert math.isnan(measure.worst([1.0, float("nan"), 2.0], "max"))
+    with pytest.raises(ValueError):
+        measure.worst([1.0, 2.0], "largest")
+    with pytest.raises(ValueError):
+        measure.worst([], "max")
+
+
+# power
+
+def test_power_of_ramp_between_samples():
+    rng = np.random.default_rng(11)
+    time = np.cumsum(np.concatenate(([0.0], rng.uniform(1e-12, 20e-12, 200))))
+    current = -1e6 * time
+    assert measure.power_mw(time, current, 0.7, 0.2513e-9, 0.7531e-9) == pytest.approx(
+        0.7 * 1e6 * (0.2513e-9 + 0.7531e-9) / 2 * 1e3, rel=1e-9
+    )
+
+
+def test_power_of_ripple_over_whole_periods():
+    time = np.sort(np.random.default_rng(3).uniform(0, 4e-9, 20000))
+    time[0], time[-1] = 0.0, 4e-9
+    current = -(1e-3 + 0.5e-3 * np.sin(2 * np.pi * time / 1e-9))
+    assert measure.power_mw(time, current, 0.7, 0.37e-9, 3.37e-9) == pytest.approx(0.7, rel=1e-3)
+    assert measure.power_mw(time, -current, 0.7, 0.37e-9, 3.37e-9) == pytest.approx(0.7, rel=1e-3)
+
+
+def test_power_rejects_window_outside_record():
+    with pytest.raises(ValueError):
+        measure.power_mw([0.0, 1e-9], [1e-3, 1e-3], 0.7, 0.5e-9, 2e-9)
+    with pytest.raises(ValueError):
+        measure.power_mw([0.0, 1e-9], [1e-3, 1e-3], 0.7, 0.6e-9, 0.5e-9)
