@@ -53,6 +53,8 @@ def compile_logic(folder, preset_code):
 
 
 def deck(env, vctrl_start, acquire, t_stop):
+    # the acquisition run is long, so it takes the 50 points a ring cycle of the frequency benches
+    max_step = "5p" if acquire else "2p"
     root = spice.ROOT
     initial = "" if acquire else f".ic v(xmdll.vctrl)={vctrl_start:.5f}"
     return f"""mdll closed loop at 4.0 GHz
@@ -61,6 +63,9 @@ def deck(env, vctrl_start, acquire, t_stop):
 .include {root}/build/netlists/kitcells.spice
 .include {root}/spice/ctrl.spice
 .include {root}/spice/mdll.spice
+
+* the dynamic nodes of div and pfd have no dc path, so the operating point needs a shunt
+.option rshunt=1e10
 
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
@@ -74,7 +79,7 @@ Cload clk_out vss {{20f*cscale}}
 
 .control
 set num_threads=1
-tran 0.5p {t_stop:.4e} 0 2p
+tran 0.5p {t_stop:.4e} 0 {max_step}
 let tend = time[length(time)-1]
 echo tran_end $&tend
 wrdata loop.txt v(clk_out) v(xmdll.rpfd) v(xmdll.fb) v(xmdll.vctrl) i(vdd)
@@ -99,6 +104,9 @@ def figures(folder, vdd, t_stop):
     spur = measure.reference_spur_dbc(out[out < window[-1]], F_REF, N, cycles=CYCLES)
     power = measure.power_mw(t, wave["idd"], vdd, window[0], window[-1])
     return {
+        "out": out,
+        "ref": ref,
+        "fb": fb,
         "locked": locked,
         "spe_ps": spe * 1e12,
         "spur_dbc": spur,
@@ -125,6 +133,13 @@ def main():
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
     result = figures(folder, env["vdd"], t_stop)
+    if acquire:
+        log = (folder / "loop.log").read_text(errors="replace")
+        for line in log.splitlines():
+            if line.startswith("mdll_ctrl:"):
+                print("acquire: " + line.split(":", 1)[1].strip())
+        locked_at = measure.lock_time(result["out"], result["ref"], result["fb"], N)
+        print("acquire: lock within 5 ps " + (f"from {locked_at * 1e9:.1f} ns" if locked_at else "not reached"))
     print(f"band: code {band['code']} centres {F_OUT/1e9:.1f} GHz at vctrl {band['vctrl']:.3f} V, "
           f"oscillator gain {band['kvco']/1e6:.0f} MHz/V; started at vctrl {vctrl_start:.3f} V")
     print(f"cpu: {cpu:.0f} s for {t_stop*1e9:.0f} ns")

@@ -125,6 +125,27 @@ def lock_test(out_edges, ref_edges, fb_edges, n, cycles=10, tolerance_ps=1.0):
     return locked, errors
 
 
+def lock_time(out_edges, ref_edges, fb_edges, n, tolerance_ps=5.0):
+    """Time of the first reference edge from which every later cycle holds
+    exactly n output edges with a PFD error within tolerance_ps, or None."""
+    out_edges = np.asarray(out_edges, dtype=float)
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if ref_edges.size < 2:
+        raise ValueError("fewer than two reference edges")
+    if fb_edges.size == 0:
+        raise ValueError("no feedback edges")
+
+    starts, ends = ref_edges[:-1], ref_edges[1:]
+    counts = np.array([np.count_nonzero((out_edges >= a) & (out_edges < b)) for a, b in zip(starts, ends)])
+    nearest = np.abs(fb_edges[None, :] - starts[:, None]).argmin(axis=1)
+    good = (counts == n) & (np.abs(fb_edges[nearest] - starts) <= tolerance_ps * 1e-12)
+
+    bad = np.flatnonzero(~good)
+    first = 0 if bad.size == 0 else bad[-1] + 1
+    return None if first == good.size else float(starts[first])
+
+
 def injected_edges(out_edges, ref_edges, delay=0.0):
     """Index of the injected output edge for each reference edge.
 

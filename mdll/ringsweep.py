@@ -30,28 +30,31 @@ def deck_head(title):
 
 
 def ring_instance(isum_net):
-    # the top level loads ph5 with the mux, the divider's nor2 and the output buffer, and ph3 with the counter
-    return f"""Xring {isum_net} ref_inj ref_pfd sel sel_b en vbn ph1 ph2 ph3 ph4 ph5 refd vdd 0 ring
+    # the divider and the output buffer load the phases as in the top level, with the divider held in reset
+    # so sel stays closed; the divider's dynamic nodes need rshunt for an operating point at ff
+    return f""".option rshunt=1e10
+Xring {isum_net} ref_inj ref_pfd sel sel_b en vbn ph1 ph2 ph3 ph4 ph5 refd vdd 0 ring
 Vri ref_inj 0 0
 Vrp ref_pfd 0 0
-Vsel sel 0 0
-Vselb sel_b 0 {{vdd}}
 Ven en 0 pwl(0 0 50p 0 80p {{vdd}})
-Vload load_vdd 0 {{vdd}}
-Nnorp nor_out ph5 load_vdd load_vdd pmos_rvt l=20n nfin=3
-Nnorn nor_out ph5 0 0 nmos_rvt l=20n nfin=3
-Nbufp buf_out ph5 load_vdd load_vdd pmos_rvt l=20n nfin=3
-Nbufn buf_out ph5 0 0 nmos_rvt l=20n nfin=3
-Ncntp cnt_out ph3 load_vdd load_vdd pmos_rvt l=20n nfin=3
-Ncntn cnt_out ph3 0 0 nmos_rvt l=20n nfin=3
-Nrefp rpfd_out refd load_vdd load_vdd pmos_rvt l=20n nfin=3
-Nrefn rpfd_out refd 0 0 nmos_rvt l=20n nfin=3
+Xdiv ph1 ph3 ph5 n0 n1 n2 n3 n4 rst_b refd sel sel_b fb rpfd clr vdd 0 div
+Vrst rst_b 0 0
+Vn0 n0 0 0
+Vn1 n1 0 0
+Vn2 n2 0 0
+Vn3 n3 0 0
+Vn4 n4 0 {{vdd}}
+Xoutbuf ph5 clk_out vdd 0 outbuf
+Cload clk_out 0 {{20f*cscale}}
 Cph1 ph1 0 {{0.5f*wscale*cscale}}
-Cph2 ph2 0 {{0.5f*wscale*cscale}}
 Cph3 ph3 0 {{0.5f*wscale*cscale}}
-Cph4 ph4 0 {{0.5f*wscale*cscale}}
 Cph5 ph5 0 {{0.5f*wscale*cscale}}
 Crefd refd 0 {{1f*wscale*cscale}}
+Csel sel 0 {{0.5f*wscale*cscale}}
+Csel_b sel_b 0 {{0.5f*wscale*cscale}}
+Cfb fb 0 {{1f*wscale*cscale}}
+Crpfd rpfd 0 {{1f*wscale*cscale}}
+Cclr clr 0 {{0.5f*wscale*cscale}}
 Cvbn vbn 0 {{0.5f*wscale*cscale}}
 """
 

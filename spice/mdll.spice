@@ -5,7 +5,7 @@
 * reference path
 Xrefbuf ref_in ref_pfd ref_inj vdd vss refbuf
 Xring isum ref_inj ref_pfd sel sel_b en vbn ph1 ph2 ph3 ph4 ph5 refd vdd vss ring
-Xdiv ph3 ph5 n0 n1 n2 n3 n4 rst_b refd sel sel_b fb rpfd clr vdd vss div
+Xdiv ph1 ph3 ph5 n0 n1 n2 n3 n4 rst_b refd sel sel_b fb rpfd clr vdd vss div
 
 * loop
 Xpfd rpfd fb div_rst clr up up_b dn dn_b vdd vss pfd
@@ -35,6 +35,7 @@ Cw_vctrl vctrl vss {0.5f*wscale*cscale}
 Cw_vmid vmid vss {0.5f*wscale*cscale}
 Cw_sel sel vss {0.5f*wscale*cscale}
 Cw_sel_b sel_b vss {0.5f*wscale*cscale}
+Cw_ph1 ph1 vss {0.5f*wscale*cscale}
 Cw_ph3 ph3 vss {0.5f*wscale*cscale}
 Cw_ph5 ph5 vss {0.5f*wscale*cscale}
 Cw_clr clr vss {0.5f*wscale*cscale}

@@ -167,6 +167,29 @@ def test_lock_needs_edges():
         measure.lock_test(out, ref, [], N)
 
 
+def test_lock_time_after_settling():
+    ref, out = mdll_edges(0.0)
+    settle = 40e-12 * 0.45 ** np.arange(ref.size)
+    assert measure.lock_time(out, ref, ref + settle, N) == ref[3]
+    assert measure.lock_time(out, ref, ref - settle, N) == ref[3]
+    assert measure.lock_time(out, ref, ref + settle, N, tolerance_ps=1.0) == ref[5]
+
+
+def test_lock_time_counts_periods():
+    ref, out = mdll_edges(0.0)
+    late = np.delete(out, 9 * N + 4)
+    assert measure.lock_time(late, ref, ref, N) == ref[10]
+    assert measure.lock_time(out, ref, ref + 6e-12, N) is None
+
+
+def test_lock_time_needs_edges():
+    ref, out = mdll_edges(0.0)
+    with pytest.raises(ValueError):
+        measure.lock_time(out, ref[:1], ref, N)
+    with pytest.raises(ValueError):
+        measure.lock_time(out, ref, [], N)
+
+
 # static phase error
 
 @pytest.mark.parametrize("e", [3e-12, -3e-12])

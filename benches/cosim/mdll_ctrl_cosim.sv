@@ -42,6 +42,12 @@ module mdll_ctrl_cosim #(
   assign out = ~{code[0], code[1], code[2], code[3], code[4], code[5], code[6], code[7],
                  cp_en, preset, inj_en, cmp_clr, div_rst};
 
+  // search trace for the acquisition run
+  always @(posedge in[0])
+    if (ctrl.decide)
+      $display("mdll_ctrl: decision at %0t ps, word %03h, sub %0d, bypass %0d", $time, ctrl.word,
+               in[2], in[3]);
+
   always @(posedge done) $display("mdll_ctrl: done at %0t ps, code %02h", $time, code);
   always @(posedge fail) $display("mdll_ctrl: fail at %0t ps, code %02h", $time, code);
 
