@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlists/%.spice) $(BUILD)/netlists/kitcells.spic
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 CONFIG := signoff/mdll.toml
 
-.PHONY: all setup netlists loop acquire test logic corners clean
+.PHONY: all setup netlists loop loop-behavioural acquire test logic corners plots clean
 
 all: netlists
 
@@ -26,15 +26,18 @@ $(BUILD)/netlists/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/symbol
 	$(XSCHEM) -o $(@D) $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
 
-$(BUILD)/netlists/kitcells.spice: tools/kitcells.py
+$(BUILD)/netlists/kitcells.spice: tools/kitcells.py | $(VENV)/.done
 	@mkdir -p $(@D)
-	python3 tools/kitcells.py --out $@
+	$(PYTHON) tools/kitcells.py --out $@
 
 loop: setup netlists
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 acquire: setup netlists
 	signoff sim $(CONFIG) loop --corner $(CORNER) --at acquire=1
+
+loop-behavioural: setup
+	$(PYTHON) benches/loop_behavioural.py $(BUILD)/loop_behavioural
 
 logic:
 	bash tests/logic/run.sh
@@ -45,6 +48,10 @@ corners: setup netlists
 test: setup netlists
 	$(PYTHON) -m pytest -q tests
 	bash tests/logic/run.sh
+
+# the committed plots in doc/ come from the last whole sign-off run
+plots: setup
+	$(PYTHON) doc/plots.py $(BUILD)/signoff/mdll
 
 clean:
 	rm -rf $(BUILD)

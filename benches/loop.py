@@ -53,8 +53,10 @@ def compile_logic(folder, preset_code):
 
 
 def deck(env, vctrl_start, acquire, t_stop):
-    # the acquisition run is long, so it takes the 50 points a ring cycle of the frequency benches
-    max_step = "5p" if acquire else "2p"
+    # the acquisition run is long: it takes a coarser step and stops 200 ns after the pump is enabled
+    max_step = "10p" if acquire else "2p"
+    timer = "Btimer 0 timer I = {v(xmdll.cp_en) > vdd/2 ? 5n : 0}\nCtimer timer 0 1p\n" if acquire else ""
+    stop = "stop when v(timer) > 1\n" if acquire else ""
     root = spice.ROOT
     initial = "" if acquire else f".ic v(xmdll.vctrl)={vctrl_start:.5f}"
     return f"""mdll closed loop at 4.0 GHz
@@ -76,10 +78,10 @@ Rref ref_src ref_in {R_SOURCE}
 Xmdll ref_in iref rst_n vss vss vss vss vdd clk_out vdd vss mdll
 Cload clk_out vss {{20f*cscale}}
 {initial}
-
+{timer}
 .control
 set num_threads=1
-tran 0.5p {t_stop:.4e} 0 {max_step}
+{stop}tran 0.5p {t_stop:.4e} 0 {max_step}
 let tend = time[length(time)-1]
 echo tran_end $&tend
 wrdata loop.txt v(clk_out) v(xmdll.rpfd) v(xmdll.fb) v(xmdll.vctrl) i(vdd)
@@ -129,7 +131,7 @@ def main():
     path = folder / "loop.sp"
     path.write_text(deck(env, vctrl_start, acquire, t_stop))
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.run(path, folder, tstop=t_stop)
+    spice.run(path, folder, tstop=None if acquire else t_stop)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
     result = figures(folder, env["vdd"], t_stop)

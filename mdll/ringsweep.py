@@ -324,6 +324,10 @@ def main():
     f_mid = frequency_of(table, currents["mid"])
     f_high = frequency_of(table, currents["high"])
     code_4ghz = centre_code(currents, table, 4.0e9)
+    with open(os.path.join(os.environ["SIGNOFF_DIR"], "bands.csv"), "w") as handle:
+        handle.write("code,f_low_hz,f_mid_hz,f_high_hz\n")
+        for code in range(256):
+            handle.write(f"{code},{f_low[code]:.6e},{f_mid[code]:.6e},{f_high[code]:.6e}\n")
 
     points = [(code, VCTRL_MID, f_mid[code]) for code in CHECK_CODES]
     points += [(code_4ghz, VCTRL_MID - KVCO_STEP, 0.98 * f_mid[code_4ghz]),

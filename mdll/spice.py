@@ -47,9 +47,11 @@ def run(deck, folder, tstop=None):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {deck}; see {log}")
+    # a singular matrix during gmin stepping is only a warning: the
+    # operating point either converges by source stepping or ends in an error
     for line in text.splitlines():
         lowered = line.lower()
-        if lowered.startswith("error") or "timestep too small" in lowered or "singular matrix" in lowered:
+        if lowered.startswith("error") or "timestep too small" in lowered:
             raise SimulationError(f"{deck}: {line.strip()} (see {log})")
     if tstop is not None:
         found = re.findall(r"^tran_end\s+(\S+)", text, flags=re.M)

@@ -12,17 +12,64 @@ in xschem and SPICE, with the control logic in SystemVerilog.
 
 ```
  ref_in ─► refbuf ─┬─ ref_inj ─► ring: replica stage ─► mux (stage 1) ─► 4 starved stages ─► ph5 ─► outbuf ─► clk_out
-                   └─ ref_pfd ─► ring: replica stage ─► refd ─► div: NOR2 ─► rpfd ─┐        │ ph3, ph5
-                                                                                   ▼        ▼
-                       acqcmp ◄── up, dn ── pfd ◄── fb ◄───────────── div: TSPC counter, sel, fb gate, clr
-                      sub, bypass           │ up, dn                   │ sel ─► ring mux
-                          ▼                 ▼                          │ clr ─► pfd
-                      mdll_ctrl           cp ─► vctrl (Cf) ─► v2i ──► isum ◄── dac ◄── code[7:0]
-                (SystemVerilog,                                       ▲
-                 reference clock)                                  ring bias
+                   │                                      ▲ sel          │ ph1      │ ph5
+                   └─ ref_pfd ─► ring: replica stage ─► refd ─► div ◄────┴──────────┘
+                                                               TSPC counter, sel, fb = NOR2(ph5, sel_b),
+                                                               rpfd = NOR2(refd, 0), clr after sel
+                                                                 │ rpfd, fb, clr
+                       acqcmp ◄──── up, dn ──────────────────── pfd
+                      sub, bypass                                │ up, dn
+                          ▼                                      ▼
+                      mdll_ctrl ── code[7:0] ─► dac ─► isum ◄── v2i ◄── vctrl (Cf) ◄── cp
+                (SystemVerilog,                         │ ring bias, vbn ─► cp
+                 reference clock)
 ```
 
 RESULTS_TABLE
+
+## Blocks
+
+Each leaf cell is one xschem schematic in `xschem/`, with the reason for each device size beside the
+device and a wire load of 0.15 fF (scaled by `wscale` and `cscale`) on every local net. The top level
+`spice/mdll.spice` connects the cells and adds 0.5 fF on nets between blocks and 1.0 fF on the reference
+and feedback routes. Supplies are vdd and vss in every cell.
+
+| Cell | Ports | Function |
+|---|---|---|
+| `refbuf` | ref_in ref_pfd ref_inj | Inverter chain. One final stage drives both copies through matched routes |
+| `ring` | isum ref_inj ref_pfd sel sel_b en vbn ph1..ph5 refd | PMOS diode load at isum mirrored into five current-starved stages. Stage 1 is the inverting injection mux. Two identical starved replica stages carry the reference to the mux (ref_inj) and towards the PFD (ref_pfd to refd) |
+| `div` | ph1 ph3 ph5 n0..n4 rst_b refd sel sel_b fb rpfd clr | TSPC counter clocked on ph1, sel = NOR(armed_b, ph1) for the Nth cycle, fb = NOR2(ph5, sel_b), the matched reference gate rpfd = NOR2(refd, vss), and the clear pulse clr after sel closes. ph3 is not used inside |
+| `pfd` | ref fb rst clr up up_b dn dn_b | Tri-state PFD with a reset overlap of 15 to 25 ps. rst holds it cleared and clr clears it after every injection |
+| `cp` | up up_b dn dn_b vbn en preset vmid vctrl | Source-switched pump of about 100 uA mirrored from the ring bias, replica-matched UP and DN, preset switch to vmid |
+| `v2i` | vctrl isum | One short super-low-Vt NMOS in velocity saturation |
+| `dac` | b0..b7 iref isum | Binary-weighted sink and a base current, mirrored from the 20 uA iref |
+| `outbuf` | in out | Inverter chain driving 20 fF |
+| `acqcmp` | up up_b dn dn_b clr sub bypass | One integrator charged by up·dn_b and discharged by dn·up_b, Schmitt triggers at ±T that latch until clr |
+| `ctrl` (`spice/ctrl.spice`) | clk rst_n sub bypass b0..b7 cp_en preset inj_en cmp_clr div_rst rst_b | `rtl/mdll_ctrl.sv` in d_cosim under Icarus, each output through a kit INVx1_ASAP7_75t_R |
+
+The filter is a capacitor of 200 fF (`{cf*cscale}`) from vctrl to vss.
+
+## Operation
+
+Every N ring cycles the divider opens sel while ph1 is low. The mux then waits for the reference edge
+from its replica stage instead of the ring's own falling ph5, so the reference sets the phase of the next
+cycle. The PFD compares fb, the gated ph5 edge, with rpfd, the reference through an identical replica
+stage and a matched gate, and the pump corrects vctrl. Because the phase is reset every reference cycle the
+loop is first order, with one pole at 1 − g per reference cycle. A late reference stretches the period
+that ends at the injected edge, and that stretch is the static phase error.
+
+After reset the logic holds vctrl at vmid, runs the ring with injection and loads 0x800 into its 12-bit
+code register with a step of 0x400. Each window clears the comparator for one reference cycle and
+integrates for eight. SUB (ring fast) subtracts the step, no SUB without BYPASS adds it, and the step
+halves at each reversal of SUB. The search freezes after seven reversals at the least step or four BYPASS
+windows, and only then is the preset released and the pump enabled. Additions saturate, and two windows
+that push against a clamp, or 40 windows in all, end the search with `fail` set. The top eight bits of
+the register drive the DAC.
+
+The divider clears the PFD after every injection. Without that clear, a reference edge that restarts a
+waiting ring sets UP, and after a change from a slow to a fast band that UP pairs with the next fb edge,
+so the PFD reports the wrong sign every cycle.
+
 
 ## Commands
 
