@@ -1,11 +1,3 @@
-"""Closed loop on transistors at 4.0 GHz, N = 16.
-
-Starts from the band that centres 4.0 GHz at this corner (measured here by
-the ring sweep) with vctrl offset for about 30 ps of phase error, takes a
-40 ps reference phase step at 100 ns, and judges the last ten reference
-cycles. With SIGNOFF_ACQUIRE=1 it starts from code 0x800 and runs the band
-search, its freeze and the pump's lock instead.
-"""
 import os
 import resource
 import subprocess
@@ -53,9 +45,9 @@ def compile_logic(folder, preset_code):
 
 
 def deck(env, vctrl_start, acquire, t_stop):
-    # the acquisition run is long: it takes a coarser step and stops 200 ns after the pump is enabled
-    max_step = "10p" if acquire else "2p"
-    timer = "Btimer 0 timer I = {v(xmdll.cp_en) > vdd/2 ? 5n : 0}\nCtimer timer 0 1p\n" if acquire else ""
+    # the acquisition run is long, so it stops 100 ns after the pump is enabled
+    timer = ("Btimer 0 timer I = {time > 50n && v(xmdll.cp_en) > vdd/2 ? 10n : 0}\n"
+             "Ctimer timer 0 1p\nRtimer timer 0 1g\n") if acquire else ""
     stop = "stop when v(timer) > 1\n" if acquire else ""
     root = spice.ROOT
     initial = "" if acquire else f".ic v(xmdll.vctrl)={vctrl_start:.5f}"
@@ -81,7 +73,7 @@ Cload clk_out vss {{20f*cscale}}
 {timer}
 .control
 set num_threads=1
-{stop}tran 0.5p {t_stop:.4e} 0 {max_step}
+{stop}tran 0.5p {t_stop:.4e} 0 2p
 let tend = time[length(time)-1]
 echo tran_end $&tend
 wrdata loop.txt v(clk_out) v(xmdll.rpfd) v(xmdll.fb) v(xmdll.vctrl) i(vdd)

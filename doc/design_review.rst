@@ -32,7 +32,8 @@ Findings of the first review
      - blocks lock, cold lock, relock
      - ``acqcmp`` has one integrator charged by up·dn_b and discharged by dn·up_b, so the overlap cancels,
        with Schmitt thresholds at ±T.
-     - ``benches/acqcmp.sp`` at tt, ss and ff (block bench, outside sign-off). The ``make acquire`` run at tt.
+     - ``benches/acqcmp.sp`` at tt (block bench, outside sign-off), with the thresholds also measured at ss
+       and ff while it was designed. The ``make acquire`` run at tt has not finished yet.
    * - 3
      - The DAC's major carry has a sigma of 16 unit sigmas, which outgrows a two-step fine range on most
        mismatch seeds.
@@ -51,7 +52,8 @@ Findings of the first review
      - The PFD and the mux time the same edge at different thresholds and edge rates, a skew of 2.9 to 5.7 ps.
      - blocks static phase error and spur
      - The mux's reference input comes through a starved replica stage biased from isum.
-     - The loaded path-skew bench ``benches/skew.py`` at tt. The ``loop`` rows.
+     - The loaded path-skew bench ``benches/skew.py`` at every corner, with the project's own row
+       ``path_skew``. The ``loop`` rows.
    * - 6
      - At ss the search from 0x800 adds 0x400 twice and wraps at 0x1000. A target beyond either end never
        reverses SUB, so the search never ends.
@@ -75,7 +77,8 @@ Findings of the first review
      - misses the CI aim
      - CPU time measured in the first loop, corners run concurrently, and the split run if a corner exceeds
        30 minutes.
-     - The CPU time of the ``loop`` run at each corner, recorded in the README.
+     - The CPU time of the ``loop`` run at each corner, recorded in the README: 1611 s at tt and 1426 s at
+       ss with the corners run side by side. At ff the run stops at its operating point.
 
 Cases of the second reading
 ---------------------------
@@ -90,33 +93,44 @@ Cases of the second reading
      - Fix
      - Covered by
    * - R1
-     - Under injection a tri-state PFD can pair an fb edge with the reference edge that restarted the ring.
-       After a step from a slow to a fast code UP then lasts 3.5 ns every cycle where DN should last 0.5 ns,
-       and nothing corrects it.
-     - blocks acquisition
-     - ``div`` gives a clear pulse after every injection, when sel closes, and it clears the PFD.
-     - To be filled from the run.
+     - Under injection a tri-state PFD can pair an fb edge with the reference edge that restarted a waiting
+       ring. After a step from a slow to a fast band UP then lasts about 3.5 ns every cycle where DN should
+       last 0.5 ns, and nothing corrects it.
+     - blocks acquisition and wake
+     - ``div`` gives a clear pulse (``clr``) after every injection, when sel closes, and it clears the PFD.
+     - ``pfdsign`` bench at every corner with the project's own row ``pfd_sign_after_band_step``
+       (``wrong_sign_cycles = 0``). It gave 0 wrong cycles at tt, ss and ff, and a net DN of 536 ps a cycle
+       on the fast band at tt. The same bench with clr tied low (a scratch
+       copy, not a project file) gave 6 wrong cycles of 6 with UP about 3.6 ns a cycle.
    * - R2
      - The replica stage delays the injected reference by one stage delay (25 ps at 4 GHz) but not the PFD's
        reference, which makes the period after injection 25 ps too long.
      - blocks static phase error
      - The PFD's reference passes an identical replica stage in ``ring`` and a NOR2 in ``div`` matched to the
        fb gate.
-     - To be filled from the run.
+     - ``skew`` bench at every corner with the project's own row ``path_skew`` of ±1.5 ps (the path-skew
+       budget). The loaded path skew is −3.2 ps at tt, −3.6 ps at ss and −1.3 ps at ff, and the mux adds
+       +4.3, +8.4 and +1.5 ps. The row is not met at tt and ss and is listed as pending.
    * - R3
      - With the band frozen in operation, a drift of temperature or supply after lock moves the ring further
        than the fine range, and vctrl reaches its limit.
      - blocks lock over the specified conditions
-     - To be filled.
-     - To be filled.
+     - None yet. Band stepping in lock is not built and is listed as pending.
+     - Scratch transients of ring, dac and v2i at the 4.0 GHz code, tt: −4.1 MHz/C and −7.8 MHz/mV against
+       half a fine range of 48 MHz, so about ±12 C or ±6 mV uses it up.
    * - R4
      - Static phase error and spur are judged with identical devices, although pump mismatch alone can give
        6.4 ps at three sigma.
      - can hide a miss of static phase error and spur
-     - To be filled.
-     - To be filled.
+     - None yet. The fixed-seed mismatch run of the reference paths, mux, fb gate, PFD and pump is not built
+       and is listed as pending.
+     - A scratch DC run of ``cp`` over ten seeds of 30 mV/√nfin at tt gave UP/DN mismatch up to 19 %, or
+       3.8 ps over the 20 ps reset overlap, against 1.0 ps budgeted. The replica current sources contribute
+       most (8 % each per sigma).
    * - R5
      - A split run gives no valid transistor source for static phase error, spur and model agreement.
      - can pass or fail those rows falsely
-     - To be filled.
-     - To be filled.
+     - No split run is used. The ``loop`` bench runs the whole loop on transistors at each corner (1611 s of CPU at tt and 1426 s at ss),
+       settles from the preset offset and the 40 ps step, and takes static phase error and spur from its
+       own last ten cycles.
+     - ``loop`` bench at every corner. Model agreement waits for the model and is listed as pending.

@@ -25,7 +25,59 @@ in xschem and SPICE, with the control logic in SystemVerilog.
                  reference clock)
 ```
 
-RESULTS_TABLE
+## Results
+
+All figures are from schematic netlists (nothing is drawn), from the whole sign-off run
+`signoff run signoff/mdll.toml` of 2026-12-20 on commit 3a10f60 unless the row says otherwise. The
+model rows are not built yet, so no figure here is from the model. Rows that are not met stand in
+`signoff/pending` with their reasons.
+
+| Row | Limit | tt | ss | ff | Bench | Status |
+|---|---|---|---|---|---|---|
+| Lowest band (GHz) | ≤ 2.0 | 1.608 | 1.734 | 1.375 | `ring` | met |
+| Highest band (GHz) | ≥ 4.0 | 5.518 | 5.162 | 4.957 | `ring` | met |
+| Band overlap (% of a band step) | ≥ 30 | 539 | 348 | 798 | `ring` | met |
+| Oscillator gain at 4.0 GHz (MHz/V) | (design 420) | 496 | 300 | 633 | `ring` | |
+| Closed-loop lock at 4.0 GHz, N = 16 | 1 | 1 | 1 | no value | `loop` | met at tt (`lock_typical`); pending at ff |
+| Static phase error (ps) | ±5 | 2.45 | −12.68 | no value | `loop` | pending |
+| Reference spur (dBc) | ≤ −32 | −26.0 | −31.6 | no value | `loop` | pending |
+| Power at 4.0 GHz (mW) | ≤ 8 | 1.06 | | | `loop` | met |
+| Logic setup slack (ns), slow and fast | ≥ 0 | 1.78 | | | `flow` | met |
+| Logic hold slack (ns), slow and fast | ≥ 0 | 0.016 | | | `flow` | met |
+| Routing and DRC violations of the logic | 0 | 0 | | | `flow` | met |
+| Model rows (bandwidth, peaking, jitter, relock, cold lock), model agreement, logic bench | | | | | | not built, pending |
+
+At ff the closed loop has no figure because its operating point fails (see `signoff/pending`). At tt the
+loop settles at vctrl 0.52 V, above the 0.30 to 0.50 V lock window, although the ring bench puts 4.0 GHz
+at 0.41 V for the same code. The cause has not been isolated. The injected ring's
+periods follow the level of the reference (249.8 ps while it is high, 251.0 ps while it is low, and 241.5 ps
+in the period where it falls), which points at the replica stages and the mux, as for the spur. The CPU
+time of the `loop` run, which includes its own ring sweep, was 1611 s at tt and 1426 s at ss on one core
+each, with the three corners run side by side.
+
+The project's own rows from the second review of the plan were measured with `signoff sim` on the
+same commit.
+
+| Row | Limit | tt | ss | ff | Bench | Status |
+|---|---|---|---|---|---|---|
+| PFD cycles of the wrong sign after a slow-to-fast band step (`pfd_sign_after_band_step`) | 0 | 0 | 0 | 0 | `pfdsign` | met |
+| Net DN time a cycle on the fast band (ps) | | 536 | 472 | 554 | `pfdsign` | |
+| Loaded path skew (`path_skew`, ps) | ±1.5 | −3.24 | −3.63 | −1.30 | `skew` | pending |
+| Mux skew, reference input against ring input (ps) | | 4.26 | 8.37 | 1.47 | `skew` | |
+
+The plots in `doc/` are written by `doc/plots.py` (`make plots`) from the same run:
+`doc/lock_transient_tt.png` (PFD error and vctrl of the tt loop) and `doc/tuning_curves.png` (bands at
+the lock-window ends from the ring bench).
+
+### Acquisition on transistors
+
+`make acquire CORNER=tt` runs the transistor loop from code 0x800 through the band search, its freeze and
+the pump's lock, and prints each decision, the final code and the time from which the PFD error stays
+within 5 ps. No run of it has finished yet. The only runs so far stopped early in ngspice with a time step
+too small, at a maximum step of 5 ps and 10 ps (see `doc/failures/acquire-run-timestep.md`). The longer of
+them (tt, schematic, commit 3a10f60) made three decisions before it stopped at 227 ns: 0x800 add (ring slow),
+0xC00 subtract, 0xA00 subtract, heading for the 4.0 GHz word 0x940 of the ring bench. The run needs about
+two hours of one core at the loop bench's 2 ps step, and stands in `signoff/pending` until it has run.
 
 ## Blocks
 
