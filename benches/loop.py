@@ -22,18 +22,6 @@ EDGE = 50e-12
 R_SOURCE = 500
 
 
-def reference_pwl(vdd, t_stop):
-    points = [(0.0, 0.0)]
-    t_edge = 1e-9
-    while t_edge < t_stop:
-        shift = STEP if t_edge > T_STEP else 0.0
-        rise = t_edge + shift
-        fall = rise + T_REF / 2
-        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
-        t_edge += T_REF
-    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
-
-
 def compile_logic(folder, preset_code):
     """Compiles mdll_ctrl for d_cosim into the run folder, with a preset band if given."""
     root = spice.ROOT
@@ -65,7 +53,7 @@ Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 Iref vdd iref 20u
 Vrst rst_n 0 pwl(0 0 2n 0 2.05n {{vdd}})
-Vref ref_src 0 pwl({reference_pwl(env['vdd'], t_stop)})
+Vref ref_src 0 pwl({spice.reference_pwl(env['vdd'], 1e-9, t_stop, T_REF, EDGE, STEP, T_STEP)})
 Rref ref_src ref_in {R_SOURCE}
 Xmdll ref_in iref rst_n vss vss vss vss vdd clk_out vdd vss mdll
 Cload clk_out vss {{20f*cscale}}

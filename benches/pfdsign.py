@@ -25,16 +25,6 @@ GRID = 0.1e-12
 CODES = {"tt": (112, 190), "ss": (104, 190), "ff": (148, 235)}
 
 
-def reference_pwl(vdd):
-    points = [(0.0, 0.0)]
-    rise = T_FIRST
-    while rise < T_STOP:
-        fall = rise + T_REF / 2
-        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
-        rise += T_REF
-    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
-
-
 def code_sources(slow_code, fast_code):
     lines = []
     for bit in range(8):
@@ -59,7 +49,7 @@ def deck(env, codes):
 
 Vdd vdd 0 {{vdd}}
 Iref vdd iref 20u
-Vref ref_src 0 pwl({reference_pwl(env['vdd'])})
+Vref ref_src 0 pwl({spice.reference_pwl(env['vdd'], T_FIRST, T_STOP, T_REF, EDGE)})
 Rref ref_src ref_in {R_SOURCE}
 Vctrl vctrl 0 {VCTRL}
 Ven en 0 pwl(0 0 50p 0 80p {{vdd}})

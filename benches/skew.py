@@ -30,16 +30,6 @@ def grid(t):
     return 10e-12 * round(t / 10e-12)
 
 
-def reference_pwl(vdd, t_stop):
-    points = [(0.0, 0.0)]
-    t_edge = FIRST_EDGE
-    while t_edge < t_stop:
-        fall = t_edge + T_REF / 2
-        points += [(t_edge, 0.0), (t_edge + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
-        t_edge += T_REF
-    return " ".join(f"{grid(t) * 1e12:.0f}p {v:g}" for t, v in points)
-
-
 def deck(env, band, t_stop):
     vdd = env["vdd"]
     bits = "".join(f"Vb{b} b{b} vss {{{(band['code'] >> b) & 1}*vdd}}\n" for b in range(8))
@@ -51,7 +41,7 @@ def deck(env, band, t_stop):
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 Iref vdd iref 20u
-Vref ref_src 0 pwl({reference_pwl(vdd, t_stop)})
+Vref ref_src 0 pwl({spice.reference_pwl(vdd, FIRST_EDGE, t_stop, T_REF, EDGE)})
 Rref ref_src ref_in {R_SOURCE}
 Ven en vss pwl(0 0 50p 0 80p {{vdd}})
 Vrst rst_b vss pwl(0 0 {RESET_END * 1e12:.0f}p 0 {RESET_END * 1e12 + 50:.0f}p {{vdd}})

@@ -61,3 +61,19 @@ def run(deck, folder, tstop=None):
         if reached < tstop * (1 - 1e-6):
             raise SimulationError(f"{deck}: transient stopped at {reached:.4g} s of {tstop:.4g} s")
     return text
+
+
+def reference_pwl(vdd, t_first, t_stop, period=4e-9, edge=50e-12, step=0.0, t_step=None):
+    """PWL points of the reference clock, with a phase step of step after t_step.
+
+    Corners sit on a 10 ps grid: corners off the step grid can stop a long
+    ASAP7 transient with a time step too small.
+    """
+    points = [(0.0, 0.0)]
+    t_edge = t_first
+    while t_edge < t_stop:
+        rise = t_edge + (step if t_step is not None and t_edge > t_step else 0.0)
+        fall = rise + period / 2
+        points += [(rise, 0.0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
+        t_edge += period
+    return " ".join(f"{round(t / 10e-12) * 10}p {v:g}" for t, v in points)

@@ -147,10 +147,20 @@ that is not met yet stands in `signoff/pending` with its reason, which CI prints
 
 | Path | Contents |
 |---|---|
-| `xschem/` | One schematic a leaf cell, with the reasons for device sizes beside the devices |
+| `xschem/` | One schematic a leaf cell, and the project's device symbols |
 | `spice/` | The top level `mdll.spice` and the logic harness `ctrl.spice` |
 | `rtl/` | `mdll_ctrl.sv` |
-| `benches/` | ngspice decks and command benches |
-| `mdll/` | Measurement code shared by the benches |
-| `tests/` | Tests of the measurement code and of the logic |
-| `doc/` | The design review table and notes on design failures |
+| `benches/` | Command benches of the sign-off (`ring`, `skew`, `pfdsign`, `loop`, `flow`), block decks (`div.sp`, `pfd_cp.sp`, `acqcmp.sp`, `buffers.sp`) and the behavioural loop (`loop_behavioural.sp`, `make loop-behavioural`) |
+| `mdll/` | Measurement code (`measure.py`), the ring sweep (`ringsweep.py`) and the ngspice runner (`spice.py`) |
+| `flow/` | The OpenROAD flow configuration and constraints of `mdll_ctrl` |
+| `tools/kitcells.py` | Copies the kit's INVx1 into a form that ngspice with the OSDI BSIM-CMG model reads |
+| `tests/` | Tests of the measurement code (pytest) and of the search logic (Icarus) |
+| `doc/` | The design review table, notes on design failures, and the plots with their generator |
+| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+
+## Tools
+
+The project needs ngspice 45 with OSDI and d_cosim, xschem, Icarus Verilog, OpenROAD-flow-scripts with
+Yosys, the ASAP7 kit under `PDK_ROOT`, and `signoff`. `.ci/run` checks that they are there, installs the
+Debian and Python packages it uses, runs `make test` and then `signoff run` on every configuration in
+`signoff/`, and prints `signoff/pending`.
