@@ -42,7 +42,7 @@ def run(deck, folder, tstop=None):
     folder = Path(folder)
     log = folder / (Path(deck).stem + ".log")
     with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=out,
+        result = subprocess.run(["ngspice", "-b", str(Path(deck).resolve())], cwd=folder, stdout=out,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
     if result.returncode != 0:
