@@ -53,7 +53,9 @@ at 0.41 V for the same code. The cause has not been isolated. The injected ring'
 periods follow the level of the reference (249.8 ps while it is high, 251.0 ps while it is low, and 241.5 ps
 in the period where it falls), which points at the replica stages and the mux, as for the spur. The CPU
 time of the `loop` run, which includes its own ring sweep, was 1611 s at tt and 1426 s at ss on one core
-each, with the three corners run side by side.
+each, with the three corners run side by side. A run of `.ci/run` on a clean clone of commit 944c5e3 with
+an empty home folder gave the same figures (1709 s at tt and 1533 s at ss on a busier machine), ended in
+SIGNOFF OPEN and took 33 minutes in all.
 
 The project's own rows from the second review of the plan were measured with `signoff sim` on the
 same commit.
