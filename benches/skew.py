@@ -25,11 +25,6 @@ class BenchError(Exception):
     pass
 
 
-def grid(t):
-    # pwl corners sit on a 10 ps grid, off-grid corners stop the transient
-    return 10e-12 * round(t / 10e-12)
-
-
 def deck(env, band, t_stop):
     vdd = env["vdd"]
     bits = "".join(f"Vb{b} b{b} vss {{{(band['code'] >> b) & 1}*vdd}}\n" for b in range(8))
@@ -167,7 +162,7 @@ def main():
     spice.write_spiceinit(folder)
 
     band = ringsweep.band_for(F_OUT)
-    t_stop = grid(FIRST_EDGE + (CYCLES + 1) * T_REF + 0.4e-9)
+    t_stop = spice.on_grid(FIRST_EDGE + (CYCLES + 1) * T_REF + 0.4e-9)
     path = folder / "skew.sp"
     path.write_text(deck(env, band, t_stop))
     spice.run(path, folder, tstop=t_stop)

@@ -63,12 +63,17 @@ def run(deck, folder, tstop=None):
     return text
 
 
-def reference_pwl(vdd, t_first, t_stop, period=4e-9, edge=50e-12, step=0.0, t_step=None):
-    """PWL points of the reference clock, with a phase step of step after t_step.
+def on_grid(t):
+    """t rounded to the 10 ps grid that PWL corners and stop times keep.
 
-    Corners sit on a 10 ps grid: corners off the step grid can stop a long
-    ASAP7 transient with a time step too small.
+    Corners off the step grid can stop a long ASAP7 transient with a time
+    step too small.
     """
+    return 10e-12 * round(t / 10e-12)
+
+
+def reference_pwl(vdd, t_first, t_stop, period=4e-9, edge=50e-12, step=0.0, t_step=None):
+    """PWL points of the reference clock, with a phase step of step after t_step."""
     points = [(0.0, 0.0)]
     t_edge = t_first
     while t_edge < t_stop:
@@ -76,4 +81,4 @@ def reference_pwl(vdd, t_first, t_stop, period=4e-9, edge=50e-12, step=0.0, t_st
         fall = rise + period / 2
         points += [(rise, 0.0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
         t_edge += period
-    return " ".join(f"{round(t / 10e-12) * 10}p {v:g}" for t, v in points)
+    return " ".join(f"{on_grid(t) * 1e12:.0f}p {v:g}" for t, v in points)
