@@ -34,7 +34,7 @@ loop: setup netlists
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 acquire: setup netlists
-	signoff sim $(CONFIG) loop --corner $(CORNER) --at acquire=1
+	signoff sim benches/acquire.toml loop --corner $(CORNER) --at acquire=1
 
 loop-behavioural: setup
 	$(PYTHON) benches/loop_behavioural.py $(BUILD)/loop_behavioural

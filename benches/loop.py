@@ -34,7 +34,7 @@ def compile_logic(folder, preset_code):
 
 def deck(env, vctrl_start, acquire, t_stop):
     # the acquisition run is long, so it stops 100 ns after the pump is enabled
-    timer = ("Btimer 0 timer I = {time > 50n && v(xmdll.cp_en) > vdd/2 ? 10n : 0}\n"
+    timer = ("Btimer 0 timer I = {time > 50n && v(xmdll.cp_en) > vdd/2 ? 10u : 0}\n"
              "Ctimer timer 0 1p\nRtimer timer 0 1g\n") if acquire else ""
     stop = "stop when v(timer) > 1\n" if acquire else ""
     root = spice.ROOT

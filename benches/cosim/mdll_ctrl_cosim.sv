@@ -43,12 +43,22 @@ module mdll_ctrl_cosim #(
                  cp_en, preset, inj_en, cmp_clr, div_rst};
 
   // search trace for the acquisition run
+  // flushed at once, so a long run shows its progress in the log
   always @(posedge in[0])
-    if (ctrl.decide)
+    if (ctrl.decide) begin
       $display("mdll_ctrl: decision at %0t ps, word %03h, sub %0d, bypass %0d", $time, ctrl.word,
                in[2], in[3]);
+      $fflush;
+    end
 
-  always @(posedge done) $display("mdll_ctrl: done at %0t ps, code %02h", $time, code);
-  always @(posedge fail) $display("mdll_ctrl: fail at %0t ps, code %02h", $time, code);
+  always @(posedge done) begin
+    $display("mdll_ctrl: done at %0t ps, code %02h", $time, code);
+    $fflush;
+  end
+
+  always @(posedge fail) begin
+    $display("mdll_ctrl: fail at %0t ps, code %02h", $time, code);
+    $fflush;
+  end
 
 endmodule
