@@ -1,4 +1,5 @@
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -111,20 +112,22 @@ def main():
     path = folder / "loop.sp"
     path.write_text(deck(env, vctrl_start, acquire, t_stop))
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.run(path, folder, tstop=None if acquire else t_stop)
+    log = spice.run(path, folder, tstop=None if acquire else t_stop)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
     result = figures(folder, env["vdd"], t_stop)
     if acquire:
-        log = (folder / "loop.log").read_text(errors="replace")
         for line in log.splitlines():
             if line.startswith("mdll_ctrl:"):
                 print("acquire: " + line.split(":", 1)[1].strip())
         locked_at = measure.lock_time(result["out"], result["ref"], result["fb"], N)
         print("acquire: lock within 5 ps " + (f"from {locked_at * 1e9:.1f} ns" if locked_at else "not reached"))
     print(f"band: code {band['code']} centres {F_OUT/1e9:.1f} GHz at vctrl {band['vctrl']:.3f} V, "
-          f"oscillator gain {band['kvco']/1e6:.0f} MHz/V; started at vctrl {vctrl_start:.3f} V")
-    print(f"cpu: {cpu:.0f} s for {t_stop*1e9:.0f} ns")
+          f"oscillator gain {band['kvco']/1e6:.0f} MHz/V")
+    if not acquire:
+        print(f"start: vctrl {vctrl_start:.3f} V")
+    reached = float(re.findall(r"^tran_end\s+(\S+)", log, flags=re.M)[-1])
+    print(f"cpu: {cpu:.0f} s for {reached*1e9:.0f} ns")
     for name in ("locked", "spe_ps", "spur_dbc", "power_mw"):
         print(f"{name} = {result[name]:.4g}")
 
