@@ -33,7 +33,8 @@ Findings of the first review
      - ``acqcmp`` has one integrator charged by up·dn_b and discharged by dn·up_b, so the overlap cancels,
        with Schmitt thresholds at ±T.
      - ``benches/acqcmp.sp`` at tt (block bench, outside sign-off), with the thresholds also measured at ss
-       and ff while it was designed. The ``make acquire`` run at tt has not finished yet.
+       and ff while it was designed. The ``make acquire`` run at tt (schematic, commit 06c9e68) froze after
+       four BYPASS windows at code 0x98 and locked with the pump.
    * - 3
      - The DAC's major carry has a sigma of 16 unit sigmas, which outgrows a two-step fine range on most
        mismatch seeds.

@@ -73,13 +73,38 @@ the lock-window ends from the ring bench).
 
 ### Acquisition on transistors
 
-`make acquire CORNER=tt` runs the transistor loop from code 0x800 through the band search, its freeze and
-the pump's lock, and prints each decision, the final code and the time from which the PFD error stays
-within 5 ps. No run of it has finished yet. The only runs so far stopped early in ngspice with a time step
-too small, at a maximum step of 5 ps and 10 ps (see `doc/failures/acquire-run-timestep.md`). The longer of
-them (tt, schematic, commit 3a10f60) made three decisions before it stopped at 227 ns: 0x800 add (ring slow),
-0xC00 subtract, 0xA00 subtract, heading for the 4.0 GHz word 0x940 of the ring bench. The run needs about
-two hours of one core at the loop bench's 2 ps step, and stands in `signoff/pending` until it has run.
+`make acquire CORNER=tt` runs the transistor loop with the logic from reset and code 0x800 through the band
+search, its freeze and the pump's lock, prints each decision, the final code and the time from which the PFD
+error stays within 5 ps, and stops 100 ns after the pump is enabled. It runs through `benches/acquire.toml`,
+which includes the sign-off configuration and stretches its time-outs, because the run takes about 85 minutes
+of one core. The figures below come from one such run (tt, schematic, commit 06c9e68, 2 ps step cap, trap).
+
+| Decision at (ns) | Word | Comparator | Next word |
+|---|---|---|---|
+| 125.1 | 0x800 | no SUB (ring slow) | 0xC00 |
+| 161.1 | 0xC00 | SUB | 0xA00 |
+| 197.1 | 0xA00 | SUB | 0x800 |
+| 233.1 | 0x800 | no SUB | 0x900 |
+| 269.1 | 0x900 | no SUB | 0xA00 |
+| 305.1 | 0xA00 | SUB | 0x980 |
+| 341.1 to 449.1 | 0x980 | BYPASS, four windows | frozen |
+
+The search froze at 449.1 ns on code 0x98 after four BYPASS windows, and the pump was enabled on the same
+edge. The PFD error is within 5 ps from the reference edge at 313.2 ns, while vctrl is still held at vmid, and
+it stays within 1.2 ps from 317 ns to the stop at 549.1 ns. The largest error after 317 ns, 1.19 ps, is in
+the pump's first cycle. Over the last ten reference cycles the error is 0.15 to 0.21 ps, vctrl settles at
+0.401 V, inside the 0.30 to 0.50 V lock window, and the bench prints locked 1, static phase error 2.44 ps,
+reference spur −26.0 dBc and power 1.05 mW. The run used 5115 s of CPU. The code is four above the 0x94 that
+the same run's ring sweep puts at the centre of 4.0 GHz. That sweep runs the ring with the reference path
+idle, and the live reference slows the ring (finding 11 of the design review).
+
+`signoff sim` printed the spur as missed and model agreement as not measured, and exited with status 1, so
+`make acquire` ends with an error although the run itself completed. After the stop the ngspice log reads
+"doAnalyses: Too many iterations without convergence" in place of "pause requested". ngspice keeps that
+message from the operating point, whose first Newton attempt failed before gmin stepping converged, and a
+copy of the deck stopped at 0.2 ns prints the same line. A second run with gear integration in place of trap,
+on a scratch copy, froze on the same code 0x98 at 917.1 ns after seven reversals at the least step, because
+its window at 341.1 ns gave no BYPASS.
 
 ## Blocks
 
@@ -136,7 +161,8 @@ Two commands serve most work. Each one sets itself up on a fresh machine (a Pyth
 | `make test` | The measurement tests and the logic test |
 
 Further targets: `make acquire CORNER=tt` runs the transistor loop from code 0x800 through the band search
-to lock, `make corners` runs the whole sign-off, and `make netlists` netlists the schematics.
+to lock (about 85 minutes of one core), `make corners` runs the whole sign-off, and `make netlists` netlists
+the schematics.
 
 ## Sign-off
 
@@ -152,7 +178,7 @@ that is not met yet stands in `signoff/pending` with its reason, which CI prints
 | `xschem/` | One schematic a leaf cell, and the project's device symbols |
 | `spice/` | The top level `mdll.spice` and the logic harness `ctrl.spice` |
 | `rtl/` | `mdll_ctrl.sv` |
-| `benches/` | Command benches of the sign-off (`ring`, `skew`, `pfdsign`, `loop`, `flow`), block decks (`div.sp`, `pfd_cp.sp`, `acqcmp.sp`, `buffers.sp`) and the behavioural loop (`loop_behavioural.sp`, `make loop-behavioural`) |
+| `benches/` | Command benches of the sign-off (`ring`, `skew`, `pfdsign`, `loop`, `flow`), the configuration of the acquisition run (`acquire.toml`), block decks (`div.sp`, `pfd_cp.sp`, `acqcmp.sp`, `buffers.sp`) and the behavioural loop (`loop_behavioural.sp`, `make loop-behavioural`) |
 | `mdll/` | Measurement code (`measure.py`), the ring sweep (`ringsweep.py`) and the ngspice runner (`spice.py`) |
 | `flow/` | The OpenROAD flow configuration and constraints of `mdll_ctrl` |
 | `tools/kitcells.py` | Copies the kit's INVx1 into a form that ngspice with the OSDI BSIM-CMG model reads |

@@ -1,9 +1,8 @@
 # Acquisition run stopped with a time step too small
 
-The first runs of the transistor loop from code 0x800 (`make acquire`) took 8 to 11 ns of simulated time a
-minute, so the search and the pump's lock (about 1 us) need close to two hours on one core. To shorten it the
-maximum step was raised to 10 ps, and ngspice stopped at 1.7 ns with a time step too small. At 5 ps it stopped
-the same way at 227 ns, after three correct decisions (0x800 add, 0xC00 subtract, 0xA00 subtract, towards the
-4.0 GHz word 0x940). The closed-loop bench, at 2 ps, has run to its end at every corner where its operating
-point converged. The acquisition run therefore keeps the 2 ps step of the loop bench and needs a session of its
-own. The stop that ends it 100 ns after the pump is enabled stays, so it does not simulate past the lock.
+The first runs of the transistor loop from code 0x800 (`make acquire`) took 7 to 8 ns of simulated time a
+minute at tt. To shorten them the maximum step was raised to 10 ps, and ngspice stopped at 1.7 ns with a time
+step too small. At 5 ps it stopped the same way at 227 ns, after three correct decisions (0x800 add, 0xC00
+subtract, 0xA00 subtract). The acquisition run therefore keeps the 2 ps cap of the loop bench. At that cap it
+ran through the search, the freeze and the pump's lock to its stop at 549 ns with no time-step failure (tt,
+schematic, commit 06c9e68), in 5115 s of one core.
