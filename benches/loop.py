@@ -1,5 +1,4 @@
 import os
-import re
 import resource
 import subprocess
 import sys
@@ -126,7 +125,7 @@ def main():
           f"oscillator gain {band['kvco']/1e6:.0f} MHz/V")
     if not acquire:
         print(f"start: vctrl {vctrl_start:.3f} V")
-    reached = float(re.findall(r"^tran_end\s+(\S+)", log, flags=re.M)[-1])
+    reached = spice.end_time(log, folder / "loop.log")
     print(f"cpu: {cpu:.0f} s for {reached*1e9:.0f} ns")
     for name in ("locked", "spe_ps", "spur_dbc", "power_mw"):
         print(f"{name} = {result[name]:.4g}")

@@ -54,13 +54,18 @@ def run(deck, folder, tstop=None):
         if lowered.startswith("error") or "timestep too small" in lowered:
             raise SimulationError(f"{deck}: {line.strip()} (see {log})")
     if tstop is not None:
-        found = re.findall(r"^tran_end\s+(\S+)", text, flags=re.M)
-        if not found:
-            raise SimulationError(f"{deck}: no end time in the log; see {log}")
-        reached = float(found[-1])
+        reached = end_time(text, log)
         if reached < tstop * (1 - 1e-6):
             raise SimulationError(f"{deck}: transient stopped at {reached:.4g} s of {tstop:.4g} s")
     return text
+
+
+def end_time(text, log):
+    """The last time point that a transient deck echoed as tran_end into its log text."""
+    found = re.findall(r"^tran_end\s+(\S+)", text, flags=re.M)
+    if not found:
+        raise SimulationError(f"no end time in the log; see {log}")
+    return float(found[-1])
 
 
 def on_grid(t):

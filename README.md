@@ -94,7 +94,10 @@ edge. The PFD error is within 5 ps from the reference edge at 313.2 ns, while vc
 it stays within 1.2 ps from 317 ns to the stop at 549.1 ns. The largest error after 317 ns, 1.19 ps, is in
 the pump's first cycle. Over the last ten reference cycles the error is 0.15 to 0.21 ps, vctrl settles at
 0.401 V, inside the 0.30 to 0.50 V lock window, and the bench prints locked 1, static phase error 2.44 ps,
-reference spur −26.0 dBc and power 1.05 mW. The run used 5115 s of CPU. The code is four above the 0x94 that
+reference spur −26.0 dBc and power 1.05 mW. The preset held vctrl at 0.401 V through the search, and the
+pump moved it by about 1 mV (0.4000 V after its first cycle, 0.4012 V from 465 ns), so at tt the band alone
+put the output within 0.5 ps of the reference at vmid, and this run tests the pump's range very little.
+The run used 5115 s of CPU. The code is four above the 0x94 that
 the same run's ring sweep puts at the centre of 4.0 GHz. That sweep runs the ring with the reference path
 idle, and the live reference slows the ring (finding 11 of the design review).
 
