@@ -38,7 +38,7 @@ model rows are not built yet, so no figure here is from the model. Rows that are
 | Highest band (GHz) | ≥ 4.0 | 5.518 | 5.162 | 4.957 | `ring` | met |
 | Band overlap (% of a band step) | ≥ 30 | 539 | 348 | 798 | `ring` | met |
 | Oscillator gain at 4.0 GHz (MHz/V) | (design 420) | 496 | 300 | 633 | `ring` | |
-| Closed-loop lock at 4.0 GHz, N = 16 | 1 | 1 | 1 | no value | `loop` | met at tt (`lock_typical`); pending at ff |
+| Closed-loop lock at 4.0 GHz, N = 16 | 1 | 1 | 1, not locked (see below) | no value | `loop` | met at tt (`lock_typical`); pending at ss and ff |
 | Static phase error (ps) | ±5 | 2.45 | −12.68 | no value | `loop` | pending |
 | Reference spur (dBc) | ≤ −32 | −26.0 | −31.6 | no value | `loop` | pending |
 | Power at 4.0 GHz (mW) | ≤ 8 | 1.06 | | | `loop` | met |
@@ -47,7 +47,10 @@ model rows are not built yet, so no figure here is from the model. Rows that are
 | Routing and DRC violations of the logic | 0 | 0 | | | `flow` | met |
 | Model rows (bandwidth, peaking, jitter, relock, cold lock), model agreement, logic bench | | | | | | not built, pending |
 
-At ff the closed loop has no figure because its operating point fails (see `signoff/pending`). At tt the
+At ff the closed loop has no figure because its operating point fails (see `signoff/pending`). At ss the
+bench prints locked 1, but the loop is not locked: in the clean-clone CI run of commit ae0799c its ten window
+errors sit at +24.8 to +25.8 ps and still drift, with vctrl at 0.63 V. The lock test bounds only the drift
+between cycles, not the error itself. At tt the
 loop settles at vctrl 0.52 V, above the 0.30 to 0.50 V lock window, although the ring bench puts 4.0 GHz
 at 0.41 V for the same code. The cause has not been isolated. The injected ring's
 periods follow the level of the reference (249.8 ps while it is high, 251.0 ps while it is low, and 241.5 ps
