@@ -49,6 +49,17 @@ def read_subcircuits(path):
     return subcircuits
 
 
+def junctions(words):
+    # the kit's cards carry no junction section, so areas come from nfin as in the xschem device symbols
+    nfin = [word.split("=", 1)[1] for word in words if word.lower().startswith("nfin=")]
+    if len(nfin) != 1:
+        raise SystemExit(f"kitcells: no single nfin in {' '.join(words)}")
+    fins = int(nfin[0])
+    area = f"{fins * 918e-18:.4g}"
+    perimeter = f"{fins * 27e-9 + 68e-9:.4g}"
+    return [f"asej={area}", f"adej={area}", f"psej={perimeter}", f"pdej={perimeter}"]
+
+
 def convert(line):
     # layout fields ($X, $Y, $w, $layer and the like) mean nothing to ngspice
     words = [word for word in line.split() if not word.startswith("$")]
@@ -56,6 +67,7 @@ def convert(line):
     if first == "m":
         words[0] = "N" + words[0][1:]
         words = [word for word in words if not re.match(r"(?i)w=", word)]
+        words += junctions(words)
     elif first == "c":
         words[3] = "{" + words[3] + "*cscale}"
     elif first == "r":

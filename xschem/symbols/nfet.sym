@@ -1,7 +1,7 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=nmos
-format="@name @pinlist @model l=@l nfin=@nfin"
+format="@name @pinlist @model l=@l nfin=@nfin asej='@nfin *918e-18' adej='@nfin *918e-18' psej='@nfin *27e-9+68e-9' pdej='@nfin *27e-9+68e-9'"
 template="name=N1 model=nmos_rvt l=20n nfin=2"}
 V {}
 S {}
