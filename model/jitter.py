@@ -381,13 +381,16 @@ def impulse_sensitivity(edges, plan, t_ref, injected=0.0, split=None, charge=KIC
             samples.append({"node": kick["node"], "phase": float(phase), "h": (after - before) / charge})
         carried[period] = (first_mean, after)
 
-    # injection replaces the ring's edge only in part: the share alpha of the shift at the end
-    # of a period that is still there after the next injection
+    # injection replaces the ring's edge only in part: alpha is the share of the shift at the end
+    # of a period that is still there after the next injection, fitted with an offset because
+    # the baseline periods may still carry some of the start-up
     pairs = [(carried[p][1], carried[p + 1][0]) for p in periods if p + 1 in carried]
-    if not pairs:
-        raise EstimateError("no pair of kicked periods for the injection's carried share")
+    if len(pairs) < 3:
+        raise EstimateError("too few pairs of kicked periods for the injection's carried share")
     end, start = np.array(pairs).T
-    alpha = float(np.sum(end * start) / np.sum(end * end))
+    if np.ptp(end) <= 0:
+        raise EstimateError("kicked periods end with equal shifts")
+    alpha = float(np.polyfit(end, start, 1)[0])
     return samples, floor, alpha
 
 
@@ -589,7 +592,7 @@ def oscillator_output(f, rate, g, alpha, n, t_ref, aliases=None):
 
 def phase_noise(timing, f0):
     """L(f) in dBc/Hz from a one-sided timing density."""
-    return 10 * np.log10((2 * np.pi * f0) ** 2 * timing / 2)
+    return 10 * np.log10(np.maximum((2 * np.pi * f0) ** 2 * timing / 2, 1e-30))
 
 
 def integrated_jitter(f, level_dbc, f0, band=BAND):

@@ -19,7 +19,7 @@ def known_sensitivity(phase):
     return 5e3 * np.sin(2 * np.pi * phase) + 1.5e3 * np.cos(4 * np.pi * phase) + 0.4e3
 
 
-def synthetic_edges(plan, alpha=0.0, drop=None):
+def synthetic_edges(plan, alpha=0.0, drop=None, offset=0.0):
     """Crossings of an injected ring whose kicks shift every later edge of their period by h * charge."""
     periods = max(kick["period"] for kick in plan) + 2
     edges = {node: ([], []) for node in jitter.RING_NODES}
@@ -37,7 +37,7 @@ def synthetic_edges(plan, alpha=0.0, drop=None):
                     continue
                 edges[node][0].append(t + shift)
                 edges[node][1].append(1 if k % 2 == 0 else -1)
-        carried = alpha * (carried + sum(step for _, step in steps))
+        carried = alpha * (carried + sum(step for _, step in steps)) + (offset if kicks else 0.0)
     return {node: (np.array(times), np.array(directions)) for node, (times, directions) in edges.items()}
 
 
@@ -73,8 +73,9 @@ def test_isf_phases_cover_each_node():
 
 def test_isf_carried_share():
     plan = jitter.kick_plan(T_REF)
-    samples, _, alpha = jitter.impulse_sensitivity(synthetic_edges(plan, alpha=0.3), plan, T_REF, INJECTED, SPLIT)
-    assert alpha == pytest.approx(0.3, abs=0.01)
+    edges = synthetic_edges(plan, alpha=-0.35, offset=1e-12)
+    samples, _, alpha = jitter.impulse_sensitivity(edges, plan, T_REF, INJECTED, SPLIT)
+    assert alpha == pytest.approx(-0.35, abs=0.01)
     for sample in samples:
         assert sample["h"] == pytest.approx(known_sensitivity(sample["phase"]), rel=0.02, abs=20.0)
 
