@@ -394,6 +394,16 @@ def impulse_sensitivity(edges, plan, t_ref, injected=0.0, split=None, charge=KIC
     return samples, floor, alpha
 
 
+def isf_moments(samples):
+    """rms and mean over the cycle of each node's timing sensitivity (s/C)."""
+    phases = (np.arange(200) + 0.5) / 200
+    result = {}
+    for node in RING_NODES:
+        values = node_sensitivity(samples, node, phases)
+        result[node] = (float(np.sqrt(np.mean(values ** 2))), float(np.mean(values)))
+    return result
+
+
 def node_sensitivity(samples, node, phases):
     """Periodic linear interpolation of one node's kick samples at the given phases."""
     points = sorted((s["phase"], s["h"]) for s in samples if s["node"] == node)
@@ -798,7 +808,7 @@ def estimate(env, folder, g, n=16, f_ref=250e6, code=None, vctrl=None, pulse=PUL
         "code": code, "vctrl": vctrl, "g": g, "n": n, "f_out": f0,
         "alpha": alpha, "floor_ps": floor * 1e12,
         "kvco_hz_per_v": gain["kvco"], "kcurrent_hz_per_a": gain["kcurrent"], "icp_a": parts["icp"], "pulse_s": pulse,
-        "isf": samples, "reference_stages": parts["stages"],
+        "isf": samples, "isf_moments": isf_moments(samples), "reference_stages": parts["stages"],
         "offsets": parts["offsets"], "spectra": parts["spectra"], "total": parts["total"],
         "free_running_ring": parts["free"],
         "cpu_s": bench.cpu,
@@ -839,6 +849,8 @@ def report(result):
              f"Icp {result['icp_a'] * 1e6:.1f} uA, pulse {result['pulse_s'] * 1e12:.0f} ps",
              f"jitter: {len(result['isf'])} kicks, baseline spread {result['floor_ps']:.3f} ps, "
              f"share kept through injection {result['alpha']:+.3f}"]
+    lines.append("jitter: isf rms and mean (ps/fC) " + ", ".join(
+        f"{node} {rms * 1e-3:.2f} {mean * 1e-3:+.2f}" for node, (rms, mean) in result["isf_moments"].items()))
     for name, value in result["sources"].items():
         lines.append(f"jitter: {name} {value:.3f} ps rms")
     lines.append(f"jitter: cpu {result['cpu_s']:.0f} s of ngspice")

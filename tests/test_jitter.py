@@ -192,3 +192,12 @@ def test_missing_or_garbled_wave_fails(tmp_path):
     (tmp_path / "names.txt").write_text("time v(ph1)\n0 0.1\n1e-12 0.2\n2e-12 0.3\n")
     with pytest.raises(jitter.EstimateError):
         jitter.read_table(tmp_path / "names.txt", ["ph1", "ph2"])
+
+
+def test_isf_moments_of_known_kicks():
+    plan = jitter.kick_plan(T_REF)
+    samples, _, _ = jitter.impulse_sensitivity(synthetic_edges(plan), plan, T_REF, INJECTED, SPLIT)
+    rms = math.sqrt(5e3 ** 2 / 2 + 1.5e3 ** 2 / 2 + 0.4e3 ** 2)
+    for node, (node_rms, node_mean) in jitter.isf_moments(samples).items():
+        assert node_mean == pytest.approx(0.4e3, rel=0.02)
+        assert node_rms == pytest.approx(rms, rel=0.06)
