@@ -3,45 +3,87 @@ module mdll_ctrl (
   input  logic       rst_n,
   input  logic       sub,
   input  logic       bypass,
-  input  logic       preset_load,
-  input  logic [7:0] preset_code,
+  input  logic       div_clr,
+  input  logic       reg_we,
+  input  logic [2:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  output logic [7:0] reg_rdata,
   output logic [7:0] code,
+  output logic [4:0] n,
   output logic       cp_en,
   output logic       preset,
   output logic       inj_en,
   output logic       cmp_clr,
   output logic       div_rst,
+  output logic       pfd_rst,
+  output logic       lock,
+  output logic       lol,
   output logic       fail,
-  output logic       done
+  output logic       standby
 );
 
   localparam int DivResetCycles = 4;
   localparam int PresetCycles   = 2;
   localparam int Window         = 8;
+  localparam int SyncCycles     = 2;
+  localparam int WindowEnd      = Window + SyncCycles;
   localparam int SkipWindows    = 2;
   localparam int MaxWindows     = 40;
   localparam int MaxReversals   = 7;
   localparam int MaxBypass      = 4;
   localparam int MaxClampPushes = 2;
+  localparam int LockWindows    = 4;
+  localparam int WakeIgnore     = 20;
+  localparam int StepIgnore     = 5;
 
   localparam logic [11:0] StartWord = 12'h800;
   localparam logic [10:0] StartStep = 11'h400;
+  localparam logic [11:0] Band      = 12'h010;
+
+  localparam logic [2:0] AddrDivide   = 3'd0;
+  localparam logic [2:0] AddrMode     = 3'd1;
+  localparam logic [2:0] AddrPreset   = 3'd2;
+  localparam logic [2:0] AddrStandby  = 3'd3;
+  localparam logic [2:0] AddrStatus   = 3'd4;
+  localparam logic [2:0] AddrCode     = 3'd5;
+  localparam logic [2:0] AddrFraction = 3'd6;
 
   typedef enum logic [2:0] {
     StateReset,
     StatePreset,
     StateSearch,
-    StateFrozen,
-    StateFailed
+    StateSettle,
+    StateTrack,
+    StateStandby,
+    StateWake,
+    StateFail
   } state_t;
 
   state_t      state;
+  state_t      next_state;
   logic [1:0]  hold;
-  logic        load;
   logic [3:0]  phase;
   logic [1:0]  skip;
+  logic [4:0]  ignore;
 
+  // registers
+  logic [4:0]  divide;
+  logic        mode_preset;
+  logic        mode_track;
+  logic [7:0]  preset_code;
+  logic        standby_request;
+  logic        refused;
+
+  // comparator and divider inputs
+  logic        sub_meta, sub_sync;
+  logic        bypass_meta, bypass_sync;
+  logic        clr_toggle;
+  logic        clr_meta, clr_sync, clr_last;
+  logic        divider_seen;
+
+  // search
   logic [11:0] word;
+  logic [3:0]  fraction;
   logic [10:0] step;
   logic        last_sub;
   logic        have_sub;
@@ -50,8 +92,15 @@ module mdll_ctrl (
   logic [2:0]  bypasses;
   logic [1:0]  clamp_pushes;
 
+  // tracking
+  logic        fired;
+  logic        fired_sub;
+  logic [1:0]  bypass_run;
+
+  logic        window_run;
   logic        window_end;
   logic        decide;
+  logic        track_decide;
   logic        reversal;
   logic        least_step;
   logic [10:0] next_step;
@@ -61,103 +110,193 @@ module mdll_ctrl (
   logic        pushes_clamp;
   logic        settle;
   logic        give_up;
+  logic        persists;
+  logic        band_step;
+  logic [12:0] band_raised;
+  logic [12:0] band_lowered;
 
-  assign code = word[11:4];
+  assign code     = word[11:4];
+  assign fraction = word[3:0];
+  assign n    = divide;
 
-  // decision at the end of each window
-  // A window is one cycle of cmp_clr and then Window cycles of integration.
-  // sub and bypass are taken at the edge that ends the last integration cycle,
-  // the same edge that raises cmp_clr, so a decision takes Window + 1 cycles.
-  assign window_end = phase == 4'(Window);
-  assign decide     = state == StateSearch && window_end && skip == 2'd0;
+  // two-flop synchronisers
+  // sub and bypass come from the comparator's Schmitt latches and the divider's clr from the
+  // ring, none of them timed to clk.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) {sub_sync, sub_meta, bypass_sync, bypass_meta} <= '0;
+    else        {sub_sync, sub_meta, bypass_sync, bypass_meta} <= {sub_meta, sub, bypass_meta, bypass};
 
-  assign reversal   = have_sub && sub != last_sub;
+  // clr pulses once a reference cycle while the divider counts ring edges, and it follows fb.
+  // A toggle carries it across, so no pulse is lost however narrow it is.
+  always_ff @(posedge div_clr or negedge rst_n)
+    if (!rst_n) clr_toggle <= 1'b0;
+    else        clr_toggle <= ~clr_toggle;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) {clr_last, clr_sync, clr_meta} <= '0;
+    else        {clr_last, clr_sync, clr_meta} <= {clr_sync, clr_meta, clr_toggle};
+
+  assign divider_seen = clr_sync != clr_last;
+
+  // register block
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      divide          <= 5'd16;
+      mode_preset     <= 1'b0;
+      mode_track      <= 1'b1;
+      preset_code     <= 8'h80;
+      standby_request <= 1'b0;
+      refused         <= 1'b0;
+    end else if (reg_we)
+      case (reg_addr)
+        AddrDivide:
+          if (reg_wdata >= 8'd8 && reg_wdata <= 8'd16) divide <= reg_wdata[4:0];
+          else                                          refused <= 1'b1;
+        AddrMode:    {mode_track, mode_preset} <= reg_wdata[1:0];
+        AddrPreset:  preset_code <= reg_wdata;
+        AddrStandby: standby_request <= reg_wdata[0];
+        AddrStatus:  if (reg_wdata[3]) refused <= 1'b0;
+        default: ;
+      endcase
+
+  always_comb
+    case (reg_addr)
+      AddrDivide:   reg_rdata = {3'b000, divide};
+      AddrMode:     reg_rdata = {6'b0, mode_track, mode_preset};
+      AddrPreset:   reg_rdata = preset_code;
+      AddrStandby:  reg_rdata = {7'b0, standby_request};
+      AddrStatus:   reg_rdata = {3'b000, standby, refused, fail, lol, lock};
+      AddrCode:     reg_rdata = code;
+      AddrFraction: reg_rdata = {4'b0000, fraction};
+      default:      reg_rdata = 8'h00;
+    endcase
+
+  // decision windows
+  // One cycle of cmp_clr, Window cycles of integration, then SyncCycles while the comparator's
+  // last level passes the synchronisers. The decision is taken on the edge that raises cmp_clr
+  // again, so the new code is in place for the whole of the next window.
+  assign window_run   = (state == StateSearch || (state == StateTrack && !standby_request)) &&
+                        ignore == 5'd0;
+  assign window_end   = phase == 4'(WindowEnd);
+  assign decide       = state == StateSearch && window_run && window_end && skip == 2'd0;
+  assign track_decide = state == StateTrack && window_run && window_end;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      phase   <= '0;
+      cmp_clr <= 1'b1;
+      skip    <= 2'(SkipWindows);
+    end else if (window_run) begin
+      phase   <= window_end ? '0 : phase + 4'd1;
+      cmp_clr <= window_end;
+      if (window_end && skip != 2'd0)
+        skip <= skip - 2'd1;
+    end else begin
+      phase   <= '0;
+      cmp_clr <= 1'b1;
+    end
+
+  // search step
+  assign reversal   = have_sub && sub_sync != last_sub;
   assign least_step = step == 11'd1;
   assign next_step  = reversal && !least_step ? step >> 1 : step;
 
   // saturating update
-  assign raised  = {1'b0, word} + {2'b00, next_step};
-  assign lowered = {1'b0, word} - {2'b00, next_step};
-  assign next_word = sub ? (lowered[12] ? 12'h000 : lowered[11:0])
-                         : (raised[12]  ? 12'hfff : raised[11:0]);
+  assign raised    = {1'b0, word} + {2'b00, next_step};
+  assign lowered   = {1'b0, word} - {2'b00, next_step};
+  assign next_word = sub_sync ? (lowered[12] ? 12'h000 : lowered[11:0])
+                              : (raised[12]  ? 12'hfff : raised[11:0]);
 
-  assign pushes_clamp = sub ? word == 12'h000 : word == 12'hfff;
+  assign pushes_clamp = sub_sync ? word == 12'h000 : word == 12'hfff;
 
-  // freeze rules
-  assign settle = bypass ? bypasses == 3'(MaxBypass - 1)
-                         : reversal && least_step && reversals == 3'(MaxReversals - 1);
+  // freeze and fail rules
+  assign settle  = bypass_sync ? bypasses == 3'(MaxBypass - 1)
+                               : reversal && least_step && reversals == 3'(MaxReversals - 1);
   assign give_up = !settle &&
-                   ((!bypass && pushes_clamp && clamp_pushes == 2'(MaxClampPushes - 1)) ||
+                   ((!bypass_sync && pushes_clamp && clamp_pushes == 2'(MaxClampPushes - 1)) ||
                     windows == 6'(MaxWindows - 1));
 
-  // sequencer and registered outputs
+  // band tracking
+  assign persists     = !bypass_sync && fired && sub_sync == fired_sub;
+  assign band_step    = track_decide && persists && mode_track;
+  assign band_raised  = {1'b0, word} + {1'b0, Band};
+  assign band_lowered = {1'b0, word} - {1'b0, Band};
+
+  // sequencer
+  always_comb begin
+    next_state = state;
+    case (state)
+      StateReset:
+        if (hold == 2'(DivResetCycles - 1) && mode_preset) next_state = StatePreset;
+        else if (hold == 2'(DivResetCycles - 1))           next_state = StateSearch;
+      StatePreset:
+        if (hold == 2'(PresetCycles - 1)) next_state = StateSettle;
+      StateSearch:
+        if (decide && settle)       next_state = StateSettle;
+        else if (decide && give_up) next_state = StateFail;
+      StateSettle:
+        next_state = StateTrack;
+      StateTrack:
+        if (standby_request) next_state = StateStandby;
+      StateStandby:
+        if (!standby_request) next_state = StateWake;
+      StateWake:
+        if (standby_request)   next_state = StateStandby;
+        else if (divider_seen) next_state = StateTrack;
+      default: ;
+    endcase
+  end
+
+  // Every output is decoded from the next state, so each one has a value in every state. The
+  // pump waits one cycle in StateSettle after the last code move.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state   <= StateReset;
       hold    <= '0;
-      load    <= 1'b0;
-      phase   <= '0;
-      skip    <= 2'(SkipWindows);
       div_rst <= 1'b1;
+      pfd_rst <= 1'b1;
       inj_en  <= 1'b1;
       preset  <= 1'b1;
       cp_en   <= 1'b0;
-      cmp_clr <= 1'b1;
-      done    <= 1'b0;
       fail    <= 1'b0;
+      standby <= 1'b0;
     end else begin
-      // window timing, running once the divider is released
-      if (state != StateReset) begin
-        phase   <= window_end ? '0 : phase + 4'd1;
-        cmp_clr <= window_end;
-        if (window_end && skip != 2'd0)
-          skip <= skip - 2'd1;
-      end
-
-      case (state)
-        StateReset: begin
-          hold <= hold + 2'd1;
-          if (hold == 2'd0)
-            load <= preset_load;
-          if (hold == 2'(DivResetCycles - 1)) begin
-            hold    <= '0;
-            div_rst <= 1'b0;
-            if (load) state <= StatePreset;
-            else      state <= StateSearch;
-          end
-        end
-
-        StatePreset: begin
-          hold <= hold + 2'd1;
-          if (hold == 2'(PresetCycles - 1)) begin
-            state  <= StateFrozen;
-            preset <= 1'b0;
-            cp_en  <= 1'b1;
-            done   <= 1'b1;
-          end
-        end
-
-        StateSearch:
-          if (decide) begin
-            if (settle) begin
-              state  <= StateFrozen;
-              preset <= 1'b0;
-              cp_en  <= 1'b1;
-              done   <= 1'b1;
-            end else if (give_up) begin
-              state <= StateFailed;
-              fail  <= 1'b1;
-            end
-          end
-
-        default: ;
-      endcase
+      state   <= next_state;
+      hold    <= next_state == state ? hold + 2'd1 : 2'd0;
+      div_rst <= next_state == StateReset;
+      pfd_rst <= next_state == StateReset || next_state == StateStandby;
+      inj_en  <= next_state != StateStandby;
+      preset  <= next_state == StateReset || next_state == StatePreset || next_state == StateSearch ||
+                 next_state == StateSettle || next_state == StateFail;
+      cp_en   <= next_state == StateTrack;
+      fail    <= next_state == StateFail;
+      standby <= next_state == StateStandby;
     end
 
-  // search registers
+  // SUB is not counted while the loop settles after the pump starts, a wake or a band step
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)                  ignore <= '0;
+    else if (state == StateSettle)  ignore <= 5'(WakeIgnore);
+    else if (state == StateStandby) ignore <= 5'(WakeIgnore);
+    else if (band_step)             ignore <= 5'(StepIgnore);
+    else if (ignore != 5'd0)        ignore <= ignore - 5'd1;
+
+  // code word
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      word <= StartWord;
+    else if (state == StateReset && next_state == StatePreset)
+      word <= {preset_code, 4'b1000};
+    else if (decide && !bypass_sync)
+      word <= next_word;
+    else if (band_step && sub_sync)
+      word <= band_lowered[12] ? 12'h000 : band_lowered[11:0];
+    else if (band_step)
+      word <= band_raised[12] ? 12'hfff : band_raised[11:0];
+
+  // search counters
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      word         <= StartWord;
       step         <= StartStep;
       last_sub     <= 1'b0;
       have_sub     <= 1'b0;
@@ -165,20 +304,49 @@ module mdll_ctrl (
       reversals    <= '0;
       bypasses     <= '0;
       clamp_pushes <= '0;
-    end else if (state == StateReset && hold == 2'd0 && preset_load) begin
-      word <= {preset_code, 4'b1000};
     end else if (decide) begin
-      windows <= windows + 6'd1;
-      if (bypass) begin
+      windows      <= windows + 6'd1;
+      clamp_pushes <= !bypass_sync && pushes_clamp ? clamp_pushes + 2'd1 : 2'd0;
+      if (bypass_sync) begin
         bypasses <= bypasses + 3'd1;
       end else begin
-        word         <= next_word;
-        step         <= next_step;
-        last_sub     <= sub;
-        have_sub     <= 1'b1;
-        clamp_pushes <= pushes_clamp ? clamp_pushes + 2'd1 : 2'd0;
+        step     <= next_step;
+        last_sub <= sub_sync;
+        have_sub <= 1'b1;
         if (reversal && least_step)
           reversals <= reversals + 3'd1;
+      end
+    end
+
+  // lock and loss of lock
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      lock       <= 1'b0;
+      lol        <= 1'b0;
+      fired      <= 1'b0;
+      fired_sub  <= 1'b0;
+      bypass_run <= '0;
+    end else begin
+      if (reg_we && reg_addr == AddrStatus && reg_wdata[1])
+        lol <= 1'b0;
+
+      if (next_state != StateTrack) begin
+        lock       <= 1'b0;
+        fired      <= 1'b0;
+        bypass_run <= '0;
+      end else if (track_decide && bypass_sync) begin
+        fired <= 1'b0;
+        if (bypass_run == 2'(LockWindows - 1)) lock <= 1'b1;
+        else                                   bypass_run <= bypass_run + 2'd1;
+      end else if (track_decide && persists) begin
+        fired      <= 1'b0;
+        bypass_run <= '0;
+        lock       <= 1'b0;
+        if (lock) lol <= 1'b1;
+      end else if (track_decide) begin
+        fired      <= 1'b1;
+        fired_sub  <= sub_sync;
+        bypass_run <= '0;
       end
     end
 
