@@ -6,14 +6,20 @@ module mdll_ctrl_cosim #(
   parameter bit       PresetLoad = 1'b0,
   parameter bit [7:0] PresetCode = 8'h00
 ) (
-  input  logic [0:3]  in,
-  output logic [0:12] out
+  input  logic [0:4]  in,
+  output logic [0:13] out
 );
 
   logic       preset_load = PresetLoad;
   logic [7:0] preset_code = PresetCode;
+  logic       reg_we;
+  logic [2:0] reg_addr;
+  logic [7:0] reg_wdata;
+  logic [7:0] reg_rdata;
   logic [7:0] code;
-  logic       cp_en, preset, inj_en, cmp_clr, div_rst, fail, done;
+  logic [4:0] n;
+  logic       cp_en, preset, inj_en, cmp_clr, div_rst, pfd_rst, lock, lol, fail, standby;
+  logic [1:0] writes;
 
   // plusargs in sim_args take over from the compiled parameters
   initial begin
@@ -21,38 +27,65 @@ module mdll_ctrl_cosim #(
     void'($value$plusargs("preset_code=%d", preset_code));
   end
 
+  // register writes on the first three edges after reset, inside the four cycles of divider
+  // reset, so the sequencer starts with them: N = 16, the preset code, and the mode
+  always_ff @(posedge in[0] or negedge in[1])
+    if (!in[1])              writes <= 2'd0;
+    else if (writes != 2'd3) writes <= writes + 2'd1;
+
+  always_comb begin
+    reg_we = writes != 2'd3;
+    case (writes)
+      2'd0:    {reg_addr, reg_wdata} = {3'd0, 8'd16};
+      2'd1:    {reg_addr, reg_wdata} = {3'd2, preset_code};
+      default: {reg_addr, reg_wdata} = {3'd1, 6'b0, 1'b1, preset_load};
+    endcase
+  end
+
   mdll_ctrl ctrl (
-    .clk         (in[0]),
-    .rst_n       (in[1]),
-    .sub         (in[2]),
-    .bypass      (in[3]),
-    .preset_load,
-    .preset_code,
+    .clk     (in[0]),
+    .rst_n   (in[1]),
+    .sub     (in[2]),
+    .bypass  (in[3]),
+    .div_clr (in[4]),
+    .reg_we,
+    .reg_addr,
+    .reg_wdata,
+    .reg_rdata,
     .code,
+    .n,
     .cp_en,
     .preset,
     .inj_en,
     .cmp_clr,
     .div_rst,
+    .pfd_rst,
+    .lock,
+    .lol,
     .fail,
-    .done
+    .standby
   );
 
   // every output passes one kit inverter on the analog side
   assign out = ~{code[0], code[1], code[2], code[3], code[4], code[5], code[6], code[7],
-                 cp_en, preset, inj_en, cmp_clr, div_rst};
+                 cp_en, preset, inj_en, cmp_clr, div_rst, pfd_rst};
 
   // search trace for the acquisition run
   // flushed at once, so a long run shows its progress in the log
   always @(posedge in[0])
     if (ctrl.decide) begin
       $display("mdll_ctrl: decision at %0t ps, word %03h, sub %0d, bypass %0d", $time, ctrl.word,
-               in[2], in[3]);
+               ctrl.sub_sync, ctrl.bypass_sync);
       $fflush;
     end
 
-  always @(posedge done) begin
-    $display("mdll_ctrl: done at %0t ps, code %02h", $time, code);
+  always @(posedge cp_en) begin
+    $display("mdll_ctrl: pump on at %0t ps, code %02h", $time, code);
+    $fflush;
+  end
+
+  always @(posedge lock) begin
+    $display("mdll_ctrl: lock at %0t ps, code %02h", $time, code);
     $fflush;
   end
 

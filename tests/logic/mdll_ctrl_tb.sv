@@ -49,11 +49,14 @@ module mdll_ctrl_tb;
   int cycle = 0;
   always @(posedge clk) cycle <= cycle + 1;
 
+  int passed = 0;
+  int failed = 0;
+
   // a hung sequence fails the run instead of stopping it
   always @(posedge clk)
     if (cycle > WatchdogCycles) begin
       $display("watchdog: no end after %0d cycles", cycle);
-      $display("0 passed, 1 failed");
+      $display("%0d passed, %0d failed", passed, failed + 1);
       running = 1'b0;
       $stop(0);
     end
@@ -161,12 +164,12 @@ module mdll_ctrl_tb;
 
   always @(negedge clk)
     if (reset_seen && any_unknown()) begin
-      if (!unknown_seen) $display("  unknown output at cycle %0d", cycle);
+      if (!unknown_seen)
+        $display("  unknown output at cycle %0d: rdata %b code %b n %b, %b%b%b%b%b%b%b%b%b%b", cycle,
+                 reg_rdata, code, n, cp_en, preset, inj_en, cmp_clr, div_rst, pfd_rst, lock, lol, fail,
+                 standby);
       unknown_seen = 1'b1;
     end
-
-  int passed = 0;
-  int failed = 0;
 
   task automatic report(input string name, input logic ok);
     $display("case %s: %s", name, ok === 1'b1 ? "pass" : "fail");
@@ -296,7 +299,8 @@ module mdll_ctrl_tb;
     model_on = 1'b0;
     forced_sub = 1'bx;
     reg_we = 1'bx;
-    reg_addr = 3'bxxx;
+    // the read port is combinational, so its address is the one input kept known
+    reg_addr = AddrStatus;
     reg_wdata = 8'hxx;
     target = 0.0;
     ramp = 0.0;
