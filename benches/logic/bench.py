@@ -1,0 +1,70 @@
+import re
+import subprocess
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+from cocotb_tools.runner import get_runner
+
+ROOT = Path(__file__).resolve().parents[2]
+HERE = Path(__file__).resolve().parent
+CORNERS = ("tt", "ss", "ff")
+
+
+def model_cases(build):
+    """Runs the cocotb cases and returns {name: passed}."""
+    runner = get_runner("icarus")
+    runner.build(sources=[ROOT / "rtl/mdll_ctrl.sv"], hdl_toplevel="mdll_ctrl", build_dir=build,
+                 timescale=("1ps", "1ps"), always=True, log_file=build / "build.log")
+    results = build / "results.xml"
+    results.unlink(missing_ok=True)
+    runner.test(test_module="test_mdll_ctrl", hdl_toplevel="mdll_ctrl", build_dir=build, test_dir=build,
+                results_xml=str(results), seed=1, log_file=build / "test.log",
+                extra_env={"PYTHONPATH": f"{HERE}:{ROOT}"})
+    if not results.is_file():
+        raise RuntimeError(f"cocotb wrote no {results}")
+    cases = {}
+    for case in ElementTree.parse(results).iter("testcase"):
+        cases[case.get("name")] = not any(child.tag in ("failure", "error") for child in case)
+    return cases
+
+
+def icarus_test():
+    """Runs the port-level Icarus test of the RTL and returns {name: passed}."""
+    run = subprocess.run(["bash", str(ROOT / "tests/logic/run.sh")], capture_output=True, text=True)
+    cases = {}
+    for line in run.stdout.splitlines():
+        match = re.fullmatch(r"case (\w+): (pass|fail)", line)
+        if match:
+            cases["icarus_" + match.group(1)] = match.group(2) == "pass"
+    if not re.search(r"^\d+ passed, \d+ failed$", run.stdout, re.MULTILINE):
+        sys.stderr.write(run.stdout[-3000:] + run.stderr[-3000:])
+        raise RuntimeError("the Icarus logic test gave no result")
+    return cases
+
+
+def main():
+    build = ROOT / "build/logic"
+    build.mkdir(parents=True, exist_ok=True)
+    expected = [name for name in re.findall(r"^async def (\w+)\(dut\):", (HERE / "test_mdll_ctrl.py").read_text(),
+                                             re.MULTILINE)]
+
+    cases = icarus_test()
+    model = model_cases(build)
+    missing = sorted(set(expected) - set(model))
+    if missing:
+        raise RuntimeError("cocotb ran no result for " + ", ".join(missing))
+    cases.update(model)
+
+    for name, passed in cases.items():
+        print(f"case {name}: {'pass' if passed else 'fail'}")
+    absent = [corner for corner in CORNERS if not (ROOT / f"tests/cases/model_{corner}.json").is_file()]
+    if absent:
+        print("missing model parameters: " + ", ".join(f"tests/cases/model_{corner}.json" for corner in absent))
+    print(f"failures = {sum(not passed for passed in cases.values())}")
+    if absent:
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
