@@ -39,8 +39,8 @@ acquire: setup netlists
 loop-behavioural: setup
 	$(PYTHON) benches/loop_behavioural.py $(BUILD)/loop_behavioural
 
-logic:
-	bash tests/logic/run.sh
+logic: setup
+	signoff sim $(CONFIG) logic
 
 corners: setup netlists
 	signoff run $(CONFIG)

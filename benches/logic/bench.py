@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 import sys
@@ -11,14 +12,14 @@ HERE = Path(__file__).resolve().parent
 CORNERS = ("tt", "ss", "ff")
 
 
-def model_cases(build):
-    """Runs the cocotb cases and returns {name: passed}."""
+def model_cases(build, only=None):
+    """Runs the cocotb cases, or those named in only, and returns {name: passed}."""
     runner = get_runner("icarus")
     runner.build(sources=[ROOT / "rtl/mdll_ctrl.sv"], hdl_toplevel="mdll_ctrl", build_dir=build,
                  timescale=("1ps", "1ps"), always=True, log_file=build / "build.log")
     results = build / "results.xml"
     results.unlink(missing_ok=True)
-    runner.test(test_module="test_mdll_ctrl", hdl_toplevel="mdll_ctrl", build_dir=build, test_dir=build,
+    runner.test(test_module="test_mdll_ctrl", hdl_toplevel="mdll_ctrl", build_dir=build, test_dir=build, testcase=only,
                 results_xml=str(results), seed=1, log_file=build / "test.log",
                 extra_env={"PYTHONPATH": f"{HERE}:{ROOT}"})
     if not results.is_file():
@@ -44,11 +45,17 @@ def icarus_test():
 
 
 def main():
-    build = ROOT / "build/logic"
+    build = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic")).resolve()
     build.mkdir(parents=True, exist_ok=True)
-    expected = [name for name in re.findall(r"^async def (\w+)\(dut\):", (HERE / "test_mdll_ctrl.py").read_text(),
-                                             re.MULTILINE)]
 
+    # named cases run alone while working, and give no figure
+    only = sys.argv[1:]
+    if only:
+        for name, passed in model_cases(build, only).items():
+            print(f"case {name}: {'pass' if passed else 'fail'}")
+        return
+
+    expected = re.findall(r"^async def (\w+)\(dut\):", (HERE / "test_mdll_ctrl.py").read_text(), re.MULTILINE)
     cases = icarus_test()
     model = model_cases(build)
     missing = sorted(set(expected) - set(model))
@@ -58,9 +65,10 @@ def main():
 
     for name, passed in cases.items():
         print(f"case {name}: {'pass' if passed else 'fail'}")
-    absent = [corner for corner in CORNERS if not (ROOT / f"tests/cases/model_{corner}.json").is_file()]
+    absent = [path for path in ["model/loop.py"] + [f"tests/cases/model_{corner}.json" for corner in CORNERS]
+              if not (ROOT / path).is_file()]
     if absent:
-        print("missing model parameters: " + ", ".join(f"tests/cases/model_{corner}.json" for corner in absent))
+        print("missing: " + ", ".join(absent))
     print(f"failures = {sum(not passed for passed in cases.values())}")
     if absent:
         sys.exit(1)

@@ -28,7 +28,7 @@ def parameters(corner="tt"):
 
 def loop_model(params, n):
     from model.loop import Loop
-    return loop_model(params, n)
+    return Loop(params, n=n)
 
 
 class Bench:
@@ -237,10 +237,10 @@ async def standby_case(dut, change):
     pump = await bench.until("cp_en", 1, 40)
     bench.check(pump is not None and bench.first_clr is not None and bench.cycle - 1 > bench.first_clr,
                 "pump not enabled one cycle after the first clr")
+    waited = await bench.relock(400)
     rows = [row for row in bench.trace if row["cycle"] >= wake]
     cleared = next((k for k, row in enumerate(rows) if not row["cmp_clr"]), None)
     bench.check(cleared is not None and cleared >= WAKE_IGNORE, "SUB counted within 20 cycles of the wake")
-    waited = await bench.relock(400)
     dut._log.info("relock after %s cycles from the wake, code %#04x to %#04x", waited, code, int(dut.code.value))
     bench.check(abs(int(dut.code.value) - code) <= 2, "code moved by more than two bands")
     bench.finish()
