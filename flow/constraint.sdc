@@ -11,17 +11,26 @@ set_clock_transition 20 [get_clocks clk]
 # divider clear, one pulse a reference cycle from the ring side
 create_clock -name divider -period $period [get_ports div_clr]
 set_clock_transition 20 [get_clocks divider]
-set_clock_groups -asynchronous -group [get_clocks clk] -group [get_clocks divider]
+
+# sub and bypass come from the comparator's latches and enter through two-flop synchronisers,
+# so they are timed from a virtual clock of their own that is asynchronous to clk
+create_clock -name comparator -period $period
+set_clock_groups -asynchronous -group [get_clocks clk] -group [get_clocks divider] \
+  -group [get_clocks comparator]
 
 # inputs
 # rst_n keeps its input delay like the other inputs, so recovery and removal are timed. The block
 # has no reset synchronizer, so rst_n must be released by logic clocked from clk.
 set inputs [all_inputs -no_clocks]
-set_input_delay $io_delay -clock clk $inputs
+set clocked_inputs {}
+foreach port $inputs {
+  if {[get_full_name $port] ni {sub bypass}} {
+    lappend clocked_inputs $port
+  }
+}
+set_input_delay $io_delay -clock clk $clocked_inputs
+set_input_delay 0 -clock comparator [get_ports {sub bypass}]
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y $inputs
-
-# sub and bypass come from the comparator's latches and enter through two-flop synchronisers
-set_false_path -from [get_ports {sub bypass}]
 
 # outputs
 set_output_delay $io_delay -clock clk [all_outputs]
