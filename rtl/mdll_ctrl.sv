@@ -48,13 +48,15 @@ module mdll_ctrl (
   localparam logic [2:0] AddrCode     = 3'd5;
   localparam logic [2:0] AddrFraction = 3'd6;
 
-  typedef enum logic [2:0] {
+  typedef enum logic [3:0] {
     StateReset,
     StatePreset,
     StateSearch,
     StateSettle,
     StateTrack,
+    StateHalt,
     StateStandby,
+    StateRestart,
     StateWake,
     StateFail
   } state_t;
@@ -237,18 +239,24 @@ module mdll_ctrl (
       StateSettle:
         next_state = StateTrack;
       StateTrack:
-        if (standby_request) next_state = StateStandby;
+        if (standby_request) next_state = StateHalt;
+      StateHalt:
+        next_state = StateStandby;
       StateStandby:
-        if (!standby_request) next_state = StateWake;
+        if (!standby_request) next_state = StateRestart;
+      StateRestart:
+        next_state = StateWake;
       StateWake:
-        if (standby_request)   next_state = StateStandby;
+        if (standby_request)   next_state = StateHalt;
         else if (divider_seen) next_state = StateTrack;
       default: ;
     endcase
   end
 
   // Every output is decoded from the next state, so each one has a value in every state. The
-  // pump waits one cycle in StateSettle after the last code move.
+  // pump waits one cycle in StateSettle after the last code move. The divider's dynamic nodes
+  // leak once its clock stops, so its reset is asserted a cycle before the ring stops
+  // (StateHalt) and released a cycle after the ring starts again (StateRestart).
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state   <= StateReset;
@@ -263,8 +271,10 @@ module mdll_ctrl (
     end else begin
       state   <= next_state;
       hold    <= next_state == state ? hold + 2'd1 : 2'd0;
-      div_rst <= next_state == StateReset;
-      pfd_rst <= next_state == StateReset || next_state == StateStandby;
+      div_rst <= next_state == StateReset || next_state == StateHalt || next_state == StateStandby ||
+                 next_state == StateRestart;
+      pfd_rst <= next_state == StateReset || next_state == StateHalt || next_state == StateStandby ||
+                 next_state == StateRestart;
       inj_en  <= next_state != StateStandby;
       preset  <= next_state == StateReset || next_state == StatePreset || next_state == StateSearch ||
                  next_state == StateSettle || next_state == StateFail;
@@ -275,9 +285,9 @@ module mdll_ctrl (
 
   // SUB is not counted while the loop settles after the pump starts, a wake or a band step
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)                  ignore <= '0;
+    if (!rst_n)                     ignore <= '0;
     else if (state == StateSettle)  ignore <= 5'(WakeIgnore);
-    else if (state == StateStandby) ignore <= 5'(WakeIgnore);
+    else if (state == StateRestart) ignore <= 5'(WakeIgnore);
     else if (band_step)             ignore <= 5'(StepIgnore);
     else if (ignore != 5'd0)        ignore <= ignore - 5'd1;
 

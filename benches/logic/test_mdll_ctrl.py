@@ -217,7 +217,8 @@ async def standby_case(dut, change):
     await bench.write(ADDR_STANDBY, 1)
     await bench.cycles(2)
     bench.check(int(dut.standby.value) == 1 and int(dut.inj_en.value) == 0 and int(dut.cp_en.value) == 0
-                and int(dut.pfd_rst.value) == 1 and int(dut.preset.value) == 0, "standby outputs")
+                and int(dut.pfd_rst.value) == 1 and int(dut.div_rst.value) == 1 and int(dut.preset.value) == 0,
+                "standby outputs")
     vctrl = bench.loop.vctrl
     await bench.cycles(500)
     bench.loop.temp += change

@@ -538,23 +538,30 @@ module mdll_ctrl_tb;
     run_search(80.0, 0.0, 1.0);
     `wait_for(lock, 1'b1, WakeIgnore + 6 * WindowCycles, seen);
     ok = seen && code == 8'd80;
+    // the divider is held in reset for a cycle before the ring stops
     write_register(AddrStandby, 8'h01);
     @(negedge clk);
-    ok &= standby && !inj_en && !cp_en && pfd_rst && !preset && !lock && !div_rst && code == 8'd80;
+    ok &= div_rst && pfd_rst && inj_en && !cp_en && !lock;
+    @(negedge clk);
+    ok &= standby && !inj_en && !cp_en && pfd_rst && div_rst && !preset && !lock && code == 8'd80;
     read_register(AddrStatus, data);
     ok &= data[4] == 1'b1;
     repeat (500) begin
       @(negedge clk);
-      if (!(standby && !inj_en && !cp_en && pfd_rst && !preset && code == 8'd80 && cmp_clr)) ok = 1'b0;
+      if (!(standby && !inj_en && !cp_en && pfd_rst && div_rst && !preset && code == 8'd80 && cmp_clr))
+        ok = 1'b0;
     end
 
     // wake with the ring a band and a half slower than before standby, as after a change of 20 C
     target = 81.5;
     first_clr = 0;
+    // and released a cycle after it starts again
     write_register(AddrStandby, 8'h00);
     @(negedge clk);
+    ok &= inj_en && div_rst && pfd_rst && !standby && !cp_en;
+    @(negedge clk);
     wake_cycle = cycle;
-    ok &= inj_en && !pfd_rst && !standby && !cp_en && code == 8'd80;
+    ok &= inj_en && !div_rst && !pfd_rst && !standby && !cp_en && code == 8'd80;
     clear_cycles = 0;
     while (!cp_en && cycle - wake_cycle < 20) @(negedge clk);
     ok &= cp_en && first_clr != 0 && cycle - first_clr >= 1;
