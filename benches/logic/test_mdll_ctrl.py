@@ -150,13 +150,16 @@ class Bench:
         return True
 
     async def relock(self, limit):
+        """Waits for lock after a disturbance, which takes two windows to drop lock."""
+        await self.cycles(3 * WINDOW_CYCLES)
         waited = await self.until("lock", 1, limit)
         self.check(waited is not None, f"no lock within {limit} cycles (code {int(self.dut.code.value):#04x}, "
                                        f"vctrl {self.loop.vctrl:.3f} V)")
+        locked = self.cycle
         await self.cycles(50)
         worst = max(abs(e) for e in self.errors(10))
         self.check(worst < LOCKED_ERROR_PS, f"PFD error {worst:.2f} ps after relock")
-        return waited
+        return locked
 
 
 async def cold_lock_case(dut, corner):
@@ -232,11 +235,11 @@ async def standby_case(dut, change):
     pump = await bench.until("cp_en", 1, 40)
     bench.check(pump is not None and bench.first_clr is not None and bench.cycle - 1 > bench.first_clr,
                 "pump not enabled one cycle after the first clr")
-    waited = await bench.relock(400)
+    locked = await bench.relock(400)
     rows = [row for row in bench.trace if row["cycle"] >= wake]
     cleared = next((k for k, row in enumerate(rows) if not row["cmp_clr"]), None)
     bench.check(cleared is not None and cleared >= WAKE_IGNORE, "SUB counted within 20 cycles of the wake")
-    dut._log.info("relock after %s cycles from the wake, code %#04x to %#04x", waited, code, int(dut.code.value))
+    dut._log.info("lock %d cycles after the wake, code %#04x to %#04x", locked - wake, code, int(dut.code.value))
     bench.check(abs(int(dut.code.value) - code) <= 2, "code moved by more than two bands")
     bench.finish()
 
@@ -258,12 +261,13 @@ async def loss_of_lock_on_frequency_jump(dut):
         bench.finish()
     await bench.write(ADDR_STATUS, 0x02)
     code = int(dut.code.value)
+    jump = bench.cycle
     bench.loop.n = 15
     dropped = await bench.until("lock", 0, 6 * WINDOW_CYCLES)
     bench.check(dropped is not None and int(dut.lol.value) == 1, "lock not lost after a jump of one reference multiple")
-    waited = await bench.relock(2000)
-    dut._log.info("lock lost after %s cycles, regained after %s more, code %#04x to %#04x", dropped, waited, code,
-                  int(dut.code.value))
+    locked = await bench.relock(2000)
+    dut._log.info("lock lost %s cycles after the jump and regained after %d, code %#04x to %#04x", dropped,
+                  locked - jump, code, int(dut.code.value))
     bench.check(int(dut.code.value) < code, "band not stepped down for the slower target")
     bench.finish()
 
