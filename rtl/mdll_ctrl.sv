@@ -58,6 +58,7 @@ module mdll_ctrl (
     StateStandby,
     StateRestart,
     StateWake,
+    StateArm,
     StateFail
   } state_t;
 
@@ -119,7 +120,7 @@ module mdll_ctrl (
 
   assign code     = word[11:4];
   assign fraction = word[3:0];
-  assign n    = divide;
+  assign n        = divide;
 
   // two-flop synchronisers
   // sub and bypass come from the comparator's Schmitt latches and the divider's clr from the
@@ -248,7 +249,9 @@ module mdll_ctrl (
         next_state = StateWake;
       StateWake:
         if (standby_request)   next_state = StateHalt;
-        else if (divider_seen) next_state = StateTrack;
+        else if (divider_seen) next_state = StateArm;
+      StateArm:
+        next_state = StateTrack;
       default: ;
     endcase
   end
@@ -256,7 +259,9 @@ module mdll_ctrl (
   // Every output is decoded from the next state, so each one has a value in every state. The
   // pump waits one cycle in StateSettle after the last code move. The divider's dynamic nodes
   // leak once its clock stops, so its reset is asserted a cycle before the ring stops
-  // (StateHalt) and released a cycle after the ring starts again (StateRestart).
+  // (StateHalt) and released a cycle after the ring starts again (StateRestart). After a wake
+  // the PFD stays in reset until the divider's first clr has been seen, and the pump starts a
+  // cycle after the PFD (StateArm), so no edge from before the first fb reaches vctrl.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state   <= StateReset;
@@ -274,7 +279,7 @@ module mdll_ctrl (
       div_rst <= next_state == StateReset || next_state == StateHalt || next_state == StateStandby ||
                  next_state == StateRestart;
       pfd_rst <= next_state == StateReset || next_state == StateHalt || next_state == StateStandby ||
-                 next_state == StateRestart;
+                 next_state == StateRestart || next_state == StateWake;
       inj_en  <= next_state != StateStandby;
       preset  <= next_state == StateReset || next_state == StatePreset || next_state == StateSearch ||
                  next_state == StateSettle || next_state == StateFail;

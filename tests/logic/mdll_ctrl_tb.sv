@@ -292,7 +292,7 @@ module mdll_ctrl_tb;
   int worst_decisions;
   int t;
   int wake_cycle;
-  int clear_cycles;
+  int pfd_release;
   logic [7:0] locked_code;
 
   initial begin
@@ -555,32 +555,32 @@ module mdll_ctrl_tb;
     // wake with the ring a band and a half slower than before standby, as after a change of 20 C
     target = 81.5;
     first_clr = 0;
-    // and released a cycle after it starts again
+    // and released a cycle after it starts again; the PFD waits for the first clr and the pump
+    // for one more cycle
     write_register(AddrStandby, 8'h00);
     @(negedge clk);
     ok &= inj_en && div_rst && pfd_rst && !standby && !cp_en;
     @(negedge clk);
     wake_cycle = cycle;
-    ok &= inj_en && !div_rst && !pfd_rst && !standby && !cp_en && code == 8'd80;
-    clear_cycles = 0;
+    ok &= inj_en && !div_rst && pfd_rst && !standby && !cp_en && code == 8'd80;
+    while (pfd_rst && cycle - wake_cycle < 20) @(negedge clk);
+    pfd_release = cycle;
+    ok &= !pfd_rst && !cp_en && first_clr != 0 && pfd_release - first_clr >= 1;
     while (!cp_en && cycle - wake_cycle < 20) @(negedge clk);
-    ok &= cp_en && first_clr != 0 && cycle - first_clr >= 1;
-    while (cmp_clr && cycle - wake_cycle < 60) begin
-      @(negedge clk);
-      clear_cycles++;
-    end
+    ok &= cp_en && cycle - pfd_release == 1;
+    while (cmp_clr && cycle - wake_cycle < 60) @(negedge clk);
     ok &= cycle - wake_cycle >= WakeIgnore;
     `wait_for(lock, 1'b1, WakeIgnore + 20 * WindowCycles, seen);
     ok &= seen && code == 8'd81;
     report("standby_wake", ok);
 
-    // the divider does not restart: the pump stays off
+    // the divider does not restart: the PFD stays in reset and the pump off
     write_register(AddrStandby, 8'h01);
     divider_on = 1'b0;
     repeat (20) @(negedge clk);
     write_register(AddrStandby, 8'h00);
     repeat (100) @(negedge clk);
-    ok = !cp_en && !lock && inj_en;
+    ok = !cp_en && !lock && inj_en && pfd_rst;
     divider_on = 1'b1;
     `wait_for(cp_en, 1'b1, 10, seen);
     report("wake_waits_for_divider", ok && seen);
