@@ -292,12 +292,16 @@ async def band_tracking_temperature_and_supply(dut):
                       bench.loop.vctrl, worst)
         codes.append(int(dut.code.value))
         await bench.relock(200)
+        bench.check(LOCK_WINDOW[0] <= bench.loop.vctrl <= LOCK_WINDOW[1],
+                    f"vctrl {bench.loop.vctrl:.3f} V outside the lock window at {goal:.0f} C")
 
     # 5 % supply step each way
     for vdd in (params.vdd * 1.05, params.vdd * 0.95):
         bench.loop.vdd = vdd
         await bench.cycles(1)
         await bench.relock(600)
+        bench.check(LOCK_WINDOW[0] <= bench.loop.vctrl <= LOCK_WINDOW[1],
+                    f"vctrl {bench.loop.vctrl:.3f} V outside the lock window at {vdd:.3f} V")
         codes.append(int(dut.code.value))
         dut._log.info("at %.3f V: code %#04x, vctrl %.3f V", vdd, int(dut.code.value), bench.loop.vctrl)
 
