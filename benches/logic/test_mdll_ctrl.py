@@ -136,17 +136,22 @@ class Bench:
 
     async def cold_lock(self, divide=16):
         await self.start(divide)
-        waited = await self.until("lock", 1, COLD_LOCK_CYCLES)
+        frozen = await self.until("cp_en", 1, COLD_LOCK_CYCLES)
+        if frozen is not None:
+            self.dut._log.info("search froze on code %#04x after %d cycles", int(self.dut.code.value), frozen)
+        waited = await self.until("lock", 1, COLD_LOCK_CYCLES - (frozen or 0))
         self.check(waited is not None, f"no lock within {COLD_LOCK_CYCLES} cycles (fail {int(self.dut.fail.value)}, "
                                        f"code {int(self.dut.code.value):#04x})")
         if waited is None:
             return False
-        self.dut._log.info("lock after %d cycles on code %#04x, vctrl %.3f V", waited,
+        self.dut._log.info("lock after %d cycles on code %#04x, vctrl %.3f V", self.cycle,
                            int(self.dut.code.value), self.loop.vctrl)
         await self.cycles(100)
         self.check(all(row["lock"] for row in self.trace[-100:]), "lock dropped in the 100 cycles after lock")
         worst = max(abs(e) for e in self.errors(10))
         self.check(worst < LOCKED_ERROR_PS, f"PFD error {worst:.2f} ps in lock")
+        vctrl = self.loop.vctrl
+        self.check(LOCK_WINDOW[0] <= vctrl <= LOCK_WINDOW[1], f"vctrl {vctrl:.3f} V outside the lock window")
         return True
 
     async def relock(self, limit):
@@ -165,8 +170,6 @@ class Bench:
 async def cold_lock_case(dut, corner):
     bench = Bench(dut, loop_model(parameters(corner), 16))
     if await bench.cold_lock():
-        vctrl = bench.loop.vctrl
-        bench.check(LOCK_WINDOW[0] <= vctrl <= LOCK_WINDOW[1], f"vctrl {vctrl:.3f} V outside the lock window")
         bench.check(int(dut.lol.value) == 0 and int(dut.fail.value) == 0, "lol or fail set")
     bench.finish()
 
