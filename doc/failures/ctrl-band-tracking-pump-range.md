@@ -7,3 +7,8 @@ The example parameters give the pump no current below 0.1 V, so after each step 
 With a scratch copy of the parameters in which UP keeps its current down to 0 V and DN up to 0.6 V, the steps no longer alternated and lock was regained within 5 ps after every part of the ramp and both 5 % supply steps.
 vctrl still ended at 0.09 to 0.14 V or at 0.67 to 0.70 V each time, outside the 0.30 to 0.50 V lock window, because nothing moves it back once the drift stops and the error is inside the dead band.
 The logic follows its rules here, and no change was made to it. Keeping vctrl inside the lock window under drift needs a sense of vctrl itself (a window comparator on vctrl, for example) or a comparator threshold below the one that sets BYPASS, which is an analog change, so the bench keeps the lock-window check and the case stands as a miss.
+
+With the parameters fitted at tt by the model bench (schematic netlists of commit add9eb1), the search froze on code 0xb0 with vctrl at vmid, and band tracking then walked the code down to 0xa8 within 350 cycles while the pump raised vctrl to 0.69 V.
+There the comparator's offset and the pump's zero differ by about 2 ps a cycle, so SUB fires in every window of the locked loop and two such windows step the band.
+The same run with the comparator threshold raised by 30 % stayed on 0xb0 at 0.419 V, and with the threshold lowered by 30 % it never asserted lock.
+A shorter integration window in tracking than in the search would raise the error that tracking needs above that offset, but it changes the plan's windows and was not made.
