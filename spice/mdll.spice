@@ -1,6 +1,8 @@
 .param cf=200f
 
-.subckt mdll ref_in iref rst_n n0 n1 n2 n3 n4 clk_out vdd vss
+* the timing core: reference path, ring and its bias, divider, pfd and output buffer
+.subckt mdll_core ref_in iref ref_pfd b0 b1 b2 b3 b4 b5 b6 b7 vctrl en rst_b div_rst n0 n1 n2 n3 n4
++ vbn up up_b dn dn_b rpfd fb clk_out vdd vss
 
 * reference path
 Xrefbuf ref_in ref_pfd ref_inj vdd vss refbuf
@@ -9,14 +11,8 @@ Xdiv ph1 ph3 ph5 n0 n1 n2 n3 n4 rst_b refd sel sel_b fb rpfd clr vdd vss div
 
 * loop
 Xpfd rpfd fb div_rst clr up up_b dn dn_b vdd vss pfd
-Xcp up up_b dn dn_b vbn cp_en preset vmid vctrl vdd vss cp
-Cf vctrl vss {cf*cscale}
 Xv2i vctrl isum vss v2i
 Xdac b0 b1 b2 b3 b4 b5 b6 b7 iref isum vdd vss dac
-
-* acquisition
-Xacqcmp up up_b dn dn_b cmp_clr sub bypass vdd vss acqcmp
-Xctrl ref_pfd rst_n sub bypass b0 b1 b2 b3 b4 b5 b6 b7 cp_en preset en cmp_clr div_rst rst_b vdd vss ctrl
 
 * output
 Xoutbuf ph5 clk_out vdd vss outbuf
@@ -32,7 +28,6 @@ Cw_fb fb vss {1.0f*wscale*cscale}
 Cw_isum isum vss {0.5f*wscale*cscale}
 Cw_vbn vbn vss {0.5f*wscale*cscale}
 Cw_vctrl vctrl vss {0.5f*wscale*cscale}
-Cw_vmid vmid vss {0.5f*wscale*cscale}
 Cw_sel sel vss {0.5f*wscale*cscale}
 Cw_sel_b sel_b vss {0.5f*wscale*cscale}
 Cw_ph1 ph1 vss {0.5f*wscale*cscale}
@@ -43,12 +38,7 @@ Cw_up up vss {0.5f*wscale*cscale}
 Cw_up_b up_b vss {0.5f*wscale*cscale}
 Cw_dn dn vss {0.5f*wscale*cscale}
 Cw_dn_b dn_b vss {0.5f*wscale*cscale}
-Cw_sub sub vss {0.5f*wscale*cscale}
-Cw_bypass bypass vss {0.5f*wscale*cscale}
 Cw_en en vss {0.5f*wscale*cscale}
-Cw_cp_en cp_en vss {0.5f*wscale*cscale}
-Cw_preset preset vss {0.5f*wscale*cscale}
-Cw_cmp_clr cmp_clr vss {0.5f*wscale*cscale}
 Cw_div_rst div_rst vss {0.5f*wscale*cscale}
 Cw_rst_b rst_b vss {0.5f*wscale*cscale}
 Cw_b0 b0 vss {0.5f*wscale*cscale}
@@ -59,4 +49,25 @@ Cw_b4 b4 vss {0.5f*wscale*cscale}
 Cw_b5 b5 vss {0.5f*wscale*cscale}
 Cw_b6 b6 vss {0.5f*wscale*cscale}
 Cw_b7 b7 vss {0.5f*wscale*cscale}
+.ends mdll_core
+
+.subckt mdll ref_in iref rst_n n0 n1 n2 n3 n4 clk_out vdd vss
+Xcore ref_in iref ref_pfd b0 b1 b2 b3 b4 b5 b6 b7 vctrl en rst_b div_rst n0 n1 n2 n3 n4
++ vbn up up_b dn dn_b rpfd fb clk_out vdd vss mdll_core
+
+* pump and filter
+Xcp up up_b dn dn_b vbn cp_en preset vmid vctrl vdd vss cp
+Cf vctrl vss {cf*cscale}
+
+* acquisition
+Xacqcmp up up_b dn dn_b cmp_clr sub bypass vdd vss acqcmp
+Xctrl ref_pfd rst_n sub bypass b0 b1 b2 b3 b4 b5 b6 b7 cp_en preset en cmp_clr div_rst rst_b vdd vss ctrl
+
+* routes between the core, the pump and the logic
+Cw_vmid vmid vss {0.5f*wscale*cscale}
+Cw_sub sub vss {0.5f*wscale*cscale}
+Cw_bypass bypass vss {0.5f*wscale*cscale}
+Cw_cp_en cp_en vss {0.5f*wscale*cscale}
+Cw_preset preset vss {0.5f*wscale*cscale}
+Cw_cmp_clr cmp_clr vss {0.5f*wscale*cscale}
 .ends mdll
