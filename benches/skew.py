@@ -1,3 +1,4 @@
+import resource
 import sys
 from pathlib import Path
 
@@ -5,88 +6,29 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from mdll import measure, ringsweep, spice  # noqa: E402
+from mdll import core, measure, ringsweep, spice  # noqa: E402
 
-N = 16
-F_REF = 250e6
-T_REF = 1 / F_REF
-F_OUT = N * F_REF
-EDGE = 50e-12
-R_SOURCE = 500
-FIRST_EDGE = 2e-9
-RESET_END = 1e-9
-CYCLES = 4
+FIRST_EDGE = 1.2e-9
+
+# the divider opens its first window N ring cycles after reset, just before a reference edge,
+# so the ring hardly waits and its bias settles sooner
+RESET_END = FIRST_EDGE - 0.15e-9
+CYCLES = 1
 NATURAL = 3
-VECTORS = ["ph1", "ph3", "ph5", "refd_inj", "refd", "fb", "rpfd", "sel", "sel_b", "clr", "armed_b"]
-PROBES = "v(ph1) v(ph3) v(ph5) v(xring.refd_inj) v(refd) v(fb) v(rpfd) v(sel) v(sel_b) v(clr) v(xdiv.armed_b)"
+MAX_STEP = 1.5e-12
+CORRECTIONS = 2
+ALIGNED = 2e-12
+
+# The ring's bias is still settling when the trims are made, so each takes half the step that the
+# oscillator gain gives, to avoid chasing the settling.
+TRIM_SHARE = 0.5
+PROBES = {"ph1": "xmdll.ph1", "ph5": "xmdll.ph5", "refd_inj": "xmdll.xring.refd_inj", "refd": "xmdll.refd",
+          "fb": "fb", "rpfd": "rpfd", "sel": "xmdll.sel", "bref": "xmdll.xpfd.bref", "bfb": "xmdll.xpfd.bfb"}
+PARTS = ("refbuf_mux", "mux", "div_gate", "pfd_input")
 
 
 class BenchError(Exception):
     pass
-
-
-def deck(env, band, t_stop):
-    vdd = env["vdd"]
-    bits = "".join(f"Vb{b} b{b} vss {{{(band['code'] >> b) & 1}*vdd}}\n" for b in range(8))
-    return f"""loaded reference and feedback path skew at 4.0 GHz
-.include {env['header']}
-.include {env['netlist']}
-.option rshunt=1e10
-
-Vdd vdd 0 {{vdd}}
-Vss vss 0 0
-Iref vdd iref 20u
-Vref ref_src 0 pwl({spice.reference_pwl(vdd, FIRST_EDGE, t_stop, T_REF, EDGE)})
-Rref ref_src ref_in {R_SOURCE}
-Ven en vss pwl(0 0 50p 0 80p {{vdd}})
-Vrst rst_b vss pwl(0 0 {RESET_END * 1e12:.0f}p 0 {RESET_END * 1e12 + 50:.0f}p {{vdd}})
-Vpfd_rst pfd_rst vss 0
-Vn0 n0 vss 0
-Vn1 n1 vss 0
-Vn2 n2 vss 0
-Vn3 n3 vss 0
-Vn4 n4 vss {{vdd}}
-Vctrl vctrl vss {band['vctrl']:.5f}
-{bits}
-* cells as in the top level
-Xrefbuf ref_in ref_pfd ref_inj vdd vss refbuf
-Xring isum ref_inj ref_pfd sel sel_b en vbn ph1 ph2 ph3 ph4 ph5 refd vdd vss ring
-Xdiv ph1 ph3 ph5 n0 n1 n2 n3 n4 rst_b refd sel sel_b fb rpfd clr vdd vss div
-Xpfd rpfd fb pfd_rst clr up up_b dn dn_b vdd vss pfd
-Xv2i vctrl isum vss v2i
-Xdac b0 b1 b2 b3 b4 b5 b6 b7 iref isum vdd vss dac
-Xoutbuf ph5 clk_out vdd vss outbuf
-Cload clk_out vss {{20f*cscale}}
-
-* routes
-Cw_ref_pfd ref_pfd vss {{1.0f*wscale*cscale}}
-Cw_ref_inj ref_inj vss {{1.0f*wscale*cscale}}
-Cw_refd refd vss {{1.0f*wscale*cscale}}
-Cw_rpfd rpfd vss {{1.0f*wscale*cscale}}
-Cw_fb fb vss {{1.0f*wscale*cscale}}
-Cw_isum isum vss {{0.5f*wscale*cscale}}
-Cw_vbn vbn vss {{0.5f*wscale*cscale}}
-Cw_sel sel vss {{0.5f*wscale*cscale}}
-Cw_sel_b sel_b vss {{0.5f*wscale*cscale}}
-Cw_ph1 ph1 vss {{0.5f*wscale*cscale}}
-Cw_ph3 ph3 vss {{0.5f*wscale*cscale}}
-Cw_ph5 ph5 vss {{0.5f*wscale*cscale}}
-Cw_clr clr vss {{0.5f*wscale*cscale}}
-Cw_up up vss {{0.5f*wscale*cscale}}
-Cw_up_b up_b vss {{0.5f*wscale*cscale}}
-Cw_dn dn vss {{0.5f*wscale*cscale}}
-Cw_dn_b dn_b vss {{0.5f*wscale*cscale}}
-
-.control
-set num_threads=1
-option method=trap
-tran 1p {t_stop * 1e12:.0f}p 0 1p
-let tend = time[length(time)-1]
-echo tran_end $&tend
-wrdata skew.txt {PROBES}
-.endc
-.end
-"""
 
 
 def last_before(edges, t, window):
@@ -103,57 +45,102 @@ def first_after(edges, t, window):
     return found[0]
 
 
-def figures(folder, vdd):
-    wave = measure.read_wrdata(folder / "skew.txt", VECTORS)
-    t = wave["time"]
-    level = vdd / 2
-    edges = {(name, kind): measure.crossings(t, wave[name], level, kind)
-             for name in VECTORS for kind in ("rise", "fall")}
-    period = 1 / F_OUT
+def skew_parts(edges, level_sel, period=1 / core.F_OUT):
+    """Injected-against-compared skew and its four parts for every injected reference edge, in seconds.
 
-    injected = []
-    for rpfd in edges["rpfd", "rise"]:
+    edges maps (name, "rise" or "fall") to edge times, and level_sel(t) tells whether sel is open at t.
+    Each part is the injected path's delay less the compared path's: refd_inj against refd at the
+    replica outputs, the mux's reference input against its ring input, the fb gate against the rpfd
+    gate, and the PFD's fb input stage against its reference input stage. Their sum is the stretch of
+    the injected period once the PFD has aligned its two inputs, so positive means the injected edge
+    is late. Each cycle also gives how far apart the PFD's input stages switched (fb side late is
+    positive). The first injected edge is left out, because the ring waits for it after reset.
+    """
+    rpfd_edges = edges["rpfd", "rise"]
+    injected = [r for r in rpfd_edges[1:] if level_sel(last_before(edges["refd_inj", "fall"], r, period))][1:]
+    if not injected:
+        raise BenchError("no injected reference edge after the first")
+
+    cycles = []
+    for rpfd in injected:
         refd_inj = last_before(edges["refd_inj", "fall"], rpfd, period)
-        injected.append((rpfd, refd_inj, np.interp(refd_inj, t, wave["sel"]) > level))
-    if len(injected) < CYCLES + 1 or not all(flag for _, _, flag in injected[-(CYCLES + 1):]):
-        raise BenchError(f"the last {CYCLES + 1} reference edges were not all injected")
-
-    skews, mux_reference, mux_ring, rows = [], [], [], []
-    for rpfd, refd_inj, _ in injected[-CYCLES:]:
-        fb = edges["fb", "rise"][np.argmin(np.abs(edges["fb", "rise"] - rpfd))]
-        ph5 = last_before(edges["ph5", "fall"], fb, period)
-        sel_rise = last_before(edges["sel", "rise"], refd_inj, 2 * period)
-        if sel_rise > refd_inj:
-            raise BenchError("the reference edge came before sel opened")
+        refd = last_before(edges["refd", "fall"], rpfd, period)
         ph1 = first_after(edges["ph1", "rise"], refd_inj, period)
-        skews.append((fb - ph5) - (rpfd - refd_inj))
-        mux_reference.append(ph1 - refd_inj)
+        fb = edges["fb", "rise"][np.argmin(np.abs(edges["fb", "rise"] - rpfd))]
+        if abs(fb - rpfd) > period:
+            raise BenchError(f"no fb edge within a ring period of rpfd at {rpfd * 1e9:.4f} ns")
+        ph5 = last_before(edges["ph5", "fall"], fb, period)
+        bref = first_after(edges["bref", "fall"], rpfd, period)
+        bfb = first_after(edges["bfb", "fall"], fb, period)
 
-        # the cycles before the injected one, where ph5 makes the edge
-        earlier = edges["ph5", "fall"][edges["ph5", "fall"] < ph5 - 0.5 * period][-NATURAL:]
-        for natural in earlier:
-            mux_ring.append(first_after(edges["ph1", "rise"], natural, period) - natural)
+        # the ring's own mux delay from the cycles before the injected one
+        natural = edges["ph5", "fall"][edges["ph5", "fall"] < ph5 - 0.5 * period][-NATURAL:]
+        if natural.size < NATURAL:
+            raise BenchError(f"too few ring cycles before the injected edge at {rpfd * 1e9:.4f} ns")
+        mux_ring = float(np.mean([first_after(edges["ph1", "rise"], t, period) - t for t in natural]))
 
-        ph1_fall = last_before(edges["ph1", "fall"], sel_rise, period)
-        rows.append(np.array([ph1_fall, last_before(edges["ph3", "fall"], ph5, period), ph5, sel_rise,
-                     last_before(edges["sel_b", "fall"], refd_inj, 2 * period),
-                     last_before(edges["armed_b", "fall"], ph1_fall, 2 * period), refd_inj,
-                     last_before(edges["refd", "fall"], rpfd, period), fb, rpfd, ph1,
-                     first_after(edges["sel", "fall"], ph1, period),
-                     first_after(edges["sel_b", "rise"], ph1, period),
-                     first_after(edges["clr", "rise"], ph1, period),
-                     first_after(edges["clr", "fall"], ph1, 2 * period),
-                     first_after(edges["armed_b", "rise"], ph1, 2 * period),
-                     first_after(edges["ph1", "fall"], ph1, 2 * period)]) - rpfd)
-    names = ["ph1 fall", "ph3 fall", "ph5 fall", "sel rise", "sel_b fall", "armed_b fall", "refd_inj fall", "refd fall",
-             "fb rise", "rpfd rise", "ph1 rise", "sel fall", "sel_b rise", "clr rise", "clr fall",
-             "armed_b rise", "next ph1 fall"]
-    for name, value in zip(names, np.mean(rows, axis=0)):
-        print(f"timing: {name:14s} {value * 1e12:8.1f} ps from rpfd rising", file=sys.stderr)
-    return {"skew_ps": np.mean(skews) * 1e12,
-            "mux_skew_ps": (np.mean(mux_reference) - np.mean(mux_ring)) * 1e12,
-            "mux_reference_ps": np.mean(mux_reference) * 1e12,
-            "mux_ring_ps": np.mean(mux_ring) * 1e12}
+        cycle = {"at": rpfd, "aligned": bfb - bref, "mux_reference": ph1 - refd_inj, "mux_ring": mux_ring,
+                 "refbuf_mux": refd_inj - refd, "mux": ph1 - refd_inj - mux_ring,
+                 "div_gate": (fb - ph5) - (rpfd - refd), "pfd_input": (bfb - fb) - (bref - rpfd)}
+        cycle["skew"] = sum(cycle[name] for name in PARTS)
+        cycles.append(cycle)
+    return cycles
+
+
+def at_lock(cycles, aligned=ALIGNED):
+    """The figures of the cycle whose PFD inputs are within aligned of each other, else interpolated.
+
+    The mux's delay moves with the ring's edge against the injected one, so the figures are taken
+    where the PFD's input stages switch together, as in lock. Without such a cycle the closest pair on
+    either side of zero is interpolated linearly.
+    """
+    if not cycles:
+        raise BenchError("no injected cycles")
+    names = [name for name in cycles[0] if name != "at"]
+    nearest = min(cycles, key=lambda cycle: abs(cycle["aligned"]))
+    if abs(nearest["aligned"]) <= aligned:
+        return {name: nearest[name] for name in names}
+    early = [cycle for cycle in cycles if cycle["aligned"] < 0]
+    late = [cycle for cycle in cycles if cycle["aligned"] > 0]
+    if not early or not late:
+        raise BenchError("the injected cycles do not bracket aligned PFD inputs")
+    below = max(early, key=lambda cycle: cycle["aligned"])
+    above = min(late, key=lambda cycle: cycle["aligned"])
+    share = -below["aligned"] / (above["aligned"] - below["aligned"])
+    return {name: below[name] + share * (above[name] - below[name]) for name in names}
+
+
+def figures(folder, vdd):
+    names = list(PROBES)
+    wave = measure.read_wrdata(folder / "skew.txt", names)
+    level = vdd / 2
+    edges = {(name, kind): measure.crossings(wave["time"], wave[name], level, kind)
+             for name in names for kind in ("rise", "fall")}
+    return skew_parts(edges, lambda t: np.interp(t, wave["time"], wave["sel"]) > level)
+
+
+def control(band, t_stop, level):
+    """Runs the transient and trims vctrl after each of the first injected cycles, as the loop would.
+
+    The ring is open loop, so its injected edge lands wherever its free-running period puts it, and
+    the mux's delay moves with that. Each trim moves vctrl towards the point where the next fb edge
+    meets its reference at the PFD's input stages, as in lock.
+    """
+    probes = " ".join(f"v({node})" for node in PROBES.values())
+    gain = TRIM_SHARE * core.F_OUT ** 2 / (core.N * band["kvco"])
+    lines = [f"let vctrl_now = {band['vctrl']:.5f}"]
+    for k in range(CORRECTIONS):
+        at = FIRST_EDGE + (k + 2) * core.T_REF + 0.4e-9
+        lines += [f"stop when time > {at * 1e12:.0f}p"]
+        lines += [f"tran {MAX_STEP * 1e12:.1f}p {t_stop * 1e12:.0f}p 0 {MAX_STEP * 1e12:.1f}p" if k == 0 else "resume"]
+        lines += [f"meas tran bref_at when v(xmdll.xpfd.bref)={level} fall=LAST",
+                  f"meas tran bfb_at when v(xmdll.xpfd.bfb)={level} fall=LAST",
+                  f"let vctrl_now = vctrl_now + (bfb_at - bref_at) * {gain:.6e}",
+                  "echo trim $&bfb_at $&bref_at $&vctrl_now",
+                  "alter vctrl dc = $&vctrl_now",
+                  "delete all"]
+    lines += ["resume", f"wrdata skew.txt {probes}"]
+    return "\n".join(lines)
 
 
 def main():
@@ -161,17 +148,34 @@ def main():
     folder = env["dir"]
     spice.write_spiceinit(folder)
 
-    band = ringsweep.band_for(F_OUT)
-    t_stop = spice.on_grid(FIRST_EDGE + (CYCLES + 1) * T_REF + 0.4e-9)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    band = ringsweep.band_for(core.F_OUT)
+    t_stop = spice.on_grid(FIRST_EDGE + (CORRECTIONS + CYCLES + 1) * core.T_REF + 0.4e-9)
     path = folder / "skew.sp"
-    path.write_text(deck(env, band, t_stop))
-    spice.run(path, folder, tstop=t_stop)
+    path.write_text(core.deck("loaded injected and compared reference paths at 4.0 GHz", env, FIRST_EDGE, t_stop,
+                              band["vctrl"], core.code_sources(band["code"]), RESET_END,
+                              control(band, t_stop, env["vdd"] / 2)))
+    log = spice.run(path, folder, tstop=t_stop)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
-    result = figures(folder, env["vdd"])
-    print(f"band: code {band['code']} at vctrl {band['vctrl']:.3f} V; mux delay from refd_inj "
-          f"{result['mux_reference_ps']:.1f} ps, from ph5 {result['mux_ring_ps']:.1f} ps", file=sys.stderr)
-    print(f"skew_ps = {result['skew_ps']:.2f}")
-    print(f"mux_skew_ps = {result['mux_skew_ps']:.2f}")
+    trims = [line.split()[1:] for line in log.splitlines() if line.startswith("trim ")]
+    if len(trims) != CORRECTIONS:
+        raise BenchError(f"{len(trims)} vctrl trims in the log, {CORRECTIONS} expected")
+    for bfb, bref, vctrl in trims:
+        print(f"trim: pfd inputs {(float(bfb) - float(bref)) * 1e12:+.1f} ps apart, vctrl set to {float(vctrl):.4f} V",
+              file=sys.stderr)
+
+    cycles = figures(folder, env["vdd"])
+    for cycle in cycles:
+        print(f"cycle at {cycle['at'] * 1e9:.2f} ns: pfd inputs {cycle['aligned'] * 1e12:+.1f} ps apart, skew "
+              f"{cycle['skew'] * 1e12:+.2f} ps, mux delay from refd_inj {cycle['mux_reference'] * 1e12:.1f} ps "
+              f"and from ph5 {cycle['mux_ring'] * 1e12:.1f} ps", file=sys.stderr)
+    result = at_lock(cycles)
+    print(f"band: code {band['code']} at vctrl {band['vctrl']:.3f} V", file=sys.stderr)
+    print(f"cpu: {cpu:.0f} s with the band sweep", file=sys.stderr)
+    print(f"skew_ps = {result['skew'] * 1e12:.2f}")
+    for name in PARTS:
+        print(f"{name}_ps = {result[name] * 1e12:.2f}")
     return 0
 
 
