@@ -1,0 +1,98 @@
+import numpy as np
+import pytest
+
+from benches import pfdsign
+from mdll import core
+
+T_REF = core.T_REF
+VDD = 0.7
+LEVEL = VDD / 2
+STEP = 1e-12
+RPFD = 20e-9 + T_REF * np.arange(10)
+
+
+def pulses(time, spans):
+    wave = np.zeros_like(time)
+    for start, stop in spans:
+        wave[(time >= start) & (time < stop)] = VDD
+    return wave
+
+
+@pytest.fixture
+def time():
+    return np.arange(15e-9, 62e-9, STEP)
+
+
+def judge(time, up, dn):
+    return pfdsign.wrong_sign_cycles(pfdsign.net_dn(time, up, dn, LEVEL, RPFD, grid=STEP))
+
+
+def test_right_sign_counts_none(time):
+    # fb 400 ps ahead of rpfd: DN from fb, UP for the 20 ps reset overlap only
+    dn = pulses(time, [(r - 400e-12, r + 20e-12) for r in RPFD])
+    up = pulses(time, [(r, r + 20e-12) for r in RPFD])
+    net = pfdsign.net_dn(time, up, dn, LEVEL, RPFD, grid=STEP)
+    np.testing.assert_allclose(net, 400e-12, atol=2e-12)
+    assert pfdsign.wrong_sign_cycles(net) == 0
+
+
+def test_dead_pfd_counts_every_cycle(time):
+    quiet = np.zeros_like(time)
+    assert judge(time, quiet, quiet) == 10
+
+
+def test_up_stuck_high_counts_every_cycle(time):
+    assert judge(time, np.full_like(time, VDD), np.zeros_like(time)) == 10
+
+
+def test_wrong_sign_counts_every_cycle(time):
+    up = pulses(time, [(r, r + 420e-12) for r in RPFD])
+    dn = pulses(time, [(r + 400e-12, r + 420e-12) for r in RPFD])
+    assert judge(time, up, dn) == 10
+
+
+def test_error_under_half_the_floor_counts(time):
+    # a PFD that reports 40 ps of a 400 ps lead is below the 100 ps floor
+    dn = pulses(time, [(r - 40e-12, r + 20e-12) for r in RPFD])
+    up = pulses(time, [(r, r + 20e-12) for r in RPFD])
+    assert judge(time, up, dn) == 10
+
+
+def test_windows_centred_on_rpfd(time):
+    # a DN pulse that starts 1.5 ns before rpfd stays whole inside its own window
+    dn = pulses(time, [(r - 1.5e-9, r + 20e-12) for r in RPFD])
+    up = pulses(time, [(r, r + 20e-12) for r in RPFD])
+    net = pfdsign.net_dn(time, up, dn, LEVEL, RPFD, grid=STEP)
+    np.testing.assert_allclose(net, 1.5e-9, atol=2e-12)
+
+
+def test_one_bad_cycle_of_ten(time):
+    spans = [(r - 400e-12, r + 20e-12) for r in RPFD]
+    del spans[6]
+    dn = pulses(time, spans)
+    up = pulses(time, [(r, r + 20e-12) for r in RPFD])
+    assert judge(time, up, dn) == 1
+
+
+def test_all_ten_edges_after_the_step_are_judged():
+    edges = 2e-9 + T_REF * np.arange(14) + 0.1e-9
+    judged = pfdsign.judged_edges(edges, t_switch=16e-9)
+    assert judged.size == 10
+    assert judged[0] == pytest.approx(18.1e-9)
+
+
+def test_too_few_edges_after_the_step_fail():
+    with pytest.raises(ValueError):
+        pfdsign.judged_edges(2e-9 + T_REF * np.arange(8), t_switch=16e-9)
+
+
+def test_window_outside_the_run_fails(time):
+    with pytest.raises(ValueError):
+        pfdsign.net_dn(time, np.zeros_like(time), np.zeros_like(time), LEVEL, [time[-1] - 1e-9], grid=STEP)
+
+
+def test_garbled_net_fails():
+    with pytest.raises(ValueError):
+        pfdsign.wrong_sign_cycles([400e-12, float("nan")])
+    with pytest.raises(ValueError):
+        pfdsign.wrong_sign_cycles([])
