@@ -17,13 +17,15 @@ MAX_STEP = 2e-12
 VCTRL = 0.40
 GRID = 0.1e-12
 
-# A right-signed PFD gives at least the fast band's lead, 5 % of the reference period (200 ps) or
-# more, as net DN time a cycle. The floor is half of that, so a PFD that is dead (0) or stuck
-# (UP high, -4 ns) counts every cycle, and so does one that reports under half its error.
+# A cycle counts as wrong when its net charge in the direction of the error at the PFD inputs is
+# below a floor: 100 ps, or half the input error where that is smaller. A PFD that is dead (0) or
+# stuck with UP high (-4 ns) then counts every cycle in which fb leads, and so does one that reports
+# under half its error. Right after the step fb can still trail rpfd, because the slow ring was not
+# injected, and there UP is the right answer.
 FLOOR = 100e-12
 
 # slow and fast codes at each corner: at 0.40 V, 16 ring cycles take about 4.6 ns and 3.5 ns
-CODES = {"tt": (137, 222), "ss": (137, 255), "ff": (148, 235)}
+CODES = {"tt": (137, 222), "ss": (137, 255), "ff": (171, 255)}
 
 
 def net_dn(time, up, dn, level, centres, period=core.T_REF, grid=GRID):
@@ -41,12 +43,28 @@ def net_dn(time, up, dn, level, centres, period=core.T_REF, grid=GRID):
     return np.array(result)
 
 
-def wrong_sign_cycles(net, floor=FLOOR):
-    """Cycles whose net DN time is below the floor."""
+def input_leads(centres, fb_rises, period=core.T_REF):
+    """How far fb leads each rpfd rise (positive when fb comes first), from the nearest fb rise.
+
+    A late ring that is not injected gives no fb edge near rpfd, because the mux takes the reference
+    before ph5 falls, and that cycle counts as fb trailing by half a reference period.
+    """
+    fb_rises = np.asarray(fb_rises, dtype=float)
+    result = []
+    for centre in centres:
+        near = fb_rises[np.abs(fb_rises - centre) < period / 2]
+        result.append(centre - near[np.argmin(np.abs(near - centre))] if near.size else -period / 2)
+    return np.array(result)
+
+
+def wrong_sign_cycles(net, leads, floor=FLOOR):
+    """Cycles whose net charge in the direction of the input error is below the floor."""
     net = np.asarray(net, dtype=float)
-    if net.size == 0 or not np.all(np.isfinite(net)):
-        raise ValueError("no finite net DN times to judge")
-    return int(np.count_nonzero(net < floor))
+    leads = np.asarray(leads, dtype=float)
+    if net.size == 0 or net.shape != leads.shape or not np.all(np.isfinite(net)) or not np.all(np.isfinite(leads)):
+        raise ValueError("no finite net charge and input error to judge")
+    floors = np.minimum(floor, np.abs(leads) / 2)
+    return int(np.count_nonzero(np.where(leads >= 0, net, -net) < floors))
 
 
 def judged_edges(rpfd_rises, t_switch=T_SWITCH, count=JUDGED):
@@ -76,7 +94,7 @@ def main():
     codes = CODES[env["corner"]]
 
     control = (f"tran 0.5p {T_STOP * 1e12:.0f}p 0 {MAX_STEP:.0e}\n"
-               "wrdata pfdsign.txt v(up) v(dn) v(xmdll.ph5) v(rpfd)")
+               "wrdata pfdsign.txt v(up) v(dn) v(xmdll.ph5) v(rpfd) v(fb)")
     path = folder / "pfdsign.sp"
     path.write_text(core.deck("pfd sign after a step from a slow to a fast band under injection", env, T_FIRST,
                               T_STOP, VCTRL, core.code_sources(*codes, T_SWITCH), T_RELEASE, control))
@@ -84,17 +102,19 @@ def main():
     spice.run(path, folder, tstop=T_STOP)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
-    wave = measure.read_wrdata(folder / "pfdsign.txt", ["up", "dn", "ph5", "rpfd"])
+    wave = measure.read_wrdata(folder / "pfdsign.txt", ["up", "dn", "ph5", "rpfd", "fb"])
     level = env["vdd"] / 2
     judged = judged_edges(measure.crossings(wave["time"], wave["rpfd"], level, "rise"))
     net = net_dn(wave["time"], wave["up"], wave["dn"], level, judged)
+    leads = input_leads(judged, measure.crossings(wave["time"], wave["fb"], level, "rise"))
     slow_ns = ring_cycles(wave["time"], wave["ph5"], level, T_RELEASE + 2 * T_FIRST, T_SWITCH) * 1e9
     fast_ns = ring_cycles(wave["time"], wave["ph5"], level, judged[0], T_STOP) * 1e9
 
     print(f"codes: slow {codes[0]}, fast {codes[1]} at vctrl {VCTRL} V", file=sys.stderr)
     print("net dn minus up per cycle (ps): " + " ".join(f"{x * 1e12:.0f}" for x in net), file=sys.stderr)
+    print("fb lead at the pfd per cycle (ps): " + " ".join(f"{x * 1e12:.0f}" for x in leads), file=sys.stderr)
     print(f"cpu: {cpu:.0f} s for {T_STOP * 1e9:.1f} ns", file=sys.stderr)
-    print(f"wrong_sign_cycles = {wrong_sign_cycles(net)}")
+    print(f"wrong_sign_cycles = {wrong_sign_cycles(net, leads)}")
     print(f"fast_net_ps = {float(np.mean(net)) * 1e12:.1f}")
     print(f"slow_ring_ns = {slow_ns:.3f}")
     print(f"fast_ring_ns = {fast_ns:.3f}")

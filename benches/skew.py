@@ -15,13 +15,13 @@ FIRST_EDGE = 1.2e-9
 RESET_END = FIRST_EDGE - 0.15e-9
 CYCLES = 1
 NATURAL = 3
-MAX_STEP = 1.5e-12
-CORRECTIONS = 2
+MAX_STEP = 2e-12
+CORRECTIONS = 3
 ALIGNED = 2e-12
 
-# The ring's bias is still settling when the trims are made, so each takes half the step that the
+# The ring's bias is still settling when the trims are made, so each takes 70 % of the step that the
 # oscillator gain gives, to avoid chasing the settling.
-TRIM_SHARE = 0.5
+TRIM_SHARE = 0.7
 PROBES = {"ph1": "xmdll.ph1", "ph5": "xmdll.ph5", "refd_inj": "xmdll.xring.refd_inj", "refd": "xmdll.refd",
           "fb": "fb", "rpfd": "rpfd", "sel": "xmdll.sel", "bref": "xmdll.xpfd.bref", "bfb": "xmdll.xpfd.bfb"}
 PARTS = ("refbuf_mux", "mux", "div_gate", "pfd_input")

@@ -23,8 +23,11 @@ def time():
     return np.arange(15e-9, 62e-9, STEP)
 
 
-def judge(time, up, dn):
-    return pfdsign.wrong_sign_cycles(pfdsign.net_dn(time, up, dn, LEVEL, RPFD, grid=STEP))
+LEADS = np.full(10, 400e-12)
+
+
+def judge(time, up, dn, leads=LEADS):
+    return pfdsign.wrong_sign_cycles(pfdsign.net_dn(time, up, dn, LEVEL, RPFD, grid=STEP), leads)
 
 
 def test_right_sign_counts_none(time):
@@ -33,7 +36,7 @@ def test_right_sign_counts_none(time):
     up = pulses(time, [(r, r + 20e-12) for r in RPFD])
     net = pfdsign.net_dn(time, up, dn, LEVEL, RPFD, grid=STEP)
     np.testing.assert_allclose(net, 400e-12, atol=2e-12)
-    assert pfdsign.wrong_sign_cycles(net) == 0
+    assert pfdsign.wrong_sign_cycles(net, LEADS) == 0
 
 
 def test_dead_pfd_counts_every_cycle(time):
@@ -74,6 +77,37 @@ def test_one_bad_cycle_of_ten(time):
     assert judge(time, up, dn) == 1
 
 
+def test_trailing_fb_expects_up(time):
+    # right after the step fb still trails rpfd by 700 ps, and UP is the right answer
+    up = pulses(time, [(r, r + 720e-12) for r in RPFD])
+    dn = pulses(time, [(r + 700e-12, r + 720e-12) for r in RPFD])
+    leads = np.full(10, -700e-12)
+    assert judge(time, up, dn, leads) == 0
+    assert judge(time, np.zeros_like(time), np.zeros_like(time), leads) == 10
+    assert judge(time, dn, up, leads) == 10
+
+
+def test_small_errors_lower_the_floor(time):
+    # a 60 ps lead reported in full passes, and a dead PFD still fails
+    dn = pulses(time, [(r - 60e-12, r + 20e-12) for r in RPFD])
+    up = pulses(time, [(r, r + 20e-12) for r in RPFD])
+    leads = np.full(10, 60e-12)
+    assert judge(time, up, dn, leads) == 0
+    assert judge(time, np.zeros_like(time), np.zeros_like(time), leads) == 10
+
+
+def test_input_leads_from_the_nearest_fb():
+    fb = np.concatenate([RPFD - 400e-12, RPFD + 1.5e-9])
+    np.testing.assert_allclose(pfdsign.input_leads(RPFD, fb), 400e-12)
+    np.testing.assert_allclose(pfdsign.input_leads(RPFD, RPFD + 700e-12), -700e-12)
+
+
+def test_missing_fb_counts_as_trailing():
+    leads = pfdsign.input_leads(RPFD, RPFD[:5] - 400e-12)
+    np.testing.assert_allclose(leads[:5], 400e-12)
+    np.testing.assert_allclose(leads[5:], -T_REF / 2)
+
+
 def test_all_ten_edges_after_the_step_are_judged():
     edges = 2e-9 + T_REF * np.arange(14) + 0.1e-9
     judged = pfdsign.judged_edges(edges, t_switch=16e-9)
@@ -93,6 +127,8 @@ def test_window_outside_the_run_fails(time):
 
 def test_garbled_net_fails():
     with pytest.raises(ValueError):
-        pfdsign.wrong_sign_cycles([400e-12, float("nan")])
+        pfdsign.wrong_sign_cycles([400e-12, float("nan")], [400e-12, 400e-12])
     with pytest.raises(ValueError):
-        pfdsign.wrong_sign_cycles([])
+        pfdsign.wrong_sign_cycles([], [])
+    with pytest.raises(ValueError):
+        pfdsign.wrong_sign_cycles([400e-12, 400e-12], [400e-12])
