@@ -18,6 +18,7 @@ NATURAL = 3
 MAX_STEP = 2e-12
 CORRECTIONS = 3
 ALIGNED = 2e-12
+REACH = 5e-12
 
 # The ring's bias is still settling when the trims are made, so each takes 70 % of the step that the
 # oscillator gain gives, to avoid chasing the settling.
@@ -87,27 +88,33 @@ def skew_parts(edges, level_sel, period=1 / core.F_OUT):
     return cycles
 
 
-def at_lock(cycles, aligned=ALIGNED):
-    """The figures of the cycle whose PFD inputs are within aligned of each other, else interpolated.
+def at_lock(cycles, aligned=ALIGNED, reach=REACH):
+    """The figures where the PFD inputs align, from the injected cycles.
 
     The mux's delay moves with the ring's edge against the injected one, so the figures are taken
-    where the PFD's input stages switch together, as in lock. Without such a cycle the closest pair on
-    either side of zero is interpolated linearly.
+    where the PFD's input stages switch together, as in lock: from a cycle within aligned of that,
+    else linearly between the closest cycles on either side. Without such a pair the two closest
+    cycles that lie at least aligned apart are extended to it, provided the closest is within reach.
     """
     if not cycles:
         raise BenchError("no injected cycles")
     names = [name for name in cycles[0] if name != "at"]
-    nearest = min(cycles, key=lambda cycle: abs(cycle["aligned"]))
-    if abs(nearest["aligned"]) <= aligned:
-        return {name: nearest[name] for name in names}
+    ordered = sorted(cycles, key=lambda cycle: abs(cycle["aligned"]))
+    if abs(ordered[0]["aligned"]) <= aligned:
+        return {name: ordered[0][name] for name in names}
     early = [cycle for cycle in cycles if cycle["aligned"] < 0]
     late = [cycle for cycle in cycles if cycle["aligned"] > 0]
-    if not early or not late:
-        raise BenchError("the injected cycles do not bracket aligned PFD inputs")
-    below = max(early, key=lambda cycle: cycle["aligned"])
-    above = min(late, key=lambda cycle: cycle["aligned"])
-    share = -below["aligned"] / (above["aligned"] - below["aligned"])
-    return {name: below[name] + share * (above[name] - below[name]) for name in names}
+    if early and late:
+        first = max(early, key=lambda cycle: cycle["aligned"])
+        second = min(late, key=lambda cycle: cycle["aligned"])
+    else:
+        first = ordered[0]
+        apart = [cycle for cycle in ordered[1:] if abs(cycle["aligned"] - first["aligned"]) >= aligned]
+        if abs(first["aligned"]) > reach or not apart:
+            raise BenchError("the injected cycles neither bracket nor come near aligned PFD inputs")
+        second = apart[0]
+    share = -first["aligned"] / (second["aligned"] - first["aligned"])
+    return {name: first[name] + share * (second[name] - first[name]) for name in names}
 
 
 def figures(folder, vdd):

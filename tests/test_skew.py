@@ -100,8 +100,15 @@ def test_lock_interpolates_in_either_order():
         assert skew.at_lock(cycles)["skew"] == pytest.approx(-4.4 * PS)
 
 
-def test_lock_without_a_bracket_fails():
+def test_lock_extends_the_closest_cycles_in_either_order():
+    for cycles in ([cycle(-4, -6), cycle(-4.5, -5.9), cycle(-14, -3)], [cycle(-14, -3), cycle(-4, -6)]):
+        assert skew.at_lock(cycles)["skew"] == pytest.approx(-7.2 * PS)
+
+
+def test_lock_without_a_bracket_or_a_near_cycle_fails():
     with pytest.raises(skew.BenchError):
         skew.at_lock([cycle(8, -6), cycle(19, -6)])
+    with pytest.raises(skew.BenchError):
+        skew.at_lock([cycle(-4, -6), cycle(-4.5, -5.9)])
     with pytest.raises(skew.BenchError):
         skew.at_lock([])
