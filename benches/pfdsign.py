@@ -43,17 +43,25 @@ def net_dn(time, up, dn, level, centres, period=core.T_REF, grid=GRID):
     return np.array(result)
 
 
-def input_leads(centres, fb_rises, period=core.T_REF):
+def input_leads(centres, fb_rises, sel_rises, period=core.T_REF):
     """How far fb leads each rpfd rise (positive when fb comes first), from the nearest fb rise.
 
-    A late ring that is not injected gives no fb edge near rpfd, because the mux takes the reference
-    before ph5 falls, and that cycle counts as fb trailing by half a reference period.
+    A late ring gives no fb edge near rpfd when the reference arrives before sel opens, because the
+    mux then takes the reference before ph5 falls. Such a cycle, with a sel window but no fb edge,
+    counts as fb trailing by half a reference period. A cycle with neither has no compared edge at
+    all, so it counts as fb leading without bound, and only net DN passes it.
     """
     fb_rises = np.asarray(fb_rises, dtype=float)
+    sel_rises = np.asarray(sel_rises, dtype=float)
     result = []
     for centre in centres:
         near = fb_rises[np.abs(fb_rises - centre) < period / 2]
-        result.append(centre - near[np.argmin(np.abs(near - centre))] if near.size else -period / 2)
+        if near.size:
+            result.append(centre - near[np.argmin(np.abs(near - centre))])
+        elif np.any(np.abs(sel_rises - centre) < period / 2):
+            result.append(-period / 2)
+        else:
+            result.append(np.inf)
     return np.array(result)
 
 
@@ -61,7 +69,7 @@ def wrong_sign_cycles(net, leads, floor=FLOOR):
     """Cycles whose net charge in the direction of the input error is below the floor."""
     net = np.asarray(net, dtype=float)
     leads = np.asarray(leads, dtype=float)
-    if net.size == 0 or net.shape != leads.shape or not np.all(np.isfinite(net)) or not np.all(np.isfinite(leads)):
+    if net.size == 0 or net.shape != leads.shape or not np.all(np.isfinite(net)) or np.any(np.isnan(leads)):
         raise ValueError("no finite net charge and input error to judge")
     floors = np.minimum(floor, np.abs(leads) / 2)
     return int(np.count_nonzero(np.where(leads >= 0, net, -net) < floors))
@@ -94,7 +102,7 @@ def main():
     codes = CODES[env["corner"]]
 
     control = (f"tran 0.5p {T_STOP * 1e12:.0f}p 0 {MAX_STEP:.0e}\n"
-               "wrdata pfdsign.txt v(up) v(dn) v(xmdll.ph5) v(rpfd) v(fb)")
+               "wrdata pfdsign.txt v(up) v(dn) v(xmdll.ph5) v(rpfd) v(fb) v(xmdll.sel)")
     path = folder / "pfdsign.sp"
     path.write_text(core.deck("pfd sign after a step from a slow to a fast band under injection", env, T_FIRST,
                               T_STOP, VCTRL, core.code_sources(*codes, T_SWITCH), T_RELEASE, control))
@@ -102,17 +110,19 @@ def main():
     spice.run(path, folder, tstop=T_STOP)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
-    wave = measure.read_wrdata(folder / "pfdsign.txt", ["up", "dn", "ph5", "rpfd", "fb"])
+    wave = measure.read_wrdata(folder / "pfdsign.txt", ["up", "dn", "ph5", "rpfd", "fb", "sel"])
     level = env["vdd"] / 2
     judged = judged_edges(measure.crossings(wave["time"], wave["rpfd"], level, "rise"))
     net = net_dn(wave["time"], wave["up"], wave["dn"], level, judged)
-    leads = input_leads(judged, measure.crossings(wave["time"], wave["fb"], level, "rise"))
+    leads = input_leads(judged, measure.crossings(wave["time"], wave["fb"], level, "rise"),
+                        measure.crossings(wave["time"], wave["sel"], level, "rise"))
     slow_ns = ring_cycles(wave["time"], wave["ph5"], level, T_RELEASE + 2 * T_FIRST, T_SWITCH) * 1e9
     fast_ns = ring_cycles(wave["time"], wave["ph5"], level, judged[0], T_STOP) * 1e9
 
     print(f"codes: slow {codes[0]}, fast {codes[1]} at vctrl {VCTRL} V", file=sys.stderr)
     print("net dn minus up per cycle (ps): " + " ".join(f"{x * 1e12:.0f}" for x in net), file=sys.stderr)
-    print("fb lead at the pfd per cycle (ps): " + " ".join(f"{x * 1e12:.0f}" for x in leads), file=sys.stderr)
+    print("fb lead at the pfd per cycle (ps, inf without fb or sel): " + " ".join(f"{x * 1e12:.0f}" for x in leads),
+          file=sys.stderr)
     print(f"cpu: {cpu:.0f} s for {T_STOP * 1e9:.1f} ns", file=sys.stderr)
     print(f"wrong_sign_cycles = {wrong_sign_cycles(net, leads)}")
     print(f"fast_net_ps = {float(np.mean(net)) * 1e12:.1f}")

@@ -98,14 +98,21 @@ def test_small_errors_lower_the_floor(time):
 
 def test_input_leads_from_the_nearest_fb():
     fb = np.concatenate([RPFD - 400e-12, RPFD + 1.5e-9])
-    np.testing.assert_allclose(pfdsign.input_leads(RPFD, fb), 400e-12)
-    np.testing.assert_allclose(pfdsign.input_leads(RPFD, RPFD + 700e-12), -700e-12)
+    np.testing.assert_allclose(pfdsign.input_leads(RPFD, fb, RPFD), 400e-12)
+    np.testing.assert_allclose(pfdsign.input_leads(RPFD, RPFD + 700e-12, RPFD), -700e-12)
 
 
-def test_missing_fb_counts_as_trailing():
-    leads = pfdsign.input_leads(RPFD, RPFD[:5] - 400e-12)
+def test_missing_fb_with_a_sel_window_counts_as_trailing():
+    leads = pfdsign.input_leads(RPFD, RPFD[:5] - 400e-12, RPFD - 100e-12)
     np.testing.assert_allclose(leads[:5], 400e-12)
     np.testing.assert_allclose(leads[5:], -T_REF / 2)
+
+
+def test_no_fb_and_no_sel_needs_dn(time):
+    # a divider that stops leaves the pfd with the reference alone, and UP stuck high must fail
+    leads = pfdsign.input_leads(RPFD, [], [])
+    assert np.all(np.isinf(leads)) and np.all(leads > 0)
+    assert judge(time, np.full_like(time, VDD), np.zeros_like(time), leads) == 10
 
 
 def test_all_ten_edges_after_the_step_are_judged():
