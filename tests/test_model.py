@@ -1,0 +1,161 @@
+import json
+import math
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.loop import Loop, ModelError, Params, bandwidth_hz, peaking_db, phase_step_samples  # noqa: E402
+
+EXAMPLE = ROOT / "tests/cases/model_example.json"
+
+
+@pytest.fixture
+def params():
+    return Params.load(EXAMPLE)
+
+
+def test_example_gain_from_its_parts(params):
+    # 420 MHz/V, 100 uA, 200 fF at 4 GHz and N = 16 give g = 0.21
+    code = params.lock_code(16, 0.40)
+    assert params.ring_frequency(code, 0.40) == pytest.approx(4.0e9, rel=2e-3)
+    assert params.kvco(code, 0.40) == pytest.approx(420e6, rel=1e-3)
+    assert params.gain(16, code, 0.40) == pytest.approx(0.21, rel=2e-3)
+
+
+def test_step_response_decays_by_one_minus_g(params):
+    code = params.lock_code(16, 0.40)
+    g = params.gain(16, code, 0.40)
+    samples = np.array(phase_step_samples(params, step_ps=40.0, count=8, n=16))
+    ratios = samples[1:] / samples[:-1]
+    assert ratios == pytest.approx(1 - g, abs=0.01)
+    assert samples[0] == pytest.approx(g * 40.0, rel=0.05)
+
+
+def test_twice_the_pump_current_doubles_g(params):
+    code = params.lock_code(16, 0.40)
+    doubled = replace(params, icp_up_a=[2 * i for i in params.icp_up_a], icp_dn_a=[2 * i for i in params.icp_dn_a])
+    assert doubled.gain(16, code, 0.40) == pytest.approx(2 * params.gain(16, code, 0.40), rel=1e-6)
+    first = phase_step_samples(params)[0]
+    assert phase_step_samples(doubled)[0] == pytest.approx(2 * first, rel=0.1)
+
+
+def test_fast_ring_gives_dn_and_vctrl_falls(params):
+    code = params.lock_code(16, 0.40) + 10
+    loop = Loop(params, n=16)
+    loop.cycle(code, cp_en=True, preset=False, cmp_clr=False, ring_on=True, pfd_reset=False)
+    assert loop.error_ps < 0
+    assert loop.vctrl < params.vmid
+
+
+def test_slow_ring_gives_up_and_vctrl_rises(params):
+    code = params.lock_code(16, 0.40) - 10
+    loop = Loop(params, n=16)
+    loop.cycle(code, cp_en=True, preset=False, cmp_clr=False, ring_on=True, pfd_reset=False)
+    assert loop.error_ps > 0
+    assert loop.vctrl > params.vmid
+
+
+def test_comparator_sub_on_a_fast_ring_bypass_at_lock(params):
+    code = params.lock_code(16, 0.40)
+    for offset, expected in ((+6, (True, False)), (-6, (False, False)), (0, (False, True))):
+        loop = Loop(params, n=16)
+        loop.cycle(code + offset, cp_en=False, preset=True, cmp_clr=True, ring_on=True, pfd_reset=False)
+        for _ in range(8):
+            result = loop.cycle(code + offset, cp_en=False, preset=True, cmp_clr=False, ring_on=True, pfd_reset=False)
+        assert result == expected, offset
+
+
+def test_comparator_cleared_while_cmp_clr(params):
+    loop = Loop(params, n=16)
+    assert loop.cycle(255, cp_en=False, preset=True, cmp_clr=True, ring_on=True, pfd_reset=False) == (False, True)
+
+
+def test_threshold_scales_the_decision(params):
+    # one band above lock gives about 3 ps a cycle, so T = 43 ps trips in 8 cycles only when T is cut
+    code = params.lock_code(16, 0.40)
+    per_cycle = -16 * (1 / params.ring_frequency(code + 1, 0.40) - 1 / params.ring_frequency(code, 0.40)) * 1e12
+    for scale in (0.5, 1.5):
+        loop = Loop(replace(params, cmp_threshold_ps=scale * 8 * per_cycle), n=16)
+        loop.vctrl = 0.40
+        for _ in range(8):
+            sub, _ = loop.cycle(code + 1, cp_en=False, preset=False, cmp_clr=False, ring_on=True, pfd_reset=False)
+        assert sub == (scale < 1)
+
+
+def test_standby_droops_towards_the_leakage_equilibrium(params):
+    loop = Loop(params, n=16)
+    loop.vctrl = 0.40
+    for _ in range(20000):
+        loop.cycle(0, cp_en=False, preset=False, cmp_clr=True, ring_on=False, pfd_reset=True)
+    assert loop.vctrl == pytest.approx(params.equilibrium(), abs=0.01)
+    assert params.equilibrium() == pytest.approx(0.10, abs=1e-3)
+
+
+def test_preset_ties_vctrl_to_vmid(params):
+    loop = Loop(params, n=16)
+    loop.vctrl = 0.2
+    loop.cycle(params.lock_code(16, 0.4), cp_en=True, preset=True, cmp_clr=True, ring_on=True, pfd_reset=False)
+    assert loop.vctrl == params.vmid
+
+
+def test_divide_ratio_sets_the_target(params):
+    loop = Loop(params, n=8)
+    code = params.lock_code(8, 0.40)
+    assert params.ring_frequency(code, 0.40) == pytest.approx(2.0e9, rel=0.01)
+    loop.cycle(code, cp_en=False, preset=True, cmp_clr=True, ring_on=True, pfd_reset=False)
+    assert abs(loop.error_ps) < 10
+
+
+def test_temperature_moves_the_ring(params):
+    loop = Loop(params, n=16)
+    code = params.lock_code(16, 0.40)
+    loop.cycle(code, cp_en=False, preset=True, cmp_clr=True, ring_on=True, pfd_reset=False)
+    cold = loop.error_ps
+    loop.temp = params.temp + 20
+    loop.cycle(code, cp_en=False, preset=True, cmp_clr=True, ring_on=True, pfd_reset=False)
+    # a negative tempco slows the ring, so fb comes later
+    assert loop.error_ps - cold == pytest.approx(-16 * 0.25e-9 * params.tempco_per_c * 20 * 1e12, rel=0.05)
+
+
+def test_bandwidth_and_peaking_known_answers():
+    assert bandwidth_hz(0.21) == pytest.approx(9.38e6, rel=2e-3)
+    assert peaking_db(0.21) == pytest.approx(0.9635, abs=1e-3)
+    assert bandwidth_hz(0.140) == pytest.approx(6.0e6, rel=0.01)
+    assert peaking_db(0.317) == pytest.approx(1.5, abs=0.01)
+    with pytest.raises(ModelError):
+        bandwidth_hz(1.2)
+
+
+def test_missing_and_garbled_files_fail(tmp_path):
+    with pytest.raises(ModelError):
+        Params.load(tmp_path / "none.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text(EXAMPLE.read_text()[:500])
+    with pytest.raises(ModelError):
+        Params.load(garbled)
+    data = json.loads(EXAMPLE.read_text())
+    del data["cf_f"]
+    short = tmp_path / "short.json"
+    short.write_text(json.dumps(data))
+    with pytest.raises(ModelError):
+        Params.load(short)
+    data = json.loads(EXAMPLE.read_text())
+    data["isum_a"] = data["isum_a"][:100]
+    (tmp_path / "rows.json").write_text(json.dumps(data))
+    with pytest.raises(ModelError):
+        Params.load(tmp_path / "rows.json")
+
+
+def test_save_and_load_round_trip(params, tmp_path):
+    path = tmp_path / "again.json"
+    params.save(path)
+    again = Params.load(path)
+    assert again.run == params.run
+    assert again.gain(16, 188, 0.4) == pytest.approx(params.gain(16, 188, 0.4), rel=1e-6)
+    assert not math.isnan(again.equilibrium())
