@@ -43,6 +43,8 @@ class Params:
     pfd_reset_s: float
     pfd_offset_s: float
     cmp_threshold_ps: float
+    bias_start_s: float
+    preset_tau_s: float
     cmp_offset_ps: float = 0.0
     cmp_range_ps: float = 400.0
     f_ref: float = F_REF
@@ -68,6 +70,10 @@ class Params:
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise ModelError(f"{name} must be a positive number")
+        for name in ("bias_start_s", "preset_tau_s"):
+            value = getattr(self, name)
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
+                raise ModelError(f"{name} must be a number of zero or more")
         if not 0 <= self.icp_code <= 255:
             raise ModelError("icp_code must be a code of 0 to 255")
         self._grid = grid
@@ -254,7 +260,8 @@ class Loop:
             charge += params.pump_charge(code, self.vctrl, error)
         self.vctrl = min(max(self.vctrl + charge / params.cf_f, 0.0), self.vdd)
         if preset:
-            self.vctrl = params.vmid
+            hold = math.exp(-period / params.preset_tau_s) if params.preset_tau_s > 0 else 0.0
+            self.vctrl = params.vmid + (self.vctrl - params.vmid) * hold
 
         # comparator
         if cmp_clr:

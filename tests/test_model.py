@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model.acquire import Rules, Search, cold_lock, relock  # noqa: E402
 from model.loop import Loop, ModelError, Params, bandwidth_hz, peaking_db, phase_step_samples  # noqa: E402
 
 EXAMPLE = ROOT / "tests/cases/model_example.json"
@@ -100,8 +101,9 @@ def test_standby_droops_towards_the_leakage_equilibrium(params):
 def test_preset_ties_vctrl_to_vmid(params):
     loop = Loop(params, n=16)
     loop.vctrl = 0.2
-    loop.cycle(params.lock_code(16, 0.4), cp_en=True, preset=True, cmp_clr=True, ring_on=True, pfd_reset=False)
-    assert loop.vctrl == params.vmid
+    for _ in range(30):
+        loop.cycle(params.lock_code(16, 0.4), cp_en=False, preset=True, cmp_clr=True, ring_on=True, pfd_reset=False)
+    assert loop.vctrl == pytest.approx(params.vmid, abs=2.5e-3)
 
 
 def test_divide_ratio_sets_the_target(params):
@@ -159,3 +161,70 @@ def test_save_and_load_round_trip(params, tmp_path):
     assert again.run == params.run
     assert again.gain(16, 188, 0.4) == pytest.approx(params.gain(16, 188, 0.4), rel=1e-6)
     assert not math.isnan(again.equilibrium())
+
+
+def ideal_search(target, dead_band=0, rules=Rules()):
+    search = Search(rules)
+    while search.state == "search":
+        error = search.code - target
+        search.decide(sub=error > dead_band, bypass=abs(error) <= dead_band)
+    return search
+
+
+@pytest.mark.parametrize("target", [0x00, 0x5A, 0x80, 0xBC, 0xFF])
+def test_search_reaches_a_known_code(target):
+    search = ideal_search(target)
+    assert search.state == "frozen"
+    assert search.code == target
+    assert search.windows <= 32
+
+
+def test_search_without_bypass_freezes_after_seven_reversals():
+    search = ideal_search(0x5A, dead_band=-1)
+    assert search.state == "frozen"
+    assert search.reversals == 7
+    assert abs(search.code - 0x5A) <= 1
+
+
+def test_search_fails_for_an_unreachable_code():
+    for target, clamp in ((300, 0xFFF), (-40, 0x000)):
+        search = ideal_search(target)
+        assert search.state == "failed"
+        assert search.word == clamp
+
+
+def test_search_gives_up_after_its_window_limit():
+    search = ideal_search(0x5A, rules=Rules(max_windows=6))
+    assert search.state == "failed"
+    assert search.windows == 6
+
+
+def test_search_steps_halve_at_reversals():
+    search = ideal_search(0x5A)
+    words = [word for word, _, _ in search.history]
+    assert words[:4] == [0x800, 0x400, 0x600, 0x500]
+
+
+def test_cold_lock_finds_the_lock_code(params):
+    result = cold_lock(params, n=16)
+    assert result["state"] == "frozen"
+    assert abs(result["code"] - params.lock_code(16, params.vmid)) <= 1
+    assert params.bias_start_s < result["time_s"] < 4e-6
+    assert max(abs(e) for e in result["errors_ps"][-100:]) < 5
+
+
+def test_cold_lock_fails_when_no_band_reaches_the_target(params):
+    for scale, clamp in ((3.0, 0x00), (0.5, 0xFF)):
+        result = cold_lock(replace(params, ring_hz=[scale * f for f in params.ring_hz]), n=16)
+        assert result["state"] == "failed"
+        assert result["code"] == clamp
+        assert result["time_s"] is None
+
+
+def test_relock_after_a_temperature_step(params):
+    code = params.lock_code(16, params.vmid)
+    for step in (20.0, -20.0):
+        result = relock(params, code, n=16, temp_step=step)
+        assert result["start_vctrl"] == pytest.approx(params.equilibrium())
+        assert 0 < result["time_s"] < 0.4e-6
+        assert max(abs(e) for e in result["errors_ps"][-50:]) < 1
