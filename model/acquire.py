@@ -107,6 +107,7 @@ def cold_lock(params, n=16, rules=Rules(), tolerance_ps=5.0, after_freeze_cycles
     The time counts the bias start-up, the divider reset, every window of
     the search and the pump's settling to within tolerance_ps.
     """
+    params.needs("bias_start_s", "cmp_threshold_ps")
     loop = Loop(params, n=n)
     search = Search(rules)
     period = 1 / params.f_ref
@@ -174,6 +175,7 @@ def relock(params, code, n=16, temp_step=20.0, vctrl_lock=None, rules=Rules(), t
     step the code by one band toward it, and the comparator is ignored for
     step_ignore_cycles after each step.
     """
+    params.needs("tempco_per_c", "cmp_threshold_ps")
     loop = Loop(params, n=n)
     loop.vctrl = params.equilibrium(standby=True)
     loop.temp = params.temp + temp_step

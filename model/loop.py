@@ -19,8 +19,16 @@ class Params:
     Currents are in amperes, times in seconds, voltages in volts. isum is
     the ring's bias current against code (rows) and vctrl (columns), and
     ring_hz the ring's frequency against isum, so the pump, which mirrors
-    the ring's bias, can follow the code as well. Leakage is the net current
-    into vctrl with no pump pulse, positive when it charges vctrl.
+    the ring's bias, can follow the code as well. charge_c is the pump's net
+    charge for one PFD comparison against the phase error (columns) at each
+    of charge_vctrl (rows), at icp_code; the reset overlap and the PFD's
+    offset are inside it. icp_up_a and icp_dn_a are the pump's dc currents,
+    which carry the charge beyond the measured rows. Leakage is the net
+    current into vctrl with no pump pulse, positive when it charges vctrl.
+    The comparator integrates the phase error plus cmp_error_offset_ps a
+    cycle, and trips at -T + cmp_offset_ps (SUB) and T + cmp_offset_ps.
+    Fields left as None were not fitted, and a model run that needs one
+    fails.
     """
 
     run: str
@@ -31,22 +39,24 @@ class Params:
     isum_a: list
     ring_isum_a: list
     ring_hz: list
-    tempco_per_c: float
-    supply_per_v: float
     icp_up_a: list
     icp_dn_a: list
     icp_code: int
+    charge_vctrl: list
+    charge_error_s: list
+    charge_c: list
     leak_idle_a: list
     leak_standby_a: list
     cf_f: float
     vmid: float
-    pfd_reset_s: float
-    pfd_offset_s: float
-    cmp_threshold_ps: float
-    bias_start_s: float
     preset_tau_s: float
+    tempco_per_c: float = None
+    supply_per_v: float = None
+    cmp_threshold_ps: float = None
     cmp_offset_ps: float = 0.0
+    cmp_error_offset_ps: float = 0.0
     cmp_range_ps: float = 400.0
+    bias_start_s: float = None
     f_ref: float = F_REF
     figures: dict = field(default_factory=dict)
 
@@ -66,20 +76,40 @@ class Params:
             raise ModelError("ring_isum_a must rise and match ring_hz")
         if np.any(np.diff(ring_f) <= 0):
             raise ModelError("ring_hz must rise with isum")
-        for name in ("cf_f", "cmp_threshold_ps", "f_ref"):
-            value = getattr(self, name)
-            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+        charge_v = np.asarray(self.charge_vctrl, dtype=float)
+        charge_e = np.asarray(self.charge_error_s, dtype=float)
+        charge = np.asarray(self.charge_c, dtype=float)
+        if charge_v.ndim != 1 or charge_v.size < 1 or np.any(np.diff(charge_v) <= 0):
+            raise ModelError("charge_vctrl must rise")
+        if charge_e.ndim != 1 or charge_e.size < 3 or np.any(np.diff(charge_e) <= 0):
+            raise ModelError("charge_error_s must rise through three or more points")
+        if charge.shape != (charge_v.size, charge_e.size):
+            raise ModelError(f"charge_c must be {charge_v.size} by {charge_e.size}, not {charge.shape}")
+        if np.any(np.diff(charge, axis=1) <= 0):
+            raise ModelError("pump charge must rise with the phase error")
+        for name in ("cf_f", "f_ref"):
+            if not _number(getattr(self, name)) or getattr(self, name) <= 0:
                 raise ModelError(f"{name} must be a positive number")
-        for name in ("bias_start_s", "preset_tau_s"):
+        for name in ("preset_tau_s", "bias_start_s"):
             value = getattr(self, name)
-            if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
+            if value is not None and (not _number(value) or value < 0):
                 raise ModelError(f"{name} must be a number of zero or more")
+        for name in ("tempco_per_c", "supply_per_v", "cmp_threshold_ps", "cmp_offset_ps", "cmp_error_offset_ps",
+                     "cmp_range_ps", "temp", "vdd", "vmid"):
+            value = getattr(self, name)
+            if value is not None and not _number(value):
+                raise ModelError(f"{name} must be a number")
+        if self.cmp_threshold_ps is not None and self.cmp_threshold_ps <= 0:
+            raise ModelError("cmp_threshold_ps must be positive")
         if not 0 <= self.icp_code <= 255:
             raise ModelError("icp_code must be a code of 0 to 255")
         self._grid = grid
         self._isum = isum
         self._ring_i = ring_i
         self._ring_f = ring_f
+        self._charge_v = charge_v
+        self._charge_e = charge_e
+        self._charge = charge
 
     @classmethod
     def load(cls, path):
@@ -88,6 +118,8 @@ class Params:
             data = json.loads(path.read_text())
         except (OSError, json.JSONDecodeError) as error:
             raise ModelError(f"{path}: {error}") from error
+        if not isinstance(data, dict):
+            raise ModelError(f"{path}: not a parameter set")
         names = {item.name for item in fields(cls)}
         missing = [item.name for item in fields(cls) if item.name not in data
                    and item.default is MISSING and item.default_factory is MISSING]
@@ -96,12 +128,20 @@ class Params:
         unknown = sorted(set(data) - names)
         if unknown:
             raise ModelError(f"{path}: unknown fields {', '.join(unknown)}")
-        return cls(**data)
+        try:
+            return cls(**data)
+        except (TypeError, ValueError) as error:
+            raise ModelError(f"{path}: {error}") from error
 
     def save(self, path):
         data = asdict(self)
         lines = [f" {json.dumps(name)}: {json.dumps(_rounded(value))}" for name, value in data.items()]
         Path(path).write_text("{\n" + ",\n".join(lines) + "\n}\n")
+
+    def needs(self, *names):
+        missing = [name for name in names if getattr(self, name) is None]
+        if missing:
+            raise ModelError(f"parameters of run '{self.run}' do not hold {', '.join(missing)}")
 
     # ring
 
@@ -117,9 +157,13 @@ class Params:
             f = self._ring_f[-1] + slope * (current - self._ring_i[-1])
         else:
             f = float(np.interp(current, self._ring_i, self._ring_f))
-        temp = self.temp if temp is None else temp
-        vdd = self.vdd if vdd is None else vdd
-        return max(f * (1 + self.tempco_per_c * (temp - self.temp)) * (1 + self.supply_per_v * (vdd - self.vdd)), 1e6)
+        if temp is not None and temp != self.temp:
+            self.needs("tempco_per_c")
+            f *= 1 + self.tempco_per_c * (temp - self.temp)
+        if vdd is not None and vdd != self.vdd:
+            self.needs("supply_per_v")
+            f *= 1 + self.supply_per_v * (vdd - self.vdd)
+        return max(f, 1e6)
 
     def kvco(self, code, vctrl, temp=None, vdd=None, step=0.005):
         high = self.ring_frequency(code, vctrl + step, temp, vdd)
@@ -141,12 +185,34 @@ class Params:
     def pump_charge(self, code, vctrl, error_s):
         """Net charge into vctrl for one PFD comparison with fb late by error_s.
 
-        Both outputs stay high for the reset time, so the overlap adds
-        Iup - Idn times it to every comparison.
+        Between the measured rows the charge is interpolated in vctrl.
+        Outside them the nearest row is scaled by the dc current of its
+        own sign, and every row by the ring's bias against icp_code.
         """
-        up, dn = self.icp(code, vctrl)
-        error = error_s + self.pfd_offset_s
-        return up * (max(error, 0.0) + self.pfd_reset_s) - dn * (max(-error, 0.0) + self.pfd_reset_s)
+        volts = self._charge_v
+        if vctrl <= volts[0] or vctrl >= volts[-1]:
+            row = 0 if vctrl <= volts[0] else volts.size - 1
+            charge = self._row_charge(row, error_s)
+            dc = self.icp_up_a if charge > 0 else self.icp_dn_a
+            held = float(np.interp(volts[row], self._grid, dc))
+            charge *= float(np.interp(vctrl, self._grid, dc)) / held if held > 0 else 0.0
+        else:
+            upper = int(np.searchsorted(volts, vctrl))
+            share = (vctrl - volts[upper - 1]) / (volts[upper] - volts[upper - 1])
+            charge = (1 - share) * self._row_charge(upper - 1, error_s) + share * self._row_charge(upper, error_s)
+        return charge * self.isum(code, vctrl) / self.isum(self.icp_code, vctrl)
+
+    def _row_charge(self, row, error_s):
+        errors, charges = self._charge_e, self._charge[row]
+        if error_s < errors[0]:
+            return charges[0] + (error_s - errors[0]) * (charges[1] - charges[0]) / (errors[1] - errors[0])
+        if error_s > errors[-1]:
+            return charges[-1] + (error_s - errors[-1]) * (charges[-1] - charges[-2]) / (errors[-1] - errors[-2])
+        return float(np.interp(error_s, errors, charges))
+
+    def pump_gain(self, code, vctrl, span=10e-12):
+        """Charge per second of phase error about lock, the Icp of the loop gain."""
+        return (self.pump_charge(code, vctrl, span) - self.pump_charge(code, vctrl, -span)) / (2 * span)
 
     def equilibrium(self, standby=True):
         """vctrl where the leakage alone holds still, the end of a long standby."""
@@ -165,10 +231,13 @@ class Params:
         return int(np.argmin([abs(self.ring_frequency(code, vctrl) - target) for code in range(256)]))
 
     def gain(self, n, code, vctrl):
-        """g = Kvco Icp N / (Cf f0^2) at code and vctrl, with f0 = N fref and Icp the mean of UP and DN."""
-        up, dn = self.icp(code, vctrl)
+        """g = Kvco Icp N / (Cf f0^2) at code and vctrl, with f0 = N fref and Icp the pump's gain about lock."""
         f0 = n * self.f_ref
-        return self.kvco(code, vctrl) * 0.5 * (up + dn) * n / (self.cf_f * f0 ** 2)
+        return self.kvco(code, vctrl) * self.pump_gain(code, vctrl) * n / (self.cf_f * f0 ** 2)
+
+
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
 def _rounded(value):
@@ -268,9 +337,11 @@ class Loop:
             self.integrator_ps = 0.0
             self.sub = self.add = False
             return False, True
+        params.needs("cmp_threshold_ps")
         if pulses:
             limit = params.cmp_range_ps
-            self.integrator_ps = min(max(self.integrator_ps + (error + params.pfd_offset_s) * 1e12, -limit), limit)
+            step = error * 1e12 + params.cmp_error_offset_ps
+            self.integrator_ps = min(max(self.integrator_ps + step, -limit), limit)
         self.sub = self.sub or self.integrator_ps <= -params.cmp_threshold_ps + params.cmp_offset_ps
         self.add = self.add or self.integrator_ps >= params.cmp_threshold_ps + params.cmp_offset_ps
         return self.sub, not (self.sub or self.add)

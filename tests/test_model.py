@@ -40,7 +40,7 @@ def test_step_response_decays_by_one_minus_g(params):
 
 def test_twice_the_pump_current_doubles_g(params):
     code = params.lock_code(16, 0.40)
-    doubled = replace(params, icp_up_a=[2 * i for i in params.icp_up_a], icp_dn_a=[2 * i for i in params.icp_dn_a])
+    doubled = replace(params, charge_c=[[2 * q for q in row] for row in params.charge_c])
     assert doubled.gain(16, code, 0.40) == pytest.approx(2 * params.gain(16, code, 0.40), rel=1e-6)
     first = phase_step_samples(params)[0]
     assert phase_step_samples(doubled)[0] == pytest.approx(2 * first, rel=0.1)
@@ -123,6 +123,29 @@ def test_temperature_moves_the_ring(params):
     loop.cycle(code, cp_en=False, preset=True, cmp_clr=True, ring_on=True, pfd_reset=False)
     # a negative tempco slows the ring, so fb comes later
     assert loop.error_ps - cold == pytest.approx(-16 * 0.25e-9 * params.tempco_per_c * 20 * 1e12, rel=0.05)
+
+
+def test_pump_charge_follows_the_dc_current_outside_the_rows(params):
+    def femtocoulomb(vctrl, error):
+        return params.pump_charge(params.icp_code, vctrl, error) * 1e15
+
+    # the example pump's currents fall to half at 0.60 V and stay flat from 0.20 to 0.55 V
+    assert femtocoulomb(0.60, 20e-12) == pytest.approx(0.5 * femtocoulomb(0.50, 20e-12), rel=1e-6)
+    assert femtocoulomb(0.60, -20e-12) == pytest.approx(0.5 * femtocoulomb(0.50, -20e-12), rel=1e-6)
+    assert femtocoulomb(0.25, -20e-12) == pytest.approx(femtocoulomb(0.30, -20e-12), rel=1e-6)
+    assert femtocoulomb(0.40, 80e-12) == pytest.approx(2 * femtocoulomb(0.40, 40e-12), rel=1e-6)
+    assert femtocoulomb(0.40, 10e-12) == pytest.approx(1.0, rel=1e-6)
+
+
+def test_unfitted_fields_fail_when_used(params):
+    bare = replace(params, cmp_threshold_ps=None, tempco_per_c=None)
+    loop = Loop(bare, n=16)
+    loop.cycle(100, cp_en=False, preset=True, cmp_clr=True, ring_on=True, pfd_reset=False)
+    with pytest.raises(ModelError):
+        loop.cycle(100, cp_en=False, preset=True, cmp_clr=False, ring_on=True, pfd_reset=False)
+    loop.temp += 20
+    with pytest.raises(ModelError):
+        loop.cycle(100, cp_en=False, preset=True, cmp_clr=True, ring_on=True, pfd_reset=False)
 
 
 def test_bandwidth_and_peaking_known_answers():
