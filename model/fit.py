@@ -1,0 +1,704 @@
+import os
+import re
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+from mdll import measure, spice
+from model.loop import Params
+
+F_REF = 250e6
+T_REF = 1 / F_REF
+EDGE = 50e-12
+R_SOURCE = 500
+MAX_STEP = 2e-12
+CONCURRENT_RUNS = 2
+VCTRL_GRID = np.round(np.arange(0.0, 0.7501, 0.05), 3)
+VCTRL_LOW, VCTRL_MID, VCTRL_HIGH = 0.30, 0.40, 0.50
+KVCO_STEP = 0.05
+TEMP_STEP = 20.0
+VDD_STEP = 0.02
+SWEEP_LEVELS = 9
+SWEEP_SETTLE = 0.6e-9
+SWEEP_RAMP = 50e-12
+INSITU_RELEASE = 1.5e-9
+INSITU_FIRST = 13e-9
+FREQUENCY_STEP = 5e-12
+SETTLED_PS = 1.0
+CHARGE_STEP = 10e-12
+STEP_KVCO = 0.03
+INSITU_AIM = 1.01
+CHARGE_ERRORS_PS = (-40, -20, -10, -5, 0, 5, 10, 20, 40)
+CHARGE_VCTRLS = (VCTRL_LOW, VCTRL_MID, VCTRL_HIGH)
+COMPARATOR_ERRORS_PS = {"sub": -5.0, "add": 10.0}
+COMPARATOR_CYCLES = 14
+BIAS_CODE = 0x80
+BIAS_STOP = 300e-9
+BIAS_SETTLE = 0.01
+
+LOGIC_NETS = ("cp_en", "preset", "en", "cmp_clr", "div_rst", "rst_b")
+
+
+class FitError(RuntimeError):
+    pass
+
+
+def progress(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def subcircuit_ports(netlist):
+    ports = {}
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            ports[words[1].lower()] = [word.lower() for word in words[2:]]
+    return ports
+
+
+def top_level(path=spice.ROOT / "spice/mdll.spice"):
+    """Parameters, instances and wire loads of the top level, as lines keyed by instance name."""
+    params, instances, loads = [], {}, []
+    inside = False
+    for raw in Path(path).read_text().splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        word = line.split()[0].lower()
+        if word == ".subckt":
+            inside = True
+        elif word == ".ends":
+            inside = False
+        elif not inside and word == ".param":
+            params.append(line)
+        elif inside and word.startswith("x"):
+            instances[line.split()[0]] = line
+        elif inside and word.startswith("c"):
+            loads.append(line)
+    if "Xring" not in instances:
+        raise FitError(f"{path}: no ring instance in the top level")
+    return params, instances, loads
+
+
+def parameter(lines, name):
+    for line in lines:
+        found = re.search(rf"\b{name}\s*=\s*(\S+)", line)
+        if found:
+            return spice_number(found.group(1))
+    raise FitError(f"no .param {name} in the top level")
+
+
+def spice_number(text):
+    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    found = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?", text.lower())
+    if not found:
+        raise FitError(f"cannot read the number {text}")
+    return float(found.group(1)) * scales.get(found.group(2), 1.0)
+
+
+class Bench:
+    """Builds decks from the corner's header and netlist and runs them, two at a time."""
+
+    def __init__(self, env, folder):
+        self.env = env
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        spice.write_spiceinit(self.folder)
+        self.ports = subcircuit_ports(env["netlist"])
+        self.top_params, self.top, self.top_loads = top_level()
+        self.vdd = env["vdd"]
+        self.temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+        if not np.isfinite(self.temp):
+            self.temp = header_temperature(env["header"])
+        self.cscale = float(os.environ.get("SIGNOFF_CSCALE", header_parameter(env["header"], "cscale")))
+        self.cf = parameter(self.top_params, "cf") * self.cscale
+
+    def instance(self, name, cell, **nets):
+        if cell not in self.ports:
+            raise FitError(f"no subcircuit {cell} in {self.env['netlist']}")
+        missing = [port for port in self.ports[cell] if port not in nets]
+        if missing:
+            raise FitError(f"{name}: ports of {cell} left open: {', '.join(missing)}")
+        return f"{name} {' '.join(nets[port] for port in self.ports[cell])} {cell}"
+
+    def partial_top(self, keep, drop_loads=()):
+        """Instances of the top level by name, with the wire loads on their nets."""
+        lines, nets = [], set()
+        for name in keep:
+            if name not in self.top:
+                raise FitError(f"no instance {name} in the top level")
+            words = self.top[name].split()
+            lines.append(self.top[name])
+            nets.update(words[1:-1])
+        for line in self.top_loads:
+            words = line.split()
+            if words[1] in nets and words[1] not in drop_loads:
+                lines.append(line)
+        return "\n".join(lines), nets
+
+    def head(self, title, temp=None, vdd_step=0.0):
+        text = f"{title}\n.include {self.env['header']}\n.include {self.env['netlist']}\n"
+        if temp is not None:
+            text += f".temp {temp:g}\n"
+        text += "\n".join(self.top_params) + "\n.option rshunt=1e10\n"
+        text += f"Vdd vdd 0 {{vdd+{vdd_step:g}}}\nVss vss 0 0\n"
+        return text
+
+    def run(self, decks):
+        """Runs {name: (text, tstop)} and returns {name: log}, at most CONCURRENT_RUNS at once."""
+        def one(item):
+            name, (text, tstop) = item
+            path = self.folder / f"{name}.sp"
+            path.write_text(text)
+            return name, spice.run(path, self.folder, tstop=tstop)
+
+        with ThreadPoolExecutor(max_workers=CONCURRENT_RUNS) as pool:
+            return dict(pool.map(one, decks.items()))
+
+
+def header_temperature(header):
+    found = re.search(r"^\.temp\s+(\S+)", Path(header).read_text(), flags=re.M)
+    if not found:
+        raise FitError(f"{header}: no .temp line and no SIGNOFF_TEMP")
+    return float(found.group(1))
+
+
+def header_parameter(header, name):
+    found = re.search(rf"^\.param\s+{name}\s*=\s*(\S+)", Path(header).read_text(), flags=re.M)
+    if not found:
+        raise FitError(f"{header}: no .param {name}")
+    return found.group(1)
+
+
+def ps_grid(t):
+    return f"{spice.on_grid(t) * 1e12:.0f}p"
+
+
+def code_sources(prefix, code, nets=None):
+    nets = nets or [f"b{bit}" for bit in range(8)]
+    return "".join(f"V{prefix}{bit} {net} 0 {{{(code >> bit) & 1}*vdd}}\n" for bit, net in enumerate(nets))
+
+
+# dc: bias currents, pump currents, leakage and the filter's capacitance
+
+
+def pump_deck(bench, code, tag):
+    text = bench.head("pump currents and leakage against vctrl") + pump_copies(bench, code)
+    control = (f"set wr_singlescale\ndc Vpump 0 0.75 0.05\nwrdata pump_{tag}.txt i(Vup) i(Vdn) i(Vidle) i(Vstandby) "
+               "i(Vpreset)\nalter Vpump dc=0.4\nac lin 1 100meg 100meg\nlet cap = imag(i(Vidle))/(2*pi*100e6)\n"
+               "print cap\nop\nprint v(vmid_idle)\n")
+    return text + f"\n.control\nset num_threads=1\n{control}.endc\n.end\n"
+
+
+def dc_deck(bench, tag):
+    """isum of every code from single-bit DAC copies against the ring's own isum load, and the pump at code."""
+    text = bench.head("bias and pump currents against the isum and vctrl voltages")
+    text += "Vsweep isum 0 0.4\nVring isum isum_ring 0\n"
+    text += bench.instance("Xring", "ring", isum="isum_ring", ref_inj="0", ref_pfd="0", sel="0", sel_b="vdd",
+                           en="0", vbn="vbn_load", ph1="l1", ph2="l2", ph3="l3", ph4="l4", ph5="l5", refd="lr",
+                           vdd="vdd", vss="0") + "\n"
+    probes = ["i(Vring)"]
+    for copy in range(9):
+        nets = [f"bits{copy}_{bit}" for bit in range(8)]
+        text += code_sources(f"bit{copy}_", 1 << copy if copy < 8 else 0, nets)
+        text += f"Iref{copy} vdd iref{copy} 20u\nVdac{copy} isum sink{copy} 0\n"
+        text += bench.instance(f"Xdac{copy}", "dac", **{f"b{bit}": nets[bit] for bit in range(8)}, iref=f"iref{copy}",
+                               isum=f"sink{copy}", vdd="vdd", vss="0") + "\n"
+        probes.append(f"i(Vdac{copy})")
+    for index, vctrl in enumerate(VCTRL_GRID):
+        text += f"Vc{index} vc{index} 0 {vctrl:g}\nVv2i{index} isum v2i{index} 0\n"
+        text += bench.instance(f"Xv2i{index}", "v2i", vctrl=f"vc{index}", isum=f"v2i{index}", vss="0") + "\n"
+        probes.append(f"i(Vv2i{index})")
+
+    control = f"set wr_singlescale\ndc Vsweep 0.10 0.70 0.008\nwrdata isum_{tag}.txt " + " ".join(probes) + "\n"
+    return text + f"\n.control\nset num_threads=1\n{control}.endc\n.end\n"
+
+
+def pump_copies(bench, code):
+    # one ring, DAC and V-to-I bias feeds five pumps whose vctrl is held by ammeters on the swept node
+    text = code_sources("code", code, [f"pb{bit}" for bit in range(8)])
+    text += "Iref_pump vdd iref_pump 20u\n"
+    text += bench.instance("Xpring", "ring", isum="pisum", ref_inj="0", ref_pfd="0", sel="0", sel_b="vdd", en="0",
+                           vbn="pvbn", ph1="p1", ph2="p2", ph3="p3", ph4="p4", ph5="p5", refd="prefd",
+                           vdd="vdd", vss="0") + "\n"
+    text += bench.instance("Xpdac", "dac", **{f"b{bit}": f"pb{bit}" for bit in range(8)}, iref="iref_pump",
+                           isum="pisum", vdd="vdd", vss="0") + "\n"
+    text += bench.instance("Xpv2i", "v2i", vctrl="vpump", isum="pisum", vss="0") + "\n"
+    text += "Vpump vpump 0 0.4 ac 1\nVisum_hold visum_hold 0 0.38\n"
+    states = {"up": ("vdd", "0", "0", "vdd", "vdd", "0"), "dn": ("0", "vdd", "vdd", "0", "vdd", "0"),
+              "idle": ("0", "vdd", "0", "vdd", "vdd", "0"), "standby": ("0", "vdd", "0", "vdd", "0", "0"),
+              "preset": ("0", "vdd", "0", "vdd", "0", "vdd")}
+    for name, (up, up_b, dn, dn_b, en, preset) in states.items():
+        text += f"V{name} vpump vc_{name} 0\n"
+        text += bench.instance(f"Xcp_{name}", "cp", up=up, up_b=up_b, dn=dn, dn_b=dn_b, vbn="pvbn", en=en,
+                               preset=preset, vmid=f"vmid_{name}", vctrl=f"vc_{name}", vdd="vdd", vss="0") + "\n"
+        # the V-to-I gate sits on vctrl in the loop, so its leakage belongs to the node
+        text += bench.instance(f"Xv2i_{name}", "v2i", vctrl=f"vc_{name}", isum="visum_hold", vss="0") + "\n"
+        text += f"Cw_vmid_{name} vmid_{name} 0 {{0.5f*wscale*cscale}}\n"
+    text += "Cf_idle vc_idle 0 {cf*cscale}\nCw_vctrl_idle vc_idle 0 {0.5f*wscale*cscale}\n"
+    return text
+
+
+def read_dc(bench, tag):
+    path = bench.folder / f"isum_{tag}.txt"
+    data = np.loadtxt(path, ndmin=2)
+    count = 1 + 9 + VCTRL_GRID.size
+    if data.shape[1] != 1 + count:
+        raise FitError(f"{path} has an unexpected shape {data.shape}")
+    volts = data[:, 0]
+    load = -data[:, 1]
+    base = data[:, 10]
+    bits = [data[:, 2 + bit] - base for bit in range(8)]
+    table = np.empty((256, VCTRL_GRID.size))
+    for column in range(VCTRL_GRID.size):
+        v2i = data[:, 11 + column]
+        for code in range(256):
+            sink = base + v2i + sum(bits[bit] for bit in range(8) if (code >> bit) & 1)
+            excess = load - sink
+            cross = np.flatnonzero((excess[:-1] > 0) & (excess[1:] <= 0))
+            if cross.size != 1:
+                raise FitError(f"no single isum bias point for code {code} at {VCTRL_GRID[column]} V")
+            i = cross[0]
+            share = excess[i] / (excess[i] - excess[i + 1])
+            table[code, column] = load[i] + share * (load[i + 1] - load[i])
+    if volts[0] > 0.15 or volts[-1] < 0.65 or data.shape[0] < 60:
+        raise FitError("the isum sweep is too short")
+    return table
+
+
+def read_pump(bench, tag, log):
+    data = np.loadtxt(bench.folder / f"pump_{tag}.txt", ndmin=2)
+    if data.shape != (VCTRL_GRID.size, 6) or np.any(np.abs(data[:, 0] - VCTRL_GRID) > 1e-6):
+        raise FitError(f"pump_dc.txt has an unexpected shape {data.shape}")
+    # an ammeter from the held node into the pump reads the pump's current out of vctrl
+    up, dn, idle, standby, preset = (-data[:, k + 1] for k in range(5))
+    cap = re.search(r"^cap\s*=\s*(\S+)", log, flags=re.M)
+    vmid = re.search(r"^v\(vmid_idle\)\s*=\s*(\S+)", log, flags=re.M)
+    if not cap or not vmid:
+        raise FitError("the pump deck printed no capacitance or vmid")
+    conductance = -np.gradient(preset, VCTRL_GRID)
+    near = int(np.argmin(np.abs(VCTRL_GRID - float(vmid.group(1)))))
+    return {"up": up, "dn": -dn, "idle": idle, "standby": standby, "cap": abs(float(cap.group(1))),
+            "vmid": float(vmid.group(1)), "preset_conductance": float(conductance[near])}
+
+
+# ring: free-running frequency against isum, and the period the loop sees under injection
+
+
+def ring_loads(bench, extra=(), drop_loads=()):
+    body, nets = bench.partial_top(["Xrefbuf", "Xring", "Xdiv", "Xpfd", "Xoutbuf", *extra], drop_loads)
+    return body + "\nCload clk_out vss {20f*cscale}\n", nets
+
+
+def reference(bench, t_stop, step=0.0, t_step=None):
+    pwl = spice.reference_pwl(bench.vdd, 1e-9, t_stop, T_REF, EDGE, step, t_step)
+    return f"Vref ref_src 0 pwl({pwl})\nRref ref_src ref_in {R_SOURCE}\n"
+
+
+def divider_sources(n, run_from=None):
+    text = "".join(f"Vn{bit} n{bit} 0 {{{(n >> bit) & 1}*vdd}}\n" for bit in range(5))
+    if run_from is None:
+        return text + "Vrst_b rst_b 0 0\nVdiv_rst div_rst 0 {vdd}\n"
+    return text + (f"Vrst_b rst_b 0 pwl(0 0 {ps_grid(run_from)} 0 {ps_grid(run_from + EDGE)} {{vdd}})\n"
+                   f"Vdiv_rst div_rst 0 pwl(0 {{vdd}} {ps_grid(run_from)} {{vdd}} {ps_grid(run_from + EDGE)} 0)\n")
+
+
+def sweep_deck(bench, lowest, highest):
+    """Free-running ring against an ideal isum staircase, reference live and the divider held in reset."""
+    levels = np.linspace(lowest, highest, SWEEP_LEVELS)
+    # each level holds one whole reference period after settling, starting on a reference edge
+    t, points, windows = 0.0, [], []
+    for index, level in enumerate(levels):
+        start = (index + 1) * (T_REF + SWEEP_SETTLE) if index else 0.0
+        settle = 1e-9 + SWEEP_SETTLE if index == 0 else SWEEP_SETTLE
+        windows.append((start + settle, start + settle + T_REF))
+        points += [(start + (SWEEP_RAMP if index else 0), level)]
+        t = start + settle + T_REF
+        points += [(t, level)]
+    t_stop = t + 0.1e-9
+    pwl = " ".join(f"{ps_grid(a)} {b:.5e}" for a, b in points)
+    body, _ = ring_loads(bench)
+    text = bench.head("free-running ring against isum with the reference live")
+    text += reference(bench, t_stop) + divider_sources(16) + "Ven en 0 pwl(0 0 50p 0 80p {vdd})\n"
+    text += f"Vmeas isum isum_sink 0\nIsweep isum_sink 0 pwl({pwl})\n{body}\n"
+    text += (f".control\nset num_threads=1\noption method=trap\n"
+             f"tran {FREQUENCY_STEP} {t_stop:.4e} 0 {FREQUENCY_STEP}\n"
+             "let tend = time[length(time)-1]\necho tran_end $&tend\n"
+             "wrdata ring_sweep.txt v(ph5) i(Vmeas)\n.endc\n.end\n")
+    return text, t_stop, windows
+
+
+def read_sweep(bench, windows):
+    wave = measure.read_wrdata(bench.folder / "ring_sweep.txt", ["ph5", "isum"])
+    t = wave["time"]
+    edges = measure.crossings(t, wave["ph5"], bench.vdd / 2, "rise")
+    table = []
+    for start, stop in windows:
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if inside.size < 5:
+            raise FitError(f"only {inside.size} ring edges between {start:.3e} and {stop:.3e} s")
+        f = (inside.size - 1) / (inside[-1] - inside[0])
+        keep = (t >= start) & (t <= stop)
+        table.append((float(np.mean(wave["isum"][keep])), f))
+    table = np.array(table)
+    if np.any(np.diff(table[:, 0]) <= 0) or np.any(np.diff(table[:, 1]) <= 0):
+        raise FitError("ring frequency does not rise with isum")
+    return table
+
+
+def insitu_deck(bench, name, code, segments, n=16, temp=None):
+    """Ring, DAC and V-to-I at code, injected by the live reference with the divider running.
+
+    Each segment (vctrl, supply step) holds for two reference cycles and
+    is read at its second edge. The divider gives its first fb about three
+    cycles after release, so the first segment has one cycle more.
+    """
+    body, _ = ring_loads(bench, ["Xdac", "Xv2i"], drop_loads=("vctrl",))
+    first = INSITU_FIRST + 2 * T_REF
+    edges, vctrl_points, vdd_points = [], [], []
+    for index, (vctrl, vdd_step) in enumerate(segments):
+        read = first + index * 2 * T_REF
+        switch = read - 2 * T_REF + 0.5e-9 if index else 0.0
+        level = bench.vdd + vdd_step
+        if index:
+            vctrl_points += [(switch, vctrl_points[-1][1]), (switch + EDGE, vctrl)]
+            vdd_points += [(switch, vdd_points[-1][1]), (switch + EDGE, level)]
+        else:
+            vctrl_points, vdd_points = [(0.0, vctrl)], [(0.0, level)]
+        edges.append(read)
+    t_stop = edges[-1] + 0.45 * T_REF
+
+    def pwl(points):
+        return " ".join(f"{ps_grid(a)} {b:.5g}" for a, b in points)
+
+    text = bench.head(f"ring at code {code} under injection", temp).replace(
+        "Vdd vdd 0 {vdd+0}", f"Vdd vdd 0 pwl({pwl(vdd_points)})")
+    text += reference(bench, t_stop) + divider_sources(n, INSITU_RELEASE) + code_sources("code", code)
+    text += f"Iref vdd iref 20u\nVctrl vctrl 0 pwl({pwl(vctrl_points)})\nVen en 0 pwl(0 0 50p 0 80p {{vdd}})\n"
+    text += f"{body}\n"
+    text += (f".control\nset num_threads=1\noption method=trap\ntran {FREQUENCY_STEP} {t_stop:.4e} 0 {FREQUENCY_STEP}\n"
+             "let tend = time[length(time)-1]\necho tran_end $&tend\n"
+             f"wrdata {name}.txt v(rpfd) v(fb)\n.endc\n.end\n")
+    return text, t_stop
+
+
+def read_insitu(bench, name, count, n=16):
+    """PFD error fb - rpfd at the read edge of each segment, and the period it implies."""
+    wave = measure.read_wrdata(bench.folder / f"{name}.txt", ["ref", "fb"])
+    t = wave["time"]
+    ref = measure.crossings(t, wave["ref"], bench.vdd / 2, "rise")
+    fb = measure.crossings(t, wave["fb"], bench.vdd / 2, "rise")
+    if ref.size < 3 + 2 * count or fb.size < 2 * count:
+        raise FitError(f"{name}: {ref.size} reference and {fb.size} feedback edges")
+
+    def error_at(edge):
+        nearest = fb[np.argmin(np.abs(fb - edge))]
+        if abs(nearest - edge) > 0.45 * T_REF:
+            raise FitError(f"{name}: PFD error {(nearest - edge) * 1e12:.0f} ps at {edge * 1e9:.1f} ns "
+                           "is outside the detector's range")
+        return nearest - edge
+
+    # the last 2 * count edges hold the segments, each read at its second
+    edges = ref[-2 * count:]
+    results = []
+    for index in range(count):
+        error = error_at(edges[2 * index + 1])
+        results.append({"error_s": error, "f_hz": n / (T_REF + error)})
+    moved = error_at(edges[1]) - error_at(edges[0])
+    if abs(moved) > SETTLED_PS * 1e-12:
+        raise FitError(f"{name}: PFD error still moves by {moved * 1e12:.2f} ps in the first segment")
+    return results
+
+
+# pfd and pump charge against phase error, and the comparator's threshold
+
+
+def charge_deck(bench, code, volts=CHARGE_VCTRLS, comparator=True, name="charge"):
+    """PFD driving three pumps held at volts, then the comparator on small errors."""
+    period = T_REF
+    start = 4e-9
+    # the first comparison after the operating point is not a steady one, so it is left out
+    steps = [(0.0, False)] + [(error * 1e-12, False) for error in CHARGE_ERRORS_PS]
+    if comparator:
+        for side in ("sub", "add"):
+            steps += [(0.0, True)] + [(COMPARATOR_ERRORS_PS[side] * 1e-12, False)] * COMPARATOR_CYCLES
+    ref_points, fb_points, clr_points = [(0, 0)], [(0, 0)], [(0, "{vdd}")]
+    windows = []
+    for index, (error, clear) in enumerate(steps):
+        t_ref = start + index * period
+        t_fb = t_ref + error
+        for points, t_edge in ((ref_points, t_ref), (fb_points, t_fb)):
+            points += [(t_edge, 0), (t_edge + EDGE, "{vdd}"), (t_edge + period / 2, "{vdd}"),
+                       (t_edge + period / 2 + EDGE, 0)]
+        level = "{vdd}" if clear else 0
+        clr_points += [(t_ref - period / 2, clr_points[-1][1]), (t_ref - period / 2 + EDGE, level)]
+        windows.append((t_ref - period / 2, t_ref + period / 2, error, clear))
+    t_stop = start + len(steps) * period
+    t_stop = spice.on_grid(t_stop)
+
+    def pwl(points):
+        # fb edges carry the sub-grid error, so they keep 0.01 ps resolution
+        return " ".join(f"{a * 1e12:.2f}p {b}" for a, b in points)
+
+    text = bench.head("pfd, pump charge and comparator against phase error")
+    text += f"Vrefp ref_s 0 pwl({pwl(ref_points)})\nRrefp ref_s rpfd {R_SOURCE}\n"
+    text += f"Vfbp fb_s 0 pwl({pwl(fb_points)})\nRfbp fb_s fb {R_SOURCE}\n"
+    text += f"Vclrp clr_s 0 pwl({pwl(clr_points)})\nRclrp clr_s cmp_clr {R_SOURCE}\n"
+    text += "Vpfd_rst div_rst 0 0\nVpfd_clr clr 0 0\nIref vdd iref 20u\n" + code_sources("code", code)
+    text += bench.instance("Xpfd", "pfd", ref="rpfd", fb="fb", rst="div_rst", clr="clr", up="up", up_b="up_b",
+                           dn="dn", dn_b="dn_b", vdd="vdd", vss="0") + "\n"
+    text += bench.instance("Xacqcmp", "acqcmp", up="up", up_b="up_b", dn="dn", dn_b="dn_b", clr="cmp_clr",
+                           sub="sub", bypass="bypass", vdd="vdd", vss="0") + "\n"
+    text += bench.instance("Xring", "ring", isum="isum", ref_inj="0", ref_pfd="0", sel="0", sel_b="vdd", en="0",
+                           vbn="vbn", ph1="q1", ph2="q2", ph3="q3", ph4="q4", ph5="q5", refd="qrefd",
+                           vdd="vdd", vss="0") + "\n"
+    text += bench.instance("Xdac", "dac", **{f"b{bit}": f"b{bit}" for bit in range(8)}, iref="iref", isum="isum",
+                           vdd="vdd", vss="0") + "\n"
+    text += f"Vctrl_bias vctrl_bias 0 {VCTRL_MID}\n"
+    text += bench.instance("Xv2i", "v2i", vctrl="vctrl_bias", isum="isum", vss="0") + "\n"
+    probes = []
+    for index, vctrl in enumerate(volts):
+        text += f"Vhold{index} vhold{index} 0 {vctrl:g}\nVq{index} vhold{index} vq{index} 0\n"
+        text += bench.instance(f"Xcp{index}", "cp", up="up", up_b="up_b", dn="dn", dn_b="dn_b", vbn="vbn",
+                               en="vdd", preset="0", vmid=f"vmid{index}", vctrl=f"vq{index}", vdd="vdd",
+                               vss="0") + "\n"
+        probes.append(f"i(Vq{index})")
+    loads = ["up", "up_b", "dn", "dn_b", "sub", "bypass", "vbn", "isum", "cmp_clr"]
+    text += "".join(f"Cw_{net} {net} 0 {{0.5f*wscale*cscale}}\n" for net in loads)
+    text += "Cw_rpfd rpfd 0 {1.0f*wscale*cscale}\nCw_fb fb 0 {1.0f*wscale*cscale}\n"
+    text += "Csub_load sub 0 {0.5f*cscale}\nCbypass_load bypass 0 {0.5f*cscale}\n"
+    text += (f".control\nset num_threads=1\noption method=trap\ntran {CHARGE_STEP} {t_stop:.4e} 0 {CHARGE_STEP}\n"
+             "let tend = time[length(time)-1]\necho tran_end $&tend\n"
+             f"wrdata {name}.txt {' '.join(probes)} v(up) v(dn) v(xacqcmp.vint) v(sub) v(xacqcmp.add) "
+             "v(bypass)\n.endc\n.end\n")
+    return text, t_stop, windows
+
+
+def read_charge(bench, windows, volts=CHARGE_VCTRLS, comparator=True, name="charge"):
+    names = [f"q{index}" for index in range(len(volts))] + ["up", "dn", "vint", "sub", "add", "bypass"]
+    wave = measure.read_wrdata(bench.folder / f"{name}.txt", names)
+    t = wave["time"]
+    count = len(CHARGE_ERRORS_PS)
+    measured = windows[1:count + 1]
+    charges = np.zeros((len(volts), count))
+    overlap = []
+    for k, (start, stop, _, _) in enumerate(measured):
+        keep = (t >= start) & (t <= stop)
+        for index in range(len(volts)):
+            current = -wave[f"q{index}"][keep]
+            charges[index, k] = np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(t[keep]))
+        both = (wave["up"][keep] > bench.vdd / 2) & (wave["dn"][keep] > bench.vdd / 2)
+        overlap.append(np.sum(np.diff(t[keep]) * both[1:]))
+    for index, vctrl in enumerate(volts):
+        if np.any(np.diff(charges[index]) <= 0):
+            raise FitError(f"pump charge at {vctrl} V does not rise with the phase error: "
+                           + ", ".join(f"{q * 1e15:.3f}" for q in charges[index]) + " fC")
+    result = {"charges": charges, "reset_s": float(np.median(overlap))}
+    if not comparator:
+        return result
+
+    # integrator gain and offset from the two small-error runs, thresholds in ps of net error
+    runs = {}
+    for side, first in (("sub", count + 2), ("add", count + 3 + COMPARATOR_CYCLES)):
+        error = COMPARATOR_ERRORS_PS[side]
+        span = windows[first:first + COMPARATOR_CYCLES]
+        t_start, t_end = span[0][0], span[-1][1]
+        keep = (t >= t_start) & (t <= t_end)
+        trips = measure.crossings(t[keep], wave[side][keep], bench.vdd / 2, "rise")
+        if trips.size == 0:
+            raise FitError(f"the comparator's {side} trigger never tripped in {COMPARATOR_CYCLES} cycles "
+                           f"of {error:+.0f} ps")
+        ends = np.array([stop for _, stop, _, _ in span])
+        start_level = float(np.interp(t_start, t, wave["vint"]))
+        levels = np.concatenate(([start_level], np.interp(ends, t, wave["vint"])))
+        before = levels[:1 + np.count_nonzero(ends < trips[0])]
+        if before.size < 3:
+            raise FitError(f"the comparator's {side} trigger tripped within two cycles of {error:+.0f} ps")
+        runs[side] = {"per_cycle": float(np.mean(np.diff(before))), "start": start_level,
+                      "trip": float(np.interp(trips[0], t, wave["vint"]))}
+    gain = (runs["add"]["per_cycle"] - runs["sub"]["per_cycle"]) / (COMPARATOR_ERRORS_PS["add"] -
+                                                                   COMPARATOR_ERRORS_PS["sub"])
+    if gain <= 0:
+        raise FitError("the comparator's integrator does not follow the sign of the phase error")
+    offset = runs["add"]["per_cycle"] / gain - COMPARATOR_ERRORS_PS["add"]
+    sub = (runs["sub"]["start"] - runs["sub"]["trip"]) / gain
+    add = (runs["add"]["trip"] - runs["add"]["start"]) / gain
+    result["comparator"] = {"sub_ps": sub, "add_ps": add, "error_offset_ps": offset, "mv_per_ps": gain * 1e3}
+    return result
+
+
+# bias start-up and preset
+
+
+def bias_deck(bench):
+    text = bench.head("bias start-up from the supply ramp with the preset held").replace(
+        "Vdd vdd 0 {vdd+0}", "Vdd vdd 0 pwl(0 0 1n {vdd})")
+    body, _ = bench.partial_top(["Xring", "Xdac", "Xv2i", "Xcp"])
+    text += code_sources("code", BIAS_CODE) + "Iref vdd iref pwl(0 0 1n 20u)\nVen en 0 0\n"
+    text += "Vcp_en cp_en 0 0\nVpreset preset 0 {vdd}\nVref_inj ref_inj 0 0\nVref_pfd ref_pfd 0 0\n"
+    text += "Vsel sel 0 0\nVsel_b sel_b 0 {vdd}\nVup up 0 0\nVdn dn 0 0\nVup_b up_b 0 {vdd}\nVdn_b dn_b 0 {vdd}\n"
+    text += body + "\n"
+    text += (f".control\nset num_threads=1\noption method=trap\ntran 0.1n {BIAS_STOP:.4e} 0 0.2n uic\n"
+             "let tend = time[length(time)-1]\necho tran_end $&tend\n"
+             "wrdata bias.txt v(isum) v(vctrl) v(vbn)\n.endc\n.end\n")
+    return text, BIAS_STOP
+
+
+def read_bias(bench):
+    wave = measure.read_wrdata(bench.folder / "bias.txt", ["isum", "vctrl", "vbn"])
+    t = wave["time"]
+    times = {}
+    for name in ("isum", "vbn"):
+        final = wave[name][-1]
+        outside = np.flatnonzero(np.abs(wave[name] - final) > BIAS_SETTLE * abs(final))
+        times[name] = float(t[outside[-1] + 1]) if outside.size else 0.0
+    if max(times.values()) > 0.8 * BIAS_STOP:
+        raise FitError("the bias has not settled by the end of the start-up run")
+    return max(times.values()), float(wave["vctrl"][-1])
+
+
+# the whole fit
+
+
+def bare_params(bench, run_name, isum, table, charge_rows=None):
+    grid = VCTRL_GRID.size
+    rows = charge_rows if charge_rows is not None else [[e * 1e-16 for e in CHARGE_ERRORS_PS]]
+    return Params(run=run_name, corner=bench.env["corner"], temp=bench.temp, vdd=bench.vdd,
+                  vctrl_grid=VCTRL_GRID.tolist(), isum_a=isum.tolist(), ring_isum_a=table[:, 0].tolist(),
+                  ring_hz=table[:, 1].tolist(), icp_up_a=[0.0] * grid, icp_dn_a=[0.0] * grid, icp_code=0x80,
+                  charge_vctrl=[VCTRL_MID] if charge_rows is None else list(CHARGE_VCTRLS),
+                  charge_error_s=[e * 1e-12 for e in CHARGE_ERRORS_PS], charge_c=rows,
+                  leak_idle_a=[0.0] * grid, leak_standby_a=[0.0] * grid, cf_f=bench.cf, vmid=VCTRL_MID,
+                  preset_tau_s=0.0)
+
+
+def fit(env, folder, run_name, n=16):
+    """Every block figure of the loop model at the corner, from the corner's own netlist."""
+    bench = Bench(env, folder)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+    # bias currents of every code, then the free-running ring over their range
+    bench.run({"dc": (dc_deck(bench, "dc"), None)})
+    isum = read_dc(bench, "dc")
+    sweep_text, sweep_stop, windows = sweep_deck(bench, 0.97 * isum.min(), 1.03 * isum.max())
+    logs = bench.run({"ring_sweep": (sweep_text, sweep_stop), "bias": bias_deck(bench)})
+    table = read_sweep(bench, windows)
+    bias_start, _ = read_bias(bench)
+    for current, f in table:
+        progress(f"sweep: isum {current * 1e6:7.1f} uA  f {f / 1e9:.4f} GHz")
+
+    # injection slows the ring (about 1.4 % at tt), and fb is lost on a ring that is slow by some 200 ps a
+    # cycle, so the in-situ runs aim a little fast
+    free = bare_params(bench, run_name, isum, table)
+    code = lock_code_for(free, n * F_REF * INSITU_AIM)
+    progress(f"in-situ code {code} (0x{code:02X})")
+
+    segments = [(VCTRL_MID, 0.0), (VCTRL_MID - KVCO_STEP, 0.0), (VCTRL_MID + KVCO_STEP, 0.0), (VCTRL_MID, VDD_STEP)]
+    charge_text, charge_stop, charge_windows = charge_deck(bench, code)
+    decks = {
+        "insitu": insitu_deck(bench, "insitu", code, segments, n),
+        "insitu_hot": insitu_deck(bench, "insitu_hot", code, segments[:1], n, temp=bench.temp + TEMP_STEP),
+        "insitu_cold": insitu_deck(bench, "insitu_cold", code, segments[:1], n, temp=bench.temp - TEMP_STEP),
+        "charge": (charge_text, charge_stop),
+        "pump_dc": (pump_deck(bench, code, "pump"), None),
+    }
+    logs.update(bench.run(decks))
+    centre, low, high, supply_run = read_insitu(bench, "insitu", len(segments), n)
+    hot = read_insitu(bench, "insitu_hot", 1, n)[0]
+    cold = read_insitu(bench, "insitu_cold", 1, n)[0]
+    pump = read_pump(bench, "pump", logs["pump_dc"])
+    charge = read_charge(bench, charge_windows)
+    for index, vctrl in enumerate(CHARGE_VCTRLS):
+        progress(f"pump charge at {vctrl:.2f} V: " + ", ".join(
+            f"{e:+d} ps {q * 1e15:+.3f} fC" for e, q in zip(CHARGE_ERRORS_PS, charge["charges"][index])))
+
+    # the free table is scaled to the period that the loop sees under injection at the in-situ point
+    ratio = centre["f_hz"] / free.ring_frequency(code, VCTRL_MID)
+    f_lock = centre["f_hz"]
+    comparator = charge["comparator"]
+    params = bare_params(bench, run_name, isum, table, charge["charges"].tolist())
+    params = replace(params, ring_hz=(table[:, 1] * ratio).tolist(), icp_up_a=pump["up"].tolist(),
+                     icp_dn_a=pump["dn"].tolist(), icp_code=code, leak_idle_a=pump["idle"].tolist(),
+                     leak_standby_a=pump["standby"].tolist(), cf_f=pump["cap"], vmid=pump["vmid"],
+                     preset_tau_s=pump["cap"] / pump["preset_conductance"],
+                     tempco_per_c=(hot["f_hz"] - cold["f_hz"]) / (2 * TEMP_STEP * f_lock),
+                     supply_per_v=(supply_run["f_hz"] - f_lock) / (VDD_STEP * f_lock),
+                     cmp_threshold_ps=0.5 * (comparator["sub_ps"] + comparator["add_ps"]),
+                     cmp_offset_ps=0.5 * (comparator["add_ps"] - comparator["sub_ps"]),
+                     cmp_error_offset_ps=comparator["error_offset_ps"], bias_start_s=bias_start)
+
+    zero = float(np.interp(0.0, charge["charges"][1], CHARGE_ERRORS_PS))
+    params.figures = {
+        "insitu_code": code,
+        "insitu_error_ps": centre["error_s"] * 1e12,
+        "f_insitu_ghz": f_lock / 1e9,
+        "injection_ratio": ratio,
+        "kvco_insitu_mhz_per_v": (high["f_hz"] - low["f_hz"]) / (2 * KVCO_STEP) / 1e6,
+        "kvco_model_mhz_per_v": params.kvco(code, VCTRL_MID, step=KVCO_STEP) / 1e6,
+        "tempco_ppm_per_c": params.tempco_per_c * 1e6,
+        "supply_pct_per_v": params.supply_per_v * 100,
+        "icp_up_dc_ua": float(np.interp(VCTRL_MID, VCTRL_GRID, pump["up"])) * 1e6,
+        "icp_dn_dc_ua": float(np.interp(VCTRL_MID, VCTRL_GRID, pump["dn"])) * 1e6,
+        "icp_pulse_ua_030": params.pump_gain(code, VCTRL_LOW) * 1e6,
+        "icp_pulse_ua_040": params.pump_gain(code, VCTRL_MID) * 1e6,
+        "icp_pulse_ua_050": params.pump_gain(code, VCTRL_HIGH) * 1e6,
+        "pump_zero_ps": zero,
+        "pfd_overlap_ps": charge["reset_s"] * 1e12,
+        "cf_ff": pump["cap"] * 1e15,
+        "vmid_v": pump["vmid"],
+        "leak_idle_na": float(np.interp(VCTRL_MID, VCTRL_GRID, pump["idle"])) * 1e9,
+        "leak_standby_na": float(np.interp(VCTRL_MID, VCTRL_GRID, pump["standby"])) * 1e9,
+        "standby_equilibrium_v": params.equilibrium(standby=True),
+        "cmp_sub_ps": comparator["sub_ps"],
+        "cmp_add_ps": comparator["add_ps"],
+        "cmp_error_offset_ps": comparator["error_offset_ps"],
+        "cmp_gain_mv_per_ps": comparator["mv_per_ps"],
+        "bias_start_ns": bias_start * 1e9,
+        "preset_tau_ns": params.preset_tau_s * 1e9,
+    }
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    return params, cpu
+
+
+def fit_step(env, folder, code, vctrl, n=16, run_name="phase-step fit"):
+    """Only what the phase step needs, at code about vctrl: the ring's gain under injection, the pump's
+    charge against phase error and the filter's capacitance.
+
+    The ring is known only near code and vctrl, and the comparator, tempco,
+    supply sensitivity and bias start-up are left unfitted.
+    """
+    bench = Bench(env, folder)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    volts = (vctrl - STEP_KVCO, vctrl, vctrl + STEP_KVCO)
+    segments = [(vctrl, 0.0), (vctrl - STEP_KVCO, 0.0), (vctrl + STEP_KVCO, 0.0)]
+    charge_text, charge_stop, charge_windows = charge_deck(bench, code, volts, comparator=False, name="charge_step")
+    logs = bench.run({"insitu_step": insitu_deck(bench, "insitu_step", code, segments, n),
+                      "charge_step": (charge_text, charge_stop),
+                      "dc_step": (dc_deck(bench, "step"), None), "pump_step": (pump_deck(bench, code, "step"), None)})
+    isum = read_dc(bench, "step")
+    pump = read_pump(bench, "step", logs["pump_step"])
+    charge = read_charge(bench, charge_windows, volts, comparator=False, name="charge_step")
+    runs = read_insitu(bench, "insitu_step", len(segments), n)
+
+    points = sorted((float(np.interp(v, VCTRL_GRID, isum[code])), run["f_hz"]) for (v, _), run in zip(segments, runs))
+    table = np.array(points)
+    params = Params(run=run_name, corner=env["corner"], temp=bench.temp, vdd=bench.vdd,
+                    vctrl_grid=VCTRL_GRID.tolist(), isum_a=isum.tolist(), ring_isum_a=table[:, 0].tolist(),
+                    ring_hz=table[:, 1].tolist(), icp_up_a=pump["up"].tolist(), icp_dn_a=pump["dn"].tolist(),
+                    icp_code=code, charge_vctrl=list(volts), charge_error_s=[e * 1e-12 for e in CHARGE_ERRORS_PS],
+                    charge_c=charge["charges"].tolist(), leak_idle_a=pump["idle"].tolist(),
+                    leak_standby_a=pump["standby"].tolist(), cf_f=pump["cap"], vmid=pump["vmid"],
+                    preset_tau_s=pump["cap"] / pump["preset_conductance"])
+    params.figures = {"kvco_mhz_per_v": (runs[2]["f_hz"] - runs[1]["f_hz"]) / (2 * STEP_KVCO) / 1e6,
+                      "icp_pulse_ua": params.pump_gain(code, vctrl) * 1e6, "cf_ff": pump["cap"] * 1e15,
+                      "g": params.gain(n, code, vctrl)}
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    return params, cpu
+
+
+def lock_code_for(params, target, vctrl=VCTRL_MID):
+    return int(np.argmin([abs(params.ring_frequency(code, vctrl) - target) for code in range(256)]))
