@@ -7,12 +7,13 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+# this file's own folder would shadow the model package, which has no __init__.py
+sys.path[:] = [str(ROOT)] + [entry for entry in sys.path if Path(entry or ".").resolve() != ROOT / "benches"]
 
 from mdll import spice  # noqa: E402
 from model import fit  # noqa: E402
 from model.acquire import cold_lock, relock  # noqa: E402
-from model.loop import Loop, ModelError, bandwidth_hz, peaking_db  # noqa: E402
+from model.loop import Loop, ModelError, bandwidth_hz, peaking_db, worse_bandwidth  # noqa: E402
 
 N = 16
 F_REF = 250e6
@@ -34,12 +35,6 @@ def describe_run(corner):
     return f"bench model at {corner}, schematic netlists of commit {commit}{state}"
 
 
-def worse_bandwidth(values):
-    """The bandwidth nearer either end of the row, as a ratio to its limit."""
-    low, high = BANDWIDTH_LIMITS
-    return min(values, key=lambda value: min(value / low, high / value))
-
-
 def loop_figures(params):
     figures, gains = {}, {}
     for vctrl in WINDOW:
@@ -51,7 +46,8 @@ def loop_figures(params):
         figures[f"g_{tag}"] = g
         figures[f"bw_mhz_{tag}"] = bandwidth_hz(g, F_REF) / 1e6
         figures[f"peaking_db_{tag}"] = peaking_db(g)
-    figures["bw_mhz"] = worse_bandwidth([figures[f"bw_mhz_{round(v * 100):03d}"] for v in WINDOW])
+    figures["bw_mhz"] = worse_bandwidth([figures[f"bw_mhz_{round(v * 100):03d}"] for v in WINDOW],
+                                        BANDWIDTH_LIMITS[0] / 1e6, BANDWIDTH_LIMITS[1] / 1e6)
     figures["peaking_db"] = max(figures[f"peaking_db_{round(v * 100):03d}"] for v in WINDOW)
     return figures, gains
 

@@ -520,15 +520,27 @@ def read_charge(bench, windows, volts=CHARGE_VCTRLS, comparator=True, name="char
             raise FitError(f"the comparator's {side} trigger tripped within two cycles of {error:+.0f} ps")
         runs[side] = {"per_cycle": float(np.mean(np.diff(before))), "start": start_level,
                       "trip": float(np.interp(trips[0], t, wave["vint"]))}
-    gain = (runs["add"]["per_cycle"] - runs["sub"]["per_cycle"]) / (COMPARATOR_ERRORS_PS["add"] -
-                                                                   COMPARATOR_ERRORS_PS["sub"])
+    comparator = comparator_thresholds(runs)
+    result["comparator"] = comparator
+    return result
+
+
+def comparator_thresholds(runs, errors=COMPARATOR_ERRORS_PS):
+    """Integrator gain and input offset from the two runs' steps a cycle, and the trip levels as ps of net error.
+
+    Each run is {"per_cycle": V, "start": V, "trip": V} for a steady error of
+    errors[side] ps a cycle. The integrator moves by gain (error + offset)
+    each cycle.
+    """
+    gain = (runs["add"]["per_cycle"] - runs["sub"]["per_cycle"]) / (errors["add"] - errors["sub"])
     if gain <= 0:
         raise FitError("the comparator's integrator does not follow the sign of the phase error")
-    offset = runs["add"]["per_cycle"] / gain - COMPARATOR_ERRORS_PS["add"]
+    offset = runs["add"]["per_cycle"] / gain - errors["add"]
     sub = (runs["sub"]["start"] - runs["sub"]["trip"]) / gain
     add = (runs["add"]["trip"] - runs["add"]["start"]) / gain
-    result["comparator"] = {"sub_ps": sub, "add_ps": add, "error_offset_ps": offset, "mv_per_ps": gain * 1e3}
-    return result
+    if sub <= 0 or add <= 0:
+        raise FitError(f"comparator trip levels on the wrong side of the start: {sub:.1f} and {add:.1f} ps")
+    return {"sub_ps": sub, "add_ps": add, "error_offset_ps": offset, "mv_per_ps": gain * 1e3}
 
 
 # bias start-up and preset

@@ -263,6 +263,13 @@ def peaking_db(g):
     return 20 * math.log10(2 / (2 - g))
 
 
+def worse_bandwidth(values, low=6e6, high=25e6):
+    """The bandwidth nearer either end of the band from low to high, as a ratio to that end."""
+    if not values:
+        raise ModelError("no bandwidths")
+    return min(values, key=lambda value: min(value / low, high / value))
+
+
 class Loop:
     """The loop sampled once a reference cycle.
 

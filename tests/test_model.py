@@ -3,6 +3,7 @@ import math
 import sys
 from dataclasses import replace
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -10,8 +11,10 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model import fit  # noqa: E402
 from model.acquire import Rules, Search, cold_lock, relock  # noqa: E402
-from model.loop import Loop, ModelError, Params, bandwidth_hz, peaking_db, phase_step_samples  # noqa: E402
+from model.loop import (Loop, ModelError, Params, bandwidth_hz, peaking_db, phase_step_samples,  # noqa: E402
+                        worse_bandwidth)
 
 EXAMPLE = ROOT / "tests/cases/model_example.json"
 
@@ -251,3 +254,97 @@ def test_relock_after_a_temperature_step(params):
         assert result["start_vctrl"] == pytest.approx(params.equilibrium())
         assert 0 < result["time_s"] < 0.4e-6
         assert max(abs(e) for e in result["errors_ps"][-50:]) < 1
+
+
+def test_worse_bandwidth_in_both_orders():
+    assert worse_bandwidth([9.0, 24.0], 6.0, 25.0) == 24.0
+    assert worse_bandwidth([24.0, 9.0], 6.0, 25.0) == 24.0
+    assert worse_bandwidth([7.0, 20.0], 6.0, 25.0) == 7.0
+    assert worse_bandwidth([20.0, 7.0], 6.0, 25.0) == 7.0
+    assert worse_bandwidth([5.0, 30.0], 6.0, 25.0) == 5.0
+
+
+# measurement code of the fit, on made-up waveforms and tables
+
+def square_wave(edges, t):
+    """0.7 V pulses of 1 ns from each edge, with 20 ps ramps."""
+    wave = np.zeros_like(t)
+    for edge in edges:
+        wave = np.maximum(wave, np.clip((t - edge) / 20e-12, 0, 1) * np.clip((edge + 1e-9 - t) / 20e-12, 0, 1))
+    return 0.7 * wave
+
+
+def write_wrdata(path, t, columns):
+    with open(path, "w") as handle:
+        for i, time in enumerate(t):
+            handle.write(" ".join(f"{time:.6e} {column[i]:.6e}" for column in columns) + "\n")
+
+
+def insitu_bench(tmp_path, errors_ps):
+    refs = 1e-9 + 4e-9 * np.arange(len(errors_ps))
+    t = np.arange(0, refs[-1] + 1.8e-9, 1e-12)
+    fbs = refs + np.array(errors_ps) * 1e-12
+    write_wrdata(tmp_path / "run.txt", t, [square_wave(refs, t), square_wave(fbs, t)])
+    return SimpleNamespace(folder=tmp_path, vdd=0.7)
+
+
+def test_insitu_reads_each_segment_at_its_second_edge(tmp_path):
+    bench = insitu_bench(tmp_path, [0, 0, 0, -60, 20, 20, -50, -30])
+    results = fit.read_insitu(bench, "run", 2, n=16)
+    assert [r["error_s"] * 1e12 for r in results] == pytest.approx([20, -30], abs=0.05)
+    assert results[1]["f_hz"] == pytest.approx(16 / (4e-9 - 30e-12), rel=1e-5)
+
+
+def test_insitu_fails_when_the_first_segment_still_moves(tmp_path):
+    bench = insitu_bench(tmp_path, [0, 0, 0, -60, 17, 20, -50, -30])
+    with pytest.raises(fit.FitError):
+        fit.read_insitu(bench, "run", 2, n=16)
+
+
+def test_insitu_fails_on_a_missing_or_garbled_record(tmp_path):
+    bench = SimpleNamespace(folder=tmp_path, vdd=0.7)
+    with pytest.raises(ValueError):
+        fit.read_insitu(bench, "run", 2, n=16)
+    (tmp_path / "run.txt").write_text("0 0 0 0\n1e-9 0.7 0 nan\n")
+    with pytest.raises(ValueError):
+        fit.read_insitu(bench, "run", 2, n=16)
+
+
+def test_comparator_gain_offset_and_thresholds_known_answer():
+    # 1.28 mV/ps, -3.3 ps a cycle of input offset, trips at 37 ps below and 45 ps above the start
+    gain, offset = 1.28e-3, -3.3
+    runs = {side: {"per_cycle": gain * (error + offset), "start": 0.34} for side, error in
+            fit.COMPARATOR_ERRORS_PS.items()}
+    runs["sub"]["trip"] = 0.34 - 37 * gain
+    runs["add"]["trip"] = 0.34 + 45 * gain
+    result = fit.comparator_thresholds(runs)
+    assert result["mv_per_ps"] == pytest.approx(1.28)
+    assert result["error_offset_ps"] == pytest.approx(-3.3)
+    assert result["sub_ps"] == pytest.approx(37)
+    assert result["add_ps"] == pytest.approx(45)
+    runs["sub"], runs["add"] = runs["add"], runs["sub"]
+    with pytest.raises(fit.FitError):
+        fit.comparator_thresholds(runs)
+
+
+def test_dc_superposition_solves_each_code_against_the_load(tmp_path):
+    volts = np.arange(0.10, 0.7001, 0.008)
+    load = 1.5e-3 * (0.75 - volts) / 0.65
+    base, lsb = 0.4e-3, 1e-6
+    columns = [-load] + [np.full_like(volts, base + lsb * (1 << bit)) for bit in range(8)]
+    columns += [np.full_like(volts, base)]
+    columns += [np.full_like(volts, 10e-6 * index) for index in range(fit.VCTRL_GRID.size)]
+    np.savetxt(tmp_path / "isum_t.txt", np.column_stack([volts] + columns))
+    table = fit.read_dc(SimpleNamespace(folder=tmp_path), "t")
+    for code, column in ((0, 0), (0x5A, 3), (0xFF, fit.VCTRL_GRID.size - 1)):
+        expected = base + lsb * code + 10e-6 * column
+        assert table[code, column] == pytest.approx(expected, rel=1e-9)
+
+
+def test_dc_superposition_fails_without_a_bias_point(tmp_path):
+    volts = np.arange(0.10, 0.7001, 0.008)
+    columns = [-np.full_like(volts, 0.1e-3)] + [np.full_like(volts, 0.4e-3)] * 9
+    columns += [np.zeros_like(volts)] * fit.VCTRL_GRID.size
+    np.savetxt(tmp_path / "isum_t.txt", np.column_stack([volts] + columns))
+    with pytest.raises(fit.FitError):
+        fit.read_dc(SimpleNamespace(folder=tmp_path), "t")
