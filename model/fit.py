@@ -26,12 +26,13 @@ SWEEP_LEVELS = 9
 SWEEP_SETTLE = 0.6e-9
 SWEEP_RAMP = 50e-12
 INSITU_RELEASE = 1.5e-9
-INSITU_FIRST = 13e-9
+INSITU_FIRST = 17e-9
 FREQUENCY_STEP = 5e-12
 SETTLED_PS = 1.0
 CHARGE_STEP = 10e-12
 STEP_KVCO = 0.03
-INSITU_AIM = 1.01
+INSITU_AIM = 1.02
+FREE_SEGMENT = 8e-9
 CHARGE_ERRORS_PS = (-40, -20, -10, -5, 0, 5, 10, 20, 40)
 CHARGE_VCTRLS = (VCTRL_LOW, VCTRL_MID, VCTRL_HIGH)
 COMPARATOR_ERRORS_PS = {"sub": -5.0, "add": 10.0}
@@ -414,6 +415,51 @@ def read_insitu(bench, name, count, n=16):
     return results
 
 
+def free_deck(bench, name, code, segments, temp=None):
+    """Ring, DAC and V-to-I at code with the reference live and the divider held in reset.
+
+    Each segment (vctrl, supply step) lasts two reference periods and is
+    measured over its second, from one reference edge to the next.
+    """
+    body, _ = ring_loads(bench, ["Xdac", "Xv2i"], drop_loads=("vctrl",))
+    vctrl_points, vdd_points = [], []
+    for index, (vctrl, vdd_step) in enumerate(segments):
+        level = bench.vdd + vdd_step
+        if index:
+            switch = 1e-9 + index * FREE_SEGMENT
+            vctrl_points += [(switch, vctrl_points[-1][1]), (switch + EDGE, vctrl)]
+            vdd_points += [(switch, vdd_points[-1][1]), (switch + EDGE, level)]
+        else:
+            vctrl_points, vdd_points = [(0.0, vctrl)], [(0.0, level)]
+    t_stop = 1e-9 + len(segments) * FREE_SEGMENT + 0.1e-9
+
+    def pwl(points):
+        return " ".join(f"{ps_grid(a)} {b:.5g}" for a, b in points)
+
+    text = bench.head(f"free-running ring at code {code}", temp).replace(
+        "Vdd vdd 0 {vdd+0}", f"Vdd vdd 0 pwl({pwl(vdd_points)})")
+    text += reference(bench, t_stop) + divider_sources(16) + code_sources("code", code)
+    text += f"Iref vdd iref 20u\nVctrl vctrl 0 pwl({pwl(vctrl_points)})\nVen en 0 pwl(0 0 50p 0 80p {{vdd}})\n"
+    text += f"{body}\n"
+    text += (f".control\nset num_threads=1\noption method=trap\ntran {FREQUENCY_STEP} {t_stop:.4e} 0 {FREQUENCY_STEP}\n"
+             "let tend = time[length(time)-1]\necho tran_end $&tend\n"
+             f"wrdata {name}.txt v(ph5)\n.endc\n.end\n")
+    return text, t_stop
+
+
+def read_free(bench, name, count):
+    wave = measure.read_wrdata(bench.folder / f"{name}.txt", ["ph5"])
+    edges = measure.crossings(wave["time"], wave["ph5"], bench.vdd / 2, "rise")
+    result = []
+    for index in range(count):
+        start = 1e-9 + index * FREE_SEGMENT + FREE_SEGMENT / 2
+        inside = edges[(edges >= start) & (edges <= start + T_REF)]
+        if inside.size < 5:
+            raise FitError(f"{name}: only {inside.size} ring edges in segment {index}")
+        result.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return result
+
+
 # pfd and pump charge against phase error, and the comparator's threshold
 
 
@@ -603,25 +649,26 @@ def fit(env, folder, run_name, n=16):
     for current, f in table:
         progress(f"sweep: isum {current * 1e6:7.1f} uA  f {f / 1e9:.4f} GHz")
 
-    # injection slows the ring (about 1.4 % at tt), and fb is lost on a ring that is slow by some 200 ps a
-    # cycle, so the in-situ runs aim a little fast
+    # fb goes missing under injection when the ring runs slow (at tt from some 20 ps a cycle), and the
+    # live reference slows the ring, so the in-situ run aims 2 % fast
     free = bare_params(bench, run_name, isum, table)
     code = lock_code_for(free, n * F_REF * INSITU_AIM)
     progress(f"in-situ code {code} (0x{code:02X})")
 
-    segments = [(VCTRL_MID, 0.0), (VCTRL_MID - KVCO_STEP, 0.0), (VCTRL_MID + KVCO_STEP, 0.0), (VCTRL_MID, VDD_STEP)]
     charge_text, charge_stop, charge_windows = charge_deck(bench, code)
     decks = {
-        "insitu": insitu_deck(bench, "insitu", code, segments, n),
-        "insitu_hot": insitu_deck(bench, "insitu_hot", code, segments[:1], n, temp=bench.temp + TEMP_STEP),
-        "insitu_cold": insitu_deck(bench, "insitu_cold", code, segments[:1], n, temp=bench.temp - TEMP_STEP),
+        "insitu": insitu_deck(bench, "insitu", code, [(VCTRL_MID, 0.0)], n),
+        "free": free_deck(bench, "free", code, [(VCTRL_MID, 0.0), (VCTRL_MID, VDD_STEP)]),
+        "free_hot": free_deck(bench, "free_hot", code, [(VCTRL_MID, 0.0)], temp=bench.temp + TEMP_STEP),
+        "free_cold": free_deck(bench, "free_cold", code, [(VCTRL_MID, 0.0)], temp=bench.temp - TEMP_STEP),
         "charge": (charge_text, charge_stop),
         "pump_dc": (pump_deck(bench, code, "pump"), None),
     }
     logs.update(bench.run(decks))
-    centre, low, high, supply_run = read_insitu(bench, "insitu", len(segments), n)
-    hot = read_insitu(bench, "insitu_hot", 1, n)[0]
-    cold = read_insitu(bench, "insitu_cold", 1, n)[0]
+    centre = read_insitu(bench, "insitu", 1, n)[0]
+    direct, supply_run = read_free(bench, "free", 2)
+    hot = read_free(bench, "free_hot", 1)[0]
+    cold = read_free(bench, "free_cold", 1)[0]
     pump = read_pump(bench, "pump", logs["pump_dc"])
     charge = read_charge(bench, charge_windows)
     for index, vctrl in enumerate(CHARGE_VCTRLS):
@@ -637,8 +684,8 @@ def fit(env, folder, run_name, n=16):
                      icp_dn_a=pump["dn"].tolist(), icp_code=code, leak_idle_a=pump["idle"].tolist(),
                      leak_standby_a=pump["standby"].tolist(), cf_f=pump["cap"], vmid=pump["vmid"],
                      preset_tau_s=pump["cap"] / pump["preset_conductance"],
-                     tempco_per_c=(hot["f_hz"] - cold["f_hz"]) / (2 * TEMP_STEP * f_lock),
-                     supply_per_v=(supply_run["f_hz"] - f_lock) / (VDD_STEP * f_lock),
+                     tempco_per_c=(hot - cold) / (2 * TEMP_STEP * direct),
+                     supply_per_v=(supply_run - direct) / (VDD_STEP * direct),
                      cmp_threshold_ps=0.5 * (comparator["sub_ps"] + comparator["add_ps"]),
                      cmp_offset_ps=0.5 * (comparator["add_ps"] - comparator["sub_ps"]),
                      cmp_error_offset_ps=comparator["error_offset_ps"], bias_start_s=bias_start)
@@ -649,7 +696,7 @@ def fit(env, folder, run_name, n=16):
         "insitu_error_ps": centre["error_s"] * 1e12,
         "f_insitu_ghz": f_lock / 1e9,
         "injection_ratio": ratio,
-        "kvco_insitu_mhz_per_v": (high["f_hz"] - low["f_hz"]) / (2 * KVCO_STEP) / 1e6,
+        "sweep_check_pct": (free.ring_frequency(code, VCTRL_MID) / direct - 1) * 100,
         "kvco_model_mhz_per_v": params.kvco(code, VCTRL_MID, step=KVCO_STEP) / 1e6,
         "tempco_ppm_per_c": params.tempco_per_c * 1e6,
         "supply_pct_per_v": params.supply_per_v * 100,
@@ -688,16 +735,18 @@ def fit_step(env, folder, code, vctrl, n=16, run_name="phase-step fit"):
     volts = (vctrl - STEP_KVCO, vctrl, vctrl + STEP_KVCO)
     segments = [(vctrl, 0.0), (vctrl - STEP_KVCO, 0.0), (vctrl + STEP_KVCO, 0.0)]
     charge_text, charge_stop, charge_windows = charge_deck(bench, code, volts, comparator=False, name="charge_step")
-    logs = bench.run({"insitu_step": insitu_deck(bench, "insitu_step", code, segments, n),
+    logs = bench.run({"insitu_step": insitu_deck(bench, "insitu_step", code, segments[:1], n),
+                      "free_step": free_deck(bench, "free_step", code, segments),
                       "charge_step": (charge_text, charge_stop),
                       "dc_step": (dc_deck(bench, "step"), None), "pump_step": (pump_deck(bench, code, "step"), None)})
     isum = read_dc(bench, "step")
     pump = read_pump(bench, "step", logs["pump_step"])
     charge = read_charge(bench, charge_windows, volts, comparator=False, name="charge_step")
-    runs = read_insitu(bench, "insitu_step", len(segments), n)
-
-    points = sorted((float(np.interp(v, VCTRL_GRID, isum[code])), run["f_hz"]) for (v, _), run in zip(segments, runs))
-    table = np.array(points)
+    centre = read_insitu(bench, "insitu_step", 1, n)[0]
+    free = read_free(bench, "free_step", len(segments))
+    ratio = centre["f_hz"] / free[0]
+    table = np.array(sorted((float(np.interp(v, VCTRL_GRID, isum[code])), f * ratio)
+                            for (v, _), f in zip(segments, free)))
     params = Params(run=run_name, corner=env["corner"], temp=bench.temp, vdd=bench.vdd,
                     vctrl_grid=VCTRL_GRID.tolist(), isum_a=isum.tolist(), ring_isum_a=table[:, 0].tolist(),
                     ring_hz=table[:, 1].tolist(), icp_up_a=pump["up"].tolist(), icp_dn_a=pump["dn"].tolist(),
@@ -705,7 +754,8 @@ def fit_step(env, folder, code, vctrl, n=16, run_name="phase-step fit"):
                     charge_c=charge["charges"].tolist(), leak_idle_a=pump["idle"].tolist(),
                     leak_standby_a=pump["standby"].tolist(), cf_f=pump["cap"], vmid=pump["vmid"],
                     preset_tau_s=pump["cap"] / pump["preset_conductance"])
-    params.figures = {"kvco_mhz_per_v": (runs[2]["f_hz"] - runs[1]["f_hz"]) / (2 * STEP_KVCO) / 1e6,
+    params.figures = {"kvco_mhz_per_v": (free[2] - free[1]) * ratio / (2 * STEP_KVCO) / 1e6,
+                      "insitu_error_ps": centre["error_s"] * 1e12, "injection_ratio": ratio,
                       "icp_pulse_ua": params.pump_gain(code, vctrl) * 1e6, "cf_ff": pump["cap"] * 1e15,
                       "g": params.gain(n, code, vctrl)}
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
