@@ -26,9 +26,9 @@ SWEEP_LEVELS = 9
 SWEEP_SETTLE = 0.6e-9
 SWEEP_RAMP = 50e-12
 INSITU_RELEASE = 1.5e-9
-INSITU_FIRST = 17e-9
+INSITU_FIRST = 25e-9
 FREQUENCY_STEP = 5e-12
-SETTLED_PS = 1.0
+SETTLED_PS = 3.0
 CHARGE_STEP = 10e-12
 STEP_KVCO = 0.03
 INSITU_AIM = 1.02
@@ -418,7 +418,8 @@ def read_insitu(bench, name, count, n=16):
 def free_deck(bench, name, code, segments, temp=None):
     """Ring, DAC and V-to-I at code with the reference live and the divider held in reset.
 
-    Each segment (vctrl, supply step) lasts two reference periods and is
+    A step of the supply inside a run kicks the bias lines for several
+    nanoseconds, so a supply step gets a run of its own. Each segment (vctrl, supply step) lasts two reference periods and is
     measured over its second, from one reference edge to the next.
     """
     body, _ = ring_loads(bench, ["Xdac", "Xv2i"], drop_loads=("vctrl",))
@@ -658,7 +659,8 @@ def fit(env, folder, run_name, n=16):
     charge_text, charge_stop, charge_windows = charge_deck(bench, code)
     decks = {
         "insitu": insitu_deck(bench, "insitu", code, [(VCTRL_MID, 0.0)], n),
-        "free": free_deck(bench, "free", code, [(VCTRL_MID, 0.0), (VCTRL_MID, VDD_STEP)]),
+        "free": free_deck(bench, "free", code, [(VCTRL_MID, 0.0)]),
+        "free_supply": free_deck(bench, "free_supply", code, [(VCTRL_MID, VDD_STEP)]),
         "free_hot": free_deck(bench, "free_hot", code, [(VCTRL_MID, 0.0)], temp=bench.temp + TEMP_STEP),
         "free_cold": free_deck(bench, "free_cold", code, [(VCTRL_MID, 0.0)], temp=bench.temp - TEMP_STEP),
         "charge": (charge_text, charge_stop),
@@ -666,7 +668,8 @@ def fit(env, folder, run_name, n=16):
     }
     logs.update(bench.run(decks))
     centre = read_insitu(bench, "insitu", 1, n)[0]
-    direct, supply_run = read_free(bench, "free", 2)
+    direct = read_free(bench, "free", 1)[0]
+    supply_run = read_free(bench, "free_supply", 1)[0]
     hot = read_free(bench, "free_hot", 1)[0]
     cold = read_free(bench, "free_cold", 1)[0]
     pump = read_pump(bench, "pump", logs["pump_dc"])
