@@ -1,4 +1,5 @@
 import argparse
+import inspect
 import math
 import os
 import resource
@@ -124,7 +125,11 @@ def main():
             failures.append(f"no jitter estimate: {error}")
         else:
             before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-            estimate = jitter.estimate(env, folder / "jitter", g_lock, n=N, f_ref=F_REF)
+            # the lock point is known here, so the estimate can skip its own band search
+            known = {"code": code, "vctrl": vctrl_lock}
+            accepted = inspect.signature(jitter.estimate).parameters
+            extra = {key: value for key, value in known.items() if key in accepted}
+            estimate = jitter.estimate(env, folder / "jitter", g_lock, n=N, f_ref=F_REF, **extra)
             jitter_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
             for source, value in estimate["sources"].items():
                 print(f"jitter source {source}: {value:.4g} ps")
