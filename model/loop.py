@@ -327,7 +327,7 @@ class Loop:
         else:
             error = 0.0
         self._last_reference_s = reference
-        self.error_ps = error * 1e12
+        self.error_ps = float(error * 1e12)
         error = min(max(error, -period), period)
 
         # pump and filter
