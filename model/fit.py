@@ -15,7 +15,6 @@ F_REF = 250e6
 T_REF = 1 / F_REF
 EDGE = 50e-12
 R_SOURCE = 500
-MAX_STEP = 2e-12
 CONCURRENT_RUNS = 2
 VCTRL_GRID = np.round(np.arange(0.0, 0.7501, 0.05), 3)
 VCTRL_LOW, VCTRL_MID, VCTRL_HIGH = 0.30, 0.40, 0.50
@@ -40,8 +39,6 @@ COMPARATOR_CYCLES = 14
 BIAS_CODE = 0x80
 BIAS_STOP = 300e-9
 BIAS_SETTLE = 0.01
-
-LOGIC_NETS = ("cp_en", "preset", "en", "cmp_clr", "div_rst", "rst_b")
 
 
 class FitError(RuntimeError):
@@ -311,10 +308,10 @@ def divider_sources(n, run_from=None):
 def sweep_deck(bench, lowest, highest):
     """Free-running ring against an ideal isum staircase, reference live and the divider held in reset."""
     levels = np.linspace(lowest, highest, SWEEP_LEVELS)
-    # each level holds one whole reference period after settling, starting on a reference edge
+    # each level is measured over one whole reference period after it settles
     t, points, windows = 0.0, [], []
     for index, level in enumerate(levels):
-        start = (index + 1) * (T_REF + SWEEP_SETTLE) if index else 0.0
+        start = t
         settle = 1e-9 + SWEEP_SETTLE if index == 0 else SWEEP_SETTLE
         windows.append((start + settle, start + settle + T_REF))
         points += [(start + (SWEEP_RAMP if index else 0), level)]
