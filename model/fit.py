@@ -30,7 +30,7 @@ FREQUENCY_STEP = 5e-12
 SETTLED_PS = 3.0
 CHARGE_STEP = 10e-12
 STEP_KVCO = 0.03
-INSITU_AIM = 1.02
+INSITU_AIMS = (1.02, 1.05, 1.08)
 FREE_SEGMENT = 8e-9
 CHARGE_ERRORS_PS = (-40, -20, -10, -5, 0, 5, 10, 20, 40)
 CHARGE_VCTRLS = (VCTRL_LOW, VCTRL_MID, VCTRL_HIGH)
@@ -648,9 +648,9 @@ def fit(env, folder, run_name, n=16):
         progress(f"sweep: isum {current * 1e6:7.1f} uA  f {f / 1e9:.4f} GHz")
 
     # fb goes missing under injection when the ring runs slow (at tt from some 20 ps a cycle), and the
-    # live reference slows the ring, so the in-situ run aims 2 % fast
+    # live reference slows the ring, so the in-situ run aims a little fast and tries faster codes after
     free = bare_params(bench, run_name, isum, table)
-    code = lock_code_for(free, n * F_REF * INSITU_AIM)
+    code = lock_code_for(free, n * F_REF * INSITU_AIMS[0])
     progress(f"in-situ code {code} (0x{code:02X})")
 
     charge_text, charge_stop, charge_windows = charge_deck(bench, code)
@@ -664,7 +664,7 @@ def fit(env, folder, run_name, n=16):
         "pump_dc": (pump_deck(bench, code, "pump"), None),
     }
     logs.update(bench.run(decks))
-    centre = read_insitu(bench, "insitu", 1, n)[0]
+    insitu_code, centre = insitu_attempts(bench, free, code, n)
     direct = read_free(bench, "free", 1)[0]
     supply_run = read_free(bench, "free_supply", 1)[0]
     hot = read_free(bench, "free_hot", 1)[0]
@@ -676,7 +676,7 @@ def fit(env, folder, run_name, n=16):
             f"{e:+d} ps {q * 1e15:+.3f} fC" for e, q in zip(CHARGE_ERRORS_PS, charge["charges"][index])))
 
     # the free table is scaled to the period that the loop sees under injection at the in-situ point
-    ratio = centre["f_hz"] / free.ring_frequency(code, VCTRL_MID)
+    ratio = centre["f_hz"] / free.ring_frequency(insitu_code, VCTRL_MID)
     f_lock = centre["f_hz"]
     comparator = charge["comparator"]
     params = bare_params(bench, run_name, isum, table, charge["charges"].tolist())
@@ -692,7 +692,7 @@ def fit(env, folder, run_name, n=16):
 
     zero = float(np.interp(0.0, charge["charges"][1], CHARGE_ERRORS_PS))
     params.figures = {
-        "insitu_code": code,
+        "insitu_code": insitu_code,
         "insitu_error_ps": centre["error_s"] * 1e12,
         "f_insitu_ghz": f_lock / 1e9,
         "injection_ratio": ratio,
@@ -721,6 +721,21 @@ def fit(env, folder, run_name, n=16):
     }
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     return params, cpu
+
+
+def insitu_attempts(bench, free, code, n):
+    """The first in-situ run that gives fb edges, from the run already made at code and then faster codes."""
+    name = "insitu"
+    for aim in INSITU_AIMS:
+        if aim != INSITU_AIMS[0]:
+            code = lock_code_for(free, n * F_REF * aim)
+            name = f"insitu_{code}"
+            bench.run({name: insitu_deck(bench, name, code, [(VCTRL_MID, 0.0)], n)})
+        try:
+            return code, read_insitu(bench, name, 1, n)[0]
+        except FitError as error:
+            progress(f"in-situ code {code} (0x{code:02X}), aimed {(aim - 1) * 100:.0f} % fast: {error}")
+    raise FitError("no in-situ run gave a usable fb edge")
 
 
 def fit_step(env, folder, code, vctrl, n=16, run_name="phase-step fit"):

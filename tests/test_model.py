@@ -348,3 +348,17 @@ def test_dc_superposition_fails_without_a_bias_point(tmp_path):
     np.savetxt(tmp_path / "isum_t.txt", np.column_stack([volts] + columns))
     with pytest.raises(fit.FitError):
         fit.read_dc(SimpleNamespace(folder=tmp_path), "t")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_fitted_parameters_run(corner):
+    path = ROOT / "tests/cases" / f"model_{corner}.json"
+    if not path.exists():
+        pytest.skip(f"no parameters fitted at {corner} yet")
+    params = Params.load(path)
+    assert params.corner == corner
+    assert params.run.startswith(f"bench model at {corner}")
+    result = cold_lock(params, n=16)
+    assert result["state"] == "frozen"
+    samples = phase_step_samples(params, step_ps=40.0, count=8, n=16, code=result["code"])
+    assert len(samples) == 8 and samples[0] > 0
