@@ -37,12 +37,11 @@ def describe_run(corner):
 
 
 def loop_figures(params):
-    figures, gains = {}, {}
+    figures = {}
     for vctrl in WINDOW:
         code = params.lock_code(N, vctrl)
         g = params.gain(N, code, vctrl)
         tag = f"{round(vctrl * 100):03d}"
-        gains[vctrl] = g
         figures[f"code_{tag}"] = code
         figures[f"g_{tag}"] = g
         figures[f"bw_mhz_{tag}"] = bandwidth_hz(g, F_REF) / 1e6
@@ -50,7 +49,7 @@ def loop_figures(params):
     figures["bw_mhz"] = worse_bandwidth([figures[f"bw_mhz_{round(v * 100):03d}"] for v in WINDOW],
                                         BANDWIDTH_LIMITS[0] / 1e6, BANDWIDTH_LIMITS[1] / 1e6)
     figures["peaking_db"] = max(figures[f"peaking_db_{round(v * 100):03d}"] for v in WINDOW)
-    return figures, gains
+    return figures
 
 
 def lock_point(params, code):
@@ -72,14 +71,13 @@ def main():
     corner = env["corner"]
     folder = Path(env["dir"])
     name = describe_run(corner)
-    params, fit_cpu = fit.fit(env, folder / "fit", name)
+    params, fit_cpu, failures = fit.fit(env, folder / "fit", name)
     params.save(folder / f"model_{corner}.json")
-    print(f"run: {name}")
+    print(f"run: {params.run}")
     for key, value in params.figures.items():
         print(f"{key} = {value:.6g}")
 
-    failures = []
-    figures, gains = loop_figures(params)
+    figures = loop_figures(params)
     for key, value in figures.items():
         if key not in ("bw_mhz", "peaking_db"):
             print(f"{key} = {value:.6g}")

@@ -193,8 +193,8 @@ def pump_deck(bench, code, tag):
 
 
 def dc_deck(bench, tag):
-    """isum of every code from single-bit DAC copies against the ring's own isum load, and the pump at code."""
-    text = bench.head("bias and pump currents against the isum and vctrl voltages")
+    """isum of every code and vctrl from single-bit DAC copies against the ring's own isum load."""
+    text = bench.head("bias currents against the isum voltage")
     text += "Vsweep isum 0 0.4\nVring isum isum_ring 0\n"
     text += bench.instance("Xring", "ring", isum="isum_ring", ref_inj="0", ref_pfd="0", sel="0", sel_b="vdd",
                            en="0", vbn="vbn_load", ph1="l1", ph2="l2", ph3="l3", ph4="l4", ph5="l5", refd="lr",
@@ -665,6 +665,9 @@ def fit(env, folder, run_name, n=16):
     }
     logs.update(bench.run(decks))
     insitu_code, centre = insitu_attempts(bench, free, code, n)
+    problems = []
+    if centre is None:
+        problems.append("no in-situ run gave a usable fb edge, so the ring is not corrected for injection")
     direct = read_free(bench, "free", 1)[0]
     supply_run = read_free(bench, "free_supply", 1)[0]
     hot = read_free(bench, "free_hot", 1)[0]
@@ -676,9 +679,10 @@ def fit(env, folder, run_name, n=16):
             f"{e:+d} ps {q * 1e15:+.3f} fC" for e, q in zip(CHARGE_ERRORS_PS, charge["charges"][index])))
 
     # the free table is scaled to the period that the loop sees under injection at the in-situ point
-    ratio = centre["f_hz"] / free.ring_frequency(insitu_code, VCTRL_MID)
-    f_lock = centre["f_hz"]
+    ratio = centre["f_hz"] / free.ring_frequency(insitu_code, VCTRL_MID) if centre else 1.0
     comparator = charge["comparator"]
+    if problems:
+        run_name += ", with no injection correction of the ring"
     params = bare_params(bench, run_name, isum, table, charge["charges"].tolist())
     params = replace(params, ring_hz=(table[:, 1] * ratio).tolist(), icp_up_a=pump["up"].tolist(),
                      icp_dn_a=pump["dn"].tolist(), icp_code=code, leak_idle_a=pump["idle"].tolist(),
@@ -692,9 +696,6 @@ def fit(env, folder, run_name, n=16):
 
     zero = float(np.interp(0.0, charge["charges"][1], CHARGE_ERRORS_PS))
     params.figures = {
-        "insitu_code": insitu_code,
-        "insitu_error_ps": centre["error_s"] * 1e12,
-        "f_insitu_ghz": f_lock / 1e9,
         "injection_ratio": ratio,
         "sweep_check_pct": (free.ring_frequency(code, VCTRL_MID) / direct - 1) * 100,
         "kvco_model_mhz_per_v": params.kvco(code, VCTRL_MID, step=KVCO_STEP) / 1e6,
@@ -719,8 +720,11 @@ def fit(env, folder, run_name, n=16):
         "bias_start_ns": bias_start * 1e9,
         "preset_tau_ns": params.preset_tau_s * 1e9,
     }
+    if centre:
+        params.figures.update({"insitu_code": insitu_code, "insitu_error_ps": centre["error_s"] * 1e12,
+                               "f_insitu_ghz": centre["f_hz"] / 1e9})
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    return params, cpu
+    return params, cpu, problems
 
 
 def insitu_attempts(bench, free, code, n):
@@ -735,7 +739,7 @@ def insitu_attempts(bench, free, code, n):
             return code, read_insitu(bench, name, 1, n)[0]
         except FitError as error:
             progress(f"in-situ code {code} (0x{code:02X}), aimed {(aim - 1) * 100:.0f} % fast: {error}")
-    raise FitError("no in-situ run gave a usable fb edge")
+    return None, None
 
 
 def fit_step(env, folder, code, vctrl, n=16, run_name="phase-step fit"):
