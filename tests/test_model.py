@@ -350,12 +350,9 @@ def test_dc_superposition_fails_without_a_bias_point(tmp_path):
         fit.read_dc(SimpleNamespace(folder=tmp_path), "t")
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+@pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_fitted_parameters_run(corner):
-    path = ROOT / "tests/cases" / f"model_{corner}.json"
-    if not path.exists():
-        pytest.skip(f"no parameters fitted at {corner} yet")
-    params = Params.load(path)
+    params = Params.load(ROOT / "tests/cases" / f"model_{corner}.json")
     assert params.corner == corner
     assert params.run.startswith(f"bench model at {corner}")
     result = cold_lock(params, n=16)
