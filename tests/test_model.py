@@ -1,0 +1,361 @@
+import json
+import math
+import sys
+from dataclasses import replace
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import fit  # noqa: E402
+from model.acquire import Rules, Search, cold_lock, relock  # noqa: E402
+from model.loop import (Loop, ModelError, Params, bandwidth_hz, peaking_db, phase_step_samples,  # noqa: E402
+                        worse_bandwidth)
+
+EXAMPLE = ROOT / "tests/cases/model_example.json"
+
+
+@pytest.fixture
+def params():
+    return Params.load(EXAMPLE)
+
+
+def test_example_gain_from_its_parts(params):
+    # 420 MHz/V, 100 uA, 200 fF at 4 GHz and N = 16 give g = 0.21
+    code = params.lock_code(16, 0.40)
+    assert params.ring_frequency(code, 0.40) == pytest.approx(4.0e9, rel=2e-3)
+    assert params.kvco(code, 0.40) == pytest.approx(420e6, rel=1e-3)
+    assert params.gain(16, code, 0.40) == pytest.approx(0.21, rel=2e-3)
+
+
+def test_step_response_decays_by_one_minus_g(params):
+    code = params.lock_code(16, 0.40)
+    g = params.gain(16, code, 0.40)
+    samples = np.array(phase_step_samples(params, step_ps=40.0, count=8, n=16))
+    ratios = samples[1:] / samples[:-1]
+    assert ratios == pytest.approx(1 - g, abs=0.01)
+    assert samples[0] == pytest.approx(g * 40.0, rel=0.05)
+
+
+def test_twice_the_pump_current_doubles_g(params):
+    code = params.lock_code(16, 0.40)
+    doubled = replace(params, charge_c=[[2 * q for q in row] for row in params.charge_c])
+    assert doubled.gain(16, code, 0.40) == pytest.approx(2 * params.gain(16, code, 0.40), rel=1e-6)
+    first = phase_step_samples(params)[0]
+    assert phase_step_samples(doubled)[0] == pytest.approx(2 * first, rel=0.1)
+
+
+def test_fast_ring_gives_dn_and_vctrl_falls(params):
+    code = params.lock_code(16, 0.40) + 10
+    loop = Loop(params, n=16)
+    loop.cycle(code, cp_en=True, preset=False, cmp_clr=False, ring_on=True, pfd_reset=False)
+    assert loop.error_ps < 0
+    assert loop.vctrl < params.vmid
+
+
+def test_slow_ring_gives_up_and_vctrl_rises(params):
+    code = params.lock_code(16, 0.40) - 10
+    loop = Loop(params, n=16)
+    loop.cycle(code, cp_en=True, preset=False, cmp_clr=False, ring_on=True, pfd_reset=False)
+    assert loop.error_ps > 0
+    assert loop.vctrl > params.vmid
+
+
+def test_comparator_sub_on_a_fast_ring_bypass_at_lock(params):
+    code = params.lock_code(16, 0.40)
+    for offset, expected in ((+6, (True, False)), (-6, (False, False)), (0, (False, True))):
+        loop = Loop(params, n=16)
+        loop.cycle(code + offset, cp_en=False, preset=True, cmp_clr=True, ring_on=True, pfd_reset=False)
+        for _ in range(8):
+            result = loop.cycle(code + offset, cp_en=False, preset=True, cmp_clr=False, ring_on=True, pfd_reset=False)
+        assert result == expected, offset
+
+
+def test_comparator_cleared_while_cmp_clr(params):
+    loop = Loop(params, n=16)
+    assert loop.cycle(255, cp_en=False, preset=True, cmp_clr=True, ring_on=True, pfd_reset=False) == (False, True)
+
+
+def test_threshold_scales_the_decision(params):
+    # one band above lock gives about 3 ps a cycle, so T = 43 ps trips in 8 cycles only when T is cut
+    code = params.lock_code(16, 0.40)
+    per_cycle = -16 * (1 / params.ring_frequency(code + 1, 0.40) - 1 / params.ring_frequency(code, 0.40)) * 1e12
+    for scale in (0.5, 1.5):
+        loop = Loop(replace(params, cmp_threshold_ps=scale * 8 * per_cycle), n=16)
+        loop.vctrl = 0.40
+        for _ in range(8):
+            sub, _ = loop.cycle(code + 1, cp_en=False, preset=False, cmp_clr=False, ring_on=True, pfd_reset=False)
+        assert sub == (scale < 1)
+
+
+def test_standby_droops_towards_the_leakage_equilibrium(params):
+    loop = Loop(params, n=16)
+    loop.vctrl = 0.40
+    for _ in range(20000):
+        loop.cycle(0, cp_en=False, preset=False, cmp_clr=True, ring_on=False, pfd_reset=True)
+    assert loop.vctrl == pytest.approx(params.equilibrium(), abs=0.01)
+    assert params.equilibrium() == pytest.approx(0.10, abs=1e-3)
+
+
+def test_preset_ties_vctrl_to_vmid(params):
+    loop = Loop(params, n=16)
+    loop.vctrl = 0.2
+    for _ in range(30):
+        loop.cycle(params.lock_code(16, 0.4), cp_en=False, preset=True, cmp_clr=True, ring_on=True, pfd_reset=False)
+    assert loop.vctrl == pytest.approx(params.vmid, abs=2.5e-3)
+
+
+def test_divide_ratio_sets_the_target(params):
+    loop = Loop(params, n=8)
+    code = params.lock_code(8, 0.40)
+    assert params.ring_frequency(code, 0.40) == pytest.approx(2.0e9, rel=0.01)
+    loop.cycle(code, cp_en=False, preset=True, cmp_clr=True, ring_on=True, pfd_reset=False)
+    assert abs(loop.error_ps) < 10
+
+
+def test_temperature_moves_the_ring(params):
+    loop = Loop(params, n=16)
+    code = params.lock_code(16, 0.40)
+    loop.cycle(code, cp_en=False, preset=True, cmp_clr=True, ring_on=True, pfd_reset=False)
+    cold = loop.error_ps
+    loop.temp = params.temp + 20
+    loop.cycle(code, cp_en=False, preset=True, cmp_clr=True, ring_on=True, pfd_reset=False)
+    # a negative tempco slows the ring, so fb comes later
+    assert loop.error_ps - cold == pytest.approx(-16 * 0.25e-9 * params.tempco_per_c * 20 * 1e12, rel=0.05)
+
+
+def test_pump_charge_follows_the_dc_current_outside_the_rows(params):
+    def femtocoulomb(vctrl, error):
+        return params.pump_charge(params.icp_code, vctrl, error) * 1e15
+
+    # the example pump's currents fall to half at 0.60 V and stay flat from 0.20 to 0.55 V
+    assert femtocoulomb(0.60, 20e-12) == pytest.approx(0.5 * femtocoulomb(0.50, 20e-12), rel=1e-6)
+    assert femtocoulomb(0.60, -20e-12) == pytest.approx(0.5 * femtocoulomb(0.50, -20e-12), rel=1e-6)
+    assert femtocoulomb(0.25, -20e-12) == pytest.approx(femtocoulomb(0.30, -20e-12), rel=1e-6)
+    assert femtocoulomb(0.40, 80e-12) == pytest.approx(2 * femtocoulomb(0.40, 40e-12), rel=1e-6)
+    assert femtocoulomb(0.40, 10e-12) == pytest.approx(1.0, rel=1e-6)
+
+
+def test_unfitted_fields_fail_when_used(params):
+    bare = replace(params, cmp_threshold_ps=None, tempco_per_c=None)
+    loop = Loop(bare, n=16)
+    loop.cycle(100, cp_en=False, preset=True, cmp_clr=True, ring_on=True, pfd_reset=False)
+    with pytest.raises(ModelError):
+        loop.cycle(100, cp_en=False, preset=True, cmp_clr=False, ring_on=True, pfd_reset=False)
+    loop.temp += 20
+    with pytest.raises(ModelError):
+        loop.cycle(100, cp_en=False, preset=True, cmp_clr=True, ring_on=True, pfd_reset=False)
+
+
+def test_bandwidth_and_peaking_known_answers():
+    assert bandwidth_hz(0.21) == pytest.approx(9.38e6, rel=2e-3)
+    assert peaking_db(0.21) == pytest.approx(0.9635, abs=1e-3)
+    assert bandwidth_hz(0.140) == pytest.approx(6.0e6, rel=0.01)
+    assert peaking_db(0.317) == pytest.approx(1.5, abs=0.01)
+    with pytest.raises(ModelError):
+        bandwidth_hz(1.2)
+
+
+def test_missing_and_garbled_files_fail(tmp_path):
+    with pytest.raises(ModelError):
+        Params.load(tmp_path / "none.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text(EXAMPLE.read_text()[:500])
+    with pytest.raises(ModelError):
+        Params.load(garbled)
+    data = json.loads(EXAMPLE.read_text())
+    del data["cf_f"]
+    short = tmp_path / "short.json"
+    short.write_text(json.dumps(data))
+    with pytest.raises(ModelError):
+        Params.load(short)
+    data = json.loads(EXAMPLE.read_text())
+    data["isum_a"] = data["isum_a"][:100]
+    (tmp_path / "rows.json").write_text(json.dumps(data))
+    with pytest.raises(ModelError):
+        Params.load(tmp_path / "rows.json")
+
+
+def test_save_and_load_round_trip(params, tmp_path):
+    path = tmp_path / "again.json"
+    params.save(path)
+    again = Params.load(path)
+    assert again.run == params.run
+    assert again.gain(16, 188, 0.4) == pytest.approx(params.gain(16, 188, 0.4), rel=1e-6)
+    assert not math.isnan(again.equilibrium())
+
+
+def ideal_search(target, dead_band=0, rules=Rules()):
+    search = Search(rules)
+    while search.state == "search":
+        error = search.code - target
+        search.decide(sub=error > dead_band, bypass=abs(error) <= dead_band)
+    return search
+
+
+@pytest.mark.parametrize("target", [0x00, 0x5A, 0x80, 0xBC, 0xFF])
+def test_search_reaches_a_known_code(target):
+    search = ideal_search(target)
+    assert search.state == "frozen"
+    assert search.code == target
+    assert search.windows <= 32
+
+
+def test_search_without_bypass_freezes_after_seven_reversals():
+    search = ideal_search(0x5A, dead_band=-1)
+    assert search.state == "frozen"
+    assert search.reversals == 7
+    assert abs(search.code - 0x5A) <= 1
+
+
+def test_search_fails_for_an_unreachable_code():
+    for target, clamp in ((300, 0xFFF), (-40, 0x000)):
+        search = ideal_search(target)
+        assert search.state == "failed"
+        assert search.word == clamp
+
+
+def test_search_gives_up_after_its_window_limit():
+    search = ideal_search(0x5A, rules=Rules(max_windows=6))
+    assert search.state == "failed"
+    assert search.windows == 6
+
+
+def test_search_steps_halve_at_reversals():
+    search = ideal_search(0x5A)
+    words = [word for word, _, _ in search.history]
+    assert words[:4] == [0x800, 0x400, 0x600, 0x500]
+
+
+def test_cold_lock_finds_the_lock_code(params):
+    result = cold_lock(params, n=16)
+    assert result["state"] == "frozen"
+    assert abs(result["code"] - params.lock_code(16, params.vmid)) <= 1
+    assert params.bias_start_s < result["time_s"] < 4e-6
+    assert max(abs(e) for e in result["errors_ps"][-100:]) < 5
+
+
+def test_cold_lock_fails_when_no_band_reaches_the_target(params):
+    for scale, clamp in ((3.0, 0x00), (0.5, 0xFF)):
+        result = cold_lock(replace(params, ring_hz=[scale * f for f in params.ring_hz]), n=16)
+        assert result["state"] == "failed"
+        assert result["code"] == clamp
+        assert result["time_s"] is None
+
+
+def test_relock_after_a_temperature_step(params):
+    code = params.lock_code(16, params.vmid)
+    for step in (20.0, -20.0):
+        result = relock(params, code, n=16, temp_step=step)
+        assert result["start_vctrl"] == pytest.approx(params.equilibrium())
+        assert 0 < result["time_s"] < 0.4e-6
+        assert max(abs(e) for e in result["errors_ps"][-50:]) < 1
+
+
+def test_worse_bandwidth_in_both_orders():
+    assert worse_bandwidth([9.0, 24.0], 6.0, 25.0) == 24.0
+    assert worse_bandwidth([24.0, 9.0], 6.0, 25.0) == 24.0
+    assert worse_bandwidth([7.0, 20.0], 6.0, 25.0) == 7.0
+    assert worse_bandwidth([20.0, 7.0], 6.0, 25.0) == 7.0
+    assert worse_bandwidth([5.0, 30.0], 6.0, 25.0) == 5.0
+
+
+# measurement code of the fit, on made-up waveforms and tables
+
+def square_wave(edges, t):
+    """0.7 V pulses of 1 ns from each edge, with 20 ps ramps."""
+    wave = np.zeros_like(t)
+    for edge in edges:
+        wave = np.maximum(wave, np.clip((t - edge) / 20e-12, 0, 1) * np.clip((edge + 1e-9 - t) / 20e-12, 0, 1))
+    return 0.7 * wave
+
+
+def write_wrdata(path, t, columns):
+    with open(path, "w") as handle:
+        for i, time in enumerate(t):
+            handle.write(" ".join(f"{time:.6e} {column[i]:.6e}" for column in columns) + "\n")
+
+
+def insitu_bench(tmp_path, errors_ps):
+    refs = 1e-9 + 4e-9 * np.arange(len(errors_ps))
+    t = np.arange(0, refs[-1] + 1.8e-9, 1e-12)
+    fbs = refs + np.array(errors_ps) * 1e-12
+    write_wrdata(tmp_path / "run.txt", t, [square_wave(refs, t), square_wave(fbs, t)])
+    return SimpleNamespace(folder=tmp_path, vdd=0.7)
+
+
+def test_insitu_reads_each_segment_at_its_second_edge(tmp_path):
+    bench = insitu_bench(tmp_path, [0, 0, 0, -60, 20, 20, -50, -30])
+    results = fit.read_insitu(bench, "run", 2, n=16)
+    assert [r["error_s"] * 1e12 for r in results] == pytest.approx([20, -30], abs=0.05)
+    assert results[1]["f_hz"] == pytest.approx(16 / (4e-9 - 30e-12), rel=1e-5)
+
+
+def test_insitu_fails_when_the_first_segment_still_moves(tmp_path):
+    bench = insitu_bench(tmp_path, [0, 0, 0, -60, 17, 20, -50, -30])
+    with pytest.raises(fit.FitError):
+        fit.read_insitu(bench, "run", 2, n=16)
+
+
+def test_insitu_fails_on_a_missing_or_garbled_record(tmp_path):
+    bench = SimpleNamespace(folder=tmp_path, vdd=0.7)
+    with pytest.raises(ValueError):
+        fit.read_insitu(bench, "run", 2, n=16)
+    (tmp_path / "run.txt").write_text("0 0 0 0\n1e-9 0.7 0 nan\n")
+    with pytest.raises(ValueError):
+        fit.read_insitu(bench, "run", 2, n=16)
+
+
+def test_comparator_gain_offset_and_thresholds_known_answer():
+    # 1.28 mV/ps, -3.3 ps a cycle of input offset, trips at 37 ps below and 45 ps above the start
+    gain, offset = 1.28e-3, -3.3
+    runs = {side: {"per_cycle": gain * (error + offset), "start": 0.34} for side, error in
+            fit.COMPARATOR_ERRORS_PS.items()}
+    runs["sub"]["trip"] = 0.34 - 37 * gain
+    runs["add"]["trip"] = 0.34 + 45 * gain
+    result = fit.comparator_thresholds(runs)
+    assert result["mv_per_ps"] == pytest.approx(1.28)
+    assert result["error_offset_ps"] == pytest.approx(-3.3)
+    assert result["sub_ps"] == pytest.approx(37)
+    assert result["add_ps"] == pytest.approx(45)
+    runs["sub"], runs["add"] = runs["add"], runs["sub"]
+    with pytest.raises(fit.FitError):
+        fit.comparator_thresholds(runs)
+
+
+def test_dc_superposition_solves_each_code_against_the_load(tmp_path):
+    volts = np.arange(0.10, 0.7001, 0.008)
+    load = 1.5e-3 * (0.75 - volts) / 0.65
+    base, lsb = 0.4e-3, 1e-6
+    columns = [-load] + [np.full_like(volts, base + lsb * (1 << bit)) for bit in range(8)]
+    columns += [np.full_like(volts, base)]
+    columns += [np.full_like(volts, 10e-6 * index) for index in range(fit.VCTRL_GRID.size)]
+    np.savetxt(tmp_path / "isum_t.txt", np.column_stack([volts] + columns))
+    table = fit.read_dc(SimpleNamespace(folder=tmp_path), "t")
+    for code, column in ((0, 0), (0x5A, 3), (0xFF, fit.VCTRL_GRID.size - 1)):
+        expected = base + lsb * code + 10e-6 * column
+        assert table[code, column] == pytest.approx(expected, rel=1e-9)
+
+
+def test_dc_superposition_fails_without_a_bias_point(tmp_path):
+    volts = np.arange(0.10, 0.7001, 0.008)
+    columns = [-np.full_like(volts, 0.1e-3)] + [np.full_like(volts, 0.4e-3)] * 9
+    columns += [np.zeros_like(volts)] * fit.VCTRL_GRID.size
+    np.savetxt(tmp_path / "isum_t.txt", np.column_stack([volts] + columns))
+    with pytest.raises(fit.FitError):
+        fit.read_dc(SimpleNamespace(folder=tmp_path), "t")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_fitted_parameters_run(corner):
+    params = Params.load(ROOT / "tests/cases" / f"model_{corner}.json")
+    assert params.corner == corner
+    assert params.run.startswith(f"bench model at {corner}")
+    result = cold_lock(params, n=16)
+    assert result["state"] == "frozen"
+    samples = phase_step_samples(params, step_ps=40.0, count=8, n=16, code=result["code"])
+    assert len(samples) == 8 and samples[0] > 0
