@@ -135,3 +135,91 @@ Cases of the second reading
        settles from the preset offset and the 40 ps step, and takes static phase error and spur from its
        own last ten cycles.
      - ``loop`` bench at every corner. Model agreement waits for the model and is listed as pending.
+
+Findings of the review of the first locked loop
+-----------------------------------------------
+
+The first closed loop was read again as at a design review: schematics, netlists, top level, benches,
+measurement code, logic, flow, CI and the sign-off run. Findings 10 to 28 are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Devices carried only l and nfin. The kit's model cards have no junction section, so BSIM-CMG added no
+       junction capacitance. A 10-fin drain read 0.113 fF.
+     - every timing figure is optimistic
+     - The xschem device symbols and ``tools/kitcells.py`` give every device asej, adej, psej and pdej from
+       its nfin: a diffusion nfin fin pitches (27 nm) wide and 34 nm long (the 54 nm contacted gate pitch
+       less the 20 nm gate), with the perimeter taken without the gate edge. BSIM-CMG's default junction
+       densities apply because the cards give none. A 10-fin drain now reads 0.392 fF at 0.35 V (ac run of
+       one device, tt).
+     - Every bench, rerun on the new netlists.
+   * - 14
+     - At ss the skew row read −3.6 ps and left out the mux's +8.4 ps, because ph5 carries outbuf, the fb
+       gate and a route that the injected reference lacks.
+     - blocks static phase error at ss
+     - The ``skew`` bench measures the whole injected-against-compared skew in four parts (refbuf to mux,
+       mux, div gate, PFD input) on ``mdll_core`` of ``spice/mdll.spice``, where the PFD inputs line up as in
+       lock. The divider's armed_b driver and sel path were widened so sel_b falls before ph5 at ss (before
+       that, ss read +9.7 ps).
+     - ``skew`` bench at every corner with the row ``path_skew``.
+   * - 19
+     - n4 was not connected inside div, every deck tied n0 to n3 low, and the div bench instanced 16 of 17
+       ports, so only N = 16 was ever run.
+     - blocks the 2.0 GHz end (N = 8)
+     - n4 gates the low bits of the compare, so a word with n4 set divides by 16 and 8 to 15 divide by
+       themselves. A fifth counter stage was tried and dropped, because its carry rippled through in 340 ps
+       at ss against a 250 ps cycle.
+     - ``benches/div.py`` at N = 8, 12 and 16 at tt, ss and ff, and ``tests/test_div.py``.
+   * - 21
+     - ``pfdsign`` counted only cycles with a net below zero, judged 6 of 10 cycles, and its windows
+       straddled two pulses, so a dead PFD passed.
+     - the row cannot fail for a stuck PFD
+     - All ten cycles after the step are judged, each in a window centred on its rpfd edge. A cycle is wrong
+       when its net charge in the direction of the error at the PFD inputs is below 100 ps (half the
+       smallest lead of the fast band), or half the input error where that is smaller.
+     - ``pfdsign`` row at every corner, and ``tests/test_pfdsign.py``, in which a dead PFD and a PFD with UP
+       stuck high both fail.
+   * - 22
+     - inj_en was assigned only in reset. read_slang made it x, and the flow tied it low with a TIELO cell.
+     - injection off in silicon
+     - Every output of ``mdll_ctrl`` is registered from the next state and has a value in every state. The
+       logic test runs on the RTL and on the synthesised and routed netlists with the kit's cell models.
+     - ``benches/flow.sh`` (failures on both netlists). A copy with inj_en assigned in reset only got a
+       TIELOx1 cell on inj_en and failed three netlist cases.
+   * - 23
+     - Raw sub fed the adders, the step, the counters and cp_en in one cycle, and the SDC timed it as a
+       synchronous input.
+     - metastability, registers that disagree
+     - Two-flop synchronisers on sub and bypass, the decision two cycles after the integration ends,
+       cmp_clr raised on the decision edge, and the inputs on a virtual clock asynchronous to clk.
+     - ``tests/logic`` (window timing, and a comparator model that gives the wrong level away from the true
+       sample point). OpenSTA's ``check_setup`` is clean at both Liberty corners.
+   * - 24
+     - At the seventh reversal the word moved from 0x7FF to 0x800 on the edge where cp_en rose.
+     - a band step into a closing loop
+     - The settling decision makes the last move, and the preset is released and the pump enabled one cycle
+       later.
+     - ``tests/logic`` (middle, every band, every boundary). A copy that enables the pump with the last move
+       fails them.
+   * - 25
+     - Three of eight mutants survived the logic test, div_rst held high hung it, codes were accepted within
+       one band, and the decision count was printed but not asserted.
+     - a broken search passes
+     - A watchdog that fails, exact codes and fraction, 17 reversals on boundary targets, at most 32
+       decisions, and a case that leaves the clamp and returns.
+     - ``tests/logic``. Copies with the search stopped after two reversals, the last move skipped, or the
+       clamp counter never cleared each fail at least one case.
+   * - 26
+     - The 0.016 ns hold slack was the fast corner's but stood under tt, and the slack pattern accepted 1e+30.
+     - a misleading figure
+     - ``benches/flow.sh`` prints each Liberty corner's setup and hold slack under its name from one STA
+       session per corner with the 5 % derate, and fails on a missing, garbled or infinite figure.
+     - ``flow`` bench and ``tests/test_flow_figures.py``.
