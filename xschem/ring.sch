@@ -307,7 +307,7 @@ T {48 fins so the starve pair sets the edge} 430 1635 0 0 0.12 0.12 {}
 C {nfet.sym} 800 1600 0 0 {name=Nrpin model=nmos_slvt l=20n nfin=48}
 C {lab_pin.sym} 820 1570 0 0 {name=l201 lab=refd_inj}
 C {lab_pin.sym} 780 1600 0 0 {name=l202 lab=ref_inj}
-C {lab_pin.sym} 820 1630 0 0 {name=l203 lab=rpi_ns}
+C {lab_pin.sym} 820 1630 0 0 {name=l203 lab=rpi_nx}
 C {lab_pin.sym} 820 1600 0 0 {name=l204 lab=vss}
 T {48 fins so the starve pair sets the edge} 830 1635 0 0 0.12 0.12 {}
 C {nfet.sym} 1200 1600 0 0 {name=Nrpins2 model=nmos_slvt l=20n nfin=17}
@@ -343,7 +343,7 @@ T {48 fins so the starve pair sets the edge} 430 1835 0 0 0.12 0.12 {}
 C {nfet.sym} 800 1800 0 0 {name=Nrppn model=nmos_slvt l=20n nfin=48}
 C {lab_pin.sym} 820 1770 0 0 {name=l225 lab=refd}
 C {lab_pin.sym} 780 1800 0 0 {name=l226 lab=ref_pfd}
-C {lab_pin.sym} 820 1830 0 0 {name=l227 lab=rpp_ns}
+C {lab_pin.sym} 820 1830 0 0 {name=l227 lab=rpp_nx}
 C {lab_pin.sym} 820 1800 0 0 {name=l228 lab=vss}
 T {48 fins so the starve pair sets the edge} 830 1835 0 0 0.12 0.12 {}
 C {nfet.sym} 1200 1800 0 0 {name=Nrppns2 model=nmos_slvt l=20n nfin=17}
@@ -370,6 +370,126 @@ C {lab_pin.sym} -20 2000 0 0 {name=l242 lab=refd}
 C {lab_pin.sym} 20 2030 0 0 {name=l243 lab=vss}
 C {lab_pin.sym} 20 2000 0 0 {name=l244 lab=vss}
 T {48 fins, with the div nor and its route refd falls with refd_inj} 30 2035 0 0 0.12 0.12 {}
+C {pfet.sym} 400 2000 0 0 {name=Nrpig model=pmos_slvt l=20n nfin=48}
+C {lab_pin.sym} 420 1970 0 0 {name=l601 lab=refd_inj}
+C {lab_pin.sym} 380 2000 0 0 {name=l602 lab=sel_d}
+C {lab_pin.sym} 420 2030 0 0 {name=l603 lab=rpi_ps}
+C {lab_pin.sym} 420 2000 0 0 {name=l604 lab=vdd}
+T {refd_inj held high outside the sel window} 430 2035 0 0 0.12 0.12 {}
+C {nfet.sym} 800 2000 0 0 {name=Nrping model=nmos_slvt l=20n nfin=48}
+C {lab_pin.sym} 820 1970 0 0 {name=l605 lab=rpi_nx}
+C {lab_pin.sym} 780 2000 0 0 {name=l606 lab=sel_d}
+C {lab_pin.sym} 820 2030 0 0 {name=l607 lab=rpi_ns}
+C {lab_pin.sym} 820 2000 0 0 {name=l608 lab=vss}
+T {48 fins in series drop little} 830 2035 0 0 0.12 0.12 {}
+C {pfet.sym} 1200 2000 0 0 {name=Nrppg model=pmos_slvt l=20n nfin=48}
+C {lab_pin.sym} 1220 1970 0 0 {name=l609 lab=refd}
+C {lab_pin.sym} 1180 2000 0 0 {name=l610 lab=vdd}
+C {lab_pin.sym} 1220 2030 0 0 {name=l611 lab=rpp_ps}
+C {lab_pin.sym} 1220 2000 0 0 {name=l612 lab=vdd}
+T {always off, matches the gated nand} 1230 2035 0 0 0.12 0.12 {}
+C {nfet.sym} 1600 2000 0 0 {name=Nrppng model=nmos_slvt l=20n nfin=48}
+C {lab_pin.sym} 1620 1970 0 0 {name=l613 lab=rpp_nx}
+C {lab_pin.sym} 1580 2000 0 0 {name=l614 lab=vdd}
+C {lab_pin.sym} 1620 2030 0 0 {name=l615 lab=rpp_ns}
+C {lab_pin.sym} 1620 2000 0 0 {name=l616 lab=vss}
+T {always on, matches the gated nand} 1630 2035 0 0 0.12 0.12 {}
+C {pfet.sym} 2000 2000 0 0 {name=Ndfs model=pmos_rvt l=20n nfin=3}
+C {lab_pin.sym} 2020 1970 0 0 {name=l617 lab=dfb_p}
+C {lab_pin.sym} 1980 2000 0 0 {name=l618 lab=vss}
+C {lab_pin.sym} 2020 2030 0 0 {name=l619 lab=vdd}
+C {lab_pin.sym} 2020 2000 0 0 {name=l620 lab=vdd}
+T {copy of the div fb nor on ph5} 2030 2035 0 0 0.12 0.12 {}
+C {pfet.sym} 0 2200 0 0 {name=Ndfp model=pmos_rvt l=20n nfin=3}
+C {lab_pin.sym} 20 2170 0 0 {name=l621 lab=dfb}
+C {lab_pin.sym} -20 2200 0 0 {name=l622 lab=refd_inj}
+C {lab_pin.sym} 20 2230 0 0 {name=l623 lab=dfb_p}
+C {lab_pin.sym} 20 2200 0 0 {name=l624 lab=vdd}
+T {copy of the div fb nor on ph5} 30 2235 0 0 0.12 0.12 {}
+C {nfet.sym} 400 2200 0 0 {name=Ndfn model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 420 2170 0 0 {name=l625 lab=dfb}
+C {lab_pin.sym} 380 2200 0 0 {name=l626 lab=refd_inj}
+C {lab_pin.sym} 420 2230 0 0 {name=l627 lab=vss}
+C {lab_pin.sym} 420 2200 0 0 {name=l628 lab=vss}
+T {copy of the div fb nor on ph5} 430 2235 0 0 0.12 0.12 {}
+C {nfet.sym} 800 2200 0 0 {name=Ndfm model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 820 2170 0 0 {name=l629 lab=dfb}
+C {lab_pin.sym} 780 2200 0 0 {name=l630 lab=vss}
+C {lab_pin.sym} 820 2230 0 0 {name=l631 lab=vss}
+C {lab_pin.sym} 820 2200 0 0 {name=l632 lab=vss}
+T {copy of the div fb nor on ph5} 830 2235 0 0 0.12 0.12 {}
+C {pfet.sym} 1200 2200 0 0 {name=Ndop model=pmos_rvt l=20n nfin=4}
+C {lab_pin.sym} 1220 2170 0 0 {name=l633 lab=dob}
+C {lab_pin.sym} 1180 2200 0 0 {name=l634 lab=refd_inj}
+C {lab_pin.sym} 1220 2230 0 0 {name=l635 lab=vdd}
+C {lab_pin.sym} 1220 2200 0 0 {name=l636 lab=vdd}
+T {copy of the outbuf input on ph5} 1230 2235 0 0 0.12 0.12 {}
+C {nfet.sym} 1600 2200 0 0 {name=Ndon model=nmos_rvt l=20n nfin=3}
+C {lab_pin.sym} 1620 2170 0 0 {name=l637 lab=dob}
+C {lab_pin.sym} 1580 2200 0 0 {name=l638 lab=refd_inj}
+C {lab_pin.sym} 1620 2230 0 0 {name=l639 lab=vss}
+C {lab_pin.sym} 1620 2200 0 0 {name=l640 lab=vss}
+T {copy of the outbuf input on ph5} 1630 2235 0 0 0.12 0.12 {}
+C {pfet.sym} 2000 2200 0 0 {name=Ndo2p model=pmos_rvt l=20n nfin=8}
+C {lab_pin.sym} 2020 2170 0 0 {name=l641 lab=dob2}
+C {lab_pin.sym} 1980 2200 0 0 {name=l642 lab=dob}
+C {lab_pin.sym} 2020 2230 0 0 {name=l643 lab=vdd}
+C {lab_pin.sym} 2020 2200 0 0 {name=l644 lab=vdd}
+T {outbuf second stage as its load} 2030 2235 0 0 0.12 0.12 {}
+C {nfet.sym} 0 2300 0 0 {name=Ndo2n model=nmos_rvt l=20n nfin=6}
+C {lab_pin.sym} 20 2270 0 0 {name=l645 lab=dob2}
+C {lab_pin.sym} -20 2300 0 0 {name=l646 lab=dob}
+C {lab_pin.sym} 20 2330 0 0 {name=l647 lab=vss}
+C {lab_pin.sym} 20 2300 0 0 {name=l648 lab=vss}
+T {outbuf second stage as its load} 30 2335 0 0 0.12 0.12 {}
+C {pfet.sym} 400 2300 0 0 {name=Nrop model=pmos_rvt l=20n nfin=4}
+C {lab_pin.sym} 420 2270 0 0 {name=l649 lab=rob}
+C {lab_pin.sym} 380 2300 0 0 {name=l650 lab=refd}
+C {lab_pin.sym} 420 2330 0 0 {name=l651 lab=vdd}
+C {lab_pin.sym} 420 2300 0 0 {name=l652 lab=vdd}
+T {copy of the outbuf input on ph5} 430 2335 0 0 0.12 0.12 {}
+C {nfet.sym} 800 2300 0 0 {name=Nron model=nmos_rvt l=20n nfin=3}
+C {lab_pin.sym} 820 2270 0 0 {name=l653 lab=rob}
+C {lab_pin.sym} 780 2300 0 0 {name=l654 lab=refd}
+C {lab_pin.sym} 820 2330 0 0 {name=l655 lab=vss}
+C {lab_pin.sym} 820 2300 0 0 {name=l656 lab=vss}
+T {copy of the outbuf input on ph5} 830 2335 0 0 0.12 0.12 {}
+C {pfet.sym} 1200 2300 0 0 {name=Nro2p model=pmos_rvt l=20n nfin=8}
+C {lab_pin.sym} 1220 2270 0 0 {name=l657 lab=rob2}
+C {lab_pin.sym} 1180 2300 0 0 {name=l658 lab=rob}
+C {lab_pin.sym} 1220 2330 0 0 {name=l659 lab=vdd}
+C {lab_pin.sym} 1220 2300 0 0 {name=l660 lab=vdd}
+T {outbuf second stage as its load} 1230 2335 0 0 0.12 0.12 {}
+C {nfet.sym} 1600 2300 0 0 {name=Nro2n model=nmos_rvt l=20n nfin=6}
+C {lab_pin.sym} 1620 2270 0 0 {name=l661 lab=rob2}
+C {lab_pin.sym} 1580 2300 0 0 {name=l662 lab=rob}
+C {lab_pin.sym} 1620 2330 0 0 {name=l663 lab=vss}
+C {lab_pin.sym} 1620 2300 0 0 {name=l664 lab=vss}
+T {outbuf second stage as its load} 1630 2335 0 0 0.12 0.12 {}
+C {pfet.sym} 2000 2300 0 0 {name=Nsd1p model=pmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 2020 2270 0 0 {name=l665 lab=sel_db}
+C {lab_pin.sym} 1980 2300 0 0 {name=l666 lab=sel}
+C {lab_pin.sym} 2020 2330 0 0 {name=l667 lab=vdd}
+C {lab_pin.sym} 2020 2300 0 0 {name=l668 lab=vdd}
+T {small load on sel} 2030 2335 0 0 0.12 0.12 {}
+C {nfet.sym} 0 2500 0 0 {name=Nsd1n model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 20 2470 0 0 {name=l669 lab=sel_db}
+C {lab_pin.sym} -20 2500 0 0 {name=l700 lab=sel}
+C {lab_pin.sym} 20 2530 0 0 {name=l701 lab=vss}
+C {lab_pin.sym} 20 2500 0 0 {name=l702 lab=vss}
+T {small load on sel} 30 2535 0 0 0.12 0.12 {}
+C {pfet.sym} 400 2500 0 0 {name=Nsd2p model=pmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 420 2470 0 0 {name=l703 lab=sel_d}
+C {lab_pin.sym} 380 2500 0 0 {name=l704 lab=sel_db}
+C {lab_pin.sym} 420 2530 0 0 {name=l705 lab=vdd}
+C {lab_pin.sym} 420 2500 0 0 {name=l706 lab=vdd}
+T {drives the 96 gate fins of the nand} 430 2535 0 0 0.12 0.12 {}
+C {nfet.sym} 800 2500 0 0 {name=Nsd2n model=nmos_slvt l=20n nfin=6}
+C {lab_pin.sym} 820 2470 0 0 {name=l707 lab=sel_d}
+C {lab_pin.sym} 780 2500 0 0 {name=l708 lab=sel_db}
+C {lab_pin.sym} 820 2530 0 0 {name=l709 lab=vss}
+C {lab_pin.sym} 820 2500 0 0 {name=l710 lab=vss}
+T {sel_d falls after the mux has let go of refd_inj} 830 2535 0 0 0.12 0.12 {}
 C {wcap.sym} 0 2400 0 0 {name=C1 value="\{0.15f*wscale*cscale\}"}
 C {lab_pin.sym} 0 2370 0 0 {name=l245 lab=load_mid}
 C {lab_pin.sym} 0 2430 0 0 {name=l246 lab=vss}
@@ -511,6 +631,44 @@ C {lab_pin.sym} 1950 2730 0 0 {name=l336 lab=vss}
 C {wcap.sym} 2100 2700 0 0 {name=C47 value="\{0.15f*wscale*cscale\}"}
 C {lab_pin.sym} 2100 2670 0 0 {name=l337 lab=refd}
 C {lab_pin.sym} 2100 2730 0 0 {name=l338 lab=vss}
+C {wcap.sym} 0 2850 0 0 {name=C48 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 0 2820 0 0 {name=l670 lab=rpi_nx}
+C {lab_pin.sym} 0 2880 0 0 {name=l671 lab=vss}
+C {wcap.sym} 150 2850 0 0 {name=C49 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 150 2820 0 0 {name=l672 lab=rpp_nx}
+C {lab_pin.sym} 150 2880 0 0 {name=l673 lab=vss}
+C {wcap.sym} 300 2850 0 0 {name=C50 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 300 2820 0 0 {name=l674 lab=dfb_p}
+C {lab_pin.sym} 300 2880 0 0 {name=l675 lab=vss}
+C {wcap.sym} 450 2850 0 0 {name=C51 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 450 2820 0 0 {name=l676 lab=dfb}
+C {lab_pin.sym} 450 2880 0 0 {name=l677 lab=vss}
+C {wcap.sym} 600 2850 0 0 {name=C52 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 600 2820 0 0 {name=l678 lab=dob}
+C {lab_pin.sym} 600 2880 0 0 {name=l679 lab=vss}
+C {wcap.sym} 750 2850 0 0 {name=C53 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 750 2820 0 0 {name=l680 lab=dob2}
+C {lab_pin.sym} 750 2880 0 0 {name=l681 lab=vss}
+C {wcap.sym} 900 2850 0 0 {name=C54 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 900 2820 0 0 {name=l682 lab=rob}
+C {lab_pin.sym} 900 2880 0 0 {name=l683 lab=vss}
+C {wcap.sym} 1050 2850 0 0 {name=C55 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 1050 2820 0 0 {name=l684 lab=rob2}
+C {lab_pin.sym} 1050 2880 0 0 {name=l685 lab=vss}
+C {wcap.sym} 1200 2850 0 0 {name=C56 value="\{0.5f*wscale*cscale\}"}
+C {lab_pin.sym} 1200 2820 0 0 {name=l690 lab=refd_inj}
+C {lab_pin.sym} 1200 2880 0 0 {name=l691 lab=vss}
+T {the ph5 route that refd_inj lacks} 1210 2885 0 0 0.12 0.12 {}
+C {wcap.sym} 1500 2850 0 0 {name=C58 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 1500 2820 0 0 {name=l711 lab=sel_db}
+C {lab_pin.sym} 1500 2880 0 0 {name=l712 lab=vss}
+C {wcap.sym} 1650 2850 0 0 {name=C59 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 1650 2820 0 0 {name=l713 lab=sel_d}
+C {lab_pin.sym} 1650 2880 0 0 {name=l714 lab=vss}
+C {wcap.sym} 1350 2850 0 0 {name=C57 value="\{1.0f*wscale*cscale\}"}
+C {lab_pin.sym} 1350 2820 0 0 {name=l692 lab=dfb}
+C {lab_pin.sym} 1350 2880 0 0 {name=l693 lab=vss}
+T {the fb route} 1360 2885 0 0 0.12 0.12 {}
 C {iopin.sym} -400 3000 0 0 {name=p1 lab=isum}
 C {ipin.sym} -400 3040 0 0 {name=p2 lab=ref_inj}
 C {ipin.sym} -400 3080 0 0 {name=p3 lab=ref_pfd}
