@@ -1,0 +1,102 @@
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from mdll import spice
+from mdll.spice import SimulationError
+
+CASES = Path(__file__).parent / "cases"
+
+# run against ngspice
+
+def test_full_run_passes(tmp_path):
+    log = spice.run(CASES / "spice_rc_full.cir", tmp_path, tstop=1e-9)
+    assert spice.end_time(log, "log") == pytest.approx(1e-9)
+
+
+def test_run_that_stops_short_fails(tmp_path):
+    with pytest.raises(SimulationError, match="stopped at"):
+        spice.run(CASES / "spice_rc_stop.cir", tmp_path, tstop=1e-9)
+
+
+def test_run_without_end_time_fails(tmp_path):
+    with pytest.raises(SimulationError, match="no end time"):
+        spice.run(CASES / "spice_rc_no_end.cir", tmp_path, tstop=1e-9)
+
+
+def test_error_line_fails_although_ngspice_exits_0(tmp_path):
+    with pytest.raises(SimulationError, match="no such vector"):
+        spice.run(CASES / "spice_bad_node.cir", tmp_path, tstop=1e-9)
+
+
+# run against a stand-in ngspice
+
+def fake_ngspice(folder, monkeypatch, body):
+    tools = folder / "bin"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text("#!/bin/sh\n" + body)
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_crashed_run_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'tran_end 1e-09'\nexit 139\n")
+    with pytest.raises(SimulationError, match="exited 139"):
+        spice.run(CASES / "spice_rc_full.cir", tmp_path, tstop=1e-9)
+
+
+def test_timestep_too_small_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'doAnalyses: TRAN:  Timestep too small'\necho 'tran_end 1e-09'\n")
+    with pytest.raises(SimulationError, match="Timestep too small"):
+        spice.run(CASES / "spice_rc_full.cir", tmp_path, tstop=1e-9)
+
+
+def test_last_end_time_counts(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'tran_end 1e-09'\necho 'tran_end 4e-10'\n")
+    with pytest.raises(SimulationError, match="stopped at 4e-10"):
+        spice.run(CASES / "spice_rc_full.cir", tmp_path, tstop=1e-9)
+
+
+def test_garbled_end_time_fails():
+    with pytest.raises(ValueError):
+        spice.end_time("tran_end 1E-0x9\n", "log")
+
+
+# reference step
+
+def rising_edges(pwl):
+    values = [float(v.rstrip("p")) for v in pwl.split()]
+    t = np.array(values[0::2]) * 1e-12
+    v = np.array(values[1::2])
+    starts = np.flatnonzero((v[:-1] == 0) & (v[1:] > 0))
+    return t[starts]
+
+
+def test_reference_without_step():
+    edges = rising_edges(spice.reference_pwl(0.7, 1e-9, 20e-9))
+    assert np.allclose(edges, 1e-9 + 4e-9 * np.arange(5))
+
+
+@pytest.mark.parametrize("step", [40e-12, -40e-12])
+def test_reference_step_lands_where_asked(step):
+    edges = rising_edges(spice.reference_pwl(0.7, 1e-9, 40e-9, step=step, t_step=10e-9))
+    nominal = 1e-9 + 4e-9 * np.arange(10)
+    assert np.allclose(edges, nominal + np.where(nominal > 10e-9, step, 0.0))
+
+
+def test_reference_levels_and_edges():
+    pwl = spice.reference_pwl(0.665, 1e-9, 5e-9, edge=50e-12)
+    values = [float(v.rstrip("p")) for v in pwl.split()]
+    assert set(values[1::2]) == {0.0, 0.665}
+    assert values[2:6] == [1000.0, 0.0, 1050.0, 0.665]
+    assert all(re.fullmatch(r"-?\d+p", field) for field in pwl.split()[0::2])
+
+
+def test_reference_corners_on_the_grid():
+    pwl = spice.reference_pwl(0.7, 1.003e-9, 9e-9, period=4.0037e-9)
+    times = [float(v.rstrip("p")) for v in pwl.split()[0::2]]
+    assert all(t % 10 == 0 for t in times)
