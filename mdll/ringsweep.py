@@ -1,19 +1,30 @@
 import os
-import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 
+from mdll import spice
+
+N = 16
+T_REF = 4e-9
+EDGE = 50e-12
+R_SOURCE = 500
 CHECK_CODES = [0x00, 0x3F, 0x40, 0x7F, 0x80, 0xBF, 0xC0, 0xFF]
 CHECK_LIMIT_PCT = 0.5
 VCTRL_LOW, VCTRL_MID, VCTRL_HIGH = 0.30, 0.40, 0.50
 KVCO_STEP = 0.05
-SWEEP_POINTS = 9
-MAX_STEP = 2e-12
-PERIODS = 10
-START = 0.4e-9
-SETTLE = 0.3e-9
+GM_STEP = 0.01
+TEMP_STEP = 20.0
+SWEEP_POINTS = 7
+DC_FROM, DC_TO, DC_STEP, DC_COARSE = 0.15, 0.65, 0.004, 0.02
+MAX_STEP = 5e-12
+START = 1.0e-9
+RELEASE = 0.35e-9
+SETTLE = 0.5e-9
 RAMP = 50e-12
+SEGMENT_CODES = [16 * m for m in range(1, 16)]
+BIT_CODES = [1, 2, 4, 8]
 
 
 class BenchError(Exception):
@@ -24,21 +35,45 @@ def progress(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def deck_head(title):
-    return (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n\n"
-            "Vdd vdd 0 {vdd}\nVdac dac_vdd 0 {vdd}\nIref dac_vdd iref 20u\n")
+def vctrl_points():
+    points = {"low": VCTRL_LOW, "mid": VCTRL_MID, "high": VCTRL_HIGH,
+              "minus": VCTRL_MID - KVCO_STEP, "plus": VCTRL_MID + KVCO_STEP}
+    for v in (VCTRL_LOW, VCTRL_MID, VCTRL_HIGH):
+        points[f"gm{v:.2f}-"] = v - GM_STEP
+        points[f"gm{v:.2f}+"] = v + GM_STEP
+    return points
 
 
-def ring_instance(isum_net):
-    # the divider and the output buffer load the phases as in the top level, with the divider held in reset
-    # so sel stays closed; the divider's dynamic nodes need rshunt for an operating point at ff
+def deck_head(title, temp=None):
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    text = f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {netlist}\n"
+    # the reference buffer drives the ring's replica stages; the configuration may leave it out of the bench's cells
+    if ".subckt refbuf" not in Path(netlist).read_text().lower():
+        text += f".include {spice.ROOT / 'build/netlists/refbuf.spice'}\n"
+    if temp is not None:
+        text += f".temp {temp:g}\n"
+    return text + "\nVdd vdd 0 {vdd}\nVdac dac_vdd 0 {vdd}\nIref dac_vdd iref 20u\n"
+
+
+def ring_instance(isum_net, t_stop=None):
+    """The ring with the loop's neighbours: reference through refbuf, divider at N = 16, outbuf.
+
+    Without t_stop the reference and the divider are held still for the .dc run.
+    """
+    if t_stop is None:
+        reference, reset, enable = "0", "0", "0"
+    else:
+        reference = f"pwl({spice.reference_pwl(float(os.environ['SIGNOFF_VDD']), 1e-9, t_stop, T_REF, EDGE)})"
+        reset = f"pwl(0 0 {RELEASE * 1e12 - 50:.0f}p 0 {RELEASE * 1e12:.0f}p {{vdd}})"
+        enable = "pwl(0 0 50p 0 80p {vdd})"
     return f""".option rshunt=1e10
+Vref ref_src 0 {reference}
+Rref ref_src ref_in {R_SOURCE}
+Xrefbuf ref_in ref_pfd ref_inj vdd 0 refbuf
 Xring {isum_net} ref_inj ref_pfd sel sel_b en vbn ph1 ph2 ph3 ph4 ph5 refd vdd 0 ring
-Vri ref_inj 0 0
-Vrp ref_pfd 0 0
-Ven en 0 pwl(0 0 50p 0 80p {{vdd}})
+Ven en 0 {enable}
 Xdiv ph1 ph3 ph5 n0 n1 n2 n3 n4 rst_b refd sel sel_b fb rpfd clr vdd 0 div
-Vrst rst_b 0 0
+Vrst rst_b 0 {reset}
 Vn0 n0 0 0
 Vn1 n1 0 0
 Vn2 n2 0 0
@@ -46,6 +81,8 @@ Vn3 n3 0 0
 Vn4 n4 0 {{vdd}}
 Xoutbuf ph5 clk_out vdd 0 outbuf
 Cload clk_out 0 {{20f*cscale}}
+Cref_pfd ref_pfd 0 {{1f*wscale*cscale}}
+Cref_inj ref_inj 0 {{1f*wscale*cscale}}
 Cph1 ph1 0 {{0.5f*wscale*cscale}}
 Cph3 ph3 0 {{0.5f*wscale*cscale}}
 Cph5 ph5 0 {{0.5f*wscale*cscale}}
@@ -64,21 +101,21 @@ def sinks(bit_sources):
             "Xdac b0 b1 b2 b3 b4 b5 b6 b7 iref isum_sink dac_vdd 0 dac\nXv2i vctrl isum_sink 0 v2i\n" + bit_sources)
 
 
-def run_deck(name, text):
-    path = os.path.join(os.environ["SIGNOFF_DIR"], name + ".cir")
-    with open(path, "w") as handle:
-        handle.write(text)
-    log = os.path.join(os.environ["SIGNOFF_DIR"], name + ".log")
-    result = subprocess.run(["ngspice", "-b", "-o", log, path], cwd=os.environ["SIGNOFF_DIR"],
-                            capture_output=True, text=True)
-    with open(log) as handle:
-        output = handle.read()
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exit {result.returncode}")
-    for marker in ("Error", "error:", "aborted", "Timestep too small", "simulation(s) aborted"):
-        if marker in output:
-            raise BenchError(f"{name}: '{marker}' in the ngspice log")
-    return output
+def run_deck(name, text, t_stop=None):
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    path = folder / (name + ".cir")
+    path.write_text(text)
+    try:
+        return spice.run(path, folder, tstop=t_stop)
+    except spice.SimulationError as error:
+        raise BenchError(str(error)) from error
+
+
+def transient_control(t_stop, vectors, name, step=MAX_STEP):
+    return (f"\n.control\nset num_threads=1\noption method=trap\n"
+            f"tran {step} {spice.on_grid(t_stop) * 1e12:.0f}p 0 {step}\n"
+            "let tend = time[length(time)-1]\necho tran_end $&tend\n"
+            f"wrdata {name}.txt {' '.join(vectors)}\n.endc\n.end\n")
 
 
 def load_columns(name, count):
@@ -91,19 +128,52 @@ def load_columns(name, count):
     return data[:, 0], [data[:, 2 * i + 1] for i in range(count)]
 
 
-def rising_crossings(time, wave, level):
+def crossings(time, wave, level, edge):
     above = wave - level
-    index = np.where((above[:-1] < 0) & (above[1:] >= 0))[0]
+    if edge == "rise":
+        index = np.where((above[:-1] < 0) & (above[1:] >= 0))[0]
+    else:
+        index = np.where((above[:-1] >= 0) & (above[1:] < 0))[0]
     fraction = -above[index] / (above[index + 1] - above[index])
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def window_frequency(time, wave, level, start, stop):
-    crossings = rising_crossings(time, wave, level)
-    crossings = crossings[(crossings >= start) & (crossings <= stop)]
-    if len(crossings) < PERIODS + 1:
-        raise BenchError(f"only {len(crossings)} edges between {start:.3e} and {stop:.3e} s")
-    return (len(crossings) - 1) / (crossings[-1] - crossings[0]), crossings[0], crossings[-1]
+def injection_frequency(ph1_rises, sel_falls, n, start, stop):
+    """Ring frequency over whole injection cycles between start and stop.
+
+    The injected edge is the last ph1 rise before sel closes. The period
+    that ends there is set by the reference, so each cycle counts only the
+    n - 1 free periods from one injected edge to the last ring edge before
+    the next. Returns the frequency and the number of whole cycles used.
+    """
+    ph1_rises = np.asarray(ph1_rises, dtype=float)
+    sel_falls = np.asarray(sel_falls, dtype=float)
+    injected = []
+    for t in sel_falls:
+        before = np.flatnonzero(ph1_rises <= t)
+        if before.size:
+            injected.append(before[-1])
+    injected = np.array(sorted(set(injected)), dtype=int)
+    injected = injected[(ph1_rises[injected] >= start) & (ph1_rises[injected] <= stop)]
+    if injected.size < 2:
+        raise BenchError(f"fewer than two injected edges between {start:.3e} and {stop:.3e} s")
+    counts = np.diff(injected)
+    if np.any(counts != n):
+        raise BenchError(f"injection cycles of {sorted(set(counts.tolist()))} ring periods, not {n}")
+    durations = ph1_rises[injected[1:] - 1] - ph1_rises[injected[:-1]]
+    return (n - 1) * counts.size / durations.sum(), counts.size
+
+
+def reference_period_frequency(ph1_rises, start, stop, first_edge=1e-9):
+    """Ring frequency over the whole reference periods between start and stop, with sel closed."""
+    k = np.ceil((start - first_edge) / T_REF)
+    edges = first_edge + T_REF * np.arange(max(k, 0), np.floor((stop - first_edge) / T_REF) + 1)
+    if edges.size < 2:
+        raise BenchError(f"no whole reference period between {start:.3e} and {stop:.3e} s")
+    inside = ph1_rises[(ph1_rises >= edges[0]) & (ph1_rises <= edges[-1])]
+    if inside.size < 2:
+        raise BenchError("no ring edges within the reference periods")
+    return (inside.size - 1) / (inside[-1] - inside[0])
 
 
 def window_mean(time, wave, start, stop):
@@ -114,88 +184,123 @@ def window_mean(time, wave, start, stop):
     return float(np.sum(0.5 * (w[1:] + w[:-1]) * np.diff(t)) / (t[-1] - t[0]))
 
 
-def picoseconds(t):
-    # pwl corners off the time step grid make ngspice stop with a time step too small
-    return 10 * int(round(t * 1e11))
-
-
 def bit_levels(code):
     return [(code >> b) & 1 for b in range(8)]
 
 
+def dac_copy_codes():
+    return [0] + BIT_CODES + SEGMENT_CODES
+
+
+def superpose(base, bits, segments, code):
+    """DAC current of code from copies at code 0, at each low bit alone and at each multiple of 16."""
+    top = code >> 4
+    total = np.array(segments[top - 1], dtype=float) if top else np.array(base, dtype=float)
+    for b in range(4):
+        if (code >> b) & 1:
+            total = total + (np.asarray(bits[b]) - np.asarray(base))
+    return total
+
+
+def bias_point(load, sink):
+    """Current where the ring's isum load meets the sinks, both sampled on one rising isum voltage axis."""
+    excess = np.asarray(load) - np.asarray(sink)
+    cross = np.where((excess[:-1] > 0) & (excess[1:] <= 0))[0]
+    if len(cross) != 1:
+        raise BenchError(f"{len(cross)} isum bias points where one is needed")
+    i = cross[0]
+    share = excess[i] / (excess[i] - excess[i + 1])
+    return load[i] + share * (load[i + 1] - load[i]), i + share
+
+
 def dc_currents():
-    # every code from superposition of single-bit dac copies, solved against the ring's own isum load
-    vctrls = {"low": VCTRL_LOW, "mid": VCTRL_MID, "high": VCTRL_HIGH,
-              "minus": VCTRL_MID - KVCO_STEP, "plus": VCTRL_MID + KVCO_STEP}
-    text = deck_head("isum load and sink currents against the isum voltage")
-    text += ring_instance("isum_ring").replace("Ven en 0 pwl(0 0 50p 0 80p {vdd})", "Ven en 0 0")
-    text += "Vsweep isum 0 0.4\nVring isum isum_ring 0\n"
-    probes = ["i(Vring)"]
-    for copy in range(9):
-        levels = ["0"] * 8
-        if copy < 8:
-            levels[copy] = "{vdd}"
-        pins = " ".join(f"bits{copy}_{b}" for b in range(8))
-        text += "".join(f"Vbit{copy}_{b} bits{copy}_{b} 0 {levels[b]}\n" for b in range(8))
-        text += f"Iref{copy} dac_vdd iref{copy} 20u\nVdac{copy} isum sink{copy} 0\n"
-        text += f"Xdac{copy} {pins} iref{copy} sink{copy} dac_vdd 0 dac\n"
-        probes.append(f"i(Vdac{copy})")
-    for tag, vctrl in vctrls.items():
-        text += f"Vc_{tag} vctrl_{tag} 0 {vctrl}\nVv2i_{tag} isum v2i_{tag} 0\nXv2i_{tag} vctrl_{tag} v2i_{tag} 0 v2i\n"
-        probes.append(f"i(Vv2i_{tag})")
-    text += "\n.control\nset num_threads=1\nset wr_singlescale\ndc Vsweep 0.15 0.65 0.004\n"
-    text += f"wrdata isum_dc.txt {' '.join(probes)}\n.endc\n.end\n"
+    """Every code's isum at every control voltage, from superposition solved against the ring's isum load.
+
+    One dac copy is stepped through the superposition codes by alter, each on
+    a coarser isum grid, because the operating point of many dac copies side
+    by side costs minutes.
+    """
+    vctrls = vctrl_points()
+    codes = dac_copy_codes()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    text = deck_head("isum load and sink currents against the isum voltage") + ring_instance("isum_ring")
+    text += "Vsweep isum 0 0.4\nVring isum isum_ring 0\nVdacm isum sink 0\n"
+    text += "".join(f"Vbit{b} bit{b} 0 0\n" for b in range(8))
+    text += "Xdac " + " ".join(f"bit{b}" for b in range(8)) + " iref sink dac_vdd 0 dac\n"
+    probes = ["i(Vring)", "i(Vdacm)"]
+    for index, vctrl in enumerate(vctrls.values()):
+        text += f"Vc{index} vctrl{index} 0 {vctrl}\nVv2i{index} isum v2i{index} 0\nXv2i{index} vctrl{index} v2i{index} 0 v2i\n"
+        probes.append(f"i(Vv2i{index})")
+    text += f"\n.control\nset num_threads=1\nset wr_singlescale\ndc Vsweep {DC_FROM} {DC_TO} {DC_STEP}\n"
+    text += f"wrdata isum_dc.txt {' '.join(probes)}\n"
+    for code in codes[1:]:
+        text += "".join(f"alter vbit{b} = {vdd * level:g}\n" for b, level in enumerate(bit_levels(code)))
+        text += f"dc Vsweep {DC_FROM} {DC_TO} {DC_COARSE}\nwrdata dac_{code}.txt i(Vdacm)\n"
+    text += ".endc\n.end\n"
     run_deck("ring_dc", text)
-    path = os.path.join(os.environ["SIGNOFF_DIR"], "isum_dc.txt")
-    if not os.path.exists(path):
-        raise BenchError("isum_dc.txt was not written")
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape != (126, 1 + len(probes)):
-        raise BenchError(f"isum_dc.txt has an unexpected shape {data.shape}")
-    load, base = -data[:, 1], data[:, 10]
-    bits = [data[:, 2 + b] - base for b in range(8)]
-    codes = np.arange(256)
-    currents = {}
+    data = read_dc("isum_dc.txt", 1 + len(probes))
+    voltage, load = data[:, 0], -data[:, 1]
+    copies = [data[:, 2]]
+    for code in codes[1:]:
+        coarse = read_dc(f"dac_{code}.txt", 2)
+        copies.append(np.interp(voltage, coarse[:, 0], coarse[:, 1]))
+    base, bits, segments = copies[0], copies[1:5], copies[5:]
+    dac = [superpose(base, bits, segments, code) for code in range(256)]
+    currents, voltages, v2i = {}, {}, {}
     for index, tag in enumerate(vctrls):
-        v2i = data[:, 11 + index]
-        result = np.empty(256)
-        for code in codes:
-            sink = base + v2i + sum(bits[b] for b in range(8) if (code >> b) & 1)
-            excess = load - sink
-            cross = np.where((excess[:-1] > 0) & (excess[1:] <= 0))[0]
-            if len(cross) != 1:
-                raise BenchError(f"no single isum bias point for code {code} at {vctrls[tag]} V")
-            i = cross[0]
-            share = excess[i] / (excess[i] - excess[i + 1])
-            result[code] = load[i] + share * (load[i + 1] - load[i])
-        currents[tag] = result
-    return currents
+        v2i[tag] = data[:, 3 + index]
+        solved = [bias_point(load, dac[code] + v2i[tag]) for code in range(256)]
+        currents[tag] = np.array([current for current, _ in solved])
+        voltages[tag] = np.interp([position for _, position in solved], np.arange(len(voltage)), voltage)
+    return {"currents": currents, "voltages": voltages, "v2i": v2i, "voltage": voltage, "vctrls": vctrls}
+
+
+def read_dc(name, columns):
+    path = os.path.join(os.environ["SIGNOFF_DIR"], name)
+    if not os.path.exists(path):
+        raise BenchError(f"{name} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != columns or data.shape[0] < 3 or np.any(np.diff(data[:, 0]) <= 0):
+        raise BenchError(f"{name} has an unexpected shape {data.shape}")
+    return data
+
+
+def level_hold(current):
+    # a low guess of the frequency from isum; a cycle can wait up to half a reference period for its edge
+    guess = max(0.8e9, 0.92 * (4.3e6 * current * 1e6 - 0.15e9))
+    return SETTLE + 2.05 * (N / guess + T_REF / 2)
 
 
 def frequency_sweep(lowest, highest):
-    # an ideal staircase stands in for the dac here, so each level costs little; the direct run checks it
+    # an ideal staircase stands in for the dac here, so each level costs little; the direct runs check it
     levels = np.linspace(lowest, highest, SWEEP_POINTS)
-    hold = [SETTLE + (PERIODS + 2.5) / (4.2e6 * level * 1e6 - 0.15e9) for level in levels]
+    hold = [level_hold(level) for level in levels]
     hold[0] += START
     points, t = [], 0.0
     for level, length in zip(levels, hold):
         points += [(t, level), (t + length - RAMP, level)]
         t += length
-    pwl = " ".join(f"{picoseconds(a)}p {b:.5e}" for a, b in points)
-    text = deck_head("ring frequency against isum") + ring_instance("isum") + \
-        "Vmeas isum isum_sink 0\nCisum isum_sink 0 {0.5f*wscale*cscale}\nVctrl vctrl 0 0\n" \
-        f"Isweep isum_sink 0 pwl({pwl})\n\n.control\nset num_threads=1\noption method=trap\n" \
-        f"tran {MAX_STEP} {picoseconds(t)}p 0 {MAX_STEP}\nwrdata sweep.txt v(ph5) i(Vmeas) v(vdd)\n.endc\n.end\n"
-    run_deck("ring_sweep", text)
-    time, (ph5, imeas, vdd) = load_columns("sweep.txt", 3)
-    if time[-1] < 0.999 * t:
-        raise BenchError("the sweep transient ended early")
+    t = spice.on_grid(t)
+    pwl = " ".join(f"{spice.on_grid(a) * 1e12:.0f}p {b:.5e}" for a, b in points)
+    text = deck_head("ring frequency against isum") + ring_instance("isum", t) + \
+        "Vmeas isum isum_sink 0\nCisum isum_sink 0 {0.5f*wscale*cscale}\n" \
+        f"Isweep isum_sink 0 pwl({pwl})\n" + transient_control(t, ["v(ph1)", "v(sel)", "i(Vmeas)", "v(vdd)"], "sweep")
+    run_deck("ring_sweep", text, t)
+    time, (ph1, sel, imeas, vdd) = load_columns("sweep.txt", 4)
     level = 0.5 * float(np.median(vdd))
+    rises, falls = crossings(time, ph1, level, "rise"), crossings(time, sel, level, "fall")
+    opens = crossings(time, sel, level, "rise")
     table, start = [], 0.0
     for index, length in enumerate(hold):
         stop = start + length - RAMP
-        f, first, last = window_frequency(time, ph5, level, start + SETTLE + (START if index == 0 else 0), stop)
-        table.append((window_mean(time, imeas, first, last), f))
+        first = start + SETTLE + (START if index == 0 else 0)
+        if np.any((opens >= first) & (opens <= stop)):
+            f, _ = injection_frequency(rises, falls, N, first, stop)
+        else:
+            f = reference_period_frequency(rises, first, stop)
+            progress(f"sweep level {index}: the divider opened no sel window, so the frequency is taken over "
+                     "whole reference periods without injection")
+        table.append((window_mean(time, imeas, first, stop), f))
         start += length
     table = np.array(table)
     if np.any(np.diff(table[:, 0]) <= 0) or np.any(np.diff(table[:, 1]) <= 0):
@@ -231,68 +336,100 @@ def frequency_of(table, current):
     return float(f[0]) if scalar else f
 
 
-def direct_check(points):
-    # one short run a point, so every dac node starts from its own operating point
-    results = []
-    for index, (code, vctrl, guess) in enumerate(points):
-        length = START + (PERIODS + 1.5) / guess
-        bits = "".join(f"Vb{b} b{b} 0 {{{level}*vdd}}\n" for b, level in enumerate(bit_levels(code)))
-        name = f"ring_direct{index}"
-        text = deck_head(f"ring, dac and v2i at code {code} and {vctrl} V") + ring_instance("isum") + sinks(bits) + \
-            f"Vctrl vctrl 0 {vctrl}\n\n.control\nset num_threads=1\noption method=trap\n" \
-            f"tran {MAX_STEP} {picoseconds(length)}p 0 {MAX_STEP}\n" \
-            f"wrdata {name}.txt v(ph5) i(Vmeas) i(Vdd) v(vdd) v(vbn)\n.endc\n.end\n"
-        run_deck(name, text)
-        time, (ph5, imeas, isupply, vdd, vbn) = load_columns(f"{name}.txt", 5)
-        if time[-1] < 0.999 * picoseconds(length) * 1e-12:
-            raise BenchError(f"{name} ended early")
-        level = 0.5 * float(np.median(vdd))
-        f, first, last = window_frequency(time, ph5, level, START, time[-1])
-        results.append(dict(f=f, isum=window_mean(time, imeas, first, last),
-                            power=-window_mean(time, isupply, first, last) * 2 * level,
-                            vbn=window_mean(time, vbn, first, last)))
-    return results
+def direct_run(name, code, vctrl, guess, temp=None):
+    """One transient of ring, dac and v2i from its own operating point, so no dac node starts off its bias.
+
+    The run stops when the divider first opens sel, and the frequency comes
+    from the free periods before it. A whole injection cycle would double
+    the run, and the dac's devices make these the costliest transients of
+    the bench. The reference and the divider run as in the sweep.
+    """
+    length = spice.on_grid(RELEASE + (N + 1.5) / (0.97 * guess) + 0.2e-9)
+    step = 10e-12 if guess < 2.5e9 else MAX_STEP
+    bits = "".join(f"Vb{b} b{b} 0 {{{level}*vdd}}\n" for b, level in enumerate(bit_levels(code)))
+    text = deck_head(f"ring, dac and v2i at code {code} and {vctrl} V", temp) + ring_instance("isum", length) + \
+        sinks(bits) + f"Vctrl vctrl 0 {vctrl}\n" + \
+        transient_control(length, ["v(ph1)", "v(sel)", "i(Vmeas)", "i(Vdd)", "v(vdd)", "v(vbn)"], name, step)
+    run_deck(name, text, length)
+    time, (ph1, sel, imeas, isupply, vdd, vbn) = load_columns(f"{name}.txt", 6)
+    level = 0.5 * float(np.median(vdd))
+    opens = crossings(time, sel, level, "rise")
+    if opens.size == 0:
+        progress(f"{name}: the divider opened no sel window, so every free period of the run counts")
+        opens = np.array([np.inf])
+    f, first, last = free_frequency(crossings(time, ph1, level, "rise"), opens)
+    return dict(f=f, isum=window_mean(time, imeas, first, last),
+                power=-window_mean(time, isupply, first, last) * 2 * level,
+                vbn=window_mean(time, vbn, first, last))
 
 
-def band_overlap(f_low, f_high):
+def free_frequency(ph1_rises, sel_rises, skip=2, least=8):
+    """Frequency of the free periods from the ring's start to the first sel window, the first skip left out."""
+    ph1_rises = np.asarray(ph1_rises, dtype=float)
+    if len(sel_rises) == 0:
+        raise BenchError("the divider never opened sel")
+    edges = ph1_rises[ph1_rises < sel_rises[0]][skip:]
+    if edges.size < least + 1:
+        raise BenchError(f"{max(edges.size - 1, 0)} free periods before sel opened, {least} needed")
+    return (edges.size - 1) / (edges[-1] - edges[0]), edges[0], edges[-1]
+
+
+def band_overlap(f_low, f_high, lowest=2.0e9, highest=4.0e9):
+    """Least overlap of adjacent bands touching lowest to highest, in % of the band step.
+
+    A pair whose upper band starts at or below the lower one is a DAC step
+    of the wrong sign. Its figure is that step against the median step,
+    which is zero or negative, so it always misses.
+    """
+    f_low = np.asarray(f_low, dtype=float)
+    f_high = np.asarray(f_high, dtype=float)
+    steps = np.diff(f_low)
+    rising = steps[steps > 0]
+    if rising.size == 0:
+        raise BenchError("no band starts above the one before it")
+    typical = float(np.median(rising))
     worst = None
-    for k in range(255):
-        touches = any(f_high[j] >= 2.0e9 and f_low[j] <= 4.0e9 for j in (k, k + 1))
-        step = f_low[k + 1] - f_low[k]
-        if not touches:
+    for k in range(len(f_low) - 1):
+        if not any(f_high[j] >= lowest and f_low[j] <= highest for j in (k, k + 1)):
             continue
+        step = steps[k]
         if step <= 0:
-            progress(f"note: band {k + 1} starts below band {k}, so that pair is covered")
-            continue
-        overlap = (f_high[k] - f_low[k + 1]) / step * 100
+            progress(f"band {k + 1} starts {-step / 1e6:.2f} MHz below band {k}: a step of the wrong sign")
+            overlap = step / typical * 100
+        else:
+            overlap = (f_high[k] - f_low[k + 1]) / step * 100
         if worst is None or overlap < worst:
             worst = overlap
     if worst is None:
-        raise BenchError("no band touches 2.0 to 4.0 GHz")
+        raise BenchError(f"no band touches {lowest / 1e9:.1f} to {highest / 1e9:.1f} GHz")
     return worst
 
 
 def prepare():
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT"):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "PDK_ROOT"):
         if not os.environ.get(name):
             raise BenchError(f"{name} is not set")
-    with open(os.path.join(os.environ["SIGNOFF_DIR"], ".spiceinit"), "w") as handle:
-        handle.write(f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi\n")
+    try:
+        spice.write_spiceinit(os.environ["SIGNOFF_DIR"])
+    except spice.SimulationError as error:
+        raise BenchError(str(error)) from error
 
 
 def bands():
     """Frequency of every code at the lock-window ends and centre, from dc currents and the isum sweep."""
-    currents = dc_currents()
+    dc = dc_currents()
+    currents = dc["currents"]
     progress(f"dc: isum {currents['low'][0] * 1e6:.1f} to {currents['high'][255] * 1e6:.1f} uA")
     lowest = min(currents[tag].min() for tag in currents)
     highest = max(currents[tag].max() for tag in currents)
     table = frequency_sweep(0.97 * lowest, 1.03 * highest)
     for current, f in table:
         progress(f"sweep: isum {current * 1e6:7.1f} uA  f {f / 1e9:.4f} GHz")
-    return currents, table
+    return dc, table
 
 
 def centre_code(currents, table, target):
+    """The code whose band centre between the lock-window ends is nearest target; target must lie in it."""
     f_low = frequency_of(table, currents["low"])
     f_high = frequency_of(table, currents["high"])
     centre = 0.5 * (f_low + f_high)
@@ -302,10 +439,29 @@ def centre_code(currents, table, target):
     return code
 
 
+def window_code(currents, table, tag, target):
+    """The code that puts target nearest the control voltage named by tag."""
+    f = frequency_of(table, currents[tag])
+    return int(np.argmin(np.abs(f - target)))
+
+
+def gain_at(dc, table, vctrl, target):
+    """gm of the V-to-I and ring gain at vctrl, on the code that puts target there."""
+    currents = dc["currents"]
+    tag = {VCTRL_LOW: "low", VCTRL_MID: "mid", VCTRL_HIGH: "high"}[vctrl]
+    code = window_code(currents, table, tag, target)
+    down, up = currents[f"gm{vctrl:.2f}-"][code], currents[f"gm{vctrl:.2f}+"][code]
+    gm = (up - down) / (2 * GM_STEP)
+    kvco = (frequency_of(table, up) - frequency_of(table, down)) / (2 * GM_STEP)
+    return {"code": code, "gm": gm, "kvco": kvco, "f": frequency_of(table, currents[tag][code]),
+            "visum": float(dc["voltages"][tag][code])}
+
+
 def band_for(target):
     """The code whose band centres target, the vctrl that gives target there, and the gain at that point."""
     prepare()
-    currents, table = bands()
+    dc, table = bands()
+    currents = dc["currents"]
     code = centre_code(currents, table, target)
     tags = ("low", "minus", "mid", "plus", "high")
     vctrls = np.array([VCTRL_LOW, VCTRL_MID - KVCO_STEP, VCTRL_MID, VCTRL_MID + KVCO_STEP, VCTRL_HIGH])
@@ -319,7 +475,8 @@ def band_for(target):
 
 def main():
     prepare()
-    currents, table = bands()
+    dc, table = bands()
+    currents = dc["currents"]
     f_low = frequency_of(table, currents["low"])
     f_mid = frequency_of(table, currents["mid"])
     f_high = frequency_of(table, currents["high"])
@@ -329,40 +486,58 @@ def main():
         for code in range(256):
             handle.write(f"{code},{f_low[code]:.6e},{f_mid[code]:.6e},{f_high[code]:.6e}\n")
 
-    points = [(code, VCTRL_MID, f_mid[code]) for code in CHECK_CODES]
-    points += [(code_4ghz, VCTRL_MID - KVCO_STEP, 0.98 * f_mid[code_4ghz]),
-               (code_4ghz, VCTRL_MID + KVCO_STEP, f_mid[code_4ghz])]
-    direct = direct_check(points)
-
+    # direct transients at the check codes
     worst = 0.0
-    for (code, vctrl, _), result in zip(points, direct):
-        predicted = frequency_of(table, currents["mid"][code]) if vctrl == VCTRL_MID else None
-        if predicted is None:
-            continue
-        error = (predicted / result["f"] - 1) * 100
+    for index, code in enumerate(CHECK_CODES):
+        result = direct_run(f"ring_direct{index}", code, VCTRL_MID, f_mid[code])
+        error = (f_mid[code] / result["f"] - 1) * 100
         current_error = (currents["mid"][code] / result["isum"] - 1) * 100
-        progress(f"code 0x{code:02X}: direct {result['f'] / 1e9:.4f} GHz, from sweep {predicted / 1e9:.4f} GHz "
+        progress(f"code 0x{code:02X}: direct {result['f'] / 1e9:.4f} GHz, from sweep {f_mid[code] / 1e9:.4f} GHz "
                  f"({error:+.3f} %), isum running {result['isum'] * 1e6:.1f} uA against dc ({current_error:+.3f} %)")
         worst = max(worst, abs(error))
-    down, up = direct[-2:]
-    kvco = (up["f"] - down["f"]) / (2 * KVCO_STEP)
-    kvco_model = (frequency_of(table, currents["plus"][code_4ghz]) -
-                  frequency_of(table, currents["minus"][code_4ghz])) / (2 * KVCO_STEP)
-    band_step = f_mid[min(code_4ghz + 1, 255)] - f_mid[min(code_4ghz + 1, 255) - 1]
+
+    # tempco at the 4.0 GHz code, vctrl held
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    cold = direct_run("ring_cold", code_4ghz, VCTRL_MID, 0.9 * f_mid[code_4ghz], temp - TEMP_STEP)
+    hot = direct_run("ring_hot", code_4ghz, VCTRL_MID, 0.9 * f_mid[code_4ghz], temp + TEMP_STEP)
+    tempco = (hot["f"] - cold["f"]) / (2 * TEMP_STEP)
+    progress(f"code 0x{code_4ghz:02X} at {VCTRL_MID:.2f} V: {cold['f'] / 1e9:.4f} GHz at {temp - TEMP_STEP:g} C, "
+             f"{hot['f'] / 1e9:.4f} GHz at {temp + TEMP_STEP:g} C, ring and dac power "
+             f"{cold['power'] * 1e3:.3f} and {hot['power'] * 1e3:.3f} mW")
+
+    # gain and fine range at both window ends
+    gains = {v: gain_at(dc, table, v, 4.0e9) for v in (VCTRL_LOW, VCTRL_MID, VCTRL_HIGH)}
+    for v, g in gains.items():
+        progress(f"4.0 GHz at {v:.2f} V: code 0x{g['code']:02X} ({g['f'] / 1e9:.4f} GHz), isum at {g['visum']:.3f} V, "
+                 f"V-to-I gm {g['gm'] * 1e6:.1f} uS, gain {g['kvco'] / 1e6:.0f} MHz/V")
+    gm = np.array([g["gm"] for g in gains.values()])
+    gm_spread = (gm.max() - gm.min()) / (gm.max() + gm.min()) * 100
+    step_codes = slice(max(code_4ghz - 8, 0), min(code_4ghz + 8, 255) + 1)
+    band_step = float(np.mean(np.diff(f_mid[step_codes])))
+    fine_steps = (f_high[code_4ghz] - f_low[code_4ghz]) / band_step
+    touching = [k for k in range(256) if f_high[k] >= 2.0e9 and f_low[k] <= 4.0e9]
+    local_steps = np.array([(f_high[k] - f_low[k]) / np.mean(np.diff(f_mid[max(k - 8, 0):min(k + 8, 255) + 1]))
+                            for k in touching])
+    progress(f"band step near 4.0 GHz {band_step / 1e6:.2f} MHz; V-to-I over {VCTRL_LOW:.2f} to {VCTRL_HIGH:.2f} V "
+             f"{(currents['high'][code_4ghz] - currents['low'][code_4ghz]) * 1e6:.1f} uA")
+
     print(f"check: worst disagreement of sweep and direct runs {worst:.3f} % over {len(CHECK_CODES)} codes "
           f"(limit {CHECK_LIMIT_PCT} %)")
-    progress(f"code 0x{code_4ghz:02X}: {float(f_mid[code_4ghz]) / 1e9:.4f} GHz at 0.40 V; at 0.35 and 0.45 V {down['f'] / 1e9:.4f} "
-             f"and {up['f'] / 1e9:.4f} GHz, isum {down['isum'] * 1e6:.1f} and {up['isum'] * 1e6:.1f} uA, "
-             f"ring power {down['power'] * 1e3:.3f} and {up['power'] * 1e3:.3f} mW, vbn {down['vbn']:.3f} V, "
-             f"gain from the sweep {kvco_model / 1e6:.0f} MHz/V, band step {band_step / 1e6:.2f} MHz")
-
     print(f"fmin_ghz = {f_low[0] / 1e9:.4f}")
     print(f"fmax_ghz = {f_high[255] / 1e9:.4f}")
     print(f"overlap_pct = {band_overlap(f_low, f_high):.2f}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"code_4ghz = {code_4ghz}")
+    print(f"kvco_030_mhz_per_v = {gains[VCTRL_LOW]['kvco'] / 1e6:.1f}")
+    print(f"kvco_040_mhz_per_v = {gains[VCTRL_MID]['kvco'] / 1e6:.1f}")
+    print(f"kvco_050_mhz_per_v = {gains[VCTRL_HIGH]['kvco'] / 1e6:.1f}")
+    for v, g in gains.items():
+        print(f"gm_{int(round(v * 100)):03d}_us = {g['gm'] * 1e6:.2f}")
+    print(f"gm_spread_pct = {gm_spread:.2f}")
+    print(f"fine_range_steps = {fine_steps:.2f}")
+    print(f"fine_range_steps_least = {local_steps.min():.2f}")
+    print(f"tempco_4ghz_mhz_per_c = {tempco / 1e6:.3f}")
+    print(f"tempco_4ghz_ppm_per_c = {tempco / f_mid[code_4ghz] * 1e6:.1f}")
     if worst > CHECK_LIMIT_PCT:
         progress(f"sweep and direct runs disagree by {worst:.3f} %, over {CHECK_LIMIT_PCT} %")
         return 1
     return 0
-

@@ -1,0 +1,209 @@
+import numpy as np
+import pytest
+
+from mdll import ringsweep
+from mdll.ringsweep import BenchError
+
+
+def ladder(count=256, first=1.5e9, step=10e6, fine=25e6):
+    f_low = first + step * np.arange(count)
+    return f_low, f_low + fine
+
+
+# band_overlap
+
+def test_overlap_of_even_bands():
+    f_low, f_high = ladder()
+    assert ringsweep.band_overlap(f_low, f_high) == pytest.approx(150.0)
+
+
+@pytest.mark.parametrize("wide", [60, 180])
+def test_overlap_takes_the_widest_step_in_either_place(wide):
+    f_low, f_high = ladder()
+    f_low[wide + 1:] += 10e6
+    f_high[wide + 1:] += 10e6
+    # the step from band wide to wide + 1 is 20 MHz against a 25 MHz fine range
+    assert ringsweep.band_overlap(f_low, f_high) == pytest.approx(25.0)
+
+
+def test_overlap_ignores_bands_outside_the_range():
+    f_low, f_high = ladder()
+    f_low[252:] += 50e6
+    f_high[252:] += 50e6
+    assert f_low[251] > 4.0e9
+    assert ringsweep.band_overlap(f_low, f_high) == pytest.approx(150.0)
+
+
+def test_step_of_the_wrong_sign_is_a_miss():
+    f_low, f_high = ladder()
+    f_low[128:] -= 15e6
+    f_high[128:] -= 15e6
+    # band 128 starts 5 MHz below band 127, half the median step
+    assert ringsweep.band_overlap(f_low, f_high) == pytest.approx(-50.0)
+
+
+def test_flat_step_is_a_miss():
+    f_low, f_high = ladder()
+    f_low[128:] -= 10e6
+    f_high[128:] -= 10e6
+    assert ringsweep.band_overlap(f_low, f_high) == pytest.approx(0.0)
+
+
+def test_no_band_in_range_fails():
+    f_low, f_high = ladder(first=5e9)
+    with pytest.raises(BenchError):
+        ringsweep.band_overlap(f_low, f_high)
+
+
+# centre_code
+
+def linear_table():
+    # 4 MHz per uA through the origin
+    current = np.linspace(100e-6, 1500e-6, 15)
+    return np.column_stack([current, 4e12 * current])
+
+
+def test_centre_code_between_window_ends():
+    table = linear_table()
+    code = np.arange(256)
+    currents = {"low": 400e-6 + 3e-6 * code, "high": 410e-6 + 3e-6 * code}
+    # centre current 405 + 3k uA meets 1000 uA (4.0 GHz) at k = 198.3
+    assert ringsweep.centre_code(currents, table, 4.0e9) == 198
+
+
+def test_centre_code_uses_both_ends():
+    table = linear_table()
+    code = np.arange(256)
+    currents = {"low": 400e-6 + 3e-6 * code, "high": 460e-6 + 3e-6 * code}
+    # centre 430 + 3k uA: k = 190; the low end alone would give 200
+    assert ringsweep.centre_code(currents, table, 4.0e9) == 190
+
+
+def test_centre_code_outside_every_band_fails():
+    table = linear_table()
+    code = np.arange(256)
+    currents = {"low": 150e-6 + 1e-6 * code, "high": 151e-6 + 1e-6 * code}
+    with pytest.raises(BenchError):
+        ringsweep.centre_code(currents, table, 4.0e9)
+
+
+def test_frequency_outside_the_sweep_fails():
+    with pytest.raises(BenchError):
+        ringsweep.frequency_of(linear_table(), 50e-6)
+
+
+# dc superposition
+
+def dac_copies(base=350.0, unit=3.0, segment_error=None):
+    bits = [base + unit * (1 << b) for b in range(4)]
+    segments = [base + 16 * unit * m for m in range(1, 16)]
+    if segment_error is not None:
+        index, error = segment_error
+        for m in range(index, 15):
+            segments[m] += error
+    return base, bits, segments
+
+
+@pytest.mark.parametrize("code", [0x00, 0x01, 0x0F, 0x10, 0x7F, 0x80, 0xA5, 0xFF])
+def test_superposition_known_answer(code):
+    base, bits, segments = dac_copies()
+    assert ringsweep.superpose(base, bits, segments, code) == pytest.approx(350.0 + 3.0 * code)
+
+
+def test_superposition_shows_a_short_segment_at_its_carry():
+    base, bits, segments = dac_copies(segment_error=(7, -60.0))
+    below = ringsweep.superpose(base, bits, segments, 0x7F)
+    above = ringsweep.superpose(base, bits, segments, 0x80)
+    assert above - below == pytest.approx(3.0 - 60.0)
+
+
+def test_bias_point_where_load_meets_sink():
+    voltage = np.linspace(0.15, 0.65, 126)
+    load = 2e-3 - 2e-3 * voltage
+    sink = 1e-4 + 1e-3 * voltage
+    current, position = ringsweep.bias_point(load, sink)
+    crossing = 1.9e-3 / 3e-3
+    assert current == pytest.approx(2e-3 - 2e-3 * crossing)
+    assert np.interp(position, np.arange(126), voltage) == pytest.approx(crossing)
+
+
+@pytest.mark.parametrize("offset", [-5e-3, 5e-3])
+def test_bias_point_without_a_crossing_fails(offset):
+    voltage = np.linspace(0.15, 0.65, 126)
+    with pytest.raises(BenchError):
+        ringsweep.bias_point(2e-3 - 2e-3 * voltage, 1e-3 * voltage + offset)
+
+
+# frequency over whole injection cycles
+
+def injected_ring(period=250e-12, stretch=40e-12, n=16, cycles=3, first=1e-9):
+    rises, sel_falls = [first], []
+    for _ in range(cycles):
+        for _ in range(n - 1):
+            rises.append(rises[-1] + period)
+        rises.append(rises[-1] + period + stretch)
+        sel_falls.append(rises[-1] + 20e-12)
+    return np.array(rises), np.array(sel_falls)
+
+
+@pytest.mark.parametrize("stretch", [-100e-12, 0.0, 400e-12])
+def test_injected_period_is_left_out(stretch):
+    rises, sel_falls = injected_ring(stretch=stretch)
+    f, cycles = ringsweep.injection_frequency(rises, sel_falls, 16, 0.0, 1.0)
+    assert f == pytest.approx(4.0e9)
+    assert cycles == 2
+
+
+def test_slow_free_periods_lower_the_frequency():
+    rises, sel_falls = injected_ring(period=260e-12)
+    f, _ = ringsweep.injection_frequency(rises, sel_falls, 16, 0.0, 1.0)
+    assert f == pytest.approx(1 / 260e-12)
+
+
+def test_cycle_with_a_missing_edge_fails():
+    rises, sel_falls = injected_ring()
+    with pytest.raises(BenchError):
+        ringsweep.injection_frequency(np.delete(rises, 20), sel_falls, 16, 0.0, 1.0)
+
+
+def test_one_injection_is_not_a_cycle():
+    rises, sel_falls = injected_ring(cycles=1)
+    with pytest.raises(BenchError):
+        ringsweep.injection_frequency(rises, sel_falls, 16, 0.0, 1.0)
+
+
+# free periods before the first window, for the direct runs
+
+def test_free_frequency_skips_the_start():
+    rises = np.concatenate(([0.1e-9, 0.5e-9], 1e-9 + 250e-12 * np.arange(14)))
+    f, first, last = ringsweep.free_frequency(rises, [4.5e-9])
+    assert f == pytest.approx(4.0e9)
+    assert first == pytest.approx(1e-9)
+
+
+def test_free_frequency_stops_at_the_window():
+    rises = 1e-9 + 250e-12 * np.arange(30)
+    rises[20:] += 100e-12
+    f, _, last = ringsweep.free_frequency(rises, [rises[19] + 50e-12])
+    assert f == pytest.approx(4.0e9)
+    assert last == pytest.approx(rises[19])
+
+
+def test_free_frequency_without_a_window_fails():
+    with pytest.raises(BenchError):
+        ringsweep.free_frequency(1e-9 + 250e-12 * np.arange(30), [])
+
+
+def test_free_frequency_with_too_few_periods_fails():
+    with pytest.raises(BenchError):
+        ringsweep.free_frequency(1e-9 + 250e-12 * np.arange(30), [2.6e-9])
+
+
+def test_reference_periods_with_sel_closed():
+    rises = 0.37e-9 + 240e-12 * np.arange(100)
+    assert ringsweep.reference_period_frequency(rises, 2e-9, 20e-9) == pytest.approx(1 / 240e-12)
+
+
+def test_less_than_a_reference_period_fails():
+    with pytest.raises(BenchError):
+        ringsweep.reference_period_frequency(0.37e-9 + 240e-12 * np.arange(100), 2e-9, 5.5e-9)
