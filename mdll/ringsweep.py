@@ -23,6 +23,7 @@ START = 1.0e-9
 RELEASE = 0.35e-9
 SETTLE = 0.5e-9
 RAMP = 50e-12
+INJECTED_LEVELS = []
 SEGMENT_CODES = [16 * m for m in range(1, 16)]
 BIT_CODES = [1, 2, 4, 8]
 
@@ -55,20 +56,22 @@ def deck_head(title, temp=None):
     return text + "\nVdd vdd 0 {vdd}\nVdac dac_vdd 0 {vdd}\nIref dac_vdd iref 20u\n"
 
 
-def ring_instance(isum_net, t_stop=None):
+def ring_instance(isum_net, t_stop=None, divider=True):
     """The ring with the loop's neighbours: reference through refbuf, divider at N = 16, outbuf.
 
     Without t_stop the reference and the divider are held still for the .dc run.
+    Without divider the divider stays in reset, so sel never opens.
     """
     if t_stop is None:
         reference, reset, enable = "0", "0", "0"
     else:
         reference = f"pwl({spice.reference_pwl(float(os.environ['SIGNOFF_VDD']), 1e-9, t_stop, T_REF, EDGE)})"
-        reset = f"pwl(0 0 {RELEASE * 1e12 - 50:.0f}p 0 {RELEASE * 1e12:.0f}p {{vdd}})"
+        reset = f"pwl(0 0 {RELEASE * 1e12 - 50:.0f}p 0 {RELEASE * 1e12:.0f}p {{vdd}})" if divider else "0"
         enable = "pwl(0 0 50p 0 80p {vdd})"
     return f""".option rshunt=1e10
 Vref ref_src 0 {reference}
 Rref ref_src ref_in {R_SOURCE}
+Cref_in ref_in 0 {{10f*cscale}}
 Xrefbuf ref_in ref_pfd ref_inj vdd 0 refbuf
 Xring {isum_net} ref_inj ref_pfd sel sel_b en vbn ph1 ph2 ph3 ph4 ph5 refd vdd 0 ring
 Ven en 0 {enable}
@@ -271,7 +274,7 @@ def level_hold(current):
     return SETTLE + 2.05 * (N / guess + T_REF / 2)
 
 
-def frequency_sweep(lowest, highest):
+def frequency_sweep(lowest, highest, divider=True):
     # an ideal staircase stands in for the dac here, so each level costs little; the direct runs check it
     levels = np.linspace(lowest, highest, SWEEP_POINTS)
     hold = [level_hold(level) for level in levels]
@@ -282,10 +285,17 @@ def frequency_sweep(lowest, highest):
         t += length
     t = spice.on_grid(t)
     pwl = " ".join(f"{spice.on_grid(a) * 1e12:.0f}p {b:.5e}" for a, b in points)
-    text = deck_head("ring frequency against isum") + ring_instance("isum", t) + \
+    text = deck_head("ring frequency against isum") + ring_instance("isum", t, divider) + \
         "Vmeas isum isum_sink 0\nCisum isum_sink 0 {0.5f*wscale*cscale}\n" \
         f"Isweep isum_sink 0 pwl({pwl})\n" + transient_control(t, ["v(ph1)", "v(sel)", "i(Vmeas)", "v(vdd)"], "sweep")
-    run_deck("ring_sweep", text, t)
+    try:
+        run_deck("ring_sweep", text, t)
+    except BenchError as error:
+        if not divider:
+            raise
+        # an injection right as sel opens, while ph5 is still high, can leave ph1 at mid-rail and stop the run
+        progress(f"the sweep with injection stopped ({error}); it is run again with sel closed")
+        return frequency_sweep(lowest, highest, divider=False)
     time, (ph1, sel, imeas, vdd) = load_columns("sweep.txt", 4)
     level = 0.5 * float(np.median(vdd))
     rises, falls = crossings(time, ph1, level, "rise"), crossings(time, sel, level, "fall")
@@ -294,12 +304,13 @@ def frequency_sweep(lowest, highest):
     for index, length in enumerate(hold):
         stop = start + length - RAMP
         first = start + SETTLE + (START if index == 0 else 0)
-        if np.any((opens >= first) & (opens <= stop)):
+        if divider and np.any((opens >= first) & (opens <= stop)):
             f, _ = injection_frequency(rises, falls, N, first, stop)
         else:
             f = reference_period_frequency(rises, first, stop)
-            progress(f"sweep level {index}: the divider opened no sel window, so the frequency is taken over "
-                     "whole reference periods without injection")
+            progress(f"sweep level {index}: no sel window, so the frequency is taken over whole reference "
+                     "periods without injection")
+        INJECTED_LEVELS.append(int(divider and np.any((opens >= first) & (opens <= stop))))
         table.append((window_mean(time, imeas, first, stop), f))
         start += length
     table = np.array(table)
@@ -336,7 +347,7 @@ def frequency_of(table, current):
     return float(f[0]) if scalar else f
 
 
-def direct_run(name, code, vctrl, guess, temp=None):
+def direct_run(name, code, vctrl, guess, temp=None, divider=True):
     """One transient of ring, dac and v2i from its own operating point, so no dac node starts off its bias.
 
     The run stops when the divider first opens sel, and the frequency comes
@@ -347,10 +358,16 @@ def direct_run(name, code, vctrl, guess, temp=None):
     length = spice.on_grid(RELEASE + (N + 1.5) / (0.97 * guess) + 0.2e-9)
     step = 10e-12 if guess < 2.5e9 else MAX_STEP
     bits = "".join(f"Vb{b} b{b} 0 {{{level}*vdd}}\n" for b, level in enumerate(bit_levels(code)))
-    text = deck_head(f"ring, dac and v2i at code {code} and {vctrl} V", temp) + ring_instance("isum", length) + \
+    text = deck_head(f"ring, dac and v2i at code {code} and {vctrl} V", temp) + ring_instance("isum", length, divider) + \
         sinks(bits) + f"Vctrl vctrl 0 {vctrl}\n" + \
         transient_control(length, ["v(ph1)", "v(sel)", "i(Vmeas)", "i(Vdd)", "v(vdd)", "v(vbn)"], name, step)
-    run_deck(name, text, length)
+    try:
+        run_deck(name, text, length)
+    except BenchError as error:
+        if not divider:
+            raise
+        progress(f"{name} stopped ({error}); it is run again with sel closed")
+        return direct_run(name, code, vctrl, guess, temp, divider=False)
     time, (ph1, sel, imeas, isupply, vdd, vbn) = load_columns(f"{name}.txt", 6)
     level = 0.5 * float(np.median(vdd))
     opens = crossings(time, sel, level, "rise")
@@ -535,6 +552,7 @@ def main():
     print(f"gm_spread_pct = {gm_spread:.2f}")
     print(f"fine_range_steps = {fine_steps:.2f}")
     print(f"fine_range_steps_least = {local_steps.min():.2f}")
+    print(f"sweep_levels_injected = {sum(INJECTED_LEVELS)}")
     print(f"tempco_4ghz_mhz_per_c = {tempco / 1e6:.3f}")
     print(f"tempco_4ghz_ppm_per_c = {tempco / f_mid[code_4ghz] * 1e6:.1f}")
     if worst > CHECK_LIMIT_PCT:
