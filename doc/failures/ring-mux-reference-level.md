@@ -4,4 +4,4 @@ With sel held on the ring branch, the ring still ran at a period that followed t
 
 The injected replica stage is now a starved NAND of ref_inj and sel_d, sel delayed by two inverters, so refd_inj stays high outside the sel window and moves only for the injected edge. The compared replica stage is the same NAND with the gate input tied high, so both copies keep the same falling edge. In the same run the periods are 264.70, 264.92, 264.67 and 265.13 ps (spread 0.46 ps against 2.24 ps). The remaining step comes from the compared replica and refbuf, which still switch at both edges.
 
-With the divider injecting at N = 16 on isum 960 uA (ring waiting for every reference edge, cycles of 4.000 ns), the free periods after the falling edge were 0.65 ps longer than those before it, and the period holding the edge 1.0 ps longer, and with the gated stage 0.25 ps and 0.2 ps.
+With the divider injecting at N = 16 on isum 960 uA (ring waiting for every reference edge, cycles of 4.000 ns), the free periods after the falling edge were 0.65 ps longer than those before it, and the period holding the edge 1.0 ps longer. The gated stage brings these to 0.25 ps and 0.2 ps.
