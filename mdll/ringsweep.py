@@ -48,9 +48,6 @@ def vctrl_points():
 def deck_head(title, temp=None):
     netlist = os.environ["SIGNOFF_NETLIST"]
     text = f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {netlist}\n"
-    # the reference buffer drives the ring's replica stages; the configuration may leave it out of the bench's cells
-    if ".subckt refbuf" not in Path(netlist).read_text().lower():
-        text += f".include {spice.ROOT / 'build/netlists/refbuf.spice'}\n"
     if temp is not None:
         text += f".temp {temp:g}\n"
     return text + "\nVdd vdd 0 {vdd}\nVdac dac_vdd 0 {vdd}\nIref dac_vdd iref 20u\n"
