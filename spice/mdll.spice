@@ -8,7 +8,7 @@ Xring isum ref_inj ref_pfd sel sel_b en vbn ph1 ph2 ph3 ph4 ph5 refd vdd vss rin
 Xdiv ph1 ph3 ph5 n0 n1 n2 n3 n4 rst_b refd sel sel_b fb rpfd clr vdd vss div
 
 * loop
-Xpfd rpfd fb div_rst clr up up_b dn dn_b vdd vss pfd
+Xpfd rpfd fb div_rst clr vbn up up_b dn dn_b vdd vss pfd
 Xcp up up_b dn dn_b vbn cp_en preset vmid vctrl vdd vss cp
 Cf vctrl vss {cf*cscale}
 Xv2i vctrl isum vss v2i

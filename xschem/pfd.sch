@@ -16,18 +16,18 @@ C {lab_pin.sym} 380 0 0 0 {name=l6 lab=reset}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=xref}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vdd}
 T {2 fins, in series with the precharge device} 340 50 0 0 0.2 0.2 {}
-C {nfet.sym} 800 0 0 0 {name=Nrefclr model=nmos_slvt l=20n nfin=2}
+C {nfet.sym} 800 0 0 0 {name=Nrefclr model=nmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=aref}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=reset}
 C {lab_pin.sym} 820 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 820 0 0 0 {name=l12 lab=vss}
-T {2 fins low vt, first stage of the reset loop} 740 50 0 0 0.2 0.2 {}
-C {pfet.sym} 1200 0 0 0 {name=Nrefrise model=pmos_slvt l=20n nfin=3}
+T {4 fins low vt, first stage of the reset loop} 740 50 0 0 0.2 0.2 {}
+C {pfet.sym} 1200 0 0 0 {name=Nrefrise model=pmos_slvt l=20n nfin=6}
 C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=bref}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=aref}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=vdd}
-T {3 fins low vt, second stage of the reset loop} 1140 50 0 0 0.2 0.2 {}
+T {6 fins low vt, second stage of the reset loop} 1140 50 0 0 0.2 0.2 {}
 C {nfet.sym} 1600 0 0 0 {name=Nrefeva model=nmos_slvt l=20n nfin=3}
 C {lab_pin.sym} 1620 -30 0 0 {name=l17 lab=bref}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=ref}
@@ -52,18 +52,18 @@ C {lab_pin.sym} 2780 0 0 0 {name=l30 lab=reset}
 C {lab_pin.sym} 2820 30 0 0 {name=l31 lab=xfb}
 C {lab_pin.sym} 2820 0 0 0 {name=l32 lab=vdd}
 T {2 fins, in series with the precharge device} 2740 50 0 0 0.2 0.2 {}
-C {nfet.sym} 0 300 0 0 {name=Nfbclr model=nmos_slvt l=20n nfin=2}
+C {nfet.sym} 0 300 0 0 {name=Nfbclr model=nmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 20 270 0 0 {name=l33 lab=afb}
 C {lab_pin.sym} -20 300 0 0 {name=l34 lab=reset}
 C {lab_pin.sym} 20 330 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l36 lab=vss}
-T {2 fins low vt, first stage of the reset loop} -60 350 0 0 0.2 0.2 {}
-C {pfet.sym} 400 300 0 0 {name=Nfbrise model=pmos_slvt l=20n nfin=3}
+T {4 fins low vt, first stage of the reset loop} -60 350 0 0 0.2 0.2 {}
+C {pfet.sym} 400 300 0 0 {name=Nfbrise model=pmos_slvt l=20n nfin=6}
 C {lab_pin.sym} 420 270 0 0 {name=l37 lab=bfb}
 C {lab_pin.sym} 380 300 0 0 {name=l38 lab=afb}
 C {lab_pin.sym} 420 330 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 420 300 0 0 {name=l40 lab=vdd}
-T {3 fins low vt, second stage of the reset loop} 340 350 0 0 0.2 0.2 {}
+T {6 fins low vt, second stage of the reset loop} 340 350 0 0 0.2 0.2 {}
 C {nfet.sym} 800 300 0 0 {name=Nfbeva model=nmos_slvt l=20n nfin=3}
 C {lab_pin.sym} 820 270 0 0 {name=l41 lab=bfb}
 C {lab_pin.sym} 780 300 0 0 {name=l42 lab=fb}
@@ -172,18 +172,18 @@ C {lab_pin.sym} 1180 900 0 0 {name=l110 lab=dnm2}
 C {lab_pin.sym} 1220 930 0 0 {name=l111 lab=vdd}
 C {lab_pin.sym} 1220 900 0 0 {name=l112 lab=vdd}
 T {3 fins drive the pump and the comparator} 1140 950 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 900 0 0 {name=Nsetpa model=pmos_slvt l=20n nfin=4}
+C {pfet.sym} 1600 900 0 0 {name=Nsetpa model=pmos_slvt l=20n nfin=8}
 C {lab_pin.sym} 1620 870 0 0 {name=l113 lab=nora}
 C {lab_pin.sym} 1580 900 0 0 {name=l114 lab=bref}
 C {lab_pin.sym} 1620 930 0 0 {name=l115 lab=vdd}
 C {lab_pin.sym} 1620 900 0 0 {name=l116 lab=vdd}
-T {4 fins low vt, series pull-up starts the reset} 1540 950 0 0 0.2 0.2 {}
-C {pfet.sym} 2000 900 0 0 {name=Nsetpb model=pmos_slvt l=20n nfin=4}
+T {8 fins low vt, series pull-up starts the reset} 1540 950 0 0 0.2 0.2 {}
+C {pfet.sym} 2000 900 0 0 {name=Nsetpb model=pmos_slvt l=20n nfin=8}
 C {lab_pin.sym} 2020 870 0 0 {name=l117 lab=setn}
 C {lab_pin.sym} 1980 900 0 0 {name=l118 lab=bfb}
 C {lab_pin.sym} 2020 930 0 0 {name=l119 lab=nora}
 C {lab_pin.sym} 2020 900 0 0 {name=l120 lab=vdd}
-T {4 fins low vt, series pull-up starts the reset} 1940 950 0 0 0.2 0.2 {}
+T {8 fins low vt, series pull-up starts the reset} 1940 950 0 0 0.2 0.2 {}
 C {pfet.sym} 2400 900 0 0 {name=Nrstp model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 2420 870 0 0 {name=l121 lab=setn}
 C {lab_pin.sym} 2380 900 0 0 {name=l122 lab=rst_b}
@@ -244,10 +244,37 @@ C {lab_pin.sym} 2780 1200 0 0 {name=l158 lab=clr}
 C {lab_pin.sym} 2820 1230 0 0 {name=l159 lab=vdd}
 C {lab_pin.sym} 2820 1200 0 0 {name=l160 lab=vdd}
 T {1 fin, pulse of 30 ps or more} 2740 1250 0 0 0.2 0.2 {}
-C {res.sym} 0 1700 0 0 {name=Rdelay value="\{10.5k*rscale\}" m=1}
-C {lab_pin.sym} 0 1670 0 0 {name=l161 lab=setn}
-C {lab_pin.sym} 0 1730 0 0 {name=l162 lab=reset}
-T {the rc part of the reset delay spreads less over corners than gate delay} -60 1750 0 0 0.2 0.2 {}
+T {reset delay: one stage starved by the ring bias, then an inverter} 0 1540 0 0 0.3 0.3 {}
+C {pfet.sym} 0 1700 2 1 {name=Nrdp model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 20 1670 0 0 {name=l161 lab=vdd}
+C {lab_pin.sym} -20 1700 0 0 {name=l162 lab=setn}
+C {lab_pin.sym} 20 1730 0 0 {name=l163 lab=rdl}
+C {lab_pin.sym} 20 1700 0 0 {name=l164 lab=vdd}
+T {1 fin, release edge is not critical} -60 1750 0 0 0.2 0.2 {}
+C {nfet.sym} 0 1900 0 0 {name=Nrdn model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 20 1870 0 0 {name=l165 lab=rdl}
+C {lab_pin.sym} -20 1900 0 0 {name=l166 lab=setn}
+C {lab_pin.sym} 20 1930 0 0 {name=l167 lab=rds}
+C {lab_pin.sym} 20 1900 0 0 {name=l168 lab=vss}
+T {2 fins low vt, so the starving device alone sets the fall} -60 1950 0 0 0.2 0.2 {}
+C {nfet.sym} 0 2100 0 0 {name=Nrdb model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 20 2070 0 0 {name=l169 lab=rds}
+C {lab_pin.sym} -20 2100 0 0 {name=l170 lab=vbn}
+C {lab_pin.sym} 20 2130 0 0 {name=l171 lab=vss}
+C {lab_pin.sym} 20 2100 0 0 {name=l172 lab=vss}
+T {2 fins against the ring's 2-fin vbn diode: the ring bias current, so the delay follows the ring stage delay} -60 2150 0 0 0.2 0.2 {}
+C {pfet.sym} 400 1700 2 1 {name=Nrsp model=pmos_slvt l=20n nfin=12}
+C {lab_pin.sym} 420 1670 0 0 {name=l173 lab=vdd}
+C {lab_pin.sym} 380 1700 0 0 {name=l174 lab=rdl}
+C {lab_pin.sym} 420 1730 0 0 {name=l175 lab=reset}
+C {lab_pin.sym} 420 1700 0 0 {name=l176 lab=vdd}
+T {12 fins low vt drive the reset gates and load rdl} 340 1750 0 0 0.2 0.2 {}
+C {nfet.sym} 400 1900 0 0 {name=Nrsn model=nmos_rvt l=20n nfin=3}
+C {lab_pin.sym} 420 1870 0 0 {name=l177 lab=reset}
+C {lab_pin.sym} 380 1900 0 0 {name=l178 lab=rdl}
+C {lab_pin.sym} 420 1930 0 0 {name=l179 lab=vss}
+C {lab_pin.sym} 420 1900 0 0 {name=l180 lab=vss}
+T {3 fins, part of the rdl load} 340 1950 0 0 0.2 0.2 {}
 C {wcap.sym} 0 2200 0 0 {name=Cw_afb value="\{0.15f*wscale*cscale\}"}
 C {lab_pin.sym} 0 2170 0 0 {name=l163 lab=afb}
 C {lab_pin.sym} 0 2230 0 0 {name=l164 lab=vss}
@@ -302,6 +329,12 @@ C {lab_pin.sym} 800 2430 0 0 {name=l196 lab=vss}
 C {wcap.sym} 1000 2400 0 0 {name=Cw_yfb value="\{0.15f*wscale*cscale\}"}
 C {lab_pin.sym} 1000 2370 0 0 {name=l197 lab=yfb}
 C {lab_pin.sym} 1000 2430 0 0 {name=l198 lab=vss}
+C {wcap.sym} 1400 2400 0 0 {name=Cw_rdl value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 1400 2370 0 0 {name=l201 lab=rdl}
+C {lab_pin.sym} 1400 2430 0 0 {name=l202 lab=vss}
+C {wcap.sym} 1600 2400 0 0 {name=Cw_rds value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 1600 2370 0 0 {name=l203 lab=rds}
+C {lab_pin.sym} 1600 2430 0 0 {name=l204 lab=vss}
 C {wcap.sym} 1200 2400 0 0 {name=Cw_yref value="\{0.15f*wscale*cscale\}"}
 C {lab_pin.sym} 1200 2370 0 0 {name=l199 lab=yref}
 C {lab_pin.sym} 1200 2430 0 0 {name=l200 lab=vss}
@@ -309,9 +342,10 @@ C {ipin.sym} -600 0 0 0 {name=p1 lab=ref}
 C {ipin.sym} -600 60 0 0 {name=p2 lab=fb}
 C {ipin.sym} -600 120 0 0 {name=p3 lab=rst}
 C {ipin.sym} -600 180 0 0 {name=p4 lab=clr}
-C {opin.sym} -600 240 0 0 {name=p5 lab=up}
-C {opin.sym} -600 300 0 0 {name=p6 lab=up_b}
-C {opin.sym} -600 360 0 0 {name=p7 lab=dn}
-C {opin.sym} -600 420 0 0 {name=p8 lab=dn_b}
-C {iopin.sym} -600 480 0 0 {name=p9 lab=vdd}
-C {iopin.sym} -600 540 0 0 {name=p10 lab=vss}
+C {ipin.sym} -600 240 0 0 {name=p5 lab=vbn}
+C {opin.sym} -600 300 0 0 {name=p6 lab=up}
+C {opin.sym} -600 360 0 0 {name=p7 lab=up_b}
+C {opin.sym} -600 420 0 0 {name=p8 lab=dn}
+C {opin.sym} -600 480 0 0 {name=p9 lab=dn_b}
+C {iopin.sym} -600 540 0 0 {name=p10 lab=vdd}
+C {iopin.sym} -600 600 0 0 {name=p11 lab=vss}
