@@ -15,7 +15,7 @@ Xv2i vctrl isum vss v2i
 Xdac b0 b1 b2 b3 b4 b5 b6 b7 iref isum vdd vss dac
 
 * acquisition
-Xacqcmp up up_b dn dn_b cmp_clr sub bypass vdd vss acqcmp
+Xacqcmp up up_b dn dn_b cmp_clr vbn sub bypass vdd vss acqcmp
 Xctrl ref_pfd rst_n sub bypass b0 b1 b2 b3 b4 b5 b6 b7 cp_en preset en cmp_clr div_rst rst_b vdd vss ctrl
 
 * output

@@ -1,0 +1,295 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from mdll import measure, ringsweep, spice  # noqa: E402
+
+F_OUT = 4.0e9
+VCTRL = [0.25, 0.30, 0.35, 0.40, 0.45, 0.50, 0.55]
+WINDOW = (0.30, 0.50)
+T_REF = 4e-9
+EDGE = 50e-12
+R_SOURCE = 500
+
+# smallest band step in PFD time a reference cycle at 4.0 GHz (comparator section of the architecture)
+BAND_STEP = 5.6e-12
+
+# comparator cases: fb lead over ref in band steps, and the decision each must give
+CASES = [("lock", 0.0, "bypass"), ("fast_half", 0.5, "sub"), ("slow_half", -0.5, "add"),
+         ("fast_step", 1.0, "sub"), ("slow_step", -1.0, "add")]
+
+KIT = "asej='{n}*918e-18' adej='{n}*918e-18' psej='{n}*27e-9+68e-9' pdej='{n}*27e-9+68e-9'"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def reference_isum(table, target):
+    """The ring's bias current at target frequency, from the swept (isum, f) table."""
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[1] != 2 or len(table) < 2:
+        raise BenchError("the frequency table needs two columns and two rows")
+    if np.any(np.diff(table[:, 1]) <= 0) or np.any(np.diff(table[:, 0]) <= 0):
+        raise BenchError("the frequency table is not monotonic")
+    if not table[0, 1] <= target <= table[-1, 1]:
+        raise BenchError(f"{target / 1e9:.2f} GHz is outside the swept range")
+    return float(np.interp(target, table[:, 1], table[:, 0]))
+
+
+def worst_mismatch_pct(vctrl, up, down, window=WINDOW):
+    """Largest |UP - DN| over their mean inside the window, in percent, with its sign."""
+    vctrl, up, down = (np.asarray(x, dtype=float) for x in (vctrl, up, down))
+    inside = (vctrl >= window[0] - 1e-9) & (vctrl <= window[1] + 1e-9)
+    if not inside.any():
+        raise BenchError("no point of the sweep inside the lock window")
+    if np.any(up[inside] <= 0) or np.any(down[inside] <= 0):
+        raise BenchError("a pump current is not positive inside the lock window")
+    mismatch = 200 * (up[inside] - down[inside]) / (up[inside] + down[inside])
+    return float(mismatch[np.argmax(np.abs(mismatch))])
+
+
+def reset_width(time, up, down, level, after):
+    """Overlap of the first UP and DN pulses that both start after the given time."""
+    rises = [measure.crossings(time, wave, level, "rise") for wave in (up, down)]
+    falls = [measure.crossings(time, wave, level, "fall") for wave in (up, down)]
+    starts = [r[r > after] for r in rises]
+    if any(len(s) == 0 for s in starts):
+        raise BenchError("no UP and DN pulse after the start time")
+    start = max(s[0] for s in starts)
+    ends = [f[f > start] for f in falls]
+    if any(len(e) == 0 for e in ends):
+        raise BenchError("an UP or DN pulse does not end")
+    end = min(e[0] for e in ends)
+    if end <= start:
+        raise BenchError("UP and DN do not overlap")
+    return end - start
+
+
+def decision(sub, bypass, vdd):
+    """The comparator's word from its two outputs at the end of a window."""
+    high = [value > 0.7 * vdd for value in (sub, bypass)]
+    low = [value < 0.3 * vdd for value in (sub, bypass)]
+    if not all(h or lo for h, lo in zip(high, low)):
+        raise BenchError(f"sub {sub:.3f} V and bypass {bypass:.3f} V are not logic levels")
+    if high[0] and high[1]:
+        raise BenchError("sub and bypass are both high")
+    return "sub" if high[0] else "bypass" if high[1] else "add"
+
+
+def printed(text, name):
+    """A value that the deck printed as 'name = number'."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", text, flags=re.M)
+    if not found:
+        raise BenchError(f"{name} is not in the log")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise BenchError(f"{name} = {found[-1]} is not a number") from None
+    if not np.isfinite(value):
+        raise BenchError(f"{name} is not finite")
+    return value
+
+
+def head(env, title, isum):
+    # the ring's own bias chain makes vbn; it does not oscillate with en low
+    return f"""{title}
+.include {env['header']}
+.include {env['netlist']}
+.option rshunt=1e9
+
+.subckt nor2 a b y vdd vss
+Nn1 y a vss vss nmos_rvt l=20n nfin=3 {KIT.format(n=3)}
+Nn2 y b vss vss nmos_rvt l=20n nfin=3 {KIT.format(n=3)}
+Np1 m a vdd vdd pmos_rvt l=20n nfin=3 {KIT.format(n=3)}
+Np2 y b m vdd pmos_rvt l=20n nfin=3 {KIT.format(n=3)}
+.ends
+
+Vdd vdd 0 {{vdd}}
+Xring isum 0 0 0 vdd 0 vbn ph1 ph2 ph3 ph4 ph5 refd vdd 0 ring
+Isum isum 0 {isum:.6e}
+Cvbn vbn 0 {{0.5f*wscale*cscale}}
+"""
+
+
+def clocked_pfd(prefix, lead):
+    """ref and fb through 500 ohm and a NOR2 into a PFD loaded by the pump and the comparator."""
+    p = prefix
+    return f"""Vref{p} ref_src{p} 0 pulse({{vdd}} 0 {1e-9 + lead / 2:.6e} {EDGE} {EDGE} 1.95n 4n)
+Vfb{p} fb_src{p} 0 pulse({{vdd}} 0 {1e-9 - lead / 2:.6e} {EDGE} {EDGE} 1.95n 4n)
+Rref{p} ref_src{p} ref_in{p} {R_SOURCE}
+Rfb{p} fb_src{p} fb_in{p} {R_SOURCE}
+Xrefg{p} ref_in{p} 0 ref{p} vdd 0 nor2
+Xfbg{p} fb_in{p} 0 fb{p} vdd 0 nor2
+Cref{p} ref{p} 0 {{1f*wscale*cscale}}
+Cfb{p} fb{p} 0 {{1f*wscale*cscale}}
+Xpfd{p} ref{p} fb{p} 0 0 vbn up{p} up_b{p} dn{p} dn_b{p} vdd 0 pfd
+Xcmp{p} up{p} up_b{p} dn{p} dn_b{p} clr vbn sub{p} bypass{p} vdd 0 acqcmp
+Cup{p} up{p} 0 {{0.5f*wscale*cscale}}
+Cupb{p} up_b{p} 0 {{0.5f*wscale*cscale}}
+Cdn{p} dn{p} 0 {{0.5f*wscale*cscale}}
+Cdnb{p} dn_b{p} 0 {{0.5f*wscale*cscale}}
+Csub{p} sub{p} 0 {{0.5f*wscale*cscale}}
+Cbypass{p} bypass{p} 0 {{0.5f*wscale*cscale}}
+"""
+
+
+def pump_deck(env, isum):
+    return head(env, "pump currents against vctrl", isum) + f"""
+* one copy a state: UP on, DN on, idle with en high, disabled
+Vc vc 0 0.4
+Vup vc_up vc 0
+Vdn vc_dn vc 0
+Vidle vc_idle vc 0
+Voff vc_off vc 0
+Xup vdd 0 0 vdd vbn vdd 0 vmid_up vc_up vdd 0 cp
+Xdn 0 vdd vdd 0 vbn vdd 0 vmid_dn vc_dn vdd 0 cp
+Xidle 0 vdd 0 vdd vbn vdd 0 vmid_idle vc_idle vdd 0 cp
+Xoff 0 vdd 0 vdd vbn 0 0 vmid_off vc_off vdd 0 cp
+
+.control
+set num_threads=1
+set wr_singlescale
+op
+print v(vbn)
+dc Vc {VCTRL[0]} {VCTRL[-1]} 0.05
+let up = i(Vup)
+let down = -i(Vdn)
+let idle = -i(Vidle)
+let off = -i(Voff)
+wrdata pump.txt up down idle off
+.endc
+.end
+"""
+
+
+def pfd_deck(env, isum):
+    return head(env, "pfd reset width with the pump and comparator loads", isum) + \
+        clocked_pfd("", 0.0).replace("Xpfd ref fb 0 0", "Xpfd ref fb rst 0") + f"""
+Vrst rst 0 pwl(0 {{vdd}} 0.3n {{vdd}} 0.32n 0)
+Vclr clr 0 {{vdd}}
+Xcp up up_b dn dn_b vbn vdd 0 vmid vctrl vdd 0 cp
+Cf vctrl 0 {{200f*cscale}}
+.ic v(vctrl)=0.4
+
+.control
+set num_threads=1
+option method=trap
+tran 0.5p 13.2n 0 1p
+let tend = time[length(time)-1]
+echo tran_end $&tend
+wrdata pfd.txt v(up) v(dn) v(vctrl)
+.endc
+.end
+"""
+
+
+def comparator_deck(env, isum):
+    text = head(env, "acquisition comparator over one window from the PFD", isum)
+    text += "Vclr clr 0 pwl(0 {vdd} 4n {vdd} 4.05n 0)\n"
+    for name, steps, _ in CASES:
+        text += f"\n* {name}: fb leads by {steps:+.1f} band step\n" + clocked_pfd("_" + name, steps * BAND_STEP)
+        text += f"Xcp_{name} up_{name} up_b_{name} dn_{name} dn_b_{name} vbn vdd 0 vmid_{name} vctrl_{name} vdd 0 cp\n"
+        text += f"Vctrl_{name} vctrl_{name} 0 0.4\n"
+    # the one-step cases give the integrator's slope a cycle and the vint at each trip
+    text += """
+.control
+set num_threads=1
+option method=trap
+tran 1p 36.2n 0 1p
+let tend = time[length(time)-1]
+echo tran_end $&tend
+"""
+    for name, _, _ in CASES:
+        text += f"meas tran sub_{name} find v(sub_{name}) at=36n\nmeas tran bypass_{name} find v(bypass_{name}) at=36n\n"
+    text += """meas tran vmid find v(xcmp_lock.vmid) at=4.5n
+meas tran vint_lock find v(xcmp_lock.vint) at=36n
+meas tran fall_a find v(xcmp_fast_step.vint) at=8.9n
+meas tran fall_b find v(xcmp_fast_step.vint) at=12.9n
+meas tran rise_a find v(xcmp_slow_step.vint) at=8.9n
+meas tran rise_b find v(xcmp_slow_step.vint) at=12.9n
+meas tran trip_sub find v(xcmp_fast_step.vint) when v(sub_fast_step)=0.35 rise=1
+meas tran trip_add find v(xcmp_slow_step.vint) when v(xcmp_slow_step.add_b)=0.35 fall=1
+.endc
+.end
+"""
+    return text
+
+
+def threshold_ps(printed_values, lead):
+    """T in PFD time a cycle on each side, from the trip voltage and the slope of one-step windows."""
+    v = printed_values
+    falling = (v["fall_a"] - v["fall_b"]) / lead
+    rising = (v["rise_b"] - v["rise_a"]) / lead
+    if falling <= 0 or rising <= 0:
+        raise BenchError("the integrator does not move with the sign of the error")
+    return (v["trip_add"] - v["vmid"]) / rising / 8, (v["vmid"] - v["trip_sub"]) / falling / 8
+
+
+def main():
+    env = spice.corner_environment()
+    folder = env["dir"]
+    spice.write_spiceinit(folder)
+    vdd = env["vdd"]
+
+    ringsweep.prepare()
+    _, table = ringsweep.bands()
+    isum = reference_isum(table, F_OUT)
+    print(f"ring bias at {F_OUT / 1e9:.1f} GHz: isum {isum * 1e6:.1f} uA")
+
+    path = folder / "pump.sp"
+    path.write_text(pump_deck(env, isum))
+    log = spice.run(path, folder)
+    print(f"vbn {printed(log, 'v(vbn)'):.4f} V")
+    data = np.loadtxt(folder / "pump.txt", ndmin=2)
+    if data.shape != (len(VCTRL), 5) or not np.all(np.isfinite(data)):
+        raise BenchError(f"pump.txt has shape {data.shape} or non-finite values")
+    vctrl, up, down, idle, off = data.T
+    print("vctrl (V)  up (uA)  dn (uA)  mismatch (%)  idle (nA)  disabled (nA)")
+    for row in zip(vctrl, up, down, idle, off):
+        print(f"pump: {row[0]:.2f}  {row[1] * 1e6:7.2f}  {row[2] * 1e6:7.2f}  "
+              f"{200 * (row[1] - row[2]) / (row[1] + row[2]):+6.2f}  {row[3] * 1e9:+8.3f}  {row[4] * 1e9:+8.3f}")
+    inside = (vctrl > WINDOW[0] - 1e-9) & (vctrl < WINDOW[1] + 1e-9)
+    centre = int(np.argmin(np.abs(vctrl - 0.40)))
+    figures = {
+        "icp_up_ua": up[centre] * 1e6,
+        "icp_dn_ua": down[centre] * 1e6,
+        "mismatch_pct": worst_mismatch_pct(vctrl, up, down),
+        "leak_idle_na": idle[inside][np.argmax(np.abs(idle[inside]))] * 1e9,
+        "leak_off_na": off[inside][np.argmax(np.abs(off[inside]))] * 1e9,
+    }
+
+    path = folder / "pfd.sp"
+    path.write_text(pfd_deck(env, isum))
+    spice.run(path, folder, tstop=13.2e-9)
+    wave = measure.read_wrdata(folder / "pfd.txt", ["up", "dn", "vctrl"])
+    figures["reset_ps"] = reset_width(wave["time"], wave["up"], wave["dn"], vdd / 2, 4.5e-9) * 1e12
+    moved = np.interp(12.9e-9, wave["time"], wave["vctrl"]) - np.interp(4.9e-9, wave["time"], wave["vctrl"])
+    # net pump charge a cycle at zero phase error, as PFD time at the pump's own current
+    cf = 200e-15 * float(os.environ.get("SIGNOFF_CSCALE", "1"))
+    figures["pump_offset_ps"] = moved * cf / 2 / (0.5 * (up[centre] + down[centre])) * 1e12
+
+    path = folder / "comparator.sp"
+    path.write_text(comparator_deck(env, isum))
+    log = spice.run(path, folder, tstop=36.2e-9)
+    wrong = 0
+    for name, steps, expected in CASES:
+        got = decision(printed(log, f"sub_{name}"), printed(log, f"bypass_{name}"), vdd)
+        print(f"comparator: {name} ({steps * BAND_STEP * 1e12:+.1f} ps a cycle) gives {got}, expects {expected}")
+        wrong += got != expected
+    names = ("vmid", "vint_lock", "fall_a", "fall_b", "rise_a", "rise_b", "trip_sub", "trip_add")
+    values = {name: printed(log, name) for name in names}
+    figures["cmp_wrong"] = wrong
+    figures["t_add_ps"], figures["t_sub_ps"] = threshold_ps(values, BAND_STEP)
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,99 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import pump  # noqa: E402
+
+
+def pulse(time, start, stop, high=0.7, edge=10e-12):
+    rise = np.clip((time - start) / edge + 0.5, 0, 1)
+    fall = np.clip((stop - time) / edge + 0.5, 0, 1)
+    return high * np.minimum(rise, fall)
+
+
+TIME = np.arange(0, 200e-12, 0.1e-12)
+
+
+def test_reset_width_is_the_overlap():
+    up = pulse(TIME, 50e-12, 120e-12)
+    down = pulse(TIME, 70e-12, 125e-12)
+    assert pump.reset_width(TIME, up, down, 0.35, 10e-12) == pytest.approx(50e-12, abs=0.2e-12)
+
+
+def test_reset_width_either_order():
+    early = pulse(TIME, 50e-12, 130e-12)
+    late = pulse(TIME, 90e-12, 110e-12)
+    assert pump.reset_width(TIME, early, late, 0.35, 10e-12) == pytest.approx(20e-12, abs=0.2e-12)
+    assert pump.reset_width(TIME, late, early, 0.35, 10e-12) == pytest.approx(20e-12, abs=0.2e-12)
+
+
+def test_reset_width_fails_without_overlap():
+    up = pulse(TIME, 30e-12, 60e-12)
+    down = pulse(TIME, 100e-12, 150e-12)
+    with pytest.raises(pump.BenchError):
+        pump.reset_width(TIME, up, down, 0.35, 10e-12)
+
+
+def test_reset_width_fails_without_pulse():
+    with pytest.raises(pump.BenchError):
+        pump.reset_width(TIME, pulse(TIME, 50e-12, 120e-12), np.zeros_like(TIME), 0.35, 10e-12)
+
+
+def test_mismatch_keeps_sign_and_worst():
+    vctrl = np.array([0.25, 0.30, 0.40, 0.50, 0.55])
+    up = np.array([50.0, 100.0, 100.0, 96.0, 10.0])
+    down = np.array([100.0, 100.0, 100.0, 104.0, 100.0])
+    assert pump.worst_mismatch_pct(vctrl, up, down) == pytest.approx(-8.0)
+    assert pump.worst_mismatch_pct(vctrl, down, up) == pytest.approx(8.0)
+
+
+def test_mismatch_fails_on_dead_pump():
+    vctrl = np.array([0.30, 0.40, 0.50])
+    with pytest.raises(pump.BenchError):
+        pump.worst_mismatch_pct(vctrl, np.array([1.0, 0.0, 1.0]), np.ones(3))
+    with pytest.raises(pump.BenchError):
+        pump.worst_mismatch_pct(np.array([0.1, 0.2]), np.ones(2), np.ones(2))
+
+
+def test_reference_isum_interpolates():
+    table = [(800e-6, 3.8e9), (900e-6, 4.2e9)]
+    assert pump.reference_isum(table, 4.0e9) == pytest.approx(850e-6)
+    with pytest.raises(pump.BenchError):
+        pump.reference_isum(table, 4.5e9)
+    with pytest.raises(pump.BenchError):
+        pump.reference_isum([(900e-6, 3.8e9), (800e-6, 4.2e9)], 4.0e9)
+
+
+def test_decision_words():
+    assert pump.decision(0.7, 0.0, 0.7) == "sub"
+    assert pump.decision(0.0, 0.7, 0.7) == "bypass"
+    assert pump.decision(0.01, 0.02, 0.7) == "add"
+    with pytest.raises(pump.BenchError):
+        pump.decision(0.35, 0.0, 0.7)
+    with pytest.raises(pump.BenchError):
+        pump.decision(0.7, 0.7, 0.7)
+
+
+def test_printed_values():
+    log = "sub_lock            =  1.2e-03\nbypass_lock = 6.99e-01\nbad = nan\nworse = abc\n"
+    assert pump.printed(log, "sub_lock") == pytest.approx(1.2e-3)
+    assert pump.printed(log, "bypass_lock") == pytest.approx(0.699)
+    for name in ("missing", "bad", "worse"):
+        with pytest.raises(pump.BenchError):
+            pump.printed(log, name)
+
+
+def test_threshold_from_slopes():
+    # 3 mV a ps falling, 2 mV a ps rising, trips 48 mV either side of 0.3 V
+    values = {"vmid": 0.3, "fall_a": 0.30, "fall_b": 0.30 - 3e9 * 5.6e-12, "rise_a": 0.30,
+              "rise_b": 0.30 + 2e9 * 5.6e-12, "trip_add": 0.348, "trip_sub": 0.252}
+    t_add, t_sub = pump.threshold_ps(values, 5.6e-12)
+    assert t_add == pytest.approx(0.048 / 2e9 / 8)
+    assert t_sub == pytest.approx(0.048 / 3e9 / 8)
+    values["rise_b"] = 0.29
+    with pytest.raises(pump.BenchError):
+        pump.threshold_ps(values, 5.6e-12)
