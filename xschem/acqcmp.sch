@@ -11,36 +11,36 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pb}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=pb}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
 T {8 fins, diode for the charge source} -60 50 0 0 0.2 0.2 {}
-C {nfet.sym} 0 200 0 0 {name=Nb2 model=nmos_rvt l=20n nfin=8}
+C {nfet.sym} 0 200 0 0 {name=Nb2 model=nmos_rvt l=20n nfin=12}
 C {lab_pin.sym} 20 170 0 0 {name=l5 lab=pb}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=vbn}
 C {lab_pin.sym} 20 230 0 0 {name=l7 lab=nbm}
 C {lab_pin.sym} 20 200 0 0 {name=l8 lab=vss}
-T {8 fins, stacked, about twice the ring bias} -60 250 0 0 0.2 0.2 {}
-C {nfet.sym} 0 400 0 0 {name=Nb1 model=nmos_rvt l=20n nfin=8}
+T {12 fins, stacked, about three times the ring bias} -60 250 0 0 0.2 0.2 {}
+C {nfet.sym} 0 400 0 0 {name=Nb1 model=nmos_rvt l=20n nfin=12}
 C {lab_pin.sym} 20 370 0 0 {name=l9 lab=nbm}
 C {lab_pin.sym} -20 400 0 0 {name=l10 lab=vbn}
 C {lab_pin.sym} 20 430 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l12 lab=vss}
-T {8 fins, stacked} -60 450 0 0 0.2 0.2 {}
-C {pfet.sym} 300 0 2 1 {name=NPchg model=pmos_lvt l=20n nfin=8}
+T {12 fins, stacked} -60 450 0 0 0.2 0.2 {}
+C {pfet.sym} 300 0 2 1 {name=NPchg model=pmos_lvt l=20n nfin=13}
 C {lab_pin.sym} 320 -30 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 280 0 0 0 {name=l14 lab=pb}
 C {lab_pin.sym} 320 30 0 0 {name=l15 lab=src_p}
 C {lab_pin.sym} 320 0 0 0 {name=l16 lab=vdd}
-T {8 fins, 1:1 charge source} 240 50 0 0 0.2 0.2 {}
-C {nfet.sym} 300 200 0 0 {name=Ndis2 model=nmos_rvt l=20n nfin=8}
+T {13 fins, 13:8 evens the charge and discharge slopes} 240 50 0 0 0.2 0.2 {}
+C {nfet.sym} 300 200 0 0 {name=Ndis2 model=nmos_rvt l=20n nfin=12}
 C {lab_pin.sym} 320 170 0 0 {name=l17 lab=src_n}
 C {lab_pin.sym} 280 200 0 0 {name=l18 lab=vbn}
 C {lab_pin.sym} 320 230 0 0 {name=l19 lab=dism}
 C {lab_pin.sym} 320 200 0 0 {name=l20 lab=vss}
 T {8 fins, stacked as nb, discharge source} 240 250 0 0 0.2 0.2 {}
-C {nfet.sym} 300 400 0 0 {name=Ndis1 model=nmos_rvt l=20n nfin=8}
+C {nfet.sym} 300 400 0 0 {name=Ndis1 model=nmos_rvt l=20n nfin=12}
 C {lab_pin.sym} 320 370 0 0 {name=l21 lab=dism}
 C {lab_pin.sym} 280 400 0 0 {name=l22 lab=vbn}
 C {lab_pin.sym} 320 430 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 320 400 0 0 {name=l24 lab=vss}
-T {8 fins, stacked} 240 450 0 0 0.2 0.2 {}
+T {12 fins, stacked} 240 450 0 0 0.2 0.2 {}
 T {integrator: charged by up and not dn, discharged by dn and not up} 600 -160 0 0 0.3 0.3 {}
 C {pfet.sym} 600 0 2 1 {name=Npdn model=pmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 620 -30 0 0 {name=l25 lab=src_p}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 580 600 0 0 {name=l38 lab=up_b}
 C {lab_pin.sym} 620 630 0 0 {name=l39 lab=src_n}
 C {lab_pin.sym} 620 600 0 0 {name=l40 lab=vss}
 T {2 fins, blocks discharge while up is high} 540 650 0 0 0.2 0.2 {}
-C {capa.sym} 900 300 0 0 {name=Cint value="\{10f*cscale\}" m=1}
+C {capa.sym} 900 300 0 0 {name=Cint value="\{2f*cscale\}" m=1}
 C {lab_pin.sym} 900 270 0 0 {name=l41 lab=vint}
 C {lab_pin.sym} 900 330 0 0 {name=l42 lab=vss}
 T {sets t with the ring bias and the schmitt window} 840 350 0 0 0.2 0.2 {}
@@ -136,24 +136,24 @@ C {lab_pin.sym} 2080 200 0 0 {name=l80 lab=vint}
 C {lab_pin.sym} 2120 230 0 0 {name=l81 lab=add_b}
 C {lab_pin.sym} 2120 200 0 0 {name=l82 lab=vdd}
 T {input stack, 8 fins} 2040 250 0 0 0.2 0.2 {}
-C {nfet.sym} 2100 400 0 0 {name=Na2 model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 2100 400 0 0 {name=Na2 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 2120 370 0 0 {name=l83 lab=add_b}
 C {lab_pin.sym} 2080 400 0 0 {name=l84 lab=vint}
 C {lab_pin.sym} 2120 430 0 0 {name=l85 lab=na}
 C {lab_pin.sym} 2120 400 0 0 {name=l86 lab=vss}
-T {input stack, 8 fins} 2040 450 0 0 0.2 0.2 {}
-C {nfet.sym} 2100 600 0 0 {name=Na1 model=nmos_lvt l=20n nfin=8}
+T {16 fins narrow the rising window to match the slower charge} 2040 450 0 0 0.2 0.2 {}
+C {nfet.sym} 2100 600 0 0 {name=Na1 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 2120 570 0 0 {name=l87 lab=na}
 C {lab_pin.sym} 2080 600 0 0 {name=l88 lab=vint}
 C {lab_pin.sym} 2120 630 0 0 {name=l89 lab=vss}
 C {lab_pin.sym} 2120 600 0 0 {name=l90 lab=vss}
-T {input stack, 8 fins} 2040 650 0 0 0.2 0.2 {}
+T {16 fins, as na2} 2040 650 0 0 0.2 0.2 {}
 C {nfet.sym} 2400 400 0 0 {name=Na3 model=nmos_rvt l=20n nfin=8}
 C {lab_pin.sym} 2420 370 0 0 {name=l91 lab=vdd}
 C {lab_pin.sym} 2380 400 0 0 {name=l92 lab=add_b}
 C {lab_pin.sym} 2420 430 0 0 {name=l93 lab=na}
 C {lab_pin.sym} 2420 400 0 0 {name=l94 lab=vss}
-T {feedback against na1 sets t on the rising side} 2340 450 0 0 0.2 0.2 {}
+T {8 fins against the 16-fin na1 set t on the rising side} 2340 450 0 0 0.2 0.2 {}
 C {pfet.sym} 2400 200 2 1 {name=NPa3 model=pmos_rvt l=20n nfin=8}
 C {lab_pin.sym} 2420 170 0 0 {name=l95 lab=pa}
 C {lab_pin.sym} 2380 200 0 0 {name=l96 lab=add_b}
@@ -191,12 +191,12 @@ C {lab_pin.sym} 2680 600 0 0 {name=l116 lab=vint}
 C {lab_pin.sym} 2720 630 0 0 {name=l117 lab=vss}
 C {lab_pin.sym} 2720 600 0 0 {name=l118 lab=vss}
 T {input stack, 8 fins} 2640 650 0 0 0.2 0.2 {}
-C {pfet.sym} 3000 200 2 1 {name=NPs3 model=pmos_rvt l=20n nfin=12}
+C {pfet.sym} 3000 200 2 1 {name=NPs3 model=pmos_rvt l=20n nfin=8}
 C {lab_pin.sym} 3020 170 0 0 {name=l119 lab=ps}
 C {lab_pin.sym} 2980 200 0 0 {name=l120 lab=sub}
 C {lab_pin.sym} 3020 230 0 0 {name=l121 lab=vss}
 C {lab_pin.sym} 3020 200 0 0 {name=l122 lab=vdd}
-T {12 fins match the falling side to the rising side} 2940 250 0 0 0.2 0.2 {}
+T {8 fins against nps1 set t on the falling side} 2940 250 0 0 0.2 0.2 {}
 C {nfet.sym} 3000 400 0 0 {name=Ns3 model=nmos_rvt l=20n nfin=8}
 C {lab_pin.sym} 3020 370 0 0 {name=l123 lab=vdd}
 C {lab_pin.sym} 2980 400 0 0 {name=l124 lab=sub}
