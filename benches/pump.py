@@ -19,8 +19,11 @@ R_SOURCE = 500
 # smallest band step in PFD time a reference cycle at 4.0 GHz (comparator section of the architecture)
 BAND_STEP = 5.6e-12
 
-# comparator cases: fb lead over ref in band steps, and the decision each must give
-CASES = [("lock", 0.0, "bypass"), ("fast_half", 0.5, "sub"), ("slow_half", -0.5, "add"),
+# comparator cases: fb lead over ref in band steps, and the decision each must give; the
+# margin cases must fire at half a step less 30 %, so T may grow by 30 % and still fire there
+MARGIN = 0.5 / 1.3
+CASES = [("lock", 0.0, "bypass"), ("fast_margin", MARGIN, "sub"), ("slow_margin", -MARGIN, "add"),
+         ("fast_half", 0.5, "sub"), ("slow_half", -0.5, "add"),
          ("fast_step", 1.0, "sub"), ("slow_step", -1.0, "add")]
 
 KIT = "asej='{n}*918e-18' adej='{n}*918e-18' psej='{n}*27e-9+68e-9' pdej='{n}*27e-9+68e-9'"
@@ -96,12 +99,12 @@ def printed(text, name):
     return value
 
 
-def head(env, title, isum):
+def head(env, title, isum, rshunt=1e9):
     # the ring's own bias chain makes vbn; it does not oscillate with en low
     return f"""{title}
 .include {env['header']}
 .include {env['netlist']}
-.option rshunt=1e9
+.option rshunt={rshunt:g}
 
 .subckt nor2 a b y vdd vss
 Nn1 y a vss vss nmos_rvt l=20n nfin=3 {KIT.format(n=3)}
@@ -140,7 +143,8 @@ Cbypass{p} bypass{p} 0 {{0.5f*wscale*cscale}}
 
 
 def pump_deck(env, isum):
-    return head(env, "pump currents against vctrl", isum) + f"""
+    # the weakest shunt that still solves at ff, since every shunt on the pump's nodes reads as vctrl leakage
+    return head(env, "pump currents against vctrl", isum, rshunt=1e10) + f"""
 * one copy a state: UP on, DN on, idle with en high, disabled
 Vc vc 0 0.4
 Vup vc_up vc 0
@@ -196,7 +200,7 @@ def comparator_deck(env, isum):
         text += f"\n* {name}: fb leads by {steps:+.1f} band step\n" + clocked_pfd("_" + name, steps * BAND_STEP)
         text += f"Xcp_{name} up_{name} up_b_{name} dn_{name} dn_b_{name} vbn vdd 0 vmid_{name} vctrl_{name} vdd 0 cp\n"
         text += f"Vctrl_{name} vctrl_{name} 0 0.4\n"
-    # the one-step cases give the integrator's slope a cycle and the vint at each trip
+    # the one-step cases give the integrator's slope over the first cycle, before a trip kicks vint
     text += """
 .control
 set num_threads=1
@@ -209,26 +213,24 @@ echo tran_end $&tend
         text += f"meas tran sub_{name} find v(sub_{name}) at=36n\nmeas tran bypass_{name} find v(bypass_{name}) at=36n\n"
     text += """meas tran vmid find v(xcmp_lock.vmid) at=4.5n
 meas tran vint_lock find v(xcmp_lock.vint) at=36n
-meas tran fall_a find v(xcmp_fast_step.vint) at=8.9n
-meas tran fall_b find v(xcmp_fast_step.vint) at=12.9n
-meas tran rise_a find v(xcmp_slow_step.vint) at=8.9n
-meas tran rise_b find v(xcmp_slow_step.vint) at=12.9n
-meas tran trip_sub find v(xcmp_fast_step.vint) when v(sub_fast_step)=0.35 rise=1
-meas tran trip_add find v(xcmp_slow_step.vint) when v(xcmp_slow_step.add_b)=0.35 fall=1
+meas tran fall_a find v(xcmp_fast_step.vint) at=4.9n
+meas tran fall_b find v(xcmp_fast_step.vint) at=8.9n
+meas tran rise_a find v(xcmp_slow_step.vint) at=4.9n
+meas tran rise_b find v(xcmp_slow_step.vint) at=8.9n
 .endc
 .end
 """
     return text
 
 
-def threshold_ps(printed_values, lead):
-    """T in PFD time a cycle on each side, from the trip voltage and the slope of one-step windows."""
+def slopes(printed_values, lead):
+    """Integrator step a cycle per second of PFD error, discharging and charging."""
     v = printed_values
     falling = (v["fall_a"] - v["fall_b"]) / lead
     rising = (v["rise_b"] - v["rise_a"]) / lead
     if falling <= 0 or rising <= 0:
         raise BenchError("the integrator does not move with the sign of the error")
-    return (v["trip_add"] - v["vmid"]) / rising / 8, (v["vmid"] - v["trip_sub"]) / falling / 8
+    return falling, rising
 
 
 def main():
@@ -282,10 +284,13 @@ def main():
         got = decision(printed(log, f"sub_{name}"), printed(log, f"bypass_{name}"), vdd)
         print(f"comparator: {name} ({steps * BAND_STEP * 1e12:+.1f} ps a cycle) gives {got}, expects {expected}")
         wrong += got != expected
-    names = ("vmid", "vint_lock", "fall_a", "fall_b", "rise_a", "rise_b", "trip_sub", "trip_add")
+    names = ("vmid", "vint_lock", "fall_a", "fall_b", "rise_a", "rise_b")
     values = {name: printed(log, name) for name in names}
+    falling, rising = slopes(values, BAND_STEP)
     figures["cmp_wrong"] = wrong
-    figures["t_add_ps"], figures["t_sub_ps"] = threshold_ps(values, BAND_STEP)
+    figures["slope_dn_mv_ps"] = falling * 1e-9
+    figures["slope_up_mv_ps"] = rising * 1e-9
+    figures["lock_drift_ps"] = (values["vint_lock"] - values["vmid"]) / (0.5 * (falling + rising)) / 8 * 1e12
 
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

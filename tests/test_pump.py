@@ -87,13 +87,11 @@ def test_printed_values():
             pump.printed(log, name)
 
 
-def test_threshold_from_slopes():
-    # 3 mV a ps falling, 2 mV a ps rising, trips 48 mV either side of 0.3 V
-    values = {"vmid": 0.3, "fall_a": 0.30, "fall_b": 0.30 - 3e9 * 5.6e-12, "rise_a": 0.30,
-              "rise_b": 0.30 + 2e9 * 5.6e-12, "trip_add": 0.348, "trip_sub": 0.252}
-    t_add, t_sub = pump.threshold_ps(values, 5.6e-12)
-    assert t_add == pytest.approx(0.048 / 2e9 / 8)
-    assert t_sub == pytest.approx(0.048 / 3e9 / 8)
+def test_slopes_from_one_step():
+    values = {"fall_a": 0.30, "fall_b": 0.30 - 3e9 * 5.6e-12, "rise_a": 0.30, "rise_b": 0.30 + 2e9 * 5.6e-12}
+    falling, rising = pump.slopes(values, 5.6e-12)
+    assert falling == pytest.approx(3e9)
+    assert rising == pytest.approx(2e9)
     values["rise_b"] = 0.29
     with pytest.raises(pump.BenchError):
-        pump.threshold_ps(values, 5.6e-12)
+        pump.slopes(values, 5.6e-12)
