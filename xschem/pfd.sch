@@ -262,7 +262,7 @@ C {lab_pin.sym} 20 2070 0 0 {name=l169 lab=rds}
 C {lab_pin.sym} -20 2100 0 0 {name=l170 lab=vbn}
 C {lab_pin.sym} 20 2130 0 0 {name=l171 lab=vss}
 C {lab_pin.sym} 20 2100 0 0 {name=l172 lab=vss}
-T {2 fins against the ring's 2-fin vbn diode: the ring bias current, so the delay follows the ring stage delay} -60 2150 0 0 0.2 0.2 {}
+T {2 fins copy the ring's vbn diode current, so the delay follows the ring's stage delay} -60 2150 0 0 0.2 0.2 {}
 C {pfet.sym} 400 1700 2 1 {name=Nrsp model=pmos_slvt l=20n nfin=12}
 C {lab_pin.sym} 420 1670 0 0 {name=l173 lab=vdd}
 C {lab_pin.sym} 380 1700 0 0 {name=l174 lab=rdl}
