@@ -96,7 +96,7 @@ Xdiv ph1 ph3 ph5 n0 n1 n2 n3 n4 rst_b refd sel sel_b fb rpfd clr vdd vss div
 * next stages: the ring's mux selects (ring idle) and the pfd, with their routes
 Xmux isum_idle vss vss sel sel_b vss vbn_idle mux_ph1 mux_ph2 mux_ph3 mux_ph4 mux_ph5 mux_refd vdd vss ring
 Visum isum_idle vss {{vdd}}
-Xpfd rpfd fb vss clr up up_b dn dn_b vdd vss pfd
+Xpfd rpfd fb vss clr vbn_idle up up_b dn dn_b vdd vss pfd
 Cw_sel sel vss {{0.5f*wscale*cscale}}
 Cw_sel_b sel_b vss {{0.5f*wscale*cscale}}
 Cw_fb fb vss {{1.0f*wscale*cscale}}

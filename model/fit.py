@@ -493,10 +493,10 @@ def charge_deck(bench, code, volts=CHARGE_VCTRLS, comparator=True, name="charge"
     text += f"Vfbp fb_s 0 pwl({pwl(fb_points)})\nRfbp fb_s fb {R_SOURCE}\n"
     text += f"Vclrp clr_s 0 pwl({pwl(clr_points)})\nRclrp clr_s cmp_clr {R_SOURCE}\n"
     text += "Vpfd_rst div_rst 0 0\nVpfd_clr clr 0 0\nIref vdd iref 20u\n" + code_sources("code", code)
-    text += bench.instance("Xpfd", "pfd", ref="rpfd", fb="fb", rst="div_rst", clr="clr", up="up", up_b="up_b",
-                           dn="dn", dn_b="dn_b", vdd="vdd", vss="0") + "\n"
+    text += bench.instance("Xpfd", "pfd", ref="rpfd", fb="fb", rst="div_rst", clr="clr", vbn="vbn", up="up",
+                           up_b="up_b", dn="dn", dn_b="dn_b", vdd="vdd", vss="0") + "\n"
     text += bench.instance("Xacqcmp", "acqcmp", up="up", up_b="up_b", dn="dn", dn_b="dn_b", clr="cmp_clr",
-                           sub="sub", bypass="bypass", vdd="vdd", vss="0") + "\n"
+                           vbn="vbn", sub="sub", bypass="bypass", vdd="vdd", vss="0") + "\n"
     text += bench.instance("Xring", "ring", isum="isum", ref_inj="0", ref_pfd="0", sel="0", sel_b="vdd", en="0",
                            vbn="vbn", ph1="q1", ph2="q2", ph3="q3", ph4="q4", ph5="q5", refd="qrefd",
                            vdd="vdd", vss="0") + "\n"

@@ -10,7 +10,7 @@ Xring isum ref_inj ref_pfd sel sel_b en vbn ph1 ph2 ph3 ph4 ph5 refd vdd vss rin
 Xdiv ph1 ph3 ph5 n0 n1 n2 n3 n4 rst_b refd sel sel_b fb rpfd clr vdd vss div
 
 * loop
-Xpfd rpfd fb div_rst clr up up_b dn dn_b vdd vss pfd
+Xpfd rpfd fb div_rst clr vbn up up_b dn dn_b vdd vss pfd
 Xv2i vctrl isum vss v2i
 Xdac b0 b1 b2 b3 b4 b5 b6 b7 iref isum vdd vss dac
 
@@ -60,7 +60,7 @@ Xcp up up_b dn dn_b vbn cp_en preset vmid vctrl vdd vss cp
 Cf vctrl vss {cf*cscale}
 
 * acquisition
-Xacqcmp up up_b dn dn_b cmp_clr sub bypass vdd vss acqcmp
+Xacqcmp up up_b dn dn_b cmp_clr vbn sub bypass vdd vss acqcmp
 Xctrl ref_pfd rst_n sub bypass clr b0 b1 b2 b3 b4 b5 b6 b7 cp_en preset en cmp_clr div_rst rst_b vdd vss ctrl
 
 * routes between the core, the pump and the logic
