@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlists/%.spice) $(BUILD)/netlists/kitcells.spic
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 CONFIG := signoff/mdll.toml
 
-.PHONY: all setup netlists loop loop-behavioural acquire model model-case model-step test logic corners plots clean
+.PHONY: all setup netlists loop loop-behavioural acquire pump model model-case model-step test logic corners plots clean
 
 all: netlists
 
@@ -35,6 +35,9 @@ loop: setup netlists
 
 acquire: setup netlists
 	signoff sim benches/acquire.toml loop --corner $(CORNER) --at acquire=1
+
+pump: setup netlists
+	signoff sim benches/blocks.toml pump --corner $(CORNER)
 
 # the model bench fits the loop model at the corner; model-case also writes tests/cases/model_$(CORNER).json
 model: setup netlists
