@@ -96,33 +96,51 @@ def periods(edge_times):
     return result
 
 
-def lock_test(out_edges, ref_edges, fb_edges, n, cycles=10, tolerance_ps=1.0):
+def pfd_errors(ref_edges, fb_edges):
+    """PFD error at each reference edge: the nearest feedback edge minus the
+    reference edge, so positive when fb is late."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if ref_edges.size == 0:
+        raise ValueError("no reference edges")
+    if fb_edges.size == 0:
+        raise ValueError("no feedback edges")
+    nearest = np.abs(fb_edges[None, :] - ref_edges[:, None]).argmin(axis=1)
+    return fb_edges[nearest] - ref_edges
+
+
+def error_drift(errors):
+    """Least-squares slope of the PFD error against the cycle count, in seconds a cycle."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2:
+        raise ValueError("at least two errors are needed for a drift")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("an error is not finite")
+    return float(np.polyfit(np.arange(errors.size), errors, 1)[0])
+
+
+def lock_test(out_edges, ref_edges, fb_edges, n, cycles=10, error_ps=5.0, drift_ps=0.3):
     """Lock over the last cycles reference cycles, as (locked, errors).
 
-    A reference cycle runs from one reference edge up to the next. Its PFD
-    error is the feedback edge nearest the cycle's first reference edge
-    minus that reference edge (positive when fb is late). Locked is 1 when
-    every cycle holds exactly n output edges and the error moves by less
-    than tolerance_ps from each cycle to the next.
+    A reference cycle runs from one reference edge up to the next, and its
+    PFD error is taken at its first edge (pfd_errors). Locked is 1 when every
+    cycle holds exactly n output edges, every error is within error_ps and
+    the errors drift by less than drift_ps a cycle (error_drift), so a loop
+    that still slews towards its lock point is not counted as locked.
     """
     out_edges = np.asarray(out_edges, dtype=float)
     ref_edges = np.asarray(ref_edges, dtype=float)
-    fb_edges = np.asarray(fb_edges, dtype=float)
     if ref_edges.size < cycles + 1:
         raise ValueError(f"{ref_edges.size} reference edges, {cycles + 1} needed")
-    if fb_edges.size == 0:
-        raise ValueError("no feedback edges")
 
     window = ref_edges[-(cycles + 1):]
     starts, ends = window[:-1], window[1:]
     counts = np.array([np.count_nonzero((out_edges >= a) & (out_edges < b)) for a, b in zip(starts, ends)])
+    errors = pfd_errors(starts, fb_edges)
 
-    nearest = np.abs(fb_edges[None, :] - starts[:, None]).argmin(axis=1)
-    errors = fb_edges[nearest] - starts
-
-    drift = np.abs(np.diff(errors))
-    locked = int(np.all(counts == n) and np.all(drift < tolerance_ps * 1e-12))
-    return locked, errors
+    locked = (np.all(counts == n) and np.all(np.abs(errors) <= error_ps * 1e-12)
+              and abs(error_drift(errors)) < drift_ps * 1e-12)
+    return int(locked), errors
 
 
 def lock_time(out_edges, ref_edges, fb_edges, n, tolerance_ps=5.0):
@@ -222,6 +240,64 @@ def step_error_pct(model_samples, transistor_samples):
     if transistor[0] == 0:
         raise ValueError("first transistor sample is zero")
     return float(np.max(np.abs(model[:8] - transistor[:8])) / abs(transistor[0]) * 100)
+
+
+def step_response(ref_edges, fb_edges, t_step, count=8):
+    """PFD errors of a reference phase step, as (step cycle error, samples).
+
+    The step cycle is the first reference edge after t_step, the one that
+    the step moved, and samples are the errors of the count cycles after it,
+    which the loop drives.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    first = int(np.searchsorted(ref_edges, t_step, side="right"))
+    if first + count >= ref_edges.size:
+        raise ValueError(f"fewer than {count} reference cycles after the step cycle")
+    errors = pfd_errors(ref_edges[first:first + count + 1], fb_edges)
+    return float(errors[0]), errors[1:]
+
+
+def step_gain(samples, offset=0.0):
+    """Loop gain g from a decaying step response.
+
+    samples - offset is fitted by least squares to a (1 - g)^k over
+    k = 0, 1, ..., and g is returned. offset is the error that the loop
+    settles to, so a static PFD offset does not read as a slow pole.
+    """
+    y = np.asarray(samples, dtype=float) - offset
+    if y.size < 3:
+        raise ValueError("at least three samples are needed for a loop gain")
+    if not np.all(np.isfinite(y)):
+        raise ValueError("a sample is not finite")
+    if not np.any(y):
+        raise ValueError("the samples hold no step response")
+
+    k = np.arange(y.size)
+
+    def residual(r):
+        powers = r ** k
+        return np.sum(y * y) - np.sum(y * powers) ** 2 / np.sum(powers * powers)
+
+    grid = np.linspace(-0.999, 1.5, 5001)
+    best = grid[np.argmin([residual(r) for r in grid])]
+    low, high = best - 1e-3, best + 1e-3
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        a, b = high - golden * (high - low), low + golden * (high - low)
+        if residual(a) < residual(b):
+            high = b
+        else:
+            low = a
+    return float(1 - (low + high) / 2)
+
+
+def mean_frequency(edges, t_from, t_to):
+    """Mean frequency of the edges from t_from to t_to, taken between the first and the last of them."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= t_from) & (edges <= t_to)]
+    if inside.size < 2:
+        raise ValueError(f"{inside.size} edges from {t_from:.4g} to {t_to:.4g} s, two or more needed")
+    return float((inside.size - 1) / (inside[-1] - inside[0]))
 
 
 def worst(values, key):

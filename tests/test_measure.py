@@ -149,13 +149,64 @@ def test_lock_fails_with_seventeen_periods():
     assert measure.lock_test(np.sort(np.append(out, extra)), ref, ref, N)[0] == 0
 
 
-@pytest.mark.parametrize("step, expected", [(0.7e-12, 1), (1.4e-12, 0), (2e-12, 0), (-2e-12, 0)])
-def test_lock_against_pfd_drift(step, expected):
+def fb_with(ref, window_errors):
+    """Feedback edges whose errors over the last len(window_errors) cycles are window_errors."""
+    window_errors = np.asarray(window_errors, dtype=float)
+    errors = np.concatenate((np.full(ref.size - 1 - window_errors.size, window_errors[0]), window_errors, [0.0]))
+    return ref + errors
+
+
+# the ss loop of the first sign-off run: still slewing 0.3 to 0.6 ps a cycle against the pump's headroom
+SLEWING_PS = 28.0 - np.cumsum([0.0, 0.6, 0.4, 0.4, 0.3, 0.5, 0.3, 0.4, 0.5, 0.3])
+
+
+def test_lock_fails_for_a_slewing_loop():
     ref, out = mdll_edges(0.0)
-    fb = ref + step * np.arange(ref.size)
-    locked, errors = measure.lock_test(out, ref, fb, N)
+    locked, errors = measure.lock_test(out, ref, fb_with(ref, SLEWING_PS * 1e-12), N)
+    assert locked == 0
+    np.testing.assert_allclose(errors, SLEWING_PS * 1e-12, rtol=0, atol=1e-18)
+    assert measure.error_drift(errors) == pytest.approx(-0.41e-12, abs=0.02e-12)
+
+
+def test_lock_fails_for_a_slewing_loop_within_5_ps():
+    ref, out = mdll_edges(0.0)
+    errors_ps = SLEWING_PS - 26.0
+    assert np.all(np.abs(errors_ps) < 5)
+    assert measure.lock_test(out, ref, fb_with(ref, errors_ps * 1e-12), N)[0] == 0
+
+
+@pytest.mark.parametrize("error_ps, expected", [(1.2, 1), (4.9, 1), (-4.9, 1), (6.0, 0), (-6.0, 0)])
+def test_lock_of_a_settled_loop(error_ps, expected):
+    ref, out = mdll_edges(0.0)
+    assert measure.lock_test(out, ref, fb_with(ref, np.full(10, error_ps * 1e-12)), N)[0] == expected
+
+
+@pytest.mark.parametrize("slope_ps, expected", [(0.25, 1), (-0.25, 1), (0.35, 0), (-0.35, 0)])
+def test_lock_against_drift(slope_ps, expected):
+    ref, out = mdll_edges(0.0)
+    errors = (np.arange(10) - 4.5) * slope_ps * 1e-12
+    locked, measured = measure.lock_test(out, ref, fb_with(ref, errors), N)
     assert locked == expected
-    np.testing.assert_allclose(np.diff(errors), step, rtol=0, atol=1e-18)
+    assert measure.error_drift(measured) == pytest.approx(slope_ps * 1e-12, abs=1e-18)
+
+
+def test_error_drift_ignores_alternation():
+    errors = 2e-12 + np.where(np.arange(10) % 2, 0.4e-12, -0.4e-12)
+    assert abs(measure.error_drift(errors)) < 0.1e-12
+    with pytest.raises(ValueError):
+        measure.error_drift([1e-12])
+    with pytest.raises(ValueError):
+        measure.error_drift([1e-12, float("nan"), 2e-12])
+
+
+def test_pfd_errors_sign_and_nearest_edge():
+    ref = np.array([1e-9, 5e-9, 9e-9])
+    fb = np.array([1.003e-9, 4.998e-9, 9.0e-9, 9.2e-9])
+    np.testing.assert_allclose(measure.pfd_errors(ref, fb), [3e-12, -2e-12, 0.0], rtol=0, atol=1e-18)
+    with pytest.raises(ValueError):
+        measure.pfd_errors(ref, [])
+    with pytest.raises(ValueError):
+        measure.pfd_errors([], fb)
 
 
 def test_lock_needs_edges():
@@ -253,6 +304,56 @@ def loop_samples(g, step=40e-12, count=8):
     return g * step * (1 - g) ** np.arange(count)
 
 
+def stepped_edges(g, offset=0.0, step=40e-12, t_step=22e-9, cycles=16):
+    """Reference edges with a late step after t_step, and fb edges of a first-order loop answering it."""
+    ref = 1e-9 + np.arange(cycles) * T_REF
+    first = int(np.searchsorted(ref, t_step))
+    ref[first:] += step
+    errors = np.full(cycles, offset)
+    errors[first] += -step
+    errors[first + 1:] += loop_samples(g, step, cycles - first - 1)
+    return ref, ref + errors
+
+
+@pytest.mark.parametrize("g", [0.14, 0.21, 0.45])
+def test_step_response_picks_the_moved_edge(g):
+    ref, fb = stepped_edges(g)
+    step_error, samples = measure.step_response(ref, fb, 22e-9)
+    assert step_error == pytest.approx(-40e-12, abs=1e-18)
+    np.testing.assert_allclose(samples, loop_samples(g), rtol=0, atol=1e-18)
+
+
+def test_step_response_needs_cycles():
+    ref, fb = stepped_edges(0.21, cycles=12)
+    with pytest.raises(ValueError):
+        measure.step_response(ref, fb, 22e-9)
+
+
+@pytest.mark.parametrize("g", [0.07, 0.14, 0.21, 0.317, 0.45])
+def test_step_gain_known_value(g):
+    assert measure.step_gain(loop_samples(g)) == pytest.approx(g, abs=1e-6)
+    assert measure.step_gain(-loop_samples(g)) == pytest.approx(g, abs=1e-6)
+
+
+def test_step_gain_with_offset():
+    samples = loop_samples(0.21) + 1.5e-12
+    assert measure.step_gain(samples, offset=1.5e-12) == pytest.approx(0.21, abs=1e-6)
+    assert measure.step_gain(samples) < 0.17
+
+
+def test_step_gain_of_ringing_loop():
+    assert measure.step_gain(loop_samples(1.5)) == pytest.approx(1.5, abs=1e-6)
+
+
+def test_step_gain_rejects_bad_input():
+    with pytest.raises(ValueError):
+        measure.step_gain([8e-12, 6e-12])
+    with pytest.raises(ValueError):
+        measure.step_gain(np.zeros(8))
+    with pytest.raises(ValueError):
+        measure.step_gain([8e-12, float("nan"), 4e-12, 2e-12])
+
+
 def test_step_error_known_value_and_normalisation():
     model = [12.0] + [0.0] * 7
     transistor = [10.0] + [0.0] * 6 + [-3.0]
@@ -276,6 +377,17 @@ def test_step_error_rejects_bad_input():
         measure.step_error_pct([1.0] * 7, [1.0] * 7)
     with pytest.raises(ValueError):
         measure.step_error_pct([1.0] * 8, [0.0] + [1.0] * 7)
+
+
+# ring frequency
+
+def test_mean_frequency_over_whole_reference_periods():
+    k = np.arange(3 * N + 1)
+    edges = 2e-9 + k * T_OUT + 2e-12 * np.sin(2 * np.pi * k / N)
+    assert measure.mean_frequency(edges, 2e-9, 2e-9 + 2 * T_REF + 1e-12) == pytest.approx(N * F_REF, rel=1e-12)
+    assert measure.mean_frequency(edges * 2, 4e-9, 4e-9 + 4 * T_REF + 1e-12) == pytest.approx(N * F_REF / 2, rel=1e-12)
+    with pytest.raises(ValueError):
+        measure.mean_frequency(edges, 0.0, 2e-9)
 
 
 # worst
