@@ -1,8 +1,11 @@
+import math
 import os
 import resource
 import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -12,123 +15,381 @@ N = 16
 F_REF = 250e6
 T_REF = 1 / F_REF
 F_OUT = N * F_REF
-PHASE_ERROR = 30e-12
-STEP = 40e-12
-T_STEP = 100e-9
-T_STOP = 180e-9
-T_STOP_ACQUIRE = 1600e-9
-CYCLES = 10
+T_OUT = 1 / F_OUT
+T_FIRST = 1e-9
 EDGE = 50e-12
 R_SOURCE = 500
 
+PHASE_ERROR = 30e-12
+STEP = 40e-12
+T_STEP = 60e-9
+AFTER_STEP = 21
+CYCLES = 10
+SAMPLES = 8
+
+SETTLE_CAP = 5e-12
+WINDOW_POINTS = 200
+ACQUIRE_CAP = 2e-12
+T_STOP_ACQUIRE = 1600e-9
+
+LOCK_WINDOW = (0.30, 0.50)
+SWEEP_VCTRL = (0.40, 0.30, 0.50)
+SWEEP_SETTLE = T_REF / 2
+
+# ngspice keeps one step cap for a whole transient, so a quadrature pair of sines on
+# isolated capacitors paces trap in the window. At 52 GHz they gave steps of about 1 ps
+# in this deck, and the bench checks the points an output period that they give.
+PACER_FACTOR = 0.065
+PACER_LEAD = 0.5e-9
+
+
+def edge_time(k):
+    return T_FIRST + k * T_REF
+
+
+def timeline():
+    """Reference edges of the step cycle and of the window, and the stop time."""
+    step_edge = math.ceil((T_STEP - T_FIRST) / T_REF + 1e-9)
+    window_edge = step_edge + AFTER_STEP
+    last_edge = window_edge + CYCLES
+    return step_edge, window_edge, spice.on_grid(edge_time(last_edge) + STEP + T_REF / 4)
+
 
 def compile_logic(folder, preset_code):
-    """Compiles mdll_ctrl for d_cosim into the run folder, with a preset band if given."""
+    """Compiles mdll_ctrl for d_cosim into the run folder.
+
+    With a preset code the wrapper loads it and a bench top holds the preset
+    switch open from reset, so vctrl keeps its initial condition and the
+    phase error is the one the bench sets.
+    """
     root = spice.ROOT
+    sources = [str(root / "rtl/mdll_ctrl.sv"), str(root / "benches/cosim/mdll_ctrl_cosim.sv")]
     command = ["iverilog", "-g2012", "-o", str(folder / "ctrl.vvp")]
     if preset_code is not None:
-        command += ["-P", "mdll_ctrl_cosim.PresetLoad=1", "-P", f"mdll_ctrl_cosim.PresetCode={preset_code}"]
-    command += [str(root / "rtl/mdll_ctrl.sv"), str(root / "benches/cosim/mdll_ctrl_cosim.sv")]
-    subprocess.run(command, check=True)
+        top = folder / "loop_cosim.sv"
+        top.write_text(f"""`timescale 1ps/1ps
+
+module loop_cosim (
+  input  logic [0:3]  in,
+  output logic [0:12] out
+);
+
+  mdll_ctrl_cosim #(.PresetLoad(1'b1), .PresetCode(8'd{preset_code})) cosim (.in, .out);
+
+  // the logic holds preset through reset and the divider's release, which would reset vctrl to vmid
+  initial force cosim.ctrl.preset = 1'b0;
+
+endmodule
+""")
+        command += ["-s", "loop_cosim"]
+        sources.append(str(top))
+    subprocess.run(command + sources, check=True)
 
 
-def deck(env, vctrl_start, acquire, t_stop):
-    # the acquisition run is long, so it stops 100 ns after the pump is enabled
-    timer = ("Btimer 0 timer I = {time > 50n && v(xmdll.cp_en) > vdd/2 ? 10u : 0}\n"
-             "Ctimer timer 0 1p\nRtimer timer 0 1g\n") if acquire else ""
-    stop = "stop when v(timer) > 1\n" if acquire else ""
+def includes(env):
+    return f".include {env['header']}\n.include {env['netlist']}\n.include {spice.ROOT}/build/netlists/kitcells.spice\n"
+
+
+def pacer(t_from, cap):
+    frequency = PACER_FACTOR / cap
+    return (f"* step pacer for the window\n"
+            f"Vpace0 pace0 0 sin(0 0.5 {frequency:.4e} {t_from:.4e} 0 0)\nCpace0 pace0 0 1p\n"
+            f"Vpace1 pace1 0 sin(0 0.5 {frequency:.4e} {t_from:.4e} 0 90)\nCpace1 pace1 0 1p\n")
+
+
+def loop_deck(env, vctrl_start, acquire, t_stop, cap, t_window):
     root = spice.ROOT
-    initial = "" if acquire else f".ic v(xmdll.vctrl)={vctrl_start:.5f}"
+    step = 0.0 if acquire else STEP
+    if acquire:
+        # the acquisition run is long, so it stops 100 ns after the pump is enabled
+        extra = ("Btimer 0 timer I = {time > 50n && v(xmdll.cp_en) > vdd/2 ? 10u : 0}\n"
+                 "Ctimer timer 0 1p\nRtimer timer 0 1g\n")
+        stop = "stop when v(timer) > 1\n"
+    else:
+        extra = f".ic v(xmdll.vctrl)={vctrl_start:.5f}\n" + pacer(t_window - PACER_LEAD, T_OUT / WINDOW_POINTS)
+        stop = ""
     return f"""mdll closed loop at 4.0 GHz
-.include {env['header']}
-.include {env['netlist']}
-.include {root}/build/netlists/kitcells.spice
-.include {root}/spice/ctrl.spice
+{includes(env)}.include {root}/spice/ctrl.spice
 .include {root}/spice/mdll.spice
 
 * the dynamic nodes of div and pfd have no dc path, so the operating point needs a shunt
 .option rshunt=1e10
+.option method=trap
 
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 Iref vdd iref 20u
 Vrst rst_n 0 pwl(0 0 2n 0 2.05n {{vdd}})
-Vref ref_src 0 pwl({spice.reference_pwl(env['vdd'], 1e-9, t_stop, T_REF, EDGE, STEP, T_STEP)})
+Vref ref_src 0 pwl({spice.reference_pwl(env['vdd'], T_FIRST, t_stop, T_REF, EDGE, step, T_STEP)})
 Rref ref_src ref_in {R_SOURCE}
 Xmdll ref_in iref rst_n vss vss vss vss vdd clk_out vdd vss mdll
 Cload clk_out vss {{20f*cscale}}
-{initial}
-{timer}
+
+{extra}
 .control
 set num_threads=1
-{stop}tran 0.5p {t_stop:.4e} 0 2p
+{stop}tran 1p {t_stop:.4e} 0 {cap:.4e}
 let tend = time[length(time)-1]
 echo tran_end $&tend
-wrdata loop.txt v(clk_out) v(xmdll.rpfd) v(xmdll.fb) v(xmdll.vctrl) i(vdd)
+wrdata loop.txt v(clk_out) v(xmdll.rpfd) v(xmdll.fb) v(xmdll.vctrl) i(vdd) v(xmdll.cp_en)
 .endc
 .end
 """
 
 
-def figures(folder, vdd, t_stop):
-    wave = measure.read_wrdata(folder / "loop.txt", ["out", "ref", "fb", "vctrl", "idd"])
+def sweep_deck(env, points, t_stop):
+    """The whole top level with the logic replaced by static levels, the
+    divider and PFD held in reset and vctrl from a source, so the ring runs
+    free with the reference live, stepping through (code, vctrl) points."""
+    vdd = env["vdd"]
+    changes = [start - SWEEP_SETTLE for start in sweep_windows(len(points))[1:]]
+
+    def pwl(levels):
+        corners = [(0.0, levels[0])]
+        for t, before, after in zip(changes, levels[:-1], levels[1:]):
+            corners += [(t, before), (t + 10e-12, after)]
+        return " ".join(f"{spice.on_grid(t) * 1e12:.0f}p {level:.5g}" for t, level in corners)
+
+    bits = ""
+    for bit in range(8):
+        levels = [0.0 if (code >> bit) & 1 else vdd for code, _ in points]
+        bits += f"Vnb{bit} nb{bit} vss pwl({pwl(levels)})\nXb{bit} vss vdd nb{bit} b{bit} INVx1_ASAP7_75t_R\n"
+    return f"""ring with the reference live at codes and vctrl levels around 4.0 GHz
+{includes(env)}.include {spice.ROOT}/spice/mdll.spice
+
+.subckt ctrl clk rst_n sub bypass b0 b1 b2 b3 b4 b5 b6 b7 cp_en preset inj_en cmp_clr div_rst rst_b vdd vss
+{bits}Vncp_en ncp_en vss {{vdd}}
+Xcp_en vss vdd ncp_en cp_en INVx1_ASAP7_75t_R
+Vnpreset npreset vss {{vdd}}
+Xpreset vss vdd npreset preset INVx1_ASAP7_75t_R
+Vninj_en ninj_en vss pwl(0 {{vdd}} 50p {{vdd}} 80p 0)
+Xinj_en vss vdd ninj_en inj_en INVx1_ASAP7_75t_R
+Vncmp_clr ncmp_clr vss 0
+Xcmp_clr vss vdd ncmp_clr cmp_clr INVx1_ASAP7_75t_R
+Vndiv_rst ndiv_rst vss 0
+Xdiv_rst vss vdd ndiv_rst div_rst INVx1_ASAP7_75t_R
+Xrst_b vss vdd div_rst rst_b INVx1_ASAP7_75t_R
+.ends
+
+.option rshunt=1e10
+.option method=trap
+
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+Iref vdd iref 20u
+Vrst rst_n 0 0
+Vref ref_src 0 pwl({spice.reference_pwl(vdd, T_FIRST, t_stop, T_REF, EDGE)})
+Rref ref_src ref_in {R_SOURCE}
+Xmdll ref_in iref rst_n vss vss vss vss vdd clk_out vdd vss mdll
+Cload clk_out vss {{20f*cscale}}
+Vctrl xmdll.vctrl vss pwl({pwl([vctrl for _, vctrl in points])})
+
+.control
+set num_threads=1
+tran 1p {t_stop:.4e} 0 {SETTLE_CAP:.4e}
+let tend = time[length(time)-1]
+echo tran_end $&tend
+wrdata sweep_live.txt v(clk_out)
+.endc
+.end
+"""
+
+
+def sweep_windows(count):
+    """Start of each point's measurement, one whole reference period each, after SWEEP_SETTLE."""
+    first = T_FIRST + T_REF
+    return [first + k * (T_REF + SWEEP_SETTLE) for k in range(count)]
+
+
+def live_sweep(env, folder, points):
+    """Ring frequency with the reference live at each (code, vctrl) point."""
+    starts = sweep_windows(len(points))
+    t_stop = spice.on_grid(starts[-1] + T_REF + 0.2e-9)
+    path = folder / "sweep_live.sp"
+    path.write_text(sweep_deck(env, points, t_stop))
+    spice.run(path, folder, tstop=t_stop)
+    wave = measure.read_wrdata(folder / "sweep_live.txt", ["out"])
+    edges = measure.crossings(wave["time"], wave["out"], env["vdd"] / 2, "rise")
+    return {point: measure.mean_frequency(edges, start, start + T_REF) for point, start in zip(points, starts)}
+
+
+def lock_point(frequency, code):
+    """vctrl that gives F_OUT at code, and the gain there, from the live sweep (extrapolated beyond it)."""
+    levels = np.array(sorted(vctrl for c, vctrl in frequency if c == code))
+    f = np.array([frequency[(code, vctrl)] for vctrl in levels])
+    if np.any(np.diff(f) <= 0):
+        raise spice.SimulationError(f"code {code}: frequency does not rise with vctrl")
+    segment = int(np.clip(np.searchsorted(f, F_OUT) - 1, 0, levels.size - 2))
+    gain = (f[segment + 1] - f[segment]) / (levels[segment + 1] - levels[segment])
+    return float(levels[segment] + (F_OUT - f[segment]) / gain), float(gain)
+
+
+def choose_band(env, folder):
+    """The code to load, from the ring bench's bands corrected by a sweep with the reference live."""
+    ringsweep.prepare()
+    currents, table = ringsweep.bands()
+    code = ringsweep.centre_code(currents, table, F_OUT)
+    f_mid = ringsweep.frequency_of(table, currents["mid"])
+    print(f"band: code {code} centres {F_OUT / 1e9:.1f} GHz with the reference path idle (ring bench), "
+          f"{f_mid[code] / 1e9:.4f} GHz at {ringsweep.VCTRL_MID:.2f} V")
+
+    def sweep(code):
+        points = [(code, vctrl) for vctrl in SWEEP_VCTRL]
+        points += [(neighbour, ringsweep.VCTRL_MID) for neighbour in (code - 1, code + 1)]
+        return live_sweep(env, folder, [point for point in points if 0 <= point[0] <= 255])
+
+    frequency = sweep(code)
+    low, high = (frequency[(code, vctrl)] for vctrl in LOCK_WINDOW)
+    if not low <= F_OUT <= high:
+        ratio = frequency[(code, ringsweep.VCTRL_MID)] / f_mid[code]
+        moved = int(np.argmin(np.abs(ratio * f_mid - F_OUT)))
+        print(f"band: with the reference live code {code} spans {low / 1e9:.4f} to {high / 1e9:.4f} GHz over the "
+              f"lock window, {ratio:.4f} of the ring bench, so code {moved} is loaded")
+        if moved != code:
+            code = moved
+            frequency = sweep(code)
+
+    for c in sorted({c for c, _ in frequency}):
+        levels = sorted(vctrl for cc, vctrl in frequency if cc == c)
+        row = ", ".join(f"{frequency[(c, v)] / 1e9:.4f} GHz at {v:.2f} V" for v in levels)
+        print(f"sweep: code {c} with the reference live: {row}")
+    vctrl, gain = lock_point(frequency, code)
+    low, high = (frequency[(code, vctrl)] for vctrl in LOCK_WINDOW)
+    where = "inside" if low <= F_OUT <= high else "outside"
+    print(f"sweep: code {code} covers {low / 1e9:.4f} to {high / 1e9:.4f} GHz over the {LOCK_WINDOW[0]:.2f} to "
+          f"{LOCK_WINDOW[1]:.2f} V lock window, so {F_OUT / 1e9:.1f} GHz lies {where} it, at vctrl {vctrl:.3f} V "
+          f"with a gain of {gain / 1e6:.0f} MHz/V")
+    return code, vctrl, gain
+
+
+def resolution(t, wave, vdd, t_from, t_to):
+    """Fewest time points in an output period and on a 10 to 90 % PFD input edge, and the longest step, in the window."""
+    inside = (t >= t_from) & (t <= t_to)
+    longest = float(np.max(np.diff(t[inside])))
+    out = measure.crossings(t, wave["out"], vdd / 2, "rise")
+    out = out[(out >= t_from) & (out <= t_to)]
+    per_period = int(min(np.count_nonzero((t >= a) & (t < b)) for a, b in zip(out[:-1], out[1:])))
+    per_edge = None
+    for name in ("ref", "fb"):
+        low = measure.crossings(t, wave[name], 0.1 * vdd, "rise")
+        high = measure.crossings(t, wave[name], 0.9 * vdd, "rise")
+        for a in low[(low >= t_from) & (low <= t_to)]:
+            b = high[high > a][0]
+            count = int(np.count_nonzero((t >= a) & (t <= b)))
+            per_edge = count if per_edge is None else min(per_edge, count)
+    return per_period, per_edge, longest
+
+
+def figures(folder, vdd, t_step):
+    wave = measure.read_wrdata(folder / "loop.txt", ["out", "ref", "fb", "vctrl", "idd", "cp_en"])
     t = wave["time"]
     level = vdd / 2
     out = measure.crossings(t, wave["out"], level, "rise")
     ref = measure.crossings(t, wave["ref"], level, "rise")
     fb = measure.crossings(t, wave["fb"], level, "rise")
+    if fb.size == 0:
+        raise spice.SimulationError("no feedback edges in the record")
 
     window = ref[-(CYCLES + 1):]
     locked, errors = measure.lock_test(out, ref, fb, N, cycles=CYCLES)
-    # clk_out follows ph5 without inversion, so the first rising edge after
-    # rpfd ends the period that the injection stretched or shortened
-    spe = measure.static_phase_error(out, ref, N, cycles=CYCLES)
-    spur = measure.reference_spur_dbc(out[out < window[-1]], F_REF, N, cycles=CYCLES)
-    power = measure.power_mw(t, wave["idd"], vdd, window[0], window[-1])
-    return {
+    inside = (t >= window[0]) & (t <= window[-1])
+    result = {
+        "wave": wave,
         "out": out,
         "ref": ref,
         "fb": fb,
+        "window": window,
         "locked": locked,
-        "spe_ps": spe * 1e12,
-        "spur_dbc": spur,
-        "power_mw": power,
-        "pfd_error_ps": errors[-1] * 1e12,
+        "errors": errors,
+        "drift": measure.error_drift(errors),
+        "vctrl": float(np.mean(wave["vctrl"][inside])),
     }
+    if t_step is not None:
+        result["step_error"], result["samples"] = measure.step_response(ref, fb, t_step, SAMPLES)
+        result["g"] = measure.step_gain(result["samples"], offset=float(np.mean(errors)))
+        result["after_step"] = int(np.count_nonzero((ref > t_step) & (ref < window[0])))
+    # clk_out follows ph5 without inversion, so the first rising edge after
+    # rpfd ends the period that the injection stretched or shortened
+    if locked:
+        result["spe_ps"] = measure.static_phase_error(out, ref, N, cycles=CYCLES) * 1e12
+        result["spur_dbc"] = measure.reference_spur_dbc(out[out < window[-1]], F_REF, N, cycles=CYCLES)
+        result["power_mw"] = measure.power_mw(t, wave["idd"], vdd, window[0], window[-1])
+    return result
+
+
+def start_errors(result, vdd):
+    """PFD errors from the first compared cycle to the first cycle that the pump acts on."""
+    wave = result["wave"]
+    enabled = measure.crossings(wave["time"], wave["cp_en"], vdd / 2, "rise")
+    if enabled.size == 0:
+        raise spice.SimulationError("the pump is never enabled")
+    ref = result["ref"]
+    compared = ref[(ref > result["fb"][0] - T_REF / 2) & (ref <= enabled[0] + T_REF)]
+    return enabled[0], measure.pfd_errors(compared, result["fb"])
+
+
+def cpu_seconds():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
 def main():
     env = spice.corner_environment()
     acquire = float(os.environ.get("SIGNOFF_ACQUIRE", "0")) > 0
+    settle_cap = float(os.environ.get("SIGNOFF_SETTLE_CAP_PS", SETTLE_CAP * 1e12)) * 1e-12
     folder = env["dir"]
     spice.write_spiceinit(folder)
 
-    band = ringsweep.band_for(F_OUT)
-    vctrl_start = band["vctrl"] + PHASE_ERROR * F_OUT**2 / (N * band["kvco"])
-    t_stop = T_STOP_ACQUIRE if acquire else T_STOP
+    code, vctrl_lock, gain = choose_band(env, folder)
+    sweep_cpu = cpu_seconds()
+    # a faster ring gives an early fb, so this start gives a PFD error of about -30 ps
+    vctrl_start = vctrl_lock + PHASE_ERROR * F_OUT ** 2 / (N * gain)
 
-    compile_logic(folder, None if acquire else band["code"])
+    step_edge, window_edge, t_stop = timeline()
+    if acquire:
+        t_stop, cap = T_STOP_ACQUIRE, ACQUIRE_CAP
+    else:
+        cap = settle_cap
+    compile_logic(folder, None if acquire else code)
     path = folder / "loop.sp"
-    path.write_text(deck(env, vctrl_start, acquire, t_stop))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    path.write_text(loop_deck(env, vctrl_start, acquire, t_stop, cap, edge_time(window_edge)))
     log = spice.run(path, folder, tstop=None if acquire else t_stop)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    loop_cpu = cpu_seconds() - sweep_cpu
+    reached = spice.end_time(log, folder / "loop.log")
 
-    result = figures(folder, env["vdd"], t_stop)
+    result = figures(folder, env["vdd"], None if acquire else T_STEP)
     if acquire:
         for line in log.splitlines():
             if line.startswith("mdll_ctrl:"):
                 print("acquire: " + line.split(":", 1)[1].strip())
         locked_at = measure.lock_time(result["out"], result["ref"], result["fb"], N)
         print("acquire: lock within 5 ps " + (f"from {locked_at * 1e9:.1f} ns" if locked_at else "not reached"))
-    print(f"band: code {band['code']} centres {F_OUT/1e9:.1f} GHz at vctrl {band['vctrl']:.3f} V, "
-          f"oscillator gain {band['kvco']/1e6:.0f} MHz/V")
+    else:
+        enabled, errors = start_errors(result, env["vdd"])
+        print(f"start: code {code}, preset released, vctrl {vctrl_start:.3f} V, pump enabled at {enabled * 1e9:.1f} ns, "
+              f"PFD errors to its first cycle " + " ".join(f"{e * 1e12:+.1f}" for e in errors) + " ps")
+        print(f"step: {STEP * 1e12:.0f} ps late from {T_STEP * 1e9:.0f} ns, step cycle {result['step_error'] * 1e12:+.2f} ps, "
+              f"first {SAMPLES} loop-driven samples " + " ".join(f"{e * 1e12:+.3f}" for e in result["samples"]) + " ps")
+        if result["after_step"] < AFTER_STEP:
+            raise spice.SimulationError(f"only {result['after_step']} cycles between the step cycle and the window")
+        per_period, per_edge, longest = resolution(result["wave"]["time"], result["wave"], env["vdd"],
+                                                   result["window"][0], result["window"][-1])
+        print(f"steps: trap, cap {cap * 1e12:.2f} ps while settling; in the window at least {per_period} points an "
+              f"output period and {per_edge} on each 10 to 90 % PFD input edge, longest step {longest * 1e12:.3f} ps")
+        if per_period < WINDOW_POINTS:
+            raise spice.SimulationError(f"{per_period} points in an output period of the window, {WINDOW_POINTS} needed")
+
+    print(("window: " if acquire else f"window: {result['after_step']} cycles after the step cycle, ") + "PFD errors "
+          + " ".join(f"{e * 1e12:+.2f}" for e in result["errors"])
+          + f" ps, drift {result['drift'] * 1e12:+.3f} ps a cycle, vctrl {result['vctrl']:.4f} V")
+    print(f"cpu: {sweep_cpu:.0f} s for the ring sweeps, {loop_cpu:.0f} s for {reached * 1e9:.0f} ns of the loop")
+
+    print(f"locked = {result['locked']}")
     if not acquire:
-        print(f"start: vctrl {vctrl_start:.3f} V")
-    reached = spice.end_time(log, folder / "loop.log")
-    print(f"cpu: {cpu:.0f} s for {reached*1e9:.0f} ns")
-    for name in ("locked", "spe_ps", "spur_dbc", "power_mw"):
-        print(f"{name} = {result[name]:.4g}")
+        print(f"g_step = {result['g']:.4f}")
+    if result["locked"]:
+        print(f"vctrl_v = {result['vctrl']:.4f}")
+        for name in ("spe_ps", "spur_dbc", "power_mw"):
+            print(f"{name} = {result[name]:.4g}")
 
 
 if __name__ == "__main__":

@@ -20,7 +20,7 @@ N = 16
 
 
 def lock_transient(folder, vdd, target):
-    wave = measure.read_wrdata(folder / "loop.txt", ["out", "ref", "fb", "vctrl", "idd"])
+    wave = measure.read_wrdata(folder / "loop.txt", ["out", "ref", "fb", "vctrl", "idd", "cp_en"])
     t = wave["time"]
     ref = measure.crossings(t, wave["ref"], vdd / 2, "rise")
     fb = measure.crossings(t, wave["fb"], vdd / 2, "rise")
