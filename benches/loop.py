@@ -106,7 +106,9 @@ def loop_deck(env, vctrl_start, acquire, t_stop, cap, t_window):
                  "Ctimer timer 0 1p\nRtimer timer 0 1g\n")
         stop = "stop when v(timer) > 1\n"
     else:
-        extra = f".ic v(xmdll.vctrl)={vctrl_start:.5f}\n" + pacer(t_window - PACER_LEAD, T_OUT / WINDOW_POINTS)
+        extra = f".ic v(xmdll.vctrl)={vctrl_start:.5f}\n"
+        if cap > 1.001 * T_OUT / WINDOW_POINTS:
+            extra += pacer(t_window - PACER_LEAD, T_OUT / WINDOW_POINTS)
         stop = ""
     return f"""mdll closed loop at 4.0 GHz
 {includes(env)}.include {root}/spice/ctrl.spice
