@@ -382,7 +382,8 @@ def main():
 
     print(("window: " if acquire else f"window: {result['after_step']} cycles after the step cycle, ") + "PFD errors "
           + " ".join(f"{e * 1e12:+.2f}" for e in result["errors"])
-          + f" ps, drift {result['drift'] * 1e12:+.3f} ps a cycle, vctrl {result['vctrl']:.4f} V")
+          + f" ps, mean {np.mean(result['errors']) * 1e12:+.2f} ps, drift {result['drift'] * 1e12:+.3f} ps a cycle, "
+          f"vctrl {result['vctrl']:.4f} V")
     print(f"cpu: {sweep_cpu:.0f} s for the ring sweeps, {loop_cpu:.0f} s for {reached * 1e9:.0f} ns of the loop")
 
     print(f"locked = {result['locked']}")
