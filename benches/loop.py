@@ -240,16 +240,14 @@ def choose_band(env, folder):
         points += [(neighbour, ringsweep.VCTRL_MID) for neighbour in (code - 1, code + 1)]
         return live_sweep(env, folder, [point for point in points if 0 <= point[0] <= 255])
 
+    # one point first, because the live reference moves the ring by several bands
+    probe = live_sweep(env, folder, [(code, ringsweep.VCTRL_MID)])[(code, ringsweep.VCTRL_MID)]
+    ratio = probe / f_mid[code]
+    moved = int(np.argmin(np.abs(ratio * f_mid - F_OUT)))
+    print(f"band: with the reference live code {code} runs at {probe / 1e9:.4f} GHz at {ringsweep.VCTRL_MID:.2f} V, "
+          f"{ratio:.4f} of the ring bench, so code {moved} is loaded")
+    code = moved
     frequency = sweep(code)
-    low, high = (frequency[(code, vctrl)] for vctrl in LOCK_WINDOW)
-    if not low <= F_OUT <= high:
-        ratio = frequency[(code, ringsweep.VCTRL_MID)] / f_mid[code]
-        moved = int(np.argmin(np.abs(ratio * f_mid - F_OUT)))
-        print(f"band: with the reference live code {code} spans {low / 1e9:.4f} to {high / 1e9:.4f} GHz over the "
-              f"lock window, {ratio:.4f} of the ring bench, so code {moved} is loaded")
-        if moved != code:
-            code = moved
-            frequency = sweep(code)
 
     for c in sorted({c for c, _ in frequency}):
         levels = sorted(vctrl for cc, vctrl in frequency if cc == c)
