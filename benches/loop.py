@@ -27,8 +27,11 @@ AFTER_STEP = 21
 CYCLES = 10
 SAMPLES = 8
 
-SETTLE_CAP = 5e-12
-WINDOW_POINTS = 200
+# One cap holds for the whole run, because trap's step moves the ring's frequency
+# (4.0002, 4.0085 and 4.0117 GHz at caps of 5, 2.5 and 1.25 ps, tt) and a finer step
+# for the window alone kicked the settled loop by 19 ps. A 2.5 ps cap gives 100 points
+# an output period, and its figures are checked against a run at 1.25 ps.
+STEP_CAP = 2.5e-12
 ACQUIRE_CAP = 2e-12
 T_STOP_ACQUIRE = 1600e-9
 
@@ -36,23 +39,11 @@ LOCK_WINDOW = (0.30, 0.50)
 SWEEP_VCTRL = (0.40, 0.30, 0.50)
 SWEEP_SETTLE = T_REF / 2
 
-# ngspice keeps one step cap for a whole transient, so a quadrature pair of sines on
-# isolated capacitors paces trap in the window. At 52 GHz they gave steps of about 1 ps
-# in this deck, and the bench checks the points an output period that they give.
-PACER_FACTOR = 0.065
-PACER_LEAD = 0.5e-9
-
-
-def edge_time(k):
-    return T_FIRST + k * T_REF
-
-
-def timeline():
-    """Reference edges of the step cycle and of the window, and the stop time."""
+def stop_time():
+    """End of the loop case, a quarter period after the window's last reference edge."""
     step_edge = math.ceil((T_STEP - T_FIRST) / T_REF + 1e-9)
-    window_edge = step_edge + AFTER_STEP
-    last_edge = window_edge + CYCLES
-    return step_edge, window_edge, spice.on_grid(edge_time(last_edge) + STEP + T_REF / 4)
+    last_edge = step_edge + AFTER_STEP + CYCLES
+    return spice.on_grid(T_FIRST + last_edge * T_REF + STEP + T_REF / 4)
 
 
 def compile_logic(folder, preset_code):
@@ -90,14 +81,7 @@ def includes(env):
     return f".include {env['header']}\n.include {env['netlist']}\n.include {spice.ROOT}/build/netlists/kitcells.spice\n"
 
 
-def pacer(t_from, cap):
-    frequency = PACER_FACTOR / cap
-    return (f"* step pacer for the window\n"
-            f"Vpace0 pace0 0 sin(0 0.5 {frequency:.4e} {t_from:.4e} 0 0)\nCpace0 pace0 0 1p\n"
-            f"Vpace1 pace1 0 sin(0 0.5 {frequency:.4e} {t_from:.4e} 0 90)\nCpace1 pace1 0 1p\n")
-
-
-def loop_deck(env, vctrl_start, acquire, t_stop, cap, t_window):
+def loop_deck(env, vctrl_start, acquire, t_stop, cap):
     root = spice.ROOT
     step = 0.0 if acquire else STEP
     if acquire:
@@ -107,8 +91,6 @@ def loop_deck(env, vctrl_start, acquire, t_stop, cap, t_window):
         stop = "stop when v(timer) > 1\n"
     else:
         extra = f".ic v(xmdll.vctrl)={vctrl_start:.5f}\n"
-        if cap > 1.001 * T_OUT / WINDOW_POINTS:
-            extra += pacer(t_window - PACER_LEAD, T_OUT / WINDOW_POINTS)
         stop = ""
     return f"""mdll closed loop at 4.0 GHz
 {includes(env)}.include {root}/spice/ctrl.spice
@@ -188,7 +170,7 @@ Vctrl xmdll.vctrl vss pwl({pwl([vctrl for _, vctrl in points])})
 
 .control
 set num_threads=1
-tran 1p {t_stop:.4e} 0 {SETTLE_CAP:.4e}
+tran 1p {t_stop:.4e} 0 {STEP_CAP:.4e}
 let tend = time[length(time)-1]
 echo tran_end $&tend
 wrdata sweep_live.txt v(clk_out)
@@ -335,7 +317,7 @@ def cpu_seconds():
 def main():
     env = spice.corner_environment()
     acquire = float(os.environ.get("SIGNOFF_ACQUIRE", "0")) > 0
-    settle_cap = float(os.environ.get("SIGNOFF_SETTLE_CAP_PS", SETTLE_CAP * 1e12)) * 1e-12
+    step_cap = float(os.environ.get("SIGNOFF_STEP_CAP_PS", STEP_CAP * 1e12)) * 1e-12
     folder = env["dir"]
     spice.write_spiceinit(folder)
 
@@ -344,14 +326,14 @@ def main():
     # a faster ring gives an early fb, so this start gives a PFD error of about -30 ps
     vctrl_start = vctrl_lock + PHASE_ERROR * F_OUT ** 2 / (N * gain)
 
-    step_edge, window_edge, t_stop = timeline()
+    t_stop = stop_time()
     if acquire:
         t_stop, cap = T_STOP_ACQUIRE, ACQUIRE_CAP
     else:
-        cap = settle_cap
+        cap = step_cap
     compile_logic(folder, None if acquire else code)
     path = folder / "loop.sp"
-    path.write_text(loop_deck(env, vctrl_start, acquire, t_stop, cap, edge_time(window_edge)))
+    path.write_text(loop_deck(env, vctrl_start, acquire, t_stop, cap))
     log = spice.run(path, folder, tstop=None if acquire else t_stop)
     loop_cpu = cpu_seconds() - sweep_cpu
     reached = spice.end_time(log, folder / "loop.log")
@@ -373,10 +355,10 @@ def main():
             raise spice.SimulationError(f"only {result['after_step']} cycles between the step cycle and the window")
         per_period, per_edge, longest = resolution(result["wave"]["time"], result["wave"], env["vdd"],
                                                    result["window"][0], result["window"][-1])
-        print(f"steps: trap, cap {cap * 1e12:.2f} ps while settling; in the window at least {per_period} points an "
-              f"output period and {per_edge} on each 10 to 90 % PFD input edge, longest step {longest * 1e12:.3f} ps")
-        if per_period < WINDOW_POINTS:
-            raise spice.SimulationError(f"{per_period} points in an output period of the window, {WINDOW_POINTS} needed")
+        print(f"steps: trap, cap {cap * 1e12:.2f} ps, in the window at least {per_period} points an output period "
+              f"and {per_edge} on each 10 to 90 % PFD input edge, longest step {longest * 1e12:.3f} ps")
+        if per_period < 0.95 * T_OUT / cap:
+            raise spice.SimulationError(f"{per_period} points in an output period of the window at a {cap * 1e12:.2f} ps cap")
 
     print(("window: " if acquire else f"window: {result['after_step']} cycles after the step cycle, ") + "PFD errors "
           + " ".join(f"{e * 1e12:+.2f}" for e in result["errors"])
