@@ -121,7 +121,7 @@ wrdata loop.txt v(clk_out) v(xmdll.rpfd) v(xmdll.fb) v(xmdll.vctrl) i(vdd) v(xmd
 """
 
 
-def sweep_deck(env, points, t_stop):
+def sweep_deck(env, points, t_stop, cap):
     """The whole top level with the logic replaced by static levels, the
     divider and PFD held in reset and vctrl from a source, so the ring runs
     free with the reference live, stepping through (code, vctrl) points."""
@@ -170,7 +170,7 @@ Vctrl xmdll.vctrl vss pwl({pwl([vctrl for _, vctrl in points])})
 
 .control
 set num_threads=1
-tran 1p {t_stop:.4e} 0 {STEP_CAP:.4e}
+tran 1p {t_stop:.4e} 0 {cap:.4e}
 let tend = time[length(time)-1]
 echo tran_end $&tend
 wrdata sweep_live.txt v(clk_out)
@@ -185,12 +185,12 @@ def sweep_windows(count):
     return [first + k * (T_REF + SWEEP_SETTLE) for k in range(count)]
 
 
-def live_sweep(env, folder, points):
+def live_sweep(env, folder, points, cap):
     """Ring frequency with the reference live at each (code, vctrl) point."""
     starts = sweep_windows(len(points))
     t_stop = spice.on_grid(starts[-1] + T_REF + 0.2e-9)
     path = folder / "sweep_live.sp"
-    path.write_text(sweep_deck(env, points, t_stop))
+    path.write_text(sweep_deck(env, points, t_stop, cap))
     spice.run(path, folder, tstop=t_stop)
     wave = measure.read_wrdata(folder / "sweep_live.txt", ["out"])
     edges = measure.crossings(wave["time"], wave["out"], env["vdd"] / 2, "rise")
@@ -208,7 +208,7 @@ def lock_point(frequency, code):
     return float(levels[segment] + (F_OUT - f[segment]) / gain), float(gain)
 
 
-def choose_band(env, folder):
+def choose_band(env, folder, cap):
     """The code to load, from the ring bench's bands corrected by a sweep with the reference live."""
     ringsweep.prepare()
     currents, table = ringsweep.bands()
@@ -220,10 +220,10 @@ def choose_band(env, folder):
     def sweep(code):
         points = [(code, vctrl) for vctrl in SWEEP_VCTRL]
         points += [(neighbour, ringsweep.VCTRL_MID) for neighbour in (code - 1, code + 1)]
-        return live_sweep(env, folder, [point for point in points if 0 <= point[0] <= 255])
+        return live_sweep(env, folder, [point for point in points if 0 <= point[0] <= 255], cap)
 
     # one point first, because the live reference moves the ring by several bands
-    probe = live_sweep(env, folder, [(code, ringsweep.VCTRL_MID)])[(code, ringsweep.VCTRL_MID)]
+    probe = live_sweep(env, folder, [(code, ringsweep.VCTRL_MID)], cap)[(code, ringsweep.VCTRL_MID)]
     ratio = probe / f_mid[code]
     moved = int(np.argmin(np.abs(ratio * f_mid - F_OUT)))
     print(f"band: with the reference live code {code} runs at {probe / 1e9:.4f} GHz at {ringsweep.VCTRL_MID:.2f} V, "
@@ -299,15 +299,14 @@ def figures(folder, vdd, t_step):
     return result
 
 
-def start_errors(result, vdd):
-    """PFD errors from the first compared cycle to the first cycle that the pump acts on."""
+def start_error(result, vdd):
+    """Time the pump is enabled and the first PFD error that it acts on."""
     wave = result["wave"]
     enabled = measure.crossings(wave["time"], wave["cp_en"], vdd / 2, "rise")
     if enabled.size == 0:
         raise spice.SimulationError("the pump is never enabled")
-    ref = result["ref"]
-    compared = ref[(ref > result["fb"][0] - T_REF / 2) & (ref <= enabled[0] + T_REF)]
-    return enabled[0], measure.pfd_errors(compared, result["fb"])
+    first = result["ref"][result["ref"] > enabled[0]][:1]
+    return float(enabled[0]), float(measure.pfd_errors(first, result["fb"])[0])
 
 
 def cpu_seconds():
@@ -321,16 +320,12 @@ def main():
     folder = env["dir"]
     spice.write_spiceinit(folder)
 
-    code, vctrl_lock, gain = choose_band(env, folder)
+    t_stop, cap = (T_STOP_ACQUIRE, ACQUIRE_CAP) if acquire else (stop_time(), step_cap)
+    code, vctrl_lock, gain = choose_band(env, folder, cap)
     sweep_cpu = cpu_seconds()
     # a faster ring gives an early fb, so this start gives a PFD error of about -30 ps
     vctrl_start = vctrl_lock + PHASE_ERROR * F_OUT ** 2 / (N * gain)
 
-    t_stop = stop_time()
-    if acquire:
-        t_stop, cap = T_STOP_ACQUIRE, ACQUIRE_CAP
-    else:
-        cap = step_cap
     compile_logic(folder, None if acquire else code)
     path = folder / "loop.sp"
     path.write_text(loop_deck(env, vctrl_start, acquire, t_stop, cap))
@@ -346,11 +341,12 @@ def main():
         locked_at = measure.lock_time(result["out"], result["ref"], result["fb"], N)
         print("acquire: lock within 5 ps " + (f"from {locked_at * 1e9:.1f} ns" if locked_at else "not reached"))
     else:
-        enabled, errors = start_errors(result, env["vdd"])
+        enabled, error = start_error(result, env["vdd"])
         print(f"start: code {code}, preset released, vctrl {vctrl_start:.3f} V, pump enabled at {enabled * 1e9:.1f} ns, "
-              f"PFD errors to its first cycle " + " ".join(f"{e * 1e12:+.1f}" for e in errors) + " ps")
+              f"first PFD error {error * 1e12:+.1f} ps")
         print(f"step: {STEP * 1e12:.0f} ps late from {T_STEP * 1e9:.0f} ns, step cycle {result['step_error'] * 1e12:+.2f} ps, "
-              f"first {SAMPLES} loop-driven samples " + " ".join(f"{e * 1e12:+.3f}" for e in result["samples"]) + " ps")
+              f"first {SAMPLES} loop-driven samples " + " ".join(f"{e * 1e12:+.3f}" for e in result["samples"])
+              + f" ps, the first {result['samples'][0] / STEP:.3f} of the step")
         if result["after_step"] < AFTER_STEP:
             raise spice.SimulationError(f"only {result['after_step']} cycles between the step cycle and the window")
         per_period, per_edge, longest = resolution(result["wave"]["time"], result["wave"], env["vdd"],
