@@ -15,7 +15,6 @@ N = 16
 F_REF = 250e6
 T_REF = 1 / F_REF
 F_OUT = N * F_REF
-T_OUT = 1 / F_OUT
 T_FIRST = 1e-9
 EDGE = 50e-12
 R_SOURCE = 500
@@ -38,6 +37,7 @@ T_STOP_ACQUIRE = 1600e-9
 LOCK_WINDOW = (0.30, 0.50)
 SWEEP_VCTRL = (0.40, 0.30, 0.50)
 SWEEP_SETTLE = T_REF / 2
+
 
 def stop_time():
     """End of the loop case, a quarter period after the window's last reference edge."""
@@ -325,7 +325,7 @@ def main():
     t_stop, cap = (T_STOP_ACQUIRE, ACQUIRE_CAP) if acquire else (stop_time(), step_cap)
     code, vctrl_lock, gain = choose_band(env, folder, cap)
     sweep_cpu = cpu_seconds()
-    # a faster ring gives an early fb, so this start gives a PFD error of about -30 ps
+    # a faster ring gives an early fb, so this start aims at a PFD error of -30 ps
     vctrl_start = vctrl_lock + PHASE_ERROR * F_OUT ** 2 / (N * gain)
 
     compile_logic(folder, None if acquire else code)
