@@ -61,8 +61,8 @@ def compile_logic(folder, preset_code):
         top.write_text(f"""`timescale 1ps/1ps
 
 module loop_cosim (
-  input  logic [0:3]  in,
-  output logic [0:12] out
+  input  logic [0:4]  in,
+  output logic [0:13] out
 );
 
   mdll_ctrl_cosim #(.PresetLoad(1'b1), .PresetCode(8'd{preset_code})) cosim (.in, .out);
@@ -141,7 +141,7 @@ def sweep_deck(env, points, t_stop, cap):
     return f"""ring with the reference live at codes and vctrl levels around 4.0 GHz
 {includes(env)}.include {spice.ROOT}/spice/mdll.spice
 
-.subckt ctrl clk rst_n sub bypass b0 b1 b2 b3 b4 b5 b6 b7 cp_en preset inj_en cmp_clr div_rst rst_b vdd vss
+.subckt ctrl clk rst_n sub bypass div_clr b0 b1 b2 b3 b4 b5 b6 b7 cp_en preset inj_en cmp_clr pfd_rst rst_b vdd vss
 {bits}Vncp_en ncp_en vss {{vdd}}
 Xcp_en vss vdd ncp_en cp_en INVx1_ASAP7_75t_R
 Vnpreset npreset vss {{vdd}}
@@ -150,6 +150,8 @@ Vninj_en ninj_en vss pwl(0 {{vdd}} 50p {{vdd}} 80p 0)
 Xinj_en vss vdd ninj_en inj_en INVx1_ASAP7_75t_R
 Vncmp_clr ncmp_clr vss 0
 Xcmp_clr vss vdd ncmp_clr cmp_clr INVx1_ASAP7_75t_R
+Vnpfd_rst npfd_rst vss 0
+Xpfd_rst vss vdd npfd_rst pfd_rst INVx1_ASAP7_75t_R
 Vndiv_rst ndiv_rst vss 0
 Xdiv_rst vss vdd ndiv_rst div_rst INVx1_ASAP7_75t_R
 Xrst_b vss vdd div_rst rst_b INVx1_ASAP7_75t_R
