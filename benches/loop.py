@@ -7,9 +7,13 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+# this file's own folder holds benches/model.py, which would shadow the model package
+sys.path[:] = [str(ROOT)] + [entry for entry in sys.path if Path(entry or ".").resolve() != ROOT / "benches"]
 
 from mdll import measure, ringsweep, spice  # noqa: E402
+from model.fit import fit_step  # noqa: E402
+from model.loop import phase_step_samples  # noqa: E402
 
 N = 16
 F_REF = 250e6
@@ -371,6 +375,21 @@ def main():
         print(f"vctrl_v = {result['vctrl']:.4f}")
         for name in ("spe_ps", "spur_dbc", "power_mw"):
             print(f"{name} = {result[name]:.4g}")
+    if not acquire and result["locked"]:
+        model_step(env, folder, code, result)
+
+
+def model_step(env, folder, code, result):
+    """The model fitted at the settled code and vctrl, against the transistors on the 40 ps step."""
+    try:
+        params, cpu = fit_step(env, folder / "model_step", code, result["vctrl"], n=N)
+        samples = phase_step_samples(params, step_ps=STEP * 1e12, count=SAMPLES, n=N)
+    except Exception as error:  # the loop's own rows stand, the agreement row is left without a figure
+        print(f"model step: no figure, the fit failed: {error}", file=sys.stderr)
+        return
+    print(f"model step: fit {cpu:.0f} s, samples " + " ".join(f"{s:+.3f}" for s in samples) + " ps")
+    transistor = [e * 1e12 for e in result["samples"]]
+    print(f"step_error_pct = {measure.step_error_pct(samples, transistor):.4g}")
 
 
 if __name__ == "__main__":
