@@ -10,9 +10,12 @@ from mdll import measure, spice  # noqa: E402
 
 F_REF = 250e6
 T_REF = 1 / F_REF
-RATIOS = (8, 12, 16)
 WINDOWS = 3
 RESET_END = 0.5e-9
+
+# ratio, ring rate and rst_b release: the three ratios at their nominal rates, then the top of the
+# band search at N = 16 with rst_b let go off the reference grid
+CASES = ((8, 2.0e9, RESET_END), (12, 3.0e9, RESET_END), (16, 4.0e9, RESET_END), (16, 4.6e9, 1.3e-9))
 R_SOURCE = 500
 MAX_STEP = 2e-12
 
@@ -57,9 +60,9 @@ def word(ratio):
     return [(ratio >> bit) & 1 for bit in range(5)]
 
 
-def deck(env, ratio, t_stop):
+def deck(env, ratio, t_stop, rate=None, reset_end=RESET_END, name=None):
     vdd = env["vdd"]
-    period = T_REF / ratio
+    period = 1 / rate if rate else T_REF / ratio
     first = RESET_END + 0.2e-9
     ph1 = phase_pwl(vdd, period, first, PH1, t_stop)
     ph3 = phase_pwl(vdd, period, first, PH5[6:] + PH5[:6], t_stop)
@@ -69,7 +72,8 @@ def deck(env, ratio, t_stop):
     refd_rise = (first + (1 - STAGE) * period - T_REF / 2) % T_REF
     refd = clock_pwl(vdd, T_REF, refd_rise, REFD_RAMP * period, t_stop)
     bits = "\n".join(f"Vn{bit} n{bit} vss {{{level}*vdd}}" for bit, level in enumerate(word(ratio)))
-    return f"""divider at N = {ratio}, clocked at {ratio * F_REF / 1e9:.1f} GHz
+    name = name or f"div{ratio}"
+    return f"""divider at N = {ratio}, clocked at {1e-9 / period:.1f} GHz
 .include {env['header']}
 .include {env['netlist']}
 
@@ -78,7 +82,7 @@ def deck(env, ratio, t_stop):
 
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
-Vrst rst_b vss pwl(0 0 {RESET_END * 1e12:.0f}p 0 {RESET_END * 1e12 + 50:.0f}p {{vdd}})
+Vrst rst_b vss pwl(0 0 {reset_end * 1e12:.0f}p 0 {reset_end * 1e12 + 50:.0f}p {{vdd}})
 {bits}
 
 * ring phases and the reference replica through the source impedance of a ring stage
@@ -115,7 +119,7 @@ option method=trap
 tran {MAX_STEP:.0e} {t_stop * 1e12:.0f}p 0 {MAX_STEP:.0e}
 let tend = time[length(time)-1]
 echo tran_end $&tend
-wrdata div{ratio}.txt v(ph1) v(ph5) v(sel) v(sel_b) v(fb) v(clr)
+wrdata {name}.txt v(ph1) v(ph5) v(sel) v(sel_b) v(fb) v(clr)
 .endc
 .end
 """
@@ -188,14 +192,15 @@ def main():
 
     errors, open_margin, close_margin = 0, np.inf, np.inf
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    for ratio in RATIOS:
-        t_stop = spice.on_grid(RESET_END + 0.6e-9 + WINDOWS * T_REF)
-        path = folder / f"div{ratio}.sp"
-        path.write_text(deck(env, ratio, t_stop))
+    for ratio, rate, reset_end in CASES:
+        name = f"div{ratio}_{rate / 1e8:.0f}"
+        t_stop = spice.on_grid(reset_end + 0.6e-9 + WINDOWS * ratio / rate)
+        path = folder / f"{name}.sp"
+        path.write_text(deck(env, ratio, t_stop, rate, reset_end, name))
         spice.run(path, folder, tstop=t_stop)
-        wave = measure.read_wrdata(folder / f"div{ratio}.txt", ["ph1", "ph5", "sel", "sel_b", "fb", "clr"])
+        wave = measure.read_wrdata(folder / f"{name}.txt", ["ph1", "ph5", "sel", "sel_b", "fb", "clr"])
         result = windows(wave["time"], wave, level, ratio)
-        print(f"ratio {ratio}: {result['windows']} sel windows, ph1 rises between injected edges "
+        print(f"ratio {ratio} at {rate / 1e9:.1f} GHz: {result['windows']} sel windows, ph1 rises between injected edges "
               f"{[int(c) for c in result['counts']]}, errors {result['errors']}, sel_b low {result['open_margin'] * 1e12:.1f} ps "
               f"before ph5 falls, sel closes {result['close_margin'] * 1e12:.1f} ps inside its limits",
               file=sys.stderr)
@@ -203,7 +208,7 @@ def main():
         open_margin = min(open_margin, result["open_margin"])
         close_margin = min(close_margin, result["close_margin"])
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    print(f"cpu: {cpu:.0f} s for the ratios {', '.join(str(r) for r in RATIOS)}", file=sys.stderr)
+    print(f"cpu: {cpu:.0f} s for {len(CASES)} cases", file=sys.stderr)
 
     print(f"count_errors = {errors}")
     print(f"sel_open_margin_ps = {open_margin * 1e12:.1f}")

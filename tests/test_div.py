@@ -75,3 +75,21 @@ def test_word_bits():
     assert div.word(16) == [0, 0, 0, 0, 1]
     assert div.word(8) == [0, 0, 0, 1, 0]
     assert div.word(12) == [0, 0, 1, 1, 0]
+
+
+def test_deck_at_another_rate_and_release():
+    env = {"vdd": VDD, "header": "h.spice", "netlist": "n.spice"}
+    text = div.deck(env, 16, 5e-9, 4.6e9, 1.3e-9, "fast")
+    assert text.startswith("divider at N = 16, clocked at 4.6 GHz")
+    assert "Vrst rst_b vss pwl(0 0 1300p 0 1350p {vdd})" in text
+    assert "wrdata fast.txt" in text
+    ph1 = next(line for line in text.splitlines() if line.startswith("Vph1 "))
+    times = [float(word[:-1]) for word in ph1[len("Vph1 ph1_src vss pwl("):-1].split()[0::2]]
+    assert times[1] == 700
+    assert times[33] - times[1] == pytest.approx(217, abs=1)
+
+
+def test_every_case_has_enough_windows():
+    for ratio, rate, reset_end in div.CASES:
+        assert 8 <= ratio <= 16 and 2.0e9 <= rate <= 4.6e9
+        assert div.RESET_END <= reset_end < div.RESET_END + 0.2e-9 + ratio / rate
