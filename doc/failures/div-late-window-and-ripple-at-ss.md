@@ -1,6 +1,6 @@
 # div: late-ring windows and the count ripple stopped the divider at ss
 
-Two faults together gave the ten wrong-sign cycles of the PFD sign bench at ss (125 C) and the missing sel in the model bench's in-situ run at ss.
+Two faults together gave the ten wrong-sign cycles of the PFD sign bench at ss (125 C), and the first of them also explains the missing sel in the model bench's in-situ run at ss, which was not rerun.
 
 ## Count ripple longer than a ring cycle
 
@@ -17,6 +17,10 @@ A version that held sel open until ph5 fell was tried first and was worse. The s
 Two series nmos that pulled br low when ph1 rose inside the window (gates ph1 and sel_a) gave one window a cycle in that deck, but they also conducted at the low level of ph1, which never reaches vss. In the divider bench at ss they closed every N = 8 window 43 ps after it opened, before the injected edge, and were removed.
 
 A 2-fin pmos (Nwinar, gate sel_x) now pulls ur high while sel_a is high, so ar rises in any ck low of the window without waiting for the load to pass through the counter and the compare. ar still rises only while ck is low, so the normal window cannot close itself before the injected edge. In the same deck at ss the late window now opens three times in 430 ps instead of every 130 ps for 1.4 ns, and armed_b rises at 11.10 ns. The late window is therefore shortened but not removed, and the PFD sign bench at ss is the run that judges it.
+
+## What is left
+
+With both changes the PFD sign bench (schematic) gives 1 wrong cycle at ss and 0 at tt. The late windows at ss leave UP high until the next fb edge, so in the cycle where the ring first runs ahead (rpfd at 38.13 ns) UP from the earlier cycle still fills the first half of the judged period, and the net is 1946 ps of UP against an fb lead of 81 ps. UP is not cleared after a late window at ss although clr follows every window. clr was not recorded in that run, so whether the pulse is missing after a 50 ps window or does not reset the PFD is not known yet.
 
 ## Coverage
 
