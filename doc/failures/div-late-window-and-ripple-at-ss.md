@@ -1,10 +1,10 @@
 # div: late-ring windows and the count ripple stopped the divider at ss
 
-Two faults together gave the ten wrong-sign cycles of the PFD sign bench at ss (125 C), and the first of them also explains the missing sel in the model bench's in-situ run at ss, which was not rerun.
+Two faults together gave the ten wrong-sign cycles of the PFD sign bench at ss (125 C), and the first of them is the likely cause of the missing sel in the model bench's in-situ run at ss, which was not rerun (its rings run at about 4.0 GHz or faster, where the ripple did not fit).
 
 ## Count ripple longer than a ring cycle
 
-The arming state for N = 16 is 1111, reached from 0000, so the carry ripples through all four TSPC stages before the compare can fall. In a deck of the PFD sign bench with the divider's internal nodes saved (schematic, ss, codes 137 then 255 at 0.40 V), the fast band ran at 221 ps a cycle. There q0 rose 51 ps after the ck edge, each later stage took 62 to 66 ps, and ar fell 276 ps after the ck edge, 60 ps after the next ck edge had already sampled it. armed_b never fell, so sel never opened after the step, the PFD held UP and every judged cycle was wrong. On the slow band (288 ps a cycle) ar fell only 3 ps after the sampling edge, so the divider worked there by a narrow margin. The in-situ run of the model bench at ss runs the ring at about 4.0 GHz or faster, where the same ripple does not fit.
+The arming state for N = 16 is 1111, reached from 0000, so the carry ripples through all four TSPC stages before the compare can fall. In a deck of the PFD sign bench with the divider's internal nodes saved (schematic, ss, codes 137 then 255 at 0.40 V), the fast band ran at 221 ps a cycle. There q0 rose 51 ps after the ck edge, each later stage took 62 to 66 ps, and ar fell 276 ps after the ck edge, 60 ps after the next ck edge had already sampled it. armed_b never fell, so sel never opened after the step, the PFD held UP and every judged cycle was wrong. On the slow band (288 ps a cycle) ar fell only 3 ps after the sampling edge, so the divider worked there by a narrow margin.
 
 The two data devices of the dynamic stage and the output pull-up of every counter stage (N0n2 to N3p4) and the four devices of the compare stack (Nrtn0 to Nrtn3) now have 2 fins. In the divider bench at ss with N = 16 at 4.6 GHz, ar falls 168 ps after the ck edge and 48 ps before the next one. The wider output pull-ups leak more into a floating low q, but the N = 8 case at 2.0 GHz, whose counter nodes float longest, still counts at ss.
 
