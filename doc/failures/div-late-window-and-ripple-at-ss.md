@@ -20,8 +20,8 @@ A 2-fin pmos (Nwinar, gate sel_x) now pulls ur high while sel_a is high, so ar r
 
 ## What is left
 
-With both changes the PFD sign bench (schematic) gives 1 wrong cycle at ss and 0 at tt. The late windows at ss leave UP high until the next fb edge, so in the cycle where the ring first runs ahead (rpfd at 38.13 ns) UP from the earlier cycle still fills the first half of the judged period, and the net is 1946 ps of UP against an fb lead of 81 ps. UP is not cleared after a late window at ss although clr follows every window. clr was not recorded in that run, so whether the pulse is missing after a 50 ps window or does not reset the PFD is not known yet.
+With both changes the PFD sign bench (schematic) gives 1 wrong cycle at ss and 0 at tt and ff. The late windows at ss leave UP high until the next fb edge, so in the cycle where the ring first runs ahead (rpfd at 38.13 ns) UP from the earlier cycle still fills the first half of the judged period, and the net is 1946 ps of UP against an fb lead of 81 ps. UP is not cleared after a late window at ss although clr follows every window. clr was not recorded in that run, so whether the pulse is missing after a 50 ps window or does not reset the PFD is not known yet.
 
 ## Coverage
 
-The divider bench runs N = 16 with the ring at 4.6 GHz, the top of the band search, and releases rst_b 1.3 ns after the start, while ph1 is low. Before the change that case gave no sel window at ss. The divider bench drives the phases from sources, so it cannot show a window that opens after the reference edge. That case is held by the PFD sign bench at ss.
+The divider bench runs N = 16 with the ring at 4.6 GHz, the top of the band search, and releases rst_b 1.3 ns after the start, while ph1 is low. Before the change that case gave no sel window at ss. The divider bench drives the phases from sources, so it cannot show a window that opens after the reference edge. That case is held by the PFD sign bench at ss. With both changes the divider bench (schematic) gives no count errors at tt, ss and ff, and the loaded skew bench at tt reads −5.98 ps against −5.85 ps before.
