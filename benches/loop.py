@@ -217,7 +217,8 @@ def lock_point(frequency, code):
 def choose_band(env, folder, cap):
     """The code to load, from the ring bench's bands corrected by a sweep with the reference live."""
     ringsweep.prepare()
-    currents, table = ringsweep.bands()
+    dc, table = ringsweep.bands()
+    currents = dc["currents"]
     code = ringsweep.centre_code(currents, table, F_OUT)
     f_mid = ringsweep.frequency_of(table, currents["mid"])
     print(f"band: code {code} centres {F_OUT / 1e9:.1f} GHz with the reference path idle (ring bench), "

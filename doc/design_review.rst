@@ -151,6 +151,37 @@ measurement code, logic, flow, CI and the sign-off run. Findings 10 to 28 are be
      - Severity
      - Fix
      - Covered by
+   * - 10
+     - The tt loop's response to the 40 ps step read −42, +21, +14, +6 ps, so g was about 0.45 against the
+       design's 0.21. The pump's 2-fin bias device against the 20-fin Ndncs was a ×10 mirror commented ×4,
+       which reached 100 µA only through the switch drop, so Icp no longer tracked the ring current.
+     - blocks bandwidth, peaking
+     - ``cp`` mirrors the ring's vbn current through a quarter-size replica of Ndncs and its switch held on,
+       ×4 by fins. The pump bench (schematic, commit 29035bc) gives Icp 99.2, 81.5 and 119.7 µA at 0.40 V at
+       tt, ss and ff, with UP/DN mismatch within 0.4 % over 0.30 to 0.50 V. The V-to-I stays one 1-fin
+       super-low-Vt device, whose gm varies by ±10.4, ±8.8 and ±11.1 % over the window at tt, ss and ff (a
+       low-Vt device varied by 26 to 36 %). The loop gain itself is still open: gm is 55 µS at ss and 142 µS
+       at ff, and the filter capacitor spreads by 1.35 the other way, so no single Cf puts g inside 0.140 to
+       0.317 at every corner. The ``model`` bench prints g at both window ends.
+     - ``model`` bandwidth and peaking at both window ends and every corner, ``loop`` step_error_pct. Both
+       stand in ``signoff/pending``.
+   * - 11
+     - The ring bench tied ref_inj and ref_pfd low, but in the loop the reference's edges changed single ring
+       periods and slowed the ring by 1.4 %, so the tt loop settled at 0.52 V where the bench said 0.41 V.
+     - blocks the lock window and every band figure
+     - The ring bench drives refbuf from the 250 MHz reference through 500 Ω with 50 ps edges, runs the
+       loaded divider at N = 16 with injection, and takes the frequency over the free periods between
+       injected edges. Direct runs at eight codes, the major carries among them, check the sweep within
+       0.5 %. The ``loop`` bench prints its settled vctrl, held by the project's row ``loop_vctrl_window``.
+     - ``ring`` rows at every corner, ``loop_vctrl_window``.
+   * - 12
+     - With sel held on the ring branch the ring's period followed the reference's level (241.2 ps high,
+       241.7 ps low, 251.2 ps in the period of the falling edge, tt). The spur was −26 dBc.
+     - blocks reference spur
+     - The replica stage in front of the mux's reference input is a starved NAND gated by a delayed sel, so
+       refd_inj stays still outside the window. In a scratch run of the ring at 850 µA, tt, the spread of
+       those three periods fell from 2.24 to 0.46 ps.
+     - ``loop`` spur at every corner.
    * - 13
      - Devices carried only l and nfin. The kit's model cards have no junction section, so BSIM-CMG added no
        junction capacitance. A 10-fin drain read 0.113 fF.
@@ -170,6 +201,36 @@ measurement code, logic, flow, CI and the sign-off run. Findings 10 to 28 are be
        lock. The divider's armed_b driver and sel path were widened so sel_b falls before ph5 at ss (before
        that, ss read +9.7 ps).
      - ``skew`` bench at every corner with the row ``path_skew``.
+   * - 15
+     - cp's dummies had drain and source on one net and acqcmp's dummies sat on a rail, so the ff loop had no
+       operating point.
+     - blocks lock at ff
+     - cp's dummies have their source on a private node tied back through 200 Ω, and acqcmp's load dummies
+       are inverters with private outputs. The ff loop deck now reaches its operating point.
+     - ``loop`` at ff.
+   * - 16
+     - Units of 2 fins by 8 in series have σ 7.9 %, so the binary 0x7F to 0x80 carry had σ 1.26 LSB against
+       0.5.
+     - blocks band overlap under mismatch
+     - The top four bits drive 15 thermometer segments of 16 units through static gates drawn in ``dac``. The
+       low four bits stay binary. The worst carry σ is 0.44 LSB, computed from the 7.9 % units.
+     - ``ring`` rows (no step of the wrong sign at any corner). overlap_mc_pct over seeds is not built and
+       stands in ``signoff/pending``.
+   * - 17
+     - The 10.5 kΩ reset delay's spread is that of R·C, 2.03 from ss to ff, which left under 1 ps of margin.
+     - degrades dead zone and the pump's mismatch term
+     - The reset passes an inverter whose pull-down is starved by a device on the ring's vbn, so the delay
+       follows the ring. The rest of the reset loop is widened.
+     - Pump bench (``make pump``, schematic, commit 29035bc): reset width 21.0, 22.8 and 18.2 ps at tt, ss
+       and ff against 15 to 25 ps.
+   * - 18
+     - The ±45 mV comparator window came from single-fin devices, σ about 30 mV, two thirds of T (computed).
+     - blocks lock detection under mismatch
+     - Every threshold-setting device of ``acqcmp`` has at least 8 fins, and its integrating currents come
+       from the ring bias.
+     - Pump bench (commit 29035bc): BYPASS at zero error and the right sign at ±0.5 and ±1 band step at every
+       corner. With T 30 % lower the half-step case gives BYPASS on the SUB side at tt and on both sides at
+       ff, which stands in ``signoff/pending``. T over seeds is not built.
    * - 19
      - n4 was not connected inside div, every deck tied n0 to n3 low, and the div bench instanced 16 of 17
        ports, so only N = 16 was ever run.
@@ -178,6 +239,17 @@ measurement code, logic, flow, CI and the sign-off run. Findings 10 to 28 are be
        themselves. A fifth counter stage was tried and dropped, because its carry rippled through in 340 ps
        at ss against a 250 ps cycle.
      - ``benches/div.py`` at N = 8, 12 and 16 at tt, ss and ff, and ``tests/test_div.py``.
+   * - 20
+     - The logic's preset held vctrl at vmid for six cycles, so the 30 ps start became 39 ps. The window began
+       9 cycles after the step, spe, spur and power printed when not locked, and trap was not set.
+     - wrong figures at low g
+     - The bench loads the code that a sweep with the reference live puts at 4.0 GHz, keeps the preset switch
+       open from reset in its own co-simulation top, and sets vctrl by initial condition. The step is at 60
+       ns, 21 cycles before the ten-cycle window. The ten window errors, their drift, the settled vctrl, the
+       fitted g of the step and its first eight samples are printed, and spe, spur and power only when
+       locked. Trap runs with one 2.5 ps cap, because changing the cap mid-run moved the ring's frequency and
+       kicked the settled loop. At tt a 1.25 ps cap agreed within 0.015 ps (spe) and 0.03 dB (spur).
+     - ``loop`` at every corner. The CPU time is about 28 minutes a corner, over the 15-minute aim.
    * - 21
      - ``pfdsign`` counted only cycles with a net below zero, judged 6 of 10 cycles, and its windows
        straddled two pulses, so a dead PFD passed.
@@ -223,3 +295,18 @@ measurement code, logic, flow, CI and the sign-off run. Findings 10 to 28 are be
      - ``benches/flow.sh`` prints each Liberty corner's setup and hold slack under its name from one STA
        session per corner with the 5 % derate, and fails on a missing, garbled or infinite figure.
      - ``flow`` bench and ``tests/test_flow_figures.py``.
+   * - 27
+     - band_overlap, centre_code, the DC superposition and the runner's failure paths had no tests, and a
+       non-monotonic DAC step was skipped with a note.
+     - a wrong band figure passes
+     - Known-answer tests in ``tests/test_ringsweep.py`` and ``tests/test_spice.py``. A DAC step of the wrong
+       sign gives a negative overlap, a miss of the row.
+     - ``make test``.
+   * - 28
+     - The ss loop printed locked 1 and spe −12.68 ps while its window errors ran from +28.0 ps and still
+       fell 0.3 to 0.5 ps a cycle. The test bounded only the move between cycles.
+     - a met row that is false
+     - locked needs 16 periods a cycle, every window error within 5 ps, and a least-squares drift under 0.3
+       ps a cycle.
+     - ``tests/test_measure.py``: the ss sequence gives 0, the same sequence moved inside ±5 ps gives 0,
+       settled loops at 1.2 and ±4.9 ps give 1 and at ±6 ps give 0. ``loop`` lock at every corner.
