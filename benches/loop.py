@@ -221,7 +221,7 @@ def choose_band(env, folder, cap):
     currents = dc["currents"]
     code = ringsweep.centre_code(currents, table, F_OUT)
     f_mid = ringsweep.frequency_of(table, currents["mid"])
-    print(f"band: code {code} centres {F_OUT / 1e9:.1f} GHz with the reference path idle (ring bench), "
+    print(f"band: code {code} centres {F_OUT / 1e9:.1f} GHz in the ring bench, "
           f"{f_mid[code] / 1e9:.4f} GHz at {ringsweep.VCTRL_MID:.2f} V")
 
     def sweep(code):
