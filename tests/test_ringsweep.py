@@ -166,6 +166,14 @@ def test_cycle_with_a_missing_edge_fails():
         ringsweep.injection_frequency(np.delete(rises, 20), sel_falls, 16, 0.0, 1.0)
 
 
+def test_second_crossing_after_the_handover_fails():
+    # ph1 pulled back through mid-rail just after sel closes, as in the tt sweep before the held select
+    rises, sel_falls = injected_ring()
+    rises = np.sort(np.append(rises, sel_falls[0] + 20e-12))
+    with pytest.raises(BenchError, match=r"\[16, 17\]"):
+        ringsweep.injection_frequency(rises, sel_falls, 16, 0.0, 1.0)
+
+
 def test_one_injection_is_not_a_cycle():
     rises, sel_falls = injected_ring(cycles=1)
     with pytest.raises(BenchError):

@@ -84,10 +84,10 @@ C {lab_pin.sym} 20 400 0 0 {name=l52 lab=vdd}
 T {96 fins, two in series per branch} 30 435 0 0 0.12 0.12 {}
 C {pfet.sym} 400 400 0 0 {name=Nmxisp model=pmos_slvt l=20n nfin=96}
 C {lab_pin.sym} 420 370 0 0 {name=l53 lab=mx_ia}
-C {lab_pin.sym} 380 400 0 0 {name=l54 lab=sel_b}
+C {lab_pin.sym} 380 400 0 0 {name=l54 lab=selh_b}
 C {lab_pin.sym} 420 430 0 0 {name=l55 lab=mx_ps}
 C {lab_pin.sym} 420 400 0 0 {name=l56 lab=vdd}
-T {96 fins, same as the ring branch} 430 435 0 0 0.12 0.12 {}
+T {on selh_b, held until ph5 falls} 430 435 0 0 0.12 0.12 {}
 C {pfet.sym} 800 400 0 0 {name=Nmxidp model=pmos_slvt l=20n nfin=96}
 C {lab_pin.sym} 820 370 0 0 {name=l57 lab=ph1}
 C {lab_pin.sym} 780 400 0 0 {name=l58 lab=refd_inj}
@@ -102,10 +102,10 @@ C {lab_pin.sym} 1220 400 0 0 {name=l64 lab=vss}
 T {96 fins, two in series per branch} 1230 435 0 0 0.12 0.12 {}
 C {nfet.sym} 1600 400 0 0 {name=Nmxrsn model=nmos_slvt l=20n nfin=96}
 C {lab_pin.sym} 1620 370 0 0 {name=l65 lab=mx_rb}
-C {lab_pin.sym} 1580 400 0 0 {name=l66 lab=sel_b}
+C {lab_pin.sym} 1580 400 0 0 {name=l66 lab=selh_b}
 C {lab_pin.sym} 1620 430 0 0 {name=l67 lab=mx_en}
 C {lab_pin.sym} 1620 400 0 0 {name=l68 lab=vss}
-T {96 fins, two in series per branch} 1630 435 0 0 0.12 0.12 {}
+T {on selh_b, held until ph5 falls} 1630 435 0 0 0.12 0.12 {}
 C {nfet.sym} 2000 400 0 0 {name=Nmxidn model=nmos_slvt l=20n nfin=96}
 C {lab_pin.sym} 2020 370 0 0 {name=l69 lab=ph1}
 C {lab_pin.sym} 1980 400 0 0 {name=l70 lab=refd_inj}
@@ -467,29 +467,29 @@ C {lab_pin.sym} 1620 2330 0 0 {name=l663 lab=vss}
 C {lab_pin.sym} 1620 2300 0 0 {name=l664 lab=vss}
 T {outbuf second stage as its load} 1630 2335 0 0 0.12 0.12 {}
 C {pfet.sym} 2000 2300 0 0 {name=Nsd1p model=pmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 2020 2270 0 0 {name=l665 lab=sel_db}
-C {lab_pin.sym} 1980 2300 0 0 {name=l666 lab=sel}
+C {lab_pin.sym} 2020 2270 0 0 {name=l665 lab=selh}
+C {lab_pin.sym} 1980 2300 0 0 {name=l666 lab=selh_b}
 C {lab_pin.sym} 2020 2330 0 0 {name=l667 lab=vdd}
 C {lab_pin.sym} 2020 2300 0 0 {name=l668 lab=vdd}
-T {small load on sel} 2030 2335 0 0 0.12 0.12 {}
+T {selh for the hold feedback} 2030 2335 0 0 0.12 0.12 {}
 C {nfet.sym} 0 2500 0 0 {name=Nsd1n model=nmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 20 2470 0 0 {name=l669 lab=sel_db}
-C {lab_pin.sym} -20 2500 0 0 {name=l700 lab=sel}
+C {lab_pin.sym} 20 2470 0 0 {name=l669 lab=selh}
+C {lab_pin.sym} -20 2500 0 0 {name=l700 lab=selh_b}
 C {lab_pin.sym} 20 2530 0 0 {name=l701 lab=vss}
 C {lab_pin.sym} 20 2500 0 0 {name=l702 lab=vss}
-T {small load on sel} 30 2535 0 0 0.12 0.12 {}
+T {selh for the hold feedback} 30 2535 0 0 0.12 0.12 {}
 C {pfet.sym} 400 2500 0 0 {name=Nsd2p model=pmos_slvt l=20n nfin=8}
 C {lab_pin.sym} 420 2470 0 0 {name=l703 lab=sel_d}
-C {lab_pin.sym} 380 2500 0 0 {name=l704 lab=sel_db}
+C {lab_pin.sym} 380 2500 0 0 {name=l704 lab=selh_b}
 C {lab_pin.sym} 420 2530 0 0 {name=l705 lab=vdd}
 C {lab_pin.sym} 420 2500 0 0 {name=l706 lab=vdd}
 T {drives the 96 gate fins of the nand} 430 2535 0 0 0.12 0.12 {}
 C {nfet.sym} 800 2500 0 0 {name=Nsd2n model=nmos_slvt l=20n nfin=6}
 C {lab_pin.sym} 820 2470 0 0 {name=l707 lab=sel_d}
-C {lab_pin.sym} 780 2500 0 0 {name=l708 lab=sel_db}
+C {lab_pin.sym} 780 2500 0 0 {name=l708 lab=selh_b}
 C {lab_pin.sym} 820 2530 0 0 {name=l709 lab=vss}
 C {lab_pin.sym} 820 2500 0 0 {name=l710 lab=vss}
-T {sel_d falls after the mux has let go of refd_inj} 830 2535 0 0 0.12 0.12 {}
+T {one stage after selh_b, so sel_d falls after the mux has let go of refd_inj} 830 2535 0 0 0.12 0.12 {}
 C {wcap.sym} 0 2400 0 0 {name=C1 value="\{0.15f*wscale*cscale\}"}
 C {lab_pin.sym} 0 2370 0 0 {name=l245 lab=load_mid}
 C {lab_pin.sym} 0 2430 0 0 {name=l246 lab=vss}
@@ -660,7 +660,7 @@ C {lab_pin.sym} 1200 2820 0 0 {name=l690 lab=refd_inj}
 C {lab_pin.sym} 1200 2880 0 0 {name=l691 lab=vss}
 T {the ph5 route that refd_inj lacks} 1210 2885 0 0 0.12 0.12 {}
 C {wcap.sym} 1500 2850 0 0 {name=C58 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 1500 2820 0 0 {name=l711 lab=sel_db}
+C {lab_pin.sym} 1500 2820 0 0 {name=l711 lab=selh}
 C {lab_pin.sym} 1500 2880 0 0 {name=l712 lab=vss}
 C {wcap.sym} 1650 2850 0 0 {name=C59 value="\{0.15f*wscale*cscale\}"}
 C {lab_pin.sym} 1650 2820 0 0 {name=l713 lab=sel_d}
@@ -669,6 +669,78 @@ C {wcap.sym} 1350 2850 0 0 {name=C57 value="\{1.0f*wscale*cscale\}"}
 C {lab_pin.sym} 1350 2820 0 0 {name=l692 lab=dfb}
 C {lab_pin.sym} 1350 2880 0 0 {name=l693 lab=vss}
 T {the fb route} 1360 2885 0 0 0.12 0.12 {}
+C {pfet.sym} 0 3800 0 0 {name=Nhsp model=pmos_slvt l=20n nfin=32}
+C {lab_pin.sym} 20 3770 0 0 {name=l801 lab=hold_p}
+C {lab_pin.sym} -20 3800 0 0 {name=l802 lab=sel}
+C {lab_pin.sym} 20 3830 0 0 {name=l803 lab=vdd}
+C {lab_pin.sym} 20 3800 0 0 {name=l804 lab=vdd}
+T {selh_b falls one stage after sel opens} 30 3835 0 0 0.12 0.12 {}
+C {pfet.sym} 400 3800 0 0 {name=Nh5p model=pmos_slvt l=20n nfin=24}
+C {lab_pin.sym} 420 3770 0 0 {name=l805 lab=selh_b}
+C {lab_pin.sym} 380 3800 0 0 {name=l806 lab=ph5}
+C {lab_pin.sym} 420 3830 0 0 {name=l807 lab=hold_p}
+C {lab_pin.sym} 420 3800 0 0 {name=l808 lab=vdd}
+T {releases the mux once ph5 is low} 430 3835 0 0 0.12 0.12 {}
+C {pfet.sym} 800 3800 0 0 {name=Nhhp model=pmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 820 3770 0 0 {name=l809 lab=selh_b}
+C {lab_pin.sym} 780 3800 0 0 {name=l810 lab=selh}
+C {lab_pin.sym} 820 3830 0 0 {name=l811 lab=hold_p}
+C {lab_pin.sym} 820 3800 0 0 {name=l812 lab=vdd}
+T {keeps selh_b high between windows} 830 3835 0 0 0.12 0.12 {}
+C {nfet.sym} 1200 3800 0 0 {name=Nhsn model=nmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 1220 3770 0 0 {name=l813 lab=selh_b}
+C {lab_pin.sym} 1180 3800 0 0 {name=l814 lab=sel}
+C {lab_pin.sym} 1220 3830 0 0 {name=l815 lab=vss}
+C {lab_pin.sym} 1220 3800 0 0 {name=l816 lab=vss}
+T {selh_b falls one stage after sel opens} 1230 3835 0 0 0.12 0.12 {}
+C {nfet.sym} 1600 3800 0 0 {name=Nhhn model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 1620 3770 0 0 {name=l817 lab=selh_b}
+C {lab_pin.sym} 1580 3800 0 0 {name=l818 lab=selh}
+C {lab_pin.sym} 1620 3830 0 0 {name=l819 lab=hold_n}
+C {lab_pin.sym} 1620 3800 0 0 {name=l820 lab=vss}
+T {holds the reference branch while ph5 is high} 1630 3835 0 0 0.12 0.12 {}
+C {nfet.sym} 2000 3800 0 0 {name=Nh5n model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 2020 3770 0 0 {name=l821 lab=hold_n}
+C {lab_pin.sym} 1980 3800 0 0 {name=l822 lab=ph5}
+C {lab_pin.sym} 2020 3830 0 0 {name=l823 lab=vss}
+C {lab_pin.sym} 2020 3800 0 0 {name=l824 lab=vss}
+T {holds the reference branch while ph5 is high} 2030 3835 0 0 0.12 0.12 {}
+C {pfet.sym} 0 4000 0 0 {name=Nsbp model=pmos_slvt l=20n nfin=96}
+C {lab_pin.sym} 20 3970 0 0 {name=l825 lab=vdd}
+C {lab_pin.sym} -20 4000 0 0 {name=l826 lab=sel_b}
+C {lab_pin.sym} 20 4030 0 0 {name=l827 lab=vdd}
+C {lab_pin.sym} 20 4000 0 0 {name=l828 lab=vdd}
+T {keeps the div sel_b load of the mux} 30 4035 0 0 0.12 0.12 {}
+C {nfet.sym} 400 4000 0 0 {name=Nsbn model=nmos_slvt l=20n nfin=96}
+C {lab_pin.sym} 420 3970 0 0 {name=l829 lab=vss}
+C {lab_pin.sym} 380 4000 0 0 {name=l830 lab=sel_b}
+C {lab_pin.sym} 420 4030 0 0 {name=l831 lab=vss}
+C {lab_pin.sym} 420 4000 0 0 {name=l832 lab=vss}
+T {keeps the div sel_b load of the mux} 430 4035 0 0 0.12 0.12 {}
+C {pfet.sym} 800 4000 0 0 {name=Nhcip model=pmos_slvt l=20n nfin=24}
+C {lab_pin.sym} 820 3970 0 0 {name=l833 lab=vdd}
+C {lab_pin.sym} 780 4000 0 0 {name=l834 lab=refd_inj}
+C {lab_pin.sym} 820 4030 0 0 {name=l835 lab=vdd}
+C {lab_pin.sym} 820 4000 0 0 {name=l836 lab=vdd}
+T {copy of the hold gate on ph5} 830 4035 0 0 0.12 0.12 {}
+C {nfet.sym} 1200 4000 0 0 {name=Nhcin model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 1220 3970 0 0 {name=l837 lab=vss}
+C {lab_pin.sym} 1180 4000 0 0 {name=l838 lab=refd_inj}
+C {lab_pin.sym} 1220 4030 0 0 {name=l839 lab=vss}
+C {lab_pin.sym} 1220 4000 0 0 {name=l840 lab=vss}
+T {copy of the hold gate on ph5} 1230 4035 0 0 0.12 0.12 {}
+C {pfet.sym} 1600 4000 0 0 {name=Nhcrp model=pmos_slvt l=20n nfin=24}
+C {lab_pin.sym} 1620 3970 0 0 {name=l841 lab=vdd}
+C {lab_pin.sym} 1580 4000 0 0 {name=l842 lab=refd}
+C {lab_pin.sym} 1620 4030 0 0 {name=l843 lab=vdd}
+C {lab_pin.sym} 1620 4000 0 0 {name=l844 lab=vdd}
+T {copy of the hold gate on ph5} 1630 4035 0 0 0.12 0.12 {}
+C {nfet.sym} 2000 4000 0 0 {name=Nhcrn model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 2020 3970 0 0 {name=l845 lab=vss}
+C {lab_pin.sym} 1980 4000 0 0 {name=l846 lab=refd}
+C {lab_pin.sym} 2020 4030 0 0 {name=l847 lab=vss}
+C {lab_pin.sym} 2020 4000 0 0 {name=l848 lab=vss}
+T {copy of the hold gate on ph5} 2030 4035 0 0 0.12 0.12 {}
 C {iopin.sym} -400 3000 0 0 {name=p1 lab=isum}
 C {ipin.sym} -400 3040 0 0 {name=p2 lab=ref_inj}
 C {ipin.sym} -400 3080 0 0 {name=p3 lab=ref_pfd}
