@@ -114,10 +114,10 @@ C {lab_pin.sym} 2020 400 0 0 {name=l72 lab=vss}
 T {96 fins, same as the ring branch} 2030 435 0 0 0.12 0.12 {}
 C {nfet.sym} 0 600 0 0 {name=Nmxisn model=nmos_slvt l=20n nfin=96}
 C {lab_pin.sym} 20 570 0 0 {name=l73 lab=mx_ib}
-C {lab_pin.sym} -20 600 0 0 {name=l74 lab=sel}
+C {lab_pin.sym} -20 600 0 0 {name=l74 lab=selh}
 C {lab_pin.sym} 20 630 0 0 {name=l75 lab=mx_en}
 C {lab_pin.sym} 20 600 0 0 {name=l76 lab=vss}
-T {96 fins, same as the ring branch} 30 635 0 0 0.12 0.12 {}
+T {on selh, so the reference branch drives ph1 both ways in the hold} 30 635 0 0 0.12 0.12 {}
 C {nfet.sym} 400 600 0 0 {name=Nmxen model=nmos_slvt l=20n nfin=192}
 C {lab_pin.sym} 420 570 0 0 {name=l77 lab=mx_en}
 C {lab_pin.sym} 380 600 0 0 {name=l78 lab=en}
@@ -372,13 +372,13 @@ C {lab_pin.sym} 20 2000 0 0 {name=l244 lab=vss}
 T {48 fins, with the div nor and its route refd falls with refd_inj} 30 2035 0 0 0.12 0.12 {}
 C {pfet.sym} 400 2000 0 0 {name=Nrpig model=pmos_slvt l=20n nfin=48}
 C {lab_pin.sym} 420 1970 0 0 {name=l601 lab=refd_inj}
-C {lab_pin.sym} 380 2000 0 0 {name=l602 lab=sel_d}
+C {lab_pin.sym} 380 2000 0 0 {name=l602 lab=en_ref}
 C {lab_pin.sym} 420 2030 0 0 {name=l603 lab=rpi_ps}
 C {lab_pin.sym} 420 2000 0 0 {name=l604 lab=vdd}
 T {refd_inj held high outside the sel window} 430 2035 0 0 0.12 0.12 {}
 C {nfet.sym} 800 2000 0 0 {name=Nrping model=nmos_slvt l=20n nfin=48}
 C {lab_pin.sym} 820 1970 0 0 {name=l605 lab=rpi_nx}
-C {lab_pin.sym} 780 2000 0 0 {name=l606 lab=sel_d}
+C {lab_pin.sym} 780 2000 0 0 {name=l606 lab=en_ref}
 C {lab_pin.sym} 820 2030 0 0 {name=l607 lab=rpi_ns}
 C {lab_pin.sym} 820 2000 0 0 {name=l608 lab=vss}
 T {48 fins in series drop little} 830 2035 0 0 0.12 0.12 {}
@@ -466,30 +466,30 @@ C {lab_pin.sym} 1580 2300 0 0 {name=l662 lab=rob}
 C {lab_pin.sym} 1620 2330 0 0 {name=l663 lab=vss}
 C {lab_pin.sym} 1620 2300 0 0 {name=l664 lab=vss}
 T {outbuf second stage as its load} 1630 2335 0 0 0.12 0.12 {}
-C {pfet.sym} 2000 2300 0 0 {name=Nsd1p model=pmos_slvt l=20n nfin=2}
+C {pfet.sym} 2000 2300 0 0 {name=Nsd1p model=pmos_slvt l=20n nfin=16}
 C {lab_pin.sym} 2020 2270 0 0 {name=l665 lab=selh}
 C {lab_pin.sym} 1980 2300 0 0 {name=l666 lab=selh_b}
 C {lab_pin.sym} 2020 2330 0 0 {name=l667 lab=vdd}
 C {lab_pin.sym} 2020 2300 0 0 {name=l668 lab=vdd}
-T {selh for the hold feedback} 2030 2335 0 0 0.12 0.12 {}
-C {nfet.sym} 0 2500 0 0 {name=Nsd1n model=nmos_slvt l=20n nfin=2}
+T {16 and 12 fins drive the 96-fin reference select} 2030 2335 0 0 0.12 0.12 {}
+C {nfet.sym} 0 2500 0 0 {name=Nsd1n model=nmos_slvt l=20n nfin=12}
 C {lab_pin.sym} 20 2470 0 0 {name=l669 lab=selh}
 C {lab_pin.sym} -20 2500 0 0 {name=l700 lab=selh_b}
 C {lab_pin.sym} 20 2530 0 0 {name=l701 lab=vss}
 C {lab_pin.sym} 20 2500 0 0 {name=l702 lab=vss}
-T {selh for the hold feedback} 30 2535 0 0 0.12 0.12 {}
-C {pfet.sym} 400 2500 0 0 {name=Nsd2p model=pmos_slvt l=20n nfin=8}
-C {lab_pin.sym} 420 2470 0 0 {name=l703 lab=sel_d}
-C {lab_pin.sym} 380 2500 0 0 {name=l704 lab=selh_b}
+T {16 and 12 fins drive the 96-fin reference select} 30 2535 0 0 0.12 0.12 {}
+C {pfet.sym} 400 2500 0 0 {name=Nsd2p model=pmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 420 2470 0 0 {name=l703 lab=en_ref_b}
+C {lab_pin.sym} 380 2500 0 0 {name=l704 lab=en_ref}
 C {lab_pin.sym} 420 2530 0 0 {name=l705 lab=vdd}
 C {lab_pin.sym} 420 2500 0 0 {name=l706 lab=vdd}
-T {drives the 96 gate fins of the nand} 430 2535 0 0 0.12 0.12 {}
-C {nfet.sym} 800 2500 0 0 {name=Nsd2n model=nmos_slvt l=20n nfin=6}
-C {lab_pin.sym} 820 2470 0 0 {name=l707 lab=sel_d}
-C {lab_pin.sym} 780 2500 0 0 {name=l708 lab=selh_b}
+T {en_ref_b for the arming feedback} 430 2535 0 0 0.12 0.12 {}
+C {nfet.sym} 800 2500 0 0 {name=Nsd2n model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 820 2470 0 0 {name=l707 lab=en_ref_b}
+C {lab_pin.sym} 780 2500 0 0 {name=l708 lab=en_ref}
 C {lab_pin.sym} 820 2530 0 0 {name=l709 lab=vss}
 C {lab_pin.sym} 820 2500 0 0 {name=l710 lab=vss}
-T {one stage after selh_b, so sel_d falls after the mux has let go of refd_inj} 830 2535 0 0 0.12 0.12 {}
+T {en_ref_b for the arming feedback} 830 2535 0 0 0.12 0.12 {}
 C {wcap.sym} 0 2400 0 0 {name=C1 value="\{0.15f*wscale*cscale\}"}
 C {lab_pin.sym} 0 2370 0 0 {name=l245 lab=load_mid}
 C {lab_pin.sym} 0 2430 0 0 {name=l246 lab=vss}
@@ -663,7 +663,7 @@ C {wcap.sym} 1500 2850 0 0 {name=C58 value="\{0.15f*wscale*cscale\}"}
 C {lab_pin.sym} 1500 2820 0 0 {name=l711 lab=selh}
 C {lab_pin.sym} 1500 2880 0 0 {name=l712 lab=vss}
 C {wcap.sym} 1650 2850 0 0 {name=C59 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 1650 2820 0 0 {name=l713 lab=sel_d}
+C {lab_pin.sym} 1650 2820 0 0 {name=l713 lab=en_ref}
 C {lab_pin.sym} 1650 2880 0 0 {name=l714 lab=vss}
 C {wcap.sym} 1350 2850 0 0 {name=C57 value="\{1.0f*wscale*cscale\}"}
 C {lab_pin.sym} 1350 2820 0 0 {name=l692 lab=dfb}
@@ -702,7 +702,7 @@ T {holds the reference branch while ph5 is high} 1630 3835 0 0 0.12 0.12 {}
 C {nfet.sym} 2000 3800 0 0 {name=Nh5n model=nmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 2020 3770 0 0 {name=l821 lab=hold_n}
 C {lab_pin.sym} 1980 3800 0 0 {name=l822 lab=ph5}
-C {lab_pin.sym} 2020 3830 0 0 {name=l823 lab=vss}
+C {lab_pin.sym} 2020 3830 0 0 {name=l823 lab=hold_e}
 C {lab_pin.sym} 2020 3800 0 0 {name=l824 lab=vss}
 T {holds the reference branch while ph5 is high} 2030 3835 0 0 0.12 0.12 {}
 C {pfet.sym} 0 4000 0 0 {name=Nsbp model=pmos_slvt l=20n nfin=96}
@@ -741,6 +741,66 @@ C {lab_pin.sym} 1980 4000 0 0 {name=l846 lab=refd}
 C {lab_pin.sym} 2020 4030 0 0 {name=l847 lab=vss}
 C {lab_pin.sym} 2020 4000 0 0 {name=l848 lab=vss}
 T {copy of the hold gate on ph5} 2030 4035 0 0 0.12 0.12 {}
+C {pfet.sym} 0 4300 0 0 {name=Nerp1 model=pmos_slvt l=20n nfin=24}
+C {lab_pin.sym} 20 4270 0 0 {name=l901 lab=er_p}
+C {lab_pin.sym} -20 4300 0 0 {name=l902 lab=selh_b}
+C {lab_pin.sym} 20 4330 0 0 {name=l903 lab=vdd}
+C {lab_pin.sym} 20 4300 0 0 {name=l904 lab=vdd}
+T {arms en_ref only while the reference is low} 30 4335 0 0 0.12 0.12 {}
+C {pfet.sym} 400 4300 0 0 {name=Nerp2 model=pmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 420 4270 0 0 {name=l905 lab=en_ref}
+C {lab_pin.sym} 380 4300 0 0 {name=l906 lab=ref_inj}
+C {lab_pin.sym} 420 4330 0 0 {name=l907 lab=er_p}
+C {lab_pin.sym} 420 4300 0 0 {name=l908 lab=vdd}
+T {arms en_ref only while the reference is low} 430 4335 0 0 0.12 0.12 {}
+C {pfet.sym} 800 4300 0 0 {name=Nerp3 model=pmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 820 4270 0 0 {name=l909 lab=en_ref}
+C {lab_pin.sym} 780 4300 0 0 {name=l910 lab=en_ref_b}
+C {lab_pin.sym} 820 4330 0 0 {name=l911 lab=er_p}
+C {lab_pin.sym} 820 4300 0 0 {name=l912 lab=vdd}
+T {keeps en_ref armed through the reference edge} 830 4335 0 0 0.12 0.12 {}
+C {nfet.sym} 1200 4300 0 0 {name=Nern1 model=nmos_slvt l=20n nfin=6}
+C {lab_pin.sym} 1220 4270 0 0 {name=l913 lab=en_ref}
+C {lab_pin.sym} 1180 4300 0 0 {name=l914 lab=selh_b}
+C {lab_pin.sym} 1220 4330 0 0 {name=l915 lab=vss}
+C {lab_pin.sym} 1220 4300 0 0 {name=l916 lab=vss}
+T {disarms as the held select closes} 1230 4335 0 0 0.12 0.12 {}
+C {nfet.sym} 1600 4300 0 0 {name=Nern2 model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 1620 4270 0 0 {name=l917 lab=en_ref}
+C {lab_pin.sym} 1580 4300 0 0 {name=l918 lab=ref_inj}
+C {lab_pin.sym} 1620 4330 0 0 {name=l919 lab=er_n}
+C {lab_pin.sym} 1620 4300 0 0 {name=l920 lab=vss}
+T {a window opened on a high reference stays unarmed} 1630 4335 0 0 0.12 0.12 {}
+C {nfet.sym} 2000 4300 0 0 {name=Nern3 model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 2020 4270 0 0 {name=l921 lab=er_n}
+C {lab_pin.sym} 1980 4300 0 0 {name=l922 lab=en_ref_b}
+C {lab_pin.sym} 2020 4330 0 0 {name=l923 lab=vss}
+C {lab_pin.sym} 2020 4300 0 0 {name=l924 lab=vss}
+T {a window opened on a high reference stays unarmed} 2030 4335 0 0 0.12 0.12 {}
+C {pfet.sym} 0 4500 0 0 {name=Nercp model=pmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 20 4470 0 0 {name=l925 lab=vdd}
+C {lab_pin.sym} -20 4500 0 0 {name=l926 lab=ref_pfd}
+C {lab_pin.sym} 20 4530 0 0 {name=l927 lab=vdd}
+C {lab_pin.sym} 20 4500 0 0 {name=l928 lab=vdd}
+T {copy of the arming gate on ref_inj} 30 4535 0 0 0.12 0.12 {}
+C {nfet.sym} 400 4500 0 0 {name=Nercn model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 420 4470 0 0 {name=l929 lab=vss}
+C {lab_pin.sym} 380 4500 0 0 {name=l930 lab=ref_pfd}
+C {lab_pin.sym} 420 4530 0 0 {name=l931 lab=vss}
+C {lab_pin.sym} 420 4500 0 0 {name=l932 lab=vss}
+T {copy of the arming gate on ref_inj} 430 4535 0 0 0.12 0.12 {}
+C {nfet.sym} 0 4700 0 0 {name=Nhen model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 20 4670 0 0 {name=l951 lab=hold_e}
+C {lab_pin.sym} -20 4700 0 0 {name=l952 lab=en}
+C {lab_pin.sym} 20 4730 0 0 {name=l953 lab=vss}
+C {lab_pin.sym} 20 4700 0 0 {name=l954 lab=vss}
+T {no hold while the ring is stopped} 30 4735 0 0 0.12 0.12 {}
+C {pfet.sym} 400 4700 0 0 {name=Nhep model=pmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 420 4670 0 0 {name=l955 lab=selh_b}
+C {lab_pin.sym} 380 4700 0 0 {name=l956 lab=en}
+C {lab_pin.sym} 420 4730 0 0 {name=l957 lab=vdd}
+C {lab_pin.sym} 420 4700 0 0 {name=l958 lab=vdd}
+T {clears the hold while the ring is stopped} 430 4735 0 0 0.12 0.12 {}
 C {iopin.sym} -400 3000 0 0 {name=p1 lab=isum}
 C {ipin.sym} -400 3040 0 0 {name=p2 lab=ref_inj}
 C {ipin.sym} -400 3080 0 0 {name=p3 lab=ref_pfd}
