@@ -372,13 +372,13 @@ C {lab_pin.sym} 20 2000 0 0 {name=l244 lab=vss}
 T {48 fins, with the div nor and its route refd falls with refd_inj} 30 2035 0 0 0.12 0.12 {}
 C {pfet.sym} 400 2000 0 0 {name=Nrpig model=pmos_slvt l=20n nfin=48}
 C {lab_pin.sym} 420 1970 0 0 {name=l601 lab=refd_inj}
-C {lab_pin.sym} 380 2000 0 0 {name=l602 lab=en_ref}
+C {lab_pin.sym} 380 2000 0 0 {name=l602 lab=sel_d}
 C {lab_pin.sym} 420 2030 0 0 {name=l603 lab=rpi_ps}
 C {lab_pin.sym} 420 2000 0 0 {name=l604 lab=vdd}
 T {refd_inj held high outside the sel window} 430 2035 0 0 0.12 0.12 {}
 C {nfet.sym} 800 2000 0 0 {name=Nrping model=nmos_slvt l=20n nfin=48}
 C {lab_pin.sym} 820 1970 0 0 {name=l605 lab=rpi_nx}
-C {lab_pin.sym} 780 2000 0 0 {name=l606 lab=en_ref}
+C {lab_pin.sym} 780 2000 0 0 {name=l606 lab=sel_d}
 C {lab_pin.sym} 820 2030 0 0 {name=l607 lab=rpi_ns}
 C {lab_pin.sym} 820 2000 0 0 {name=l608 lab=vss}
 T {48 fins in series drop little} 830 2035 0 0 0.12 0.12 {}
@@ -478,18 +478,18 @@ C {lab_pin.sym} -20 2500 0 0 {name=l700 lab=selh_b}
 C {lab_pin.sym} 20 2530 0 0 {name=l701 lab=vss}
 C {lab_pin.sym} 20 2500 0 0 {name=l702 lab=vss}
 T {16 and 12 fins drive the 96-fin reference select} 30 2535 0 0 0.12 0.12 {}
-C {pfet.sym} 400 2500 0 0 {name=Nsd2p model=pmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 420 2470 0 0 {name=l703 lab=en_ref_b}
-C {lab_pin.sym} 380 2500 0 0 {name=l704 lab=en_ref}
+C {pfet.sym} 400 2500 0 0 {name=Nsd2p model=pmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 420 2470 0 0 {name=l703 lab=sel_d}
+C {lab_pin.sym} 380 2500 0 0 {name=l704 lab=selh_b}
 C {lab_pin.sym} 420 2530 0 0 {name=l705 lab=vdd}
 C {lab_pin.sym} 420 2500 0 0 {name=l706 lab=vdd}
-T {en_ref_b for the arming feedback} 430 2535 0 0 0.12 0.12 {}
-C {nfet.sym} 800 2500 0 0 {name=Nsd2n model=nmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 820 2470 0 0 {name=l707 lab=en_ref_b}
-C {lab_pin.sym} 780 2500 0 0 {name=l708 lab=en_ref}
+T {drives the 96 gate fins of the nand} 430 2535 0 0 0.12 0.12 {}
+C {nfet.sym} 800 2500 0 0 {name=Nsd2n model=nmos_slvt l=20n nfin=6}
+C {lab_pin.sym} 820 2470 0 0 {name=l707 lab=sel_d}
+C {lab_pin.sym} 780 2500 0 0 {name=l708 lab=selh_b}
 C {lab_pin.sym} 820 2530 0 0 {name=l709 lab=vss}
 C {lab_pin.sym} 820 2500 0 0 {name=l710 lab=vss}
-T {en_ref_b for the arming feedback} 830 2535 0 0 0.12 0.12 {}
+T {one stage after selh_b, so sel_d falls after the mux has let go of refd_inj} 830 2535 0 0 0.12 0.12 {}
 C {wcap.sym} 0 2400 0 0 {name=C1 value="\{0.15f*wscale*cscale\}"}
 C {lab_pin.sym} 0 2370 0 0 {name=l245 lab=load_mid}
 C {lab_pin.sym} 0 2430 0 0 {name=l246 lab=vss}
@@ -663,7 +663,7 @@ C {wcap.sym} 1500 2850 0 0 {name=C58 value="\{0.15f*wscale*cscale\}"}
 C {lab_pin.sym} 1500 2820 0 0 {name=l711 lab=selh}
 C {lab_pin.sym} 1500 2880 0 0 {name=l712 lab=vss}
 C {wcap.sym} 1650 2850 0 0 {name=C59 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 1650 2820 0 0 {name=l713 lab=en_ref}
+C {lab_pin.sym} 1650 2820 0 0 {name=l713 lab=sel_d}
 C {lab_pin.sym} 1650 2880 0 0 {name=l714 lab=vss}
 C {wcap.sym} 1350 2850 0 0 {name=C57 value="\{1.0f*wscale*cscale\}"}
 C {lab_pin.sym} 1350 2820 0 0 {name=l692 lab=dfb}
@@ -706,89 +706,41 @@ C {lab_pin.sym} 2020 3830 0 0 {name=l823 lab=hold_e}
 C {lab_pin.sym} 2020 3800 0 0 {name=l824 lab=vss}
 T {holds the reference branch while ph5 is high} 2030 3835 0 0 0.12 0.12 {}
 C {pfet.sym} 0 4000 0 0 {name=Nsbp model=pmos_slvt l=20n nfin=96}
-C {lab_pin.sym} 20 3970 0 0 {name=l825 lab=vdd}
+C {lab_pin.sym} 20 3970 0 0 {name=l825 lab=sbd}
 C {lab_pin.sym} -20 4000 0 0 {name=l826 lab=sel_b}
 C {lab_pin.sym} 20 4030 0 0 {name=l827 lab=vdd}
 C {lab_pin.sym} 20 4000 0 0 {name=l828 lab=vdd}
 T {keeps the div sel_b load of the mux} 30 4035 0 0 0.12 0.12 {}
 C {nfet.sym} 400 4000 0 0 {name=Nsbn model=nmos_slvt l=20n nfin=96}
-C {lab_pin.sym} 420 3970 0 0 {name=l829 lab=vss}
+C {lab_pin.sym} 420 3970 0 0 {name=l829 lab=sbd}
 C {lab_pin.sym} 380 4000 0 0 {name=l830 lab=sel_b}
 C {lab_pin.sym} 420 4030 0 0 {name=l831 lab=vss}
 C {lab_pin.sym} 420 4000 0 0 {name=l832 lab=vss}
 T {keeps the div sel_b load of the mux} 430 4035 0 0 0.12 0.12 {}
 C {pfet.sym} 800 4000 0 0 {name=Nhcip model=pmos_slvt l=20n nfin=24}
-C {lab_pin.sym} 820 3970 0 0 {name=l833 lab=vdd}
+C {lab_pin.sym} 820 3970 0 0 {name=l833 lab=hcid}
 C {lab_pin.sym} 780 4000 0 0 {name=l834 lab=refd_inj}
 C {lab_pin.sym} 820 4030 0 0 {name=l835 lab=vdd}
 C {lab_pin.sym} 820 4000 0 0 {name=l836 lab=vdd}
 T {copy of the hold gate on ph5} 830 4035 0 0 0.12 0.12 {}
 C {nfet.sym} 1200 4000 0 0 {name=Nhcin model=nmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 1220 3970 0 0 {name=l837 lab=vss}
+C {lab_pin.sym} 1220 3970 0 0 {name=l837 lab=hcid}
 C {lab_pin.sym} 1180 4000 0 0 {name=l838 lab=refd_inj}
 C {lab_pin.sym} 1220 4030 0 0 {name=l839 lab=vss}
 C {lab_pin.sym} 1220 4000 0 0 {name=l840 lab=vss}
 T {copy of the hold gate on ph5} 1230 4035 0 0 0.12 0.12 {}
 C {pfet.sym} 1600 4000 0 0 {name=Nhcrp model=pmos_slvt l=20n nfin=24}
-C {lab_pin.sym} 1620 3970 0 0 {name=l841 lab=vdd}
+C {lab_pin.sym} 1620 3970 0 0 {name=l841 lab=hcrd}
 C {lab_pin.sym} 1580 4000 0 0 {name=l842 lab=refd}
 C {lab_pin.sym} 1620 4030 0 0 {name=l843 lab=vdd}
 C {lab_pin.sym} 1620 4000 0 0 {name=l844 lab=vdd}
 T {copy of the hold gate on ph5} 1630 4035 0 0 0.12 0.12 {}
 C {nfet.sym} 2000 4000 0 0 {name=Nhcrn model=nmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 2020 3970 0 0 {name=l845 lab=vss}
+C {lab_pin.sym} 2020 3970 0 0 {name=l845 lab=hcrd}
 C {lab_pin.sym} 1980 4000 0 0 {name=l846 lab=refd}
 C {lab_pin.sym} 2020 4030 0 0 {name=l847 lab=vss}
 C {lab_pin.sym} 2020 4000 0 0 {name=l848 lab=vss}
 T {copy of the hold gate on ph5} 2030 4035 0 0 0.12 0.12 {}
-C {pfet.sym} 0 4300 0 0 {name=Nerp1 model=pmos_slvt l=20n nfin=24}
-C {lab_pin.sym} 20 4270 0 0 {name=l901 lab=er_p}
-C {lab_pin.sym} -20 4300 0 0 {name=l902 lab=selh_b}
-C {lab_pin.sym} 20 4330 0 0 {name=l903 lab=vdd}
-C {lab_pin.sym} 20 4300 0 0 {name=l904 lab=vdd}
-T {arms en_ref only while the reference is low} 30 4335 0 0 0.12 0.12 {}
-C {pfet.sym} 400 4300 0 0 {name=Nerp2 model=pmos_slvt l=20n nfin=16}
-C {lab_pin.sym} 420 4270 0 0 {name=l905 lab=en_ref}
-C {lab_pin.sym} 380 4300 0 0 {name=l906 lab=ref_inj}
-C {lab_pin.sym} 420 4330 0 0 {name=l907 lab=er_p}
-C {lab_pin.sym} 420 4300 0 0 {name=l908 lab=vdd}
-T {arms en_ref only while the reference is low} 430 4335 0 0 0.12 0.12 {}
-C {pfet.sym} 800 4300 0 0 {name=Nerp3 model=pmos_slvt l=20n nfin=4}
-C {lab_pin.sym} 820 4270 0 0 {name=l909 lab=en_ref}
-C {lab_pin.sym} 780 4300 0 0 {name=l910 lab=en_ref_b}
-C {lab_pin.sym} 820 4330 0 0 {name=l911 lab=er_p}
-C {lab_pin.sym} 820 4300 0 0 {name=l912 lab=vdd}
-T {keeps en_ref armed through the reference edge} 830 4335 0 0 0.12 0.12 {}
-C {nfet.sym} 1200 4300 0 0 {name=Nern1 model=nmos_slvt l=20n nfin=6}
-C {lab_pin.sym} 1220 4270 0 0 {name=l913 lab=en_ref}
-C {lab_pin.sym} 1180 4300 0 0 {name=l914 lab=selh_b}
-C {lab_pin.sym} 1220 4330 0 0 {name=l915 lab=vss}
-C {lab_pin.sym} 1220 4300 0 0 {name=l916 lab=vss}
-T {disarms as the held select closes} 1230 4335 0 0 0.12 0.12 {}
-C {nfet.sym} 1600 4300 0 0 {name=Nern2 model=nmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 1620 4270 0 0 {name=l917 lab=en_ref}
-C {lab_pin.sym} 1580 4300 0 0 {name=l918 lab=ref_inj}
-C {lab_pin.sym} 1620 4330 0 0 {name=l919 lab=er_n}
-C {lab_pin.sym} 1620 4300 0 0 {name=l920 lab=vss}
-T {a window opened on a high reference stays unarmed} 1630 4335 0 0 0.12 0.12 {}
-C {nfet.sym} 2000 4300 0 0 {name=Nern3 model=nmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 2020 4270 0 0 {name=l921 lab=er_n}
-C {lab_pin.sym} 1980 4300 0 0 {name=l922 lab=en_ref_b}
-C {lab_pin.sym} 2020 4330 0 0 {name=l923 lab=vss}
-C {lab_pin.sym} 2020 4300 0 0 {name=l924 lab=vss}
-T {a window opened on a high reference stays unarmed} 2030 4335 0 0 0.12 0.12 {}
-C {pfet.sym} 0 4500 0 0 {name=Nercp model=pmos_slvt l=20n nfin=16}
-C {lab_pin.sym} 20 4470 0 0 {name=l925 lab=vdd}
-C {lab_pin.sym} -20 4500 0 0 {name=l926 lab=ref_pfd}
-C {lab_pin.sym} 20 4530 0 0 {name=l927 lab=vdd}
-C {lab_pin.sym} 20 4500 0 0 {name=l928 lab=vdd}
-T {copy of the arming gate on ref_inj} 30 4535 0 0 0.12 0.12 {}
-C {nfet.sym} 400 4500 0 0 {name=Nercn model=nmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 420 4470 0 0 {name=l929 lab=vss}
-C {lab_pin.sym} 380 4500 0 0 {name=l930 lab=ref_pfd}
-C {lab_pin.sym} 420 4530 0 0 {name=l931 lab=vss}
-C {lab_pin.sym} 420 4500 0 0 {name=l932 lab=vss}
-T {copy of the arming gate on ref_inj} 430 4535 0 0 0.12 0.12 {}
 C {nfet.sym} 0 4700 0 0 {name=Nhen model=nmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 20 4670 0 0 {name=l951 lab=hold_e}
 C {lab_pin.sym} -20 4700 0 0 {name=l952 lab=en}
