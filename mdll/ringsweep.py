@@ -281,19 +281,21 @@ def frequency_sweep(lowest, highest, divider=True):
         points += [(t, level), (t + length - RAMP, level)]
         t += length
     t = spice.on_grid(t)
+    name = "sweep" if divider else "sweep_closed"
     pwl = " ".join(f"{spice.on_grid(a) * 1e12:.0f}p {b:.5e}" for a, b in points)
     text = deck_head("ring frequency against isum") + ring_instance("isum", t, divider) + \
         "Vmeas isum isum_sink 0\nCisum isum_sink 0 {0.5f*wscale*cscale}\n" \
-        f"Isweep isum_sink 0 pwl({pwl})\n" + transient_control(t, ["v(ph1)", "v(sel)", "i(Vmeas)", "v(vdd)"], "sweep")
+        f"Isweep isum_sink 0 pwl({pwl})\n" + transient_control(t, ["v(ph1)", "v(sel)", "i(Vmeas)", "v(vdd)"], name)
+
+    # the run with sel closed gets its own files, so the stopped run's log is kept
     try:
-        run_deck("ring_sweep", text, t)
+        run_deck("ring_" + name, text, t)
     except BenchError as error:
         if not divider:
             raise
-        # an injection right as sel opens, while ph5 is still high, can leave ph1 at mid-rail and stop the run
         progress(f"the sweep with injection stopped ({error}); it is run again with sel closed")
         return frequency_sweep(lowest, highest, divider=False)
-    time, (ph1, sel, imeas, vdd) = load_columns("sweep.txt", 4)
+    time, (ph1, sel, imeas, vdd) = load_columns(name + ".txt", 4)
     level = 0.5 * float(np.median(vdd))
     rises, falls = crossings(time, ph1, level, "rise"), crossings(time, sel, level, "fall")
     opens = crossings(time, sel, level, "rise")
@@ -364,7 +366,7 @@ def direct_run(name, code, vctrl, guess, temp=None, divider=True):
         if not divider:
             raise
         progress(f"{name} stopped ({error}); it is run again with sel closed")
-        return direct_run(name, code, vctrl, guess, temp, divider=False)
+        return direct_run(name + "_closed", code, vctrl, guess, temp, divider=False)
     time, (ph1, sel, imeas, isupply, vdd, vbn) = load_columns(f"{name}.txt", 6)
     level = 0.5 * float(np.median(vdd))
     opens = crossings(time, sel, level, "rise")
