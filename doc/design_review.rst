@@ -258,7 +258,12 @@ measurement code, logic, flow, CI and the sign-off run. Findings 10 to 28 are be
        when its net charge in the direction of the error at the PFD inputs is below 100 ps (half the
        smallest lead of the fast band), or half the input error where that is smaller.
      - ``pfdsign`` row at every corner, and ``tests/test_pfdsign.py``, in which a dead PFD and a PFD with UP
-       stuck high both fail.
+       stuck high both fail. The repaired bench then found ten wrong cycles at ss from the divider itself: its
+       count ripple (276 ps) did not fit a 221 ps ring cycle, a window opened after the reference edge
+       repeated itself, and the clear pulse after such a window peaked at 0.43 V. The ripple devices were
+       widened, a window pull-up lets the divider disarm in any low phase of ph1, and clr is driven through
+       two inverters. ``pfdsign`` gives 0 at tt, ss and ff and ``div`` gives count_errors 0 (schematic,
+       commit b1b0f62).
    * - 22
      - inj_en was assigned only in reset. read_slang made it x, and the flow tied it low with a TIELO cell.
      - injection off in silicon
