@@ -20,7 +20,7 @@ A 2-fin pmos (Nwinar, gate sel_x) now pulls ur high while sel_a is high, so ar r
 
 ## What is left
 
-With both changes the PFD sign bench (schematic) gives 1 wrong cycle at ss and 0 at tt and ff. The late windows at ss leave UP high until the next fb edge, so in the cycle where the ring first runs ahead (rpfd at 38.13 ns) UP from the earlier cycle still fills the first half of the judged period, and the net is 1946 ps of UP against an fb lead of 81 ps. UP is not cleared after a late window at ss although clr follows every window. clr was not recorded in that run, so whether the pulse is missing after a 50 ps window or does not reset the PFD is not known yet.
+With both changes the PFD sign bench (schematic) gives 1 wrong cycle at ss and 0 at tt and ff. The late windows at ss leave UP high until the next fb edge, so in the cycle where the ring first runs ahead (rpfd at 38.13 ns) UP from the earlier cycle still fills the first half of the judged period, and the net is 1946 ps of UP against an fb lead of 81 ps. UP is not cleared after a late window at ss although clr follows every window. The cause was later traced to a clear pulse that peaked at 0.43 V after such a window and did not reset the PFD. Its repair is in div-clr-runt-at-ss.md, and with it the bench gives 0 at every corner.
 
 ## Coverage
 
