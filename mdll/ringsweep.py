@@ -355,7 +355,7 @@ def direct_run(name, code, vctrl, guess, temp=None, divider=True):
     the bench. The reference and the divider run as in the sweep.
     """
     length = spice.on_grid(RELEASE + (N + 1.5) / (0.97 * guess) + 0.2e-9)
-    step = 10e-12 if guess < 2.5e9 else MAX_STEP
+    step = MAX_STEP
     bits = "".join(f"Vb{b} b{b} 0 {{{level}*vdd}}\n" for b, level in enumerate(bit_levels(code)))
     text = deck_head(f"ring, dac and v2i at code {code} and {vctrl} V", temp) + ring_instance("isum", length, divider) + \
         sinks(bits) + f"Vctrl vctrl 0 {vctrl}\n" + \
