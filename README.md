@@ -21,60 +21,90 @@ in xschem and SPICE, with the control logic in SystemVerilog.
                       sub, bypass                                │ up, dn
                           ▼                                      ▼
                       mdll_ctrl ── code[7:0] ─► dac ─► isum ◄── v2i ◄── vctrl (Cf) ◄── cp
-                (SystemVerilog,                         │ ring bias, vbn ─► cp
-                 reference clock)
+                (SystemVerilog,                         │ ring bias, vbn ─► cp, pfd reset, acqcmp
+                 reference clock, registers)
 ```
 
 ## Results
 
-All figures are from schematic netlists (nothing is drawn), from the whole sign-off run
-`signoff run signoff/mdll.toml` of 2026-12-20 on commit 3a10f60 unless the row says otherwise. The
-model rows are not built yet, so no figure here is from the model. Rows that are not met stand in
-`signoff/pending` with their reasons.
+All figures are from schematic netlists (nothing is drawn) or from the loop model fitted to them, and each
+row says which. Unless a row says otherwise they come from the clean-clone run of `.ci/run` on commit
+744f053 (`signoff run signoff/mdll.toml`, 2026-12-21). That run's ring bench stopped at ff in a direct run, so the ff ring figures come
+from `signoff sim signoff/mdll.toml ring --corner ff` on commit 6c9083f, which runs every direct run at a 5 ps step cap. Rows that are not met
+stand in `signoff/pending` with their reasons.
 
-| Row | Limit | tt | ss | ff | Bench | Status |
+| Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| Lowest band (GHz) | ≤ 2.0 | 1.608 | 1.734 | 1.375 | `ring` | met |
-| Highest band (GHz) | ≥ 4.0 | 5.518 | 5.162 | 4.957 | `ring` | met |
-| Band overlap (% of a band step) | ≥ 30 | 539 | 348 | 798 | `ring` | met |
-| Oscillator gain at 4.0 GHz (MHz/V) | (design 420) | 496 | 300 | 633 | `ring` | |
-| Closed-loop lock at 4.0 GHz, N = 16 | 1 | 1 | 1, not locked (see below) | no value | `loop` | met at tt (`lock_typical`); pending at ss and ff |
-| Static phase error (ps) | ±5 | 2.45 | −12.68 | no value | `loop` | pending |
-| Reference spur (dBc) | ≤ −32 | −26.0 | −31.6 | no value | `loop` | pending |
-| Power at 4.0 GHz (mW) | ≤ 8 | 1.06 | | | `loop` | met |
-| Logic setup slack (ns), slow and fast | ≥ 0 | 1.78 | | | `flow` | met |
-| Logic hold slack (ns), slow and fast | ≥ 0 | 0.016 | | | `flow` | met |
+| Lowest band (GHz) | ≤ 2.0 | 1.547 | 1.631 | 1.309 | `ring`, schematic | met |
+| Highest band (GHz) | ≥ 4.0 | 4.881 | 4.456 | 4.497 | `ring`, schematic | met |
+| Band overlap (% of a band step) | ≥ 30 | 526 | 286 | 792 | `ring`, schematic | met |
+| Closed-loop lock at 4.0 GHz, N = 16 | 1 | 1 | 1 | 1 | `loop`, schematic | met |
+| Static phase error (ps) | ±5 | −1.41 | +13.13 | not read | `loop`, schematic | pending |
+| Reference spur (dBc) | ≤ −32 | −39.0 | −25.5 | not read | `loop`, schematic | pending |
+| Power at 4.0 GHz (mW) | ≤ 8 | 1.37 | | | `loop`, schematic | met |
+| Model against transistors on the 40 ps step (%) | ≤ 20 | no figure | no figure | no figure | `loop`, model and schematic | pending |
+| Bandwidth (MHz), peaking (dB), relock (µs), cold lock (µs) at N = 16 | 6 to 25, ≤ 1.5, ≤ 0.4, ≤ 4 | no figure | no figure | no figure | `model`, model | pending |
+| Integrated jitter, 10 kHz to 100 MHz (ps rms) | ≤ 4 | no figure | | | `model`, model estimate | pending |
+| Logic setup slack (ns), slow / fast Liberty corner | ≥ 0 | 1.580 / 1.745 | | | `flow`, routed netlist | met |
+| Logic hold slack (ns), slow / fast Liberty corner | ≥ 0 | 0.0385 / 0.0079 | | | `flow`, routed netlist | met |
 | Routing and DRC violations of the logic | 0 | 0 | | | `flow` | met |
-| Model rows (bandwidth, peaking, jitter, relock, cold lock), model agreement, logic bench | | | | | | not built, pending |
+| Logic bench failures | 0 | no figure (9 of 33 cases failed, and the ff parameters are missing) | | | `logic`, model | pending |
 
-At ff the closed loop has no figure because its operating point fails (see `signoff/pending`). At ss the
-bench prints locked 1, but the loop is not locked: in the clean-clone CI run of commit ae0799c its ten window
-errors sit at +24.8 to +25.8 ps and still drift, with vctrl at 0.63 V. The lock test bounds only the drift
-between cycles, not the error itself. At tt the
-loop settles at vctrl 0.52 V, above the 0.30 to 0.50 V lock window, although the ring bench puts 4.0 GHz
-at 0.41 V for the same code. The cause has not been isolated. The injected ring's
-periods follow the level of the reference (249.8 ps while it is high, 251.0 ps while it is low, and 241.5 ps
-in the period where it falls), which points at the replica stages and the mux, as for the spur. The CPU
-time of the `loop` run, which includes its own ring sweep, was 1611 s at tt and 1426 s at ss on one core
-each, with the three corners run side by side. A run of `.ci/run` on a clean clone of commit 944c5e3 with
-an empty home folder gave the same figures (1709 s at tt and 1533 s at ss on a busier machine), ended in
-SIGNOFF OPEN and took 33 minutes in all.
+The project's own rows:
 
-The project's own rows from the second review of the plan were measured with `signoff sim` on the
-same commit.
-
-| Row | Limit | tt | ss | ff | Bench | Status |
+| Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| PFD cycles of the wrong sign after a slow-to-fast band step (`pfd_sign_after_band_step`) | 0 | 0 | 0 | 0 | `pfdsign` | met |
-| Net DN time a cycle on the fast band (ps) | | 536 | 472 | 554 | `pfdsign` | |
-| Loaded path skew (`path_skew`, ps) | ±1.5 | −3.24 | −3.63 | −1.30 | `skew` | pending |
-| Mux skew, reference input against ring input (ps) | | 4.26 | 8.37 | 1.47 | `skew` | |
+| PFD cycles of the wrong sign after a slow-to-fast band step (`pfd_sign_after_band_step`) | 0 | 0 | 0 | 0 | `pfdsign`, schematic | met |
+| Divide cycles or fb edges of the wrong count at N = 8, 12, 16 and at 4.6 GHz (`div_count`) | 0 | 0 | 0 | 0 | `div`, schematic | met |
+| Whole path skew, injected against compared (`path_skew`, ps) | ±1.5 | −2.26 | +13.99 | −7.36 | `skew`, schematic | pending |
+| Settled vctrl (`loop_vctrl_window`, V) | 0.30 to 0.50 | 0.381 | 0.475 | 0.384 | `loop`, schematic | met |
 
-The plots in `doc/` are written by `doc/plots.py` (`make plots`) from the same run:
-`doc/lock_transient_tt.png` (PFD error and vctrl of the tt loop) and `doc/tuning_curves.png` (bands at
-the lock-window ends from the ring bench).
+Further figures of the same run (schematic):
+
+| Figure | tt | ss | ff | Bench |
+|---|---|---|---|---|
+| Code at 4.0 GHz | 178 | 194 | 215 | `ring` |
+| Oscillator gain at 0.30 / 0.50 V (MHz/V) | 322 / 388 | 164 / 191 | 429 / 519 | `ring` |
+| V-to-I gm at 0.30 / 0.40 / 0.50 V (µS) | 81.3 / 100.1 / 98.0 | 55.1 / 65.5 / 64.0 | 113.8 / 142.2 / 137.7 | `ring` |
+| Fine range (band steps, least over codes) | 6.39 | 4.54 | 9.00 | `ring` |
+| Tempco at 4.0 GHz (MHz/C) | −4.11 | −5.12 | −3.22 | `ring` |
+| Skew parts: refbuf to mux / mux / div gate / PFD input (ps) | +6.97 / −1.97 / −7.05 / −0.20 | +17.78 / +3.35 / −7.34 / +0.20 | +2.60 / −3.01 / −6.75 / −0.19 | `skew` |
+| Net DN time a cycle on the fast band (ps) | 260 | 148 | 223 | `pfdsign` |
+| sel opens before ph5 / closes inside its limit (ps, least case) | 48.5 / 24.2 | 39.3 / 31.4 | 54.1 / 19.1 | `div` |
+| Logic area (µm², standard cells) | 105.15 | | | `flow` |
+| Loop: code loaded / first PFD error (ps) | 186 / −39.6 | 205 / −32.9 | | `loop` |
+| Loop: window errors (ps) | −0.51 to −0.21 | +0.33 to +0.83 | | `loop` |
+| Loop: g fitted from the step | 0.398 | 0.771 | | `loop` |
+
+The pump, PFD and comparator were measured by their own bench (`make pump`, schematic, commit 29035bc),
+outside CI because it takes 20 to 25 minutes of one core a corner:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Icp UP / DN at vctrl 0.40 V (µA) | 99.3 / 99.2 | 81.5 / 81.5 | 119.7 / 119.6 |
+| Worst UP/DN mismatch over 0.30 to 0.50 V | +0.33 % | −0.37 % | +0.25 % |
+| vctrl leakage, pump enabled, no pulses (nA) | +0.76 | −11.0 | +0.80 |
+| PFD reset width (ps) | 21.0 | 22.8 | 18.2 |
+| Comparator T, ADD / SUB side (ps a cycle) | 2.02 / 2.13 | 1.29 / 1.52 | 2.18 / 1.65 |
+
+The integrated jitter is an estimate, not a simulated random jitter, because ngspice's transient carries no
+device noise. Fifty charge kicks in one transient of the injected 4.0 GHz ring (refbuf, divider and loads as
+in the loop) give each stage node's impulse sensitivity, `.noise` at 20 bias points of the ring cycle gives
+each device's thermal and flicker current, and a sampled model of injection and the loop carries both to the
+output. A run of `python -m model.jitter` at tt with g = 0.21 (schematic sensitivities, commit 7994604, before
+the repairs of the ring, DAC and pump) gave 1.47 ps rms from 10 kHz to 100 MHz: DAC 1.18, ring 0.81,
+reference path 0.30, pump 0.03 and V-to-I 0.03 ps. `doc/phase_noise_tt.png` shows its phase noise by source.
+The DAC is over its 1.0 ps share because of flicker in its reference stack.
+
+The ff loop locked (its settled vctrl, 0.384 V, was read from its waveforms), but its printed figures were
+not yet in when this table was written. The loop bench used 798 s for its ring sweeps and 2142 s for the
+loop at tt, and 739 s and 1942 s at ss, far over the 15-minute aim, and the CI run's CPU is over its
+200 core-minute budget. Both stand in `signoff/pending`.
 
 ### Acquisition on transistors
+
+The run below predates the junction areas and every repair of the review of the first locked loop (ring,
+DAC, pump, PFD, comparator, divider and logic), and has not been repeated on them.
 
 `make acquire CORNER=tt` runs the transistor loop with the logic from reset and code 0x800 through the band
 search, its freeze and the pump's lock, prints each decision, the final code and the time from which the PFD
@@ -115,22 +145,27 @@ its window at 341.1 ns gave no BYPASS.
 ## Blocks
 
 Each leaf cell is one xschem schematic in `xschem/`, with the reason for each device size beside the
-device and a wire load of 0.15 fF (scaled by `wscale` and `cscale`) on every local net. The top level
-`spice/mdll.spice` connects the cells and adds 0.5 fF on nets between blocks and 1.0 fF on the reference
-and feedback routes. Supplies are vdd and vss in every cell.
+device and a wire load of 0.15 fF (scaled by `wscale` and `cscale`) on every local net. Every device
+carries junction areas and perimeters computed from its nfin in the device symbol: a diffusion of nfin fin
+pitches (27 nm) by 34 nm (the 54 nm contacted gate pitch less the 20 nm gate), with the perimeter taken
+without the gate edge. The kit's model cards have no junction section, so BSIM-CMG's default junction
+densities apply. `tools/kitcells.py` adds the same to the kit's INVx1. The top level `spice/mdll.spice`
+holds `mdll_core` (reference path, ring and bias, divider, PFD, output buffer and their routes) and `mdll`
+(the core with the pump, the filter, the comparator and the logic). Nets between blocks carry 0.5 fF and the
+reference and feedback routes 1.0 fF.
 
 | Cell | Ports | Function |
 |---|---|---|
 | `refbuf` | ref_in ref_pfd ref_inj | Inverter chain. One final stage drives both copies through matched routes |
-| `ring` | isum ref_inj ref_pfd sel sel_b en vbn ph1..ph5 refd | PMOS diode load at isum mirrored into five current-starved stages. Stage 1 is the inverting injection mux. Two identical starved replica stages carry the reference to the mux (ref_inj) and towards the PFD (ref_pfd to refd) |
-| `div` | ph1 ph3 ph5 n0..n4 rst_b refd sel sel_b fb rpfd clr | TSPC counter clocked on ph1, sel = NOR(armed_b, ph1) for the Nth cycle, fb = NOR2(ph5, sel_b), the matched reference gate rpfd = NOR2(refd, vss), and the clear pulse clr after sel closes. ph3 is not used inside |
-| `pfd` | ref fb rst clr up up_b dn dn_b | Tri-state PFD with a reset overlap of 15 to 25 ps. rst holds it cleared and clr clears it after every injection |
-| `cp` | up up_b dn dn_b vbn en preset vmid vctrl | Source-switched pump of about 100 uA mirrored from the ring bias, replica-matched UP and DN, preset switch to vmid |
-| `v2i` | vctrl isum | One short super-low-Vt NMOS in velocity saturation |
-| `dac` | b0..b7 iref isum | Binary-weighted sink and a base current, mirrored from the 20 uA iref |
+| `ring` | isum ref_inj ref_pfd sel sel_b en vbn ph1..ph5 refd | PMOS diode load at isum mirrored into five current-starved stages. Stage 1 is the inverting injection mux. The mux's reference input comes through a starved NAND gated by a delayed sel, so it stays still outside the window, and the same NAND with its gate input high carries ref_pfd to refd. Both replica outputs carry copies of ph5's loads |
+| `div` | ph1 ph3 ph5 n0..n4 rst_b refd sel sel_b fb rpfd clr | TSPC counter clocked on ph1 that opens sel for the Nth cycle (N = 8 to 15 from n0..n3, 16 with n4), fb = NOR2(ph5, sel_b), the matched reference gate rpfd = NOR2(refd, vss), and the clear pulse clr after sel closes |
+| `pfd` | ref fb rst clr vbn up up_b dn dn_b | Tri-state PFD whose reset passes a stage starved from the ring bias, for an overlap of 15 to 25 ps. rst holds it cleared and clr clears it after every injection |
+| `cp` | up up_b dn dn_b vbn en preset vmid vctrl | Source-switched pump, four times the ring's vbn current through a replica of its down source and switch, UP and DN replica-matched, preset switch to vmid |
+| `v2i` | vctrl isum | One 1-fin super-low-Vt NMOS, not stacked |
+| `dac` | b0..b7 iref isum | Sink mirrored from the 20 uA iref: four binary bits, 15 thermometer segments of 16 units for the top four bits, and a base of 125 units |
 | `outbuf` | in out | Inverter chain driving 20 fF |
-| `acqcmp` | up up_b dn dn_b clr sub bypass | One integrator charged by up·dn_b and discharged by dn·up_b, Schmitt triggers at ±T that latch until clr |
-| `ctrl` (`spice/ctrl.spice`) | clk rst_n sub bypass b0..b7 cp_en preset inj_en cmp_clr div_rst rst_b | `rtl/mdll_ctrl.sv` in d_cosim under Icarus, each output through a kit INVx1_ASAP7_75t_R |
+| `acqcmp` | up up_b dn dn_b clr vbn sub bypass | One integrator charged by up·dn_b and discharged by dn·up_b from currents of the ring bias, Schmitt triggers at ±T on 8-fin devices that latch until clr |
+| `ctrl` (`spice/ctrl.spice`) | clk rst_n sub bypass div_clr b0..b7 cp_en preset inj_en cmp_clr pfd_rst rst_b | `rtl/mdll_ctrl.sv` in d_cosim under Icarus, each output through a kit INVx1_ASAP7_75t_R. The register bus is written by the co-simulation wrapper (N = 16, the preset code and the mode) |
 
 The filter is a capacitor of 200 fF (`{cf*cscale}`) from vctrl to vss.
 
@@ -144,17 +179,40 @@ loop is first order, with one pole at 1 − g per reference cycle. A late refere
 that ends at the injected edge, and that stretch is the static phase error.
 
 After reset the logic holds vctrl at vmid, runs the ring with injection and loads 0x800 into its 12-bit
-code register with a step of 0x400. Each window clears the comparator for one reference cycle and
-integrates for eight. SUB (ring fast) subtracts the step, no SUB without BYPASS adds it, and the step
-halves at each reversal of SUB. The search freezes after seven reversals at the least step or four BYPASS
-windows, and only then is the preset released and the pump enabled. Additions saturate, and two windows
-that push against a clamp, or 40 windows in all, end the search with `fail` set. The top eight bits of
-the register drive the DAC.
+code register with a step of 0x400. A decision window lasts 11 reference cycles: one with the comparator
+cleared, eight of integration and two for the synchronisers on sub and bypass. SUB (ring fast) subtracts
+the step, no SUB without BYPASS adds it, and the step halves at each reversal of SUB. The search freezes
+after seven reversals at the least step or four BYPASS windows. The settling decision makes the last code
+move, and the preset is released and the pump enabled one cycle later. Additions saturate, and two windows
+that push against a clamp, or 40 windows in all, end the search with `fail` set and lock low. The top
+eight bits of the register drive the DAC, and the four low bits average the final steps.
+
+Lock is asserted after four BYPASS windows with no SUB. Two windows that fire with the same SUB drop lock,
+set loss of lock and, with tracking on, step the code by one band toward SUB. SUB is ignored for 20
+reference cycles after the pump starts or a wake and for 5 after a band step.
+
+In standby the divider and the PFD are held in reset one cycle before the ring stops, and the pump stops.
+The code and vctrl are kept. On wake the ring restarts, the divider is released a cycle later, the PFD stays
+in reset until the first clr has been seen, and the pump starts one cycle after the PFD is released.
 
 The divider clears the PFD after every injection. Without that clear, a reference edge that restarts a
 waiting ring sets UP, and after a change from a slow to a fast band that UP pairs with the next fb edge,
 so the PFD reports the wrong sign every cycle.
 
+### Registers
+
+The register bus (reg_we, reg_addr[2:0], reg_wdata[7:0], reg_rdata[7:0]) is sampled on the rising edge of
+the reference clock.
+
+| Address | Name | Bits | Access | Reset |
+|---|---|---|---|---|
+| 0 | DIVIDE | [4:0] N from 8 to 16. Any other value is refused, N is kept and STATUS.refused is set | R/W | 16 |
+| 1 | MODE | [0] preset (load PRESET instead of searching), [1] track (band tracking on). Read at the end of divider reset | R/W | 0x02 |
+| 2 | PRESET | [7:0] band code for preset mode | R/W | 0x80 |
+| 3 | STANDBY | [0] standby request. Clearing it wakes the loop | R/W | 0 |
+| 4 | STATUS | [0] lock, [1] loss of lock, [2] fail, [3] refused, [4] standby. Writing 1 to bit 1 or 3 clears it | R, W1C | 0 |
+| 5 | CODE | [7:0] DAC code | R | 0x80 |
+| 6 | FRACTION | [3:0] the code register's four low bits | R | 0 |
 
 ## Commands
 
@@ -163,12 +221,23 @@ Two commands serve most work. Each one sets itself up on a fresh machine (a Pyth
 
 | Command | What it runs |
 |---|---|
-| `make loop CORNER=tt` | The closed loop on transistors with the logic at 4.0 GHz, from a preset band and a phase error (the `loop` bench) |
-| `make test` | The measurement tests and the logic test |
+| `make loop CORNER=tt` | The closed loop on transistors with the logic at 4.0 GHz, from a loaded band and a phase error, with the 40 ps step and the model fitted for the step comparison (the `loop` bench) |
+| `make test` | The measurement, model and bench tests (pytest) and the Icarus logic test |
 
-Further targets: `make acquire CORNER=tt` runs the transistor loop from code 0x800 through the band search
-to lock (about 85 minutes of one core), `make corners` runs the whole sign-off, and `make netlists` netlists
-the schematics.
+Further targets:
+
+| Command | What it runs |
+|---|---|
+| `make model CORNER=tt` | The `model` bench: block fits at the corner and the model's rows |
+| `make model-case CORNER=tt` | The same, writing `tests/cases/model_tt.json` for the logic bench |
+| `make model-step CORNER=ss` | The `loop` bench at that corner, which prints the model against the transistors on the step |
+| `make logic` | The cocotb bench of `mdll_ctrl` around the loop model, with the Icarus logic test |
+| `make pump CORNER=tt` | The pump, PFD and comparator bench (20 to 25 minutes of one core, outside CI) |
+| `make acquire CORNER=tt` | The transistor loop from code 0x800 through the band search to lock (about 85 minutes of one core) |
+| `make corners` | The whole sign-off |
+
+`signoff sim signoff/mdll.toml loop --corner tt --at step_cap_ps=1.25` repeats the loop with a finer step
+cap.
 
 ## Sign-off
 
@@ -184,17 +253,18 @@ that is not met yet stands in `signoff/pending` with its reason, which CI prints
 | `xschem/` | One schematic a leaf cell, and the project's device symbols |
 | `spice/` | The top level `mdll.spice` and the logic harness `ctrl.spice` |
 | `rtl/` | `mdll_ctrl.sv` |
-| `benches/` | Command benches of the sign-off (`ring`, `skew`, `pfdsign`, `loop`, `flow`), the configuration of the acquisition run (`acquire.toml`), block decks (`div.sp`, `pfd_cp.sp`, `acqcmp.sp`, `buffers.sp`) and the behavioural loop (`loop_behavioural.sp`, `make loop-behavioural`) |
-| `mdll/` | Measurement code (`measure.py`), the ring sweep (`ringsweep.py`) and the ngspice runner (`spice.py`) |
+| `benches/` | Command benches of the sign-off (`ring`, `div`, `skew`, `pfdsign`, `loop`, `model`, `logic`, `flow`), the pump bench and its configuration (`pump.py`, `blocks.toml`), the configuration of the acquisition run (`acquire.toml`), the co-simulation wrapper, and the behavioural loop (`loop_behavioural.sp`) |
+| `mdll/` | Measurement code (`measure.py`), the ring sweep (`ringsweep.py`), the deck of the timing core (`core.py`) and the ngspice runner (`spice.py`) |
+| `model/` | The sampled loop model (`loop.py`), the band search, cold lock and relock (`acquire.py`), the block fits (`fit.py`) and the jitter estimate (`jitter.py`) |
 | `flow/` | The OpenROAD flow configuration and constraints of `mdll_ctrl` |
-| `tools/kitcells.py` | Copies the kit's INVx1 into a form that ngspice with the OSDI BSIM-CMG model reads |
-| `tests/` | Tests of the measurement code (pytest) and of the search logic (Icarus) |
-| `doc/` | The design review table, notes on design failures, and the plots with their generator |
+| `tools/kitcells.py` | Copies the kit's INVx1 into a form that ngspice with the OSDI BSIM-CMG model reads, with junction areas |
+| `tests/` | pytest tests, the Icarus logic test, and the fitted model parameters in `tests/cases/` |
+| `doc/` | The design review table, notes on design failures, and the plots with their generators |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 
 ## Tools
 
 The project needs ngspice 45 with OSDI and d_cosim, xschem, Icarus Verilog, OpenROAD-flow-scripts with
 Yosys, the ASAP7 kit under `PDK_ROOT`, and `signoff`. `.ci/run` checks that they are there, installs the
-Debian and Python packages it uses, runs `make test` and then `signoff run` on every configuration in
-`signoff/`, and prints `signoff/pending`.
+Debian and Python packages it uses (cocotb among them), runs `make test` and then `signoff run` on every
+configuration in `signoff/`, and prints `signoff/pending`.
