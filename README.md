@@ -29,8 +29,11 @@ in xschem and SPICE, with the control logic in SystemVerilog.
 
 All figures are from schematic netlists (nothing is drawn) or from the loop model fitted to them, and each
 row says which. Unless a row says otherwise they come from the clean-clone run of `.ci/run` on commit
-744f053 (`signoff run signoff/mdll.toml`, 2026-12-21). That run's ring bench stopped at ff in a direct run, so the ff ring figures come
-from `signoff sim signoff/mdll.toml ring --corner ff` on commit 6c9083f, which runs every direct run at a 5 ps step cap. Rows that are not met
+744f053 (`signoff run signoff/mdll.toml`, 2026-12-21). That run ended in SIGNOFF FAIL, because its ring bench exited with an error at tt and ff. At tt
+its direct run at code 0x3F, rerun with sel closed, disagreed with the sweep by 1.57 %, and at ff that run
+stopped. The ring figures at tt are the ones that run printed before it exited. The ff ring figures come from
+`signoff sim signoff/mdll.toml ring --corner ff` on commit 6c9083f, which runs every direct run at a 5 ps step
+cap (worst check 0.270 %). Rows that are not met
 stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Source | Status |
@@ -39,8 +42,8 @@ stand in `signoff/pending` with their reasons.
 | Highest band (GHz) | ≥ 4.0 | 4.881 | 4.456 | 4.497 | `ring`, schematic | met |
 | Band overlap (% of a band step) | ≥ 30 | 526 | 286 | 792 | `ring`, schematic | met |
 | Closed-loop lock at 4.0 GHz, N = 16 | 1 | 1 | 1 | 1 | `loop`, schematic | met |
-| Static phase error (ps) | ±5 | −1.41 | +13.13 | not read | `loop`, schematic | pending |
-| Reference spur (dBc) | ≤ −32 | −39.0 | −25.5 | not read | `loop`, schematic | pending |
+| Static phase error (ps) | ±5 | −1.41 | +13.13 | −6.62 | `loop`, schematic | pending |
+| Reference spur (dBc) | ≤ −32 | −39.0 | −25.5 | −31.3 | `loop`, schematic | pending |
 | Power at 4.0 GHz (mW) | ≤ 8 | 1.37 | | | `loop`, schematic | met |
 | Model against transistors on the 40 ps step (%) | ≤ 20 | no figure | no figure | no figure | `loop`, model and schematic | pending |
 | Bandwidth (MHz), peaking (dB), relock (µs), cold lock (µs) at N = 16 | 6 to 25, ≤ 1.5, ≤ 0.4, ≤ 4 | no figure | no figure | no figure | `model`, model | pending |
@@ -74,7 +77,7 @@ Further figures of the same run (schematic):
 | Logic area (µm², standard cells) | 105.15 | | | `flow` |
 | Loop: code loaded / first PFD error (ps) | 186 / −39.6 | 205 / −32.9 | | `loop` |
 | Loop: window errors (ps) | −0.51 to −0.21 | +0.33 to +0.83 | | `loop` |
-| Loop: g fitted from the step | 0.398 | 0.771 | | `loop` |
+| Loop: g fitted from the step | 0.398 | 0.771 | 0.601 | `loop` |
 
 The pump, PFD and comparator were measured by their own bench (`make pump`, schematic, commit 29035bc),
 outside CI because it takes 20 to 25 minutes of one core a corner:
@@ -96,8 +99,7 @@ the repairs of the ring, DAC and pump) gave 1.47 ps rms from 10 kHz to 100 MHz: 
 reference path 0.30, pump 0.03 and V-to-I 0.03 ps. `doc/phase_noise_tt.png` shows its phase noise by source.
 The DAC is over its 1.0 ps share because of flicker in its reference stack.
 
-The ff loop locked (its settled vctrl, 0.384 V, was read from its waveforms), but its printed figures were
-not yet in when this table was written. The loop bench used 798 s for its ring sweeps and 2142 s for the
+The loop bench used 798 s for its ring sweeps and 2142 s for the
 loop at tt, and 739 s and 1942 s at ss, far over the 15-minute aim, and the CI run's CPU is over its
 200 core-minute budget. Both stand in `signoff/pending`.
 
