@@ -23,7 +23,11 @@ START = 1.0e-9
 RELEASE = 0.35e-9
 SETTLE = 0.5e-9
 RAMP = 50e-12
+# a window that opens on a reference level far from lock shortens the next period (501 against 683 ps, tt),
+# so the first two free periods after every injected edge are left out
+SKIP = 2
 INJECTED_LEVELS = []
+CLOSED_RUNS = []
 SEGMENT_CODES = [16 * m for m in range(1, 16)]
 BIT_CODES = [1, 2, 4, 8]
 
@@ -138,13 +142,15 @@ def crossings(time, wave, level, edge):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def injection_frequency(ph1_rises, sel_falls, n, start, stop):
-    """Ring frequency over whole injection cycles between start and stop.
+def injection_cycles(ph1_rises, sel_falls, n, start, stop, skip=0, sel_rises=None):
+    """First and last counted ph1 rise and the period count of every whole injection cycle in start to stop.
 
     The injected edge is the last ph1 rise before sel closes. The period
-    that ends there is set by the reference, so each cycle counts only the
-    n - 1 free periods from one injected edge to the last ring edge before
-    the next. Returns the frequency and the number of whole cycles used.
+    that ends there is set by the reference, so a cycle counts the free
+    periods from the injected edge to the last ring edge before the next
+    injection, the first skip of them left out. With sel_rises the cycle
+    ends before the next window opens, so a run need not reach the next
+    injected edge.
     """
     ph1_rises = np.asarray(ph1_rises, dtype=float)
     sel_falls = np.asarray(sel_falls, dtype=float)
@@ -153,15 +159,31 @@ def injection_frequency(ph1_rises, sel_falls, n, start, stop):
         before = np.flatnonzero(ph1_rises <= t)
         if before.size:
             injected.append(before[-1])
-    injected = np.array(sorted(set(injected)), dtype=int)
-    injected = injected[(ph1_rises[injected] >= start) & (ph1_rises[injected] <= stop)]
-    if injected.size < 2:
-        raise BenchError(f"fewer than two injected edges between {start:.3e} and {stop:.3e} s")
-    counts = np.diff(injected)
-    if np.any(counts != n):
-        raise BenchError(f"injection cycles of {sorted(set(counts.tolist()))} ring periods, not {n}")
-    durations = ph1_rises[injected[1:] - 1] - ph1_rises[injected[:-1]]
-    return (n - 1) * counts.size / durations.sum(), counts.size
+    injected = sorted(set(injected))
+    ends = []
+    if sel_rises is None:
+        ends = [(a, b - 1) for a, b in zip(injected[:-1], injected[1:])]
+    else:
+        sel_rises = np.asarray(sel_rises, dtype=float)
+        for a in injected:
+            later = sel_rises[sel_rises > ph1_rises[a]]
+            if later.size:
+                last = np.flatnonzero(ph1_rises < later[0])[-1]
+                ends.append((a, last))
+    cycles = [(a, b) for a, b in ends if ph1_rises[a] >= start and ph1_rises[b] <= stop]
+    if not cycles:
+        raise BenchError(f"no whole injection cycle between {start:.3e} and {stop:.3e} s")
+    counts = sorted({int(b - a + 1) for a, b in cycles})
+    if counts != [n]:
+        raise BenchError(f"injection cycles of {counts} ring periods, not {n}")
+    return [(ph1_rises[a + skip], ph1_rises[b], b - a - skip) for a, b in cycles]
+
+
+def injection_frequency(ph1_rises, sel_falls, n, start, stop, skip=0, sel_rises=None):
+    """Ring frequency over the whole injection cycles between start and stop, and the number of cycles used."""
+    cycles = injection_cycles(ph1_rises, sel_falls, n, start, stop, skip, sel_rises)
+    periods = sum(count for _, _, count in cycles)
+    return periods / sum(last - first for first, last, _ in cycles), len(cycles)
 
 
 def reference_period_frequency(ph1_rises, start, stop, first_edge=1e-9):
@@ -266,9 +288,9 @@ def read_dc(name, columns):
 
 
 def level_hold(current):
-    # a low guess of the frequency from isum; a cycle can wait up to half a reference period for its edge
+    # a low guess of the frequency from isum; a window can wait up to half a reference period for its edge
     guess = max(0.8e9, 0.92 * (4.3e6 * current * 1e6 - 0.15e9))
-    return SETTLE + 2.05 * (N / guess + T_REF / 2)
+    return SETTLE + 2.05 * N / guess + T_REF / 2 + 0.2e-9
 
 
 def frequency_sweep(lowest, highest, divider=True):
@@ -293,7 +315,9 @@ def frequency_sweep(lowest, highest, divider=True):
     except BenchError as error:
         if not divider:
             raise
-        progress(f"the sweep with injection stopped ({error}); it is run again with sel closed")
+        progress(f"the sweep with injection stopped ({error}); it is run again with sel closed, "
+                 "and the ring bench fails")
+        CLOSED_RUNS.append("ring_" + name)
         return frequency_sweep(lowest, highest, divider=False)
     time, (ph1, sel, imeas, vdd) = load_columns(name + ".txt", 4)
     level = 0.5 * float(np.median(vdd))
@@ -304,7 +328,7 @@ def frequency_sweep(lowest, highest, divider=True):
         stop = start + length - RAMP
         first = start + SETTLE + (START if index == 0 else 0)
         if divider and np.any((opens >= first) & (opens <= stop)):
-            f, _ = injection_frequency(rises, falls, N, first, stop)
+            f, _ = injection_frequency(rises, falls, N, first, stop, SKIP, opens)
         else:
             f = reference_period_frequency(rises, first, stop)
             progress(f"sweep level {index}: no sel window, so the frequency is taken over whole reference "
@@ -349,31 +373,35 @@ def frequency_of(table, current):
 def direct_run(name, code, vctrl, guess, temp=None, divider=True):
     """One transient of ring, dac and v2i from its own operating point, so no dac node starts off its bias.
 
-    The run stops when the divider first opens sel, and the frequency comes
-    from the free periods before it. A whole injection cycle would double
-    the run, and the dac's devices make these the costliest transients of
-    the bench. The reference and the divider run as in the sweep.
+    The reference and the divider run as in the sweep, and the frequency
+    is counted the same way, over the injection cycle from the first
+    injected edge to the opening of the second window. The run ends just
+    after that opening, because the dac's devices make these the costliest
+    transients of the bench.
     """
-    length = spice.on_grid(RELEASE + (N + 1.5) / (0.97 * guess) + 0.2e-9)
-    step = MAX_STEP
+    length = spice.on_grid(RELEASE + 2 * N / (0.97 * guess) + T_REF / 2 + 0.3e-9)
     bits = "".join(f"Vb{b} b{b} 0 {{{level}*vdd}}\n" for b, level in enumerate(bit_levels(code)))
     text = deck_head(f"ring, dac and v2i at code {code} and {vctrl} V", temp) + ring_instance("isum", length, divider) + \
         sinks(bits) + f"Vctrl vctrl 0 {vctrl}\n" + \
-        transient_control(length, ["v(ph1)", "v(sel)", "i(Vmeas)", "i(Vdd)", "v(vdd)", "v(vbn)"], name, step)
+        transient_control(length, ["v(ph1)", "v(sel)", "i(Vmeas)", "i(Vdd)", "v(vdd)", "v(vbn)"], name)
     try:
         run_deck(name, text, length)
     except BenchError as error:
         if not divider:
             raise
-        progress(f"{name} stopped ({error}); it is run again with sel closed")
+        progress(f"{name} stopped ({error}); it is run again with sel closed, and the ring bench fails")
+        CLOSED_RUNS.append(name)
         return direct_run(name + "_closed", code, vctrl, guess, temp, divider=False)
     time, (ph1, sel, imeas, isupply, vdd, vbn) = load_columns(f"{name}.txt", 6)
     level = 0.5 * float(np.median(vdd))
-    opens = crossings(time, sel, level, "rise")
-    if opens.size == 0:
-        progress(f"{name}: the divider opened no sel window, so every free period of the run counts")
-        opens = np.array([np.inf])
-    f, first, last = free_frequency(crossings(time, ph1, level, "rise"), opens)
+    rises = crossings(time, ph1, level, "rise")
+    if divider:
+        opens, closes = crossings(time, sel, level, "rise"), crossings(time, sel, level, "fall")
+        f, _ = injection_frequency(rises, closes, N, 0.0, time[-1], SKIP, opens)
+        cycles = injection_cycles(rises, closes, N, 0.0, time[-1], SKIP, opens)
+        first, last = cycles[0][0], cycles[-1][1]
+    else:
+        f, first, last = free_frequency(rises, [np.inf])
     return dict(f=f, isum=window_mean(time, imeas, first, last),
                 power=-window_mean(time, isupply, first, last) * 2 * level,
                 vbn=window_mean(time, vbn, first, last))
@@ -552,9 +580,14 @@ def main():
     print(f"fine_range_steps = {fine_steps:.2f}")
     print(f"fine_range_steps_least = {local_steps.min():.2f}")
     print(f"sweep_levels_injected = {sum(INJECTED_LEVELS)}")
+    print(f"runs_with_sel_closed = {len(CLOSED_RUNS)}")
     print(f"tempco_4ghz_mhz_per_c = {tempco / 1e6:.3f}")
     print(f"tempco_4ghz_ppm_per_c = {tempco / f_mid[code_4ghz] * 1e6:.1f}")
+    failed = 0
     if worst > CHECK_LIMIT_PCT:
         progress(f"sweep and direct runs disagree by {worst:.3f} %, over {CHECK_LIMIT_PCT} %")
-        return 1
-    return 0
+        failed = 1
+    if CLOSED_RUNS:
+        progress(f"stopped with injection and run again with sel closed: {', '.join(CLOSED_RUNS)}")
+        failed = 1
+    return failed

@@ -180,6 +180,66 @@ def test_one_injection_is_not_a_cycle():
         ringsweep.injection_frequency(rises, sel_falls, 16, 0.0, 1.0)
 
 
+def windowed_ring(period=250e-12, short=0.0, n=16, cycles=3, first=1e-9):
+    # the window opens after the last free edge, and the period after each injected edge is short by short
+    rises, opens, closes = [first], [], []
+    for _ in range(cycles):
+        for k in range(n - 1):
+            rises.append(rises[-1] + period - (short if k == 0 and closes else 0.0))
+        opens.append(rises[-1] + 30e-12)
+        rises.append(rises[-1] + period + 40e-12)
+        closes.append(rises[-1] + 20e-12)
+    return np.array(rises), np.array(opens), np.array(closes)
+
+
+def test_periods_after_the_injected_edge_are_left_out():
+    # the first free period after a window that opened on a reference level, 501 against 683 ps at tt
+    rises, opens, closes = windowed_ring(short=70e-12)
+    f, cycles = ringsweep.injection_frequency(rises, closes, 16, 0.0, 1.0, 2, opens)
+    assert f == pytest.approx(4.0e9)
+    assert cycles == 2
+    biased, _ = ringsweep.injection_frequency(rises, closes, 16, 0.0, 1.0)
+    assert biased == pytest.approx(15 / (15 * 250e-12 - 70e-12))
+
+
+def test_cycle_edges_end_before_the_next_window():
+    rises, opens, closes = windowed_ring(period=260e-12)
+    cycles = ringsweep.injection_cycles(rises, closes, 16, 0.0, 1.0, 2, opens)
+    assert [count for _, _, count in cycles] == [13, 13]
+    assert cycles[0][0] == pytest.approx(rises[18])
+    assert cycles[0][1] == pytest.approx(rises[31])
+    assert cycles[1][0] > opens[1]
+
+
+def test_run_that_stops_after_the_second_window_opens():
+    rises, opens, closes = windowed_ring(period=500e-12, cycles=2)
+    keep = rises < opens[1] + 50e-12
+    f, cycles = ringsweep.injection_frequency(rises[keep], closes[:1], 16, 0.0, 1.0, 2, opens)
+    assert f == pytest.approx(2.0e9)
+    assert cycles == 1
+
+
+def test_run_that_stops_before_the_second_window_fails():
+    rises, opens, closes = windowed_ring(cycles=2)
+    keep = rises < opens[1] - 10e-12
+    with pytest.raises(BenchError, match="no whole injection cycle"):
+        ringsweep.injection_frequency(rises[keep], closes[:1], 16, 0.0, 1.0, 2, opens[:1])
+
+
+def test_missing_edge_before_the_window_fails():
+    rises, opens, closes = windowed_ring()
+    with pytest.raises(BenchError, match=r"\[15, 16\]"):
+        ringsweep.injection_frequency(np.delete(rises, 20), closes, 16, 0.0, 1.0, 2, opens)
+
+
+def test_cycle_outside_the_level_is_not_counted():
+    rises, opens, closes = windowed_ring(period=250e-12, cycles=3)
+    rises[33:] += np.arange(1, rises.size - 32) * 10e-12
+    f, cycles = ringsweep.injection_frequency(rises, closes, 16, 0.0, rises[31] + 1e-12, 2, opens)
+    assert f == pytest.approx(4.0e9)
+    assert cycles == 1
+
+
 # free periods before the first window, for the direct runs
 
 def test_free_frequency_skips_the_start():
