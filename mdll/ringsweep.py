@@ -27,6 +27,7 @@ RAMP = 50e-12
 # so the first two free periods after every injected edge are left out
 SKIP = 2
 INJECTED_LEVELS = []
+FINE_RUNS = []
 CLOSED_RUNS = []
 SEGMENT_CODES = [16 * m for m in range(1, 16)]
 BIT_CODES = [1, 2, 4, 8]
@@ -293,7 +294,7 @@ def level_hold(current):
     return SETTLE + 2.05 * N / guess + T_REF / 2 + 0.2e-9
 
 
-def frequency_sweep(lowest, highest, divider=True):
+def frequency_sweep(lowest, highest, divider=True, step=MAX_STEP):
     # an ideal staircase stands in for the dac here, so each level costs little; the direct runs check it
     levels = np.linspace(lowest, highest, SWEEP_POINTS)
     hold = [level_hold(level) for level in levels]
@@ -304,17 +305,23 @@ def frequency_sweep(lowest, highest, divider=True):
         t += length
     t = spice.on_grid(t)
     name = "sweep" if divider else "sweep_closed"
+    name += "" if step == MAX_STEP else "_fine"
     pwl = " ".join(f"{spice.on_grid(a) * 1e12:.0f}p {b:.5e}" for a, b in points)
     text = deck_head("ring frequency against isum") + ring_instance("isum", t, divider) + \
         "Vmeas isum isum_sink 0\nCisum isum_sink 0 {0.5f*wscale*cscale}\n" \
-        f"Isweep isum_sink 0 pwl({pwl})\n" + transient_control(t, ["v(ph1)", "v(sel)", "i(Vmeas)", "v(vdd)"], name)
+        f"Isweep isum_sink 0 pwl({pwl})\n" + \
+        transient_control(t, ["v(ph1)", "v(sel)", "i(Vmeas)", "v(vdd)"], name, step)
 
-    # the run with sel closed gets its own files, so the stopped run's log is kept
+    # every rerun writes its own files, so the stopped run's log is kept
     try:
         run_deck("ring_" + name, text, t)
     except BenchError as error:
         if not divider:
             raise
+        if step == MAX_STEP:
+            progress(f"the sweep with injection stopped ({error}); it is run again at half the step cap")
+            FINE_RUNS.append("ring_" + name)
+            return frequency_sweep(lowest, highest, divider, step / 2)
         progress(f"the sweep with injection stopped ({error}); it is run again with sel closed, "
                  "and the ring bench fails")
         CLOSED_RUNS.append("ring_" + name)
@@ -370,7 +377,7 @@ def frequency_of(table, current):
     return float(f[0]) if scalar else f
 
 
-def direct_run(name, code, vctrl, guess, temp=None, divider=True):
+def direct_run(name, code, vctrl, guess, temp=None, divider=True, step=MAX_STEP):
     """One transient of ring, dac and v2i from its own operating point, so no dac node starts off its bias.
 
     The reference and the divider run as in the sweep, and the frequency
@@ -383,12 +390,16 @@ def direct_run(name, code, vctrl, guess, temp=None, divider=True):
     bits = "".join(f"Vb{b} b{b} 0 {{{level}*vdd}}\n" for b, level in enumerate(bit_levels(code)))
     text = deck_head(f"ring, dac and v2i at code {code} and {vctrl} V", temp) + ring_instance("isum", length, divider) + \
         sinks(bits) + f"Vctrl vctrl 0 {vctrl}\n" + \
-        transient_control(length, ["v(ph1)", "v(sel)", "i(Vmeas)", "i(Vdd)", "v(vdd)", "v(vbn)"], name)
+        transient_control(length, ["v(ph1)", "v(sel)", "i(Vmeas)", "i(Vdd)", "v(vdd)", "v(vbn)"], name, step)
     try:
         run_deck(name, text, length)
     except BenchError as error:
         if not divider:
             raise
+        if step == MAX_STEP:
+            progress(f"{name} stopped ({error}); it is run again at half the step cap")
+            FINE_RUNS.append(name)
+            return direct_run(name + "_fine", code, vctrl, guess, temp, divider, step / 2)
         progress(f"{name} stopped ({error}); it is run again with sel closed, and the ring bench fails")
         CLOSED_RUNS.append(name)
         return direct_run(name + "_closed", code, vctrl, guess, temp, divider=False)
@@ -580,6 +591,7 @@ def main():
     print(f"fine_range_steps = {fine_steps:.2f}")
     print(f"fine_range_steps_least = {local_steps.min():.2f}")
     print(f"sweep_levels_injected = {sum(INJECTED_LEVELS)}")
+    print(f"runs_at_half_step = {len(FINE_RUNS)}")
     print(f"runs_with_sel_closed = {len(CLOSED_RUNS)}")
     print(f"tempco_4ghz_mhz_per_c = {tempco / 1e6:.3f}")
     print(f"tempco_4ghz_ppm_per_c = {tempco / f_mid[code_4ghz] * 1e6:.1f}")
