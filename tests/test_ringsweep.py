@@ -275,3 +275,40 @@ def test_reference_periods_with_sel_closed():
 def test_less_than_a_reference_period_fails():
     with pytest.raises(BenchError):
         ringsweep.reference_period_frequency(0.37e-9 + 240e-12 * np.arange(100), 2e-9, 5.5e-9)
+
+
+# reruns of a direct run that stops with injection
+
+def stopping_runs(tmp_path, monkeypatch):
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "header.spice"),
+                        ("SIGNOFF_NETLIST", "cells.spice"), ("SIGNOFF_VDD", "0.7")):
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(ringsweep, "FINE_RUNS", [])
+    monkeypatch.setattr(ringsweep, "CLOSED_RUNS", [])
+    decks = []
+
+    def stop(name, text, t_stop=None):
+        decks.append((name, text))
+        raise BenchError(f"{name}: transient stopped")
+
+    monkeypatch.setattr(ringsweep, "run_deck", stop)
+    return decks
+
+
+def test_stopped_direct_run_goes_to_half_the_step_then_to_sel_closed(tmp_path, monkeypatch):
+    decks = stopping_runs(tmp_path, monkeypatch)
+    with pytest.raises(BenchError, match="ring_direct0_fine_closed"):
+        ringsweep.direct_run("ring_direct0", 0, 0.4, 1.5e9)
+    assert [name for name, _ in decks] == ["ring_direct0", "ring_direct0_fine", "ring_direct0_fine_closed"]
+    assert "tran 5e-12 " in decks[0][1] and "tran 2.5e-12 " in decks[1][1]
+    assert "Vrst rst_b 0 0\n" in decks[2][1]
+    assert ringsweep.FINE_RUNS == ["ring_direct0"]
+    assert ringsweep.CLOSED_RUNS == ["ring_direct0_fine"]
+
+
+def test_direct_run_spans_two_windows(tmp_path, monkeypatch):
+    decks = stopping_runs(tmp_path, monkeypatch)
+    with pytest.raises(BenchError):
+        ringsweep.direct_run("ring_direct0", 0, 0.4, 2.5e9)
+    # release, 32 periods at 0.97 of 2.5 GHz, half a reference period and 0.3 ns
+    assert "tran 5e-12 15850p 0 5e-12" in decks[0][1]
