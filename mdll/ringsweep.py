@@ -1,5 +1,6 @@
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -26,6 +27,7 @@ RAMP = 50e-12
 # a window that opens on a reference level far from lock shortens the next period (501 against 683 ps, tt),
 # so the first two free periods after every injected edge are left out
 SKIP = 2
+DIRECT_RUNS_AT_ONCE = 2
 INJECTED_LEVELS = []
 FINE_RUNS = []
 CLOSED_RUNS = []
@@ -541,20 +543,22 @@ def main():
         for code in range(256):
             handle.write(f"{code},{f_low[code]:.6e},{f_mid[code]:.6e},{f_high[code]:.6e}\n")
 
-    # direct transients at the check codes
+    # direct transients at the check codes, and the tempco at the 4.0 GHz code with vctrl held
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    jobs = [(f"ring_direct{index}", code, VCTRL_MID, f_mid[code]) for index, code in enumerate(CHECK_CODES)]
+    jobs += [(name, code_4ghz, VCTRL_MID, 0.9 * f_mid[code_4ghz], temp + sign * TEMP_STEP)
+             for name, sign in (("ring_cold", -1), ("ring_hot", 1))]
+    with ThreadPoolExecutor(max_workers=DIRECT_RUNS_AT_ONCE) as pool:
+        results = [run.result() for run in [pool.submit(direct_run, *job) for job in jobs]]
     worst = 0.0
-    for index, code in enumerate(CHECK_CODES):
-        result = direct_run(f"ring_direct{index}", code, VCTRL_MID, f_mid[code])
+    for code, result in zip(CHECK_CODES, results):
         error = (f_mid[code] / result["f"] - 1) * 100
         current_error = (currents["mid"][code] / result["isum"] - 1) * 100
         progress(f"code 0x{code:02X}: direct {result['f'] / 1e9:.4f} GHz, from sweep {f_mid[code] / 1e9:.4f} GHz "
                  f"({error:+.3f} %), isum running {result['isum'] * 1e6:.1f} uA against dc ({current_error:+.3f} %)")
         worst = max(worst, abs(error))
 
-    # tempco at the 4.0 GHz code, vctrl held
-    temp = float(os.environ["SIGNOFF_TEMP"])
-    cold = direct_run("ring_cold", code_4ghz, VCTRL_MID, 0.9 * f_mid[code_4ghz], temp - TEMP_STEP)
-    hot = direct_run("ring_hot", code_4ghz, VCTRL_MID, 0.9 * f_mid[code_4ghz], temp + TEMP_STEP)
+    cold, hot = results[-2:]
     tempco = (hot["f"] - cold["f"]) / (2 * TEMP_STEP)
     progress(f"code 0x{code_4ghz:02X} at {VCTRL_MID:.2f} V: {cold['f'] / 1e9:.4f} GHz at {temp - TEMP_STEP:g} C, "
              f"{hot['f'] / 1e9:.4f} GHz at {temp + TEMP_STEP:g} C, ring and dac power "
