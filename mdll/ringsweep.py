@@ -291,9 +291,9 @@ def read_dc(name, columns):
 
 
 def level_hold(current):
-    # a low guess of the frequency from isum; a window can wait up to half a reference period for its edge
+    # a low guess of the frequency from isum; a cycle can wait up to half a reference period for its edge
     guess = max(0.8e9, 0.92 * (4.3e6 * current * 1e6 - 0.15e9))
-    return SETTLE + 2.05 * N / guess + T_REF / 2 + 0.2e-9
+    return SETTLE + 2.05 * (N / guess + T_REF / 2)
 
 
 def frequency_sweep(lowest, highest, divider=True, step=MAX_STEP):
