@@ -100,3 +100,19 @@ def test_reference_corners_on_the_grid():
     pwl = spice.reference_pwl(0.7, 1.003e-9, 9e-9, period=4.0037e-9)
     times = [float(v.rstrip("p")) for v in pwl.split()[0::2]]
     assert all(t % 10 == 0 for t in times)
+
+
+def test_spiceinit_loads_the_model_and_picks_klu(tmp_path, monkeypatch):
+    osdi = tmp_path / "asap7/models/osdi/bsimcmg.osdi"
+    osdi.parent.mkdir(parents=True)
+    osdi.write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    spice.write_spiceinit(tmp_path)
+    lines = (tmp_path / ".spiceinit").read_text().splitlines()
+    assert lines == [f"osdi {osdi}", "set num_threads=1", "option klu"]
+
+
+def test_spiceinit_without_the_model_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(spice.SimulationError):
+        spice.write_spiceinit(tmp_path)
