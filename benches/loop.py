@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # this file's own folder holds benches/model.py, which would shadow the model package
 sys.path[:] = [str(ROOT)] + [entry for entry in sys.path if Path(entry or ".").resolve() != ROOT / "benches"]
 
-from mdll import measure, ringsweep, spice  # noqa: E402
+from mdll import measure, spice  # noqa: E402
 from model.fit import fit_step  # noqa: E402
 from model.loop import phase_step_samples  # noqa: E402
 
@@ -32,15 +32,23 @@ SAMPLES = 8
 
 # One cap holds for the whole run, because trap's step moves the ring's frequency
 # (4.0002, 4.0085 and 4.0117 GHz at caps of 5, 2.5 and 1.25 ps, tt) and a finer step
-# for the window alone kicked the settled loop by 19 ps. A 2.5 ps cap gives 100 points
-# an output period, and its figures are checked against a run at 1.25 ps.
-STEP_CAP = 2.5e-12
+# for the window alone kicked the settled loop by 19 ps. The 5 ps figures are checked
+# against a run at 1.25 ps (SIGNOFF_STEP_CAP_PS).
+STEP_CAP = 5e-12
 ACQUIRE_CAP = 2e-12
 T_STOP_ACQUIRE = 1600e-9
 
 LOCK_WINDOW = (0.30, 0.50)
+VCTRL_MID = 0.40
 SWEEP_VCTRL = (0.40, 0.30, 0.50)
 SWEEP_SETTLE = T_REF / 2
+
+# The band search starts from the codes that the live sweep loaded in the clean-clone
+# sign-off run and steps COARSE codes to each side until 4 GHz is bracketed.
+EXPECTED_CODE = {"tt": 0xBA, "ss": 0xCD, "ff": 0xDF}
+COARSE = 6
+SEARCH_ROUNDS = 4
+CENTRE_ROUNDS = 3
 
 
 def stop_time():
@@ -214,29 +222,62 @@ def lock_point(frequency, code):
     return float(levels[segment] + (F_OUT - f[segment]) / gain), float(gain)
 
 
+def bracket_code(frequency, target):
+    """The code that puts target at VCTRL_MID, interpolated between swept codes, or None outside them."""
+    codes = np.array(sorted(frequency))
+    f = np.array([frequency[c] for c in codes])
+    if np.any(np.diff(f) <= 0):
+        raise spice.SimulationError("the ring's frequency does not rise with the code: "
+                                    + ", ".join(f"{c} {frequency[c] / 1e9:.4f} GHz" for c in codes))
+    if not f[0] <= target <= f[-1]:
+        return None
+    return int(round(float(np.interp(target, f, codes))))
+
+
+def nearest_code(frequency, target):
+    """The code whose frequency at VCTRL_MID lies nearest target."""
+    at_mid = {c: f for (c, vctrl), f in frequency.items() if vctrl == VCTRL_MID}
+    return min(at_mid, key=lambda c: abs(at_mid[c] - target))
+
+
+def centre_sweep(env, folder, code, cap):
+    points = [(code, vctrl) for vctrl in SWEEP_VCTRL]
+    points += [(neighbour, VCTRL_MID) for neighbour in (code - 1, code + 1)]
+    return live_sweep(env, folder, [point for point in points if 0 <= point[0] <= 255], cap)
+
+
 def choose_band(env, folder, cap):
-    """The code to load, from the ring bench's bands corrected by a sweep with the reference live."""
-    ringsweep.prepare()
-    dc, table = ringsweep.bands()
-    currents = dc["currents"]
-    code = ringsweep.centre_code(currents, table, F_OUT)
-    f_mid = ringsweep.frequency_of(table, currents["mid"])
-    print(f"band: code {code} centres {F_OUT / 1e9:.1f} GHz in the ring bench, "
-          f"{f_mid[code] / 1e9:.4f} GHz at {ringsweep.VCTRL_MID:.2f} V")
+    """The code to load and the vctrl and gain there, from short sweeps with the reference live."""
+    if env["corner"] not in EXPECTED_CODE:
+        raise spice.SimulationError(f"no starting code for corner {env['corner']}")
+    code = EXPECTED_CODE[env["corner"]]
 
-    def sweep(code):
-        points = [(code, vctrl) for vctrl in SWEEP_VCTRL]
-        points += [(neighbour, ringsweep.VCTRL_MID) for neighbour in (code - 1, code + 1)]
-        return live_sweep(env, folder, [point for point in points if 0 <= point[0] <= 255], cap)
+    # coarse codes at VCTRL_MID until they bracket 4 GHz
+    for _ in range(SEARCH_ROUNDS):
+        codes = [c for c in (code - COARSE, code, code + COARSE) if 0 <= c <= 255]
+        swept = live_sweep(env, folder, [(c, VCTRL_MID) for c in codes], cap)
+        coarse = {c: swept[(c, VCTRL_MID)] for c in codes}
+        print("band: " + ", ".join(f"code {c} {coarse[c] / 1e9:.4f} GHz" for c in codes)
+              + f" at {VCTRL_MID:.2f} V with the reference live")
+        found = bracket_code(coarse, F_OUT)
+        if found is not None:
+            code = found
+            break
+        below = max(coarse.values()) < F_OUT
+        code = int(np.clip(code + (2 * COARSE if below else -2 * COARSE), COARSE, 255 - COARSE))
+    else:
+        raise spice.SimulationError(f"{SEARCH_ROUNDS} coarse sweeps did not bracket {F_OUT / 1e9:.1f} GHz")
 
-    # one point first, because the live reference moves the ring by several bands
-    probe = live_sweep(env, folder, [(code, ringsweep.VCTRL_MID)], cap)[(code, ringsweep.VCTRL_MID)]
-    ratio = probe / f_mid[code]
-    moved = int(np.argmin(np.abs(ratio * f_mid - F_OUT)))
-    print(f"band: with the reference live code {code} runs at {probe / 1e9:.4f} GHz at {ringsweep.VCTRL_MID:.2f} V, "
-          f"{ratio:.4f} of the ring bench, so code {moved} is loaded")
-    code = moved
-    frequency = sweep(code)
+    # the loaded code and its neighbours, recentred if a neighbour lies nearer
+    for _ in range(CENTRE_ROUNDS):
+        frequency = centre_sweep(env, folder, code, cap)
+        nearest = nearest_code(frequency, F_OUT)
+        if nearest == code:
+            break
+        print(f"band: code {nearest} lies nearer {F_OUT / 1e9:.1f} GHz than code {code}, sweeping again")
+        code = nearest
+    else:
+        raise spice.SimulationError(f"no code nearest {F_OUT / 1e9:.1f} GHz after {CENTRE_ROUNDS} sweeps")
 
     for c in sorted({c for c, _ in frequency}):
         levels = sorted(vctrl for cc, vctrl in frequency if cc == c)
@@ -330,7 +371,9 @@ def main():
     spice.write_spiceinit(folder)
 
     t_stop, cap = (T_STOP_ACQUIRE, ACQUIRE_CAP) if acquire else (stop_time(), step_cap)
-    code, vctrl_lock, gain = choose_band(env, folder, cap)
+    # a run at a finer cap can keep the default run's band sweep, so both load the same code and start
+    sweep_cap = float(os.environ.get("SIGNOFF_SWEEP_CAP_PS", cap * 1e12)) * 1e-12
+    code, vctrl_lock, gain = choose_band(env, folder, sweep_cap)
     sweep_cpu = cpu_seconds()
     # a faster ring gives an early fb, so this start aims at a PFD error of -30 ps
     vctrl_start = vctrl_lock + PHASE_ERROR * F_OUT ** 2 / (N * gain)
@@ -367,7 +410,7 @@ def main():
           + " ".join(f"{e * 1e12:+.2f}" for e in result["errors"])
           + f" ps, mean {np.mean(result['errors']) * 1e12:+.2f} ps, drift {result['drift'] * 1e12:+.3f} ps a cycle, "
           f"vctrl {result['vctrl']:.4f} V")
-    print(f"cpu: {sweep_cpu:.0f} s for the ring sweeps, {loop_cpu:.0f} s for {reached * 1e9:.0f} ns of the loop")
+    print(f"cpu: {sweep_cpu:.0f} s for the band sweeps, {loop_cpu:.0f} s for {reached * 1e9:.0f} ns of the loop")
 
     print(f"locked = {result['locked']}")
     if not acquire and result["g"] is not None:
