@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from mdll import core, measure, ringsweep, spice  # noqa: E402
+from mdll import core, measure, spice  # noqa: E402
 
 FIRST_EDGE = 1.2e-9
 
@@ -26,6 +26,14 @@ TRIM_SHARE = 0.7
 PROBES = {"ph1": "xmdll.ph1", "ph5": "xmdll.ph5", "refd_inj": "xmdll.xring.refd_inj", "refd": "xmdll.refd",
           "fb": "fb", "rpfd": "rpfd", "sel": "xmdll.sel", "bref": "xmdll.xpfd.bref", "bfb": "xmdll.xpfd.bfb"}
 PARTS = ("refbuf_mux", "mux", "div_gate", "pfd_input")
+
+# The band centring 4.0 GHz, the vctrl there and the gain, from the ring bench's sweep of the same
+# netlists, so this bench does not repeat that sweep. A trim that leaves the lock window means the
+# ring has moved and these entries must follow it.
+BANDS = {"tt": {"code": 178, "vctrl": 0.40213, "kvco": 393.4e6},
+         "ss": {"code": 194, "vctrl": 0.38710, "kvco": 192.6e6},
+         "ff": {"code": 215, "vctrl": 0.40853, "kvco": 534.7e6}}
+LOCK_WINDOW = (0.30, 0.50)
 
 
 class BenchError(Exception):
@@ -155,8 +163,10 @@ def main():
     folder = env["dir"]
     spice.write_spiceinit(folder)
 
+    if env["corner"] not in BANDS:
+        raise BenchError(f"no band for corner {env['corner']}")
+    band = BANDS[env["corner"]]
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    band = ringsweep.band_for(core.F_OUT)
     t_stop = spice.on_grid(FIRST_EDGE + (CORRECTIONS + CYCLES + 1) * core.T_REF + 0.4e-9)
     path = folder / "skew.sp"
     path.write_text(core.deck("loaded injected and compared reference paths at 4.0 GHz", env, FIRST_EDGE, t_stop,
@@ -171,6 +181,9 @@ def main():
     for bfb, bref, vctrl in trims:
         print(f"trim: pfd inputs {(float(bfb) - float(bref)) * 1e12:+.1f} ps apart, vctrl set to {float(vctrl):.4f} V",
               file=sys.stderr)
+    if not all(LOCK_WINDOW[0] <= float(vctrl) <= LOCK_WINDOW[1] for _, _, vctrl in trims):
+        raise BenchError(f"a trim left the {LOCK_WINDOW[0]:.2f} to {LOCK_WINDOW[1]:.2f} V lock window, "
+                         f"so code {band['code']} no longer centres {core.F_OUT / 1e9:.1f} GHz")
 
     cycles = figures(folder, env["vdd"])
     for cycle in cycles:
@@ -179,7 +192,7 @@ def main():
               f"and from ph5 {cycle['mux_ring'] * 1e12:.1f} ps", file=sys.stderr)
     result = at_lock(cycles)
     print(f"band: code {band['code']} at vctrl {band['vctrl']:.3f} V", file=sys.stderr)
-    print(f"cpu: {cpu:.0f} s with the band sweep", file=sys.stderr)
+    print(f"cpu: {cpu:.0f} s", file=sys.stderr)
     print(f"skew_ps = {result['skew'] * 1e12:.2f}")
     for name in PARTS:
         print(f"{name}_ps = {result[name] * 1e12:.2f}")
@@ -189,6 +202,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, ringsweep.BenchError, spice.SimulationError, ValueError) as error:
+    except (BenchError, spice.SimulationError, ValueError) as error:
         print(f"skew bench failed: {error}", file=sys.stderr)
         sys.exit(1)
