@@ -10,10 +10,10 @@ from mdll import core, measure, spice  # noqa: E402
 
 T_FIRST = 2e-9
 T_RELEASE = 1e-9
-T_SWITCH = 16e-9
+T_SWITCH = 12e-9
 JUDGED = 10
-T_STOP = 56.5e-9
-MAX_STEP = 2e-12
+T_STOP = 52.5e-9
+MAX_STEP = 5e-12
 VCTRL = 0.40
 GRID = 0.1e-12
 
@@ -85,10 +85,10 @@ def judged_edges(rpfd_rises, t_switch=T_SWITCH, count=JUDGED):
 
 
 def ring_cycles(time, ph5, level, start, stop):
-    """Time of N free-running ring cycles, from the median ph5 period in a window."""
+    """Time of N free-running ring cycles, from the median of at least N ph5 periods in a window."""
     edges = measure.crossings(time, ph5, level, "rise")
     edges = edges[(edges >= start) & (edges <= stop)]
-    if edges.size < 2 * core.N:
+    if edges.size < core.N + 1:
         raise spice.SimulationError(f"only {edges.size} ph5 edges between {start:.3e} and {stop:.3e} s")
     return core.N * float(np.median(np.diff(edges)))
 

@@ -139,3 +139,17 @@ def test_garbled_net_fails():
         pfdsign.wrong_sign_cycles([], [])
     with pytest.raises(ValueError):
         pfdsign.wrong_sign_cycles([400e-12, 400e-12], [400e-12])
+
+
+def test_ring_cycles_from_the_median_period():
+    period = 0.29e-9
+    time = np.arange(0, 8e-9, 1e-12)
+    ph5 = LEVEL + LEVEL * np.sin(2 * np.pi * time / period)
+    assert pfdsign.ring_cycles(time, ph5, LEVEL, 1e-9, 7e-9) == pytest.approx(core.N * period, rel=1e-3)
+
+
+def test_ring_cycles_with_too_few_edges_fails():
+    time = np.arange(0, 8e-9, 1e-12)
+    ph5 = LEVEL + LEVEL * np.sin(2 * np.pi * time / 0.5e-9)
+    with pytest.raises(pfdsign.spice.SimulationError):
+        pfdsign.ring_cycles(time, ph5, LEVEL, 1e-9, 8e-9)
