@@ -43,9 +43,10 @@ VCTRL_MID = 0.40
 SWEEP_VCTRL = (0.40, 0.30, 0.50)
 SWEEP_SETTLE = T_REF / 2
 
-# The band search starts from the codes that the live sweep loaded in the clean-clone
-# sign-off run and steps COARSE codes to each side until 4 GHz is bracketed.
-EXPECTED_CODE = {"tt": 0xBA, "ss": 0xCD, "ff": 0xDF}
+# The band search starts one code above the codes that the live sweep loaded at a 2.5 ps
+# cap, because the ring runs about 6 MHz slower at 5 ps, and steps COARSE codes to each
+# side until 4 GHz is bracketed.
+EXPECTED_CODE = {"tt": 0xBB, "ss": 0xCE, "ff": 0xE0}
 COARSE = 6
 SEARCH_ROUNDS = 4
 CENTRE_ROUNDS = 3
