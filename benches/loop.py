@@ -44,12 +44,12 @@ SWEEP_VCTRL = (0.40, 0.30, 0.50)
 SWEEP_SETTLE = T_REF / 2
 
 # The band search starts one code above the codes that the live sweep loaded at a 2.5 ps
-# cap, because the ring runs about 6 MHz slower at 5 ps, and steps COARSE codes to each
-# side until 4 GHz is bracketed.
+# cap, because the ring runs about 6 MHz slower at 5 ps. When 4 GHz lies beyond a code's
+# neighbours, codes COARSE apart are swept until they bracket it.
 EXPECTED_CODE = {"tt": 0xBB, "ss": 0xCE, "ff": 0xE0}
 COARSE = 6
 SEARCH_ROUNDS = 4
-CENTRE_ROUNDS = 3
+CENTRE_ROUNDS = 4
 
 
 def stop_time():
@@ -247,13 +247,8 @@ def centre_sweep(env, folder, code, cap):
     return live_sweep(env, folder, [point for point in points if 0 <= point[0] <= 255], cap)
 
 
-def choose_band(env, folder, cap):
-    """The code to load and the vctrl and gain there, from short sweeps with the reference live."""
-    if env["corner"] not in EXPECTED_CODE:
-        raise spice.SimulationError(f"no starting code for corner {env['corner']}")
-    code = EXPECTED_CODE[env["corner"]]
-
-    # coarse codes at VCTRL_MID until they bracket 4 GHz
+def coarse_search(env, folder, code, cap):
+    """A code near 4 GHz from coarse codes at VCTRL_MID, stepping until they bracket it."""
     for _ in range(SEARCH_ROUNDS):
         codes = [c for c in (code - COARSE, code, code + COARSE) if 0 <= c <= 255]
         swept = live_sweep(env, folder, [(c, VCTRL_MID) for c in codes], cap)
@@ -262,21 +257,35 @@ def choose_band(env, folder, cap):
               + f" at {VCTRL_MID:.2f} V with the reference live")
         found = bracket_code(coarse, F_OUT)
         if found is not None:
-            code = found
-            break
-        below = max(coarse.values()) < F_OUT
-        code = int(np.clip(code + (2 * COARSE if below else -2 * COARSE), COARSE, 255 - COARSE))
-    else:
-        raise spice.SimulationError(f"{SEARCH_ROUNDS} coarse sweeps did not bracket {F_OUT / 1e9:.1f} GHz")
+            return found
+        # extrapolate along the coarse slope, at least COARSE codes and at most 64
+        ends = min(coarse), max(coarse)
+        slope = (coarse[ends[1]] - coarse[ends[0]]) / (ends[1] - ends[0])
+        nearest = ends[1] if max(coarse.values()) < F_OUT else ends[0]
+        move = float(np.clip(abs(F_OUT - coarse[nearest]) / slope, COARSE, 64))
+        code = int(np.clip(round(nearest + np.sign(F_OUT - coarse[nearest]) * move), COARSE, 255 - COARSE))
+    raise spice.SimulationError(f"{SEARCH_ROUNDS} coarse sweeps did not bracket {F_OUT / 1e9:.1f} GHz")
 
-    # the loaded code and its neighbours, recentred if a neighbour lies nearer
+
+def choose_band(env, folder, cap):
+    """The code to load and the vctrl and gain there, from short sweeps with the reference live."""
+    if env["corner"] not in EXPECTED_CODE:
+        raise spice.SimulationError(f"no starting code for corner {env['corner']}")
+    code = EXPECTED_CODE[env["corner"]]
+
+    # the expected code and its neighbours, moved to a neighbour that lies nearer or searched afresh
     for _ in range(CENTRE_ROUNDS):
         frequency = centre_sweep(env, folder, code, cap)
         nearest = nearest_code(frequency, F_OUT)
         if nearest == code:
             break
-        print(f"band: code {nearest} lies nearer {F_OUT / 1e9:.1f} GHz than code {code}, sweeping again")
-        code = nearest
+        at_mid = [f for (_, vctrl), f in frequency.items() if vctrl == VCTRL_MID]
+        if min(at_mid) <= F_OUT <= max(at_mid):
+            print(f"band: code {nearest} lies nearer {F_OUT / 1e9:.1f} GHz than code {code}, sweeping again")
+            code = nearest
+        else:
+            print(f"band: codes {code - 1} to {code + 1} miss {F_OUT / 1e9:.1f} GHz, searching coarser")
+            code = coarse_search(env, folder, code, cap)
     else:
         raise spice.SimulationError(f"no code nearest {F_OUT / 1e9:.1f} GHz after {CENTRE_ROUNDS} sweeps")
 

@@ -33,3 +33,31 @@ def test_nearest_code_picks_the_closer_side():
     mid = loop.VCTRL_MID
     assert loop.nearest_code({(204, mid): 3.9888e9, (205, mid): 3.9962e9, (206, mid): 4.0046e9}, F_OUT) == 205
     assert loop.nearest_code({(204, mid): 3.9888e9, (205, mid): 3.9940e9, (206, mid): 4.0046e9}, F_OUT) == 206
+
+
+def ring(code, vctrl):
+    return F_OUT + (code - 187.3) * 11e6 + (vctrl - loop.VCTRL_MID) * 336e6
+
+
+@pytest.mark.parametrize("start", [150, 186, 187, 188, 230])
+def test_band_search_finds_the_nearest_code(monkeypatch, start, capsys):
+    decks = []
+
+    def sweep(env, folder, points, cap):
+        decks.append(points)
+        return {point: ring(*point) for point in points}
+
+    monkeypatch.setattr(loop, "live_sweep", sweep)
+    monkeypatch.setitem(loop.EXPECTED_CODE, "tt", start)
+    code, vctrl, gain = loop.choose_band({"corner": "tt"}, None, 5e-12)
+    assert code == 187
+    assert vctrl == pytest.approx(loop.VCTRL_MID + 0.3 * 11e6 / 336e6, abs=1e-4)
+    assert gain == pytest.approx(336e6)
+    if start == 187:
+        assert len(decks) == 1
+
+
+def test_band_search_without_a_bracket_fails(monkeypatch):
+    monkeypatch.setattr(loop, "live_sweep", lambda env, folder, points, cap: {p: 3.0e9 + p[0] for p in points})
+    with pytest.raises(spice.SimulationError):
+        loop.choose_band({"corner": "tt"}, None, 5e-12)
