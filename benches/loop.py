@@ -30,11 +30,13 @@ AFTER_STEP = 21
 CYCLES = 10
 SAMPLES = 8
 
-# One cap holds for the whole run, because trap's step moves the ring's frequency
+# One cap holds for the whole loop run, because trap's step moves the ring's frequency
 # (4.0002, 4.0085 and 4.0117 GHz at caps of 5, 2.5 and 1.25 ps, tt) and a finer step
-# for the window alone kicked the settled loop by 19 ps. The 5 ps figures are checked
-# against a run at 1.25 ps (SIGNOFF_STEP_CAP_PS).
-STEP_CAP = 5e-12
+# for the window alone kicked the settled loop by 19 ps. A 5 ps cap moved spe by 0.29 ps
+# against a run at 1.25 ps, so the loop keeps 2.5 ps. The band sweeps only choose the
+# code and the start, so they run at 5 ps and the loop absorbs the ring's 8 MHz shift.
+STEP_CAP = 2.5e-12
+SWEEP_CAP = 5e-12
 ACQUIRE_CAP = 2e-12
 T_STOP_ACQUIRE = 1600e-9
 
@@ -43,10 +45,10 @@ VCTRL_MID = 0.40
 SWEEP_VCTRL = (0.40, 0.30, 0.50)
 SWEEP_SETTLE = T_REF / 2
 
-# The band search starts one code above the codes that the live sweep loaded at a 2.5 ps
-# cap, because the ring runs about 6 MHz slower at 5 ps. When 4 GHz lies beyond a code's
+# The band search starts from the codes that the 5 ps sweeps chose in the 5 ps loop runs
+# (tt and ss) and one code above the 2.5 ps choice at ff. When 4 GHz lies beyond a code's
 # neighbours, codes COARSE apart are swept until they bracket it.
-EXPECTED_CODE = {"tt": 0xBB, "ss": 0xCE, "ff": 0xE0}
+EXPECTED_CODE = {"tt": 0xBB, "ss": 0xCF, "ff": 0xE0}
 COARSE = 6
 SEARCH_ROUNDS = 4
 CENTRE_ROUNDS = 4
@@ -381,8 +383,7 @@ def main():
     spice.write_spiceinit(folder)
 
     t_stop, cap = (T_STOP_ACQUIRE, ACQUIRE_CAP) if acquire else (stop_time(), step_cap)
-    # a run at a finer cap can keep the default run's band sweep, so both load the same code and start
-    sweep_cap = float(os.environ.get("SIGNOFF_SWEEP_CAP_PS", cap * 1e12)) * 1e-12
+    sweep_cap = cap if acquire else float(os.environ.get("SIGNOFF_SWEEP_CAP_PS", SWEEP_CAP * 1e12)) * 1e-12
     code, vctrl_lock, gain = choose_band(env, folder, sweep_cap)
     sweep_cpu = cpu_seconds()
     # a faster ring gives an early fb, so this start aims at a PFD error of -30 ps
