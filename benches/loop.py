@@ -114,6 +114,8 @@ def loop_deck(env, vctrl_start, acquire, t_stop, cap):
 * the dynamic nodes of div and pfd have no dc path, so the operating point needs a shunt
 .option rshunt=1e10
 .option method=trap
+* KLU only here, because the timing core's decks crawl at femtosecond steps with it
+.option klu
 
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
@@ -174,6 +176,7 @@ Xrst_b vss vdd div_rst rst_b INVx1_ASAP7_75t_R
 
 .option rshunt=1e10
 .option method=trap
+.option klu
 
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0

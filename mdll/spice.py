@@ -30,8 +30,7 @@ def write_spiceinit(folder):
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
     if not osdi.is_file():
         raise SimulationError(f"no BSIM-CMG model library at {osdi}")
-    # KLU instead of the default SPARSE 1.3, about a fifth less CPU on the closed loop
-    Path(folder, ".spiceinit").write_text(f"osdi {osdi}\nset num_threads=1\noption klu\n")
+    Path(folder, ".spiceinit").write_text(f"osdi {osdi}\nset num_threads=1\n")
 
 
 def run(deck, folder, tstop=None):

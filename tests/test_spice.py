@@ -102,14 +102,14 @@ def test_reference_corners_on_the_grid():
     assert all(t % 10 == 0 for t in times)
 
 
-def test_spiceinit_loads_the_model_and_picks_klu(tmp_path, monkeypatch):
+def test_spiceinit_loads_the_model_on_one_thread(tmp_path, monkeypatch):
     osdi = tmp_path / "asap7/models/osdi/bsimcmg.osdi"
     osdi.parent.mkdir(parents=True)
     osdi.write_text("")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     spice.write_spiceinit(tmp_path)
     lines = (tmp_path / ".spiceinit").read_text().splitlines()
-    assert lines == [f"osdi {osdi}", "set num_threads=1", "option klu"]
+    assert lines == [f"osdi {osdi}", "set num_threads=1"]
 
 
 def test_spiceinit_without_the_model_fails(tmp_path, monkeypatch):
