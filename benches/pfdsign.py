@@ -10,9 +10,9 @@ from mdll import core, measure, spice  # noqa: E402
 
 T_FIRST = 2e-9
 T_RELEASE = 1e-9
-T_SWITCH = 12e-9
+T_SWITCH = 16e-9
 JUDGED = 10
-T_STOP = 52.5e-9
+T_STOP = 56.5e-9
 MAX_STEP = 5e-12
 VCTRL = 0.40
 GRID = 0.1e-12
