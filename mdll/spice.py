@@ -30,7 +30,7 @@ def write_spiceinit(folder):
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
     if not osdi.is_file():
         raise SimulationError(f"no BSIM-CMG model library at {osdi}")
-    Path(folder, ".spiceinit").write_text(f"osdi {osdi}\n")
+    Path(folder, ".spiceinit").write_text(f"osdi {osdi}\nset num_threads=1\n")
 
 
 def run(deck, folder, tstop=None):

@@ -1,0 +1,63 @@
+import pytest
+
+from benches import loop
+from mdll import spice
+
+F_OUT = loop.F_OUT
+
+
+def test_bracket_interpolates_between_codes():
+    frequency = {180: 3.94e9, 186: 4.00e9 - 24e6, 192: 4.05e9}
+    assert loop.bracket_code(frequency, F_OUT) == 188
+
+
+def test_bracket_outside_the_codes_is_none():
+    assert loop.bracket_code({180: 3.80e9, 186: 3.86e9, 192: 3.92e9}, F_OUT) is None
+    assert loop.bracket_code({180: 4.10e9, 186: 4.16e9, 192: 4.22e9}, F_OUT) is None
+
+
+def test_bracket_fails_when_frequency_falls_with_code():
+    with pytest.raises(spice.SimulationError):
+        loop.bracket_code({180: 4.05e9, 186: 3.99e9, 192: 3.95e9}, F_OUT)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_nearest_code_at_mid_ignores_other_levels(order):
+    mid = loop.VCTRL_MID
+    points = [((185, mid), 3.9918e9), ((186, mid), 4.0022e9), ((187, mid), 4.0158e9),
+              ((186, 0.30), 3.9685e9), ((186, 0.50), 4.0394e9)]
+    assert loop.nearest_code(dict(points[::order]), F_OUT) == 186
+
+
+def test_nearest_code_picks_the_closer_side():
+    mid = loop.VCTRL_MID
+    assert loop.nearest_code({(204, mid): 3.9888e9, (205, mid): 3.9962e9, (206, mid): 4.0046e9}, F_OUT) == 205
+    assert loop.nearest_code({(204, mid): 3.9888e9, (205, mid): 3.9940e9, (206, mid): 4.0046e9}, F_OUT) == 206
+
+
+def ring(code, vctrl):
+    return F_OUT + (code - 187.3) * 11e6 + (vctrl - loop.VCTRL_MID) * 336e6
+
+
+@pytest.mark.parametrize("start", [150, 186, 187, 188, 230])
+def test_band_search_finds_the_nearest_code(monkeypatch, start, capsys):
+    decks = []
+
+    def sweep(env, folder, points, cap):
+        decks.append(points)
+        return {point: ring(*point) for point in points}
+
+    monkeypatch.setattr(loop, "live_sweep", sweep)
+    monkeypatch.setitem(loop.EXPECTED_CODE, "tt", start)
+    code, vctrl, gain = loop.choose_band({"corner": "tt"}, None, 5e-12)
+    assert code == 187
+    assert vctrl == pytest.approx(loop.VCTRL_MID + 0.3 * 11e6 / 336e6, abs=1e-4)
+    assert gain == pytest.approx(336e6)
+    if start == 187:
+        assert len(decks) == 1
+
+
+def test_band_search_without_a_bracket_fails(monkeypatch):
+    monkeypatch.setattr(loop, "live_sweep", lambda env, folder, points, cap: {p: 3.0e9 + p[0] for p in points})
+    with pytest.raises(spice.SimulationError):
+        loop.choose_band({"corner": "tt"}, None, 5e-12)
