@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias: replica of the down source and switch, fed from the ring bias} 0 -160 0 0 0.3 0.3 {}
+T {bias: replica of the down source and switch, fed from the ring bias through a threshold-shifted copy} 0 -160 0 0 0.3 0.3 {}
 C {nfet.sym} 0 0 0 0 {name=Nbin model=nmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=bpd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbn}
@@ -17,18 +17,18 @@ C {lab_pin.sym} 280 0 0 0 {name=l6 lab=bpd}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=bpd}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vdd}
 T {9 fins, low vt puts bpd near vbn} 240 50 0 0 0.2 0.2 {}
-C {pfet.sym} 600 0 2 1 {name=Nbpo model=pmos_slvt l=20n nfin=9}
+C {pfet.sym} 600 0 2 1 {name=Nbpo model=pmos_rvt l=20n nfin=60}
 C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=bpd}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=vbd}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vdd}
-T {9 fins, 1:1, so the replica carries the ring bias} 540 50 0 0 0.2 0.2 {}
+T {60 regular vt fins on the 9-fin super-low vt diode run near threshold, so icp rises with temperature and cancels the mobility in the v-to-i gm} 540 50 0 0 0.2 0.2 {}
 C {nfet.sym} 900 0 0 0 {name=Nbdcs model=nmos_rvt l=20n nfin=5}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=vbd}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=vbd}
 C {lab_pin.sym} 920 30 0 0 {name=l15 lab=bds}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=vss}
-T {5 fins, quarter of ndncs, so icp is four times the ring bias} 840 50 0 0 0.2 0.2 {}
+T {5 fins, quarter of ndncs, so icp is four times this branch} 840 50 0 0 0.2 0.2 {}
 C {nfet.sym} 900 200 0 0 {name=Nbdsw model=nmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 920 170 0 0 {name=l17 lab=bds}
 C {lab_pin.sym} 880 200 0 0 {name=l18 lab=vdd}
