@@ -16,6 +16,9 @@ T_REF = 4e-9
 EDGE = 50e-12
 R_SOURCE = 500
 
+# PFD errors for the pump's gain: small against the 40 ps step of the loop bench, large against the reset overlap
+GAIN_LEAD = 20e-12
+
 # smallest band step in PFD time a reference cycle at 4.0 GHz (comparator section of the architecture)
 BAND_STEP = 5.6e-12
 
@@ -55,6 +58,43 @@ def worst_mismatch_pct(vctrl, up, down, window=WINDOW):
         raise BenchError("a pump current is not positive inside the lock window")
     mismatch = 200 * (up[inside] - down[inside]) / (up[inside] + down[inside])
     return float(mismatch[np.argmax(np.abs(mismatch))])
+
+
+def filter_capacitance(path=spice.ROOT / "spice/mdll.spice"):
+    """Cf in farads from the top level's .param cf, before the corner's cscale."""
+    found = re.findall(r"^\.param\s+cf\s*=\s*(\S+)", Path(path).read_text(), flags=re.M | re.I)
+    if len(found) != 1:
+        raise BenchError(f"{path}: {len(found)} lines set .param cf, one is needed")
+    number = re.fullmatch(r"([0-9.]+(?:e[-+]?\d+)?)(f|p)?", found[0], flags=re.I)
+    if not number:
+        raise BenchError(f"{path}: cf = {found[0]} is not a capacitance")
+    return float(number.group(1)) * {"f": 1e-15, "p": 1e-12, None: 1.0}[(number.group(2) or "").lower() or None]
+
+
+def pump_gain(charge_lagging, charge_leading, lead):
+    """Pump gain in amperes from the vctrl charge of one cycle with fb lagging and leading ref by lead.
+
+    fb leading (ring fast) must take charge off vctrl and fb lagging must add it.
+    """
+    if not lead > 0:
+        raise BenchError("the lead must be positive")
+    if not (np.isfinite(charge_lagging) and np.isfinite(charge_leading)):
+        raise BenchError("a pump charge is not finite")
+    if not (charge_lagging > 0 > charge_leading):
+        raise BenchError(f"pump charge {charge_lagging:.3g} C lagging and {charge_leading:.3g} C leading: wrong sign")
+    return (charge_lagging - charge_leading) / (2 * lead)
+
+
+def window_values(vctrl, values, points=WINDOW):
+    """values at each of the given vctrl points, which the sweep must hold."""
+    vctrl, values = np.asarray(vctrl, dtype=float), np.asarray(values, dtype=float)
+    found = []
+    for point in points:
+        at = np.flatnonzero(np.abs(vctrl - point) < 1e-6)
+        if at.size != 1:
+            raise BenchError(f"the sweep does not hold vctrl {point:.2f} V exactly once")
+        found.append(float(values[at[0]]))
+    return found
 
 
 def reset_width(time, up, down, level, after):
@@ -172,13 +212,13 @@ wrdata pump.txt up down idle off
 """
 
 
-def pfd_deck(env, isum):
+def pfd_deck(env, isum, cf):
     return head(env, "pfd reset width with the pump and comparator loads", isum) + \
         clocked_pfd("", 0.0).replace("Xpfd ref fb 0 0", "Xpfd ref fb rst 0") + f"""
 Vrst rst 0 pwl(0 {{vdd}} 0.3n {{vdd}} 0.32n 0)
 Vclr clr 0 {{vdd}}
 Xcp up up_b dn dn_b vbn vdd 0 vmid vctrl vdd 0 cp
-Cf vctrl 0 {{200f*cscale}}
+Cf vctrl 0 {{{cf:.6g}*cscale}}
 .ic v(vctrl)=0.4
 
 .control
@@ -191,6 +231,28 @@ wrdata pfd.txt v(up) v(dn) v(vctrl)
 .endc
 .end
 """
+
+
+def gain_deck(env, isum, cf):
+    text = head(env, "pump charge a cycle with fb lagging and leading", isum)
+    text += "Vclr clr 0 {vdd}\n"
+    for name, lead in (("lag", -GAIN_LEAD), ("lead", GAIN_LEAD)):
+        text += f"\n* {name}: fb {'leads' if lead > 0 else 'lags'} ref by {abs(lead) * 1e12:.0f} ps\n"
+        text += clocked_pfd("_" + name, lead)
+        text += f"Xcp_{name} up_{name} up_b_{name} dn_{name} dn_b_{name} vbn vdd 0 vmid_{name} vctrl_{name} vdd 0 cp\n"
+        text += f"Cf_{name} vctrl_{name} 0 {{{cf:.6g}*cscale}}\n"
+    text += """.ic v(vctrl_lag)=0.4 v(vctrl_lead)=0.4
+
+.control
+set num_threads=1
+option method=trap
+tran 0.5p 13.2n 0 1p
+let tend = time[length(time)-1]
+echo tran_end $&tend
+"""
+    for name in ("lag", "lead"):
+        text += f"meas tran {name}_a find v(vctrl_{name}) at=4.9n\nmeas tran {name}_b find v(vctrl_{name}) at=12.9n\n"
+    return text + ".endc\n.end\n"
 
 
 def comparator_deck(env, isum):
@@ -235,6 +297,7 @@ def slopes(printed_values, lead):
 
 def main():
     env = spice.corner_environment()
+    cf = filter_capacitance()
     folder = env["dir"]
     spice.write_spiceinit(folder)
     vdd = env["vdd"]
@@ -258,23 +321,35 @@ def main():
               f"{200 * (row[1] - row[2]) / (row[1] + row[2]):+6.2f}  {row[3] * 1e9:+8.3f}  {row[4] * 1e9:+8.3f}")
     inside = (vctrl > WINDOW[0] - 1e-9) & (vctrl < WINDOW[1] + 1e-9)
     centre = int(np.argmin(np.abs(vctrl - 0.40)))
+    low, high = window_values(vctrl, 0.5 * (up + down))
     figures = {
         "icp_up_ua": up[centre] * 1e6,
         "icp_dn_ua": down[centre] * 1e6,
+        "icp_030_ua": low * 1e6,
+        "icp_050_ua": high * 1e6,
         "mismatch_pct": worst_mismatch_pct(vctrl, up, down),
         "leak_idle_na": idle[inside][np.argmax(np.abs(idle[inside]))] * 1e9,
         "leak_off_na": off[inside][np.argmax(np.abs(off[inside]))] * 1e9,
     }
 
     path = folder / "pfd.sp"
-    path.write_text(pfd_deck(env, isum))
+    path.write_text(pfd_deck(env, isum, cf))
     spice.run(path, folder, tstop=13.2e-9)
     wave = measure.read_wrdata(folder / "pfd.txt", ["up", "dn", "vctrl"])
     figures["reset_ps"] = reset_width(wave["time"], wave["up"], wave["dn"], vdd / 2, 4.5e-9) * 1e12
     moved = np.interp(12.9e-9, wave["time"], wave["vctrl"]) - np.interp(4.9e-9, wave["time"], wave["vctrl"])
     # net pump charge a cycle at zero phase error, as PFD time at the pump's own current
-    cf = 200e-15 * float(os.environ.get("SIGNOFF_CSCALE", "1"))
-    figures["pump_offset_ps"] = moved * cf / 2 / (0.5 * (up[centre] + down[centre])) * 1e12
+    cf_corner = cf * float(os.environ.get("SIGNOFF_CSCALE", "1"))
+    figures["pump_offset_ps"] = moved * cf_corner / 2 / (0.5 * (up[centre] + down[centre])) * 1e12
+
+    # pump gain through the PFD over two cycles, the gain that sets g
+    path = folder / "gain.sp"
+    path.write_text(gain_deck(env, isum, cf))
+    log = spice.run(path, folder, tstop=13.2e-9)
+    charge = {name: (printed(log, f"{name}_b") - printed(log, f"{name}_a")) * cf_corner / 2 for name in ("lag", "lead")}
+    figures["icp_pulse_ua"] = pump_gain(charge["lag"], charge["lead"], GAIN_LEAD) * 1e6
+    print(f"cf {cf * 1e15:.0f} fF, {cf_corner * 1e15:.1f} fF at the corner; pump charge a cycle at "
+          f"{GAIN_LEAD * 1e12:.0f} ps: {charge['lag'] * 1e15:+.3f} fC lagging, {charge['lead'] * 1e15:+.3f} fC leading")
 
     path = folder / "comparator.sp"
     path.write_text(comparator_deck(env, isum))

@@ -95,3 +95,51 @@ def test_slopes_from_one_step():
     values["rise_b"] = 0.29
     with pytest.raises(pump.BenchError):
         pump.slopes(values, 5.6e-12)
+
+
+def test_pump_gain_from_both_signs():
+    gain = pump.pump_gain(2.0e-15, -2.4e-15, 20e-12)
+    assert gain == pytest.approx(110e-6)
+    assert pump.pump_gain(1.0e-15, -1.0e-15, 10e-12) == pytest.approx(100e-6)
+
+
+def test_pump_gain_fails_on_swapped_sign():
+    with pytest.raises(pump.BenchError):
+        pump.pump_gain(-2.0e-15, 2.0e-15, 20e-12)
+    with pytest.raises(pump.BenchError):
+        pump.pump_gain(2.0e-15, 0.5e-15, 20e-12)
+
+
+def test_pump_gain_fails_on_bad_input():
+    with pytest.raises(pump.BenchError):
+        pump.pump_gain(float("nan"), -2.0e-15, 20e-12)
+    with pytest.raises(pump.BenchError):
+        pump.pump_gain(2.0e-15, -2.0e-15, 0.0)
+
+
+def test_window_values_at_both_ends():
+    vctrl = np.array([0.25, 0.30, 0.35, 0.40, 0.45, 0.50, 0.55])
+    current = np.array([1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0])
+    assert pump.window_values(vctrl, current) == [2.0, 6.0]
+    assert pump.window_values(vctrl[::-1], current[::-1]) == [2.0, 6.0]
+
+
+def test_window_values_fail_without_an_end():
+    with pytest.raises(pump.BenchError):
+        pump.window_values(np.array([0.25, 0.35, 0.50]), np.ones(3))
+
+
+def test_filter_capacitance_from_the_top_level(tmp_path):
+    deck = tmp_path / "top.spice"
+    deck.write_text(".param cf=75f\n.subckt mdll a b\nCf a b {cf*cscale}\n.ends mdll\n")
+    assert pump.filter_capacitance(deck) == pytest.approx(75e-15)
+    deck.write_text(".param cf=0.2p\n")
+    assert pump.filter_capacitance(deck) == pytest.approx(200e-15)
+
+
+def test_filter_capacitance_fails_when_missing_or_garbled(tmp_path):
+    deck = tmp_path / "top.spice"
+    for text in (".param vmid=0.4\n", ".param cf=abc\n", ".param cf=75f\n.param cf=80f\n"):
+        deck.write_text(text)
+        with pytest.raises(pump.BenchError):
+            pump.filter_capacitance(deck)
