@@ -372,13 +372,13 @@ C {lab_pin.sym} 20 2000 0 0 {name=l244 lab=vss}
 T {48 fins, with the div nor and its route refd falls with refd_inj} 30 2035 0 0 0.12 0.12 {}
 C {pfet.sym} 400 2000 0 0 {name=Nrpig model=pmos_slvt l=20n nfin=48}
 C {lab_pin.sym} 420 1970 0 0 {name=l601 lab=refd_inj}
-C {lab_pin.sym} 380 2000 0 0 {name=l602 lab=sel_d}
+C {lab_pin.sym} 380 2000 0 0 {name=l602 lab=ref_gate}
 C {lab_pin.sym} 420 2030 0 0 {name=l603 lab=rpi_ps}
 C {lab_pin.sym} 420 2000 0 0 {name=l604 lab=vdd}
 T {refd_inj held high outside the sel window} 430 2035 0 0 0.12 0.12 {}
 C {nfet.sym} 800 2000 0 0 {name=Nrping model=nmos_slvt l=20n nfin=48}
 C {lab_pin.sym} 820 1970 0 0 {name=l605 lab=rpi_nx}
-C {lab_pin.sym} 780 2000 0 0 {name=l606 lab=sel_d}
+C {lab_pin.sym} 780 2000 0 0 {name=l606 lab=ref_gate}
 C {lab_pin.sym} 820 2030 0 0 {name=l607 lab=rpi_ns}
 C {lab_pin.sym} 820 2000 0 0 {name=l608 lab=vss}
 T {48 fins in series drop little} 830 2035 0 0 0.12 0.12 {}
@@ -483,7 +483,7 @@ C {lab_pin.sym} 420 2470 0 0 {name=l703 lab=sel_d}
 C {lab_pin.sym} 380 2500 0 0 {name=l704 lab=selh_b}
 C {lab_pin.sym} 420 2530 0 0 {name=l705 lab=vdd}
 C {lab_pin.sym} 420 2500 0 0 {name=l706 lab=vdd}
-T {drives the 96 gate fins of the nand} 430 2535 0 0 0.12 0.12 {}
+T {sel_d now drives only the window latch} 430 2535 0 0 0.12 0.12 {}
 C {nfet.sym} 800 2500 0 0 {name=Nsd2n model=nmos_slvt l=20n nfin=6}
 C {lab_pin.sym} 820 2470 0 0 {name=l707 lab=sel_d}
 C {lab_pin.sym} 780 2500 0 0 {name=l708 lab=selh_b}
@@ -768,3 +768,83 @@ C {opin.sym} -400 3440 0 0 {name=p12 lab=ph5}
 C {opin.sym} -400 3480 0 0 {name=p13 lab=refd}
 C {iopin.sym} -400 3520 0 0 {name=p14 lab=vdd}
 C {iopin.sym} -400 3560 0 0 {name=p15 lab=vss}
+C {pfet.sym} 0 5000 0 0 {name=Nwsp model=pmos_rvt l=20n nfin=4}
+C {lab_pin.sym} 20 4970 0 0 {name=l2001 lab=window_seen_b}
+C {lab_pin.sym} -20 5000 0 0 {name=l2002 lab=ref_inj}
+C {lab_pin.sym} 20 5030 0 0 {name=l2003 lab=vdd}
+C {lab_pin.sym} 20 5000 0 0 {name=l2004 lab=vdd}
+T {cleared while the reference is low} 30 5035 0 0 0.12 0.12 {}
+C {nfet.sym} 0 5200 0 0 {name=Nwsn1 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 20 5170 0 0 {name=l2005 lab=window_seen_b}
+C {lab_pin.sym} -20 5200 0 0 {name=l2006 lab=sel_d}
+C {lab_pin.sym} 20 5230 0 0 {name=l2007 lab=window_mid}
+C {lab_pin.sym} 20 5200 0 0 {name=l2008 lab=vss}
+T {set once the window holds a high reference} 30 5235 0 0 0.12 0.12 {}
+C {nfet.sym} 0 5400 0 0 {name=Nwsn2 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 20 5370 0 0 {name=l2009 lab=window_mid}
+C {lab_pin.sym} -20 5400 0 0 {name=l2010 lab=ref_inj}
+C {lab_pin.sym} 20 5430 0 0 {name=l2011 lab=vss}
+C {lab_pin.sym} 20 5400 0 0 {name=l2012 lab=vss}
+C {pfet.sym} 400 5000 0 0 {name=Nwip model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 420 4970 0 0 {name=l2013 lab=window_seen}
+C {lab_pin.sym} 380 5000 0 0 {name=l2014 lab=window_seen_b}
+C {lab_pin.sym} 420 5030 0 0 {name=l2015 lab=vdd}
+C {lab_pin.sym} 420 5000 0 0 {name=l2016 lab=vdd}
+C {nfet.sym} 400 5200 0 0 {name=Nwin model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 420 5170 0 0 {name=l2017 lab=window_seen}
+C {lab_pin.sym} 380 5200 0 0 {name=l2018 lab=window_seen_b}
+C {lab_pin.sym} 420 5230 0 0 {name=l2019 lab=vss}
+C {lab_pin.sym} 420 5200 0 0 {name=l2020 lab=vss}
+T {two stages after sel_d, later than window_shut} 430 5235 0 0 0.12 0.12 {}
+C {pfet.sym} 800 5000 0 0 {name=Nshp model=pmos_rvt l=20n nfin=4}
+C {lab_pin.sym} 820 4970 0 0 {name=l2021 lab=window_shut}
+C {lab_pin.sym} 780 5000 0 0 {name=l2022 lab=sel_d}
+C {lab_pin.sym} 820 5030 0 0 {name=l2023 lab=vdd}
+C {lab_pin.sym} 820 5000 0 0 {name=l2024 lab=vdd}
+C {nfet.sym} 800 5200 0 0 {name=Nshn model=nmos_rvt l=20n nfin=3}
+C {lab_pin.sym} 820 5170 0 0 {name=l2025 lab=window_shut}
+C {lab_pin.sym} 780 5200 0 0 {name=l2026 lab=sel_d}
+C {lab_pin.sym} 820 5230 0 0 {name=l2027 lab=vss}
+C {lab_pin.sym} 820 5200 0 0 {name=l2028 lab=vss}
+T {high once the mux has let go of refd_inj} 830 5235 0 0 0.12 0.12 {}
+C {pfet.sym} 1200 5000 0 0 {name=Ngtp1 model=pmos_rvt l=20n nfin=16}
+C {lab_pin.sym} 1220 4970 0 0 {name=l2029 lab=ref_gate}
+C {lab_pin.sym} 1180 5000 0 0 {name=l2030 lab=window_seen}
+C {lab_pin.sym} 1220 5030 0 0 {name=l2031 lab=vdd}
+C {lab_pin.sym} 1220 5000 0 0 {name=l2032 lab=vdd}
+T {holds ref_gate at vdd through the injected edge} 1230 5035 0 0 0.12 0.12 {}
+C {pfet.sym} 1400 5000 0 0 {name=Ngtp2 model=pmos_rvt l=20n nfin=16}
+C {lab_pin.sym} 1420 4970 0 0 {name=l2033 lab=ref_gate}
+C {lab_pin.sym} 1380 5000 0 0 {name=l2034 lab=window_shut}
+C {lab_pin.sym} 1420 5030 0 0 {name=l2035 lab=vdd}
+C {lab_pin.sym} 1420 5000 0 0 {name=l2036 lab=vdd}
+C {nfet.sym} 1200 5200 0 0 {name=Ngtn1 model=nmos_rvt l=20n nfin=12}
+C {lab_pin.sym} 1220 5170 0 0 {name=l2037 lab=ref_gate}
+C {lab_pin.sym} 1180 5200 0 0 {name=l2038 lab=window_seen}
+C {lab_pin.sym} 1220 5230 0 0 {name=l2039 lab=gate_mid}
+C {lab_pin.sym} 1220 5200 0 0 {name=l2040 lab=vss}
+C {nfet.sym} 1200 5400 0 0 {name=Ngtn2 model=nmos_rvt l=20n nfin=12}
+C {lab_pin.sym} 1220 5370 0 0 {name=l2041 lab=gate_mid}
+C {lab_pin.sym} 1180 5400 0 0 {name=l2042 lab=window_shut}
+C {lab_pin.sym} 1220 5430 0 0 {name=l2043 lab=vss}
+C {lab_pin.sym} 1220 5400 0 0 {name=l2044 lab=vss}
+T {drops ref_gate only after a used window has shut} 1230 5435 0 0 0.12 0.12 {}
+T {ref_gate rises when the reference falls, long before the next window, so the injected edge never waits for sel} 0 4900 0 0 0.15 0.15 {}
+C {wcap.sym} 1800 5200 0 0 {name=C60 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 1800 5170 0 0 {name=l2045 lab=window_seen_b}
+C {lab_pin.sym} 1800 5230 0 0 {name=l2046 lab=vss}
+C {wcap.sym} 1950 5200 0 0 {name=C61 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 1950 5170 0 0 {name=l2047 lab=window_mid}
+C {lab_pin.sym} 1950 5230 0 0 {name=l2048 lab=vss}
+C {wcap.sym} 2100 5200 0 0 {name=C62 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 2100 5170 0 0 {name=l2049 lab=window_seen}
+C {lab_pin.sym} 2100 5230 0 0 {name=l2050 lab=vss}
+C {wcap.sym} 2250 5200 0 0 {name=C63 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 2250 5170 0 0 {name=l2051 lab=window_shut}
+C {lab_pin.sym} 2250 5230 0 0 {name=l2052 lab=vss}
+C {wcap.sym} 2400 5200 0 0 {name=C64 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 2400 5170 0 0 {name=l2053 lab=ref_gate}
+C {lab_pin.sym} 2400 5230 0 0 {name=l2054 lab=vss}
+C {wcap.sym} 2550 5200 0 0 {name=C65 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 2550 5170 0 0 {name=l2055 lab=gate_mid}
+C {lab_pin.sym} 2550 5230 0 0 {name=l2056 lab=vss}
