@@ -286,13 +286,13 @@ C {lab_pin.sym} 1580 1400 0 0 {name=l186 lab=nbias}
 C {lab_pin.sym} 1620 1430 0 0 {name=l187 lab=vss}
 C {lab_pin.sym} 1620 1400 0 0 {name=l188 lab=vss}
 T {series pair against flicker} 1630 1435 0 0 0.12 0.12 {}
-C {pfet.sym} 2000 1400 0 0 {name=Nrpips1 model=pmos_slvt l=20n nfin=56}
+C {pfet.sym} 2000 1400 0 0 {name=Nrpips1 model=pmos_slvt l=20n nfin=80}
 C {lab_pin.sym} 2020 1370 0 0 {name=l189 lab=rpi_pm}
 C {lab_pin.sym} 1980 1400 0 0 {name=l190 lab=isum}
 C {lab_pin.sym} 2020 1430 0 0 {name=l191 lab=vdd}
 C {lab_pin.sym} 2020 1400 0 0 {name=l192 lab=vdd}
 T {56 of 320 fins put 4 ghz near 850 ua} 2030 1435 0 0 0.12 0.12 {}
-C {pfet.sym} 0 1600 0 0 {name=Nrpips2 model=pmos_slvt l=20n nfin=56}
+C {pfet.sym} 0 1600 0 0 {name=Nrpips2 model=pmos_slvt l=20n nfin=80}
 C {lab_pin.sym} 20 1570 0 0 {name=l193 lab=rpi_ps}
 C {lab_pin.sym} -20 1600 0 0 {name=l194 lab=isum}
 C {lab_pin.sym} 20 1630 0 0 {name=l195 lab=rpi_pm}
@@ -310,25 +310,25 @@ C {lab_pin.sym} 780 1600 0 0 {name=l202 lab=ref_inj}
 C {lab_pin.sym} 820 1630 0 0 {name=l203 lab=rpi_nx}
 C {lab_pin.sym} 820 1600 0 0 {name=l204 lab=vss}
 T {48 fins so the starve pair sets the edge} 830 1635 0 0 0.12 0.12 {}
-C {nfet.sym} 1200 1600 0 0 {name=Nrpins2 model=nmos_slvt l=20n nfin=17}
+C {nfet.sym} 1200 1600 0 0 {name=Nrpins2 model=nmos_slvt l=20n nfin=24}
 C {lab_pin.sym} 1220 1570 0 0 {name=l205 lab=rpi_ns}
 C {lab_pin.sym} 1180 1600 0 0 {name=l206 lab=nbias}
 C {lab_pin.sym} 1220 1630 0 0 {name=l207 lab=rpi_nm}
 C {lab_pin.sym} 1220 1600 0 0 {name=l208 lab=vss}
 T {17 of 24 fins match the pmos starve current} 1230 1635 0 0 0.12 0.12 {}
-C {nfet.sym} 1600 1600 0 0 {name=Nrpins1 model=nmos_slvt l=20n nfin=17}
+C {nfet.sym} 1600 1600 0 0 {name=Nrpins1 model=nmos_slvt l=20n nfin=24}
 C {lab_pin.sym} 1620 1570 0 0 {name=l209 lab=rpi_nm}
 C {lab_pin.sym} 1580 1600 0 0 {name=l210 lab=nbias}
 C {lab_pin.sym} 1620 1630 0 0 {name=l211 lab=vss}
 C {lab_pin.sym} 1620 1600 0 0 {name=l212 lab=vss}
 T {series pair against flicker} 1630 1635 0 0 0.12 0.12 {}
-C {pfet.sym} 2000 1600 0 0 {name=Nrppps1 model=pmos_slvt l=20n nfin=56}
+C {pfet.sym} 2000 1600 0 0 {name=Nrppps1 model=pmos_slvt l=20n nfin=80}
 C {lab_pin.sym} 2020 1570 0 0 {name=l213 lab=rpp_pm}
 C {lab_pin.sym} 1980 1600 0 0 {name=l214 lab=isum}
 C {lab_pin.sym} 2020 1630 0 0 {name=l215 lab=vdd}
 C {lab_pin.sym} 2020 1600 0 0 {name=l216 lab=vdd}
 T {56 of 320 fins put 4 ghz near 850 ua} 2030 1635 0 0 0.12 0.12 {}
-C {pfet.sym} 0 1800 0 0 {name=Nrppps2 model=pmos_slvt l=20n nfin=56}
+C {pfet.sym} 0 1800 0 0 {name=Nrppps2 model=pmos_slvt l=20n nfin=80}
 C {lab_pin.sym} 20 1770 0 0 {name=l217 lab=rpp_ps}
 C {lab_pin.sym} -20 1800 0 0 {name=l218 lab=isum}
 C {lab_pin.sym} 20 1830 0 0 {name=l219 lab=rpp_pm}
@@ -346,13 +346,13 @@ C {lab_pin.sym} 780 1800 0 0 {name=l226 lab=ref_pfd}
 C {lab_pin.sym} 820 1830 0 0 {name=l227 lab=rpp_nx}
 C {lab_pin.sym} 820 1800 0 0 {name=l228 lab=vss}
 T {48 fins so the starve pair sets the edge} 830 1835 0 0 0.12 0.12 {}
-C {nfet.sym} 1200 1800 0 0 {name=Nrppns2 model=nmos_slvt l=20n nfin=17}
+C {nfet.sym} 1200 1800 0 0 {name=Nrppns2 model=nmos_slvt l=20n nfin=24}
 C {lab_pin.sym} 1220 1770 0 0 {name=l229 lab=rpp_ns}
 C {lab_pin.sym} 1180 1800 0 0 {name=l230 lab=nbias}
 C {lab_pin.sym} 1220 1830 0 0 {name=l231 lab=rpp_nm}
 C {lab_pin.sym} 1220 1800 0 0 {name=l232 lab=vss}
 T {17 of 24 fins match the pmos starve current} 1230 1835 0 0 0.12 0.12 {}
-C {nfet.sym} 1600 1800 0 0 {name=Nrppns1 model=nmos_slvt l=20n nfin=17}
+C {nfet.sym} 1600 1800 0 0 {name=Nrppns1 model=nmos_slvt l=20n nfin=24}
 C {lab_pin.sym} 1620 1770 0 0 {name=l233 lab=rpp_nm}
 C {lab_pin.sym} 1580 1800 0 0 {name=l234 lab=nbias}
 C {lab_pin.sym} 1620 1830 0 0 {name=l235 lab=vss}
