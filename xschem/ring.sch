@@ -291,7 +291,7 @@ C {lab_pin.sym} 2020 1370 0 0 {name=l189 lab=rpi_pm}
 C {lab_pin.sym} 1980 1400 0 0 {name=l190 lab=isum}
 C {lab_pin.sym} 2020 1430 0 0 {name=l191 lab=vdd}
 C {lab_pin.sym} 2020 1400 0 0 {name=l192 lab=vdd}
-T {56 of 320 fins put 4 ghz near 850 ua} 2030 1435 0 0 0.12 0.12 {}
+T {80 and 24 fins, 1.4 times a ring stage for the heavier replica load, so refd_inj falls like ph5} 2030 1435 0 0 0.12 0.12 {}
 C {pfet.sym} 0 1600 0 0 {name=Nrpips2 model=pmos_slvt l=20n nfin=80}
 C {lab_pin.sym} 20 1570 0 0 {name=l193 lab=rpi_ps}
 C {lab_pin.sym} -20 1600 0 0 {name=l194 lab=isum}
@@ -305,9 +305,9 @@ C {lab_pin.sym} 420 1630 0 0 {name=l199 lab=rpi_ps}
 C {lab_pin.sym} 420 1600 0 0 {name=l200 lab=vdd}
 T {48 fins so the starve pair sets the edge} 430 1635 0 0 0.12 0.12 {}
 C {nfet.sym} 800 1600 0 0 {name=Nrpin model=nmos_slvt l=20n nfin=48}
-C {lab_pin.sym} 820 1570 0 0 {name=l201 lab=refd_inj}
+C {lab_pin.sym} 820 1570 0 0 {name=l201 lab=rpi_nx}
 C {lab_pin.sym} 780 1600 0 0 {name=l202 lab=ref_inj}
-C {lab_pin.sym} 820 1630 0 0 {name=l203 lab=rpi_nx}
+C {lab_pin.sym} 820 1630 0 0 {name=l203 lab=rpi_ns}
 C {lab_pin.sym} 820 1600 0 0 {name=l204 lab=vss}
 T {48 fins so the starve pair sets the edge} 830 1635 0 0 0.12 0.12 {}
 C {nfet.sym} 1200 1600 0 0 {name=Nrpins2 model=nmos_slvt l=20n nfin=24}
@@ -315,7 +315,7 @@ C {lab_pin.sym} 1220 1570 0 0 {name=l205 lab=rpi_ns}
 C {lab_pin.sym} 1180 1600 0 0 {name=l206 lab=nbias}
 C {lab_pin.sym} 1220 1630 0 0 {name=l207 lab=rpi_nm}
 C {lab_pin.sym} 1220 1600 0 0 {name=l208 lab=vss}
-T {17 of 24 fins match the pmos starve current} 1230 1635 0 0 0.12 0.12 {}
+T {24 of 24 fins match the pmos starve current} 1230 1635 0 0 0.12 0.12 {}
 C {nfet.sym} 1600 1600 0 0 {name=Nrpins1 model=nmos_slvt l=20n nfin=24}
 C {lab_pin.sym} 1620 1570 0 0 {name=l209 lab=rpi_nm}
 C {lab_pin.sym} 1580 1600 0 0 {name=l210 lab=nbias}
@@ -327,7 +327,7 @@ C {lab_pin.sym} 2020 1570 0 0 {name=l213 lab=rpp_pm}
 C {lab_pin.sym} 1980 1600 0 0 {name=l214 lab=isum}
 C {lab_pin.sym} 2020 1630 0 0 {name=l215 lab=vdd}
 C {lab_pin.sym} 2020 1600 0 0 {name=l216 lab=vdd}
-T {56 of 320 fins put 4 ghz near 850 ua} 2030 1635 0 0 0.12 0.12 {}
+T {80 and 24 fins, 1.4 times a ring stage for the heavier replica load, so refd falls like ph5} 2030 1635 0 0 0.12 0.12 {}
 C {pfet.sym} 0 1800 0 0 {name=Nrppps2 model=pmos_slvt l=20n nfin=80}
 C {lab_pin.sym} 20 1770 0 0 {name=l217 lab=rpp_ps}
 C {lab_pin.sym} -20 1800 0 0 {name=l218 lab=isum}
@@ -341,9 +341,9 @@ C {lab_pin.sym} 420 1830 0 0 {name=l223 lab=rpp_ps}
 C {lab_pin.sym} 420 1800 0 0 {name=l224 lab=vdd}
 T {48 fins so the starve pair sets the edge} 430 1835 0 0 0.12 0.12 {}
 C {nfet.sym} 800 1800 0 0 {name=Nrppn model=nmos_slvt l=20n nfin=48}
-C {lab_pin.sym} 820 1770 0 0 {name=l225 lab=refd}
+C {lab_pin.sym} 820 1770 0 0 {name=l225 lab=rpp_nx}
 C {lab_pin.sym} 780 1800 0 0 {name=l226 lab=ref_pfd}
-C {lab_pin.sym} 820 1830 0 0 {name=l227 lab=rpp_nx}
+C {lab_pin.sym} 820 1830 0 0 {name=l227 lab=rpp_ns}
 C {lab_pin.sym} 820 1800 0 0 {name=l228 lab=vss}
 T {48 fins so the starve pair sets the edge} 830 1835 0 0 0.12 0.12 {}
 C {nfet.sym} 1200 1800 0 0 {name=Nrppns2 model=nmos_slvt l=20n nfin=24}
@@ -351,7 +351,7 @@ C {lab_pin.sym} 1220 1770 0 0 {name=l229 lab=rpp_ns}
 C {lab_pin.sym} 1180 1800 0 0 {name=l230 lab=nbias}
 C {lab_pin.sym} 1220 1830 0 0 {name=l231 lab=rpp_nm}
 C {lab_pin.sym} 1220 1800 0 0 {name=l232 lab=vss}
-T {17 of 24 fins match the pmos starve current} 1230 1835 0 0 0.12 0.12 {}
+T {24 of 24 fins match the pmos starve current} 1230 1835 0 0 0.12 0.12 {}
 C {nfet.sym} 1600 1800 0 0 {name=Nrppns1 model=nmos_slvt l=20n nfin=24}
 C {lab_pin.sym} 1620 1770 0 0 {name=l233 lab=rpp_nm}
 C {lab_pin.sym} 1580 1800 0 0 {name=l234 lab=nbias}
@@ -377,11 +377,11 @@ C {lab_pin.sym} 420 2030 0 0 {name=l603 lab=rpi_ps}
 C {lab_pin.sym} 420 2000 0 0 {name=l604 lab=vdd}
 T {refd_inj held high outside the sel window} 430 2035 0 0 0.12 0.12 {}
 C {nfet.sym} 800 2000 0 0 {name=Nrping model=nmos_slvt l=20n nfin=48}
-C {lab_pin.sym} 820 1970 0 0 {name=l605 lab=rpi_nx}
+C {lab_pin.sym} 820 1970 0 0 {name=l605 lab=refd_inj}
 C {lab_pin.sym} 780 2000 0 0 {name=l606 lab=ref_gate}
-C {lab_pin.sym} 820 2030 0 0 {name=l607 lab=rpi_ns}
+C {lab_pin.sym} 820 2030 0 0 {name=l607 lab=rpi_nx}
 C {lab_pin.sym} 820 2000 0 0 {name=l608 lab=vss}
-T {48 fins in series drop little} 830 2035 0 0 0.12 0.12 {}
+T {gate device on the output, so rpi_nx is charged from refd_inj before the edge as in the compared stage} 830 2035 0 0 0.12 0.12 {}
 C {pfet.sym} 1200 2000 0 0 {name=Nrppg model=pmos_slvt l=20n nfin=48}
 C {lab_pin.sym} 1220 1970 0 0 {name=l609 lab=refd}
 C {lab_pin.sym} 1180 2000 0 0 {name=l610 lab=vdd}
@@ -389,9 +389,9 @@ C {lab_pin.sym} 1220 2030 0 0 {name=l611 lab=rpp_ps}
 C {lab_pin.sym} 1220 2000 0 0 {name=l612 lab=vdd}
 T {always off, matches the gated nand} 1230 2035 0 0 0.12 0.12 {}
 C {nfet.sym} 1600 2000 0 0 {name=Nrppng model=nmos_slvt l=20n nfin=48}
-C {lab_pin.sym} 1620 1970 0 0 {name=l613 lab=rpp_nx}
+C {lab_pin.sym} 1620 1970 0 0 {name=l613 lab=refd}
 C {lab_pin.sym} 1580 2000 0 0 {name=l614 lab=vdd}
-C {lab_pin.sym} 1620 2030 0 0 {name=l615 lab=rpp_ns}
+C {lab_pin.sym} 1620 2030 0 0 {name=l615 lab=rpp_nx}
 C {lab_pin.sym} 1620 2000 0 0 {name=l616 lab=vss}
 T {always on, matches the gated nand} 1630 2035 0 0 0.12 0.12 {}
 C {pfet.sym} 2000 2000 0 0 {name=Ndfs model=pmos_rvt l=20n nfin=3}
@@ -483,7 +483,7 @@ C {lab_pin.sym} 420 2470 0 0 {name=l703 lab=sel_d}
 C {lab_pin.sym} 380 2500 0 0 {name=l704 lab=selh_b}
 C {lab_pin.sym} 420 2530 0 0 {name=l705 lab=vdd}
 C {lab_pin.sym} 420 2500 0 0 {name=l706 lab=vdd}
-T {sel_d now drives only the window latch} 430 2535 0 0 0.12 0.12 {}
+T {sel_d now drives only the ref_gate nor} 430 2535 0 0 0.12 0.12 {}
 C {nfet.sym} 800 2500 0 0 {name=Nsd2n model=nmos_slvt l=20n nfin=6}
 C {lab_pin.sym} 820 2470 0 0 {name=l707 lab=sel_d}
 C {lab_pin.sym} 780 2500 0 0 {name=l708 lab=selh_b}
@@ -768,83 +768,46 @@ C {opin.sym} -400 3440 0 0 {name=p12 lab=ph5}
 C {opin.sym} -400 3480 0 0 {name=p13 lab=refd}
 C {iopin.sym} -400 3520 0 0 {name=p14 lab=vdd}
 C {iopin.sym} -400 3560 0 0 {name=p15 lab=vss}
-C {pfet.sym} 0 5000 0 0 {name=Nwsp model=pmos_rvt l=20n nfin=4}
-C {lab_pin.sym} 20 4970 0 0 {name=l2001 lab=window_seen_b}
-C {lab_pin.sym} -20 5000 0 0 {name=l2002 lab=ref_inj}
-C {lab_pin.sym} 20 5030 0 0 {name=l2003 lab=vdd}
-C {lab_pin.sym} 20 5000 0 0 {name=l2004 lab=vdd}
-T {cleared while the reference is low} 30 5035 0 0 0.12 0.12 {}
-C {nfet.sym} 0 5200 0 0 {name=Nwsn1 model=nmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 20 5170 0 0 {name=l2005 lab=window_seen_b}
-C {lab_pin.sym} -20 5200 0 0 {name=l2006 lab=sel_d}
-C {lab_pin.sym} 20 5230 0 0 {name=l2007 lab=window_mid}
-C {lab_pin.sym} 20 5200 0 0 {name=l2008 lab=vss}
-T {set once the window holds a high reference} 30 5235 0 0 0.12 0.12 {}
-C {nfet.sym} 0 5400 0 0 {name=Nwsn2 model=nmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 20 5370 0 0 {name=l2009 lab=window_mid}
-C {lab_pin.sym} -20 5400 0 0 {name=l2010 lab=ref_inj}
-C {lab_pin.sym} 20 5430 0 0 {name=l2011 lab=vss}
-C {lab_pin.sym} 20 5400 0 0 {name=l2012 lab=vss}
-C {pfet.sym} 400 5000 0 0 {name=Nwip model=pmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 420 4970 0 0 {name=l2013 lab=window_seen}
-C {lab_pin.sym} 380 5000 0 0 {name=l2014 lab=window_seen_b}
-C {lab_pin.sym} 420 5030 0 0 {name=l2015 lab=vdd}
-C {lab_pin.sym} 420 5000 0 0 {name=l2016 lab=vdd}
-C {nfet.sym} 400 5200 0 0 {name=Nwin model=nmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 420 5170 0 0 {name=l2017 lab=window_seen}
-C {lab_pin.sym} 380 5200 0 0 {name=l2018 lab=window_seen_b}
-C {lab_pin.sym} 420 5230 0 0 {name=l2019 lab=vss}
-C {lab_pin.sym} 420 5200 0 0 {name=l2020 lab=vss}
-T {two stages after sel_d, later than window_shut} 430 5235 0 0 0.12 0.12 {}
-C {pfet.sym} 800 5000 0 0 {name=Nshp model=pmos_rvt l=20n nfin=4}
-C {lab_pin.sym} 820 4970 0 0 {name=l2021 lab=window_shut}
-C {lab_pin.sym} 780 5000 0 0 {name=l2022 lab=sel_d}
-C {lab_pin.sym} 820 5030 0 0 {name=l2023 lab=vdd}
-C {lab_pin.sym} 820 5000 0 0 {name=l2024 lab=vdd}
-C {nfet.sym} 800 5200 0 0 {name=Nshn model=nmos_rvt l=20n nfin=3}
-C {lab_pin.sym} 820 5170 0 0 {name=l2025 lab=window_shut}
-C {lab_pin.sym} 780 5200 0 0 {name=l2026 lab=sel_d}
-C {lab_pin.sym} 820 5230 0 0 {name=l2027 lab=vss}
-C {lab_pin.sym} 820 5200 0 0 {name=l2028 lab=vss}
-T {high once the mux has let go of refd_inj} 830 5235 0 0 0.12 0.12 {}
-C {pfet.sym} 1200 5000 0 0 {name=Ngtp1 model=pmos_rvt l=20n nfin=16}
-C {lab_pin.sym} 1220 4970 0 0 {name=l2029 lab=ref_gate}
-C {lab_pin.sym} 1180 5000 0 0 {name=l2030 lab=window_seen}
-C {lab_pin.sym} 1220 5030 0 0 {name=l2031 lab=vdd}
-C {lab_pin.sym} 1220 5000 0 0 {name=l2032 lab=vdd}
-T {holds ref_gate at vdd through the injected edge} 1230 5035 0 0 0.12 0.12 {}
-C {pfet.sym} 1400 5000 0 0 {name=Ngtp2 model=pmos_rvt l=20n nfin=16}
-C {lab_pin.sym} 1420 4970 0 0 {name=l2033 lab=ref_gate}
-C {lab_pin.sym} 1380 5000 0 0 {name=l2034 lab=window_shut}
-C {lab_pin.sym} 1420 5030 0 0 {name=l2035 lab=vdd}
-C {lab_pin.sym} 1420 5000 0 0 {name=l2036 lab=vdd}
-C {nfet.sym} 1200 5200 0 0 {name=Ngtn1 model=nmos_rvt l=20n nfin=12}
-C {lab_pin.sym} 1220 5170 0 0 {name=l2037 lab=ref_gate}
-C {lab_pin.sym} 1180 5200 0 0 {name=l2038 lab=window_seen}
-C {lab_pin.sym} 1220 5230 0 0 {name=l2039 lab=gate_mid}
-C {lab_pin.sym} 1220 5200 0 0 {name=l2040 lab=vss}
-C {nfet.sym} 1200 5400 0 0 {name=Ngtn2 model=nmos_rvt l=20n nfin=12}
-C {lab_pin.sym} 1220 5370 0 0 {name=l2041 lab=gate_mid}
-C {lab_pin.sym} 1180 5400 0 0 {name=l2042 lab=window_shut}
-C {lab_pin.sym} 1220 5430 0 0 {name=l2043 lab=vss}
-C {lab_pin.sym} 1220 5400 0 0 {name=l2044 lab=vss}
-T {drops ref_gate only after a used window has shut} 1230 5435 0 0 0.12 0.12 {}
-T {ref_gate rises when the reference falls, long before the next window, so the injected edge never waits for sel} 0 4900 0 0 0.15 0.15 {}
-C {wcap.sym} 1800 5200 0 0 {name=C60 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 1800 5170 0 0 {name=l2045 lab=window_seen_b}
-C {lab_pin.sym} 1800 5230 0 0 {name=l2046 lab=vss}
-C {wcap.sym} 1950 5200 0 0 {name=C61 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 1950 5170 0 0 {name=l2047 lab=window_mid}
-C {lab_pin.sym} 1950 5230 0 0 {name=l2048 lab=vss}
-C {wcap.sym} 2100 5200 0 0 {name=C62 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 2100 5170 0 0 {name=l2049 lab=window_seen}
-C {lab_pin.sym} 2100 5230 0 0 {name=l2050 lab=vss}
-C {wcap.sym} 2250 5200 0 0 {name=C63 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 2250 5170 0 0 {name=l2051 lab=window_shut}
-C {lab_pin.sym} 2250 5230 0 0 {name=l2052 lab=vss}
-C {wcap.sym} 2400 5200 0 0 {name=C64 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 2400 5170 0 0 {name=l2053 lab=ref_gate}
-C {lab_pin.sym} 2400 5230 0 0 {name=l2054 lab=vss}
-C {wcap.sym} 2550 5200 0 0 {name=C65 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 2550 5170 0 0 {name=l2055 lab=gate_mid}
-C {lab_pin.sym} 2550 5230 0 0 {name=l2056 lab=vss}
+C {pfet.sym} 0 5000 0 0 {name=Nopp1 model=pmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 20 4970 0 0 {name=l2201 lab=open_mid}
+C {lab_pin.sym} -20 5000 0 0 {name=l2202 lab=sel}
+C {lab_pin.sym} 20 5030 0 0 {name=l2203 lab=vdd}
+C {lab_pin.sym} 20 5000 0 0 {name=l2204 lab=vdd}
+T {sel opens the gate two stages after the divider} 30 5035 0 0 0.12 0.12 {}
+C {pfet.sym} 0 5200 0 0 {name=Nopp2 model=pmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 20 5170 0 0 {name=l2205 lab=open_b}
+C {lab_pin.sym} -20 5200 0 0 {name=l2206 lab=sel_d}
+C {lab_pin.sym} 20 5230 0 0 {name=l2207 lab=open_mid}
+C {lab_pin.sym} 20 5200 0 0 {name=l2208 lab=vdd}
+T {sel_d holds it open until the mux has let go} 30 5235 0 0 0.12 0.12 {}
+C {nfet.sym} 0 5500 0 0 {name=Nopn1 model=nmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 20 5470 0 0 {name=l2209 lab=open_b}
+C {lab_pin.sym} -20 5500 0 0 {name=l2210 lab=sel}
+C {lab_pin.sym} 20 5530 0 0 {name=l2211 lab=vss}
+C {lab_pin.sym} 20 5500 0 0 {name=l2212 lab=vss}
+C {nfet.sym} 400 5500 0 0 {name=Nopn2 model=nmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 420 5470 0 0 {name=l2213 lab=open_b}
+C {lab_pin.sym} 380 5500 0 0 {name=l2214 lab=sel_d}
+C {lab_pin.sym} 420 5530 0 0 {name=l2215 lab=vss}
+C {lab_pin.sym} 420 5500 0 0 {name=l2216 lab=vss}
+C {pfet.sym} 800 5100 0 0 {name=Ngtp model=pmos_slvt l=20n nfin=48}
+C {lab_pin.sym} 820 5070 0 0 {name=l2217 lab=ref_gate}
+C {lab_pin.sym} 780 5100 0 0 {name=l2218 lab=open_b}
+C {lab_pin.sym} 820 5130 0 0 {name=l2219 lab=vdd}
+C {lab_pin.sym} 820 5100 0 0 {name=l2220 lab=vdd}
+T {fanout of two into the 96 gate fins of the nand} 830 5135 0 0 0.12 0.12 {}
+C {nfet.sym} 800 5500 0 0 {name=Ngtn model=nmos_slvt l=20n nfin=24}
+C {lab_pin.sym} 820 5470 0 0 {name=l2221 lab=ref_gate}
+C {lab_pin.sym} 780 5500 0 0 {name=l2222 lab=open_b}
+C {lab_pin.sym} 820 5530 0 0 {name=l2223 lab=vss}
+C {lab_pin.sym} 820 5500 0 0 {name=l2224 lab=vss}
+T {ref_gate follows sel, not sel_d, so at ss it is high before the reference edge arrives} 0 4900 0 0 0.15 0.15 {}
+C {wcap.sym} 1200 5300 0 0 {name=C60 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 1200 5270 0 0 {name=l2225 lab=open_mid}
+C {lab_pin.sym} 1200 5330 0 0 {name=l2226 lab=vss}
+C {wcap.sym} 1350 5300 0 0 {name=C61 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 1350 5270 0 0 {name=l2227 lab=open_b}
+C {lab_pin.sym} 1350 5330 0 0 {name=l2228 lab=vss}
+C {wcap.sym} 1500 5300 0 0 {name=C62 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 1500 5270 0 0 {name=l2229 lab=ref_gate}
+C {lab_pin.sym} 1500 5330 0 0 {name=l2230 lab=vss}
