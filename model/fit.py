@@ -38,6 +38,9 @@ COMPARATOR_ERRORS_PS = {"sub": -5.0, "add": 10.0}
 COMPARATOR_CYCLES = 14
 BIAS_CODE = 0x80
 BIAS_STOP = 300e-9
+BIAS_RAMP = 1e-9
+BIAS_FINE = 2e-9
+BIAS_RAMP_STEP = 5e-12
 BIAS_SETTLE = 0.01
 
 
@@ -590,13 +593,27 @@ def comparator_thresholds(runs, errors=COMPARATOR_ERRORS_PS):
 # bias start-up and preset
 
 
+def supply_ramp():
+    # corners every BIAS_RAMP_STEP through the ramp and the first nanosecond after it, because the DAC's
+    # decoders and reference mirror turn on in weak inversion there and a longer step stopped every corner at iref
+    points = []
+    for index in range(round(BIAS_FINE / BIAS_RAMP_STEP) + 1):
+        t = index * BIAS_RAMP_STEP
+        points.append(f"{t * 1e12:.0f}p {{vdd*{min(t / BIAS_RAMP, 1.0):.4g}}}")
+    return f"pwl({' '.join(points)})"
+
+
 def bias_deck(bench):
+    """Supply ramp from 0 with the preset held, the logic levels and Iref coming up with the supply."""
+    ramp = supply_ramp()
     text = bench.head("bias start-up from the supply ramp with the preset held").replace(
-        "Vdd vdd 0 {vdd+0}", "Vdd vdd 0 pwl(0 0 1n {vdd})")
+        "Vdd vdd 0 {vdd+0}", f"Vdd vdd 0 {ramp}")
     body, _ = bench.partial_top(["Xring", "Xdac", "Xv2i", "Xcp"])
-    text += code_sources("code", BIAS_CODE) + "Iref vdd iref pwl(0 0 1n 20u)\nVen en 0 0\n"
-    text += "Vcp_en cp_en 0 0\nVpreset preset 0 {vdd}\nVref_inj ref_inj 0 0\nVref_pfd ref_pfd 0 0\n"
-    text += "Vsel sel 0 0\nVsel_b sel_b 0 {vdd}\nVup up 0 0\nVdn dn 0 0\nVup_b up_b 0 {vdd}\nVdn_b dn_b 0 {vdd}\n"
+    text += "".join(f"Vcode{bit} b{bit} 0 {ramp if (BIAS_CODE >> bit) & 1 else 0}\n" for bit in range(8))
+    text += f"Iref vdd iref pwl(0 0 {BIAS_RAMP * 1e12:.0f}p 20u)\nVen en 0 0\n"
+    text += f"Vcp_en cp_en 0 0\nVpreset preset 0 {ramp}\nVref_inj ref_inj 0 0\nVref_pfd ref_pfd 0 0\n"
+    text += f"Vsel sel 0 0\nVsel_b sel_b 0 {ramp}\nVup up 0 0\nVdn dn 0 0\n"
+    text += f"Vup_b up_b 0 {ramp}\nVdn_b dn_b 0 {ramp}\n"
     text += body + "\n"
     text += (f".control\nset num_threads=1\noption method=trap\ntran 0.1n {BIAS_STOP:.4e} 0 0.2n uic\n"
              "let tend = time[length(time)-1]\necho tran_end $&tend\n"
