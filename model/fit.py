@@ -31,6 +31,9 @@ SETTLED_PS = 3.0
 CHARGE_STEP = 10e-12
 STEP_KVCO = 0.03
 INSITU_AIMS = (1.02, 1.05, 1.08)
+INSITU_EARLIEST = 0.5e-9
+MEMORY_STEP = 40e-12
+MEMORY_CYCLES = 4
 FREE_SEGMENT = 8e-9
 CHARGE_ERRORS_PS = (-40, -20, -10, -5, 0, 5, 10, 20, 40)
 CHARGE_VCTRLS = (VCTRL_LOW, VCTRL_MID, VCTRL_HIGH)
@@ -351,12 +354,14 @@ def read_sweep(bench, windows):
     return table
 
 
-def insitu_deck(bench, name, code, segments, n=16, temp=None):
+def insitu_deck(bench, name, code, segments, n=16, temp=None, release=INSITU_RELEASE, memory=False):
     """Ring, DAC and V-to-I at code, injected by the live reference with the divider running.
 
     Each segment (vctrl, supply step) holds for two reference cycles and
     is read at its second edge. The divider gives its first fb about three
-    cycles after release, so the first segment has one cycle more.
+    cycles after release, so the first segment has one cycle more. With
+    memory the reference steps MEMORY_STEP late after the last segment and
+    the run goes on for MEMORY_CYCLES cycles, with vctrl still held.
     """
     body, _ = ring_loads(bench, ["Xdac", "Xv2i"], drop_loads=("vctrl",))
     first = INSITU_FIRST + 2 * T_REF
@@ -371,14 +376,15 @@ def insitu_deck(bench, name, code, segments, n=16, temp=None):
         else:
             vctrl_points, vdd_points = [(0.0, vctrl)], [(0.0, level)]
         edges.append(read)
-    t_stop = edges[-1] + 0.45 * T_REF
+    t_stop = edges[-1] + (MEMORY_CYCLES * T_REF if memory else 0.0) + 0.45 * T_REF
+    step, t_step = (MEMORY_STEP, edges[-1] + T_REF / 2) if memory else (0.0, None)
 
     def pwl(points):
         return " ".join(f"{ps_grid(a)} {b:.5g}" for a, b in points)
 
     text = bench.head(f"ring at code {code} under injection", temp).replace(
         "Vdd vdd 0 {vdd+0}", f"Vdd vdd 0 pwl({pwl(vdd_points)})")
-    text += reference(bench, t_stop) + divider_sources(n, INSITU_RELEASE) + code_sources("code", code)
+    text += reference(bench, t_stop, step, t_step) + divider_sources(n, release) + code_sources("code", code)
     text += f"Iref vdd iref 20u\nVctrl vctrl 0 pwl({pwl(vctrl_points)})\nVen en 0 pwl(0 0 50p 0 80p {{vdd}})\n"
     text += f"{body}\n"
     text += (f".control\nset num_threads=1\noption method=trap\ntran {FREQUENCY_STEP} {t_stop:.4e} 0 {FREQUENCY_STEP}\n"
@@ -387,13 +393,16 @@ def insitu_deck(bench, name, code, segments, n=16, temp=None):
     return text, t_stop
 
 
-def read_insitu(bench, name, count, n=16):
-    """PFD error fb - rpfd at the read edge of each segment, and the period it implies."""
+class StillMoving(FitError):
+    pass
+
+
+def insitu_edges(bench, name, count, memory_cycles=0):
     wave = measure.read_wrdata(bench.folder / f"{name}.txt", ["ref", "fb"])
     t = wave["time"]
     ref = measure.crossings(t, wave["ref"], bench.vdd / 2, "rise")
     fb = measure.crossings(t, wave["fb"], bench.vdd / 2, "rise")
-    if ref.size < 3 + 2 * count or fb.size < 2 * count:
+    if ref.size < 3 + 2 * count + memory_cycles or fb.size < 2 * count + memory_cycles:
         raise FitError(f"{name}: {ref.size} reference and {fb.size} feedback edges")
 
     def error_at(edge):
@@ -403,16 +412,72 @@ def read_insitu(bench, name, count, n=16):
                            "is outside the detector's range")
         return nearest - edge
 
-    # the last 2 * count edges hold the segments, each read at its second
-    edges = ref[-2 * count:]
+    return ref, fb, error_at
+
+
+def read_insitu(bench, name, count, n=16, memory_cycles=0):
+    """PFD error fb - rpfd at the read edge of each segment, and the period it implies."""
+    ref, _, error_at = insitu_edges(bench, name, count, memory_cycles)
+
+    # the last 2 * count edges before the memory cycles hold the segments, each read at its second
+    edges = ref[ref.size - memory_cycles - 2 * count:ref.size - memory_cycles]
     results = []
     for index in range(count):
         error = error_at(edges[2 * index + 1])
         results.append({"error_s": error, "f_hz": n / (T_REF + error)})
     moved = error_at(edges[1]) - error_at(edges[0])
     if abs(moved) > SETTLED_PS * 1e-12:
-        raise FitError(f"{name}: PFD error still moves by {moved * 1e12:.2f} ps in the first segment")
+        raise StillMoving(f"{name}: PFD error still moves by {moved * 1e12:.2f} ps in the first segment")
     return results
+
+
+def read_memory(bench, name, memory_cycles=MEMORY_CYCLES, step=MEMORY_STEP):
+    """Share of a reference phase step that the injected ring still carries one cycle later, vctrl held.
+
+    The step cycle's PFD error is the settled error less the step. Full
+    injection brings the next cycle back to the settled error, and a ring
+    that keeps a share m of its own phase gives the settled error plus m
+    times the step cycle's deviation.
+    """
+    ref, _, error_at = insitu_edges(bench, name, 1, memory_cycles)
+    settled = error_at(ref[-memory_cycles - 1])
+    deviations = [error_at(edge) - settled for edge in ref[-memory_cycles:]]
+    if not -1.5 * step < deviations[0] < -0.5 * step:
+        raise FitError(f"{name}: the step cycle moved by {deviations[0] * 1e12:+.2f} ps against a "
+                       f"{step * 1e12:.0f} ps step")
+    return deviations[1] / deviations[0], [d * 1e12 for d in deviations]
+
+
+def aligned_release(bench, name, release):
+    """A divider release that puts the first fb edge one cycle's free drift from its reference edge.
+
+    Injection takes hold only once the sel window opens ahead of the
+    reference edge, so a release in the wrong place leaves the ring free
+    for several cycles. The first two fb edges come before it takes hold,
+    and their errors give the drift.
+    """
+    ref, fb, _ = insitu_edges(bench, name, 1)
+    first, second = (edge - ref[np.argmin(np.abs(ref - edge))] for edge in fb[:2])
+    drift = second - first
+    if abs(drift) > T_REF / 4:
+        raise FitError(f"{name}: the first two fb edges moved by {drift * 1e12:.0f} ps")
+    shift = drift - first
+    return INSITU_EARLIEST + (release + shift - INSITU_EARLIEST) % T_REF
+
+
+def insitu_run(bench, name, code, segments, n=16, memory=False, ran=False):
+    """The in-situ run at code, and once more with an aligned release if its first segment still moves."""
+    cycles = MEMORY_CYCLES if memory else 0
+    if not ran:
+        bench.run({name: insitu_deck(bench, name, code, segments, n, memory=memory)})
+    try:
+        return name, read_insitu(bench, name, len(segments), n, cycles)
+    except StillMoving as error:
+        progress(f"{error}, so the divider is released again in line with the reference")
+        release = aligned_release(bench, name, INSITU_RELEASE)
+    name += "_aligned"
+    bench.run({name: insitu_deck(bench, name, code, segments, n, release=release, memory=memory)})
+    return name, read_insitu(bench, name, len(segments), n, cycles)
 
 
 def free_deck(bench, name, code, segments, temp=None):
@@ -751,17 +816,16 @@ def insitu_attempts(bench, free, code, n):
         if aim != INSITU_AIMS[0]:
             code = lock_code_for(free, n * F_REF * aim)
             name = f"insitu_{code}"
-            bench.run({name: insitu_deck(bench, name, code, [(VCTRL_MID, 0.0)], n)})
         try:
-            return code, read_insitu(bench, name, 1, n)[0]
+            return code, insitu_run(bench, name, code, [(VCTRL_MID, 0.0)], n, ran=name == "insitu")[1][0]
         except FitError as error:
             progress(f"in-situ code {code} (0x{code:02X}), aimed {(aim - 1) * 100:.0f} % fast: {error}")
     return None, None
 
 
 def fit_step(env, folder, code, vctrl, n=16, run_name="phase-step fit"):
-    """Only what the phase step needs, at code about vctrl: the ring's gain under injection, the pump's
-    charge against phase error and the filter's capacitance.
+    """Only what the phase step needs, at code about vctrl: the ring's gain and phase memory under
+    injection, the pump's charge against phase error and the filter's capacitance.
 
     The ring is known only near code and vctrl, and the comparator, tempco,
     supply sensitivity and bias start-up are left unfitted.
@@ -771,14 +835,17 @@ def fit_step(env, folder, code, vctrl, n=16, run_name="phase-step fit"):
     volts = (vctrl - STEP_KVCO, vctrl, vctrl + STEP_KVCO)
     segments = [(vctrl, 0.0), (vctrl - STEP_KVCO, 0.0), (vctrl + STEP_KVCO, 0.0)]
     charge_text, charge_stop, charge_windows = charge_deck(bench, code, volts, comparator=False, name="charge_step")
-    logs = bench.run({"insitu_step": insitu_deck(bench, "insitu_step", code, segments[:1], n),
+    logs = bench.run({"insitu_step": insitu_deck(bench, "insitu_step", code, segments[:1], n, memory=True),
                       "free_step": free_deck(bench, "free_step", code, segments),
                       "charge_step": (charge_text, charge_stop),
                       "dc_step": (dc_deck(bench, "step"), None), "pump_step": (pump_deck(bench, code, "step"), None)})
     isum = read_dc(bench, "step")
     pump = read_pump(bench, "step", logs["pump_step"])
     charge = read_charge(bench, charge_windows, volts, comparator=False, name="charge_step")
-    centre = read_insitu(bench, "insitu_step", 1, n)[0]
+    name, (centre,) = insitu_run(bench, "insitu_step", code, segments[:1], n, memory=True, ran=True)
+    memory, deviations = read_memory(bench, name)
+    progress(f"{name}: after a {MEMORY_STEP * 1e12:.0f} ps reference step with vctrl held the PFD error moved by "
+             + " ".join(f"{d:+.2f}" for d in deviations) + " ps")
     free = read_free(bench, "free_step", len(segments))
     ratio = centre["f_hz"] / free[0]
     table = np.array(sorted((float(np.interp(v, VCTRL_GRID, isum[code])), f * ratio)
@@ -789,11 +856,11 @@ def fit_step(env, folder, code, vctrl, n=16, run_name="phase-step fit"):
                     icp_code=code, charge_vctrl=list(volts), charge_error_s=[e * 1e-12 for e in CHARGE_ERRORS_PS],
                     charge_c=charge["charges"].tolist(), leak_idle_a=pump["idle"].tolist(),
                     leak_standby_a=pump["standby"].tolist(), cf_f=pump["cap"], vmid=pump["vmid"],
-                    preset_tau_s=pump["cap"] / pump["preset_conductance"])
+                    preset_tau_s=pump["cap"] / pump["preset_conductance"], phase_memory=memory)
     params.figures = {"kvco_mhz_per_v": (free[2] - free[1]) * ratio / (2 * STEP_KVCO) / 1e6,
                       "insitu_error_ps": centre["error_s"] * 1e12, "injection_ratio": ratio,
                       "icp_pulse_ua": params.pump_gain(code, vctrl) * 1e6, "cf_ff": pump["cap"] * 1e15,
-                      "g": params.gain(n, code, vctrl)}
+                      "g": params.gain(n, code, vctrl), "phase_memory": memory}
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     return params, cpu
 

@@ -27,8 +27,9 @@ class Params:
     current into vctrl with no pump pulse, positive when it charges vctrl.
     The comparator integrates the phase error plus cmp_error_offset_ps a
     cycle, and trips at -T + cmp_offset_ps (SUB) and T + cmp_offset_ps.
-    Fields left as None were not fitted, and a model run that needs one
-    fails.
+    phase_memory is the share of the fb edge's deviation from the ring's
+    own period error that survives the next injection. Fields left as None
+    were not fitted, and a model run that needs one fails.
     """
 
     run: str
@@ -57,6 +58,7 @@ class Params:
     cmp_error_offset_ps: float = 0.0
     cmp_range_ps: float = 400.0
     bias_start_s: float = None
+    phase_memory: float = 0.0
     f_ref: float = F_REF
     figures: dict = field(default_factory=dict)
 
@@ -99,6 +101,8 @@ class Params:
             value = getattr(self, name)
             if value is not None and not _number(value):
                 raise ModelError(f"{name} must be a number")
+        if not _number(self.phase_memory) or not -1 < self.phase_memory < 1:
+            raise ModelError("phase_memory must be a number between -1 and 1")
         if self.cmp_threshold_ps is not None and self.cmp_threshold_ps <= 0:
             raise ModelError("cmp_threshold_ps must be positive")
         if not 0 <= self.icp_code <= 255:
@@ -276,8 +280,9 @@ class Loop:
     The ring's period error delta is set by code and vctrl, and injection
     restarts its phase at every reference edge, so the PFD sees
     e[k] = N delta[k] + r[k] - r[k+1], positive when fb is late (ring slow),
-    as the loop bench measures it (fb minus rpfd). UP raises vctrl, and a
-    higher vctrl speeds the ring through the V-to-I converter.
+    as the loop bench measures it (fb minus rpfd). A ring with phase memory
+    m adds m (e[k-1] - N delta[k-1]). UP raises vctrl, and a higher vctrl
+    speeds the ring through the V-to-I converter.
     """
 
     def __init__(self, params, n=16):
@@ -289,6 +294,7 @@ class Loop:
         self.error_ps = 0.0
         self.reference_phase_s = 0.0
         self._last_reference_s = 0.0
+        self._deviation_s = 0.0
         self.integrator_ps = 0.0
         self.sub = False
         self.add = False
@@ -323,9 +329,12 @@ class Loop:
         reference = self.reference_phase_s
         pulses = ring_on and not pfd_reset
         if ring_on:
-            error = self.n * self.period_error(code) + self._last_reference_s - reference
+            own = self.n * self.period_error(code)
+            error = own + self._last_reference_s - reference + params.phase_memory * self._deviation_s
+            self._deviation_s = error - own
         else:
             error = 0.0
+            self._deviation_s = 0.0
         self._last_reference_s = reference
         self.error_ps = float(error * 1e12)
         error = min(max(error, -period), period)

@@ -256,6 +256,39 @@ def test_relock_after_a_temperature_step(params):
         assert max(abs(e) for e in result["errors_ps"][-50:]) < 1
 
 
+def test_phase_memory_carries_a_reference_step_into_the_next_cycles(params):
+    # pump off, so only the ring's own memory of the step is left: -40, -10 and -2.5 ps about the settled error
+    code = params.lock_code(16, 0.40)
+    still = [0.0] * len(params.vctrl_grid)
+    params = replace(params, leak_idle_a=still, leak_standby_a=still)
+    for memory, expected in ((0.0, [-40.0, 0.0, 0.0]), (0.25, [-40.0, -10.0, -2.5]), (-0.25, [-40.0, 10.0, -2.5])):
+        loop = Loop(replace(params, phase_memory=memory), n=16)
+        loop.cycle(code, cp_en=False, preset=False, cmp_clr=True, ring_on=True, pfd_reset=False)
+        settled = loop.error_ps
+        loop.step_reference(40e-12)
+        deviations = []
+        for _ in range(3):
+            loop.cycle(code, cp_en=False, preset=False, cmp_clr=True, ring_on=True, pfd_reset=False)
+            deviations.append(loop.error_ps - settled)
+        assert deviations == pytest.approx(expected, abs=1e-6)
+
+
+def test_phase_memory_slows_the_step_response(params):
+    code = params.lock_code(16, 0.40)
+    g = params.gain(16, code, 0.40)
+    plain = phase_step_samples(params, count=3, code=code)
+    kept = phase_step_samples(replace(params, phase_memory=0.2), count=3, code=code)
+    # the first loop-driven sample adds the memory's share of the step cycle's -40 ps
+    assert kept[0] == pytest.approx(plain[0] - 0.2 * 40.0, abs=0.5)
+    assert plain[0] == pytest.approx(g * 40.0, rel=0.05)
+
+
+def test_phase_memory_outside_its_range_fails(params):
+    for value in (1.0, -1.5, float("nan")):
+        with pytest.raises(ModelError):
+            replace(params, phase_memory=value)
+
+
 def test_worse_bandwidth_in_both_orders():
     assert worse_bandwidth([9.0, 24.0], 6.0, 25.0) == 24.0
     assert worse_bandwidth([24.0, 9.0], 6.0, 25.0) == 24.0
@@ -308,6 +341,32 @@ def test_insitu_fails_on_a_missing_or_garbled_record(tmp_path):
     (tmp_path / "run.txt").write_text("0 0 0 0\n1e-9 0.7 0 nan\n")
     with pytest.raises(ValueError):
         fit.read_insitu(bench, "run", 2, n=16)
+
+
+def test_memory_from_a_reference_step_known_answer(tmp_path):
+    # settled at -60 ps, the 40 ps step gives -100 ps, then a quarter of it is left
+    bench = insitu_bench(tmp_path, [0, 0, -60, -60, -60, -100, -70, -62.5, -60.6])
+    memory, deviations = fit.read_memory(bench, "run", memory_cycles=4)
+    assert memory == pytest.approx(0.25, abs=0.002)
+    assert deviations == pytest.approx([-40, -10, -2.5, -0.6], abs=0.05)
+    assert fit.read_insitu(bench, "run", 1, n=16, memory_cycles=4)[0]["error_s"] == pytest.approx(-60e-12, abs=5e-14)
+
+
+def test_memory_fails_when_the_step_cycle_did_not_move(tmp_path):
+    bench = insitu_bench(tmp_path, [0, 0, -60, -60, -60, -62, -61, -60, -60])
+    with pytest.raises(fit.FitError):
+        fit.read_memory(bench, "run", memory_cycles=4)
+
+
+def test_aligned_release_moves_the_first_fb_edge_to_the_free_drift(tmp_path):
+    # the ring runs free by -98.66 ps a cycle until injection takes hold
+    bench = insitu_bench(tmp_path, [535.97, 437.31, 339.74, 240.59, 143.72])
+    assert fit.aligned_release(bench, "run", 1.5e-9) == pytest.approx(1.5e-9 - 634.63e-12, abs=0.1e-12)
+    # an early first edge asks for a later release, kept one reference period above the earliest
+    bench = insitu_bench(tmp_path, [-300.0, -398.0, -496.0, -594.0, -692.0])
+    assert fit.aligned_release(bench, "run", 0.6e-9) == pytest.approx(0.6e-9 + 202e-12, abs=0.1e-12)
+    bench = insitu_bench(tmp_path, [300.0, 202.0, 104.0, 6.0, -92.0])
+    assert fit.aligned_release(bench, "run", 0.6e-9) == pytest.approx(0.6e-9 - 398e-12 + 4e-9, abs=0.1e-12)
 
 
 def test_comparator_gain_offset_and_thresholds_known_answer():
