@@ -35,10 +35,11 @@ INSITU_EARLIEST = 0.5e-9
 MEMORY_STEP = 40e-12
 MEMORY_CYCLES = 4
 FREE_SEGMENT = 6e-9
+FREE_GUARD = 50e-12
 CHARGE_ERRORS_PS = (-40, -20, -10, -5, 0, 5, 10, 20, 40)
 CHARGE_VCTRLS = (VCTRL_LOW, VCTRL_MID, VCTRL_HIGH)
-COMPARATOR_ERRORS_PS = {"sub": -5.0, "add": 10.0}
-COMPARATOR_CYCLES = 14
+COMPARATOR_ERRORS_PS = {"sub": -3.0, "add": 5.0}
+COMPARATOR_CYCLES = 12
 BIAS_CODE = 0x80
 BIAS_STOP = 300e-9
 BIAS_RAMP = 1e-9
@@ -484,8 +485,9 @@ def free_deck(bench, name, code, segments, temp=None):
     """Ring, DAC and V-to-I at code with the reference live and the divider held in reset.
 
     A step of the supply inside a run kicks the bias lines for several
-    nanoseconds, so a supply step gets a run of its own. Each segment (vctrl, supply step) lasts two reference periods and is
-    measured over its second, from one reference edge to the next.
+    nanoseconds, so a supply step gets a run of its own. Each segment
+    (vctrl, supply step) is measured over the last reference period
+    before it ends.
     """
     body, _ = ring_loads(bench, ["Xdac", "Xv2i"], drop_loads=("vctrl",))
     vctrl_points, vdd_points = [], []
@@ -518,7 +520,7 @@ def read_free(bench, name, count):
     edges = measure.crossings(wave["time"], wave["ph5"], bench.vdd / 2, "rise")
     result = []
     for index in range(count):
-        start = 1e-9 + index * FREE_SEGMENT + FREE_SEGMENT / 2
+        start = 1e-9 + (index + 1) * FREE_SEGMENT - T_REF - FREE_GUARD
         inside = edges[(edges >= start) & (edges <= start + T_REF)]
         if inside.size < 5:
             raise FitError(f"{name}: only {inside.size} ring edges in segment {index}")
@@ -529,8 +531,13 @@ def read_free(bench, name, count):
 # pfd and pump charge against phase error, and the comparator's threshold
 
 
-def charge_deck(bench, code, volts=CHARGE_VCTRLS, comparator=True, name="charge"):
-    """PFD driving three pumps held at volts, then the comparator on small errors."""
+def charge_deck(bench, code, volts=CHARGE_VCTRLS, comparator=True, name="charge", isum=None):
+    """PFD driving three pumps held at volts, then the comparator on small errors.
+
+    The bias comes from the DAC and V-to-I at code and VCTRL_MID, or from
+    an ideal isum in amperes, which gives the same vbn at a fraction of the
+    run's time.
+    """
     period = T_REF
     start = 4e-9
     # the first comparison after the operating point is not a steady one, so it is left out
@@ -560,7 +567,7 @@ def charge_deck(bench, code, volts=CHARGE_VCTRLS, comparator=True, name="charge"
     text += f"Vrefp ref_s 0 pwl({pwl(ref_points)})\nRrefp ref_s rpfd {R_SOURCE}\n"
     text += f"Vfbp fb_s 0 pwl({pwl(fb_points)})\nRfbp fb_s fb {R_SOURCE}\n"
     text += f"Vclrp clr_s 0 pwl({pwl(clr_points)})\nRclrp clr_s cmp_clr {R_SOURCE}\n"
-    text += "Vpfd_rst div_rst 0 0\nVpfd_clr clr 0 0\nIref vdd iref 20u\n" + code_sources("code", code)
+    text += "Vpfd_rst div_rst 0 0\nVpfd_clr clr 0 0\n"
     text += bench.instance("Xpfd", "pfd", ref="rpfd", fb="fb", rst="div_rst", clr="clr", vbn="vbn", up="up",
                            up_b="up_b", dn="dn", dn_b="dn_b", vdd="vdd", vss="0") + "\n"
     text += bench.instance("Xacqcmp", "acqcmp", up="up", up_b="up_b", dn="dn", dn_b="dn_b", clr="cmp_clr",
@@ -568,10 +575,14 @@ def charge_deck(bench, code, volts=CHARGE_VCTRLS, comparator=True, name="charge"
     text += bench.instance("Xring", "ring", isum="isum", ref_inj="0", ref_pfd="0", sel="0", sel_b="vdd", en="0",
                            vbn="vbn", ph1="q1", ph2="q2", ph3="q3", ph4="q4", ph5="q5", refd="qrefd",
                            vdd="vdd", vss="0") + "\n"
-    text += bench.instance("Xdac", "dac", **{f"b{bit}": f"b{bit}" for bit in range(8)}, iref="iref", isum="isum",
-                           vdd="vdd", vss="0") + "\n"
-    text += f"Vctrl_bias vctrl_bias 0 {VCTRL_MID}\n"
-    text += bench.instance("Xv2i", "v2i", vctrl="vctrl_bias", isum="isum", vss="0") + "\n"
+    if isum is None:
+        text += "Iref vdd iref 20u\n" + code_sources("code", code)
+        text += bench.instance("Xdac", "dac", **{f"b{bit}": f"b{bit}" for bit in range(8)}, iref="iref",
+                               isum="isum", vdd="vdd", vss="0") + "\n"
+        text += f"Vctrl_bias vctrl_bias 0 {VCTRL_MID}\n"
+        text += bench.instance("Xv2i", "v2i", vctrl="vctrl_bias", isum="isum", vss="0") + "\n"
+    else:
+        text += f"Isum_bias isum 0 {isum:.6e}\n"
     probes = []
     for index, vctrl in enumerate(volts):
         text += f"Vhold{index} vhold{index} 0 {vctrl:g}\nVq{index} vhold{index} vq{index} 0\n"
@@ -735,7 +746,8 @@ def fit(env, folder, run_name, n=16):
     code = lock_code_for(free, n * F_REF * INSITU_AIMS[0])
     progress(f"in-situ code {code} (0x{code:02X})")
 
-    charge_text, charge_stop, charge_windows = charge_deck(bench, code)
+    mid = int(np.argmin(np.abs(VCTRL_GRID - VCTRL_MID)))
+    charge_text, charge_stop, charge_windows = charge_deck(bench, code, isum=float(isum[code, mid]))
     decks = {
         "insitu": insitu_deck(bench, "insitu", code, [(VCTRL_MID, 0.0)], n),
         "free": free_deck(bench, "free", code, [(VCTRL_MID, 0.0)]),
