@@ -641,8 +641,11 @@ def read_charge(bench, windows, volts=CHARGE_VCTRLS, comparator=True, name="char
         before = levels[:1 + np.count_nonzero(ends < trips[0])]
         if before.size < 3:
             raise FitError(f"the comparator's {side} trigger tripped within two cycles of {error:+.0f} ps")
+        # a trip kicks vint back before the trigger's output settles, so the trip level is the integrator's
+        # extreme before it rather than its level at the output's crossing
+        ramp = wave["vint"][(t >= t_start) & (t <= trips[0])]
         runs[side] = {"per_cycle": float(np.mean(np.diff(before))), "start": start_level,
-                      "trip": float(np.interp(trips[0], t, wave["vint"]))}
+                      "trip": float(ramp.max() if side == "add" else ramp.min())}
     comparator = comparator_thresholds(runs)
     result["comparator"] = comparator
     return result
