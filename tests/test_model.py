@@ -369,6 +369,48 @@ def test_aligned_release_moves_the_first_fb_edge_to_the_free_drift(tmp_path):
     assert fit.aligned_release(bench, "run", 0.6e-9) == pytest.approx(0.6e-9 - 398e-12 + 4e-9, abs=0.1e-12)
 
 
+def charge_record(path, windows, gain=5e-3, offset_ps=0.5, sub_ps=12.0, add_ps=8.0, kick=0.05):
+    """Made-up charge run: 1 fC a ps of error, and an integrator that kicks back by kick volts as it trips."""
+    step = 5e-12
+    t = np.arange(0, windows[-1][1], step)
+    charge = np.zeros((3, t.size))
+    vint = np.full(t.size, 0.34)
+    sub, add = np.zeros(t.size), np.zeros(t.size)
+    level, tripped = 0.34, None
+    for start, stop, error, clear in windows:
+        t_ref = 0.5 * (start + stop)
+        inside = (t >= start) & (t < stop)
+        pulse = inside & (t >= t_ref) & (t < t_ref + 1e-9)
+        charge[:, pulse] = -error * 1e-3
+        if clear:
+            level, tripped = 0.34, None
+        for i in np.flatnonzero(inside):
+            if not clear and tripped is None and t_ref <= t[i] < t_ref + 200e-12:
+                level += gain * (error * 1e12 + offset_ps) * step / 200e-12
+                if level <= 0.34 - gain * sub_ps or level >= 0.34 + gain * add_ps:
+                    tripped = ("sub" if level < 0.34 else "add", t[i] + 30e-12)
+                    level += kick if tripped[0] == "sub" else -kick
+            vint[i] = level
+            if tripped and t[i] >= tripped[1]:
+                (sub if tripped[0] == "sub" else add)[i] = 0.7
+    zeros = np.zeros(t.size)
+    write_wrdata(path, t, [*charge, zeros, zeros, vint, sub, add, zeros])
+
+
+def test_comparator_read_from_a_charge_run_known_answer(tmp_path):
+    stub = SimpleNamespace(head=lambda title: "", instance=lambda *args, **nets: "")
+    _, _, windows = fit.charge_deck(stub, 128, isum=1e-3)
+    charge_record(tmp_path / "charge.txt", windows)
+    result = fit.read_charge(SimpleNamespace(folder=tmp_path, vdd=0.7), windows)
+    assert result["charges"][1] == pytest.approx([e * 1e-15 for e in fit.CHARGE_ERRORS_PS], rel=0.01)
+    comparator = result["comparator"]
+    assert comparator["mv_per_ps"] == pytest.approx(5.0, rel=0.01)
+    assert comparator["error_offset_ps"] == pytest.approx(0.5, abs=0.05)
+    # the trip levels come from before the kick, which the output's crossing comes after
+    assert comparator["sub_ps"] == pytest.approx(12.0, abs=0.3)
+    assert comparator["add_ps"] == pytest.approx(8.0, abs=0.3)
+
+
 def test_comparator_gain_offset_and_thresholds_known_answer():
     # 1.28 mV/ps, -3.3 ps a cycle of input offset, trips at 37 ps below and 45 ps above the start
     gain, offset = 1.28e-3, -3.3
