@@ -29,6 +29,7 @@ INSITU_FIRST = 17e-9
 FREQUENCY_STEP = 5e-12
 SETTLED_PS = 3.0
 CHARGE_STEP = 10e-12
+CHARGE_RETRY_STEP = 5e-12
 STEP_KVCO = 0.03
 INSITU_AIMS = (1.02, 1.05, 1.08)
 INSITU_EARLIEST = 0.5e-9
@@ -153,13 +154,26 @@ class Bench:
         text += f"Vdd vdd 0 {{vdd+{vdd_step:g}}}\nVss vss 0 0\n"
         return text
 
-    def run(self, decks):
-        """Runs {name: (text, tstop)} and returns {name: log}, at most CONCURRENT_RUNS at once."""
+    def run(self, decks, fallback=None):
+        """Runs {name: (text, tstop)} and returns {name: log}, at most CONCURRENT_RUNS at once.
+
+        A deck named in fallback that stops is run once more from the text
+        given there.
+        """
+        fallback = fallback or {}
+
         def one(item):
             name, (text, tstop) = item
             path = self.folder / f"{name}.sp"
             path.write_text(text)
-            return name, spice.run(path, self.folder, tstop=tstop)
+            try:
+                return name, spice.run(path, self.folder, tstop=tstop)
+            except spice.SimulationError as error:
+                if name not in fallback:
+                    raise
+                progress(f"{name}: {error}, so it runs again from its fallback deck")
+                path.write_text(fallback[name][0])
+                return name, spice.run(path, self.folder, tstop=fallback[name][1])
 
         with ThreadPoolExecutor(max_workers=CONCURRENT_RUNS) as pool:
             return dict(pool.map(one, decks.items()))
@@ -531,7 +545,7 @@ def read_free(bench, name, count):
 # pfd and pump charge against phase error, and the comparator's threshold
 
 
-def charge_deck(bench, code, volts=CHARGE_VCTRLS, comparator=True, name="charge", isum=None):
+def charge_deck(bench, code, volts=CHARGE_VCTRLS, comparator=True, name="charge", isum=None, step=CHARGE_STEP):
     """PFD driving three pumps held at volts, then the comparator on small errors.
 
     The bias comes from the DAC and V-to-I at code and VCTRL_MID, or from
@@ -594,7 +608,7 @@ def charge_deck(bench, code, volts=CHARGE_VCTRLS, comparator=True, name="charge"
     text += "".join(f"Cw_{net} {net} 0 {{0.5f*wscale*cscale}}\n" for net in loads)
     text += "Cw_rpfd rpfd 0 {1.0f*wscale*cscale}\nCw_fb fb 0 {1.0f*wscale*cscale}\n"
     text += "Csub_load sub 0 {0.5f*cscale}\nCbypass_load bypass 0 {0.5f*cscale}\n"
-    text += (f".control\nset num_threads=1\noption method=trap\ntran {CHARGE_STEP} {t_stop:.4e} 0 {CHARGE_STEP}\n"
+    text += (f".control\nset num_threads=1\noption method=trap\ntran {step:g} {t_stop:.4e} 0 {step:g}\n"
              "let tend = time[length(time)-1]\necho tran_end $&tend\n"
              f"wrdata {name}.txt {' '.join(probes)} v(up) v(dn) v(xacqcmp.vint) v(sub) v(xacqcmp.add) "
              "v(bypass)\n.endc\n.end\n")
@@ -751,6 +765,8 @@ def fit(env, folder, run_name, n=16):
 
     mid = int(np.argmin(np.abs(VCTRL_GRID - VCTRL_MID)))
     charge_text, charge_stop, charge_windows = charge_deck(bench, code, isum=float(isum[code, mid]))
+    # at ff the 10 ps cap stopped at rpfd on the first reference edge, as the ring bench's direct runs did
+    retry_text, retry_stop, _ = charge_deck(bench, code, isum=float(isum[code, mid]), step=CHARGE_RETRY_STEP)
     decks = {
         "insitu": insitu_deck(bench, "insitu", code, [(VCTRL_MID, 0.0)], n),
         "free": free_deck(bench, "free", code, [(VCTRL_MID, 0.0)]),
@@ -760,7 +776,7 @@ def fit(env, folder, run_name, n=16):
         "charge": (charge_text, charge_stop),
         "pump_dc": (pump_deck(bench, code, "pump"), None),
     }
-    logs.update(bench.run(decks))
+    logs.update(bench.run(decks, fallback={"charge": (retry_text, retry_stop)}))
     insitu_code, centre = insitu_attempts(bench, free, code, n)
     problems = []
     if centre is None:
@@ -850,10 +866,12 @@ def fit_step(env, folder, code, vctrl, n=16, run_name="phase-step fit"):
     volts = (vctrl - STEP_KVCO, vctrl, vctrl + STEP_KVCO)
     segments = [(vctrl, 0.0), (vctrl - STEP_KVCO, 0.0), (vctrl + STEP_KVCO, 0.0)]
     charge_text, charge_stop, charge_windows = charge_deck(bench, code, volts, comparator=False, name="charge_step")
+    retry = charge_deck(bench, code, volts, comparator=False, name="charge_step", step=CHARGE_RETRY_STEP)[:2]
     logs = bench.run({"insitu_step": insitu_deck(bench, "insitu_step", code, segments[:1], n, memory=True),
                       "free_step": free_deck(bench, "free_step", code, segments),
                       "charge_step": (charge_text, charge_stop),
-                      "dc_step": (dc_deck(bench, "step"), None), "pump_step": (pump_deck(bench, code, "step"), None)})
+                      "dc_step": (dc_deck(bench, "step"), None), "pump_step": (pump_deck(bench, code, "step"), None)},
+                     fallback={"charge_step": retry})
     isum = read_dc(bench, "step")
     pump = read_pump(bench, "step", logs["pump_step"])
     charge = read_charge(bench, charge_windows, volts, comparator=False, name="charge_step")
