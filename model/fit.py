@@ -205,12 +205,26 @@ def code_sources(prefix, code, nets=None):
 # dc: bias currents, pump currents, leakage and the filter's capacitance
 
 
-def pump_deck(bench, code, tag):
-    text = bench.head("pump currents and leakage against vctrl") + pump_copies(bench, code)
-    control = (f"set wr_singlescale\ndc Vpump 0 0.75 0.05\nwrdata pump_{tag}.txt i(Vup) i(Vdn) i(Vidle) i(Vstandby) "
-               "i(Vpreset)\nalter Vpump dc=0.4\nac lin 1 100meg 100meg\nlet cap = imag(i(Vidle))/(2*pi*100e6)\n"
-               "print cap\nop\nprint v(vmid_idle)\n")
-    return text + f"\n.control\nset num_threads=1\n{control}.endc\n.end\n"
+PUMP_STATES = {"up": ("vdd", "0", "0", "vdd", "vdd", "0"), "dn": ("0", "vdd", "vdd", "0", "vdd", "0"),
+               "idle": ("0", "vdd", "0", "vdd", "vdd", "0"), "standby": ("0", "vdd", "0", "vdd", "0", "0"),
+               "preset": ("0", "vdd", "0", "vdd", "0", "vdd")}
+
+
+def pump_decks(bench, code, tag):
+    """One dc deck a pump state, each with its own ring, DAC and V-to-I bias.
+
+    At ff the five pumps on one bias found no operating point at some sweep
+    points, while each pump alone swept cleanly, so every state gets a deck.
+    """
+    decks = {}
+    for state in PUMP_STATES:
+        text = bench.head(f"pump current against vctrl, {state}") + pump_bias(bench, code) + pump_copy(bench, state)
+        control = (f"set wr_singlescale\ndc Vpump 0 0.75 0.05\nwrdata pump_{tag}_{state}.txt i(V{state})\n")
+        if state == "idle":
+            control += ("alter Vpump dc=0.4\nac lin 1 100meg 100meg\nlet cap = imag(i(Vidle))/(2*pi*100e6)\n"
+                        "print cap\nop\nprint v(vmid_idle)\n")
+        decks[f"pump_{tag}_{state}"] = (text + f"\n.control\nset num_threads=1\n{control}.endc\n.end\n", None)
+    return decks
 
 
 def dc_deck(bench, tag):
@@ -237,8 +251,7 @@ def dc_deck(bench, tag):
     return text + f"\n.control\nset num_threads=1\n{control}.endc\n.end\n"
 
 
-def pump_copies(bench, code):
-    # one ring, DAC and V-to-I bias feeds five pumps whose vctrl is held by ammeters on the swept node
+def pump_bias(bench, code):
     text = code_sources("code", code, [f"pb{bit}" for bit in range(8)])
     text += "Iref_pump vdd iref_pump 20u\n"
     text += bench.instance("Xpring", "ring", isum="pisum", ref_inj="0", ref_pfd="0", sel="0", sel_b="vdd", en="0",
@@ -247,18 +260,20 @@ def pump_copies(bench, code):
     text += bench.instance("Xpdac", "dac", **{f"b{bit}": f"pb{bit}" for bit in range(8)}, iref="iref_pump",
                            isum="pisum", vdd="vdd", vss="0") + "\n"
     text += bench.instance("Xpv2i", "v2i", vctrl="vpump", isum="pisum", vss="0") + "\n"
-    text += "Vpump vpump 0 0.4 ac 1\nVisum_hold visum_hold 0 0.38\n"
-    states = {"up": ("vdd", "0", "0", "vdd", "vdd", "0"), "dn": ("0", "vdd", "vdd", "0", "vdd", "0"),
-              "idle": ("0", "vdd", "0", "vdd", "vdd", "0"), "standby": ("0", "vdd", "0", "vdd", "0", "0"),
-              "preset": ("0", "vdd", "0", "vdd", "0", "vdd")}
-    for name, (up, up_b, dn, dn_b, en, preset) in states.items():
-        text += f"V{name} vpump vc_{name} 0\n"
-        text += bench.instance(f"Xcp_{name}", "cp", up=up, up_b=up_b, dn=dn, dn_b=dn_b, vbn="pvbn", en=en,
-                               preset=preset, vmid=f"vmid_{name}", vctrl=f"vc_{name}", vdd="vdd", vss="0") + "\n"
-        # the V-to-I gate sits on vctrl in the loop, so its leakage belongs to the node
-        text += bench.instance(f"Xv2i_{name}", "v2i", vctrl=f"vc_{name}", isum="visum_hold", vss="0") + "\n"
-        text += f"Cw_vmid_{name} vmid_{name} 0 {{0.5f*wscale*cscale}}\n"
-    text += "Cf_idle vc_idle 0 {cf*cscale}\nCw_vctrl_idle vc_idle 0 {0.5f*wscale*cscale}\n"
+    return text + "Vpump vpump 0 0.4 ac 1\nVisum_hold visum_hold 0 0.38\n"
+
+
+def pump_copy(bench, state):
+    # the pump's vctrl is held by an ammeter on the swept node
+    up, up_b, dn, dn_b, en, preset = PUMP_STATES[state]
+    text = f"V{state} vpump vc_{state} 0\n"
+    text += bench.instance(f"Xcp_{state}", "cp", up=up, up_b=up_b, dn=dn, dn_b=dn_b, vbn="pvbn", en=en,
+                           preset=preset, vmid=f"vmid_{state}", vctrl=f"vc_{state}", vdd="vdd", vss="0") + "\n"
+    # the V-to-I gate sits on vctrl in the loop, so its leakage belongs to the node
+    text += bench.instance(f"Xv2i_{state}", "v2i", vctrl=f"vc_{state}", isum="visum_hold", vss="0") + "\n"
+    text += f"Cw_vmid_{state} vmid_{state} 0 {{0.5f*wscale*cscale}}\n"
+    if state == "idle":
+        text += "Cf_idle vc_idle 0 {cf*cscale}\nCw_vctrl_idle vc_idle 0 {0.5f*wscale*cscale}\n"
     return text
 
 
@@ -290,19 +305,24 @@ def read_dc(bench, tag):
 
 
 def read_pump(bench, tag, log):
-    data = np.loadtxt(bench.folder / f"pump_{tag}.txt", ndmin=2)
-    if data.shape != (VCTRL_GRID.size, 6) or np.any(np.abs(data[:, 0] - VCTRL_GRID) > 1e-6):
-        raise FitError(f"pump_dc.txt has an unexpected shape {data.shape}")
-    # an ammeter from the held node into the pump reads the pump's current out of vctrl
-    up, dn, idle, standby, preset = (-data[:, k + 1] for k in range(5))
+    """Pump currents out of vctrl from the state decks, and the filter's capacitance and vmid from the idle log."""
+    currents = {}
+    for state in PUMP_STATES:
+        path = bench.folder / f"pump_{tag}_{state}.txt"
+        data = np.loadtxt(path, ndmin=2)
+        if data.shape != (VCTRL_GRID.size, 2) or np.any(np.abs(data[:, 0] - VCTRL_GRID) > 1e-6):
+            raise FitError(f"{path.name} has an unexpected shape {data.shape}")
+        # an ammeter from the held node into the pump reads the pump's current out of vctrl
+        currents[state] = -data[:, 1]
     cap = re.search(r"^cap\s*=\s*(\S+)", log, flags=re.M)
     vmid = re.search(r"^v\(vmid_idle\)\s*=\s*(\S+)", log, flags=re.M)
     if not cap or not vmid:
-        raise FitError("the pump deck printed no capacitance or vmid")
-    conductance = -np.gradient(preset, VCTRL_GRID)
+        raise FitError("the idle pump deck printed no capacitance or vmid")
+    conductance = -np.gradient(currents["preset"], VCTRL_GRID)
     near = int(np.argmin(np.abs(VCTRL_GRID - float(vmid.group(1)))))
-    return {"up": up, "dn": -dn, "idle": idle, "standby": standby, "cap": abs(float(cap.group(1))),
-            "vmid": float(vmid.group(1)), "preset_conductance": float(conductance[near])}
+    return {"up": currents["up"], "dn": -currents["dn"], "idle": currents["idle"], "standby": currents["standby"],
+            "cap": abs(float(cap.group(1))), "vmid": float(vmid.group(1)),
+            "preset_conductance": float(conductance[near])}
 
 
 # ring: free-running frequency against isum, and the period the loop sees under injection
@@ -774,7 +794,7 @@ def fit(env, folder, run_name, n=16):
         "free_hot": free_deck(bench, "free_hot", code, [(VCTRL_MID, 0.0)], temp=bench.temp + TEMP_STEP),
         "free_cold": free_deck(bench, "free_cold", code, [(VCTRL_MID, 0.0)], temp=bench.temp - TEMP_STEP),
         "charge": (charge_text, charge_stop),
-        "pump_dc": (pump_deck(bench, code, "pump"), None),
+        **pump_decks(bench, code, "pump"),
     }
     logs.update(bench.run(decks, fallback={"charge": (retry_text, retry_stop)}))
     insitu_code, centre = insitu_attempts(bench, free, code, n)
@@ -785,7 +805,7 @@ def fit(env, folder, run_name, n=16):
     supply_run = read_free(bench, "free_supply", 1)[0]
     hot = read_free(bench, "free_hot", 1)[0]
     cold = read_free(bench, "free_cold", 1)[0]
-    pump = read_pump(bench, "pump", logs["pump_dc"])
+    pump = read_pump(bench, "pump", logs["pump_pump_idle"])
     charge = read_charge(bench, charge_windows)
     for index, vctrl in enumerate(CHARGE_VCTRLS):
         progress(f"pump charge at {vctrl:.2f} V: " + ", ".join(
@@ -870,10 +890,10 @@ def fit_step(env, folder, code, vctrl, n=16, run_name="phase-step fit"):
     logs = bench.run({"insitu_step": insitu_deck(bench, "insitu_step", code, segments[:1], n, memory=True),
                       "free_step": free_deck(bench, "free_step", code, segments),
                       "charge_step": (charge_text, charge_stop),
-                      "dc_step": (dc_deck(bench, "step"), None), "pump_step": (pump_deck(bench, code, "step"), None)},
+                      "dc_step": (dc_deck(bench, "step"), None), **pump_decks(bench, code, "step")},
                      fallback={"charge_step": retry})
     isum = read_dc(bench, "step")
-    pump = read_pump(bench, "step", logs["pump_step"])
+    pump = read_pump(bench, "step", logs["pump_step_idle"])
     charge = read_charge(bench, charge_windows, volts, comparator=False, name="charge_step")
     name, (centre,) = insitu_run(bench, "insitu_step", code, segments[:1], n, memory=True, ran=True)
     memory, deviations = read_memory(bench, name)
