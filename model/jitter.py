@@ -28,7 +28,7 @@ SEARCH_CYCLES = 6
 SEARCH_RUNS = 5
 
 # charge kicks: five a reference period, clear of the injected cycle and of the reference's falling edge
-KICKS = 50
+KICKS = 20
 SLOTS = (2.5, 4.25, 5.75, 9.0, 11.5)
 KICK_CHARGE = 0.2e-15
 KICK_WIDTH = 3e-12
@@ -757,7 +757,7 @@ def combine(folder, ring, reference, log, kcurrent, g, alpha, n, f_ref, vdd, pul
 
 # the estimate
 
-def estimate(env, folder, g, n=16, f_ref=250e6, code=None, vctrl=None, pulse=PULSE, plot=None):
+def estimate(env, folder, g, n=16, f_ref=250e6, code=None, vctrl=None, pulse=PULSE, plot=None, kicks=KICKS):
     """Integrated jitter at the output, 10 kHz to 100 MHz, and each source's share.
 
     An estimate from the schematic's sensitivities and .noise: every figure it returns
@@ -781,7 +781,7 @@ def estimate(env, folder, g, n=16, f_ref=250e6, code=None, vctrl=None, pulse=PUL
         vctrl = VCTRL_MID - VCTRL_STEP + (f0 - gain["f_down"]) / (gain["f_up"] - gain["f_down"]) * 2 * VCTRL_STEP
 
     # impulse sensitivity from kicks in one injected transient
-    plan = kick_plan(t_ref)
+    plan = kick_plan(t_ref, kicks)
     # the last period's window ends after the next injected edge of every node
     t_stop = spice.on_grid(T_FIRST + (max(kick["period"] for kick in plan) + 1.25) * t_ref)
     nets = ("refd_inj", "ref_in", "ref_b", "ref_drv", "ref_inj", "isum", "sel", "sel_b")

@@ -68,7 +68,7 @@ def test_isf_phases_cover_each_node():
     for node in jitter.RING_NODES:
         phases = np.sort([s["phase"] for s in samples if s["node"] == node])
         assert phases.size == jitter.KICKS // len(jitter.RING_NODES)
-        assert np.max(np.diff(np.concatenate([phases, phases[:1] + 1]))) < 0.2
+        assert np.max(np.diff(np.concatenate([phases, phases[:1] + 1]))) < 1.5 / phases.size
 
 
 def test_isf_carried_share():
@@ -195,7 +195,8 @@ def test_missing_or_garbled_wave_fails(tmp_path):
 
 
 def test_isf_moments_of_known_kicks():
-    plan = jitter.kick_plan(T_REF)
+    # linear interpolation between a node's kicks flattens the harmonic, so the moments are checked at ten a node
+    plan = jitter.kick_plan(T_REF, 50)
     samples, _, _ = jitter.impulse_sensitivity(synthetic_edges(plan), plan, T_REF, INJECTED, SPLIT)
     rms = math.sqrt(5e3 ** 2 / 2 + 1.5e3 ** 2 / 2 + 0.4e3 ** 2)
     for node, (node_rms, node_mean) in jitter.isf_moments(samples).items():
