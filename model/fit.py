@@ -24,20 +24,28 @@ VDD_STEP = 0.02
 SWEEP_LEVELS = 9
 SWEEP_SETTLE = 0.6e-9
 SWEEP_RAMP = 50e-12
-INSITU_RELEASE = 1.5e-9
-INSITU_FIRST = 25e-9
+INSITU_RELEASE = 1.1e-9
+INSITU_FIRST = 17e-9
 FREQUENCY_STEP = 5e-12
 SETTLED_PS = 3.0
 CHARGE_STEP = 10e-12
+CHARGE_RETRY_STEP = 5e-12
 STEP_KVCO = 0.03
 INSITU_AIMS = (1.02, 1.05, 1.08)
-FREE_SEGMENT = 8e-9
+INSITU_EARLIEST = 0.5e-9
+MEMORY_STEP = 40e-12
+MEMORY_CYCLES = 4
+FREE_SEGMENT = 6e-9
+FREE_GUARD = 50e-12
 CHARGE_ERRORS_PS = (-40, -20, -10, -5, 0, 5, 10, 20, 40)
 CHARGE_VCTRLS = (VCTRL_LOW, VCTRL_MID, VCTRL_HIGH)
-COMPARATOR_ERRORS_PS = {"sub": -5.0, "add": 10.0}
-COMPARATOR_CYCLES = 14
+COMPARATOR_ERRORS_PS = {"sub": -2.5, "add": 2.5}
+COMPARATOR_CYCLES = 12
 BIAS_CODE = 0x80
 BIAS_STOP = 300e-9
+BIAS_RAMP = 1e-9
+BIAS_FINE = 2e-9
+BIAS_RAMP_STEP = 5e-12
 BIAS_SETTLE = 0.01
 
 
@@ -146,13 +154,26 @@ class Bench:
         text += f"Vdd vdd 0 {{vdd+{vdd_step:g}}}\nVss vss 0 0\n"
         return text
 
-    def run(self, decks):
-        """Runs {name: (text, tstop)} and returns {name: log}, at most CONCURRENT_RUNS at once."""
+    def run(self, decks, fallback=None):
+        """Runs {name: (text, tstop)} and returns {name: log}, at most CONCURRENT_RUNS at once.
+
+        A deck named in fallback that stops is run once more from the text
+        given there.
+        """
+        fallback = fallback or {}
+
         def one(item):
             name, (text, tstop) = item
             path = self.folder / f"{name}.sp"
             path.write_text(text)
-            return name, spice.run(path, self.folder, tstop=tstop)
+            try:
+                return name, spice.run(path, self.folder, tstop=tstop)
+            except spice.SimulationError as error:
+                if name not in fallback:
+                    raise
+                progress(f"{name}: {error}, so it runs again from its fallback deck")
+                path.write_text(fallback[name][0])
+                return name, spice.run(path, self.folder, tstop=fallback[name][1])
 
         with ThreadPoolExecutor(max_workers=CONCURRENT_RUNS) as pool:
             return dict(pool.map(one, decks.items()))
@@ -184,12 +205,26 @@ def code_sources(prefix, code, nets=None):
 # dc: bias currents, pump currents, leakage and the filter's capacitance
 
 
-def pump_deck(bench, code, tag):
-    text = bench.head("pump currents and leakage against vctrl") + pump_copies(bench, code)
-    control = (f"set wr_singlescale\ndc Vpump 0 0.75 0.05\nwrdata pump_{tag}.txt i(Vup) i(Vdn) i(Vidle) i(Vstandby) "
-               "i(Vpreset)\nalter Vpump dc=0.4\nac lin 1 100meg 100meg\nlet cap = imag(i(Vidle))/(2*pi*100e6)\n"
-               "print cap\nop\nprint v(vmid_idle)\n")
-    return text + f"\n.control\nset num_threads=1\n{control}.endc\n.end\n"
+PUMP_STATES = {"up": ("vdd", "0", "0", "vdd", "vdd", "0"), "dn": ("0", "vdd", "vdd", "0", "vdd", "0"),
+               "idle": ("0", "vdd", "0", "vdd", "vdd", "0"), "standby": ("0", "vdd", "0", "vdd", "0", "0"),
+               "preset": ("0", "vdd", "0", "vdd", "0", "vdd")}
+
+
+def pump_decks(bench, code, tag):
+    """One dc deck a pump state, each with its own ring, DAC and V-to-I bias.
+
+    At ff the five pumps on one bias found no operating point at some sweep
+    points, while each pump alone swept cleanly, so every state gets a deck.
+    """
+    decks = {}
+    for state in PUMP_STATES:
+        text = bench.head(f"pump current against vctrl, {state}") + pump_bias(bench, code) + pump_copy(bench, state)
+        control = (f"set wr_singlescale\ndc Vpump 0 0.75 0.05\nwrdata pump_{tag}_{state}.txt i(V{state})\n")
+        if state == "idle":
+            control += ("alter Vpump dc=0.4\nac lin 1 100meg 100meg\nlet cap = imag(i(Vidle))/(2*pi*100e6)\n"
+                        "print cap\nop\nprint v(vmid_idle)\n")
+        decks[f"pump_{tag}_{state}"] = (text + f"\n.control\nset num_threads=1\n{control}.endc\n.end\n", None)
+    return decks
 
 
 def dc_deck(bench, tag):
@@ -216,8 +251,7 @@ def dc_deck(bench, tag):
     return text + f"\n.control\nset num_threads=1\n{control}.endc\n.end\n"
 
 
-def pump_copies(bench, code):
-    # one ring, DAC and V-to-I bias feeds five pumps whose vctrl is held by ammeters on the swept node
+def pump_bias(bench, code):
     text = code_sources("code", code, [f"pb{bit}" for bit in range(8)])
     text += "Iref_pump vdd iref_pump 20u\n"
     text += bench.instance("Xpring", "ring", isum="pisum", ref_inj="0", ref_pfd="0", sel="0", sel_b="vdd", en="0",
@@ -226,18 +260,20 @@ def pump_copies(bench, code):
     text += bench.instance("Xpdac", "dac", **{f"b{bit}": f"pb{bit}" for bit in range(8)}, iref="iref_pump",
                            isum="pisum", vdd="vdd", vss="0") + "\n"
     text += bench.instance("Xpv2i", "v2i", vctrl="vpump", isum="pisum", vss="0") + "\n"
-    text += "Vpump vpump 0 0.4 ac 1\nVisum_hold visum_hold 0 0.38\n"
-    states = {"up": ("vdd", "0", "0", "vdd", "vdd", "0"), "dn": ("0", "vdd", "vdd", "0", "vdd", "0"),
-              "idle": ("0", "vdd", "0", "vdd", "vdd", "0"), "standby": ("0", "vdd", "0", "vdd", "0", "0"),
-              "preset": ("0", "vdd", "0", "vdd", "0", "vdd")}
-    for name, (up, up_b, dn, dn_b, en, preset) in states.items():
-        text += f"V{name} vpump vc_{name} 0\n"
-        text += bench.instance(f"Xcp_{name}", "cp", up=up, up_b=up_b, dn=dn, dn_b=dn_b, vbn="pvbn", en=en,
-                               preset=preset, vmid=f"vmid_{name}", vctrl=f"vc_{name}", vdd="vdd", vss="0") + "\n"
-        # the V-to-I gate sits on vctrl in the loop, so its leakage belongs to the node
-        text += bench.instance(f"Xv2i_{name}", "v2i", vctrl=f"vc_{name}", isum="visum_hold", vss="0") + "\n"
-        text += f"Cw_vmid_{name} vmid_{name} 0 {{0.5f*wscale*cscale}}\n"
-    text += "Cf_idle vc_idle 0 {cf*cscale}\nCw_vctrl_idle vc_idle 0 {0.5f*wscale*cscale}\n"
+    return text + "Vpump vpump 0 0.4 ac 1\nVisum_hold visum_hold 0 0.38\n"
+
+
+def pump_copy(bench, state):
+    # the pump's vctrl is held by an ammeter on the swept node
+    up, up_b, dn, dn_b, en, preset = PUMP_STATES[state]
+    text = f"V{state} vpump vc_{state} 0\n"
+    text += bench.instance(f"Xcp_{state}", "cp", up=up, up_b=up_b, dn=dn, dn_b=dn_b, vbn="pvbn", en=en,
+                           preset=preset, vmid=f"vmid_{state}", vctrl=f"vc_{state}", vdd="vdd", vss="0") + "\n"
+    # the V-to-I gate sits on vctrl in the loop, so its leakage belongs to the node
+    text += bench.instance(f"Xv2i_{state}", "v2i", vctrl=f"vc_{state}", isum="visum_hold", vss="0") + "\n"
+    text += f"Cw_vmid_{state} vmid_{state} 0 {{0.5f*wscale*cscale}}\n"
+    if state == "idle":
+        text += "Cf_idle vc_idle 0 {cf*cscale}\nCw_vctrl_idle vc_idle 0 {0.5f*wscale*cscale}\n"
     return text
 
 
@@ -269,19 +305,24 @@ def read_dc(bench, tag):
 
 
 def read_pump(bench, tag, log):
-    data = np.loadtxt(bench.folder / f"pump_{tag}.txt", ndmin=2)
-    if data.shape != (VCTRL_GRID.size, 6) or np.any(np.abs(data[:, 0] - VCTRL_GRID) > 1e-6):
-        raise FitError(f"pump_dc.txt has an unexpected shape {data.shape}")
-    # an ammeter from the held node into the pump reads the pump's current out of vctrl
-    up, dn, idle, standby, preset = (-data[:, k + 1] for k in range(5))
+    """Pump currents out of vctrl from the state decks, and the filter's capacitance and vmid from the idle log."""
+    currents = {}
+    for state in PUMP_STATES:
+        path = bench.folder / f"pump_{tag}_{state}.txt"
+        data = np.loadtxt(path, ndmin=2)
+        if data.shape != (VCTRL_GRID.size, 2) or np.any(np.abs(data[:, 0] - VCTRL_GRID) > 1e-6):
+            raise FitError(f"{path.name} has an unexpected shape {data.shape}")
+        # an ammeter from the held node into the pump reads the pump's current out of vctrl
+        currents[state] = -data[:, 1]
     cap = re.search(r"^cap\s*=\s*(\S+)", log, flags=re.M)
     vmid = re.search(r"^v\(vmid_idle\)\s*=\s*(\S+)", log, flags=re.M)
     if not cap or not vmid:
-        raise FitError("the pump deck printed no capacitance or vmid")
-    conductance = -np.gradient(preset, VCTRL_GRID)
+        raise FitError("the idle pump deck printed no capacitance or vmid")
+    conductance = -np.gradient(currents["preset"], VCTRL_GRID)
     near = int(np.argmin(np.abs(VCTRL_GRID - float(vmid.group(1)))))
-    return {"up": up, "dn": -dn, "idle": idle, "standby": standby, "cap": abs(float(cap.group(1))),
-            "vmid": float(vmid.group(1)), "preset_conductance": float(conductance[near])}
+    return {"up": currents["up"], "dn": -currents["dn"], "idle": currents["idle"], "standby": currents["standby"],
+            "cap": abs(float(cap.group(1))), "vmid": float(vmid.group(1)),
+            "preset_conductance": float(conductance[near])}
 
 
 # ring: free-running frequency against isum, and the period the loop sees under injection
@@ -348,12 +389,14 @@ def read_sweep(bench, windows):
     return table
 
 
-def insitu_deck(bench, name, code, segments, n=16, temp=None):
+def insitu_deck(bench, name, code, segments, n=16, temp=None, release=INSITU_RELEASE, memory=False):
     """Ring, DAC and V-to-I at code, injected by the live reference with the divider running.
 
     Each segment (vctrl, supply step) holds for two reference cycles and
     is read at its second edge. The divider gives its first fb about three
-    cycles after release, so the first segment has one cycle more.
+    cycles after release, so the first segment has one cycle more. With
+    memory the reference steps MEMORY_STEP late after the last segment and
+    the run goes on for MEMORY_CYCLES cycles, with vctrl still held.
     """
     body, _ = ring_loads(bench, ["Xdac", "Xv2i"], drop_loads=("vctrl",))
     first = INSITU_FIRST + 2 * T_REF
@@ -368,14 +411,15 @@ def insitu_deck(bench, name, code, segments, n=16, temp=None):
         else:
             vctrl_points, vdd_points = [(0.0, vctrl)], [(0.0, level)]
         edges.append(read)
-    t_stop = edges[-1] + 0.45 * T_REF
+    t_stop = edges[-1] + (MEMORY_CYCLES * T_REF if memory else 0.0) + 0.45 * T_REF
+    step, t_step = (MEMORY_STEP, edges[-1] + T_REF / 2) if memory else (0.0, None)
 
     def pwl(points):
         return " ".join(f"{ps_grid(a)} {b:.5g}" for a, b in points)
 
     text = bench.head(f"ring at code {code} under injection", temp).replace(
         "Vdd vdd 0 {vdd+0}", f"Vdd vdd 0 pwl({pwl(vdd_points)})")
-    text += reference(bench, t_stop) + divider_sources(n, INSITU_RELEASE) + code_sources("code", code)
+    text += reference(bench, t_stop, step, t_step) + divider_sources(n, release) + code_sources("code", code)
     text += f"Iref vdd iref 20u\nVctrl vctrl 0 pwl({pwl(vctrl_points)})\nVen en 0 pwl(0 0 50p 0 80p {{vdd}})\n"
     text += f"{body}\n"
     text += (f".control\nset num_threads=1\noption method=trap\ntran {FREQUENCY_STEP} {t_stop:.4e} 0 {FREQUENCY_STEP}\n"
@@ -384,13 +428,16 @@ def insitu_deck(bench, name, code, segments, n=16, temp=None):
     return text, t_stop
 
 
-def read_insitu(bench, name, count, n=16):
-    """PFD error fb - rpfd at the read edge of each segment, and the period it implies."""
+class StillMoving(FitError):
+    pass
+
+
+def insitu_edges(bench, name, count, memory_cycles=0):
     wave = measure.read_wrdata(bench.folder / f"{name}.txt", ["ref", "fb"])
     t = wave["time"]
     ref = measure.crossings(t, wave["ref"], bench.vdd / 2, "rise")
     fb = measure.crossings(t, wave["fb"], bench.vdd / 2, "rise")
-    if ref.size < 3 + 2 * count or fb.size < 2 * count:
+    if ref.size < 3 + 2 * count + memory_cycles or fb.size < 2 * count + memory_cycles:
         raise FitError(f"{name}: {ref.size} reference and {fb.size} feedback edges")
 
     def error_at(edge):
@@ -400,24 +447,81 @@ def read_insitu(bench, name, count, n=16):
                            "is outside the detector's range")
         return nearest - edge
 
-    # the last 2 * count edges hold the segments, each read at its second
-    edges = ref[-2 * count:]
+    return ref, fb, error_at
+
+
+def read_insitu(bench, name, count, n=16, memory_cycles=0):
+    """PFD error fb - rpfd at the read edge of each segment, and the period it implies."""
+    ref, _, error_at = insitu_edges(bench, name, count, memory_cycles)
+
+    # the last 2 * count edges before the memory cycles hold the segments, each read at its second
+    edges = ref[ref.size - memory_cycles - 2 * count:ref.size - memory_cycles]
     results = []
     for index in range(count):
         error = error_at(edges[2 * index + 1])
         results.append({"error_s": error, "f_hz": n / (T_REF + error)})
     moved = error_at(edges[1]) - error_at(edges[0])
     if abs(moved) > SETTLED_PS * 1e-12:
-        raise FitError(f"{name}: PFD error still moves by {moved * 1e12:.2f} ps in the first segment")
+        raise StillMoving(f"{name}: PFD error still moves by {moved * 1e12:.2f} ps in the first segment")
     return results
+
+
+def read_memory(bench, name, memory_cycles=MEMORY_CYCLES, step=MEMORY_STEP):
+    """Share of a reference phase step that the injected ring still carries one cycle later, vctrl held.
+
+    The step cycle's PFD error is the settled error less the step. Full
+    injection brings the next cycle back to the settled error, and a ring
+    that keeps a share m of its own phase gives the settled error plus m
+    times the step cycle's deviation.
+    """
+    ref, _, error_at = insitu_edges(bench, name, 1, memory_cycles)
+    settled = error_at(ref[-memory_cycles - 1])
+    deviations = [error_at(edge) - settled for edge in ref[-memory_cycles:]]
+    if not -1.5 * step < deviations[0] < -0.5 * step:
+        raise FitError(f"{name}: the step cycle moved by {deviations[0] * 1e12:+.2f} ps against a "
+                       f"{step * 1e12:.0f} ps step")
+    return deviations[1] / deviations[0], [d * 1e12 for d in deviations]
+
+
+def aligned_release(bench, name, release):
+    """A divider release that puts the first fb edge one cycle's free drift from its reference edge.
+
+    Injection takes hold only once the sel window opens ahead of the
+    reference edge, so a release in the wrong place leaves the ring free
+    for several cycles. The first two fb edges come before it takes hold,
+    and their errors give the drift.
+    """
+    ref, fb, _ = insitu_edges(bench, name, 1)
+    first, second = (edge - ref[np.argmin(np.abs(ref - edge))] for edge in fb[:2])
+    drift = second - first
+    if abs(drift) > T_REF / 4:
+        raise FitError(f"{name}: the first two fb edges moved by {drift * 1e12:.0f} ps")
+    shift = drift - first
+    return INSITU_EARLIEST + (release + shift - INSITU_EARLIEST) % T_REF
+
+
+def insitu_run(bench, name, code, segments, n=16, memory=False, ran=False):
+    """The in-situ run at code, and once more with an aligned release if its first segment still moves."""
+    cycles = MEMORY_CYCLES if memory else 0
+    if not ran:
+        bench.run({name: insitu_deck(bench, name, code, segments, n, memory=memory)})
+    try:
+        return name, read_insitu(bench, name, len(segments), n, cycles)
+    except StillMoving as error:
+        progress(f"{error}, so the divider is released again in line with the reference")
+        release = aligned_release(bench, name, INSITU_RELEASE)
+    name += "_aligned"
+    bench.run({name: insitu_deck(bench, name, code, segments, n, release=release, memory=memory)})
+    return name, read_insitu(bench, name, len(segments), n, cycles)
 
 
 def free_deck(bench, name, code, segments, temp=None):
     """Ring, DAC and V-to-I at code with the reference live and the divider held in reset.
 
     A step of the supply inside a run kicks the bias lines for several
-    nanoseconds, so a supply step gets a run of its own. Each segment (vctrl, supply step) lasts two reference periods and is
-    measured over its second, from one reference edge to the next.
+    nanoseconds, so a supply step gets a run of its own. Each segment
+    (vctrl, supply step) is measured over the last reference period
+    before it ends.
     """
     body, _ = ring_loads(bench, ["Xdac", "Xv2i"], drop_loads=("vctrl",))
     vctrl_points, vdd_points = [], []
@@ -450,7 +554,7 @@ def read_free(bench, name, count):
     edges = measure.crossings(wave["time"], wave["ph5"], bench.vdd / 2, "rise")
     result = []
     for index in range(count):
-        start = 1e-9 + index * FREE_SEGMENT + FREE_SEGMENT / 2
+        start = 1e-9 + (index + 1) * FREE_SEGMENT - T_REF - FREE_GUARD
         inside = edges[(edges >= start) & (edges <= start + T_REF)]
         if inside.size < 5:
             raise FitError(f"{name}: only {inside.size} ring edges in segment {index}")
@@ -461,8 +565,13 @@ def read_free(bench, name, count):
 # pfd and pump charge against phase error, and the comparator's threshold
 
 
-def charge_deck(bench, code, volts=CHARGE_VCTRLS, comparator=True, name="charge"):
-    """PFD driving three pumps held at volts, then the comparator on small errors."""
+def charge_deck(bench, code, volts=CHARGE_VCTRLS, comparator=True, name="charge", isum=None, step=CHARGE_STEP):
+    """PFD driving three pumps held at volts, then the comparator on small errors.
+
+    The bias comes from the DAC and V-to-I at code and VCTRL_MID, or from
+    an ideal isum in amperes, which gives the same vbn at a fraction of the
+    run's time.
+    """
     period = T_REF
     start = 4e-9
     # the first comparison after the operating point is not a steady one, so it is left out
@@ -492,7 +601,7 @@ def charge_deck(bench, code, volts=CHARGE_VCTRLS, comparator=True, name="charge"
     text += f"Vrefp ref_s 0 pwl({pwl(ref_points)})\nRrefp ref_s rpfd {R_SOURCE}\n"
     text += f"Vfbp fb_s 0 pwl({pwl(fb_points)})\nRfbp fb_s fb {R_SOURCE}\n"
     text += f"Vclrp clr_s 0 pwl({pwl(clr_points)})\nRclrp clr_s cmp_clr {R_SOURCE}\n"
-    text += "Vpfd_rst div_rst 0 0\nVpfd_clr clr 0 0\nIref vdd iref 20u\n" + code_sources("code", code)
+    text += "Vpfd_rst div_rst 0 0\nVpfd_clr clr 0 0\n"
     text += bench.instance("Xpfd", "pfd", ref="rpfd", fb="fb", rst="div_rst", clr="clr", vbn="vbn", up="up",
                            up_b="up_b", dn="dn", dn_b="dn_b", vdd="vdd", vss="0") + "\n"
     text += bench.instance("Xacqcmp", "acqcmp", up="up", up_b="up_b", dn="dn", dn_b="dn_b", clr="cmp_clr",
@@ -500,10 +609,14 @@ def charge_deck(bench, code, volts=CHARGE_VCTRLS, comparator=True, name="charge"
     text += bench.instance("Xring", "ring", isum="isum", ref_inj="0", ref_pfd="0", sel="0", sel_b="vdd", en="0",
                            vbn="vbn", ph1="q1", ph2="q2", ph3="q3", ph4="q4", ph5="q5", refd="qrefd",
                            vdd="vdd", vss="0") + "\n"
-    text += bench.instance("Xdac", "dac", **{f"b{bit}": f"b{bit}" for bit in range(8)}, iref="iref", isum="isum",
-                           vdd="vdd", vss="0") + "\n"
-    text += f"Vctrl_bias vctrl_bias 0 {VCTRL_MID}\n"
-    text += bench.instance("Xv2i", "v2i", vctrl="vctrl_bias", isum="isum", vss="0") + "\n"
+    if isum is None:
+        text += "Iref vdd iref 20u\n" + code_sources("code", code)
+        text += bench.instance("Xdac", "dac", **{f"b{bit}": f"b{bit}" for bit in range(8)}, iref="iref",
+                               isum="isum", vdd="vdd", vss="0") + "\n"
+        text += f"Vctrl_bias vctrl_bias 0 {VCTRL_MID}\n"
+        text += bench.instance("Xv2i", "v2i", vctrl="vctrl_bias", isum="isum", vss="0") + "\n"
+    else:
+        text += f"Isum_bias isum 0 {isum:.6e}\n"
     probes = []
     for index, vctrl in enumerate(volts):
         text += f"Vhold{index} vhold{index} 0 {vctrl:g}\nVq{index} vhold{index} vq{index} 0\n"
@@ -515,7 +628,7 @@ def charge_deck(bench, code, volts=CHARGE_VCTRLS, comparator=True, name="charge"
     text += "".join(f"Cw_{net} {net} 0 {{0.5f*wscale*cscale}}\n" for net in loads)
     text += "Cw_rpfd rpfd 0 {1.0f*wscale*cscale}\nCw_fb fb 0 {1.0f*wscale*cscale}\n"
     text += "Csub_load sub 0 {0.5f*cscale}\nCbypass_load bypass 0 {0.5f*cscale}\n"
-    text += (f".control\nset num_threads=1\noption method=trap\ntran {CHARGE_STEP} {t_stop:.4e} 0 {CHARGE_STEP}\n"
+    text += (f".control\nset num_threads=1\noption method=trap\ntran {step:g} {t_stop:.4e} 0 {step:g}\n"
              "let tend = time[length(time)-1]\necho tran_end $&tend\n"
              f"wrdata {name}.txt {' '.join(probes)} v(up) v(dn) v(xacqcmp.vint) v(sub) v(xacqcmp.add) "
              "v(bypass)\n.endc\n.end\n")
@@ -562,8 +675,11 @@ def read_charge(bench, windows, volts=CHARGE_VCTRLS, comparator=True, name="char
         before = levels[:1 + np.count_nonzero(ends < trips[0])]
         if before.size < 3:
             raise FitError(f"the comparator's {side} trigger tripped within two cycles of {error:+.0f} ps")
+        # a trip kicks vint back before the trigger's output settles, so the trip level is the integrator's
+        # extreme before it rather than its level at the output's crossing
+        ramp = wave["vint"][(t >= t_start) & (t <= trips[0])]
         runs[side] = {"per_cycle": float(np.mean(np.diff(before))), "start": start_level,
-                      "trip": float(np.interp(trips[0], t, wave["vint"]))}
+                      "trip": float(ramp.max() if side == "add" else ramp.min())}
     comparator = comparator_thresholds(runs)
     result["comparator"] = comparator
     return result
@@ -590,13 +706,27 @@ def comparator_thresholds(runs, errors=COMPARATOR_ERRORS_PS):
 # bias start-up and preset
 
 
+def supply_ramp():
+    # corners every BIAS_RAMP_STEP through the ramp and the first nanosecond after it, because the DAC's
+    # decoders and reference mirror turn on in weak inversion there and a longer step stopped every corner at iref
+    points = []
+    for index in range(round(BIAS_FINE / BIAS_RAMP_STEP) + 1):
+        t = index * BIAS_RAMP_STEP
+        points.append(f"{t * 1e12:.0f}p {{vdd*{min(t / BIAS_RAMP, 1.0):.4g}}}")
+    return f"pwl({' '.join(points)})"
+
+
 def bias_deck(bench):
+    """Supply ramp from 0 with the preset held, the logic levels and Iref coming up with the supply."""
+    ramp = supply_ramp()
     text = bench.head("bias start-up from the supply ramp with the preset held").replace(
-        "Vdd vdd 0 {vdd+0}", "Vdd vdd 0 pwl(0 0 1n {vdd})")
+        "Vdd vdd 0 {vdd+0}", f"Vdd vdd 0 {ramp}")
     body, _ = bench.partial_top(["Xring", "Xdac", "Xv2i", "Xcp"])
-    text += code_sources("code", BIAS_CODE) + "Iref vdd iref pwl(0 0 1n 20u)\nVen en 0 0\n"
-    text += "Vcp_en cp_en 0 0\nVpreset preset 0 {vdd}\nVref_inj ref_inj 0 0\nVref_pfd ref_pfd 0 0\n"
-    text += "Vsel sel 0 0\nVsel_b sel_b 0 {vdd}\nVup up 0 0\nVdn dn 0 0\nVup_b up_b 0 {vdd}\nVdn_b dn_b 0 {vdd}\n"
+    text += "".join(f"Vcode{bit} b{bit} 0 {ramp if (BIAS_CODE >> bit) & 1 else 0}\n" for bit in range(8))
+    text += f"Iref vdd iref pwl(0 0 {BIAS_RAMP * 1e12:.0f}p 20u)\nVen en 0 0\n"
+    text += f"Vcp_en cp_en 0 0\nVpreset preset 0 {ramp}\nVref_inj ref_inj 0 0\nVref_pfd ref_pfd 0 0\n"
+    text += f"Vsel sel 0 0\nVsel_b sel_b 0 {ramp}\nVup up 0 0\nVdn dn 0 0\n"
+    text += f"Vup_b up_b 0 {ramp}\nVdn_b dn_b 0 {ramp}\n"
     text += body + "\n"
     text += (f".control\nset num_threads=1\noption method=trap\ntran 0.1n {BIAS_STOP:.4e} 0 0.2n uic\n"
              "let tend = time[length(time)-1]\necho tran_end $&tend\n"
@@ -653,7 +783,10 @@ def fit(env, folder, run_name, n=16):
     code = lock_code_for(free, n * F_REF * INSITU_AIMS[0])
     progress(f"in-situ code {code} (0x{code:02X})")
 
-    charge_text, charge_stop, charge_windows = charge_deck(bench, code)
+    mid = int(np.argmin(np.abs(VCTRL_GRID - VCTRL_MID)))
+    charge_text, charge_stop, charge_windows = charge_deck(bench, code, isum=float(isum[code, mid]))
+    # at ff the 10 ps cap stopped at rpfd on the first reference edge, as the ring bench's direct runs did
+    retry_text, retry_stop, _ = charge_deck(bench, code, isum=float(isum[code, mid]), step=CHARGE_RETRY_STEP)
     decks = {
         "insitu": insitu_deck(bench, "insitu", code, [(VCTRL_MID, 0.0)], n),
         "free": free_deck(bench, "free", code, [(VCTRL_MID, 0.0)]),
@@ -661,9 +794,9 @@ def fit(env, folder, run_name, n=16):
         "free_hot": free_deck(bench, "free_hot", code, [(VCTRL_MID, 0.0)], temp=bench.temp + TEMP_STEP),
         "free_cold": free_deck(bench, "free_cold", code, [(VCTRL_MID, 0.0)], temp=bench.temp - TEMP_STEP),
         "charge": (charge_text, charge_stop),
-        "pump_dc": (pump_deck(bench, code, "pump"), None),
+        **pump_decks(bench, code, "pump"),
     }
-    logs.update(bench.run(decks))
+    logs.update(bench.run(decks, fallback={"charge": (retry_text, retry_stop)}))
     insitu_code, centre = insitu_attempts(bench, free, code, n)
     problems = []
     if centre is None:
@@ -672,7 +805,7 @@ def fit(env, folder, run_name, n=16):
     supply_run = read_free(bench, "free_supply", 1)[0]
     hot = read_free(bench, "free_hot", 1)[0]
     cold = read_free(bench, "free_cold", 1)[0]
-    pump = read_pump(bench, "pump", logs["pump_dc"])
+    pump = read_pump(bench, "pump", logs["pump_pump_idle"])
     charge = read_charge(bench, charge_windows)
     for index, vctrl in enumerate(CHARGE_VCTRLS):
         progress(f"pump charge at {vctrl:.2f} V: " + ", ".join(
@@ -734,17 +867,16 @@ def insitu_attempts(bench, free, code, n):
         if aim != INSITU_AIMS[0]:
             code = lock_code_for(free, n * F_REF * aim)
             name = f"insitu_{code}"
-            bench.run({name: insitu_deck(bench, name, code, [(VCTRL_MID, 0.0)], n)})
         try:
-            return code, read_insitu(bench, name, 1, n)[0]
+            return code, insitu_run(bench, name, code, [(VCTRL_MID, 0.0)], n, ran=name == "insitu")[1][0]
         except FitError as error:
             progress(f"in-situ code {code} (0x{code:02X}), aimed {(aim - 1) * 100:.0f} % fast: {error}")
     return None, None
 
 
 def fit_step(env, folder, code, vctrl, n=16, run_name="phase-step fit"):
-    """Only what the phase step needs, at code about vctrl: the ring's gain under injection, the pump's
-    charge against phase error and the filter's capacitance.
+    """Only what the phase step needs, at code about vctrl: the ring's gain and phase memory under
+    injection, the pump's charge against phase error and the filter's capacitance.
 
     The ring is known only near code and vctrl, and the comparator, tempco,
     supply sensitivity and bias start-up are left unfitted.
@@ -754,14 +886,19 @@ def fit_step(env, folder, code, vctrl, n=16, run_name="phase-step fit"):
     volts = (vctrl - STEP_KVCO, vctrl, vctrl + STEP_KVCO)
     segments = [(vctrl, 0.0), (vctrl - STEP_KVCO, 0.0), (vctrl + STEP_KVCO, 0.0)]
     charge_text, charge_stop, charge_windows = charge_deck(bench, code, volts, comparator=False, name="charge_step")
-    logs = bench.run({"insitu_step": insitu_deck(bench, "insitu_step", code, segments[:1], n),
+    retry = charge_deck(bench, code, volts, comparator=False, name="charge_step", step=CHARGE_RETRY_STEP)[:2]
+    logs = bench.run({"insitu_step": insitu_deck(bench, "insitu_step", code, segments[:1], n, memory=True),
                       "free_step": free_deck(bench, "free_step", code, segments),
                       "charge_step": (charge_text, charge_stop),
-                      "dc_step": (dc_deck(bench, "step"), None), "pump_step": (pump_deck(bench, code, "step"), None)})
+                      "dc_step": (dc_deck(bench, "step"), None), **pump_decks(bench, code, "step")},
+                     fallback={"charge_step": retry})
     isum = read_dc(bench, "step")
-    pump = read_pump(bench, "step", logs["pump_step"])
+    pump = read_pump(bench, "step", logs["pump_step_idle"])
     charge = read_charge(bench, charge_windows, volts, comparator=False, name="charge_step")
-    centre = read_insitu(bench, "insitu_step", 1, n)[0]
+    name, (centre,) = insitu_run(bench, "insitu_step", code, segments[:1], n, memory=True, ran=True)
+    memory, deviations = read_memory(bench, name)
+    progress(f"{name}: after a {MEMORY_STEP * 1e12:.0f} ps reference step with vctrl held the PFD error moved by "
+             + " ".join(f"{d:+.2f}" for d in deviations) + " ps")
     free = read_free(bench, "free_step", len(segments))
     ratio = centre["f_hz"] / free[0]
     table = np.array(sorted((float(np.interp(v, VCTRL_GRID, isum[code])), f * ratio)
@@ -772,11 +909,11 @@ def fit_step(env, folder, code, vctrl, n=16, run_name="phase-step fit"):
                     icp_code=code, charge_vctrl=list(volts), charge_error_s=[e * 1e-12 for e in CHARGE_ERRORS_PS],
                     charge_c=charge["charges"].tolist(), leak_idle_a=pump["idle"].tolist(),
                     leak_standby_a=pump["standby"].tolist(), cf_f=pump["cap"], vmid=pump["vmid"],
-                    preset_tau_s=pump["cap"] / pump["preset_conductance"])
+                    preset_tau_s=pump["cap"] / pump["preset_conductance"], phase_memory=memory)
     params.figures = {"kvco_mhz_per_v": (free[2] - free[1]) * ratio / (2 * STEP_KVCO) / 1e6,
                       "insitu_error_ps": centre["error_s"] * 1e12, "injection_ratio": ratio,
                       "icp_pulse_ua": params.pump_gain(code, vctrl) * 1e6, "cf_ff": pump["cap"] * 1e15,
-                      "g": params.gain(n, code, vctrl)}
+                      "g": params.gain(n, code, vctrl), "phase_memory": memory}
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     return params, cpu
 
