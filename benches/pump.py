@@ -212,6 +212,16 @@ wrdata pump.txt up down idle off
 """
 
 
+PFD_RUN = """
+.control
+set num_threads=1
+option method=trap
+tran 0.5p 13.2n 0 1p
+let tend = time[length(time)-1]
+echo tran_end $&tend
+"""
+
+
 def pfd_deck(env, isum, cf):
     return head(env, "pfd reset width with the pump and comparator loads", isum) + \
         clocked_pfd("", 0.0).replace("Xpfd ref fb 0 0", "Xpfd ref fb rst 0") + f"""
@@ -220,14 +230,7 @@ Vclr clr 0 {{vdd}}
 Xcp up up_b dn dn_b vbn vdd 0 vmid vctrl vdd 0 cp
 Cf vctrl 0 {{{cf:.6g}*cscale}}
 .ic v(vctrl)=0.4
-
-.control
-set num_threads=1
-option method=trap
-tran 0.5p 13.2n 0 1p
-let tend = time[length(time)-1]
-echo tran_end $&tend
-wrdata pfd.txt v(up) v(dn) v(vctrl)
+""" + PFD_RUN + """wrdata pfd.txt v(up) v(dn) v(vctrl)
 .endc
 .end
 """
@@ -241,15 +244,7 @@ def gain_deck(env, isum, cf):
         text += clocked_pfd("_" + name, lead)
         text += f"Xcp_{name} up_{name} up_b_{name} dn_{name} dn_b_{name} vbn vdd 0 vmid_{name} vctrl_{name} vdd 0 cp\n"
         text += f"Cf_{name} vctrl_{name} 0 {{{cf:.6g}*cscale}}\n"
-    text += """.ic v(vctrl_lag)=0.4 v(vctrl_lead)=0.4
-
-.control
-set num_threads=1
-option method=trap
-tran 0.5p 13.2n 0 1p
-let tend = time[length(time)-1]
-echo tran_end $&tend
-"""
+    text += ".ic v(vctrl_lag)=0.4 v(vctrl_lead)=0.4\n" + PFD_RUN
     for name in ("lag", "lead"):
         text += f"meas tran {name}_a find v(vctrl_{name}) at=4.9n\nmeas tran {name}_b find v(vctrl_{name}) at=12.9n\n"
     return text + ".endc\n.end\n"
