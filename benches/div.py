@@ -17,7 +17,7 @@ RESET_END = 0.5e-9
 # band search at N = 16 with rst_b let go off the reference grid
 CASES = ((8, 2.0e9, RESET_END), (12, 3.0e9, RESET_END), (16, 4.0e9, RESET_END), (16, 4.6e9, 1.3e-9))
 R_SOURCE = 500
-MAX_STEP = 5e-12
+MAX_STEP = 2e-12
 
 # One natural cycle of ph1 and ph5 of the loaded ring at 4.0 GHz (skew bench, tt), from a ph1 rise,
 # in 32 samples as fractions of vdd. ph1 is the starved mux output and never reaches the rails. A
