@@ -319,7 +319,15 @@ def resolution(t, wave, vdd, t_from, t_to):
         low = measure.crossings(t, wave[name], 0.1 * vdd, "rise")
         high = measure.crossings(t, wave[name], 0.9 * vdd, "rise")
         for a in low[(low >= t_from) & (low <= t_to)]:
-            b = high[high > a][0]
+            following = low[low > a]
+            limit = following[0] if following.size else t[-1]
+            complete = high[(high > a) & (high < limit)]
+            if complete.size:
+                b = complete[0]
+            else:
+                # a pulse that turns back below 90 % (fb at ss) is counted up to its peak
+                span = (t >= a) & (t < limit)
+                b = t[span][np.argmax(wave[name][span])]
             count = int(np.count_nonzero((t >= a) & (t <= b)))
             per_edge = count if per_edge is None else min(per_edge, count)
     return per_period, per_edge, longest

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from benches import loop
@@ -61,3 +62,27 @@ def test_band_search_without_a_bracket_fails(monkeypatch):
     monkeypatch.setattr(loop, "live_sweep", lambda env, folder, points, cap: {p: 3.0e9 + p[0] for p in points})
     with pytest.raises(spice.SimulationError):
         loop.choose_band({"corner": "tt"}, None, 5e-12)
+
+
+def pulse_train(peak):
+    t = np.arange(0, 2e-9, 1e-12)
+    fb = np.zeros_like(t)
+    for start in (0.2e-9, 1.2e-9):
+        rise = (t >= start) & (t < start + 40e-12)
+        fb[rise] = peak * (t[rise] - start) / 40e-12
+        fb[(t >= start + 40e-12) & (t < start + 300e-12)] = peak
+    out = 0.7 * (np.sin(2 * np.pi * 4e9 * t) > 0)
+    return t, {"time": t, "out": out, "ref": fb.copy(), "fb": fb}
+
+
+def test_resolution_counts_a_whole_edge():
+    t, wave = pulse_train(0.7)
+    per_period, per_edge, longest = loop.resolution(t, wave, 0.7, 0.1e-9, 1.9e-9)
+    assert per_edge == 32
+    assert longest == pytest.approx(1e-12)
+
+
+def test_resolution_counts_a_short_pulse_to_its_peak():
+    t, wave = pulse_train(0.6)
+    per_period, per_edge, longest = loop.resolution(t, wave, 0.7, 0.1e-9, 1.9e-9)
+    assert 30 <= per_edge <= 38
