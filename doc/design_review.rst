@@ -160,27 +160,38 @@ measurement code, logic, flow, CI and the sign-off run. Findings 10 to 28 are be
        ×4 by fins. The pump bench (schematic, commit 29035bc) gives Icp 99.2, 81.5 and 119.7 µA at 0.40 V at
        tt, ss and ff, with UP/DN mismatch within 0.4 % over 0.30 to 0.50 V. The V-to-I stays one 1-fin
        super-low-Vt device, whose gm varies by ±10.4, ±8.8 and ±11.1 % over the window at tt, ss and ff (a
-       low-Vt device varied by 26 to 36 %). The loop gain itself is still open: gm is 55 µS at ss and 142 µS
-       at ff, and the filter capacitor spreads by 1.35 the other way, so no single Cf puts g inside 0.140 to
-       0.317 at every corner. The ``model`` bench prints g at both window ends.
-     - ``model`` bandwidth and peaking at both window ends and every corner, ``loop`` step_error_pct. Both
-       stand in ``signoff/pending``.
+       low-Vt device varied by 26 to 36 %). With Icp tracking the ring current, g followed the V-to-I's gm,
+       which spreads by 2.07 from ss (125 C) to ff (−40 C), so g was 0.06 to 0.07 at ss and 0.31 to 0.39 at
+       ff. The pump's bias now passes through a regular-Vt copy (Nbpo, 60 fins) of the super-low-Vt diode
+       Nbpd, which runs near its threshold, so Icp rises with temperature and slow process (51, 86 and 27 µA
+       at tt, ss and ff), and Cf is 75 fF. From the equation g is 0.21 to 0.27, 0.16 to 0.20 and 0.17 to
+       0.23 over the window, and the closed loop's free ring periods give 0.252, 0.228 and 0.204 (``loop``,
+       schematic, commit 0eda7c5, ``tools/loop_gain.py``). The copy near threshold adds mismatch (σ of Icp
+       estimated at 20 to 30 %) and has not been run at the crossings.
+     - ``model`` bandwidth and peaking at both window ends and every corner, ``loop`` step_error_pct,
+       ``tests/test_loop_gain.py``. The model bench's fit reads a pump gain through the PFD of about twice
+       the ``.dc`` Icp and so g of 0.45 to 0.55 at tt (CI run of 72c87ac, model), the tt loop overshoots
+       after the step, and the rows stand in ``signoff/pending``.
    * - 11
      - The ring bench tied ref_inj and ref_pfd low, but in the loop the reference's edges changed single ring
        periods and slowed the ring by 1.4 %, so the tt loop settled at 0.52 V where the bench said 0.41 V.
      - blocks the lock window and every band figure
      - The ring bench drives refbuf from the 250 MHz reference through 500 Ω with 50 ps edges, runs the
-       loaded divider at N = 16 with injection, and takes the frequency over the free periods between
-       injected edges. Direct runs at eight codes, the major carries among them, check the sweep within
-       0.5 %. The ``loop`` bench prints its settled vctrl, held by the project's row ``loop_vctrl_window``.
-     - ``ring`` rows at every corner, ``loop_vctrl_window``.
+       loaded divider at N = 16 with injection. The sweep and the direct runs count the same periods, those
+       of whole injection cycles from the third ring edge after the injected edge to the last edge before the
+       next window, because a window that opens on a reference level far from lock shortens the period after
+       it (501 against 683 ps at tt), which had put code 0x00 at +1.43 %. Direct runs at eight codes, the
+       major carries among them, reach the second window and check the sweep within 0.5 %. A run that stops
+       with injection is run again at half the step cap, and a run with sel closed fails the bench. The
+       ``loop`` bench prints its settled vctrl, held by the project's row ``loop_vctrl_window``.
+     - ``ring`` rows and check at every corner, ``tests/test_ringsweep.py``, ``loop_vctrl_window``.
    * - 12
      - With sel held on the ring branch the ring's period followed the reference's level (241.2 ps high,
        241.7 ps low, 251.2 ps in the period of the falling edge, tt). The spur was −26 dBc.
      - blocks reference spur
-     - The replica stage in front of the mux's reference input is a starved NAND gated by a delayed sel, so
-       refd_inj stays still outside the window. In a scratch run of the ring at 850 µA, tt, the spread of
-       those three periods fell from 2.24 to 0.46 ps.
+     - The replica stage in front of the mux's reference input is a starved NAND gated by ref_gate (sel OR
+       sel_d), so refd_inj stays still outside the window. In a scratch run of the ring at 850 µA, tt, with
+       the earlier gate from sel_d alone, the spread of those three periods fell from 2.24 to 0.46 ps.
      - ``loop`` spur at every corner.
    * - 13
      - Devices carried only l and nfin. The kit's model cards have no junction section, so BSIM-CMG added no
@@ -199,7 +210,14 @@ measurement code, logic, flow, CI and the sign-off run. Findings 10 to 28 are be
      - The ``skew`` bench measures the whole injected-against-compared skew in four parts (refbuf to mux,
        mux, div gate, PFD input) on ``mdll_core`` of ``spice/mdll.spice``, where the PFD inputs line up as in
        lock. The divider's armed_b driver and sel path were widened so sel_b falls before ph5 at ss (before
-       that, ss read +9.7 ps).
+       that, ss read +9.7 ps). The whole skew then read −2.26, +13.99 and −7.36 ps (CI run of 744f053). At ss
+       the injected replica waited for sel_d, which crossed mid-supply 5.5 to 9.4 ps after the reference, and
+       at every corner refd fell in 55 ps against 39 ps for ph5, so the fb gate ran about 7 ps ahead. The
+       replica's gate is now ref_gate (sel OR sel_d), its gate device sits on the output in both replicas,
+       and their starve pairs are 80 and 24 fins. That leaves the replica part within +1.1 ps and the
+       divider gate part within −1.9 ps at every corner (``skew``, schematic, commit e7b8a0f). The mux part
+       (−5.4, −2.8 and −6.7 ps), charge held on mx_ra that joins the injected edge, is not repaired, so
+       the row stays pending.
      - ``skew`` bench at every corner with the row ``path_skew``.
    * - 15
      - cp's dummies had drain and source on one net and acqcmp's dummies sat on a rail, so the ff loop had no
@@ -247,9 +265,13 @@ measurement code, logic, flow, CI and the sign-off run. Findings 10 to 28 are be
        open from reset in its own co-simulation top, and sets vctrl by initial condition. The step is at 60
        ns, 21 cycles before the ten-cycle window. The ten window errors, their drift, the settled vctrl, the
        fitted g of the step and its first eight samples are printed, and spe, spur and power only when
-       locked. Trap runs with one 2.5 ps cap, because changing the cap mid-run moved the ring's frequency and
-       kicked the settled loop. At tt a 1.25 ps cap agreed within 0.015 ps (spe) and 0.03 dB (spur).
-     - ``loop`` at every corner. The CPU time is about 28 minutes a corner, over the 15-minute aim.
+       locked. Trap runs with one 2.5 ps cap for the whole run, because changing the cap mid-run moved the
+       ring's frequency and kicked the settled loop, so the window has 100 points an output period rather
+       than 200. At tt a 1.25 ps cap agreed within 0.090 ps (spe) and 0.19 dB (spur), and a 5 ps cap moved
+       spe by 0.29 ps (``loop``, schematic, commits b475b56 and 05610fd). The band comes from short live
+       sweeps at a 5 ps cap of an expected code and its neighbours.
+     - ``loop`` at every corner. The CPU time is 49 to 55 minutes a corner (CI run of 72c87ac), over the
+       15-minute aim.
    * - 21
      - ``pfdsign`` counted only cycles with a net below zero, judged 6 of 10 cycles, and its windows
        straddled two pulses, so a dead PFD passed.

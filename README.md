@@ -29,79 +29,108 @@ in xschem and SPICE, with the control logic in SystemVerilog.
 
 All figures are from schematic netlists (nothing is drawn) or from the loop model fitted to them, and each
 row says which. Unless a row says otherwise they come from the clean-clone run of `.ci/run` on commit
-744f053 (`signoff run signoff/mdll.toml`, 2026-12-21). That run ended in SIGNOFF FAIL, because its ring bench exited with an error at tt and ff. At tt
-its direct run at code 0x3F, rerun with sel closed, disagreed with the sweep by 1.57 %, and at ff that run
-stopped. The ring figures at tt are the ones that run printed before it exited. The ff ring figures come from
-`signoff sim signoff/mdll.toml ring --corner ff` on commit 6c9083f, which runs every direct run at a 5 ps step
-cap (worst check 0.270 %). Rows that are not met
-stand in `signoff/pending` with their reasons.
+72c87ac (`signoff run signoff/mdll.toml`, 2026-12-21), which took 66 minutes of wall time and 357
+core-minutes of CPU on eight cores. That run ended in SIGNOFF FAIL for two reasons, both repaired since.
+The divider bench's ff case stopped at the 5 ps step cap that had been set to save CPU, so its cap is back
+at 2 ps, and `signoff sim signoff/mdll.toml div` then gave 0 count errors at every corner (commit 292bcd9).
+The loop bench at ss stopped after its transient in its count of time points on a PFD input edge, because
+fb peaks at 88 % of the supply there. The count now takes such a pulse up to its peak (commit 5215701), and
+the ss loop figures below are the bench's own figures on the waveform of the stopped run. Rows that are not
+met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| Lowest band (GHz) | ≤ 2.0 | 1.547 | 1.631 | 1.309 | `ring`, schematic | met |
-| Highest band (GHz) | ≥ 4.0 | 4.881 | 4.456 | 4.497 | `ring`, schematic | met |
+| Lowest band (GHz) | ≤ 2.0 | 1.522 | 1.628 | 1.307 | `ring`, schematic | met |
+| Highest band (GHz) | ≥ 4.0 | 4.870 | 4.449 | 4.504 | `ring`, schematic | met |
 | Band overlap (% of a band step) | ≥ 30 | 526 | 286 | 792 | `ring`, schematic | met |
 | Closed-loop lock at 4.0 GHz, N = 16 | 1 | 1 | 1 | 1 | `loop`, schematic | met |
-| Static phase error (ps) | ±5 | −1.41 | +13.13 | −6.62 | `loop`, schematic | pending |
-| Reference spur (dBc) | ≤ −32 | −39.0 | −25.5 | −31.3 | `loop`, schematic | pending |
-| Power at 4.0 GHz (mW) | ≤ 8 | 1.37 | | | `loop`, schematic | met |
-| Model against transistors on the 40 ps step (%) | ≤ 20 | no figure | no figure | no figure | `loop`, model and schematic | pending |
-| Bandwidth (MHz), peaking (dB), relock (µs), cold lock (µs) at N = 16 | 6 to 25, ≤ 1.5, ≤ 0.4, ≤ 4 | no figure | no figure | no figure | `model`, model | pending |
-| Integrated jitter, 10 kHz to 100 MHz (ps rms) | ≤ 4 | no figure | | | `model`, model estimate | pending |
+| Static phase error (ps) | ±5 | −4.96 | −2.07 | −5.12 | `loop`, schematic | pending |
+| Reference spur (dBc) | ≤ −32 | −33.2 | −43.0 | −34.5 | `loop`, schematic | met |
+| Power at 4.0 GHz (mW) | ≤ 8 | 1.35 | | | `loop`, schematic | met |
+| Model against transistors on the 40 ps step (%) | ≤ 20 | 78.9 | no figure | 127.1 | `loop`, model and schematic | pending |
+| Bandwidth at N = 16, worse window end (MHz) | 6 to 25 | 31.5 | 19.5 | 14.8 (bench exit 1) | `model`, model | pending |
+| Peaking, worse window end (dB) | ≤ 1.5 | 2.77 | 1.87 | 1.47 (bench exit 1) | `model`, model | pending |
+| Relock from standby after ±20 C (µs) | ≤ 0.4 | 7.94 | 0.92 | not settled | `model`, model | pending |
+| Cold lock from code 0x800 (µs) | ≤ 4 | 1.13 | 1.22 | 0.77 (bench exit 1) | `model`, model | pending |
+| Integrated jitter, 10 kHz to 100 MHz (ps rms) | ≤ 4 | 1.64 | | | `model`, model estimate | met |
 | Logic setup slack (ns), slow / fast Liberty corner | ≥ 0 | 1.580 / 1.745 | | | `flow`, routed netlist | met |
 | Logic hold slack (ns), slow / fast Liberty corner | ≥ 0 | 0.0385 / 0.0079 | | | `flow`, routed netlist | met |
 | Routing and DRC violations of the logic | 0 | 0 | | | `flow` | met |
-| Logic bench failures | 0 | no figure (9 of 33 cases failed, and the ff parameters are missing) | | | `logic`, model | pending |
+| Logic bench failures | 0 | 2 of 33 | | | `logic`, model | pending |
 
 The project's own rows:
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
 | PFD cycles of the wrong sign after a slow-to-fast band step (`pfd_sign_after_band_step`) | 0 | 0 | 0 | 0 | `pfdsign`, schematic | met |
-| Divide cycles or fb edges of the wrong count at N = 8, 12, 16 and at 4.6 GHz (`div_count`) | 0 | 0 | 0 | 0 | `div`, schematic | met |
-| Whole path skew, injected against compared (`path_skew`, ps) | ±1.5 | −2.26 | +13.99 | −7.36 | `skew`, schematic | pending |
-| Settled vctrl (`loop_vctrl_window`, V) | 0.30 to 0.50 | 0.381 | 0.475 | 0.384 | `loop`, schematic | met |
+| Divide cycles or fb edges of the wrong count at N = 8, 12, 16 and at 4.6 GHz (`div_count`) | 0 | 0 | 0 | 0 | `div`, schematic, commit 292bcd9 | met |
+| Whole path skew, injected against compared (`path_skew`, ps) | ±1.5 | −6.59 | −3.47 | −7.05 | `skew`, schematic | pending |
+| Settled vctrl (`loop_vctrl_window`, V) | 0.30 to 0.50 | 0.336 | 0.305 | 0.364 | `loop`, schematic | met |
 
-Further figures of the same run (schematic):
+Further figures of the same run (schematic unless marked model):
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Code at 4.0 GHz | 178 | 194 | 215 | `ring` |
-| Oscillator gain at 0.30 / 0.50 V (MHz/V) | 322 / 388 | 164 / 191 | 429 / 519 | `ring` |
-| V-to-I gm at 0.30 / 0.40 / 0.50 V (µS) | 81.3 / 100.1 / 98.0 | 55.1 / 65.5 / 64.0 | 113.8 / 142.2 / 137.7 | `ring` |
+| Code at 4.0 GHz | 179 | 194 | 215 | `ring` |
+| Worst sweep against direct run (%, check at 0.5) | 0.071 | 0.170 | 0.318 | `ring` |
+| Oscillator gain at 0.30 / 0.50 V (MHz/V) | 321 / 387 | 163 / 189 | 436 / 528 | `ring` |
+| V-to-I gm at 0.30 / 0.40 / 0.50 V (µS) | 81.3 / 100.1 / 97.9 | 55.1 / 65.5 / 64.0 | 113.8 / 142.2 / 137.7 | `ring` |
 | Fine range (band steps, least over codes) | 6.39 | 4.54 | 9.00 | `ring` |
-| Tempco at 4.0 GHz (MHz/C) | −4.11 | −5.12 | −3.22 | `ring` |
-| Skew parts: refbuf to mux / mux / div gate / PFD input (ps) | +6.97 / −1.97 / −7.05 / −0.20 | +17.78 / +3.35 / −7.34 / +0.20 | +2.60 / −3.01 / −6.75 / −0.19 | `skew` |
-| Net DN time a cycle on the fast band (ps) | 260 | 148 | 223 | `pfdsign` |
-| sel opens before ph5 / closes inside its limit (ps, least case) | 48.5 / 24.2 | 39.3 / 31.4 | 54.1 / 19.1 | `div` |
+| Tempco at 4.0 GHz (MHz/C) | −4.06 | −5.05 | −3.19 | `ring` |
+| Skew parts: refbuf to mux / mux / div gate / PFD input (ps) | +0.87 / −5.12 / −2.16 / −0.17 | +1.05 / −3.17 / −1.32 / −0.03 | +1.13 / −6.22 / −1.89 / −0.07 | `skew` |
+| Net DN time a cycle on the fast band (ps) | 241.5 | 145.4 | 222.7 | `pfdsign` |
+| sel opens before ph5 / closes inside its limit (ps, least case) | 48.6 / 25.1 | 39.3 / 32.5 | 54.1 / 19.9 | `div`, commit 292bcd9 |
 | Logic area (µm², standard cells) | 105.15 | | | `flow` |
-| Loop: code loaded / first PFD error (ps) | 186 / −39.6 | 205 / −32.9 | | `loop` |
-| Loop: window errors (ps) | −0.51 to −0.21 | +0.33 to +0.83 | | `loop` |
-| Loop: g fitted from the step | 0.398 | 0.771 | 0.601 | `loop` |
+| Loop: code loaded / first PFD error (ps) | 188 / −46.5 | 208 / −43.1 | 225 / −44.6 | `loop` |
+| Loop: window errors (ps) | −0.97 to −0.86 | −0.66 to −0.54 | −2.60 to −2.49 | `loop` |
+| Loop: first loop-driven samples after the step (ps) | +21.5, −10.8, +0.4, −3.7 | +15.8, +1.6, −1.4, −0.9 | +10.6, −9.3, −3.9, −4.7 | `loop` |
+| Pump: Icp at `.dc` / gain through the PFD (µA) | 51.0 / 115.5 | 85.8 / 190.1 | 27.2 / 39.6 | `model` fit |
+| Model: g at 0.30 / 0.50 V | 0.450 / 0.547 | 0.335 / 0.388 | 0.241 / 0.311 | `model`, model |
+| Comparator thresholds SUB / ADD (ps over a window) | 13.3 / 8.3 | 15.0 / 5.2 | 19.4 / 12.2 | `model` fit |
 
-The pump, PFD and comparator were measured by their own bench (`make pump`, schematic, commit 29035bc),
-outside CI because it takes 20 to 25 minutes of one core a corner:
+The loop gain is open. From the pump equation g = Kvco·Icp·N/(Cf·f0²), with `.dc` Icp and gm at the loaded
+code, g is 0.21 to 0.27 at tt, 0.16 to 0.20 at ss and 0.17 to 0.23 at ff, and the free ring periods of the
+loop runs on commit 0eda7c5 gave 0.252, 0.228 and 0.204 (`tools/loop_gain.py`, schematic). The model bench
+fits a pump gain through the PFD of about twice the `.dc` Icp at tt and ss, so its g is about twice as high,
+and the tt loop overshoots after the step. Which of the two describes the loop is not settled, and it is
+the first item of the bandwidth and peaking rows in `signoff/pending`.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Icp UP / DN at vctrl 0.40 V (µA) | 99.3 / 99.2 | 81.5 / 81.5 | 119.7 / 119.6 |
-| Worst UP/DN mismatch over 0.30 to 0.50 V | +0.33 % | −0.37 % | +0.25 % |
-| vctrl leakage, pump enabled, no pulses (nA) | +0.76 | −11.0 | +0.80 |
-| PFD reset width (ps) | 21.0 | 22.8 | 18.2 |
-| Comparator T, ADD / SUB side (ps a cycle) | 2.02 / 2.13 | 1.29 / 1.52 | 2.18 / 1.65 |
+The pump, PFD and comparator bench (`make pump`, schematic, commit eb801c7) runs outside CI because it
+takes 20 to 25 minutes of one core a corner. It was run at ss and ff on the present pump bias, and not at tt.
+
+| Figure | ss | ff |
+|---|---|---|
+| Icp UP / DN at vctrl 0.40 V (µA) | 84.2 / 84.3 | 26.1 / 25.9 |
+| Worst UP/DN mismatch over 0.30 to 0.50 V | −0.71 % | +1.05 % |
+| vctrl leakage, pump enabled, no pulses (nA) | −11.0 | +0.73 |
+| Pump offset (ps) | −0.48 | +2.85 |
+| PFD reset width (ps) | 22.6 | 17.6 |
+| Comparator cases wrong (of the margin set) | 0 | 2 |
 
 The integrated jitter is an estimate, not a simulated random jitter, because ngspice's transient carries no
-device noise. Fifty charge kicks in one transient of the injected 4.0 GHz ring (refbuf, divider and loads as
-in the loop) give each stage node's impulse sensitivity, `.noise` at 20 bias points of the ring cycle gives
-each device's thermal and flicker current, and a sampled model of injection and the loop carries both to the
-output. A run of `python -m model.jitter` at tt with g = 0.21 (schematic sensitivities, commit 7994604, before
-the repairs of the ring, DAC and pump) gave 1.47 ps rms from 10 kHz to 100 MHz: DAC 1.18, ring 0.81,
-reference path 0.30, pump 0.03 and V-to-I 0.03 ps. `doc/phase_noise_tt.png` shows its phase noise by source.
+device noise. Twenty charge kicks in one transient of the injected 4.0 GHz ring (refbuf, divider and loads
+as in the loop) give each stage node's impulse sensitivity, `.noise` at 20 bias points of the ring cycle
+gives each device's thermal and flicker current, and a sampled model of injection and the loop carries both
+to the output. The model bench at tt gave 1.64 ps rms from 10 kHz to 100 MHz: DAC 1.31, ring 0.93,
+reference path 0.31, pump 0.11 and V-to-I 0.03 ps. With 50 kicks the estimate on the circuits before the
+pump bias change was 1.567 ps, and 20 kicks gave 1.607 ps there (model bench runs at commits cb0fd55 and
+94a0705). `doc/phase_noise_tt.png` shows the phase noise by source of the earlier estimate (commit 7994604).
 The DAC is over its 1.0 ps share because of flicker in its reference stack.
 
-The loop bench used 798 s for its ring sweeps and 2142 s for the
-loop at tt, and 739 s and 1942 s at ss, far over the 15-minute aim, and the CI run's CPU is over its
-200 core-minute budget. Both stand in `signoff/pending`.
+CPU of the run, by bench and corner (seconds, from each bench's own count where it prints one):
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| `loop` (band sweeps + loop) | 518 + 2445 | not printed (stopped) | 567 + 2702 |
+| `model` (fit + jitter) | 833 + 816 | 797 | 1004 |
+| `pfdsign` | 382 | 366 | 400 |
+| `skew` | 294 | 277 | 286 |
+| `div` | 281 | 276 | stopped |
+| `ring` (commit d2aa567, before the replica repair) | 932 | 1094 | 1278 |
+
+The run is over the 200 core-minute budget, chiefly because of the loop bench, which needs its 2.5 ps cap
+(a 5 ps cap moved spe by 0.29 ps against a 1.25 ps run at tt, commits b475b56 and 05610fd), and it stands
+in `signoff/pending`.
 
 ### Acquisition on transistors
 
@@ -159,17 +188,17 @@ reference and feedback routes 1.0 fF.
 | Cell | Ports | Function |
 |---|---|---|
 | `refbuf` | ref_in ref_pfd ref_inj | Inverter chain. One final stage drives both copies through matched routes |
-| `ring` | isum ref_inj ref_pfd sel sel_b en vbn ph1..ph5 refd | PMOS diode load at isum mirrored into five current-starved stages. Stage 1 is the inverting injection mux. The mux's reference input comes through a starved NAND gated by a delayed sel, so it stays still outside the window, and the same NAND with its gate input high carries ref_pfd to refd. Both replica outputs carry copies of ph5's loads |
+| `ring` | isum ref_inj ref_pfd sel sel_b en vbn ph1..ph5 refd | PMOS diode load at isum mirrored into five current-starved stages. Stage 1 is the inverting injection mux. The mux's reference input comes through a starved NAND whose gate input, ref_gate, is sel OR sel_d, so it rises before the reference edge and falls after the mux has let go, and the input stays still outside the window. The same NAND with its gate input high carries ref_pfd to refd. In both replicas the gate device sits on the output and the starve pair is 80 and 24 fins, so refd and refd_inj fall like ph5, and both outputs carry copies of ph5's loads |
 | `div` | ph1 ph3 ph5 n0..n4 rst_b refd sel sel_b fb rpfd clr | TSPC counter clocked on ph1 that opens sel for the Nth cycle (N = 8 to 15 from n0..n3, 16 with n4), fb = NOR2(ph5, sel_b), the matched reference gate rpfd = NOR2(refd, vss), and the clear pulse clr after sel closes |
 | `pfd` | ref fb rst clr vbn up up_b dn dn_b | Tri-state PFD whose reset passes a stage starved from the ring bias, for an overlap of 15 to 25 ps. rst holds it cleared and clr clears it after every injection |
-| `cp` | up up_b dn dn_b vbn en preset vmid vctrl | Source-switched pump, four times the ring's vbn current through a replica of its down source and switch, UP and DN replica-matched, preset switch to vmid |
+| `cp` | up up_b dn dn_b vbn en preset vmid vctrl | Source-switched pump. Its bias is the ring's vbn current through a super-low-Vt diode (Nbpd, 9 fins) copied by a regular-Vt device (Nbpo, 60 fins) near its threshold, so Icp rises with temperature and slow process against the V-to-I's gm, then ×4 through a replica of its down source and switch. UP and DN are replica-matched, and a preset switch ties vctrl to vmid |
 | `v2i` | vctrl isum | One 1-fin super-low-Vt NMOS, not stacked |
 | `dac` | b0..b7 iref isum | Sink mirrored from the 20 uA iref: four binary bits, 15 thermometer segments of 16 units for the top four bits, and a base of 125 units |
 | `outbuf` | in out | Inverter chain driving 20 fF |
 | `acqcmp` | up up_b dn dn_b clr vbn sub bypass | One integrator charged by up·dn_b and discharged by dn·up_b from currents of the ring bias, Schmitt triggers at ±T on 8-fin devices that latch until clr |
 | `ctrl` (`spice/ctrl.spice`) | clk rst_n sub bypass div_clr b0..b7 cp_en preset inj_en cmp_clr pfd_rst rst_b | `rtl/mdll_ctrl.sv` in d_cosim under Icarus, each output through a kit INVx1_ASAP7_75t_R. The register bus is written by the co-simulation wrapper (N = 16, the preset code and the mode) |
 
-The filter is a capacitor of 200 fF (`{cf*cscale}`) from vctrl to vss.
+The filter is a capacitor of 75 fF (`{cf*cscale}`) from vctrl to vss. With the pump's bias above, g = Kvco·Icp·N/(Cf·f0²) is 0.21 to 0.27 at tt, 0.16 to 0.20 at ss and 0.17 to 0.23 at ff over the lock window (from `.dc` Icp and gm at the loaded code, schematic, commit 0eda7c5). `tools/loop_gain.py` reads g from a loop run's free ring periods around the 40 ps step, which leaves the mux's delay out.
 
 ## Operation
 
@@ -260,6 +289,7 @@ that is not met yet stands in `signoff/pending` with its reason, which CI prints
 | `model/` | The sampled loop model (`loop.py`), the band search, cold lock and relock (`acquire.py`), the block fits (`fit.py`) and the jitter estimate (`jitter.py`) |
 | `flow/` | The OpenROAD flow configuration and constraints of `mdll_ctrl` |
 | `tools/kitcells.py` | Copies the kit's INVx1 into a form that ngspice with the OSDI BSIM-CMG model reads, with junction areas |
+| `tools/loop_gain.py` | The loop gain g from the free ring periods of a loop run around its step |
 | `tests/` | pytest tests, the Icarus logic test, and the fitted model parameters in `tests/cases/` |
 | `doc/` | The design review table, notes on design failures, and the plots with their generators |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
