@@ -35,8 +35,8 @@ The divider bench's ff case stopped at the 5 ps step cap that had been set to sa
 at 2 ps, and `signoff sim signoff/mdll.toml div` then gave 0 count errors at every corner (commit 292bcd9).
 The loop bench at ss stopped after its transient in its count of time points on a PFD input edge, because
 fb peaks at 88 % of the supply there. The count now takes such a pulse up to its peak (commit 5215701), and
-the ss loop figures below are the bench's own figures on the waveform of the stopped run. Rows that are not
-met stand in `signoff/pending` with their reasons.
+the ss loop figures below come from `signoff sim signoff/mdll.toml loop --corner ss` on that commit. Rows
+that are not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -47,7 +47,7 @@ met stand in `signoff/pending` with their reasons.
 | Static phase error (ps) | ±5 | −4.96 | −2.07 | −5.12 | `loop`, schematic | pending |
 | Reference spur (dBc) | ≤ −32 | −33.2 | −43.0 | −34.5 | `loop`, schematic | met |
 | Power at 4.0 GHz (mW) | ≤ 8 | 1.35 | | | `loop`, schematic | met |
-| Model against transistors on the 40 ps step (%) | ≤ 20 | 78.9 | no figure | 127.1 | `loop`, model and schematic | pending |
+| Model against transistors on the 40 ps step (%) | ≤ 20 | 78.9 | 27.3 | 127.1 | `loop`, model and schematic | pending |
 | Bandwidth at N = 16, worse window end (MHz) | 6 to 25 | 31.5 | 19.5 | 14.8 (bench exit 1) | `model`, model | pending |
 | Peaking, worse window end (dB) | ≤ 1.5 | 2.77 | 1.87 | 1.47 (bench exit 1) | `model`, model | pending |
 | Relock from standby after ±20 C (µs) | ≤ 0.4 | 7.94 | 0.92 | not settled | `model`, model | pending |
@@ -121,7 +121,7 @@ CPU of the run, by bench and corner (seconds, from each bench's own count where 
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `loop` (band sweeps + loop) | 518 + 2445 | not printed (stopped) | 567 + 2702 |
+| `loop` (band sweeps + loop) | 518 + 2445 | 401 + 1653 (commit 5215701) | 567 + 2702 |
 | `model` (fit + jitter) | 833 + 816 | 797 | 1004 |
 | `pfdsign` | 382 | 366 | 400 |
 | `skew` | 294 | 277 | 286 |
