@@ -71,18 +71,18 @@ def filter_capacitance(path=spice.ROOT / "spice/mdll.spice"):
     return float(number.group(1)) * {"f": 1e-15, "p": 1e-12, None: 1.0}[(number.group(2) or "").lower() or None]
 
 
-def pump_gain(charge_lagging, charge_leading, lead):
-    """Pump gain in amperes from the vctrl charge of one cycle with fb lagging and leading ref by lead.
+def pump_gain(charge_lagging, charge_leading, offset):
+    """Pump gain in amperes from the vctrl charge of one cycle with fb lagging and leading ref by offset.
 
     fb leading (ring fast) must take charge off vctrl and fb lagging must add it.
     """
-    if not lead > 0:
-        raise BenchError("the lead must be positive")
+    if not offset > 0:
+        raise BenchError("the phase offset must be positive")
     if not (np.isfinite(charge_lagging) and np.isfinite(charge_leading)):
         raise BenchError("a pump charge is not finite")
     if not (charge_lagging > 0 > charge_leading):
         raise BenchError(f"pump charge {charge_lagging:.3g} C lagging and {charge_leading:.3g} C leading: wrong sign")
-    return (charge_lagging - charge_leading) / (2 * lead)
+    return (charge_lagging - charge_leading) / (2 * offset)
 
 
 def window_values(vctrl, values, points=WINDOW):
