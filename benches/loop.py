@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:] = [str(ROOT)] + [entry for entry in sys.path if Path(entry or ".").resolve() != ROOT / "benches"]
 
 from mdll import measure, spice  # noqa: E402
+from mdll.ringsweep import VCTRL_MID  # noqa: E402
 from model.fit import fit_step  # noqa: E402
 from model.loop import phase_step_samples  # noqa: E402
 
@@ -41,7 +42,6 @@ ACQUIRE_CAP = 2e-12
 T_STOP_ACQUIRE = 1600e-9
 
 LOCK_WINDOW = (0.30, 0.50)
-VCTRL_MID = 0.40
 SWEEP_VCTRL = (0.40, 0.30, 0.50)
 SWEEP_SETTLE = T_REF / 2
 
