@@ -28,16 +28,18 @@ module mdll_ctrl (
   localparam int SyncCycles     = 2;
   localparam int WindowEnd      = Window + SyncCycles;
   localparam int SkipWindows    = 2;
+  localparam int WakeSkip       = 1;
   localparam int MaxWindows     = 40;
   localparam int MaxReversals   = 7;
   localparam int MaxBypass      = 4;
   localparam int MaxClampPushes = 2;
   localparam int LockWindows    = 4;
-  localparam int WakeIgnore     = 20;
+  localparam int PumpIgnore     = 20;
   localparam int StepIgnore     = 5;
 
   localparam logic [11:0] StartWord = 12'h800;
   localparam logic [10:0] StartStep = 11'h400;
+  localparam logic [10:0] WakeStep  = 11'h080;
   localparam logic [11:0] Band      = 12'h010;
 
   localparam logic [2:0] AddrDivide   = 3'd0;
@@ -58,6 +60,8 @@ module mdll_ctrl (
     StateStandby,
     StateRestart,
     StateWake,
+    StateRelock,
+    StateRelease,
     StateArm,
     StateFail
   } state_t;
@@ -103,10 +107,13 @@ module mdll_ctrl (
   logic        window_run;
   logic        window_end;
   logic        decide;
+  logic        relock_decide;
+  logic        relock_done;
   logic        track_decide;
   logic        reversal;
   logic        least_step;
   logic [10:0] next_step;
+  logic [10:0] move_step;
   logic [12:0] raised;
   logic [12:0] lowered;
   logic [11:0] next_word;
@@ -178,17 +185,23 @@ module mdll_ctrl (
   // One cycle of cmp_clr, Window cycles of integration, then SyncCycles while the comparator's
   // last level passes the synchronisers. The decision is taken on the edge that raises cmp_clr
   // again, so the new code is in place for the whole of the next window.
-  assign window_run   = (state == StateSearch || (state == StateTrack && !standby_request)) &&
-                        ignore == 5'd0;
-  assign window_end   = phase == 4'(WindowEnd);
-  assign decide       = state == StateSearch && window_run && window_end && skip == 2'd0;
-  assign track_decide = state == StateTrack && window_run && window_end;
+  assign window_run    = (state == StateSearch || state == StateRelock ||
+                          (state == StateTrack && !standby_request)) && ignore == 5'd0;
+  assign window_end    = phase == 4'(WindowEnd);
+  assign decide        = state == StateSearch && window_run && window_end && skip == 2'd0;
+  assign relock_decide = state == StateRelock && window_run && window_end && skip == 2'd0;
+  assign relock_done   = relock_decide && step == 11'(Band);
+  assign track_decide  = state == StateTrack && window_run && window_end;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       phase   <= '0;
       cmp_clr <= 1'b1;
       skip    <= 2'(SkipWindows);
+    end else if (state == StateRestart) begin
+      phase   <= '0;
+      cmp_clr <= 1'b1;
+      skip    <= 2'(WakeSkip);
     end else if (window_run) begin
       phase   <= window_end ? '0 : phase + 4'd1;
       cmp_clr <= window_end;
@@ -205,8 +218,10 @@ module mdll_ctrl (
   assign next_step  = reversal && !least_step ? step >> 1 : step;
 
   // saturating update
-  assign raised    = {1'b0, word} + {2'b00, next_step};
-  assign lowered   = {1'b0, word} - {2'b00, next_step};
+  // The short search after a wake moves by its present step and halves it at every decision.
+  assign move_step = state == StateRelock ? step : next_step;
+  assign raised    = {1'b0, word} + {2'b00, move_step};
+  assign lowered   = {1'b0, word} - {2'b00, move_step};
   assign next_word = sub_sync ? (lowered[12] ? 12'h000 : lowered[11:0])
                               : (raised[12]  ? 12'hfff : raised[11:0]);
 
@@ -248,8 +263,15 @@ module mdll_ctrl (
       StateRestart:
         next_state = StateWake;
       StateWake:
-        if (standby_request)   next_state = StateHalt;
-        else if (divider_seen) next_state = StateArm;
+        if (standby_request)                   next_state = StateHalt;
+        else if (divider_seen && mode_preset)  next_state = StateRelease;
+        else if (divider_seen)                 next_state = StateRelock;
+      StateRelock:
+        if (standby_request)  next_state = StateHalt;
+        else if (relock_done) next_state = StateRelease;
+      StateRelease:
+        if (standby_request)                    next_state = StateHalt;
+        else if (hold >= 2'd2 && divider_seen)  next_state = StateArm;
       StateArm:
         next_state = StateTrack;
       default: ;
@@ -260,8 +282,10 @@ module mdll_ctrl (
   // pump waits one cycle in StateSettle after the last code move. The divider's dynamic nodes
   // leak once its clock stops, so its reset is asserted a cycle before the ring stops
   // (StateHalt) and released a cycle after the ring starts again (StateRestart). After a wake
-  // the PFD stays in reset until the divider's first clr has been seen, and the pump starts a
-  // cycle after the PFD (StateArm), so no edge from before the first fb reaches vctrl.
+  // the PFD stays in reset until the divider's first clr has been seen. vctrl is held at vmid
+  // through the short search, and StateRelease waits for a clr that left the divider after the
+  // last decision. divider_seen lags the divider by two cycles, so it is read from the third
+  // cycle of StateRelease on, and the pump starts a cycle later (StateArm).
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state   <= StateReset;
@@ -282,19 +306,21 @@ module mdll_ctrl (
                  next_state == StateRestart || next_state == StateWake;
       inj_en  <= next_state != StateStandby;
       preset  <= next_state == StateReset || next_state == StatePreset || next_state == StateSearch ||
-                 next_state == StateSettle || next_state == StateFail;
+                 next_state == StateSettle || next_state == StateFail || next_state == StateRestart ||
+                 next_state == StateWake || next_state == StateRelock || next_state == StateRelease ||
+                 next_state == StateArm;
       cp_en   <= next_state == StateTrack;
       fail    <= next_state == StateFail;
       standby <= next_state == StateStandby;
     end
 
-  // SUB is not counted while the loop settles after the pump starts, a wake or a band step
+  // SUB is not counted while the loop settles after the pump starts or a band step
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)                     ignore <= '0;
-    else if (state == StateSettle)  ignore <= 5'(WakeIgnore);
-    else if (state == StateRestart) ignore <= 5'(WakeIgnore);
-    else if (band_step)             ignore <= 5'(StepIgnore);
-    else if (ignore != 5'd0)        ignore <= ignore - 5'd1;
+    if (!rst_n)                                        ignore <= '0;
+    else if (state == StateSettle || state == StateArm) ignore <= 5'(PumpIgnore);
+    else if (state == StateRestart)                    ignore <= '0;
+    else if (band_step)                                ignore <= 5'(StepIgnore);
+    else if (ignore != 5'd0)                           ignore <= ignore - 5'd1;
 
   // code word
   always_ff @(posedge clk or negedge rst_n)
@@ -302,7 +328,7 @@ module mdll_ctrl (
       word <= StartWord;
     else if (state == StateReset && next_state == StatePreset)
       word <= {preset_code, 4'b1000};
-    else if (decide && !bypass_sync)
+    else if ((decide || relock_decide) && !bypass_sync)
       word <= next_word;
     else if (band_step && sub_sync)
       word <= band_lowered[12] ? 12'h000 : band_lowered[11:0];
@@ -319,6 +345,10 @@ module mdll_ctrl (
       reversals    <= '0;
       bypasses     <= '0;
       clamp_pushes <= '0;
+    end else if (state == StateRestart) begin
+      step <= WakeStep;
+    end else if (relock_decide) begin
+      step <= step >> 1;
     end else if (decide) begin
       windows      <= windows + 6'd1;
       clamp_pushes <= !bypass_sync && pushes_clamp ? clamp_pushes + 2'd1 : 2'd0;

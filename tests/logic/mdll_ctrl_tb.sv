@@ -11,6 +11,8 @@ module mdll_ctrl_tb;
   localparam int  DivResetCycles = 4;
   localparam int  PresetCycles   = 2;
   localparam int  WakeIgnore     = 20;
+  localparam int  WakeSkip       = 1;
+  localparam int  WakeDecisions  = 4;
   localparam int  StepIgnore     = 5;
   localparam int  MaxDecisions   = 32;
   localparam int  SearchCycles   = 60 * WindowCycles;
@@ -71,7 +73,13 @@ module mdll_ctrl_tb;
     ring_cycles <= inj_en === 1'b1 && div_rst === 1'b0 && divider_on ? ring_cycles + 1 : 0;
 
   int first_clr;
-  always @(posedge div_clr) if (first_clr == 0) first_clr = cycle;
+  // the first clr after the last decision of a window
+  int clr_after_decision = 0;
+  always @(posedge div_clr) begin
+    if (first_clr == 0) first_clr = cycle;
+    if (clr_after_decision < 0) clr_after_decision = cycle;
+  end
+  always @(posedge cmp_clr) clr_after_decision = -1;
 
   always @(posedge clk)
     if (ring_cycles >= 1) begin
@@ -143,11 +151,14 @@ module mdll_ctrl_tb;
   logic [7:0] previous_code;
   logic move_off_clear = 1'b0;
 
+  logic [7:0] moved_codes [$];
+
   always @(posedge clk) begin
     #0.5;
     if (code !== previous_code) begin
       code_moves++;
       last_move_cycle = cycle;
+      moved_codes.push_back(code);
       if (cmp_clr !== 1'b1) move_off_clear = 1'b1;
     end
     previous_code = code;
@@ -284,6 +295,85 @@ module mdll_ctrl_tb;
     end
   endtask
 
+  // standby from lock (or the standby already entered), a new target while the ring is stopped,
+  // and the wake
+  // The divider is released a cycle after the ring restarts and the PFD once the first clr has
+  // been seen. vctrl is held at vmid through the short search and until the pump starts. The
+  // pump waits for a clr after the last decision (or after the PFD release in preset mode), and
+  // SUB is not counted for WakeIgnore cycles after it starts.
+  int wake_cycle;
+  int pfd_release;
+  int pump_cycle_wake;
+  int wake_windows;
+  logic [7:0] wake_start_code;
+
+  task automatic standby_and_wake(input real wake_target, input logic expect_search, output logic ok);
+    int t0;
+    int windows_before;
+
+    ok = 1'b1;
+    if (standby !== 1'b1) begin
+      write_register(AddrStandby, 8'h01);
+      @(negedge clk);
+      ok = div_rst && pfd_rst && inj_en && !cp_en && !lock;
+      @(negedge clk);
+    end
+    ok &= standby && !inj_en && !cp_en && pfd_rst && div_rst && !preset && !lock;
+    wake_start_code = code;
+    repeat (50) begin
+      @(negedge clk);
+      if (!(standby && !inj_en && !cp_en && pfd_rst && div_rst && !preset && cmp_clr &&
+            code == wake_start_code))
+        ok = 1'b0;
+    end
+
+    target = wake_target;
+    first_clr = 0;
+    windows_before = windows_seen;
+    moved_codes.delete();
+    write_register(AddrStandby, 8'h00);
+    @(negedge clk);
+    ok &= inj_en && div_rst && pfd_rst && preset && !standby && !cp_en;
+    @(negedge clk);
+    wake_cycle = cycle;
+    ok &= inj_en && !div_rst && pfd_rst && preset && !standby && !cp_en && code == wake_start_code;
+    while (pfd_rst && cycle - wake_cycle < 20) @(negedge clk);
+    pfd_release = cycle;
+    ok &= !pfd_rst && !cp_en && preset && first_clr != 0 && pfd_release - first_clr >= 1;
+    clr_after_decision = -1;
+
+    t0 = cycle;
+    while (!cp_en && cycle - t0 < (WakeSkip + WakeDecisions + 2) * WindowCycles) begin
+      @(negedge clk);
+      if (!cp_en && (preset !== 1'b1 || pfd_rst !== 1'b0)) ok = 1'b0;
+    end
+    pump_cycle_wake = cycle;
+    wake_windows = windows_seen - windows_before;
+    ok &= cp_en && !preset && !fail;
+    ok &= clr_after_decision > 0 && pump_cycle_wake - clr_after_decision >= 2 &&
+          pump_cycle_wake - clr_after_decision <= 4;
+    if (expect_search)
+      ok &= wake_windows == WakeSkip + WakeDecisions;
+    else
+      ok &= wake_windows == 0 && moved_codes.size() == 0;
+
+    repeat (WakeIgnore) begin
+      if (cmp_clr !== 1'b1 || cp_en !== 1'b1) ok = 1'b0;
+      @(negedge clk);
+    end
+    if (!ok)
+      $display("  wake to %0.1f from %0d: %0d windows, %0d moves, pump %0d cycles after the clr", wake_target,
+               wake_start_code, wake_windows, moved_codes.size(), pump_cycle_wake - clr_after_decision);
+  endtask
+
+  // the codes after each move of the short search, the first in the top byte
+  function automatic logic moves_are(input int count, input logic [31:0] expected);
+    if (moved_codes.size() != count) return 1'b0;
+    for (int i = 0; i < count; i++)
+      if (moved_codes[i] !== expected[8 * (count - 1 - i) +: 8]) return 1'b0;
+    return 1'b1;
+  endfunction
+
   logic [7:0] out_of_range [6] = '{8'd0, 8'd7, 8'd17, 8'd24, 8'd31, 8'd255};
   logic ok;
   logic seen;
@@ -291,8 +381,6 @@ module mdll_ctrl_tb;
   logic [7:0] data;
   int worst_decisions;
   int t;
-  int wake_cycle;
-  int pfd_release;
   logic [7:0] locked_code;
 
   initial begin
@@ -534,55 +622,84 @@ module mdll_ctrl_tb;
     repeat (10 * WindowCycles) @(negedge clk);
     report("tracking_off", ok && code == locked_code && !lock && lol);
 
-    // standby and wake
+    // standby and wake, the ring a band and a half slower after the wake
+    // The short search moves by 8, 4, 2 and 1 bands and ends within one band of the target.
     run_search(80.0, 0.0, 1.0);
     `wait_for(lock, 1'b1, WakeIgnore + 6 * WindowCycles, seen);
     ok = seen && code == 8'd80;
-    // the divider is held in reset for a cycle before the ring stops
-    write_register(AddrStandby, 8'h01);
-    @(negedge clk);
-    ok &= div_rst && pfd_rst && inj_en && !cp_en && !lock;
-    @(negedge clk);
-    ok &= standby && !inj_en && !cp_en && pfd_rst && div_rst && !preset && !lock && code == 8'd80;
     read_register(AddrStatus, data);
-    ok &= data[4] == 1'b1;
-    repeat (500) begin
-      @(negedge clk);
-      if (!(standby && !inj_en && !cp_en && pfd_rst && div_rst && !preset && code == 8'd80 && cmp_clr))
-        ok = 1'b0;
-    end
-
-    // wake with the ring a band and a half slower than before standby, as after a change of 20 C
-    target = 81.5;
-    first_clr = 0;
-    // and released a cycle after it starts again; the PFD waits for the first clr and the pump
-    // for one more cycle
-    write_register(AddrStandby, 8'h00);
-    @(negedge clk);
-    ok &= inj_en && div_rst && pfd_rst && !standby && !cp_en;
-    @(negedge clk);
-    wake_cycle = cycle;
-    ok &= inj_en && !div_rst && pfd_rst && !standby && !cp_en && code == 8'd80;
-    while (pfd_rst && cycle - wake_cycle < 20) @(negedge clk);
-    pfd_release = cycle;
-    ok &= !pfd_rst && !cp_en && first_clr != 0 && pfd_release - first_clr >= 1;
-    while (!cp_en && cycle - wake_cycle < 20) @(negedge clk);
-    ok &= cp_en && cycle - pfd_release == 1;
-    while (cmp_clr && cycle - wake_cycle < 60) @(negedge clk);
-    ok &= cycle - wake_cycle >= WakeIgnore;
-    `wait_for(lock, 1'b1, WakeIgnore + 20 * WindowCycles, seen);
-    ok &= seen && code == 8'd81;
+    standby_and_wake(81.5, 1'b1, frozen);
+    ok &= frozen && moves_are(4, {8'd88, 8'd84, 8'd82, 8'd81});
+    `wait_for(lock, 1'b1, 6 * WindowCycles, seen);
+    ok &= seen && code == 8'd81 && !lol;
     report("standby_wake", ok);
 
-    // the divider does not restart: the PFD stays in reset and the pump off
+    // the widest drift the short search covers, up and down
+    // Down, the code meets the dead band at its second move, so the last two decisions bypass.
+    run_search(100.0, 0.0, 1.0);
+    `wait_for(lock, 1'b1, WakeIgnore + 6 * WindowCycles, seen);
+    standby_and_wake(114.6, 1'b1, frozen);
+    ok = seen && frozen && moves_are(4, {8'd108, 8'd112, 8'd114, 8'd115});
+    `wait_for(lock, 1'b1, 6 * WindowCycles, seen);
+    ok &= seen && code == 8'd115;
+    standby_and_wake(103.2, 1'b1, frozen);
+    ok &= frozen && moves_are(2, {8'd107, 8'd103});
+    `wait_for(lock, 1'b1, 6 * WindowCycles, seen);
+    report("wake_wide_drift", ok && seen && code == 8'd103);
+
+    // a wake near the top of the range saturates and does not fail
+    run_search(251.0, 0.0, 1.0);
+    `wait_for(lock, 1'b1, WakeIgnore + 6 * WindowCycles, seen);
+    standby_and_wake(262.0, 1'b1, frozen);
+    ok = seen && frozen && moves_are(1, {8'd255}) && !fail;
+    read_register(AddrFraction, data);
+    report("wake_at_clamp", ok && data == 8'h0f);
+
+    // standby requested during the short search stops it, and the next wake starts it again
+    run_search(60.0, 0.0, 1.0);
+    `wait_for(lock, 1'b1, WakeIgnore + 6 * WindowCycles, seen);
+    ok = seen;
+    write_register(AddrStandby, 8'h01);
+    repeat (20) @(negedge clk);
+    target = 66.2;
+    write_register(AddrStandby, 8'h00);
+    wait (code == 8'd68);
+    @(negedge clk);
+    write_register(AddrStandby, 8'h01);
+    repeat (2) @(negedge clk);
+    ok &= standby && !inj_en && !cp_en && !preset && code == 8'd68;
+    standby_and_wake(66.2, 1'b1, frozen);
+    ok &= frozen && moves_are(3, {8'd60, 8'd64, 8'd66});
+    `wait_for(lock, 1'b1, 6 * WindowCycles, seen);
+    report("standby_during_search", ok && seen && code == 8'd66);
+
+    // preset mode keeps its code on a wake, with vctrl preset until the pump starts
+    target = 165.0;
+    ramp = 0.0;
+    capture = 1.0;
+    model_on = 1'b1;
+    apply_reset();
+    write_register(AddrPreset, 8'ha5);
+    write_register(AddrMode, 8'h03);
+    `wait_for(lock, 1'b1, WakeIgnore + 10 * WindowCycles, seen);
+    ok = seen;
+    standby_and_wake(165.0, 1'b0, frozen);
+    ok &= frozen;
+    `wait_for(lock, 1'b1, 6 * WindowCycles, seen);
+    write_register(AddrMode, 8'h02);
+    report("wake_preset_mode", ok && seen && code == 8'ha5);
+
+    // the divider does not restart: the PFD stays in reset, vctrl at vmid and the pump off
+    run_search(80.0, 0.0, 1.0);
+    `wait_for(lock, 1'b1, WakeIgnore + 6 * WindowCycles, seen);
     write_register(AddrStandby, 8'h01);
     divider_on = 1'b0;
     repeat (20) @(negedge clk);
     write_register(AddrStandby, 8'h00);
     repeat (100) @(negedge clk);
-    ok = !cp_en && !lock && inj_en && pfd_rst;
+    ok = seen && !cp_en && !lock && inj_en && pfd_rst && preset && cmp_clr;
     divider_on = 1'b1;
-    `wait_for(cp_en, 1'b1, 10, seen);
+    `wait_for(cp_en, 1'b1, (WakeSkip + WakeDecisions + 1) * WindowCycles + 10, seen);
     report("wake_waits_for_divider", ok && seen);
 
     // N written in range while running
