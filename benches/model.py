@@ -13,7 +13,7 @@ sys.path[:] = [str(ROOT)] + [entry for entry in sys.path if Path(entry or ".").r
 
 from mdll import spice  # noqa: E402
 from model import fit  # noqa: E402
-from model.acquire import cold_lock, relock  # noqa: E402
+from model import acquire  # noqa: E402
 from model.loop import Loop, ModelError, bandwidth_hz, peaking_db, worse_bandwidth  # noqa: E402
 
 N = 16
@@ -52,6 +52,10 @@ def loop_figures(params):
     return figures
 
 
+def microseconds(time_s):
+    return "never" if time_s is None else f"{time_s * 1e6:.4f} us"
+
+
 def lock_point(params, code):
     loop = Loop(params, n=N)
     errors = loop.settle(code, SETTLE_CYCLES)
@@ -82,18 +86,26 @@ def main():
         if key not in ("bw_mhz", "peaking_db"):
             print(f"{key} = {value:.6g}")
 
-    cold = cold_lock(params, n=N, tolerance_ps=TOLERANCE_PS)
-    decisions = " ".join(f"{word:03X}{'S' if sub else ''}{'B' if bypass else ''}" for word, sub, bypass in
-                         cold["history"])
-    print(f"search: {cold['state']} at code {cold['code']} (0x{cold['code']:02X}) after {cold['decisions']} "
-          f"decisions: {decisions}")
-    if cold["state"] == "frozen":
+    # cold lock and relock from mdll_ctrl itself in Icarus around the model
+    try:
+        runs = acquire.run(params, folder / "acquire", n=N, temp_step=TEMP_STEP, tolerance_ps=TOLERANCE_PS)
+    except acquire.AcquireError as error:
+        failures.append(str(error))
+        runs = {}
+    cold = runs.get("cold_lock")
+    if cold is not None:
+        codes = " ".join(f"{code:02X}" for code in cold["codes"])
+        print(f"search: {cold['state']} on code {cold['code']} (0x{cold['code']:02X}) after {cold['windows']} windows, "
+              f"codes {codes}")
+        print(f"cold lock: pump from {microseconds(cold['pump_s'])}, within {TOLERANCE_PS:g} ps from "
+              f"{microseconds(cold['time_s'])}, lock flag from {microseconds(cold['lock_s'])}")
+    if cold is not None and cold["state"] == "frozen":
         code = cold["code"]
     else:
         code = params.lock_code(N, params.vmid)
-        failures.append(f"the band search ended {cold['state']}")
-    if cold["time_s"] is None and cold["state"] == "frozen":
-        failures.append("the loop did not settle within 5 ps after the search")
+        failures.append(f"the band search ended {cold['state'] if cold else 'without figures'}")
+    if cold is not None and cold["state"] == "frozen" and cold["time_s"] is None:
+        failures.append(f"the loop did not settle within {TOLERANCE_PS:g} ps after the search")
 
     vctrl_lock, error_lock = lock_point(params, code)
     g_lock = params.gain(N, code, vctrl_lock)
@@ -102,16 +114,17 @@ def main():
     print(f"g_lock = {g_lock:.6g}")
 
     relock_times = []
-    for step in (TEMP_STEP, -TEMP_STEP):
-        result = relock(params, code, n=N, temp_step=step, tolerance_ps=TOLERANCE_PS)
-        moved = [index for index, value in enumerate(result["codes"][1:], start=1)
-                 if value != result["codes"][index - 1]]
-        print(f"relock: {step:+.0f} C from vctrl {result['start_vctrl']:.4f} V, code {code} to {result['code']}"
-              f" ({len(moved)} band steps), vctrl {result['vctrl']:.4f} V, "
-              + (f"within {TOLERANCE_PS:g} ps from {result['time_s'] * 1e6:.4f} us" if result["time_s"] is not None
-                 else "not settled"))
-        if result["time_s"] is None:
-            failures.append(f"no relock after a {step:+.0f} C step")
+    for case in ("relock_hotter", "relock_colder"):
+        result = runs.get(case)
+        if result is None:
+            continue
+        codes = " ".join(f"{code:02X}" for code in result["codes"])
+        print(f"relock: {result['temp_step']:+.0f} C from vctrl {result['start_vctrl']:.4f} V, codes {codes} "
+              f"in {result['windows']} windows, vctrl {result['vctrl']:.4f} V, pump from "
+              f"{microseconds(result['pump_s'])}, within {TOLERANCE_PS:g} ps from {microseconds(result['time_s'])}, "
+              f"lock flag from {microseconds(result['lock_s'])}")
+        if result["time_s"] is None or result["lock_s"] is None or result["fail"]:
+            failures.append(f"no relock after a {result['temp_step']:+.0f} C step")
         else:
             relock_times.append(result["time_s"])
 
@@ -140,7 +153,7 @@ def main():
     print(f"peaking_db = {figures['peaking_db']:.4g}")
     if len(relock_times) == 2:
         print(f"relock_us = {max(relock_times) * 1e6:.4g}")
-    if cold["time_s"] is not None:
+    if cold is not None and cold["time_s"] is not None:
         print(f"coldlock_us = {cold['time_s'] * 1e6:.4g}")
     print(f"cpu: fit {fit_cpu:.0f} s, jitter {jitter_cpu:.0f} s")
 

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import fit  # noqa: E402
-from model.acquire import Rules, Search, cold_lock, relock  # noqa: E402
+from model import acquire  # noqa: E402
 from model.loop import (Loop, ModelError, Params, bandwidth_hz, peaking_db, phase_step_samples,  # noqa: E402
                         worse_bandwidth)
 
@@ -187,73 +187,6 @@ def test_save_and_load_round_trip(params, tmp_path):
     assert again.run == params.run
     assert again.gain(16, 188, 0.4) == pytest.approx(params.gain(16, 188, 0.4), rel=1e-6)
     assert not math.isnan(again.equilibrium())
-
-
-def ideal_search(target, dead_band=0, rules=Rules()):
-    search = Search(rules)
-    while search.state == "search":
-        error = search.code - target
-        search.decide(sub=error > dead_band, bypass=abs(error) <= dead_band)
-    return search
-
-
-@pytest.mark.parametrize("target", [0x00, 0x5A, 0x80, 0xBC, 0xFF])
-def test_search_reaches_a_known_code(target):
-    search = ideal_search(target)
-    assert search.state == "frozen"
-    assert search.code == target
-    assert search.windows <= 32
-
-
-def test_search_without_bypass_freezes_after_seven_reversals():
-    search = ideal_search(0x5A, dead_band=-1)
-    assert search.state == "frozen"
-    assert search.reversals == 7
-    assert abs(search.code - 0x5A) <= 1
-
-
-def test_search_fails_for_an_unreachable_code():
-    for target, clamp in ((300, 0xFFF), (-40, 0x000)):
-        search = ideal_search(target)
-        assert search.state == "failed"
-        assert search.word == clamp
-
-
-def test_search_gives_up_after_its_window_limit():
-    search = ideal_search(0x5A, rules=Rules(max_windows=6))
-    assert search.state == "failed"
-    assert search.windows == 6
-
-
-def test_search_steps_halve_at_reversals():
-    search = ideal_search(0x5A)
-    words = [word for word, _, _ in search.history]
-    assert words[:4] == [0x800, 0x400, 0x600, 0x500]
-
-
-def test_cold_lock_finds_the_lock_code(params):
-    result = cold_lock(params, n=16)
-    assert result["state"] == "frozen"
-    assert abs(result["code"] - params.lock_code(16, params.vmid)) <= 1
-    assert params.bias_start_s < result["time_s"] < 4e-6
-    assert max(abs(e) for e in result["errors_ps"][-100:]) < 5
-
-
-def test_cold_lock_fails_when_no_band_reaches_the_target(params):
-    for scale, clamp in ((3.0, 0x00), (0.5, 0xFF)):
-        result = cold_lock(replace(params, ring_hz=[scale * f for f in params.ring_hz]), n=16)
-        assert result["state"] == "failed"
-        assert result["code"] == clamp
-        assert result["time_s"] is None
-
-
-def test_relock_after_a_temperature_step(params):
-    code = params.lock_code(16, params.vmid)
-    for step in (20.0, -20.0):
-        result = relock(params, code, n=16, temp_step=step)
-        assert result["start_vctrl"] == pytest.approx(params.equilibrium())
-        assert 0 < result["time_s"] < 0.4e-6
-        assert max(abs(e) for e in result["errors_ps"][-50:]) < 1
 
 
 def test_phase_memory_carries_a_reference_step_into_the_next_cycles(params):
@@ -452,11 +385,11 @@ def test_dc_superposition_fails_without_a_bias_point(tmp_path):
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_fitted_parameters_run(corner):
+def test_fitted_parameters_run(corner, tmp_path):
     params = Params.load(ROOT / "tests/cases" / f"model_{corner}.json")
     assert params.corner == corner
     assert params.run.startswith(f"bench model at {corner}")
-    result = cold_lock(params, n=16)
+    result = acquire.run(params, tmp_path, cases=("cold_lock",))["cold_lock"]
     assert result["state"] == "frozen"
     samples = phase_step_samples(params, step_ps=40.0, count=8, n=16, code=result["code"])
     assert len(samples) == 8 and samples[0] > 0

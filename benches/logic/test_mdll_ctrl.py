@@ -2,23 +2,21 @@ import sys
 from pathlib import Path
 
 import cocotb
-from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, Timer
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-PERIOD_NS = 4
+from model import harness  # noqa: E402
+from model.harness import ADDR_DIVIDE, ADDR_MODE, ADDR_STANDBY, ADDR_STATUS  # noqa: E402
+
 WINDOW_CYCLES = 11
-WAKE_IGNORE = 20
+WAKE_SKIP = 1
+WAKE_DECISIONS = 4
+PUMP_IGNORE = 20
+RELOCK_CYCLES = 100
 COLD_LOCK_CYCLES = 1000
 LOCKED_ERROR_PS = 5.0
 LOCK_WINDOW = (0.30, 0.50)
-
-ADDR_DIVIDE = 0
-ADDR_MODE = 1
-ADDR_STANDBY = 3
-ADDR_STATUS = 4
 
 
 # the model is imported by each case, so a missing model fails every case on its own
@@ -32,107 +30,8 @@ def loop_model(params, n):
     return Loop(params, n=n)
 
 
-class Bench:
-    """mdll_ctrl closed around the loop model, one model cycle a reference cycle.
-
-    At each falling edge the logic's outputs, which changed at the rising edge
-    before, set the model's cycle, and the comparator levels that the model
-    gives for the end of that cycle are driven for the next rising edge. The
-    divider's clr pulses once a cycle from the second cycle after the ring
-    starts, which is when its first fb arrives.
-    """
-
-    def __init__(self, dut, loop):
-        self.dut = dut
-        self.loop = loop
-        self.cycle = 0
-        self.ring_cycles = 0
-        self.first_clr = None
-        self.trace = []
-        self.failures = []
-
-    async def start(self, divide=16):
-        dut = self.dut
-        dut.rst_n.value = 0
-        dut.sub.value = 0
-        dut.bypass.value = 1
-        dut.div_clr.value = 0
-        dut.reg_we.value = 0
-        dut.reg_addr.value = ADDR_STATUS
-        dut.reg_wdata.value = 0
-        cocotb.start_soon(Clock(dut.clk, PERIOD_NS, unit="ns").start())
-        for _ in range(3):
-            await FallingEdge(dut.clk)
-        dut.rst_n.value = 1
-        cocotb.start_soon(self.run())
-        if divide != 16:
-            await self.write(ADDR_DIVIDE, divide)
-
-    async def run(self):
-        dut = self.dut
-        while True:
-            await FallingEdge(dut.clk)
-            code = int(dut.code.value)
-            ring_on = bool(dut.inj_en.value)
-            running = ring_on and not bool(dut.div_rst.value)
-            sub, bypass = self.loop.cycle(code, cp_en=bool(dut.cp_en.value), preset=bool(dut.preset.value),
-                                          cmp_clr=bool(dut.cmp_clr.value), ring_on=ring_on,
-                                          pfd_reset=bool(dut.pfd_rst.value))
-            dut.sub.value = int(sub)
-            dut.bypass.value = int(bypass)
-            self.ring_cycles = self.ring_cycles + 1 if running else 0
-            if self.ring_cycles >= 2:
-                if self.first_clr is None:
-                    self.first_clr = self.cycle
-                cocotb.start_soon(self.clr_pulse())
-            self.trace.append({
-                "cycle": self.cycle, "code": code, "cp_en": int(dut.cp_en.value), "lock": int(dut.lock.value),
-                "lol": int(dut.lol.value), "fail": int(dut.fail.value), "cmp_clr": int(dut.cmp_clr.value),
-                "error_ps": self.loop.error_ps, "vctrl": self.loop.vctrl,
-            })
-            self.cycle += 1
-
-    async def clr_pulse(self):
-        await Timer(600, unit="ps")
-        self.dut.div_clr.value = 1
-        await Timer(100, unit="ps")
-        self.dut.div_clr.value = 0
-
-    async def write(self, addr, data):
-        dut = self.dut
-        await FallingEdge(dut.clk)
-        dut.reg_we.value = 1
-        dut.reg_addr.value = addr
-        dut.reg_wdata.value = data
-        await FallingEdge(dut.clk)
-        dut.reg_we.value = 0
-        dut.reg_addr.value = ADDR_STATUS
-
-    async def cycles(self, count):
-        for _ in range(count):
-            await FallingEdge(self.dut.clk)
-
-    async def until(self, name, level, limit):
-        """Cycles waited until the output has the level, or None after limit cycles."""
-        signal = getattr(self.dut, name)
-        for k in range(limit):
-            await FallingEdge(self.dut.clk)
-            if int(signal.value) == level:
-                return k + 1
-        return None
-
-    def check(self, ok, what):
-        if not ok:
-            self.failures.append(what)
-            self.dut._log.error("miss: %s", what)
-
-    def errors(self, count):
-        return [row["error_ps"] for row in self.trace[-count:]]
-
-    def finish(self):
-        assert not self.failures, "; ".join(self.failures)
-
-    # shared sequences
+class Bench(harness.Bench):
+    """The closed-loop harness with the sequences that the cases share."""
 
     async def cold_lock(self, divide=16):
         await self.start(divide)
@@ -215,8 +114,16 @@ async def search_fails_below_range(dut):
     await out_of_range_case(dut, above=False)
 
 
-async def standby_case(dut, change):
-    bench = Bench(dut, loop_model(parameters("tt"), 16))
+def target_code(params, n, temp, vctrl):
+    """The code whose frequency at vctrl and temp lies nearest n times the reference."""
+    goal = n * params.f_ref
+    return min(range(256), key=lambda code: abs(params.ring_frequency(code, vctrl, temp) - goal))
+
+
+# a standby of any length leaves vctrl at its leakage equilibrium, and the short search must cover 20 C
+async def standby_case(dut, corner, change):
+    params = parameters(corner)
+    bench = Bench(dut, loop_model(params, 16))
     if not await bench.cold_lock():
         bench.finish()
     code = int(dut.code.value)
@@ -225,36 +132,80 @@ async def standby_case(dut, change):
     bench.check(int(dut.standby.value) == 1 and int(dut.inj_en.value) == 0 and int(dut.cp_en.value) == 0
                 and int(dut.pfd_rst.value) == 1 and int(dut.div_rst.value) == 1 and int(dut.preset.value) == 0,
                 "standby outputs")
-    vctrl = bench.loop.vctrl
     await bench.cycles(500)
-    bench.loop.temp += change
     bench.check(int(dut.code.value) == code, "code not kept in standby")
-    dut._log.info("vctrl %.3f V before standby, %.3f V at wake, %+.0f C", vctrl, bench.loop.vctrl, change)
+    bench.loop.vctrl = params.equilibrium(standby=True)
+    bench.loop.temp += change
+    goal = target_code(params, 16, bench.loop.temp, params.vmid)
+    dut._log.info("wake from vctrl %.3f V at %+.0f C, code %#04x, target %#04x", bench.loop.vctrl, change, code, goal)
 
+    standby_rows = len(bench.trace)
     await bench.write(ADDR_STANDBY, 0)
-    await bench.cycles(1)
-    wake = bench.cycle
     bench.first_clr = None
-    pump = await bench.until("cp_en", 1, 40)
+    pump = await bench.until("cp_en", 1, (WAKE_SKIP + WAKE_DECISIONS + 2) * WINDOW_CYCLES)
     bench.check(pump is not None and bench.first_clr is not None and bench.cycle - 1 > bench.first_clr,
                 "pump not enabled one cycle after the first clr")
-    locked = await bench.relock(400)
-    rows = [row for row in bench.trace if row["cycle"] >= wake]
-    cleared = next((k for k, row in enumerate(rows) if not row["cmp_clr"]), None)
-    bench.check(cleared is not None and cleared >= WAKE_IGNORE, "SUB counted within 20 cycles of the wake")
-    dut._log.info("lock %d cycles after the wake, code %#04x to %#04x", locked - wake, code, int(dut.code.value))
-    bench.check(abs(int(dut.code.value) - code) <= 2, "code moved by more than two bands")
+    await bench.until("lock", 1, 400)
+    await bench.cycles(50)
+
+    # rows from the edge that samples the wake
+    woken = next((k for k in range(standby_rows, len(bench.trace)) if not bench.trace[k]["standby"]), None)
+    if woken is None or pump is None:
+        bench.check(False, "no wake")
+        bench.finish()
+    rows = bench.trace[woken - 1:]
+    started = next(k for k, row in enumerate(rows) if row["cp_en"])
+    search = rows[:started]
+    windows = sum(1 for before, after in zip(search, search[1:]) if after["cmp_clr"] and not before["cmp_clr"])
+    moves = sum(1 for before, after in zip(search, search[1:]) if after["code"] != before["code"])
+    found = search[-1]["code"]
+    bench.check(all(row["preset"] for row in search[1:]) and not rows[started]["preset"],
+                "vctrl not preset from the wake until the pump starts")
+    bench.check(windows == WAKE_SKIP + WAKE_DECISIONS and moves <= WAKE_DECISIONS,
+                f"{windows} windows and {moves} moves in the short search")
+    bench.check(abs(found - goal) <= 1, f"short search ended on {found:#04x} for a target of {goal:#04x}")
+    bench.check(all(row["cmp_clr"] for row in rows[started:started + PUMP_IGNORE]),
+                f"SUB counted within {PUMP_IGNORE} cycles of the pump's start")
+    settled = harness.settled_from([row["error_ps"] for row in rows[started:]], LOCKED_ERROR_PS)
+    relocked = None if settled is None else started + settled
+    bench.check(relocked is not None and relocked <= RELOCK_CYCLES,
+                f"PFD error within {LOCKED_ERROR_PS:g} ps from cycle {relocked} of the wake")
+    bench.check(int(dut.lock.value) == 1 and not int(dut.fail.value), "no lock after the wake")
+    bench.check(LOCK_WINDOW[0] <= bench.loop.vctrl <= LOCK_WINDOW[1],
+                f"vctrl {bench.loop.vctrl:.3f} V outside the lock window")
+    dut._log.info("short search %#04x to %#04x, pump at cycle %d, within %g ps from cycle %s", code, found, started,
+                  LOCKED_ERROR_PS, relocked)
     bench.finish()
 
 
 @cocotb.test(timeout_time=40, timeout_unit="us")
 async def standby_wake_hotter(dut):
-    await standby_case(dut, 20.0)
+    await standby_case(dut, "tt", 20.0)
 
 
 @cocotb.test(timeout_time=40, timeout_unit="us")
 async def standby_wake_colder(dut):
-    await standby_case(dut, -20.0)
+    await standby_case(dut, "tt", -20.0)
+
+
+@cocotb.test(timeout_time=40, timeout_unit="us")
+async def standby_wake_hotter_ss(dut):
+    await standby_case(dut, "ss", 20.0)
+
+
+@cocotb.test(timeout_time=40, timeout_unit="us")
+async def standby_wake_colder_ss(dut):
+    await standby_case(dut, "ss", -20.0)
+
+
+@cocotb.test(timeout_time=40, timeout_unit="us")
+async def standby_wake_hotter_ff(dut):
+    await standby_case(dut, "ff", 20.0)
+
+
+@cocotb.test(timeout_time=40, timeout_unit="us")
+async def standby_wake_colder_ff(dut):
+    await standby_case(dut, "ff", -20.0)
 
 
 @cocotb.test(timeout_time=60, timeout_unit="us")
