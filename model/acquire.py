@@ -1,5 +1,6 @@
 import json
 import os
+import sys
 from pathlib import Path
 
 import cocotb
@@ -41,17 +42,22 @@ def run(params, folder, n=16, temp_step=20.0, tolerance_ps=5.0, cases=CASES):
     runner = get_runner("icarus")
     runner.build(sources=[ROOT / "rtl/mdll_ctrl.sv"], hdl_toplevel="mdll_ctrl", build_dir=folder,
                  timescale=("1ps", "1ps"), always=True, log_file=folder / "build.log")
-    # the runner exits when a case raises, and such a case has written no figures
+    # The runner hands this process's sys.path to the simulator as its PYTHONPATH, and benches/model.py
+    # would shadow this package there, so the root goes first and benches/ is left out for the run.
+    # The runner exits when a case raises, and such a case has written no figures.
+    saved = list(sys.path)
+    sys.path[:] = [str(ROOT)] + [entry for entry in saved if Path(entry or ".").resolve() not in (ROOT, ROOT / "benches")]
     try:
         runner.test(test_module="model.acquire", hdl_toplevel="mdll_ctrl", build_dir=folder, test_dir=folder,
                     testcase=list(cases), results_xml=str(folder / "results.xml"), seed=1,
                     log_file=folder / "test.log",
-                    extra_env={"PYTHONPATH": str(ROOT), "ACQUIRE_PARAMS": str(params_path),
-                               "ACQUIRE_RESULT": str(result_path), "ACQUIRE_N": str(n),
-                               "ACQUIRE_TEMP_STEP": repr(float(temp_step)),
+                    extra_env={"ACQUIRE_PARAMS": str(params_path), "ACQUIRE_RESULT": str(result_path),
+                               "ACQUIRE_N": str(n), "ACQUIRE_TEMP_STEP": repr(float(temp_step)),
                                "ACQUIRE_TOLERANCE_PS": repr(float(tolerance_ps))})
     except SystemExit:
         pass
+    finally:
+        sys.path[:] = saved
     try:
         results = json.loads(result_path.read_text())
     except (OSError, json.JSONDecodeError) as error:
