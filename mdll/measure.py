@@ -291,6 +291,35 @@ def step_gain(samples, offset=0.0):
     return float(1 - (low + high) / 2)
 
 
+def step_recurrence(samples, offset=0.0, rank_tolerance=1e-6):
+    """Least-squares fit of y[k+1] = a y[k] + b y[k-1] to y = samples - offset, as (a, b).
+
+    A first-order decay makes the two columns of the fit collinear, so when
+    the smaller singular value is below rank_tolerance of the larger one the
+    first-order fit is returned with b = 0.
+    """
+    y = np.asarray(samples, dtype=float)
+    if y.ndim != 1 or y.size < 4:
+        raise ValueError("at least four samples are needed for a second-order fit")
+    if not np.all(np.isfinite(y)) or not math.isfinite(offset):
+        raise ValueError("a sample is not finite")
+    y = y - offset
+    if not np.any(y):
+        raise ValueError("the samples hold no step response")
+
+    columns = np.column_stack([y[1:-1], y[:-2]])
+    target = y[2:]
+    singular = np.linalg.svd(columns, compute_uv=False)
+    if singular[-1] <= rank_tolerance * singular[0]:
+        previous = y[:-1]
+        if not np.any(previous):
+            raise ValueError("the samples hold no step response")
+        a = float(np.dot(previous, y[1:]) / np.dot(previous, previous))
+        return a, 0.0
+    (a, b), *_ = np.linalg.lstsq(columns, target, rcond=None)
+    return float(a), float(b)
+
+
 def mean_frequency(edges, t_from, t_to):
     """Mean frequency of the edges from t_from to t_to, taken between the first and the last of them."""
     edges = np.asarray(edges, dtype=float)

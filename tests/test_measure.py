@@ -354,6 +354,49 @@ def test_step_gain_rejects_bad_input():
         measure.step_gain([8e-12, float("nan"), 4e-12, 2e-12])
 
 
+def recurrence_samples(a, b, first, second, count=8):
+    samples = [first, second]
+    while len(samples) < count:
+        samples.append(a * samples[-1] + b * samples[-2])
+    return np.array(samples)
+
+
+@pytest.mark.parametrize("g", [0.21, 0.45, 1.5])
+def test_recurrence_of_first_order_loop(g):
+    a, b = measure.step_recurrence(loop_samples(g))
+    assert a == pytest.approx(1 - g, abs=1e-9)
+    assert b == 0.0
+
+
+@pytest.mark.parametrize("a, b", [(0.33, 0.34), (0.5, -0.2), (-0.2, 0.5)])
+def test_recurrence_of_second_order_loop(a, b):
+    samples = recurrence_samples(a, b, 21.5e-12, -10.8e-12)
+    assert measure.step_recurrence(samples) == pytest.approx((a, b), abs=1e-9)
+    assert measure.step_recurrence(-samples) == pytest.approx((a, b), abs=1e-9)
+
+
+def test_recurrence_with_offset():
+    samples = recurrence_samples(0.33, 0.34, 21.5e-12, -10.8e-12) - 0.9e-12
+    assert measure.step_recurrence(samples, offset=-0.9e-12) == pytest.approx((0.33, 0.34), abs=1e-9)
+    a, b = measure.step_recurrence(samples)
+    assert abs(a - 0.33) + abs(b - 0.34) > 0.02
+
+
+def test_recurrence_rejects_bad_input():
+    with pytest.raises(ValueError):
+        measure.step_recurrence([21.5e-12, -10.8e-12, 1.3e-12])
+    with pytest.raises(ValueError):
+        measure.step_recurrence(np.zeros(8))
+    with pytest.raises(ValueError):
+        measure.step_recurrence([21.5e-12, float("nan"), 1.3e-12, -2.8e-12, 0.5e-12])
+    with pytest.raises(ValueError):
+        measure.step_recurrence(np.full(8, 2e-12), offset=2e-12)
+    with pytest.raises(ValueError):
+        measure.step_recurrence(np.ones((2, 4)))
+    with pytest.raises(ValueError):
+        measure.step_recurrence(["21.5e-12", "-10.8e-12", "x", "0.4e-12"])
+
+
 def test_step_error_known_value_and_normalisation():
     model = [12.0] + [0.0] * 7
     transistor = [10.0] + [0.0] * 6 + [-3.0]
