@@ -1,4 +1,3 @@
-import math
 import os
 import resource
 import subprocess
@@ -26,18 +25,27 @@ R_SOURCE = 500
 
 PHASE_ERROR = 30e-12
 STEP = 40e-12
-T_STEP = 60e-9
 AFTER_STEP = 21
 CYCLES = 10
 SAMPLES = 8
 
+# Reset is released before the first reference edge, so the logic's four cycles of divider
+# reset, two of preset and one of settling enable the pump on edge 6 and the pump first acts
+# on edge 7. The step moves edge 11, four cycles later, because the loop's step response at
+# every corner came within 5 ps of its settled error from its third loop-driven sample, and
+# the window needs the step no earlier than 21 cycles before it.
+T_RESET = 0.5e-9
+PUMP_EDGE = 7
+STEP_AFTER_PUMP = 4
+STEP_EDGE = PUMP_EDGE + STEP_AFTER_PUMP
+T_STEP = T_FIRST + (STEP_EDGE - 0.5) * T_REF
+
 # One cap holds for the whole loop run, because trap's step moves the ring's frequency
 # (4.0002, 4.0085 and 4.0117 GHz at caps of 5, 2.5 and 1.25 ps, tt) and a finer step
 # for the window alone kicked the settled loop by 19 ps. A 5 ps cap moved spe by 0.29 ps
-# against a run at 1.25 ps, so the loop keeps 2.5 ps. The band sweeps only choose the
-# code and the start, so they run at 5 ps and the loop absorbs the ring's 8 MHz shift.
+# against a run at 1.25 ps, so the loop keeps 2.5 ps. The band sweeps run at the same cap,
+# because the ring's 8 MHz shift at 5 ps put the first PFD error 13 to 17 ps beyond its aim.
 STEP_CAP = 2.5e-12
-SWEEP_CAP = 5e-12
 ACQUIRE_CAP = 2e-12
 T_STOP_ACQUIRE = 1600e-9
 
@@ -45,10 +53,11 @@ LOCK_WINDOW = (0.30, 0.50)
 SWEEP_VCTRL = (0.40, 0.30, 0.50)
 SWEEP_SETTLE = T_REF / 2
 
-# The band search starts from the codes that the 5 ps sweeps chose in the 5 ps loop runs
-# (tt and ss) and one code above the 2.5 ps choice at ff. When 4 GHz lies beyond a code's
-# neighbours, codes COARSE apart are swept until they bracket it.
-EXPECTED_CODE = {"tt": 0xBB, "ss": 0xCF, "ff": 0xE0}
+# The band search starts from the code that each corner's last loop run chose, so one
+# sweep serves. Refresh it from the "start: code" line of a loop run whenever the ring,
+# the DAC or the V-to-I change, because a stale code costs a second sweep. When 4 GHz lies
+# beyond a code's neighbours, codes COARSE apart are swept until they bracket it.
+EXPECTED_CODE = {"tt": 188, "ss": 208, "ff": 225}
 COARSE = 6
 SEARCH_ROUNDS = 4
 CENTRE_ROUNDS = 4
@@ -56,8 +65,7 @@ CENTRE_ROUNDS = 4
 
 def stop_time():
     """End of the loop case, a quarter period after the window's last reference edge."""
-    step_edge = math.ceil((T_STEP - T_FIRST) / T_REF + 1e-9)
-    last_edge = step_edge + AFTER_STEP + CYCLES
+    last_edge = STEP_EDGE + AFTER_STEP + CYCLES
     return spice.on_grid(T_FIRST + last_edge * T_REF + STEP + T_REF / 4)
 
 
@@ -120,7 +128,7 @@ def loop_deck(env, vctrl_start, acquire, t_stop, cap):
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 Iref vdd iref 20u
-Vrst rst_n 0 pwl(0 0 2n 0 2.05n {{vdd}})
+Vrst rst_n 0 pwl(0 0 {T_RESET * 1e12:.0f}p 0 {T_RESET * 1e12 + 50:.0f}p {{vdd}})
 Vref ref_src 0 pwl({spice.reference_pwl(env['vdd'], T_FIRST, t_stop, T_REF, EDGE, step, T_STEP)})
 Rref ref_src ref_in {R_SOURCE}
 Xmdll ref_in iref rst_n vss vss vss vss vdd clk_out vdd vss mdll
@@ -362,6 +370,8 @@ def figures(folder, vdd, t_step):
         # without an fb edge in every cycle the samples are not a step response
         answered = np.all(np.abs(result["samples"]) < T_REF / 4) and abs(result["step_error"]) < T_REF / 4
         result["g"] = measure.step_gain(result["samples"], offset=float(np.mean(errors))) if answered else None
+        result["recurrence"] = (measure.step_recurrence(result["samples"], offset=float(np.mean(errors)))
+                                if answered else None)
         result["after_step"] = int(np.count_nonzero((ref > t_step) & (ref < window[0])))
     # clk_out follows ph5 without inversion, so the first rising edge after
     # rpfd ends the period that the injection stretched or shortened
@@ -372,14 +382,19 @@ def figures(folder, vdd, t_step):
     return result
 
 
-def start_error(result, vdd):
-    """Time the pump is enabled and the first PFD error that it acts on."""
+def start_errors(result, vdd, t_step):
+    """Time the pump is enabled, the index of the first reference edge that it acts on, and
+    the PFD errors from that edge up to the step."""
     wave = result["wave"]
     enabled = measure.crossings(wave["time"], wave["cp_en"], vdd / 2, "rise")
     if enabled.size == 0:
         raise spice.SimulationError("the pump is never enabled")
-    first = result["ref"][result["ref"] > enabled[0]][:1]
-    return float(enabled[0]), float(measure.pfd_errors(first, result["fb"])[0])
+    ref = result["ref"]
+    acting = ref[(ref > enabled[0]) & (ref < t_step)]
+    if acting.size == 0:
+        raise spice.SimulationError(f"the pump is enabled at {enabled[0] * 1e9:.1f} ns, after the step")
+    first = int(np.searchsorted(ref, acting[0]))
+    return float(enabled[0]), first, measure.pfd_errors(acting, result["fb"])
 
 
 def cpu_seconds():
@@ -394,8 +409,7 @@ def main():
     spice.write_spiceinit(folder)
 
     t_stop, cap = (T_STOP_ACQUIRE, ACQUIRE_CAP) if acquire else (stop_time(), step_cap)
-    sweep_cap = cap if acquire else float(os.environ.get("SIGNOFF_SWEEP_CAP_PS", SWEEP_CAP * 1e12)) * 1e-12
-    code, vctrl_lock, gain = choose_band(env, folder, sweep_cap)
+    code, vctrl_lock, gain = choose_band(env, folder, cap)
     sweep_cpu = cpu_seconds()
     # a faster ring gives an early fb, so this start aims at a PFD error of -30 ps
     vctrl_start = vctrl_lock + PHASE_ERROR * F_OUT ** 2 / (N * gain)
@@ -415,9 +429,11 @@ def main():
         locked_at = measure.lock_time(result["out"], result["ref"], result["fb"], N)
         print("acquire: lock within 5 ps " + (f"from {locked_at * 1e9:.1f} ns" if locked_at else "not reached"))
     else:
-        enabled, error = start_error(result, env["vdd"])
+        enabled, first, before_step = start_errors(result, env["vdd"], T_STEP)
         print(f"start: code {code}, preset released, vctrl {vctrl_start:.3f} V, pump enabled at {enabled * 1e9:.1f} ns, "
-              f"first PFD error {error * 1e12:+.1f} ps")
+              f"first PFD error {before_step[0] * 1e12:+.1f} ps")
+        print(f"start: the pump acts from reference edge {first} (planned {PUMP_EDGE}), PFD errors before the step "
+              + " ".join(f"{e * 1e12:+.2f}" for e in before_step) + " ps")
         print(f"step: {STEP * 1e12:.0f} ps late from {T_STEP * 1e9:.0f} ns, step cycle {result['step_error'] * 1e12:+.2f} ps, "
               f"first {SAMPLES} loop-driven samples " + " ".join(f"{e * 1e12:+.3f}" for e in result["samples"])
               + f" ps, the first {result['samples'][0] / STEP:.3f} of the step")
@@ -437,6 +453,9 @@ def main():
     print(f"locked = {result['locked']}")
     if not acquire and result["g"] is not None:
         print(f"g_step = {result['g']:.4f}")
+        a, b = result["recurrence"]
+        print(f"a = {a:.4f}")
+        print(f"b = {b:.4f}")
     if result["locked"]:
         print(f"vctrl_v = {result['vctrl']:.4f}")
         for name in ("spe_ps", "spur_dbc", "power_mw"):
