@@ -54,10 +54,11 @@ SWEEP_VCTRL = (0.40, 0.30, 0.50)
 SWEEP_SETTLE = T_REF / 2
 
 # The band search starts from the code that each corner's last loop run chose, so one
-# sweep serves. Refresh it from the "start: code" line of a loop run whenever the ring,
-# the DAC or the V-to-I change, because a stale code costs a second sweep. When 4 GHz lies
-# beyond a code's neighbours, codes COARSE apart are swept until they bracket it.
-EXPECTED_CODE = {"tt": 188, "ss": 208, "ff": 225}
+# sweep serves. Refresh it whenever the ring, the DAC or the V-to-I change, because a stale
+# code costs a second sweep: `signoff sim signoff/mdll.toml loop --corner ss --at band_only=1`
+# runs only the sweeps and prints the code. When 4 GHz lies beyond a code's neighbours,
+# codes COARSE apart are swept until they bracket it.
+EXPECTED_CODE = {"tt": 186, "ss": 206, "ff": 223}
 COARSE = 6
 SEARCH_ROUNDS = 4
 CENTRE_ROUNDS = 4
@@ -411,6 +412,10 @@ def main():
     t_stop, cap = (T_STOP_ACQUIRE, ACQUIRE_CAP) if acquire else (stop_time(), step_cap)
     code, vctrl_lock, gain = choose_band(env, folder, cap)
     sweep_cpu = cpu_seconds()
+    if float(os.environ.get("SIGNOFF_BAND_ONLY", "0")) > 0:
+        # refreshes EXPECTED_CODE without the loop, so it prints no figure
+        print(f"band only: code {code} at {env['corner']}, {sweep_cpu:.0f} s for the band sweeps")
+        return
     # a faster ring gives an early fb, so this start aims at a PFD error of -30 ps
     vctrl_start = vctrl_lock + PHASE_ERROR * F_OUT ** 2 / (N * gain)
 

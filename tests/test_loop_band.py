@@ -86,3 +86,40 @@ def test_resolution_counts_a_short_pulse_to_its_peak():
     t, wave = pulse_train(0.6)
     per_period, per_edge, longest = loop.resolution(t, wave, 0.7, 0.1e-9, 1.9e-9)
     assert 30 <= per_edge <= 38
+
+
+def start_record(enable_at):
+    time = np.linspace(0, 80e-9, 8001)
+    ref = loop.T_FIRST + np.arange(20) * loop.T_REF
+    errors = -30e-12 * 0.5 ** np.clip(np.arange(20) - loop.PUMP_EDGE, 0, None)
+    wave = {"time": time, "cp_en": np.where(time > enable_at, 0.7, 0.0)}
+    return {"wave": wave, "ref": ref, "fb": ref + errors}
+
+
+def test_start_errors_from_the_first_edge_after_the_pump():
+    enabled, first, errors = loop.start_errors(start_record(25.2e-9), 0.7, loop.T_STEP)
+    assert enabled == pytest.approx(25.2e-9, abs=2e-11)
+    assert first == loop.PUMP_EDGE
+    assert errors.size == loop.STEP_AFTER_PUMP
+    assert errors[0] == pytest.approx(-30e-12)
+    assert errors[1] == pytest.approx(-15e-12)
+
+
+def test_start_errors_after_a_late_pump():
+    _, first, errors = loop.start_errors(start_record(29.2e-9), 0.7, loop.T_STEP)
+    assert first == loop.PUMP_EDGE + 1
+    assert errors.size == loop.STEP_AFTER_PUMP - 1
+
+
+def test_start_errors_need_the_pump_before_the_step():
+    with pytest.raises(spice.SimulationError):
+        loop.start_errors(start_record(60e-9), 0.7, loop.T_STEP)
+    with pytest.raises(spice.SimulationError):
+        loop.start_errors(start_record(90e-9), 0.7, loop.T_STEP)
+
+
+def test_step_edge_leaves_the_window_its_cycles():
+    step_edge = round((loop.T_STEP - loop.T_FIRST) / loop.T_REF + 0.5)
+    assert step_edge == loop.PUMP_EDGE + loop.STEP_AFTER_PUMP
+    last_edge = (loop.stop_time() - loop.STEP - loop.T_FIRST) / loop.T_REF
+    assert int(last_edge) == step_edge + loop.AFTER_STEP + loop.CYCLES
