@@ -30,13 +30,14 @@ CYCLES = 10
 SAMPLES = 8
 
 # Reset is released before the first reference edge, so the logic's four cycles of divider
-# reset, two of preset and one of settling enable the pump on edge 6 and the pump first acts
-# on edge 7. The step moves edge 11, four cycles later, because the loop's step response at
-# every corner came within 5 ps of its settled error from its third loop-driven sample, and
-# the window needs the step no earlier than 21 cycles before it.
+# reset, two of preset and one of settling enable the pump just after edge 6, and the PFD
+# error of edge 6 is the first that the pump acts on. The step moves edge 11, five cycles
+# later. The window needs the step at least 21 cycles before it, and the loop's step
+# response at every corner came within 5 ps of its settled error from its third
+# loop-driven sample, so a start error near its aim has mostly decayed by then.
 T_RESET = 0.5e-9
-PUMP_EDGE = 7
-STEP_AFTER_PUMP = 4
+PUMP_EDGE = 6
+STEP_AFTER_PUMP = 5
 STEP_EDGE = PUMP_EDGE + STEP_AFTER_PUMP
 T_STEP = T_FIRST + (STEP_EDGE - 0.5) * T_REF
 
@@ -58,7 +59,7 @@ SWEEP_SETTLE = T_REF / 2
 # code costs a second sweep: `signoff sim signoff/mdll.toml loop --corner ss --at band_only=1`
 # runs only the sweeps and prints the code. When 4 GHz lies beyond a code's neighbours,
 # codes COARSE apart are swept until they bracket it.
-EXPECTED_CODE = {"tt": 186, "ss": 206, "ff": 223}
+EXPECTED_CODE = {"tt": 187, "ss": 206, "ff": 223}
 COARSE = 6
 SEARCH_ROUNDS = 4
 CENTRE_ROUNDS = 4
