@@ -28,8 +28,8 @@ INSITU_RELEASE = 1.1e-9
 INSITU_FIRST = 17e-9
 FREQUENCY_STEP = 5e-12
 SETTLED_PS = 3.0
-CHARGE_STEP = 10e-12
-CHARGE_RETRY_STEP = 5e-12
+CHARGE_STEP = 2e-12
+CHARGE_RETRY_STEP = 1e-12
 STEP_KVCO = 0.03
 INSITU_AIMS = (1.02, 1.05, 1.08)
 INSITU_EARLIEST = 0.5e-9
@@ -565,11 +565,12 @@ def read_free(bench, name, count):
 # pfd and pump charge against phase error, and the comparator's threshold
 
 
-def charge_deck(bench, code, volts=CHARGE_VCTRLS, comparator=True, name="charge", isum=None, step=CHARGE_STEP):
-    """PFD driving three pumps held at volts, then the comparator on small errors.
+def charge_deck(bench, code, vctrl, name, comparator=False, isum=None, step=CHARGE_STEP):
+    """PFD driving one pump held at vctrl and the comparator, as in the loop, on each error of CHARGE_ERRORS_PS.
 
-    The bias comes from the DAC and V-to-I at code and VCTRL_MID, or from
-    an ideal isum in amperes, which gives the same vbn at a fraction of the
+    With comparator the run goes on with the comparator's small errors. The
+    bias comes from the DAC and V-to-I at code and VCTRL_MID, or from an
+    ideal isum in amperes, which gives the same vbn at a fraction of the
     run's time.
     """
     period = T_REF
@@ -597,7 +598,7 @@ def charge_deck(bench, code, volts=CHARGE_VCTRLS, comparator=True, name="charge"
         # fb edges carry the sub-grid error, so they keep 0.01 ps resolution
         return " ".join(f"{a * 1e12:.2f}p {b}" for a, b in points)
 
-    text = bench.head("pfd, pump charge and comparator against phase error")
+    text = bench.head(f"pfd, one pump at {vctrl:g} V and the comparator against phase error")
     text += f"Vrefp ref_s 0 pwl({pwl(ref_points)})\nRrefp ref_s rpfd {R_SOURCE}\n"
     text += f"Vfbp fb_s 0 pwl({pwl(fb_points)})\nRfbp fb_s fb {R_SOURCE}\n"
     text += f"Vclrp clr_s 0 pwl({pwl(clr_points)})\nRclrp clr_s cmp_clr {R_SOURCE}\n"
@@ -617,46 +618,64 @@ def charge_deck(bench, code, volts=CHARGE_VCTRLS, comparator=True, name="charge"
         text += bench.instance("Xv2i", "v2i", vctrl="vctrl_bias", isum="isum", vss="0") + "\n"
     else:
         text += f"Isum_bias isum 0 {isum:.6e}\n"
-    probes = []
-    for index, vctrl in enumerate(volts):
-        text += f"Vhold{index} vhold{index} 0 {vctrl:g}\nVq{index} vhold{index} vq{index} 0\n"
-        text += bench.instance(f"Xcp{index}", "cp", up="up", up_b="up_b", dn="dn", dn_b="dn_b", vbn="vbn",
-                               en="vdd", preset="0", vmid=f"vmid{index}", vctrl=f"vq{index}", vdd="vdd",
-                               vss="0") + "\n"
-        probes.append(f"i(Vq{index})")
-    loads = ["up", "up_b", "dn", "dn_b", "sub", "bypass", "vbn", "isum", "cmp_clr"]
+    text += f"Vhold vhold 0 {vctrl:g}\nVq vhold vq 0\n"
+    text += bench.instance("Xcp", "cp", up="up", up_b="up_b", dn="dn", dn_b="dn_b", vbn="vbn", en="vdd", preset="0",
+                           vmid="vmid", vctrl="vq", vdd="vdd", vss="0") + "\n"
+    loads = ["up", "up_b", "dn", "dn_b", "sub", "bypass", "vbn", "isum", "cmp_clr", "vmid"]
     text += "".join(f"Cw_{net} {net} 0 {{0.5f*wscale*cscale}}\n" for net in loads)
     text += "Cw_rpfd rpfd 0 {1.0f*wscale*cscale}\nCw_fb fb 0 {1.0f*wscale*cscale}\n"
     text += "Csub_load sub 0 {0.5f*cscale}\nCbypass_load bypass 0 {0.5f*cscale}\n"
     text += (f".control\nset num_threads=1\noption method=trap\ntran {step:g} {t_stop:.4e} 0 {step:g}\n"
              "let tend = time[length(time)-1]\necho tran_end $&tend\n"
-             f"wrdata {name}.txt {' '.join(probes)} v(up) v(dn) v(xacqcmp.vint) v(sub) v(xacqcmp.add) "
-             "v(bypass)\n.endc\n.end\n")
+             f"wrdata {name}.txt i(Vq) v(up) v(dn) v(xacqcmp.vint) v(sub) v(xacqcmp.add) v(bypass)\n.endc\n.end\n")
     return text, t_stop, windows
 
 
-def read_charge(bench, windows, volts=CHARGE_VCTRLS, comparator=True, name="charge"):
-    names = [f"q{index}" for index in range(len(volts))] + ["up", "dn", "vint", "sub", "add", "bypass"]
-    wave = measure.read_wrdata(bench.folder / f"{name}.txt", names)
-    t = wave["time"]
+def charge_decks(bench, code, volts, prefix, comparator_at=None, isum=None):
+    """One charge deck a row of volts, and its fallback at the finer step; the row at comparator_at carries
+    the comparator's cycles."""
+    decks, fallback, windows = {}, {}, {}
+    for vctrl in volts:
+        name = f"{prefix}_{round(vctrl * 1000):03d}"
+        comparator = comparator_at is not None and abs(vctrl - comparator_at) < 1e-9
+        text, stop, windows[name] = charge_deck(bench, code, vctrl, name, comparator, isum)
+        decks[name] = (text, stop)
+        fallback[name] = charge_deck(bench, code, vctrl, name, comparator, isum, step=CHARGE_RETRY_STEP)[:2]
+    return decks, fallback, windows
+
+
+CHARGE_COLUMNS = ["q", "up", "dn", "vint", "sub", "add", "bypass"]
+
+
+def read_charge(bench, windows, comparator=None):
+    """Charge rows from the decks named in windows ({name: windows}, in the order of their rows), the reset
+    overlap, and the comparator from the deck named comparator."""
     count = len(CHARGE_ERRORS_PS)
-    measured = windows[1:count + 1]
-    charges = np.zeros((len(volts), count))
+    charges = np.zeros((len(windows), count))
     overlap = []
-    for k, (start, stop, _, _) in enumerate(measured):
-        keep = (t >= start) & (t <= stop)
-        for index in range(len(volts)):
-            current = -wave[f"q{index}"][keep]
-            charges[index, k] = np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(t[keep]))
-        both = (wave["up"][keep] > bench.vdd / 2) & (wave["dn"][keep] > bench.vdd / 2)
-        overlap.append(np.sum(np.diff(t[keep]) * both[1:]))
-    for index, vctrl in enumerate(volts):
-        if np.any(np.diff(charges[index]) <= 0):
-            raise FitError(f"pump charge at {vctrl} V does not rise with the phase error: "
-                           + ", ".join(f"{q * 1e15:.3f}" for q in charges[index]) + " fC")
+    waves = {}
+    for row, (name, deck_windows) in enumerate(windows.items()):
+        wave = measure.read_wrdata(bench.folder / f"{name}.txt", CHARGE_COLUMNS)
+        waves[name] = wave
+        t = wave["time"]
+        for k, (start, stop, _, _) in enumerate(deck_windows[1:count + 1]):
+            keep = (t >= start) & (t <= stop)
+            current = -wave["q"][keep]
+            charges[row, k] = np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(t[keep]))
+            both = (wave["up"][keep] > bench.vdd / 2) & (wave["dn"][keep] > bench.vdd / 2)
+            overlap.append(np.sum(np.diff(t[keep]) * both[1:]))
+        if np.any(np.diff(charges[row]) <= 0):
+            raise FitError(f"pump charge of {name} does not rise with the phase error: "
+                           + ", ".join(f"{q * 1e15:.3f}" for q in charges[row]) + " fC")
     result = {"charges": charges, "reset_s": float(np.median(overlap))}
-    if not comparator:
+    if comparator is None:
         return result
+    if comparator not in windows:
+        raise FitError(f"no charge deck {comparator} for the comparator")
+    wave, windows = waves[comparator], windows[comparator]
+    t = wave["time"]
+    if len(windows) < count + 3 + 2 * COMPARATOR_CYCLES:
+        raise FitError(f"{comparator} holds no comparator cycles")
 
     # integrator gain and offset from the two small-error runs, thresholds in ps of net error
     runs = {}
@@ -680,9 +699,25 @@ def read_charge(bench, windows, volts=CHARGE_VCTRLS, comparator=True, name="char
         ramp = wave["vint"][(t >= t_start) & (t <= trips[0])]
         runs[side] = {"per_cycle": float(np.mean(np.diff(before))), "start": start_level,
                       "trip": float(ramp.max() if side == "add" else ramp.min())}
-    comparator = comparator_thresholds(runs)
-    result["comparator"] = comparator
+    result["comparator"] = comparator_thresholds(runs)
     return result
+
+
+def charge_slopes(charges, volts, span_ps=5):
+    """UP and DN charge slopes near lock in amperes, from each row's charge at 0 and at +-span_ps, keyed by row."""
+    errors = list(CHARGE_ERRORS_PS)
+    if not all(e in errors for e in (-span_ps, 0, span_ps)):
+        raise FitError(f"the charge rows hold no errors of 0 and +-{span_ps} ps")
+    minus, zero, plus = (errors.index(e) for e in (-span_ps, 0, span_ps))
+    figures = {}
+    for row, vctrl in zip(charges, volts):
+        tag = f"{round(vctrl * 100):03d}"
+        up = (row[plus] - row[zero]) / (span_ps * 1e-12)
+        down = (row[zero] - row[minus]) / (span_ps * 1e-12)
+        figures[f"slope_up_ua_{tag}"] = up * 1e6
+        figures[f"slope_dn_ua_{tag}"] = down * 1e6
+        figures[f"slope_ratio_{tag}"] = up / down
+    return figures
 
 
 def comparator_thresholds(runs, errors=COMPARATOR_ERRORS_PS):
@@ -784,19 +819,18 @@ def fit(env, folder, run_name, n=16):
     progress(f"in-situ code {code} (0x{code:02X})")
 
     mid = int(np.argmin(np.abs(VCTRL_GRID - VCTRL_MID)))
-    charge_text, charge_stop, charge_windows = charge_deck(bench, code, isum=float(isum[code, mid]))
-    # at ff the 10 ps cap stopped at rpfd on the first reference edge, as the ring bench's direct runs did
-    retry_text, retry_stop, _ = charge_deck(bench, code, isum=float(isum[code, mid]), step=CHARGE_RETRY_STEP)
+    charge_runs, charge_fallback, charge_windows = charge_decks(bench, code, CHARGE_VCTRLS, "charge", VCTRL_MID,
+                                                                isum=float(isum[code, mid]))
     decks = {
         "insitu": insitu_deck(bench, "insitu", code, [(VCTRL_MID, 0.0)], n),
         "free": free_deck(bench, "free", code, [(VCTRL_MID, 0.0)]),
         "free_supply": free_deck(bench, "free_supply", code, [(VCTRL_MID, VDD_STEP)]),
         "free_hot": free_deck(bench, "free_hot", code, [(VCTRL_MID, 0.0)], temp=bench.temp + TEMP_STEP),
         "free_cold": free_deck(bench, "free_cold", code, [(VCTRL_MID, 0.0)], temp=bench.temp - TEMP_STEP),
-        "charge": (charge_text, charge_stop),
+        **charge_runs,
         **pump_decks(bench, code, "pump"),
     }
-    logs.update(bench.run(decks, fallback={"charge": (retry_text, retry_stop)}))
+    logs.update(bench.run(decks, fallback=charge_fallback))
     insitu_code, centre = insitu_attempts(bench, free, code, n)
     problems = []
     if centre is None:
@@ -806,7 +840,7 @@ def fit(env, folder, run_name, n=16):
     hot = read_free(bench, "free_hot", 1)[0]
     cold = read_free(bench, "free_cold", 1)[0]
     pump = read_pump(bench, "pump", logs["pump_pump_idle"])
-    charge = read_charge(bench, charge_windows)
+    charge = read_charge(bench, charge_windows, comparator=f"charge_{round(VCTRL_MID * 1000):03d}")
     for index, vctrl in enumerate(CHARGE_VCTRLS):
         progress(f"pump charge at {vctrl:.2f} V: " + ", ".join(
             f"{e:+d} ps {q * 1e15:+.3f} fC" for e, q in zip(CHARGE_ERRORS_PS, charge["charges"][index])))
@@ -840,6 +874,7 @@ def fit(env, folder, run_name, n=16):
         "icp_pulse_ua_040": params.pump_gain(code, VCTRL_MID) * 1e6,
         "icp_pulse_ua_050": params.pump_gain(code, VCTRL_HIGH) * 1e6,
         "pump_zero_ps": zero,
+        **charge_slopes(charge["charges"], CHARGE_VCTRLS),
         "pfd_overlap_ps": charge["reset_s"] * 1e12,
         "cf_ff": pump["cap"] * 1e15,
         "vmid_v": pump["vmid"],
@@ -885,16 +920,14 @@ def fit_step(env, folder, code, vctrl, n=16, run_name="phase-step fit"):
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     volts = (vctrl - STEP_KVCO, vctrl, vctrl + STEP_KVCO)
     segments = [(vctrl, 0.0), (vctrl - STEP_KVCO, 0.0), (vctrl + STEP_KVCO, 0.0)]
-    charge_text, charge_stop, charge_windows = charge_deck(bench, code, volts, comparator=False, name="charge_step")
-    retry = charge_deck(bench, code, volts, comparator=False, name="charge_step", step=CHARGE_RETRY_STEP)[:2]
+    charge_runs, charge_fallback, charge_windows = charge_decks(bench, code, volts, "charge_step")
     logs = bench.run({"insitu_step": insitu_deck(bench, "insitu_step", code, segments[:1], n, memory=True),
-                      "free_step": free_deck(bench, "free_step", code, segments),
-                      "charge_step": (charge_text, charge_stop),
+                      "free_step": free_deck(bench, "free_step", code, segments), **charge_runs,
                       "dc_step": (dc_deck(bench, "step"), None), **pump_decks(bench, code, "step")},
-                     fallback={"charge_step": retry})
+                     fallback=charge_fallback)
     isum = read_dc(bench, "step")
     pump = read_pump(bench, "step", logs["pump_step_idle"])
-    charge = read_charge(bench, charge_windows, volts, comparator=False, name="charge_step")
+    charge = read_charge(bench, charge_windows)
     name, (centre,) = insitu_run(bench, "insitu_step", code, segments[:1], n, memory=True, ran=True)
     memory, deviations = read_memory(bench, name)
     progress(f"{name}: after a {MEMORY_STEP * 1e12:.0f} ps reference step with vctrl held the PFD error moved by "

@@ -369,11 +369,12 @@ def test_aligned_release_moves_the_first_fb_edge_to_the_free_drift(tmp_path):
     assert fit.aligned_release(bench, "run", 0.6e-9) == pytest.approx(0.6e-9 - 398e-12 + 4e-9, abs=0.1e-12)
 
 
-def charge_record(path, windows, gain=5e-3, offset_ps=0.5, sub_ps=12.0, add_ps=8.0, kick=0.05):
-    """Made-up charge run: 1 fC a ps of error, and an integrator that kicks back by kick volts as it trips."""
+def charge_record(path, windows, gain=5e-3, offset_ps=0.5, sub_ps=12.0, add_ps=8.0, kick=0.05, fc_per_ps=1.0):
+    """Made-up charge run: fc_per_ps fC a ps of error, and an integrator that kicks back by kick volts as it trips."""
     step = 5e-12
     t = np.arange(0, windows[-1][1], step)
-    charge = np.zeros((3, t.size))
+    charge = np.zeros(t.size)
+    up, dn = np.zeros(t.size), np.zeros(t.size)
     vint = np.full(t.size, 0.34)
     sub, add = np.zeros(t.size), np.zeros(t.size)
     level, tripped = 0.34, None
@@ -381,7 +382,10 @@ def charge_record(path, windows, gain=5e-3, offset_ps=0.5, sub_ps=12.0, add_ps=8
         t_ref = 0.5 * (start + stop)
         inside = (t >= start) & (t < stop)
         pulse = inside & (t >= t_ref) & (t < t_ref + 1e-9)
-        charge[:, pulse] = -error * 1e-3
+        charge[pulse] = -error * 1e-3 * fc_per_ps
+        # both outputs high for 20 ps, the reset overlap
+        up[inside & (t >= t_ref) & (t < t_ref + 20e-12)] = 0.7
+        dn[inside & (t >= t_ref) & (t < t_ref + 20e-12)] = 0.7
         if clear:
             level, tripped = 0.34, None
         for i in np.flatnonzero(inside):
@@ -393,22 +397,63 @@ def charge_record(path, windows, gain=5e-3, offset_ps=0.5, sub_ps=12.0, add_ps=8
             vint[i] = level
             if tripped and t[i] >= tripped[1]:
                 (sub if tripped[0] == "sub" else add)[i] = 0.7
-    zeros = np.zeros(t.size)
-    write_wrdata(path, t, [*charge, zeros, zeros, vint, sub, add, zeros])
+    write_wrdata(path, t, [charge, up, dn, vint, sub, add, np.zeros(t.size)])
+
+
+def charge_stub():
+    return SimpleNamespace(head=lambda title: "", instance=lambda *args, **nets: "")
 
 
 def test_comparator_read_from_a_charge_run_known_answer(tmp_path):
-    stub = SimpleNamespace(head=lambda title: "", instance=lambda *args, **nets: "")
-    _, _, windows = fit.charge_deck(stub, 128, isum=1e-3)
-    charge_record(tmp_path / "charge.txt", windows)
-    result = fit.read_charge(SimpleNamespace(folder=tmp_path, vdd=0.7), windows)
-    assert result["charges"][1] == pytest.approx([e * 1e-15 for e in fit.CHARGE_ERRORS_PS], rel=0.01)
+    _, _, windows = fit.charge_deck(charge_stub(), 128, 0.4, "charge_400", comparator=True, isum=1e-3)
+    charge_record(tmp_path / "charge_400.txt", windows)
+    result = fit.read_charge(SimpleNamespace(folder=tmp_path, vdd=0.7), {"charge_400": windows},
+                             comparator="charge_400")
+    assert result["charges"][0] == pytest.approx([e * 1e-15 for e in fit.CHARGE_ERRORS_PS], rel=0.01)
+    assert result["reset_s"] == pytest.approx(20e-12, abs=5.1e-12)
     comparator = result["comparator"]
     assert comparator["mv_per_ps"] == pytest.approx(5.0, rel=0.01)
     assert comparator["error_offset_ps"] == pytest.approx(0.5, abs=0.05)
     # the trip levels come from before the kick, which the output's crossing comes after
     assert comparator["sub_ps"] == pytest.approx(12.0, abs=0.3)
     assert comparator["add_ps"] == pytest.approx(8.0, abs=0.3)
+
+
+def test_charge_rows_come_from_their_own_decks(tmp_path):
+    stub = charge_stub()
+    decks, fallback, windows = fit.charge_decks(stub, 128, (0.3, 0.5), "charge", isum=1e-3)
+    assert list(decks) == list(fallback) == list(windows) == ["charge_300", "charge_500"]
+    # one pump a deck, at its own row's vctrl, and only the comparator row runs on past the errors
+    assert "Vhold vhold 0 0.3\n" in decks["charge_300"][0] and "Vhold vhold 0 0.5\n" in decks["charge_500"][0]
+    assert decks["charge_300"][0].count("Vq ") == 1
+    assert len(windows["charge_300"]) == 1 + len(fit.CHARGE_ERRORS_PS)
+    assert f"tran {fit.CHARGE_STEP:g}" in decks["charge_300"][0]
+    assert f"tran {fit.CHARGE_RETRY_STEP:g}" in fallback["charge_300"][0]
+    charge_record(tmp_path / "charge_300.txt", windows["charge_300"], fc_per_ps=1.0)
+    charge_record(tmp_path / "charge_500.txt", windows["charge_500"], fc_per_ps=2.0)
+    result = fit.read_charge(SimpleNamespace(folder=tmp_path, vdd=0.7), windows)
+    assert result["charges"][0] == pytest.approx([e * 1e-15 for e in fit.CHARGE_ERRORS_PS], rel=0.01)
+    assert result["charges"][1] == pytest.approx([2 * e * 1e-15 for e in fit.CHARGE_ERRORS_PS], rel=0.01)
+    assert "comparator" not in result
+    with pytest.raises(fit.FitError):
+        fit.read_charge(SimpleNamespace(folder=tmp_path, vdd=0.7), windows, comparator="charge_300")
+    (tmp_path / "charge_500.txt").unlink()
+    with pytest.raises((OSError, ValueError, fit.FitError)):
+        fit.read_charge(SimpleNamespace(folder=tmp_path, vdd=0.7), windows)
+
+
+def test_charge_slopes_known_answer_in_both_orders():
+    errors = np.array(fit.CHARGE_ERRORS_PS, dtype=float)
+    # 80 uA on the UP side and 50 uA on the DN side, 0.1 fC at zero error
+    row = np.where(errors > 0, 80e-6, 50e-6) * errors * 1e-12 + 0.1e-15
+    figures = fit.charge_slopes(np.array([row, row[::-1] * -1]), (0.3, 0.5))
+    assert figures["slope_up_ua_030"] == pytest.approx(80.0)
+    assert figures["slope_dn_ua_030"] == pytest.approx(50.0)
+    assert figures["slope_ratio_030"] == pytest.approx(1.6)
+    # the mirrored row swaps the sides
+    assert figures["slope_up_ua_050"] == pytest.approx(50.0)
+    assert figures["slope_dn_ua_050"] == pytest.approx(80.0)
+    assert figures["slope_ratio_050"] == pytest.approx(0.625)
 
 
 def test_comparator_gain_offset_and_thresholds_known_answer():
