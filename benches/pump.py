@@ -1,6 +1,7 @@
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,8 +17,12 @@ T_REF = 4e-9
 EDGE = 50e-12
 R_SOURCE = 500
 
-# PFD errors for the pump's gain: small against the 40 ps step of the loop bench, large against the reset overlap
-GAIN_LEAD = 20e-12
+# PFD errors near lock for the charge slopes, fb late by each
+SLOPE_ERRORS = (-5e-12, 0.0, 5e-12)
+SLOPE_CYCLES = 3
+# a 10 ps cap misread the charge of a 25 ps pulse pair by up to three times, while 2 ps and 1 ps agreed within 1 %
+SLOPE_STEP = 2e-12
+N = 16
 
 # smallest band step in PFD time a reference cycle at 4.0 GHz (comparator section of the architecture)
 BAND_STEP = 5.6e-12
@@ -85,6 +90,26 @@ def pump_gain(charge_lagging, charge_leading, offset):
     return (charge_lagging - charge_leading) / (2 * offset)
 
 
+def charge_slopes(errors, charges):
+    """UP and DN charge slopes in amperes from the charge a cycle at -e, 0 and +e (fb late by each)."""
+    errors, charges = np.asarray(errors, dtype=float), np.asarray(charges, dtype=float)
+    if errors.shape != (3,) or charges.shape != (3,) or not np.all(np.isfinite(charges)):
+        raise BenchError("the charge slopes need a finite charge at -e, 0 and +e")
+    if not (errors[0] < 0 == errors[1] < errors[2] and np.isclose(errors[0], -errors[2], rtol=1e-6, atol=0)):
+        raise BenchError("the errors are not -e, 0 and +e")
+    if not charges[0] < charges[1] < charges[2]:
+        raise BenchError("the pump charge does not rise with the phase error: "
+                         + ", ".join(f"{q * 1e15:+.3f}" for q in charges) + " fC")
+    return (charges[2] - charges[1]) / errors[2], (charges[1] - charges[0]) / -errors[0]
+
+
+def gain_per_kvco(icp, cf, n=N, f0=F_OUT):
+    """g divided by the ring's gain in Hz/V, g = Kvco Icp N / (Cf f0^2)."""
+    if not (icp > 0 and cf > 0):
+        raise BenchError("Icp and Cf must be positive")
+    return icp * n / (cf * f0 ** 2)
+
+
 def window_values(vctrl, values, points=WINDOW):
     """values at each of the given vctrl points, which the sweep must hold."""
     vctrl, values = np.asarray(vctrl, dtype=float), np.asarray(values, dtype=float)
@@ -147,8 +172,8 @@ def head(env, title, isum, rshunt=1e9):
 .option rshunt={rshunt:g}
 
 .subckt nor2 a b y vdd vss
-Nn1 y a vss vss nmos_rvt l=20n nfin=3 {KIT.format(n=3)}
-Nn2 y b vss vss nmos_rvt l=20n nfin=3 {KIT.format(n=3)}
+Nn1 y a vss vss nmos_rvt l=20n nfin=1 {KIT.format(n=1)}
+Nn2 y b vss vss nmos_rvt l=20n nfin=1 {KIT.format(n=1)}
 Np1 m a vdd vdd pmos_rvt l=20n nfin=3 {KIT.format(n=3)}
 Np2 y b m vdd pmos_rvt l=20n nfin=3 {KIT.format(n=3)}
 .ends
@@ -160,8 +185,8 @@ Cvbn vbn 0 {{0.5f*wscale*cscale}}
 """
 
 
-def clocked_pfd(prefix, lead):
-    """ref and fb through 500 ohm and a NOR2 into a PFD loaded by the pump and the comparator."""
+def clocked_pfd(prefix, lead, rst="0"):
+    """ref and fb through 500 ohm and a NOR2 into a PFD loaded by the comparator; the caller adds the pump."""
     p = prefix
     return f"""Vref{p} ref_src{p} 0 pulse({{vdd}} 0 {1e-9 + lead / 2:.6e} {EDGE} {EDGE} 1.95n 4n)
 Vfb{p} fb_src{p} 0 pulse({{vdd}} 0 {1e-9 - lead / 2:.6e} {EDGE} {EDGE} 1.95n 4n)
@@ -171,7 +196,7 @@ Xrefg{p} ref_in{p} 0 ref{p} vdd 0 nor2
 Xfbg{p} fb_in{p} 0 fb{p} vdd 0 nor2
 Cref{p} ref{p} 0 {{1f*wscale*cscale}}
 Cfb{p} fb{p} 0 {{1f*wscale*cscale}}
-Xpfd{p} ref{p} fb{p} 0 0 vbn up{p} up_b{p} dn{p} dn_b{p} vdd 0 pfd
+Xpfd{p} ref{p} fb{p} {rst} 0 vbn up{p} up_b{p} dn{p} dn_b{p} vdd 0 pfd
 Xcmp{p} up{p} up_b{p} dn{p} dn_b{p} clr vbn sub{p} bypass{p} vdd 0 acqcmp
 Cup{p} up{p} 0 {{0.5f*wscale*cscale}}
 Cupb{p} up_b{p} 0 {{0.5f*wscale*cscale}}
@@ -212,42 +237,53 @@ wrdata pump.txt up down idle off
 """
 
 
-PFD_RUN = """
+def slope_deck(env, isum, vctrl, name):
+    text = head(env, f"pump charge a cycle near lock, vctrl held at {vctrl:.2f} V", isum)
+    text += "Vclr clr 0 {vdd}\nVrst rst 0 pwl(0 {vdd} 0.3n {vdd} 0.32n 0)\n"
+    probes = []
+    for index, error in enumerate(SLOPE_ERRORS):
+        p = f"_e{index}"
+        text += f"\n* fb late by {error * 1e12:+.0f} ps\n" + clocked_pfd(p, -error, rst="rst")
+        text += f"Xcp{p} up{p} up_b{p} dn{p} dn_b{p} vbn vdd 0 vmid{p} vq{p} vdd 0 cp\n"
+        text += f"Vhold{p} vhold{p} 0 {vctrl:g}\nVq{p} vhold{p} vq{p} 0\nCvmid{p} vmid{p} 0 {{0.5f*wscale*cscale}}\n"
+        probes += [f"i(Vq{p})", f"v(up{p})", f"v(dn{p})"]
+    t_stop = 1e-9 + SLOPE_CYCLES * T_REF - T_REF / 2
+    text += f"""
 .control
 set num_threads=1
 option method=trap
-tran 0.5p 13.2n 0 1p
+tran 0.5p {t_stop * 1e9:.2f}n 0 {SLOPE_STEP * 1e12:g}p
 let tend = time[length(time)-1]
 echo tran_end $&tend
-"""
-
-
-def pfd_deck(env, isum, cf):
-    return head(env, "pfd reset width with the pump and comparator loads", isum) + \
-        clocked_pfd("", 0.0).replace("Xpfd ref fb 0 0", "Xpfd ref fb rst 0") + f"""
-Vrst rst 0 pwl(0 {{vdd}} 0.3n {{vdd}} 0.32n 0)
-Vclr clr 0 {{vdd}}
-Xcp up up_b dn dn_b vbn vdd 0 vmid vctrl vdd 0 cp
-Cf vctrl 0 {{{cf:.6g}*cscale}}
-.ic v(vctrl)=0.4
-""" + PFD_RUN + """wrdata pfd.txt v(up) v(dn) v(vctrl)
+wrdata {name}.txt {' '.join(probes)}
 .endc
 .end
 """
+    return text, t_stop
 
 
-def gain_deck(env, isum, cf):
-    text = head(env, "pump charge a cycle with fb lagging and leading", isum)
-    text += "Vclr clr 0 {vdd}\n"
-    for name, lead in (("lag", -GAIN_LEAD), ("lead", GAIN_LEAD)):
-        text += f"\n* {name}: fb {'leads' if lead > 0 else 'lags'} ref by {abs(lead) * 1e12:.0f} ps\n"
-        text += clocked_pfd("_" + name, lead)
-        text += f"Xcp_{name} up_{name} up_b_{name} dn_{name} dn_b_{name} vbn vdd 0 vmid_{name} vctrl_{name} vdd 0 cp\n"
-        text += f"Cf_{name} vctrl_{name} 0 {{{cf:.6g}*cscale}}\n"
-    text += ".ic v(vctrl_lag)=0.4 v(vctrl_lead)=0.4\n" + PFD_RUN
-    for name in ("lag", "lead"):
-        text += f"meas tran {name}_a find v(vctrl_{name}) at=4.9n\nmeas tran {name}_b find v(vctrl_{name}) at=12.9n\n"
-    return text + ".endc\n.end\n"
+def read_slopes(path, vdd, t_stop):
+    """Charge a cycle, UP and DN widths and the reset overlap of each copy over the last cycle."""
+    names = [f"{kind}{index}" for index in range(len(SLOPE_ERRORS)) for kind in ("q", "up", "dn")]
+    wave = measure.read_wrdata(path, names)
+    t = wave["time"]
+    start = t_stop - T_REF
+    keep = t >= start
+    result = []
+    for index in range(len(SLOPE_ERRORS)):
+        current = -wave[f"q{index}"][keep]
+        charge = float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(t[keep])))
+        widths = []
+        for kind in ("up", "dn"):
+            rises = measure.crossings(t, wave[f"{kind}{index}"], vdd / 2, "rise")
+            falls = measure.crossings(t, wave[f"{kind}{index}"], vdd / 2, "fall")
+            rises = rises[rises > start]
+            if rises.size != 1 or not np.any(falls > rises[0]):
+                raise BenchError(f"{path.name}: copy {index} has {rises.size} {kind.upper()} pulses in its last cycle")
+            widths.append(float(falls[falls > rises[0]][0] - rises[0]))
+        overlap = reset_width(t, wave[f"up{index}"], wave[f"dn{index}"], vdd / 2, start)
+        result.append({"charge": charge, "up": widths[0], "dn": widths[1], "overlap": overlap})
+    return result
 
 
 def comparator_deck(env, isum):
@@ -327,24 +363,38 @@ def main():
         "leak_off_na": off[inside][np.argmax(np.abs(off[inside]))] * 1e9,
     }
 
-    path = folder / "pfd.sp"
-    path.write_text(pfd_deck(env, isum, cf))
-    spice.run(path, folder, tstop=13.2e-9)
-    wave = measure.read_wrdata(folder / "pfd.txt", ["up", "dn", "vctrl"])
-    figures["reset_ps"] = reset_width(wave["time"], wave["up"], wave["dn"], vdd / 2, 4.5e-9) * 1e12
-    moved = np.interp(12.9e-9, wave["time"], wave["vctrl"]) - np.interp(4.9e-9, wave["time"], wave["vctrl"])
-    # net pump charge a cycle at zero phase error, as PFD time at the pump's own current
+    # charge slopes through the PFD with the loop's loads, one deck a window end, both at once
     cf_corner = cf * float(os.environ.get("SIGNOFF_CSCALE", "1"))
-    figures["pump_offset_ps"] = moved * cf_corner / 2 / (0.5 * (up[centre] + down[centre])) * 1e12
-
-    # pump gain through the PFD over two cycles, the gain that sets g
-    path = folder / "gain.sp"
-    path.write_text(gain_deck(env, isum, cf))
-    log = spice.run(path, folder, tstop=13.2e-9)
-    charge = {name: (printed(log, f"{name}_b") - printed(log, f"{name}_a")) * cf_corner / 2 for name in ("lag", "lead")}
-    figures["icp_pulse_ua"] = pump_gain(charge["lag"], charge["lead"], GAIN_LEAD) * 1e6
-    print(f"cf {cf * 1e15:.0f} fF, {cf_corner * 1e15:.1f} fF at the corner; pump charge a cycle at "
-          f"{GAIN_LEAD * 1e12:.0f} ps: {charge['lag'] * 1e15:+.3f} fC lagging, {charge['lead'] * 1e15:+.3f} fC leading")
+    decks = {}
+    for vctrl in WINDOW:
+        tag = f"{round(vctrl * 100):03d}"
+        path = folder / f"slope_{tag}.sp"
+        text, t_stop = slope_deck(env, isum, vctrl, f"slope_{tag}")
+        path.write_text(text)
+        decks[tag] = (path, t_stop)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        list(pool.map(lambda item: spice.run(item[0], folder, tstop=item[1]), decks.values()))
+    print(f"cf {cf * 1e15:.0f} fF, {cf_corner * 1e15:.1f} fF at the corner")
+    overlaps = []
+    for vctrl, (tag, (path, t_stop)) in zip(WINDOW, decks.items()):
+        copies = read_slopes(folder / f"slope_{tag}.txt", vdd, t_stop)
+        for error, copy in zip(SLOPE_ERRORS, copies):
+            print(f"slope: vctrl {vctrl:.2f} V, fb late by {error * 1e12:+.0f} ps: {copy['charge'] * 1e15:+.4f} fC, "
+                  f"UP {copy['up'] * 1e12:.2f} ps, DN {copy['dn'] * 1e12:.2f} ps")
+        charges = [copy["charge"] for copy in copies]
+        up, down = charge_slopes(SLOPE_ERRORS, charges)
+        icp = pump_gain(charges[2], charges[0], SLOPE_ERRORS[2])
+        overlaps.append(copies[1]["overlap"])
+        figures[f"slope_up_ua_{tag}"] = up * 1e6
+        figures[f"slope_dn_ua_{tag}"] = down * 1e6
+        figures[f"slope_ratio_{tag}"] = up / down
+        figures[f"icp_pulse_ua_{tag}"] = icp * 1e6
+        figures[f"pump_offset_ps_{tag}"] = charges[1] / icp * 1e12
+        # g is this times the ring's gain in GHz/V
+        figures[f"g_per_ghz_v_{tag}"] = gain_per_kvco(icp, cf_corner) * 1e9
+    figures["reset_ps"] = max(overlaps, key=lambda width: abs(width - 20e-12)) * 1e12
+    figures["slope_ratio_worst"] = max((figures[f"slope_ratio_{tag}"] for tag in decks),
+                                       key=lambda ratio: abs(np.log(ratio)))
 
     path = folder / "comparator.sp"
     path.write_text(comparator_deck(env, isum))

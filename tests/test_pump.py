@@ -143,3 +143,69 @@ def test_filter_capacitance_fails_when_missing_or_garbled(tmp_path):
         deck.write_text(text)
         with pytest.raises(pump.BenchError):
             pump.filter_capacitance(deck)
+
+
+def test_charge_slopes_known_answer_in_both_orders():
+    errors = (-5e-12, 0.0, 5e-12)
+    up, down = pump.charge_slopes(errors, (-0.30e-15, 0.05e-15, 0.45e-15))
+    assert up == pytest.approx(80e-6)
+    assert down == pytest.approx(70e-6)
+    up, down = pump.charge_slopes(errors, (-0.45e-15, -0.05e-15, 0.30e-15))
+    assert up == pytest.approx(70e-6)
+    assert down == pytest.approx(80e-6)
+
+
+def test_charge_slopes_fail_on_bad_input():
+    errors = (-5e-12, 0.0, 5e-12)
+    for charges in ((0.45e-15, 0.05e-15, -0.30e-15), (-0.3e-15, float("nan"), 0.4e-15), (0.1e-15, 0.2e-15)):
+        with pytest.raises(pump.BenchError):
+            pump.charge_slopes(errors, charges)
+    with pytest.raises(pump.BenchError):
+        pump.charge_slopes((5e-12, 0.0, -5e-12), (-0.30e-15, 0.05e-15, 0.45e-15))
+    with pytest.raises(pump.BenchError):
+        pump.charge_slopes((-5e-12, 0.0, 10e-12), (-0.30e-15, 0.05e-15, 0.45e-15))
+
+
+def test_gain_per_kvco_known_answer():
+    # 67 uA into 100 fF at N = 16 and 4 GHz, with 321 MHz/V, gives g = 0.215
+    assert pump.gain_per_kvco(67e-6, 100e-15) * 321e6 == pytest.approx(0.2151, abs=1e-4)
+    assert pump.gain_per_kvco(67e-6, 200e-15) * 321e6 == pytest.approx(0.2151 / 2, abs=1e-4)
+    with pytest.raises(pump.BenchError):
+        pump.gain_per_kvco(-67e-6, 100e-15)
+
+
+def write_slope_run(path, t, columns):
+    with open(path, "w") as handle:
+        for i, time in enumerate(t):
+            handle.write(" ".join(f"{time:.6e} {column[i]:.6e}" for column in columns) + "\n")
+
+
+def test_read_slopes_known_answer(tmp_path):
+    t_stop = 1e-9 + pump.SLOPE_CYCLES * pump.T_REF - pump.T_REF / 2
+    t = np.arange(0, t_stop, 0.5e-12)
+    columns = []
+    for index, error in enumerate(pump.SLOPE_ERRORS):
+        up, down, current = np.zeros(t.size), np.zeros(t.size), np.zeros(t.size)
+        for cycle in range(pump.SLOPE_CYCLES):
+            edge = 1e-9 + cycle * pump.T_REF
+            ref, fb = edge, edge + error
+            reset = max(ref, fb) + 20e-12
+            up += pulse(t, ref, reset, edge=2e-12)
+            down += pulse(t, fb, reset, edge=2e-12)
+            # 80 uA out of the held source for each ps of net UP time; the ammeter reads into the pump
+            if error:
+                current -= 80e-6 * np.sign(error) * pulse(t, min(ref, fb), max(ref, fb), high=1.0, edge=1e-12)
+        columns += [current, up, down]
+    path = tmp_path / "slope.txt"
+    write_slope_run(path, t, columns)
+    copies = pump.read_slopes(path, 0.7, t_stop)
+    charges = [copy["charge"] for copy in copies]
+    assert charges == pytest.approx([-0.4e-15, 0.0, 0.4e-15], abs=0.01e-15)
+    assert [copy["up"] for copy in copies] == pytest.approx([20e-12, 20e-12, 25e-12], abs=0.3e-12)
+    assert [copy["dn"] for copy in copies] == pytest.approx([25e-12, 20e-12, 20e-12], abs=0.3e-12)
+    assert copies[1]["overlap"] == pytest.approx(20e-12, abs=0.3e-12)
+    # a copy without its DN pulse in the last cycle fails
+    columns[5][t > t_stop - pump.T_REF] = 0.0
+    write_slope_run(path, t, columns)
+    with pytest.raises(pump.BenchError):
+        pump.read_slopes(path, 0.7, t_stop)
