@@ -1,4 +1,4 @@
-.param cf=75f
+.param cf=102f
 
 * the timing core: reference path, ring and its bias, divider, pfd and output buffer
 .subckt mdll_core ref_in iref ref_pfd b0 b1 b2 b3 b4 b5 b6 b7 vctrl en rst_b div_rst n0 n1 n2 n3 n4
