@@ -288,9 +288,9 @@ def read_slopes(path, vdd, t_stop):
 
 def comparator_deck(env, isum):
     text = head(env, "acquisition comparator over one window from the PFD", isum)
-    text += "Vclr clr 0 pwl(0 {vdd} 4n {vdd} 4.05n 0)\n"
+    text += "Vclr clr 0 pwl(0 {vdd} 4n {vdd} 4.05n 0)\nVrst rst 0 pwl(0 {vdd} 0.3n {vdd} 0.32n 0)\n"
     for name, steps, _ in CASES:
-        text += f"\n* {name}: fb leads by {steps:+.1f} band step\n" + clocked_pfd("_" + name, steps * BAND_STEP)
+        text += f"\n* {name}: fb leads by {steps:+.1f} band step\n" + clocked_pfd("_" + name, steps * BAND_STEP, rst="rst")
         text += f"Xcp_{name} up_{name} up_b_{name} dn_{name} dn_b_{name} vbn vdd 0 vmid_{name} vctrl_{name} vdd 0 cp\n"
         text += f"Vctrl_{name} vctrl_{name} 0 0.4\n"
     # the one-step cases give the integrator's slope over the first cycle, before a trip kicks vint
@@ -298,7 +298,7 @@ def comparator_deck(env, isum):
 .control
 set num_threads=1
 option method=trap
-tran 1p 36.2n 0 1p
+tran 1p 36.2n 0 2p
 let tend = time[length(time)-1]
 echo tran_end $&tend
 """
