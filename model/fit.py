@@ -28,8 +28,9 @@ INSITU_RELEASE = 1.1e-9
 INSITU_FIRST = 17e-9
 FREQUENCY_STEP = 5e-12
 SETTLED_PS = 3.0
-CHARGE_STEP = 2e-12
-CHARGE_RETRY_STEP = 1e-12
+# every PWL corner of the charge decks lies on the 2.5 ps grid, since a 2 ps cap stopped at the -5 ps edge
+CHARGE_STEP = 2.5e-12
+CHARGE_RETRY_STEP = 1.25e-12
 STEP_KVCO = 0.03
 INSITU_AIMS = (1.02, 1.05, 1.08)
 INSITU_EARLIEST = 0.5e-9
