@@ -20,8 +20,9 @@ R_SOURCE = 500
 # PFD errors near lock for the charge slopes, fb late by each
 SLOPE_ERRORS = (-5e-12, 0.0, 5e-12)
 SLOPE_CYCLES = 3
-# a 10 ps cap misread the charge of a 25 ps pulse pair by up to three times, while 2 ps and 1 ps agreed within 1 %
-SLOPE_STEP = 2e-12
+# a 10 ps cap misread the charge of a 25 ps pulse pair by up to three times, and 2 ps agreed with 1 ps within 1 %.
+# The 2.5 ps cap keeps every input corner on its grid, because an off-grid corner can stop a long ASAP7 transient.
+SLOPE_STEP = 2.5e-12
 N = 16
 
 # smallest band step in PFD time a reference cycle at 4.0 GHz (comparator section of the architecture)
@@ -298,7 +299,7 @@ def comparator_deck(env, isum):
 .control
 set num_threads=1
 option method=trap
-tran 1p 36.2n 0 2p
+tran 1p 36.2n 0 1p
 let tend = time[length(time)-1]
 echo tran_end $&tend
 """
