@@ -4,4 +4,4 @@ The PFD's set gate was one series pull-up, bref above bfb, so setn rose about 0.
 
 The set gate is now two pull-up stacks of 6 fins with the inputs in swapped order, so either flip-flop sees one upper and one lower device. The evaluation stacks went to 6 fins, the clear devices to 8 and the reset driver to 16, and the starving device to 4 fins, which keeps the reset overlap inside 15 to 25 ps. The output drivers were widened (up_b 12 fins from a 4-fin stage, dn 12 fins through a 4-fin pass pair) so that the 16-fin UP switch and the 8-fin DN switch see full pulses at ss. The set gate still takes 1.1 ps (tt) to 1.5 ps (ss) longer when both inputs arrive together, which no AND of the two set edges avoids, so the lagging pulse still narrows by about 0.3 ps a ps of error. The charge slopes are measured through the PFD for that reason, and g is set from them.
 
-A charge deck needs a step cap of 2 ps. At a 10 ps cap the same deck gave −1.07, +0.20 and +0.52 fC at −5, 0 and +5 ps against −0.28, +0.06 and +0.39 fC at 1 ps, and 2 ps agreed with 1 ps within 1 %.
+A charge deck needs a step cap near 2 ps. At a 10 ps cap the same deck gave −1.07, +0.20 and +0.52 fC at −5, 0 and +5 ps against −0.28, +0.06 and +0.39 fC at 1 ps, and 2 ps agreed with 1 ps within 1 %. The model bench's charge deck at a 2 ps cap stopped with a time step too small on the fb corner of the −5 ps error (19.995 ns, off the step grid), so the charge decks run at 2.5 ps, on whose grid every input corner lies.
