@@ -134,14 +134,14 @@ N 720 120 820 120 {lab=upm1}
 N 820 120 880 120 {lab=upm1}
 N 880 120 880 150 {lab=upm1}
 N 880 150 940 150 {lab=upm1}
-C {pfet.sym} 1000 100 2 1 {name=Nupp model=pmos_rvt l=20n nfin=4}
+C {pfet.sym} 1000 100 2 1 {name=Nupp model=pmos_rvt l=20n nfin=12}
 C {lab_pin.sym} 1020 70 0 0 {name=l32 lab=vdd}
 C {lab_pin.sym} 1020 100 2 0 {name=l33 lab=vdd}
-T {4 fins drive the pump's dummy and the comparator} 1030 110 0 0 0.15 0.15 {}
-C {nfet.sym} 1000 200 0 0 {name=Nupn model=nmos_rvt l=20n nfin=4}
+T {12 fins as Ndnp, so bref carries the load of bfb} 1030 110 0 0 0.15 0.15 {}
+C {nfet.sym} 1000 200 0 0 {name=Nupn model=nmos_rvt l=20n nfin=12}
 C {lab_pin.sym} 1020 230 0 0 {name=l34 lab=vss}
 C {lab_pin.sym} 1020 200 2 0 {name=l35 lab=vss}
-T {4 fins, as Nupp} 1030 210 0 0 0.15 0.15 {}
+T {12 fins, as Nupp} 1030 210 0 0 0.15 0.15 {}
 N 940 100 980 100 {lab=upm1}
 N 940 100 940 150 {lab=upm1}
 N 940 150 940 200 {lab=upm1}
@@ -150,14 +150,14 @@ N 1020 130 1020 150 {lab=up}
 N 1020 150 1020 170 {lab=up}
 N 1020 150 1120 150 {lab=up}
 C {lab_pin.sym} 1120 150 2 0 {name=l36 lab=up}
-C {pfet.sym} 700 350 2 1 {name=Nupip model=pmos_rvt l=20n nfin=4}
+C {pfet.sym} 700 350 2 1 {name=Nupip model=pmos_rvt l=20n nfin=6}
 C {lab_pin.sym} 720 320 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 720 350 2 0 {name=l38 lab=vdd}
-T {4 fins, first stage of up_b} 730 360 0 0 0.15 0.15 {}
-C {nfet.sym} 700 450 0 0 {name=Nupin model=nmos_rvt l=20n nfin=4}
+T {6 fins, so up_b keeps pace with dn through its pass pair} 730 360 0 0 0.15 0.15 {}
+C {nfet.sym} 700 450 0 0 {name=Nupin model=nmos_rvt l=20n nfin=6}
 C {lab_pin.sym} 720 480 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 720 450 2 0 {name=l40 lab=vss}
-T {4 fins, as Nupip} 730 460 0 0 0.15 0.15 {}
+T {6 fins, as Nupip} 730 460 0 0 0.15 0.15 {}
 N 640 400 660 400 {lab=bref}
 N 660 350 660 400 {lab=bref}
 N 660 400 660 450 {lab=bref}
@@ -215,14 +215,14 @@ N 1020 730 1020 750 {lab=dn}
 N 1020 750 1020 770 {lab=dn}
 N 1020 750 1120 750 {lab=dn}
 C {lab_pin.sym} 1120 750 2 0 {name=l56 lab=dn}
-C {pfet.sym} 700 950 2 1 {name=Ndnip model=pmos_rvt l=20n nfin=4}
+C {pfet.sym} 700 950 2 1 {name=Ndnip model=pmos_rvt l=20n nfin=6}
 C {lab_pin.sym} 720 920 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 720 950 2 0 {name=l58 lab=vdd}
-T {4 fins, first stage of dn_b} 730 960 0 0 0.15 0.15 {}
-C {nfet.sym} 700 1050 0 0 {name=Ndnin model=nmos_rvt l=20n nfin=4}
+T {6 fins as Nupip, so bfb carries the load of bref} 730 960 0 0 0.15 0.15 {}
+C {nfet.sym} 700 1050 0 0 {name=Ndnin model=nmos_rvt l=20n nfin=6}
 C {lab_pin.sym} 720 1080 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 720 1050 2 0 {name=l60 lab=vss}
-T {4 fins, as Ndnip} 730 1060 0 0 0.15 0.15 {}
+T {6 fins, as Ndnip} 730 1060 0 0 0.15 0.15 {}
 N 640 1000 660 1000 {lab=bfb}
 N 660 950 660 1000 {lab=bfb}
 N 660 1000 660 1050 {lab=bfb}
@@ -365,11 +365,11 @@ T {1 fin, release edge is not critical} 1030 1360 0 0 0.15 0.15 {}
 C {nfet.sym} 1000 1450 0 0 {name=Nrdn model=nmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 1020 1450 2 0 {name=l106 lab=vss}
 T {2 fins low vt, so the starving device sets the fall} 1030 1460 0 0 0.15 0.15 {}
-C {nfet.sym} 1000 1550 0 0 {name=Nrdb model=nmos_rvt l=20n nfin=4}
+C {nfet.sym} 1000 1550 0 0 {name=Nrdb model=nmos_rvt l=20n nfin=5}
 C {lab_pin.sym} 1020 1580 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 1020 1550 2 0 {name=l108 lab=vss}
 C {lab_pin.sym} 980 1550 0 0 {name=l109 lab=vbn}
-T {4 fins copy the ring's vbn current for about 10 ps of the overlap} 1030 1560 0 0 0.15 0.15 {}
+T {5 fins copy the ring's vbn current, for an overlap of 15 to 25 ps} 1030 1560 0 0 0.15 0.15 {}
 N 940 1350 980 1350 {lab=setn}
 N 940 1350 940 1400 {lab=setn}
 N 940 1400 940 1450 {lab=setn}
