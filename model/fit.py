@@ -40,7 +40,9 @@ FREE_SEGMENT = 6e-9
 FREE_GUARD = 50e-12
 CHARGE_ERRORS_PS = (-40, -20, -10, -5, 0, 5, 10, 20, 40)
 CHARGE_VCTRLS = (VCTRL_LOW, VCTRL_MID, VCTRL_HIGH)
-COMPARATOR_ERRORS_PS = {"sub": -2.5, "add": 2.5}
+# the comparator sees about +1.3 ps at zero error at tt, so the SUB run takes twice the error to trip in its
+# cycles, and both errors stay on the 2.5 ps grid of the charge decks
+COMPARATOR_ERRORS_PS = {"sub": -5.0, "add": 2.5}
 COMPARATOR_CYCLES = 12
 BIAS_CODE = 0x80
 BIAS_STOP = 300e-9
