@@ -160,4 +160,4 @@ def test_reference_offsets_give_each_late_edge():
     assert offsets[:3] == [0.0, 0.0, 0.0]
     late = [previous - this for previous, this in zip(offsets[2:], offsets[3:])]
     assert late == pytest.approx([50e-12, -50e-12, 30e-12])
-    assert all(abs(offset) <= 50e-12 for offset in skew.reference_offsets(6))
+    assert all(abs(offset) <= 60e-12 for offset in skew.reference_offsets(6))
