@@ -2,4 +2,4 @@
 
 When the mux's reference branch was cut to its PMOS data device alone, nothing drove ph1 between the window opening and the reference edge. The window forces ring_n low while ph1 is still falling from the ring's own cycle, so ph1 stopped at 0.13 V and then crept up by about 10 mV in 200 ps (skew deck at tt, code 178, vctrl 0.402 V, schematic). The injected edge started 0.13 V above the ring's own edge, which the ring's NMOS holds at ground, and reached mid-supply 0.7 ps after refd_inj against 10.6 ps from ring_p to ph1 for the ring's own edge.
 
-A 1-fin NMOS gated by ph2 now holds ph1 low whenever it is low, and lets go one stage after ph1 rises. Both the ring's edge and the injected edge fight it for the same time, so it adds the same delay to both and leaves the injected edge independent of how long the window has been open.
+A keeper on ph1 that acts in every cycle was tried first. A 1-fin NMOS gated by ph2 was too weak to pull ph1 down before the reference edge, and a 2-fin super-low-Vt NMOS gated by an inverter of ph1 slowed the ring from 249 to 274 ps at code 176, so the ring ran late into windows that opened after the reference edge. The keeper now acts only in the window: a 1-fin NMOS gated by an inverter of ph1, in series with one gated by selh. It pulls ph1 to ground while both branches are off and lets go as the injected edge lifts ph1, and the ring's own cycles run without it.
