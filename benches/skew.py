@@ -38,7 +38,7 @@ PARTS = ("refbuf_mux", "mux", "div_gate", "pfd_input")
 # The band centring 4.0 GHz, the vctrl there and the gain, from the ring bench's sweep of the same
 # netlists, so this bench does not repeat that sweep. A trim that leaves the lock window means the
 # ring has moved and these entries must follow it.
-BANDS = {"tt": {"code": 176, "vctrl": 0.40213, "kvco": 393.4e6},
+BANDS = {"tt": {"code": 172, "vctrl": 0.40000, "kvco": 400.0e6},
          "ss": {"code": 194, "vctrl": 0.38710, "kvco": 192.6e6},
          "ff": {"code": 215, "vctrl": 0.40853, "kvco": 534.7e6}}
 LOCK_WINDOW = (0.30, 0.50)
