@@ -39,7 +39,7 @@ PARTS = ("refbuf_mux", "mux", "div_gate", "pfd_input")
 # netlists, so this bench does not repeat that sweep. A trim that leaves the lock window means the
 # ring has moved and these entries must follow it.
 BANDS = {"tt": {"code": 172, "vctrl": 0.40000, "kvco": 400.0e6},
-         "ss": {"code": 194, "vctrl": 0.38710, "kvco": 192.6e6},
+         "ss": {"code": 178, "vctrl": 0.39099, "kvco": 219.1e6},
          "ff": {"code": 215, "vctrl": 0.40853, "kvco": 534.7e6}}
 LOCK_WINDOW = (0.30, 0.50)
 
