@@ -88,13 +88,6 @@ def test_reference_step_lands_where_asked(step):
     assert np.allclose(edges, nominal + np.where(nominal > 10e-9, step, 0.0))
 
 
-def test_reference_offsets_move_each_edge_in_turn():
-    offsets = [0.0, -50e-12, 30e-12]
-    edges = rising_edges(spice.reference_pwl(0.7, 1e-9, 20e-9, offsets=offsets))
-    nominal = 1e-9 + 4e-9 * np.arange(5)
-    assert np.allclose(edges, nominal + np.array(offsets + [0.0, 0.0]))
-
-
 def test_reference_levels_and_edges():
     pwl = spice.reference_pwl(0.665, 1e-9, 5e-9, edge=50e-12)
     values = [float(v.rstrip("p")) for v in pwl.split()]

@@ -5,5 +5,3 @@ Once the two reference replicas matched and refd_inj fell like ph5, the mux part
 A 16-fin NMOS that tied mx_ra to ph1 while selh was high was tried in a scratch copy of the ss skew deck. It removed the charge, but then ph5's fall coupled into ph1 through both the gate-source and gate-drain capacitance of Nmxrdp, and the mux part went to +2.8 ps. The tie was removed. Putting the select devices next to ph1 is the remaining structural option, which slowed the ring by 11 % when it was tried for finding 12.
 
 A mux whose two branches have their own starve devices and their select devices next to ph1 would keep the idle branch's data device and internal node away from both ph1 and the active branch's supply. It has not been built or simulated.
-
-The mux was then rebuilt without a node between a blocked input and ph1. The ring branch's devices are driven by gated copies of stage 5 (ring_p, a NAND of ph4 and selh_b, and ring_n, a NOR of ph4 and selh) with no select device in series, and the reference branch's PMOS is driven by refd_inj alone, which its replica holds high outside the window. ph5 no longer drives the mux. See the notes "Ring: the gated copies of stage 5 fought each other at ph1" and "Ring: ph1 floated through the window once the reference branch lost its pull-down".
