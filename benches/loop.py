@@ -54,13 +54,12 @@ LOCK_WINDOW = (0.30, 0.50)
 SWEEP_VCTRL = (0.40, 0.30, 0.50)
 SWEEP_SETTLE = T_REF / 2
 
-# The band search starts from the code that a loop run at the 2.5 ps cap chose (tt), or
-# two below the earlier choice at the 5 ps cap (ss and ff, not yet run), so one sweep
-# serves. Refresh it whenever the ring, the DAC or the V-to-I change, because a stale code
-# costs a second sweep: `signoff sim signoff/mdll.toml loop --corner ss --at band_only=1`
-# runs only the sweeps and prints the code. When 4 GHz lies beyond a code's neighbours,
-# codes COARSE apart are swept until they bracket it.
-EXPECTED_CODE = {"tt": 187, "ss": 206, "ff": 223}
+# The band search starts from the codes that band-only runs at the 2.5 ps cap chose on these
+# netlists, so one sweep serves. Refresh them whenever the ring, the DAC or the V-to-I change,
+# because a stale code costs a second sweep: `signoff sim signoff/mdll.toml loop --corner ss
+# --at band_only=1` runs only the sweeps and prints the code. When 4 GHz lies beyond a code's
+# neighbours, codes COARSE apart are swept until they bracket it.
+EXPECTED_CODE = {"tt": 187, "ss": 206, "ff": 224}
 COARSE = 6
 SEARCH_ROUNDS = 4
 CENTRE_ROUNDS = 4

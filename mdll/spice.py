@@ -10,6 +10,10 @@ class SimulationError(RuntimeError):
 
 ROOT = Path(__file__).resolve().parent.parent
 
+OP_FAILED = "The operating point could not be simulated successfully"
+TRANSIENT_OP = 20e-9
+TRANSIENT_OP_STEP = 10e-12
+
 
 def corner_environment():
     """The run folder, header and netlist that the sign-off tool hands a command bench."""
@@ -41,10 +45,9 @@ def run(deck, folder, tstop=None):
     """
     folder = Path(folder)
     log = folder / (Path(deck).stem + ".log")
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", str(Path(deck).resolve())], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    text = log.read_text(errors="replace")
+    result, text = _ngspice(deck, folder, log)
+    if result.returncode != 0 and OP_FAILED in text:
+        result, text = _transient_op_rerun(deck, folder, log)
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {deck}; see {log}")
     # a singular matrix during gmin stepping is only a warning: the
@@ -58,6 +61,32 @@ def run(deck, folder, tstop=None):
         if reached < tstop * (1 - 1e-6):
             raise SimulationError(f"{deck}: transient stopped at {reached:.4g} s of {tstop:.4g} s")
     return text
+
+
+def _ngspice(deck, folder, log):
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", str(Path(deck).resolve())], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    return result, log.read_text(errors="replace")
+
+
+def _transient_op_rerun(deck, folder, log):
+    """Reruns a deck whose operating point failed, with the operating point from a short transient.
+
+    ngspice's own transient operating point starts from the failed stepping's last iterate and
+    steps by 100 ns, and it fails on the whole loop at ff. From zero, with 10 ps steps over
+    TRANSIENT_OP, it converges. Decks that solve by Newton or stepping never come here.
+    """
+    deck = Path(deck)
+    text = deck.read_text()
+    if not re.search(r"^\.control\s*$", text, flags=re.M):
+        raise SimulationError(f"{deck}: no .control section for the transient operating point")
+    rerun = deck.with_name(deck.stem + "_transient_op.sp")
+    rerun.write_text(re.sub(r"^\.control\s*$", f".control\noptran 0 0 0 {TRANSIENT_OP_STEP:g} {TRANSIENT_OP:g} 0",
+                            text, count=1, flags=re.M))
+    log.rename(log.with_suffix(".newton.log"))
+    result, text = _ngspice(rerun, folder, log)
+    return result, f"operating point from a {TRANSIENT_OP * 1e9:g} ns transient\n" + text
 
 
 def end_time(text, log):

@@ -61,6 +61,37 @@ def test_last_end_time_counts(tmp_path, monkeypatch):
         spice.run(CASES / "spice_rc_full.cir", tmp_path, tstop=1e-9)
 
 
+OP_FAILS_WITHOUT_OPTRAN = """if grep -q '^optran 0 0 0 1e-11 2e-08 0$' "$2"; then echo 'tran_end 1e-09'; exit 0; fi
+echo 'Error: The operating point could not be simulated successfully.'
+exit 1
+"""
+
+
+def test_failed_operating_point_reruns_from_a_transient(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, OP_FAILS_WITHOUT_OPTRAN)
+    deck = tmp_path / "rc.cir"
+    deck.write_text((CASES / "spice_rc_full.cir").read_text())
+    log = spice.run(deck, tmp_path, tstop=1e-9)
+    assert log.startswith("operating point from a 20 ns transient")
+    assert (tmp_path / "rc.newton.log").is_file()
+
+
+def test_operating_point_that_fails_twice_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'Error: The operating point could not be simulated successfully.'\nexit 1\n")
+    deck = tmp_path / "rc.cir"
+    deck.write_text((CASES / "spice_rc_full.cir").read_text())
+    with pytest.raises(SimulationError, match="exited 1"):
+        spice.run(deck, tmp_path, tstop=1e-9)
+
+
+def test_operating_point_rerun_needs_a_control_section(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'Error: The operating point could not be simulated successfully.'\nexit 1\n")
+    deck = tmp_path / "bare.cir"
+    deck.write_text("rc without control\nR1 a 0 1k\n.end\n")
+    with pytest.raises(SimulationError, match="no .control section"):
+        spice.run(deck, tmp_path, tstop=1e-9)
+
+
 def test_garbled_end_time_fails():
     with pytest.raises(ValueError):
         spice.end_time("tran_end 1E-0x9\n", "log")
