@@ -24,8 +24,8 @@ Findings of the first review
      - blocks bandwidth and peaking
      - One short low-Vt NMOS in velocity saturation. Lock window 0.30 to 0.50 V. Fine range of at least four
        band steps, so the lock point stays near vmid.
-     - Not yet covered. The ``model`` bench, which reports both window ends at every corner, is not built and is
-       listed as pending.
+     - The ``model`` bench's bandwidth and peaking at both window ends at every corner, and the V-to-I gm at
+       0.30, 0.40 and 0.50 V that the ``ring`` bench prints.
    * - 2
      - Two separate integrators each collect the PFD's reset overlap, which is larger than half a band step,
        so no fixed threshold gives BYPASS in lock at ss and a half-step dead band at ff.
@@ -47,8 +47,8 @@ Findings of the first review
      - blocks model agreement
      - Step of 40 ps. The first eight loop-driven samples are compared, each as a share of the first
        transistor sample.
-     - ``tests/test_measure.py`` holds the known-answer test in which g off by a factor of 2 fails. The row
-       itself waits for the model and is listed as pending.
+     - ``tests/test_measure.py`` holds the known-answer test in which g off by a factor of 2 fails. The
+       ``loop`` bench compares its step with the model fitted at the same corner (``model_agreement``).
    * - 5
      - The PFD and the mux time the same edge at different thresholds and edge rates, a skew of 2.9 to 5.7 ps.
      - blocks static phase error and spur
@@ -66,13 +66,16 @@ Findings of the first review
      - In standby the PFD latches UP, and at wake the pump dumps about 2 V onto vctrl before the first fb.
      - degrades relock
      - PFD held in reset through standby. Pump enabled one reference cycle after the first fb.
-     - Not yet covered. Standby is not built and is listed as pending.
+     - ``tests/logic`` and the logic bench's wake cases: the PFD stays in reset until the first clr and the
+       pump waits for a clr after the last decision of the short search. No transistor wake run has been
+       made.
    * - 8
      - After a wake the loop still settles while SUB is counted, so a band is stepped with vctrl inside its
        window, and relock takes 0.48 us at ss.
      - blocks relock at ss
      - SUB ignored for 20 reference cycles after wake and 5 after a band step.
-     - Not yet covered. Standby and the model's relock row are not built and are listed as pending.
+     - The ``model`` bench's relock row at every corner, from ``mdll_ctrl`` itself run in Icarus around the
+       model, and the logic bench's wake cases.
    * - 9
      - About 370 devices over 200 ns may take 37 to 51 minutes a corner, beyond the CI aim of 30 minutes.
      - misses the CI aim
@@ -116,7 +119,8 @@ Cases of the second reading
      - With the band frozen in operation, a drift of temperature or supply after lock moves the ring further
        than the fine range, and vctrl reaches its limit.
      - blocks lock over the specified conditions
-     - None yet. Band stepping in lock is not built and is listed as pending.
+     - With tracking on, two windows that fire with the same SUB in lock step the code by one band toward
+       it.
      - Scratch transients of ring, dac and v2i at the 4.0 GHz code, tt: −4.1 MHz/C and −7.8 MHz/mV against
        half a fine range of 48 MHz, so about ±12 C or ±6 mV uses it up.
    * - R4
@@ -134,7 +138,8 @@ Cases of the second reading
      - No split run is used. The ``loop`` bench runs the whole loop on transistors at each corner (1611 s of CPU at tt and 1426 s at ss),
        settles from the preset offset and the 40 ps step, and takes static phase error and spur from its
        own last ten cycles.
-     - ``loop`` bench at every corner. Model agreement waits for the model and is listed as pending.
+     - ``loop`` bench at every corner, with ``model_agreement`` against the model fitted at the same
+       corner.
 
 Findings of the review of the first locked loop
 -----------------------------------------------
@@ -337,3 +342,84 @@ measurement code, logic, flow, CI and the sign-off run. Findings 10 to 28 are be
        ps a cycle.
      - ``tests/test_measure.py``: the ss sequence gives 0, the same sequence moved inside ±5 ps gives 0,
        settled loops at 1.2 and ±4.9 ps give 1 and at ±6 ps give 0. ``loop`` lock at every corner.
+
+Findings of the review of the loop at three corners
+---------------------------------------------------
+
+The loop that locked at all three corners was read again at a design review: the netlists of ring, div,
+pfd, cp and acqcmp, the top level, the logic's standby sequence, the model and the benches, with loop runs
+at tt that saved the nodes around the 40 ps step. Findings 29 to 35 are below. "CI run" is the clean-clone
+``.ci/run`` of commit 7ac37e5 (schematic, model rows from the model fitted on it).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - The rising sel bootstraps mx_ra, between the mux's select device and its ph5 data device, and a ph5
+       edge before refd_inj drains it into ph1. The injected edge then moves by −0.235 ps for every ps of
+       ring error, the loop reads e[k+1] ≈ 0.33·e[k] + 0.34·e[k−1], and the same charge is the mux part of
+       the path skew.
+     - blocks static phase error at ff, model agreement, peaking
+     - Not repaired. A mux whose ring branch is driven from gated copies of stage 5, with no series select
+       device, brought the injection slope to −0.064 at tt, but the loop's band sweep at ff found no
+       operating point on it, so the earlier mux stays (``doc/failures/ring-gated-mux-ff-operating-point.md``).
+     - Not yet covered. The sweep of the ring's own edge and the rows ``injection_slope`` and ``fb_slope``
+       come with the repaired mux and stand in ``signoff/pending``. ``skew`` prints the mux part at every
+       corner (−5.08, −3.18 and −6.19 ps at tt, ss and ff in the CI run).
+   * - 30
+     - At lock ph5 is still falling when the injected ph1 rises, so fb moves by 0.30 ps a ps of ring error,
+       and sel closes on the injected ph1, so a ring edge 27 ps late gives a 0.29 V fb runt.
+     - blocks model agreement, peaking
+     - Not repaired. A divider whose fb is a latch set by ph5 low inside a window that closes after fb and
+       ph3 gave no count error at any corner with the rebuilt mux, and left the fb slope at 0.291 at tt. It
+       was taken out with that mux.
+     - Not yet covered (``signoff/pending``).
+   * - 31
+     - The model's charge deck hung three pumps on one PFD, so its pump gain was 1.6 times the loop's.
+     - blocks bandwidth, peaking, relock, cold lock, model agreement
+     - ``model/fit.py`` drives the PFD with one pump and acqcmp as in the loop, one charge deck for each
+       vctrl row, at a 2.5 ps step cap (a 10 ps cap misread the charge by up to three times).
+     - The ``model`` rows at every corner. In the CI run the fitted charge slopes at 0.30 / 0.50 V are
+       71.1 / 75.6 µA (UP) at tt against a ``.dc`` Icp of 51 µA.
+   * - 32
+     - UP gave 89 µA and DN 56 µA of charge slope near lock at tt, because the PFD's reset delay depended on
+       which input came first.
+     - blocks peaking at tt, a sign-dependent loop gain
+     - A balanced set gate (two stacks with their inputs in swapped order), faster evaluation stacks, equal
+       loads on both flip-flops, and Cf 102 fF chosen from the measured charge slopes and the ring's gain
+       with the reference live.
+     - The model bench's UP/DN slope ratio: 0.98 to 0.99 at tt, 1.03 at ss and 1.06 at ff (CI run). The
+       model's g at 0.30 / 0.50 V is 0.201 / 0.252 at tt, 0.166 / 0.199 at ss and 0.167 / 0.215 at ff. The
+       reset overlap fitted at ff is 12.5 ps against 15 to 25 ps, and the pump bench has not been run end to
+       end on the new PFD (``signoff/pending``).
+   * - 33
+     - On wake the pump restarted from vctrl at its standby equilibrium, where UP is 0.78 µA, and 20 C is more
+       bands than the fine range, so relock took 7.94 µs at tt.
+     - blocks relock at every corner
+     - On wake vctrl is preset to vmid and a short search from the kept code takes steps of 8, 4, 2 and 1
+       bands before the pump starts. The model's cold lock and relock come from ``mdll_ctrl`` itself run in
+       Icarus around the model.
+     - ``model`` relock and cold-lock rows, ``tests/logic`` and the logic bench's wake cases. CI run: relock
+       0.264, 0.436 and 0.268 µs and cold lock 1.129, 0.818 and 0.773 µs at tt, ss and ff. The ss relock
+       misses (``signoff/pending``).
+   * - 34
+     - With Cf of 75 fF the 40 ps step moved vctrl by 34 to 44 mV, and ss settled 5 mV inside the lock window.
+     - degrades margin, model agreement at ss
+     - Cf 102 fF. Icp was not raised, so Cf stays below the 200 fF that the plan named. The loop bench's band
+       sweep puts 4.0 GHz at 0.423 V on code 206 at ss.
+     - ``loop_vctrl_window`` and ``model_agreement`` at every corner.
+   * - 35
+     - The loop bench's expected codes lay one below its choice, so every corner repeated a band sweep, and
+       the loop ran 186 ns of which 72 ns were measured.
+     - CI at 196 core-minutes, near the 200 budget
+     - Expected codes from band-only runs at the loop's own step cap, the step five cycles after the pump's
+       first edge, and a 170 ns loop. A DAC of 233 devices (15-device lvt stacks, a three-bit thermometer
+       decoded by its switches) met the carry's matching budget, but the loop deck at ff found no operating
+       point with it, so the 296-device DAC stays.
+     - The CPU table in the README.

@@ -29,14 +29,11 @@ in xschem and SPICE, with the control logic in SystemVerilog.
 
 All figures are from schematic netlists (nothing is drawn) or from the loop model fitted to them, and each
 row says which. Unless a row says otherwise they come from the clean-clone run of `.ci/run` on commit
-72c87ac (`signoff run signoff/mdll.toml`, 2026-12-21), which took 66 minutes of wall time and 357
-core-minutes of CPU on eight cores. That run ended in SIGNOFF FAIL for two reasons, both repaired since.
-The divider bench's ff case stopped at the 5 ps step cap that had been set to save CPU, so its cap is back
-at 2 ps, and `signoff sim signoff/mdll.toml div` then gave 0 count errors at every corner (commit 292bcd9).
-The loop bench at ss stopped after its transient in its count of time points on a PFD input edge, because
-fb peaks at 88 % of the supply there. The count now takes such a pulse up to its peak (commit 5215701), and
-the ss loop figures below come from `signoff sim signoff/mdll.toml loop --corner ss` on that commit. Rows
-that are not met stand in `signoff/pending` with their reasons.
+7ac37e5 (`signoff run signoff/mdll.toml`, 2026-12-21), which took 64 minutes of wall time and 350
+core-minutes of CPU on eight cores, with a transistor acquisition run (`make acquire`) beside it for most of
+that time. The run ended in SIGNOFF FAIL only because it met three rows that still stood in
+`signoff/pending` (bandwidth, peaking and cold lock), and a pending row under which nothing fails must go.
+Those rows have been removed since. Rows that are not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -44,28 +41,31 @@ that are not met stand in `signoff/pending` with their reasons.
 | Highest band (GHz) | ≥ 4.0 | 4.870 | 4.449 | 4.504 | `ring`, schematic | met |
 | Band overlap (% of a band step) | ≥ 30 | 526 | 286 | 792 | `ring`, schematic | met |
 | Closed-loop lock at 4.0 GHz, N = 16 | 1 | 1 | 1 | 1 | `loop`, schematic | met |
-| Static phase error (ps) | ±5 | −4.96 | −2.07 | −5.12 | `loop`, schematic | pending |
-| Reference spur (dBc) | ≤ −32 | −33.2 | −43.0 | −34.5 | `loop`, schematic | met |
-| Power at 4.0 GHz (mW) | ≤ 8 | 1.35 | | | `loop`, schematic | met |
-| Model against transistors on the 40 ps step (%) | ≤ 20 | 78.9 | 27.3 | 127.1 | `loop`, model and schematic | pending |
-| Bandwidth at N = 16, worse window end (MHz) | 6 to 25 | 31.5 | 19.5 | 14.8 (bench exit 1) | `model`, model | pending |
-| Peaking, worse window end (dB) | ≤ 1.5 | 2.77 | 1.87 | 1.47 (bench exit 1) | `model`, model | pending |
-| Relock from standby after ±20 C (µs) | ≤ 0.4 | 7.94 | 0.92 | not settled | `model`, model | pending |
-| Cold lock from code 0x800 (µs) | ≤ 4 | 1.13 | 1.22 | 0.77 (bench exit 1) | `model`, model | pending |
-| Integrated jitter, 10 kHz to 100 MHz (ps rms) | ≤ 4 | 1.64 | | | `model`, model estimate | met |
-| Logic setup slack (ns), slow / fast Liberty corner | ≥ 0 | 1.580 / 1.745 | | | `flow`, routed netlist | met |
-| Logic hold slack (ns), slow / fast Liberty corner | ≥ 0 | 0.0385 / 0.0079 | | | `flow`, routed netlist | met |
+| Static phase error (ps) | ±5 | −5.59 | −2.88 | −6.31 | `loop`, schematic | pending |
+| Reference spur (dBc) | ≤ −32 | −32.29 | −39.77 | −32.54 | `loop`, schematic | met |
+| Power at 4.0 GHz (mW) | ≤ 8 | 1.37 | | | `loop`, schematic | met |
+| Model against transistors on the 40 ps step (%) | ≤ 20 | 248 | 639 | 654 | `loop`, model and schematic | pending |
+| Bandwidth at N = 16, worse window end (MHz) | 6 to 25 | 8.91 | 7.20 | 7.26 | `model`, model | met |
+| Peaking, worse window end (dB) | ≤ 1.5 | 1.17 | 0.91 | 0.99 | `model`, model | met |
+| Relock from standby after ±20 C (µs) | ≤ 0.4 | 0.264 | 0.436 | 0.268 | `model`, model | pending |
+| Cold lock from code 0x800 (µs) | ≤ 4 | 1.13 | 0.82 | 0.77 | `model`, model | met |
+| Integrated jitter, 10 kHz to 100 MHz (ps rms) | ≤ 4 | 1.55 | | | `model`, model estimate | met |
+| Logic setup slack (ns), slow / fast Liberty corner | ≥ 0 | 1.551 / 1.734 | | | `flow`, routed netlist | met |
+| Logic hold slack (ns), slow / fast Liberty corner | ≥ 0 | 0.0415 / 0.0083 | | | `flow`, routed netlist | met |
 | Routing and DRC violations of the logic | 0 | 0 | | | `flow` | met |
-| Logic bench failures | 0 | 2 of 33 | | | `logic`, model | pending |
+| Logic bench failures | 0 | 5 of 40 | | | `logic`, model | pending |
 
 The project's own rows:
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
 | PFD cycles of the wrong sign after a slow-to-fast band step (`pfd_sign_after_band_step`) | 0 | 0 | 0 | 0 | `pfdsign`, schematic | met |
-| Divide cycles or fb edges of the wrong count at N = 8, 12, 16 and at 4.6 GHz (`div_count`) | 0 | 0 | 0 | 0 | `div`, schematic, commit 292bcd9 | met |
-| Whole path skew, injected against compared (`path_skew`, ps) | ±1.5 | −6.59 | −3.47 | −7.05 | `skew`, schematic | pending |
-| Settled vctrl (`loop_vctrl_window`, V) | 0.30 to 0.50 | 0.336 | 0.305 | 0.364 | `loop`, schematic | met |
+| Divide cycles or fb edges of the wrong count at N = 8, 12, 16 and at 4.6 GHz (`div_count`) | 0 | 0 | 0 | 0 | `div`, schematic | met |
+| Whole path skew, injected against compared (`path_skew`, ps) | ±1.5 | −6.40 | −3.51 | −6.94 | `skew`, schematic | pending |
+| Settled vctrl (`loop_vctrl_window`, V) | 0.30 to 0.50 | 0.366 | 0.391 | 0.384 | `loop`, schematic | met |
+
+The spur is met with 0.29 dB of margin at tt and 0.54 dB at ff. Both it and the static phase error are set
+by the path skew, whose mux part is charge that the mux's ring branch holds and passes to the injected edge.
 
 Further figures of the same run (schematic unless marked model):
 
@@ -77,60 +77,50 @@ Further figures of the same run (schematic unless marked model):
 | V-to-I gm at 0.30 / 0.40 / 0.50 V (µS) | 81.3 / 100.1 / 97.9 | 55.1 / 65.5 / 64.0 | 113.8 / 142.2 / 137.7 | `ring` |
 | Fine range (band steps, least over codes) | 6.39 | 4.54 | 9.00 | `ring` |
 | Tempco at 4.0 GHz (MHz/C) | −4.06 | −5.05 | −3.19 | `ring` |
-| Skew parts: refbuf to mux / mux / div gate / PFD input (ps) | +0.87 / −5.12 / −2.16 / −0.17 | +1.05 / −3.17 / −1.32 / −0.03 | +1.13 / −6.22 / −1.89 / −0.07 | `skew` |
-| Net DN time a cycle on the fast band (ps) | 241.5 | 145.4 | 222.7 | `pfdsign` |
-| sel opens before ph5 / closes inside its limit (ps, least case) | 48.6 / 25.1 | 39.3 / 32.5 | 54.1 / 19.9 | `div`, commit 292bcd9 |
-| Logic area (µm², standard cells) | 105.15 | | | `flow` |
-| Loop: code loaded / first PFD error (ps) | 188 / −46.5 | 208 / −43.1 | 225 / −44.6 | `loop` |
-| Loop: window errors (ps) | −0.97 to −0.86 | −0.66 to −0.54 | −2.60 to −2.49 | `loop` |
-| Loop: first loop-driven samples after the step (ps) | +21.5, −10.8, +0.4, −3.7 | +15.8, +1.6, −1.4, −0.9 | +10.6, −9.3, −3.9, −4.7 | `loop` |
-| Pump: Icp at `.dc` / gain through the PFD (µA) | 51.0 / 115.5 | 85.8 / 190.1 | 27.2 / 39.6 | `model` fit |
-| Model: g at 0.30 / 0.50 V | 0.450 / 0.547 | 0.335 / 0.388 | 0.241 / 0.311 | `model`, model |
-| Comparator thresholds SUB / ADD (ps over a window) | 13.3 / 8.3 | 15.0 / 5.2 | 19.4 / 12.2 | `model` fit |
+| Skew parts: refbuf to mux / mux / div gate / PFD input (ps) | +0.88 / −5.08 / −2.17 / −0.04 | +1.05 / −3.18 / −1.27 / −0.12 | +1.14 / −6.19 / −1.92 / +0.03 | `skew` |
+| Net DN time a cycle on the fast band (ps) | 241.1 | 146.8 | 223.0 | `pfdsign` |
+| sel opens before ph5 / closes inside its limit (ps, least case) | 48.6 / 25.1 | 39.3 / 32.5 | 54.1 / 19.9 | `div` |
+| Logic area (µm², standard cells) | 107.76 | | | `flow` |
+| Loop: code / first PFD error (ps) | 187 / −36.1 | 206 / −34.9 | 224 / −34.1 | `loop` |
+| Loop: window errors (ps) | −0.20 to −0.14 | +0.37 to +0.51 | −1.17 to −0.97 | `loop` |
+| Loop: step cycle, then the first loop-driven samples (ps) | −55.7, then +7.4, −13.5, −4.0, −5.7 | −58.9, then +2.6, −11.5, −6.8, −5.6 | −57.3, then −2.8, −14.2, −8.8, −8.4 | `loop` |
+| Loop: fit e[k+1] = a·e[k] + b·e[k−1] after the step, a / b | 0.427 / 0.266 | 0.627 / 0.116 | 0.557 / 0.206 | `loop` |
+| Pump: Icp at `.dc` / UP and DN charge slope through the PFD at 0.40 V (µA) | 51.0 / 73.1, 74.3 | 85.8 / 134.2, 130.3 | 27.2 / 42.1, 39.6 | `model` fit |
+| Model: g at 0.30 / 0.50 V | 0.201 / 0.252 | 0.166 / 0.199 | 0.167 / 0.215 | `model`, model |
+| Comparator thresholds SUB / ADD (ps over a window) | 26.1 / 12.5 | 33.5 / 12.6 | 18.7 / 11.2 | `model` fit |
 
-The loop gain is open. From the pump equation g = Kvco·Icp·N/(Cf·f0²), with `.dc` Icp and gm at the loaded
-code, g is 0.21 to 0.27 at tt, 0.16 to 0.20 at ss and 0.17 to 0.23 at ff, and the free ring periods of the
-loop runs on commit 0eda7c5 gave 0.252, 0.228 and 0.204 (`tools/loop_gain.py`, schematic). The model bench
-fits a pump gain through the PFD of about twice the `.dc` Icp at tt and ss, so its g is about twice as high,
-and the tt loop overshoots after the step. Which of the two describes the loop is not settled, and it is
-the first item of the bandwidth and peaking rows in `signoff/pending`.
+The loop gain comes from the pump's charge slope measured through the PFD with the loop's own loads (one
+pump and the comparator), not from its `.dc` current, which is about 30 % lower at tt. With Cf of 102 fF the
+model's g is 0.20 to 0.25 at tt, 0.17 to 0.20 at ss and 0.17 to 0.22 at ff over the lock window, and the
+bandwidth stays at 7.2 MHz or more against the 6 MHz floor. The transistor loop is not yet first order.
+After the 40 ps step its errors alternate (fit b of 0.12 to 0.27), because the injected edge and fb both
+follow the ring's own edge, so the step comparison with the first-order model is far outside 20 %.
 
-The pump, PFD and comparator bench (`make pump`, schematic, commit eb801c7) runs outside CI because it
-takes 20 to 25 minutes of one core a corner. It was run at ss and ff on the present pump bias, and not at tt.
-
-| Figure | ss | ff |
-|---|---|---|
-| Icp UP / DN at vctrl 0.40 V (µA) | 84.2 / 84.3 | 26.1 / 25.9 |
-| Worst UP/DN mismatch over 0.30 to 0.50 V | −0.71 % | +1.05 % |
-| vctrl leakage, pump enabled, no pulses (nA) | −11.0 | +0.73 |
-| Pump offset (ps) | −0.48 | +2.85 |
-| PFD reset width (ps) | 22.6 | 17.6 |
-| Comparator cases wrong (of the margin set) | 0 | 2 |
+The pump, PFD and comparator bench (`make pump`) has not been run end to end on the repaired PFD. Its slope
+decks and figures have unit tests only, and the charge slopes above come from the model bench's fit.
 
 The integrated jitter is an estimate, not a simulated random jitter, because ngspice's transient carries no
 device noise. Twenty charge kicks in one transient of the injected 4.0 GHz ring (refbuf, divider and loads
 as in the loop) give each stage node's impulse sensitivity, `.noise` at 20 bias points of the ring cycle
 gives each device's thermal and flicker current, and a sampled model of injection and the loop carries both
-to the output. The model bench at tt gave 1.64 ps rms from 10 kHz to 100 MHz: DAC 1.31, ring 0.93,
-reference path 0.31, pump 0.11 and V-to-I 0.03 ps. With 50 kicks the estimate on the circuits before the
-pump bias change was 1.567 ps, and 20 kicks gave 1.607 ps there (model bench runs at commits cb0fd55 and
-94a0705). `doc/phase_noise_tt.png` shows the phase noise by source of the earlier estimate (commit 7994604).
-The DAC is over its 1.0 ps share because of flicker in its reference stack.
+to the output. The model bench at tt gave 1.55 ps rms from 10 kHz to 100 MHz: DAC 1.24, ring 0.88,
+reference path 0.28, pump 0.06 and V-to-I 0.03 ps. `doc/phase_noise_tt.png` shows the phase noise by source
+of an earlier estimate (commit 7994604). The DAC is over its 1.0 ps share because of flicker in its
+reference stack.
 
-CPU of the run, by bench and corner (seconds, from each bench's own count where it prints one):
+CPU of the run, by bench and corner (seconds, from each bench's own count):
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `loop` (band sweeps + loop) | 518 + 2445 | 401 + 1653 (commit 5215701) | 567 + 2702 |
-| `model` (fit + jitter) | 833 + 816 | 797 | 1004 |
-| `pfdsign` | 382 | 366 | 400 |
-| `skew` | 294 | 277 | 286 |
-| `div` | 281 | 276 | stopped |
-| `ring` (commit d2aa567, before the replica repair) | 932 | 1094 | 1278 |
+| `loop` (band sweeps + loop + model fit of the step) | 294 + 2055 + 961 | 269 + 1812 + 1023 | 384 + 2294 + 1019 |
+| `model` (fit + jitter) | 883 + 690 | 832 | 1164 |
+| `pfdsign` | 350 | 332 | 367 |
+| `skew` | 249 | 240 | 285 |
+| `div` | 401 | 419 | 432 |
 
-The run is over the 200 core-minute budget, chiefly because of the loop bench, which needs its 2.5 ps cap
-(a 5 ps cap moved spe by 0.29 ps against a 1.25 ps run at tt, commits b475b56 and 05610fd), and it stands
-in `signoff/pending`.
+The run is over the 150 core-minute aim, chiefly because of the loop bench, which needs its 2.5 ps cap
+(a 5 ps cap moved spe by 0.29 ps against a 1.25 ps run at tt, commits b475b56 and 05610fd), and the model
+fit that its step comparison repeats. It stands in `signoff/pending`.
 
 ### Acquisition on transistors
 
@@ -190,7 +180,7 @@ reference and feedback routes 1.0 fF.
 | `refbuf` | ref_in ref_pfd ref_inj | Inverter chain. One final stage drives both copies through matched routes |
 | `ring` | isum ref_inj ref_pfd sel sel_b en vbn ph1..ph5 refd | PMOS diode load at isum mirrored into five current-starved stages. Stage 1 is the inverting injection mux. The mux's reference input comes through a starved NAND whose gate input, ref_gate, is sel OR sel_d, so it rises before the reference edge and falls after the mux has let go, and the input stays still outside the window. The same NAND with its gate input high carries ref_pfd to refd. In both replicas the gate device sits on the output and the starve pair is 80 and 24 fins, so refd and refd_inj fall like ph5, and both outputs carry copies of ph5's loads |
 | `div` | ph1 ph3 ph5 n0..n4 rst_b refd sel sel_b fb rpfd clr | TSPC counter clocked on ph1 that opens sel for the Nth cycle (N = 8 to 15 from n0..n3, 16 with n4), fb = NOR2(ph5, sel_b), the matched reference gate rpfd = NOR2(refd, vss), and the clear pulse clr after sel closes |
-| `pfd` | ref fb rst clr vbn up up_b dn dn_b | Tri-state PFD whose reset passes a stage starved from the ring bias, for an overlap of 15 to 25 ps. rst holds it cleared and clr clears it after every injection |
+| `pfd` | ref fb rst clr vbn up up_b dn dn_b | Tri-state PFD with a balanced set gate (two 6-fin stacks with their inputs in swapped order, so each flip-flop sees one upper and one lower device), 6-fin evaluation stacks and equal loads on both flip-flops, so the UP and DN charge slopes near lock agree. Its reset passes a stage starved from the ring bias, for an overlap of 15 to 25 ps. rst holds it cleared and clr clears it after every injection |
 | `cp` | up up_b dn dn_b vbn en preset vmid vctrl | Source-switched pump. Its bias is the ring's vbn current through a super-low-Vt diode (Nbpd, 9 fins) copied by a regular-Vt device (Nbpo, 60 fins) near its threshold, so Icp rises with temperature and slow process against the V-to-I's gm, then ×4 through a replica of its down source and switch. UP and DN are replica-matched, and a preset switch ties vctrl to vmid |
 | `v2i` | vctrl isum | One 1-fin super-low-Vt NMOS, not stacked |
 | `dac` | b0..b7 iref isum | Sink mirrored from the 20 uA iref: four binary bits, 15 thermometer segments of 16 units for the top four bits, and a base of 125 units |
@@ -198,7 +188,7 @@ reference and feedback routes 1.0 fF.
 | `acqcmp` | up up_b dn dn_b clr vbn sub bypass | One integrator charged by up·dn_b and discharged by dn·up_b from currents of the ring bias, Schmitt triggers at ±T on 8-fin devices that latch until clr |
 | `ctrl` (`spice/ctrl.spice`) | clk rst_n sub bypass div_clr b0..b7 cp_en preset inj_en cmp_clr pfd_rst rst_b | `rtl/mdll_ctrl.sv` in d_cosim under Icarus, each output through a kit INVx1_ASAP7_75t_R. The register bus is written by the co-simulation wrapper (N = 16, the preset code and the mode) |
 
-The filter is a capacitor of 75 fF (`{cf*cscale}`) from vctrl to vss. With the pump's bias above, g = Kvco·Icp·N/(Cf·f0²) is 0.21 to 0.27 at tt, 0.16 to 0.20 at ss and 0.17 to 0.23 at ff over the lock window (from `.dc` Icp and gm at the loaded code, schematic, commit 0eda7c5). `tools/loop_gain.py` reads g from a loop run's free ring periods around the 40 ps step, which leaves the mux's delay out.
+The filter is a capacitor of 102 fF (`{cf*cscale}`) from vctrl to vss. It was chosen from the pump's charge slope measured through the PFD with one pump and the comparator, and from the ring's gain with the reference live, so that g = Kvco·Icp·N/(Cf·f0²) stays near 0.17 to 0.28 at both window ends at every corner. The model bench's fits give 0.201 / 0.252 at tt, 0.166 / 0.199 at ss and 0.167 / 0.215 at ff (0.30 / 0.50 V, CI run of 7ac37e5). `tools/loop_gain.py` reads g from a loop run's free ring periods around the 40 ps step, which leaves the mux's delay out.
 
 ## Operation
 
@@ -220,11 +210,18 @@ eight bits of the register drive the DAC, and the four low bits average the fina
 
 Lock is asserted after four BYPASS windows with no SUB. Two windows that fire with the same SUB drop lock,
 set loss of lock and, with tracking on, step the code by one band toward SUB. SUB is ignored for 20
-reference cycles after the pump starts or a wake and for 5 after a band step.
+reference cycles after the pump starts and for 5 after a band step.
 
 In standby the divider and the PFD are held in reset one cycle before the ring stops, and the pump stops.
-The code and vctrl are kept. On wake the ring restarts, the divider is released a cycle later, the PFD stays
-in reset until the first clr has been seen, and the pump starts one cycle after the PFD is released.
+The code and vctrl are kept. On wake the ring restarts with vctrl preset to vmid, the divider is released a
+cycle later, and the PFD stays in reset until the first clr has been seen. A drooped vctrl carries no
+information and 20 C moves the ring by more bands than the fine range, so a short search from the kept code
+follows. It skips one window while vctrl reaches vmid and then takes four decisions with steps of 8, 4, 2
+and 1 bands (0x080 to 0x010 in the register). BYPASS leaves the code, the step halves at every decision,
+and a drift of up to 15 bands ends within one band of the target. The preset is released and the pump
+enabled once the logic has seen a clr that left the divider after the last decision, four cycles after that
+clr because of the synchroniser. In preset mode a wake keeps its code and skips the short search, and a
+standby request during the short search stops it.
 
 The divider clears the PFD after every injection. Without that clear, a reference edge that restarts a
 waiting ring sets UP, and after a change from a slow to a fast band that UP pairs with the next fb edge,
@@ -238,7 +235,7 @@ the reference clock.
 | Address | Name | Bits | Access | Reset |
 |---|---|---|---|---|
 | 0 | DIVIDE | [4:0] N from 8 to 16. Any other value is refused, N is kept and STATUS.refused is set | R/W | 16 |
-| 1 | MODE | [0] preset (load PRESET instead of searching), [1] track (band tracking on). Read at the end of divider reset | R/W | 0x02 |
+| 1 | MODE | [0] preset (load PRESET instead of searching), [1] track (band tracking on). Read at the end of divider reset and at every wake | R/W | 0x02 |
 | 2 | PRESET | [7:0] band code for preset mode | R/W | 0x80 |
 | 3 | STANDBY | [0] standby request. Clearing it wakes the loop | R/W | 0 |
 | 4 | STATUS | [0] lock, [1] loss of lock, [2] fail, [3] refused, [4] standby. Writing 1 to bit 1 or 3 clears it | R, W1C | 0 |
@@ -286,7 +283,7 @@ that is not met yet stands in `signoff/pending` with its reason, which CI prints
 | `rtl/` | `mdll_ctrl.sv` |
 | `benches/` | Command benches of the sign-off (`ring`, `div`, `skew`, `pfdsign`, `loop`, `model`, `logic`, `flow`), the pump bench and its configuration (`pump.py`, `blocks.toml`), the configuration of the acquisition run (`acquire.toml`), the co-simulation wrapper, and the behavioural loop (`loop_behavioural.sp`) |
 | `mdll/` | Measurement code (`measure.py`), the ring sweep (`ringsweep.py`), the deck of the timing core (`core.py`) and the ngspice runner (`spice.py`) |
-| `model/` | The sampled loop model (`loop.py`), the band search, cold lock and relock (`acquire.py`), the block fits (`fit.py`) and the jitter estimate (`jitter.py`) |
+| `model/` | The sampled loop model (`loop.py`), cold lock and relock of `mdll_ctrl` run in Icarus around the model (`acquire.py`, `harness.py`), the block fits (`fit.py`) and the jitter estimate (`jitter.py`) |
 | `flow/` | The OpenROAD flow configuration and constraints of `mdll_ctrl` |
 | `tools/kitcells.py` | Copies the kit's INVx1 into a form that ngspice with the OSDI BSIM-CMG model reads, with junction areas |
 | `tools/loop_gain.py` | The loop gain g from the free ring periods of a loop run around its step |
