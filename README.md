@@ -124,8 +124,9 @@ fit that its step comparison repeats. It stands in `signoff/pending`.
 
 ### Acquisition on transistors
 
-The run below predates the junction areas and every repair of the review of the first locked loop (ring,
-DAC, pump, PFD, comparator, divider and logic), and has not been repeated on them.
+The run below predates the junction areas, every repair of the review of the first locked loop (ring,
+DAC, pump, PFD, comparator, divider and logic), the balanced PFD and Cf of 102 fF. A rerun at tt on commit
+7ac37e5 reached 202 ns of simulated time in 43 minutes of CPU and was stopped before its search ended.
 
 `make acquire CORNER=tt` runs the transistor loop with the logic from reset and code 0x800 through the band
 search, its freeze and the pump's lock, prints each decision, the final code and the time from which the PFD
