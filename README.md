@@ -53,7 +53,7 @@ Those rows have been removed since. Rows that are not met stand in `signoff/pend
 | Logic setup slack (ns), slow / fast Liberty corner | ≥ 0 | 1.551 / 1.734 | | | `flow`, routed netlist | met |
 | Logic hold slack (ns), slow / fast Liberty corner | ≥ 0 | 0.0415 / 0.0083 | | | `flow`, routed netlist | met |
 | Routing and DRC violations of the logic | 0 | 0 | | | `flow` | met |
-| Logic bench failures | 0 | 5 of 40 | | | `logic`, model | pending |
+| Logic bench failures | 0 | 3 of 40 | | | `logic`, model, rerun after this run on the parameter files that its model bench fitted (the run itself gave 5 on the earlier files) | pending |
 
 The project's own rows:
 
