@@ -16,7 +16,8 @@ C {opin.sym} -700 -20 0 0 {name=p8 lab=dn}
 C {opin.sym} -700 20 0 0 {name=p9 lab=dn_b}
 C {iopin.sym} -700 60 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -700 100 0 0 {name=p11 lab=vss}
-T {reference flip-flop: ref rising pulls bref low, reset pulls aref low and bref back high} -60 -40 0 0 0.3 0.3 {}
+T {reference flip-flop} -60 -40 0 0 0.3 0.3 {}
+T {ref rising pulls bref low, reset pulls aref low and bref back high} -60 -10 0 0 0.2 0.2 {}
 C {pfet.sym} 100 100 2 1 {name=Nrefpre model=pmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 120 70 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 120 100 2 0 {name=l2 lab=vdd}
