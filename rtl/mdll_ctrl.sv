@@ -25,8 +25,10 @@ module mdll_ctrl (
   localparam int DivResetCycles = 4;
   localparam int PresetCycles   = 2;
   localparam int Window         = 8;
+  localparam int TrackWindow    = 6;
   localparam int SyncCycles     = 2;
   localparam int WindowEnd      = Window + SyncCycles;
+  localparam int TrackWindowEnd = TrackWindow + SyncCycles;
   localparam int SkipWindows    = 2;
   localparam int WakeSkip       = 1;
   localparam int MaxWindows     = 40;
@@ -63,7 +65,8 @@ module mdll_ctrl (
     StateRelock,
     StateRelease,
     StateArm,
-    StateFail
+    StateFail,
+    StateRecentre
   } state_t;
 
   state_t      state;
@@ -102,6 +105,7 @@ module mdll_ctrl (
   // tracking
   logic        fired;
   logic        fired_sub;
+  logic        stepped;
   logic [1:0]  bypass_run;
 
   logic        window_run;
@@ -122,6 +126,7 @@ module mdll_ctrl (
   logic        give_up;
   logic        persists;
   logic        band_step;
+  logic        recentre;
   logic [12:0] band_raised;
   logic [12:0] band_lowered;
 
@@ -185,9 +190,12 @@ module mdll_ctrl (
   // One cycle of cmp_clr, Window cycles of integration, then SyncCycles while the comparator's
   // last level passes the synchronisers. The decision is taken on the edge that raises cmp_clr
   // again, so the new code is in place for the whole of the next window.
+  // In lock the comparator integrates for TrackWindow cycles only, so that its offset against
+  // the pump's balance point cannot trip it and a trip needs an error that the pump no longer
+  // holds.
   assign window_run    = (state == StateSearch || state == StateRelock ||
                           (state == StateTrack && !standby_request)) && ignore == 5'd0;
-  assign window_end    = phase == 4'(WindowEnd);
+  assign window_end    = phase == (state == StateTrack ? 4'(TrackWindowEnd) : 4'(WindowEnd));
   assign decide        = state == StateSearch && window_run && window_end && skip == 2'd0;
   assign relock_decide = state == StateRelock && window_run && window_end && skip == 2'd0;
   assign relock_done   = relock_decide && step == 11'(Band);
@@ -198,7 +206,7 @@ module mdll_ctrl (
       phase   <= '0;
       cmp_clr <= 1'b1;
       skip    <= 2'(SkipWindows);
-    end else if (state == StateRestart) begin
+    end else if (state == StateRestart || state == StateRecentre) begin
       phase   <= '0;
       cmp_clr <= 1'b1;
       skip    <= 2'(WakeSkip);
@@ -235,8 +243,12 @@ module mdll_ctrl (
                     windows == 6'(MaxWindows - 1));
 
   // band tracking
+  // A band step that the pump cannot follow is met by a further persistent decision before any
+  // BYPASS window. vctrl is then at a rail, where the pump has little current left, so the
+  // logic presets it and repeats the short search from the present code.
   assign persists     = !bypass_sync && fired && sub_sync == fired_sub;
-  assign band_step    = track_decide && persists && mode_track;
+  assign band_step    = track_decide && persists && mode_track && !stepped;
+  assign recentre     = track_decide && persists && mode_track && stepped;
   assign band_raised  = {1'b0, word} + {1'b0, Band};
   assign band_lowered = {1'b0, word} - {1'b0, Band};
 
@@ -256,6 +268,9 @@ module mdll_ctrl (
         next_state = StateTrack;
       StateTrack:
         if (standby_request) next_state = StateHalt;
+        else if (recentre)   next_state = StateRecentre;
+      StateRecentre:
+        next_state = StateRelock;
       StateHalt:
         next_state = StateStandby;
       StateStandby:
@@ -308,7 +323,7 @@ module mdll_ctrl (
       preset  <= next_state == StateReset || next_state == StatePreset || next_state == StateSearch ||
                  next_state == StateSettle || next_state == StateFail || next_state == StateRestart ||
                  next_state == StateWake || next_state == StateRelock || next_state == StateRelease ||
-                 next_state == StateArm;
+                 next_state == StateArm || next_state == StateRecentre;
       cp_en   <= next_state == StateTrack;
       fail    <= next_state == StateFail;
       standby <= next_state == StateStandby;
@@ -318,7 +333,7 @@ module mdll_ctrl (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)                                        ignore <= '0;
     else if (state == StateSettle || state == StateArm) ignore <= 5'(PumpIgnore);
-    else if (state == StateRestart)                    ignore <= '0;
+    else if (state == StateRestart || state == StateRecentre) ignore <= '0;
     else if (band_step)                                ignore <= 5'(StepIgnore);
     else if (ignore != 5'd0)                           ignore <= ignore - 5'd1;
 
@@ -345,7 +360,7 @@ module mdll_ctrl (
       reversals    <= '0;
       bypasses     <= '0;
       clamp_pushes <= '0;
-    end else if (state == StateRestart) begin
+    end else if (state == StateRestart || state == StateRecentre) begin
       step <= WakeStep;
     end else if (relock_decide) begin
       step <= step >> 1;
@@ -370,6 +385,7 @@ module mdll_ctrl (
       lol        <= 1'b0;
       fired      <= 1'b0;
       fired_sub  <= 1'b0;
+      stepped    <= 1'b0;
       bypass_run <= '0;
     end else begin
       if (reg_we && reg_addr == AddrStatus && reg_wdata[1])
@@ -378,13 +394,16 @@ module mdll_ctrl (
       if (next_state != StateTrack) begin
         lock       <= 1'b0;
         fired      <= 1'b0;
+        stepped    <= 1'b0;
         bypass_run <= '0;
       end else if (track_decide && bypass_sync) begin
-        fired <= 1'b0;
+        fired   <= 1'b0;
+        stepped <= 1'b0;
         if (bypass_run == 2'(LockWindows - 1)) lock <= 1'b1;
         else                                   bypass_run <= bypass_run + 2'd1;
       end else if (track_decide && persists) begin
         fired      <= 1'b0;
+        stepped    <= band_step;
         bypass_run <= '0;
         lock       <= 1'b0;
         if (lock) lol <= 1'b1;

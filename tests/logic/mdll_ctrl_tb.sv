@@ -7,6 +7,8 @@ module mdll_ctrl_tb;
   localparam real Period         = 4.0;
   localparam int  Window         = 8;
   localparam int  WindowCycles   = 11;
+  localparam int  TrackWindow    = 6;
+  localparam int  TrackCycles    = 9;
   localparam int  SkipWindows    = 2;
   localparam int  DivResetCycles = 4;
   localparam int  PresetCycles   = 2;
@@ -90,9 +92,9 @@ module mdll_ctrl_tb;
   // comparator model
   // The ring is fast (sub) when the band code is above the target, and a window with the code
   // inside the dead band gives bypass. With the pump running, bypass covers the capture range.
-  // The levels are valid only at the end of the Window-th integration cycle, and the model
-  // drives the opposite levels at every other time, so a decision sampled at any other edge
-  // goes wrong.
+  // The levels are valid only at the end of the last integration cycle (Window cycles, or
+  // TrackWindow with the pump running), and the model drives the opposite levels at every other
+  // time, so a decision sampled at any other edge goes wrong.
   real  target;
   real  ramp;
   real  dead_band;
@@ -116,7 +118,7 @@ module mdll_ctrl_tb;
     if (!model_on) begin
       sub    = forced_sub;
       bypass = 1'b0;
-    end else if (integrated == Window) begin
+    end else if (integrated == (cp_en === 1'b1 ? TrackWindow : Window)) begin
       sub    = true_sub;
       bypass = true_bypass;
     end else begin
@@ -132,7 +134,7 @@ module mdll_ctrl_tb;
   logic decided_bypass [$];
 
   always @(posedge clk)
-    if (model_on && integrated == Window) begin
+    if (model_on && integrated == (cp_en === 1'b1 ? TrackWindow : Window)) begin
       sampled_sub    <= sub;
       sampled_bypass <= bypass;
     end
@@ -476,7 +478,7 @@ module mdll_ctrl_tb;
     ok = search_done && !search_failed && final_code == 8'd100 && decisions <= MaxDecisions;
     ok &= last_move_cycle < pump_cycle && !move_off_clear;
     `wait_for(lock, 1'b1, WakeIgnore + 5 * WindowCycles, seen);
-    ok &= seen && cycle - pump_cycle > WakeIgnore + 4 * WindowCycles - 2 && !lol;
+    ok &= seen && cycle - pump_cycle > WakeIgnore + 4 * TrackCycles - 2 && !lol;
     check_frozen(100, frozen);
     report("middle", ok && frozen && lock);
 
@@ -581,18 +583,22 @@ module mdll_ctrl_tb;
     end
     report("preset_mode", ok && lock);
 
-    // loss of lock on a frequency jump, and band steps back into capture
+    // loss of lock on a frequency jump: one band step, and since the pump cannot follow it, the
+    // short search from the stepped code with vctrl preset (121 to 129, 125 and 123)
     run_search(120.0, 0.0, 1.0);
     ok = search_done && final_code == 8'd120;
     `wait_for(lock, 1'b1, WakeIgnore + 6 * WindowCycles, seen);
     ok &= seen;
     target = 122.6;
-    `wait_for(lock, 1'b0, 4 * WindowCycles, seen);
+    `wait_for(lock, 1'b0, 4 * TrackCycles, seen);
     ok &= seen && lol && code == 8'd121;
     read_register(AddrStatus, data);
     ok &= data[1:0] == 2'b10;
+    moved_codes.delete();
+    `wait_for(preset, 1'b1, 4 * TrackCycles, seen);
+    ok &= seen && !cp_en && code == 8'd121;
     `wait_for(lock, 1'b1, 20 * WindowCycles, seen);
-    ok &= seen && code == 8'd122 && lol;
+    ok &= seen && moves_are(3, {8'd129, 8'd125, 8'd123}) && lol;
     write_register(AddrStatus, 8'h02);
     ok &= !lol && lock;
     report("loss_of_lock", ok);
