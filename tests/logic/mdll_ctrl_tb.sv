@@ -482,6 +482,20 @@ module mdll_ctrl_tb;
     check_frozen(100, frozen);
     report("middle", ok && frozen && lock);
 
+    // windows in lock: one clear cycle, TrackWindow cycles of integration and two of
+    // synchronisation
+    ok = 1'b1;
+    @(posedge cmp_clr);
+    for (int w = 0; w < 4; w++) begin
+      @(negedge clk);
+      if (cmp_clr !== 1'b1) ok = 1'b0;
+      repeat (TrackCycles - 1) begin
+        @(negedge clk);
+        if (cmp_clr !== 1'b0) ok = 1'b0;
+      end
+    end
+    report("track_window_timing", ok && lock && cp_en);
+
     // top band
     run_search(250.0, 0.0, 1.0);
     check_frozen(50, frozen);
