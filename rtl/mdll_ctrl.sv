@@ -190,9 +190,9 @@ module mdll_ctrl (
   // One cycle of cmp_clr, Window cycles of integration, then SyncCycles while the comparator's
   // last level passes the synchronisers. The decision is taken on the edge that raises cmp_clr
   // again, so the new code is in place for the whole of the next window.
-  // In lock the comparator integrates for TrackWindow cycles only, so that its offset against
-  // the pump's balance point cannot trip it and a trip needs an error that the pump no longer
-  // holds.
+  // In lock the comparator integrates for TrackWindow cycles only. Its offset against the
+  // pump's balance point then counts for less against the trip levels, so a trip needs an error
+  // that the pump no longer holds.
   assign window_run    = (state == StateSearch || state == StateRelock ||
                           (state == StateTrack && !standby_request)) && ignore == 5'd0;
   assign window_end    = phase == (state == StateTrack ? 4'(TrackWindowEnd) : 4'(WindowEnd));
@@ -331,11 +331,11 @@ module mdll_ctrl (
 
   // SUB is not counted while the loop settles after the pump starts or a band step
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)                                        ignore <= '0;
-    else if (state == StateSettle || state == StateArm) ignore <= 5'(PumpIgnore);
+    if (!rst_n)                                               ignore <= '0;
+    else if (state == StateSettle || state == StateArm)        ignore <= 5'(PumpIgnore);
     else if (state == StateRestart || state == StateRecentre) ignore <= '0;
-    else if (band_step)                                ignore <= 5'(StepIgnore);
-    else if (ignore != 5'd0)                           ignore <= ignore - 5'd1;
+    else if (band_step)                                       ignore <= 5'(StepIgnore);
+    else if (ignore != 5'd0)                                  ignore <= ignore - 5'd1;
 
   // code word
   always_ff @(posedge clk or negedge rst_n)
