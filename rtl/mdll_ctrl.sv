@@ -39,10 +39,11 @@ module mdll_ctrl (
   localparam int PumpIgnore     = 20;
   localparam int StepIgnore     = 5;
 
-  localparam logic [11:0] StartWord = 12'h800;
-  localparam logic [10:0] StartStep = 11'h400;
-  localparam logic [10:0] WakeStep  = 11'h080;
-  localparam logic [11:0] Band      = 12'h010;
+  localparam logic [11:0] StartWord    = 12'h800;
+  localparam logic [10:0] StartStep    = 11'h400;
+  localparam logic [10:0] WakeStep     = 11'h080;
+  localparam logic [10:0] RecentreStep = 11'h100;
+  localparam logic [11:0] Band         = 12'h010;
 
   localparam logic [2:0] AddrDivide   = 3'd0;
   localparam logic [2:0] AddrMode     = 3'd1;
@@ -245,7 +246,9 @@ module mdll_ctrl (
   // band tracking
   // A band step that the pump cannot follow is met by a further persistent decision before any
   // BYPASS window. vctrl is then at a rail, where the pump has little current left, so the
-  // logic presets it and repeats the short search from the present code.
+  // logic presets it and runs the short search from the present code. That search starts at 16
+  // bands, because a change in operation (a new N or a supply step) is not bounded as the drift
+  // in standby is.
   assign persists     = !bypass_sync && fired && sub_sync == fired_sub;
   assign band_step    = track_decide && persists && mode_track && !stepped;
   assign recentre     = track_decide && persists && mode_track && stepped;
@@ -360,8 +363,10 @@ module mdll_ctrl (
       reversals    <= '0;
       bypasses     <= '0;
       clamp_pushes <= '0;
-    end else if (state == StateRestart || state == StateRecentre) begin
+    end else if (state == StateRestart) begin
       step <= WakeStep;
+    end else if (state == StateRecentre) begin
+      step <= RecentreStep;
     end else if (relock_decide) begin
       step <= step >> 1;
     end else if (decide) begin

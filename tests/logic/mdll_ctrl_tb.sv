@@ -598,7 +598,8 @@ module mdll_ctrl_tb;
     report("preset_mode", ok && lock);
 
     // loss of lock on a frequency jump: one band step, and since the pump cannot follow it, the
-    // short search from the stepped code with vctrl preset (121 to 129, 125 and 123)
+    // short search from the stepped code with vctrl preset, starting at 16 bands (121 to 137,
+    // 129, 125 and 123)
     run_search(120.0, 0.0, 1.0);
     ok = search_done && final_code == 8'd120;
     `wait_for(lock, 1'b1, WakeIgnore + 6 * WindowCycles, seen);
@@ -612,7 +613,7 @@ module mdll_ctrl_tb;
     `wait_for(preset, 1'b1, 4 * TrackCycles, seen);
     ok &= seen && !cp_en && code == 8'd121;
     `wait_for(lock, 1'b1, 20 * WindowCycles, seen);
-    ok &= seen && moves_are(3, {8'd129, 8'd125, 8'd123}) && lol;
+    ok &= seen && moves_are(4, {8'd137, 8'd129, 8'd125, 8'd123}) && lol;
     write_register(AddrStatus, 8'h02);
     ok &= !lol && lock;
     report("loss_of_lock", ok);
