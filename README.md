@@ -47,13 +47,13 @@ Those rows have been removed since. Rows that are not met stand in `signoff/pend
 | Model against transistors on the 40 ps step (%) | ≤ 20 | 248 | 639 | 654 | `loop`, model and schematic | pending |
 | Bandwidth at N = 16, worse window end (MHz) | 6 to 25 | 8.91 | 7.20 | 7.26 | `model`, model | met |
 | Peaking, worse window end (dB) | ≤ 1.5 | 1.17 | 0.91 | 0.99 | `model`, model | met |
-| Relock from standby after ±20 C (µs) | ≤ 0.4 | 0.264 | 0.436 | 0.268 | `model`, model | pending |
+| Relock from standby after ±20 C (µs) | ≤ 0.4 | 0.264 | 0.268 | 0.268 | `model`, model, runs of the model bench on commit 55666b2 | met |
 | Cold lock from code 0x800 (µs) | ≤ 4 | 1.13 | 0.82 | 0.77 | `model`, model | met |
 | Integrated jitter, 10 kHz to 100 MHz (ps rms) | ≤ 4 | 1.55 | | | `model`, model estimate | met |
 | Logic setup slack (ns), slow / fast Liberty corner | ≥ 0 | 1.551 / 1.734 | | | `flow`, routed netlist | met |
 | Logic hold slack (ns), slow / fast Liberty corner | ≥ 0 | 0.0415 / 0.0083 | | | `flow`, routed netlist | met |
 | Routing and DRC violations of the logic | 0 | 0 | | | `flow` | met |
-| Logic bench failures | 0 | 3 of 40 | | | `logic`, model, rerun after this run on the parameter files that its model bench fitted (the run itself gave 5 on the earlier files) | pending |
+| Logic bench failures | 0 | 0 of 41 | | | `logic`, model, run on commit 55666b2 on the parameter files that the model bench fitted in the run of 7ac37e5 | met |
 
 The project's own rows:
 
@@ -209,9 +209,13 @@ move, and the preset is released and the pump enabled one cycle later. Additions
 that push against a clamp, or 40 windows in all, end the search with `fail` set and lock low. The top
 eight bits of the register drive the DAC, and the four low bits average the final steps.
 
-Lock is asserted after four BYPASS windows with no SUB. Two windows that fire with the same SUB drop lock,
-set loss of lock and, with tracking on, step the code by one band toward SUB. SUB is ignored for 20
-reference cycles after the pump starts and for 5 after a band step.
+In lock a window lasts 9 reference cycles, six of them of integration, so that the comparator's offset against
+the pump's balance point does not trip it. Lock is asserted after four BYPASS windows. Two windows that fire
+the same way drop lock, set loss of lock and, with tracking on, step the code by one band toward the decision.
+A further persistent decision before any BYPASS window means that the pump has not followed the step, because
+vctrl is at a rail. The logic then presets vctrl to vmid and runs a short search from the present code with
+steps of 16, 8, 4, 2 and 1 bands, and the pump restarts as after a wake. SUB is ignored for 20 reference
+cycles after the pump starts and for 5 after a band step.
 
 In standby the divider and the PFD are held in reset one cycle before the ring stops, and the pump stops.
 The code and vctrl are kept. On wake the ring restarts with vctrl preset to vmid, the divider is released a
