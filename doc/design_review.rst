@@ -119,8 +119,9 @@ Cases of the second reading
      - With the band frozen in operation, a drift of temperature or supply after lock moves the ring further
        than the fine range, and vctrl reaches its limit.
      - blocks lock over the specified conditions
-     - With tracking on, two windows that fire with the same SUB in lock step the code by one band toward
-       it.
+     - With tracking on, two windows that fire the same way in lock step the code by one band toward the
+       decision, and a further persistent decision before any BYPASS window presets vctrl and runs a short
+       search from 16 bands.
      - Scratch transients of ring, dac and v2i at the 4.0 GHz code, tt: −4.1 MHz/C and −7.8 MHz/mV against
        half a fine range of 48 MHz, so about ±12 C or ±6 mV uses it up.
    * - R4
@@ -404,10 +405,11 @@ at tt that saved the nodes around the 40 ps step. Findings 29 to 35 are below. "
      - blocks relock at every corner
      - On wake vctrl is preset to vmid and a short search from the kept code takes steps of 8, 4, 2 and 1
        bands before the pump starts. The model's cold lock and relock come from ``mdll_ctrl`` itself run in
-       Icarus around the model.
-     - ``model`` relock and cold-lock rows, ``tests/logic`` and the logic bench's wake cases. CI run: relock
-       0.264, 0.436 and 0.268 µs and cold lock 1.129, 0.818 and 0.773 µs at tt, ss and ff. The ss relock
-       misses (``signoff/pending``).
+       Icarus around the model. Windows in lock integrate six cycles, because at ss the comparator tripped
+       ADD at the locked loop's error and tracking stepped the band after the wake.
+     - ``model`` relock and cold-lock rows, ``tests/logic`` and the logic bench's wake cases. Model bench
+       runs on commit 55666b2: relock 0.264, 0.268 and 0.268 µs and cold lock 1.129, 0.818 and 0.773 µs at
+       tt, ss and ff. The CI run of 7ac37e5, before the shorter windows, gave 0.436 µs at ss.
    * - 34
      - With Cf of 75 fF the 40 ps step moved vctrl by 34 to 44 mV, and ss settled 5 mV inside the lock window.
      - degrades margin, model agreement at ss
