@@ -25,6 +25,17 @@ SLOPE_CYCLES = 3
 SLOPE_STEP = 2.5e-12
 N = 16
 
+# ring bias sweep around 4.0 GHz; tt needs 0.94 mA, ss and ff within 15 % of that
+SWEEP_ISUM = (0.75e-3, 1.35e-3)
+SWEEP_LEVELS = 5
+# reset overlap window, ends included
+RESET_WINDOW = (15e-12, 25e-12)
+
+# against a 1 ps run at tt, 2 ps read the integrator's step a cycle within 1 % and the drift at lock within 5 %,
+# in 46 % of the CPU; a run that stops at 2 ps is repeated at 1 ps
+COMPARATOR_STEP = 2e-12
+COMPARATOR_RETRY_STEP = 1e-12
+
 # smallest band step in PFD time a reference cycle at 4.0 GHz (comparator section of the architecture)
 BAND_STEP = 5.6e-12
 
@@ -138,6 +149,16 @@ def reset_width(time, up, down, level, after):
     if end <= start:
         raise BenchError("UP and DN do not overlap")
     return end - start
+
+
+def reset_figures(overlaps, window=RESET_WINDOW):
+    """The overlap furthest from the window's centre, the least and the greatest, from every slope copy."""
+    overlaps = np.asarray(overlaps, dtype=float)
+    if overlaps.size == 0 or not np.all(np.isfinite(overlaps)) or np.any(overlaps <= 0):
+        raise BenchError("the reset overlaps are missing or not positive")
+    centre = 0.5 * (window[0] + window[1])
+    worst = overlaps[np.argmax(np.abs(overlaps - centre))]
+    return float(worst), float(overlaps.min()), float(overlaps.max())
 
 
 def decision(sub, bypass, vdd):
@@ -287,7 +308,7 @@ def read_slopes(path, vdd, t_stop):
     return result
 
 
-def comparator_deck(env, isum):
+def comparator_deck(env, isum, step=COMPARATOR_STEP):
     text = head(env, "acquisition comparator over one window from the PFD", isum)
     text += "Vclr clr 0 pwl(0 {vdd} 4n {vdd} 4.05n 0)\nVrst rst 0 pwl(0 {vdd} 0.3n {vdd} 0.32n 0)\n"
     for name, steps, _ in CASES:
@@ -295,11 +316,11 @@ def comparator_deck(env, isum):
         text += f"Xcp_{name} up_{name} up_b_{name} dn_{name} dn_b_{name} vbn vdd 0 vmid_{name} vctrl_{name} vdd 0 cp\n"
         text += f"Vctrl_{name} vctrl_{name} 0 0.4\n"
     # the one-step cases give the integrator's slope over the first cycle, before a trip kicks vint
-    text += """
+    text += f"""
 .control
 set num_threads=1
 option method=trap
-tran 1p 36.2n 0 1p
+tran {step * 1e12:g}p 36.2n 0 {step * 1e12:g}p
 let tend = time[length(time)-1]
 echo tran_end $&tend
 """
@@ -334,8 +355,13 @@ def main():
     spice.write_spiceinit(folder)
     vdd = env["vdd"]
 
+    # only the bias at 4.0 GHz is needed, so a short sweep replaces the ring bench's dc run of every code
     ringsweep.prepare()
-    _, table = ringsweep.bands()
+    table = ringsweep.frequency_sweep(*SWEEP_ISUM, points=SWEEP_LEVELS)
+    if ringsweep.CLOSED_RUNS:
+        raise BenchError("the ring sweep ran with sel closed, so its table is not the injected ring's")
+    for current, f in table:
+        print(f"sweep: isum {current * 1e6:7.1f} uA  f {f / 1e9:.4f} GHz")
     isum = reference_isum(table, F_OUT)
     print(f"ring bias at {F_OUT / 1e9:.1f} GHz: isum {isum * 1e6:.1f} uA")
 
@@ -381,11 +407,12 @@ def main():
         copies = read_slopes(folder / f"slope_{tag}.txt", vdd, t_stop)
         for error, copy in zip(SLOPE_ERRORS, copies):
             print(f"slope: vctrl {vctrl:.2f} V, fb late by {error * 1e12:+.0f} ps: {copy['charge'] * 1e15:+.4f} fC, "
-                  f"UP {copy['up'] * 1e12:.2f} ps, DN {copy['dn'] * 1e12:.2f} ps")
+                  f"UP {copy['up'] * 1e12:.2f} ps, DN {copy['dn'] * 1e12:.2f} ps, "
+                  f"overlap {copy['overlap'] * 1e12:.2f} ps")
+            overlaps.append(copy["overlap"])
         charges = [copy["charge"] for copy in copies]
         up, down = charge_slopes(SLOPE_ERRORS, charges)
         icp = pump_gain(charges[2], charges[0], SLOPE_ERRORS[2])
-        overlaps.append(copies[1]["overlap"])
         figures[f"slope_up_ua_{tag}"] = up * 1e6
         figures[f"slope_dn_ua_{tag}"] = down * 1e6
         figures[f"slope_ratio_{tag}"] = up / down
@@ -393,13 +420,23 @@ def main():
         figures[f"pump_offset_ps_{tag}"] = charges[1] / icp * 1e12
         # g is this times the ring's gain in GHz/V
         figures[f"g_per_ghz_v_{tag}"] = gain_per_kvco(icp, cf_corner) * 1e9
-    figures["reset_ps"] = max(overlaps, key=lambda width: abs(width - 20e-12)) * 1e12
+    worst, least, most = reset_figures(overlaps)
+    figures["reset_ps"] = worst * 1e12
+    figures["reset_least_ps"] = least * 1e12
+    figures["reset_most_ps"] = most * 1e12
     figures["slope_ratio_worst"] = max((figures[f"slope_ratio_{tag}"] for tag in decks),
                                        key=lambda ratio: abs(np.log(ratio)))
 
     path = folder / "comparator.sp"
     path.write_text(comparator_deck(env, isum))
-    log = spice.run(path, folder, tstop=36.2e-9)
+    try:
+        log = spice.run(path, folder, tstop=36.2e-9)
+    except spice.SimulationError as error:
+        print(f"the comparator deck stopped at {COMPARATOR_STEP * 1e12:g} ps ({error}); "
+              f"it is run again at {COMPARATOR_RETRY_STEP * 1e12:g} ps")
+        path = folder / "comparator_fine.sp"
+        path.write_text(comparator_deck(env, isum, COMPARATOR_RETRY_STEP))
+        log = spice.run(path, folder, tstop=36.2e-9)
     wrong = 0
     for name, steps, expected in CASES:
         got = decision(printed(log, f"sub_{name}"), printed(log, f"bypass_{name}"), vdd)

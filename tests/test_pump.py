@@ -43,6 +43,22 @@ def test_reset_width_fails_without_pulse():
         pump.reset_width(TIME, pulse(TIME, 50e-12, 120e-12), np.zeros_like(TIME), 0.35, 10e-12)
 
 
+def test_reset_figures_pick_the_worst_in_either_order():
+    widths = [19.0e-12, 14.2e-12, 23.5e-12]
+    for order in (widths, widths[::-1]):
+        worst, least, most = pump.reset_figures(order)
+        assert worst == pytest.approx(14.2e-12)
+        assert least == pytest.approx(14.2e-12)
+        assert most == pytest.approx(23.5e-12)
+    assert pump.reset_figures([16.0e-12, 25.5e-12])[0] == pytest.approx(25.5e-12)
+
+
+def test_reset_figures_fail_on_bad_input():
+    for bad in ([], [20e-12, np.nan], [20e-12, -1e-12]):
+        with pytest.raises(pump.BenchError):
+            pump.reset_figures(bad)
+
+
 def test_mismatch_keeps_sign_and_worst():
     vctrl = np.array([0.25, 0.30, 0.40, 0.50, 0.55])
     up = np.array([50.0, 100.0, 100.0, 96.0, 10.0])
@@ -209,3 +225,9 @@ def test_read_slopes_known_answer(tmp_path):
     write_slope_run(path, t, columns)
     with pytest.raises(pump.BenchError):
         pump.read_slopes(path, 0.7, t_stop)
+
+
+def test_comparator_deck_step(tmp_path):
+    env = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
+    assert "\ntran 2p 36.2n 0 2p\n" in pump.comparator_deck(env, 940e-6)
+    assert "\ntran 1p 36.2n 0 1p\n" in pump.comparator_deck(env, 940e-6, pump.COMPARATOR_RETRY_STEP)
