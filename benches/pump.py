@@ -1,7 +1,6 @@
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -390,7 +389,7 @@ def main():
         "leak_off_na": off[inside][np.argmax(np.abs(off[inside]))] * 1e9,
     }
 
-    # charge slopes through the PFD with the loop's loads, one deck a window end, both at once
+    # charge slopes through the PFD with the loop's loads, one deck a window end
     cf_corner = cf * float(os.environ.get("SIGNOFF_CSCALE", "1"))
     decks = {}
     for vctrl in WINDOW:
@@ -399,8 +398,8 @@ def main():
         text, t_stop = slope_deck(env, isum, vctrl, f"slope_{tag}")
         path.write_text(text)
         decks[tag] = (path, t_stop)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        list(pool.map(lambda item: spice.run(item[0], folder, tstop=item[1]), decks.values()))
+    for path, t_stop in decks.values():
+        spice.run(path, folder, tstop=t_stop)
     print(f"cf {cf * 1e15:.0f} fF, {cf_corner * 1e15:.1f} fF at the corner")
     overlaps = []
     for vctrl, (tag, (path, t_stop)) in zip(WINDOW, decks.items()):
