@@ -363,14 +363,15 @@ C {pfet.sym} 1000 1350 2 1 {name=Nrdp model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 1020 1320 0 0 {name=l104 lab=vdd}
 C {lab_pin.sym} 1020 1350 2 0 {name=l105 lab=vdd}
 T {1 fin, release edge is not critical} 1030 1360 0 0 0.15 0.15 {}
-C {nfet.sym} 1000 1450 0 0 {name=Nrdn model=nmos_slvt l=20n nfin=2}
+C {nfet.sym} 1000 1450 0 0 {name=Nrdn model=nmos_slvt l=20n nfin=12}
 C {lab_pin.sym} 1020 1450 2 0 {name=l106 lab=vss}
-T {2 fins low vt, so the starving device sets the fall} 1030 1460 0 0 0.15 0.15 {}
-C {nfet.sym} 1000 1550 0 0 {name=Nrdb model=nmos_rvt l=20n nfin=5}
+T {12 fins low vt, so the starving device sets the fall} 1030 1460 0 0 0.15 0.15 {}
+T {and rds keeps it in saturation on setn's slow edge at ss} 1030 1475 0 0 0.15 0.15 {}
+C {nfet.sym} 1000 1550 0 0 {name=Nrdb model=nmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 1020 1580 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 1020 1550 2 0 {name=l108 lab=vss}
 C {lab_pin.sym} 980 1550 0 0 {name=l109 lab=vbn}
-T {5 fins copy the ring's vbn current, for an overlap of 15 to 25 ps} 1030 1560 0 0 0.15 0.15 {}
+T {4 fins copy twice the ring's vbn current, for an overlap of 15 to 25 ps} 1030 1560 0 0 0.15 0.15 {}
 N 940 1350 980 1350 {lab=setn}
 N 940 1350 940 1400 {lab=setn}
 N 940 1400 940 1450 {lab=setn}
