@@ -356,7 +356,7 @@ def main():
 
     # only the bias at 4.0 GHz is needed, so a short sweep replaces the ring bench's dc run of every code
     ringsweep.prepare()
-    table = ringsweep.frequency_sweep(*SWEEP_ISUM, points=SWEEP_LEVELS)
+    table = ringsweep.frequency_sweep(*SWEEP_ISUM, count=SWEEP_LEVELS)
     if ringsweep.CLOSED_RUNS:
         raise BenchError("the ring sweep ran with sel closed, so its table is not the injected ring's")
     for current, f in table:

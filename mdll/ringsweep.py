@@ -296,9 +296,9 @@ def level_hold(current):
     return SETTLE + 2.05 * (N / guess + T_REF / 2)
 
 
-def frequency_sweep(lowest, highest, divider=True, step=MAX_STEP, points=SWEEP_POINTS):
+def frequency_sweep(lowest, highest, divider=True, step=MAX_STEP, count=SWEEP_POINTS):
     # an ideal staircase stands in for the dac here, so each level costs little; the direct runs check it
-    levels = np.linspace(lowest, highest, points)
+    levels = np.linspace(lowest, highest, count)
     hold = [level_hold(level) for level in levels]
     hold[0] += START
     points, t = [], 0.0
@@ -323,11 +323,11 @@ def frequency_sweep(lowest, highest, divider=True, step=MAX_STEP, points=SWEEP_P
         if step == MAX_STEP:
             progress(f"the sweep with injection stopped ({error}); it is run again at half the step cap")
             FINE_RUNS.append("ring_" + name)
-            return frequency_sweep(lowest, highest, divider, step / 2, points)
+            return frequency_sweep(lowest, highest, divider, step / 2, count)
         progress(f"the sweep with injection stopped ({error}); it is run again with sel closed, "
                  "and the ring bench fails")
         CLOSED_RUNS.append("ring_" + name)
-        return frequency_sweep(lowest, highest, divider=False, points=points)
+        return frequency_sweep(lowest, highest, divider=False, count=count)
     time, (ph1, sel, imeas, vdd) = load_columns(name + ".txt", 4)
     level = 0.5 * float(np.median(vdd))
     rises, falls = crossings(time, ph1, level, "rise"), crossings(time, sel, level, "fall")
