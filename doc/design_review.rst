@@ -245,16 +245,17 @@ measurement code, logic, flow, CI and the sign-off run. Findings 10 to 28 are be
      - degrades dead zone and the pump's mismatch term
      - The reset passes an inverter whose pull-down is starved by a device on the ring's vbn, so the delay
        follows the ring. The rest of the reset loop is widened.
-     - Pump bench (``make pump``, schematic, commit 29035bc): reset width 21.0, 22.8 and 18.2 ps at tt, ss
-       and ff against 15 to 25 ps.
+     - Pump bench (``make pump``, schematic, commit bb9636a, the PFD with its balanced set gate): reset
+       overlap 18.2 to 20.3, 19.6 to 23.1 and 16.0 to 17.2 ps at tt, ss and ff over the ±5 ps copies, against
+       15 to 25 ps.
    * - 18
      - The ±45 mV comparator window came from single-fin devices, σ about 30 mV, two thirds of T (computed).
      - blocks lock detection under mismatch
      - Every threshold-setting device of ``acqcmp`` has at least 8 fins, and its integrating currents come
        from the ring bias.
-     - Pump bench (commit 29035bc): BYPASS at zero error and the right sign at ±0.5 and ±1 band step at every
-       corner. With T 30 % lower the half-step case gives BYPASS on the SUB side at tt and on both sides at
-       ff, which stands in ``signoff/pending``. T over seeds is not built.
+     - Pump bench (commit bb9636a, on the repaired PFD): the fast half-step cases (+2.2 and +2.8 ps a cycle)
+       give BYPASS where SUB is expected at every corner, and the lock case gives ADD at ss. The comparator's
+       trim predates the PFD repair and stands in ``signoff/pending``. T over seeds is not built.
    * - 19
      - n4 was not connected inside div, every deck tied n0 to n3 low, and the div bench instanced 16 of 17
        ports, so only N = 16 was ever run.
@@ -397,8 +398,9 @@ at tt that saved the nodes around the 40 ps step. Findings 29 to 35 are below. "
        with the reference live.
      - The model bench's UP/DN slope ratio: 0.98 to 0.99 at tt, 1.03 at ss and 1.06 at ff (CI run). The
        model's g at 0.30 / 0.50 V is 0.201 / 0.252 at tt, 0.166 / 0.199 at ss and 0.167 / 0.215 at ff. The
-       reset overlap fitted at ff is 12.5 ps against 15 to 25 ps, and the pump bench has not been run end to
-       end on the new PFD (``signoff/pending``).
+       pump bench (``make pump``, schematic, commit bb9636a, with the starved reset stage's switch at 12 fins)
+       gives UP/DN slopes within 5.3 % at both window ends and a reset overlap of 18.2 to 20.3, 19.6 to 23.1
+       and 16.0 to 17.2 ps at tt, ss and ff, and g of 0.154 at ff and 0.30 V (``signoff/pending``).
    * - 33
      - On wake the pump restarted from vctrl at its standby equilibrium, where UP is 0.78 µA, and 20 C is more
        bands than the fine range, so relock took 7.94 µs at tt.

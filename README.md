@@ -86,6 +86,9 @@ Further figures of the same run (schematic unless marked model):
 | Loop: step cycle, then the first loop-driven samples (ps) | −55.7, then +7.4, −13.5, −4.0, −5.7 | −58.9, then +2.6, −11.5, −6.8, −5.6 | −57.3, then −2.8, −14.2, −8.8, −8.4 | `loop` |
 | Loop: fit e[k+1] = a·e[k] + b·e[k−1] after the step, a / b | 0.427 / 0.266 | 0.627 / 0.116 | 0.557 / 0.206 | `loop` |
 | Pump: Icp at `.dc` / UP and DN charge slope through the PFD at 0.40 V (µA) | 51.0 / 73.1, 74.3 | 85.8 / 134.2, 130.3 | 27.2 / 42.1, 39.6 | `model` fit |
+| Pump: UP / DN charge slope through the PFD at 0.30 V; 0.50 V (µA) | 65.7 / 66.3; 69.5 / 69.7 | 143.3 / 143.9; 150.4 / 147.6 | 31.1 / 30.0; 33.9 / 32.2 | `make pump`, commit bb9636a |
+| PFD reset overlap over the ±5 ps copies (ps) | 18.2 to 20.3 | 19.6 to 23.1 | 16.0 to 17.2 | `make pump`, commit bb9636a |
+| g at 0.30 / 0.50 V from the pump bench's slopes | 0.208 / 0.264 | 0.200 / 0.240 | 0.154 / 0.201 | `make pump`, commit bb9636a |
 | Model: g at 0.30 / 0.50 V | 0.201 / 0.252 | 0.166 / 0.199 | 0.167 / 0.215 | `model`, model |
 | Comparator thresholds SUB / ADD (ps over a window) | 26.1 / 12.5 | 33.5 / 12.6 | 18.7 / 11.2 | `model` fit |
 
@@ -96,8 +99,12 @@ bandwidth stays at 7.2 MHz or more against the 6 MHz floor. The transistor loop 
 After the 40 ps step its errors alternate (fit b of 0.12 to 0.27), because the injected edge and fb both
 follow the ring's own edge, so the step comparison with the first-order model is far outside 20 %.
 
-The pump, PFD and comparator bench (`make pump`) has not been run end to end on the repaired PFD. Its slope
-decks and figures have unit tests only, and the charge slopes above come from the model bench's fit.
+The pump bench (`make pump`, schematic, commit bb9636a, before the model fit above was redone on that PFD)
+gives UP and DN charge slopes within 5.3 % of each other at both window ends at every corner and a reset
+overlap of 16.0 to 23.1 ps. Its g at ff and 0.30 V is 0.154, below 0.17, because the source-switched pump is
+still settling at the end of the lagging pulse and loses about 5 % of its slope for each ps of overlap at ff.
+The comparator cases of the same bench give BYPASS where SUB is expected for a ring 2.2 and 2.8 ps fast at
+every corner, and ADD at lock at ss.
 
 The integrated jitter is an estimate, not a simulated random jitter, because ngspice's transient carries no
 device noise. Twenty charge kicks in one transient of the injected 4.0 GHz ring (refbuf, divider and loads
@@ -265,7 +272,7 @@ Further targets:
 | `make model-case CORNER=tt` | The same, writing `tests/cases/model_tt.json` for the logic bench |
 | `make model-step CORNER=ss` | The `loop` bench at that corner, which prints the model against the transistors on the step |
 | `make logic` | The cocotb bench of `mdll_ctrl` around the loop model, with the Icarus logic test |
-| `make pump CORNER=tt` | The pump, PFD and comparator bench (20 to 25 minutes of one core, outside CI) |
+| `make pump CORNER=tt` | The pump, PFD and comparator bench (12 to 15 minutes of one core, outside CI) |
 | `make acquire CORNER=tt` | The transistor loop from code 0x800 through the band search to lock (about 85 minutes of one core) |
 | `make corners` | The whole sign-off |
 
