@@ -371,6 +371,8 @@ at tt that saved the nodes around the 40 ps step. Findings 29 to 35 are below. "
      - Not repaired. A mux whose ring branch is driven from gated copies of stage 5, with no series select
        device, brought the injection slope to −0.064 at tt, but the loop's band sweep at ff found no
        operating point on it, so the earlier mux stays (``doc/failures/ring-gated-mux-ff-operating-point.md``).
+       A second mux with its select devices next to ph1 and a window opened as ph5 rises lost the ring or
+       fb when a late ring edge merged into the injected wave (``doc/failures/ring-mux-selects-next-to-ph1.md``).
      - Not yet covered. The sweep of the ring's own edge and the rows ``injection_slope`` and ``fb_slope``
        come with the repaired mux and stand in ``signoff/pending``. ``skew`` prints the mux part at every
        corner (−5.08, −3.18 and −6.19 ps at tt, ss and ff in the CI run).
