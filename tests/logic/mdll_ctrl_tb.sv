@@ -284,6 +284,19 @@ module mdll_ctrl_tb;
   endtask
 
   // every output held after the end of a search
+  // cmp_clr high for exactly the first cycle of each of count windows of the given length
+  task automatic check_windows(input int count, input int length, output logic ok);
+    ok = 1'b1;
+    for (int w = 0; w < count; w++) begin
+      @(negedge clk);
+      if (cmp_clr !== 1'b1) ok = 1'b0;
+      repeat (length - 1) begin
+        @(negedge clk);
+        if (cmp_clr !== 1'b0) ok = 1'b0;
+      end
+    end
+  endtask
+
   task automatic check_frozen(input int cycles, output logic ok);
     logic [7:0] held;
     held = code;
@@ -463,14 +476,7 @@ module mdll_ctrl_tb;
     apply_reset();
     ok = 1'b1;
     @(negedge div_rst);
-    for (int w = 0; w < 6; w++) begin
-      @(negedge clk);
-      if (cmp_clr !== 1'b1) ok = 1'b0;
-      repeat (WindowCycles - 1) begin
-        @(negedge clk);
-        if (cmp_clr !== 1'b0) ok = 1'b0;
-      end
-    end
+    check_windows(6, WindowCycles, ok);
     report("window_timing", ok && !move_off_clear && code_moves >= 3);
 
     // middle band, then lock with the pump
@@ -484,16 +490,8 @@ module mdll_ctrl_tb;
 
     // windows in lock: one clear cycle, TrackWindow cycles of integration and two of
     // synchronisation
-    ok = 1'b1;
     @(posedge cmp_clr);
-    for (int w = 0; w < 4; w++) begin
-      @(negedge clk);
-      if (cmp_clr !== 1'b1) ok = 1'b0;
-      repeat (TrackCycles - 1) begin
-        @(negedge clk);
-        if (cmp_clr !== 1'b0) ok = 1'b0;
-      end
-    end
+    check_windows(4, TrackCycles, ok);
     report("track_window_timing", ok && lock && cp_en);
 
     // top band
