@@ -29,11 +29,9 @@ in xschem and SPICE, with the control logic in SystemVerilog.
 
 All figures are from schematic netlists (nothing is drawn) or from the loop model fitted to them, and each
 row says which. Unless a row says otherwise they come from the clean-clone run of `.ci/run` on commit
-7ac37e5 (`signoff run signoff/mdll.toml`, 2026-12-21), which took 64 minutes of wall time and 350
-core-minutes of CPU on eight cores, with a transistor acquisition run (`make acquire`) beside it for most of
-that time. The run ended in SIGNOFF FAIL only because it met three rows that still stood in
-`signoff/pending` (bandwidth, peaking and cold lock), and a pending row under which nothing fails must go.
-Those rows have been removed since. Rows that are not met stand in `signoff/pending` with their reasons.
+ae0ffa5 (`signoff run signoff/mdll.toml`, 2026-12-21), which took 64 minutes of wall time and 364
+core-minutes of CPU (21,850 s of user and system time) on eight cores with nothing else running. It ended in
+SIGNOFF OPEN with 19 of 22 items met. Rows that are not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -41,19 +39,19 @@ Those rows have been removed since. Rows that are not met stand in `signoff/pend
 | Highest band (GHz) | ≥ 4.0 | 4.870 | 4.449 | 4.504 | `ring`, schematic | met |
 | Band overlap (% of a band step) | ≥ 30 | 526 | 286 | 792 | `ring`, schematic | met |
 | Closed-loop lock at 4.0 GHz, N = 16 | 1 | 1 | 1 | 1 | `loop`, schematic | met |
-| Static phase error (ps) | ±5 | −5.59 | −2.88 | −6.31 | `loop`, schematic | pending |
-| Reference spur (dBc) | ≤ −32 | −32.29 | −39.77 | −32.54 | `loop`, schematic | met |
-| Power at 4.0 GHz (mW) | ≤ 8 | 1.37 | | | `loop`, schematic | met |
-| Model against transistors on the 40 ps step (%) | ≤ 20 | 248 | 639 | 654 | `loop`, model and schematic | pending |
-| Bandwidth at N = 16, worse window end (MHz) | 6 to 25 | 8.91 | 7.20 | 7.26 | `model`, model | met |
-| Peaking, worse window end (dB) | ≤ 1.5 | 1.17 | 0.91 | 0.99 | `model`, model | met |
-| Relock from standby after ±20 C (µs) | ≤ 0.4 | 0.264 | 0.268 | 0.268 | `model`, model, runs of the model bench on commit 55666b2 | met |
+| Static phase error (ps) | ±5 | −5.46 | −2.91 | −5.82 | `loop`, schematic | pending |
+| Reference spur (dBc) | ≤ −32 | −32.46 | −39.67 | −33.29 | `loop`, schematic | met |
+| Power at 4.0 GHz (mW) | ≤ 8 | 1.37 | 1.28 | 1.63 | `loop`, schematic | met |
+| Model against transistors on the 40 ps step (%) | ≤ 20 | 259 | 296 | 481 | `loop`, model and schematic | pending |
+| Bandwidth at N = 16, worse window end (MHz) | 6 to 25 | 8.63 | 7.79 | 6.57 | `model`, model | met |
+| Peaking, worse window end (dB) | ≤ 1.5 | 1.14 | 0.98 | 0.90 | `model`, model | met |
+| Relock from standby after ±20 C (µs) | ≤ 0.4 | 0.264 | 0.268 | 0.268 | `model`, model | met |
 | Cold lock from code 0x800 (µs) | ≤ 4 | 1.13 | 0.82 | 0.77 | `model`, model | met |
 | Integrated jitter, 10 kHz to 100 MHz (ps rms) | ≤ 4 | 1.55 | | | `model`, model estimate | met |
-| Logic setup slack (ns), slow / fast Liberty corner | ≥ 0 | 1.551 / 1.734 | | | `flow`, routed netlist | met |
-| Logic hold slack (ns), slow / fast Liberty corner | ≥ 0 | 0.0415 / 0.0083 | | | `flow`, routed netlist | met |
+| Logic setup slack (ns), slow / fast Liberty corner | ≥ 0 | 1.580 / 1.746 | | | `flow`, routed netlist | met |
+| Logic hold slack (ns), slow / fast Liberty corner | ≥ 0 | 0.0410 / 0.0082 | | | `flow`, routed netlist | met |
 | Routing and DRC violations of the logic | 0 | 0 | | | `flow` | met |
-| Logic bench failures | 0 | 0 of 41 | | | `logic`, model, run on commit 55666b2 on the parameter files that the model bench fitted in the run of 7ac37e5 | met |
+| Logic bench failures | 0 | 0 of 41 | | | `logic`, model, on the parameter files fitted in the run of 7ac37e5, and 0 again on those of this run | met |
 
 The project's own rows:
 
@@ -61,10 +59,10 @@ The project's own rows:
 |---|---|---|---|---|---|---|
 | PFD cycles of the wrong sign after a slow-to-fast band step (`pfd_sign_after_band_step`) | 0 | 0 | 0 | 0 | `pfdsign`, schematic | met |
 | Divide cycles or fb edges of the wrong count at N = 8, 12, 16 and at 4.6 GHz (`div_count`) | 0 | 0 | 0 | 0 | `div`, schematic | met |
-| Whole path skew, injected against compared (`path_skew`, ps) | ±1.5 | −6.40 | −3.51 | −6.94 | `skew`, schematic | pending |
-| Settled vctrl (`loop_vctrl_window`, V) | 0.30 to 0.50 | 0.366 | 0.391 | 0.384 | `loop`, schematic | met |
+| Whole path skew, injected against compared (`path_skew`, ps) | ±1.5 | −6.41 | −3.52 | −6.95 | `skew`, schematic | pending |
+| Settled vctrl (`loop_vctrl_window`, V) | 0.30 to 0.50 | 0.367 | 0.391 | 0.385 | `loop`, schematic | met |
 
-The spur is met with 0.29 dB of margin at tt and 0.54 dB at ff. Both it and the static phase error are set
+The spur is met with 0.46 dB of margin at tt and 1.29 dB at ff. Both it and the static phase error are set
 by the path skew, whose mux part is charge that the mux's ring branch holds and passes to the injected edge.
 
 Further figures of the same run (schematic unless marked model):
@@ -77,27 +75,28 @@ Further figures of the same run (schematic unless marked model):
 | V-to-I gm at 0.30 / 0.40 / 0.50 V (µS) | 81.3 / 100.1 / 97.9 | 55.1 / 65.5 / 64.0 | 113.8 / 142.2 / 137.7 | `ring` |
 | Fine range (band steps, least over codes) | 6.39 | 4.54 | 9.00 | `ring` |
 | Tempco at 4.0 GHz (MHz/C) | −4.06 | −5.05 | −3.19 | `ring` |
-| Skew parts: refbuf to mux / mux / div gate / PFD input (ps) | +0.88 / −5.08 / −2.17 / −0.04 | +1.05 / −3.18 / −1.27 / −0.12 | +1.14 / −6.19 / −1.92 / +0.03 | `skew` |
+| Skew parts: refbuf to mux / mux / div gate / PFD input (ps) | +0.88 / −5.08 / −2.17 / −0.04 | +1.05 / −3.17 / −1.27 / −0.13 | +1.14 / −6.19 / −1.92 / +0.03 | `skew` |
 | Net DN time a cycle on the fast band (ps) | 241.1 | 146.8 | 223.0 | `pfdsign` |
 | sel opens before ph5 / closes inside its limit (ps, least case) | 48.6 / 25.1 | 39.3 / 32.5 | 54.1 / 19.9 | `div` |
 | Logic area (µm², standard cells) | 107.76 | | | `flow` |
-| Loop: code / first PFD error (ps) | 187 / −36.1 | 206 / −34.9 | 224 / −34.1 | `loop` |
-| Loop: window errors (ps) | −0.20 to −0.14 | +0.37 to +0.51 | −1.17 to −0.97 | `loop` |
-| Loop: step cycle, then the first loop-driven samples (ps) | −55.7, then +7.4, −13.5, −4.0, −5.7 | −58.9, then +2.6, −11.5, −6.8, −5.6 | −57.3, then −2.8, −14.2, −8.8, −8.4 | `loop` |
-| Loop: fit e[k+1] = a·e[k] + b·e[k−1] after the step, a / b | 0.427 / 0.266 | 0.627 / 0.116 | 0.557 / 0.206 | `loop` |
-| Pump: Icp at `.dc` / UP and DN charge slope through the PFD at 0.40 V (µA) | 51.0 / 73.1, 74.3 | 85.8 / 134.2, 130.3 | 27.2 / 42.1, 39.6 | `model` fit |
+| Loop: code / first PFD error (ps) | 187 / −36.1 | 206 / −34.7 | 224 / −34.1 | `loop` |
+| Loop: window errors (ps) | −0.35 to −0.28 | +0.40 to +0.54 | −1.70 to −1.56 | `loop` |
+| Loop: step cycle, then the first loop-driven samples (ps) | −55.8, then +7.1, −13.5, −4.2, −5.9 | −57.5, then +4.9, −9.6, −5.4, −4.2 | −57.9, then −3.8, −14.7, −9.5, −9.1 | `loop` |
+| Loop: fit e[k+1] = a·e[k] + b·e[k−1] after the step, a / b | 0.430 / 0.268 | 0.619 / 0.095 | 0.562 / 0.212 | `loop` |
+| Pump: Icp at `.dc` / UP and DN charge slope through the PFD at 0.40 V (µA) | 51.0 / 71.6, 69.2 | 85.8 / 142.6, 140.3 | 27.2 / 35.8, 35.5 | `model` fit |
 | Pump: UP / DN charge slope through the PFD at 0.30 V; 0.50 V (µA) | 65.7 / 66.3; 69.5 / 69.7 | 143.3 / 143.9; 150.4 / 147.6 | 31.1 / 30.0; 33.9 / 32.2 | `make pump`, commit bb9636a |
 | PFD reset overlap over the ±5 ps copies (ps) | 18.2 to 20.3 | 19.6 to 23.1 | 16.0 to 17.2 | `make pump`, commit bb9636a |
 | g at 0.30 / 0.50 V from the pump bench's slopes | 0.208 / 0.264 | 0.200 / 0.240 | 0.154 / 0.201 | `make pump`, commit bb9636a |
-| Model: g at 0.30 / 0.50 V | 0.201 / 0.252 | 0.166 / 0.199 | 0.167 / 0.215 | `model`, model |
-| Comparator thresholds SUB / ADD (ps over a window) | 26.1 / 12.5 | 33.5 / 12.6 | 18.7 / 11.2 | `model` fit |
+| Model: g at 0.30 / 0.50 V | 0.195 / 0.245 | 0.178 / 0.213 | 0.152 / 0.197 | `model`, model |
+| Comparator thresholds SUB / ADD (ps over a window) | 25.9 / 13.0 | 28.4 / 11.0 | 23.7 / 12.1 | `model` fit |
 
 The loop gain comes from the pump's charge slope measured through the PFD with the loop's own loads (one
 pump and the comparator), not from its `.dc` current, which is about 30 % lower at tt. With Cf of 102 fF the
-model's g is 0.20 to 0.25 at tt, 0.17 to 0.20 at ss and 0.17 to 0.22 at ff over the lock window, and the
-bandwidth stays at 7.2 MHz or more against the 6 MHz floor. The transistor loop is not yet first order.
-After the 40 ps step its errors alternate (fit b of 0.12 to 0.27), because the injected edge and fb both
-follow the ring's own edge, so the step comparison with the first-order model is far outside 20 %.
+model's g is 0.19 to 0.25 at tt, 0.18 to 0.21 at ss and 0.15 to 0.20 at ff over the lock window, and the
+bandwidth stays at 6.6 MHz or more against the 6 MHz floor. The ff figure fell from 7.3 MHz when the PFD's
+reset overlap was brought inside 15 to 25 ps there. The transistor loop is not yet first order. After the
+40 ps step its errors alternate (fit b of 0.10 to 0.27), because the injected edge and fb both follow the
+ring's own edge, so the step comparison with the first-order model is far outside 20 %.
 
 The pump bench (`make pump`, schematic, commit bb9636a, before the model fit above was redone on that PFD)
 gives UP and DN charge slopes within 5.3 % of each other at both window ends at every corner and a reset
@@ -119,11 +118,11 @@ CPU of the run, by bench and corner (seconds, from each bench's own count):
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `loop` (band sweeps + loop + model fit of the step) | 294 + 2055 + 961 | 269 + 1812 + 1023 | 384 + 2294 + 1019 |
-| `model` (fit + jitter) | 883 + 690 | 832 | 1164 |
-| `pfdsign` | 350 | 332 | 367 |
-| `skew` | 249 | 240 | 285 |
-| `div` | 401 | 419 | 432 |
+| `loop` (band sweeps + loop + model fit of the step) | 324 + 1981 + 1319 | 325 + 1776 + 1193 | 373 + 2291 + 1533 |
+| `model` (fit + jitter) | 899 + 604 | 855 | 1088 |
+| `pfdsign` | 287 | 366 | 410 |
+| `skew` | 294 | 292 | 332 |
+| `div` | 438 | 430 | 415 |
 
 The run is over the 150 core-minute aim, chiefly because of the loop bench, which needs its 2.5 ps cap
 (a 5 ps cap moved spe by 0.29 ps against a 1.25 ps run at tt, commits b475b56 and 05610fd), and the model
@@ -196,7 +195,7 @@ reference and feedback routes 1.0 fF.
 | `acqcmp` | up up_b dn dn_b clr vbn sub bypass | One integrator charged by up·dn_b and discharged by dn·up_b from currents of the ring bias, Schmitt triggers at ±T on 8-fin devices that latch until clr |
 | `ctrl` (`spice/ctrl.spice`) | clk rst_n sub bypass div_clr b0..b7 cp_en preset inj_en cmp_clr pfd_rst rst_b | `rtl/mdll_ctrl.sv` in d_cosim under Icarus, each output through a kit INVx1_ASAP7_75t_R. The register bus is written by the co-simulation wrapper (N = 16, the preset code and the mode) |
 
-The filter is a capacitor of 102 fF (`{cf*cscale}`) from vctrl to vss. It was chosen from the pump's charge slope measured through the PFD with one pump and the comparator, and from the ring's gain with the reference live, so that g = Kvco·Icp·N/(Cf·f0²) stays near 0.17 to 0.28 at both window ends at every corner. The model bench's fits give 0.201 / 0.252 at tt, 0.166 / 0.199 at ss and 0.167 / 0.215 at ff (0.30 / 0.50 V, CI run of 7ac37e5). `tools/loop_gain.py` reads g from a loop run's free ring periods around the 40 ps step, which leaves the mux's delay out.
+The filter is a capacitor of 102 fF (`{cf*cscale}`) from vctrl to vss. It was chosen from the pump's charge slope measured through the PFD with one pump and the comparator, and from the ring's gain with the reference live, so that g = Kvco·Icp·N/(Cf·f0²) stays near 0.17 to 0.28 at both window ends at every corner. The model bench's fits give 0.195 / 0.245 at tt, 0.178 / 0.213 at ss and 0.152 / 0.197 at ff (0.30 / 0.50 V, CI run of ae0ffa5), so ff is below 0.17 at the low window end since the PFD's reset overlap there was widened. `tools/loop_gain.py` reads g from a loop run's free ring periods around the 40 ps step, which leaves the mux's delay out.
 
 ## Operation
 
