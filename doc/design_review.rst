@@ -351,7 +351,7 @@ Findings of the review of the loop at three corners
 The loop that locked at all three corners was read again at a design review: the netlists of ring, div,
 pfd, cp and acqcmp, the top level, the logic's standby sequence, the model and the benches, with loop runs
 at tt that saved the nodes around the 40 ps step. Findings 29 to 35 are below. "CI run" is the clean-clone
-``.ci/run`` of commit 7ac37e5 (schematic, model rows from the model fitted on it).
+``.ci/run`` of commit ae0ffa5 (schematic, model rows from the model fitted on it).
 
 .. list-table::
    :header-rows: 1
@@ -375,7 +375,7 @@ at tt that saved the nodes around the 40 ps step. Findings 29 to 35 are below. "
        fb when a late ring edge merged into the injected wave (``doc/failures/ring-mux-selects-next-to-ph1.md``).
      - Not yet covered. The sweep of the ring's own edge and the rows ``injection_slope`` and ``fb_slope``
        come with the repaired mux and stand in ``signoff/pending``. ``skew`` prints the mux part at every
-       corner (−5.08, −3.18 and −6.19 ps at tt, ss and ff in the CI run).
+       corner (−5.08, −3.17 and −6.19 ps at tt, ss and ff in the CI run).
    * - 30
      - At lock ph5 is still falling when the injected ph1 rises, so fb moves by 0.30 ps a ps of ring error,
        and sel closes on the injected ph1, so a ring edge 27 ps late gives a 0.29 V fb runt.
@@ -390,7 +390,7 @@ at tt that saved the nodes around the 40 ps step. Findings 29 to 35 are below. "
      - ``model/fit.py`` drives the PFD with one pump and acqcmp as in the loop, one charge deck for each
        vctrl row, at a 2.5 ps step cap (a 10 ps cap misread the charge by up to three times).
      - The ``model`` rows at every corner. In the CI run the fitted charge slopes at 0.30 / 0.50 V are
-       71.1 / 75.6 µA (UP) at tt against a ``.dc`` Icp of 51 µA.
+       69.7 / 74.1 µA (UP) at tt against a ``.dc`` Icp of 51 µA.
    * - 32
      - UP gave 89 µA and DN 56 µA of charge slope near lock at tt, because the PFD's reset delay depended on
        which input came first.
@@ -398,8 +398,8 @@ at tt that saved the nodes around the 40 ps step. Findings 29 to 35 are below. "
      - A balanced set gate (two stacks with their inputs in swapped order), faster evaluation stacks, equal
        loads on both flip-flops, and Cf 102 fF chosen from the measured charge slopes and the ring's gain
        with the reference live.
-     - The model bench's UP/DN slope ratio: 0.98 to 0.99 at tt, 1.03 at ss and 1.06 at ff (CI run). The
-       model's g at 0.30 / 0.50 V is 0.201 / 0.252 at tt, 0.166 / 0.199 at ss and 0.167 / 0.215 at ff. The
+     - The model bench's UP/DN slope ratio: 1.03 to 1.04 at tt, 1.01 to 1.02 at ss and 1.01 at ff (CI run). The
+       model's g at 0.30 / 0.50 V is 0.195 / 0.245 at tt, 0.178 / 0.213 at ss and 0.152 / 0.197 at ff. The
        pump bench (``make pump``, schematic, commit bb9636a, with the starved reset stage's switch at 12 fins)
        gives UP/DN slopes within 5.3 % at both window ends and a reset overlap of 18.2 to 20.3, 19.6 to 23.1
        and 16.0 to 17.2 ps at tt, ss and ff, and g of 0.154 at ff and 0.30 V (``signoff/pending``).
@@ -428,4 +428,5 @@ at tt that saved the nodes around the 40 ps step. Findings 29 to 35 are below. "
        first edge, and a 170 ns loop. A DAC of 233 devices (15-device lvt stacks, a three-bit thermometer
        decoded by its switches) met the carry's matching budget, but the loop deck at ff found no operating
        point with it, so the 296-device DAC stays.
-     - The CPU table in the README.
+     - The CPU table in the README. The CI run took 364 core-minutes, over the 150 core-minute aim
+       (``signoff/pending``).
