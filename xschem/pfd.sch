@@ -362,11 +362,11 @@ N 860 1400 940 1400 {lab=setn}
 C {pfet.sym} 1000 1350 2 1 {name=Nrdp model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 1020 1320 0 0 {name=l104 lab=vdd}
 C {lab_pin.sym} 1020 1350 2 0 {name=l105 lab=vdd}
-T {1 fin, release edge is not critical} 1030 1360 0 0 0.15 0.15 {}
+T {1 fin, release edge is not critical} 1030 1378 0 0 0.15 0.15 {}
 C {nfet.sym} 1000 1450 0 0 {name=Nrdn model=nmos_slvt l=20n nfin=12}
 C {lab_pin.sym} 1020 1450 2 0 {name=l106 lab=vss}
-T {12 fins low vt, so the starving device sets the fall} 1030 1460 0 0 0.15 0.15 {}
-T {and rds keeps it in saturation on setn's slow edge at ss} 1030 1475 0 0 0.15 0.15 {}
+T {12 fins, so nrdb sets the fall} 1030 1460 0 0 0.15 0.15 {}
+T {and stays saturated at ss} 1030 1475 0 0 0.15 0.15 {}
 C {nfet.sym} 1000 1550 0 0 {name=Nrdb model=nmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 1020 1580 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 1020 1550 2 0 {name=l108 lab=vss}
@@ -384,7 +384,7 @@ N 1020 1400 1140 1400 {lab=rdl}
 C {pfet.sym} 1200 1350 2 1 {name=Nrsp model=pmos_slvt l=20n nfin=16}
 C {lab_pin.sym} 1220 1320 0 0 {name=l110 lab=vdd}
 C {lab_pin.sym} 1220 1350 2 0 {name=l111 lab=vdd}
-T {16 fins low vt drive the four reset gates} 1230 1360 0 0 0.15 0.15 {}
+T {16 fins low vt drive the four reset gates} 1230 1378 0 0 0.15 0.15 {}
 C {nfet.sym} 1200 1450 0 0 {name=Nrsn model=nmos_rvt l=20n nfin=3}
 C {lab_pin.sym} 1220 1480 0 0 {name=l112 lab=vss}
 C {lab_pin.sym} 1220 1450 2 0 {name=l113 lab=vss}
