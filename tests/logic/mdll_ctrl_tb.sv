@@ -283,7 +283,6 @@ module mdll_ctrl_tb;
     read_register(AddrFraction, fraction);
   endtask
 
-  // every output held after the end of a search
   // cmp_clr high for exactly the first cycle of each of count windows of the given length
   task automatic check_windows(input int count, input int length, output logic ok);
     ok = 1'b1;
@@ -297,6 +296,7 @@ module mdll_ctrl_tb;
     end
   endtask
 
+  // every output held after the end of a search
   task automatic check_frozen(input int cycles, output logic ok);
     logic [7:0] held;
     held = code;
