@@ -921,9 +921,10 @@ def fit_step(env, folder, code, vctrl, n=16, run_name="phase-step fit"):
     """
     bench = Bench(env, folder)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    volts = (vctrl - STEP_KVCO, vctrl, vctrl + STEP_KVCO)
     segments = [(vctrl, 0.0), (vctrl - STEP_KVCO, 0.0), (vctrl + STEP_KVCO, 0.0)]
-    charge_runs, charge_fallback, charge_windows = charge_decks(bench, code, volts, "charge_step")
+    # one charge row at the settled vctrl: the step moves vctrl by a few millivolts, over which the row
+    # is scaled by the pump's dc current
+    charge_runs, charge_fallback, charge_windows = charge_decks(bench, code, (vctrl,), "charge_step")
     logs = bench.run({"insitu_step": insitu_deck(bench, "insitu_step", code, segments[:1], n, memory=True),
                       "free_step": free_deck(bench, "free_step", code, segments), **charge_runs,
                       "dc_step": (dc_deck(bench, "step"), None), **pump_decks(bench, code, "step")},
@@ -942,7 +943,7 @@ def fit_step(env, folder, code, vctrl, n=16, run_name="phase-step fit"):
     params = Params(run=run_name, corner=env["corner"], temp=bench.temp, vdd=bench.vdd,
                     vctrl_grid=VCTRL_GRID.tolist(), isum_a=isum.tolist(), ring_isum_a=table[:, 0].tolist(),
                     ring_hz=table[:, 1].tolist(), icp_up_a=pump["up"].tolist(), icp_dn_a=pump["dn"].tolist(),
-                    icp_code=code, charge_vctrl=list(volts), charge_error_s=[e * 1e-12 for e in CHARGE_ERRORS_PS],
+                    icp_code=code, charge_vctrl=[vctrl], charge_error_s=[e * 1e-12 for e in CHARGE_ERRORS_PS],
                     charge_c=charge["charges"].tolist(), leak_idle_a=pump["idle"].tolist(),
                     leak_standby_a=pump["standby"].tolist(), cf_f=pump["cap"], vmid=pump["vmid"],
                     preset_tau_s=pump["cap"] / pump["preset_conductance"], phase_memory=memory)
