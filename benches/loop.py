@@ -467,18 +467,24 @@ def main():
         for name in ("spe_ps", "spur_dbc", "power_mw"):
             print(f"{name} = {result[name]:.4g}")
     if not acquire and result["locked"]:
-        model_step(env, folder, code, result)
+        model_step(env, folder, code, result, vctrl_start, before_step)
 
 
-def model_step(env, folder, code, result):
-    """The model fitted at the settled code and vctrl, against the transistors on the 40 ps step."""
+def model_step(env, folder, code, result, vctrl_start, before_step):
+    """The model fitted at the settled code and vctrl, against the transistors on the 40 ps step.
+
+    The model starts from the transistors' first PFD error and runs the same pumped cycles before
+    the step, because the start has not fully decayed when the step comes.
+    """
+    start = (before_step[0] * 1e12, len(before_step))
     try:
-        params, cpu = fit_step(env, folder / "model_step", code, result["vctrl"], n=N)
-        samples = phase_step_samples(params, step_ps=STEP * 1e12, count=SAMPLES, n=N)
+        params, cpu = fit_step(env, folder / "model_step", code, result["vctrl"], n=N, also=(vctrl_start,))
+        before, samples = phase_step_samples(params, step_ps=STEP * 1e12, count=SAMPLES, n=N, code=code, start=start)
     except Exception as error:  # the loop's own rows stand, the agreement row is left without a figure
         print(f"model step: no figure, the fit failed: {error}", file=sys.stderr)
         return
-    print(f"model step: fit {cpu:.0f} s, samples " + " ".join(f"{s:+.3f}" for s in samples) + " ps")
+    print(f"model step: fit {cpu:.0f} s, PFD errors before the step " + " ".join(f"{e:+.2f}" for e in before)
+          + " ps, samples " + " ".join(f"{s:+.3f}" for s in samples) + " ps")
     transistor = [e * 1e12 for e in result["samples"]]
     print(f"step_error_pct = {measure.step_error_pct(samples, transistor):.4g}")
 

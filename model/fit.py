@@ -912,16 +912,17 @@ def insitu_attempts(bench, free, code, n):
     return None, None
 
 
-def fit_step(env, folder, code, vctrl, n=16, run_name="phase-step fit"):
+def fit_step(env, folder, code, vctrl, n=16, run_name="phase-step fit", also=()):
     """Only what the phase step needs, at code about vctrl: the ring's gain and phase memory under
-    injection, the pump's charge against phase error and the filter's capacitance.
+    injection, the pump's charge against phase error and the filter's capacitance. The free ring
+    also runs at each vctrl in also, such as the vctrl that a bench starts from.
 
     The ring is known only near code and vctrl, and the comparator, tempco,
     supply sensitivity and bias start-up are left unfitted.
     """
     bench = Bench(env, folder)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    segments = [(vctrl, 0.0), (vctrl - STEP_KVCO, 0.0), (vctrl + STEP_KVCO, 0.0)]
+    segments = [(vctrl, 0.0), (vctrl - STEP_KVCO, 0.0), (vctrl + STEP_KVCO, 0.0)] + [(v, 0.0) for v in also]
     # one charge row at the settled vctrl: the step moves vctrl by a few millivolts, over which the row
     # is scaled by the pump's dc current
     charge_runs, charge_fallback, charge_windows = charge_decks(bench, code, (vctrl,), "charge_step")

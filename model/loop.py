@@ -371,18 +371,49 @@ class Loop:
         return errors
 
 
-def phase_step_samples(params, step_ps=40.0, count=8, n=16, code=None, settle_cycles=400):
-    """PFD errors in ps of the first count cycles driven by the loop after a reference step from lock.
+def phase_step_samples(params, step_ps=40.0, count=8, n=16, code=None, settle_cycles=400, start=None):
+    """PFD errors in ps of the first count cycles driven by the loop after a reference step.
 
     The loop is settled at the code that puts n times the reference nearest
     the middle of the lock window. The reference edge that carries the step
     gives -step_ps less the loop's own error, and the samples start at the
     comparison after it, the first one that the pump's answer moves.
+
+    start, as (error_ps, cycles), replays a bench that starts away from lock:
+    vctrl is set so that the first comparison gives error_ps, and the step
+    follows that many pumped cycles. Their errors are returned as well, as
+    (before, samples).
     """
     loop = Loop(params, n=n)
     if code is None:
         code = params.lock_code(n, params.vmid)
     loop.settle(code, settle_cycles)
+    before = None
+    if start is not None:
+        error_ps, cycles = start
+        loop.vctrl = vctrl_for_error(params, code, error_ps * 1e-12, n)
+        before = loop.settle(code, cycles)
     loop.step_reference(step_ps * 1e-12)
     loop.cycle(code, cp_en=True, preset=False, cmp_clr=True, ring_on=True, pfd_reset=False)
-    return [loop.settle(code, 1)[0] for _ in range(count)]
+    samples = [loop.settle(code, 1)[0] for _ in range(count)]
+    return samples if start is None else (before, samples)
+
+
+def vctrl_for_error(params, code, error_s, n=16, low=0.0, high=None):
+    """vctrl at which the ring's own period error gives error_s at the PFD, by bisection."""
+    high = params.vdd if high is None else high
+    target = n * params.f_ref
+
+    def own(vctrl):
+        return n * (1 / params.ring_frequency(code, vctrl) - 1 / target)
+
+    # the error falls as vctrl rises, because a higher vctrl speeds the ring
+    if not own(high) <= error_s <= own(low):
+        raise ModelError(f"no vctrl between {low:.2f} and {high:.2f} V gives {error_s * 1e12:+.1f} ps at code {code}")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if own(middle) > error_s:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2

@@ -41,6 +41,24 @@ def test_step_response_decays_by_one_minus_g(params):
     assert samples[0] == pytest.approx(g * 40.0, rel=0.05)
 
 
+def test_step_after_a_start_error_adds_its_decay(params):
+    code = params.lock_code(16, 0.40)
+    g = params.gain(16, code, 0.40)
+    before, samples = phase_step_samples(params, step_ps=40.0, count=8, n=16, code=code, start=(-30.0, 5))
+    assert before[0] == pytest.approx(-30.0, abs=0.05)
+    assert np.array(before[1:]) / np.array(before[:-1]) == pytest.approx(1 - g, abs=0.02)
+    # a linear loop adds the start's decay to the step response from lock
+    plain = np.array(phase_step_samples(params, step_ps=40.0, count=8, n=16, code=code))
+    decay = before[-1] * (1 - g) ** np.arange(2, 10)
+    assert np.array(samples) == pytest.approx(plain + decay, abs=0.3)
+
+
+def test_a_start_error_out_of_reach_fails(params):
+    code = params.lock_code(16, 0.40)
+    with pytest.raises(ModelError):
+        phase_step_samples(params, code=code, start=(-3000.0, 5))
+
+
 def test_twice_the_pump_current_doubles_g(params):
     code = params.lock_code(16, 0.40)
     doubled = replace(params, charge_c=[[2 * q for q in row] for row in params.charge_c])
