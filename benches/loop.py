@@ -30,14 +30,14 @@ CYCLES = 10
 SAMPLES = 8
 
 # Reset is released before the first reference edge, so the logic's four cycles of divider
-# reset, two of preset and one of settling enable the pump just after edge 6, and the PFD
-# error of edge 6 is the first that the pump acts on. The step moves edge 11, five cycles
-# later. The window needs the step at least 21 cycles before it, and the loop's step
-# response at every corner came within 5 ps of its settled error from its third
-# loop-driven sample, so a start error near its aim has mostly decayed by then.
+# reset, two of preset and one of settling raise cp_en just after edge 6. That edge's
+# comparison has already begun, and at tt it moved the next error by 0.4 ps of 36, so edge 7
+# is the first that the pump acts on. The step moves edge 11, four cycles later, before the
+# start has decayed, and the model replays the same start. The window needs the step at
+# least 21 cycles before it.
 T_RESET = 0.5e-9
-PUMP_EDGE = 6
-STEP_AFTER_PUMP = 5
+PUMP_EDGE = 7
+STEP_AFTER_PUMP = 4
 STEP_EDGE = PUMP_EDGE + STEP_AFTER_PUMP
 T_STEP = T_FIRST + (STEP_EDGE - 0.5) * T_REF
 
@@ -392,7 +392,10 @@ def start_errors(result, vdd, t_step):
     if enabled.size == 0:
         raise spice.SimulationError("the pump is never enabled")
     ref = result["ref"]
-    acting = ref[(ref > enabled[0]) & (ref < t_step)]
+    # a comparison counts once the pump is on before its earlier edge, with a quarter period to spare
+    fb = result["fb"]
+    earlier = np.array([min(edge, fb[np.argmin(np.abs(fb - edge))]) if fb.size else edge for edge in ref])
+    acting = ref[(earlier > enabled[0] + T_REF / 4) & (ref < t_step)]
     if acting.size == 0:
         raise spice.SimulationError(f"the pump is enabled at {enabled[0] * 1e9:.1f} ns, after the step")
     first = int(np.searchsorted(ref, acting[0]))

@@ -97,16 +97,23 @@ def start_record(enable_at):
 
 
 def test_start_errors_from_the_first_edge_after_the_pump():
-    enabled, first, errors = loop.start_errors(start_record(21.2e-9), 0.7, loop.T_STEP)
-    assert enabled == pytest.approx(21.2e-9, abs=2e-11)
+    enabled, first, errors = loop.start_errors(start_record(25.1e-9), 0.7, loop.T_STEP)
+    assert enabled == pytest.approx(25.1e-9, abs=2e-11)
     assert first == loop.PUMP_EDGE
     assert errors.size == loop.STEP_AFTER_PUMP
     assert errors[0] == pytest.approx(-30e-12)
     assert errors[1] == pytest.approx(-15e-12)
 
 
+def test_start_errors_skip_a_comparison_begun_before_the_pump():
+    # cp_en rises between fb and the reference edge of edge 6
+    _, first, errors = loop.start_errors(start_record(24.99e-9), 0.7, loop.T_STEP)
+    assert first == loop.PUMP_EDGE
+    assert errors.size == loop.STEP_AFTER_PUMP
+
+
 def test_start_errors_after_a_late_pump():
-    _, first, errors = loop.start_errors(start_record(25.2e-9), 0.7, loop.T_STEP)
+    _, first, errors = loop.start_errors(start_record(29.2e-9), 0.7, loop.T_STEP)
     assert first == loop.PUMP_EDGE + 1
     assert errors.size == loop.STEP_AFTER_PUMP - 1
 
