@@ -923,14 +923,18 @@ def fit_step(env, folder, code, vctrl, n=16, run_name="phase-step fit", also=())
     bench = Bench(env, folder)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     segments = [(vctrl, 0.0), (vctrl - STEP_KVCO, 0.0), (vctrl + STEP_KVCO, 0.0)] + [(v, 0.0) for v in also]
-    # one charge row at the settled vctrl: the step moves vctrl by a few millivolts, over which the row
-    # is scaled by the pump's dc current
-    charge_runs, charge_fallback, charge_windows = charge_decks(bench, code, (vctrl,), "charge_step")
+    bench.run({"dc_step": (dc_deck(bench, "step"), None)})
+    isum = read_dc(bench, "step")
+
+    # one charge row at the settled vctrl, scaled by the pump's dc current away from it, with the ring's
+    # bias from an ideal isum as in the full fit
+    mid = int(np.argmin(np.abs(VCTRL_GRID - VCTRL_MID)))
+    charge_runs, charge_fallback, charge_windows = charge_decks(bench, code, (vctrl,), "charge_step",
+                                                                isum=float(isum[code, mid]))
     logs = bench.run({"insitu_step": insitu_deck(bench, "insitu_step", code, segments[:1], n, memory=True),
                       "free_step": free_deck(bench, "free_step", code, segments), **charge_runs,
-                      "dc_step": (dc_deck(bench, "step"), None), **pump_decks(bench, code, "step")},
+                      **pump_decks(bench, code, "step")},
                      fallback=charge_fallback)
-    isum = read_dc(bench, "step")
     pump = read_pump(bench, "step", logs["pump_step_idle"])
     charge = read_charge(bench, charge_windows)
     name, (centre,) = insitu_run(bench, "insitu_step", code, segments[:1], n, memory=True, ran=True)
