@@ -120,7 +120,7 @@ C {lab_pin.sym} 20 600 0 0 {name=l76 lab=vss}
 T {on selh, so the reference branch drives ph1 both ways in the hold} 30 635 0 0 0.12 0.12 {}
 C {nfet.sym} 400 600 0 0 {name=Nmxen model=nmos_slvt l=20n nfin=192}
 C {lab_pin.sym} 420 570 0 0 {name=l77 lab=mx_en}
-C {lab_pin.sym} 380 600 0 0 {name=l78 lab=en}
+C {lab_pin.sym} 380 600 0 0 {name=l78 lab=en_l}
 C {lab_pin.sym} 420 630 0 0 {name=l79 lab=mx_ns}
 C {lab_pin.sym} 420 600 0 0 {name=l80 lab=vss}
 T {192 fins, run switch drops little} 430 635 0 0 0.12 0.12 {}
@@ -138,7 +138,7 @@ C {lab_pin.sym} 1220 600 0 0 {name=l88 lab=vss}
 T {series pair against flicker} 1230 635 0 0 0.12 0.12 {}
 C {pfet.sym} 1600 600 0 0 {name=Nmxoff model=pmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 1620 570 0 0 {name=l89 lab=ph1}
-C {lab_pin.sym} 1580 600 0 0 {name=l90 lab=en}
+C {lab_pin.sym} 1580 600 0 0 {name=l90 lab=en_l}
 C {lab_pin.sym} 1620 630 0 0 {name=l91 lab=vdd}
 C {lab_pin.sym} 1620 600 0 0 {name=l92 lab=vdd}
 T {2 fins hold ph1 high while stopped} 1630 635 0 0 0.12 0.12 {}
@@ -743,13 +743,13 @@ C {lab_pin.sym} 2020 4000 0 0 {name=l848 lab=vss}
 T {copy of the hold gate on ph5} 2030 4035 0 0 0.12 0.12 {}
 C {nfet.sym} 0 4700 0 0 {name=Nhen model=nmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 20 4670 0 0 {name=l951 lab=hold_e}
-C {lab_pin.sym} -20 4700 0 0 {name=l952 lab=en}
+C {lab_pin.sym} -20 4700 0 0 {name=l952 lab=en_l}
 C {lab_pin.sym} 20 4730 0 0 {name=l953 lab=vss}
 C {lab_pin.sym} 20 4700 0 0 {name=l954 lab=vss}
 T {no hold while the ring is stopped} 30 4735 0 0 0.12 0.12 {}
 C {pfet.sym} 400 4700 0 0 {name=Nhep model=pmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 420 4670 0 0 {name=l955 lab=selh_b}
-C {lab_pin.sym} 380 4700 0 0 {name=l956 lab=en}
+C {lab_pin.sym} 380 4700 0 0 {name=l956 lab=en_l}
 C {lab_pin.sym} 420 4730 0 0 {name=l957 lab=vdd}
 C {lab_pin.sym} 420 4700 0 0 {name=l958 lab=vdd}
 T {clears the hold while the ring is stopped} 430 4735 0 0 0.12 0.12 {}
@@ -811,3 +811,34 @@ C {lab_pin.sym} 1350 5330 0 0 {name=l2228 lab=vss}
 C {wcap.sym} 1500 5300 0 0 {name=C62 value="\{0.15f*wscale*cscale\}"}
 C {lab_pin.sym} 1500 5270 0 0 {name=l2229 lab=ref_gate}
 C {lab_pin.sym} 1500 5330 0 0 {name=l2230 lab=vss}
+C {pfet.sym} 0 5800 0 0 {name=Nenbp model=pmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 20 5770 0 0 {name=l2231 lab=en_b}
+C {lab_pin.sym} -20 5800 0 0 {name=l2232 lab=en}
+C {lab_pin.sym} 20 5830 0 0 {name=l2233 lab=vdd}
+C {lab_pin.sym} 20 5800 0 0 {name=l2234 lab=vdd}
+T {a light load for the logic's inverter} 30 5835 0 0 0.12 0.12 {}
+C {nfet.sym} 400 5800 0 0 {name=Nenbn model=nmos_slvt l=20n nfin=3}
+C {lab_pin.sym} 420 5770 0 0 {name=l2235 lab=en_b}
+C {lab_pin.sym} 380 5800 0 0 {name=l2236 lab=en}
+C {lab_pin.sym} 420 5830 0 0 {name=l2237 lab=vss}
+C {lab_pin.sym} 420 5800 0 0 {name=l2238 lab=vss}
+T {first stage of the local enable buffer} 430 5835 0 0 0.12 0.12 {}
+C {pfet.sym} 800 5800 0 0 {name=Nenlp model=pmos_slvt l=20n nfin=24}
+C {lab_pin.sym} 820 5770 0 0 {name=l2239 lab=en_l}
+C {lab_pin.sym} 780 5800 0 0 {name=l2240 lab=en_b}
+C {lab_pin.sym} 820 5830 0 0 {name=l2241 lab=vdd}
+C {lab_pin.sym} 820 5800 0 0 {name=l2242 lab=vdd}
+T {holds en_l within 30 mv as mx_en swings} 830 5835 0 0 0.12 0.12 {}
+C {nfet.sym} 1200 5800 0 0 {name=Nenln model=nmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 1220 5770 0 0 {name=l2243 lab=en_l}
+C {lab_pin.sym} 1180 5800 0 0 {name=l2244 lab=en_b}
+C {lab_pin.sym} 1220 5830 0 0 {name=l2245 lab=vss}
+C {lab_pin.sym} 1220 5800 0 0 {name=l2246 lab=vss}
+T {drives the 192-fin run switch} 1230 5835 0 0 0.12 0.12 {}
+C {wcap.sym} 1600 5800 0 0 {name=C63 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 1600 5770 0 0 {name=l2247 lab=en_b}
+C {lab_pin.sym} 1600 5830 0 0 {name=l2248 lab=vss}
+C {wcap.sym} 1750 5800 0 0 {name=C64 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 1750 5770 0 0 {name=l2249 lab=en_l}
+C {lab_pin.sym} 1750 5830 0 0 {name=l2250 lab=vss}
+T {The run switch Nmxen couples every mx_en swing into its gate. Driven straight from the logic's INVx1, en moved from 0.64 to 0.85 V and slowed the ring by 2.5 %, so the enable passes a local buffer.} 0 5880 0 0 0.12 0.12 {}
