@@ -59,7 +59,7 @@ SWEEP_SETTLE = T_REF / 2
 # because a stale code costs a second sweep: `signoff sim signoff/mdll.toml loop --corner ss
 # --at band_only=1` runs only the sweeps and prints the code. When 4 GHz lies beyond a code's
 # neighbours, codes COARSE apart are swept until they bracket it.
-EXPECTED_CODE = {"tt": 187, "ss": 206, "ff": 224}
+EXPECTED_CODE = {"tt": 178, "ss": 193, "ff": 224}
 COARSE = 6
 SEARCH_ROUNDS = 4
 CENTRE_ROUNDS = 4
@@ -123,6 +123,9 @@ def loop_deck(env, vctrl_start, acquire, t_stop, cap):
 
 * the dynamic nodes of div and pfd have no dc path, so the operating point needs a shunt
 .option rshunt=1e10
+* the logic's outputs are unknown at the operating point, which leaves the ring's enable buffer at
+* its midpoint, so Newton starts from the stopped ring that reset gives
+.nodeset v(xmdll.xcore.xring.en_b)={{vdd}} v(xmdll.xcore.xring.en_l)=0
 .option method=trap
 * KLU only here, because the timing core's decks crawl at femtosecond steps with it
 .option klu
