@@ -124,8 +124,9 @@ def loop_deck(env, vctrl_start, acquire, t_stop, cap):
 * the dynamic nodes of div and pfd have no dc path, so the operating point needs a shunt
 .option rshunt=1e10
 * the logic's outputs are unknown at the operating point, which leaves the ring's enable buffer at
-* its midpoint, so Newton starts from the stopped ring that reset gives
-.nodeset v(xmdll.xcore.xring.en_b)={env['vdd']:.4g} v(xmdll.xcore.xring.en_l)=0
+* its midpoint and no operating point at ff, so the operating point holds the stopped ring that
+* reset gives
+.ic v(xmdll.xcore.xring.en_b)={env['vdd']:.4g} v(xmdll.xcore.xring.en_l)=0
 .option method=trap
 * KLU only here, because the timing core's decks crawl at femtosecond steps with it
 .option klu
