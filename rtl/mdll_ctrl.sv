@@ -1,25 +1,26 @@
 module mdll_ctrl (
-  input  logic       clk,
-  input  logic       rst_n,
-  input  logic       sub,
-  input  logic       bypass,
-  input  logic       div_clr,
-  input  logic       reg_we,
-  input  logic [2:0] reg_addr,
-  input  logic [7:0] reg_wdata,
-  output logic [7:0] reg_rdata,
-  output logic [7:0] code,
-  output logic [4:0] n,
-  output logic       cp_en,
-  output logic       preset,
-  output logic       inj_en,
-  output logic       cmp_clr,
-  output logic       div_rst,
-  output logic       pfd_rst,
-  output logic       lock,
-  output logic       lol,
-  output logic       fail,
-  output logic       standby
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        sub,
+  input  logic        bypass,
+  input  logic        div_clr,
+  input  logic        reg_we,
+  input  logic [2:0]  reg_addr,
+  input  logic [7:0]  reg_wdata,
+  output logic [7:0]  reg_rdata,
+  output logic [7:0]  code,
+  output logic [14:0] thermometer,
+  output logic [4:0]  n,
+  output logic        cp_en,
+  output logic        preset,
+  output logic        inj_en,
+  output logic        cmp_clr,
+  output logic        div_rst,
+  output logic        pfd_rst,
+  output logic        lock,
+  output logic        lol,
+  output logic        fail,
+  output logic        standby
 );
 
   localparam int DivResetCycles = 4;
@@ -134,6 +135,13 @@ module mdll_ctrl (
   assign code     = word[11:4];
   assign fraction = word[3:0];
   assign n        = divide;
+
+  // DAC segment lines
+  // Segment k + 1 of the top four bits is on when code[7:4] > k. The lines follow the code
+  // register and are static between decisions.
+  for (genvar k = 0; k < 15; k++) begin : segment
+    assign thermometer[k] = code[7:4] > 4'(k);
+  end
 
   // two-flop synchronisers
   // sub and bypass come from the comparator's Schmitt latches and the divider's clr from the

@@ -39,12 +39,13 @@ module mdll_ctrl_tb;
   logic [7:0] reg_wdata;
   logic [7:0] reg_rdata;
   logic [7:0] code;
+  logic [14:0] thermometer;
   logic [4:0] n;
   logic       cp_en, preset, inj_en, cmp_clr, div_rst, pfd_rst, lock, lol, fail, standby;
 
   mdll_ctrl dut (
     .clk, .rst_n, .sub, .bypass, .div_clr, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
-    .code, .n, .cp_en, .preset, .inj_en, .cmp_clr, .div_rst, .pfd_rst, .lock, .lol, .fail, .standby
+    .code, .thermometer, .n, .cp_en, .preset, .inj_en, .cmp_clr, .div_rst, .pfd_rst, .lock, .lol, .fail, .standby
   );
 
   // clock stops at the end so that vvp runs out of events and exits
@@ -171,7 +172,7 @@ module mdll_ctrl_tb;
   logic unknown_seen = 1'b0;
 
   function automatic logic any_unknown();
-    return ^{reg_rdata, code, n, cp_en, preset, inj_en, cmp_clr, div_rst, pfd_rst, lock, lol, fail,
+    return ^{reg_rdata, code, thermometer, n, cp_en, preset, inj_en, cmp_clr, div_rst, pfd_rst, lock, lol, fail,
              standby} === 1'bx;
   endfunction
 
@@ -182,6 +183,20 @@ module mdll_ctrl_tb;
                  reg_rdata, code, n, cp_en, preset, inj_en, cmp_clr, div_rst, pfd_rst, lock, lol, fail,
                  standby);
       unknown_seen = 1'b1;
+    end
+
+  // segment lines against the code, and the top nibbles they were checked on
+  logic        thermometer_wrong = 1'b0;
+  logic [15:0] nibbles_seen = '0;
+
+  always @(negedge clk)
+    if (reset_seen && !$isunknown(code)) begin
+      nibbles_seen[code[7:4]] = 1'b1;
+      if (thermometer !== 15'((16'd1 << code[7:4]) - 16'd1)) begin
+        if (!thermometer_wrong)
+          $display("  segment lines %b at cycle %0d for code %02h", thermometer, cycle, code);
+        thermometer_wrong = 1'b1;
+      end
     end
 
   task automatic report(input string name, input logic ok);
@@ -727,6 +742,7 @@ module mdll_ctrl_tb;
     write_register(AddrDivide, 8'd16);
     report("divide_ratio", ok && n == 5'd16);
 
+    report("thermometer_lines", !thermometer_wrong && nibbles_seen == 16'hffff);
     report("no_unknown_outputs", !unknown_seen);
 
     $display("%0d passed, %0d failed", passed, failed);
