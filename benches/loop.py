@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:] = [str(ROOT)] + [entry for entry in sys.path if Path(entry or ".").resolve() != ROOT / "benches"]
 
 from mdll import measure, spice  # noqa: E402
+from mdll.core import DAC_LINES, dac_levels  # noqa: E402
 from mdll.ringsweep import VCTRL_MID  # noqa: E402
 from model.fit import fit_step  # noqa: E402
 from model.loop import phase_step_samples  # noqa: E402
@@ -87,7 +88,7 @@ def compile_logic(folder, preset_code):
 
 module loop_cosim (
   input  logic [0:4]  in,
-  output logic [0:13] out
+  output logic [0:24] out
 );
 
   mdll_ctrl_cosim #(.PresetLoad(1'b1), .PresetCode(8'd{preset_code})) cosim (.in, .out);
@@ -162,13 +163,14 @@ def sweep_deck(env, points, t_stop, cap):
         return " ".join(f"{spice.on_grid(t) * 1e12:.0f}p {level:.5g}" for t, level in corners)
 
     bits = ""
-    for bit in range(8):
-        levels = [0.0 if (code >> bit) & 1 else vdd for code, _ in points]
-        bits += f"Vnb{bit} nb{bit} vss pwl({pwl(levels)})\nXb{bit} vss vdd nb{bit} b{bit} INVx1_ASAP7_75t_R\n"
+    for index, line in enumerate(DAC_LINES):
+        levels = [0.0 if dac_levels(code)[index] else vdd for code, _ in points]
+        bits += f"Vn{line} n{line} vss pwl({pwl(levels)})\nX{line} vss vdd n{line} {line} INVx1_ASAP7_75t_R\n"
     return f"""ring with the reference live at codes and vctrl levels around 4.0 GHz
 {includes(env)}.include {spice.ROOT}/spice/mdll.spice
 
-.subckt ctrl clk rst_n sub bypass div_clr b0 b1 b2 b3 b4 b5 b6 b7 cp_en preset inj_en cmp_clr pfd_rst rst_b vdd vss
+.subckt ctrl clk rst_n sub bypass div_clr {' '.join(DAC_LINES)}
++ cp_en preset inj_en cmp_clr pfd_rst rst_b vdd vss
 {bits}Vncp_en ncp_en vss {{vdd}}
 Xcp_en vss vdd ncp_en cp_en INVx1_ASAP7_75t_R
 Vnpreset npreset vss {{vdd}}

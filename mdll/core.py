@@ -1,3 +1,5 @@
+import numbers
+
 from mdll import spice
 
 N = 16
@@ -7,20 +9,33 @@ F_OUT = N * F_REF
 EDGE = 50e-12
 R_SOURCE = 500
 
-PORTS = ("ref_in iref ref_pfd b0 b1 b2 b3 b4 b5 b6 b7 vctrl en rst_b div_rst n0 n1 n2 n3 n4 "
+DAC_LINES = tuple(f"b{bit}" for bit in range(4)) + tuple(f"t{segment}" for segment in range(1, 16))
+
+PORTS = (f"ref_in iref ref_pfd {' '.join(DAC_LINES)} vctrl en rst_b div_rst n0 n1 n2 n3 n4 "
          "vbn up up_b dn dn_b rpfd fb clr clk_out vdd vss")
 
 
+def dac_levels(code):
+    """Levels of DAC_LINES for an 8-bit code, as mdll_ctrl drives them.
+
+    b0..b3 are the low bits, and segment line tk is high when code[7:4] >= k.
+    """
+    if isinstance(code, bool) or not isinstance(code, numbers.Integral) or not 0 <= code <= 0xFF:
+        raise ValueError(f"no 8-bit DAC code: {code!r}")
+    top = int(code) >> 4
+    return [(int(code) >> bit) & 1 for bit in range(4)] + [int(top >= segment) for segment in range(1, 16)]
+
+
 def code_sources(before, after=None, t_switch=None):
-    """The DAC code as eight bit sources, stepping from before to after at t_switch if given."""
+    """The DAC's lines as sources at code before, stepping to after at t_switch if given."""
     lines = []
-    for bit in range(8):
-        first = (before >> bit) & 1
+    first_levels = dac_levels(before)
+    second_levels = dac_levels(before if after is None else after)
+    for line, first, second in zip(DAC_LINES, first_levels, second_levels):
         if after is None:
-            lines.append(f"Vb{bit} b{bit} vss {{{first}*vdd}}")
+            lines.append(f"V{line} {line} vss {{{first}*vdd}}")
             continue
-        second = (after >> bit) & 1
-        lines.append(f"Vb{bit} b{bit} vss pwl(0 {{{first}*vdd}} {t_switch * 1e12:.0f}p {{{first}*vdd}} "
+        lines.append(f"V{line} {line} vss pwl(0 {{{first}*vdd}} {t_switch * 1e12:.0f}p {{{first}*vdd}} "
                      f"{(t_switch + EDGE) * 1e12:.0f}p {{{second}*vdd}})")
     return "\n".join(lines)
 

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from mdll import spice
+from mdll.core import DAC_LINES, dac_levels
 
 N = 16
 T_REF = 4e-9
@@ -105,7 +106,7 @@ Cvbn vbn 0 {{0.5f*wscale*cscale}}
 
 def sinks(bit_sources):
     return ("Vmeas isum isum_sink 0\nCisum isum_sink 0 {0.5f*wscale*cscale}\nCvctrl vctrl 0 {200f*cscale}\n"
-            "Xdac b0 b1 b2 b3 b4 b5 b6 b7 iref isum_sink dac_vdd 0 dac\nXv2i vctrl isum_sink 0 v2i\n" + bit_sources)
+            f"Xdac {' '.join(DAC_LINES)} iref isum_sink dac_vdd 0 dac\nXv2i vctrl isum_sink 0 v2i\n" + bit_sources)
 
 
 def run_deck(name, text, t_stop=None):
@@ -209,10 +210,6 @@ def window_mean(time, wave, start, stop):
     return float(np.sum(0.5 * (w[1:] + w[:-1]) * np.diff(t)) / (t[-1] - t[0]))
 
 
-def bit_levels(code):
-    return [(code >> b) & 1 for b in range(8)]
-
-
 def dac_copy_codes():
     return [0] + BIT_CODES + SEGMENT_CODES
 
@@ -250,8 +247,8 @@ def dc_currents():
     vdd = float(os.environ["SIGNOFF_VDD"])
     text = deck_head("isum load and sink currents against the isum voltage") + ring_instance("isum_ring")
     text += "Vsweep isum 0 0.4\nVring isum isum_ring 0\nVdacm isum sink 0\n"
-    text += "".join(f"Vbit{b} bit{b} 0 0\n" for b in range(8))
-    text += "Xdac " + " ".join(f"bit{b}" for b in range(8)) + " iref sink dac_vdd 0 dac\n"
+    text += "".join(f"V{line} {line} 0 0\n" for line in DAC_LINES)
+    text += f"Xdac {' '.join(DAC_LINES)} iref sink dac_vdd 0 dac\n"
     probes = ["i(Vring)", "i(Vdacm)"]
     for index, vctrl in enumerate(vctrls.values()):
         text += f"Vc{index} vctrl{index} 0 {vctrl}\nVv2i{index} isum v2i{index} 0\nXv2i{index} vctrl{index} v2i{index} 0 v2i\n"
@@ -259,7 +256,7 @@ def dc_currents():
     text += f"\n.control\nset num_threads=1\nset wr_singlescale\ndc Vsweep {DC_FROM} {DC_TO} {DC_STEP}\n"
     text += f"wrdata isum_dc.txt {' '.join(probes)}\n"
     for code in codes[1:]:
-        text += "".join(f"alter vbit{b} = {vdd * level:g}\n" for b, level in enumerate(bit_levels(code)))
+        text += "".join(f"alter v{line} = {vdd * level:g}\n" for line, level in zip(DAC_LINES, dac_levels(code)))
         text += f"dc Vsweep {DC_FROM} {DC_TO} {DC_COARSE}\nwrdata dac_{code}.txt i(Vdacm)\n"
     text += ".endc\n.end\n"
     run_deck("ring_dc", text)
@@ -389,7 +386,7 @@ def direct_run(name, code, vctrl, guess, temp=None, divider=True, step=MAX_STEP)
     transients of the bench.
     """
     length = spice.on_grid(RELEASE + 2 * N / (0.97 * guess) + T_REF / 2 + 0.3e-9)
-    bits = "".join(f"Vb{b} b{b} 0 {{{level}*vdd}}\n" for b, level in enumerate(bit_levels(code)))
+    bits = "".join(f"V{line} {line} 0 {{{level}*vdd}}\n" for line, level in zip(DAC_LINES, dac_levels(code)))
     text = deck_head(f"ring, dac and v2i at code {code} and {vctrl} V", temp) + ring_instance("isum", length, divider) + \
         sinks(bits) + f"Vctrl vctrl 0 {vctrl}\n" + \
         transient_control(length, ["v(ph1)", "v(sel)", "i(Vmeas)", "i(Vdd)", "v(vdd)", "v(vbn)"], name, step)

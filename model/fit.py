@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from mdll import measure, spice
+from mdll.core import DAC_LINES, dac_levels
 from model.loop import Params
 
 F_REF = 250e6
@@ -200,9 +201,9 @@ def ps_grid(t):
     return f"{spice.on_grid(t) * 1e12:.0f}p"
 
 
-def code_sources(prefix, code, nets=None):
-    nets = nets or [f"b{bit}" for bit in range(8)]
-    return "".join(f"V{prefix}{bit} {net} 0 {{{(code >> bit) & 1}*vdd}}\n" for bit, net in enumerate(nets))
+def code_sources(prefix, code, nets=DAC_LINES):
+    levels = dac_levels(code)
+    return "".join(f"V{prefix}{line} {net} 0 {{{level}*vdd}}\n" for line, net, level in zip(DAC_LINES, nets, levels))
 
 
 # dc: bias currents, pump currents, leakage and the filter's capacitance
@@ -239,10 +240,10 @@ def dc_deck(bench, tag):
                            vdd="vdd", vss="0") + "\n"
     probes = ["i(Vring)"]
     for copy in range(9):
-        nets = [f"bits{copy}_{bit}" for bit in range(8)]
+        nets = [f"bits{copy}_{line}" for line in DAC_LINES]
         text += code_sources(f"bit{copy}_", 1 << copy if copy < 8 else 0, nets)
         text += f"Iref{copy} vdd iref{copy} 20u\nVdac{copy} isum sink{copy} 0\n"
-        text += bench.instance(f"Xdac{copy}", "dac", **{f"b{bit}": nets[bit] for bit in range(8)}, iref=f"iref{copy}",
+        text += bench.instance(f"Xdac{copy}", "dac", **dict(zip(DAC_LINES, nets)), iref=f"iref{copy}",
                                isum=f"sink{copy}", vdd="vdd", vss="0") + "\n"
         probes.append(f"i(Vdac{copy})")
     for index, vctrl in enumerate(VCTRL_GRID):
@@ -255,12 +256,12 @@ def dc_deck(bench, tag):
 
 
 def pump_bias(bench, code):
-    text = code_sources("code", code, [f"pb{bit}" for bit in range(8)])
+    text = code_sources("code", code, [f"p{line}" for line in DAC_LINES])
     text += "Iref_pump vdd iref_pump 20u\n"
     text += bench.instance("Xpring", "ring", isum="pisum", ref_inj="0", ref_pfd="0", sel="0", sel_b="vdd", en="0",
                            vbn="pvbn", ph1="p1", ph2="p2", ph3="p3", ph4="p4", ph5="p5", refd="prefd",
                            vdd="vdd", vss="0") + "\n"
-    text += bench.instance("Xpdac", "dac", **{f"b{bit}": f"pb{bit}" for bit in range(8)}, iref="iref_pump",
+    text += bench.instance("Xpdac", "dac", **{line: f"p{line}" for line in DAC_LINES}, iref="iref_pump",
                            isum="pisum", vdd="vdd", vss="0") + "\n"
     text += bench.instance("Xpv2i", "v2i", vctrl="vpump", isum="pisum", vss="0") + "\n"
     return text + "Vpump vpump 0 0.4 ac 1\nVisum_hold visum_hold 0 0.38\n"
@@ -615,7 +616,7 @@ def charge_deck(bench, code, vctrl, name, comparator=False, isum=None, step=CHAR
                            vdd="vdd", vss="0") + "\n"
     if isum is None:
         text += "Iref vdd iref 20u\n" + code_sources("code", code)
-        text += bench.instance("Xdac", "dac", **{f"b{bit}": f"b{bit}" for bit in range(8)}, iref="iref",
+        text += bench.instance("Xdac", "dac", **{line: line for line in DAC_LINES}, iref="iref",
                                isum="isum", vdd="vdd", vss="0") + "\n"
         text += f"Vctrl_bias vctrl_bias 0 {VCTRL_MID}\n"
         text += bench.instance("Xv2i", "v2i", vctrl="vctrl_bias", isum="isum", vss="0") + "\n"
@@ -746,7 +747,7 @@ def comparator_thresholds(runs, errors=COMPARATOR_ERRORS_PS):
 
 def supply_ramp():
     # corners every BIAS_RAMP_STEP through the ramp and the first nanosecond after it, because the DAC's
-    # decoders and reference mirror turn on in weak inversion there and a longer step stopped every corner at iref
+    # reference mirror turns on in weak inversion there and a longer step stopped every corner at iref
     points = []
     for index in range(round(BIAS_FINE / BIAS_RAMP_STEP) + 1):
         t = index * BIAS_RAMP_STEP
@@ -760,7 +761,8 @@ def bias_deck(bench):
     text = bench.head("bias start-up from the supply ramp with the preset held").replace(
         "Vdd vdd 0 {vdd+0}", f"Vdd vdd 0 {ramp}")
     body, _ = bench.partial_top(["Xring", "Xdac", "Xv2i", "Xcp"])
-    text += "".join(f"Vcode{bit} b{bit} 0 {ramp if (BIAS_CODE >> bit) & 1 else 0}\n" for bit in range(8))
+    text += "".join(f"Vcode{line} {line} 0 {ramp if level else 0}\n"
+                    for line, level in zip(DAC_LINES, dac_levels(BIAS_CODE)))
     text += f"Iref vdd iref pwl(0 0 {BIAS_RAMP * 1e12:.0f}p 20u)\nVen en 0 0\n"
     text += f"Vcp_en cp_en 0 0\nVpreset preset 0 {ramp}\nVref_inj ref_inj 0 0\nVref_pfd ref_pfd 0 0\n"
     text += f"Vsel sel 0 0\nVsel_b sel_b 0 {ramp}\nVup up 0 0\nVdn dn 0 0\n"

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from mdll import spice
+from mdll.core import DAC_LINES, dac_levels
 
 NOTE = ("estimate from the schematic's impulse sensitivity (charge kicks in a noiseless ngspice transient) "
         "and .noise at bias points of the ring cycle; ngspice's transient carries no device noise")
@@ -101,6 +102,10 @@ def level_sources(prefix, value, count, vdd_expr="{vdd}"):
                    for bit in range(count))
 
 
+def code_sources(code, vdd_expr="{vdd}"):
+    return "".join(f"V{line} {line} 0 {vdd_expr if level else 0}\n" for line, level in zip(DAC_LINES, dac_levels(code)))
+
+
 def read_table(path, names):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
@@ -169,7 +174,7 @@ class Bench:
         release = f"pwl(0 0 {RELEASE * 1e12:.0f}p 0 {(RELEASE + EDGE) * 1e12:.0f}p {{vdd}})" if injection else "0"
         loads = "".join(f"Cw_{net} {net} 0 {{1.0f*wscale*cscale}}\n" for net in ROUTES)
         loads += "".join(f"Cw_{net} {net} 0 {{0.5f*wscale*cscale}}\n" for net in WIRES)
-        loads += "".join(f"Cw_b{bit} b{bit} 0 {{0.5f*wscale*cscale}}\n" for bit in range(8))
+        loads += "".join(f"Cw_{line} {line} 0 {{0.5f*wscale*cscale}}\n" for line in DAC_LINES)
         pwl = spice.reference_pwl(self.vdd, T_FIRST, t_stop, self.t_ref, EDGE)
         return (
             f"Vdd vdd 0 {{vdd}}\nIref vdd iref {IREF:g}\n"
@@ -177,7 +182,7 @@ class Bench:
             f"Vctrl vctrl 0 {vctrl:.5f}\n"
             "Ven en 0 pwl(0 0 50p 0 80p {vdd})\n"
             f"Vrst_b rst_b 0 {release}\nVdiv_rst div_rst 0 0\n"
-            + level_sources("n", self.n, 5) + level_sources("b", code, 8) + "\n"
+            + level_sources("n", self.n, 5) + code_sources(code) + "\n"
             + instance("refbuf", "refbuf_probe", p["refbuf_probe"]) + "\n"
             + instance("ring", "ring_probe", p["ring_probe"]) + "\n"
             + instance("div", "div", p["div"]) + "\n"
@@ -439,7 +444,7 @@ def noise_deck(bench, code, vctrl, points):
              "Vdd vdd 0 dc {vdd} ac {a_vdd}", f"Iref vdd iref {IREF:g}", f"Vctrl vctrl 0 {vctrl:.5f}",
              "Ven en 0 {vdd}", "Vpreset preset 0 0",
              "Vup up 0 {v_up*vdd}", "Vup_b up_b 0 {(1-v_up)*vdd}", "Vdn dn 0 {v_dn*vdd}", "Vdn_b dn_b 0 {(1-v_dn)*vdd}",
-             level_sources("b", code, 8).rstrip()]
+             code_sources(code).rstrip()]
     lines += [f"V{net} {net} 0 {{v_{net}}}" for net in HELD]
     lines += [f"Vf_{net} {net} 0 dc {{v_{net}}} ac {{a_{net}}}" for net in FORCED]
     previous = "0"

@@ -1,7 +1,8 @@
 .param cf=102f
 
 * the timing core: reference path, ring and its bias, divider, pfd and output buffer
-.subckt mdll_core ref_in iref ref_pfd b0 b1 b2 b3 b4 b5 b6 b7 vctrl en rst_b div_rst n0 n1 n2 n3 n4
+.subckt mdll_core ref_in iref ref_pfd b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ vctrl en rst_b div_rst n0 n1 n2 n3 n4
 + vbn up up_b dn dn_b rpfd fb clr clk_out vdd vss
 
 * reference path
@@ -12,7 +13,7 @@ Xdiv ph1 ph3 ph5 n0 n1 n2 n3 n4 rst_b refd sel sel_b fb rpfd clr vdd vss div
 * loop
 Xpfd rpfd fb div_rst clr vbn up up_b dn dn_b vdd vss pfd
 Xv2i vctrl isum vss v2i
-Xdac b0 b1 b2 b3 b4 b5 b6 b7 iref isum vdd vss dac
+Xdac b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 iref isum vdd vss dac
 
 * output
 Xoutbuf ph5 clk_out vdd vss outbuf
@@ -45,14 +46,26 @@ Cw_b0 b0 vss {0.5f*wscale*cscale}
 Cw_b1 b1 vss {0.5f*wscale*cscale}
 Cw_b2 b2 vss {0.5f*wscale*cscale}
 Cw_b3 b3 vss {0.5f*wscale*cscale}
-Cw_b4 b4 vss {0.5f*wscale*cscale}
-Cw_b5 b5 vss {0.5f*wscale*cscale}
-Cw_b6 b6 vss {0.5f*wscale*cscale}
-Cw_b7 b7 vss {0.5f*wscale*cscale}
+Cw_t1 t1 vss {0.5f*wscale*cscale}
+Cw_t2 t2 vss {0.5f*wscale*cscale}
+Cw_t3 t3 vss {0.5f*wscale*cscale}
+Cw_t4 t4 vss {0.5f*wscale*cscale}
+Cw_t5 t5 vss {0.5f*wscale*cscale}
+Cw_t6 t6 vss {0.5f*wscale*cscale}
+Cw_t7 t7 vss {0.5f*wscale*cscale}
+Cw_t8 t8 vss {0.5f*wscale*cscale}
+Cw_t9 t9 vss {0.5f*wscale*cscale}
+Cw_t10 t10 vss {0.5f*wscale*cscale}
+Cw_t11 t11 vss {0.5f*wscale*cscale}
+Cw_t12 t12 vss {0.5f*wscale*cscale}
+Cw_t13 t13 vss {0.5f*wscale*cscale}
+Cw_t14 t14 vss {0.5f*wscale*cscale}
+Cw_t15 t15 vss {0.5f*wscale*cscale}
 .ends mdll_core
 
 .subckt mdll ref_in iref rst_n n0 n1 n2 n3 n4 clk_out vdd vss
-Xcore ref_in iref ref_pfd b0 b1 b2 b3 b4 b5 b6 b7 vctrl en rst_b div_rst n0 n1 n2 n3 n4
+Xcore ref_in iref ref_pfd b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ vctrl en rst_b div_rst n0 n1 n2 n3 n4
 + vbn up up_b dn dn_b rpfd fb clr clk_out vdd vss mdll_core
 
 * pump and filter
@@ -61,7 +74,8 @@ Cf vctrl vss {cf*cscale}
 
 * acquisition
 Xacqcmp up up_b dn dn_b cmp_clr vbn sub bypass vdd vss acqcmp
-Xctrl ref_pfd rst_n sub bypass clr b0 b1 b2 b3 b4 b5 b6 b7 cp_en preset en cmp_clr div_rst rst_b vdd vss ctrl
+Xctrl ref_pfd rst_n sub bypass clr b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ cp_en preset en cmp_clr div_rst rst_b vdd vss ctrl
 
 * routes between the core, the pump and the logic
 Cw_vmid vmid vss {0.5f*wscale*cscale}

@@ -7,7 +7,7 @@ module mdll_ctrl_cosim #(
   parameter bit [7:0] PresetCode = 8'h00
 ) (
   input  logic [0:4]  in,
-  output logic [0:13] out
+  output logic [0:24] out
 );
 
   logic       preset_load = PresetLoad;
@@ -17,6 +17,7 @@ module mdll_ctrl_cosim #(
   logic [7:0] reg_wdata;
   logic [7:0] reg_rdata;
   logic [7:0] code;
+  logic [14:0] thermometer;
   logic [4:0] n;
   logic       cp_en, preset, inj_en, cmp_clr, div_rst, pfd_rst, lock, lol, fail, standby;
   logic [1:0] writes;
@@ -53,6 +54,7 @@ module mdll_ctrl_cosim #(
     .reg_wdata,
     .reg_rdata,
     .code,
+    .thermometer,
     .n,
     .cp_en,
     .preset,
@@ -67,7 +69,11 @@ module mdll_ctrl_cosim #(
   );
 
   // every output passes one kit inverter on the analog side
-  assign out = ~{code[0], code[1], code[2], code[3], code[4], code[5], code[6], code[7],
+  // b0..b3, then the segment lines t1..t15
+  assign out = ~{code[0], code[1], code[2], code[3],
+                 thermometer[0], thermometer[1], thermometer[2], thermometer[3], thermometer[4],
+                 thermometer[5], thermometer[6], thermometer[7], thermometer[8], thermometer[9],
+                 thermometer[10], thermometer[11], thermometer[12], thermometer[13], thermometer[14],
                  cp_en, preset, inj_en, cmp_clr, div_rst, pfd_rst};
 
   // search trace for the acquisition run
