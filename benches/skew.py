@@ -15,6 +15,13 @@ FIRST_EDGE = 1.2e-9
 RESET_END = FIRST_EDGE - 0.15e-9
 CYCLES = 1
 NATURAL = 3
+
+# Ring edge against the reference (late positive) at each cycle after the lock cycle, set by moving
+# each reference edge against the one before, so the ring's bias and period stay as trimmed.
+SWEEP = (60e-12, -60e-12, 30e-12, -30e-12, 10e-12, -10e-12)
+SWEEP_REACH = 55e-12
+SWEEP_SPAN = 80e-12
+SWEEP_LEAST = 4
 MAX_STEP = 2e-12
 CORRECTIONS = 3
 ALIGNED = 2e-12
@@ -88,7 +95,8 @@ def skew_parts(edges, level_sel, period=1 / core.F_OUT):
             raise BenchError(f"too few ring cycles before the injected edge at {rpfd * 1e9:.4f} ns")
         mux_ring = float(np.mean([first_after(edges["ph1", "rise"], t, period) - t for t in natural]))
 
-        cycle = {"at": rpfd, "aligned": bfb - bref, "mux_reference": ph1 - refd_inj, "mux_ring": mux_ring,
+        cycle = {"at": rpfd, "aligned": bfb - bref, "ring": ph5 - refd_inj, "fb_delay": fb - rpfd,
+                 "mux_reference": ph1 - refd_inj, "mux_ring": mux_ring,
                  "refbuf_mux": refd_inj - refd, "mux": ph1 - refd_inj - mux_ring,
                  "div_gate": (fb - ph5) - (rpfd - refd), "pfd_input": (bfb - fb) - (bref - rpfd)}
         cycle["skew"] = sum(cycle[name] for name in PARTS)
@@ -123,6 +131,38 @@ def at_lock(cycles, aligned=ALIGNED, reach=REACH):
         second = apart[0]
     share = -first["aligned"] / (second["aligned"] - first["aligned"])
     return {name: first[name] + share * (second[name] - first[name]) for name in names}
+
+
+def sweep_slopes(cycles, centre, reach=SWEEP_REACH, span=SWEEP_SPAN, least=SWEEP_LEAST):
+    """How the injected edge and fb move with the ring's own edge, fitted over the swept cycles.
+
+    Each cycle's ring edge is ph5's fall less refd_inj's. The injection slope is the fitted shift of
+    ph1 after refd_inj per unit of ring edge, and the fb slope the shift of fb after rpfd less 1, so
+    both are 0 for an ideal injection and an fb that follows the ring. Only cycles within reach of
+    centre (the ring edge at lock) count, and they must span at least span.
+    """
+    used = [cycle for cycle in cycles if abs(cycle["ring"] - centre) <= reach]
+    if len(used) < least:
+        raise BenchError(f"{len(used)} swept cycles within {reach * 1e12:.0f} ps of lock, {least} needed")
+    ring = np.array([cycle["ring"] for cycle in used])
+    if np.ptp(ring) < span:
+        raise BenchError(f"the swept ring edges span {np.ptp(ring) * 1e12:.1f} ps, {span * 1e12:.0f} ps needed")
+    injection = np.polyfit(ring, [cycle["mux_reference"] for cycle in used], 1)[0]
+    fb = np.polyfit(ring, [cycle["fb_delay"] for cycle in used], 1)[0] - 1
+    return {"injection_slope": float(injection), "fb_slope": float(fb), "cycles": len(used),
+            "low": float(ring.min() - centre), "high": float(ring.max() - centre)}
+
+
+def reference_offsets(lead, sweep=SWEEP):
+    """Offsets of the reference edges that put the ring's edge at each sweep value in turn.
+
+    The injected edge follows its reference, so a ring edge late by e against edge k needs edge k
+    moved by the offset of edge k - 1 less e. The first lead edges stay in place.
+    """
+    offsets = [0.0] * lead
+    for late in sweep:
+        offsets.append(offsets[-1] - late)
+    return offsets
 
 
 def figures(folder, vdd):
@@ -167,11 +207,12 @@ def main():
         raise BenchError(f"no band for corner {env['corner']}")
     band = BANDS[env["corner"]]
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    t_stop = spice.on_grid(FIRST_EDGE + (CORRECTIONS + CYCLES + 1) * core.T_REF + 0.4e-9)
+    lead = CORRECTIONS + CYCLES + 2
+    t_stop = spice.on_grid(FIRST_EDGE + (lead - 1 + len(SWEEP)) * core.T_REF + 0.4e-9)
     path = folder / "skew.sp"
     path.write_text(core.deck("loaded injected and compared reference paths at 4.0 GHz", env, FIRST_EDGE, t_stop,
                               band["vctrl"], core.code_sources(band["code"]), RESET_END,
-                              control(band, t_stop, env["vdd"] / 2)))
+                              control(band, t_stop, env["vdd"] / 2), reference_offsets(lead)))
     log = spice.run(path, folder, tstop=t_stop)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
@@ -188,14 +229,20 @@ def main():
     cycles = figures(folder, env["vdd"])
     for cycle in cycles:
         print(f"cycle at {cycle['at'] * 1e9:.2f} ns: pfd inputs {cycle['aligned'] * 1e12:+.1f} ps apart, skew "
-              f"{cycle['skew'] * 1e12:+.2f} ps, mux delay from refd_inj {cycle['mux_reference'] * 1e12:.1f} ps "
-              f"and from ph5 {cycle['mux_ring'] * 1e12:.1f} ps", file=sys.stderr)
+              f"{cycle['skew'] * 1e12:+.2f} ps, ring edge {cycle['ring'] * 1e12:+.1f} ps after refd_inj, mux delay "
+              f"from refd_inj {cycle['mux_reference'] * 1e12:.1f} ps and from ph5 {cycle['mux_ring'] * 1e12:.1f} ps, "
+              f"fb {cycle['fb_delay'] * 1e12:+.1f} ps after rpfd", file=sys.stderr)
     result = at_lock(cycles)
+    slopes = sweep_slopes(cycles, result["ring"])
     print(f"band: code {band['code']} at vctrl {band['vctrl']:.3f} V", file=sys.stderr)
+    print(f"sweep: {slopes['cycles']} cycles, ring edge {slopes['low'] * 1e12:+.1f} to {slopes['high'] * 1e12:+.1f} ps "
+          f"from lock", file=sys.stderr)
     print(f"cpu: {cpu:.0f} s", file=sys.stderr)
     print(f"skew_ps = {result['skew'] * 1e12:.2f}")
     for name in PARTS:
         print(f"{name}_ps = {result[name] * 1e12:.2f}")
+    print(f"injection_slope = {slopes['injection_slope']:.4f}")
+    print(f"fb_slope = {slopes['fb_slope']:.4f}")
     return 0
 
 

@@ -112,3 +112,52 @@ def test_lock_without_a_bracket_or_a_near_cycle_fails():
         skew.at_lock([cycle(-4, -6), cycle(-4.5, -5.9)])
     with pytest.raises(skew.BenchError):
         skew.at_lock([])
+
+
+def swept(injection, fb, ring_ps=(-50, -30, -10, 0, 10, 30, 50), centre=-3):
+    cycles = []
+    for ring in ring_ps:
+        late = ring * PS
+        cycles.append({"ring": (centre + ring) * PS, "mux_reference": 24 * PS + injection * late,
+                       "fb_delay": -2 * PS + (1 + fb) * late})
+    return cycles
+
+
+@pytest.mark.parametrize("injection, fb", [(-0.235, 0.30), (0.02, -0.04), (0.0, 0.0)])
+def test_sweep_slopes_known_answer(injection, fb):
+    result = skew.sweep_slopes(swept(injection, fb), -3 * PS)
+    assert result["injection_slope"] == pytest.approx(injection, abs=1e-6)
+    assert result["fb_slope"] == pytest.approx(fb, abs=1e-6)
+    assert result["low"] == pytest.approx(-50 * PS) and result["high"] == pytest.approx(50 * PS)
+
+
+def test_sweep_slopes_in_either_order():
+    forward = skew.sweep_slopes(swept(-0.1, 0.2), -3 * PS)
+    backward = skew.sweep_slopes(swept(-0.1, 0.2)[::-1], -3 * PS)
+    assert forward["injection_slope"] == pytest.approx(backward["injection_slope"])
+    assert forward["fb_slope"] == pytest.approx(backward["fb_slope"])
+
+
+def test_sweep_leaves_out_cycles_beyond_reach():
+    cycles = swept(0.0, 0.0)
+    cycles.append({"ring": 200 * PS, "mux_reference": 90 * PS, "fb_delay": -200 * PS})
+    result = skew.sweep_slopes(cycles, -3 * PS)
+    assert result["cycles"] == 7
+    assert result["injection_slope"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_sweep_too_narrow_or_too_few_fails():
+    with pytest.raises(skew.BenchError):
+        skew.sweep_slopes(swept(0.0, 0.0, ring_ps=(-20, -10, 0, 10, 20)), -3 * PS)
+    with pytest.raises(skew.BenchError):
+        skew.sweep_slopes(swept(0.0, 0.0, ring_ps=(-50, 50, 0)), -3 * PS)
+    with pytest.raises(skew.BenchError):
+        skew.sweep_slopes([], 0.0)
+
+
+def test_reference_offsets_give_each_late_edge():
+    offsets = skew.reference_offsets(3, (50e-12, -50e-12, 30e-12))
+    assert offsets[:3] == [0.0, 0.0, 0.0]
+    late = [previous - this for previous, this in zip(offsets[2:], offsets[3:])]
+    assert late == pytest.approx([50e-12, -50e-12, 30e-12])
+    assert all(abs(offset) <= 60e-12 for offset in skew.reference_offsets(6))
