@@ -17,8 +17,10 @@ CYCLES = 1
 NATURAL = 3
 
 # Ring edge against the reference (late positive) at each cycle after the lock cycle, set by moving
-# each reference edge against the one before, so the ring's bias and period stay as trimmed.
-SWEEP = (60e-12, -60e-12, 30e-12, -30e-12, 10e-12, -10e-12)
+# each reference edge against the one before, so the ring's bias and period stay as trimmed. Each
+# late case follows an early one, because a late ring edge merged into the injected wave shortens
+# the next cycle and would push the early case after it out of reach.
+SWEEP = (-50e-12, 50e-12, -30e-12, 30e-12, -10e-12, 10e-12)
 SWEEP_REACH = 55e-12
 SWEEP_SPAN = 80e-12
 SWEEP_LEAST = 4
@@ -34,12 +36,12 @@ PROBES = {"ph1": "xmdll.ph1", "ph5": "xmdll.ph5", "refd_inj": "xmdll.xring.refd_
           "fb": "fb", "rpfd": "rpfd", "sel": "xmdll.sel", "bref": "xmdll.xpfd.bref", "bfb": "xmdll.xpfd.bfb"}
 PARTS = ("refbuf_mux", "mux", "div_gate", "pfd_input")
 
-# The band centring 4.0 GHz, the vctrl there and the gain, from the ring bench's sweep of the same
-# netlists, so this bench does not repeat that sweep. A trim that leaves the lock window means the
-# ring has moved and these entries must follow it.
-BANDS = {"tt": {"code": 178, "vctrl": 0.40213, "kvco": 393.4e6},
-         "ss": {"code": 194, "vctrl": 0.38710, "kvco": 192.6e6},
-         "ff": {"code": 215, "vctrl": 0.40853, "kvco": 534.7e6}}
+# The band centring 4.0 GHz, the vctrl there and the gain, from the loop bench's band-only sweeps
+# with the reference live on the same netlists, so this bench does not repeat them. A trim that
+# leaves the lock window means the ring has moved and these entries must follow it.
+BANDS = {"tt": {"code": 185, "vctrl": 0.398, "kvco": 343e6},
+         "ss": {"code": 200, "vctrl": 0.417, "kvco": 174e6},
+         "ff": {"code": 225, "vctrl": 0.391, "kvco": 452e6}}
 LOCK_WINDOW = (0.30, 0.50)
 
 
