@@ -46,7 +46,8 @@ def run(deck, folder, tstop=None):
     folder = Path(folder)
     log = folder / (Path(deck).stem + ".log")
     result, text = _ngspice(deck, folder, log)
-    if result.returncode != 0 and OP_FAILED in text:
+    # a deck whose control script goes on after a failed operating point exits 0, so the text decides
+    if OP_FAILED in text:
         result, text = _transient_op_rerun(deck, folder, log)
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {deck}; see {log}")
