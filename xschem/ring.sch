@@ -280,30 +280,30 @@ C {lab_pin.sym} 1580 1800 0 0 {name=l234 lab=nbias}
 C {lab_pin.sym} 1620 1830 0 0 {name=l235 lab=vss}
 C {lab_pin.sym} 1620 1800 0 0 {name=l236 lab=vss}
 T {series pair against flicker} 1630 1835 0 0 0.12 0.12 {}
-C {pfet.sym} 2000 1800 0 0 {name=Ndmp model=pmos_slvt l=20n nfin=48}
+C {pfet.sym} 2000 1800 0 0 {name=Ndmp model=pmos_slvt l=20n nfin=70}
 C {lab_pin.sym} 2020 1770 0 0 {name=l237 lab=dummy}
 C {lab_pin.sym} 1980 1800 0 0 {name=l238 lab=refd}
 C {lab_pin.sym} 2020 1830 0 0 {name=l239 lab=vdd}
 C {lab_pin.sym} 2020 1800 0 0 {name=l240 lab=vdd}
-T {48 fins, with the div nor and its route refd falls with refd_inj} 2030 1835 0 0 0.12 0.12 {}
-C {nfet.sym} 0 2000 0 0 {name=Ndmn model=nmos_slvt l=20n nfin=48}
+T {70 fins, with the div inverters and its route refd falls with refd_inj} 2030 1835 0 0 0.12 0.12 {}
+C {nfet.sym} 0 2000 0 0 {name=Ndmn model=nmos_slvt l=20n nfin=70}
 C {lab_pin.sym} 20 1970 0 0 {name=l241 lab=dummy}
 C {lab_pin.sym} -20 2000 0 0 {name=l242 lab=refd}
 C {lab_pin.sym} 20 2030 0 0 {name=l243 lab=vss}
 C {lab_pin.sym} 20 2000 0 0 {name=l244 lab=vss}
-T {48 fins, with the div nor and its route refd falls with refd_inj} 30 2035 0 0 0.12 0.12 {}
+T {70 fins, with the div inverters and its route refd falls with refd_inj} 30 2035 0 0 0.12 0.12 {}
 C {pfet.sym} 400 2000 0 0 {name=Nrpig model=pmos_slvt l=20n nfin=48}
 C {lab_pin.sym} 420 1970 0 0 {name=l601 lab=refd_inj}
-C {lab_pin.sym} 380 2000 0 0 {name=l602 lab=ref_gate}
+C {lab_pin.sym} 380 2000 0 0 {name=l602 lab=vdd}
 C {lab_pin.sym} 420 2030 0 0 {name=l603 lab=rpi_ps}
 C {lab_pin.sym} 420 2000 0 0 {name=l604 lab=vdd}
-T {refd_inj held high outside the sel window} 430 2035 0 0 0.12 0.12 {}
+T {always off, as in the compared copy} 430 2035 0 0 0.12 0.12 {}
 C {nfet.sym} 800 2000 0 0 {name=Nrping model=nmos_slvt l=20n nfin=48}
 C {lab_pin.sym} 820 1970 0 0 {name=l605 lab=refd_inj}
-C {lab_pin.sym} 780 2000 0 0 {name=l606 lab=ref_gate}
+C {lab_pin.sym} 780 2000 0 0 {name=l606 lab=vdd}
 C {lab_pin.sym} 820 2030 0 0 {name=l607 lab=rpi_nx}
 C {lab_pin.sym} 820 2000 0 0 {name=l608 lab=vss}
-T {gate device on the output, so rpi_nx is charged from refd_inj before the edge as in the compared stage} 830 2035 0 0 0.12 0.12 {}
+T {always on, so refd_inj and refd come from identical stages} 830 2035 0 0 0.12 0.12 {}
 C {pfet.sym} 1200 2000 0 0 {name=Nrppg model=pmos_slvt l=20n nfin=48}
 C {lab_pin.sym} 1220 1970 0 0 {name=l609 lab=refd}
 C {lab_pin.sym} 1180 2000 0 0 {name=l610 lab=vdd}
@@ -316,30 +316,18 @@ C {lab_pin.sym} 1580 2000 0 0 {name=l614 lab=vdd}
 C {lab_pin.sym} 1620 2030 0 0 {name=l615 lab=rpp_nx}
 C {lab_pin.sym} 1620 2000 0 0 {name=l616 lab=vss}
 T {always on, matches the gated nand} 1630 2035 0 0 0.12 0.12 {}
-C {pfet.sym} 2000 2000 0 0 {name=Ndfs model=pmos_rvt l=20n nfin=3}
-C {lab_pin.sym} 2020 1970 0 0 {name=l617 lab=dfb_p}
-C {lab_pin.sym} 1980 2000 0 0 {name=l618 lab=vss}
-C {lab_pin.sym} 2020 2030 0 0 {name=l619 lab=vdd}
-C {lab_pin.sym} 2020 2000 0 0 {name=l620 lab=vdd}
-T {copy of the div fb nor on ph5} 2030 2035 0 0 0.12 0.12 {}
-C {pfet.sym} 0 2200 0 0 {name=Ndfp model=pmos_rvt l=20n nfin=3}
+C {pfet.sym} 0 2200 0 0 {name=Ndfp model=pmos_slvt l=20n nfin=3}
 C {lab_pin.sym} 20 2170 0 0 {name=l621 lab=dfb}
 C {lab_pin.sym} -20 2200 0 0 {name=l622 lab=refd_inj}
-C {lab_pin.sym} 20 2230 0 0 {name=l623 lab=dfb_p}
+C {lab_pin.sym} 20 2230 0 0 {name=l623 lab=vdd}
 C {lab_pin.sym} 20 2200 0 0 {name=l624 lab=vdd}
-T {copy of the div fb nor on ph5} 30 2235 0 0 0.12 0.12 {}
-C {nfet.sym} 400 2200 0 0 {name=Ndfn model=nmos_rvt l=20n nfin=1}
+T {copy of the div's first ph5 inverter} 30 2235 0 0 0.12 0.12 {}
+C {nfet.sym} 400 2200 0 0 {name=Ndfn model=nmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 420 2170 0 0 {name=l625 lab=dfb}
 C {lab_pin.sym} 380 2200 0 0 {name=l626 lab=refd_inj}
 C {lab_pin.sym} 420 2230 0 0 {name=l627 lab=vss}
 C {lab_pin.sym} 420 2200 0 0 {name=l628 lab=vss}
-T {copy of the div fb nor on ph5} 430 2235 0 0 0.12 0.12 {}
-C {nfet.sym} 800 2200 0 0 {name=Ndfm model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 820 2170 0 0 {name=l629 lab=dfb}
-C {lab_pin.sym} 780 2200 0 0 {name=l630 lab=vss}
-C {lab_pin.sym} 820 2230 0 0 {name=l631 lab=vss}
-C {lab_pin.sym} 820 2200 0 0 {name=l632 lab=vss}
-T {copy of the div fb nor on ph5} 830 2235 0 0 0.12 0.12 {}
+T {copy of the div's first ph5 inverter} 430 2235 0 0 0.12 0.12 {}
 C {pfet.sym} 1200 2200 0 0 {name=Ndop model=pmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 1220 2170 0 0 {name=l633 lab=dob}
 C {lab_pin.sym} 1180 2200 0 0 {name=l634 lab=refd_inj}
@@ -388,18 +376,6 @@ C {lab_pin.sym} 1580 2300 0 0 {name=l662 lab=rob}
 C {lab_pin.sym} 1620 2330 0 0 {name=l663 lab=vss}
 C {lab_pin.sym} 1620 2300 0 0 {name=l664 lab=vss}
 T {outbuf second stage as its load} 1630 2335 0 0 0.12 0.12 {}
-C {pfet.sym} 400 2500 0 0 {name=Nsd2p model=pmos_slvt l=20n nfin=8}
-C {lab_pin.sym} 420 2470 0 0 {name=l703 lab=sel_d}
-C {lab_pin.sym} 380 2500 0 0 {name=l704 lab=selh_b}
-C {lab_pin.sym} 420 2530 0 0 {name=l705 lab=vdd}
-C {lab_pin.sym} 420 2500 0 0 {name=l706 lab=vdd}
-T {sel_d now drives only the ref_gate nor} 430 2535 0 0 0.12 0.12 {}
-C {nfet.sym} 800 2500 0 0 {name=Nsd2n model=nmos_slvt l=20n nfin=6}
-C {lab_pin.sym} 820 2470 0 0 {name=l707 lab=sel_d}
-C {lab_pin.sym} 780 2500 0 0 {name=l708 lab=selh_b}
-C {lab_pin.sym} 820 2530 0 0 {name=l709 lab=vss}
-C {lab_pin.sym} 820 2500 0 0 {name=l710 lab=vss}
-T {one stage after selh_b, so sel_d falls after the mux has let go of refd_inj} 830 2535 0 0 0.12 0.12 {}
 C {wcap.sym} 0 2400 0 0 {name=C1 value="\{0.15f*wscale*cscale\}"}
 C {lab_pin.sym} 0 2370 0 0 {name=l245 lab=load_mid}
 C {lab_pin.sym} 0 2430 0 0 {name=l246 lab=vss}
@@ -520,9 +496,6 @@ C {lab_pin.sym} 0 2880 0 0 {name=l671 lab=vss}
 C {wcap.sym} 150 2850 0 0 {name=C49 value="\{0.15f*wscale*cscale\}"}
 C {lab_pin.sym} 150 2820 0 0 {name=l672 lab=rpp_nx}
 C {lab_pin.sym} 150 2880 0 0 {name=l673 lab=vss}
-C {wcap.sym} 300 2850 0 0 {name=C50 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 300 2820 0 0 {name=l674 lab=dfb_p}
-C {lab_pin.sym} 300 2880 0 0 {name=l675 lab=vss}
 C {wcap.sym} 450 2850 0 0 {name=C51 value="\{0.15f*wscale*cscale\}"}
 C {lab_pin.sym} 450 2820 0 0 {name=l676 lab=dfb}
 C {lab_pin.sym} 450 2880 0 0 {name=l677 lab=vss}
@@ -545,37 +518,30 @@ T {the ph5 route that refd_inj lacks} 1210 2885 0 0 0.12 0.12 {}
 C {wcap.sym} 1500 2850 0 0 {name=C58 value="\{0.15f*wscale*cscale\}"}
 C {lab_pin.sym} 1500 2820 0 0 {name=l711 lab=selh}
 C {lab_pin.sym} 1500 2880 0 0 {name=l712 lab=vss}
-C {wcap.sym} 1650 2850 0 0 {name=C59 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 1650 2820 0 0 {name=l713 lab=sel_d}
-C {lab_pin.sym} 1650 2880 0 0 {name=l714 lab=vss}
-C {wcap.sym} 1350 2850 0 0 {name=C57 value="\{1.0f*wscale*cscale\}"}
-C {lab_pin.sym} 1350 2820 0 0 {name=l692 lab=dfb}
-C {lab_pin.sym} 1350 2880 0 0 {name=l693 lab=vss}
-T {the fb route} 1360 2885 0 0 0.12 0.12 {}
-C {pfet.sym} 800 4000 0 0 {name=Nhcip model=pmos_slvt l=20n nfin=24}
+C {pfet.sym} 800 4000 0 0 {name=Nhcip model=pmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 820 3970 0 0 {name=l833 lab=hcid}
 C {lab_pin.sym} 780 4000 0 0 {name=l834 lab=refd_inj}
 C {lab_pin.sym} 820 4030 0 0 {name=l835 lab=vdd}
 C {lab_pin.sym} 820 4000 0 0 {name=l836 lab=vdd}
-T {copy of the hold gate on ph5} 830 4035 0 0 0.12 0.12 {}
-C {nfet.sym} 1200 4000 0 0 {name=Nhcin model=nmos_slvt l=20n nfin=2}
+T {copy of the window nand's input on ph5} 830 4035 0 0 0.12 0.12 {}
+C {nfet.sym} 1200 4000 0 0 {name=Nhcin model=nmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 1220 3970 0 0 {name=l837 lab=hcid}
 C {lab_pin.sym} 1180 4000 0 0 {name=l838 lab=refd_inj}
 C {lab_pin.sym} 1220 4030 0 0 {name=l839 lab=vss}
 C {lab_pin.sym} 1220 4000 0 0 {name=l840 lab=vss}
-T {copy of the hold gate on ph5} 1230 4035 0 0 0.12 0.12 {}
-C {pfet.sym} 1600 4000 0 0 {name=Nhcrp model=pmos_slvt l=20n nfin=24}
+T {copy of the window nand's input on ph5} 1230 4035 0 0 0.12 0.12 {}
+C {pfet.sym} 1600 4000 0 0 {name=Nhcrp model=pmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 1620 3970 0 0 {name=l841 lab=hcrd}
 C {lab_pin.sym} 1580 4000 0 0 {name=l842 lab=refd}
 C {lab_pin.sym} 1620 4030 0 0 {name=l843 lab=vdd}
 C {lab_pin.sym} 1620 4000 0 0 {name=l844 lab=vdd}
-T {copy of the hold gate on ph5} 1630 4035 0 0 0.12 0.12 {}
-C {nfet.sym} 2000 4000 0 0 {name=Nhcrn model=nmos_slvt l=20n nfin=2}
+T {copy of the window nand's input on ph5} 1630 4035 0 0 0.12 0.12 {}
+C {nfet.sym} 2000 4000 0 0 {name=Nhcrn model=nmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 2020 3970 0 0 {name=l845 lab=hcrd}
 C {lab_pin.sym} 1980 4000 0 0 {name=l846 lab=refd}
 C {lab_pin.sym} 2020 4030 0 0 {name=l847 lab=vss}
 C {lab_pin.sym} 2020 4000 0 0 {name=l848 lab=vss}
-T {copy of the hold gate on ph5} 2030 4035 0 0 0.12 0.12 {}
+T {copy of the window nand's input on ph5} 2030 4035 0 0 0.12 0.12 {}
 C {iopin.sym} -400 3000 0 0 {name=p1 lab=isum}
 C {ipin.sym} -400 3040 0 0 {name=p2 lab=ref_inj}
 C {ipin.sym} -400 3080 0 0 {name=p3 lab=ref_pfd}
@@ -591,50 +557,6 @@ C {opin.sym} -400 3440 0 0 {name=p12 lab=ph5}
 C {opin.sym} -400 3480 0 0 {name=p13 lab=refd}
 C {iopin.sym} -400 3520 0 0 {name=p14 lab=vdd}
 C {iopin.sym} -400 3560 0 0 {name=p15 lab=vss}
-C {pfet.sym} 0 5000 0 0 {name=Nopp1 model=pmos_slvt l=20n nfin=16}
-C {lab_pin.sym} 20 4970 0 0 {name=l2201 lab=open_mid}
-C {lab_pin.sym} -20 5000 0 0 {name=l2202 lab=sel}
-C {lab_pin.sym} 20 5030 0 0 {name=l2203 lab=vdd}
-C {lab_pin.sym} 20 5000 0 0 {name=l2204 lab=vdd}
-T {sel opens the gate two stages after the divider} 30 5035 0 0 0.12 0.12 {}
-C {pfet.sym} 0 5200 0 0 {name=Nopp2 model=pmos_slvt l=20n nfin=16}
-C {lab_pin.sym} 20 5170 0 0 {name=l2205 lab=open_b}
-C {lab_pin.sym} -20 5200 0 0 {name=l2206 lab=sel_d}
-C {lab_pin.sym} 20 5230 0 0 {name=l2207 lab=open_mid}
-C {lab_pin.sym} 20 5200 0 0 {name=l2208 lab=vdd}
-T {sel_d holds it open until the mux has let go} 30 5235 0 0 0.12 0.12 {}
-C {nfet.sym} 0 5500 0 0 {name=Nopn1 model=nmos_slvt l=20n nfin=16}
-C {lab_pin.sym} 20 5470 0 0 {name=l2209 lab=open_b}
-C {lab_pin.sym} -20 5500 0 0 {name=l2210 lab=sel}
-C {lab_pin.sym} 20 5530 0 0 {name=l2211 lab=vss}
-C {lab_pin.sym} 20 5500 0 0 {name=l2212 lab=vss}
-C {nfet.sym} 400 5500 0 0 {name=Nopn2 model=nmos_slvt l=20n nfin=16}
-C {lab_pin.sym} 420 5470 0 0 {name=l2213 lab=open_b}
-C {lab_pin.sym} 380 5500 0 0 {name=l2214 lab=sel_d}
-C {lab_pin.sym} 420 5530 0 0 {name=l2215 lab=vss}
-C {lab_pin.sym} 420 5500 0 0 {name=l2216 lab=vss}
-C {pfet.sym} 800 5100 0 0 {name=Ngtp model=pmos_slvt l=20n nfin=48}
-C {lab_pin.sym} 820 5070 0 0 {name=l2217 lab=ref_gate}
-C {lab_pin.sym} 780 5100 0 0 {name=l2218 lab=open_b}
-C {lab_pin.sym} 820 5130 0 0 {name=l2219 lab=vdd}
-C {lab_pin.sym} 820 5100 0 0 {name=l2220 lab=vdd}
-T {fanout of two into the 96 gate fins of the nand} 830 5135 0 0 0.12 0.12 {}
-C {nfet.sym} 800 5500 0 0 {name=Ngtn model=nmos_slvt l=20n nfin=24}
-C {lab_pin.sym} 820 5470 0 0 {name=l2221 lab=ref_gate}
-C {lab_pin.sym} 780 5500 0 0 {name=l2222 lab=open_b}
-C {lab_pin.sym} 820 5530 0 0 {name=l2223 lab=vss}
-C {lab_pin.sym} 820 5500 0 0 {name=l2224 lab=vss}
-T {ref_gate follows sel, not sel_d, so at ss it is high before the reference edge arrives} 0 4900 0 0 0.15 0.15 {}
-C {wcap.sym} 1200 5300 0 0 {name=C60 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 1200 5270 0 0 {name=l2225 lab=open_mid}
-C {lab_pin.sym} 1200 5330 0 0 {name=l2226 lab=vss}
-C {wcap.sym} 1350 5300 0 0 {name=C61 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 1350 5270 0 0 {name=l2227 lab=open_b}
-C {lab_pin.sym} 1350 5330 0 0 {name=l2228 lab=vss}
-C {wcap.sym} 1500 5300 0 0 {name=C62 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 1500 5270 0 0 {name=l2229 lab=ref_gate}
-C {lab_pin.sym} 1500 5330 0 0 {name=l2230 lab=vss}
-T {injection mux: ring and reference branches, each with its own starve devices and its selects next to ph1} 0 5650 0 0 0.3 0.3 {}
 C {pfet.sym} 0 5800 0 0 {name=Nmrps1 model=pmos_slvt l=20n nfin=128}
 C {lab_pin.sym} 20 5770 0 0 {name=lx1 lab=mr_pm}
 C {lab_pin.sym} -20 5800 0 0 {name=lx2 lab=isum}
@@ -695,13 +617,13 @@ C {lab_pin.sym} 1180 6000 0 0 {name=lx38 lab=selh_b}
 C {lab_pin.sym} 1220 6030 0 0 {name=lx39 lab=vdd}
 C {lab_pin.sym} 1220 6000 0 0 {name=lx40 lab=vdd}
 T {2 fins lift mr_na in the window, so the hand-back does not pull ph1} 1230 6035 0 0 0.12 0.12 {}
-C {pfet.sym} 1600 6000 0 0 {name=Nmips1 model=pmos_slvt l=20n nfin=128}
+C {pfet.sym} 1600 6000 0 0 {name=Nmips1 model=pmos_slvt l=20n nfin=140}
 C {lab_pin.sym} 1620 5970 0 0 {name=lx41 lab=mi_pm}
 C {lab_pin.sym} 1580 6000 0 0 {name=lx42 lab=isum}
 C {lab_pin.sym} 1620 6030 0 0 {name=lx43 lab=vdd}
 C {lab_pin.sym} 1620 6000 0 0 {name=lx44 lab=vdd}
-T {128 fins, same as the ring branch} 1630 6035 0 0 0.12 0.12 {}
-C {pfet.sym} 2000 6000 0 0 {name=Nmips2 model=pmos_slvt l=20n nfin=128}
+T {140 fins, 12 more than the ring branch, because the injected ph1 starts from the rail} 1630 6035 0 0 0.12 0.12 {}
+C {pfet.sym} 2000 6000 0 0 {name=Nmips2 model=pmos_slvt l=20n nfin=140}
 C {lab_pin.sym} 2020 5970 0 0 {name=lx45 lab=mi_ps}
 C {lab_pin.sym} 1980 6000 0 0 {name=lx46 lab=isum}
 C {lab_pin.sym} 2020 6030 0 0 {name=lx47 lab=mi_pm}
@@ -722,7 +644,7 @@ T {reference select next to ph1, on in the window} 430 6235 0 0 0.12 0.12 {}
 C {nfet.sym} 800 6200 0 0 {name=Nmic model=nmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 820 6170 0 0 {name=lx57 lab=mi_pa}
 C {lab_pin.sym} 780 6200 0 0 {name=lx58 lab=selh_b}
-C {lab_pin.sym} 820 6230 0 0 {name=lx59 lab=vss}
+C {lab_pin.sym} 820 6230 0 0 {name=lx59 lab=mi_c}
 C {lab_pin.sym} 820 6200 0 0 {name=lx60 lab=vss}
 T {2 fins drain the leakage onto mi_pa outside the window} 830 6235 0 0 0.12 0.12 {}
 C {nfet.sym} 1200 6200 0 0 {name=Nmisn model=nmos_slvt l=20n nfin=96}
@@ -734,9 +656,9 @@ T {holds ph1 low in the window until the reference edge} 1230 6235 0 0 0.12 0.12
 C {nfet.sym} 1600 6200 0 0 {name=Nmidn model=nmos_slvt l=20n nfin=96}
 C {lab_pin.sym} 1620 6170 0 0 {name=lx65 lab=mi_na}
 C {lab_pin.sym} 1580 6200 0 0 {name=lx66 lab=refd_inj}
-C {lab_pin.sym} 1620 6230 0 0 {name=lx67 lab=vss}
+C {lab_pin.sym} 1620 6230 0 0 {name=lx67 lab=mi_nd}
 C {lab_pin.sym} 1620 6200 0 0 {name=lx68 lab=vss}
-T {96 fins keep refd_inj's load as before, no starve, it only holds} 1630 6235 0 0 0.12 0.12 {}
+T {96 fins, same as the ring branch} 1630 6235 0 0 0.12 0.12 {}
 C {pfet.sym} 2000 6200 0 0 {name=Nwsp1 model=pmos_slvt l=20n nfin=24}
 C {lab_pin.sym} 2020 6170 0 0 {name=lx69 lab=ws_p}
 C {lab_pin.sym} 1980 6200 0 0 {name=lx70 lab=ph1}
@@ -863,3 +785,54 @@ C {lab_pin.sym} 2100 6930 0 0 {name=lx150 lab=vss}
 C {wcap.sym} 2250 6900 0 0 {name=C115 value="\{0.15f*wscale*cscale\}"}
 C {lab_pin.sym} 2250 6870 0 0 {name=lx151 lab=p5_n}
 C {lab_pin.sym} 2250 6930 0 0 {name=lx152 lab=vss}
+C {nfet.sym} 0 6900 0 0 {name=Nmic2 model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 20 6870 0 0 {name=lx1 lab=mi_c}
+C {lab_pin.sym} -20 6900 0 0 {name=lx2 lab=refd_inj}
+C {lab_pin.sym} 20 6930 0 0 {name=lx3 lab=vss}
+C {lab_pin.sym} 20 6900 0 0 {name=lx4 lab=vss}
+T {only while refd_inj is high, so it never fights the starve devices} 30 6935 0 0 0.12 0.12 {}
+C {nfet.sym} 400 6900 0 0 {name=Nmien model=nmos_slvt l=20n nfin=192}
+C {lab_pin.sym} 420 6870 0 0 {name=lx5 lab=mi_nd}
+C {lab_pin.sym} 380 6900 0 0 {name=lx6 lab=en}
+C {lab_pin.sym} 420 6930 0 0 {name=lx7 lab=mi_ns}
+C {lab_pin.sym} 420 6900 0 0 {name=lx8 lab=vss}
+T {same as the ring branch's run switch} 430 6935 0 0 0.12 0.12 {}
+C {nfet.sym} 800 6900 0 0 {name=Nmins2 model=nmos_slvt l=20n nfin=48}
+C {lab_pin.sym} 820 6870 0 0 {name=lx9 lab=mi_ns}
+C {lab_pin.sym} 780 6900 0 0 {name=lx10 lab=nbias}
+C {lab_pin.sym} 820 6930 0 0 {name=lx11 lab=mi_nm}
+C {lab_pin.sym} 820 6900 0 0 {name=lx12 lab=vss}
+T {48 fins, 10 more than the ring branch, so ph1 settles low sooner in the window} 830 6935 0 0 0.12 0.12 {}
+C {nfet.sym} 1200 6900 0 0 {name=Nmins1 model=nmos_slvt l=20n nfin=48}
+C {lab_pin.sym} 1220 6870 0 0 {name=lx13 lab=mi_nm}
+C {lab_pin.sym} 1180 6900 0 0 {name=lx14 lab=nbias}
+C {lab_pin.sym} 1220 6930 0 0 {name=lx15 lab=vss}
+C {lab_pin.sym} 1220 6900 0 0 {name=lx16 lab=vss}
+T {series pair against flicker} 1230 6935 0 0 0.12 0.12 {}
+C {wcap.sym} 1800 6900 0 0 {name=C120 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 1800 6870 0 0 {name=lx17 lab=mi_c}
+C {lab_pin.sym} 1800 6930 0 0 {name=lx18 lab=vss}
+C {wcap.sym} 1950 6900 0 0 {name=C121 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 1950 6870 0 0 {name=lx19 lab=mi_nd}
+C {lab_pin.sym} 1950 6930 0 0 {name=lx20 lab=vss}
+C {wcap.sym} 2100 6900 0 0 {name=C122 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 2100 6870 0 0 {name=lx21 lab=mi_ns}
+C {lab_pin.sym} 2100 6930 0 0 {name=lx22 lab=vss}
+C {wcap.sym} 2250 6900 0 0 {name=C123 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 2250 6870 0 0 {name=lx23 lab=mi_nm}
+C {lab_pin.sym} 2250 6930 0 0 {name=lx24 lab=vss}
+C {pfet.sym} 2600 6900 0 0 {name=Ndf2p model=pmos_slvt l=20n nfin=3}
+C {lab_pin.sym} 2620 6870 0 0 {name=lx1 lab=dfb2}
+C {lab_pin.sym} 2580 6900 0 0 {name=lx2 lab=refd_inj}
+C {lab_pin.sym} 2620 6930 0 0 {name=lx3 lab=vdd}
+C {lab_pin.sym} 2620 6900 0 0 {name=lx4 lab=vdd}
+T {copy of the div's second ph5 inverter} 2630 6935 0 0 0.12 0.12 {}
+C {nfet.sym} 3000 6900 0 0 {name=Ndf2n model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 3020 6870 0 0 {name=lx5 lab=dfb2}
+C {lab_pin.sym} 2980 6900 0 0 {name=lx6 lab=refd_inj}
+C {lab_pin.sym} 3020 6930 0 0 {name=lx7 lab=vss}
+C {lab_pin.sym} 3020 6900 0 0 {name=lx8 lab=vss}
+T {copy of the div's second ph5 inverter} 3030 6935 0 0 0.12 0.12 {}
+C {wcap.sym} 3400 6900 0 0 {name=C124 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 3400 6870 0 0 {name=lx9 lab=dfb2}
+C {lab_pin.sym} 3400 6930 0 0 {name=lx10 lab=vss}
