@@ -88,6 +88,8 @@ def skew_parts(edges, level_sel, period=1 / core.F_OUT):
         if abs(fb - rpfd) > period:
             raise BenchError(f"no fb edge within a ring period of rpfd at {rpfd * 1e9:.4f} ns")
         ph5 = last_before(edges["ph5", "fall"], fb, period)
+        # the injected wave reaches ph5 sooner when it meets stages still settling from the ring's own wave
+        wave = first_after(edges["ph5", "rise"], ph1, period) - ph1
         bref = first_after(edges["bref", "fall"], rpfd, period)
         bfb = first_after(edges["bfb", "fall"], fb, period)
 
@@ -97,7 +99,7 @@ def skew_parts(edges, level_sel, period=1 / core.F_OUT):
             raise BenchError(f"too few ring cycles before the injected edge at {rpfd * 1e9:.4f} ns")
         mux_ring = float(np.mean([first_after(edges["ph1", "rise"], t, period) - t for t in natural]))
 
-        cycle = {"at": rpfd, "aligned": bfb - bref, "ring": ph5 - refd_inj, "fb_delay": fb - rpfd,
+        cycle = {"at": rpfd, "aligned": bfb - bref, "ring": ph5 - refd_inj, "fb_delay": fb - rpfd, "wave": wave,
                  "mux_reference": ph1 - refd_inj, "mux_ring": mux_ring,
                  "refbuf_mux": refd_inj - refd, "mux": ph1 - refd_inj - mux_ring,
                  "div_gate": (fb - ph5) - (rpfd - refd), "pfd_input": (bfb - fb) - (bref - rpfd)}
@@ -140,8 +142,10 @@ def sweep_slopes(cycles, centre, reach=SWEEP_REACH, span=SWEEP_SPAN, least=SWEEP
 
     Each cycle's ring edge is ph5's fall less refd_inj's. The injection slope is the fitted shift of
     ph1 after refd_inj per unit of ring edge, and the fb slope the shift of fb after rpfd less 1, so
-    both are 0 for an ideal injection and an fb that follows the ring. Only cycles within reach of
-    centre (the ring edge at lock) count, and they must span at least span.
+    both are 0 for an ideal injection and an fb that follows the ring. The recovery slope is the shift
+    of the injected wave's arrival at ph5 per unit of ring edge, which moves the next cycle as the
+    injection slope moves this one. Only cycles within reach of centre (the ring edge at lock) count,
+    and they must span at least span.
     """
     used = [cycle for cycle in cycles if abs(cycle["ring"] - centre) <= reach]
     if len(used) < least:
@@ -151,7 +155,9 @@ def sweep_slopes(cycles, centre, reach=SWEEP_REACH, span=SWEEP_SPAN, least=SWEEP
         raise BenchError(f"the swept ring edges span {np.ptp(ring) * 1e12:.1f} ps, {span * 1e12:.0f} ps needed")
     injection = np.polyfit(ring, [cycle["mux_reference"] for cycle in used], 1)[0]
     fb = np.polyfit(ring, [cycle["fb_delay"] for cycle in used], 1)[0] - 1
-    return {"injection_slope": float(injection), "fb_slope": float(fb), "cycles": len(used),
+    recovery = np.polyfit(ring, [cycle["wave"] for cycle in used], 1)[0]
+    return {"injection_slope": float(injection), "fb_slope": float(fb), "recovery_slope": float(recovery),
+            "cycles": len(used),
             "low": float(ring.min() - centre), "high": float(ring.max() - centre)}
 
 
@@ -233,7 +239,8 @@ def main():
         print(f"cycle at {cycle['at'] * 1e9:.2f} ns: pfd inputs {cycle['aligned'] * 1e12:+.1f} ps apart, skew "
               f"{cycle['skew'] * 1e12:+.2f} ps, ring edge {cycle['ring'] * 1e12:+.1f} ps after refd_inj, mux delay "
               f"from refd_inj {cycle['mux_reference'] * 1e12:.1f} ps and from ph5 {cycle['mux_ring'] * 1e12:.1f} ps, "
-              f"fb {cycle['fb_delay'] * 1e12:+.1f} ps after rpfd", file=sys.stderr)
+              f"fb {cycle['fb_delay'] * 1e12:+.1f} ps after rpfd, injected wave at ph5 after {cycle['wave'] * 1e12:.1f} ps",
+              file=sys.stderr)
     result = at_lock(cycles)
     slopes = sweep_slopes(cycles, result["ring"])
     print(f"band: code {band['code']} at vctrl {band['vctrl']:.3f} V", file=sys.stderr)
@@ -245,6 +252,7 @@ def main():
         print(f"{name}_ps = {result[name] * 1e12:.2f}")
     print(f"injection_slope = {slopes['injection_slope']:.4f}")
     print(f"fb_slope = {slopes['fb_slope']:.4f}")
+    print(f"recovery_slope = {slopes['recovery_slope']:.4f}")
     return 0
 
 
