@@ -26,9 +26,10 @@ refd_inj still carried copies of the old hold gate (24 and 2 fins) and of the ol
 | 88-fin dummy, 140-fin pull-up | ff | −2.09 | −0.67 | 0.11 | −1.50 | −0.055 | −0.011 |
 | 70-fin dummy, 48-fin reference starve | tt | 1.18 | 2.27 | 0.39 | −1.35 | −0.044 | −0.007 |
 | 70-fin dummy, 48-fin reference starve | ss | 0.26 | 1.48 | 0.66 | −1.75 | −0.036 | −0.001 |
+| 70-fin dummy, 48-fin reference starve | ff | 2.01 | 2.85 | 0.24 | −1.05 | −0.030 | −0.013 |
 
 The 88-fin run at tt gave no figures: its operating point failed, and ngspice went on to the transient and exited 0, so the runner did not try the transient operating point. The runner now tries it whenever the log reports a failed operating point.
 
 ## Not repaired: the ring's recovery after a late edge
 
-The injection slope is not linear. On the early side the injected edge stays within 0.1 ps of its delay at lock, and on the late side it comes 0.3, 2.2 and 4.5 ps early for a ring 11, 32 and 53 ps late (tt), because ph1 has not settled low when the reference follows its fall that closely. The next cycle moves too. After a late edge the injected wave meets stages 2 to 5 before their outputs have settled from the ring's own wave, and it reaches ph5 sooner: 93.7 ps from the injected ph1 rise to ph5's rise with the ring 32 ps late and 80.1 ps with it 53 ps late, against 99.0 ps at lock, while the rest of that cycle is unchanged. In the sweep the ring edge of the following window is 8.8 and 25.5 ps earlier than the reference offsets put it. On the early side the next window moves by 0.04 to 0.09 ps per ps. The bench's injection_slope does not include this, and the loop's next error carries it, so on the late side the loop is still not first order. Starve stages whose outputs settle within the half period, or a figure on the skew bench for the next window's ring edge, are the next steps.
+The injection slope is not linear. On the early side the injected edge stays within 0.1 ps of its delay at lock, and on the late side it comes 0.3, 2.2 and 4.5 ps early for a ring 11, 32 and 53 ps late (tt), because ph1 has not settled low when the reference follows its fall that closely. The next cycle moves too. After a late edge the injected wave meets stages 2 to 5 before their outputs have settled from the ring's own wave, and it reaches ph5 sooner: 93.7 ps from the injected ph1 rise to ph5's rise with the ring 32 ps late and 80.1 ps with it 53 ps late, against 99.0 ps at lock, while the rest of that cycle is unchanged. In the sweep the ring edge of the following window is 8.8 and 25.5 ps earlier than the reference offsets put it. On the early side the next window moves by 0.04 to 0.09 ps per ps. The bench's injection_slope does not include this, and the loop's next error carries it, so on the late side the loop is still not first order. The skew bench now prints recovery_slope, the fitted shift of the injected wave's arrival at ph5 per ps of the ring's own edge. Read again from the saved waveforms of the 70-fin runs it is −0.174, −0.141 and −0.130 at tt, ss and ff, and close to lock the wave moves by −0.1 ps a ps on the late side and −0.03 on the early side. Ring stages whose outputs settle within the half period are the next step.
