@@ -280,18 +280,18 @@ C {lab_pin.sym} 1580 1800 0 0 {name=l234 lab=nbias}
 C {lab_pin.sym} 1620 1830 0 0 {name=l235 lab=vss}
 C {lab_pin.sym} 1620 1800 0 0 {name=l236 lab=vss}
 T {series pair against flicker} 1630 1835 0 0 0.12 0.12 {}
-C {pfet.sym} 2000 1800 0 0 {name=Ndmp model=pmos_slvt l=20n nfin=70}
+C {pfet.sym} 2000 1800 0 0 {name=Ndmp model=pmos_slvt l=20n nfin=76}
 C {lab_pin.sym} 2020 1770 0 0 {name=l237 lab=dummy}
 C {lab_pin.sym} 1980 1800 0 0 {name=l238 lab=refd}
 C {lab_pin.sym} 2020 1830 0 0 {name=l239 lab=vdd}
 C {lab_pin.sym} 2020 1800 0 0 {name=l240 lab=vdd}
-T {70 fins, with the div inverters and its route refd falls with refd_inj} 2030 1835 0 0 0.12 0.12 {}
-C {nfet.sym} 0 2000 0 0 {name=Ndmn model=nmos_slvt l=20n nfin=70}
+T {76 fins, with the div inverters and its route refd falls with refd_inj} 2030 1835 0 0 0.12 0.12 {}
+C {nfet.sym} 0 2000 0 0 {name=Ndmn model=nmos_slvt l=20n nfin=76}
 C {lab_pin.sym} 20 1970 0 0 {name=l241 lab=dummy}
 C {lab_pin.sym} -20 2000 0 0 {name=l242 lab=refd}
 C {lab_pin.sym} 20 2030 0 0 {name=l243 lab=vss}
 C {lab_pin.sym} 20 2000 0 0 {name=l244 lab=vss}
-T {70 fins, with the div inverters and its route refd falls with refd_inj} 30 2035 0 0 0.12 0.12 {}
+T {76 fins, with the div inverters and its route refd falls with refd_inj} 30 2035 0 0 0.12 0.12 {}
 C {pfet.sym} 400 2000 0 0 {name=Nrpig model=pmos_slvt l=20n nfin=48}
 C {lab_pin.sym} 420 1970 0 0 {name=l601 lab=refd_inj}
 C {lab_pin.sym} 380 2000 0 0 {name=l602 lab=vdd}
