@@ -14,7 +14,7 @@ from mdll import measure, spice  # noqa: E402
 from mdll.core import DAC_LINES, dac_levels  # noqa: E402
 from mdll.ringsweep import VCTRL_MID  # noqa: E402
 from model.fit import fit_step  # noqa: E402
-from model.loop import phase_step_samples  # noqa: E402
+from model.loop import ModelError, phase_step_samples  # noqa: E402
 
 N = 16
 F_REF = 250e6
@@ -488,12 +488,17 @@ def model_step(env, folder, code, result, vctrl_start, before_step):
     start = (before_step[0] * 1e12, len(before_step))
     try:
         params, cpu = fit_step(env, folder / "model_step", code, result["vctrl"], n=N, also=(vctrl_start,))
-        before, samples = phase_step_samples(params, step_ps=STEP * 1e12, count=SAMPLES, n=N, code=code, start=start)
     except Exception as error:  # the loop's own rows stand, the agreement row is left without a figure
         print(f"model step: no figure, the fit failed: {error}", file=sys.stderr)
         return
-    print(f"model step: fit {cpu:.0f} s, PFD errors before the step " + " ".join(f"{e:+.2f}" for e in before)
-          + " ps, samples " + " ".join(f"{s:+.3f}" for s in samples) + " ps")
+    print(f"model step: fit {cpu:.0f} s, " + ", ".join(f"{k} {v:.4g}" for k, v in params.figures.items()))
+    try:
+        before, samples = phase_step_samples(params, step_ps=STEP * 1e12, count=SAMPLES, n=N, code=code, start=start)
+        print("model step: PFD errors before the step " + " ".join(f"{e:+.2f}" for e in before) + " ps")
+    except ModelError as error:
+        print(f"model step: the start is not replayed ({error}), so the step starts from lock")
+        samples = phase_step_samples(params, step_ps=STEP * 1e12, count=SAMPLES, n=N, code=code)
+    print("model step: samples " + " ".join(f"{s:+.3f}" for s in samples) + " ps")
     transistor = [e * 1e12 for e in result["samples"]]
     print(f"step_error_pct = {measure.step_error_pct(samples, transistor):.4g}")
 

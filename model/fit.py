@@ -944,7 +944,9 @@ def fit_step(env, folder, code, vctrl, n=16, run_name="phase-step fit", also=())
     progress(f"{name}: after a {MEMORY_STEP * 1e12:.0f} ps reference step with vctrl held the PFD error moved by "
              + " ".join(f"{d:+.2f}" for d in deviations) + " ps")
     free = read_free(bench, "free_step", len(segments))
-    ratio = centre["f_hz"] / free[0]
+    # the loop is locked at vctrl, so the free ring is scaled to n times the reference there; the
+    # in-situ ratio, which also holds the replicas' offset, is reported beside it
+    ratio = n * F_REF / free[0]
     table = np.array(sorted((float(np.interp(v, VCTRL_GRID, isum[code])), f * ratio)
                             for (v, _), f in zip(segments, free)))
     params = Params(run=run_name, corner=env["corner"], temp=bench.temp, vdd=bench.vdd,
@@ -955,7 +957,8 @@ def fit_step(env, folder, code, vctrl, n=16, run_name="phase-step fit", also=())
                     leak_standby_a=pump["standby"].tolist(), cf_f=pump["cap"], vmid=pump["vmid"],
                     preset_tau_s=pump["cap"] / pump["preset_conductance"], phase_memory=memory)
     params.figures = {"kvco_mhz_per_v": (free[2] - free[1]) * ratio / (2 * STEP_KVCO) / 1e6,
-                      "insitu_error_ps": centre["error_s"] * 1e12, "injection_ratio": ratio,
+                      "insitu_error_ps": centre["error_s"] * 1e12, "injection_ratio": centre["f_hz"] / free[0],
+                      "lock_scale": ratio,
                       "icp_pulse_ua": params.pump_gain(code, vctrl) * 1e6, "cf_ff": pump["cap"] * 1e15,
                       "g": params.gain(n, code, vctrl), "phase_memory": memory}
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
