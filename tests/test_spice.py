@@ -67,15 +67,6 @@ exit 1
 """
 
 
-def test_failed_operating_point_reruns_from_a_transient(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, OP_FAILS_WITHOUT_OPTRAN)
-    deck = tmp_path / "rc.cir"
-    deck.write_text((CASES / "spice_rc_full.cir").read_text())
-    log = spice.run(deck, tmp_path, tstop=1e-9)
-    assert log.startswith("operating point from a 20 ns transient")
-    assert (tmp_path / "rc.newton.log").is_file()
-
-
 OP_FAILS_AND_EXITS_0 = """if grep -q '^optran 0 0 0 1e-11 2e-08 0$' "$2"; then echo 'tran_end 1e-09'; exit 0; fi
 echo 'Error: The operating point could not be simulated successfully.'
 echo 'tran_end 0'
@@ -83,12 +74,14 @@ exit 0
 """
 
 
-def test_failed_operating_point_reruns_although_ngspice_exits_0(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, OP_FAILS_AND_EXITS_0)
+@pytest.mark.parametrize("script", [OP_FAILS_WITHOUT_OPTRAN, OP_FAILS_AND_EXITS_0], ids=["exit 1", "exit 0"])
+def test_failed_operating_point_reruns_from_a_transient(tmp_path, monkeypatch, script):
+    fake_ngspice(tmp_path, monkeypatch, script)
     deck = tmp_path / "rc.cir"
     deck.write_text((CASES / "spice_rc_full.cir").read_text())
     log = spice.run(deck, tmp_path, tstop=1e-9)
     assert log.startswith("operating point from a 20 ns transient")
+    assert (tmp_path / "rc.newton.log").is_file()
     assert spice.end_time(log, tmp_path / "rc.log") == pytest.approx(1e-9)
 
 
