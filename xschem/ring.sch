@@ -786,56 +786,56 @@ C {wcap.sym} 2250 6900 0 0 {name=C115 value="\{0.15f*wscale*cscale\}"}
 C {lab_pin.sym} 2250 6870 0 0 {name=lx151 lab=p5_n}
 C {lab_pin.sym} 2250 6930 0 0 {name=lx152 lab=vss}
 C {nfet.sym} 0 6900 0 0 {name=Nmic2 model=nmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 20 6870 0 0 {name=lx1 lab=mi_c}
-C {lab_pin.sym} -20 6900 0 0 {name=lx2 lab=refd_inj}
-C {lab_pin.sym} 20 6930 0 0 {name=lx3 lab=vss}
-C {lab_pin.sym} 20 6900 0 0 {name=lx4 lab=vss}
+C {lab_pin.sym} 20 6870 0 0 {name=ld1 lab=mi_c}
+C {lab_pin.sym} -20 6900 0 0 {name=ld2 lab=refd_inj}
+C {lab_pin.sym} 20 6930 0 0 {name=ld3 lab=vss}
+C {lab_pin.sym} 20 6900 0 0 {name=ld4 lab=vss}
 T {only while refd_inj is high, so it never fights the starve devices} 30 6935 0 0 0.12 0.12 {}
 C {nfet.sym} 400 6900 0 0 {name=Nmien model=nmos_slvt l=20n nfin=192}
-C {lab_pin.sym} 420 6870 0 0 {name=lx5 lab=mi_nd}
-C {lab_pin.sym} 380 6900 0 0 {name=lx6 lab=en_l}
-C {lab_pin.sym} 420 6930 0 0 {name=lx7 lab=mi_ns}
-C {lab_pin.sym} 420 6900 0 0 {name=lx8 lab=vss}
+C {lab_pin.sym} 420 6870 0 0 {name=ld5 lab=mi_nd}
+C {lab_pin.sym} 380 6900 0 0 {name=ld6 lab=en_l}
+C {lab_pin.sym} 420 6930 0 0 {name=ld7 lab=mi_ns}
+C {lab_pin.sym} 420 6900 0 0 {name=ld8 lab=vss}
 T {same as the ring branch's run switch} 430 6935 0 0 0.12 0.12 {}
 C {nfet.sym} 800 6900 0 0 {name=Nmins2 model=nmos_slvt l=20n nfin=48}
-C {lab_pin.sym} 820 6870 0 0 {name=lx9 lab=mi_ns}
-C {lab_pin.sym} 780 6900 0 0 {name=lx10 lab=nbias}
-C {lab_pin.sym} 820 6930 0 0 {name=lx11 lab=mi_nm}
-C {lab_pin.sym} 820 6900 0 0 {name=lx12 lab=vss}
+C {lab_pin.sym} 820 6870 0 0 {name=ld9 lab=mi_ns}
+C {lab_pin.sym} 780 6900 0 0 {name=ld10 lab=nbias}
+C {lab_pin.sym} 820 6930 0 0 {name=ld11 lab=mi_nm}
+C {lab_pin.sym} 820 6900 0 0 {name=ld12 lab=vss}
 T {48 fins, 10 more than the ring branch, so ph1 settles low sooner in the window} 830 6935 0 0 0.12 0.12 {}
 C {nfet.sym} 1200 6900 0 0 {name=Nmins1 model=nmos_slvt l=20n nfin=48}
-C {lab_pin.sym} 1220 6870 0 0 {name=lx13 lab=mi_nm}
-C {lab_pin.sym} 1180 6900 0 0 {name=lx14 lab=nbias}
-C {lab_pin.sym} 1220 6930 0 0 {name=lx15 lab=vss}
-C {lab_pin.sym} 1220 6900 0 0 {name=lx16 lab=vss}
+C {lab_pin.sym} 1220 6870 0 0 {name=ld13 lab=mi_nm}
+C {lab_pin.sym} 1180 6900 0 0 {name=ld14 lab=nbias}
+C {lab_pin.sym} 1220 6930 0 0 {name=ld15 lab=vss}
+C {lab_pin.sym} 1220 6900 0 0 {name=ld16 lab=vss}
 T {series pair against flicker} 1230 6935 0 0 0.12 0.12 {}
-C {wcap.sym} 1800 6900 0 0 {name=C120 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 1800 6870 0 0 {name=lx17 lab=mi_c}
-C {lab_pin.sym} 1800 6930 0 0 {name=lx18 lab=vss}
-C {wcap.sym} 1950 6900 0 0 {name=C121 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 1950 6870 0 0 {name=lx19 lab=mi_nd}
-C {lab_pin.sym} 1950 6930 0 0 {name=lx20 lab=vss}
-C {wcap.sym} 2100 6900 0 0 {name=C122 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 2100 6870 0 0 {name=lx21 lab=mi_ns}
-C {lab_pin.sym} 2100 6930 0 0 {name=lx22 lab=vss}
-C {wcap.sym} 2250 6900 0 0 {name=C123 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 2250 6870 0 0 {name=lx23 lab=mi_nm}
-C {lab_pin.sym} 2250 6930 0 0 {name=lx24 lab=vss}
+C {wcap.sym} 0 7100 0 0 {name=C120 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 0 7070 0 0 {name=ld17 lab=mi_c}
+C {lab_pin.sym} 0 7130 0 0 {name=ld18 lab=vss}
+C {wcap.sym} 150 7100 0 0 {name=C121 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 150 7070 0 0 {name=ld19 lab=mi_nd}
+C {lab_pin.sym} 150 7130 0 0 {name=ld20 lab=vss}
+C {wcap.sym} 300 7100 0 0 {name=C122 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 300 7070 0 0 {name=ld21 lab=mi_ns}
+C {lab_pin.sym} 300 7130 0 0 {name=ld22 lab=vss}
+C {wcap.sym} 450 7100 0 0 {name=C123 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 450 7070 0 0 {name=ld23 lab=mi_nm}
+C {lab_pin.sym} 450 7130 0 0 {name=ld24 lab=vss}
 C {pfet.sym} 2600 6900 0 0 {name=Ndf2p model=pmos_slvt l=20n nfin=3}
-C {lab_pin.sym} 2620 6870 0 0 {name=lx1 lab=dfb2}
-C {lab_pin.sym} 2580 6900 0 0 {name=lx2 lab=refd_inj}
-C {lab_pin.sym} 2620 6930 0 0 {name=lx3 lab=vdd}
-C {lab_pin.sym} 2620 6900 0 0 {name=lx4 lab=vdd}
+C {lab_pin.sym} 2620 6870 0 0 {name=ld25 lab=dfb2}
+C {lab_pin.sym} 2580 6900 0 0 {name=ld26 lab=refd_inj}
+C {lab_pin.sym} 2620 6930 0 0 {name=ld27 lab=vdd}
+C {lab_pin.sym} 2620 6900 0 0 {name=ld28 lab=vdd}
 T {copy of the div's second ph5 inverter} 2630 6935 0 0 0.12 0.12 {}
 C {nfet.sym} 3000 6900 0 0 {name=Ndf2n model=nmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 3020 6870 0 0 {name=lx5 lab=dfb2}
-C {lab_pin.sym} 2980 6900 0 0 {name=lx6 lab=refd_inj}
-C {lab_pin.sym} 3020 6930 0 0 {name=lx7 lab=vss}
-C {lab_pin.sym} 3020 6900 0 0 {name=lx8 lab=vss}
+C {lab_pin.sym} 3020 6870 0 0 {name=ld29 lab=dfb2}
+C {lab_pin.sym} 2980 6900 0 0 {name=ld30 lab=refd_inj}
+C {lab_pin.sym} 3020 6930 0 0 {name=ld31 lab=vss}
+C {lab_pin.sym} 3020 6900 0 0 {name=ld32 lab=vss}
 T {copy of the div's second ph5 inverter} 3030 6935 0 0 0.12 0.12 {}
 C {wcap.sym} 3400 6900 0 0 {name=C124 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 3400 6870 0 0 {name=lx9 lab=dfb2}
-C {lab_pin.sym} 3400 6930 0 0 {name=lx10 lab=vss}
+C {lab_pin.sym} 3400 6870 0 0 {name=ld33 lab=dfb2}
+C {lab_pin.sym} 3400 6930 0 0 {name=ld34 lab=vss}
 C {pfet.sym} 0 7300 0 0 {name=Nenbp model=pmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 20 7270 0 0 {name=lb1 lab=en_b}
 C {lab_pin.sym} -20 7300 0 0 {name=lb2 lab=en}
