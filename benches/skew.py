@@ -39,9 +39,9 @@ PARTS = ("refbuf_mux", "mux", "div_gate", "pfd_input")
 # The band centring 4.0 GHz, the vctrl there and the gain, from the loop bench's band-only sweeps
 # with the reference live on the same netlists, so this bench does not repeat them. A trim that
 # leaves the lock window means the ring has moved and these entries must follow it.
-BANDS = {"tt": {"code": 180, "vctrl": 0.394, "kvco": 349e6},
-         "ss": {"code": 192, "vctrl": 0.424, "kvco": 187e6},
-         "ff": {"code": 219, "vctrl": 0.405, "kvco": 513e6}}
+BANDS = {"tt": {"code": 184, "vctrl": 0.40, "kvco": 374e6},
+         "ss": {"code": 197, "vctrl": 0.423, "kvco": 181e6},
+         "ff": {"code": 224, "vctrl": 0.40, "kvco": 503e6}}
 LOCK_WINDOW = (0.30, 0.50)
 
 
