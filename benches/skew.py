@@ -15,15 +15,6 @@ FIRST_EDGE = 1.2e-9
 RESET_END = FIRST_EDGE - 0.15e-9
 CYCLES = 1
 NATURAL = 3
-
-# Ring edge against the reference (late positive) at each cycle after the lock cycle, set by moving
-# each reference edge against the one before, so the ring's bias and period stay as trimmed. Each
-# late case follows an early one, because a late ring edge merged into the injected wave shortens
-# the next cycle and would push the early case after it out of reach.
-SWEEP = (-50e-12, 50e-12, -30e-12, 30e-12, -10e-12, 10e-12)
-SWEEP_REACH = 55e-12
-SWEEP_SPAN = 80e-12
-SWEEP_LEAST = 4
 MAX_STEP = 2e-12
 CORRECTIONS = 3
 ALIGNED = 2e-12
@@ -36,12 +27,12 @@ PROBES = {"ph1": "xmdll.ph1", "ph5": "xmdll.ph5", "refd_inj": "xmdll.xring.refd_
           "fb": "fb", "rpfd": "rpfd", "sel": "xmdll.sel", "bref": "xmdll.xpfd.bref", "bfb": "xmdll.xpfd.bfb"}
 PARTS = ("refbuf_mux", "mux", "div_gate", "pfd_input")
 
-# The band centring 4.0 GHz, the vctrl there and the gain, from the loop bench's band-only sweeps
-# with the reference live on the same netlists, so this bench does not repeat them. A trim that
-# leaves the lock window means the ring has moved and these entries must follow it.
-BANDS = {"tt": {"code": 184, "vctrl": 0.40, "kvco": 374e6},
-         "ss": {"code": 197, "vctrl": 0.423, "kvco": 181e6},
-         "ff": {"code": 224, "vctrl": 0.40, "kvco": 503e6}}
+# The band centring 4.0 GHz, the vctrl there and the gain, from the ring bench's sweep of the same
+# netlists, so this bench does not repeat that sweep. A trim that leaves the lock window means the
+# ring has moved and these entries must follow it.
+BANDS = {"tt": {"code": 178, "vctrl": 0.40213, "kvco": 393.4e6},
+         "ss": {"code": 194, "vctrl": 0.38710, "kvco": 192.6e6},
+         "ff": {"code": 215, "vctrl": 0.40853, "kvco": 534.7e6}}
 LOCK_WINDOW = (0.30, 0.50)
 
 
@@ -88,8 +79,6 @@ def skew_parts(edges, level_sel, period=1 / core.F_OUT):
         if abs(fb - rpfd) > period:
             raise BenchError(f"no fb edge within a ring period of rpfd at {rpfd * 1e9:.4f} ns")
         ph5 = last_before(edges["ph5", "fall"], fb, period)
-        # the injected wave reaches ph5 sooner when it meets stages still settling from the ring's own wave
-        wave = first_after(edges["ph5", "rise"], ph1, period) - ph1
         bref = first_after(edges["bref", "fall"], rpfd, period)
         bfb = first_after(edges["bfb", "fall"], fb, period)
 
@@ -99,8 +88,7 @@ def skew_parts(edges, level_sel, period=1 / core.F_OUT):
             raise BenchError(f"too few ring cycles before the injected edge at {rpfd * 1e9:.4f} ns")
         mux_ring = float(np.mean([first_after(edges["ph1", "rise"], t, period) - t for t in natural]))
 
-        cycle = {"at": rpfd, "aligned": bfb - bref, "ring": ph5 - refd_inj, "fb_delay": fb - rpfd, "wave": wave,
-                 "mux_reference": ph1 - refd_inj, "mux_ring": mux_ring,
+        cycle = {"at": rpfd, "aligned": bfb - bref, "mux_reference": ph1 - refd_inj, "mux_ring": mux_ring,
                  "refbuf_mux": refd_inj - refd, "mux": ph1 - refd_inj - mux_ring,
                  "div_gate": (fb - ph5) - (rpfd - refd), "pfd_input": (bfb - fb) - (bref - rpfd)}
         cycle["skew"] = sum(cycle[name] for name in PARTS)
@@ -135,42 +123,6 @@ def at_lock(cycles, aligned=ALIGNED, reach=REACH):
         second = apart[0]
     share = -first["aligned"] / (second["aligned"] - first["aligned"])
     return {name: first[name] + share * (second[name] - first[name]) for name in names}
-
-
-def sweep_slopes(cycles, centre, reach=SWEEP_REACH, span=SWEEP_SPAN, least=SWEEP_LEAST):
-    """How the injected edge and fb move with the ring's own edge, fitted over the swept cycles.
-
-    Each cycle's ring edge is ph5's fall less refd_inj's. The injection slope is the fitted shift of
-    ph1 after refd_inj per unit of ring edge, and the fb slope the shift of fb after rpfd less 1, so
-    both are 0 for an ideal injection and an fb that follows the ring. The recovery slope is the shift
-    of the injected wave's arrival at ph5 per unit of ring edge, which moves the next cycle as the
-    injection slope moves this one. Only cycles within reach of centre (the ring edge at lock) count,
-    and they must span at least span.
-    """
-    used = [cycle for cycle in cycles if abs(cycle["ring"] - centre) <= reach]
-    if len(used) < least:
-        raise BenchError(f"{len(used)} swept cycles within {reach * 1e12:.0f} ps of lock, {least} needed")
-    ring = np.array([cycle["ring"] for cycle in used])
-    if np.ptp(ring) < span:
-        raise BenchError(f"the swept ring edges span {np.ptp(ring) * 1e12:.1f} ps, {span * 1e12:.0f} ps needed")
-    injection = np.polyfit(ring, [cycle["mux_reference"] for cycle in used], 1)[0]
-    fb = np.polyfit(ring, [cycle["fb_delay"] for cycle in used], 1)[0] - 1
-    recovery = np.polyfit(ring, [cycle["wave"] for cycle in used], 1)[0]
-    return {"injection_slope": float(injection), "fb_slope": float(fb), "recovery_slope": float(recovery),
-            "cycles": len(used),
-            "low": float(ring.min() - centre), "high": float(ring.max() - centre)}
-
-
-def reference_offsets(lead, sweep=SWEEP):
-    """Offsets of the reference edges that put the ring's edge at each sweep value in turn.
-
-    The injected edge follows its reference, so a ring edge late by e against edge k needs edge k
-    moved by the offset of edge k - 1 less e. The first lead edges stay in place.
-    """
-    offsets = [0.0] * lead
-    for late in sweep:
-        offsets.append(offsets[-1] - late)
-    return offsets
 
 
 def figures(folder, vdd):
@@ -215,12 +167,11 @@ def main():
         raise BenchError(f"no band for corner {env['corner']}")
     band = BANDS[env["corner"]]
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    lead = CORRECTIONS + CYCLES + 2
-    t_stop = spice.on_grid(FIRST_EDGE + (lead - 1 + len(SWEEP)) * core.T_REF + 0.4e-9)
+    t_stop = spice.on_grid(FIRST_EDGE + (CORRECTIONS + CYCLES + 1) * core.T_REF + 0.4e-9)
     path = folder / "skew.sp"
     path.write_text(core.deck("loaded injected and compared reference paths at 4.0 GHz", env, FIRST_EDGE, t_stop,
                               band["vctrl"], core.code_sources(band["code"]), RESET_END,
-                              control(band, t_stop, env["vdd"] / 2), reference_offsets(lead)))
+                              control(band, t_stop, env["vdd"] / 2)))
     log = spice.run(path, folder, tstop=t_stop)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
@@ -237,22 +188,14 @@ def main():
     cycles = figures(folder, env["vdd"])
     for cycle in cycles:
         print(f"cycle at {cycle['at'] * 1e9:.2f} ns: pfd inputs {cycle['aligned'] * 1e12:+.1f} ps apart, skew "
-              f"{cycle['skew'] * 1e12:+.2f} ps, ring edge {cycle['ring'] * 1e12:+.1f} ps after refd_inj, mux delay "
-              f"from refd_inj {cycle['mux_reference'] * 1e12:.1f} ps and from ph5 {cycle['mux_ring'] * 1e12:.1f} ps, "
-              f"fb {cycle['fb_delay'] * 1e12:+.1f} ps after rpfd, injected wave at ph5 after {cycle['wave'] * 1e12:.1f} ps",
-              file=sys.stderr)
+              f"{cycle['skew'] * 1e12:+.2f} ps, mux delay from refd_inj {cycle['mux_reference'] * 1e12:.1f} ps "
+              f"and from ph5 {cycle['mux_ring'] * 1e12:.1f} ps", file=sys.stderr)
     result = at_lock(cycles)
-    slopes = sweep_slopes(cycles, result["ring"])
     print(f"band: code {band['code']} at vctrl {band['vctrl']:.3f} V", file=sys.stderr)
-    print(f"sweep: {slopes['cycles']} cycles, ring edge {slopes['low'] * 1e12:+.1f} to {slopes['high'] * 1e12:+.1f} ps "
-          f"from lock", file=sys.stderr)
     print(f"cpu: {cpu:.0f} s", file=sys.stderr)
     print(f"skew_ps = {result['skew'] * 1e12:.2f}")
     for name in PARTS:
         print(f"{name}_ps = {result[name] * 1e12:.2f}")
-    print(f"injection_slope = {slopes['injection_slope']:.4f}")
-    print(f"fb_slope = {slopes['fb_slope']:.4f}")
-    print(f"recovery_slope = {slopes['recovery_slope']:.4f}")
     return 0
 
 

@@ -40,12 +40,11 @@ def code_sources(before, after=None, t_switch=None):
     return "\n".join(lines)
 
 
-def deck(title, env, t_first, t_stop, vctrl, codes, t_release, control, offsets=()):
+def deck(title, env, t_first, t_stop, vctrl, codes, t_release, control):
     """A deck of the timing core of spice/mdll.spice at N = 16 with its logic nets driven by sources.
 
     The loop filter node is held at vctrl, and the divider and the PFD leave reset at t_release.
-    The pump and the comparator are not in the core, so up and dn carry only their routes. offsets
-    moves the reference edges in turn, as in spice.reference_pwl.
+    The pump and the comparator are not in the core, so up and dn carry only their routes.
     """
     word = "\n".join(f"Vn{bit} n{bit} vss {{{(N >> bit) & 1}*vdd}}" for bit in range(5))
     release = f"{t_release * 1e12:.0f}p"
@@ -61,7 +60,7 @@ def deck(title, env, t_first, t_stop, vctrl, codes, t_release, control, offsets=
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 Iref vdd iref 20u
-Vref ref_src vss pwl({spice.reference_pwl(env['vdd'], t_first, t_stop, T_REF, EDGE, offsets=offsets)})
+Vref ref_src vss pwl({spice.reference_pwl(env['vdd'], t_first, t_stop, T_REF, EDGE)})
 Rref ref_src ref_in {R_SOURCE}
 Ven en vss pwl(0 0 50p 0 80p {{vdd}})
 Vrst_b rst_b vss pwl(0 0 {release} 0 {released} {{vdd}})

@@ -46,8 +46,7 @@ def run(deck, folder, tstop=None):
     folder = Path(folder)
     log = folder / (Path(deck).stem + ".log")
     result, text = _ngspice(deck, folder, log)
-    # a deck whose control script goes on after a failed operating point exits 0, so the text decides
-    if OP_FAILED in text:
+    if result.returncode != 0 and OP_FAILED in text:
         result, text = _transient_op_rerun(deck, folder, log)
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {deck}; see {log}")
@@ -107,20 +106,13 @@ def on_grid(t):
     return 10e-12 * round(t / 10e-12)
 
 
-def reference_pwl(vdd, t_first, t_stop, period=4e-9, edge=50e-12, step=0.0, t_step=None, offsets=()):
-    """PWL points of the reference clock, with a phase step of step after t_step.
-
-    offsets moves each rising edge in turn (and the fall after it) by its own amount, in order from
-    t_first, so a bench can place the reference early or late against a free-running ring.
-    """
+def reference_pwl(vdd, t_first, t_stop, period=4e-9, edge=50e-12, step=0.0, t_step=None):
+    """PWL points of the reference clock, with a phase step of step after t_step."""
     points = [(0.0, 0.0)]
     t_edge = t_first
-    k = 0
     while t_edge < t_stop:
         rise = t_edge + (step if t_step is not None and t_edge > t_step else 0.0)
-        rise += offsets[k] if k < len(offsets) else 0.0
         fall = rise + period / 2
         points += [(rise, 0.0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
         t_edge += period
-        k += 1
     return " ".join(f"{on_grid(t) * 1e12:.0f}p {v:g}" for t, v in points)

@@ -8,8 +8,8 @@ PS = 1e-12
 
 
 def edges(refbuf=2 * PS, mux_reference=26 * PS, mux_ring=25 * PS, fb_gate=27 * PS, rpfd_gate=30 * PS,
-          pfd_fb=16 * PS, pfd_ref=15 * PS, wave=99 * PS, cycles=5):
-    found = {key: [] for key in [("refd", "fall"), ("refd_inj", "fall"), ("ph1", "rise"), ("ph5", "fall"), ("ph5", "rise"),
+          pfd_fb=16 * PS, pfd_ref=15 * PS, cycles=5):
+    found = {key: [] for key in [("refd", "fall"), ("refd_inj", "fall"), ("ph1", "rise"), ("ph5", "fall"),
                                  ("fb", "rise"), ("rpfd", "rise"), ("bref", "fall"), ("bfb", "fall")]}
     for k in range(cycles):
         rpfd = 10e-9 + 4e-9 * k
@@ -18,7 +18,6 @@ def edges(refbuf=2 * PS, mux_reference=26 * PS, mux_ring=25 * PS, fb_gate=27 * P
         found["refd", "fall"].append(refd)
         found["refd_inj", "fall"].append(refd + refbuf)
         found["ph1", "rise"].append(refd + refbuf + mux_reference)
-        found["ph5", "rise"].append(refd + refbuf + mux_reference + wave)
         gated = rpfd - 13 * PS - fb_gate
         found["ph5", "fall"].append(gated)
         found["fb", "rise"].append(gated + fb_gate)
@@ -113,72 +112,3 @@ def test_lock_without_a_bracket_or_a_near_cycle_fails():
         skew.at_lock([cycle(-4, -6), cycle(-4.5, -5.9)])
     with pytest.raises(skew.BenchError):
         skew.at_lock([])
-
-
-def swept(injection, fb, ring_ps=(-50, -30, -10, 0, 10, 30, 50), centre=-3, recovery=0.0):
-    cycles = []
-    for ring in ring_ps:
-        late = ring * PS
-        cycles.append({"ring": (centre + ring) * PS, "mux_reference": 24 * PS + injection * late,
-                       "fb_delay": -2 * PS + (1 + fb) * late, "wave": 99 * PS + recovery * late})
-    return cycles
-
-
-@pytest.mark.parametrize("injection, fb", [(-0.235, 0.30), (0.02, -0.04), (0.0, 0.0)])
-def test_sweep_slopes_known_answer(injection, fb):
-    result = skew.sweep_slopes(swept(injection, fb), -3 * PS)
-    assert result["injection_slope"] == pytest.approx(injection, abs=1e-6)
-    assert result["fb_slope"] == pytest.approx(fb, abs=1e-6)
-    assert result["low"] == pytest.approx(-50 * PS) and result["high"] == pytest.approx(50 * PS)
-
-
-def test_sweep_slopes_in_either_order():
-    forward = skew.sweep_slopes(swept(-0.1, 0.2), -3 * PS)
-    backward = skew.sweep_slopes(swept(-0.1, 0.2)[::-1], -3 * PS)
-    assert forward["injection_slope"] == pytest.approx(backward["injection_slope"])
-    assert forward["fb_slope"] == pytest.approx(backward["fb_slope"])
-
-
-def test_sweep_leaves_out_cycles_beyond_reach():
-    cycles = swept(0.0, 0.0)
-    cycles.append({"ring": 200 * PS, "mux_reference": 90 * PS, "fb_delay": -200 * PS, "wave": 40 * PS})
-    result = skew.sweep_slopes(cycles, -3 * PS)
-    assert result["cycles"] == 7
-    assert result["injection_slope"] == pytest.approx(0.0, abs=1e-6)
-
-
-def test_sweep_too_narrow_or_too_few_fails():
-    with pytest.raises(skew.BenchError):
-        skew.sweep_slopes(swept(0.0, 0.0, ring_ps=(-20, -10, 0, 10, 20)), -3 * PS)
-    with pytest.raises(skew.BenchError):
-        skew.sweep_slopes(swept(0.0, 0.0, ring_ps=(-50, 50, 0)), -3 * PS)
-    with pytest.raises(skew.BenchError):
-        skew.sweep_slopes([], 0.0)
-
-
-def test_reference_offsets_give_each_late_edge():
-    offsets = skew.reference_offsets(3, (50e-12, -50e-12, 30e-12))
-    assert offsets[:3] == [0.0, 0.0, 0.0]
-    late = [previous - this for previous, this in zip(offsets[2:], offsets[3:])]
-    assert late == pytest.approx([50e-12, -50e-12, 30e-12])
-    assert all(abs(offset) <= 60e-12 for offset in skew.reference_offsets(6))
-
-
-def test_wave_at_ph5_known_answer():
-    assert last(edges(wave=80 * PS))["wave"] == pytest.approx(80 * PS, abs=0.01 * PS)
-
-
-def test_missing_ph5_rise_fails():
-    found = edges()
-    found["ph5", "rise"] = np.array([])
-    with pytest.raises(skew.BenchError):
-        skew.skew_parts(found, always_open)
-
-
-@pytest.mark.parametrize("recovery", [-0.3, 0.1])
-def test_recovery_slope_known_answer_in_either_order(recovery):
-    forward = skew.sweep_slopes(swept(0.0, 0.0, recovery=recovery), -3 * PS)
-    backward = skew.sweep_slopes(swept(0.0, 0.0, recovery=recovery)[::-1], -3 * PS)
-    assert forward["recovery_slope"] == pytest.approx(recovery, abs=1e-6)
-    assert backward["recovery_slope"] == pytest.approx(recovery, abs=1e-6)
-    assert forward["injection_slope"] == pytest.approx(0.0, abs=1e-6)

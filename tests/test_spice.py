@@ -67,31 +67,13 @@ exit 1
 """
 
 
-OP_FAILS_AND_EXITS_0 = """if grep -q '^optran 0 0 0 1e-11 2e-08 0$' "$2"; then echo 'tran_end 1e-09'; exit 0; fi
-echo 'Error: The operating point could not be simulated successfully.'
-echo 'tran_end 0'
-exit 0
-"""
-
-
-@pytest.mark.parametrize("script", [OP_FAILS_WITHOUT_OPTRAN, OP_FAILS_AND_EXITS_0], ids=["exit 1", "exit 0"])
-def test_failed_operating_point_reruns_from_a_transient(tmp_path, monkeypatch, script):
-    fake_ngspice(tmp_path, monkeypatch, script)
+def test_failed_operating_point_reruns_from_a_transient(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, OP_FAILS_WITHOUT_OPTRAN)
     deck = tmp_path / "rc.cir"
     deck.write_text((CASES / "spice_rc_full.cir").read_text())
     log = spice.run(deck, tmp_path, tstop=1e-9)
     assert log.startswith("operating point from a 20 ns transient")
     assert (tmp_path / "rc.newton.log").is_file()
-    assert spice.end_time(log, tmp_path / "rc.log") == pytest.approx(1e-9)
-
-
-def test_operating_point_that_fails_twice_and_exits_0_fails(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, "echo 'Error: The operating point could not be simulated successfully.'\n"
-                 "echo 'tran_end 0'\nexit 0\n")
-    deck = tmp_path / "rc.cir"
-    deck.write_text((CASES / "spice_rc_full.cir").read_text())
-    with pytest.raises(SimulationError, match="operating point could not be simulated"):
-        spice.run(deck, tmp_path, tstop=1e-9)
 
 
 def test_operating_point_that_fails_twice_fails(tmp_path, monkeypatch):

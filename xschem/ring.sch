@@ -58,6 +58,84 @@ C {lab_pin.sym} 780 200 0 0 {name=l34 lab=vbn}
 C {lab_pin.sym} 820 230 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 820 200 0 0 {name=l36 lab=vss}
 T {2 fins, the pump mirrors x4 from it} 830 235 0 0 0.12 0.12 {}
+C {pfet.sym} 1200 200 0 0 {name=Nmxps1 model=pmos_slvt l=20n nfin=56}
+C {lab_pin.sym} 1220 170 0 0 {name=l37 lab=mx_pm}
+C {lab_pin.sym} 1180 200 0 0 {name=l38 lab=isum}
+C {lab_pin.sym} 1220 230 0 0 {name=l39 lab=vdd}
+C {lab_pin.sym} 1220 200 0 0 {name=l40 lab=vdd}
+T {56 fins as in every stage} 1230 235 0 0 0.12 0.12 {}
+C {pfet.sym} 1600 200 0 0 {name=Nmxps2 model=pmos_slvt l=20n nfin=56}
+C {lab_pin.sym} 1620 170 0 0 {name=l41 lab=mx_ps}
+C {lab_pin.sym} 1580 200 0 0 {name=l42 lab=isum}
+C {lab_pin.sym} 1620 230 0 0 {name=l43 lab=mx_pm}
+C {lab_pin.sym} 1620 200 0 0 {name=l44 lab=vdd}
+T {series pair against flicker} 1630 235 0 0 0.12 0.12 {}
+C {pfet.sym} 2000 200 0 0 {name=Nmxrsp model=pmos_slvt l=20n nfin=96}
+C {lab_pin.sym} 2020 170 0 0 {name=l45 lab=mx_ra}
+C {lab_pin.sym} 1980 200 0 0 {name=l46 lab=sel}
+C {lab_pin.sym} 2020 230 0 0 {name=l47 lab=mx_ps}
+C {lab_pin.sym} 2020 200 0 0 {name=l48 lab=vdd}
+T {96 fins, two in series per branch} 2030 235 0 0 0.12 0.12 {}
+C {pfet.sym} 0 400 0 0 {name=Nmxrdp model=pmos_slvt l=20n nfin=96}
+C {lab_pin.sym} 20 370 0 0 {name=l49 lab=ph1}
+C {lab_pin.sym} -20 400 0 0 {name=l50 lab=ph5}
+C {lab_pin.sym} 20 430 0 0 {name=l51 lab=mx_ra}
+C {lab_pin.sym} 20 400 0 0 {name=l52 lab=vdd}
+T {96 fins, two in series per branch} 30 435 0 0 0.12 0.12 {}
+C {pfet.sym} 400 400 0 0 {name=Nmxisp model=pmos_slvt l=20n nfin=96}
+C {lab_pin.sym} 420 370 0 0 {name=l53 lab=mx_ia}
+C {lab_pin.sym} 380 400 0 0 {name=l54 lab=selh_b}
+C {lab_pin.sym} 420 430 0 0 {name=l55 lab=mx_ps}
+C {lab_pin.sym} 420 400 0 0 {name=l56 lab=vdd}
+T {on selh_b, held until ph5 falls} 430 435 0 0 0.12 0.12 {}
+C {pfet.sym} 800 400 0 0 {name=Nmxidp model=pmos_slvt l=20n nfin=96}
+C {lab_pin.sym} 820 370 0 0 {name=l57 lab=ph1}
+C {lab_pin.sym} 780 400 0 0 {name=l58 lab=refd_inj}
+C {lab_pin.sym} 820 430 0 0 {name=l59 lab=mx_ia}
+C {lab_pin.sym} 820 400 0 0 {name=l60 lab=vdd}
+T {96 fins, same as the ring branch} 830 435 0 0 0.12 0.12 {}
+C {nfet.sym} 1200 400 0 0 {name=Nmxrdn model=nmos_slvt l=20n nfin=96}
+C {lab_pin.sym} 1220 370 0 0 {name=l61 lab=ph1}
+C {lab_pin.sym} 1180 400 0 0 {name=l62 lab=ph5}
+C {lab_pin.sym} 1220 430 0 0 {name=l63 lab=mx_rb}
+C {lab_pin.sym} 1220 400 0 0 {name=l64 lab=vss}
+T {96 fins, two in series per branch} 1230 435 0 0 0.12 0.12 {}
+C {nfet.sym} 1600 400 0 0 {name=Nmxrsn model=nmos_slvt l=20n nfin=96}
+C {lab_pin.sym} 1620 370 0 0 {name=l65 lab=mx_rb}
+C {lab_pin.sym} 1580 400 0 0 {name=l66 lab=selh_b}
+C {lab_pin.sym} 1620 430 0 0 {name=l67 lab=mx_en}
+C {lab_pin.sym} 1620 400 0 0 {name=l68 lab=vss}
+T {on selh_b, held until ph5 falls} 1630 435 0 0 0.12 0.12 {}
+C {nfet.sym} 2000 400 0 0 {name=Nmxidn model=nmos_slvt l=20n nfin=96}
+C {lab_pin.sym} 2020 370 0 0 {name=l69 lab=ph1}
+C {lab_pin.sym} 1980 400 0 0 {name=l70 lab=refd_inj}
+C {lab_pin.sym} 2020 430 0 0 {name=l71 lab=mx_ib}
+C {lab_pin.sym} 2020 400 0 0 {name=l72 lab=vss}
+T {96 fins, same as the ring branch} 2030 435 0 0 0.12 0.12 {}
+C {nfet.sym} 0 600 0 0 {name=Nmxisn model=nmos_slvt l=20n nfin=96}
+C {lab_pin.sym} 20 570 0 0 {name=l73 lab=mx_ib}
+C {lab_pin.sym} -20 600 0 0 {name=l74 lab=selh}
+C {lab_pin.sym} 20 630 0 0 {name=l75 lab=mx_en}
+C {lab_pin.sym} 20 600 0 0 {name=l76 lab=vss}
+T {on selh, so the reference branch drives ph1 both ways in the hold} 30 635 0 0 0.12 0.12 {}
+C {nfet.sym} 400 600 0 0 {name=Nmxen model=nmos_slvt l=20n nfin=192}
+C {lab_pin.sym} 420 570 0 0 {name=l77 lab=mx_en}
+C {lab_pin.sym} 380 600 0 0 {name=l78 lab=en_l}
+C {lab_pin.sym} 420 630 0 0 {name=l79 lab=mx_ns}
+C {lab_pin.sym} 420 600 0 0 {name=l80 lab=vss}
+T {192 fins, run switch drops little} 430 635 0 0 0.12 0.12 {}
+C {nfet.sym} 800 600 0 0 {name=Nmxns2 model=nmos_slvt l=20n nfin=17}
+C {lab_pin.sym} 820 570 0 0 {name=l81 lab=mx_ns}
+C {lab_pin.sym} 780 600 0 0 {name=l82 lab=nbias}
+C {lab_pin.sym} 820 630 0 0 {name=l83 lab=mx_nm}
+C {lab_pin.sym} 820 600 0 0 {name=l84 lab=vss}
+T {17 fins as in every stage} 830 635 0 0 0.12 0.12 {}
+C {nfet.sym} 1200 600 0 0 {name=Nmxns1 model=nmos_slvt l=20n nfin=17}
+C {lab_pin.sym} 1220 570 0 0 {name=l85 lab=mx_nm}
+C {lab_pin.sym} 1180 600 0 0 {name=l86 lab=nbias}
+C {lab_pin.sym} 1220 630 0 0 {name=l87 lab=vss}
+C {lab_pin.sym} 1220 600 0 0 {name=l88 lab=vss}
+T {series pair against flicker} 1230 635 0 0 0.12 0.12 {}
 C {pfet.sym} 1600 600 0 0 {name=Nmxoff model=pmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 1620 570 0 0 {name=l89 lab=ph1}
 C {lab_pin.sym} 1580 600 0 0 {name=l90 lab=en_l}
@@ -280,30 +358,30 @@ C {lab_pin.sym} 1580 1800 0 0 {name=l234 lab=nbias}
 C {lab_pin.sym} 1620 1830 0 0 {name=l235 lab=vss}
 C {lab_pin.sym} 1620 1800 0 0 {name=l236 lab=vss}
 T {series pair against flicker} 1630 1835 0 0 0.12 0.12 {}
-C {pfet.sym} 2000 1800 0 0 {name=Ndmp model=pmos_slvt l=20n nfin=76}
+C {pfet.sym} 2000 1800 0 0 {name=Ndmp model=pmos_slvt l=20n nfin=48}
 C {lab_pin.sym} 2020 1770 0 0 {name=l237 lab=dummy}
 C {lab_pin.sym} 1980 1800 0 0 {name=l238 lab=refd}
 C {lab_pin.sym} 2020 1830 0 0 {name=l239 lab=vdd}
 C {lab_pin.sym} 2020 1800 0 0 {name=l240 lab=vdd}
-T {76 fins, with the div inverters and its route refd falls with refd_inj} 2030 1835 0 0 0.12 0.12 {}
-C {nfet.sym} 0 2000 0 0 {name=Ndmn model=nmos_slvt l=20n nfin=76}
+T {48 fins, with the div nor and its route refd falls with refd_inj} 2030 1835 0 0 0.12 0.12 {}
+C {nfet.sym} 0 2000 0 0 {name=Ndmn model=nmos_slvt l=20n nfin=48}
 C {lab_pin.sym} 20 1970 0 0 {name=l241 lab=dummy}
 C {lab_pin.sym} -20 2000 0 0 {name=l242 lab=refd}
 C {lab_pin.sym} 20 2030 0 0 {name=l243 lab=vss}
 C {lab_pin.sym} 20 2000 0 0 {name=l244 lab=vss}
-T {76 fins, with the div inverters and its route refd falls with refd_inj} 30 2035 0 0 0.12 0.12 {}
+T {48 fins, with the div nor and its route refd falls with refd_inj} 30 2035 0 0 0.12 0.12 {}
 C {pfet.sym} 400 2000 0 0 {name=Nrpig model=pmos_slvt l=20n nfin=48}
 C {lab_pin.sym} 420 1970 0 0 {name=l601 lab=refd_inj}
-C {lab_pin.sym} 380 2000 0 0 {name=l602 lab=vdd}
+C {lab_pin.sym} 380 2000 0 0 {name=l602 lab=ref_gate}
 C {lab_pin.sym} 420 2030 0 0 {name=l603 lab=rpi_ps}
 C {lab_pin.sym} 420 2000 0 0 {name=l604 lab=vdd}
-T {always off, as in the compared copy} 430 2035 0 0 0.12 0.12 {}
+T {refd_inj held high outside the sel window} 430 2035 0 0 0.12 0.12 {}
 C {nfet.sym} 800 2000 0 0 {name=Nrping model=nmos_slvt l=20n nfin=48}
 C {lab_pin.sym} 820 1970 0 0 {name=l605 lab=refd_inj}
-C {lab_pin.sym} 780 2000 0 0 {name=l606 lab=vdd}
+C {lab_pin.sym} 780 2000 0 0 {name=l606 lab=ref_gate}
 C {lab_pin.sym} 820 2030 0 0 {name=l607 lab=rpi_nx}
 C {lab_pin.sym} 820 2000 0 0 {name=l608 lab=vss}
-T {always on, so refd_inj and refd come from identical stages} 830 2035 0 0 0.12 0.12 {}
+T {gate device on the output, so rpi_nx is charged from refd_inj before the edge as in the compared stage} 830 2035 0 0 0.12 0.12 {}
 C {pfet.sym} 1200 2000 0 0 {name=Nrppg model=pmos_slvt l=20n nfin=48}
 C {lab_pin.sym} 1220 1970 0 0 {name=l609 lab=refd}
 C {lab_pin.sym} 1180 2000 0 0 {name=l610 lab=vdd}
@@ -316,18 +394,30 @@ C {lab_pin.sym} 1580 2000 0 0 {name=l614 lab=vdd}
 C {lab_pin.sym} 1620 2030 0 0 {name=l615 lab=rpp_nx}
 C {lab_pin.sym} 1620 2000 0 0 {name=l616 lab=vss}
 T {always on, matches the gated nand} 1630 2035 0 0 0.12 0.12 {}
-C {pfet.sym} 0 2200 0 0 {name=Ndfp model=pmos_slvt l=20n nfin=3}
+C {pfet.sym} 2000 2000 0 0 {name=Ndfs model=pmos_rvt l=20n nfin=3}
+C {lab_pin.sym} 2020 1970 0 0 {name=l617 lab=dfb_p}
+C {lab_pin.sym} 1980 2000 0 0 {name=l618 lab=vss}
+C {lab_pin.sym} 2020 2030 0 0 {name=l619 lab=vdd}
+C {lab_pin.sym} 2020 2000 0 0 {name=l620 lab=vdd}
+T {copy of the div fb nor on ph5} 2030 2035 0 0 0.12 0.12 {}
+C {pfet.sym} 0 2200 0 0 {name=Ndfp model=pmos_rvt l=20n nfin=3}
 C {lab_pin.sym} 20 2170 0 0 {name=l621 lab=dfb}
 C {lab_pin.sym} -20 2200 0 0 {name=l622 lab=refd_inj}
-C {lab_pin.sym} 20 2230 0 0 {name=l623 lab=vdd}
+C {lab_pin.sym} 20 2230 0 0 {name=l623 lab=dfb_p}
 C {lab_pin.sym} 20 2200 0 0 {name=l624 lab=vdd}
-T {copy of the div's first ph5 inverter} 30 2235 0 0 0.12 0.12 {}
-C {nfet.sym} 400 2200 0 0 {name=Ndfn model=nmos_slvt l=20n nfin=2}
+T {copy of the div fb nor on ph5} 30 2235 0 0 0.12 0.12 {}
+C {nfet.sym} 400 2200 0 0 {name=Ndfn model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 420 2170 0 0 {name=l625 lab=dfb}
 C {lab_pin.sym} 380 2200 0 0 {name=l626 lab=refd_inj}
 C {lab_pin.sym} 420 2230 0 0 {name=l627 lab=vss}
 C {lab_pin.sym} 420 2200 0 0 {name=l628 lab=vss}
-T {copy of the div's first ph5 inverter} 430 2235 0 0 0.12 0.12 {}
+T {copy of the div fb nor on ph5} 430 2235 0 0 0.12 0.12 {}
+C {nfet.sym} 800 2200 0 0 {name=Ndfm model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 820 2170 0 0 {name=l629 lab=dfb}
+C {lab_pin.sym} 780 2200 0 0 {name=l630 lab=vss}
+C {lab_pin.sym} 820 2230 0 0 {name=l631 lab=vss}
+C {lab_pin.sym} 820 2200 0 0 {name=l632 lab=vss}
+T {copy of the div fb nor on ph5} 830 2235 0 0 0.12 0.12 {}
 C {pfet.sym} 1200 2200 0 0 {name=Ndop model=pmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 1220 2170 0 0 {name=l633 lab=dob}
 C {lab_pin.sym} 1180 2200 0 0 {name=l634 lab=refd_inj}
@@ -376,6 +466,30 @@ C {lab_pin.sym} 1580 2300 0 0 {name=l662 lab=rob}
 C {lab_pin.sym} 1620 2330 0 0 {name=l663 lab=vss}
 C {lab_pin.sym} 1620 2300 0 0 {name=l664 lab=vss}
 T {outbuf second stage as its load} 1630 2335 0 0 0.12 0.12 {}
+C {pfet.sym} 2000 2300 0 0 {name=Nsd1p model=pmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 2020 2270 0 0 {name=l665 lab=selh}
+C {lab_pin.sym} 1980 2300 0 0 {name=l666 lab=selh_b}
+C {lab_pin.sym} 2020 2330 0 0 {name=l667 lab=vdd}
+C {lab_pin.sym} 2020 2300 0 0 {name=l668 lab=vdd}
+T {16 and 12 fins drive the 96-fin reference select} 2030 2335 0 0 0.12 0.12 {}
+C {nfet.sym} 0 2500 0 0 {name=Nsd1n model=nmos_slvt l=20n nfin=12}
+C {lab_pin.sym} 20 2470 0 0 {name=l669 lab=selh}
+C {lab_pin.sym} -20 2500 0 0 {name=l700 lab=selh_b}
+C {lab_pin.sym} 20 2530 0 0 {name=l701 lab=vss}
+C {lab_pin.sym} 20 2500 0 0 {name=l702 lab=vss}
+T {16 and 12 fins drive the 96-fin reference select} 30 2535 0 0 0.12 0.12 {}
+C {pfet.sym} 400 2500 0 0 {name=Nsd2p model=pmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 420 2470 0 0 {name=l703 lab=sel_d}
+C {lab_pin.sym} 380 2500 0 0 {name=l704 lab=selh_b}
+C {lab_pin.sym} 420 2530 0 0 {name=l705 lab=vdd}
+C {lab_pin.sym} 420 2500 0 0 {name=l706 lab=vdd}
+T {sel_d now drives only the ref_gate nor} 430 2535 0 0 0.12 0.12 {}
+C {nfet.sym} 800 2500 0 0 {name=Nsd2n model=nmos_slvt l=20n nfin=6}
+C {lab_pin.sym} 820 2470 0 0 {name=l707 lab=sel_d}
+C {lab_pin.sym} 780 2500 0 0 {name=l708 lab=selh_b}
+C {lab_pin.sym} 820 2530 0 0 {name=l709 lab=vss}
+C {lab_pin.sym} 820 2500 0 0 {name=l710 lab=vss}
+T {one stage after selh_b, so sel_d falls after the mux has let go of refd_inj} 830 2535 0 0 0.12 0.12 {}
 C {wcap.sym} 0 2400 0 0 {name=C1 value="\{0.15f*wscale*cscale\}"}
 C {lab_pin.sym} 0 2370 0 0 {name=l245 lab=load_mid}
 C {lab_pin.sym} 0 2430 0 0 {name=l246 lab=vss}
@@ -394,6 +508,33 @@ C {lab_pin.sym} 600 2430 0 0 {name=l254 lab=vss}
 C {wcap.sym} 750 2400 0 0 {name=C6 value="\{0.15f*wscale*cscale\}"}
 C {lab_pin.sym} 750 2370 0 0 {name=l255 lab=vbn}
 C {lab_pin.sym} 750 2430 0 0 {name=l256 lab=vss}
+C {wcap.sym} 900 2400 0 0 {name=C7 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 900 2370 0 0 {name=l257 lab=mx_pm}
+C {lab_pin.sym} 900 2430 0 0 {name=l258 lab=vss}
+C {wcap.sym} 1050 2400 0 0 {name=C8 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 1050 2370 0 0 {name=l259 lab=mx_ps}
+C {lab_pin.sym} 1050 2430 0 0 {name=l260 lab=vss}
+C {wcap.sym} 1200 2400 0 0 {name=C9 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 1200 2370 0 0 {name=l261 lab=mx_ra}
+C {lab_pin.sym} 1200 2430 0 0 {name=l262 lab=vss}
+C {wcap.sym} 1350 2400 0 0 {name=C10 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 1350 2370 0 0 {name=l263 lab=mx_ia}
+C {lab_pin.sym} 1350 2430 0 0 {name=l264 lab=vss}
+C {wcap.sym} 1500 2400 0 0 {name=C11 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 1500 2370 0 0 {name=l265 lab=mx_rb}
+C {lab_pin.sym} 1500 2430 0 0 {name=l266 lab=vss}
+C {wcap.sym} 1650 2400 0 0 {name=C12 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 1650 2370 0 0 {name=l267 lab=mx_ib}
+C {lab_pin.sym} 1650 2430 0 0 {name=l268 lab=vss}
+C {wcap.sym} 1800 2400 0 0 {name=C13 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 1800 2370 0 0 {name=l269 lab=mx_en}
+C {lab_pin.sym} 1800 2430 0 0 {name=l270 lab=vss}
+C {wcap.sym} 1950 2400 0 0 {name=C14 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 1950 2370 0 0 {name=l271 lab=mx_ns}
+C {lab_pin.sym} 1950 2430 0 0 {name=l272 lab=vss}
+C {wcap.sym} 2100 2400 0 0 {name=C15 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 2100 2370 0 0 {name=l273 lab=mx_nm}
+C {lab_pin.sym} 2100 2430 0 0 {name=l274 lab=vss}
 C {wcap.sym} 2250 2400 0 0 {name=C16 value="\{0.15f*wscale*cscale\}"}
 C {lab_pin.sym} 2250 2370 0 0 {name=l275 lab=st2_pm}
 C {lab_pin.sym} 2250 2430 0 0 {name=l276 lab=vss}
@@ -496,6 +637,9 @@ C {lab_pin.sym} 0 2880 0 0 {name=l671 lab=vss}
 C {wcap.sym} 150 2850 0 0 {name=C49 value="\{0.15f*wscale*cscale\}"}
 C {lab_pin.sym} 150 2820 0 0 {name=l672 lab=rpp_nx}
 C {lab_pin.sym} 150 2880 0 0 {name=l673 lab=vss}
+C {wcap.sym} 300 2850 0 0 {name=C50 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 300 2820 0 0 {name=l674 lab=dfb_p}
+C {lab_pin.sym} 300 2880 0 0 {name=l675 lab=vss}
 C {wcap.sym} 450 2850 0 0 {name=C51 value="\{0.15f*wscale*cscale\}"}
 C {lab_pin.sym} 450 2820 0 0 {name=l676 lab=dfb}
 C {lab_pin.sym} 450 2880 0 0 {name=l677 lab=vss}
@@ -518,30 +662,97 @@ T {the ph5 route that refd_inj lacks} 1210 2885 0 0 0.12 0.12 {}
 C {wcap.sym} 1500 2850 0 0 {name=C58 value="\{0.15f*wscale*cscale\}"}
 C {lab_pin.sym} 1500 2820 0 0 {name=l711 lab=selh}
 C {lab_pin.sym} 1500 2880 0 0 {name=l712 lab=vss}
-C {pfet.sym} 800 4000 0 0 {name=Nhcip model=pmos_slvt l=20n nfin=4}
+C {wcap.sym} 1650 2850 0 0 {name=C59 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 1650 2820 0 0 {name=l713 lab=sel_d}
+C {lab_pin.sym} 1650 2880 0 0 {name=l714 lab=vss}
+C {wcap.sym} 1350 2850 0 0 {name=C57 value="\{1.0f*wscale*cscale\}"}
+C {lab_pin.sym} 1350 2820 0 0 {name=l692 lab=dfb}
+C {lab_pin.sym} 1350 2880 0 0 {name=l693 lab=vss}
+T {the fb route} 1360 2885 0 0 0.12 0.12 {}
+C {pfet.sym} 0 3800 0 0 {name=Nhsp model=pmos_slvt l=20n nfin=32}
+C {lab_pin.sym} 20 3770 0 0 {name=l801 lab=hold_p}
+C {lab_pin.sym} -20 3800 0 0 {name=l802 lab=sel}
+C {lab_pin.sym} 20 3830 0 0 {name=l803 lab=vdd}
+C {lab_pin.sym} 20 3800 0 0 {name=l804 lab=vdd}
+T {selh_b falls one stage after sel opens} 30 3835 0 0 0.12 0.12 {}
+C {pfet.sym} 400 3800 0 0 {name=Nh5p model=pmos_slvt l=20n nfin=24}
+C {lab_pin.sym} 420 3770 0 0 {name=l805 lab=selh_b}
+C {lab_pin.sym} 380 3800 0 0 {name=l806 lab=ph5}
+C {lab_pin.sym} 420 3830 0 0 {name=l807 lab=hold_p}
+C {lab_pin.sym} 420 3800 0 0 {name=l808 lab=vdd}
+T {releases the mux once ph5 is low} 430 3835 0 0 0.12 0.12 {}
+C {pfet.sym} 800 3800 0 0 {name=Nhhp model=pmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 820 3770 0 0 {name=l809 lab=selh_b}
+C {lab_pin.sym} 780 3800 0 0 {name=l810 lab=selh}
+C {lab_pin.sym} 820 3830 0 0 {name=l811 lab=hold_p}
+C {lab_pin.sym} 820 3800 0 0 {name=l812 lab=vdd}
+T {keeps selh_b high between windows} 830 3835 0 0 0.12 0.12 {}
+C {nfet.sym} 1200 3800 0 0 {name=Nhsn model=nmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 1220 3770 0 0 {name=l813 lab=selh_b}
+C {lab_pin.sym} 1180 3800 0 0 {name=l814 lab=sel}
+C {lab_pin.sym} 1220 3830 0 0 {name=l815 lab=vss}
+C {lab_pin.sym} 1220 3800 0 0 {name=l816 lab=vss}
+T {selh_b falls one stage after sel opens} 1230 3835 0 0 0.12 0.12 {}
+C {nfet.sym} 1600 3800 0 0 {name=Nhhn model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 1620 3770 0 0 {name=l817 lab=selh_b}
+C {lab_pin.sym} 1580 3800 0 0 {name=l818 lab=selh}
+C {lab_pin.sym} 1620 3830 0 0 {name=l819 lab=hold_n}
+C {lab_pin.sym} 1620 3800 0 0 {name=l820 lab=vss}
+T {holds the reference branch while ph5 is high} 1630 3835 0 0 0.12 0.12 {}
+C {nfet.sym} 2000 3800 0 0 {name=Nh5n model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 2020 3770 0 0 {name=l821 lab=hold_n}
+C {lab_pin.sym} 1980 3800 0 0 {name=l822 lab=ph5}
+C {lab_pin.sym} 2020 3830 0 0 {name=l823 lab=hold_e}
+C {lab_pin.sym} 2020 3800 0 0 {name=l824 lab=vss}
+T {holds the reference branch while ph5 is high} 2030 3835 0 0 0.12 0.12 {}
+C {pfet.sym} 0 4000 0 0 {name=Nsbp model=pmos_slvt l=20n nfin=96}
+C {lab_pin.sym} 20 3970 0 0 {name=l825 lab=sbd}
+C {lab_pin.sym} -20 4000 0 0 {name=l826 lab=sel_b}
+C {lab_pin.sym} 20 4030 0 0 {name=l827 lab=vdd}
+C {lab_pin.sym} 20 4000 0 0 {name=l828 lab=vdd}
+T {keeps the div sel_b load of the mux} 30 4035 0 0 0.12 0.12 {}
+C {nfet.sym} 400 4000 0 0 {name=Nsbn model=nmos_slvt l=20n nfin=96}
+C {lab_pin.sym} 420 3970 0 0 {name=l829 lab=sbd}
+C {lab_pin.sym} 380 4000 0 0 {name=l830 lab=sel_b}
+C {lab_pin.sym} 420 4030 0 0 {name=l831 lab=vss}
+C {lab_pin.sym} 420 4000 0 0 {name=l832 lab=vss}
+T {keeps the div sel_b load of the mux} 430 4035 0 0 0.12 0.12 {}
+C {pfet.sym} 800 4000 0 0 {name=Nhcip model=pmos_slvt l=20n nfin=24}
 C {lab_pin.sym} 820 3970 0 0 {name=l833 lab=hcid}
 C {lab_pin.sym} 780 4000 0 0 {name=l834 lab=refd_inj}
 C {lab_pin.sym} 820 4030 0 0 {name=l835 lab=vdd}
 C {lab_pin.sym} 820 4000 0 0 {name=l836 lab=vdd}
-T {copy of the window nand's input on ph5} 830 4035 0 0 0.12 0.12 {}
-C {nfet.sym} 1200 4000 0 0 {name=Nhcin model=nmos_slvt l=20n nfin=4}
+T {copy of the hold gate on ph5} 830 4035 0 0 0.12 0.12 {}
+C {nfet.sym} 1200 4000 0 0 {name=Nhcin model=nmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 1220 3970 0 0 {name=l837 lab=hcid}
 C {lab_pin.sym} 1180 4000 0 0 {name=l838 lab=refd_inj}
 C {lab_pin.sym} 1220 4030 0 0 {name=l839 lab=vss}
 C {lab_pin.sym} 1220 4000 0 0 {name=l840 lab=vss}
-T {copy of the window nand's input on ph5} 1230 4035 0 0 0.12 0.12 {}
-C {pfet.sym} 1600 4000 0 0 {name=Nhcrp model=pmos_slvt l=20n nfin=4}
+T {copy of the hold gate on ph5} 1230 4035 0 0 0.12 0.12 {}
+C {pfet.sym} 1600 4000 0 0 {name=Nhcrp model=pmos_slvt l=20n nfin=24}
 C {lab_pin.sym} 1620 3970 0 0 {name=l841 lab=hcrd}
 C {lab_pin.sym} 1580 4000 0 0 {name=l842 lab=refd}
 C {lab_pin.sym} 1620 4030 0 0 {name=l843 lab=vdd}
 C {lab_pin.sym} 1620 4000 0 0 {name=l844 lab=vdd}
-T {copy of the window nand's input on ph5} 1630 4035 0 0 0.12 0.12 {}
-C {nfet.sym} 2000 4000 0 0 {name=Nhcrn model=nmos_slvt l=20n nfin=4}
+T {copy of the hold gate on ph5} 1630 4035 0 0 0.12 0.12 {}
+C {nfet.sym} 2000 4000 0 0 {name=Nhcrn model=nmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 2020 3970 0 0 {name=l845 lab=hcrd}
 C {lab_pin.sym} 1980 4000 0 0 {name=l846 lab=refd}
 C {lab_pin.sym} 2020 4030 0 0 {name=l847 lab=vss}
 C {lab_pin.sym} 2020 4000 0 0 {name=l848 lab=vss}
-T {copy of the window nand's input on ph5} 2030 4035 0 0 0.12 0.12 {}
+T {copy of the hold gate on ph5} 2030 4035 0 0 0.12 0.12 {}
+C {nfet.sym} 0 4700 0 0 {name=Nhen model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 20 4670 0 0 {name=l951 lab=hold_e}
+C {lab_pin.sym} -20 4700 0 0 {name=l952 lab=en_l}
+C {lab_pin.sym} 20 4730 0 0 {name=l953 lab=vss}
+C {lab_pin.sym} 20 4700 0 0 {name=l954 lab=vss}
+T {no hold while the ring is stopped} 30 4735 0 0 0.12 0.12 {}
+C {pfet.sym} 400 4700 0 0 {name=Nhep model=pmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 420 4670 0 0 {name=l955 lab=selh_b}
+C {lab_pin.sym} 380 4700 0 0 {name=l956 lab=en_l}
+C {lab_pin.sym} 420 4730 0 0 {name=l957 lab=vdd}
+C {lab_pin.sym} 420 4700 0 0 {name=l958 lab=vdd}
+T {clears the hold while the ring is stopped} 430 4735 0 0 0.12 0.12 {}
 C {iopin.sym} -400 3000 0 0 {name=p1 lab=isum}
 C {ipin.sym} -400 3040 0 0 {name=p2 lab=ref_inj}
 C {ipin.sym} -400 3080 0 0 {name=p3 lab=ref_pfd}
@@ -557,313 +768,77 @@ C {opin.sym} -400 3440 0 0 {name=p12 lab=ph5}
 C {opin.sym} -400 3480 0 0 {name=p13 lab=refd}
 C {iopin.sym} -400 3520 0 0 {name=p14 lab=vdd}
 C {iopin.sym} -400 3560 0 0 {name=p15 lab=vss}
-C {pfet.sym} 0 5800 0 0 {name=Nmrps1 model=pmos_slvt l=20n nfin=128}
-C {lab_pin.sym} 20 5770 0 0 {name=lx1 lab=mr_pm}
-C {lab_pin.sym} -20 5800 0 0 {name=lx2 lab=isum}
-C {lab_pin.sym} 20 5830 0 0 {name=lx3 lab=vdd}
-C {lab_pin.sym} 20 5800 0 0 {name=lx4 lab=vdd}
-T {128 of 320 fins, the mux stage's own branch restores the ring's speed} 30 5835 0 0 0.12 0.12 {}
-C {pfet.sym} 400 5800 0 0 {name=Nmrps2 model=pmos_slvt l=20n nfin=128}
-C {lab_pin.sym} 420 5770 0 0 {name=lx5 lab=mr_ps}
-C {lab_pin.sym} 380 5800 0 0 {name=lx6 lab=isum}
-C {lab_pin.sym} 420 5830 0 0 {name=lx7 lab=mr_pm}
-C {lab_pin.sym} 420 5800 0 0 {name=lx8 lab=vdd}
-T {series pair against flicker} 430 5835 0 0 0.12 0.12 {}
-C {pfet.sym} 800 5800 0 0 {name=Nmrdp model=pmos_slvt l=20n nfin=96}
-C {lab_pin.sym} 820 5770 0 0 {name=lx9 lab=mr_pa}
-C {lab_pin.sym} 780 5800 0 0 {name=lx10 lab=ph5}
-C {lab_pin.sym} 820 5830 0 0 {name=lx11 lab=mr_ps}
-C {lab_pin.sym} 820 5800 0 0 {name=lx12 lab=vdd}
-T {ring data, kept off ph1 by the select} 830 5835 0 0 0.12 0.12 {}
-C {pfet.sym} 1200 5800 0 0 {name=Nmrsp model=pmos_slvt l=20n nfin=96}
-C {lab_pin.sym} 1220 5770 0 0 {name=lx13 lab=ph1}
-C {lab_pin.sym} 1180 5800 0 0 {name=lx14 lab=selh}
-C {lab_pin.sym} 1220 5830 0 0 {name=lx15 lab=mr_pa}
-C {lab_pin.sym} 1220 5800 0 0 {name=lx16 lab=vdd}
-T {ring select next to ph1, off in the window} 1230 5835 0 0 0.12 0.12 {}
-C {nfet.sym} 1600 5800 0 0 {name=Nmrsn model=nmos_slvt l=20n nfin=96}
-C {lab_pin.sym} 1620 5770 0 0 {name=lx17 lab=ph1}
-C {lab_pin.sym} 1580 5800 0 0 {name=lx18 lab=selh_b}
-C {lab_pin.sym} 1620 5830 0 0 {name=lx19 lab=mr_na}
-C {lab_pin.sym} 1620 5800 0 0 {name=lx20 lab=vss}
-T {ring select next to ph1, off in the window} 1630 5835 0 0 0.12 0.12 {}
-C {nfet.sym} 2000 5800 0 0 {name=Nmrdn model=nmos_slvt l=20n nfin=96}
-C {lab_pin.sym} 2020 5770 0 0 {name=lx21 lab=mr_na}
-C {lab_pin.sym} 1980 5800 0 0 {name=lx22 lab=ph5}
-C {lab_pin.sym} 2020 5830 0 0 {name=lx23 lab=mr_nd}
-C {lab_pin.sym} 2020 5800 0 0 {name=lx24 lab=vss}
-T {ring data, kept off ph1 by the select} 2030 5835 0 0 0.12 0.12 {}
-C {nfet.sym} 0 6000 0 0 {name=Nmren model=nmos_slvt l=20n nfin=192}
-C {lab_pin.sym} 20 5970 0 0 {name=lx25 lab=mr_nd}
-C {lab_pin.sym} -20 6000 0 0 {name=lx26 lab=en_l}
-C {lab_pin.sym} 20 6030 0 0 {name=lx27 lab=mr_ns}
-C {lab_pin.sym} 20 6000 0 0 {name=lx28 lab=vss}
-T {192 fins, run switch drops little} 30 6035 0 0 0.12 0.12 {}
-C {nfet.sym} 400 6000 0 0 {name=Nmrns2 model=nmos_slvt l=20n nfin=38}
-C {lab_pin.sym} 420 5970 0 0 {name=lx29 lab=mr_ns}
-C {lab_pin.sym} 380 6000 0 0 {name=lx30 lab=nbias}
-C {lab_pin.sym} 420 6030 0 0 {name=lx31 lab=mr_nm}
-C {lab_pin.sym} 420 6000 0 0 {name=lx32 lab=vss}
-T {38 fins, the branch's own starve current} 430 6035 0 0 0.12 0.12 {}
-C {nfet.sym} 800 6000 0 0 {name=Nmrns1 model=nmos_slvt l=20n nfin=38}
-C {lab_pin.sym} 820 5970 0 0 {name=lx33 lab=mr_nm}
-C {lab_pin.sym} 780 6000 0 0 {name=lx34 lab=nbias}
-C {lab_pin.sym} 820 6030 0 0 {name=lx35 lab=vss}
-C {lab_pin.sym} 820 6000 0 0 {name=lx36 lab=vss}
-T {series pair against flicker} 830 6035 0 0 0.12 0.12 {}
-C {pfet.sym} 1200 6000 0 0 {name=Nmrc model=pmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 1220 5970 0 0 {name=lx37 lab=mr_na}
-C {lab_pin.sym} 1180 6000 0 0 {name=lx38 lab=selh_b}
-C {lab_pin.sym} 1220 6030 0 0 {name=lx39 lab=vdd}
-C {lab_pin.sym} 1220 6000 0 0 {name=lx40 lab=vdd}
-T {2 fins lift mr_na in the window, so the hand-back does not pull ph1} 1230 6035 0 0 0.12 0.12 {}
-C {pfet.sym} 1600 6000 0 0 {name=Nmips1 model=pmos_slvt l=20n nfin=140}
-C {lab_pin.sym} 1620 5970 0 0 {name=lx41 lab=mi_pm}
-C {lab_pin.sym} 1580 6000 0 0 {name=lx42 lab=isum}
-C {lab_pin.sym} 1620 6030 0 0 {name=lx43 lab=vdd}
-C {lab_pin.sym} 1620 6000 0 0 {name=lx44 lab=vdd}
-T {140 fins, 12 more than the ring branch, because the injected ph1 starts from the rail} 1630 6035 0 0 0.12 0.12 {}
-C {pfet.sym} 2000 6000 0 0 {name=Nmips2 model=pmos_slvt l=20n nfin=140}
-C {lab_pin.sym} 2020 5970 0 0 {name=lx45 lab=mi_ps}
-C {lab_pin.sym} 1980 6000 0 0 {name=lx46 lab=isum}
-C {lab_pin.sym} 2020 6030 0 0 {name=lx47 lab=mi_pm}
-C {lab_pin.sym} 2020 6000 0 0 {name=lx48 lab=vdd}
-T {series pair against flicker} 2030 6035 0 0 0.12 0.12 {}
-C {pfet.sym} 0 6200 0 0 {name=Nmidp model=pmos_slvt l=20n nfin=96}
-C {lab_pin.sym} 20 6170 0 0 {name=lx49 lab=mi_pa}
-C {lab_pin.sym} -20 6200 0 0 {name=lx50 lab=refd_inj}
-C {lab_pin.sym} 20 6230 0 0 {name=lx51 lab=mi_ps}
-C {lab_pin.sym} 20 6200 0 0 {name=lx52 lab=vdd}
-T {96 fins, same as the ring branch} 30 6235 0 0 0.12 0.12 {}
-C {pfet.sym} 400 6200 0 0 {name=Nmisp model=pmos_slvt l=20n nfin=96}
-C {lab_pin.sym} 420 6170 0 0 {name=lx53 lab=ph1}
-C {lab_pin.sym} 380 6200 0 0 {name=lx54 lab=selh_b}
-C {lab_pin.sym} 420 6230 0 0 {name=lx55 lab=mi_pa}
-C {lab_pin.sym} 420 6200 0 0 {name=lx56 lab=vdd}
-T {reference select next to ph1, on in the window} 430 6235 0 0 0.12 0.12 {}
-C {nfet.sym} 800 6200 0 0 {name=Nmic model=nmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 820 6170 0 0 {name=lx57 lab=mi_pa}
-C {lab_pin.sym} 780 6200 0 0 {name=lx58 lab=selh_b}
-C {lab_pin.sym} 820 6230 0 0 {name=lx59 lab=mi_c}
-C {lab_pin.sym} 820 6200 0 0 {name=lx60 lab=vss}
-T {2 fins drain the leakage onto mi_pa outside the window} 830 6235 0 0 0.12 0.12 {}
-C {nfet.sym} 1200 6200 0 0 {name=Nmisn model=nmos_slvt l=20n nfin=96}
-C {lab_pin.sym} 1220 6170 0 0 {name=lx61 lab=ph1}
-C {lab_pin.sym} 1180 6200 0 0 {name=lx62 lab=selh}
-C {lab_pin.sym} 1220 6230 0 0 {name=lx63 lab=mi_na}
-C {lab_pin.sym} 1220 6200 0 0 {name=lx64 lab=vss}
-T {holds ph1 low in the window until the reference edge} 1230 6235 0 0 0.12 0.12 {}
-C {nfet.sym} 1600 6200 0 0 {name=Nmidn model=nmos_slvt l=20n nfin=96}
-C {lab_pin.sym} 1620 6170 0 0 {name=lx65 lab=mi_na}
-C {lab_pin.sym} 1580 6200 0 0 {name=lx66 lab=refd_inj}
-C {lab_pin.sym} 1620 6230 0 0 {name=lx67 lab=mi_nd}
-C {lab_pin.sym} 1620 6200 0 0 {name=lx68 lab=vss}
-T {96 fins, same as the ring branch} 1630 6235 0 0 0.12 0.12 {}
-C {pfet.sym} 2000 6200 0 0 {name=Nwsp1 model=pmos_slvt l=20n nfin=24}
-C {lab_pin.sym} 2020 6170 0 0 {name=lx69 lab=ws_p}
-C {lab_pin.sym} 1980 6200 0 0 {name=lx70 lab=ph1}
-C {lab_pin.sym} 2020 6230 0 0 {name=lx71 lab=vdd}
-C {lab_pin.sym} 2020 6200 0 0 {name=lx72 lab=vdd}
-T {window set as ph1 falls with sel open, 24 fins in one gate from ph1} 2030 6235 0 0 0.12 0.12 {}
-C {pfet.sym} 0 6400 0 0 {name=Nwsp2 model=pmos_slvt l=20n nfin=24}
-C {lab_pin.sym} 20 6370 0 0 {name=lx73 lab=selh}
-C {lab_pin.sym} -20 6400 0 0 {name=lx74 lab=sel_b}
-C {lab_pin.sym} 20 6430 0 0 {name=lx75 lab=ws_p}
-C {lab_pin.sym} 20 6400 0 0 {name=lx76 lab=vdd}
-T {sel_b next to selh, it arrives last} 30 6435 0 0 0.12 0.12 {}
-C {nfet.sym} 400 6400 0 0 {name=Nwrn1 model=nmos_slvt l=20n nfin=12}
-C {lab_pin.sym} 420 6370 0 0 {name=lx77 lab=selh}
-C {lab_pin.sym} 380 6400 0 0 {name=lx78 lab=ph1}
-C {lab_pin.sym} 420 6430 0 0 {name=lx79 lab=wr_n}
-C {lab_pin.sym} 420 6400 0 0 {name=lx80 lab=vss}
-T {window release once ph1 is high} 430 6435 0 0 0.12 0.12 {}
-C {nfet.sym} 800 6400 0 0 {name=Nwrn2 model=nmos_slvt l=20n nfin=12}
-C {lab_pin.sym} 820 6370 0 0 {name=lx81 lab=wr_n}
-C {lab_pin.sym} 780 6400 0 0 {name=lx82 lab=p5r}
-C {lab_pin.sym} 820 6430 0 0 {name=lx83 lab=vss}
-C {lab_pin.sym} 820 6400 0 0 {name=lx84 lab=vss}
-T {and ph5 low, the ring's own edge has passed} 830 6435 0 0 0.12 0.12 {}
-C {nfet.sym} 1200 6400 0 0 {name=Nwrn3 model=nmos_slvt l=20n nfin=4}
-C {lab_pin.sym} 1220 6370 0 0 {name=lx85 lab=wr_n}
-C {lab_pin.sym} 1180 6400 0 0 {name=lx86 lab=ph3}
-C {lab_pin.sym} 1220 6430 0 0 {name=lx87 lab=vss}
-C {lab_pin.sym} 1220 6400 0 0 {name=lx88 lab=vss}
-T {or ph3 high, a ring edge lost in the injected wave} 1230 6435 0 0 0.12 0.12 {}
-C {pfet.sym} 1600 6400 0 0 {name=Nwbp model=pmos_slvt l=20n nfin=32}
-C {lab_pin.sym} 1620 6370 0 0 {name=lx89 lab=selh_b}
-C {lab_pin.sym} 1580 6400 0 0 {name=lx90 lab=selh}
-C {lab_pin.sym} 1620 6430 0 0 {name=lx91 lab=vdd}
-C {lab_pin.sym} 1620 6400 0 0 {name=lx92 lab=vdd}
-T {drives two 96-fin selects} 1630 6435 0 0 0.12 0.12 {}
-C {nfet.sym} 2000 6400 0 0 {name=Nwbn model=nmos_slvt l=20n nfin=24}
-C {lab_pin.sym} 2020 6370 0 0 {name=lx93 lab=selh_b}
-C {lab_pin.sym} 1980 6400 0 0 {name=lx94 lab=selh}
-C {lab_pin.sym} 2020 6430 0 0 {name=lx95 lab=vss}
-C {lab_pin.sym} 2020 6400 0 0 {name=lx96 lab=vss}
-T {drives two 96-fin selects} 2030 6435 0 0 0.12 0.12 {}
-C {pfet.sym} 0 6600 0 0 {name=Nwkp model=pmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 20 6570 0 0 {name=lx97 lab=selh}
-C {lab_pin.sym} -20 6600 0 0 {name=lx98 lab=selh_b}
-C {lab_pin.sym} 20 6630 0 0 {name=lx99 lab=vdd}
-C {lab_pin.sym} 20 6600 0 0 {name=lx100 lab=vdd}
-T {1-fin keeper} 30 6635 0 0 0.12 0.12 {}
-C {nfet.sym} 400 6600 0 0 {name=Nwkn model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 420 6570 0 0 {name=lx101 lab=selh}
-C {lab_pin.sym} 380 6600 0 0 {name=lx102 lab=selh_b}
-C {lab_pin.sym} 420 6630 0 0 {name=lx103 lab=vss}
-C {lab_pin.sym} 420 6600 0 0 {name=lx104 lab=vss}
-T {1-fin keeper} 430 6635 0 0 0.12 0.12 {}
-C {pfet.sym} 800 6600 0 0 {name=Np5p1 model=pmos_slvt l=20n nfin=4}
-C {lab_pin.sym} 820 6570 0 0 {name=lx105 lab=p5r}
-C {lab_pin.sym} 780 6600 0 0 {name=lx106 lab=ph5}
-C {lab_pin.sym} 820 6630 0 0 {name=lx107 lab=vdd}
-C {lab_pin.sym} 820 6600 0 0 {name=lx108 lab=vdd}
-T {nand of ph5 and en, high releases the window} 830 6635 0 0 0.12 0.12 {}
-C {pfet.sym} 1200 6600 0 0 {name=Np5p2 model=pmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 1220 6570 0 0 {name=lx109 lab=p5r}
-C {lab_pin.sym} 1180 6600 0 0 {name=lx110 lab=en_l}
-C {lab_pin.sym} 1220 6630 0 0 {name=lx111 lab=vdd}
-C {lab_pin.sym} 1220 6600 0 0 {name=lx112 lab=vdd}
-T {a stopped ring releases the window} 1230 6635 0 0 0.12 0.12 {}
-C {nfet.sym} 1600 6600 0 0 {name=Np5n1 model=nmos_slvt l=20n nfin=4}
-C {lab_pin.sym} 1620 6570 0 0 {name=lx113 lab=p5r}
-C {lab_pin.sym} 1580 6600 0 0 {name=lx114 lab=ph5}
-C {lab_pin.sym} 1620 6630 0 0 {name=lx115 lab=p5_n}
-C {lab_pin.sym} 1620 6600 0 0 {name=lx116 lab=vss}
-T {4 fins, a small load on ph5} 1630 6635 0 0 0.12 0.12 {}
-C {nfet.sym} 2000 6600 0 0 {name=Np5n2 model=nmos_slvt l=20n nfin=4}
-C {lab_pin.sym} 2020 6570 0 0 {name=lx117 lab=p5_n}
-C {lab_pin.sym} 1980 6600 0 0 {name=lx118 lab=en_l}
-C {lab_pin.sym} 2020 6630 0 0 {name=lx119 lab=vss}
-C {lab_pin.sym} 2020 6600 0 0 {name=lx120 lab=vss}
-T {series with ph5} 2030 6635 0 0 0.12 0.12 {}
-C {wcap.sym} 0 6900 0 0 {name=C100 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 0 6870 0 0 {name=lx121 lab=mr_pm}
-C {lab_pin.sym} 0 6930 0 0 {name=lx122 lab=vss}
-C {wcap.sym} 150 6900 0 0 {name=C101 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 150 6870 0 0 {name=lx123 lab=mr_ps}
-C {lab_pin.sym} 150 6930 0 0 {name=lx124 lab=vss}
-C {wcap.sym} 300 6900 0 0 {name=C102 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 300 6870 0 0 {name=lx125 lab=mr_pa}
-C {lab_pin.sym} 300 6930 0 0 {name=lx126 lab=vss}
-C {wcap.sym} 450 6900 0 0 {name=C103 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 450 6870 0 0 {name=lx127 lab=mr_na}
-C {lab_pin.sym} 450 6930 0 0 {name=lx128 lab=vss}
-C {wcap.sym} 600 6900 0 0 {name=C104 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 600 6870 0 0 {name=lx129 lab=mr_nd}
-C {lab_pin.sym} 600 6930 0 0 {name=lx130 lab=vss}
-C {wcap.sym} 750 6900 0 0 {name=C105 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 750 6870 0 0 {name=lx131 lab=mr_ns}
-C {lab_pin.sym} 750 6930 0 0 {name=lx132 lab=vss}
-C {wcap.sym} 900 6900 0 0 {name=C106 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 900 6870 0 0 {name=lx133 lab=mr_nm}
-C {lab_pin.sym} 900 6930 0 0 {name=lx134 lab=vss}
-C {wcap.sym} 1050 6900 0 0 {name=C107 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 1050 6870 0 0 {name=lx135 lab=mi_pm}
-C {lab_pin.sym} 1050 6930 0 0 {name=lx136 lab=vss}
-C {wcap.sym} 1200 6900 0 0 {name=C108 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 1200 6870 0 0 {name=lx137 lab=mi_ps}
-C {lab_pin.sym} 1200 6930 0 0 {name=lx138 lab=vss}
-C {wcap.sym} 1350 6900 0 0 {name=C109 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 1350 6870 0 0 {name=lx139 lab=mi_pa}
-C {lab_pin.sym} 1350 6930 0 0 {name=lx140 lab=vss}
-C {wcap.sym} 1500 6900 0 0 {name=C110 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 1500 6870 0 0 {name=lx141 lab=mi_na}
-C {lab_pin.sym} 1500 6930 0 0 {name=lx142 lab=vss}
-C {wcap.sym} 1650 6900 0 0 {name=C111 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 1650 6870 0 0 {name=lx143 lab=ws_p}
-C {lab_pin.sym} 1650 6930 0 0 {name=lx144 lab=vss}
-C {wcap.sym} 1800 6900 0 0 {name=C112 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 1800 6870 0 0 {name=lx145 lab=wr_n}
-C {lab_pin.sym} 1800 6930 0 0 {name=lx146 lab=vss}
-C {wcap.sym} 1950 6900 0 0 {name=C113 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 1950 6870 0 0 {name=lx147 lab=selh_b}
-C {lab_pin.sym} 1950 6930 0 0 {name=lx148 lab=vss}
-C {wcap.sym} 2100 6900 0 0 {name=C114 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 2100 6870 0 0 {name=lx149 lab=p5r}
-C {lab_pin.sym} 2100 6930 0 0 {name=lx150 lab=vss}
-C {wcap.sym} 2250 6900 0 0 {name=C115 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 2250 6870 0 0 {name=lx151 lab=p5_n}
-C {lab_pin.sym} 2250 6930 0 0 {name=lx152 lab=vss}
-C {nfet.sym} 0 6900 0 0 {name=Nmic2 model=nmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 20 6870 0 0 {name=ld1 lab=mi_c}
-C {lab_pin.sym} -20 6900 0 0 {name=ld2 lab=refd_inj}
-C {lab_pin.sym} 20 6930 0 0 {name=ld3 lab=vss}
-C {lab_pin.sym} 20 6900 0 0 {name=ld4 lab=vss}
-T {only while refd_inj is high, so it never fights the starve devices} 30 6935 0 0 0.12 0.12 {}
-C {nfet.sym} 400 6900 0 0 {name=Nmien model=nmos_slvt l=20n nfin=192}
-C {lab_pin.sym} 420 6870 0 0 {name=ld5 lab=mi_nd}
-C {lab_pin.sym} 380 6900 0 0 {name=ld6 lab=en_l}
-C {lab_pin.sym} 420 6930 0 0 {name=ld7 lab=mi_ns}
-C {lab_pin.sym} 420 6900 0 0 {name=ld8 lab=vss}
-T {same as the ring branch's run switch} 430 6935 0 0 0.12 0.12 {}
-C {nfet.sym} 800 6900 0 0 {name=Nmins2 model=nmos_slvt l=20n nfin=48}
-C {lab_pin.sym} 820 6870 0 0 {name=ld9 lab=mi_ns}
-C {lab_pin.sym} 780 6900 0 0 {name=ld10 lab=nbias}
-C {lab_pin.sym} 820 6930 0 0 {name=ld11 lab=mi_nm}
-C {lab_pin.sym} 820 6900 0 0 {name=ld12 lab=vss}
-T {48 fins, 10 more than the ring branch, so ph1 settles low sooner in the window} 830 6935 0 0 0.12 0.12 {}
-C {nfet.sym} 1200 6900 0 0 {name=Nmins1 model=nmos_slvt l=20n nfin=48}
-C {lab_pin.sym} 1220 6870 0 0 {name=ld13 lab=mi_nm}
-C {lab_pin.sym} 1180 6900 0 0 {name=ld14 lab=nbias}
-C {lab_pin.sym} 1220 6930 0 0 {name=ld15 lab=vss}
-C {lab_pin.sym} 1220 6900 0 0 {name=ld16 lab=vss}
-T {series pair against flicker} 1230 6935 0 0 0.12 0.12 {}
-C {wcap.sym} 0 7100 0 0 {name=C120 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 0 7070 0 0 {name=ld17 lab=mi_c}
-C {lab_pin.sym} 0 7130 0 0 {name=ld18 lab=vss}
-C {wcap.sym} 150 7100 0 0 {name=C121 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 150 7070 0 0 {name=ld19 lab=mi_nd}
-C {lab_pin.sym} 150 7130 0 0 {name=ld20 lab=vss}
-C {wcap.sym} 300 7100 0 0 {name=C122 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 300 7070 0 0 {name=ld21 lab=mi_ns}
-C {lab_pin.sym} 300 7130 0 0 {name=ld22 lab=vss}
-C {wcap.sym} 450 7100 0 0 {name=C123 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 450 7070 0 0 {name=ld23 lab=mi_nm}
-C {lab_pin.sym} 450 7130 0 0 {name=ld24 lab=vss}
-C {pfet.sym} 2600 6900 0 0 {name=Ndf2p model=pmos_slvt l=20n nfin=3}
-C {lab_pin.sym} 2620 6870 0 0 {name=ld25 lab=dfb2}
-C {lab_pin.sym} 2580 6900 0 0 {name=ld26 lab=refd_inj}
-C {lab_pin.sym} 2620 6930 0 0 {name=ld27 lab=vdd}
-C {lab_pin.sym} 2620 6900 0 0 {name=ld28 lab=vdd}
-T {copy of the div's second ph5 inverter} 2630 6935 0 0 0.12 0.12 {}
-C {nfet.sym} 3000 6900 0 0 {name=Ndf2n model=nmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 3020 6870 0 0 {name=ld29 lab=dfb2}
-C {lab_pin.sym} 2980 6900 0 0 {name=ld30 lab=refd_inj}
-C {lab_pin.sym} 3020 6930 0 0 {name=ld31 lab=vss}
-C {lab_pin.sym} 3020 6900 0 0 {name=ld32 lab=vss}
-T {copy of the div's second ph5 inverter} 3030 6935 0 0 0.12 0.12 {}
-C {wcap.sym} 3400 6900 0 0 {name=C124 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 3400 6870 0 0 {name=ld33 lab=dfb2}
-C {lab_pin.sym} 3400 6930 0 0 {name=ld34 lab=vss}
-C {pfet.sym} 0 7300 0 0 {name=Nenbp model=pmos_slvt l=20n nfin=4}
-C {lab_pin.sym} 20 7270 0 0 {name=lb1 lab=en_b}
-C {lab_pin.sym} -20 7300 0 0 {name=lb2 lab=en}
-C {lab_pin.sym} 20 7330 0 0 {name=lb3 lab=vdd}
-C {lab_pin.sym} 20 7300 0 0 {name=lb4 lab=vdd}
-T {a light load for the logic's inverter} 30 7335 0 0 0.12 0.12 {}
-C {nfet.sym} 400 7300 0 0 {name=Nenbn model=nmos_slvt l=20n nfin=3}
-C {lab_pin.sym} 420 7270 0 0 {name=lb5 lab=en_b}
-C {lab_pin.sym} 380 7300 0 0 {name=lb6 lab=en}
-C {lab_pin.sym} 420 7330 0 0 {name=lb7 lab=vss}
-C {lab_pin.sym} 420 7300 0 0 {name=lb8 lab=vss}
-T {first stage of the local enable buffer} 430 7335 0 0 0.12 0.12 {}
-C {pfet.sym} 800 7300 0 0 {name=Nenlp model=pmos_slvt l=20n nfin=24}
-C {lab_pin.sym} 820 7270 0 0 {name=lb9 lab=en_l}
-C {lab_pin.sym} 780 7300 0 0 {name=lb10 lab=en_b}
-C {lab_pin.sym} 820 7330 0 0 {name=lb11 lab=vdd}
-C {lab_pin.sym} 820 7300 0 0 {name=lb12 lab=vdd}
-T {holds en_l as mr_nd and mi_nd swing} 830 7335 0 0 0.12 0.12 {}
-C {nfet.sym} 1200 7300 0 0 {name=Nenln model=nmos_slvt l=20n nfin=16}
-C {lab_pin.sym} 1220 7270 0 0 {name=lb13 lab=en_l}
-C {lab_pin.sym} 1180 7300 0 0 {name=lb14 lab=en_b}
-C {lab_pin.sym} 1220 7330 0 0 {name=lb15 lab=vss}
-C {lab_pin.sym} 1220 7300 0 0 {name=lb16 lab=vss}
-T {drives both 192-fin run switches} 1230 7335 0 0 0.12 0.12 {}
-C {wcap.sym} 1600 7300 0 0 {name=C125 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 1600 7270 0 0 {name=lb17 lab=en_b}
-C {lab_pin.sym} 1600 7330 0 0 {name=lb18 lab=vss}
-C {wcap.sym} 1750 7300 0 0 {name=C126 value="\{0.15f*wscale*cscale\}"}
-C {lab_pin.sym} 1750 7270 0 0 {name=lb19 lab=en_l}
-C {lab_pin.sym} 1750 7330 0 0 {name=lb20 lab=vss}
-T {The run switches couple every swing of their drains into their gates. Driven straight from the logic's INVx1, en moved from 0.64 to 0.85 V and slowed the ring by 2.5 %, so the enable passes a local buffer.} 0 7380 0 0 0.12 0.12 {}
+C {pfet.sym} 0 5000 0 0 {name=Nopp1 model=pmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 20 4970 0 0 {name=l2201 lab=open_mid}
+C {lab_pin.sym} -20 5000 0 0 {name=l2202 lab=sel}
+C {lab_pin.sym} 20 5030 0 0 {name=l2203 lab=vdd}
+C {lab_pin.sym} 20 5000 0 0 {name=l2204 lab=vdd}
+T {sel opens the gate two stages after the divider} 30 5035 0 0 0.12 0.12 {}
+C {pfet.sym} 0 5200 0 0 {name=Nopp2 model=pmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 20 5170 0 0 {name=l2205 lab=open_b}
+C {lab_pin.sym} -20 5200 0 0 {name=l2206 lab=sel_d}
+C {lab_pin.sym} 20 5230 0 0 {name=l2207 lab=open_mid}
+C {lab_pin.sym} 20 5200 0 0 {name=l2208 lab=vdd}
+T {sel_d holds it open until the mux has let go} 30 5235 0 0 0.12 0.12 {}
+C {nfet.sym} 0 5500 0 0 {name=Nopn1 model=nmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 20 5470 0 0 {name=l2209 lab=open_b}
+C {lab_pin.sym} -20 5500 0 0 {name=l2210 lab=sel}
+C {lab_pin.sym} 20 5530 0 0 {name=l2211 lab=vss}
+C {lab_pin.sym} 20 5500 0 0 {name=l2212 lab=vss}
+C {nfet.sym} 400 5500 0 0 {name=Nopn2 model=nmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 420 5470 0 0 {name=l2213 lab=open_b}
+C {lab_pin.sym} 380 5500 0 0 {name=l2214 lab=sel_d}
+C {lab_pin.sym} 420 5530 0 0 {name=l2215 lab=vss}
+C {lab_pin.sym} 420 5500 0 0 {name=l2216 lab=vss}
+C {pfet.sym} 800 5100 0 0 {name=Ngtp model=pmos_slvt l=20n nfin=48}
+C {lab_pin.sym} 820 5070 0 0 {name=l2217 lab=ref_gate}
+C {lab_pin.sym} 780 5100 0 0 {name=l2218 lab=open_b}
+C {lab_pin.sym} 820 5130 0 0 {name=l2219 lab=vdd}
+C {lab_pin.sym} 820 5100 0 0 {name=l2220 lab=vdd}
+T {fanout of two into the 96 gate fins of the nand} 830 5135 0 0 0.12 0.12 {}
+C {nfet.sym} 800 5500 0 0 {name=Ngtn model=nmos_slvt l=20n nfin=24}
+C {lab_pin.sym} 820 5470 0 0 {name=l2221 lab=ref_gate}
+C {lab_pin.sym} 780 5500 0 0 {name=l2222 lab=open_b}
+C {lab_pin.sym} 820 5530 0 0 {name=l2223 lab=vss}
+C {lab_pin.sym} 820 5500 0 0 {name=l2224 lab=vss}
+T {ref_gate follows sel, not sel_d, so at ss it is high before the reference edge arrives} 0 4900 0 0 0.15 0.15 {}
+C {wcap.sym} 1200 5300 0 0 {name=C60 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 1200 5270 0 0 {name=l2225 lab=open_mid}
+C {lab_pin.sym} 1200 5330 0 0 {name=l2226 lab=vss}
+C {wcap.sym} 1350 5300 0 0 {name=C61 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 1350 5270 0 0 {name=l2227 lab=open_b}
+C {lab_pin.sym} 1350 5330 0 0 {name=l2228 lab=vss}
+C {wcap.sym} 1500 5300 0 0 {name=C62 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 1500 5270 0 0 {name=l2229 lab=ref_gate}
+C {lab_pin.sym} 1500 5330 0 0 {name=l2230 lab=vss}
+C {pfet.sym} 0 5800 0 0 {name=Nenbp model=pmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 20 5770 0 0 {name=l2231 lab=en_b}
+C {lab_pin.sym} -20 5800 0 0 {name=l2232 lab=en}
+C {lab_pin.sym} 20 5830 0 0 {name=l2233 lab=vdd}
+C {lab_pin.sym} 20 5800 0 0 {name=l2234 lab=vdd}
+T {a light load for the logic's inverter} 30 5835 0 0 0.12 0.12 {}
+C {nfet.sym} 400 5800 0 0 {name=Nenbn model=nmos_slvt l=20n nfin=3}
+C {lab_pin.sym} 420 5770 0 0 {name=l2235 lab=en_b}
+C {lab_pin.sym} 380 5800 0 0 {name=l2236 lab=en}
+C {lab_pin.sym} 420 5830 0 0 {name=l2237 lab=vss}
+C {lab_pin.sym} 420 5800 0 0 {name=l2238 lab=vss}
+T {first stage of the local enable buffer} 430 5835 0 0 0.12 0.12 {}
+C {pfet.sym} 800 5800 0 0 {name=Nenlp model=pmos_slvt l=20n nfin=24}
+C {lab_pin.sym} 820 5770 0 0 {name=l2239 lab=en_l}
+C {lab_pin.sym} 780 5800 0 0 {name=l2240 lab=en_b}
+C {lab_pin.sym} 820 5830 0 0 {name=l2241 lab=vdd}
+C {lab_pin.sym} 820 5800 0 0 {name=l2242 lab=vdd}
+T {holds en_l within 30 mv as mx_en swings} 830 5835 0 0 0.12 0.12 {}
+C {nfet.sym} 1200 5800 0 0 {name=Nenln model=nmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 1220 5770 0 0 {name=l2243 lab=en_l}
+C {lab_pin.sym} 1180 5800 0 0 {name=l2244 lab=en_b}
+C {lab_pin.sym} 1220 5830 0 0 {name=l2245 lab=vss}
+C {lab_pin.sym} 1220 5800 0 0 {name=l2246 lab=vss}
+T {drives the 192-fin run switch} 1230 5835 0 0 0.12 0.12 {}
+C {wcap.sym} 1600 5800 0 0 {name=C63 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 1600 5770 0 0 {name=l2247 lab=en_b}
+C {lab_pin.sym} 1600 5830 0 0 {name=l2248 lab=vss}
+C {wcap.sym} 1750 5800 0 0 {name=C64 value="\{0.15f*wscale*cscale\}"}
+C {lab_pin.sym} 1750 5770 0 0 {name=l2249 lab=en_l}
+C {lab_pin.sym} 1750 5830 0 0 {name=l2250 lab=vss}
+T {The run switch Nmxen couples every mx_en swing into its gate. Driven straight from the logic's INVx1, en moved from 0.64 to 0.85 V and slowed the ring by 2.5 %, so the enable passes a local buffer.} 0 5880 0 0 0.12 0.12 {}
