@@ -20,7 +20,7 @@ in xschem and SPICE, with the control logic in SystemVerilog.
                        acqcmp ◄──── up, dn ──────────────────── pfd
                       sub, bypass                                │ up, dn
                           ▼                                      ▼
-                      mdll_ctrl ── code[7:0] ─► dac ─► isum ◄── v2i ◄── vctrl (Cf) ◄── cp
+                      mdll_ctrl ── b0..b3, t1..t15 ─► dac ─► isum ◄── v2i ◄── vctrl (Cf) ◄── cp
                 (SystemVerilog,                         │ ring bias, vbn ─► cp, pfd reset, acqcmp
                  reference clock, registers)
 ```
@@ -185,15 +185,15 @@ reference and feedback routes 1.0 fF.
 | Cell | Ports | Function |
 |---|---|---|
 | `refbuf` | ref_in ref_pfd ref_inj | Inverter chain. One final stage drives both copies through matched routes |
-| `ring` | isum ref_inj ref_pfd sel sel_b en vbn ph1..ph5 refd | PMOS diode load at isum mirrored into five current-starved stages. Stage 1 is the inverting injection mux. The mux's reference input comes through a starved NAND whose gate input, ref_gate, is sel OR sel_d, so it rises before the reference edge and falls after the mux has let go, and the input stays still outside the window. The same NAND with its gate input high carries ref_pfd to refd. In both replicas the gate device sits on the output and the starve pair is 80 and 24 fins, so refd and refd_inj fall like ph5, and both outputs carry copies of ph5's loads |
+| `ring` | isum ref_inj ref_pfd sel sel_b en vbn ph1..ph5 refd | PMOS diode load at isum mirrored into five current-starved stages. Stage 1 is the inverting injection mux. The mux's reference input comes through a starved NAND whose gate input, ref_gate, is sel OR sel_d, so it rises before the reference edge and falls after the mux has let go, and the input stays still outside the window. The same NAND with its gate input high carries ref_pfd to refd. In both replicas the gate device sits on the output and the starve pair is 80 and 24 fins, so refd and refd_inj fall like ph5, and both outputs carry copies of ph5's loads. The enable passes a local two-inverter buffer, because the mux's run switch couples its drain swings into the gate |
 | `div` | ph1 ph3 ph5 n0..n4 rst_b refd sel sel_b fb rpfd clr | TSPC counter clocked on ph1 that opens sel for the Nth cycle (N = 8 to 15 from n0..n3, 16 with n4), fb = NOR2(ph5, sel_b), the matched reference gate rpfd = NOR2(refd, vss), and the clear pulse clr after sel closes |
 | `pfd` | ref fb rst clr vbn up up_b dn dn_b | Tri-state PFD with a balanced set gate (two 6-fin stacks with their inputs in swapped order, so each flip-flop sees one upper and one lower device), 6-fin evaluation stacks and equal loads on both flip-flops, so the UP and DN charge slopes near lock agree. Its reset passes a stage starved from the ring bias, for an overlap of 15 to 25 ps. rst holds it cleared and clr clears it after every injection |
 | `cp` | up up_b dn dn_b vbn en preset vmid vctrl | Source-switched pump. Its bias is the ring's vbn current through a super-low-Vt diode (Nbpd, 9 fins) copied by a regular-Vt device (Nbpo, 60 fins) near its threshold, so Icp rises with temperature and slow process against the V-to-I's gm, then ×4 through a replica of its down source and switch. UP and DN are replica-matched, and a preset switch ties vctrl to vmid |
 | `v2i` | vctrl isum | One 1-fin super-low-Vt NMOS, not stacked |
-| `dac` | b0..b7 iref isum | Sink mirrored from the 20 uA iref: four binary bits, 15 thermometer segments of 16 units for the top four bits, and a base of 125 units |
+| `dac` | b0..b3 t1..t15 iref isum | Sink mirrored from the 20 uA iref: four binary bits, 15 thermometer segments of 16 units switched by the lines t1..t15 that `mdll_ctrl` decodes from the top four bits (tk high when code[7:4] ≥ k), and a base of 125 units. 188 devices, each current cell a stack of eight for unit matching |
 | `outbuf` | in out | Inverter chain driving 20 fF |
 | `acqcmp` | up up_b dn dn_b clr vbn sub bypass | One integrator charged by up·dn_b and discharged by dn·up_b from currents of the ring bias, Schmitt triggers at ±T on 8-fin devices that latch until clr |
-| `ctrl` (`spice/ctrl.spice`) | clk rst_n sub bypass div_clr b0..b7 cp_en preset inj_en cmp_clr pfd_rst rst_b | `rtl/mdll_ctrl.sv` in d_cosim under Icarus, each output through a kit INVx1_ASAP7_75t_R. The register bus is written by the co-simulation wrapper (N = 16, the preset code and the mode) |
+| `ctrl` (`spice/ctrl.spice`) | clk rst_n sub bypass div_clr b0..b3 t1..t15 cp_en preset inj_en cmp_clr pfd_rst rst_b | `rtl/mdll_ctrl.sv` in d_cosim under Icarus, each output through a kit INVx1_ASAP7_75t_R. The register bus is written by the co-simulation wrapper (N = 16, the preset code and the mode) |
 
 The filter is a capacitor of 102 fF (`{cf*cscale}`) from vctrl to vss. It was chosen from the pump's charge slope measured through the PFD with one pump and the comparator, and from the ring's gain with the reference live, so that g = Kvco·Icp·N/(Cf·f0²) stays near 0.17 to 0.28 at both window ends at every corner. The model bench's fits give 0.195 / 0.245 at tt, 0.178 / 0.213 at ss and 0.152 / 0.197 at ff (0.30 / 0.50 V, CI run of ae0ffa5), so ff is below 0.17 at the low window end since the PFD's reset overlap there was widened. `tools/loop_gain.py` reads g from a loop run's free ring periods around the 40 ps step, which leaves the mux's delay out.
 
