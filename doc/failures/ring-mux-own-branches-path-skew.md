@@ -36,3 +36,7 @@ The 88-fin run at tt gave no figures: its operating point failed, and ngspice we
 ## Not repaired: the ring's recovery after a late edge
 
 The injection slope is not linear. On the early side the injected edge stays within 0.1 ps of its delay at lock, and on the late side it comes 0.3, 2.2 and 4.5 ps early for a ring 11, 32 and 53 ps late (tt), because ph1 has not settled low when the reference follows its fall that closely. The next cycle moves too. After a late edge the injected wave meets stages 2 to 5 before their outputs have settled from the ring's own wave, and it reaches ph5 sooner: 93.7 ps from the injected ph1 rise to ph5's rise with the ring 32 ps late and 80.1 ps with it 53 ps late, against 99.0 ps at lock, while the rest of that cycle is unchanged. In the sweep the ring edge of the following window is 8.8 and 25.5 ps earlier than the reference offsets put it. On the early side the next window moves by 0.04 to 0.09 ps per ps. The bench's injection_slope does not include this, and the loop's next error carries it, so on the late side the loop is still not first order. The skew bench now prints recovery_slope, the fitted shift of the injected wave's arrival at ph5 per ps of the ring's own edge. Read again from the saved waveforms it is −0.174, −0.141 and −0.130 at tt, ss and ff with the 70-fin dummy and −0.186, −0.180 and −0.180 at tt, ss and ff with 76 fins, and close to lock the wave moves by −0.1 ps a ps on the late side and −0.03 on the early side. Ring stages whose outputs settle within the half period are the next step.
+
+## Taken out after the sign-off run
+
+The mux and divider were merged and a clean-clone `.ci/run` was started on them (commit 65bca42, with the ring's enable buffer on both run switches). The ring bench failed at ss with "no whole injection cycle between 0 and 21.4 ns", so its sweep deck found no injection window with the new divider's sel. At tt and ff the ring bench's DC deck had a failed operating point at one step of its sweeps, which ngspice passes over and which the earlier runner accepted. The runner of this branch reran the whole deck from a 20 ns transient operating point, and after 35 minutes neither run had ended. The loop had settled on codes 184, 197 and 224, four to five above the previous divider's. The run was stopped and the earlier mux and divider restored. Before the rebuilt mux returns, the ring bench's injection-cycle search must follow the new sel, the runner's rerun must be limited to transient decks, and the loop, ring, model and pfdsign benches must run on it at every corner.
