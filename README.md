@@ -32,17 +32,23 @@ row says which. Unless a row says otherwise they come from the clean-clone run o
 ae0ffa5 (`signoff run signoff/mdll.toml`, 2026-12-21), which took 64 minutes of wall time and 364
 core-minutes of CPU (21,850 s of user and system time) on eight cores with nothing else running. It ended in
 SIGNOFF OPEN with 19 of 22 items met. Rows that are not met stand in `signoff/pending` with their reasons.
+The loop rows come from loop bench runs after the ring's enable was buffered (`signoff sim signoff/mdll.toml
+loop`, commits c9156b9 at tt and ss and f742338 at ff, schematic, on a loaded machine), because the buffer
+changed the loop's ring. Those runs predate the DAC decoder's move into the logic, which leaves the DAC's
+currents as they were (ring bench at tt, and the loop deck at tt, identical figures). A clean-clone run of
+this stop was started on the third rebuilt mux and stopped when the ring bench failed on it, so no whole run
+of the present commit has been made.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
 | Lowest band (GHz) | ≤ 2.0 | 1.522 | 1.628 | 1.307 | `ring`, schematic | met |
 | Highest band (GHz) | ≥ 4.0 | 4.870 | 4.449 | 4.504 | `ring`, schematic | met |
 | Band overlap (% of a band step) | ≥ 30 | 526 | 286 | 792 | `ring`, schematic | met |
-| Closed-loop lock at 4.0 GHz, N = 16 | 1 | 1 | 1 | 1 | `loop`, schematic | met |
-| Static phase error (ps) | ±5 | −5.46 | −2.91 | −5.82 | `loop`, schematic | pending |
-| Reference spur (dBc) | ≤ −32 | −32.46 | −39.67 | −33.29 | `loop`, schematic | met |
-| Power at 4.0 GHz (mW) | ≤ 8 | 1.37 | 1.28 | 1.63 | `loop`, schematic | met |
-| Model against transistors on the 40 ps step (%) | ≤ 20 | 259 | 296 | 481 | `loop`, model and schematic | pending |
+| Closed-loop lock at 4.0 GHz, N = 16 | 1 | 1 | 1 | 1 | `loop` runs above, schematic | met |
+| Static phase error (ps) | ±5 | −5.56 | −3.04 | −6.14 | `loop` runs above, schematic | pending |
+| Reference spur (dBc) | ≤ −32 | −32.52 | −39.44 | −33.08 | `loop` runs above, schematic | met |
+| Power at 4.0 GHz (mW) | ≤ 8 | 1.34 | 1.25 | 1.60 | `loop` runs above, schematic | met |
+| Model against transistors on the 40 ps step (%) | ≤ 20 | 259 | 296 | 481 | `loop`, CI run of ae0ffa5, model and schematic; no figure in the runs above | pending |
 | Bandwidth at N = 16, worse window end (MHz) | 6 to 25 | 8.63 | 7.79 | 6.57 | `model`, model | met |
 | Peaking, worse window end (dB) | ≤ 1.5 | 1.14 | 0.98 | 0.90 | `model`, model | met |
 | Relock from standby after ±20 C (µs) | ≤ 0.4 | 0.264 | 0.268 | 0.268 | `model`, model | met |
@@ -60,9 +66,9 @@ The project's own rows:
 | PFD cycles of the wrong sign after a slow-to-fast band step (`pfd_sign_after_band_step`) | 0 | 0 | 0 | 0 | `pfdsign`, schematic | met |
 | Divide cycles or fb edges of the wrong count at N = 8, 12, 16 and at 4.6 GHz (`div_count`) | 0 | 0 | 0 | 0 | `div`, schematic | met |
 | Whole path skew, injected against compared (`path_skew`, ps) | ±1.5 | −6.41 | −3.52 | −6.95 | `skew`, schematic | pending |
-| Settled vctrl (`loop_vctrl_window`, V) | 0.30 to 0.50 | 0.367 | 0.391 | 0.385 | `loop`, schematic | met |
+| Settled vctrl (`loop_vctrl_window`, V) | 0.30 to 0.50 | 0.382 | 0.387 | 0.394 | `loop` runs above, schematic | met |
 
-The spur is met with 0.46 dB of margin at tt and 1.29 dB at ff. Both it and the static phase error are set
+The spur is met with 0.52 dB of margin at tt and 1.08 dB at ff. Both it and the static phase error are set
 by the path skew, whose mux part is charge that the mux's ring branch holds and passes to the injected edge.
 
 Further figures of the same run (schematic unless marked model):
@@ -79,10 +85,10 @@ Further figures of the same run (schematic unless marked model):
 | Net DN time a cycle on the fast band (ps) | 241.1 | 146.8 | 223.0 | `pfdsign` |
 | sel opens before ph5 / closes inside its limit (ps, least case) | 48.6 / 25.1 | 39.3 / 32.5 | 54.1 / 19.9 | `div` |
 | Logic area (µm², standard cells) | 107.76 | | | `flow` |
-| Loop: code / first PFD error (ps) | 187 / −36.1 | 206 / −34.7 | 224 / −34.1 | `loop` |
-| Loop: window errors (ps) | −0.35 to −0.28 | +0.40 to +0.54 | −1.70 to −1.56 | `loop` |
-| Loop: step cycle, then the first loop-driven samples (ps) | −55.8, then +7.1, −13.5, −4.2, −5.9 | −57.5, then +4.9, −9.6, −5.4, −4.2 | −57.9, then −3.8, −14.7, −9.5, −9.1 | `loop` |
-| Loop: fit e[k+1] = a·e[k] + b·e[k−1] after the step, a / b | 0.430 / 0.268 | 0.619 / 0.095 | 0.562 / 0.212 | `loop` |
+| Loop: code / first pumped PFD error (ps) | 178 / −32.6 | 193 / −31.9 | 215 / −30.9 | `loop` runs above |
+| Loop: window errors (ps) | −0.46 to −0.29 | +0.38 to +0.49 | −1.91 to −1.80 | `loop` runs above |
+| Loop: step cycle, then the first loop-driven samples (ps) | −54.3, then +13.0, −16.7, −1.5, −7.5 | −56.4, then +9.9, −10.4, −4.2, −4.1 | −56.4, then +2.2, −17.1, −7.9, −10.0 | `loop` runs above |
+| Loop: fit e[k+1] = a·e[k] + b·e[k−1] after the step, a / b | 0.351 / 0.378 | 0.557 / 0.158 | 0.468 / 0.318 | `loop` runs above |
 | Pump: Icp at `.dc` / UP and DN charge slope through the PFD at 0.40 V (µA) | 51.0 / 71.6, 69.2 | 85.8 / 142.6, 140.3 | 27.2 / 35.8, 35.5 | `model` fit |
 | Pump: UP / DN charge slope through the PFD at 0.30 V; 0.50 V (µA) | 65.7 / 66.3; 69.5 / 69.7 | 143.3 / 143.9; 150.4 / 147.6 | 31.1 / 30.0; 33.9 / 32.2 | `make pump`, commit bb9636a |
 | PFD reset overlap over the ±5 ps copies (ps) | 18.2 to 20.3 | 19.6 to 23.1 | 16.0 to 17.2 | `make pump`, commit bb9636a |
