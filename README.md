@@ -134,6 +134,16 @@ The run is over the 150 core-minute aim, chiefly because of the loop bench, whic
 (a 5 ps cap moved spe by 0.29 ps against a 1.25 ps run at tt, commits b475b56 and 05610fd), and the model
 fit that its step comparison repeats. It stands in `signoff/pending`.
 
+This stop moved the DAC's thermometer decoder into `mdll_ctrl`, so the DAC has 188 devices in place of 296
+and the loop deck 86 fewer, after the 22 devices of the added output inverters. On a 6 ns slice of the tt
+loop deck the decoder's 108 devices took 7.8 s of 85.9 s (scratch runs, ngspice's iteration count
+unchanged). The current cells stay as they are, because the DAC's matching budget holds their size: the
+major carry, 15 LSB units against one 16-unit segment, is at 0.48 LSB at tt and 0.61 LSB at ff in a DC
+Monte Carlo of the unit stacks with 30 mV/√nfin, run outside the project. The step comparison's fit now
+runs one charge row at the settled vctrl with the ring's bias from an ideal isum, as the full fit does
+(554 to 675 s of CPU in scratch runs, against 1193 to 1533 s). No whole run of the present commit has been
+timed.
+
 ### Acquisition on transistors
 
 The run below predates the junction areas, every repair of the review of the first locked loop (ring,
