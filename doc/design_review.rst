@@ -373,6 +373,11 @@ at tt that saved the nodes around the 40 ps step. Findings 29 to 35 are below. "
        operating point on it, so the earlier mux stays (``doc/failures/ring-gated-mux-ff-operating-point.md``).
        A second mux with its select devices next to ph1 and a window opened as ph5 rises lost the ring or
        fb when a late ring edge merged into the injected wave (``doc/failures/ring-mux-selects-next-to-ph1.md``).
+       A third mux, whose ring and reference branches have their own starve devices and their selects next
+       to ph1, with fb latched from ph5 in the divider, met the injection slope (−0.046, −0.047, −0.040), the
+       fb slope and the path skew (−0.01, −0.93, +0.79 ps) on the skew bench at tt, ss and ff, but left a
+       recovery slope of −0.18 after a late ring edge, and the ring bench failed on it in the sign-off run,
+       so it was taken out (``doc/failures/ring-mux-own-branches-path-skew.md``).
      - Not yet covered. The sweep of the ring's own edge and the rows ``injection_slope`` and ``fb_slope``
        come with the repaired mux and stand in ``signoff/pending``. ``skew`` prints the mux part at every
        corner (−5.08, −3.17 and −6.19 ps at tt, ss and ff in the CI run).
@@ -382,7 +387,9 @@ at tt that saved the nodes around the 40 ps step. Findings 29 to 35 are below. "
      - blocks model agreement, peaking
      - Not repaired. A divider whose fb is a latch set by ph5 low inside a window that closes after fb and
        ph3 gave no count error at any corner with the rebuilt mux, and left the fb slope at 0.291 at tt. It
-       was taken out with that mux.
+       was taken out with that mux. The third mux's divider latches fb from ph5's fall inside a window that closes as
+       ph1 falls after sel, which gave an fb slope within ±0.013 and no count error at tt, ss and ff on its
+       branch. It was taken out with that mux.
      - Not yet covered (``signoff/pending``).
    * - 31
      - The model's charge deck hung three pumps on one PFD, so its pump gain was 1.6 times the loop's.
@@ -427,6 +434,9 @@ at tt that saved the nodes around the 40 ps step. Findings 29 to 35 are below. "
      - Expected codes from band-only runs at the loop's own step cap, the step five cycles after the pump's
        first edge, and a 170 ns loop. A DAC of 233 devices (15-device lvt stacks, a three-bit thermometer
        decoded by its switches) met the carry's matching budget, but the loop deck at ff found no operating
-       point with it, so the 296-device DAC stays.
-     - The CPU table in the README. The CI run took 364 core-minutes, over the 150 core-minute aim
-       (``signoff/pending``).
+       point with it. The DAC's thermometer decoder then moved into ``mdll_ctrl``, which leaves 188 devices,
+       all current cells sized by the major carry's matching budget. The loop's ring ran 2.5 % slower than in
+       the block benches, because the logic's inverter could not hold the mux's enable, and the ring now
+       buffers its enable, so the loop's codes agree with the ring and skew benches.
+     - The CPU table in the README. The CI run of ae0ffa5 took 364 core-minutes, over the 150 core-minute
+       aim (``signoff/pending``). No whole run of the present commit has been timed.
