@@ -491,16 +491,22 @@ def model_step(env, folder, code, result, vctrl_start, before_step):
     except Exception as error:  # the loop's own rows stand, the agreement row is left without a figure
         print(f"model step: no figure, the fit failed: {error}", file=sys.stderr)
         return
-    print(f"model step: fit {cpu:.0f} s, " + ", ".join(f"{k} {v:.4g}" for k, v in params.figures.items()))
     try:
-        before, samples = phase_step_samples(params, step_ps=STEP * 1e12, count=SAMPLES, n=N, code=code, start=start)
-        print("model step: PFD errors before the step " + " ".join(f"{e:+.2f}" for e in before) + " ps")
-    except ModelError as error:
-        print(f"model step: the start is not replayed ({error}), so the step starts from lock")
-        samples = phase_step_samples(params, step_ps=STEP * 1e12, count=SAMPLES, n=N, code=code)
-    print("model step: samples " + " ".join(f"{s:+.3f}" for s in samples) + " ps")
-    transistor = [e * 1e12 for e in result["samples"]]
-    print(f"step_error_pct = {measure.step_error_pct(samples, transistor):.4g}")
+        print(f"model step: fit {cpu:.0f} s, " + ", ".join(f"{k} {v:.4g}" for k, v in params.figures.items()))
+        try:
+            before, samples = phase_step_samples(params, step_ps=STEP * 1e12, count=SAMPLES, n=N, code=code,
+                                                 start=start)
+            print("model step: PFD errors before the step " + " ".join(f"{e:+.2f}" for e in before) + " ps")
+        except ModelError as error:
+            print(f"model step: the start is not replayed ({error}), so the step starts from lock")
+            samples = phase_step_samples(params, step_ps=STEP * 1e12, count=SAMPLES, n=N, code=code)
+        print("model step: samples " + " ".join(f"{s:+.3f}" for s in samples) + " ps")
+        transistor = [e * 1e12 for e in result["samples"]]
+        agreement = measure.step_error_pct(samples, transistor)
+    except Exception as error:  # as above, the loop's own rows stand
+        print(f"model step: no figure, the model's step failed: {error}", file=sys.stderr)
+        return
+    print(f"step_error_pct = {agreement:.4g}")
 
 
 if __name__ == "__main__":
