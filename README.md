@@ -54,10 +54,10 @@ of the present commit has been made.
 | Relock from standby after ±20 C (µs) | ≤ 0.4 | 0.264 | 0.268 | 0.268 | `model`, model | met |
 | Cold lock from code 0x800 (µs) | ≤ 4 | 1.13 | 0.82 | 0.77 | `model`, model | met |
 | Integrated jitter, 10 kHz to 100 MHz (ps rms) | ≤ 4 | 1.55 | | | `model`, model estimate | met |
-| Logic setup slack (ns), slow / fast Liberty corner | ≥ 0 | 1.580 / 1.746 | | | `flow`, routed netlist | met |
-| Logic hold slack (ns), slow / fast Liberty corner | ≥ 0 | 0.0410 / 0.0082 | | | `flow`, routed netlist | met |
-| Routing and DRC violations of the logic | 0 | 0 | | | `flow` | met |
-| Logic bench failures | 0 | 0 of 41 | | | `logic`, model, on the parameter files fitted in the run of 7ac37e5, and 0 again on those of this run | met |
+| Logic setup slack (ns), slow / fast Liberty corner | ≥ 0 | 1.549 / 1.733 | | | `flow`, routed netlist, stopped sign-off run of 65bca42 (present logic) | met |
+| Logic hold slack (ns), slow / fast Liberty corner | ≥ 0 | 0.0327 / 0.0048 | | | `flow`, routed netlist, same run | met |
+| Routing and DRC violations of the logic | 0 | 0 | | | `flow`, same run | met |
+| Logic bench failures | 0 | 0 of 42 | | | `logic`, model, on the parameter files fitted in the CI run of ae0ffa5, in the stopped sign-off run of 65bca42 (present logic) | met |
 
 The project's own rows:
 
@@ -84,7 +84,7 @@ Further figures of the same run (schematic unless marked model):
 | Skew parts: refbuf to mux / mux / div gate / PFD input (ps) | +0.88 / −5.08 / −2.17 / −0.04 | +1.05 / −3.17 / −1.27 / −0.13 | +1.14 / −6.19 / −1.92 / +0.03 | `skew` |
 | Net DN time a cycle on the fast band (ps) | 241.1 | 146.8 | 223.0 | `pfdsign` |
 | sel opens before ph5 / closes inside its limit (ps, least case) | 48.6 / 25.1 | 39.3 / 32.5 | 54.1 / 19.9 | `div` |
-| Logic area (µm², standard cells) | 107.76 | | | `flow` |
+| Logic area (µm², standard cells) | 114.10 | | | `flow`, stopped sign-off run of 65bca42 |
 | Loop: code / first pumped PFD error (ps) | 178 / −32.6 | 193 / −31.9 | 215 / −30.9 | `loop` runs above |
 | Loop: window errors (ps) | −0.46 to −0.29 | +0.38 to +0.49 | −1.91 to −1.80 | `loop` runs above |
 | Loop: step cycle, then the first loop-driven samples (ps) | −54.3, then +13.0, −16.7, −1.5, −7.5 | −56.4, then +9.9, −10.4, −4.2, −4.1 | −56.4, then +2.2, −17.1, −7.9, −10.0 | `loop` runs above |
