@@ -35,7 +35,8 @@ SIGNOFF OPEN with 19 of 22 items met. Rows that are not met stand in `signoff/pe
 The loop rows come from loop bench runs after the ring's enable was buffered (`signoff sim signoff/mdll.toml
 loop`, commits c9156b9 at tt and ss and f742338 at ff, schematic, on a loaded machine), because the buffer
 changed the loop's ring. Those runs predate the DAC decoder's move into the logic, which leaves the DAC's
-currents as they were (ring bench at tt, and the loop deck at tt, identical figures). A clean-clone run of
+currents as they were (ring bench at tt, and the loop deck at tt, identical figures; the loop's band sweeps at
+ss and ff on the present commit give the same codes, vctrl and gains). A clean-clone run of
 this stop was started on the third rebuilt mux and stopped when the ring bench failed on it, so no whole run
 of the present commit has been made.
 
