@@ -66,7 +66,7 @@ The project's own rows:
 |---|---|---|---|---|---|---|
 | PFD cycles of the wrong sign after a slow-to-fast band step (`pfd_sign_after_band_step`) | 0 | 0 | 0 | 0 | `pfdsign`, schematic | met |
 | Divide cycles or fb edges of the wrong count at N = 8, 12, 16 and at 4.6 GHz (`div_count`) | 0 | 0 | 0 | 0 | `div`, schematic | met |
-| Whole path skew, injected against compared (`path_skew`, ps) | ±1.5 | −6.41 | −3.52 | −6.95 | `skew`, schematic | pending |
+| Whole path skew, injected against compared (`path_skew`, ps) | ±1.5 | −6.83 | −3.52 | −6.95 | `skew`, schematic; tt on the present commit, ss and ff from the CI run of ae0ffa5 before the enable buffer | pending |
 | Settled vctrl (`loop_vctrl_window`, V) | 0.30 to 0.50 | 0.382 | 0.387 | 0.394 | `loop` runs above, schematic | met |
 
 The spur is met with 0.52 dB of margin at tt and 1.08 dB at ff. Both it and the static phase error are set
