@@ -82,8 +82,8 @@ Further figures of the same run (schematic unless marked model):
 | V-to-I gm at 0.30 / 0.40 / 0.50 V (µS) | 81.3 / 100.1 / 97.9 | 55.1 / 65.5 / 64.0 | 113.8 / 142.2 / 137.7 | `ring` |
 | Fine range (band steps, least over codes) | 6.39 | 4.54 | 9.00 | `ring` |
 | Tempco at 4.0 GHz (MHz/C) | −4.06 | −5.05 | −3.19 | `ring` |
-| Skew parts: refbuf to mux / mux / div gate / PFD input (ps) | +0.88 / −5.08 / −2.17 / −0.04 | +1.05 / −3.17 / −1.27 / −0.13 | +1.14 / −6.19 / −1.92 / +0.03 | `skew` |
-| Net DN time a cycle on the fast band (ps) | 241.1 | 146.8 | 223.0 | `pfdsign` |
+| Skew parts: refbuf to mux / mux / div gate / PFD input (ps), tt on the present commit | +0.81 / −6.14 / −1.45 / −0.05 | +1.05 / −3.17 / −1.27 / −0.13 | +1.14 / −6.19 / −1.92 / +0.03 | `skew` |
+| Net DN time a cycle on the fast band (ps), tt on the present commit | 245.0 | 146.8 | 223.0 | `pfdsign` |
 | sel opens before ph5 / closes inside its limit (ps, least case) | 48.6 / 25.1 | 39.3 / 32.5 | 54.1 / 19.9 | `div` |
 | Logic area (µm², standard cells) | 114.10 | | | `flow`, stopped sign-off run of 65bca42 |
 | Loop: code / first pumped PFD error (ps) | 178 / −32.6 | 193 / −31.9 | 215 / −30.9 | `loop` runs above |
