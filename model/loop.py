@@ -402,10 +402,11 @@ def phase_step_samples(params, step_ps=40.0, count=8, n=16, code=None, settle_cy
 def vctrl_for_error(params, code, error_s, n=16, low=0.0, high=None):
     """vctrl at which the ring's own period error gives error_s at the PFD, by bisection."""
     high = params.vdd if high is None else high
-    target = n * params.f_ref
+    loop = Loop(params, n=n)
 
     def own(vctrl):
-        return n * (1 / params.ring_frequency(code, vctrl) - 1 / target)
+        loop.vctrl = vctrl
+        return n * loop.period_error(code)
 
     # the error falls as vctrl rises, because a higher vctrl speeds the ring
     if not own(high) <= error_s <= own(low):
