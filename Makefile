@@ -1,4 +1,8 @@
 CORNER ?= tt
+
+# a failed xschem run leaves a partial netlist that the next make would accept
+.DELETE_ON_ERROR:
+
 CELLS := refbuf pfd cp v2i dac ring div outbuf acqcmp
 BUILD := build
 VENV := $(BUILD)/venv

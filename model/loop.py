@@ -27,8 +27,9 @@ class Params:
     current into vctrl with no pump pulse, positive when it charges vctrl.
     The comparator integrates the phase error plus cmp_error_offset_ps a
     cycle, and trips at -T + cmp_offset_ps (SUB) and T + cmp_offset_ps.
-    phase_memory is the share of the fb edge's deviation from the ring's
-    own period error that survives the next injection. Fields left as None
+    phase_memory (m) is the injected edge's shift per ps of the ring's own
+    error, and fb_drag (d) the fb edge's shift per ps less one, both from
+    the open-loop in-situ run with vctrl held. Fields left as None
     were not fitted, and a model run that needs one fails.
     """
 
@@ -59,6 +60,7 @@ class Params:
     cmp_range_ps: float = 400.0
     bias_start_s: float = None
     phase_memory: float = 0.0
+    fb_drag: float = 0.0
     f_ref: float = F_REF
     figures: dict = field(default_factory=dict)
 
@@ -103,6 +105,8 @@ class Params:
                 raise ModelError(f"{name} must be a number")
         if not _number(self.phase_memory) or not -1 < self.phase_memory < 1:
             raise ModelError("phase_memory must be a number between -1 and 1")
+        if not _number(self.fb_drag) or not -1 < self.fb_drag < 1:
+            raise ModelError("fb_drag must be a number between -1 and 1")
         if self.cmp_threshold_ps is not None and self.cmp_threshold_ps <= 0:
             raise ModelError("cmp_threshold_ps must be positive")
         if not 0 <= self.icp_code <= 255:
