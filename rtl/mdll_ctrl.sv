@@ -103,6 +103,7 @@ module mdll_ctrl (
   logic [2:0]  reversals;
   logic [2:0]  bypasses;
   logic [1:0]  clamp_pushes;
+  logic        found;
 
   // tracking
   logic        fired;
@@ -115,6 +116,7 @@ module mdll_ctrl (
   logic        decide;
   logic        relock_decide;
   logic        relock_done;
+  logic        relock_give_up;
   logic        track_decide;
   logic        reversal;
   logic        least_step;
@@ -202,8 +204,8 @@ module mdll_ctrl (
   // In lock the comparator integrates for TrackWindow cycles only. Its offset against the
   // pump's balance point then counts for less against the trip levels, so a trip needs an error
   // that the pump no longer holds.
-  assign window_run    = (state == StateSearch || state == StateRelock ||
-                          (state == StateTrack && !standby_request)) && ignore == 5'd0;
+  assign window_run    = (state == StateSearch || state == StateRelock || state == StateTrack) &&
+                         !standby_request && ignore == 5'd0;
   assign window_end    = phase == (state == StateTrack ? 4'(TrackWindowEnd) : 4'(WindowEnd));
   assign decide        = state == StateSearch && window_run && window_end && skip == 2'd0;
   assign relock_decide = state == StateRelock && window_run && window_end && skip == 2'd0;
@@ -212,6 +214,10 @@ module mdll_ctrl (
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
+      phase   <= '0;
+      cmp_clr <= 1'b1;
+      skip    <= 2'(SkipWindows);
+    end else if (state == StateReset) begin
       phase   <= '0;
       cmp_clr <= 1'b1;
       skip    <= 2'(SkipWindows);
@@ -251,6 +257,11 @@ module mdll_ctrl (
                    ((!bypass_sync && pushes_clamp && clamp_pushes == 2'(MaxClampPushes - 1)) ||
                     windows == 6'(MaxWindows - 1));
 
+  // A short or recentre search that pushes a clamp twice has a target beyond the DAC's end, and
+  // the recentre that would follow its band steps in lock would repeat it without end.
+  assign relock_give_up = relock_decide && !bypass_sync && pushes_clamp &&
+                          clamp_pushes == 2'(MaxClampPushes - 1);
+
   // band tracking
   // A band step that the pump cannot follow is met by a further persistent decision before any
   // BYPASS window. vctrl is then at a rail, where the pump has little current left, so the
@@ -264,6 +275,9 @@ module mdll_ctrl (
   assign band_lowered = {1'b0, word} - {1'b0, Band};
 
   // sequencer
+  // A standby request is taken in every state. A wake returns to the short search only when the
+  // kept code was found by a search that froze (or loaded in preset mode), and otherwise starts
+  // again from reset.
   always_comb begin
     next_state = state;
     case (state)
@@ -278,34 +292,36 @@ module mdll_ctrl (
       StateSettle:
         next_state = StateTrack;
       StateTrack:
-        if (standby_request) next_state = StateHalt;
-        else if (recentre)   next_state = StateRecentre;
+        if (recentre) next_state = StateRecentre;
       StateRecentre:
         next_state = StateRelock;
       StateHalt:
         next_state = StateStandby;
       StateStandby:
-        if (!standby_request) next_state = StateRestart;
+        if (!standby_request && found) next_state = StateRestart;
+        else if (!standby_request)     next_state = StateReset;
       StateRestart:
         next_state = StateWake;
       StateWake:
-        if (standby_request)                   next_state = StateHalt;
-        else if (divider_seen && mode_preset)  next_state = StateRelease;
-        else if (divider_seen)                 next_state = StateRelock;
+        if (divider_seen && mode_preset) next_state = StateRelease;
+        else if (divider_seen)           next_state = StateRelock;
       StateRelock:
-        if (standby_request)  next_state = StateHalt;
+        if (relock_give_up)   next_state = StateFail;
         else if (relock_done) next_state = StateRelease;
       StateRelease:
-        if (standby_request)                    next_state = StateHalt;
-        else if (hold >= 2'd2 && divider_seen)  next_state = StateArm;
+        if (hold >= 2'd2 && divider_seen) next_state = StateArm;
       StateArm:
         next_state = StateTrack;
       default: ;
     endcase
+
+    if (standby_request && state != StateHalt && state != StateStandby)
+      next_state = StateHalt;
   end
 
-  // Every output is decoded from the next state, so each one has a value in every state. The
-  // pump waits one cycle in StateSettle after the last code move. The divider's dynamic nodes
+  // Every output but fail is decoded from the next state, so each one has a value in every state.
+  // fail stays set through a standby taken in StateFail, so the status still shows it, and clears
+  // at the wake. The pump waits one cycle in StateSettle after the last code move. The divider's dynamic nodes
   // leak once its clock stops, so its reset is asserted a cycle before the ring stops
   // (StateHalt) and released a cycle after the ring starts again (StateRestart). After a wake
   // the PFD stays in reset until the divider's first clr has been seen. vctrl is held at vmid
@@ -323,6 +339,7 @@ module mdll_ctrl (
       cp_en   <= 1'b0;
       fail    <= 1'b0;
       standby <= 1'b0;
+      found   <= 1'b0;
     end else begin
       state   <= next_state;
       hold    <= next_state == state ? hold + 2'd1 : 2'd0;
@@ -336,17 +353,25 @@ module mdll_ctrl (
                  next_state == StateWake || next_state == StateRelock || next_state == StateRelease ||
                  next_state == StateArm || next_state == StateRecentre;
       cp_en   <= next_state == StateTrack;
-      fail    <= next_state == StateFail;
+      fail    <= next_state == StateFail ||
+                 (fail && (next_state == StateHalt || next_state == StateStandby));
       standby <= next_state == StateStandby;
+      if (next_state == StateSettle)                                found <= 1'b1;
+      else if (next_state == StateReset || next_state == StateFail) found <= 1'b0;
     end
 
   // SUB is not counted while the loop settles after the pump starts or a band step
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)                                               ignore <= '0;
-    else if (state == StateSettle || state == StateArm)        ignore <= 5'(PumpIgnore);
-    else if (state == StateRestart || state == StateRecentre) ignore <= '0;
-    else if (band_step)                                       ignore <= 5'(StepIgnore);
-    else if (ignore != 5'd0)                                  ignore <= ignore - 5'd1;
+    if (!rst_n)
+      ignore <= '0;
+    else if (state == StateSettle || state == StateArm)
+      ignore <= 5'(PumpIgnore);
+    else if (state == StateReset || state == StateRestart || state == StateRecentre)
+      ignore <= '0;
+    else if (band_step)
+      ignore <= 5'(StepIgnore);
+    else if (ignore != 5'd0)
+      ignore <= ignore - 5'd1;
 
   // code word
   always_ff @(posedge clk or negedge rst_n)
@@ -354,6 +379,8 @@ module mdll_ctrl (
       word <= StartWord;
     else if (state == StateReset && next_state == StatePreset)
       word <= {preset_code, 4'b1000};
+    else if (state == StateReset)
+      word <= StartWord;
     else if ((decide || relock_decide) && !bypass_sync)
       word <= next_word;
     else if (band_step && sub_sync)
@@ -371,12 +398,23 @@ module mdll_ctrl (
       reversals    <= '0;
       bypasses     <= '0;
       clamp_pushes <= '0;
+    end else if (state == StateReset) begin
+      step         <= StartStep;
+      last_sub     <= 1'b0;
+      have_sub     <= 1'b0;
+      windows      <= '0;
+      reversals    <= '0;
+      bypasses     <= '0;
+      clamp_pushes <= '0;
     end else if (state == StateRestart) begin
-      step <= WakeStep;
+      step         <= WakeStep;
+      clamp_pushes <= '0;
     end else if (state == StateRecentre) begin
-      step <= RecentreStep;
+      step         <= RecentreStep;
+      clamp_pushes <= '0;
     end else if (relock_decide) begin
-      step <= step >> 1;
+      step         <= step >> 1;
+      clamp_pushes <= !bypass_sync && pushes_clamp ? clamp_pushes + 2'd1 : 2'd0;
     end else if (decide) begin
       windows      <= windows + 6'd1;
       clamp_pushes <= !bypass_sync && pushes_clamp ? clamp_pushes + 2'd1 : 2'd0;

@@ -396,6 +396,36 @@ module mdll_ctrl_tb;
                wake_start_code, wake_windows, moved_codes.size(), pump_cycle_wake - clr_after_decision);
   endtask
 
+  // a wake from a standby taken with no code found: the divider reset of a cold start (from the
+  // cycle after the wake), the search from the middle code, and its end
+  task automatic wake_cold(input real wake_target, output logic ok);
+    int t0;
+    int windows_before;
+
+    target = wake_target;
+    windows_before = windows_seen;
+    write_register(AddrStandby, 8'h00);
+    @(negedge clk);
+    ok = inj_en && div_rst && pfd_rst && preset && !standby && !cp_en && !fail && !lock;
+    t0 = cycle;
+    while (div_rst && cycle - t0 < 20) @(negedge clk);
+    ok &= cycle - t0 == DivResetCycles && code == 8'h80 && inj_en && preset && !pfd_rst && !fail;
+
+    search_done = 1'b0;
+    search_failed = 1'b0;
+    for (int k = 0; k < SearchCycles && !search_done && !search_failed; k++) begin
+      @(negedge clk);
+      search_done = cp_en === 1'b1;
+      search_failed = fail === 1'b1;
+    end
+    decisions = windows_seen - windows_before - SkipWindows;
+    final_code = code;
+    ok &= decisions >= 1 && decisions <= MaxDecisions;
+    if (!ok)
+      $display("  cold wake to %0.1f: code %0d, %0d decisions, done %b, fail %b, %0d cycles of divider reset",
+               wake_target, final_code, decisions, search_done, search_failed, cycle - t0);
+  endtask
+
   // the codes after each move of the short search, the first in the top byte
   function automatic logic moves_are(input int count, input logic [31:0] expected);
     if (moved_codes.size() != count) return 1'b0;
@@ -412,6 +442,7 @@ module mdll_ctrl_tb;
   int worst_decisions;
   int t;
   logic [7:0] locked_code;
+  logic [7:0] kept_code;
 
   initial begin
     model_on = 1'b0;
@@ -681,13 +712,57 @@ module mdll_ctrl_tb;
     `wait_for(lock, 1'b1, 6 * WindowCycles, seen);
     report("wake_wide_drift", ok && seen && code == 8'd103);
 
-    // a wake near the top of the range saturates and does not fail
+    // a wake whose target lies past the top of the range saturates at its first move, pushes the
+    // clamp at its second and third decisions and fails there with the code frozen
     run_search(251.0, 0.0, 1.0);
     `wait_for(lock, 1'b1, WakeIgnore + 6 * WindowCycles, seen);
-    standby_and_wake(262.0, 1'b1, frozen);
-    ok = seen && frozen && moves_are(1, {8'd255}) && !fail;
+    ok = seen && code == 8'd251;
+    write_register(AddrStandby, 8'h01);
+    repeat (20) @(negedge clk);
+    target = 262.0;
+    moved_codes.delete();
+    t = windows_seen;
+    write_register(AddrStandby, 8'h00);
+    `wait_for(fail, 1'b1, (WakeSkip + WakeDecisions + 2) * WindowCycles, seen);
+    ok &= seen && windows_seen - t == WakeSkip + 3 && moves_are(1, {8'd255});
+    repeat (100) begin
+      @(negedge clk);
+      if (!(fail && !lock && !cp_en && preset && !pfd_rst && inj_en && cmp_clr && code == 8'd255)) ok = 1'b0;
+    end
     read_register(AddrFraction, data);
-    report("wake_at_clamp", ok && data == 8'h0f);
+    report("wake_at_clamp", ok && data == 8'h0f && moved_codes.size() == 1);
+
+    // the same past the bottom of the range
+    run_search(3.0, 0.0, 1.0);
+    `wait_for(lock, 1'b1, WakeIgnore + 6 * WindowCycles, seen);
+    ok = seen && code == 8'd3;
+    write_register(AddrStandby, 8'h01);
+    repeat (20) @(negedge clk);
+    target = -10.0;
+    moved_codes.delete();
+    t = windows_seen;
+    write_register(AddrStandby, 8'h00);
+    `wait_for(fail, 1'b1, (WakeSkip + WakeDecisions + 2) * WindowCycles, seen);
+    ok &= seen && windows_seen - t == WakeSkip + 3 && moves_are(1, {8'd0});
+    repeat (100) begin
+      @(negedge clk);
+      if (!(fail && !lock && !cp_en && preset && code == 8'd0)) ok = 1'b0;
+    end
+    read_register(AddrFraction, data);
+    report("wake_at_bottom_clamp", ok && data == 8'h00 && moved_codes.size() == 1);
+
+    // band steps in lock that reach the top clamp, then a recentre search that pushes it twice
+    run_search(253.0, 0.0, 1.0);
+    `wait_for(lock, 1'b1, WakeIgnore + 6 * WindowCycles, seen);
+    ok = seen && code == 8'd253;
+    target = 270.0;
+    `wait_for(fail, 1'b1, 40 * WindowCycles, seen);
+    ok &= seen && code == 8'd255;
+    repeat (100) begin
+      @(negedge clk);
+      if (!(fail && !lock && !cp_en && preset && code == 8'd255)) ok = 1'b0;
+    end
+    report("recentre_at_clamp", ok);
 
     // standby requested during the short search stops it, and the next wake starts it again
     run_search(60.0, 0.0, 1.0);
@@ -706,6 +781,56 @@ module mdll_ctrl_tb;
     ok &= frozen && moves_are(3, {8'd60, 8'd64, 8'd66});
     `wait_for(lock, 1'b1, 6 * WindowCycles, seen);
     report("standby_during_search", ok && seen && code == 8'd66);
+
+    // standby requested during the cold search: the ring stops within two cycles with the code
+    // kept, and the wake starts the search again from reset
+    target = 100.0;
+    ramp = 0.0;
+    dead_band = 1.0;
+    capture = 1.0;
+    model_on = 1'b1;
+    apply_reset();
+    wait (windows_seen == SkipWindows + 2);
+    @(negedge clk);
+    kept_code = code;
+    write_register(AddrStandby, 8'h01);
+    repeat (2) @(negedge clk);
+    ok = standby && !inj_en && !cp_en && pfd_rst && div_rst && !preset && !fail && !lock &&
+         code == kept_code && kept_code != 8'h80;
+    repeat (200) begin
+      @(negedge clk);
+      if (!(standby && !inj_en && code == kept_code)) ok = 1'b0;
+    end
+    wake_cold(100.0, frozen);
+    report("standby_in_cold_search", ok && frozen && final_code == 8'd100 && search_done && !search_failed);
+
+    // standby in fail: fail stays set with the ring stopped, and the wake searches again from reset
+    run_search(300.0, 0.0, 1.0);
+    ok = search_failed && final_code == 8'hff;
+    write_register(AddrStandby, 8'h01);
+    repeat (2) @(negedge clk);
+    ok &= standby && !inj_en && !cp_en && pfd_rst && div_rst && !preset && fail && !lock && code == 8'hff;
+    repeat (200) begin
+      @(negedge clk);
+      if (!(standby && !inj_en && fail && code == 8'hff)) ok = 1'b0;
+    end
+    wake_cold(140.0, frozen);
+    report("standby_in_fail", ok && frozen && final_code == 8'd140 && search_done && !search_failed);
+
+    // a wake after a short search that failed also searches from reset
+    run_search(251.0, 0.0, 1.0);
+    `wait_for(lock, 1'b1, WakeIgnore + 6 * WindowCycles, seen);
+    write_register(AddrStandby, 8'h01);
+    repeat (20) @(negedge clk);
+    target = 262.0;
+    write_register(AddrStandby, 8'h00);
+    `wait_for(fail, 1'b1, (WakeSkip + WakeDecisions + 2) * WindowCycles, seen);
+    ok = seen;
+    write_register(AddrStandby, 8'h01);
+    repeat (2) @(negedge clk);
+    ok &= standby && fail && code == 8'hff;
+    wake_cold(200.0, frozen);
+    report("wake_after_short_fail", ok && frozen && final_code == 8'd200 && search_done);
 
     // preset mode keeps its code on a wake, with vctrl preset until the pump starts
     target = 165.0;
