@@ -8,6 +8,29 @@ ADDR_DIVIDE = 0
 ADDR_MODE = 1
 ADDR_STANDBY = 3
 ADDR_STATUS = 4
+ADDR_FRACTION = 6
+
+# search rules
+START_WORD = 0x800
+START_STEP = 0x400
+WAKE_STEP = 0x080
+RECENTRE_STEP = 0x100
+BAND = 0x010
+TOP_WORD = 0xFFF
+MAX_WINDOWS = 40
+MAX_REVERSALS = 7
+MAX_BYPASS = 4
+MAX_CLAMP_PUSHES = 2
+
+# window lengths in reference cycles, the clear cycle included
+SEARCH_WINDOW_CYCLES = 11
+TRACK_WINDOW_CYCLES = 9
+SKIP_WINDOWS = 2
+WAKE_SKIP = 1
+
+# A decision is taken on the edge that starts trace row k (cmp_clr rises there). It reads the
+# levels the model gave for row k - 3, which have passed the two synchronising flip-flops.
+DECISION_DELAY = 3
 
 
 class Bench:
@@ -88,6 +111,15 @@ class Bench:
         dut.reg_we.value = 0
         dut.reg_addr.value = ADDR_STATUS
 
+    async def read(self, addr):
+        dut = self.dut
+        await FallingEdge(dut.clk)
+        dut.reg_addr.value = addr
+        await Timer(1, unit="ns")
+        data = int(dut.reg_rdata.value)
+        dut.reg_addr.value = ADDR_STATUS
+        return data
+
     async def cycles(self, count):
         for _ in range(count):
             await FallingEdge(self.dut.clk)
@@ -124,3 +156,104 @@ def settled_from(errors_ps, tolerance_ps):
         if not abs(errors_ps[index]) <= tolerance_ps:
             return None if index == len(errors_ps) - 1 else index + 1
     return 0
+
+
+def decisions(trace, start, stop, length):
+    """The complete windows of length cycles whose decision row lies in start to stop.
+
+    Each is (row, sub, bypass): the row whose edge decides, with the levels that edge reads. A
+    window is complete when cmp_clr was high for one row and then low for length - 1 rows, so
+    a window cut short by a standby or a state change gives no decision.
+    """
+    if length <= DECISION_DELAY:
+        raise ValueError(f"a window of {length} cycles is shorter than the decision delay")
+    found = []
+    for row in range(max(start, length), min(stop, len(trace))):
+        if not trace[row]["cmp_clr"] or not trace[row - length]["cmp_clr"]:
+            continue
+        if any(trace[k]["cmp_clr"] for k in range(row - length + 1, row)):
+            continue
+        level = trace[row - DECISION_DELAY]
+        found.append((row, bool(level["sub"]), bool(level["bypass"])))
+    return found
+
+
+def _moved(word, step, sub):
+    return max(word - step, 0) if sub else min(word + step, TOP_WORD)
+
+
+def _start(word, step):
+    if not 0 <= word <= TOP_WORD:
+        raise ValueError(f"word {word:#x} is outside the register")
+    if step <= 0 or step & (step - 1) or step > START_STEP:
+        raise ValueError(f"step {step:#x} is not a power of two up to {START_STEP:#x}")
+
+
+def replay_search(levels, word=START_WORD, step=START_STEP):
+    """Replays the cold search on its decisions' (sub, bypass) levels.
+
+    Returns one dict a decision (word after it, step it moved by, reversal, end) up to the
+    decision that ends the search, whose end is "settle" or "fail". The step halves at each
+    reversal of SUB down to one least step, and the search settles at the seventh reversal at
+    that step or the fourth BYPASS window. Two decisions in a row that push a clamp, or 40
+    windows, end it in fail.
+    """
+    _start(word, step)
+    rows = []
+    last = None
+    reversals = bypasses = pushes = 0
+    for index, (sub, bypass) in enumerate(levels):
+        at_clamp = word == (0 if sub else TOP_WORD)
+        reversal = False
+        moved = 0
+        if bypass:
+            bypasses += 1
+            pushes = 0
+            settle = bypasses == MAX_BYPASS
+        else:
+            reversal = last is not None and sub != last
+            least = step == 1
+            settle = reversal and least and reversals == MAX_REVERSALS - 1
+            if reversal and least:
+                reversals += 1
+            if reversal and not least:
+                step >>= 1
+            moved = step
+            word = _moved(word, step, sub)
+            last = sub
+            pushes = pushes + 1 if at_clamp else 0
+        fail = not settle and (pushes == MAX_CLAMP_PUSHES or index + 1 == MAX_WINDOWS)
+        end = "settle" if settle else "fail" if fail else None
+        rows.append({"word": word, "step": moved, "sub": sub, "bypass": bypass, "reversal": reversal,
+                     "reversals": reversals, "end": end})
+        if end:
+            break
+    return rows
+
+
+def replay_short_search(levels, word, step):
+    """Replays the short search of a wake (step WAKE_STEP) or a recentre (RECENTRE_STEP).
+
+    Every decision moves by the present step and halves it. The search settles at its
+    decision of one band and fails at the second decision in a row that pushes a clamp.
+    """
+    _start(word, step)
+    if step < BAND:
+        raise ValueError(f"step {step:#x} is below one band")
+    rows = []
+    pushes = 0
+    for sub, bypass in levels:
+        at_clamp = word == (0 if sub else TOP_WORD)
+        moved = 0
+        if bypass:
+            pushes = 0
+        else:
+            moved = step
+            word = _moved(word, step, sub)
+            pushes = pushes + 1 if at_clamp else 0
+        end = "fail" if pushes == MAX_CLAMP_PUSHES else "settle" if step == BAND else None
+        rows.append({"word": word, "step": moved, "sub": sub, "bypass": bypass, "end": end})
+        step >>= 1
+        if end:
+            break
+    return rows

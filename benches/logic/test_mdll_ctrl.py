@@ -7,7 +7,9 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from model import harness  # noqa: E402
-from model.harness import ADDR_DIVIDE, ADDR_MODE, ADDR_STANDBY, ADDR_STATUS  # noqa: E402
+from model.harness import (ADDR_DIVIDE, ADDR_FRACTION, ADDR_MODE, ADDR_STANDBY, ADDR_STATUS, BAND,  # noqa: E402
+                           RECENTRE_STEP, SEARCH_WINDOW_CYCLES, SKIP_WINDOWS, START_STEP, START_WORD, TOP_WORD,
+                           TRACK_WINDOW_CYCLES, WAKE_STEP)
 
 WINDOW_CYCLES = 11
 WAKE_SKIP = 1
@@ -30,10 +32,149 @@ def loop_model(params, n):
     return Loop(params, n=n)
 
 
+def _word_text(word):
+    return f"{word >> 4:#04x}.{word & 15:x}"
+
+
 class Bench(harness.Bench):
     """The closed-loop harness with the sequences that the cases share."""
 
-    async def cold_lock(self, divide=16):
+    def __init__(self, dut, loop):
+        super().__init__(dut, loop)
+        self.word = START_WORD
+        self.word_known = True
+        self.searches = []
+        self.band_steps = []
+
+    # decisions against the search rules
+    # Each search is replayed on the SUB and BYPASS levels that its decisions read, and the code
+    # after every decision, the number of decisions and the way the search ends must follow. The
+    # word after a miss is not known, so a sequence is checked up to its first miss.
+    def check_search(self, start, stop, kind, word, step, skip, interrupted=False):
+        """Checks the search of kind that starts at row start, returns (its last row, end) or None.
+
+        An interrupted search is checked up to row stop, and must not have ended there.
+        """
+        trace = self.trace
+        end = next((k for k in range(start, stop) if trace[k]["cp_en"] or trace[k]["fail"]), None)
+        if end is None and not interrupted:
+            self.check(False, f"{kind} search from row {start} has not ended by row {stop}")
+            return None
+        if interrupted:
+            self.check(end is None, f"{kind} search from row {start} ended at row {end} before its standby")
+            end = stop - 1
+        windows = harness.decisions(trace, start, end + 1, SEARCH_WINDOW_CYCLES)
+        taken = windows[skip:]
+        levels = [(sub, bypass) for _, sub, bypass in taken]
+        if kind == "cold":
+            replay = harness.replay_search(levels, word, step)
+        else:
+            replay = harness.replay_short_search(levels, word, step)
+        ended = None if interrupted else "fail" if trace[end]["fail"] else "settle"
+        name = f"{kind} search from row {start}"
+        self.check(len(windows) > skip, f"{name}: no decision")
+
+        # first move, halving at reversals, then every code
+        first = next((k for k, row in enumerate(replay) if not row["bypass"]), None)
+        misses = len(self.failures)
+        for k, ((row, sub, bypass), expected) in enumerate(zip(taken, replay)):
+            code = trace[row]["code"]
+            if code == expected["word"] >> 4:
+                continue
+            before = trace[row - 1]["code"]
+            if k == first:
+                self.check(False, f"{name}: first step from {before:#04x} to {code:#04x} on "
+                                  f"{'SUB' if sub else 'no SUB'}, expected {_word_text(expected['word'])}")
+            elif expected.get("reversal"):
+                self.check(False, f"{name}: decision {k + 1} reverses SUB and should halve the step to "
+                                  f"{expected['step']:#x}, code {before:#04x} to {code:#04x}")
+            else:
+                self.check(False, f"{name}: decision {k + 1} moves {before:#04x} to {code:#04x}, expected "
+                                  f"{_word_text(expected['word'])} by {expected['step']:#x}")
+            break
+
+        # decision count and end
+        count = len(replay)
+        expected_end = replay[-1]["end"] if replay else None
+        reversals = sum(1 for row in replay if row.get("reversal"))
+        self.check(len(taken) == count and expected_end == ended,
+                   f"{name}: {ended or 'no end'} after {len(taken)} decisions, the rules give "
+                   f"{expected_end or 'no end'} after {count}")
+        moved = [k for k in range(windows[0][0] + 1 if windows else start, end + 1)
+                 if trace[k]["code"] != trace[k - 1]["code"] and k not in {row for row, _, _ in taken}]
+        self.check(not moved, f"{name}: code moved off a decision at rows {moved[:4]}")
+        summary = {"kind": kind, "start": start, "decisions": len(taken), "reversals": reversals,
+                   "least_reversals": replay[-1].get("reversals", 0) if replay else 0, "end": ended,
+                   "code": trace[end]["code"]}
+        self.searches.append(summary)
+        self.dut._log.info("%s search from row %d: %d decisions, %d reversals (%d at the least step), %s on %#04x",
+                           kind, start, len(taken), reversals, summary["least_reversals"], ended or "no end",
+                           trace[end]["code"])
+        if len(self.failures) > misses:
+            self.word_known = False
+            return None
+        if replay:
+            self.word = replay[-1]["word"]
+        return None if interrupted else (end, ended)
+
+    def check_tracking(self, start, stop):
+        """Checks band steps in lock from row start, returns the row of a recentre or None."""
+        trace = self.trace
+        end = next((k for k in range(start, stop) if not trace[k]["cp_en"]), stop)
+        last = min(end, stop - 1)
+        windows = harness.decisions(trace, start, last + 1, TRACK_WINDOW_CYCLES)
+        steps = set()
+        fired = None
+        stepped = False
+        for row, sub, bypass in windows:
+            if bypass:
+                fired, stepped = None, False
+                continue
+            if fired is None or fired != sub:
+                fired = sub
+                continue
+            fired = None
+            if stepped:
+                self.check(row == end and trace[row]["preset"],
+                           f"no recentre at row {row} after a band step and a further persistent "
+                           f"{'SUB' if sub else 'no SUB'}")
+                return row + 1 if row == end else None
+            stepped = True
+            steps.add(row)
+            before = trace[row - 1]["code"]
+            self.word = max(self.word - BAND, 0) if sub else min(self.word + BAND, TOP_WORD)
+            self.band_steps.append((row, sub))
+            direction = "down" if sub else "up"
+            if trace[row]["code"] != self.word >> 4:
+                self.check(False, f"band step at row {row} on persistent {'SUB' if sub else 'no SUB'} went from "
+                                  f"{before:#04x} to {trace[row]['code']:#04x}, not one band {direction}")
+                self.word_known = False
+                return None
+        moved = [k for k in range(start + 1, last + 1) if trace[k]["code"] != trace[k - 1]["code"] and k not in steps]
+        self.check(not moved, f"code moved in lock off a band step at rows {moved[:4]}")
+        return None
+
+    def check_sequence(self, start, kind, word=START_WORD, step=START_STEP, stop=None, interrupted=False):
+        """Checks a search of kind and what follows it up to row stop: lock, band steps, recentres.
+
+        An interrupted search is one that a standby stopped at row stop. A cold search starts from
+        the middle word and a wake search from the word read in standby, so either is checked after
+        a miss as well.
+        """
+        self.word_known = True
+        stop = len(self.trace) if stop is None else stop
+        skip = SKIP_WINDOWS if kind == "cold" else 1
+        while True:
+            ended = self.check_search(start, stop, kind, word, step, skip, interrupted)
+            if ended is None or ended[1] == "fail":
+                return
+            recentre = self.check_tracking(ended[0], stop)
+            if recentre is None:
+                return
+            start, kind, word, step, skip = recentre, "recentre", self.word, RECENTRE_STEP, 1
+
+    async def cold_lock(self, divide=16, check=True):
+        """Locks from reset, and checks the search and lock when check is set."""
         await self.start(divide)
         frozen = await self.until("cp_en", 1, COLD_LOCK_CYCLES)
         if frozen is not None:
@@ -51,7 +192,26 @@ class Bench(harness.Bench):
         self.check(worst < LOCKED_ERROR_PS, f"PFD error {worst:.2f} ps in lock")
         vctrl = self.loop.vctrl
         self.check(LOCK_WINDOW[0] <= vctrl <= LOCK_WINDOW[1], f"vctrl {vctrl:.3f} V outside the lock window")
+        if check:
+            self.check_sequence(0, "cold")
         return True
+
+    def standby_outputs(self, fail=0):
+        dut = self.dut
+        self.check(int(dut.standby.value) == 1 and int(dut.inj_en.value) == 0 and int(dut.cp_en.value) == 0
+                   and int(dut.pfd_rst.value) == 1 and int(dut.div_rst.value) == 1 and int(dut.preset.value) == 0
+                   and int(dut.lock.value) == 0 and int(dut.fail.value) == fail,
+                   f"standby outputs (fail {int(dut.fail.value)}, expected {fail})")
+
+    async def wake(self):
+        """Ends a standby and returns the row that samples the wake."""
+        rows = len(self.trace)
+        await self.write(ADDR_STANDBY, 0)
+        await self.until("standby", 0, 4)
+        await self.cycles(1)
+        woken = next((k for k in range(rows, len(self.trace)) if not self.trace[k]["standby"]), None)
+        self.check(woken is not None, "standby not left after the wake")
+        return len(self.trace) - 1 if woken is None else woken - 1
 
     async def relock(self, limit):
         """Waits for lock after a disturbance, which takes two windows to drop lock."""
@@ -101,6 +261,8 @@ async def out_of_range_case(dut, above):
     code = int(dut.code.value)
     bench.check(code == (0xFF if above else 0x00), f"code {code:#04x} is not at the clamp")
     bench.check(len({row["code"] for row in tail}) == 1, "code moves after fail")
+    bench.check_sequence(0, "cold")
+    bench.check(bench.searches[-1]["end"] == "fail", "the rules do not end the search in fail")
     bench.finish()
 
 
@@ -127,11 +289,12 @@ async def standby_case(dut, corner, change):
     if not await bench.cold_lock():
         bench.finish()
     code = int(dut.code.value)
+    word = code << 4 | await bench.read(ADDR_FRACTION)
+    bench.check(word == bench.word or not bench.word_known,
+                f"word {_word_text(word)} in lock, the rules give {_word_text(bench.word)}")
     await bench.write(ADDR_STANDBY, 1)
     await bench.cycles(2)
-    bench.check(int(dut.standby.value) == 1 and int(dut.inj_en.value) == 0 and int(dut.cp_en.value) == 0
-                and int(dut.pfd_rst.value) == 1 and int(dut.div_rst.value) == 1 and int(dut.preset.value) == 0,
-                "standby outputs")
+    bench.standby_outputs()
     await bench.cycles(500)
     bench.check(int(dut.code.value) == code, "code not kept in standby")
     bench.loop.vctrl = params.equilibrium(standby=True)
@@ -173,6 +336,8 @@ async def standby_case(dut, corner, change):
     bench.check(int(dut.lock.value) == 1 and not int(dut.fail.value), "no lock after the wake")
     bench.check(LOCK_WINDOW[0] <= bench.loop.vctrl <= LOCK_WINDOW[1],
                 f"vctrl {bench.loop.vctrl:.3f} V outside the lock window")
+    bench.check_sequence(woken - 1, "wake", word, WAKE_STEP)
+    bench.check(bench.searches[-1]["end"] == "settle", "short search did not settle")
     dut._log.info("short search %#04x to %#04x, pump at cycle %d, within %g ps from cycle %s", code, found, started,
                   LOCKED_ERROR_PS, relocked)
     bench.finish()
@@ -211,7 +376,7 @@ async def standby_wake_colder_ff(dut):
 @cocotb.test(timeout_time=60, timeout_unit="us")
 async def loss_of_lock_on_frequency_jump(dut):
     bench = Bench(dut, loop_model(parameters("tt"), 16))
-    if not await bench.cold_lock():
+    if not await bench.cold_lock(check=False):
         bench.finish()
     await bench.write(ADDR_STATUS, 0x02)
     code = int(dut.code.value)
@@ -223,6 +388,13 @@ async def loss_of_lock_on_frequency_jump(dut):
     dut._log.info("lock lost %s cycles after the jump and regained after %d, code %#04x to %#04x", dropped,
                   locked - jump, code, int(dut.code.value))
     bench.check(int(dut.code.value) < code, "band not stepped down for the slower target")
+    bench.check_sequence(0, "cold")
+    steps = [(row, sub) for row, sub in bench.band_steps if row > jump]
+    if steps:
+        bench.check(steps[0][1] and bench.trace[steps[0][0]]["code"] == code - 1,
+                    "first band step after the jump is not one band down on SUB")
+    else:
+        bench.check(False, "no band step checked after the jump")
     bench.finish()
 
 
@@ -230,7 +402,7 @@ async def loss_of_lock_on_frequency_jump(dut):
 async def band_tracking_temperature_and_supply(dut):
     params = parameters("tt")
     bench = Bench(dut, loop_model(params, 16))
-    if not await bench.cold_lock():
+    if not await bench.cold_lock(check=False):
         bench.finish()
     codes = [int(dut.code.value)]
 
@@ -260,6 +432,12 @@ async def band_tracking_temperature_and_supply(dut):
         dut._log.info("at %.3f V: code %#04x, vctrl %.3f V", vdd, int(dut.code.value), bench.loop.vctrl)
 
     bench.check(len(set(codes)) > 2, f"no band steps across the ramp ({codes})")
+    bench.check_sequence(0, "cold")
+    downs = sum(1 for _, sub in bench.band_steps if sub)
+    dut._log.info("%d band steps down and %d up, %d searches", downs, len(bench.band_steps) - downs,
+                  len(bench.searches))
+    bench.check(downs > 0 and len(bench.band_steps) > downs,
+                f"band steps not checked in both directions ({downs} down, {len(bench.band_steps) - downs} up)")
     bench.finish()
 
 
@@ -296,3 +474,108 @@ async def comparator_threshold_high(dut):
 @cocotb.test(timeout_time=20, timeout_unit="us")
 async def comparator_threshold_low(dut):
     await threshold_case(dut, 0.7)
+
+
+def decisions_seen(bench):
+    return len(harness.decisions(bench.trace, 0, len(bench.trace), SEARCH_WINDOW_CYCLES))
+
+
+# standby taken during the cold search keeps the code, and the wake searches again from reset
+@cocotb.test(timeout_time=40, timeout_unit="us")
+async def standby_in_cold_search(dut):
+    params = parameters("tt")
+    bench = Bench(dut, loop_model(params, 16))
+    await bench.start()
+    while decisions_seen(bench) < SKIP_WINDOWS + 3:
+        await bench.cycles(1)
+    await bench.write(ADDR_STANDBY, 1)
+    asked = bench.cycle
+    await bench.cycles(2)
+    bench.standby_outputs()
+    code = int(dut.code.value)
+    await bench.cycles(200)
+    held = bench.trace[asked + 2:]
+    bench.check(all(row["standby"] and row["code"] == code and not row["preset"] for row in held),
+                "standby not held with the code kept and vctrl free")
+    bench.check_sequence(0, "cold", stop=asked + 2, interrupted=True)
+    bench.check(bench.searches and bench.searches[-1]["end"] is None, "search ended before the standby")
+
+    woken = await bench.wake()
+    waited = await bench.until("lock", 1, COLD_LOCK_CYCLES)
+    bench.check(waited is not None, f"no lock within {COLD_LOCK_CYCLES} cycles of the wake")
+    await bench.cycles(50)
+    first = harness.decisions(bench.trace, woken, len(bench.trace), SEARCH_WINDOW_CYCLES)
+    bench.check(len(first) > SKIP_WINDOWS and bench.trace[first[SKIP_WINDOWS][0] - 1]["code"] == START_WORD >> 4,
+                "search after the wake does not start from the middle code")
+    bench.check_sequence(woken + 1, "cold")
+    bench.check(bench.searches[-1]["end"] == "settle" if bench.searches else False, "no settled search after the wake")
+    worst = max(abs(e) for e in bench.errors(10))
+    bench.check(worst < LOCKED_ERROR_PS and not int(dut.fail.value), f"PFD error {worst:.2f} ps after the wake")
+    bench.finish()
+
+
+# standby in fail stops the ring with fail still set, and the wake searches again from reset
+@cocotb.test(timeout_time=40, timeout_unit="us")
+async def standby_in_fail(dut):
+    params = parameters("tt")
+    bench = Bench(dut, loop_model(params, 40))
+    await bench.start()
+    waited = await bench.until("fail", 1, 60 * WINDOW_CYCLES)
+    bench.check(waited is not None, "no fail")
+    await bench.cycles(20)
+    await bench.write(ADDR_STANDBY, 1)
+    asked = bench.cycle
+    await bench.cycles(2)
+    bench.standby_outputs(fail=1)
+    await bench.cycles(200)
+    held = bench.trace[asked + 2:]
+    bench.check(all(row["standby"] and row["fail"] and row["code"] == 0xFF and not row["lock"] for row in held),
+                "standby in fail not held with fail set and the code kept")
+    bench.check_sequence(0, "cold", stop=asked)
+    bench.check(bench.searches and bench.searches[-1]["end"] == "fail", "the rules do not end the first search in fail")
+
+    bench.loop.n = 16
+    woken = await bench.wake()
+    bench.check(int(dut.fail.value) == 0, "fail still set after the wake")
+    waited = await bench.until("lock", 1, COLD_LOCK_CYCLES)
+    bench.check(waited is not None, f"no lock within {COLD_LOCK_CYCLES} cycles of the wake")
+    await bench.cycles(50)
+    bench.check_sequence(woken + 1, "cold")
+    bench.check(bench.searches[-1]["end"] == "settle", "no settled search after the wake")
+    worst = max(abs(e) for e in bench.errors(10))
+    bench.check(worst < LOCKED_ERROR_PS and not int(dut.fail.value), f"PFD error {worst:.2f} ps after the wake")
+    bench.finish()
+
+
+# Locked at ff and 60 C near the top band, a standby that ends 40 C hotter puts the target past the
+# DAC's end. The short search or a recentre after it pushes the top clamp twice and fails.
+@cocotb.test(timeout_time=60, timeout_unit="us")
+async def wake_past_dac_end(dut):
+    params = parameters("ff")
+    bench = Bench(dut, loop_model(params, 16))
+    bench.loop.temp = 60.0
+    if not await bench.cold_lock():
+        bench.finish()
+    code = int(dut.code.value)
+    word = code << 4 | await bench.read(ADDR_FRACTION)
+    await bench.write(ADDR_STANDBY, 1)
+    await bench.cycles(100)
+    bench.loop.vctrl = params.equilibrium(standby=True)
+    bench.loop.temp += 40.0
+    goal = params.ring_frequency(255, params.vmid, bench.loop.temp)
+    dut._log.info("wake from code %#04x at %.0f C, top band %.3f GHz at vmid", code, bench.loop.temp, goal / 1e9)
+    bench.check(goal < 16 * params.f_ref, "target not past the top band")
+
+    woken = await bench.wake()
+    waited = await bench.until("fail", 1, 3000)
+    bench.check(waited is not None, "no fail within 3000 cycles of the wake")
+    await bench.cycles(200)
+    tail = bench.trace[-200:]
+    bench.check(all(row["fail"] and not row["lock"] and not row["cp_en"] and row["preset"] and row["code"] == 0xFF
+                    for row in tail), "fail, lock low, pump off and the code at the top not held")
+    fraction = await bench.read(ADDR_FRACTION)
+    bench.check(fraction == 0xF, f"fraction {fraction:#x} at the clamp")
+    bench.check_sequence(woken, "wake", word, WAKE_STEP)
+    bench.check(bench.searches[-1]["end"] == "fail" and bench.searches[-1]["kind"] in ("wake", "recentre"),
+                "the rules do not end the last short search in fail")
+    bench.finish()
