@@ -197,11 +197,11 @@ class Bench(harness.Bench):
         return True
 
     def standby_outputs(self, fail=0):
-        dut = self.dut
-        self.check(int(dut.standby.value) == 1 and int(dut.inj_en.value) == 0 and int(dut.cp_en.value) == 0
-                   and int(dut.pfd_rst.value) == 1 and int(dut.div_rst.value) == 1 and int(dut.preset.value) == 0
-                   and int(dut.lock.value) == 0 and int(dut.fail.value) == fail,
-                   f"standby outputs (fail {int(dut.fail.value)}, expected {fail})")
+        expected = {"standby": 1, "inj_en": 0, "cp_en": 0, "pfd_rst": 1, "div_rst": 1, "preset": 0, "lock": 0,
+                    "fail": fail}
+        wrong = {name: int(getattr(self.dut, name).value) for name in expected}
+        wrong = {name: level for name, level in wrong.items() if level != expected[name]}
+        self.check(not wrong, f"standby outputs {wrong} two cycles after the request")
 
     async def wake(self):
         """Ends a standby and returns the row that samples the wake."""
