@@ -14,11 +14,11 @@ sys.path[:] = [str(ROOT)] + [entry for entry in sys.path if Path(entry or ".").r
 from mdll import spice  # noqa: E402
 from model import fit  # noqa: E402
 from model import acquire  # noqa: E402
-from model.loop import Loop, ModelError, bandwidth_hz, peaking_db, worse_bandwidth  # noqa: E402
+from model.loop import Loop, ModelError, jitter_transfer, worse_bandwidth  # noqa: E402
 
 N = 16
 F_REF = 250e6
-WINDOW = (0.30, 0.50)
+WINDOW_POINTS = (0.30, 0.35, 0.40, 0.45, 0.50)
 BANDWIDTH_LIMITS = (6e6, 25e6)
 TEMP_STEP = 20.0
 TOLERANCE_PS = 5.0
@@ -37,19 +37,37 @@ def describe_run(corner):
 
 
 def loop_figures(params):
+    """Bandwidth and peaking from the model's own transfer at each window point, N = 16 and 8."""
     figures = {}
-    for vctrl in WINDOW:
-        code = params.lock_code(N, vctrl)
-        g = params.gain(N, code, vctrl)
-        tag = f"{round(vctrl * 100):03d}"
-        figures[f"code_{tag}"] = code
-        figures[f"g_{tag}"] = g
-        figures[f"bw_mhz_{tag}"] = bandwidth_hz(g, F_REF) / 1e6
-        figures[f"peaking_db_{tag}"] = peaking_db(g)
-    figures["bw_mhz"] = worse_bandwidth([figures[f"bw_mhz_{round(v * 100):03d}"] for v in WINDOW],
-                                        BANDWIDTH_LIMITS[0] / 1e6, BANDWIDTH_LIMITS[1] / 1e6)
-    figures["peaking_db"] = max(figures[f"peaking_db_{round(v * 100):03d}"] for v in WINDOW)
+    for n, suffix in ((N, ""), (8, "_n8")):
+        bandwidths, peaks = [], []
+        for vctrl in WINDOW_POINTS:
+            transfer = jitter_transfer(params, n, vctrl)
+            tag = f"{round(vctrl * 100):03d}"
+            bandwidths.append(transfer["bandwidth_hz"] / 1e6)
+            peaks.append(transfer["peaking_db"])
+            poles = " ".join(_pole(pole) for pole in transfer["poles"])
+            print(f"transfer at N = {n}, {vctrl:.2f} V: code {transfer['code']}, g {transfer['g']:.4f}, "
+                  f"bandwidth {bandwidths[-1]:.3f} MHz, peaking {peaks[-1]:.3f} dB at "
+                  f"{transfer['peak_hz'] / 1e6:.1f} MHz, poles {poles}")
+            if n != N:
+                continue
+            figures[f"code_{tag}"] = transfer["code"]
+            figures[f"g_{tag}"] = transfer["g"]
+            figures[f"bw_mhz_{tag}"] = bandwidths[-1]
+            figures[f"peaking_db_{tag}"] = peaks[-1]
+            for index, pole in enumerate(transfer["poles"], 1):
+                figures[f"pole_{index}_{tag}"] = pole.real
+                if isinstance(pole, complex):
+                    figures[f"pole_{index}_imag_{tag}"] = pole.imag
+        figures[f"bw_mhz{suffix}"] = worse_bandwidth(bandwidths, BANDWIDTH_LIMITS[0] / 1e6,
+                                                     BANDWIDTH_LIMITS[1] / 1e6)
+        figures[f"peaking_db{suffix}"] = max(peaks)
     return figures
+
+
+def _pole(pole):
+    return f"{pole.real:+.4f}{pole.imag:+.4f}j" if isinstance(pole, complex) else f"{pole:+.4f}"
 
 
 def microseconds(time_s):
@@ -81,7 +99,11 @@ def main():
     for key, value in params.figures.items():
         print(f"{key} = {value:.6g}")
 
-    figures = loop_figures(params)
+    try:
+        figures = loop_figures(params)
+    except ModelError as error:
+        failures.append(f"no transfer: {error}")
+        figures = {}
     for key, value in figures.items():
         if key not in ("bw_mhz", "peaking_db"):
             print(f"{key} = {value:.6g}")
@@ -114,19 +136,21 @@ def main():
     print(f"g_lock = {g_lock:.6g}")
 
     relock_times = []
-    for case in ("relock_hotter", "relock_colder"):
+    for case in acquire.RELOCK_CASES:
         result = runs.get(case)
         if result is None:
             continue
         codes = " ".join(f"{code:02X}" for code in result["codes"])
-        print(f"relock: {result['temp_step']:+.0f} C from vctrl {result['start_vctrl']:.4f} V, codes {codes} "
-              f"in {result['windows']} windows, vctrl {result['vctrl']:.4f} V, pump from "
-              f"{microseconds(result['pump_s'])}, within {TOLERANCE_PS:g} ps from {microseconds(result['time_s'])}, "
-              f"lock flag from {microseconds(result['lock_s'])}")
+        print(f"relock at N = {result['n']}: {result['start_temp']:+.0f} to {result['temp']:+.0f} C from vctrl "
+              f"{result['start_vctrl']:.4f} V, codes {codes} in {result['windows']} windows, vctrl "
+              f"{result['vctrl']:.4f} V, pump from {microseconds(result['pump_s'])}, within {TOLERANCE_PS:g} ps "
+              f"from {microseconds(result['time_s'])}, lock flag from {microseconds(result['lock_s'])}")
         if result["time_s"] is None or result["lock_s"] is None or result["fail"]:
-            failures.append(f"no relock after a {result['temp_step']:+.0f} C step")
+            failures.append(f"no relock at N = {result['n']} from {result['start_temp']:+.0f} to "
+                            f"{result['temp']:+.0f} C")
         else:
             relock_times.append(result["time_s"])
+            print(f"{case.replace('relock_', 'relock_us_')} = {result['time_s'] * 1e6:.4g}")
 
     jitter_cpu = 0.0
     if corner == "tt":
@@ -149,9 +173,10 @@ def main():
             else:
                 print(f"jitter_ps = {estimate['jitter_ps']:.4g}")
 
-    print(f"bw_mhz = {figures['bw_mhz']:.4g}")
-    print(f"peaking_db = {figures['peaking_db']:.4g}")
-    if len(relock_times) == 2:
+    if figures:
+        print(f"bw_mhz = {figures['bw_mhz']:.4g}")
+        print(f"peaking_db = {figures['peaking_db']:.4g}")
+    if len(relock_times) == len(acquire.RELOCK_CASES):
         print(f"relock_us = {max(relock_times) * 1e6:.4g}")
     if cold is not None and cold["time_s"] is not None:
         print(f"coldlock_us = {cold['time_s'] * 1e6:.4g}")

@@ -1,3 +1,4 @@
+import copy
 import json
 import math
 from dataclasses import MISSING, asdict, dataclass, field, fields
@@ -282,11 +283,13 @@ class Loop:
     """The loop sampled once a reference cycle.
 
     The ring's period error delta is set by code and vctrl, and injection
-    restarts its phase at every reference edge, so the PFD sees
-    e[k] = N delta[k] + r[k] - r[k+1], positive when fb is late (ring slow),
-    as the loop bench measures it (fb minus rpfd). A ring with phase memory
-    m adds m (e[k-1] - N delta[k-1]). UP raises vctrl, and a higher vctrl
-    speeds the ring through the V-to-I converter.
+    restarts its phase at every reference edge, so the ring alone would give
+    the PFD phi[k] = N delta[k] + r[k-1] - r[k]. The injected edge moves by
+    m (phase_memory) for each ps of the last error, and fb by d (fb_drag)
+    more than the ring's own edge, so the PFD sees
+    e[k] = (m e[k-1] + phi[k]) / (1 - d), positive when fb is late (ring
+    slow), as the loop bench measures it (fb minus rpfd). UP raises vctrl,
+    and a higher vctrl speeds the ring through the V-to-I converter.
     """
 
     def __init__(self, params, n=16):
@@ -298,7 +301,7 @@ class Loop:
         self.error_ps = 0.0
         self.reference_phase_s = 0.0
         self._last_reference_s = 0.0
-        self._deviation_s = 0.0
+        self._last_error_s = 0.0
         self.integrator_ps = 0.0
         self.sub = False
         self.add = False
@@ -333,15 +336,14 @@ class Loop:
         reference = self.reference_phase_s
         pulses = ring_on and not pfd_reset
         if ring_on:
-            own = self.n * self.period_error(code)
-            error = own + self._last_reference_s - reference + params.phase_memory * self._deviation_s
-            self._deviation_s = error - own
+            own = self.n * self.period_error(code) + self._last_reference_s - reference
+            error = (params.phase_memory * self._last_error_s + own) / (1 - params.fb_drag)
         else:
             error = 0.0
-            self._deviation_s = 0.0
         self._last_reference_s = reference
         self.error_ps = float(error * 1e12)
         error = min(max(error, -period), period)
+        self._last_error_s = error
 
         # pump and filter
         charge = params.leakage(self.vctrl, standby=not (ring_on and cp_en)) * period
@@ -380,8 +382,8 @@ def phase_step_samples(params, step_ps=40.0, count=8, n=16, code=None, settle_cy
 
     The loop is settled at the code that puts n times the reference nearest
     the middle of the lock window. The reference edge that carries the step
-    gives -step_ps less the loop's own error, and the samples start at the
-    comparison after it, the first one that the pump's answer moves.
+    gives about -step_ps, and the samples start at the comparison after it,
+    the first one that the pump's answer moves.
 
     start, as (error_ps, cycles), replays a bench that starts away from lock:
     vctrl is set so that the first comparison gives error_ps, and the step
@@ -422,3 +424,94 @@ def vctrl_for_error(params, code, error_s, n=16, low=0.0, high=None):
         else:
             high = middle
     return (low + high) / 2
+
+
+def jitter_transfer(params, n, vctrl, kick_ps=1.0, cycles=800, settle_cycles=300, points=2049):
+    """The loop's small-signal transfer about vctrl, from reference phase kicks run through Loop.
+
+    The code is the one that puts n times the reference nearest vctrl, and
+    the reference is slipped a little every cycle so that the loop settles
+    at vctrl itself. One reference edge is then moved by +kick_ps and by
+    -kick_ps in two runs, and half their difference is the impulse response,
+    so a vctrl on a knot of the fitted tables sees the mean of the slopes on
+    either side. The output's phase over a reference cycle is its mean over
+    the cycle's N edges: the injected edge, moved by m e, plus half the
+    ring's drift N delta. The poles come from the PFD error's free decay
+    after the kick, and the bandwidth from the slowest of them,
+    -ln|z| fref / 2 pi, which is the first-order bandwidth when m = d = 0.
+    Returns a dict with code, vctrl, g (the first-order figure), poles,
+    bandwidth_hz, peaking_db and peak_hz.
+    """
+    code = params.lock_code(n, vctrl)
+    period = 1 / params.f_ref
+    loop = Loop(params, n=n)
+    loop.vctrl = vctrl
+    slip = n * loop.period_error(code)
+
+    # settle, then move the slip by the static error's own part so that the lock sits on vctrl
+    for settling in range(2):
+        for _ in range(settle_cycles):
+            loop.step_reference(slip)
+            loop.cycle(code, cp_en=True, preset=False, cmp_clr=True, ring_on=True, pfd_reset=False)
+        if settling == 0:
+            static = loop.error_ps * 1e-12 * (1 - params.phase_memory - params.fb_drag)
+            probe = Loop(params, n=n)
+            probe.vctrl = vctrl
+            slip = n * probe.period_error(code) - static
+    settled = loop.vctrl
+
+    def run(kick_s):
+        kicked = copy.copy(loop)
+        errors, outputs = [], []
+        for k in range(cycles):
+            kicked.step_reference(slip + (kick_s if k == 0 else -kick_s if k == 1 else 0.0))
+            reference = kicked.reference_phase_s
+            kicked.cycle(code, cp_en=True, preset=False, cmp_clr=True, ring_on=True, pfd_reset=False)
+            error = kicked.error_ps * 1e-12
+            errors.append(error)
+            outputs.append(reference + params.phase_memory * error + n * kicked.period_error(code) / 2)
+        return np.array(errors), np.array(outputs)
+
+    kick = kick_ps * 1e-12
+    errors_up, outputs_up = run(kick)
+    errors_down, outputs_down = run(-kick)
+    error_response = (errors_up - errors_down) / (2 * kick)
+    output_response = (outputs_up - outputs_down) / (2 * kick)
+    if not np.all(np.isfinite(output_response)) or np.max(np.abs(output_response[-20:])) > 1e-6:
+        raise ModelError(f"the loop at {vctrl:.3f} V and N = {n} has not settled {cycles} cycles after a kick")
+
+    poles = _poles(error_response[2:])
+    slowest = max(abs(pole) for pole in poles)
+    if not slowest < 1:
+        raise ModelError(f"the loop at {vctrl:.3f} V and N = {n} has a pole at {slowest:.4f}, on or outside the unit circle")
+    omega = np.linspace(0, np.pi, points)
+    response = np.abs(np.exp(-1j * np.outer(omega, np.arange(cycles))) @ output_response)
+    peak = int(np.argmax(response))
+    return {
+        "code": code,
+        "vctrl": settled,
+        "g": params.gain(n, code, vctrl),
+        "poles": poles,
+        "bandwidth_hz": -math.log(slowest) / (2 * math.pi * period),
+        "peaking_db": 20 * math.log10(response[peak]),
+        "peak_hz": omega[peak] / (2 * math.pi * period),
+    }
+
+
+def _poles(response, size=10, share=1e-2):
+    """Poles of a free decay, from a Hankel realisation of order 1 or 2 (the loop's two states).
+
+    A second pole whose singular value is under share of the first is left
+    out, because the kinks of the fitted tables alone give one that small.
+    """
+    if response.size < 2 * size + 1 or not np.any(response[:2 * size]):
+        raise ModelError("no free decay to take the loop's poles from")
+    before = np.array([response[i:i + size] for i in range(size)])
+    after = np.array([response[i + 1:i + 1 + size] for i in range(size)])
+    left, values, right = np.linalg.svd(before)
+    order = 2 if values[1] > share * values[0] else 1
+    scale = np.diag(values[:order] ** -0.5)
+    state = scale @ left[:, :order].T @ after @ right[:order].T @ scale
+    poles = np.linalg.eigvals(state)
+    poles = [complex(pole) if abs(pole.imag) > 1e-9 else float(pole.real) for pole in poles]
+    return sorted(poles, key=abs, reverse=True)

@@ -1,3 +1,4 @@
+import importlib.util
 import json
 import math
 import sys
@@ -13,8 +14,8 @@ sys.path.insert(0, str(ROOT))
 
 from model import fit  # noqa: E402
 from model import acquire  # noqa: E402
-from model.loop import (Loop, ModelError, Params, bandwidth_hz, peaking_db, phase_step_samples,  # noqa: E402
-                        worse_bandwidth)
+from model.loop import (Loop, ModelError, Params, bandwidth_hz, jitter_transfer, peaking_db,  # noqa: E402
+                        phase_step_samples, worse_bandwidth)
 
 EXAMPLE = ROOT / "tests/cases/model_example.json"
 
@@ -214,7 +215,8 @@ def test_phase_memory_carries_a_reference_step_into_the_next_cycles(params):
     params = replace(params, leak_idle_a=still, leak_standby_a=still)
     for memory, expected in ((0.0, [-40.0, 0.0, 0.0]), (0.25, [-40.0, -10.0, -2.5]), (-0.25, [-40.0, 10.0, -2.5])):
         loop = Loop(replace(params, phase_memory=memory), n=16)
-        loop.cycle(code, cp_en=False, preset=False, cmp_clr=True, ring_on=True, pfd_reset=False)
+        for _ in range(40):
+            loop.cycle(code, cp_en=False, preset=False, cmp_clr=True, ring_on=True, pfd_reset=False)
         settled = loop.error_ps
         loop.step_reference(40e-12)
         deviations = []
@@ -222,6 +224,30 @@ def test_phase_memory_carries_a_reference_step_into_the_next_cycles(params):
             loop.cycle(code, cp_en=False, preset=False, cmp_clr=True, ring_on=True, pfd_reset=False)
             deviations.append(loop.error_ps - settled)
         assert deviations == pytest.approx(expected, abs=1e-6)
+
+
+def test_fb_drag_scales_the_error_and_memory_holds_it(params):
+    # e = (m e + phi) / (1 - d) with the pump off settles at phi / (1 - d - m)
+    code = params.lock_code(16, 0.40) + 3
+    still = [0.0] * len(params.vctrl_grid)
+    params = replace(params, leak_idle_a=still, leak_standby_a=still)
+    plain = Loop(params, n=16)
+    plain.cycle(code, cp_en=False, preset=False, cmp_clr=True, ring_on=True, pfd_reset=False)
+    own = plain.error_ps
+    assert own < -10
+    for memory, drag in ((0.0, 0.3), (-0.235, 0.3), (0.2, -0.1)):
+        loop = Loop(replace(params, phase_memory=memory, fb_drag=drag), n=16)
+        loop.cycle(code, cp_en=False, preset=False, cmp_clr=True, ring_on=True, pfd_reset=False)
+        assert loop.error_ps == pytest.approx(own / (1 - drag), rel=1e-9)
+        for _ in range(60):
+            loop.cycle(code, cp_en=False, preset=False, cmp_clr=True, ring_on=True, pfd_reset=False)
+        assert loop.error_ps == pytest.approx(own / (1 - drag - memory), rel=1e-6)
+
+
+def test_fb_drag_outside_its_range_fails(params):
+    for value in (1.0, -1.2, float("nan")):
+        with pytest.raises(ModelError):
+            replace(params, fb_drag=value)
 
 
 def test_phase_memory_slows_the_step_response(params):
@@ -238,6 +264,100 @@ def test_phase_memory_outside_its_range_fails(params):
     for value in (1.0, -1.5, float("nan")):
         with pytest.raises(ModelError):
             replace(params, phase_memory=value)
+
+
+def test_transfer_of_a_first_order_loop_known_answers(params):
+    # m = d = 0: the pole is 1 - g, the bandwidth -ln(1 - g) fref / 2 pi, and the peak 2 / (2 - g) at fref / 2
+    code = params.lock_code(16, 0.40)
+    g = params.gain(16, code, 0.40) * (16 * params.f_ref / params.ring_frequency(code, 0.40)) ** 2
+    transfer = jitter_transfer(params, 16, 0.40)
+    assert transfer["code"] == code
+    assert transfer["vctrl"] == pytest.approx(0.40, abs=1e-4)
+    assert transfer["poles"] == pytest.approx([1 - g], abs=2e-3)
+    assert transfer["bandwidth_hz"] == pytest.approx(bandwidth_hz(g), rel=0.01)
+    assert transfer["peaking_db"] == pytest.approx(peaking_db(g), abs=0.01)
+    assert transfer["peak_hz"] == pytest.approx(params.f_ref / 2)
+
+
+def test_transfer_follows_twice_the_pump(params):
+    doubled = replace(params, charge_c=[[2 * q for q in row] for row in params.charge_c])
+    plain = jitter_transfer(params, 16, 0.40)
+    twice = jitter_transfer(doubled, 16, 0.40)
+    g = 1 - plain["poles"][0]
+    assert twice["poles"] == pytest.approx([1 - 2 * g], abs=3e-3)
+    assert twice["bandwidth_hz"] == pytest.approx(bandwidth_hz(2 * g), rel=0.01)
+    assert twice["peaking_db"] == pytest.approx(peaking_db(2 * g), abs=0.02)
+
+
+@pytest.mark.parametrize("memory, drag", [(-0.3, 0.0), (-0.235, 0.3), (0.2, 0.0), (0.0, 0.3)])
+def test_transfer_with_memory_and_drag_known_answers(params, memory, drag):
+    # (1 - d) z^2 - (1 - d + m - g) z + m = 0, and at z = -1 the mean output moves by 1 + E (m - g/4),
+    # with E = -2 / (1 - d + m - g/2) the alternating error
+    g = 1 - jitter_transfer(params, 16, 0.40)["poles"][0]
+    transfer = jitter_transfer(replace(params, phase_memory=memory, fb_drag=drag), 16, 0.40)
+    roots = np.roots([1 - drag, -(1 - drag + memory - g), memory])
+    expected = sorted((root for root in roots if abs(root) > 1e-9), key=abs, reverse=True)
+    assert transfer["poles"] == pytest.approx(expected, abs=3e-3)
+    assert transfer["bandwidth_hz"] == pytest.approx(-math.log(abs(expected[0])) * params.f_ref / (2 * math.pi),
+                                                     rel=0.01)
+    alternating = -2 / (1 - drag + memory - g / 2)
+    half_rate = 20 * math.log10(abs(1 + alternating * (memory - g / 4)))
+    assert transfer["peaking_db"] >= half_rate - 0.01
+    if memory <= 0:
+        assert transfer["peaking_db"] == pytest.approx(half_rate, abs=0.01)
+
+
+def test_negative_phase_memory_raises_the_peaking(params):
+    plain = jitter_transfer(params, 16, 0.40)
+    kept = jitter_transfer(replace(params, phase_memory=-0.3), 16, 0.40)
+    assert kept["peaking_db"] > plain["peaking_db"] + 3
+    assert kept["poles"][1] < -0.3
+    assert len(plain["poles"]) == 1
+
+
+def test_transfer_of_an_unstable_loop_fails(params):
+    # g near 2.6 puts the pole beyond -1
+    strong = replace(params, charge_c=[[12 * q for q in row] for row in params.charge_c])
+    with pytest.raises(ModelError):
+        jitter_transfer(strong, 16, 0.40)
+
+
+def test_transfer_at_half_the_ratio(params):
+    # the ratio's own code, frequency and N set g
+    transfer = jitter_transfer(params, 8, 0.40)
+    code = transfer["code"]
+    g = params.gain(8, code, 0.40) * (8 * params.f_ref / params.ring_frequency(code, 0.40)) ** 2
+    assert transfer["poles"][0] == pytest.approx(1 - g, abs=3e-3)
+
+
+def model_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_window_figures_take_the_worst_point_in_either_order(monkeypatch, reverse):
+    bench = model_bench()
+    # bandwidth in MHz and peaking in dB at each window point, N = 16 then N = 8
+    table = {16: [(9.0, 0.9), (7.0, 1.3), (12.0, 1.0), (20.0, 0.8), (11.0, 1.1)],
+             8: [(14.0, 1.0), (15.0, 1.2), (16.0, 1.0), (24.5, 0.9), (13.0, 1.0)]}
+
+    def transfer(params, n, vctrl):
+        index = bench.WINDOW_POINTS.index(vctrl)
+        bandwidth, peaking = table[n][len(table[n]) - 1 - index if reverse else index]
+        return {"code": 100 + index, "vctrl": vctrl, "g": 0.2, "poles": [0.8, -0.1], "bandwidth_hz": bandwidth * 1e6,
+                "peaking_db": peaking, "peak_hz": 125e6}
+
+    monkeypatch.setattr(bench, "jitter_transfer", transfer)
+    figures = bench.loop_figures(None)
+    assert figures["bw_mhz"] == 7.0
+    assert figures["peaking_db"] == 1.3
+    assert figures["bw_mhz_n8"] == 24.5
+    assert figures["peaking_db_n8"] == 1.2
+    assert figures["bw_mhz_040"] == 12.0
+    assert figures["pole_2_030"] == -0.1
 
 
 def test_worse_bandwidth_in_both_orders():
