@@ -16,19 +16,23 @@ AFTER_PUMP_CYCLES = 400
 LOCKED_CYCLES = 100
 STANDBY_CYCLES = 20
 WAKE_CYCLES = 600
-CASES = ("cold_lock", "relock_hotter", "relock_colder")
+RELOCK_RATIOS = (8, 12, 16)
+RELOCK_CASES = tuple(f"relock_{direction}_n{n}" for n in RELOCK_RATIOS for direction in ("hotter", "colder"))
+CASES = ("cold_lock",) + RELOCK_CASES
+TEMP_RANGE = (-40.0, 125.0)
 
 
 class AcquireError(RuntimeError):
     pass
 
 
-def run(params, folder, n=16, temp_step=20.0, tolerance_ps=5.0, cases=CASES):
+def run(params, folder, n=16, temp_step=20.0, tolerance_ps=5.0, cases=CASES, temp_range=TEMP_RANGE):
     """Runs rtl/mdll_ctrl.sv in Icarus around the loop model with these parameters.
 
-    Returns {case: figures} for the named cases (cold_lock, relock_hotter,
-    relock_colder), with times in seconds. A case that gave no figures
-    raises AcquireError.
+    Returns {case: figures} for the named cases, with times in seconds.
+    cold_lock runs at divide ratio n, and relock_hotter_n8 and the like at
+    their own ratio, with the temperature step kept inside temp_range. A
+    case that gave no figures raises AcquireError.
     """
     from cocotb_tools.runner import get_runner
 
@@ -53,7 +57,8 @@ def run(params, folder, n=16, temp_step=20.0, tolerance_ps=5.0, cases=CASES):
                     log_file=folder / "test.log",
                     extra_env={"ACQUIRE_PARAMS": str(params_path), "ACQUIRE_RESULT": str(result_path),
                                "ACQUIRE_N": str(n), "ACQUIRE_TEMP_STEP": repr(float(temp_step)),
-                               "ACQUIRE_TOLERANCE_PS": repr(float(tolerance_ps))})
+                               "ACQUIRE_TOLERANCE_PS": repr(float(tolerance_ps)),
+                               "ACQUIRE_TEMP_RANGE": f"{float(temp_range[0])!r} {float(temp_range[1])!r}"})
     except SystemExit:
         pass
     finally:
@@ -70,10 +75,22 @@ def run(params, folder, n=16, temp_step=20.0, tolerance_ps=5.0, cases=CASES):
 
 # cases run by cocotb inside the simulator
 
+def step_temperatures(temp, sign, step, temp_range=TEMP_RANGE):
+    """Start and end of a step of sign times step from temp, moved to stay inside temp_range."""
+    low, high = temp_range
+    if not low + step <= high:
+        raise ValueError(f"a step of {step:g} C does not fit inside {low:g} to {high:g} C")
+    if not low <= temp <= high:
+        raise ValueError(f"{temp:g} C is outside {low:g} to {high:g} C")
+    start = min(temp, high - step) if sign > 0 else max(temp, low + step)
+    return start, start + sign * step
+
+
 def _settings():
     params = Params.load(os.environ["ACQUIRE_PARAMS"])
+    low, high = (float(word) for word in os.environ["ACQUIRE_TEMP_RANGE"].split())
     return params, int(os.environ["ACQUIRE_N"]), float(os.environ["ACQUIRE_TEMP_STEP"]), \
-        float(os.environ["ACQUIRE_TOLERANCE_PS"])
+        float(os.environ["ACQUIRE_TOLERANCE_PS"]), (low, high)
 
 
 def _record(case, figures):
@@ -111,7 +128,7 @@ async def _cold_lock(bench, params, tolerance_ps):
     """Reset to lock. Returns the figures, with times from the release of reset plus the bias start-up."""
     dut = bench.dut
     period = 1 / params.f_ref
-    await bench.start()
+    await bench.start(bench.loop.n)
     for _ in range(SEARCH_CYCLES):
         await bench.cycles(1)
         if int(dut.cp_en.value) or int(dut.fail.value):
@@ -140,25 +157,28 @@ async def _cold_lock(bench, params, tolerance_ps):
 
 @cocotb.test()
 async def cold_lock(dut):
-    params, n, _, tolerance_ps = _settings()
+    params, n, _, tolerance_ps, _ = _settings()
     params.needs("bias_start_s", "cmp_threshold_ps")
     bench = Bench(dut, Loop(params, n=n))
     _record("cold_lock", await _cold_lock(bench, params, tolerance_ps))
 
 
-async def _relock(dut, sign):
-    """Lock, a long standby, the temperature moved by the step, and the wake.
+async def _relock(dut, n, sign):
+    """Lock at the step's start temperature, a long standby, the step, and the wake.
 
     vctrl starts from its standby equilibrium. Times run from the rising
     edge that samples the wake.
     """
-    params, n, temp_step, tolerance_ps = _settings()
+    params, _, temp_step, tolerance_ps, temp_range = _settings()
     params.needs("bias_start_s", "cmp_threshold_ps", "tempco_per_c")
+    start_temp, temp = step_temperatures(params.temp, sign, temp_step, temp_range)
     period = 1 / params.f_ref
     bench = Bench(dut, Loop(params, n=n))
+    bench.loop.temp = start_temp
     cold = await _cold_lock(bench, params, tolerance_ps)
     if cold["lock_s"] is None:
-        raise AssertionError(f"no lock from reset to start from (search {cold['state']})")
+        raise AssertionError(f"no lock from reset at N = {n} and {start_temp:+.0f} C to start from "
+                             f"(search {cold['state']})")
     await bench.cycles(LOCKED_CYCLES)
     locked_code, locked_vctrl = int(dut.code.value), bench.loop.vctrl
 
@@ -168,7 +188,7 @@ async def _relock(dut, sign):
     await bench.cycles(STANDBY_CYCLES)
     standby_row = len(bench.trace)
     bench.loop.vctrl = params.equilibrium(standby=True)
-    bench.loop.temp = params.temp + sign * temp_step
+    bench.loop.temp = temp
     start_vctrl = bench.loop.vctrl
 
     await bench.write(ADDR_STANDBY, 0)
@@ -182,7 +202,10 @@ async def _relock(dut, sign):
     settled = _settled(rows, pump, tolerance_ps, period)
     search = rows if pump is None else rows[:pump]
     return {
-        "temp_step": sign * temp_step,
+        "n": n,
+        "start_temp": start_temp,
+        "temp": temp,
+        "temp_step": temp - start_temp,
         "locked_code": locked_code,
         "locked_vctrl": locked_vctrl,
         "start_vctrl": start_vctrl,
@@ -198,11 +221,13 @@ async def _relock(dut, sign):
     }
 
 
-@cocotb.test()
-async def relock_hotter(dut):
-    _record("relock_hotter", await _relock(dut, +1))
+def _relock_case(name, n, sign):
+    async def case(dut):
+        _record(name, await _relock(dut, n, sign))
+
+    case.__name__ = case.__qualname__ = name
+    return cocotb.test()(case)
 
 
-@cocotb.test()
-async def relock_colder(dut):
-    _record("relock_colder", await _relock(dut, -1))
+for _name in RELOCK_CASES:
+    globals()[_name] = _relock_case(_name, int(_name.rsplit("_n", 1)[1]), +1 if "_hotter_" in _name else -1)
