@@ -480,7 +480,7 @@ def jitter_transfer(params, n, vctrl, kick_ps=1.0, cycles=800, settle_cycles=300
     if not np.all(np.isfinite(output_response)) or np.max(np.abs(output_response[-20:])) > 1e-6:
         raise ModelError(f"the loop at {vctrl:.3f} V and N = {n} has not settled {cycles} cycles after a kick")
 
-    poles = _poles(error_response[2:])
+    poles = _poles(error_response[2:], 2 if params.phase_memory else 1)
     slowest = max(abs(pole) for pole in poles)
     if not slowest < 1:
         raise ModelError(f"the loop at {vctrl:.3f} V and N = {n} has a pole at {slowest:.4f}, on or outside the unit circle")
@@ -498,18 +498,20 @@ def jitter_transfer(params, n, vctrl, kick_ps=1.0, cycles=800, settle_cycles=300
     }
 
 
-def _poles(response, size=10, share=1e-2):
-    """Poles of a free decay, from a Hankel realisation of order 1 or 2 (the loop's two states).
+def _poles(response, order, size=10):
+    """Poles of a free decay, from a Hankel realisation of the given order.
 
-    A second pole whose singular value is under share of the first is left
-    out, because the kinks of the fitted tables alone give one that small.
+    The loop has a second state only through the phase memory. The kinks of
+    the fitted tables give a decay that a second pole fits a little better,
+    so the order is set by the model, not by the data.
     """
     if response.size < 2 * size + 1 or not np.any(response[:2 * size]):
         raise ModelError("no free decay to take the loop's poles from")
     before = np.array([response[i:i + size] for i in range(size)])
     after = np.array([response[i + 1:i + 1 + size] for i in range(size)])
     left, values, right = np.linalg.svd(before)
-    order = 2 if values[1] > share * values[0] else 1
+    if order > 1 and values[1] < 1e-9 * values[0]:
+        order = 1
     scale = np.diag(values[:order] ** -0.5)
     state = scale @ left[:, :order].T @ after @ right[:order].T @ scale
     poles = np.linalg.eigvals(state)
