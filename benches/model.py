@@ -99,6 +99,7 @@ def main():
     for key, value in params.figures.items():
         print(f"{key} = {value:.6g}")
 
+    print(f"loop terms: phase memory m = {params.phase_memory:.4g}, fb drag d = {params.fb_drag:.4g}")
     try:
         figures = loop_figures(params)
     except ModelError as error:
