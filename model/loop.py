@@ -446,18 +446,17 @@ def jitter_transfer(params, n, vctrl, kick_ps=1.0, cycles=800, settle_cycles=300
     period = 1 / params.f_ref
     loop = Loop(params, n=n)
     loop.vctrl = vctrl
-    slip = n * loop.period_error(code)
+    residual = n * loop.period_error(code)
 
-    # settle, then move the slip by the static error's own part so that the lock sits on vctrl
-    for settling in range(2):
+    def settle(slip):
         for _ in range(settle_cycles):
             loop.step_reference(slip)
             loop.cycle(code, cp_en=True, preset=False, cmp_clr=True, ring_on=True, pfd_reset=False)
-        if settling == 0:
-            static = loop.error_ps * 1e-12 * (1 - params.phase_memory - params.fb_drag)
-            probe = Loop(params, n=n)
-            probe.vctrl = vctrl
-            slip = n * probe.period_error(code) - static
+
+    # the static error's own part moves the lock off vctrl, so the slip takes it out
+    settle(residual)
+    slip = residual - loop.error_ps * 1e-12 * (1 - params.phase_memory - params.fb_drag)
+    settle(slip)
     settled = loop.vctrl
 
     def run(kick_s):
