@@ -1,7 +1,11 @@
+import ctypes
+import multiprocessing
 import os
 import resource
+import signal
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -13,8 +17,8 @@ sys.path[:] = [str(ROOT)] + [entry for entry in sys.path if Path(entry or ".").r
 from mdll import measure, spice  # noqa: E402
 from mdll.core import DAC_LINES, dac_levels  # noqa: E402
 from mdll.ringsweep import VCTRL_MID  # noqa: E402
-from model.fit import fit_step  # noqa: E402
-from model.loop import ModelError, phase_step_samples  # noqa: E402
+from model import fit as fitting  # noqa: E402
+from model.loop import Loop, vctrl_for_error  # noqa: E402
 
 N = 16
 F_REF = 250e6
@@ -25,22 +29,28 @@ EDGE = 50e-12
 R_SOURCE = 500
 
 PHASE_ERROR = 30e-12
-STEP = 40e-12
 AFTER_STEP = 21
 CYCLES = 10
-SAMPLES = 8
 
 # Reset is released before the first reference edge, so the logic's four cycles of divider
 # reset, two of preset and one of settling raise cp_en just after edge 6. That edge's
 # comparison has already begun, and at tt it moved the next error by 0.4 ps of 36, so edge 7
-# is the first that the pump acts on. The step moves edge 11, four cycles later, before the
-# start has decayed, and the model replays the same start. The window needs the step at
-# least 21 cycles before it.
+# is the first that the pump acts on.
 T_RESET = 0.5e-9
 PUMP_EDGE = 7
-STEP_AFTER_PUMP = 4
-STEP_EDGE = PUMP_EDGE + STEP_AFTER_PUMP
-T_STEP = T_FIRST + (STEP_EDGE - 0.5) * T_REF
+
+# The start is the step that the model is compared on. vctrl starts off lock, so the ring
+# holds a frequency error of about 30 ps a cycle until the pump acts, and the window follows
+# that edge by AFTER_STEP cycles. A 40 ps phase step could come only once the start has
+# decayed below 1 ps, some 15 cycles after the pump, and the window would move out with it.
+# The comparison runs from the step cycle to COMPARED cycles after it and ends earlier at the
+# first transistor sample within LARGE times the settled error (the largest window error),
+# because both the pump's offset and the ripple sit in that error and a sum over samples that
+# small would read them rather than the loop's response.
+COMPARED = 25
+LARGE = 5.0
+FEWEST_COMPARED = 6
+PR_SET_PDEATHSIG = 1
 
 # One cap holds for the whole loop run, because trap's step moves the ring's frequency
 # (4.0002, 4.0085 and 4.0117 GHz at caps of 5, 2.5 and 1.25 ps, tt) and a finer step
@@ -68,8 +78,8 @@ CENTRE_ROUNDS = 4
 
 def stop_time():
     """End of the loop case, a quarter period after the window's last reference edge."""
-    last_edge = STEP_EDGE + AFTER_STEP + CYCLES
-    return spice.on_grid(T_FIRST + last_edge * T_REF + STEP + T_REF / 4)
+    last_edge = PUMP_EDGE + AFTER_STEP + CYCLES
+    return spice.on_grid(T_FIRST + last_edge * T_REF + T_REF / 4)
 
 
 def compile_logic(folder, preset_code):
@@ -109,7 +119,6 @@ def includes(env):
 
 def loop_deck(env, vctrl_start, acquire, t_stop, cap):
     root = spice.ROOT
-    step = 0.0 if acquire else STEP
     if acquire:
         # the acquisition run is long, so it stops 100 ns after the pump is enabled
         extra = ("Btimer 0 timer I = {time > 50n && v(xmdll.cp_en) > vdd/2 ? 10u : 0}\n"
@@ -136,7 +145,7 @@ Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 Iref vdd iref 20u
 Vrst rst_n 0 pwl(0 0 {T_RESET * 1e12:.0f}p 0 {T_RESET * 1e12 + 50:.0f}p {{vdd}})
-Vref ref_src 0 pwl({spice.reference_pwl(env['vdd'], T_FIRST, t_stop, T_REF, EDGE, step, T_STEP)})
+Vref ref_src 0 pwl({spice.reference_pwl(env['vdd'], T_FIRST, t_stop, T_REF, EDGE)})
 Rref ref_src ref_in {R_SOURCE}
 Xmdll ref_in iref rst_n vss vss vss vss vdd clk_out vdd vss mdll
 Cload clk_out vss {{20f*cscale}}
@@ -349,7 +358,7 @@ def resolution(t, wave, vdd, t_from, t_to):
     return per_period, per_edge, longest
 
 
-def figures(folder, vdd, t_step):
+def figures(folder, vdd):
     wave = measure.read_wrdata(folder / "loop.txt", ["out", "ref", "fb", "vctrl", "idd", "cp_en"])
     t = wave["time"]
     level = vdd / 2
@@ -373,14 +382,6 @@ def figures(folder, vdd, t_step):
         "drift": measure.error_drift(errors),
         "vctrl": float(np.mean(wave["vctrl"][inside])),
     }
-    if t_step is not None:
-        result["step_error"], result["samples"] = measure.step_response(ref, fb, t_step, SAMPLES)
-        # without an fb edge in every cycle the samples are not a step response
-        answered = np.all(np.abs(result["samples"]) < T_REF / 4) and abs(result["step_error"]) < T_REF / 4
-        result["g"] = measure.step_gain(result["samples"], offset=float(np.mean(errors))) if answered else None
-        result["recurrence"] = (measure.step_recurrence(result["samples"], offset=float(np.mean(errors)))
-                                if answered else None)
-        result["after_step"] = int(np.count_nonzero((ref > t_step) & (ref < window[0])))
     # clk_out follows ph5 without inversion, so the first rising edge after
     # rpfd ends the period that the injection stretched or shortened
     if locked:
@@ -390,9 +391,9 @@ def figures(folder, vdd, t_step):
     return result
 
 
-def start_errors(result, vdd, t_step):
-    """Time the pump is enabled, the index of the first reference edge that it acts on, and
-    the PFD errors from that edge up to the step."""
+def start_response(result, vdd):
+    """Time the pump is enabled, the index of the first reference edge that it acts on, and the
+    PFD errors from that edge up to the window, the transistors' response to the start."""
     wave = result["wave"]
     enabled = measure.crossings(wave["time"], wave["cp_en"], vdd / 2, "rise")
     if enabled.size == 0:
@@ -401,15 +402,92 @@ def start_errors(result, vdd, t_step):
     # a comparison counts once the pump is on before its earlier edge, with a quarter period to spare
     fb = result["fb"]
     earlier = np.array([min(edge, fb[np.argmin(np.abs(fb - edge))]) if fb.size else edge for edge in ref])
-    acting = ref[(earlier > enabled[0] + T_REF / 4) & (ref < t_step)]
-    if acting.size == 0:
-        raise spice.SimulationError(f"the pump is enabled at {enabled[0] * 1e9:.1f} ns, after the step")
-    first = int(np.searchsorted(ref, acting[0]))
-    return float(enabled[0]), first, measure.pfd_errors(acting, result["fb"])
+    acting = np.flatnonzero(earlier > enabled[0] + T_REF / 4)
+    window = ref.size - CYCLES - 1
+    if acting.size == 0 or window - acting[0] < AFTER_STEP:
+        raise spice.SimulationError(f"the pump is enabled at {enabled[0] * 1e9:.1f} ns, which leaves fewer than "
+                                    f"{AFTER_STEP} cycles before the window")
+    first = int(acting[0])
+    return float(enabled[0]), first, measure.pfd_errors(ref[first:window], fb)
+
+
+def compared_samples(response, window_errors):
+    """The transistor samples that the model is compared on, and the settled error that ends them."""
+    settled = float(np.max(np.abs(window_errors)))
+    count = measure.large_samples(response[:COMPARED + 1], settled, LARGE)
+    return response[:count], settled
 
 
 def cpu_seconds():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
+def fit_process(writer, parent, env, folder, code, vctrl, also):
+    # the fit and its ngspice runs form a process group of their own, so that a stop ends them all.
+    # SIGTERM, from a stop or from the bench's death through PR_SET_PDEATHSIG, kills the whole group.
+    os.setpgid(0, 0)
+    signal.signal(signal.SIGTERM, lambda *_: os.killpg(0, signal.SIGKILL))
+    ctypes.CDLL(None, use_errno=True).prctl(PR_SET_PDEATHSIG, signal.SIGTERM, 0, 0, 0)
+    if os.getppid() != parent:
+        os.killpg(0, signal.SIGKILL)
+
+    # the loop deck holds the other core, so the fit runs its decks one at a time
+    fitting.CONCURRENT_RUNS = 1
+    began = time.monotonic()
+    try:
+        params, cpu = fitting.fit_step(env, folder, code, vctrl, n=N, also=also)
+        writer.send(("fitted", params, cpu, time.monotonic() - began))
+    except Exception as error:
+        writer.send(("failed", f"{type(error).__name__}: {error}", None, time.monotonic() - began))
+    finally:
+        writer.close()
+
+
+class StepFit:
+    """fit_step in a process of its own, beside the loop deck.
+
+    Its ngspice runs are counted by that process, and the process is
+    reaped only by result() or stop(), after the loop deck's CPU is read,
+    because getrusage adds a child's time only once it is reaped.
+    """
+
+    def __init__(self, env, folder, code, vctrl, also):
+        if not hasattr(fitting, "CONCURRENT_RUNS"):
+            raise spice.SimulationError("the fit no longer sets how many decks it runs at once")
+        context = multiprocessing.get_context("fork")
+        self.reader, writer = context.Pipe(duplex=False)
+        # a forked child flushes what the parent has buffered, so the output is flushed first
+        sys.stdout.flush()
+        sys.stderr.flush()
+        self.process = context.Process(target=fit_process,
+                                       args=(writer, os.getpid(), env, folder, code, vctrl, also))
+        self.process.start()
+        writer.close()
+        try:
+            os.setpgid(self.process.pid, self.process.pid)
+        except (PermissionError, ProcessLookupError):
+            pass
+
+    def result(self):
+        """(params, cpu, wall) of a fit that worked, or raises with the fit's own message."""
+        try:
+            outcome, value, cpu, wall = self.reader.recv()
+        except EOFError:
+            self.process.join()
+            raise spice.SimulationError(f"the fit's process ended with code {self.process.exitcode} "
+                                        "and no result") from None
+        self.process.join()
+        if outcome != "fitted":
+            raise spice.SimulationError(value)
+        return value, cpu, wall
+
+    def stop(self):
+        if self.process.is_alive():
+            try:
+                os.killpg(self.process.pid, signal.SIGTERM)
+            except ProcessLookupError:
+                self.process.terminate()
+        self.process.join()
 
 
 def main():
@@ -429,82 +507,125 @@ def main():
     # a faster ring gives an early fb, so this start aims at a PFD error of -30 ps
     vctrl_start = vctrl_lock + PHASE_ERROR * F_OUT ** 2 / (N * gain)
 
-    compile_logic(folder, None if acquire else code)
-    path = folder / "loop.sp"
-    path.write_text(loop_deck(env, vctrl_start, acquire, t_stop, cap))
-    log = spice.run(path, folder, tstop=None if acquire else t_stop)
-    loop_cpu = cpu_seconds() - sweep_cpu
-    reached = spice.end_time(log, folder / "loop.log")
+    # the fit needs the band and the lock point before it starts, so the band sweeps stay ahead of it
+    # even though its own ring runs could give the band
+    step_fit = None if acquire else StepFit(env, folder / "model_step", code, vctrl_lock, (vctrl_start,))
+    try:
+        compile_logic(folder, None if acquire else code)
+        path = folder / "loop.sp"
+        path.write_text(loop_deck(env, vctrl_start, acquire, t_stop, cap))
+        began = time.monotonic()
+        log = spice.run(path, folder, tstop=None if acquire else t_stop)
+        loop_wall = time.monotonic() - began
+        loop_cpu = cpu_seconds() - sweep_cpu
+        reached = spice.end_time(log, folder / "loop.log")
+        result = figures(folder, env["vdd"])
+        transistor = None if acquire else report_loop(env, code, vctrl_start, result, cap)
+    except BaseException:
+        if step_fit:
+            step_fit.stop()
+        raise
 
-    result = figures(folder, env["vdd"], None if acquire else T_STEP)
     if acquire:
         for line in log.splitlines():
             if line.startswith("mdll_ctrl:"):
                 print("acquire: " + line.split(":", 1)[1].strip())
         locked_at = measure.lock_time(result["out"], result["ref"], result["fb"], N)
         print("acquire: lock within 5 ps " + (f"from {locked_at * 1e9:.1f} ns" if locked_at else "not reached"))
-    else:
-        enabled, first, before_step = start_errors(result, env["vdd"], T_STEP)
-        print(f"start: code {code}, preset released, vctrl {vctrl_start:.3f} V, pump enabled at {enabled * 1e9:.1f} ns, "
-              f"first PFD error {before_step[0] * 1e12:+.1f} ps")
-        print(f"start: the pump acts from reference edge {first} (planned {PUMP_EDGE}), PFD errors before the step "
-              + " ".join(f"{e * 1e12:+.2f}" for e in before_step) + " ps")
-        print(f"step: {STEP * 1e12:.0f} ps late from {T_STEP * 1e9:.0f} ns, step cycle {result['step_error'] * 1e12:+.2f} ps, "
-              f"first {SAMPLES} loop-driven samples " + " ".join(f"{e * 1e12:+.3f}" for e in result["samples"])
-              + f" ps, the first {result['samples'][0] / STEP:.3f} of the step")
-        if result["after_step"] < AFTER_STEP:
-            raise spice.SimulationError(f"only {result['after_step']} cycles between the step cycle and the window")
-        per_period, per_edge, longest = resolution(result["wave"]["time"], result["wave"], env["vdd"],
-                                                   result["window"][0], result["window"][-1])
-        print(f"steps: trap, cap {cap * 1e12:.2f} ps, in the window at least {per_period} points an output period "
-              f"and {per_edge} on each 10 to 90 % PFD input edge, longest step {longest * 1e12:.3f} ps")
-
-    print(("window: " if acquire else f"window: {result['after_step']} cycles after the step cycle, ") + "PFD errors "
+    print(("window: " if acquire else f"window: {transistor['after_step']} cycles after the step cycle, ") + "PFD errors "
           + " ".join(f"{e * 1e12:+.2f}" for e in result["errors"])
           + f" ps, mean {np.mean(result['errors']) * 1e12:+.2f} ps, drift {result['drift'] * 1e12:+.3f} ps a cycle, "
           f"vctrl {result['vctrl']:.4f} V")
-    print(f"cpu: {sweep_cpu:.0f} s for the band sweeps, {loop_cpu:.0f} s for {reached * 1e9:.0f} ns of the loop")
+    print(f"cpu: {sweep_cpu:.0f} s for the band sweeps, {loop_cpu:.0f} s for {reached * 1e9:.0f} ns of the loop deck "
+          f"in {loop_wall:.0f} s of wall time")
 
     print(f"locked = {result['locked']}")
-    if not acquire and result["g"] is not None:
-        print(f"g_step = {result['g']:.4f}")
-        a, b = result["recurrence"]
+    if not acquire and transistor["poles"] is not None:
+        a, b = transistor["recurrence"]
         print(f"a = {a:.4f}")
         print(f"b = {b:.4f}")
+        slow, fast = transistor["poles"]
+        if isinstance(slow, complex):
+            print(f"poles: a complex pair, {abs(slow):.4f} at ±{np.degrees(np.angle(slow)):.1f} degrees, "
+                  "so neither is printed as slow or fast")
+        else:
+            print(f"pole_slow = {slow:.4f}")
+            print(f"pole_fast = {fast:.4f}")
     if result["locked"]:
         print(f"vctrl_v = {result['vctrl']:.4f}")
         for name in ("spe_ps", "spur_dbc", "power_mw"):
             print(f"{name} = {result[name]:.4g}")
-    if not acquire and result["locked"]:
-        model_step(env, folder, code, result, vctrl_start, before_step)
+    if step_fit:
+        model_step(step_fit, code, vctrl_lock, vctrl_start, result, transistor)
 
 
-def model_step(env, folder, code, result, vctrl_start, before_step):
-    """The model fitted at the settled code and vctrl, against the transistors on the 40 ps step.
+def report_loop(env, code, vctrl_start, result, cap):
+    """Prints the start, its response and the steps in the window, and returns the samples to compare."""
+    enabled, first, response = start_response(result, env["vdd"])
+    print(f"start: code {code}, preset released, vctrl {vctrl_start:.3f} V, pump enabled at {enabled * 1e9:.1f} ns, "
+          f"acting from reference edge {first} (planned {PUMP_EDGE})")
+    print(f"step: the start's PFD errors from edge {first} to the window "
+          + " ".join(f"{e * 1e12:+.2f}" for e in response) + " ps")
+    per_period, per_edge, longest = resolution(result["wave"]["time"], result["wave"], env["vdd"],
+                                               result["window"][0], result["window"][-1])
+    print(f"steps: trap, cap {cap * 1e12:.2f} ps, in the window at least {per_period} points an output "
+          f"period and {per_edge} on each 10 to 90 % PFD input edge, longest step {longest * 1e12:.3f} ps")
 
-    The model starts from the transistors' first PFD error and runs the same pumped cycles before
-    the step, because the start has not fully decayed when the step comes.
-    """
-    start = (before_step[0] * 1e12, len(before_step))
+    transistor = {"after_step": response.size, "samples": None, "recurrence": None, "poles": None}
+    # without an fb edge in every cycle the errors are not a step response
+    if not np.all(np.abs(response) < T_REF / 4):
+        print("step: a cycle has no fb edge of its own, so the start gives no response")
+        return transistor
+    samples, settled = compared_samples(response, result["errors"])
+    ends = ("the next one lies within" if samples.size < min(COMPARED + 1, response.size)
+            else f"the comparison stops {COMPARED} cycles after the step cycle, every one outside")
+    print(f"step: {samples.size} samples from the step cycle, {ends} {LARGE:g} times the settled error "
+          f"({settled * 1e12:.2f} ps, the largest window error)")
+    transistor["samples"] = samples
     try:
-        params, cpu = fit_step(env, folder / "model_step", code, result["vctrl"], n=N, also=(vctrl_start,))
-    except Exception as error:  # the loop's own rows stand, the agreement row is left without a figure
-        print(f"model step: no figure, the fit failed: {error}", file=sys.stderr)
+        transistor["recurrence"] = measure.step_recurrence(samples, offset=float(np.mean(result["errors"])))
+        transistor["poles"] = measure.recurrence_poles(*transistor["recurrence"])
+    except ValueError as error:
+        print(f"step: no poles, {error}")
+    return transistor
+
+
+def model_step(step_fit, code, vctrl_lock, vctrl_start, result, transistor):
+    """The model fitted beside the loop deck, against the transistors on the start's response.
+
+    The model starts from the vctrl at which its ring gives the transistors' first pumped error.
+    Its ring is scaled to lock where the band sweep predicts, so the bench's own vctrl would
+    carry the sweep's error in that lock point into every sample.
+    """
+    if not result["locked"]:
+        step_fit.stop()
+        print("model step: no figure, the loop did not lock, so it has no settled error to end the comparison")
         return
     try:
-        print(f"model step: fit {cpu:.0f} s, " + ", ".join(f"{k} {v:.4g}" for k, v in params.figures.items()))
-        try:
-            before, samples = phase_step_samples(params, step_ps=STEP * 1e12, count=SAMPLES, n=N, code=code,
-                                                 start=start)
-            print("model step: PFD errors before the step " + " ".join(f"{e:+.2f}" for e in before) + " ps")
-        except ModelError as error:
-            print(f"model step: the start is not replayed ({error}), so the step starts from lock")
-            samples = phase_step_samples(params, step_ps=STEP * 1e12, count=SAMPLES, n=N, code=code)
-        print("model step: samples " + " ".join(f"{s:+.3f}" for s in samples) + " ps")
-        transistor = [e * 1e12 for e in result["samples"]]
-        agreement = measure.step_error_pct(samples, transistor)
+        params, cpu, wall = step_fit.result()
+    except spice.SimulationError as error:  # the loop's own rows stand, the agreement row is left without a figure
+        print(f"model step: no figure, the fit failed: {error}")
+        return
+    print(f"model step: fitted at code {code} and vctrl {vctrl_lock:.4f} V, the lock point that the band sweep "
+          f"predicts, in {cpu:.0f} s of CPU and {wall:.0f} s of wall time beside the loop deck")
+    samples = transistor["samples"]
+    if samples is None or samples.size < FEWEST_COMPARED:
+        count = "none" if samples is None else samples.size
+        print(f"model step: no figure, {count} transistor samples lie outside the settled error, "
+              f"{FEWEST_COMPARED} are needed")
+        return
+    try:
+        print("model step: " + ", ".join(f"{k} {v:.4g}" for k, v in params.figures.items()))
+        loop = Loop(params, n=N)
+        loop.vctrl = vctrl_for_error(params, code, float(samples[0]), N)
+        print(f"model step: the start replayed from vctrl {loop.vctrl:.4f} V, where the loop started from "
+              f"{vctrl_start:.4f} V")
+        model = np.array(loop.settle(code, samples.size))
+        print("model step: samples " + " ".join(f"{e:+.2f}" for e in model) + " ps against "
+              + " ".join(f"{e * 1e12:+.2f}" for e in samples) + " ps")
+        agreement = measure.step_error_pct(model, samples * 1e12)
     except Exception as error:  # as above, the loop's own rows stand
-        print(f"model step: no figure, the model's step failed: {error}", file=sys.stderr)
+        print(f"model step: no figure, the model's step failed: {type(error).__name__}: {error}")
         return
     print(f"step_error_pct = {agreement:.4g}")
 

@@ -232,63 +232,46 @@ def reference_spur_dbc(out_edges, f_ref, n, cycles=10):
 
 
 def step_error_pct(model_samples, transistor_samples):
-    """Worst of the first eight sample differences, in percent of the first transistor sample."""
-    model = np.asarray(model_samples, dtype=float)
-    transistor = np.asarray(transistor_samples, dtype=float)
-    if model.size < 8 or transistor.size < 8:
-        raise ValueError("eight loop-driven samples are needed from model and transistors")
-    if transistor[0] == 0:
-        raise ValueError("first transistor sample is zero")
-    return float(np.max(np.abs(model[:8] - transistor[:8])) / abs(transistor[0]) * 100)
+    """Sum of |model - transistor| over the sum of |transistor|, in percent.
 
-
-def step_response(ref_edges, fb_edges, t_step, count=8):
-    """PFD errors of a reference phase step, as (step cycle error, samples).
-
-    The step cycle is the first reference edge after t_step, the one that
-    the step moved, and samples are the errors of the count cycles after it,
-    which the loop drives.
+    Both are PFD errors of the same cycles, from the step cycle on. Every
+    sample must be a finite number and the two lists must pair up.
     """
-    ref_edges = np.asarray(ref_edges, dtype=float)
-    first = int(np.searchsorted(ref_edges, t_step, side="right"))
-    if first + count >= ref_edges.size:
-        raise ValueError(f"fewer than {count} reference cycles after the step cycle")
-    errors = pfd_errors(ref_edges[first:first + count + 1], fb_edges)
-    return float(errors[0]), errors[1:]
+    model = _samples(model_samples, "model")
+    transistor = _samples(transistor_samples, "transistor")
+    if model.size != transistor.size:
+        raise ValueError(f"{model.size} model samples against {transistor.size} transistor samples")
+    total = float(np.sum(np.abs(transistor)))
+    if total == 0:
+        raise ValueError("the transistor samples hold no step response")
+    return float(np.sum(np.abs(model - transistor)) / total * 100)
 
 
-def step_gain(samples, offset=0.0):
-    """Loop gain g from a decaying step response.
+def large_samples(samples, settled, factor):
+    """Count of leading samples larger than factor times settled, the size of the settled error.
 
-    samples - offset is fitted by least squares to a (1 - g)^k over
-    k = 0, 1, ..., and g is returned. offset is the error that the loop
-    settles to, so a static PFD offset does not read as a slow pole.
+    The count ends before the first sample that falls within the settled
+    error so scaled, and it is zero when the first one does.
     """
-    y = np.asarray(samples, dtype=float) - offset
-    if y.size < 3:
-        raise ValueError("at least three samples are needed for a loop gain")
-    if not np.all(np.isfinite(y)):
-        raise ValueError("a sample is not finite")
-    if not np.any(y):
-        raise ValueError("the samples hold no step response")
+    values = _samples(samples, "step")
+    if not (isinstance(settled, (int, float, np.floating)) and math.isfinite(settled) and settled >= 0):
+        raise ValueError(f"settled error {settled!r} is not a finite size")
+    if not (math.isfinite(factor) and factor > 0):
+        raise ValueError(f"factor {factor!r} is not a positive number")
+    inside = np.flatnonzero(np.abs(values) <= factor * settled)
+    return int(inside[0]) if inside.size else int(values.size)
 
-    k = np.arange(y.size)
 
-    def residual(r):
-        powers = r ** k
-        return np.sum(y * y) - np.sum(y * powers) ** 2 / np.sum(powers * powers)
-
-    grid = np.linspace(-0.999, 1.5, 5001)
-    best = grid[np.argmin([residual(r) for r in grid])]
-    low, high = best - 1e-3, best + 1e-3
-    golden = (math.sqrt(5) - 1) / 2
-    for _ in range(60):
-        a, b = high - golden * (high - low), low + golden * (high - low)
-        if residual(a) < residual(b):
-            high = b
-        else:
-            low = a
-    return float(1 - (low + high) / 2)
+def _samples(samples, name):
+    try:
+        values = np.asarray(samples, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} samples are not numbers: {error}") from error
+    if values.ndim != 1 or values.size == 0:
+        raise ValueError(f"{name} samples must be a non-empty list of numbers")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"a {name} sample is not finite")
+    return values
 
 
 def step_recurrence(samples, offset=0.0, rank_tolerance=1e-6):
@@ -318,6 +301,23 @@ def step_recurrence(samples, offset=0.0, rank_tolerance=1e-6):
         return a, 0.0
     (a, b), *_ = np.linalg.lstsq(columns, target, rcond=None)
     return float(a), float(b)
+
+
+def recurrence_poles(a, b):
+    """Roots of z^2 - a z - b, the poles of y[k+1] = a y[k] + b y[k-1], as (slow, fast).
+
+    A real pair is returned as floats, the larger magnitude first. A complex
+    pair has no slow and fast pole, so it is returned as complex numbers,
+    the one with the positive imaginary part first.
+    """
+    if not all(isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x) for x in (a, b)):
+        raise ValueError(f"a = {a!r} and b = {b!r} must be finite numbers")
+    root = a * a + 4 * b
+    if root < 0:
+        pole = complex(a / 2, math.sqrt(-root) / 2)
+        return pole, pole.conjugate()
+    first, second = (a + math.sqrt(root)) / 2, (a - math.sqrt(root)) / 2
+    return (first, second) if abs(first) >= abs(second) else (second, first)
 
 
 def mean_frequency(edges, t_from, t_to):

@@ -1,8 +1,11 @@
+from dataclasses import replace
+
 import numpy as np
 import pytest
 
 from benches import loop
 from mdll import spice
+from model.loop import Loop, Params, vctrl_for_error
 
 F_OUT = loop.F_OUT
 
@@ -88,45 +91,177 @@ def test_resolution_counts_a_short_pulse_to_its_peak():
     assert 30 <= per_edge <= 38
 
 
-def start_record(enable_at):
-    time = np.linspace(0, 80e-9, 8001)
-    ref = loop.T_FIRST + np.arange(20) * loop.T_REF
-    errors = -30e-12 * 0.5 ** np.clip(np.arange(20) - loop.PUMP_EDGE, 0, None)
+def start_record(enable_at, edges=loop.PUMP_EDGE + loop.AFTER_STEP + loop.CYCLES + 1):
+    time = np.linspace(0, 160e-9, 16001)
+    ref = loop.T_FIRST + np.arange(edges) * loop.T_REF
+    errors = -30e-12 * 0.5 ** np.clip(np.arange(edges) - loop.PUMP_EDGE, 0, None)
     wave = {"time": time, "cp_en": np.where(time > enable_at, 0.7, 0.0)}
     return {"wave": wave, "ref": ref, "fb": ref + errors}
 
 
-def test_start_errors_from_the_first_edge_after_the_pump():
-    enabled, first, errors = loop.start_errors(start_record(25.1e-9), 0.7, loop.T_STEP)
+def test_start_response_from_the_first_edge_after_the_pump():
+    enabled, first, errors = loop.start_response(start_record(25.1e-9), 0.7)
     assert enabled == pytest.approx(25.1e-9, abs=2e-11)
     assert first == loop.PUMP_EDGE
-    assert errors.size == loop.STEP_AFTER_PUMP
+    assert errors.size == loop.AFTER_STEP
     assert errors[0] == pytest.approx(-30e-12)
     assert errors[1] == pytest.approx(-15e-12)
 
 
-def test_start_errors_skip_a_comparison_begun_before_the_pump():
+def test_start_response_skips_a_comparison_begun_before_the_pump():
     # cp_en rises between fb and the reference edge of edge 6
-    _, first, errors = loop.start_errors(start_record(24.99e-9), 0.7, loop.T_STEP)
+    _, first, errors = loop.start_response(start_record(24.99e-9), 0.7)
     assert first == loop.PUMP_EDGE
-    assert errors.size == loop.STEP_AFTER_PUMP
+    assert errors.size == loop.AFTER_STEP
 
 
-def test_start_errors_after_a_late_pump():
-    _, first, errors = loop.start_errors(start_record(29.2e-9), 0.7, loop.T_STEP)
+def test_start_response_needs_its_cycles_before_the_window():
+    with pytest.raises(spice.SimulationError):
+        loop.start_response(start_record(29.2e-9), 0.7)
+    _, first, errors = loop.start_response(start_record(29.2e-9, edges=loop.PUMP_EDGE + 1 + 21 + 11), 0.7)
     assert first == loop.PUMP_EDGE + 1
-    assert errors.size == loop.STEP_AFTER_PUMP - 1
+    assert errors.size == loop.AFTER_STEP
 
 
-def test_start_errors_need_the_pump_before_the_step():
+def test_start_response_needs_the_pump():
     with pytest.raises(spice.SimulationError):
-        loop.start_errors(start_record(60e-9), 0.7, loop.T_STEP)
-    with pytest.raises(spice.SimulationError):
-        loop.start_errors(start_record(90e-9), 0.7, loop.T_STEP)
+        loop.start_response(start_record(200e-9), 0.7)
 
 
-def test_step_edge_leaves_the_window_its_cycles():
-    step_edge = round((loop.T_STEP - loop.T_FIRST) / loop.T_REF + 0.5)
-    assert step_edge == loop.PUMP_EDGE + loop.STEP_AFTER_PUMP
-    last_edge = (loop.stop_time() - loop.STEP - loop.T_FIRST) / loop.T_REF
-    assert int(last_edge) == step_edge + loop.AFTER_STEP + loop.CYCLES
+def test_window_follows_the_pump_by_its_cycles():
+    last_edge = (loop.stop_time() - loop.T_FIRST) / loop.T_REF
+    assert int(last_edge) == loop.PUMP_EDGE + loop.AFTER_STEP + loop.CYCLES
+    assert loop.AFTER_STEP >= 21 and loop.CYCLES == 10
+    assert loop.COMPARED == 25
+
+
+def test_compared_samples_end_in_the_settled_error():
+    response = -30e-12 * 0.8 ** np.arange(loop.AFTER_STEP) - 1.0e-12
+    samples, settled = loop.compared_samples(response, np.array([-0.8e-12, -1.1e-12, -0.9e-12]))
+    assert settled == pytest.approx(1.1e-12)
+    assert np.all(np.abs(samples) > loop.LARGE * settled)
+    assert abs(response[samples.size]) <= loop.LARGE * settled
+    assert samples[0] == response[0]
+
+
+def test_compared_samples_stop_after_their_cycles():
+    response = -30e-12 * 0.99 ** np.arange(loop.AFTER_STEP + 5)
+    samples, _ = loop.compared_samples(response, np.array([0.1e-12, -0.1e-12]))
+    assert samples.size == loop.COMPARED + 1
+
+
+# the fit beside the loop deck
+
+def quick_fit(env, folder, code, vctrl, n=16, also=()):
+    return {"code": code, "vctrl": vctrl, "also": also, "runs": loop.fitting.CONCURRENT_RUNS}, 12.5
+
+
+def failing_fit(env, folder, code, vctrl, n=16, also=()):
+    raise loop.fitting.FitError("no in-situ fb edge")
+
+
+def endless_fit(env, folder, code, vctrl, n=16, also=()):
+    import time
+    time.sleep(600)
+
+
+@pytest.fixture
+def beside(monkeypatch):
+    def start(fit):
+        monkeypatch.setattr(loop.fitting, "fit_step", fit)
+        return loop.StepFit({}, None, 180, 0.39, (0.48,))
+    return start
+
+
+def test_step_fit_returns_its_result_on_one_core(beside):
+    params, cpu, wall = beside(quick_fit).result()
+    assert params == {"code": 180, "vctrl": 0.39, "also": (0.48,), "runs": 1}
+    assert cpu == 12.5 and wall >= 0
+    assert loop.fitting.CONCURRENT_RUNS == 2
+
+
+def test_step_fit_passes_a_failure_on(beside):
+    with pytest.raises(spice.SimulationError, match="no in-situ fb edge"):
+        beside(failing_fit).result()
+
+
+def test_step_fit_stops(beside):
+    fit = beside(endless_fit)
+    fit.stop()
+    assert fit.process.exitcode is not None
+    with pytest.raises(spice.SimulationError, match="no result"):
+        fit.result()
+
+
+# the model against the start
+
+class Fitted:
+    def __init__(self, params):
+        self.params = params
+        self.stopped = False
+
+    def result(self):
+        if isinstance(self.params, Exception):
+            raise self.params
+        return self.params, 600.0, 650.0
+
+    def stop(self):
+        self.stopped = True
+
+
+@pytest.fixture(scope="module")
+def params():
+    return Params.load(spice.ROOT / "tests/cases/model_tt.json")
+
+
+def model_start(params, code, count=loop.COMPARED + 1):
+    model = Loop(params, n=loop.N)
+    model.vctrl = vctrl_for_error(params, code, -30e-12, loop.N)
+    return np.array(model.settle(code, count)) * 1e-12
+
+
+def compare(params, fitted, capsys, locked=1):
+    code = params.lock_code(loop.N, params.vmid)
+    samples = model_start(params, code)
+    transistor = {"samples": samples[:12]}
+    loop.model_step(fitted, code, 0.39, 0.48, {"locked": locked}, transistor)
+    return capsys.readouterr().out
+
+
+def figure(out):
+    found = [line for line in out.splitlines() if line.startswith("step_error_pct = ")]
+    return float(found[0].split("=")[1]) if found else None
+
+
+def test_model_against_itself(params, capsys):
+    out = compare(params, Fitted(params), capsys)
+    assert figure(out) == pytest.approx(0, abs=0.01)
+    assert "vctrl 0.3900 V, the lock point that the band sweep predicts" in out
+
+
+def test_model_against_other_gains(params, capsys):
+    doubled = replace(params, cf_f=params.cf_f / 2)
+    assert 35 < figure(compare(params, Fitted(doubled), capsys)) < 65
+    assert figure(compare(doubled, Fitted(params), capsys)) > 70
+    assert 5 < figure(compare(params, Fitted(replace(params, cf_f=params.cf_f / 1.1)), capsys)) < 15
+
+
+def test_model_without_a_fit_leaves_no_figure(params, capsys):
+    out = compare(params, Fitted(spice.SimulationError("FitError: no in-situ fb edge")), capsys)
+    assert figure(out) is None
+    assert "no figure, the fit failed: FitError: no in-situ fb edge" in out
+
+
+def test_model_without_lock_leaves_no_figure_and_stops_the_fit(params, capsys):
+    fitted = Fitted(params)
+    out = compare(params, fitted, capsys, locked=0)
+    assert figure(out) is None and fitted.stopped
+    assert "no figure, the loop did not lock" in out
+
+
+def test_model_needs_enough_samples(params, capsys):
+    code = params.lock_code(loop.N, params.vmid)
+    transistor = {"samples": model_start(params, code)[:loop.FEWEST_COMPARED - 1]}
+    loop.model_step(Fitted(params), code, 0.39, 0.48, {"locked": 1}, transistor)
+    out = capsys.readouterr().out
+    assert figure(out) is None and "no figure" in out

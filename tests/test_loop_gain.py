@@ -83,3 +83,29 @@ def test_missing_or_garbled_input_fails():
     bad[4] = np.nan
     with pytest.raises(ValueError):
         loop_gain.period_gain(bad, means, N)
+
+
+def frequency_start(g, first=-30e-12, cycles=12):
+    """PFD errors and mean free periods of the loop's start: the cycle before the pump keeps the ring's
+    frequency error, and the pump acts from the next one."""
+    period = T_REF / N + first / N
+    errors, means = [first], [period]
+    for _ in range(cycles - 1):
+        error = N * (period - T_REF / N)
+        errors.append(error)
+        period -= g * error / N
+        means.append(period)
+    return np.array(errors), np.array(means)
+
+
+@pytest.mark.parametrize("g", [0.14, 0.21, 0.317])
+def test_gain_of_the_start(g):
+    g_step, g_fit, error = loop_gain.period_gain(*frequency_start(g), N)
+    assert g_step == pytest.approx(g, rel=1e-6)
+    assert g_fit == pytest.approx(g, rel=1e-6)
+    assert error == pytest.approx(-30e-12)
+
+
+def test_default_start_takes_the_cycle_before_the_pump():
+    ref = loop_gain.loop.T_FIRST + np.arange(40) * T_REF
+    assert int(np.argmax(ref > loop_gain.FIRST)) == loop_gain.loop.PUMP_EDGE - 1

@@ -298,60 +298,87 @@ def test_spur_of_clean_clock_and_short_record():
         measure.reference_spur_dbc(out[:-1], F_REF, N)
 
 
-# phase step agreement
+# step agreement
 
-def loop_samples(g, step=40e-12, count=8):
-    return g * step * (1 - g) ** np.arange(count)
-
-
-def stepped_edges(g, offset=0.0, step=40e-12, t_step=22e-9, cycles=16):
-    """Reference edges with a late step after t_step, and fb edges of a first-order loop answering it."""
-    ref = 1e-9 + np.arange(cycles) * T_REF
-    first = int(np.searchsorted(ref, t_step))
-    ref[first:] += step
-    errors = np.full(cycles, offset)
-    errors[first] += -step
-    errors[first + 1:] += loop_samples(g, step, cycles - first - 1)
-    return ref, ref + errors
+def loop_start(g, memory=0.0, first=-30e-12, count=26):
+    """PFD errors of the loop's start, from the step cycle on: a frequency error of first held until
+    the pump acts, then e[k+1] = (1 + m - g) e[k] - m e[k-1], first order for m = 0."""
+    errors = [first, first]
+    while len(errors) <= count:
+        errors.append((1 + memory - g) * errors[-1] - memory * errors[-2])
+    return np.array(errors[1:])
 
 
-@pytest.mark.parametrize("g", [0.14, 0.21, 0.45])
-def test_step_response_picks_the_moved_edge(g):
-    ref, fb = stepped_edges(g)
-    step_error, samples = measure.step_response(ref, fb, 22e-9)
-    assert step_error == pytest.approx(-40e-12, abs=1e-18)
-    np.testing.assert_allclose(samples, loop_samples(g), rtol=0, atol=1e-18)
+LOOPS = [(0.21, 0.0), (0.155, 0.0), (0.271, -0.378), (0.2, -0.235)]
 
 
-def test_step_response_needs_cycles():
-    ref, fb = stepped_edges(0.21, cycles=12)
+@pytest.mark.parametrize("g, memory", LOOPS)
+def test_step_error_of_twice_and_1_1_times_the_gain(g, memory):
+    transistor = loop_start(g, memory)
+    assert measure.step_error_pct(loop_start(2 * g, memory), transistor) == pytest.approx(50, abs=2)
+    assert measure.step_error_pct(loop_start(1.1 * g, memory), transistor) == pytest.approx(9, abs=1)
+    assert measure.step_error_pct(loop_start(g, memory), transistor) == 0
+
+
+@pytest.mark.parametrize("g, memory", LOOPS)
+def test_step_error_of_half_the_gain_and_a_swapped_sign(g, memory):
+    transistor = loop_start(g, memory)
+    assert measure.step_error_pct(loop_start(0.5 * g, memory), transistor) > 70
+    assert measure.step_error_pct(-transistor, transistor) == pytest.approx(200)
+    assert measure.step_error_pct(loop_start(-g, memory), transistor) > 1000
+
+
+def test_step_error_known_value_and_normalisation():
+    model = [12.0, 0.0, 0.0, 0.0]
+    transistor = [10.0, 0.0, 0.0, -3.0]
+    assert measure.step_error_pct(model, transistor) == pytest.approx(5 / 13 * 100)
+    assert measure.step_error_pct(transistor, model) == pytest.approx(5 / 12 * 100)
+    assert measure.step_error_pct(np.array(model) * 1e-12, np.array(transistor) * 1e-12) == pytest.approx(5 / 13 * 100)
+
+
+@pytest.mark.parametrize("model, transistor", [
+    ([1.0] * 7, [1.0] * 8),
+    ([1.0] * 8, [1.0] * 7),
+    ([], []),
+    ([1.0, float("nan"), 1.0], [1.0, 1.0, 1.0]),
+    ([1.0, 1.0, 1.0], [1.0, float("inf"), 1.0]),
+    ([1.0, "x", 1.0], [1.0, 1.0, 1.0]),
+    ([1.0, None, 1.0], [1.0, 1.0, 1.0]),
+    ([[1.0, 1.0]], [[1.0, 1.0]]),
+    ([1.0, 1.0], [0.0, 0.0]),
+])
+def test_step_error_rejects_bad_input(model, transistor):
     with pytest.raises(ValueError):
-        measure.step_response(ref, fb, 22e-9)
+        measure.step_error_pct(model, transistor)
 
 
-@pytest.mark.parametrize("g", [0.07, 0.14, 0.21, 0.317, 0.45])
-def test_step_gain_known_value(g):
-    assert measure.step_gain(loop_samples(g)) == pytest.approx(g, abs=1e-6)
-    assert measure.step_gain(-loop_samples(g)) == pytest.approx(g, abs=1e-6)
+def test_large_samples_end_at_the_settled_error():
+    response = loop_start(0.21, first=-30e-12) - 1.9e-12
+    count = measure.large_samples(response, 1.9e-12, 5)
+    assert np.all(np.abs(response[:count]) > 9.5e-12)
+    assert abs(response[count]) <= 9.5e-12
+    assert count == 6
 
 
-def test_step_gain_with_offset():
-    samples = loop_samples(0.21) + 1.5e-12
-    assert measure.step_gain(samples, offset=1.5e-12) == pytest.approx(0.21, abs=1e-6)
-    assert measure.step_gain(samples) < 0.17
+def test_large_samples_of_a_response_that_never_settles_into_it():
+    assert measure.large_samples([-30.0, -20.0, -12.0], 1.0, 5) == 3
+    assert measure.large_samples([-30.0, 4.0, -12.0], 1.0, 5) == 1
+    assert measure.large_samples([3.0, -30.0], 1.0, 5) == 0
 
 
-def test_step_gain_of_ringing_loop():
-    assert measure.step_gain(loop_samples(1.5)) == pytest.approx(1.5, abs=1e-6)
+def test_large_samples_count_the_settled_error_by_size():
+    assert measure.large_samples([30.0, 9.0, 8.0], 2.0, 5) == 1
+    assert measure.large_samples([30.0, 9.0, 8.0], 1.0, 5) == 3
+    assert measure.large_samples([-30.0, -9.0, -8.0], 2.0, 5) == 1
 
 
-def test_step_gain_rejects_bad_input():
+@pytest.mark.parametrize("samples, settled, factor", [
+    ([], 1.0, 5), ([1.0, float("nan")], 1.0, 5), (["x"], 1.0, 5), ([1.0], -1.0, 5),
+    ([1.0], float("nan"), 5), ([1.0], 1.0, 0), ([1.0], None, 5),
+])
+def test_large_samples_reject_bad_input(samples, settled, factor):
     with pytest.raises(ValueError):
-        measure.step_gain([8e-12, 6e-12])
-    with pytest.raises(ValueError):
-        measure.step_gain(np.zeros(8))
-    with pytest.raises(ValueError):
-        measure.step_gain([8e-12, float("nan"), 4e-12, 2e-12])
+        measure.large_samples(samples, settled, factor)
 
 
 def recurrence_samples(a, b, first, second, count=8):
@@ -363,7 +390,7 @@ def recurrence_samples(a, b, first, second, count=8):
 
 @pytest.mark.parametrize("g", [0.21, 0.45, 1.5])
 def test_recurrence_of_first_order_loop(g):
-    a, b = measure.step_recurrence(loop_samples(g))
+    a, b = measure.step_recurrence(loop_start(g, count=8))
     assert a == pytest.approx(1 - g, abs=1e-9)
     assert b == 0.0
 
@@ -382,6 +409,42 @@ def test_recurrence_with_offset():
     assert abs(a - 0.33) + abs(b - 0.34) > 0.02
 
 
+@pytest.mark.parametrize("g, memory", LOOPS)
+def test_recurrence_of_the_start(g, memory):
+    samples = loop_start(g, memory, count=10) - 1.9e-12
+    a, b = measure.step_recurrence(samples, offset=-1.9e-12)
+    assert a == pytest.approx(1 + memory - g, abs=1e-9)
+    assert b == pytest.approx(-memory, abs=1e-9)
+
+
+@pytest.mark.parametrize("slow, fast", [(0.815, -0.464), (0.764, -0.207), (-0.7, 0.3), (0.9, 0.0), (0.6, 0.5)])
+def test_poles_of_a_recurrence(slow, fast):
+    for first, second in ((slow, fast), (fast, slow)):
+        a, b = first + second, -first * second
+        assert measure.recurrence_poles(a, b) == pytest.approx((slow, fast), abs=1e-12)
+    poles = measure.recurrence_poles(slow + fast, -slow * fast)
+    assert all(isinstance(pole, float) for pole in poles)
+
+
+def test_poles_of_the_published_fit():
+    slow, fast = measure.recurrence_poles(0.351, 0.378)
+    assert slow == pytest.approx(0.815, abs=1e-3)
+    assert fast == pytest.approx(-0.464, abs=1e-3)
+
+
+def test_poles_of_a_ringing_recurrence_are_a_complex_pair():
+    slow, fast = measure.recurrence_poles(1.2, -0.6)
+    assert isinstance(slow, complex) and isinstance(fast, complex)
+    assert slow == pytest.approx(complex(0.6, math.sqrt(0.24)))
+    assert fast == slow.conjugate()
+
+
+@pytest.mark.parametrize("a, b", [(float("nan"), 0.1), (0.3, float("inf")), ("0.3", 0.1), (None, 0.1)])
+def test_poles_reject_bad_input(a, b):
+    with pytest.raises(ValueError):
+        measure.recurrence_poles(a, b)
+
+
 def test_recurrence_rejects_bad_input():
     with pytest.raises(ValueError):
         measure.step_recurrence([21.5e-12, -10.8e-12, 1.3e-12])
@@ -396,33 +459,6 @@ def test_recurrence_rejects_bad_input():
     with pytest.raises(ValueError):
         measure.step_recurrence(["21.5e-12", "-10.8e-12", "x", "0.4e-12"])
 
-
-def test_step_error_known_value_and_normalisation():
-    model = [12.0] + [0.0] * 7
-    transistor = [10.0] + [0.0] * 6 + [-3.0]
-    assert measure.step_error_pct(model, transistor) == pytest.approx(30.0)
-    assert measure.step_error_pct(transistor, model) == pytest.approx(25.0)
-    assert measure.step_error_pct(model + [100.0], transistor + [0.0]) == pytest.approx(30.0)
-
-
-@pytest.mark.parametrize("g_transistor, passes", [(0.21, True), (0.22, True), (0.105, False), (0.42, False)])
-def test_step_error_sees_loop_gain(g_transistor, passes):
-    error = measure.step_error_pct(loop_samples(0.21), loop_samples(g_transistor))
-    assert (error <= 20) == passes
-
-
-def test_step_error_with_negative_step():
-    assert measure.step_error_pct(-loop_samples(0.21), -loop_samples(0.21) * 1.1) == pytest.approx(100 * 0.1 / 1.1)
-
-
-def test_step_error_rejects_bad_input():
-    with pytest.raises(ValueError):
-        measure.step_error_pct([1.0] * 7, [1.0] * 7)
-    with pytest.raises(ValueError):
-        measure.step_error_pct([1.0] * 8, [0.0] + [1.0] * 7)
-
-
-# ring frequency
 
 def test_mean_frequency_over_whole_reference_periods():
     k = np.arange(3 * N + 1)

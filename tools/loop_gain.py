@@ -11,7 +11,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from benches import loop  # noqa: E402
 from mdll import measure  # noqa: E402
+
+# the cycle before the pump acts comes first, so its free periods set where the start's answer begins
+FIRST = loop.T_FIRST + (loop.PUMP_EDGE - 1.5) * loop.T_REF
 
 # a step cycle needs an error well above the settled ripple
 LEAST_STEP = 5e-12
@@ -53,7 +57,7 @@ def main():
     parser.add_argument("loop_txt")
     parser.add_argument("--vdd", type=float, default=0.7)
     parser.add_argument("--n", type=int, default=16)
-    parser.add_argument("--from", dest="t_from", type=float, default=40e-9)
+    parser.add_argument("--from", dest="t_from", type=float, default=FIRST)
     args = parser.parse_args()
 
     wave = measure.read_wrdata(args.loop_txt, ["out", "ref", "fb", "vctrl", "idd", "cp_en"])
