@@ -393,7 +393,7 @@ def figures(folder, vdd):
 
 def start_response(result, vdd):
     """Time the pump is enabled, the index of the first reference edge that it acts on, and the
-    PFD errors from that edge up to the window, the transistors' response to the start."""
+    PFD errors from that edge to the end, the transistors' response to the start."""
     wave = result["wave"]
     enabled = measure.crossings(wave["time"], wave["cp_en"], vdd / 2, "rise")
     if enabled.size == 0:
@@ -408,7 +408,7 @@ def start_response(result, vdd):
         raise spice.SimulationError(f"the pump is enabled at {enabled[0] * 1e9:.1f} ns, which leaves fewer than "
                                     f"{AFTER_STEP} cycles before the window")
     first = int(acting[0])
-    return float(enabled[0]), first, measure.pfd_errors(ref[first:window], fb)
+    return float(enabled[0]), first, measure.pfd_errors(ref[first:], fb)
 
 
 def compared_samples(response, window_errors):
@@ -564,14 +564,15 @@ def report_loop(env, code, vctrl_start, result, cap):
     enabled, first, response = start_response(result, env["vdd"])
     print(f"start: code {code}, preset released, vctrl {vctrl_start:.3f} V, pump enabled at {enabled * 1e9:.1f} ns, "
           f"acting from reference edge {first} (planned {PUMP_EDGE})")
+    after_step = result["ref"].size - CYCLES - 1 - first
     print(f"step: the start's PFD errors from edge {first} to the window "
-          + " ".join(f"{e * 1e12:+.2f}" for e in response) + " ps")
+          + " ".join(f"{e * 1e12:+.2f}" for e in response[:after_step]) + " ps")
     per_period, per_edge, longest = resolution(result["wave"]["time"], result["wave"], env["vdd"],
                                                result["window"][0], result["window"][-1])
     print(f"steps: trap, cap {cap * 1e12:.2f} ps, in the window at least {per_period} points an output "
           f"period and {per_edge} on each 10 to 90 % PFD input edge, longest step {longest * 1e12:.3f} ps")
 
-    transistor = {"after_step": response.size, "samples": None, "recurrence": None, "poles": None}
+    transistor = {"after_step": after_step, "samples": None, "recurrence": None, "poles": None}
     # without an fb edge in every cycle the errors are not a step response
     if not np.all(np.abs(response) < T_REF / 4):
         print("step: a cycle has no fb edge of its own, so the start gives no response")
@@ -583,7 +584,8 @@ def report_loop(env, code, vctrl_start, result, cap):
           f"({settled * 1e12:.2f} ps, the largest window error)")
     transistor["samples"] = samples
     try:
-        transistor["recurrence"] = measure.step_recurrence(samples, offset=float(np.mean(result["errors"])))
+        # the settled level is fitted with a and b, because the window still holds some of the start
+        transistor["recurrence"] = measure.step_recurrence(samples, offset=None)
         transistor["poles"] = measure.recurrence_poles(*transistor["recurrence"])
     except ValueError as error:
         print(f"step: no poles, {error}")

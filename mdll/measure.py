@@ -277,30 +277,40 @@ def _samples(samples, name):
 def step_recurrence(samples, offset=0.0, rank_tolerance=1e-6):
     """Least-squares fit of y[k+1] = a y[k] + b y[k-1] to y = samples - offset, as (a, b).
 
-    A first-order decay makes the two columns of the fit collinear, so when
-    the smaller singular value is below rank_tolerance of the larger one the
-    first-order fit is returned with b = 0.
+    With offset None the settled level is fitted too, as a constant term,
+    so that a response still decaying at the end of the record does not
+    bias a and b. A first-order decay makes the columns of the fit
+    dependent, so when the smallest singular value is below rank_tolerance
+    of the largest the first-order fit is returned with b = 0.
     """
-    y = np.asarray(samples, dtype=float)
-    if y.ndim != 1 or y.size < 4:
-        raise ValueError("at least four samples are needed for a second-order fit")
-    if not np.all(np.isfinite(y)) or not math.isfinite(offset):
+    fitted = offset is None
+    least = 5 if fitted else 4
+    try:
+        y = np.asarray(samples, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"the samples are not numbers: {error}") from error
+    if y.ndim != 1 or y.size < least:
+        raise ValueError(f"at least {least} samples are needed for a second-order fit")
+    if not np.all(np.isfinite(y)) or not (fitted or math.isfinite(offset)):
         raise ValueError("a sample is not finite")
-    y = y - offset
-    if not np.any(y):
+    if not fitted:
+        y = y - offset
+    if not np.any(y) or (fitted and np.ptp(y) == 0):
         raise ValueError("the samples hold no step response")
+    y = y / np.max(np.abs(y))
 
-    columns = np.column_stack([y[1:-1], y[:-2]])
-    target = y[2:]
+    constant = [np.ones(y.size - 2)] if fitted else []
+    columns = np.column_stack([y[1:-1], y[:-2], *constant])
     singular = np.linalg.svd(columns, compute_uv=False)
-    if singular[-1] <= rank_tolerance * singular[0]:
-        previous = y[:-1]
-        if not np.any(previous):
-            raise ValueError("the samples hold no step response")
-        a = float(np.dot(previous, y[1:]) / np.dot(previous, previous))
-        return a, 0.0
-    (a, b), *_ = np.linalg.lstsq(columns, target, rcond=None)
-    return float(a), float(b)
+    if singular[-1] > rank_tolerance * singular[0]:
+        solution, *_ = np.linalg.lstsq(columns, y[2:], rcond=None)
+        return float(solution[0]), float(solution[1])
+    constant = [np.ones(y.size - 1)] if fitted else []
+    columns = np.column_stack([y[:-1], *constant])
+    if not np.any(columns[:, 0]):
+        raise ValueError("the samples hold no step response")
+    solution, *_ = np.linalg.lstsq(columns, y[1:], rcond=None)
+    return float(solution[0]), 0.0
 
 
 def recurrence_poles(a, b):

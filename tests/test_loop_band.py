@@ -103,7 +103,7 @@ def test_start_response_from_the_first_edge_after_the_pump():
     enabled, first, errors = loop.start_response(start_record(25.1e-9), 0.7)
     assert enabled == pytest.approx(25.1e-9, abs=2e-11)
     assert first == loop.PUMP_EDGE
-    assert errors.size == loop.AFTER_STEP
+    assert errors.size == loop.AFTER_STEP + loop.CYCLES + 1
     assert errors[0] == pytest.approx(-30e-12)
     assert errors[1] == pytest.approx(-15e-12)
 
@@ -112,7 +112,7 @@ def test_start_response_skips_a_comparison_begun_before_the_pump():
     # cp_en rises between fb and the reference edge of edge 6
     _, first, errors = loop.start_response(start_record(24.99e-9), 0.7)
     assert first == loop.PUMP_EDGE
-    assert errors.size == loop.AFTER_STEP
+    assert errors.size == loop.AFTER_STEP + loop.CYCLES + 1
 
 
 def test_start_response_needs_its_cycles_before_the_window():
@@ -120,7 +120,7 @@ def test_start_response_needs_its_cycles_before_the_window():
         loop.start_response(start_record(29.2e-9), 0.7)
     _, first, errors = loop.start_response(start_record(29.2e-9, edges=loop.PUMP_EDGE + 1 + 21 + 11), 0.7)
     assert first == loop.PUMP_EDGE + 1
-    assert errors.size == loop.AFTER_STEP
+    assert errors.size == loop.AFTER_STEP + loop.CYCLES + 1
 
 
 def test_start_response_needs_the_pump():
@@ -265,3 +265,44 @@ def test_model_needs_enough_samples(params, capsys):
     loop.model_step(Fitted(params), code, 0.39, 0.48, {"locked": 1}, transistor)
     out = capsys.readouterr().out
     assert figure(out) is None and "no figure" in out
+
+
+def second_order_record(a, b, offset=-0.4e-12, first=-30e-12, edges=loop.PUMP_EDGE + loop.AFTER_STEP + loop.CYCLES + 1):
+    """A loop record whose errors hold first until the pump acts at PUMP_EDGE and then follow
+    y[k+1] = a y[k] + b y[k-1] about offset."""
+    y = [first - offset] * (loop.PUMP_EDGE + 1)
+    while len(y) < edges:
+        y.append(a * y[-1] + b * y[-2])
+    errors = np.array(y) + offset
+    record = start_record(25.1e-9, edges)
+    record["fb"] = record["ref"] + errors
+    record["window"] = record["ref"][-(loop.CYCLES + 1):]
+    record["errors"] = errors[-(loop.CYCLES + 1):-1]
+    return record, errors
+
+
+@pytest.mark.parametrize("slow, fast", [(0.815, -0.464), (0.764, -0.207), (0.85, 0.0)])
+def test_report_of_the_start_gives_its_poles(monkeypatch, capsys, slow, fast):
+    monkeypatch.setattr(loop, "resolution", lambda *args: (100, 20, 2.5e-12))
+    record, errors = second_order_record(slow + fast, -slow * fast)
+    transistor = loop.report_loop({"vdd": 0.7}, 180, 0.48, record, 2.5e-12)
+    assert transistor["after_step"] == loop.AFTER_STEP
+    assert transistor["poles"] == pytest.approx((slow, fast), abs=1e-6)
+    samples = transistor["samples"]
+    assert samples[0] == pytest.approx(-30e-12)
+    np.testing.assert_allclose(samples, errors[loop.PUMP_EDGE:loop.PUMP_EDGE + samples.size], atol=1e-18)
+    # the window still holds some of the start, and the settled error takes it in
+    settled = np.max(np.abs(record["errors"]))
+    assert settled > 0.4e-12
+    assert np.all(np.abs(samples) > loop.LARGE * settled)
+    assert abs(errors[loop.PUMP_EDGE + samples.size]) <= loop.LARGE * settled
+    assert "acting from reference edge 7 (planned 7)" in capsys.readouterr().out
+
+
+def test_report_of_a_start_without_fb_gives_no_samples(monkeypatch, capsys):
+    monkeypatch.setattr(loop, "resolution", lambda *args: (100, 20, 2.5e-12))
+    record, _ = second_order_record(0.351, 0.378)
+    record["fb"] = np.delete(record["fb"], loop.PUMP_EDGE + 3)
+    transistor = loop.report_loop({"vdd": 0.7}, 180, 0.48, record, 2.5e-12)
+    assert transistor["samples"] is None and transistor["poles"] is None
+    assert "no fb edge of its own" in capsys.readouterr().out

@@ -445,6 +445,33 @@ def test_poles_reject_bad_input(a, b):
         measure.recurrence_poles(a, b)
 
 
+@pytest.mark.parametrize("g, memory", LOOPS)
+@pytest.mark.parametrize("offset", [-1.9e-12, 0.0, 0.7e-12])
+def test_recurrence_with_the_settled_level_fitted(g, memory, offset):
+    samples = loop_start(g, memory, count=9) + offset
+    a, b = measure.step_recurrence(samples, offset=None)
+    assert a == pytest.approx(1 + memory - g, abs=1e-6)
+    assert b == pytest.approx(-memory, abs=1e-6)
+
+
+def test_recurrence_with_a_level_that_has_not_settled():
+    # a level taken from a window that still holds some of the start pulls the slow pole to 1
+    samples = loop_start(0.155, count=9) - 1.9e-12
+    slow, _ = measure.recurrence_poles(*measure.step_recurrence(samples, offset=-1.4e-12))
+    assert slow == pytest.approx(1.0, abs=1e-6)
+    slow, fast = measure.recurrence_poles(*measure.step_recurrence(samples, offset=None))
+    assert (slow, fast) == pytest.approx((0.845, 0.0), abs=1e-6)
+
+
+def test_recurrence_with_the_level_fitted_needs_five_samples():
+    with pytest.raises(ValueError):
+        measure.step_recurrence(loop_start(0.2, count=3), offset=None)
+    with pytest.raises(ValueError):
+        measure.step_recurrence(np.full(8, -2e-12), offset=None)
+    with pytest.raises(ValueError):
+        measure.step_recurrence([-30e-12, -20e-12, float("nan"), -9e-12, -6e-12], offset=None)
+
+
 def test_recurrence_rejects_bad_input():
     with pytest.raises(ValueError):
         measure.step_recurrence([21.5e-12, -10.8e-12, 1.3e-12])
