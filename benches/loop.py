@@ -509,7 +509,11 @@ def main():
 
     # the fit needs the band and the lock point before it starts, so the band sweeps stay ahead of it
     # even though its own ring runs could give the band
-    step_fit = None if acquire else StepFit(env, folder / "model_step", code, vctrl_lock, (vctrl_start,))
+    step_fit = None
+    if not acquire:
+        print(f"model step: the fit starts beside the loop deck at code {code} and vctrl {vctrl_lock:.4f} V, the lock "
+              f"point that the band sweep predicts, with the free ring also at the start's {vctrl_start:.4f} V")
+        step_fit = StepFit(env, folder / "model_step", code, vctrl_lock, (vctrl_start,))
     try:
         compile_logic(folder, None if acquire else code)
         path = folder / "loop.sp"
