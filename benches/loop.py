@@ -18,7 +18,7 @@ from mdll import measure, spice  # noqa: E402
 from mdll.core import DAC_LINES, dac_levels  # noqa: E402
 from mdll.ringsweep import VCTRL_MID  # noqa: E402
 from model import fit as fitting  # noqa: E402
-from model.loop import Loop, vctrl_for_error  # noqa: E402
+from model.loop import Loop, ModelError  # noqa: E402
 
 N = 16
 F_REF = 250e6
@@ -50,6 +50,7 @@ PUMP_EDGE = 7
 COMPARED = 25
 LARGE = 5.0
 FEWEST_COMPARED = 6
+HELD_CYCLES = 40
 PR_SET_PDEATHSIG = 1
 
 # One cap holds for the whole loop run, because trap's step moves the ring's frequency
@@ -596,12 +597,47 @@ def report_loop(env, code, vctrl_start, result, cap):
     return transistor
 
 
+def held_loop(params, code, vctrl, cycles=HELD_CYCLES):
+    """The model run with vctrl held and the pump off, as the bench runs before the pump acts."""
+    loop = Loop(params, n=N)
+    for _ in range(cycles):
+        loop.vctrl = vctrl
+        loop.cycle(code, cp_en=False, preset=False, cmp_clr=True, ring_on=True, pfd_reset=False)
+    loop.vctrl = vctrl
+    return loop
+
+
+def replay_start(params, code, first_error_s, count):
+    """The model's vctrl and PFD errors in ps from the step cycle on, started where its held loop
+    gives first_error_s.
+
+    The held loop's error is the ring's own error plus whatever the injected edge and fb carry
+    over from cycle to cycle, so vctrl is found from the held loop itself, by bisection.
+    """
+    def error_at(vctrl):
+        return held_loop(params, code, vctrl).error_ps * 1e-12
+
+    # the error falls as vctrl rises, because a higher vctrl speeds the ring
+    low, high = 0.0, params.vdd
+    if not error_at(high) <= first_error_s <= error_at(low):
+        raise ModelError(f"no vctrl between {low:.2f} and {high:.2f} V gives {first_error_s * 1e12:+.1f} ps "
+                         f"at code {code} with the pump off")
+    for _ in range(50):
+        middle = (low + high) / 2
+        if error_at(middle) > first_error_s:
+            low = middle
+        else:
+            high = middle
+    vctrl = (low + high) / 2
+    return vctrl, np.array(held_loop(params, code, vctrl).settle(code, count))
+
+
 def model_step(step_fit, code, vctrl_lock, vctrl_start, result, transistor):
     """The model fitted beside the loop deck, against the transistors on the start's response.
 
-    The model starts from the vctrl at which its ring gives the transistors' first pumped error.
-    Its ring is scaled to lock where the band sweep predicts, so the bench's own vctrl would
-    carry the sweep's error in that lock point into every sample.
+    The model starts from the vctrl at which its held loop gives the transistors' first pumped
+    error. Its ring is scaled to lock where the band sweep predicts, so the bench's own vctrl
+    would carry the sweep's error in that lock point into every sample.
     """
     if not result["locked"]:
         step_fit.stop()
@@ -622,11 +658,9 @@ def model_step(step_fit, code, vctrl_lock, vctrl_start, result, transistor):
         return
     try:
         print("model step: " + ", ".join(f"{k} {v:.4g}" for k, v in params.figures.items()))
-        loop = Loop(params, n=N)
-        loop.vctrl = vctrl_for_error(params, code, float(samples[0]), N)
-        print(f"model step: the start replayed from vctrl {loop.vctrl:.4f} V, where the loop started from "
+        vctrl, model = replay_start(params, code, float(samples[0]), samples.size)
+        print(f"model step: the start replayed from vctrl {vctrl:.4f} V, where the loop started from "
               f"{vctrl_start:.4f} V")
-        model = np.array(loop.settle(code, samples.size))
         print("model step: samples " + " ".join(f"{e:+.2f}" for e in model) + " ps against "
               + " ".join(f"{e * 1e12:+.2f}" for e in samples) + " ps")
         agreement = measure.step_error_pct(model, samples * 1e12)

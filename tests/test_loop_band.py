@@ -5,7 +5,7 @@ import pytest
 
 from benches import loop
 from mdll import spice
-from model.loop import Loop, Params, vctrl_for_error
+from model.loop import Params
 
 F_OUT = loop.F_OUT
 
@@ -214,9 +214,13 @@ def params():
     return Params.load(spice.ROOT / "tests/cases/model_tt.json")
 
 
-def model_start(params, code, count=loop.COMPARED + 1):
-    model = Loop(params, n=loop.N)
-    model.vctrl = vctrl_for_error(params, code, -30e-12, loop.N)
+def model_start(params, code, count=loop.COMPARED + 1, vctrl=0.47):
+    """A start run through the model by hand: vctrl held with the pump off, then the pump on."""
+    model = loop.Loop(params, n=loop.N)
+    for _ in range(60):
+        model.vctrl = vctrl
+        model.cycle(code, cp_en=False, preset=False, cmp_clr=True, ring_on=True, pfd_reset=False)
+    model.vctrl = vctrl
     return np.array(model.settle(code, count)) * 1e-12
 
 
@@ -244,6 +248,27 @@ def test_model_against_other_gains(params, capsys):
     assert 35 < figure(compare(params, Fitted(doubled), capsys)) < 65
     assert figure(compare(doubled, Fitted(params), capsys)) > 70
     assert 5 < figure(compare(params, Fitted(replace(params, cf_f=params.cf_f / 1.1)), capsys)) < 15
+
+
+@pytest.mark.parametrize("memory", [-0.235, 0.2])
+def test_model_with_phase_memory_against_itself(params, capsys, memory):
+    kept = replace(params, phase_memory=memory)
+    assert figure(compare(kept, Fitted(kept), capsys)) == pytest.approx(0, abs=0.01)
+
+
+def test_replay_gives_the_first_error_of_a_held_loop(params):
+    code = params.lock_code(loop.N, params.vmid)
+    kept = replace(params, phase_memory=0.2)
+    started = model_start(kept, code, count=3)
+    vctrl, errors = loop.replay_start(kept, code, started[0], 3)
+    assert vctrl == pytest.approx(0.47, abs=1e-6)
+    np.testing.assert_allclose(errors * 1e-12, started, atol=1e-16)
+
+
+def test_replay_of_an_error_out_of_reach_fails(params):
+    code = params.lock_code(loop.N, params.vmid)
+    with pytest.raises(loop.ModelError):
+        loop.replay_start(params, code, -3000e-12, 3)
 
 
 def test_model_without_a_fit_leaves_no_figure(params, capsys):
