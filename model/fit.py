@@ -33,10 +33,19 @@ SETTLED_PS = 3.0
 CHARGE_STEP = 2.5e-12
 CHARGE_RETRY_STEP = 1.25e-12
 STEP_KVCO = 0.03
-INSITU_AIMS = (1.02, 1.05, 1.08)
+# a code step moves the injected ring's PFD error by some 13 ps, so the further aims try one code to each side
+INSITU_AIMS = (1.02, 1.03, 1.01)
 INSITU_EARLIEST = 0.5e-9
 MEMORY_STEP = 40e-12
 MEMORY_CYCLES = 4
+# the in-situ memory run steps the reference by 20 ps each way, and the phase-step fit's run lengthens
+# the reference period so that the ring at the loop's own vctrl sits some 20 ps early, because fb forms
+# only while the ring's own edge comes before the window closes, some 20 ps after rpfd at tt
+INSITU_STEP = 20e-12
+INSITU_PERIOD_OFFSETS = (30e-12, 50e-12, 10e-12)
+TEMPCO_SPAN = 20.0
+TEMP_RANGE = (-40.0, 125.0)
+TEMPCO_TARGETS = (2.0e9, 4.0e9)
 FREE_SEGMENT = 6e-9
 FREE_GUARD = 50e-12
 CHARGE_ERRORS_PS = (-40, -20, -10, -5, 0, 5, 10, 20, 40)
@@ -519,6 +528,247 @@ def insitu_run(bench, name, code, segments, n=16, memory=False, ran=False):
     return name, read_insitu(bench, name, len(segments), n, cycles)
 
 
+# the injected ring: its period and gain, phase memory and fb drag, vctrl held
+
+
+class MemoryPlan:
+    """Reference edges and vctrl levels of one in-situ memory run.
+
+    Edge k of the reference comes at first + k * period + shift, plus the
+    step from edge step_at on and less it again from edge back_at on.
+    vctrl is levels[0] until the first switch, and each switch comes half a
+    nanosecond after its edge.
+    """
+
+    def __init__(self, vctrl, period=T_REF, shift=0.0, step=INSITU_STEP, gain_step=STEP_KVCO):
+        self.period = period
+        self.shift = spice.on_grid(shift)
+        self.step = step
+        self.levels = (vctrl, vctrl - gain_step, vctrl + gain_step)
+        self.gain_step = gain_step
+        self.first = 1e-9
+
+    def edge(self, k):
+        late = self.step if MEMORY_EDGES["step_at"] <= k < MEMORY_EDGES["back_at"] else 0.0
+        return self.first + self.shift + k * self.period + late
+
+    def reference_pwl(self, vdd, t_stop):
+        points = [(0.0, 0.0)]
+        k = 0
+        while self.edge(k) < t_stop:
+            rise = self.edge(k)
+            points += [(rise, 0.0), (rise + EDGE, vdd), (rise + self.period / 2, vdd),
+                       (rise + self.period / 2 + EDGE, 0.0)]
+            k += 1
+        return " ".join(f"{spice.on_grid(t) * 1e12:.0f}p {v:g}" for t, v in points)
+
+    def vctrl_pwl(self):
+        points = [(0.0, self.levels[0])]
+        for level, k in zip(self.levels[1:], MEMORY_EDGES["switch_after"]):
+            switch = self.edge(k) + 0.5e-9
+            points += [(switch, points[-1][1]), (switch + EDGE, level)]
+        return " ".join(f"{ps_grid(a)} {b:.5g}" for a, b in points)
+
+    def stop(self, last=None):
+        last = MEMORY_EDGES["last"] if last is None else last
+        return spice.on_grid(self.edge(last) + 0.45 * self.period)
+
+
+# reference edges of the memory run: the divider's first window comes near edge 1 and injection must hold
+# from edge 2, the middle level is read at edges 4 and 5, the slow and the fast levels at 7 and 9, and the
+# steps are made at the fast level, because a late ring loses fb sooner than an early one
+MEMORY_EDGES = {"hold": 2, "settle": (4, 5), "switch_after": (5, 7), "slow": 7, "fast": 9, "step_at": 10,
+                "back_at": 13, "last": 15}
+MEMORY_PROBE_EDGES = 1
+MEMORY_PROBES = ("rpfd", "fb", "sel", "ph5")
+# at tt the ring was injected when the window opened 92 to 134 ps ahead of rpfd, and not at 61 ps
+MEMORY_WINDOW = -110e-12
+
+
+def memory_deck(bench, name, code, plan, n=16, last=None):
+    """Ring, DAC, V-to-I and divider at code under injection from the live reference, vctrl held at the
+    plan's levels, with the plan's reference steps, up to the plan's last edge or to last."""
+    body, _ = ring_loads(bench, ["Xdac", "Xv2i"], drop_loads=("vctrl",))
+    t_stop = plan.stop(last)
+    text = bench.head(f"ring at code {code} under injection, reference steps with vctrl held")
+    text += f"Vref ref_src 0 pwl({plan.reference_pwl(bench.vdd, t_stop)})\nRref ref_src ref_in {R_SOURCE}\n"
+    text += divider_sources(n, INSITU_RELEASE) + code_sources("code", code)
+    text += f"Iref vdd iref 20u\nVctrl vctrl 0 pwl({plan.vctrl_pwl()})\nVen en 0 pwl(0 0 50p 0 80p {{vdd}})\n"
+    text += f"{body}\n"
+    probes = " ".join(f"v({probe})" for probe in MEMORY_PROBES)
+    text += (f".control\nset num_threads=1\noption method=trap\ntran {FREQUENCY_STEP} {t_stop:.4e} 0 {FREQUENCY_STEP}\n"
+             "let tend = time[length(time)-1]\necho tran_end $&tend\n"
+             f"wrdata {name}.txt {probes}\n.endc\n.end\n")
+    return text, t_stop
+
+
+def memory_cycles(bench, name, plan, last=None):
+    """For each reference edge of the plan: the PFD error (fb - rpfd, None without fb), the window's opening
+    against rpfd and fb's peak, from the run's record."""
+    wave = measure.read_wrdata(bench.folder / f"{name}.txt", list(MEMORY_PROBES))
+    t = wave["time"]
+    level = bench.vdd / 2
+    rpfd = measure.crossings(t, wave["rpfd"], level, "rise")
+    fb = measure.crossings(t, wave["fb"], level, "rise")
+    opens = measure.crossings(t, wave["sel"], level, "rise")
+    count = (MEMORY_EDGES["last"] if last is None else last) + 1
+    if rpfd.size != count + 1 and rpfd.size != count:
+        raise FitError(f"{name}: {rpfd.size} reference edges at the PFD, {count} planned")
+    cycles = []
+    for k, edge in enumerate(rpfd[:count]):
+        near = fb[np.abs(fb - edge) < 0.45 * plan.period]
+        before = opens[(opens < edge + 0.25 * plan.period) & (opens > edge - 0.5 * plan.period)]
+        around = (t > edge - 0.25 * plan.period) & (t < edge + 0.25 * plan.period)
+        cycles.append({"at": float(edge), "error": float(near[0] - edge) if near.size == 1 else None,
+                       "window": float(before[-1] - edge) if before.size else None,
+                       "fb_peak": float(wave["fb"][around].max())})
+    return cycles
+
+
+def memory_fault(cycles, k, vdd):
+    """Why cycle k has no fb, told from the waveforms."""
+    cycle = cycles[k]
+    if cycle["window"] is None:
+        return f"no sel window near reference edge {k}"
+    if cycle["window"] > 0:
+        return (f"the sel window opened {cycle['window'] * 1e12:.0f} ps after reference edge {k}, so the ring was "
+                "not injected (a bench fault: the ring's phase at the divider's release)")
+    return (f"fb peaked at {cycle['fb_peak']:.3f} V of {vdd:g} V at reference edge {k} with the window open from "
+            f"{cycle['window'] * 1e12:.0f} ps, so the ring's own edge came too late for the window (a circuit fault)")
+
+
+def memory_alignment(cycles, period, target=MEMORY_WINDOW, hold=None):
+    """Reference shift that puts the first window's opening at target against rpfd, or None when the run
+    was injected from edge hold to the last edge of the middle level.
+
+    The divider's window follows the free ring until injection takes hold, so
+    moving the reference moves the window against it by the same time. Once
+    some cycles hold, their own opening less 10 ps is the target.
+    """
+    hold = MEMORY_EDGES["hold"] if hold is None else hold
+    # a later loss of fb is the circuit's, which no alignment mends
+    read = cycles[hold:MEMORY_EDGES["settle"][1] + 1]
+    if read and all(cycle["error"] is not None for cycle in read):
+        return None
+    held = [cycle["window"] for cycle in cycles[hold:] if cycle["error"] is not None and cycle["window"] is not None]
+    if held:
+        target = float(np.median(held)) - 10e-12
+    free = [cycle for cycle in cycles[:hold] if cycle["window"] is not None]
+    if not free:
+        raise FitError(f"no sel window before reference edge {hold}, so the ring cannot be aligned")
+    shift = free[0]["window"] - target
+    return (shift + period / 2) % period - period / 2
+
+
+def memory_figures(cycles, plan, vdd):
+    """PFD errors at the plan's read edges, and the fb slope F, the memory p and the offset c of
+    e[k+1] = p e[k] + c - F (r[k+1] - r[k]) fitted over the steps, with each step's own F and p.
+    """
+    first = MEMORY_EDGES["hold"]
+    for k in range(first, len(cycles)):
+        if cycles[k]["error"] is None:
+            raise FitError(memory_fault(cycles, k, vdd))
+    error = [cycle["error"] for cycle in cycles]
+    settle_a, settle_b = MEMORY_EDGES["settle"]
+    moved = error[settle_b] - error[settle_a]
+    if abs(moved) > SETTLED_PS * 1e-12:
+        raise StillMoving(f"PFD error still moves by {moved * 1e12:.2f} ps at the first edges read")
+    step_at, back_at, last = MEMORY_EDGES["step_at"], MEMORY_EDGES["back_at"], MEMORY_EDGES["last"]
+
+    # one equation for each edge from the one before the step to the last
+    rows, right = [], []
+    for k in range(step_at, last + 1):
+        jump = plan.step if k == step_at else -plan.step if k == back_at else 0.0
+        rows.append([error[k - 1], 1.0, -jump])
+        right.append(error[k])
+    (p, c, slope), *_ = np.linalg.lstsq(np.array(rows), np.array(right), rcond=None)
+    # each step's own figures, against the fitted free decay and settled error
+    settled = c / (1 - p)
+
+    def own(k, jump):
+        return {"fb_slope": -(error[k] - p * error[k - 1] - c) / jump,
+                "memory": (error[k + 1] - settled) / (error[k] - settled)}
+
+    late, early = own(step_at, plan.step), own(back_at, -plan.step)
+    if not 0.5 < slope < 2 or not -1 < p < 1:
+        raise FitError(f"fb slope {slope:.3f} and memory {p:.3f} from the reference steps are not a ring's")
+    # each level's settled error from its last edge and the free decay into it
+    def level(k):
+        return (error[k] - p * error[k - 1]) / (1 - p)
+
+    return {"error": error, "slope": float(slope), "memory": float(p), "offset": float(c), "late": late,
+            "early": early, "middle": level(settle_b), "slow": level(MEMORY_EDGES["slow"]),
+            "fast": level(MEMORY_EDGES["fast"])}
+
+
+def injected_ring(figures, plan, n=16):
+    """Phase memory m and fb drag d of e[k+1] = (m e[k] + phi[k]) / (1 - d), and the injected ring's
+    frequency and gain at the middle level.
+
+    fb moves F = 1 / (1 - d) ps for each ps of the ring's own edge, and the
+    own edge p ps for each ps of the one before it, so m = p (1 - d). The
+    ring's own error phi = N delta then reads (e - c) (1 - d - m), where the
+    offset c of the PFD's inputs is left in, as the loop sees it.
+    """
+    slope, p = figures["slope"], figures["memory"]
+    drag = 1 - 1 / slope
+    memory = p * (1 - drag)
+    share = 1 - drag - memory
+
+    def frequency(error):
+        return n / (plan.period + error * share)
+
+    f_slow, f_fast = frequency(figures["slow"]), frequency(figures["fast"])
+    return {"phase_memory": memory, "fb_drag": drag, "f_hz": frequency(figures["middle"]),
+            "kvco": (f_fast - f_slow) / (2 * plan.gain_step), "share": share}
+
+
+def aligned_plan(plan, shift):
+    # the first edge stays after the divider's release
+    total = (plan.shift + shift + 0.9e-9) % plan.period - 0.9e-9
+    return MemoryPlan(plan.levels[0], plan.period, total, plan.step, plan.gain_step)
+
+
+def memory_probe(bench, name, code, plan, n=16):
+    """The plan moved so that the divider's first window opens at MEMORY_WINDOW, from a run up to its
+    first window."""
+    bench.run({name: memory_deck(bench, name, code, plan, n, last=MEMORY_PROBE_EDGES)})
+    return probed_plan(bench, name, plan)
+
+
+def probed_plan(bench, name, plan):
+    last = MEMORY_PROBE_EDGES
+    cycles = memory_cycles(bench, name, plan, last=last)
+    shift = memory_alignment(cycles, plan.period, hold=last + 1)
+    if shift is None:
+        return plan
+    progress(f"{name}: the reference moves by {shift * 1e12:+.0f} ps to meet the divider's first window")
+    return aligned_plan(plan, shift)
+
+
+def memory_run(bench, name, code, plan, n=16, ran=False):
+    """The memory run at code, once more with the reference moved when injection did not hold in time."""
+    if not ran:
+        bench.run({name: memory_deck(bench, name, code, plan, n)})
+    cycles = memory_cycles(bench, name, plan)
+    shift = memory_alignment(cycles, plan.period)
+    if shift is not None:
+        missing = next(k for k in range(MEMORY_EDGES["hold"], MEMORY_EDGES["settle"][1] + 1)
+                       if cycles[k]["error"] is None)
+        progress(f"{name}: {memory_fault(cycles, missing, bench.vdd)}; the reference moves by "
+                 f"{shift * 1e12:+.0f} ps and the run is made again")
+        plan = aligned_plan(plan, shift)
+        name += "_aligned"
+        bench.run({name: memory_deck(bench, name, code, plan, n)})
+        cycles = memory_cycles(bench, name, plan)
+    for k, cycle in enumerate(cycles):
+        text = "no fb" if cycle["error"] is None else f"PFD error {cycle['error'] * 1e12:+7.2f} ps"
+        window = "none" if cycle["window"] is None else f"{cycle['window'] * 1e12:+5.0f} ps"
+        progress(f"{name}: edge {k:2d} {text}, window from {window}, fb peak {cycle['fb_peak']:.3f} V")
+    figures = memory_figures(cycles, plan, bench.vdd)
+    return figures, injected_ring(figures, plan, n)
+
+
 def free_deck(bench, name, code, segments, temp=None):
     """Ring, DAC and V-to-I at code with the reference live and the divider held in reset.
 
@@ -802,6 +1052,48 @@ def bare_params(bench, run_name, isum, table, charge_rows=None):
                   preset_tau_s=0.0)
 
 
+def tempco_temperatures(temp, span=TEMPCO_SPAN, limits=TEMP_RANGE):
+    """The corner's temperature and span either side, clipped to the specification's range."""
+    return sorted({min(max(temp + offset, limits[0]), limits[1]) for offset in (-span, 0.0, span)})
+
+
+def tempco_table(frequencies, temps, temp):
+    """Frequency against that at temp for each code's row of frequencies over temps, and the slope of the
+    last row over the whole span as a share a degree."""
+    temps = list(temps)
+    if temp not in temps or len(temps) < 2:
+        raise FitError(f"the tempco runs at {temps} C do not hold the corner's {temp:g} C")
+    home = temps.index(temp)
+    rows = [[f / row[home] for f in row] for row in frequencies]
+    if any(not all(np.isfinite(rows[i][j]) and rows[i][j] > 0 for j in range(len(temps))) for i in range(len(rows))):
+        raise FitError("a tempco run gave no frequency")
+    slope = (rows[-1][-1] - rows[-1][0]) / (temps[-1] - temps[0])
+    return rows, slope
+
+
+def memory_attempts(bench, plans, n=16, first_ran=False):
+    """The first (name, code, plan) whose memory run keeps fb at every edge read, with its figures."""
+    errors = []
+    for index, (name, code, plan) in enumerate(plans):
+        try:
+            ran = first_ran and index == 0
+            if not ran:
+                plan = memory_probe(bench, f"{name}_probe", code, plan, n)
+            figures, ring = memory_run(bench, name, code, plan, n, ran=ran)
+            return code, plan, figures, ring
+        except FitError as error:
+            progress(f"{name}: {error}")
+            errors.append(f"{name}: {error}")
+    raise FitError("no in-situ memory run kept fb: " + "; ".join(errors))
+
+
+def memory_report(ring, figures):
+    return {"phase_memory": ring["phase_memory"], "fb_drag": ring["fb_drag"], "injection_slope": figures["memory"],
+            "fb_slope": figures["slope"], "fb_slope_late_step": figures["late"]["fb_slope"],
+            "fb_slope_early_step": figures["early"]["fb_slope"], "injection_slope_late_step": figures["late"]["memory"],
+            "injection_slope_early_step": figures["early"]["memory"]}
+
+
 def fit(env, folder, run_name, n=16):
     """Every block figure of the loop model at the corner, from the corner's own netlist."""
     bench = Bench(env, folder)
@@ -817,67 +1109,92 @@ def fit(env, folder, run_name, n=16):
     for current, f in table:
         progress(f"sweep: isum {current * 1e6:7.1f} uA  f {f / 1e9:.4f} GHz")
 
-    # fb goes missing under injection when the ring runs slow (at tt from some 20 ps a cycle), and the
-    # live reference slows the ring, so the in-situ run aims a little fast and tries faster codes after
+    # the injected ring runs slower than the free one by the mux's delay, and fb is lost when it comes
+    # late, so the in-situ run aims a little fast and tries faster codes after
     free = bare_params(bench, run_name, isum, table)
-    code = lock_code_for(free, n * F_REF * INSITU_AIMS[0])
-    progress(f"in-situ code {code} (0x{code:02X})")
+    plans = []
+    for aim in INSITU_AIMS:
+        code = lock_code_for(free, n * F_REF * aim)
+        if all(code != planned for _, planned, _ in plans):
+            plans.append(("insitu" if not plans else f"insitu_{code}", code, MemoryPlan(VCTRL_MID)))
+    progress(f"in-situ code {plans[0][1]} (0x{plans[0][1]:02X})")
+
+    # tempco at the codes of 2.0 and 4.0 GHz over the corner's relock temperatures
+    codes = [lock_code_for(free, target) for target in TEMPCO_TARGETS]
+    temps = tempco_temperatures(bench.temp)
+    tempco_runs = {}
+    for code in codes:
+        for temp in temps:
+            name = f"free_{code}" if temp == bench.temp else f"free_{code}_{temp:g}C".replace("-", "m")
+            tempco_runs[name] = (code, temp)
 
     mid = int(np.argmin(np.abs(VCTRL_GRID - VCTRL_MID)))
-    charge_runs, charge_fallback, charge_windows = charge_decks(bench, code, CHARGE_VCTRLS, "charge", VCTRL_MID,
-                                                                isum=float(isum[code, mid]))
-    decks = {
-        "insitu": insitu_deck(bench, "insitu", code, [(VCTRL_MID, 0.0)], n),
-        "free": free_deck(bench, "free", code, [(VCTRL_MID, 0.0)]),
-        "free_supply": free_deck(bench, "free_supply", code, [(VCTRL_MID, VDD_STEP)]),
-        "free_hot": free_deck(bench, "free_hot", code, [(VCTRL_MID, 0.0)], temp=bench.temp + TEMP_STEP),
-        "free_cold": free_deck(bench, "free_cold", code, [(VCTRL_MID, 0.0)], temp=bench.temp - TEMP_STEP),
-        **charge_runs,
-        **pump_decks(bench, code, "pump"),
-    }
-    logs.update(bench.run(decks, fallback=charge_fallback))
-    insitu_code, centre = insitu_attempts(bench, free, code, n)
+    charge_runs, charge_fallback, charge_windows = charge_decks(bench, plans[0][1], CHARGE_VCTRLS, "charge",
+                                                                VCTRL_MID, isum=float(isum[plans[0][1], mid]))
+    probe = f"{plans[0][0]}_probe"
+    logs.update(bench.run({
+        probe: memory_deck(bench, probe, plans[0][1], plans[0][2], n, last=MEMORY_PROBE_EDGES),
+        **{name: free_deck(bench, name, code, [(VCTRL_MID, 0.0)], temp=None if temp == bench.temp else temp)
+           for name, (code, temp) in tempco_runs.items()},
+        "free_supply": free_deck(bench, "free_supply", codes[-1], [(VCTRL_MID, VDD_STEP)]),
+    }))
+    plans[0] = (plans[0][0], plans[0][1], probed_plan(bench, probe, plans[0][2]))
+    logs.update(bench.run({plans[0][0]: memory_deck(bench, plans[0][0], plans[0][1], plans[0][2], n),
+                           **charge_runs, **pump_decks(bench, plans[0][1], "pump")}, fallback=charge_fallback))
     problems = []
-    if centre is None:
-        problems.append("no in-situ run gave a usable fb edge, so the ring is not corrected for injection")
-    direct = read_free(bench, "free", 1)[0]
+    try:
+        insitu_code, plan, memory, ring = memory_attempts(bench, plans, n, first_ran=True)
+    except FitError as error:
+        problems.append(f"{error}, so the ring is not corrected for injection")
+        insitu_code, plan, memory, ring = plans[0][1], plans[0][2], None, None
+    frequencies = {name: read_free(bench, name, 1)[0] for name in tempco_runs}
+    rows = [[frequencies[name] for name, (code, _) in tempco_runs.items() if code == row_code] for row_code in codes]
+    ratios, tempco = tempco_table(rows, temps, bench.temp)
+    direct = frequencies[f"free_{codes[-1]}"]
     supply_run = read_free(bench, "free_supply", 1)[0]
-    hot = read_free(bench, "free_hot", 1)[0]
-    cold = read_free(bench, "free_cold", 1)[0]
     pump = read_pump(bench, "pump", logs["pump_pump_idle"])
     charge = read_charge(bench, charge_windows, comparator=f"charge_{round(VCTRL_MID * 1000):03d}")
     for index, vctrl in enumerate(CHARGE_VCTRLS):
         progress(f"pump charge at {vctrl:.2f} V: " + ", ".join(
             f"{e:+d} ps {q * 1e15:+.3f} fC" for e, q in zip(CHARGE_ERRORS_PS, charge["charges"][index])))
 
-    # the free table is scaled to the period that the loop sees under injection at the in-situ point
-    ratio = centre["f_hz"] / free.ring_frequency(insitu_code, VCTRL_MID) if centre else 1.0
+    # the free table is scaled to the period that the loop sees under injection at the in-situ point, and
+    # its gain there to the injected ring's
+    ratio = ring["f_hz"] / free.ring_frequency(insitu_code, VCTRL_MID) if ring else 1.0
+    free_gain = ratio * free.kvco(insitu_code, VCTRL_MID, step=plan.gain_step)
+    gain = ring["kvco"] / free_gain if ring else 1.0
     comparator = charge["comparator"]
     if problems:
         run_name += ", with no injection correction of the ring"
     params = bare_params(bench, run_name, isum, table, charge["charges"].tolist())
     params = replace(params, ring_hz=(table[:, 1] * ratio).tolist(), icp_up_a=pump["up"].tolist(),
-                     icp_dn_a=pump["dn"].tolist(), icp_code=code, leak_idle_a=pump["idle"].tolist(),
+                     icp_dn_a=pump["dn"].tolist(), icp_code=plans[0][1], leak_idle_a=pump["idle"].tolist(),
                      leak_standby_a=pump["standby"].tolist(), cf_f=pump["cap"], vmid=pump["vmid"],
-                     preset_tau_s=pump["cap"] / pump["preset_conductance"],
-                     tempco_per_c=(hot - cold) / (2 * TEMP_STEP * direct),
+                     preset_tau_s=pump["cap"] / pump["preset_conductance"], tempco_per_c=tempco,
+                     tempco_temps=temps, tempco_codes=codes, tempco_ratio=ratios,
                      supply_per_v=(supply_run - direct) / (VDD_STEP * direct),
                      cmp_threshold_ps=0.5 * (comparator["sub_ps"] + comparator["add_ps"]),
                      cmp_offset_ps=0.5 * (comparator["add_ps"] - comparator["sub_ps"]),
-                     cmp_error_offset_ps=comparator["error_offset_ps"], bias_start_s=bias_start)
+                     cmp_error_offset_ps=comparator["error_offset_ps"], bias_start_s=bias_start,
+                     phase_memory=ring["phase_memory"] if ring else 0.0, fb_drag=ring["fb_drag"] if ring else 0.0,
+                     injection_gain=gain, injection_vctrl=VCTRL_MID)
 
     zero = float(np.interp(0.0, charge["charges"][1], CHARGE_ERRORS_PS))
     params.figures = {
         "injection_ratio": ratio,
-        "sweep_check_pct": (free.ring_frequency(code, VCTRL_MID) / direct - 1) * 100,
-        "kvco_model_mhz_per_v": params.kvco(code, VCTRL_MID, step=KVCO_STEP) / 1e6,
+        "sweep_check_pct": (free.ring_frequency(codes[-1], VCTRL_MID) / direct - 1) * 100,
+        "kvco_model_mhz_per_v": params.kvco(insitu_code, VCTRL_MID, step=KVCO_STEP) / 1e6,
+        "kvco_free_mhz_per_v": free_gain / 1e6,
+        "injection_gain": gain,
         "tempco_ppm_per_c": params.tempco_per_c * 1e6,
+        **{f"tempco_ratio_{code}_{temp:g}c".replace("-", "m"): ratios[i][j]
+           for i, code in enumerate(codes) for j, temp in enumerate(temps)},
         "supply_pct_per_v": params.supply_per_v * 100,
         "icp_up_dc_ua": float(np.interp(VCTRL_MID, VCTRL_GRID, pump["up"])) * 1e6,
         "icp_dn_dc_ua": float(np.interp(VCTRL_MID, VCTRL_GRID, pump["dn"])) * 1e6,
-        "icp_pulse_ua_030": params.pump_gain(code, VCTRL_LOW) * 1e6,
-        "icp_pulse_ua_040": params.pump_gain(code, VCTRL_MID) * 1e6,
-        "icp_pulse_ua_050": params.pump_gain(code, VCTRL_HIGH) * 1e6,
+        "icp_pulse_ua_030": params.pump_gain(plans[0][1], VCTRL_LOW) * 1e6,
+        "icp_pulse_ua_040": params.pump_gain(plans[0][1], VCTRL_MID) * 1e6,
+        "icp_pulse_ua_050": params.pump_gain(plans[0][1], VCTRL_HIGH) * 1e6,
         "pump_zero_ps": zero,
         **charge_slopes(charge["charges"], CHARGE_VCTRLS),
         "pfd_overlap_ps": charge["reset_s"] * 1e12,
@@ -893,31 +1210,18 @@ def fit(env, folder, run_name, n=16):
         "bias_start_ns": bias_start * 1e9,
         "preset_tau_ns": params.preset_tau_s * 1e9,
     }
-    if centre:
-        params.figures.update({"insitu_code": insitu_code, "insitu_error_ps": centre["error_s"] * 1e12,
-                               "f_insitu_ghz": centre["f_hz"] / 1e9})
+    if ring:
+        params.figures.update({"insitu_code": insitu_code, "insitu_error_ps": memory["middle"] * 1e12,
+                               "f_insitu_ghz": ring["f_hz"] / 1e9, "kvco_injected_mhz_per_v": ring["kvco"] / 1e6,
+                               **memory_report(ring, memory)})
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     return params, cpu, problems
 
 
-def insitu_attempts(bench, free, code, n):
-    """The first in-situ run that gives fb edges, from the run already made at code and then faster codes."""
-    name = "insitu"
-    for aim in INSITU_AIMS:
-        if aim != INSITU_AIMS[0]:
-            code = lock_code_for(free, n * F_REF * aim)
-            name = f"insitu_{code}"
-        try:
-            return code, insitu_run(bench, name, code, [(VCTRL_MID, 0.0)], n, ran=name == "insitu")[1][0]
-        except FitError as error:
-            progress(f"in-situ code {code} (0x{code:02X}), aimed {(aim - 1) * 100:.0f} % fast: {error}")
-    return None, None
-
-
 def fit_step(env, folder, code, vctrl, n=16, run_name="phase-step fit", also=()):
-    """Only what the phase step needs, at code about vctrl: the ring's gain and phase memory under
-    injection, the pump's charge against phase error and the filter's capacitance. The free ring
-    also runs at each vctrl in also, such as the vctrl that a bench starts from.
+    """Only what the phase step needs, at code about vctrl: the injected ring's gain, phase memory and fb
+    drag, the pump's charge against phase error and the filter's capacitance. The free ring also runs at
+    each vctrl in also, such as the vctrl that a bench starts from.
 
     The ring is known only near code and vctrl, and the comparator, tempco,
     supply sensitivity and bias start-up are left unfitted.
@@ -933,34 +1237,41 @@ def fit_step(env, folder, code, vctrl, n=16, run_name="phase-step fit", also=())
     mid = int(np.argmin(np.abs(VCTRL_GRID - VCTRL_MID)))
     charge_runs, charge_fallback, charge_windows = charge_decks(bench, code, (vctrl,), "charge_step",
                                                                 isum=float(isum[code, mid]))
-    logs = bench.run({"insitu_step": insitu_deck(bench, "insitu_step", code, segments[:1], n, memory=True),
+    plans = [(f"insitu_step_{round(offset * 1e12)}ps", code, MemoryPlan(vctrl, T_REF + offset))
+             for offset in INSITU_PERIOD_OFFSETS]
+    probe = f"{plans[0][0]}_probe"
+    bench.run({probe: memory_deck(bench, probe, code, plans[0][2], n, last=MEMORY_PROBE_EDGES)})
+    plans[0] = (plans[0][0], code, probed_plan(bench, probe, plans[0][2]))
+    logs = bench.run({plans[0][0]: memory_deck(bench, plans[0][0], code, plans[0][2], n),
                       "free_step": free_deck(bench, "free_step", code, segments), **charge_runs,
                       **pump_decks(bench, code, "step")},
                      fallback=charge_fallback)
     pump = read_pump(bench, "step", logs["pump_step_idle"])
     charge = read_charge(bench, charge_windows)
-    name, (centre,) = insitu_run(bench, "insitu_step", code, segments[:1], n, memory=True, ran=True)
-    memory, deviations = read_memory(bench, name)
-    progress(f"{name}: after a {MEMORY_STEP * 1e12:.0f} ps reference step with vctrl held the PFD error moved by "
-             + " ".join(f"{d:+.2f}" for d in deviations) + " ps")
+    _, plan, memory, ring = memory_attempts(bench, plans, n, first_ran=True)
     free = read_free(bench, "free_step", len(segments))
-    # the loop is locked at vctrl, so the free ring is scaled to n times the reference there; the
-    # in-situ ratio, which also holds the replicas' offset, is reported beside it
+
+    # the loop is locked at vctrl, so the free ring is scaled to n times the reference there, and its gain
+    # there to the injected ring's; the in-situ ratio, which also holds the replicas' offset, is reported
     ratio = n * F_REF / free[0]
     table = np.array(sorted((float(np.interp(v, VCTRL_GRID, isum[code])), f * ratio)
                             for (v, _), f in zip(segments, free)))
+    free_gain = (free[2] - free[1]) * ratio / (2 * STEP_KVCO)
+    gain = ring["kvco"] / free_gain
     params = Params(run=run_name, corner=env["corner"], temp=bench.temp, vdd=bench.vdd,
                     vctrl_grid=VCTRL_GRID.tolist(), isum_a=isum.tolist(), ring_isum_a=table[:, 0].tolist(),
                     ring_hz=table[:, 1].tolist(), icp_up_a=pump["up"].tolist(), icp_dn_a=pump["dn"].tolist(),
                     icp_code=code, charge_vctrl=[vctrl], charge_error_s=[e * 1e-12 for e in CHARGE_ERRORS_PS],
                     charge_c=charge["charges"].tolist(), leak_idle_a=pump["idle"].tolist(),
                     leak_standby_a=pump["standby"].tolist(), cf_f=pump["cap"], vmid=pump["vmid"],
-                    preset_tau_s=pump["cap"] / pump["preset_conductance"], phase_memory=memory)
-    params.figures = {"kvco_mhz_per_v": (free[2] - free[1]) * ratio / (2 * STEP_KVCO) / 1e6,
-                      "insitu_error_ps": centre["error_s"] * 1e12, "injection_ratio": centre["f_hz"] / free[0],
-                      "lock_scale": ratio,
-                      "icp_pulse_ua": params.pump_gain(code, vctrl) * 1e6, "cf_ff": pump["cap"] * 1e15,
-                      "g": params.gain(n, code, vctrl), "phase_memory": memory}
+                    preset_tau_s=pump["cap"] / pump["preset_conductance"], phase_memory=ring["phase_memory"],
+                    fb_drag=ring["fb_drag"], injection_gain=gain, injection_vctrl=vctrl)
+    params.figures = {"kvco_mhz_per_v": params.kvco(code, vctrl, step=STEP_KVCO) / 1e6,
+                      "kvco_free_mhz_per_v": free_gain / 1e6, "injection_gain": gain,
+                      "insitu_error_ps": memory["middle"] * 1e12,
+                      "reference_period_ns": plan.period * 1e9, "injection_ratio": ring["f_hz"] / free[0],
+                      "lock_scale": ratio, "icp_pulse_ua": params.pump_gain(code, vctrl) * 1e6,
+                      "cf_ff": pump["cap"] * 1e15, "g": params.gain(n, code, vctrl), **memory_report(ring, memory)}
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     return params, cpu
 

@@ -6,6 +6,8 @@ from pathlib import Path
 import numpy as np
 
 F_REF = 250e6
+# a relock temperature may sit on the tempco table's end after rounding, never beyond it
+TEMP_MARGIN = 0.01
 
 
 class ModelError(ValueError):
@@ -27,10 +29,16 @@ class Params:
     current into vctrl with no pump pulse, positive when it charges vctrl.
     The comparator integrates the phase error plus cmp_error_offset_ps a
     cycle, and trips at -T + cmp_offset_ps (SUB) and T + cmp_offset_ps.
-    phase_memory (m) is the injected edge's shift per ps of the ring's own
-    error, and fb_drag (d) the fb edge's shift per ps less one, both from
-    the open-loop in-situ run with vctrl held. Fields left as None
-    were not fitted, and a model run that needs one fails.
+    phase_memory (m) and fb_drag (d) are the coefficients of
+    e[k+1] = (m e[k] + phi[k]) / (1 - d), from reference steps in the
+    open-loop in-situ run with vctrl held: fb moves 1 / (1 - d) ps for
+    each ps of the ring's own edge, and the ring's next own edge m ps for
+    each ps of PFD error. injection_gain scales the vctrl part of the bias
+    about injection_vctrl, so that the ring's gain is the injected ring's.
+    tempco_ratio holds the ring's frequency against that at temp, one row
+    for each of tempco_codes and one column for each of tempco_temps, and
+    tempco_per_c is its slope at the last code. Fields left as None were
+    not fitted, and a model run that needs one fails.
     """
 
     run: str
@@ -61,6 +69,11 @@ class Params:
     bias_start_s: float = None
     phase_memory: float = 0.0
     fb_drag: float = 0.0
+    injection_gain: float = 1.0
+    injection_vctrl: float = None
+    tempco_temps: list = None
+    tempco_codes: list = None
+    tempco_ratio: list = None
     f_ref: float = F_REF
     figures: dict = field(default_factory=dict)
 
@@ -107,6 +120,11 @@ class Params:
             raise ModelError("phase_memory must be a number between -1 and 1")
         if not _number(self.fb_drag) or not -1 < self.fb_drag < 1:
             raise ModelError("fb_drag must be a number between -1 and 1")
+        if not _number(self.injection_gain) or not 0.2 < self.injection_gain < 5:
+            raise ModelError("injection_gain must be a number between 0.2 and 5")
+        if self.injection_vctrl is not None and not _number(self.injection_vctrl):
+            raise ModelError("injection_vctrl must be a number")
+        self._tempco = self._tempco_table()
         if self.cmp_threshold_ps is not None and self.cmp_threshold_ps <= 0:
             raise ModelError("cmp_threshold_ps must be positive")
         if not 0 <= self.icp_code <= 255:
@@ -118,6 +136,42 @@ class Params:
         self._charge_v = charge_v
         self._charge_e = charge_e
         self._charge = charge
+
+    def _tempco_table(self):
+        parts = (self.tempco_temps, self.tempco_codes, self.tempco_ratio)
+        if all(part is None for part in parts):
+            return None
+        if any(part is None for part in parts):
+            raise ModelError("tempco_temps, tempco_codes and tempco_ratio come together")
+        try:
+            temps = np.asarray(self.tempco_temps, dtype=float)
+            codes = np.asarray(self.tempco_codes, dtype=float)
+            ratio = np.asarray(self.tempco_ratio, dtype=float)
+        except (TypeError, ValueError) as error:
+            raise ModelError(f"tempco table: {error}") from error
+        if temps.ndim != 1 or temps.size < 2 or np.any(np.diff(temps) <= 0):
+            raise ModelError("tempco_temps must rise through two or more temperatures")
+        if codes.ndim != 1 or codes.size < 1 or np.any(np.diff(codes) <= 0) or codes[0] < 0 or codes[-1] > 255:
+            raise ModelError("tempco_codes must be rising codes of 0 to 255")
+        if ratio.shape != (codes.size, temps.size) or not np.all(np.isfinite(ratio)) or np.any(ratio <= 0):
+            raise ModelError(f"tempco_ratio must be {codes.size} by {temps.size} positive numbers")
+        if self.temp is None or not temps[0] <= self.temp <= temps[-1]:
+            raise ModelError(f"the tempco table's {temps[0]:g} to {temps[-1]:g} C does not hold the fit's temperature")
+        return temps, codes, ratio
+
+    def temperature_factor(self, code, temp):
+        """The ring's frequency at temp against that at the fit's temperature, at code."""
+        if temp is None or temp == self.temp:
+            return 1.0
+        if self._tempco is None:
+            self.needs("tempco_per_c")
+            return 1 + self.tempco_per_c * (temp - self.temp)
+        temps, codes, ratio = self._tempco
+        if not temps[0] - TEMP_MARGIN <= temp <= temps[-1] + TEMP_MARGIN:
+            raise ModelError(f"{temp:g} C is outside the fitted {temps[0]:g} to {temps[-1]:g} C of run '{self.run}'")
+        temp = min(max(temp, temps[0]), temps[-1])
+        rows = [float(np.interp(temp, temps, row)) for row in ratio]
+        return float(np.interp(code, codes, rows))
 
     @classmethod
     def load(cls, path):
@@ -156,8 +210,16 @@ class Params:
     def isum(self, code, vctrl):
         return float(np.interp(vctrl, self._grid, self._isum[int(code)]))
 
-    def ring_frequency(self, code, vctrl, temp=None, vdd=None):
+    def ring_current(self, code, vctrl):
+        """The bias that sets the ring's frequency, its vctrl part scaled by injection_gain."""
         current = self.isum(code, vctrl)
+        if self.injection_vctrl is None or self.injection_gain == 1.0:
+            return current
+        pivot = self.isum(code, self.injection_vctrl)
+        return pivot + self.injection_gain * (current - pivot)
+
+    def ring_frequency(self, code, vctrl, temp=None, vdd=None):
+        current = self.ring_current(code, vctrl)
         if current <= self._ring_i[0]:
             f = self._ring_f[0] * current / self._ring_i[0]
         elif current >= self._ring_i[-1]:
@@ -165,9 +227,7 @@ class Params:
             f = self._ring_f[-1] + slope * (current - self._ring_i[-1])
         else:
             f = float(np.interp(current, self._ring_i, self._ring_f))
-        if temp is not None and temp != self.temp:
-            self.needs("tempco_per_c")
-            f *= 1 + self.tempco_per_c * (temp - self.temp)
+        f *= self.temperature_factor(code, temp)
         if vdd is not None and vdd != self.vdd:
             self.needs("supply_per_v")
             f *= 1 + self.supply_per_v * (vdd - self.vdd)
