@@ -33,14 +33,12 @@ SETTLED_PS = 3.0
 CHARGE_STEP = 2.5e-12
 CHARGE_RETRY_STEP = 1.25e-12
 STEP_KVCO = 0.03
-# a code step moves the injected ring's PFD error by some 13 ps, so the further aims try one code to each side
-INSITU_AIMS = (1.02, 1.03, 1.01)
 INSITU_EARLIEST = 0.5e-9
 MEMORY_STEP = 40e-12
 MEMORY_CYCLES = 4
-# the in-situ memory run steps the reference by 20 ps each way, and the phase-step fit's run lengthens
-# the reference period so that the ring at the loop's own vctrl sits some 20 ps early, because fb forms
-# only while the ring's own edge comes before the window closes, some 20 ps after rpfd at tt
+# the in-situ memory run steps the reference by 20 ps each way, and lengthens the reference period so that
+# the ring at its lock code and vctrl sits some 20 ps early, because fb forms only while the ring's own
+# edge comes before the window closes, some 20 ps after rpfd at tt
 INSITU_STEP = 20e-12
 INSITU_PERIOD_OFFSETS = (30e-12, 50e-12, 10e-12)
 TEMPCO_SPAN = 20.0
@@ -1109,15 +1107,13 @@ def fit(env, folder, run_name, n=16):
     for current, f in table:
         progress(f"sweep: isum {current * 1e6:7.1f} uA  f {f / 1e9:.4f} GHz")
 
-    # the injected ring runs slower than the free one by the mux's delay, and fb is lost when it comes
-    # late, so the in-situ run aims a little fast and tries faster codes after
+    # the in-situ run takes the code that locks at the middle of the window, with the reference period
+    # lengthened as in the phase-step fit, since m and d change with where the ring's own edge falls
     free = bare_params(bench, run_name, isum, table)
-    plans = []
-    for aim in INSITU_AIMS:
-        code = lock_code_for(free, n * F_REF * aim)
-        if all(code != planned for _, planned, _ in plans):
-            plans.append(("insitu" if not plans else f"insitu_{code}", code, MemoryPlan(VCTRL_MID)))
-    progress(f"in-situ code {plans[0][1]} (0x{plans[0][1]:02X})")
+    code = lock_code_for(free, n * F_REF)
+    plans = [(f"insitu_{round(offset * 1e12)}ps", code, MemoryPlan(VCTRL_MID, T_REF + offset))
+             for offset in INSITU_PERIOD_OFFSETS]
+    progress(f"in-situ code {code} (0x{code:02X})")
 
     # tempco at the codes of 2.0 and 4.0 GHz over the corner's relock temperatures
     codes = [lock_code_for(free, target) for target in TEMPCO_TARGETS]
