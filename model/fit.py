@@ -578,7 +578,7 @@ class MemoryPlan:
 MEMORY_EDGES = {"hold": 2, "settle": (4, 5), "switch_after": (5, 7), "slow": 7, "fast": 9, "step_at": 10,
                 "back_at": 13, "last": 15}
 MEMORY_PROBE_EDGES = 1
-MEMORY_PROBES = ("rpfd", "fb", "sel", "ph5")
+MEMORY_PROBES = ("rpfd", "fb", "sel")
 # at tt the ring was injected when the window opened 92 to 134 ps ahead of rpfd, and not at 61 ps
 MEMORY_WINDOW = -110e-12
 

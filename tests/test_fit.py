@@ -251,7 +251,7 @@ def test_memory_cycles_from_a_record(tmp_path):
     t = np.arange(0, refs[-1] + 1.8e-9, 1e-12)
     fbs = refs + errors
     fb_edges = [f for k, f in enumerate(fbs) if k != 2]
-    columns = [wave(refs, t), wave(fb_edges, t), wave(refs - 100e-12, t, 0.12e-9), wave(refs + 1e-9, t)]
+    columns = [wave(refs, t), wave(fb_edges, t), wave(refs - 100e-12, t, 0.12e-9)]
     with open(tmp_path / "run.txt", "w") as handle:
         for i, time in enumerate(t):
             handle.write(" ".join(f"{time:.6e} {column[i]:.6e}" for column in columns) + "\n")
@@ -267,6 +267,6 @@ def test_memory_cycles_fail_on_a_missing_or_garbled_record(tmp_path):
     bench = SimpleNamespace(folder=tmp_path, vdd=0.7)
     with pytest.raises(ValueError):
         fit.memory_cycles(bench, "run", plan_for())
-    (tmp_path / "run.txt").write_text("0 0 0 0 0 0 0 0\n1e-9 0.7 0 nan 0 0 0 0\n")
+    (tmp_path / "run.txt").write_text("0 0 0 0 0 0\n1e-9 0.7 0 nan 0 0\n")
     with pytest.raises(ValueError):
         fit.memory_cycles(bench, "run", plan_for())
