@@ -578,12 +578,21 @@ class MemoryPlan:
 MEMORY_EDGES = {"hold": 2, "settle": (4, 5), "switch_after": (5, 7), "slow": 7, "fast": 9, "step_at": 10,
                 "back_at": 13, "last": 15}
 MEMORY_PROBE_EDGES = 1
+# the ff probe stopped at its first window with a 5 ps cap (timestep too small at ref_in), so a stopped run
+# is made once more at 2 ps, the divider bench's cap
+MEMORY_RETRY_STEP = 2e-12
 MEMORY_PROBES = ("rpfd", "fb", "sel")
 # at tt the ring was injected when the window opened 92 to 134 ps ahead of rpfd, and not at 61 ps
 MEMORY_WINDOW = -110e-12
 
 
-def memory_deck(bench, name, code, plan, n=16, last=None):
+def memory_run_decks(bench, name, code, plan, n=16, last=None):
+    """The memory deck named name, and its fallback at the finer step, as Bench.run takes them."""
+    return ({name: memory_deck(bench, name, code, plan, n, last)},
+            {name: memory_deck(bench, name, code, plan, n, last, step=MEMORY_RETRY_STEP)})
+
+
+def memory_deck(bench, name, code, plan, n=16, last=None, step=FREQUENCY_STEP):
     """Ring, DAC, V-to-I and divider at code under injection from the live reference, vctrl held at the
     plan's levels, with the plan's reference steps, up to the plan's last edge or to last."""
     body, _ = ring_loads(bench, ["Xdac", "Xv2i"], drop_loads=("vctrl",))
@@ -594,7 +603,7 @@ def memory_deck(bench, name, code, plan, n=16, last=None):
     text += f"Iref vdd iref 20u\nVctrl vctrl 0 pwl({plan.vctrl_pwl()})\nVen en 0 pwl(0 0 50p 0 80p {{vdd}})\n"
     text += f"{body}\n"
     probes = " ".join(f"v({probe})" for probe in MEMORY_PROBES)
-    text += (f".control\nset num_threads=1\noption method=trap\ntran {FREQUENCY_STEP} {t_stop:.4e} 0 {FREQUENCY_STEP}\n"
+    text += (f".control\nset num_threads=1\noption method=trap\ntran {step:g} {t_stop:.4e} 0 {step:g}\n"
              "let tend = time[length(time)-1]\necho tran_end $&tend\n"
              f"wrdata {name}.txt {probes}\n.endc\n.end\n")
     return text, t_stop
@@ -730,7 +739,7 @@ def aligned_plan(plan, shift):
 def memory_probe(bench, name, code, plan, n=16):
     """The plan moved so that the divider's first window opens at MEMORY_WINDOW, from a run up to its
     first window."""
-    bench.run({name: memory_deck(bench, name, code, plan, n, last=MEMORY_PROBE_EDGES)})
+    bench.run(*memory_run_decks(bench, name, code, plan, n, last=MEMORY_PROBE_EDGES))
     return probed_plan(bench, name, plan)
 
 
@@ -747,7 +756,7 @@ def probed_plan(bench, name, plan):
 def memory_run(bench, name, code, plan, n=16, ran=False):
     """The memory run at code, once more with the reference moved when injection did not hold in time."""
     if not ran:
-        bench.run({name: memory_deck(bench, name, code, plan, n)})
+        bench.run(*memory_run_decks(bench, name, code, plan, n))
     cycles = memory_cycles(bench, name, plan)
     shift = memory_alignment(cycles, plan.period)
     if shift is not None:
@@ -757,7 +766,7 @@ def memory_run(bench, name, code, plan, n=16, ran=False):
                  f"{shift * 1e12:+.0f} ps and the run is made again")
         plan = aligned_plan(plan, shift)
         name += "_aligned"
-        bench.run({name: memory_deck(bench, name, code, plan, n)})
+        bench.run(*memory_run_decks(bench, name, code, plan, n))
         cycles = memory_cycles(bench, name, plan)
     for k, cycle in enumerate(cycles):
         text = "no fb" if cycle["error"] is None else f"PFD error {cycle['error'] * 1e12:+7.2f} ps"
@@ -1128,15 +1137,18 @@ def fit(env, folder, run_name, n=16):
     charge_runs, charge_fallback, charge_windows = charge_decks(bench, plans[0][1], CHARGE_VCTRLS, "charge",
                                                                 VCTRL_MID, isum=float(isum[plans[0][1], mid]))
     probe = f"{plans[0][0]}_probe"
+    probe_run, probe_fallback = memory_run_decks(bench, probe, plans[0][1], plans[0][2], n,
+                                                 last=MEMORY_PROBE_EDGES)
     logs.update(bench.run({
-        probe: memory_deck(bench, probe, plans[0][1], plans[0][2], n, last=MEMORY_PROBE_EDGES),
+        **probe_run,
         **{name: free_deck(bench, name, code, [(VCTRL_MID, 0.0)], temp=None if temp == bench.temp else temp)
            for name, (code, temp) in tempco_runs.items()},
         "free_supply": free_deck(bench, "free_supply", codes[-1], [(VCTRL_MID, VDD_STEP)]),
-    }))
+    }, fallback=probe_fallback))
     plans[0] = (plans[0][0], plans[0][1], probed_plan(bench, probe, plans[0][2]))
-    logs.update(bench.run({plans[0][0]: memory_deck(bench, plans[0][0], plans[0][1], plans[0][2], n),
-                           **charge_runs, **pump_decks(bench, plans[0][1], "pump")}, fallback=charge_fallback))
+    memory_runs, memory_fallback = memory_run_decks(bench, plans[0][0], plans[0][1], plans[0][2], n)
+    logs.update(bench.run({**memory_runs, **charge_runs, **pump_decks(bench, plans[0][1], "pump")},
+                          fallback={**charge_fallback, **memory_fallback}))
     problems = []
     try:
         insitu_code, plan, memory, ring = memory_attempts(bench, plans, n, first_ran=True)
@@ -1236,12 +1248,12 @@ def fit_step(env, folder, code, vctrl, n=16, run_name="phase-step fit", also=())
     plans = [(f"insitu_step_{round(offset * 1e12)}ps", code, MemoryPlan(vctrl, T_REF + offset))
              for offset in INSITU_PERIOD_OFFSETS]
     probe = f"{plans[0][0]}_probe"
-    bench.run({probe: memory_deck(bench, probe, code, plans[0][2], n, last=MEMORY_PROBE_EDGES)})
+    bench.run(*memory_run_decks(bench, probe, code, plans[0][2], n, last=MEMORY_PROBE_EDGES))
     plans[0] = (plans[0][0], code, probed_plan(bench, probe, plans[0][2]))
-    logs = bench.run({plans[0][0]: memory_deck(bench, plans[0][0], code, plans[0][2], n),
-                      "free_step": free_deck(bench, "free_step", code, segments), **charge_runs,
+    memory_runs, memory_fallback = memory_run_decks(bench, plans[0][0], code, plans[0][2], n)
+    logs = bench.run({**memory_runs, "free_step": free_deck(bench, "free_step", code, segments), **charge_runs,
                       **pump_decks(bench, code, "step")},
-                     fallback=charge_fallback)
+                     fallback={**charge_fallback, **memory_fallback})
     pump = read_pump(bench, "step", logs["pump_step_idle"])
     charge = read_charge(bench, charge_windows)
     _, plan, memory, ring = memory_attempts(bench, plans, n, first_ran=True)
