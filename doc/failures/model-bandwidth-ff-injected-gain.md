@@ -1,0 +1,11 @@
+# model: the bandwidth at ff falls below 6 MHz with the injected ring's gain
+
+The model's ring gain was the free ring's, scaled by the injected ring's frequency at one point. It now comes from the injected ring itself, measured in the in-situ run at vctrl 0.37, 0.40 and 0.43 V with the reference live. The injected ring's gain is below the free ring's at every corner.
+
+| Corner | Injected gain (MHz/V) | Free gain, scaled (MHz/V) | Ratio |
+|---|---|---|---|
+| tt | 365.8 | 386.1 | 0.947 |
+| ss | 185.3 | 201.4 | 0.920 |
+| ff | 493.6 | 529.7 | 0.932 |
+
+With it the model bench at ff (commit c0c0493) gives g = 0.138 at the 0.30 V end of the lock window and a bandwidth of 5.93 MHz, under the 6 MHz floor, where the transistor loop at the low end of the window gave 5.5 MHz. tt gives 7.92 MHz and ss 7.10 MHz at the same end. The repair is in the circuit (the pump current or Cf), with the spur's margin stated, and is not made here.
