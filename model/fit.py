@@ -38,7 +38,8 @@ MEMORY_STEP = 40e-12
 MEMORY_CYCLES = 4
 # the in-situ memory run steps the reference by 20 ps each way, and lengthens the reference period so that
 # the ring at its lock code and vctrl sits some 20 ps early, because fb forms only while the ring's own
-# edge comes before the window closes, some 20 ps after rpfd at tt
+# edge comes before the window closes, some 20 ps after rpfd at tt; a ring that still loses fb is tried
+# 20 ps earlier, then 20 ps later than the first
 INSITU_STEP = 20e-12
 INSITU_PERIOD_OFFSETS = (30e-12, 50e-12, 10e-12)
 TEMPCO_SPAN = 20.0
