@@ -1,4 +1,5 @@
-.param cf=102f
+* the mux's phase memory slows the loop's slow pole, so cf keeps g at ff and 0.30 V near 0.19
+.param cf=75f
 
 * the timing core: reference path, ring and its bias, divider, pfd and output buffer
 .subckt mdll_core ref_in iref ref_pfd b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
