@@ -26,16 +26,12 @@ SWEEP_LEVELS = 9
 SWEEP_SETTLE = 0.6e-9
 SWEEP_RAMP = 50e-12
 INSITU_RELEASE = 1.1e-9
-INSITU_FIRST = 17e-9
 FREQUENCY_STEP = 5e-12
 SETTLED_PS = 3.0
 # every PWL corner of the charge decks lies on the 2.5 ps grid, since a 2 ps cap stopped at the -5 ps edge
 CHARGE_STEP = 2.5e-12
 CHARGE_RETRY_STEP = 1.25e-12
 STEP_KVCO = 0.03
-INSITU_EARLIEST = 0.5e-9
-MEMORY_STEP = 40e-12
-MEMORY_CYCLES = 4
 # the in-situ memory run steps the reference by 20 ps each way, and lengthens the reference period so that
 # the ring at its lock code and vctrl sits some 20 ps early, because fb forms only while the ring's own
 # edge comes before the window closes, some 20 ps after rpfd at tt; a ring that still loses fb is tried
@@ -401,130 +397,8 @@ def read_sweep(bench, windows):
     return table
 
 
-def insitu_deck(bench, name, code, segments, n=16, temp=None, release=INSITU_RELEASE, memory=False):
-    """Ring, DAC and V-to-I at code, injected by the live reference with the divider running.
-
-    Each segment (vctrl, supply step) holds for two reference cycles and
-    is read at its second edge. The divider gives its first fb about three
-    cycles after release, so the first segment has one cycle more. With
-    memory the reference steps MEMORY_STEP late after the last segment and
-    the run goes on for MEMORY_CYCLES cycles, with vctrl still held.
-    """
-    body, _ = ring_loads(bench, ["Xdac", "Xv2i"], drop_loads=("vctrl",))
-    first = INSITU_FIRST + 2 * T_REF
-    edges, vctrl_points, vdd_points = [], [], []
-    for index, (vctrl, vdd_step) in enumerate(segments):
-        read = first + index * 2 * T_REF
-        switch = read - 2 * T_REF + 0.5e-9 if index else 0.0
-        level = bench.vdd + vdd_step
-        if index:
-            vctrl_points += [(switch, vctrl_points[-1][1]), (switch + EDGE, vctrl)]
-            vdd_points += [(switch, vdd_points[-1][1]), (switch + EDGE, level)]
-        else:
-            vctrl_points, vdd_points = [(0.0, vctrl)], [(0.0, level)]
-        edges.append(read)
-    t_stop = edges[-1] + (MEMORY_CYCLES * T_REF if memory else 0.0) + 0.45 * T_REF
-    step, t_step = (MEMORY_STEP, edges[-1] + T_REF / 2) if memory else (0.0, None)
-
-    def pwl(points):
-        return " ".join(f"{ps_grid(a)} {b:.5g}" for a, b in points)
-
-    text = bench.head(f"ring at code {code} under injection", temp).replace(
-        "Vdd vdd 0 {vdd+0}", f"Vdd vdd 0 pwl({pwl(vdd_points)})")
-    text += reference(bench, t_stop, step, t_step) + divider_sources(n, release) + code_sources("code", code)
-    text += f"Iref vdd iref 20u\nVctrl vctrl 0 pwl({pwl(vctrl_points)})\nVen en 0 pwl(0 0 50p 0 80p {{vdd}})\n"
-    text += f"{body}\n"
-    text += (f".control\nset num_threads=1\noption method=trap\ntran {FREQUENCY_STEP} {t_stop:.4e} 0 {FREQUENCY_STEP}\n"
-             "let tend = time[length(time)-1]\necho tran_end $&tend\n"
-             f"wrdata {name}.txt v(rpfd) v(fb)\n.endc\n.end\n")
-    return text, t_stop
-
-
 class StillMoving(FitError):
     pass
-
-
-def insitu_edges(bench, name, count, memory_cycles=0):
-    wave = measure.read_wrdata(bench.folder / f"{name}.txt", ["ref", "fb"])
-    t = wave["time"]
-    ref = measure.crossings(t, wave["ref"], bench.vdd / 2, "rise")
-    fb = measure.crossings(t, wave["fb"], bench.vdd / 2, "rise")
-    if ref.size < 3 + 2 * count + memory_cycles or fb.size < 2 * count + memory_cycles:
-        raise FitError(f"{name}: {ref.size} reference and {fb.size} feedback edges")
-
-    def error_at(edge):
-        nearest = fb[np.argmin(np.abs(fb - edge))]
-        if abs(nearest - edge) > 0.45 * T_REF:
-            raise FitError(f"{name}: PFD error {(nearest - edge) * 1e12:.0f} ps at {edge * 1e9:.1f} ns "
-                           "is outside the detector's range")
-        return nearest - edge
-
-    return ref, fb, error_at
-
-
-def read_insitu(bench, name, count, n=16, memory_cycles=0):
-    """PFD error fb - rpfd at the read edge of each segment, and the period it implies."""
-    ref, _, error_at = insitu_edges(bench, name, count, memory_cycles)
-
-    # the last 2 * count edges before the memory cycles hold the segments, each read at its second
-    edges = ref[ref.size - memory_cycles - 2 * count:ref.size - memory_cycles]
-    results = []
-    for index in range(count):
-        error = error_at(edges[2 * index + 1])
-        results.append({"error_s": error, "f_hz": n / (T_REF + error)})
-    moved = error_at(edges[1]) - error_at(edges[0])
-    if abs(moved) > SETTLED_PS * 1e-12:
-        raise StillMoving(f"{name}: PFD error still moves by {moved * 1e12:.2f} ps in the first segment")
-    return results
-
-
-def read_memory(bench, name, memory_cycles=MEMORY_CYCLES, step=MEMORY_STEP):
-    """Share of a reference phase step that the injected ring still carries one cycle later, vctrl held.
-
-    The step cycle's PFD error is the settled error less the step. Full
-    injection brings the next cycle back to the settled error, and a ring
-    that keeps a share m of its own phase gives the settled error plus m
-    times the step cycle's deviation.
-    """
-    ref, _, error_at = insitu_edges(bench, name, 1, memory_cycles)
-    settled = error_at(ref[-memory_cycles - 1])
-    deviations = [error_at(edge) - settled for edge in ref[-memory_cycles:]]
-    if not -1.5 * step < deviations[0] < -0.5 * step:
-        raise FitError(f"{name}: the step cycle moved by {deviations[0] * 1e12:+.2f} ps against a "
-                       f"{step * 1e12:.0f} ps step")
-    return deviations[1] / deviations[0], [d * 1e12 for d in deviations]
-
-
-def aligned_release(bench, name, release):
-    """A divider release that puts the first fb edge one cycle's free drift from its reference edge.
-
-    Injection takes hold only once the sel window opens ahead of the
-    reference edge, so a release in the wrong place leaves the ring free
-    for several cycles. The first two fb edges come before it takes hold,
-    and their errors give the drift.
-    """
-    ref, fb, _ = insitu_edges(bench, name, 1)
-    first, second = (edge - ref[np.argmin(np.abs(ref - edge))] for edge in fb[:2])
-    drift = second - first
-    if abs(drift) > T_REF / 4:
-        raise FitError(f"{name}: the first two fb edges moved by {drift * 1e12:.0f} ps")
-    shift = drift - first
-    return INSITU_EARLIEST + (release + shift - INSITU_EARLIEST) % T_REF
-
-
-def insitu_run(bench, name, code, segments, n=16, memory=False, ran=False):
-    """The in-situ run at code, and once more with an aligned release if its first segment still moves."""
-    cycles = MEMORY_CYCLES if memory else 0
-    if not ran:
-        bench.run({name: insitu_deck(bench, name, code, segments, n, memory=memory)})
-    try:
-        return name, read_insitu(bench, name, len(segments), n, cycles)
-    except StillMoving as error:
-        progress(f"{error}, so the divider is released again in line with the reference")
-        release = aligned_release(bench, name, INSITU_RELEASE)
-    name += "_aligned"
-    bench.run({name: insitu_deck(bench, name, code, segments, n, release=release, memory=memory)})
-    return name, read_insitu(bench, name, len(segments), n, cycles)
 
 
 # the injected ring: its period and gain, phase memory and fb drag, vctrl held

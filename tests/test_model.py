@@ -384,62 +384,6 @@ def write_wrdata(path, t, columns):
             handle.write(" ".join(f"{time:.6e} {column[i]:.6e}" for column in columns) + "\n")
 
 
-def insitu_bench(tmp_path, errors_ps):
-    refs = 1e-9 + 4e-9 * np.arange(len(errors_ps))
-    t = np.arange(0, refs[-1] + 1.8e-9, 1e-12)
-    fbs = refs + np.array(errors_ps) * 1e-12
-    write_wrdata(tmp_path / "run.txt", t, [square_wave(refs, t), square_wave(fbs, t)])
-    return SimpleNamespace(folder=tmp_path, vdd=0.7)
-
-
-def test_insitu_reads_each_segment_at_its_second_edge(tmp_path):
-    bench = insitu_bench(tmp_path, [0, 0, 0, -60, 20, 20, -50, -30])
-    results = fit.read_insitu(bench, "run", 2, n=16)
-    assert [r["error_s"] * 1e12 for r in results] == pytest.approx([20, -30], abs=0.05)
-    assert results[1]["f_hz"] == pytest.approx(16 / (4e-9 - 30e-12), rel=1e-5)
-
-
-def test_insitu_fails_when_the_first_segment_still_moves(tmp_path):
-    bench = insitu_bench(tmp_path, [0, 0, 0, -60, 17, 20, -50, -30])
-    with pytest.raises(fit.FitError):
-        fit.read_insitu(bench, "run", 2, n=16)
-
-
-def test_insitu_fails_on_a_missing_or_garbled_record(tmp_path):
-    bench = SimpleNamespace(folder=tmp_path, vdd=0.7)
-    with pytest.raises(ValueError):
-        fit.read_insitu(bench, "run", 2, n=16)
-    (tmp_path / "run.txt").write_text("0 0 0 0\n1e-9 0.7 0 nan\n")
-    with pytest.raises(ValueError):
-        fit.read_insitu(bench, "run", 2, n=16)
-
-
-def test_memory_from_a_reference_step_known_answer(tmp_path):
-    # settled at -60 ps, the 40 ps step gives -100 ps, then a quarter of it is left
-    bench = insitu_bench(tmp_path, [0, 0, -60, -60, -60, -100, -70, -62.5, -60.6])
-    memory, deviations = fit.read_memory(bench, "run", memory_cycles=4)
-    assert memory == pytest.approx(0.25, abs=0.002)
-    assert deviations == pytest.approx([-40, -10, -2.5, -0.6], abs=0.05)
-    assert fit.read_insitu(bench, "run", 1, n=16, memory_cycles=4)[0]["error_s"] == pytest.approx(-60e-12, abs=5e-14)
-
-
-def test_memory_fails_when_the_step_cycle_did_not_move(tmp_path):
-    bench = insitu_bench(tmp_path, [0, 0, -60, -60, -60, -62, -61, -60, -60])
-    with pytest.raises(fit.FitError):
-        fit.read_memory(bench, "run", memory_cycles=4)
-
-
-def test_aligned_release_moves_the_first_fb_edge_to_the_free_drift(tmp_path):
-    # the ring runs free by -98.66 ps a cycle until injection takes hold
-    bench = insitu_bench(tmp_path, [535.97, 437.31, 339.74, 240.59, 143.72])
-    assert fit.aligned_release(bench, "run", 1.5e-9) == pytest.approx(1.5e-9 - 634.63e-12, abs=0.1e-12)
-    # an early first edge asks for a later release, kept one reference period above the earliest
-    bench = insitu_bench(tmp_path, [-300.0, -398.0, -496.0, -594.0, -692.0])
-    assert fit.aligned_release(bench, "run", 0.6e-9) == pytest.approx(0.6e-9 + 202e-12, abs=0.1e-12)
-    bench = insitu_bench(tmp_path, [300.0, 202.0, 104.0, 6.0, -92.0])
-    assert fit.aligned_release(bench, "run", 0.6e-9) == pytest.approx(0.6e-9 - 398e-12 + 4e-9, abs=0.1e-12)
-
-
 def charge_record(path, windows, gain=5e-3, offset_ps=0.5, sub_ps=12.0, add_ps=8.0, kick=0.05, fc_per_ps=1.0):
     """Made-up charge run: fc_per_ps fC a ps of error, and an integrator that kicks back by kick volts as it trips."""
     step = 5e-12
