@@ -370,14 +370,6 @@ def test_worse_bandwidth_in_both_orders():
 
 # measurement code of the fit, on made-up waveforms and tables
 
-def square_wave(edges, t):
-    """0.7 V pulses of 1 ns from each edge, with 20 ps ramps."""
-    wave = np.zeros_like(t)
-    for edge in edges:
-        wave = np.maximum(wave, np.clip((t - edge) / 20e-12, 0, 1) * np.clip((edge + 1e-9 - t) / 20e-12, 0, 1))
-    return 0.7 * wave
-
-
 def write_wrdata(path, t, columns):
     with open(path, "w") as handle:
         for i, time in enumerate(t):
