@@ -19,12 +19,20 @@ RELOCK_CYCLES = 100
 COLD_LOCK_CYCLES = 1000
 LOCKED_ERROR_PS = 5.0
 LOCK_WINDOW = (0.30, 0.50)
+TEMP_RANGE = (-40.0, 125.0)
 
 
 # the model is imported by each case, so a missing model fails every case on its own
 def parameters(corner="tt"):
     from model.loop import Params
     return Params.load(ROOT / "tests" / "cases" / f"model_{corner}.json")
+
+
+# the fitted tempco table spans only its corner's relock temperatures, so a case that crosses the
+# whole range runs the ring on the table's single slope
+def linear_tempco(params):
+    from dataclasses import replace
+    return replace(params, tempco_temps=None, tempco_codes=None, tempco_ratio=None)
 
 
 def loop_model(params, n):
@@ -286,6 +294,9 @@ def target_code(params, n, temp, vctrl):
 async def standby_case(dut, corner, change):
     params = parameters(corner)
     bench = Bench(dut, loop_model(params, 16))
+
+    # the 20 C step stays inside the temperature range, so it starts from the corner's or ends on it
+    bench.loop.temp = min(max(params.temp, TEMP_RANGE[0] - min(change, 0)), TEMP_RANGE[1] - max(change, 0))
     if not await bench.cold_lock():
         bench.finish()
     code = int(dut.code.value)
@@ -400,7 +411,7 @@ async def loss_of_lock_on_frequency_jump(dut):
 
 @cocotb.test(timeout_time=400, timeout_unit="us")
 async def band_tracking_temperature_and_supply(dut):
-    params = parameters("tt")
+    params = linear_tempco(parameters("tt"))
     bench = Bench(dut, loop_model(params, 16))
     if not await bench.cold_lock(check=False):
         bench.finish()
@@ -551,7 +562,7 @@ async def standby_in_fail(dut):
 # DAC's end. The short search or a recentre after it pushes the top clamp twice and fails.
 @cocotb.test(timeout_time=60, timeout_unit="us")
 async def wake_past_dac_end(dut):
-    params = parameters("ff")
+    params = linear_tempco(parameters("ff"))
     bench = Bench(dut, loop_model(params, 16))
     bench.loop.temp = 60.0
     if not await bench.cold_lock():
