@@ -212,7 +212,7 @@ reference and feedback routes 1.0 fF.
 | `acqcmp` | up up_b dn dn_b clr vbn sub bypass | One integrator charged by up·dn_b and discharged by dn·up_b from currents of the ring bias, Schmitt triggers at ±T on 8-fin devices that latch until clr |
 | `ctrl` (`spice/ctrl.spice`) | clk rst_n sub bypass div_clr b0..b3 t1..t15 cp_en preset inj_en cmp_clr pfd_rst rst_b | `rtl/mdll_ctrl.sv` in d_cosim under Icarus, each output through a kit INVx1_ASAP7_75t_R. The register bus is written by the co-simulation wrapper (N = 16, the preset code and the mode) |
 
-The filter is a capacitor of 102 fF (`{cf*cscale}`) from vctrl to vss. It was chosen from the pump's charge slope measured through the PFD with one pump and the comparator, and from the ring's gain with the reference live, so that g = Kvco·Icp·N/(Cf·f0²) stays near 0.17 to 0.28 at both window ends at every corner. The model bench's fits give 0.195 / 0.245 at tt, 0.178 / 0.213 at ss and 0.152 / 0.197 at ff (0.30 / 0.50 V, CI run of ae0ffa5), so ff is below 0.17 at the low window end since the PFD's reset overlap there was widened. `tools/loop_gain.py` reads g from a loop run's free ring periods around the 40 ps step, which leaves the mux's delay out.
+The filter is a capacitor of 75 fF (`{cf*cscale}`) from vctrl to vss. It is set from the model bench's fits, which take the pump's charge slope through the PFD with one pump and the comparator, and the injected ring's gain with the mux's delay in it. The present mux's injected edge follows the ring's own error (phase memory m of −0.13 to −0.23), which slows the loop's slow pole, so Cf was cut from 102 fF to keep the bandwidth at ff and 0.30 V above 6 MHz. g = Kvco·Icp·N/(Cf·f0²) is then 0.24 to 0.32 at tt, 0.22 to 0.27 at ss and 0.19 to 0.25 at ff over the lock window (model bench runs on commit 0d14263), above the 0.28 that a first-order loop allows for the peaking row. `tools/loop_gain.py` reads g from a loop run's free ring periods around the start, which leaves the mux's delay out.
 
 ## Operation
 
@@ -220,8 +220,10 @@ Every N ring cycles the divider opens sel while ph1 is low. The mux then waits f
 from its replica stage instead of the ring's own falling ph5, so the reference sets the phase of the next
 cycle. The PFD compares fb, the gated ph5 edge, with rpfd, the reference through an identical replica
 stage and a matched gate, and the pump corrects vctrl. Because the phase is reset every reference cycle the
-loop is first order, with one pole at 1 − g per reference cycle. A late reference stretches the period
-that ends at the injected edge, and that stretch is the static phase error.
+loop would be first order, with one pole at 1 − g per reference cycle. The present mux's injected edge
+moves by m for each ps of the ring's own error and fb by a little more than the ring's edge (drag d), so
+e[k+1] = (m·e[k] + φ[k])/(1 − d) and the loop has a second pole near m/(1 − d). A late reference stretches
+the period that ends at the injected edge, and that stretch is the static phase error.
 
 After reset the logic holds vctrl at vmid, runs the ring with injection and loads 0x800 into its 12-bit
 code register with a step of 0x400. A decision window lasts 11 reference cycles: one with the comparator
@@ -229,7 +231,9 @@ cleared, eight of integration and two for the synchronisers on sub and bypass. S
 the step, no SUB without BYPASS adds it, and the step halves at each reversal of SUB. The search freezes
 after seven reversals at the least step or four BYPASS windows. The settling decision makes the last code
 move, and the preset is released and the pump enabled one cycle later. Additions saturate, and two windows
-that push against a clamp, or 40 windows in all, end the search with `fail` set and lock low. The top
+that push against a clamp, or 40 windows in all, end the search with `fail` set and lock low. A short or
+recentre search that pushes a clamp twice ends in `fail` the same way, with the code frozen at the clamp,
+the pump off and vctrl preset, so a target beyond the DAC's end is reported and not searched for. The top
 eight bits of the register drive the DAC, and the four low bits average the final steps.
 
 In lock a window lasts 9 reference cycles, six of them of integration, so that the comparator's offset against
@@ -240,8 +244,10 @@ vctrl is at a rail. The logic then presets vctrl to vmid and runs a short search
 steps of 16, 8, 4, 2 and 1 bands, and the pump restarts as after a wake. SUB is ignored for 20 reference
 cycles after the pump starts and for 5 after a band step.
 
-In standby the divider and the PFD are held in reset one cycle before the ring stops, and the pump stops.
-The code and vctrl are kept. On wake the ring restarts with vctrl preset to vmid, the divider is released a
+A standby request is taken in every state, the cold search and fail included. In standby the divider and
+the PFD are held in reset one cycle before the ring stops, and the pump stops. The code and vctrl are kept,
+and `fail` stays set until the wake. A wake whose kept code came from no finished search (a standby taken
+during the cold search or in fail) starts again from reset with a cold search. On wake the ring restarts with vctrl preset to vmid, the divider is released a
 cycle later, and the PFD stays in reset until the first clr has been seen. A drooped vctrl carries no
 information and 20 C moves the ring by more bands than the fine range, so a short search from the kept code
 follows. It skips one window while vctrl reaches vmid and then takes four decisions with steps of 8, 4, 2
@@ -277,7 +283,7 @@ Two commands serve most work. Each one sets itself up on a fresh machine (a Pyth
 
 | Command | What it runs |
 |---|---|
-| `make loop CORNER=tt` | The closed loop on transistors with the logic at 4.0 GHz, from a loaded band and a phase error, with the 40 ps step and the model fitted for the step comparison (the `loop` bench) |
+| `make loop CORNER=tt` | The closed loop on transistors with the logic at 4.0 GHz, from a loaded band and a vctrl offset that gives a phase error of about 30 ps, with the model fitted beside it for the comparison on that start (the `loop` bench) |
 | `make test` | The measurement, model and bench tests (pytest) and the Icarus logic test |
 
 Further targets:
@@ -286,7 +292,7 @@ Further targets:
 |---|---|
 | `make model CORNER=tt` | The `model` bench: block fits at the corner and the model's rows |
 | `make model-case CORNER=tt` | The same, writing `tests/cases/model_tt.json` for the logic bench |
-| `make model-step CORNER=ss` | The `loop` bench at that corner, which prints the model against the transistors on the step |
+| `make model-step CORNER=ss` | The `loop` bench at that corner, which prints the model against the transistors on the start's response |
 | `make logic` | The cocotb bench of `mdll_ctrl` around the loop model, with the Icarus logic test |
 | `make pump CORNER=tt` | The pump, PFD and comparator bench (12 to 15 minutes of one core, outside CI) |
 | `make acquire CORNER=tt` | The transistor loop from code 0x800 through the band search to lock (about 85 minutes of one core) |
@@ -314,7 +320,7 @@ that is not met yet stands in `signoff/pending` with its reason, which CI prints
 | `model/` | The sampled loop model (`loop.py`), cold lock and relock of `mdll_ctrl` run in Icarus around the model (`acquire.py`, `harness.py`), the block fits (`fit.py`) and the jitter estimate (`jitter.py`) |
 | `flow/` | The OpenROAD flow configuration and constraints of `mdll_ctrl` |
 | `tools/kitcells.py` | Copies the kit's INVx1 into a form that ngspice with the OSDI BSIM-CMG model reads, with junction areas |
-| `tools/loop_gain.py` | The loop gain g from the free ring periods of a loop run around its step |
+| `tools/loop_gain.py` | The loop gain g from the free ring periods of a loop run around its start |
 | `tests/` | pytest tests, the Icarus logic test, and the fitted model parameters in `tests/cases/` |
 | `doc/` | The design review table, notes on design failures, and the plots with their generators |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
