@@ -440,3 +440,89 @@ at tt that saved the nodes around the 40 ps step. Findings 29 to 35 are below. "
        buffers its enable, so the loop's codes agree with the ring and skew benches.
      - The CPU table in the README. The CI run of ae0ffa5 took 364 core-minutes, over the 150 core-minute
        aim (``signoff/pending``). No whole run of the present commit has been timed.
+
+Findings of the review of the model, the logic and the third mux
+------------------------------------------------------------------
+
+The loop of commit d50945c and the third rebuilt mux (commit 2919240, backed out) were read again as at a
+design review, with the logic and the model run in Icarus around the committed parameter files, extra cases
+and mutants. Findings 41 to 43 concern the third mux, which returns in later work, and stay open until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - The step comparison printed no figure, because the step fit's in-situ run lost fb, and its measure
+       divided by one leftover sample of the start, so it read 190 % for twice the loop gain and 217 % for
+       half of it.
+     - blocks model agreement
+     - The in-situ run finds the divider's first window with a short probe and holds the ring some 20 ps early
+       with vctrl held, so fb forms at every corner, and it steps the reference 20 ps each way to give the
+       phase memory m and the fb drag d. The start's response (a frequency step from a vctrl offset) is the
+       compared step, and the measure is Σ|e_model − e_transistor| over Σ|e_transistor| from the first pumped
+       edge to 25 cycles after it.
+     - ``loop`` ``step_error_pct`` at every corner (6.49 / 23.86 / 4.11 % at tt / ss / ff in the loop bench
+       runs on commit 0d14263, ss in ``signoff/pending``). Known-answer tests in ``tests/test_measure.py``
+       (twice the gain about 50 %, 1.1 times about 9 %, a swapped sign far above 20 %, bad samples fail) and
+       of the memory run in ``tests/test_fit.py``.
+   * - 37
+     - Bandwidth and peaking came from a first-order formula while the transistor loop has a second pole,
+       and the model's g at ff was about 25 % above the loop's.
+     - a met row that was false (bandwidth at ff); peaking understated
+     - The model carries m and d in e[k+1] = (m·e[k] + φ[k])/(1 − d), takes Kvco from the injected ring,
+       and computes bandwidth (from its slow pole) and peaking (from the output's jitter transfer) over five
+       points of the lock window. Cf went from 102 to 75 fF to hold 6 MHz at ff. Peaking misses at every
+       corner while the mux passes the ring's error to the injected edge, and no Cf meets it.
+     - ``model`` ``bw_mhz`` and ``peaking_db`` at every corner (8.60 / 9.55 / 6.89 MHz and 5.49 / 6.13 /
+       3.56 dB in the model bench runs on commit 0d14263, peaking in ``signoff/pending``). Known answers for
+       m = d = 0 and the poles of the second-order recurrence in ``tests/test_model.py``.
+   * - 38
+     - Standby was not taken in the cold search or in fail, and a wake past the DAC's top searched for ever
+       with fail low.
+     - a PHY cannot stop a failed loop; a silent endless search
+     - Standby from every state. A short or recentre search that pushes a clamp twice sets fail and stops.
+       A wake whose code came from no finished search starts again from reset.
+     - Logic bench cases ``standby_in_cold_search``, ``standby_in_fail`` and ``wake_past_dac_end``, and the
+       Icarus cases ``wake_at_clamp``, ``wake_at_bottom_clamp``, ``recentre_at_clamp``,
+       ``standby_in_cold_search``, ``standby_in_fail`` and ``wake_after_short_fail``.
+   * - 39
+     - A band step of the wrong sign and a miscounting sign-change counter passed every closed-loop case.
+     - a broken search passes the logic bench
+     - The cocotb cases replay every search from the levels its decisions read and check each code, the
+       first step's direction, the halving at each reversal, the decision count and the way the search ends.
+     - The logic bench. Three planted bugs in ``tests/cases/mutants`` each fail it on a copy of the RTL (the
+       run is recorded in the README).
+   * - 40
+     - Relock was shown at N = 16 only, on one tempco, with cases at 145 C and −60 C.
+     - relock margin unproved
+     - A tempco table at the codes of 2.0 and 4.0 GHz over the corner's relock temperatures, and relock at
+       N = 8, 12 and 16 with 20 C steps both ways inside −40 to 125 C.
+     - ``model`` ``relock_us`` at every corner (0.276 / 0.272 / 0.276 µs in the model bench runs on commit
+       0d14263).
+   * - 41
+     - The third mux's held window can ring.
+     - blocks the third mux
+     - Open: a one-shot window, with the mux's return.
+     - Not covered yet (``mux-repair`` in ``signoff/pending``).
+   * - 42
+     - A late ring edge speeds the third mux's injected wave through an overloaded stage 5.
+     - loop not first order on the late side
+     - Open: ph5 loaded like the other stages, with the mux's return.
+     - Not covered yet (``mux-repair``).
+   * - 43
+     - The present mux passes charge on mx_ra into ph1, so the injected edge is 6 ps early at lock and
+       follows the ring's own edge.
+     - static phase error at tt and ff; peaking
+     - Open: the third mux with 41 and 42.
+     - ``path_skew`` and ``static_phase_error`` (pending), and the measured m that the model carries.
+   * - 44
+     - A failed xschem run left a partial netlist that the next make accepted.
+     - silent wrong netlist
+     - ``.DELETE_ON_ERROR`` in the Makefile.
+     - ``make netlists``.
