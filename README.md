@@ -29,36 +29,30 @@ in xschem and SPICE, with the control logic in SystemVerilog.
 
 All figures are from schematic netlists (nothing is drawn) or from the loop model fitted to them, and each
 row says which. Unless a row says otherwise they come from the clean-clone run of `.ci/run` on commit
-ae0ffa5 (`signoff run signoff/mdll.toml`, 2026-12-21), which took 64 minutes of wall time and 364
-core-minutes of CPU (21,850 s of user and system time) on eight cores with nothing else running. It ended in
-SIGNOFF OPEN with 19 of 22 items met. Rows that are not met stand in `signoff/pending` with their reasons.
-The loop rows come from loop bench runs after the ring's enable was buffered (`signoff sim signoff/mdll.toml
-loop`, commits c9156b9 at tt and ss and f742338 at ff, schematic, on a loaded machine), because the buffer
-changed the loop's ring. Those runs predate the DAC decoder's move into the logic, which leaves the DAC's
-currents as they were (ring bench at tt, and the loop deck at tt, identical figures; the loop's band sweeps at
-ss and ff on the present commit give the same codes, vctrl and gains). A clean-clone run of
-this stop was started on the third rebuilt mux and stopped when the ring bench failed on it, so no whole run
-of the present commit has been made.
+ef27f21 (`signoff run signoff/mdll.toml`, 2026-12-22, empty HOME). It ended in SIGNOFF OPEN with 18 of 22
+items met, and took 38.5 minutes of wall time and 250 core-minutes of CPU (15,009 s of user and system time)
+on eight cores, with the load near 15 while the benches ran. Rows that are not met stand in
+`signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| Lowest band (GHz) | ≤ 2.0 | 1.522 | 1.628 | 1.307 | `ring`, schematic | met |
-| Highest band (GHz) | ≥ 4.0 | 4.870 | 4.449 | 4.504 | `ring`, schematic | met |
+| Lowest band (GHz) | ≤ 2.0 | 1.525 | 1.631 | 1.309 | `ring`, schematic | met |
+| Highest band (GHz) | ≥ 4.0 | 4.867 | 4.447 | 4.486 | `ring`, schematic | met |
 | Band overlap (% of a band step) | ≥ 30 | 526 | 286 | 792 | `ring`, schematic | met |
-| Closed-loop lock at 4.0 GHz, N = 16 | 1 | 1 | 1 | 1 | `loop` runs above, schematic | met |
-| Static phase error (ps) | ±5 | −5.56 | −3.04 | −6.14 | `loop` runs above, schematic | pending |
-| Reference spur (dBc) | ≤ −32 | −32.52 | −39.44 | −33.08 | `loop` runs above, schematic | met |
-| Power at 4.0 GHz (mW) | ≤ 8 | 1.34 | 1.25 | 1.60 | `loop` runs above, schematic | met |
-| Model against transistors on the 40 ps step (%) | ≤ 20 | 259 | 296 | 481 | `loop`, CI run of ae0ffa5, model and schematic; no figure in the runs above | pending |
-| Bandwidth at N = 16, worse window end (MHz) | 6 to 25 | 8.63 | 7.79 | 6.57 | `model`, model | met |
-| Peaking, worse window end (dB) | ≤ 1.5 | 1.14 | 0.98 | 0.90 | `model`, model | met |
-| Relock from standby after ±20 C (µs) | ≤ 0.4 | 0.264 | 0.268 | 0.268 | `model`, model | met |
-| Cold lock from code 0x800 (µs) | ≤ 4 | 1.13 | 0.82 | 0.77 | `model`, model | met |
-| Integrated jitter, 10 kHz to 100 MHz (ps rms) | ≤ 4 | 1.55 | | | `model`, model estimate | met |
-| Logic setup slack (ns), slow / fast Liberty corner | ≥ 0 | 1.549 / 1.733 | | | `flow`, routed netlist, stopped sign-off run of 65bca42 (present logic) | met |
-| Logic hold slack (ns), slow / fast Liberty corner | ≥ 0 | 0.0327 / 0.0048 | | | `flow`, routed netlist, same run | met |
-| Routing and DRC violations of the logic | 0 | 0 | | | `flow`, same run | met |
-| Logic bench failures | 0 | 0 of 42 | | | `logic`, model, on the parameter files fitted in the CI run of ae0ffa5, in the stopped sign-off run of 65bca42 (present logic) | met |
+| Closed-loop lock at 4.0 GHz, N = 16 | 1 | 1 | 1 | 1 | `loop`, schematic | met |
+| Static phase error (ps) | ±5 | −5.56 | −3.05 | −6.14 | `loop`, schematic | pending |
+| Reference spur (dBc) | ≤ −32 | −32.52 | −39.39 | −33.06 | `loop`, schematic | met |
+| Power at 4.0 GHz (mW) | ≤ 8 | 1.34 | | | `loop`, schematic | met |
+| Model against transistors on the start's response (%) | ≤ 20 | 6.49 | 23.86 | 4.11 | `loop`, model and schematic | pending at ss |
+| Bandwidth at N = 16, worst window point (MHz) | 6 to 25 | 8.60 | 9.55 | 6.89 | `model`, model | met |
+| Peaking at N = 16, worst window point (dB) | ≤ 1.5 | 5.49 | 6.13 | 3.56 | `model`, model | pending |
+| Relock from standby after 20 C, N = 8, 12 and 16 (µs) | ≤ 0.4 | 0.276 | 0.272 | 0.276 | `model`, model | met |
+| Cold lock from code 0x800 (µs) | ≤ 4 | 1.08 | 0.73 | 0.82 | `model`, model | met |
+| Integrated jitter, 10 kHz to 100 MHz (ps rms) | ≤ 4 | 1.70 | | | `model`, model estimate | met |
+| Logic setup slack (ns), slow / fast Liberty corner | ≥ 0 | 1.568 / 1.745 | | | `flow`, routed netlist | met |
+| Logic hold slack (ns), slow / fast Liberty corner | ≥ 0 | 0.0342 / 0.0045 | | | `flow`, routed netlist | met |
+| Routing and DRC violations of the logic | 0 | 0 | | | `flow`, with 0 failures of the logic test on the synthesised and routed netlists | met |
+| Logic bench failures | 0 | 0 of 50 | | | `logic`, model | met |
 
 The project's own rows:
 
@@ -66,84 +60,106 @@ The project's own rows:
 |---|---|---|---|---|---|---|
 | PFD cycles of the wrong sign after a slow-to-fast band step (`pfd_sign_after_band_step`) | 0 | 0 | 0 | 0 | `pfdsign`, schematic | met |
 | Divide cycles or fb edges of the wrong count at N = 8, 12, 16 and at 4.6 GHz (`div_count`) | 0 | 0 | 0 | 0 | `div`, schematic | met |
-| Whole path skew, injected against compared (`path_skew`, ps) | ±1.5 | −6.83 | −3.52 | −6.95 | `skew`, schematic; tt on the present commit, ss and ff from the CI run of ae0ffa5 before the enable buffer | pending |
-| Settled vctrl (`loop_vctrl_window`, V) | 0.30 to 0.50 | 0.382 | 0.387 | 0.394 | `loop` runs above, schematic | met |
+| Whole path skew, injected against compared (`path_skew`, ps) | ±1.5 | −6.83 | −3.44 | −7.23 | `skew`, schematic | pending |
+| Settled vctrl (`loop_vctrl_window`, V) | 0.30 to 0.50 | 0.382 | 0.387 | 0.394 | `loop`, schematic | met |
 
-The spur is met with 0.52 dB of margin at tt and 1.08 dB at ff. Both it and the static phase error are set
-by the path skew, whose mux part is charge that the mux's ring branch holds and passes to the injected edge.
+The static phase error and the spur are set by the path skew, whose mux part is charge that the mux's ring
+branch holds and passes to the injected edge. The same mux makes the injected edge follow the ring's own
+error. The model bench's in-situ run, with vctrl held and the reference stepped 20 ps each way, measures a
+phase memory m of −0.209, −0.234 and −0.132 and an fb drag d of −0.041, +0.030 and −0.039 at tt, ss and ff.
+The model carries both, and its transfer then has a second pole at −0.15 to −0.31, which gives the
+peaking. The transistor loop's own fast pole after the start is −0.55, −0.59 and −0.38. No value of Cf
+meets the peaking row while the mux does this (`doc/failures/model-peaking-phase-memory.md`), and Cf of
+75 fF holds the bandwidth at ff. The peaking row passed before only because the model was first order and
+did not follow the circuit.
+
+Bandwidth and peaking come from the model's own transfer. At each of 0.30, 0.35, 0.40, 0.45 and 0.50 V the
+model settles at the code that puts 4.0 GHz nearest, one reference edge is kicked by ±1 ps, and the
+bandwidth is −ln of the slowest pole times fref/2π, while the peaking is the largest gain from the reference
+to the output's phase averaged over the N edges of a cycle. For m = d = 0 these reduce to
+−ln(1 − g)·fref/2π and 2/(2 − g). The row figure is the worst window point.
+
+The model against the transistors: the loop starts with vctrl off lock, so the ring holds a frequency error
+of about 30 ps until the pump acts, and the model, fitted beside the loop deck at the band sweep's lock
+point, replays that start from the same first pumped error. The figure is Σ|e_model − e_transistor| over
+Σ|e_transistor| from the first pumped edge to 25 cycles after it, or to the first sample within five times the
+settled error. At ss the model decays more slowly in its first samples (0.81 a cycle against 0.75), because
+it replays the start from 0.646 V where the loop started from 0.571 V, and its V-to-I gain has fallen there.
 
 Further figures of the same run (schematic unless marked model):
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Code at 4.0 GHz | 179 | 194 | 215 | `ring` |
-| Worst sweep against direct run (%, check at 0.5) | 0.071 | 0.170 | 0.318 | `ring` |
-| Oscillator gain at 0.30 / 0.50 V (MHz/V) | 321 / 387 | 163 / 189 | 436 / 528 | `ring` |
-| V-to-I gm at 0.30 / 0.40 / 0.50 V (µS) | 81.3 / 100.1 / 97.9 | 55.1 / 65.5 / 64.0 | 113.8 / 142.2 / 137.7 | `ring` |
+| Code at 4.0 GHz | 179 | 194 | 216 | `ring` |
+| Oscillator gain at 0.30 / 0.50 V (MHz/V) | 320 / 386 | 162 / 189 | 431 / 521 | `ring` |
+| V-to-I gm at 0.30 / 0.40 / 0.50 V (µS) | 81.3 / 100.1 / 97.9 | 55.1 / 65.5 / 64.0 | 113.8 / 142.3 / 137.7 | `ring` |
 | Fine range (band steps, least over codes) | 6.39 | 4.54 | 9.00 | `ring` |
-| Tempco at 4.0 GHz (MHz/C) | −4.06 | −5.05 | −3.19 | `ring` |
-| Skew parts: refbuf to mux / mux / div gate / PFD input (ps), tt on the present commit | +0.81 / −6.14 / −1.45 / −0.05 | +1.05 / −3.17 / −1.27 / −0.13 | +1.14 / −6.19 / −1.92 / +0.03 | `skew` |
-| Net DN time a cycle on the fast band (ps), tt on the present commit | 245.0 | 146.8 | 223.0 | `pfdsign` |
+| Tempco at 4.0 GHz (ppm/C) | −1003 | −1253 | −790 | `ring` |
+| Skew parts: refbuf to mux / mux / div gate / PFD input (ps) | +0.81 / −6.14 / −1.45 / −0.05 | +1.06 / −3.07 / −1.29 / −0.14 | +1.16 / −6.77 / −1.69 / +0.08 | `skew` |
+| Net DN time a cycle on the fast band (ps) | 245.0 | 150.5 | 223.9 | `pfdsign` |
 | sel opens before ph5 / closes inside its limit (ps, least case) | 48.6 / 25.1 | 39.3 / 32.5 | 54.1 / 19.9 | `div` |
-| Logic area (µm², standard cells) | 114.10 | | | `flow`, stopped sign-off run of 65bca42 |
-| Loop: code / first pumped PFD error (ps) | 178 / −32.6 | 193 / −31.9 | 215 / −30.9 | `loop` runs above |
-| Loop: window errors (ps) | −0.46 to −0.29 | +0.38 to +0.49 | −1.91 to −1.80 | `loop` runs above |
-| Loop: step cycle, then the first loop-driven samples (ps) | −54.3, then +13.0, −16.7, −1.5, −7.5 | −56.4, then +9.9, −10.4, −4.2, −4.1 | −56.4, then +2.2, −17.1, −7.9, −10.0 | `loop` runs above |
-| Loop: fit e[k+1] = a·e[k] + b·e[k−1] after the step, a / b | 0.351 / 0.378 | 0.557 / 0.158 | 0.468 / 0.318 | `loop` runs above |
-| Pump: Icp at `.dc` / UP and DN charge slope through the PFD at 0.40 V (µA) | 51.0 / 71.6, 69.2 | 85.8 / 142.6, 140.3 | 27.2 / 35.8, 35.5 | `model` fit |
-| Pump: UP / DN charge slope through the PFD at 0.30 V; 0.50 V (µA) | 65.7 / 66.3; 69.5 / 69.7 | 143.3 / 143.9; 150.4 / 147.6 | 31.1 / 30.0; 33.9 / 32.2 | `make pump`, commit bb9636a |
-| PFD reset overlap over the ±5 ps copies (ps) | 18.2 to 20.3 | 19.6 to 23.1 | 16.0 to 17.2 | `make pump`, commit bb9636a |
-| g at 0.30 / 0.50 V from the pump bench's slopes | 0.208 / 0.264 | 0.200 / 0.240 | 0.154 / 0.201 | `make pump`, commit bb9636a |
-| Model: g at 0.30 / 0.50 V | 0.195 / 0.245 | 0.178 / 0.213 | 0.152 / 0.197 | `model`, model |
-| Comparator thresholds SUB / ADD (ps over a window) | 25.9 / 13.0 | 28.4 / 11.0 | 23.7 / 12.1 | `model` fit |
+| Logic area (µm², standard cells) | 117.15 | | | `flow` |
+| Loop: code, start vctrl (V) | 178, 0.477 | 193, 0.571 | 215, 0.460 | `loop` |
+| Loop: the start's PFD errors from the first pumped edge (ps) | −32.6, −23.9, −19.4, −14.4, −10.8 | −31.8, −23.9, −19.1, −13.7, −9.5 | −30.8, −25.2, −21.7, −18.2, −15.1 | `loop` |
+| Loop: window errors (ps) | −0.46 to −0.26 | +0.38 to +0.50 | −1.91 to −1.79 | `loop` |
+| Loop: fit e[k+1] = a·e[k] + b·e[k−1] of the start, a / b; slow / fast pole | 0.247 / 0.443; 0.800 / −0.553 | 0.240 / 0.492; 0.832 / −0.592 | 0.491 / 0.330; 0.870 / −0.379 | `loop` |
+| Model: injected / free ring gain at 0.40 V (MHz/V) | 366 / 386 | 185 / 201 | 494 / 530 | `model` fit |
+| Model: phase memory m / fb drag d | −0.209 / −0.041 | −0.234 / +0.030 | −0.132 / −0.039 | `model` fit |
+| Model: Cf with cscale (fF) | 77.1 | 92.4 | 65.8 | `model` fit |
+| Model: UP and DN charge slope through the PFD at 0.30 / 0.50 V (µA) | 63.4 / 66.9 | 130.1 / 135.0 | 31.2 / 33.8 | `model` fit |
+| Model: g at 0.30 / 0.50 V (first-order figure) | 0.244 / 0.308 | 0.218 / 0.262 | 0.187 / 0.242 | `model` |
+| Model: slow and fast poles at 0.30 V | 0.806, −0.248 | 0.787, −0.300 | 0.841, −0.152 | `model` |
+| Model: bandwidth / peaking at N = 8 (MHz / dB) | 16.2 / 6.21 | 18.4 / 7.75 | 8.04 / 3.81 | `model` |
+| Comparator thresholds SUB / ADD (ps over a window) | 29.4 / 13.6 | 28.4 / 11.1 | 23.7 / 12.2 | `model` fit |
+| Jitter by source: DAC / ring / reference / pump / V-to-I (ps rms) | 1.46 / 0.81 / 0.29 / 0.07 / 0.03 | | | `model` estimate |
 
-The loop gain comes from the pump's charge slope measured through the PFD with the loop's own loads (one
-pump and the comparator), not from its `.dc` current, which is about 30 % lower at tt. With Cf of 102 fF the
-model's g is 0.19 to 0.25 at tt, 0.18 to 0.21 at ss and 0.15 to 0.20 at ff over the lock window, and the
-bandwidth stays at 6.6 MHz or more against the 6 MHz floor. The ff figure fell from 7.3 MHz when the PFD's
-reset overlap was brought inside 15 to 25 ps there. The transistor loop is not yet first order. After the
-40 ps step its errors alternate (fit b of 0.10 to 0.27), because the injected edge and fb both follow the
-ring's own edge, so the step comparison with the first-order model is far outside 20 %.
-
-The pump bench (`make pump`, schematic, commit bb9636a, before the model fit above was redone on that PFD)
-gives UP and DN charge slopes within 5.3 % of each other at both window ends at every corner and a reset
-overlap of 16.0 to 23.1 ps. Its g at ff and 0.30 V is 0.154, below 0.17, because the source-switched pump is
-still settling at the end of the lagging pulse and loses about 5 % of its slope for each ps of overlap at ff.
-The comparator cases of the same bench give BYPASS where SUB is expected for a ring 2.2 and 2.8 ps fast at
-every corner, and ADD at lock at ss.
+Relock runs `mdll_ctrl` in Icarus around the model, with a 20 C step in each direction inside −40 to
+125 C at N = 8, 12 and 16: from 25 C to 45 and 5 C at tt, between 105 and 125 C at ss, and between −40 and
+−20 C at ff. The ring's temperature dependence is a table fitted at the codes of 2.0 and 4.0 GHz over
+those temperatures. Every case relocks after its short search, and the worst case gives the row.
 
 The integrated jitter is an estimate, not a simulated random jitter, because ngspice's transient carries no
 device noise. Twenty charge kicks in one transient of the injected 4.0 GHz ring (refbuf, divider and loads
 as in the loop) give each stage node's impulse sensitivity, `.noise` at 20 bias points of the ring cycle
 gives each device's thermal and flicker current, and a sampled model of injection and the loop carries both
-to the output. The model bench at tt gave 1.55 ps rms from 10 kHz to 100 MHz: DAC 1.24, ring 0.88,
-reference path 0.28, pump 0.06 and V-to-I 0.03 ps. `doc/phase_noise_tt.png` shows the phase noise by source
-of an earlier estimate (commit 7994604). The DAC is over its 1.0 ps share because of flicker in its
-reference stack.
+to the output. `doc/phase_noise_tt.png` shows the phase noise by source of an earlier estimate (commit
+7994604). The DAC is over its 1.0 ps share because of flicker in its reference stack.
 
-CPU of the run, by bench and corner (seconds, from each bench's own count):
+### Logic bench and planted search bugs
+
+The logic bench runs 30 port-level cases in Icarus and 20 cocotb cases that close the loop around the model
+on the parameter files in `tests/cases/` (fitted by the model bench on commit 0d14263). The cocotb cases
+replay every search from the SUB and BYPASS levels its decisions read and check each code, the first step's
+direction, the halving at each reversal, the decision count and how the search ends. Three deliberate bugs
+in `tests/cases/mutants/` were each applied to a copy of the RTL of commit 37fbf61 (`git archive`, then
+`patch -p1`) and the bench was run on the copy (`benches/logic/bench.py`):
+
+| Planted bug | Failures | Cases that fail |
+|---|---|---|
+| Band step in lock of the wrong sign | 5 | `loss_of_lock`, `band_tracking` (Icarus), `loss_of_lock_on_frequency_jump`, `band_tracking_temperature_and_supply`, `comparator_threshold_low` |
+| Sign-change counter that counts every decision at the least step | 11 | `every_boundary` (Icarus), `cold_lock_tt`, `standby_wake_hotter`, `standby_wake_colder`, `loss_of_lock_on_frequency_jump`, `band_tracking_temperature_and_supply`, `divide_by_16`, both `comparator_threshold` cases, `standby_in_cold_search`, `standby_in_fail` |
+| Step that halves at every decision | 33 | 13 Icarus cases and all 20 cocotb cases |
+
+The counter bug is caught only where a search makes a decision at the least step that does not reverse, so
+a refit of the parameter files can move which cases see it.
+
+### CPU
+
+CPU of the run, by bench and corner (seconds, from each bench's own count, at a load near 15 on eight
+cores). The ring bench prints no count of its own.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `loop` (band sweeps + loop + model fit of the step) | 324 + 1981 + 1319 | 325 + 1776 + 1193 | 373 + 2291 + 1533 |
-| `model` (fit + jitter) | 899 + 604 | 855 | 1088 |
-| `pfdsign` | 287 | 366 | 410 |
-| `skew` | 294 | 292 | 332 |
-| `div` | 438 | 430 | 415 |
+| `loop` (band sweeps + loop deck + model fit beside it) | 309 + 1201 + 489 | 251 + 1077 + 482 | 334 + 1365 + 979 |
+| `model` (fit + jitter) | 1032 + 400 | 929 | 1252 |
+| `pfdsign` | 217 | 198 | 202 |
+| `skew` | 150 | 128 | 146 |
+| `div` | 253 | 263 | 247 |
 
-The run is over the 150 core-minute aim, chiefly because of the loop bench, which needs its 2.5 ps cap
-(a 5 ps cap moved spe by 0.29 ps against a 1.25 ps run at tt, commits b475b56 and 05610fd), and the model
-fit that its step comparison repeats. It stands in `signoff/pending`.
-
-This stop moved the DAC's thermometer decoder into `mdll_ctrl`, so the DAC has 188 devices in place of 296
-and the loop deck 86 fewer, after the 22 devices of the added output inverters. On a 6 ns slice of the tt
-loop deck the decoder's 108 devices took 7.8 s of 85.9 s (scratch runs, ngspice's iteration count
-unchanged). The current cells stay as they are, because the DAC's matching budget holds their size: the
-major carry, 15 LSB units against one 16-unit segment, is at 0.48 LSB at tt and 0.61 LSB at ff in a DC
-Monte Carlo of the unit stacks with 30 mV/√nfin, run outside the project. The step comparison's fit now
-runs one charge row at the settled vctrl with the ring's bias from an ideal isum, as the full fit does
-(554 to 675 s of CPU in scratch runs, against 1193 to 1533 s). No whole run of the present commit has been
-timed.
+The whole run took 38.5 minutes and 250 core-minutes, against the aim of 30 minutes and 150 core-minutes
+and over the 200 core-minutes that a two-core machine allows (`loop-ci-cpu` in `signoff/pending`). The loop
+deck now runs 154 ns in place of 170 ns, because the start serves as the compared step, and the step
+comparison's fit runs beside it. At ff the fit's memory run stops at the 5 ps cap and is made again at 2 ps.
 
 ### Acquisition on transistors
 
