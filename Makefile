@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlists/%.spice) $(BUILD)/netlists/kitcells.spic
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 CONFIG := signoff/mdll.toml
 
-.PHONY: all setup netlists loop loop-behavioural acquire pump model model-case model-step test logic corners plots clean
+.PHONY: all setup netlists loop loop-behavioural acquire pump model model-case model-step test logic corners wireload plots clean
 
 all: netlists
 
@@ -61,6 +61,19 @@ logic: setup
 
 corners: setup netlists
 	signoff run $(CONFIG)
+
+# the doubled run goes on to doc/margins.md even when a row misses, and make then fails with its status
+WIRELOAD_BENCHES := ring skew pfdsign div loop model
+wireload: setup netlists
+	@test -f $(BUILD)/signoff/mdll/spec/values.csv || { echo "no whole sign-off run in $(BUILD)/signoff/mdll, run make corners first"; exit 1; }
+	signoff sim $(CONFIG) $(WIRELOAD_BENCHES) --corner tt,ss,ff --at wscale=2 --out $(BUILD)/wireload; \
+	status=$$?; \
+	$(PYTHON) tools/margins.py --config signoff/mdll.limits.toml $(CONFIG) \
+	  --base $(BUILD)/signoff/mdll/spec/values.csv --doubled $(BUILD)/wireload/spec/values.csv \
+	  --base-run "the whole sign-off run in $(BUILD)/signoff/mdll" \
+	  --doubled-run "signoff sim of $(WIRELOAD_BENCHES) with wscale = 2 on commit $$(git rev-parse --short HEAD)" \
+	  --out doc/margins.md || exit 1; \
+	exit $$status
 
 test: setup netlists
 	$(PYTHON) -m pytest -q tests
