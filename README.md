@@ -313,6 +313,7 @@ Further targets:
 | `make pump CORNER=tt` | The pump, PFD and comparator bench (12 to 15 minutes of one core, outside CI) |
 | `make acquire CORNER=tt` | The transistor loop from code 0x800 through the band search to lock (about 85 minutes of one core) |
 | `make corners` | The whole sign-off |
+| `make wireload` | The ring, skew, pfdsign, div, loop and model benches at every corner with every wire load doubled, and `doc/margins.md` against the last whole sign-off run (`tools/margins.py`) |
 
 `signoff sim signoff/mdll.toml loop --corner tt --at step_cap_ps=1.25` repeats the loop with a finer step
 cap.
