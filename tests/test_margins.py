@@ -53,7 +53,7 @@ def test_a_corner_that_one_run_lacks_is_marked(tmp_path):
     (tmp_path / "limits.toml").write_text(LIMITS)
     base = margins.read_values(values(tmp_path / "base.csv", [("range_high", "ss", 4.4)]))
     lines = margins.table(margins.read_limits([tmp_path / "limits.toml"]), base, {})
-    assert "| `range_high` | ≥ 4 GHz | ss | 4.4 | not run |  |" in lines
+    assert "| `range_high` | ≥ 4 GHz | ss | 4.4 | no figure |  |" in lines
 
 
 @pytest.mark.parametrize("text", ["", "row,where,value\nrange_high,tt,4.5\n",
