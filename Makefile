@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlists/%.spice) $(BUILD)/netlists/kitcells.spic
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 CONFIG := signoff/mdll.toml
 
-.PHONY: all setup netlists loop loop-behavioural acquire pump model model-case model-step test logic corners wireload plots clean
+.PHONY: all setup netlists loop loop-behavioural acquire pump model model-case model-step test logic corners wireload crossings margins plots clean
 
 all: netlists
 
@@ -62,18 +62,36 @@ logic: setup
 corners: setup netlists
 	signoff run $(CONFIG)
 
-# the doubled run goes on to doc/margins.md even when a row misses, and make then fails with its status
+# the doubled run and the crossings go on to doc/margins.md even when a row misses, and make then
+# fails with the run's status
 WIRELOAD_BENCHES := ring skew pfdsign div loop model
+CROSSING_BENCHES := div pfdsign
+CROSSINGS := slow-cold:ss:temp=-40 fast-hot:ff:temp=125,vdd=0.665 ss-passives-low:ss:cscale=0.85,rscale=0.8 \
+  ff-passives-high:ff:cscale=1.15,rscale=1.2
+
 wireload: setup netlists
-	@test -f $(BUILD)/signoff/mdll/spec/values.csv || { echo "no whole sign-off run in $(BUILD)/signoff/mdll, run make corners first"; exit 1; }
 	signoff sim $(CONFIG) $(WIRELOAD_BENCHES) --corner tt,ss,ff --at wscale=2 --out $(BUILD)/wireload; \
-	status=$$?; \
+	status=$$?; $(MAKE) margins || exit 1; exit $$status
+
+crossings: setup netlists
+	status=0; \
+	for crossing in $(CROSSINGS); do \
+	  name=$${crossing%%:*}; rest=$${crossing#*:}; corner=$${rest%%:*}; settings=$${rest#*:}; \
+	  ats=$$(echo $$settings | tr ',' ' ' | sed 's/[^ ]*/--at &/g'); \
+	  signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner $$corner $$ats --out $(BUILD)/crossings/$$name || status=$$?; \
+	done; \
+	$(MAKE) margins || exit 1; exit $$status
+
+margins: setup
+	@test -f $(BUILD)/signoff/mdll/spec/values.csv || { echo "no whole sign-off run in $(BUILD)/signoff/mdll, run make corners first"; exit 1; }
+	@test -f $(BUILD)/wireload/spec/values.csv || { echo "no doubled run in $(BUILD)/wireload, run make wireload first"; exit 1; }
 	$(PYTHON) tools/margins.py --config signoff/mdll.limits.toml $(CONFIG) \
 	  --base $(BUILD)/signoff/mdll/spec/values.csv --doubled $(BUILD)/wireload/spec/values.csv \
 	  --base-run "the whole sign-off run in $(BUILD)/signoff/mdll" \
 	  --doubled-run "signoff sim of $(WIRELOAD_BENCHES) with wscale = 2 on commit $$(git rev-parse --short HEAD)" \
-	  --out doc/margins.md || exit 1; \
-	exit $$status
+	  $$(for f in $(BUILD)/crossings/*/spec/values.csv; do [ -f $$f ] && echo --crossing $$(basename $$(dirname $$(dirname $$f))) $$f; done) \
+	  $$([ -d $(BUILD)/crossings ] && echo --crossing-run \"signoff sim of $(CROSSING_BENCHES) at each crossing on commit $$(git rev-parse --short HEAD)\") \
+	  --out doc/margins.md
 
 test: setup netlists
 	$(PYTHON) -m pytest -q tests

@@ -74,3 +74,25 @@ def test_missing_inputs_fail(tmp_path):
     (tmp_path / "empty.toml").write_text("name = 'x'\n")
     with pytest.raises(margins.MarginError):
         margins.read_limits([tmp_path / "empty.toml"])
+
+
+def test_crossings_table_known_answer(tmp_path):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    base = values(tmp_path / "base.csv", [("range_high", "tt", 4.5)])
+    cold = values(tmp_path / "cold.csv", [("static_phase_error", "ss temp=-40.0", 5.5)])
+    out = tmp_path / "margins.md"
+    assert margins.main(["--config", str(tmp_path / "limits.toml"), "--base", str(base), "--doubled", str(base),
+                         "--base-run", "a", "--doubled-run", "b", "--crossing", "slow and cold", str(cold),
+                         "--crossing-run", "run three", "--out", str(out)]) == 0
+    text = out.read_text()
+    assert "| `static_phase_error` | -5 to 5 ps | slow and cold (ss) | 5.5 | -0.5 |" in text
+    assert "run three" in text
+
+
+def test_crossings_need_their_run_named(tmp_path):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    base = values(tmp_path / "base.csv", [("range_high", "tt", 4.5)])
+    with pytest.raises(SystemExit):
+        margins.main(["--config", str(tmp_path / "limits.toml"), "--base", str(base), "--doubled", str(base),
+                      "--base-run", "a", "--doubled-run", "b", "--crossing", "cold", str(base),
+                      "--out", str(tmp_path / "m.md")])

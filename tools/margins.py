@@ -63,11 +63,15 @@ def margin(value, low, high):
     return min(sides)
 
 
+def bound_text(low, high, unit):
+    bound = f"≥ {low:g}" if high is None else f"≤ {high:g}" if low is None else f"{low:g} to {high:g}"
+    return f"{bound} {unit}".rstrip()
+
+
 def table(limits, base, doubled):
     lines = ["| Row | Limit | Corner | Stated loads | Doubled | Margin moved |", "|---|---|---|---|---|---|"]
     for row, (low, high, unit) in limits.items():
-        bound = " to ".join(f"{b:g}" for b in (low, high) if b is not None)
-        bound = (f"≥ {low:g}" if high is None else f"≤ {high:g}" if low is None else bound) + f" {unit}".rstrip()
+        bound = bound_text(low, high, unit)
         for corner in CORNERS:
             first, second = base.get((row, corner)), doubled.get((row, corner))
             if first is None and second is None:
@@ -79,6 +83,18 @@ def table(limits, base, doubled):
     return lines
 
 
+def crossing_table(limits, crossings):
+    """Each row's figure and margin at each crossing, from {name: values}; a row no crossing printed is left out."""
+    lines = ["| Row | Limit | Crossing | Figure | Margin |", "|---|---|---|---|---|"]
+    for row, (low, high, unit) in limits.items():
+        for name, values in crossings.items():
+            for (printed, corner), value in sorted(values.items()):
+                if printed == row:
+                    lines.append(f"| `{row}` | {bound_text(low, high, unit)} | {name} ({corner}) | {value:.4g} | "
+                                 f"{margin(value, low, high):+.4g} |")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--config", nargs="+", required=True, help="configuration files with the [[spec]] rows")
@@ -86,8 +102,13 @@ def main(argv=None):
     parser.add_argument("--doubled", required=True, help="values.csv of the run with wscale = 2")
     parser.add_argument("--base-run", required=True, help="the name of the base run")
     parser.add_argument("--doubled-run", required=True, help="the name of the doubled run")
+    parser.add_argument("--crossing", nargs=2, action="append", default=[], metavar=("NAME", "VALUES"),
+                        help="a crossing's name and the values.csv of its run")
+    parser.add_argument("--crossing-run", default="", help="the name of the crossing runs")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
+    if args.crossing and not args.crossing_run:
+        parser.error("--crossing needs --crossing-run")
 
     limits = read_limits(args.config)
     base, doubled = read_values(args.base), read_values(args.doubled)
@@ -97,6 +118,12 @@ def main(argv=None):
             "the row is a model row. A margin is the distance inside the nearer limit, and a negative one is a "
             "miss. A bench that failed or printed no figure reads 'no figure', and rows that neither run printed at a corner are left out.", ""]
     text += table(limits, base, doubled)
+    if args.crossing:
+        crossings = {name: read_values(path) for name, path in args.crossing}
+        text += ["", "## Crossings", "",
+                 f"Each block's shortest benches at the crossings of the specification's ranges, from {args.crossing_run}. "
+                 "A bench that failed at a crossing has no row here, and the run's log names it.", ""]
+        text += crossing_table(limits, crossings)
     Path(args.out).write_text("\n".join(text) + "\n")
     return 0
 
