@@ -83,14 +83,14 @@ crossings: setup netlists
 	$(MAKE) margins || exit 1; exit $$status
 
 margins: setup
-	@test -f $(BUILD)/signoff/mdll/spec/values.csv || { echo "no whole sign-off run in $(BUILD)/signoff/mdll, run make corners first"; exit 1; }
-	@test -f $(BUILD)/wireload/spec/values.csv || { echo "no doubled run in $(BUILD)/wireload, run make wireload first"; exit 1; }
+	@test -d $(BUILD)/signoff/mdll/spec || { echo "no whole sign-off run in $(BUILD)/signoff/mdll, run make corners first"; exit 1; }
+	@test -d $(BUILD)/wireload/spec || { echo "no doubled run in $(BUILD)/wireload, run make wireload first"; exit 1; }
 	$(PYTHON) tools/margins.py --config signoff/mdll.limits.toml $(CONFIG) \
-	  --base $(BUILD)/signoff/mdll/spec/values.csv --doubled $(BUILD)/wireload/spec/values.csv \
+	  --base $(BUILD)/signoff/mdll/spec --doubled $(BUILD)/wireload/spec \
 	  --base-run "the whole sign-off run in $(BUILD)/signoff/mdll" \
 	  --doubled-run "signoff sim of $(WIRELOAD_BENCHES) with wscale = 2 on commit $$(git rev-parse --short HEAD)" \
-	  $$(for f in $(BUILD)/crossings/*/spec/values.csv; do [ -f $$f ] && echo --crossing $$(basename $$(dirname $$(dirname $$f))) $$f; done) \
-	  $$([ -d $(BUILD)/crossings ] && echo --crossing-run \"signoff sim of $(CROSSING_BENCHES) at each crossing on commit $$(git rev-parse --short HEAD)\") \
+	  $$(for f in $(BUILD)/crossings/*/spec; do [ -d $$f ] && echo --crossing $$(basename $$(dirname $$f)) $$f; done) \
+	  --crossing-run "signoff sim of $(CROSSING_BENCHES) at each crossing in $(BUILD)/crossings" \
 	  --out doc/margins.md
 
 test: setup netlists

@@ -23,9 +23,21 @@ unit = "ps"
 """
 
 
-def values(path, rows):
-    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{r},{w},{v},x,schematic\n" for r, w, v in rows))
-    return path
+def run(folder, logs, judged=()):
+    """A made-up run: {bench/corner folder: log text}, and the (row, where) pairs its sign-off judged."""
+    for where, text in logs.items():
+        path = folder / where / "command.log"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                       + "".join(f"{row},{where},1,x,schematic\n" for row, where in judged))
+    return folder
+
+
+def limits(tmp_path):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    return tmp_path / "limits.toml"
 
 
 def test_margin_known_answers():
@@ -35,13 +47,23 @@ def test_margin_known_answers():
     assert margins.margin(-3.0, -5, 5) == pytest.approx(2.0)
 
 
+def test_run_takes_the_last_printed_figure_of_each_corner(tmp_path):
+    folder = run(tmp_path / "a", {"ring/tt": "fmax_ghz = 4.1\nfmax_ghz = 4.5\n",
+                                  "ring/ss_wscale_2.0": "sweep done\nfmax_ghz = 4.2\nring bench failed: later\n",
+                                  "loop/ff": "no figure here\n"}, judged=[("range_high", "tt")])
+    values = margins.read_run(folder, margins.read_limits([limits(tmp_path)]))
+    assert values == {("range_high", "tt"): (4.5, True), ("range_high", "ss"): (4.2, False)}
+    assert margins.cell(values[("range_high", "ss")]) == "4.2 †"
+
+
 def test_table_moves_the_margin_by_the_nearer_limit(tmp_path):
-    (tmp_path / "limits.toml").write_text(LIMITS)
-    base = values(tmp_path / "base.csv", [("range_high", "tt", 4.5), ("static_phase_error", "tt", -4.0)])
-    doubled = values(tmp_path / "doubled.csv", [("range_high", "tt wscale=2.0", 4.1),
-                                                ("static_phase_error", "tt wscale=2.0", -6.0)])
+    base = run(tmp_path / "base", {"ring/tt": "fmax_ghz = 4.5\n", "loop/tt": "spe_ps = -4.0\n"},
+               judged=[("range_high", "tt"), ("static_phase_error", "tt")])
+    doubled = run(tmp_path / "doubled", {"ring/tt_wscale_2.0": "fmax_ghz = 4.1\n",
+                                         "loop/tt_wscale_2.0": "spe_ps = -6.0\n"},
+                  judged=[("range_high", "tt wscale=2.0"), ("static_phase_error", "tt wscale=2.0")])
     out = tmp_path / "margins.md"
-    assert margins.main(["--config", str(tmp_path / "limits.toml"), "--base", str(base), "--doubled", str(doubled),
+    assert margins.main(["--config", str(limits(tmp_path)), "--base", str(base), "--doubled", str(doubled),
                          "--base-run", "run one", "--doubled-run", "run two", "--out", str(out)]) == 0
     text = out.read_text()
     assert "| `range_high` | ≥ 4 GHz | tt | 4.5 | 4.1 | -0.4 |" in text
@@ -50,38 +72,16 @@ def test_table_moves_the_margin_by_the_nearer_limit(tmp_path):
 
 
 def test_a_corner_that_one_run_lacks_is_marked(tmp_path):
-    (tmp_path / "limits.toml").write_text(LIMITS)
-    base = margins.read_values(values(tmp_path / "base.csv", [("range_high", "ss", 4.4)]))
-    lines = margins.table(margins.read_limits([tmp_path / "limits.toml"]), base, {})
+    table = margins.read_limits([limits(tmp_path)])
+    lines = margins.table(table, {("range_high", "ss"): (4.4, True)}, {})
     assert "| `range_high` | ≥ 4 GHz | ss | 4.4 | no figure |  |" in lines
 
 
-@pytest.mark.parametrize("text", ["", "row,where,value\nrange_high,tt,4.5\n",
-                                  "row,where,value,unit,netlist\nrange_high,tt,fast,GHz,schematic\n",
-                                  "row,where,value,unit,netlist\nrange_high,tt,nan,GHz,schematic\n",
-                                  "row,where,value,unit,netlist\nrange_high,,4.5,GHz,schematic\n"])
-def test_garbled_values_fail(tmp_path, text):
-    (tmp_path / "values.csv").write_text(text)
-    with pytest.raises(margins.MarginError):
-        margins.read_values(tmp_path / "values.csv")
-
-
-def test_missing_inputs_fail(tmp_path):
-    with pytest.raises(margins.MarginError):
-        margins.read_values(tmp_path / "absent.csv")
-    with pytest.raises(margins.MarginError):
-        margins.read_limits([tmp_path / "absent.toml"])
-    (tmp_path / "empty.toml").write_text("name = 'x'\n")
-    with pytest.raises(margins.MarginError):
-        margins.read_limits([tmp_path / "empty.toml"])
-
-
 def test_crossings_table_known_answer(tmp_path):
-    (tmp_path / "limits.toml").write_text(LIMITS)
-    base = values(tmp_path / "base.csv", [("range_high", "tt", 4.5)])
-    cold = values(tmp_path / "cold.csv", [("static_phase_error", "ss temp=-40.0", 5.5)])
+    base = run(tmp_path / "base", {"ring/tt": "fmax_ghz = 4.5\n"})
+    cold = run(tmp_path / "cold", {"loop/ss_temp_-40.0": "spe_ps = 5.5\n"}, judged=[("static_phase_error", "ss temp=-40.0")])
     out = tmp_path / "margins.md"
-    assert margins.main(["--config", str(tmp_path / "limits.toml"), "--base", str(base), "--doubled", str(base),
+    assert margins.main(["--config", str(limits(tmp_path)), "--base", str(base), "--doubled", str(base),
                          "--base-run", "a", "--doubled-run", "b", "--crossing", "slow and cold", str(cold),
                          "--crossing-run", "run three", "--out", str(out)]) == 0
     text = out.read_text()
@@ -90,9 +90,38 @@ def test_crossings_table_known_answer(tmp_path):
 
 
 def test_crossings_need_their_run_named(tmp_path):
-    (tmp_path / "limits.toml").write_text(LIMITS)
-    base = values(tmp_path / "base.csv", [("range_high", "tt", 4.5)])
+    base = run(tmp_path / "base", {"ring/tt": "fmax_ghz = 4.5\n"})
     with pytest.raises(SystemExit):
-        margins.main(["--config", str(tmp_path / "limits.toml"), "--base", str(base), "--doubled", str(base),
+        margins.main(["--config", str(limits(tmp_path)), "--base", str(base), "--doubled", str(base),
                       "--base-run", "a", "--doubled-run", "b", "--crossing", "cold", str(base),
                       "--out", str(tmp_path / "m.md")])
+
+
+@pytest.mark.parametrize("text", ["fmax_ghz = fast\n", "fmax_ghz = nan\n"])
+def test_garbled_figures_fail(tmp_path, text):
+    folder = run(tmp_path / "a", {"ring/tt": text})
+    with pytest.raises(margins.MarginError):
+        margins.read_run(folder, margins.read_limits([limits(tmp_path)]))
+
+
+def test_a_run_without_its_values_table_fails(tmp_path):
+    folder = run(tmp_path / "a", {"ring/tt": "fmax_ghz = 4.5\n"})
+    (folder / "values.csv").unlink()
+    with pytest.raises(margins.MarginError):
+        margins.read_run(folder, margins.read_limits([limits(tmp_path)]))
+    (folder / "values.csv").write_text("row,where,value,unit,netlist\nrange_high,,4.5\n")
+    with pytest.raises(margins.MarginError):
+        margins.read_run(folder, margins.read_limits([limits(tmp_path)]))
+
+
+def test_missing_inputs_fail(tmp_path):
+    table = margins.read_limits([limits(tmp_path)])
+    with pytest.raises(margins.MarginError):
+        margins.read_run(tmp_path / "absent", table)
+    with pytest.raises(margins.MarginError):
+        margins.read_run(run(tmp_path / "empty", {"ring/tt": "nothing\n"}), table)
+    with pytest.raises(margins.MarginError):
+        margins.read_limits([tmp_path / "absent.toml"])
+    (tmp_path / "empty.toml").write_text("name = 'x'\n")
+    with pytest.raises(margins.MarginError):
+        margins.read_limits([tmp_path / "empty.toml"])
