@@ -125,6 +125,18 @@ gives each device's thermal and flicker current, and a sampled model of injectio
 to the output. `doc/phase_noise_tt.png` shows the phase noise by source of an earlier estimate (commit
 7994604). The DAC is over its 1.0 ps share because of flicker in its reference stack.
 
+### Wire loads and crossings
+
+`doc/margins.md` (written by `tools/margins.py`) holds every row with the stated wire loads and with every
+wire load doubled, at each corner, and the div and pfdsign benches at the crossings of the ranges. With doubled
+loads (signoff sim on commit 6760db5, same circuits as ef27f21) the loop still locks at every corner, but
+the reference spur misses at tt (−31.30 dBc) and ff (−31.36 dBc), the ring bench stops at ss and ff, the
+skew bench's band table leaves the lock window, and the model bench stops at ff. At tt the bands then reach
+1.47 and 4.69 GHz, so 0.53 GHz of range is left below 2.0 GHz and 0.69 GHz above 4.0 GHz (1.525 and
+4.867 GHz with the stated loads). These are not repaired yet and stand in `signoff/pending`
+(`make-wireload`). At the crossings the divider holds its count everywhere, and pfdsign stops at slow and cold
+because its two codes no longer give a slow and a fast ring there.
+
 ### Logic bench and planted search bugs
 
 The logic bench runs 30 port-level cases in Icarus and 20 cocotb cases that close the loop around the model
