@@ -93,6 +93,61 @@ def ring_cycles(time, ph5, level, start, stop):
     return core.N * float(np.median(np.diff(edges)))
 
 
+# ring periods that the second choice of codes aims at, well clear of the case's bounds
+SLOW_AIM = 1.12
+FAST_AIM = 0.88
+
+
+def rechosen_codes(codes, slow_ns, fast_ns, period=core.T_REF):
+    """Codes for a slow and a fast ring, from the frequencies measured at codes.
+
+    The ring's frequency is close to linear in the code over a few tens of codes, so the two
+    measured points place the codes whose N cycles take SLOW_AIM and FAST_AIM reference periods.
+    """
+    slow_code, fast_code = codes
+    if fast_code <= slow_code or min(slow_ns, fast_ns) <= 0 or fast_ns >= slow_ns:
+        raise ValueError(f"codes {codes} with rings of {slow_ns} and {fast_ns} ns give no slope")
+    slow_f, fast_f = 1 / slow_ns, 1 / fast_ns
+    per_code = (fast_f - slow_f) / (fast_code - slow_code)
+    period_ns = period * 1e9
+
+    def code_for(aim):
+        return slow_code + (1 / (aim * period_ns) - slow_f) / per_code
+
+    chosen = (int(np.floor(code_for(SLOW_AIM))), int(np.ceil(code_for(FAST_AIM))))
+    if chosen[0] < 0 or chosen[1] > 255 or chosen[0] >= chosen[1]:
+        raise ValueError(f"no codes within 0 to 255 give the case: {chosen}")
+    return chosen
+
+
+def ring_fits(slow_ns, fast_ns, period=core.T_REF):
+    """The case needs a ring that waits for the reference after the step, and one that was late before it."""
+    return slow_ns >= 1.05 * period * 1e9 and fast_ns <= 0.95 * period * 1e9
+
+
+def run_case(env, folder, codes, name):
+    control = (f"tran 0.5p {T_STOP * 1e12:.0f}p 0 {MAX_STEP:.0e}\n"
+               f"wrdata {name}.txt v(up) v(dn) v(xmdll.ph5) v(rpfd) v(fb) v(xmdll.sel)")
+    path = folder / f"{name}.sp"
+    path.write_text(core.deck("pfd sign after a step from a slow to a fast band under injection", env, T_FIRST,
+                              T_STOP, VCTRL, core.code_sources(*codes, T_SWITCH), T_RELEASE, control))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    spice.run(path, folder, tstop=T_STOP)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+
+    wave = measure.read_wrdata(folder / f"{name}.txt", ["up", "dn", "ph5", "rpfd", "fb", "sel"])
+    level = env["vdd"] / 2
+    judged = judged_edges(measure.crossings(wave["time"], wave["rpfd"], level, "rise"))
+    net = net_dn(wave["time"], wave["up"], wave["dn"], level, judged)
+    leads = input_leads(judged, measure.crossings(wave["time"], wave["fb"], level, "rise"),
+                        measure.crossings(wave["time"], wave["sel"], level, "rise"))
+    slow_ns = ring_cycles(wave["time"], wave["ph5"], level, T_RELEASE + 2 * T_FIRST, T_SWITCH) * 1e9
+    fast_ns = ring_cycles(wave["time"], wave["ph5"], level, judged[0], T_STOP) * 1e9
+    print(f"{name}: codes slow {codes[0]}, fast {codes[1]} at vctrl {VCTRL} V, 16 ring cycles {slow_ns:.3f} "
+          f"and {fast_ns:.3f} ns, cpu {cpu:.0f} s for {T_STOP * 1e9:.1f} ns", file=sys.stderr)
+    return net, leads, slow_ns, fast_ns
+
+
 def main():
     env = spice.corner_environment()
     folder = env["dir"]
@@ -101,36 +156,23 @@ def main():
         raise spice.SimulationError(f"no slow and fast codes for corner {env['corner']}")
     codes = CODES[env["corner"]]
 
-    control = (f"tran 0.5p {T_STOP * 1e12:.0f}p 0 {MAX_STEP:.0e}\n"
-               "wrdata pfdsign.txt v(up) v(dn) v(xmdll.ph5) v(rpfd) v(fb) v(xmdll.sel)")
-    path = folder / "pfdsign.sp"
-    path.write_text(core.deck("pfd sign after a step from a slow to a fast band under injection", env, T_FIRST,
-                              T_STOP, VCTRL, core.code_sources(*codes, T_SWITCH), T_RELEASE, control))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.run(path, folder, tstop=T_STOP)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    # the table holds the corner's own temperature and supply; away from them (the crossings) the
+    # codes are chosen again from the first run's two rings, and only the second run is judged
+    net, leads, slow_ns, fast_ns = run_case(env, folder, codes, "pfdsign")
+    if not ring_fits(slow_ns, fast_ns):
+        codes = rechosen_codes(codes, slow_ns, fast_ns)
+        print(f"codes chosen again for this temperature and supply: {codes}", file=sys.stderr)
+        net, leads, slow_ns, fast_ns = run_case(env, folder, codes, "pfdsign_rechosen")
 
-    wave = measure.read_wrdata(folder / "pfdsign.txt", ["up", "dn", "ph5", "rpfd", "fb", "sel"])
-    level = env["vdd"] / 2
-    judged = judged_edges(measure.crossings(wave["time"], wave["rpfd"], level, "rise"))
-    net = net_dn(wave["time"], wave["up"], wave["dn"], level, judged)
-    leads = input_leads(judged, measure.crossings(wave["time"], wave["fb"], level, "rise"),
-                        measure.crossings(wave["time"], wave["sel"], level, "rise"))
-    slow_ns = ring_cycles(wave["time"], wave["ph5"], level, T_RELEASE + 2 * T_FIRST, T_SWITCH) * 1e9
-    fast_ns = ring_cycles(wave["time"], wave["ph5"], level, judged[0], T_STOP) * 1e9
-
-    print(f"codes: slow {codes[0]}, fast {codes[1]} at vctrl {VCTRL} V", file=sys.stderr)
     print("net dn minus up per cycle (ps): " + " ".join(f"{x * 1e12:.0f}" for x in net), file=sys.stderr)
     print("fb lead at the pfd per cycle (ps, inf without fb or sel): " + " ".join(f"{x * 1e12:.0f}" for x in leads),
           file=sys.stderr)
-    print(f"cpu: {cpu:.0f} s for {T_STOP * 1e9:.1f} ns", file=sys.stderr)
     print(f"wrong_sign_cycles = {wrong_sign_cycles(net, leads)}")
     print(f"fast_net_ps = {float(np.mean(net)) * 1e12:.1f}")
     print(f"slow_ring_ns = {slow_ns:.3f}")
     print(f"fast_ring_ns = {fast_ns:.3f}")
 
-    # the case needs a ring that waits for the reference after the step, and one that was late before it
-    if slow_ns < 1.05 * core.T_REF * 1e9 or fast_ns > 0.95 * core.T_REF * 1e9:
+    if not ring_fits(slow_ns, fast_ns):
         print(f"codes {codes} no longer give a slow and a fast ring at this corner", file=sys.stderr)
         return 1
     return 0

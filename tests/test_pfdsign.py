@@ -153,3 +153,40 @@ def test_ring_cycles_with_too_few_edges_fails():
     ph5 = LEVEL + LEVEL * np.sin(2 * np.pi * time / 0.5e-9)
     with pytest.raises(pfdsign.spice.SimulationError):
         pfdsign.ring_cycles(time, ph5, LEVEL, 1e-9, 8e-9)
+
+
+# codes chosen again away from the corner's temperature
+
+def test_rechosen_codes_land_on_the_aims():
+    # a ring at f = 2 + 0.01 * code GHz: 16 cycles at code 137 take 16 / 3.37 ns
+    def ns(code):
+        return 16 / (2 + 0.01 * code)
+
+    slow, fast = pfdsign.rechosen_codes((137, 255), ns(137), ns(255))
+    assert ns(slow) >= pfdsign.SLOW_AIM * 4 and ns(slow + 2) < pfdsign.SLOW_AIM * 4
+    assert ns(fast) <= pfdsign.FAST_AIM * 4 and ns(fast - 2) > pfdsign.FAST_AIM * 4
+    assert pfdsign.ring_fits(ns(slow), ns(fast))
+
+
+def test_the_cold_slow_corner_gets_a_lower_slow_code():
+    # the slow-cold run: 3.852 ns at 137 and 2.969 ns at 255
+    slow, fast = pfdsign.rechosen_codes((137, 255), 3.852, 2.969)
+    assert 60 < slow < 104 and 137 < fast < 255
+
+
+@pytest.mark.parametrize("slow_ns, fast_ns", [(2.969, 3.852), (3.0, 3.0), (0.0, 3.0), (-4.0, 3.0)])
+def test_rings_that_give_no_slope_fail(slow_ns, fast_ns):
+    with pytest.raises(ValueError):
+        pfdsign.rechosen_codes((137, 255), slow_ns, fast_ns)
+
+
+def test_codes_beyond_the_dac_fail():
+    # a ring far too fast everywhere needs a slow code below 0
+    with pytest.raises(ValueError, match="no codes"):
+        pfdsign.rechosen_codes((137, 255), 1.0, 0.9)
+
+
+def test_ring_fits_needs_both_rings():
+    assert pfdsign.ring_fits(4.3, 3.7)
+    assert not pfdsign.ring_fits(4.1, 3.7)
+    assert not pfdsign.ring_fits(4.3, 3.9)
