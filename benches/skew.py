@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from mdll import core, measure, spice  # noqa: E402
+from mdll import core, measure, ringsweep, spice  # noqa: E402
 
 FIRST_EDGE = 1.2e-9
 
@@ -27,12 +27,6 @@ PROBES = {"ph1": "xmdll.ph1", "ph5": "xmdll.ph5", "refd_inj": "xmdll.xring.refd_
           "fb": "fb", "rpfd": "rpfd", "sel": "xmdll.sel", "bref": "xmdll.xpfd.bref", "bfb": "xmdll.xpfd.bfb"}
 PARTS = ("refbuf_mux", "mux", "div_gate", "pfd_input")
 
-# The band centring 4.0 GHz, the vctrl there and the gain, from the ring bench's sweep of the same
-# netlists, so this bench does not repeat that sweep. A trim that leaves the lock window means the
-# ring has moved and these entries must follow it.
-BANDS = {"tt": {"code": 178, "vctrl": 0.40213, "kvco": 393.4e6},
-         "ss": {"code": 194, "vctrl": 0.38710, "kvco": 192.6e6},
-         "ff": {"code": 215, "vctrl": 0.40853, "kvco": 534.7e6}}
 LOCK_WINDOW = (0.30, 0.50)
 
 
@@ -163,17 +157,20 @@ def main():
     folder = env["dir"]
     spice.write_spiceinit(folder)
 
-    if env["corner"] not in BANDS:
-        raise BenchError(f"no band for corner {env['corner']}")
-    band = BANDS[env["corner"]]
+    # band, vctrl and gain at this corner and its settings, from the upper levels of the ring bench's sweep
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    band = ringsweep.band_for(core.F_OUT)
+    print(f"band: code {band['code']} covers {band['f_low'] / 1e9:.4f} to {band['f_high'] / 1e9:.4f} GHz over the "
+          f"lock window, {core.F_OUT / 1e9:.1f} GHz at vctrl {band['vctrl']:.4f} V with a gain of "
+          f"{band['kvco'] / 1e6:.0f} MHz/V", file=sys.stderr)
+    band_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     t_stop = spice.on_grid(FIRST_EDGE + (CORRECTIONS + CYCLES + 1) * core.T_REF + 0.4e-9)
     path = folder / "skew.sp"
     path.write_text(core.deck("loaded injected and compared reference paths at 4.0 GHz", env, FIRST_EDGE, t_stop,
                               band["vctrl"], core.code_sources(band["code"]), RESET_END,
                               control(band, t_stop, env["vdd"] / 2)))
     log = spice.run(path, folder, tstop=t_stop)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before - band_cpu
 
     trims = [line.split()[1:] for line in log.splitlines() if line.startswith("trim ")]
     if len(trims) != CORRECTIONS:
@@ -191,8 +188,7 @@ def main():
               f"{cycle['skew'] * 1e12:+.2f} ps, mux delay from refd_inj {cycle['mux_reference'] * 1e12:.1f} ps "
               f"and from ph5 {cycle['mux_ring'] * 1e12:.1f} ps", file=sys.stderr)
     result = at_lock(cycles)
-    print(f"band: code {band['code']} at vctrl {band['vctrl']:.3f} V", file=sys.stderr)
-    print(f"cpu: {cpu:.0f} s", file=sys.stderr)
+    print(f"cpu: {band_cpu:.0f} s for the band, {cpu:.0f} s for the skew deck", file=sys.stderr)
     print(f"skew_ps = {result['skew'] * 1e12:.2f}")
     for name in PARTS:
         print(f"{name}_ps = {result[name] * 1e12:.2f}")
@@ -202,6 +198,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, spice.SimulationError, ValueError) as error:
+    except (BenchError, ringsweep.BenchError, spice.SimulationError, ValueError) as error:
         print(f"skew bench failed: {error}", file=sys.stderr)
         sys.exit(1)

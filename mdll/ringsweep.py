@@ -19,6 +19,8 @@ KVCO_STEP = 0.05
 GM_STEP = 0.01
 TEMP_STEP = 20.0
 SWEEP_POINTS = 7
+UPPER_POINTS = 4
+LOWER_SWEEP_SHARE = 0.97
 DC_FROM, DC_TO, DC_STEP, DC_COARSE = 0.15, 0.65, 0.004, 0.02
 MAX_STEP = 5e-12
 START = 1.0e-9
@@ -293,7 +295,7 @@ def level_hold(current):
     return SETTLE + 2.05 * (N / guess + T_REF / 2)
 
 
-def frequency_sweep(lowest, highest, divider=True, step=MAX_STEP, count=SWEEP_POINTS):
+def frequency_sweep(lowest, highest, divider=True, step=MAX_STEP, count=SWEEP_POINTS, part=""):
     # an ideal staircase stands in for the dac here, so each level costs little; the direct runs check it
     levels = np.linspace(lowest, highest, count)
     hold = [level_hold(level) for level in levels]
@@ -303,7 +305,7 @@ def frequency_sweep(lowest, highest, divider=True, step=MAX_STEP, count=SWEEP_PO
         points += [(t, level), (t + length - RAMP, level)]
         t += length
     t = spice.on_grid(t)
-    name = "sweep" if divider else "sweep_closed"
+    name = "sweep" + part + ("" if divider else "_closed")
     name += "" if step == MAX_STEP else "_fine"
     pwl = " ".join(f"{spice.on_grid(a) * 1e12:.0f}p {b:.5e}" for a, b in points)
     text = deck_head("ring frequency against isum") + ring_instance("isum", t, divider) + \
@@ -320,11 +322,11 @@ def frequency_sweep(lowest, highest, divider=True, step=MAX_STEP, count=SWEEP_PO
         if step == MAX_STEP:
             progress(f"the sweep with injection stopped ({error}); it is run again at half the step cap")
             FINE_RUNS.append("ring_" + name)
-            return frequency_sweep(lowest, highest, divider, step / 2, count)
+            return frequency_sweep(lowest, highest, divider, step / 2, count, part)
         progress(f"the sweep with injection stopped ({error}); it is run again with sel closed, "
                  "and the ring bench fails")
         CLOSED_RUNS.append("ring_" + name)
-        return frequency_sweep(lowest, highest, divider=False, count=count)
+        return frequency_sweep(lowest, highest, divider=False, count=count, part=part)
     time, (ph1, sel, imeas, vdd) = load_columns(name + ".txt", 4)
     level = 0.5 * float(np.median(vdd))
     rises, falls = crossings(time, ph1, level, "rise"), crossings(time, sel, level, "fall")
@@ -469,14 +471,18 @@ def prepare():
         raise BenchError(str(error)) from error
 
 
+def sweep_span(currents):
+    lowest = min(currents[tag].min() for tag in currents)
+    highest = max(currents[tag].max() for tag in currents)
+    return 0.97 * lowest, 1.03 * highest
+
+
 def bands():
     """Frequency of every code at the lock-window ends and centre, from dc currents and the isum sweep."""
     dc = dc_currents()
     currents = dc["currents"]
     progress(f"dc: isum {currents['low'][0] * 1e6:.1f} to {currents['high'][255] * 1e6:.1f} uA")
-    lowest = min(currents[tag].min() for tag in currents)
-    highest = max(currents[tag].max() for tag in currents)
-    table = frequency_sweep(0.97 * lowest, 1.03 * highest)
+    table = frequency_sweep(*sweep_span(currents))
     for current, f in table:
         progress(f"sweep: isum {current * 1e6:7.1f} uA  f {f / 1e9:.4f} GHz")
     return dc, table
@@ -511,20 +517,49 @@ def gain_at(dc, table, vctrl, target):
             "visum": float(dc["voltages"][tag][code])}
 
 
-def band_for(target):
-    """The code whose band centres target, the vctrl that gives target there, and the gain at that point."""
-    prepare()
-    dc, table = bands()
-    currents = dc["currents"]
-    code = centre_code(currents, table, target)
+def band_in(currents, table, target):
+    """The code whose band centres target, the vctrl that gives target there, and the gain at that point.
+
+    Only codes whose currents at every control voltage lie inside the swept table take part, so a
+    table that covers part of the codes serves.
+    """
     tags = ("low", "minus", "mid", "plus", "high")
     vctrls = np.array([VCTRL_LOW, VCTRL_MID - KVCO_STEP, VCTRL_MID, VCTRL_MID + KVCO_STEP, VCTRL_HIGH])
+    inside = np.flatnonzero(np.all([(currents[tag] >= table[0, 0]) & (currents[tag] <= table[-1, 0])
+                                    for tag in tags], axis=0))
+    if inside.size == 0:
+        raise BenchError("no code's currents lie inside the swept isum range")
+    shown = {tag: currents[tag][inside] for tag in ("low", "high")}
+    code = int(inside[centre_code(shown, table, target)])
     f = np.array([frequency_of(table, currents[tag][code]) for tag in tags])
     if np.any(np.diff(f) <= 0):
         raise BenchError(f"code {code}: frequency does not rise with vctrl")
     vctrl = float(np.interp(target, f, vctrls))
     gain = float(np.interp(vctrl, 0.5 * (vctrls[1:] + vctrls[:-1]), np.diff(f) / np.diff(vctrls)))
-    return {"code": code, "vctrl": vctrl, "kvco": gain}
+    return {"code": code, "vctrl": vctrl, "kvco": gain, "f_low": float(f[0]), "f_high": float(f[-1])}
+
+
+def band_for(target, upper=UPPER_POINTS):
+    """band_in from the dc currents and those levels of the ring bench's sweep that reach target.
+
+    The top upper levels are swept first, and the lower ones only when the lowest of those is not
+    clearly below target. The levels are the ring bench's own, so the two benches interpolate alike.
+    """
+    prepare()
+    dc = dc_currents()
+    currents = dc["currents"]
+    levels = np.linspace(*sweep_span(currents), SWEEP_POINTS)
+    table = frequency_sweep(levels[-upper], levels[-1], count=upper)
+    if table[0, 1] > LOWER_SWEEP_SHARE * target:
+        lower = frequency_sweep(levels[0], levels[-upper], count=SWEEP_POINTS - upper + 1, part="_lower")
+        table = np.vstack([lower[:-1], table])
+        if np.any(np.diff(table[:, 0]) <= 0) or np.any(np.diff(table[:, 1]) <= 0):
+            raise BenchError("ring frequency is not monotonic in isum over the two sweeps")
+    for current, f in table:
+        progress(f"sweep: isum {current * 1e6:7.1f} uA  f {f / 1e9:.4f} GHz")
+    if CLOSED_RUNS:
+        raise BenchError(f"the sweep ran with sel closed ({', '.join(CLOSED_RUNS)}), so it gives no injected band")
+    return band_in(currents, table, target)
 
 
 def main():
