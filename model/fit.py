@@ -54,6 +54,8 @@ BIAS_STOP = 300e-9
 BIAS_RAMP = 1e-9
 BIAS_FINE = 2e-9
 BIAS_RAMP_STEP = 5e-12
+BIAS_TURN_ON = 20e-9
+BIAS_TURN_ON_STEP = 25e-12
 BIAS_SETTLE = 0.01
 
 
@@ -879,19 +881,26 @@ def comparator_thresholds(runs, errors=COMPARATOR_ERRORS_PS):
 
 def supply_ramp():
     # corners every BIAS_RAMP_STEP through the ramp and the first nanosecond after it, because the DAC's
-    # reference mirror turns on in weak inversion there and a longer step stopped every corner at iref
-    points = []
-    for index in range(round(BIAS_FINE / BIAS_RAMP_STEP) + 1):
-        t = index * BIAS_RAMP_STEP
-        points.append(f"{t * 1e12:.0f}p {{vdd*{min(t / BIAS_RAMP, 1.0):.4g}}}")
+    # reference mirror turns on in weak inversion there and a longer step stopped every corner at iref.
+    # Iref then charges the reference line for several nanoseconds, and the DAC's current comes on with
+    # a 90 mV fall of isum in 0.3 ns (2.6 ns at ff), so the corners go on every BIAS_TURN_ON_STEP
+    # through BIAS_TURN_ON; under the 0.2 ns cap that fall stopped ff at doubled wire loads.
+    times = [index * BIAS_RAMP_STEP for index in range(round(BIAS_FINE / BIAS_RAMP_STEP) + 1)]
+    times += [BIAS_FINE + index * BIAS_TURN_ON_STEP
+              for index in range(1, round((BIAS_TURN_ON - BIAS_FINE) / BIAS_TURN_ON_STEP) + 1)]
+    points = [f"{t * 1e12:.0f}p {{vdd*{min(t / BIAS_RAMP, 1.0):.4g}}}" for t in times]
     return f"pwl({' '.join(points)})"
+
+
+def logic_ramp():
+    return f"pwl(0 0 {BIAS_RAMP * 1e12:.0f}p {{vdd}})"
 
 
 def bias_deck(bench):
     """Supply ramp from 0 with the preset held, the logic levels and Iref coming up with the supply."""
-    ramp = supply_ramp()
+    ramp = logic_ramp()
     text = bench.head("bias start-up from the supply ramp with the preset held").replace(
-        "Vdd vdd 0 {vdd+0}", f"Vdd vdd 0 {ramp}")
+        "Vdd vdd 0 {vdd+0}", f"Vdd vdd 0 {supply_ramp()}")
     body, _ = bench.partial_top(["Xring", "Xdac", "Xv2i", "Xcp"])
     text += "".join(f"Vcode{line} {line} 0 {ramp if level else 0}\n"
                     for line, level in zip(DAC_LINES, dac_levels(BIAS_CODE)))
@@ -916,6 +925,9 @@ def read_bias(bench):
         times[name] = float(t[outside[-1] + 1]) if outside.size else 0.0
     if max(times.values()) > 0.8 * BIAS_STOP:
         raise FitError("the bias has not settled by the end of the start-up run")
+    if max(times.values()) > BIAS_TURN_ON:
+        raise FitError(f"the bias settled at {max(times.values()) * 1e9:.2f} ns, after the supply's corners "
+                       f"end at {BIAS_TURN_ON * 1e9:.0f} ns")
     return max(times.values()), float(wave["vctrl"][-1])
 
 
