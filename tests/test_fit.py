@@ -270,3 +270,47 @@ def test_memory_cycles_fail_on_a_missing_or_garbled_record(tmp_path):
     (tmp_path / "run.txt").write_text("0 0 0 0 0 0\n1e-9 0.7 0 nan 0 0\n")
     with pytest.raises(ValueError):
         fit.memory_cycles(bench, "run", plan_for())
+
+
+# bias start-up deck
+
+def ramp_points(text):
+    pairs = text[len("pwl("):-1].split()
+    return [(float(t[:-1]) * 1e-12, value) for t, value in zip(pairs[::2], pairs[1::2])]
+
+
+def test_supply_corners_run_through_the_turn_on():
+    points = ramp_points(fit.supply_ramp())
+    times = np.array([t for t, _ in points])
+    steps = np.diff(times)
+    assert times[-1] == pytest.approx(fit.BIAS_TURN_ON)
+    assert steps.max() == pytest.approx(fit.BIAS_TURN_ON_STEP)
+    assert np.all(steps[times[1:] <= fit.BIAS_FINE + 1e-15] == pytest.approx(fit.BIAS_RAMP_STEP))
+    assert points[0][1] == "{vdd*0}"
+    assert dict(points)[fit.BIAS_RAMP / 2] == "{vdd*0.5}"
+    assert {value for t, value in points if t >= fit.BIAS_RAMP} == {"{vdd*1}"}
+
+
+def bias_record(folder, settle_at):
+    t = np.linspace(0.0, fit.BIAS_STOP, 3001)
+    isum = np.where(t < settle_at, 0.5, 0.4)
+    vbn = np.where(t < settle_at / 2, 0.2, 0.3)
+    columns = [t, isum, t, np.full_like(t, 0.42), t, vbn]
+    np.savetxt(folder / "bias.txt", np.column_stack(columns))
+    return SimpleNamespace(folder=folder)
+
+
+def test_bias_start_up_known_answer(tmp_path):
+    settled, vctrl = fit.read_bias(bias_record(tmp_path, 9e-9))
+    assert settled == pytest.approx(9.0e-9, abs=0.11e-9)
+    assert vctrl == pytest.approx(0.42)
+
+
+def test_bias_settling_after_the_supply_corners_fails(tmp_path):
+    with pytest.raises(fit.FitError, match="after the supply's corners"):
+        fit.read_bias(bias_record(tmp_path, 30e-9))
+
+
+def test_bias_missing_record_fails(tmp_path):
+    with pytest.raises(ValueError):
+        fit.read_bias(SimpleNamespace(folder=tmp_path))

@@ -87,6 +87,97 @@ def test_centre_code_outside_every_band_fails():
         ringsweep.centre_code(currents, table, 4.0e9)
 
 
+# band_in and band_for
+
+GAIN_CURRENT = 50e-6
+
+
+def window_currents(offset=0.0):
+    # 3 uA a code and 50 uS of V-to-I about 405 uA at 0.40 V
+    code = np.arange(256)
+    tags = {"low": 0.30, "minus": 0.35, "mid": 0.40, "plus": 0.45, "high": 0.50}
+    return {tag: 405e-6 + offset + 3e-6 * code + GAIN_CURRENT * (v - 0.40) for tag, v in tags.items()}
+
+
+def test_band_in_known_code_vctrl_and_gain():
+    band = ringsweep.band_in(window_currents(), linear_table(), 4.0e9)
+    # 1000 uA at 4 MHz/uA: code 198 gives 999 uA at 0.40 V, so 4.0 GHz needs 20 mV more
+    assert band["code"] == 198
+    assert band["vctrl"] == pytest.approx(0.42, abs=1e-4)
+    assert band["kvco"] == pytest.approx(4e12 * GAIN_CURRENT, rel=1e-3)
+    assert band["f_low"] < 4.0e9 < band["f_high"]
+
+
+def test_band_in_follows_a_slower_ring():
+    # 10 % less frequency for the same current needs 1111 uA, 37 codes more
+    table = linear_table()
+    table[:, 1] *= 0.9
+    band = ringsweep.band_in(window_currents(), table, 4.0e9)
+    assert band["code"] == 235
+    assert 0.30 < band["vctrl"] < 0.50
+
+
+def test_band_in_takes_only_codes_inside_a_partial_table():
+    table = linear_table()
+    upper = table[(table[:, 0] >= 800e-6) & (table[:, 0] <= 1200e-6)]
+    assert ringsweep.band_in(window_currents(), upper, 4.0e9) == ringsweep.band_in(window_currents(), table, 4.0e9)
+
+
+def test_band_in_without_the_target_fails():
+    table = linear_table()
+    lower = table[table[:, 0] <= 700e-6]
+    with pytest.raises(BenchError):
+        ringsweep.band_in(window_currents(), lower, 4.0e9)
+    with pytest.raises(BenchError):
+        ringsweep.band_in(window_currents(offset=2e-3), table, 4.0e9)
+
+
+def test_band_in_falling_gain_fails():
+    currents = window_currents()
+    currents["low"], currents["high"] = currents["high"], currents["low"]
+    with pytest.raises(BenchError):
+        ringsweep.band_in(currents, linear_table(), 4.0e9)
+
+
+def short_sweep(monkeypatch, slope):
+    # sweeps at f = slope * isum, recorded as (lowest, highest, count, part)
+    sweeps = []
+
+    def sweep(lowest, highest, count=ringsweep.SWEEP_POINTS, part=""):
+        sweeps.append((lowest, highest, count, part))
+        current = np.linspace(lowest, highest, count)
+        return np.column_stack([current, slope * current])
+
+    monkeypatch.setattr(ringsweep, "prepare", lambda: None)
+    monkeypatch.setattr(ringsweep, "dc_currents", lambda: {"currents": window_currents()})
+    monkeypatch.setattr(ringsweep, "frequency_sweep", sweep)
+    monkeypatch.setattr(ringsweep, "CLOSED_RUNS", [])
+    return sweeps
+
+
+def test_band_for_sweeps_the_upper_levels_alone(monkeypatch):
+    sweeps = short_sweep(monkeypatch, 4e12)
+    band = ringsweep.band_for(4.0e9)
+    levels = np.linspace(*ringsweep.sweep_span(window_currents()), ringsweep.SWEEP_POINTS)
+    assert [sweep[:3] for sweep in sweeps] == [(levels[3], levels[6], 4)]
+    assert band["code"] == 198
+
+
+def test_band_for_adds_the_lower_levels_for_a_fast_ring(monkeypatch):
+    # at 6.4 MHz/uA, 4.0 GHz needs 625 uA, below the upper levels
+    sweeps = short_sweep(monkeypatch, 6.4e12)
+    band = ringsweep.band_for(4.0e9)
+    assert [(count, part) for _, _, count, part in sweeps] == [(4, ""), (4, "_lower")]
+    assert band["code"] == 73
+
+
+def test_band_for_fails_on_a_sweep_with_sel_closed(monkeypatch):
+    short_sweep(monkeypatch, 4e12)
+    monkeypatch.setattr(ringsweep, "CLOSED_RUNS", ["ring_sweep_fine"])
+    with pytest.raises(BenchError, match="sel closed"):
+        ringsweep.band_for(4.0e9)
+
+
 def test_frequency_outside_the_sweep_fails():
     with pytest.raises(BenchError):
         ringsweep.frequency_of(linear_table(), 50e-6)
