@@ -157,7 +157,7 @@ def main():
     folder = env["dir"]
     spice.write_spiceinit(folder)
 
-    # band, vctrl and gain at this corner and its settings, from the upper levels of the ring bench's sweep
+    # band at this corner and its settings
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     band = ringsweep.band_for(core.F_OUT)
     print(f"band: code {band['code']} covers {band['f_low'] / 1e9:.4f} to {band['f_high'] / 1e9:.4f} GHz over the "

@@ -882,9 +882,9 @@ def comparator_thresholds(runs, errors=COMPARATOR_ERRORS_PS):
 def supply_ramp():
     # corners every BIAS_RAMP_STEP through the ramp and the first nanosecond after it, because the DAC's
     # reference mirror turns on in weak inversion there and a longer step stopped every corner at iref.
-    # Iref then charges the reference line for several nanoseconds, and the DAC's current comes on with
-    # a 90 mV fall of isum in 0.3 ns (2.6 ns at ff), so the corners go on every BIAS_TURN_ON_STEP
-    # through BIAS_TURN_ON; under the 0.2 ns cap that fall stopped ff at doubled wire loads.
+    # The DAC's current comes on later, once Iref has charged the reference line (2.5 ns at ff), and under
+    # the 0.2 ns cap that edge stopped ff with doubled wire loads, so corners follow every
+    # BIAS_TURN_ON_STEP until the bias has settled.
     times = [index * BIAS_RAMP_STEP for index in range(round(BIAS_FINE / BIAS_RAMP_STEP) + 1)]
     times += [BIAS_FINE + index * BIAS_TURN_ON_STEP
               for index in range(1, round((BIAS_TURN_ON - BIAS_FINE) / BIAS_TURN_ON_STEP) + 1)]
