@@ -15,4 +15,4 @@ The bench now finds its own band at the run's corner and settings. The DAC and V
 
 With the stated loads the figures were −6.83, −3.44 and −7.23 ps at tt, ss and ff in the CI run of ef27f21, with the table's codes 178, 194 and 215 and starting vctrl of 0.4021, 0.3871 and 0.4085 V. The full seven-level sweep of the ring bench, run on the same netlists outside the bench, gives the same bands as the four upper levels (code 194 at 0.4144 V at ss, 216 at 0.4052 V at ff), so the table's ss and ff entries no longer followed the ring bench's own method. The figure is read from the injected cycle whose PFD inputs switch closest together, within 2 ps, and near lock it moves by about −0.1 ps for each ps of that alignment. A different starting vctrl lands a different cycle there: at ss the cycle whose fb input switches 0.7 ps early reads −3.26 ps and the one 1.0 ps late reads −3.43 ps in the same run, so the difference from the CI figures at ss and ff is within that resolution.
 
-At tt with doubled loads the code is the one that the ring bench chose in its own run. At ff with doubled loads the sweep stopped at the 5 ps cap as a window opened at its third level, as the ring bench's sweep does at ff, and its rerun at 2.5 ps doubled the band's cost. The runs at tt and those with doubled loads were made on commit 96fe93e, and those at ss and ff with the stated loads on commit 25caa8e, whose bench code differs only in a comment. The CPU figures are for two runs side by side on eight cores at a load near 5.
+At tt with doubled loads the code is the one that the ring bench chose in its own run. At ff with doubled loads the sweep stopped at the 5 ps cap as a window opened at its third level, as the ring bench's sweep does at ff, and its rerun at 2.5 ps doubled the band's cost. The runs at tt and those with doubled loads were made on commit 96fe93e, and those at ss and ff with the stated loads on commit 25caa8e, whose bench code differs only in a comment. The CPU figures are for two runs side by side on eight cores at a load of 4 to 7.
