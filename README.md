@@ -130,12 +130,20 @@ to the output. `doc/phase_noise_tt.png` shows the phase noise by source of an ea
 `doc/margins.md` (written by `tools/margins.py`) holds every row with the stated wire loads and with every
 wire load doubled, at each corner, and the div and pfdsign benches at the crossings of the ranges. With doubled
 loads (signoff sim on commit 6760db5, same circuits as ef27f21) the loop still locks at every corner, but
-the reference spur misses at tt (−31.30 dBc) and ff (−31.36 dBc), the ring bench stops at ss and ff, the
-skew bench's band table leaves the lock window, and the model bench stops at ff. At tt the bands then reach
-1.47 and 4.69 GHz, so 0.53 GHz of range is left below 2.0 GHz and 0.69 GHz above 4.0 GHz (1.525 and
-4.867 GHz with the stated loads). These are not repaired yet and stand in `signoff/pending`
-(`make-wireload`). At the crossings the divider holds its count everywhere, and pfdsign stops at slow and cold
-because its two codes no longer give a slow and a fast ring there.
+the reference spur misses at tt (−31.30 dBc) and ff (−31.36 dBc), following the static phase error, and the
+ring bench stops at ss and ff. A repair of the ring's window (a delay line and a latch, so that a window that
+opens on a reference already high waits for its next edge) ran the ring bench at ss and ff with doubled
+loads, but moved the loop at tt with the stated loads to −9.46 ps and −28.07 dBc (loop bench on commit
+a29461e, schematic), so it is not merged. The skew bench now finds its own band, and gives −7.57, −3.80 and
+−7.97 ps at tt, ss and ff with doubled loads (commit 96fe93e); the model bench's bias deck now runs at ff
+with doubled loads. With the stated loads the bands reach 1.524 to 4.866, 1.631 to 4.445 and 1.309 to
+4.484 GHz at tt, ss and ff, so 0.48, 0.37 and 0.69 GHz of range are left below 2.0 GHz and 0.87, 0.45 and
+0.48 GHz above 4.0 GHz. With doubled loads the present ring reaches 1.473 to 4.691 GHz at tt (0.53 and
+0.69 GHz left); at ss and ff only the unmerged repair ran, reaching 1.563 to 4.256 and 1.274 to 4.365 GHz
+(ring bench runs on commits 9be0c71 and a29461e, schematic). These stand in `signoff/pending`
+(`make-wireload`). At the crossings the divider holds its count everywhere, and pfdsign, which now places its
+codes again where the corner's table gives no slow and fast ring, gives 0 wrong-sign cycles at slow and cold
+(signoff sim on commit 7725dea with that change).
 
 ### Logic bench and planted search bugs
 
