@@ -66,14 +66,20 @@ corners: setup netlists
 # fails with the run's status
 WIRELOAD_BENCHES := ring skew pfdsign div loop model
 CROSSING_BENCHES := div pfdsign
+WIRELOAD_OUT := $(BUILD)/wireload
+BASE := $(BUILD)/signoff/mdll
 CROSSINGS := slow-cold:ss:temp=-40 fast-hot:ff:temp=125,vdd=0.665 ss-passives-low:ss:cscale=0.85,rscale=0.8 \
   ff-passives-high:ff:cscale=1.15,rscale=1.2
 
 wireload: setup netlists
-	signoff sim $(CONFIG) $(WIRELOAD_BENCHES) --corner tt,ss,ff --at wscale=2 --out $(BUILD)/wireload; \
+	@mkdir -p $(WIRELOAD_OUT)
+	echo "signoff sim of $(WIRELOAD_BENCHES) with wscale = 2 on commit $$(git rev-parse --short HEAD)" > $(WIRELOAD_OUT)/run.txt
+	signoff sim $(CONFIG) $(WIRELOAD_BENCHES) --corner tt,ss,ff --at wscale=2 --out $(WIRELOAD_OUT); \
 	status=$$?; $(MAKE) margins || exit 1; exit $$status
 
 crossings: setup netlists
+	@mkdir -p $(BUILD)/crossings
+	echo "signoff sim of $(CROSSING_BENCHES) at each crossing on commit $$(git rev-parse --short HEAD)" > $(BUILD)/crossings/run.txt
 	status=0; \
 	for crossing in $(CROSSINGS); do \
 	  name=$${crossing%%:*}; rest=$${crossing#*:}; corner=$${rest%%:*}; settings=$${rest#*:}; \
@@ -82,16 +88,20 @@ crossings: setup netlists
 	done; \
 	$(MAKE) margins || exit 1; exit $$status
 
+# every $(BUILD)/wireload* folder is a doubled run that names itself in run.txt, so benches added
+# later can run on their own beside an earlier doubled run
 margins: setup
-	@test -d $(BUILD)/signoff/mdll/spec || { echo "no whole sign-off run in $(BUILD)/signoff/mdll, run make corners first"; exit 1; }
-	@test -d $(BUILD)/wireload/spec || { echo "no doubled run in $(BUILD)/wireload, run make wireload first"; exit 1; }
-	$(PYTHON) tools/margins.py --config signoff/mdll.limits.toml $(CONFIG) \
-	  --base $(BUILD)/signoff/mdll/spec --doubled $(BUILD)/wireload/spec \
-	  --base-run "the whole sign-off run in $(BUILD)/signoff/mdll" \
-	  --doubled-run "signoff sim of $(WIRELOAD_BENCHES) with wscale = 2 on commit $$(git rev-parse --short HEAD)" \
-	  $$(for f in $(BUILD)/crossings/*/spec; do [ -d $$f ] && echo --crossing $$(basename $$(dirname $$f)) $$f; done) \
-	  --crossing-run "signoff sim of $(CROSSING_BENCHES) at each crossing in $(BUILD)/crossings" \
-	  --out doc/margins.md
+	@test -d $(BASE)/spec || { echo "no whole sign-off run in $(BASE), run make corners first"; exit 1; }
+	@ls $(BUILD)/wireload*/run.txt > /dev/null 2>&1 || { echo "no doubled run in $(BUILD)/wireload*, run make wireload first"; exit 1; }
+	set -- --base $(BASE)/spec --base-run "$${BASE_RUN:-the whole sign-off run in $(BASE)}"; \
+	for f in $(BUILD)/wireload*/run.txt; do \
+	  set -- "$$@" --doubled "$${f%/run.txt}/spec" --doubled-run "$$(cat $$f)"; \
+	done; \
+	for f in $(BUILD)/crossings/*/spec; do \
+	  [ -d $$f ] && set -- "$$@" --crossing "$$(basename $$(dirname $$f))" "$$f"; \
+	done; \
+	[ -f $(BUILD)/crossings/run.txt ] && set -- "$$@" --crossing-run "$$(cat $(BUILD)/crossings/run.txt)"; \
+	$(PYTHON) tools/margins.py --config signoff/mdll.limits.toml $(CONFIG) "$$@" --out doc/margins.md
 
 test: setup netlists
 	$(PYTHON) -m pytest -q tests

@@ -125,3 +125,27 @@ def test_missing_inputs_fail(tmp_path):
     (tmp_path / "empty.toml").write_text("name = 'x'\n")
     with pytest.raises(margins.MarginError):
         margins.read_limits([tmp_path / "empty.toml"])
+
+
+def test_doubled_runs_share_the_benches_out(tmp_path):
+    base = run(tmp_path / "base", {"ring/tt": "fmax_ghz = 4.5\n", "loop/tt": "spe_ps = -4.0\n"},
+               judged=[("range_high", "tt"), ("static_phase_error", "tt")])
+    first = run(tmp_path / "first", {"ring/tt_wscale_2.0": "fmax_ghz = 4.1\n"}, judged=[("range_high", "tt wscale=2.0")])
+    second = run(tmp_path / "second", {"loop/tt_wscale_2.0": "spe_ps = -6.0\n"},
+                 judged=[("static_phase_error", "tt wscale=2.0")])
+    out = tmp_path / "margins.md"
+    assert margins.main(["--config", str(limits(tmp_path)), "--base", str(base), "--doubled", str(first),
+                         "--doubled-run", "run two", "--doubled", str(second), "--doubled-run", "run three",
+                         "--base-run", "run one", "--out", str(out)]) == 0
+    text = out.read_text()
+    assert "| `range_high` | ≥ 4 GHz | tt | 4.5 | 4.1 | -0.4 |" in text
+    assert "| `static_phase_error` | -5 to 5 ps | tt | -4 | -6 | -2 |" in text
+    assert "run two and run three" in text
+
+
+def test_a_figure_in_two_doubled_runs_fails(tmp_path):
+    first = run(tmp_path / "first", {"ring/tt_wscale_2.0": "fmax_ghz = 4.1\n"})
+    with pytest.raises(margins.MarginError):
+        margins.main(["--config", str(limits(tmp_path)), "--base", str(first), "--doubled", str(first),
+                      "--doubled-run", "a", "--doubled", str(first), "--doubled-run", "b",
+                      "--base-run", "c", "--out", str(tmp_path / "m.md")])
