@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mdll import spice
+from mdll import mismatch, spice
 from mdll.core import DAC_LINES, dac_levels
 
 N = 16
@@ -36,6 +36,11 @@ FINE_RUNS = []
 CLOSED_RUNS = []
 SEGMENT_CODES = [16 * m for m in range(1, 16)]
 BIT_CODES = [1, 2, 4, 8]
+DAC_BASE_SWITCH = "Nbasesw"
+DAC_SWITCHES = tuple(f"Nsw{bit}" for bit in range(4)) + tuple(f"Nsegsw{segment}" for segment in range(1, 16))
+LOWEST, HIGHEST = 2.0e9, 4.0e9
+BRANCH_CHECK_CODES = (0x7F, 0x80)
+BRANCH_CHECK_LSB = 0.02
 
 
 class BenchError(Exception):
@@ -55,9 +60,10 @@ def vctrl_points():
     return points
 
 
-def deck_head(title, temp=None):
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    text = f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {netlist}\n"
+def deck_head(title, temp=None, env=None):
+    header = env["header"] if env else os.environ["SIGNOFF_HEADER"]
+    netlist = env["netlist"] if env else os.environ["SIGNOFF_NETLIST"]
+    text = f"{title}\n.include {header}\n.include {netlist}\n"
     if temp is not None:
         text += f".temp {temp:g}\n"
     return text + "\nVdd vdd 0 {vdd}\nVdac dac_vdd 0 {vdd}\nIref dac_vdd iref 20u\n"
@@ -276,7 +282,8 @@ def dc_currents():
         solved = [bias_point(load, dac[code] + v2i[tag]) for code in range(256)]
         currents[tag] = np.array([current for current, _ in solved])
         voltages[tag] = np.interp([position for _, position in solved], np.arange(len(voltage)), voltage)
-    return {"currents": currents, "voltages": voltages, "v2i": v2i, "voltage": voltage, "vctrls": vctrls}
+    return {"currents": currents, "voltages": voltages, "v2i": v2i, "voltage": voltage, "vctrls": vctrls,
+            "load": load}
 
 
 def read_dc(name, columns):
@@ -430,35 +437,86 @@ def free_frequency(ph1_rises, sel_rises, skip=2, least=8):
     return (edges.size - 1) / (edges[-1] - edges[0]), edges[0], edges[-1]
 
 
-def band_overlap(f_low, f_high, lowest=2.0e9, highest=4.0e9):
-    """Least overlap of adjacent bands touching lowest to highest, in % of the band step.
+def band_pairs(f_low, f_high, lowest=LOWEST, highest=HIGHEST):
+    """Overlap of every adjacent pair of bands touching lowest to highest, in % of the band step, by lower code.
 
     A pair whose upper band starts at or below the lower one is a DAC step
     of the wrong sign. Its figure is that step against the median step,
-    which is zero or negative, so it always misses.
+    which is zero or negative, so it always misses. An infinite frequency
+    stands for a band beyond the swept table, and a pair that needs one fails.
     """
     f_low = np.asarray(f_low, dtype=float)
     f_high = np.asarray(f_high, dtype=float)
-    steps = np.diff(f_low)
-    rising = steps[steps > 0]
+    if np.any(np.isnan(f_low)) or np.any(np.isnan(f_high)):
+        raise BenchError("a band without a frequency")
+    with np.errstate(invalid="ignore"):
+        steps = np.diff(f_low)
+    rising = steps[(steps > 0) & np.isfinite(steps)]
     if rising.size == 0:
         raise BenchError("no band starts above the one before it")
     typical = float(np.median(rising))
-    worst = None
+    pairs = {}
     for k in range(len(f_low) - 1):
         if not any(f_high[j] >= lowest and f_low[j] <= highest for j in (k, k + 1)):
             continue
+        if not np.all(np.isfinite([f_low[k], f_low[k + 1], f_high[k]])):
+            raise BenchError(f"bands {k} and {k + 1} touch {lowest / 1e9:.1f} to {highest / 1e9:.1f} GHz, "
+                             "but one lies beyond the swept isum range")
         step = steps[k]
         if step <= 0:
             progress(f"band {k + 1} starts {-step / 1e6:.2f} MHz below band {k}: a step of the wrong sign")
-            overlap = step / typical * 100
+            pairs[k] = step / typical * 100
         else:
-            overlap = (f_high[k] - f_low[k + 1]) / step * 100
-        if worst is None or overlap < worst:
-            worst = overlap
-    if worst is None:
+            pairs[k] = (f_high[k] - f_low[k + 1]) / step * 100
+    if not pairs:
         raise BenchError(f"no band touches {lowest / 1e9:.1f} to {highest / 1e9:.1f} GHz")
-    return worst
+    return pairs
+
+
+def band_overlap(f_low, f_high, lowest=LOWEST, highest=HIGHEST):
+    """Least overlap of adjacent bands touching lowest to highest, in % of the band step."""
+    return min(band_pairs(f_low, f_high, lowest, highest).values())
+
+
+def nonmonotonic_steps(f_low, f_high, lowest=LOWEST, highest=HIGHEST):
+    """Adjacent pairs touching lowest to highest whose upper band starts at or below the lower one."""
+    f_low = np.asarray(f_low, dtype=float)
+    return sum(1 for k in band_pairs(f_low, f_high, lowest, highest) if f_low[k + 1] <= f_low[k])
+
+
+def mapped_frequency(table, current, lowest=LOWEST, highest=HIGHEST):
+    """frequency_of for every current, with those beyond the table at minus or plus infinity.
+
+    A current below the table stands for a band under lowest only while the
+    table starts below lowest, and one above it likewise, so otherwise it fails.
+    """
+    current = np.asarray(current, dtype=float)
+    f = np.empty(current.shape)
+    below, above = current < table[0, 0], current > table[-1, 0]
+    inside = ~(below | above)
+    if (np.any(below) and table[0, 1] >= lowest) or (np.any(above) and table[-1, 1] <= highest):
+        raise BenchError("a code's current lies beyond a swept table that does not span the band range")
+    f[inside] = frequency_of(table, current[inside]) if np.any(inside) else []
+    f[below], f[above] = -np.inf, np.inf
+    return f
+
+
+def dac_current(base, on, off, code):
+    """DAC current of code from the base branch and each line's branch with the line high (on) and low (off)."""
+    total = np.array(base, dtype=float)
+    for branch, level in enumerate(dac_levels(code)):
+        total = total + np.asarray(on[branch] if level else off[branch], dtype=float)
+    return total
+
+
+def carry_steps(current):
+    """Current step at every carry into the top four bits, in median steps, by lower code."""
+    current = np.asarray(current, dtype=float)
+    steps = np.diff(current)
+    lsb = float(np.median(steps))
+    if lsb <= 0:
+        raise BenchError("the DAC's median step does not rise")
+    return {k: steps[k] / lsb for k in range(15, len(current) - 1, 16)}
 
 
 def prepare():
@@ -562,6 +620,104 @@ def band_for(target, upper=UPPER_POINTS):
     return band_in(currents, table, target)
 
 
+def dac_branches(name, voltage, env=None):
+    """Each DAC branch's current with its line high and low, and the V-to-I's at both window ends.
+
+    Every branch is read at its switch, so one sweep with all lines high and one
+    with all lines low give every code of one DAC by superposition, mismatch and
+    all. The isum grid is the ring load's own. The check codes are also swept
+    whole, against the superposition.
+    """
+    switches = [DAC_BASE_SWITCH, *DAC_SWITCHES]
+    probes = [f"@n.xdac.{switch.lower()}[ids]" for switch in switches]
+    sweep = f"dc Vsweep {DC_FROM} {DC_TO} {DC_STEP}\n"
+    text = deck_head("dac branch and v2i currents against the isum voltage", env=env)
+
+    # a step is 0.3 % of the top code's current, so reltol must sit far below the default 1e-3
+    text += ".option rshunt=1e10 reltol=1e-6\n"
+    text += f"Vsweep isum 0 0.4\nVv2i isum v2i 0\nVctrl vctrl 0 {VCTRL_LOW}\n"
+    text += f"Xdac {' '.join(DAC_LINES)} iref isum dac_vdd 0 dac\nXv2i vctrl v2i 0 v2i\n"
+    text += "".join(f"V{line} {line} 0 {{vdd}}\n" for line in DAC_LINES)
+    text += "\n.control\nset num_threads=1\nset wr_singlescale\n"
+    text += f"save i(Vsweep) i(Vv2i) {' '.join(probes)}\n"
+    text += sweep + f"wrdata {name}_on.txt i(Vsweep) i(Vv2i) {' '.join(probes)}\n"
+    text += f"alter Vctrl = {VCTRL_HIGH}\n" + sweep + f"wrdata {name}_high.txt i(Vv2i)\n"
+    text += "".join(f"alter V{line} = 0\n" for line in DAC_LINES)
+    text += sweep + f"wrdata {name}_off.txt {' '.join(probes)}\n"
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    for code in BRANCH_CHECK_CODES:
+        text += "".join(f"alter V{line} = {vdd * level:g}\n" for line, level in zip(DAC_LINES, dac_levels(code)))
+        text += sweep + f"wrdata {name}_code{code}.txt i(Vsweep)\n"
+    run_deck(name, text + ".endc\n.end\n")
+
+    on = read_dc(f"{name}_on.txt", 1 + 2 + len(probes))
+    high = read_dc(f"{name}_high.txt", 2)
+    off = read_dc(f"{name}_off.txt", 1 + len(probes))
+    whole = [read_dc(f"{name}_code{code}.txt", 2) for code in BRANCH_CHECK_CODES]
+    for data in (on, high, off, *whole):
+        if data.shape[0] != len(voltage) or not np.allclose(data[:, 0], voltage, atol=1e-6):
+            raise BenchError(f"{name}: {data.shape[0]} isum points where the ring's load has {len(voltage)}")
+    branches = {"base": on[:, 3], "on": on[:, 4:].T, "off": off[:, 2:].T,
+                "v2i": {"low": on[:, 2], "high": high[:, 1]}}
+
+    # superposition against the whole check codes, in units of a sixteenth of the mean segment
+    lsb = float(np.mean(branches["on"][4:])) / 16
+    branches["check_lsb"] = max(
+        float(np.max(np.abs(dac_current(branches["base"], branches["on"], branches["off"], code)
+                            + branches["v2i"]["high"] + data[:, 1]))) / lsb
+        for code, data in zip(BRANCH_CHECK_CODES, whole))
+    return branches
+
+
+def branch_currents(branches, load):
+    """isum of every code at both window ends from one DAC's branches, solved against the ring's load."""
+    dac = [dac_current(branches["base"], branches["on"], branches["off"], code) for code in range(256)]
+    return {tag: np.array([bias_point(load, dac[code] + branches["v2i"][tag])[0] for code in range(256)])
+            for tag in ("low", "high")}
+
+
+def mismatch_bands(dc, table):
+    """Least band overlap and most falling band steps over the mismatch seeds.
+
+    Each seed reruns only the DAC and the V-to-I in .dc, and its currents are
+    mapped to frequency through the ring's table without mismatch, so the ring's
+    own mismatch is not in these figures.
+    """
+    cells = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"]}
+    folder = os.environ["SIGNOFF_DIR"]
+
+    def seeded(seed):
+        try:
+            env = mismatch.write(cells, folder, seed)
+        except (spice.SimulationError, ValueError) as error:
+            raise BenchError(f"seed {seed}: {error}") from error
+        return dac_branches(f"dac_branches_seed{seed}", dc["voltage"], env)
+
+    with ThreadPoolExecutor(max_workers=DIRECT_RUNS_AT_ONCE) as pool:
+        runs = list(pool.map(seeded, mismatch.SEEDS))
+    progress(f"mismatch: {mismatch.SIGMA_V * 1e3:.0f} mV per root fin on every DAC and V-to-I device, "
+             f"seeds {mismatch.SEEDS[0]} to {mismatch.SEEDS[-1]}; the ring runs without mismatch")
+    check = max(branches["check_lsb"] for branches in runs)
+    print(f"check: DAC branches against whole codes {', '.join(f'0x{code:02X}' for code in BRANCH_CHECK_CODES)} "
+          f"under mismatch, worst {check:.4f} of a step (limit {BRANCH_CHECK_LSB})")
+    if check > BRANCH_CHECK_LSB:
+        raise BenchError(f"the DAC's branches miss its whole codes by {check:.4f} of a step")
+    overlaps, falling = [], []
+    for seed, branches in zip(mismatch.SEEDS, runs):
+        currents = branch_currents(branches, dc["load"])
+        f_low, f_high = mapped_frequency(table, currents["low"]), mapped_frequency(table, currents["high"])
+        pairs = band_pairs(f_low, f_high)
+        worst = min(pairs, key=pairs.get)
+        overlaps.append(pairs[worst])
+        falling.append(nonmonotonic_steps(f_low, f_high))
+        carries = carry_steps(currents["low"])
+        carry = min(carries, key=carries.get)
+        progress(f"seed {seed}: least overlap {pairs[worst]:.2f} % at 0x{worst:02X} to 0x{worst + 1:02X}, "
+                 f"{falling[-1]} band steps that do not rise, least carry step {carries[carry]:+.2f} LSB "
+                 f"at 0x{carry:02X} to 0x{carry + 1:02X}")
+    return min(overlaps), max(falling)
+
+
 def main():
     prepare()
     dc, table = bands()
@@ -632,6 +788,13 @@ def main():
     print(f"tempco_4ghz_mhz_per_c = {tempco / 1e6:.3f}")
     print(f"tempco_4ghz_ppm_per_c = {tempco / f_mid[code_4ghz] * 1e6:.1f}")
     failed = 0
+    try:
+        overlap_mc, falling = mismatch_bands(dc, table)
+        print(f"overlap_mc_pct = {overlap_mc:.2f}")
+        print(f"nonmonotonic_steps = {falling}")
+    except BenchError as error:
+        progress(f"band overlap under mismatch: {error}")
+        failed = 1
     if worst > CHECK_LIMIT_PCT:
         progress(f"sweep and direct runs disagree by {worst:.3f} %, over {CHECK_LIMIT_PCT} %")
         failed = 1

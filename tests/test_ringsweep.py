@@ -55,6 +55,96 @@ def test_no_band_in_range_fails():
         ringsweep.band_overlap(f_low, f_high)
 
 
+def test_pairs_name_the_lower_code():
+    f_low, f_high = ladder()
+    f_low[101:] += 12e6
+    f_high[101:] += 12e6
+    pairs = ringsweep.band_pairs(f_low, f_high)
+    assert min(pairs, key=pairs.get) == 100
+    assert pairs[100] == pytest.approx((25 - 22) / 22 * 100)
+    # bands 48 to 248 touch 2.0 to 4.0 GHz
+    assert min(pairs) == 47 and max(pairs) == 248
+
+
+# nonmonotonic_steps
+
+def test_even_bands_all_rise():
+    assert ringsweep.nonmonotonic_steps(*ladder()) == 0
+
+
+def test_falling_and_flat_steps_are_counted():
+    f_low, f_high = ladder()
+    for code, drop in ((80, 12e6), (160, 10e6)):
+        f_low[code:] -= drop
+        f_high[code:] -= drop
+    # band 80 starts 2 MHz below band 79, band 160 level with band 159
+    assert ringsweep.nonmonotonic_steps(f_low, f_high) == 2
+    assert ringsweep.band_overlap(f_low, f_high) == pytest.approx(-20.0)
+
+
+def test_falling_step_outside_the_range_is_not_counted():
+    f_low, f_high = ladder()
+    f_low[20:] -= 15e6
+    f_high[20:] -= 15e6
+    assert f_high[19] < 2.0e9
+    assert ringsweep.nonmonotonic_steps(f_low, f_high) == 0
+
+
+def test_small_rising_step_is_not_counted():
+    f_low, f_high = ladder()
+    f_low[128:] -= 9e6
+    f_high[128:] -= 9e6
+    assert ringsweep.nonmonotonic_steps(f_low, f_high) == 0
+
+
+def test_steps_without_a_band_in_range_fail():
+    with pytest.raises(BenchError):
+        ringsweep.nonmonotonic_steps(*ladder(first=5e9))
+
+
+# bands beyond the swept table
+
+def test_pair_beyond_the_table_fails():
+    f_low, f_high = ladder()
+    f_low[:60] = -np.inf
+    f_high[:60] = -np.inf
+    # band 60 reaches 2.1 GHz and the band below it has no frequency
+    with pytest.raises(BenchError):
+        ringsweep.band_overlap(f_low, f_high)
+
+
+def test_band_beyond_the_table_away_from_the_range_is_left_out():
+    f_low, f_high = ladder()
+    f_low[:5] = -np.inf
+    f_high[:5] = -np.inf
+    f_low[253:] = np.inf
+    f_high[253:] = np.inf
+    assert ringsweep.band_overlap(f_low, f_high) == pytest.approx(150.0)
+    assert ringsweep.nonmonotonic_steps(f_low, f_high) == 0
+
+
+def test_band_without_a_frequency_fails():
+    f_low, f_high = ladder()
+    f_high[30] = np.nan
+    with pytest.raises(BenchError):
+        ringsweep.band_pairs(f_low, f_high)
+
+
+def test_mapped_frequency_beyond_the_table():
+    table = linear_table()
+    f = ringsweep.mapped_frequency(table, [50e-6, 500e-6, 1600e-6])
+    assert f[0] == -np.inf and f[2] == np.inf
+    assert f[1] == pytest.approx(2.0e9)
+
+
+@pytest.mark.parametrize("current", [50e-6, 1600e-6])
+def test_mapped_frequency_fails_where_the_table_stops_inside_the_range(current):
+    table = linear_table()
+    narrow = table[(table[:, 0] > 600e-6) & (table[:, 0] < 900e-6)]
+    with pytest.raises(BenchError):
+        ringsweep.mapped_frequency(narrow, [700e-6, current])
+
+
 # centre_code
 
 def linear_table():
@@ -206,6 +296,53 @@ def test_superposition_shows_a_short_segment_at_its_carry():
     below = ringsweep.superpose(base, bits, segments, 0x7F)
     above = ringsweep.superpose(base, bits, segments, 0x80)
     assert above - below == pytest.approx(3.0 - 60.0)
+
+
+def branches(unit=3.0, off=0.01, short_segment=None):
+    on = [unit * (1 << b) for b in range(4)] + [16 * unit] * 15
+    if short_segment is not None:
+        index, error = short_segment
+        on[4 + index - 1] += error
+    return 350.0, on, [off] * 19
+
+
+@pytest.mark.parametrize("code", [0x00, 0x01, 0x0F, 0x10, 0x7F, 0x80, 0xA5, 0xFF])
+def test_branch_currents_known_answer(code):
+    base, on, off = branches()
+    levels = sum(ringsweep.dac_levels(code))
+    assert ringsweep.dac_current(base, on, off, code) == pytest.approx(350.0 + 3.0 * code + 0.01 * (19 - levels))
+
+
+def test_branch_currents_show_a_short_segment_at_its_carry():
+    base, on, off = branches(off=0.0, short_segment=(2, -50.0))
+    below = ringsweep.dac_current(base, on, off, 0x1F)
+    above = ringsweep.dac_current(base, on, off, 0x20)
+    assert above - below == pytest.approx(3.0 - 50.0)
+
+
+def test_branch_currents_follow_the_isum_voltage():
+    voltage = np.linspace(0.2, 0.6, 5)
+    base, on, off = branches(off=0.0)
+    on = [np.full(5, value) * (1 + voltage) for value in on]
+    off = [np.zeros(5)] * 19
+    total = ringsweep.dac_current(np.full(5, 350.0), on, off, 0x11)
+    assert total == pytest.approx(350.0 + 51.0 * (1 + voltage))
+
+
+def test_carry_steps_in_median_steps():
+    current = 3.0 * np.arange(256)
+    current[0x80:] -= 6.0
+    current[0x20:] += 1.5
+    steps = ringsweep.carry_steps(current)
+    assert sorted(steps) == list(range(15, 255, 16))
+    assert steps[0x7F] == pytest.approx(-1.0)
+    assert steps[0x1F] == pytest.approx(1.5)
+    assert steps[0x3F] == pytest.approx(1.0)
+
+
+def test_carry_steps_of_a_falling_dac_fail():
+    with pytest.raises(BenchError):
+        ringsweep.carry_steps(-3.0 * np.arange(256))
 
 
 def test_bias_point_where_load_meets_sink():
