@@ -1,4 +1,5 @@
 import os
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -693,10 +694,14 @@ def mismatch_bands(dc, table):
             raise BenchError(f"seed {seed}: {error}") from error
         return dac_branches(f"dac_branches_seed{seed}", dc["voltage"], env)
 
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with ThreadPoolExecutor(max_workers=DIRECT_RUNS_AT_ONCE) as pool:
         runs = list(pool.map(seeded, mismatch.SEEDS))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     progress(f"mismatch: {mismatch.SIGMA_V * 1e3:.0f} mV per root fin on every DAC and V-to-I device, "
-             f"seeds {mismatch.SEEDS[0]} to {mismatch.SEEDS[-1]}; the ring runs without mismatch")
+             f"seeds {mismatch.SEEDS[0]} to {mismatch.SEEDS[-1]}, {seconds:.1f} s of ngspice CPU "
+             f"at a load of {os.getloadavg()[0]:.1f}; the ring runs without mismatch")
     check = max(branches["check_lsb"] for branches in runs)
     print(f"check: DAC branches against whole codes {', '.join(f'0x{code:02X}' for code in BRANCH_CHECK_CODES)} "
           f"under mismatch, worst {check:.4f} of a step (limit {BRANCH_CHECK_LSB})")
