@@ -362,6 +362,107 @@ def test_bias_point_without_a_crossing_fails(offset):
         ringsweep.bias_point(2e-3 - 2e-3 * voltage, 1e-3 * voltage + offset)
 
 
+# seeds of mismatch
+
+VOLTAGE = np.linspace(0.15, 0.65, 126)
+
+
+def run_folder(tmp_path, monkeypatch):
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "header.spice"),
+                        ("SIGNOFF_NETLIST", "cells.spice"), ("SIGNOFF_VDD", "0.7")):
+        monkeypatch.setenv(name, value)
+
+
+def branch_files(monkeypatch, tmp_path, points=126, skip=None):
+    # base 400 uA, line k carries k + 1 uA when high and k nA when low, v2i 10 and 25 uA
+    run_folder(tmp_path, monkeypatch)
+    on_lines = np.arange(1, 20) * 1e-6
+    off_lines = np.arange(19) * 1e-9
+    voltage = VOLTAGE[:points]
+
+    def write(name, *columns):
+        if name != skip:
+            np.savetxt(tmp_path / name, np.column_stack([voltage, *columns]))
+
+    def run_deck(name, text, t_stop=None):
+        full = np.ones_like(voltage)
+        write(f"{name}_on.txt", -(400e-6 + on_lines.sum() + 10e-6) * full, 10e-6 * full, 400e-6 * full,
+              *[value * full for value in on_lines])
+        write(f"{name}_high.txt", 25e-6 * full)
+        write(f"{name}_off.txt", 400e-6 * full, *[value * full for value in off_lines])
+        for code in ringsweep.BRANCH_CHECK_CODES:
+            levels = ringsweep.dac_levels(code)
+            total = 400e-6 + sum(on if level else off for on, off, level in zip(on_lines, off_lines, levels))
+            write(f"{name}_code{code}.txt", -(total + 25e-6) * full)
+        return ""
+
+    monkeypatch.setattr(ringsweep, "run_deck", run_deck)
+
+
+def test_branches_read_from_their_columns(tmp_path, monkeypatch):
+    branch_files(monkeypatch, tmp_path)
+    branches = ringsweep.dac_branches("branches", VOLTAGE)
+    assert branches["base"] == pytest.approx(400e-6)
+    assert branches["on"][0] == pytest.approx(1e-6)
+    assert branches["on"][18] == pytest.approx(19e-6)
+    assert branches["off"][18] == pytest.approx(18e-9)
+    assert branches["v2i"]["low"] == pytest.approx(10e-6)
+    assert branches["v2i"]["high"] == pytest.approx(25e-6)
+    assert branches["check_lsb"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("skip", ["branches_off.txt", "branches_code128.txt"])
+def test_branches_with_a_missing_sweep_fail(tmp_path, monkeypatch, skip):
+    branch_files(monkeypatch, tmp_path, skip=skip)
+    with pytest.raises(BenchError):
+        ringsweep.dac_branches("branches", VOLTAGE)
+
+
+def test_branches_with_a_skipped_point_fail(tmp_path, monkeypatch):
+    branch_files(monkeypatch, tmp_path, points=125)
+    with pytest.raises(BenchError):
+        ringsweep.dac_branches("branches", VOLTAGE)
+
+
+def seed_branches(short=None, check=0.0):
+    # 3 uA a code on 400 uA, 5 steps of fine range; short is (segment, uA) taken off one segment
+    on = [3e-6 * (1 << b) for b in range(4)] + [48e-6] * 15
+    if short is not None:
+        on[3 + short[0]] -= short[1] * 1e-6
+    return {"base": np.full(126, 400e-6), "on": [np.full(126, value) for value in on],
+            "off": [np.zeros(126)] * 19, "v2i": {"low": np.full(126, 10e-6), "high": np.full(126, 25e-6)},
+            "check_lsb": check}
+
+
+def seeded_bands(monkeypatch, tmp_path, seeds):
+    run_folder(tmp_path, monkeypatch)
+    monkeypatch.setattr(ringsweep.mismatch, "SEEDS", tuple(range(1, len(seeds) + 1)))
+    monkeypatch.setattr(ringsweep.mismatch, "write", lambda cells, folder, seed: {"seed": seed})
+    monkeypatch.setattr(ringsweep, "dac_branches", lambda name, voltage, env: seeds[env["seed"] - 1])
+    dc = {"voltage": VOLTAGE, "load": 3e-3 - 5.6e-3 * (VOLTAGE - 0.15)}
+    return ringsweep.mismatch_bands(dc, linear_table())
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_seeds_give_their_worst_in_either_order(tmp_path, monkeypatch, order):
+    # segment 2 short by 12 uA turns the 0x1F to 0x20 step to -9 uA, segment 5 by 4 uA gives -1 uA
+    seeds = [seed_branches(), seed_branches(short=(2, 12.0)), seed_branches(short=(5, 4.0))][::order]
+    overlap, falling = seeded_bands(monkeypatch, tmp_path, seeds)
+    assert overlap == pytest.approx(-300.0, rel=1e-3)
+    assert falling == 1
+
+
+def test_seeds_without_mismatch_give_the_fine_range(tmp_path, monkeypatch):
+    overlap, falling = seeded_bands(monkeypatch, tmp_path, [seed_branches()])
+    assert overlap == pytest.approx(400.0, rel=1e-3)
+    assert falling == 0
+
+
+def test_seed_that_misses_its_whole_codes_fails(tmp_path, monkeypatch):
+    with pytest.raises(BenchError):
+        seeded_bands(monkeypatch, tmp_path, [seed_branches(), seed_branches(check=0.05)])
+
+
 # frequency over whole injection cycles
 
 def injected_ring(period=250e-12, stretch=40e-12, n=16, cycles=3, first=1e-9):
