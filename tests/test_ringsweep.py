@@ -55,6 +55,96 @@ def test_no_band_in_range_fails():
         ringsweep.band_overlap(f_low, f_high)
 
 
+def test_pairs_name_the_lower_code():
+    f_low, f_high = ladder()
+    f_low[101:] += 12e6
+    f_high[101:] += 12e6
+    pairs = ringsweep.band_pairs(f_low, f_high)
+    assert min(pairs, key=pairs.get) == 100
+    assert pairs[100] == pytest.approx((25 - 22) / 22 * 100)
+    # bands 48 to 248 touch 2.0 to 4.0 GHz
+    assert min(pairs) == 47 and max(pairs) == 248
+
+
+# nonmonotonic_steps
+
+def test_even_bands_all_rise():
+    assert ringsweep.nonmonotonic_steps(*ladder()) == 0
+
+
+def test_falling_and_flat_steps_are_counted():
+    f_low, f_high = ladder()
+    for code, drop in ((80, 12e6), (160, 10e6)):
+        f_low[code:] -= drop
+        f_high[code:] -= drop
+    # band 80 starts 2 MHz below band 79, band 160 level with band 159
+    assert ringsweep.nonmonotonic_steps(f_low, f_high) == 2
+    assert ringsweep.band_overlap(f_low, f_high) == pytest.approx(-20.0)
+
+
+def test_falling_step_outside_the_range_is_not_counted():
+    f_low, f_high = ladder()
+    f_low[20:] -= 15e6
+    f_high[20:] -= 15e6
+    assert f_high[19] < 2.0e9
+    assert ringsweep.nonmonotonic_steps(f_low, f_high) == 0
+
+
+def test_small_rising_step_is_not_counted():
+    f_low, f_high = ladder()
+    f_low[128:] -= 9e6
+    f_high[128:] -= 9e6
+    assert ringsweep.nonmonotonic_steps(f_low, f_high) == 0
+
+
+def test_steps_without_a_band_in_range_fail():
+    with pytest.raises(BenchError):
+        ringsweep.nonmonotonic_steps(*ladder(first=5e9))
+
+
+# bands beyond the swept table
+
+def test_pair_beyond_the_table_fails():
+    f_low, f_high = ladder()
+    f_low[:60] = -np.inf
+    f_high[:60] = -np.inf
+    # band 60 reaches 2.1 GHz and the band below it has no frequency
+    with pytest.raises(BenchError):
+        ringsweep.band_overlap(f_low, f_high)
+
+
+def test_band_beyond_the_table_away_from_the_range_is_left_out():
+    f_low, f_high = ladder()
+    f_low[:5] = -np.inf
+    f_high[:5] = -np.inf
+    f_low[253:] = np.inf
+    f_high[253:] = np.inf
+    assert ringsweep.band_overlap(f_low, f_high) == pytest.approx(150.0)
+    assert ringsweep.nonmonotonic_steps(f_low, f_high) == 0
+
+
+def test_band_without_a_frequency_fails():
+    f_low, f_high = ladder()
+    f_high[30] = np.nan
+    with pytest.raises(BenchError):
+        ringsweep.band_pairs(f_low, f_high)
+
+
+def test_mapped_frequency_beyond_the_table():
+    table = linear_table()
+    f = ringsweep.mapped_frequency(table, [50e-6, 500e-6, 1600e-6])
+    assert f[0] == -np.inf and f[2] == np.inf
+    assert f[1] == pytest.approx(2.0e9)
+
+
+@pytest.mark.parametrize("current", [50e-6, 1600e-6])
+def test_mapped_frequency_fails_where_the_table_stops_inside_the_range(current):
+    table = linear_table()
+    narrow = table[(table[:, 0] > 600e-6) & (table[:, 0] < 900e-6)]
+    with pytest.raises(BenchError):
+        ringsweep.mapped_frequency(narrow, [700e-6, current])
+
+
 # centre_code
 
 def linear_table():
@@ -208,6 +298,53 @@ def test_superposition_shows_a_short_segment_at_its_carry():
     assert above - below == pytest.approx(3.0 - 60.0)
 
 
+def branches(unit=3.0, off=0.01, short_segment=None):
+    on = [unit * (1 << b) for b in range(4)] + [16 * unit] * 15
+    if short_segment is not None:
+        index, error = short_segment
+        on[4 + index - 1] += error
+    return 350.0, on, [off] * 19
+
+
+@pytest.mark.parametrize("code", [0x00, 0x01, 0x0F, 0x10, 0x7F, 0x80, 0xA5, 0xFF])
+def test_branch_currents_known_answer(code):
+    base, on, off = branches()
+    levels = sum(ringsweep.dac_levels(code))
+    assert ringsweep.dac_current(base, on, off, code) == pytest.approx(350.0 + 3.0 * code + 0.01 * (19 - levels))
+
+
+def test_branch_currents_show_a_short_segment_at_its_carry():
+    base, on, off = branches(off=0.0, short_segment=(2, -50.0))
+    below = ringsweep.dac_current(base, on, off, 0x1F)
+    above = ringsweep.dac_current(base, on, off, 0x20)
+    assert above - below == pytest.approx(3.0 - 50.0)
+
+
+def test_branch_currents_follow_the_isum_voltage():
+    voltage = np.linspace(0.2, 0.6, 5)
+    base, on, off = branches(off=0.0)
+    on = [np.full(5, value) * (1 + voltage) for value in on]
+    off = [np.zeros(5)] * 19
+    total = ringsweep.dac_current(np.full(5, 350.0), on, off, 0x11)
+    assert total == pytest.approx(350.0 + 51.0 * (1 + voltage))
+
+
+def test_carry_steps_in_median_steps():
+    current = 3.0 * np.arange(256)
+    current[0x80:] -= 6.0
+    current[0x20:] += 1.5
+    steps = ringsweep.carry_steps(current)
+    assert sorted(steps) == list(range(15, 255, 16))
+    assert steps[0x7F] == pytest.approx(-1.0)
+    assert steps[0x1F] == pytest.approx(1.5)
+    assert steps[0x3F] == pytest.approx(1.0)
+
+
+def test_carry_steps_of_a_falling_dac_fail():
+    with pytest.raises(BenchError):
+        ringsweep.carry_steps(-3.0 * np.arange(256))
+
+
 def test_bias_point_where_load_meets_sink():
     voltage = np.linspace(0.15, 0.65, 126)
     load = 2e-3 - 2e-3 * voltage
@@ -223,6 +360,107 @@ def test_bias_point_without_a_crossing_fails(offset):
     voltage = np.linspace(0.15, 0.65, 126)
     with pytest.raises(BenchError):
         ringsweep.bias_point(2e-3 - 2e-3 * voltage, 1e-3 * voltage + offset)
+
+
+# seeds of mismatch
+
+VOLTAGE = np.linspace(0.15, 0.65, 126)
+
+
+def run_folder(tmp_path, monkeypatch):
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "header.spice"),
+                        ("SIGNOFF_NETLIST", "cells.spice"), ("SIGNOFF_VDD", "0.7")):
+        monkeypatch.setenv(name, value)
+
+
+def branch_files(monkeypatch, tmp_path, points=126, skip=None):
+    # base 400 uA, line k carries k + 1 uA when high and k nA when low, v2i 10 and 25 uA
+    run_folder(tmp_path, monkeypatch)
+    on_lines = np.arange(1, 20) * 1e-6
+    off_lines = np.arange(19) * 1e-9
+    voltage = VOLTAGE[:points]
+
+    def write(name, *columns):
+        if name != skip:
+            np.savetxt(tmp_path / name, np.column_stack([voltage, *columns]))
+
+    def run_deck(name, text, t_stop=None):
+        full = np.ones_like(voltage)
+        write(f"{name}_on.txt", -(400e-6 + on_lines.sum() + 10e-6) * full, 10e-6 * full, 400e-6 * full,
+              *[value * full for value in on_lines])
+        write(f"{name}_high.txt", 25e-6 * full)
+        write(f"{name}_off.txt", 400e-6 * full, *[value * full for value in off_lines])
+        for code in ringsweep.BRANCH_CHECK_CODES:
+            levels = ringsweep.dac_levels(code)
+            total = 400e-6 + sum(on if level else off for on, off, level in zip(on_lines, off_lines, levels))
+            write(f"{name}_code{code}.txt", -(total + 25e-6) * full)
+        return ""
+
+    monkeypatch.setattr(ringsweep, "run_deck", run_deck)
+
+
+def test_branches_read_from_their_columns(tmp_path, monkeypatch):
+    branch_files(monkeypatch, tmp_path)
+    branches = ringsweep.dac_branches("branches", VOLTAGE)
+    assert branches["base"] == pytest.approx(400e-6)
+    assert branches["on"][0] == pytest.approx(1e-6)
+    assert branches["on"][18] == pytest.approx(19e-6)
+    assert branches["off"][18] == pytest.approx(18e-9)
+    assert branches["v2i"]["low"] == pytest.approx(10e-6)
+    assert branches["v2i"]["high"] == pytest.approx(25e-6)
+    assert branches["check_lsb"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("skip", ["branches_off.txt", "branches_code128.txt"])
+def test_branches_with_a_missing_sweep_fail(tmp_path, monkeypatch, skip):
+    branch_files(monkeypatch, tmp_path, skip=skip)
+    with pytest.raises(BenchError):
+        ringsweep.dac_branches("branches", VOLTAGE)
+
+
+def test_branches_with_a_skipped_point_fail(tmp_path, monkeypatch):
+    branch_files(monkeypatch, tmp_path, points=125)
+    with pytest.raises(BenchError):
+        ringsweep.dac_branches("branches", VOLTAGE)
+
+
+def seed_branches(short=None, check=0.0):
+    # 3 uA a code on 400 uA, 5 steps of fine range; short is (segment, uA) taken off one segment
+    on = [3e-6 * (1 << b) for b in range(4)] + [48e-6] * 15
+    if short is not None:
+        on[3 + short[0]] -= short[1] * 1e-6
+    return {"base": np.full(126, 400e-6), "on": [np.full(126, value) for value in on],
+            "off": [np.zeros(126)] * 19, "v2i": {"low": np.full(126, 10e-6), "high": np.full(126, 25e-6)},
+            "check_lsb": check}
+
+
+def seeded_bands(monkeypatch, tmp_path, seeds):
+    run_folder(tmp_path, monkeypatch)
+    monkeypatch.setattr(ringsweep.mismatch, "SEEDS", tuple(range(1, len(seeds) + 1)))
+    monkeypatch.setattr(ringsweep.mismatch, "write", lambda cells, folder, seed: {"seed": seed})
+    monkeypatch.setattr(ringsweep, "dac_branches", lambda name, voltage, env: seeds[env["seed"] - 1])
+    dc = {"voltage": VOLTAGE, "load": 3e-3 - 5.6e-3 * (VOLTAGE - 0.15)}
+    return ringsweep.mismatch_bands(dc, linear_table())
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_seeds_give_their_worst_in_either_order(tmp_path, monkeypatch, order):
+    # segment 2 short by 12 uA turns the 0x1F to 0x20 step to -9 uA, segment 5 by 4 uA gives -1 uA
+    seeds = [seed_branches(), seed_branches(short=(2, 12.0)), seed_branches(short=(5, 4.0))][::order]
+    overlap, falling = seeded_bands(monkeypatch, tmp_path, seeds)
+    assert overlap == pytest.approx(-300.0, rel=1e-3)
+    assert falling == 1
+
+
+def test_seeds_without_mismatch_give_the_fine_range(tmp_path, monkeypatch):
+    overlap, falling = seeded_bands(monkeypatch, tmp_path, [seed_branches()])
+    assert overlap == pytest.approx(400.0, rel=1e-3)
+    assert falling == 0
+
+
+def test_seed_that_misses_its_whole_codes_fails(tmp_path, monkeypatch):
+    with pytest.raises(BenchError):
+        seeded_bands(monkeypatch, tmp_path, [seed_branches(), seed_branches(check=0.05)])
 
 
 # frequency over whole injection cycles
