@@ -65,8 +65,9 @@ corners: setup netlists
 # the doubled run and the crossings go on to doc/margins.md even when a row misses, and make then
 # fails with the run's status
 WIRELOAD_BENCHES := ring skew pfdsign div loop model
-CROSSING_BENCHES := div pfdsign
+CROSSING_BENCHES := ring skew div pfdsign
 WIRELOAD_OUT := $(BUILD)/wireload
+CROSSINGS_OUT := $(BUILD)/crossings
 BASE := $(BUILD)/signoff/mdll
 CROSSINGS := slow-cold:ss:temp=-40 fast-hot:ff:temp=125,vdd=0.665 ss-passives-low:ss:cscale=0.85,rscale=0.8 \
   ff-passives-high:ff:cscale=1.15,rscale=1.2
@@ -77,19 +78,23 @@ wireload: setup netlists
 	signoff sim $(CONFIG) $(WIRELOAD_BENCHES) --corner tt,ss,ff --at wscale=2 --out $(WIRELOAD_OUT); \
 	status=$$?; $(MAKE) margins || exit 1; exit $$status
 
+# the crossings run side by side, each with its benches side by side
 crossings: setup netlists
-	@mkdir -p $(BUILD)/crossings
-	echo "signoff sim of $(CROSSING_BENCHES) at each crossing on commit $$(git rev-parse --short HEAD)" > $(BUILD)/crossings/run.txt
-	status=0; \
+	@mkdir -p $(CROSSINGS_OUT)
+	echo "signoff sim of $(CROSSING_BENCHES) at each crossing on commit $$(git rev-parse --short HEAD)" > $(CROSSINGS_OUT)/run.txt
+	pids=""; \
 	for crossing in $(CROSSINGS); do \
 	  name=$${crossing%%:*}; rest=$${crossing#*:}; corner=$${rest%%:*}; settings=$${rest#*:}; \
 	  ats=$$(echo $$settings | tr ',' ' ' | sed 's/[^ ]*/--at &/g'); \
-	  signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner $$corner $$ats --out $(BUILD)/crossings/$$name || status=$$?; \
+	  signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner $$corner $$ats --out $(CROSSINGS_OUT)/$$name \
+	    > $(CROSSINGS_OUT)/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	tail -n 3 $(CROSSINGS_OUT)/*.log; \
 	$(MAKE) margins || exit 1; exit $$status
 
-# every $(BUILD)/wireload* folder is a doubled run that names itself in run.txt, so benches added
-# later can run on their own beside an earlier doubled run
+# every $(BUILD)/wireload* and $(BUILD)/crossings* folder is a run that names itself in run.txt, so
+# benches added later can run on their own beside an earlier run
 margins: setup
 	@test -d $(BASE)/spec || { echo "no whole sign-off run in $(BASE), run make corners first"; exit 1; }
 	@ls $(BUILD)/wireload*/run.txt > /dev/null 2>&1 || { echo "no doubled run in $(BUILD)/wireload*, run make wireload first"; exit 1; }
@@ -97,10 +102,11 @@ margins: setup
 	for f in $(BUILD)/wireload*/run.txt; do \
 	  set -- "$$@" --doubled "$${f%/run.txt}/spec" --doubled-run "$$(cat $$f)"; \
 	done; \
-	for f in $(BUILD)/crossings/*/spec; do \
+	for f in $(BUILD)/crossings*/*/spec; do \
 	  [ -d $$f ] && set -- "$$@" --crossing "$$(basename $$(dirname $$f))" "$$f"; \
 	done; \
-	[ -f $(BUILD)/crossings/run.txt ] && set -- "$$@" --crossing-run "$$(cat $(BUILD)/crossings/run.txt)"; \
+	runs=$$(cat $(BUILD)/crossings*/run.txt 2>/dev/null | paste -sd ';' | sed 's/;/ and /g'); \
+	[ -n "$$runs" ] && set -- "$$@" --crossing-run "$$runs"; \
 	$(PYTHON) tools/margins.py --config signoff/mdll.limits.toml $(CONFIG) "$$@" --out doc/margins.md
 
 test: setup netlists
