@@ -40,7 +40,9 @@ Findings of the first review
        mismatch seeds.
      - blocks band overlap on silicon
      - DAC units sized for a sigma of at most 3 %. Fine range of at least four band steps.
-     - Not yet covered. ``overlap_mc_pct`` over ten seeds is not built and is listed as pending.
+     - ``ring`` bench over ten seeds of 30 mV/√nfin on the DAC and V-to-I (signoff sim on commits 4914de5,
+       b05f504 and 340b069, schematic): least overlap 234, 173 and 313 % at tt, ss and ff, no falling band
+       step. The ring's own mismatch is not in the figure.
    * - 4
      - A 20 ps phase step gives the same first sample in model and transistors, so a model with any g agrees
        within 20 %.
@@ -238,8 +240,9 @@ measurement code, logic, flow, CI and the sign-off run. Findings 10 to 28 are be
      - blocks band overlap under mismatch
      - The top four bits drive 15 thermometer segments of 16 units through static gates drawn in ``dac``. The
        low four bits stay binary. The worst carry σ is 0.44 LSB, computed from the 7.9 % units.
-     - ``ring`` rows (no step of the wrong sign at any corner). overlap_mc_pct over seeds is not built and
-       stands in ``signoff/pending``.
+     - ``ring`` rows ``band_overlap_mismatch`` and ``band_monotonic_mismatch`` (same runs as item 3): carry
+       steps over ten seeds have σ 0.34, 0.25 and 0.44 LSB at tt, ss and ff, the least +0.02 LSB
+       (0x2F to 0x30 at ff), with no step of the wrong sign at any corner.
    * - 17
      - The 10.5 kΩ reset delay's spread is that of R·C, 2.03 from ss to ff, which left under 1 ps of margin.
      - degrades dead zone and the pump's mismatch term
