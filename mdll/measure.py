@@ -367,3 +367,52 @@ def power_mw(time, supply_current, vdd, t_from, t_to):
     i = np.concatenate(([np.interp(t_from, time, current)], current[inside], [np.interp(t_to, time, current)]))
     charge = np.sum((i[1:] + i[:-1]) / 2 * np.diff(t))
     return abs(charge) / (t_to - t_from) * vdd * 1e3
+
+
+def duty_cycles(rises, falls):
+    """High time over period, in percent, for every whole period from one rise to the next.
+
+    Each period must hold exactly one fall, so a missed or doubled edge fails
+    rather than passing as a short or long high time.
+    """
+    rises = _edges(rises, "rise")
+    falls = _edges(falls, "fall")
+    if rises.size < 2:
+        raise ValueError(f"{rises.size} rising edges, two or more needed for a whole period")
+    starts, ends = rises[:-1], rises[1:]
+    index = np.searchsorted(falls, starts, side="right")
+    following = np.searchsorted(falls, ends, side="left")
+    if np.any(following - index != 1):
+        counts = sorted(set((following - index).tolist()))
+        raise ValueError(f"periods holding {counts} falling edges, one expected in each")
+    return (falls[index] - starts) / (ends - starts) * 100
+
+
+def duty_pct(rises, falls):
+    """Duty cycle in percent over the whole periods of the edges: their high time over their span."""
+    rises = _edges(rises, "rise")
+    duty = duty_cycles(rises, falls)
+    periods = np.diff(rises)
+    return float(np.sum(duty * periods) / np.sum(periods))
+
+
+def furthest_from(values, centre):
+    """The value furthest from centre, returned as it is, signed; the first of equals."""
+    values = _samples(values, "duty")
+    if not math.isfinite(centre):
+        raise ValueError(f"centre {centre!r} is not finite")
+    return float(values[np.argmax(np.abs(values - centre))])
+
+
+def _edges(edges, name):
+    try:
+        edges = np.asarray(edges, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} edges are not numbers: {error}") from error
+    if edges.ndim != 1:
+        raise ValueError(f"{name} edges must be a list of times")
+    if not np.all(np.isfinite(edges)):
+        raise ValueError(f"a {name} edge is not finite")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError(f"{name} edges must increase")
+    return edges

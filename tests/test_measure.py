@@ -536,3 +536,77 @@ def test_power_rejects_window_outside_record():
         measure.power_mw([0.0, 1e-9], [1e-3, 1e-3], 0.7, 0.5e-9, 2e-9)
     with pytest.raises(ValueError):
         measure.power_mw([0.0, 1e-9], [1e-3, 1e-3], 0.7, 0.6e-9, 0.5e-9)
+
+
+# duty cycle
+
+def clock(duty, period=250e-12, count=6, start=30e-12, edge=12e-12, dt=0.5e-12):
+    corners_t, corners_v = [0.0], [0.0]
+    for k in range(count):
+        rise = start + k * period
+        fall = rise + duty * period
+        corners_t += [rise, rise + edge, fall, fall + edge]
+        corners_v += [0.0, 0.7, 0.7, 0.0]
+    time = np.arange(0.0, corners_t[-1] + 40e-12, dt)
+    return time, np.interp(time, corners_t, corners_v)
+
+
+def test_duty_of_a_clock_at_its_crossings():
+    time, wave = clock(0.46)
+    rises = measure.crossings(time, wave, 0.35, "rise")
+    falls = measure.crossings(time, wave, 0.35, "fall")
+    assert measure.duty_pct(rises, falls) == pytest.approx(46.0, abs=0.01)
+    np.testing.assert_allclose(measure.duty_cycles(rises, falls), 46.0, atol=0.01)
+
+
+def test_duty_with_swapped_edges_reads_the_complement():
+    time, wave = clock(0.46)
+    rises = measure.crossings(time, wave, 0.35, "rise")
+    falls = measure.crossings(time, wave, 0.35, "fall")
+    assert measure.duty_pct(falls[:-1], rises[1:]) == pytest.approx(54.0, abs=0.01)
+
+
+def test_duty_weights_each_period_by_its_length():
+    rises = [0.0, 100e-12, 300e-12]
+    falls = [50e-12, 120e-12]
+    np.testing.assert_allclose(measure.duty_cycles(rises, falls), [50.0, 10.0])
+    assert measure.duty_pct(rises, falls) == pytest.approx(70 / 300 * 100)
+
+
+def test_duty_leaves_out_edges_outside_whole_periods():
+    rises = [100e-12, 350e-12, 600e-12]
+    falls = [20e-12, 210e-12, 460e-12, 710e-12]
+    assert measure.duty_pct(rises, falls) == pytest.approx(44.0)
+
+
+@pytest.mark.parametrize("rises, falls, message", [
+    ([0.0], [50e-12], "two or more"),
+    ([], [], "two or more"),
+    ([0.0, 100e-12, 200e-12], [50e-12], "one expected"),
+    ([0.0, 100e-12], [40e-12, 60e-12], "one expected"),
+    ([0.0, 100e-12, 90e-12], [50e-12, 95e-12], "increase"),
+    ([0.0, float("nan")], [50e-12], "not finite"),
+    ([0.0, 100e-12], "late", "not numbers"),
+])
+def test_duty_of_bad_edges_fails(rises, falls, message):
+    with pytest.raises(ValueError, match=message):
+        measure.duty_pct(rises, falls)
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([49.0, 46.5, 51.0], 46.5),
+    ([46.5, 49.0, 51.0], 46.5),
+    ([50.5, 53.2, 48.0], 53.2),
+    ([53.2, 50.5, 48.0], 53.2),
+])
+def test_furthest_from_centre_keeps_the_sign(values, expected):
+    assert measure.furthest_from(values, 50.0) == expected
+
+
+def test_furthest_from_centre_of_garbled_values_fails():
+    with pytest.raises(ValueError):
+        measure.furthest_from([], 50.0)
+    with pytest.raises(ValueError):
+        measure.furthest_from([49.0, float("nan")], 50.0)
+    with pytest.raises(ValueError):
+        measure.furthest_from(["high"], 50.0)
