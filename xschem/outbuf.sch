@@ -16,8 +16,8 @@ C {lab_pin.sym} 20 60 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 90 0 0 {name=l8 lab=vss}
 T {4 over 3 puts the trip point where the duty cycle is 50 percent} -40 -150 0 0 0.2 0.2 {}
 T {7 fins in all keep the load on the ring phase near 0.3 fF} -40 120 0 0 0.2 0.2 {}
-C {pfet.sym} 700 -60 0 0 {name=N2p model=pmos_rvt l=20n nfin=10}
-C {nfet.sym} 700 60 0 0 {name=N2n model=nmos_rvt l=20n nfin=4}
+C {pfet.sym} 700 -60 0 0 {name=N2p model=pmos_rvt l=20n nfin=8}
+C {nfet.sym} 700 60 0 0 {name=N2n model=nmos_rvt l=20n nfin=6}
 C {lab_pin.sym} 680 -60 0 0 {name=l9 lab=out_1}
 C {lab_pin.sym} 680 60 0 0 {name=l10 lab=out_1}
 C {lab_pin.sym} 720 -90 0 0 {name=l11 lab=out_2}
@@ -26,8 +26,8 @@ C {lab_pin.sym} 720 -30 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 720 30 0 0 {name=l14 lab=out_2}
 C {lab_pin.sym} 720 60 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 720 90 0 0 {name=l16 lab=vss}
-T {10 over 4 slows the fall of out_2 and lifts its trip point against the ring's short high time} 660 -150 0 0 0.2 0.2 {}
-T {14 fins in all, as the stage's copies on refd and refd_inj} 660 120 0 0 0.2 0.2 {}
+T {p over n of 1.3 balances rise and fall} 660 -150 0 0 0.2 0.2 {}
+T {taper of 2 off the small input stage} 660 120 0 0 0.2 0.2 {}
 C {pfet.sym} 1400 -60 0 0 {name=N3p model=pmos_rvt l=20n nfin=24}
 C {nfet.sym} 1400 60 0 0 {name=N3n model=nmos_rvt l=20n nfin=18}
 C {lab_pin.sym} 1380 -60 0 0 {name=l17 lab=out_2}
