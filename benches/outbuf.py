@@ -18,7 +18,7 @@ MAX_STEP = 2e-12
 CENTRE = 50.0
 PROBES = {"ph5": "xmdll.ph5", "clk_out": "clk_out"}
 
-# A seed moves the free ring by up to 7 % at tt, so its band and vctrl are found again from the
+# A seed moves the free ring by up to 7 %, so its band and vctrl are found again from the
 # nominal table scaled by the seed's measured frequency, as the band search would.
 TOLERANCE = 0.005
 RETARGETS = 2

@@ -12,7 +12,7 @@ Bench runs on commit 7e18f67 (schematic, wscale 1, one ngspice run at a time):
 | ss | 48.76 | 46.50 to 50.72 | 49.33 | 48.67 to 50.29 | 46.50 | 113 + 167 |
 | ff | 47.04 | 45.06 to 49.45 | 47.09 | 45.50 to 49.16 | 45.06 | 124 + 246 |
 
-The machine's load was 12 to 15 on eight cores during these runs. Seed 6 gives the worst clk_out and seed 5 the worst ph5 at every corner. The seeds spread clk_out over 4.3, 4.2 and 4.4 % at tt, ss and ff, more than the 4 % that the row allows, so no fixed offset of the nominal can bring every seed inside it.
+The machine's load was 7 to 15 on eight cores during these runs. Seed 6 gives the worst clk_out and seed 5 the worst ph5 at every corner. The seeds spread clk_out over 4.3, 4.2 and 4.4 % at tt, ss and ff, more than the 4 % that the row allows, so no fixed offset of the nominal can bring every seed inside it.
 
 ## Cause
 
@@ -42,7 +42,7 @@ The figures are clk_out's duty cycle less ph5's. The first stage cannot grow wit
 
 ## Attempt 1 of 3: a skewed second stage
 
-The second stage went from 8 and 6 fins to 10 and 4, keeping 14 fins in all as in the stage's copies on refd and refd_inj. The weak pull-down slows out_2's fall and lifts its trip point, so clk_out falls later and rises sooner. Bench runs on commit 83c32d4 (schematic, wscale 1, load near 15 to 18):
+The second stage went from 8 and 6 fins to 10 and 4, keeping 14 fins in all as in the stage's copies on refd and refd_inj. The weak pull-down slows out_2's fall and lifts its trip point, so clk_out falls later and rises sooner. Bench runs on commit 83c32d4 (schematic, wscale 1, load 15 to 19):
 
 | Corner | clk_out, nominal (%) | clk_out, seeds (%) | Printed duty_pct | CPU (s), band + seeds |
 |---|---|---|---|---|
