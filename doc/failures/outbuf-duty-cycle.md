@@ -27,9 +27,9 @@ The nominal miss is the ring's own. ph5's high time is the sum of the mux's fall
 | 5 | +0.64 | +3.95 | −0.91 |
 | High less low time of ph5 | −10.76 | −3.33 | −14.51 |
 
-At tt ph1 rises 27.6 ps after ph5 falls and falls 21.1 ps after ph5 rises. The mux's pull-up (the starve pair, the select device and the data device in series) is slower than its pull-down, and its slow ph1 rise also slows stage 2's fall. The mux's share moves with temperature far more than the other stages' (ss is at 125 C and ff at −40 C), so a fixed skew in outbuf cannot follow it over the corners. outbuf itself takes −0.38, −0.57 and −0.05 % off the nominal.
+At tt ph1 rises 27.6 ps after ph5 falls and falls 21.1 ps after ph5 rises. The mux's pull-up (the starve pair, the select device and the data device in series) is slower than its pull-down, and its slow ph1 rise also slows stage 2's fall. The mux's share changes with the corner far more than the other stages' (ss runs at 125 C and ff at −40 C), and a fixed skew in outbuf cannot follow it. outbuf itself takes −0.38, −0.57 and −0.05 % off the nominal.
 
-The seed spread comes from outbuf's first stage as much as from the ring. ph5's edges take 62 to 71 ps from 10 to 90 % at every corner, about 9 mV a ps at half the supply. A trip point of the 4-fin and 3-fin inverter off by its sigma of about 11 mV (computed from the stated mismatch) moves the rising and the falling crossing in opposite directions, about 2.5 ps on the high time, or 1 % of the period. Over the ten seeds, clk_out less ph5 has a sigma of 1.01, 1.18 and 0.91 % at tt, ss and ff, and ph5 alone 0.86, 0.59 and 1.13 %. At tt, seeds 3, 6 and 1 were run again with the threshold shift kept on some of outbuf's devices only (scratch copies of the seeded netlist).
+The seed spread comes from outbuf's first stage as much as from the ring. ph5's edges take 62 to 71 ps from 10 to 90 % at every corner, 8 to 10 mV a ps on average. A trip point of the 4-fin and 3-fin inverter off by its sigma of about 11 mV (computed from the stated mismatch) moves the rising and the falling crossing in opposite directions, about 2.5 ps on the high time, or 1 % of the period. Over the ten seeds, clk_out less ph5 has a sigma of 1.01, 1.18 and 0.91 % at tt, ss and ff, and ph5 alone 0.86, 0.59 and 1.13 %. At tt, seeds 3, 6 and 1 were run again with the threshold shift kept on some of outbuf's devices only (scratch copies of the seeded netlist).
 
 | Shifted devices of outbuf | Seed 3 (%) | Seed 6 (%) | Seed 1 (%) |
 |---|---|---|---|
@@ -50,8 +50,8 @@ The second stage went from 8 and 6 fins to 10 and 4, keeping 14 fins in all as i
 | ss | 51.83 | 49.51 to 53.75 | 53.75 | 108 + 168 |
 | ff | 48.86 | 46.85 to 51.23 | 46.85 | 112 + 225 |
 
-The stage moved the nominal by +2.30, +3.07 and +1.83 % at tt, ss and ff, while the ring needs about +2.4, +1.4 and +2.7 % to centre its seeds. A stage at 9 and 5 fins moved the nominal by +1.05, +1.40 and +0.83 % (nominal runs only, scratch copies), which leaves tt and ff further off. The attempt misses the row at every corner and was backed out.
+The stage moved the nominal by +2.30, +3.07 and +1.83 % at tt, ss and ff, while the seeds need about +2.4, +1.4 and +2.7 % to be centred. A stage at 9 and 5 fins moved the nominal by +1.05, +1.40 and +0.83 % (nominal runs only, scratch copies), which leaves tt and ff further off. The attempt misses the row at every corner and was backed out.
 
 ## Not fixed
 
-A fixed buffer cannot meet the row, because the seeds alone spread wider than the row and the ring's offset changes with the corner. Two repairs remain. A duty-cycle corrector in outbuf can compare clk_out, averaged by a resistor and a capacitor, against half the supply from a resistor divider and set the skew of one stage through an integrator. It removes the ring's offset and the first stage's mismatch together, but its own input offset must stay under about 3.5 mV (0.5 %), which needs input devices of about 100 fins, and the bench must then run until the corrector has settled. The other repair is in the ring, outside the output buffer: a mux pull-up as strong as its pull-down, and a larger outbuf first stage with the copies on refd and refd_inj enlarged to match.
+A fixed buffer cannot meet the row, because the seeds alone spread wider than the row and the ring's offset changes with the corner. Two repairs remain. A duty-cycle corrector in outbuf can compare clk_out, averaged by a resistor and a capacitor, against half the supply from a resistor divider and set the skew of one stage through an integrator. It removes the ring's offset and the first stage's mismatch together, but its own input offset must stay under about 3.5 mV (0.5 %), which needs input devices of about 150 fins each (computed), and the bench must then run until the corrector has settled. The other repair is in the ring, outside the output buffer: a mux pull-up as strong as its pull-down, and a larger outbuf first stage with the copies on refd and refd_inj enlarged to match.
