@@ -12,15 +12,16 @@ from mdll import core, measure, mismatch, ringsweep, spice  # noqa: E402
 # injected edge moves one edge in N by the static phase error only, a change of the mean duty cycle
 # well under 0.1 %, while a reference edge inside a few measured periods would weigh N times too much.
 SETTLE = 0.45e-9
-MEASURED = 4
-T_STOP = 2.0e-9
+MEASURED = 2
+T_STOP = 1.5e-9
 MAX_STEP = 2e-12
 CENTRE = 50.0
 PROBES = {"ph5": "xmdll.ph5", "clk_out": "clk_out"}
 
 # A seed moves the free ring by up to 7 %, so its band and vctrl are found again from the
-# nominal table scaled by the seed's measured frequency, as the band search would.
-TOLERANCE = 0.005
+# nominal table scaled by the seed's measured frequency, as the band search would. At tt a seed 5 %
+# off read within 0.13 % of its duty cycle at 4.0 GHz, so a ring within 1 % is taken as it is.
+TOLERANCE = 0.01
 RETARGETS = 2
 SPREAD = 0.10
 VCTRLS = (ringsweep.VCTRL_LOW, ringsweep.VCTRL_MID - ringsweep.KVCO_STEP, ringsweep.VCTRL_MID,
