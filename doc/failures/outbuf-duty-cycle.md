@@ -1,16 +1,16 @@
 # Output duty cycle under threshold mismatch
 
-outbuf is a chain of four inverters on ph5 that drives the 20 fF output load. Its first stage (4 and 3 fins) is copied on refd and refd_inj inside the ring, so ph5 and both reference replicas carry the same load. The `outbuf` bench runs the timing core free at the band that gives 4.0 GHz, with the divider held in reset and the reference still, and takes the duty cycle of clk_out and ph5 at half the supply over four whole periods after 0.45 ns. Each of the ten seeds of 30 mV per root fin is first run at the nominal band, and where its ring is more than 0.5 % off 4.0 GHz its band and vctrl are found again from the nominal band table scaled by its measured frequency. The stretch row asks for 48 to 52 % on the worst seed.
+outbuf is a chain of four inverters on ph5 that drives the 20 fF output load. Its first stage (4 and 3 fins) is copied on refd and refd_inj inside the ring, so ph5 and both reference replicas carry the same load. The `outbuf` bench runs the timing core free at the band that gives 4.0 GHz, with the divider held in reset and the reference still, and takes the duty cycle of clk_out and ph5 at half the supply over two whole periods after 0.45 ns. Each of the ten seeds of 30 mV per root fin is first run at the nominal band, and where its ring is more than 1 % off 4.0 GHz its band and vctrl are found again from the nominal band table scaled by its measured frequency. The stretch row asks for 48 to 52 % on the worst seed.
 
 ## What was seen
 
-Bench runs on commit 7e18f67 (schematic, wscale 1, one ngspice run at a time):
+Bench runs on commit 1718f9b (schematic, wscale 1, one ngspice run at a time):
 
 | Corner | clk_out, nominal (%) | clk_out, seeds (%) | ph5, nominal (%) | ph5, seeds (%) | Printed duty_pct | CPU (s), band + seeds |
 |---|---|---|---|---|---|---|
-| tt | 47.47 | 45.45 to 49.73 | 47.85 | 46.71 to 49.34 | 45.45 | 113 + 225 |
-| ss | 48.76 | 46.50 to 50.72 | 49.33 | 48.67 to 50.29 | 46.50 | 113 + 167 |
-| ff | 47.04 | 45.06 to 49.45 | 47.09 | 45.50 to 49.16 | 45.06 | 124 + 246 |
+| tt | 47.47 | 45.45 to 49.73 | 47.85 | 46.75 to 49.35 | 45.45 | 108 + 149 |
+| ss | 48.76 | 46.50 to 50.73 | 49.33 | 48.67 to 50.31 | 46.50 | 98 + 128 |
+| ff | 47.04 | 45.07 to 49.45 | 47.10 | 45.50 to 49.17 | 45.07 | 108 + 150 |
 
 The machine's load was 7 to 15 on eight cores during these runs. Seed 6 gives the worst clk_out and seed 5 the worst ph5 at every corner. The seeds spread clk_out over 4.3, 4.2 and 4.4 % at tt, ss and ff, more than the 4 % that the row allows, so no fixed offset of the nominal can bring every seed inside it.
 
@@ -27,9 +27,9 @@ The nominal miss is the ring's own. ph5's high time is the sum of the mux's fall
 | 5 | +0.64 | +3.95 | −0.91 |
 | High less low time of ph5 | −10.76 | −3.33 | −14.51 |
 
-At tt ph1 rises 27.6 ps after ph5 falls and falls 21.1 ps after ph5 rises. The mux's pull-up (the starve pair, the select device and the data device in series) is slower than its pull-down, and its slow ph1 rise also slows stage 2's fall. The mux's share changes with the corner far more than the other stages' (ss runs at 125 C and ff at −40 C), and a fixed skew in outbuf cannot follow it. outbuf itself takes −0.38, −0.57 and −0.05 % off the nominal.
+At tt ph1 rises 27.6 ps after ph5 falls and falls 21.1 ps after ph5 rises. The mux's pull-up (the starve pair, the select device and the data device in series) is slower than its pull-down, and its slow ph1 rise also slows stage 2's fall. The mux's share changes with the corner far more than the other stages' (ss runs at 125 C and ff at −40 C), and a fixed skew in outbuf cannot follow it. outbuf itself takes −0.38, −0.57 and −0.06 % off the nominal.
 
-The seed spread comes from outbuf's first stage as much as from the ring. ph5's edges take 62 to 71 ps from 10 to 90 % at every corner, 8 to 10 mV a ps on average. A trip point of the 4-fin and 3-fin inverter off by its sigma of about 11 mV (computed from the stated mismatch) moves the rising and the falling crossing in opposite directions, about 2.5 ps on the high time, or 1 % of the period. Over the ten seeds, clk_out less ph5 has a sigma of 1.01, 1.18 and 0.91 % at tt, ss and ff, and ph5 alone 0.86, 0.59 and 1.13 %. At tt, seeds 3, 6 and 1 were run again with the threshold shift kept on some of outbuf's devices only (scratch copies of the seeded netlist).
+The seed spread comes from outbuf's first stage as much as from the ring. ph5's edges take 62 to 71 ps from 10 to 90 % at every corner, 8 to 10 mV a ps on average. A trip point of the 4-fin and 3-fin inverter off by its sigma of about 11 mV (computed from the stated mismatch) moves the rising and the falling crossing in opposite directions, about 2.5 ps on the high time, or 1 % of the period. Over the ten seeds, clk_out less ph5 has a sigma of 1.01, 1.18 and 0.90 % at tt, ss and ff, and ph5 alone 0.85, 0.59 and 1.13 %. At tt, seeds 3, 6 and 1 were run again with the threshold shift kept on some of outbuf's devices only (scratch copies of the seeded netlist).
 
 | Shifted devices of outbuf | Seed 3 (%) | Seed 6 (%) | Seed 1 (%) |
 |---|---|---|---|
@@ -42,7 +42,7 @@ The figures are clk_out's duty cycle less ph5's. The first stage cannot grow wit
 
 ## Attempt 1 of 3: a skewed second stage
 
-The second stage went from 8 and 6 fins to 10 and 4, keeping 14 fins in all as in the stage's copies on refd and refd_inj. The weak pull-down slows out_2's fall and lifts its trip point, so clk_out falls later and rises sooner. Bench runs on commit 83c32d4 (schematic, wscale 1, load 15 to 19):
+The second stage went from 8 and 6 fins to 10 and 4, keeping 14 fins in all as in the stage's copies on refd and refd_inj. The weak pull-down slows out_2's fall and lifts its trip point, so clk_out falls later and rises sooner. Bench runs on commit 83c32d4 (schematic, wscale 1, load 15 to 19), when the bench still took four periods and retargeted a seed more than 0.5 % off 4.0 GHz. On the unchanged buffer those settings gave the same nominal figures and the same worst seeds within 0.01 % (commit 7e18f67), at 280 to 370 s of CPU a corner.
 
 | Corner | clk_out, nominal (%) | clk_out, seeds (%) | Printed duty_pct | CPU (s), band + seeds |
 |---|---|---|---|---|
