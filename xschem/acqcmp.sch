@@ -70,10 +70,10 @@ C {capa.sym} 900 300 0 0 {name=Cint value="\{2f*cscale\}" m=1}
 C {lab_pin.sym} 900 270 0 0 {name=l41 lab=vint}
 C {lab_pin.sym} 900 330 0 0 {name=l42 lab=vss}
 T {sets t with the ring bias and the schmitt window} 840 350 0 0 0.2 0.2 {}
-C {capa.sym} 900 600 0 0 {name=Ctrim value="\{0.3f*cscale\}" m=1}
+C {capa.sym} 900 600 0 0 {name=Ctrim value="\{0.15f*cscale\}" m=1}
 C {lab_pin.sym} 900 570 0 0 {name=l300 lab=mid_p}
 C {lab_pin.sym} 900 630 0 0 {name=l301 lab=vss}
-T {mid_p returns this charge to vint each cycle, which sets the zero on the pump's own balance point} 840 650 0 0 0.2 0.2 {}
+T {mid_p returns this charge to vint each cycle, which sets the zero on the pump's own balance point. 0.15 fF centres it at every corner with the balanced PFD} 840 650 0 0 0.2 0.2 {}
 T {mid level and clear} 1200 -160 0 0 0.3 0.3 {}
 C {pfet.sym} 1200 0 2 1 {name=NPr1 model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 1220 -30 0 0 {name=l43 lab=vdd}

@@ -22,4 +22,12 @@ T itself spreads with the trip points of the two Schmitt triggers and the vmid r
 
 ## Fix
 
-Not fixed. The zero can be retrimmed with Ctrim, while T needs wider threshold devices.
+Attempt 1 of 3: Ctrim from 0.3 to 0.15 fF, which centres the zero. Without mismatch the integrator then moves by +6.4, +5.2 and +3.2 mV over the lock window at tt, ss and ff, and over the seeds its drift at zero error lies between −57 and +21 mV. The same bench with Ctrim of 0.15 fF (schematic, bench as on commit 8e8c05c):
+
+| Corner | Wrong decisions | Worst T error (%) |
+|---|---|---|
+| tt | 0 | 63.7 (ADD, seed 10) |
+| ss | 1 (lock gives ADD on seed 8) | 85.2 (ADD, seed 8) |
+| ff | 0 | 43.4 (ADD, seed 8) |
+
+The remaining wrong decision is a threshold fault. On seed 8 at ss the ADD trigger fires about 5 mV above the cleared level, so the lock window trips in its fifth cycle and fb one band step late trips within its first. T is not fixed. Ctrim also sets the zero that the loop's lock detection and band search see, so the loop bench moves with it and has not been rerun.
