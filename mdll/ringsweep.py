@@ -290,7 +290,7 @@ def read_dc(name, columns):
 
 
 def level_hold(current):
-    # a low guess of the frequency from isum; a cycle can wait up to half a reference period for its edge
+    # a low guess of the frequency from isum; of the two cycles, one can wait a whole reference period for its edge
     guess = max(0.8e9, 0.92 * (4.3e6 * current * 1e6 - 0.15e9))
     return SETTLE + 2.05 * (N / guess + T_REF / 2)
 
@@ -387,7 +387,8 @@ def direct_run(name, code, vctrl, guess, temp=None, divider=True, step=MAX_STEP)
     after that opening, because the dac's devices make these the costliest
     transients of the bench.
     """
-    length = spice.on_grid(RELEASE + 2 * N / (0.97 * guess) + T_REF / 2 + 0.3e-9)
+    # a window that opens on a high reference waits for the next rising edge, up to a whole period
+    length = spice.on_grid(RELEASE + 2 * N / (0.97 * guess) + T_REF + 0.3e-9)
     bits = "".join(f"V{line} {line} 0 {{{level}*vdd}}\n" for line, level in zip(DAC_LINES, dac_levels(code)))
     text = deck_head(f"ring, dac and v2i at code {code} and {vctrl} V", temp) + ring_instance("isum", length, divider) + \
         sinks(bits) + f"Vctrl vctrl 0 {vctrl}\n" + \

@@ -401,5 +401,5 @@ def test_direct_run_spans_two_windows(tmp_path, monkeypatch):
     decks = stopping_runs(tmp_path, monkeypatch)
     with pytest.raises(BenchError):
         ringsweep.direct_run("ring_direct0", 0, 0.4, 2.5e9)
-    # release, 32 periods at 0.97 of 2.5 GHz, half a reference period and 0.3 ns
-    assert "tran 5e-12 15850p 0 5e-12" in decks[0][1]
+    # release, 32 periods at 0.97 of 2.5 GHz, a whole reference period and 0.3 ns
+    assert "tran 5e-12 17850p 0 5e-12" in decks[0][1]
