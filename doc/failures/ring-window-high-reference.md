@@ -24,3 +24,35 @@ A delay line of eight inverters and a latch gave the injected replica a third NA
 | loop bench, tt, wscale 1 | settled vctrl (V) | 0.374 | 0.382 |
 
 The loop runs of attempt 1 were made on commit a29461e and those of main on commit 0d14263. The attempt was not merged, and its branch is no longer in the repository. The path skew budget is 1.5 ps, and the mux's charge on mx_ra already gives about −6 ps of it, so a repair must leave the injected reference path's load and delay as they are.
+
+## Attempt 2
+
+The repair is placed on ref_gate, the window's input to the injected replica, and not on the replica itself. ref_gate was OR(sel, sel_d). It is now also held low by ok, a latch that is set while the reference is low and cleared once the reference is high with the window shut. The open window holds ok set, so a reference edge that follows the opening is taken as before. A window that opens on a high reference finds ok cleared, so refd_inj stays high and the mux holds ph1 low. ok is set as the reference falls, ref_gate rises, and the mux injects on the next rising edge. The ring and the divider's armed state wait in the window for 2 to 4 ns.
+
+The gate that drives open_b is now an OAI with a 32-fin device on ok below the two 16-fin sel devices, so that ref_gate rises from sel about as fast as before. ok is a NOR of ref_gate and rob2 followed by an inverter. rob2 is the output of the copy of outbuf's second stage behind refd, which already switched with the compared reference and drove nothing. The injected replica, its gate devices and its loads are unchanged, and ref_gate gains 6 fins of gate load on its 96.
+
+The ring bench's direct runs now allow a whole reference period of waiting. At ss with doubled loads the runs at codes 0x7F and 0x80 first stopped with no whole injection cycle, because their first window opened 0.2 ns after a rising edge and waited until 9.2 ns. The sweep's level holds already allow it.
+
+In the ring bench at ss with doubled loads every window held exactly one ph1 rise. Windows that opened up to 95 ps after the reference's rising edge still injected at once, because ok is cleared only after the compared replica and two stages behind it. Those opened 190 ps or more after it waited for the next edge. The window at 10.965 ns of the sweep, which gave the cycle of one period before, opened 35 ps before the reference fell, and ph1 stayed low until the next rising edge at 13.0 ns.
+
+| Run (schematic, commit b24d3b3) | Figure | Attempt 2 | Main (74ef492) |
+|---|---|---|---|
+| ring bench, ss, wscale 2 | fmin / fmax (GHz) | 1.5634 / 4.2569 | stops |
+| ring bench, ss, wscale 2 | overlap (%), code at 4.0 GHz | 286.26, 217 | stops |
+| ring bench, ss, wscale 2 | worst sweep against direct run (%) | 0.137 | stops |
+| ring bench, tt, wscale 1 | fmin / fmax (GHz) | 1.5240 / 4.8671 | 1.525 / 4.867 |
+| ring bench, tt, wscale 1 | overlap (%), code at 4.0 GHz | 526.30, 179 | 526, 179 |
+| ring bench, tt, wscale 1 | gain at 0.30 / 0.40 / 0.50 V (MHz/V) | 319.9 / 393.6 / 385.1 | 320 / 394 / 386 |
+| ring bench, tt, wscale 1 | fine range (steps), tempco (ppm/C) | 6.40, −1002.7 | 6.39, −1003 |
+| skew bench, tt | path skew (ps) | −6.86 | −6.83 |
+| skew bench, tt | refbuf to mux / mux / div gate / PFD input (ps) | +0.78 / −6.24 / −1.39 / −0.01 | +0.81 / −6.16 / −1.43 / −0.04 |
+| loop bench, tt, wscale 1 | static phase error (ps) | −5.611 | −5.56 |
+| loop bench, tt, wscale 1 | reference spur (dBc) | −32.42 | −32.52 |
+| loop bench, tt, wscale 1 | model agreement (%) | 7.28 | 6.49 |
+| loop bench, tt, wscale 1 | settled vctrl (V), power (mW) | 0.3822, 1.342 | 0.382, 1.34 |
+
+The main figures of the ring bench are from the clean-clone run of ef27f21, whose ring and bench code are those of 74ef492, those of the loop bench from its runs on 0d14263, whose circuits and loop bench are those of 74ef492, and those of the skew bench from a run of 74ef492's ring netlist on the same machine beside attempt 2. Both skew runs chose code 179, at vctrl 0.3993 V on main and 0.3966 V on attempt 2, because the four sweep levels read about 1 MHz apart. The figure comes from the cycle whose PFD inputs switch closest together, +1.1 ps apart on main and +1.7 ps on attempt 2, and near lock it moves by about −0.1 ps for each ps of that alignment. The 0.03 ps between the two figures is within that resolution.
+
+The loop locked on code 178 as on main, and its start (−32.68, −23.92, −19.44, −14.42 and −10.77 ps from the first pumped edge) and settled vctrl match main's to within 0.1 ps and 1 mV. The window's errors lay between −0.28 and −0.42 ps. The loop moved by −0.05 ps, 0.10 dB and 0.79 points of agreement. A scratch copy of the skew deck with ref_gate saved shows where the injected path changed: ref_gate rises 9.6 ps after sel against 8.1 ps on main, because of the device in series with the sel devices and the 6 fins that ok's NOR adds to it. ref_gate is at the rail 23 to 65 ps before the reference crosses mid-supply in both, and refd_inj falls within 0.1 ps of main's delay from the reference in the aligned cycle.
+
+Attempt 2 repairs the ring bench at ss with doubled loads and keeps the ring bench's figures at tt. Its path skew and loop figures lie within 0.1 ps and 0.1 dB of main's, with the skew figure 0.03 ps beyond main's.
