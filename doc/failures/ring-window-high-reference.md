@@ -80,6 +80,6 @@ The tempco moved because the run at 45 C now holds a second injection cycle. Its
 
 The loop locked on code 178 with the same start as attempt 2 and main, and its window's errors lay between −0.28 and −0.45 ps. The static phase error and the spur are within 0.02 ps and 0.03 dB of main's. The model agreement reads 7.353 % against 6.49 % on main and 7.28 % in attempt 2, with the transistor samples within 0.07 ps of main's published start. The model step's in-situ run opened every window within 23 ps of the reference source's edge, where ok is already set and the latch does not act, so the difference was not traced to the window, and main's loop bench was not run again on this machine to compare.
 
-The ring bench at ff with doubled loads then ran to its end on commit 866ba0d, with 1.2735 to 4.3815 GHz, an overlap of 790.41 %, code 225 at 4.0 GHz and a worst disagreement of 0.333 % between sweep and direct runs (attempt 1 gave 1.274 to 4.365 GHz). Every window held one ph1 rise. The sweep and the direct runs at codes 0x7F, 0x80 and 0xC0 stopped at the 5 ps cap with a time step too small on ref_in, 75 to 130 ps after the reference fell inside a window that was waiting, as ok set and ref_gate rose, and ran to their ends at 2.5 ps (runs_at_half_step = 4). This is the step control's failure on fast window edges at ff that the note on the sweep's window step at ff describes, met at one more event. It costs CPU, and the bench took 13.2 minutes of CPU at ff against 6.6 at ss and 7.0 at tt, at a load of 3 to 4.
+The ring bench at ff with doubled loads then ran to its end on commit 866ba0d, with 1.2735 to 4.3815 GHz, an overlap of 790.41 %, code 225 at 4.0 GHz and a worst disagreement of 0.333 % between sweep and direct runs (attempt 1 gave 1.274 to 4.365 GHz). Every window held one ph1 rise. The sweep and the direct runs at codes 0x7F, 0x80 and 0xC0 stopped at the 5 ps cap with a time step too small on ref_in, 75 to 130 ps after the reference fell inside a window that was waiting, as ok set and ref_gate rose, and ran to their ends at 2.5 ps (runs_at_half_step = 4). This is the step control's failure on fast window edges at ff that the note on the sweep's window step at ff describes, met at one more event. It costs CPU: the bench took 13.2 minutes of CPU at ff at a load of 3 to 4, against 6.6 minutes at ss with doubled loads and 7.0 at tt at a load of 6 to 14.
 
 Attempt 3 is the repair proposed. It was not run on the ring bench at ss and ff with the stated loads, nor on the skew bench at ss and ff, nor on the div, pfdsign, model or loop benches at ss and ff. In the band search a window that waits for the next edge holds fb high from the opening until the window closes, so the PFD sees the ring late for up to a reference period, which is the sign the search needs. The pfdsign bench judges that case and was not run.
