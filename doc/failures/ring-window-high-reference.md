@@ -6,7 +6,7 @@ The divider opens sel as ph1 falls in the armed cycle, and the mux then takes ph
 
 With every wire load doubled (`--at wscale=2`) the ring bench stops at ss and ff with injection cycles of 1 and 17 ring periods, not 16, so it gives no band figures there (make wireload on commit 6760db5). The sweep at ss was run again on commit 74ef492 (ring bench, schematic) and stopped with cycles of 1 ring period. Its first level (isum 370 uA, about 1.5 GHz) had a period near 650 ps, and ph1 swung only between 0.10 and 0.62 V.
 
-At 10.966 ns sel opened while the reference had been high for 1.92 ns and was 34 ps from its fall. ref_gate rose at 10.98 ns, refd_inj fell to 0.10 V by 11.07 ns, and ph1 rose from 0.21 V to 0.42 V, which the divider took as the injected edge and which closed sel at 11.071 ns. ph5 was still high, so the hold kept the mux on the reference branch. The reference then fell, refd_inj rose again, and the reference branch pulled ph1 back to 0.21 V by 11.15 ns. sel opened a second time at 11.176 ns and closed at 11.202 ns as armed_b rose, with no ph1 rise inside it. The bench counted one ring period from the runt to that window. Windows that opened on a high reference far from its fall gave cycles of 16 periods in the same run, with ph1 lifted to the rail at once and the ring's wave cut short.
+A copy of the sweep deck, run to 12 ns with the window's nodes saved, shows the first failing window. At 10.966 ns sel opened while the reference had been high for 1.92 ns and was 34 ps from its fall. ref_gate rose at 10.98 ns, refd_inj fell to 0.10 V by 11.07 ns, and ph1 rose from 0.21 V to 0.42 V, which the divider took as the injected edge and which closed sel at 11.071 ns. ph5 was still high, so the hold kept the mux on the reference branch. The reference then fell, refd_inj rose again, and the reference branch pulled ph1 back to 0.21 V by 11.15 ns. sel opened a second time at 11.176 ns and closed at 11.202 ns as armed_b rose, with no ph1 rise inside it. The bench counted one ring period from the runt to that window. Windows that opened on a high reference far from its fall gave cycles of 16 periods in the same run, with ph1 lifted to the rail at once and the ring's wave cut short.
 
 This is a circuit fault, not a fault of the bench. A window that opens on a high reference gives ph1 a pulse that the ring cannot carry, and the mux's handover then depends on where the reference edge falls.
 
