@@ -64,8 +64,8 @@ corners: setup netlists
 
 # the doubled run and the crossings go on to doc/margins.md even when a row misses, and make then
 # fails with the run's status
-WIRELOAD_BENCHES := ring skew pfdsign div loop model
-CROSSING_BENCHES := ring skew div pfdsign
+WIRELOAD_BENCHES := ring skew pfdsign div loop model outbuf comparator
+CROSSING_BENCHES := ring skew div pfdsign outbuf comparator
 WIRELOAD_OUT := $(BUILD)/wireload
 CROSSINGS_OUT := $(BUILD)/crossings
 BASE := $(BUILD)/signoff/mdll
