@@ -82,4 +82,6 @@ The loop locked on code 178 with the same start as attempt 2 and main, and its w
 
 The ring bench at ff with doubled loads then ran to its end on commit 866ba0d, with 1.2735 to 4.3815 GHz, an overlap of 790.41 %, code 225 at 4.0 GHz and a worst disagreement of 0.333 % between sweep and direct runs (attempt 1 gave 1.274 to 4.365 GHz). Every window held one ph1 rise. The sweep and the direct runs at codes 0x7F, 0x80 and 0xC0 stopped at the 5 ps cap with a time step too small on ref_in, 75 to 130 ps after the reference fell inside a window that was waiting, as ok set and ref_gate rose, and ran to their ends at 2.5 ps (runs_at_half_step = 4). This is the step control's failure on fast window edges at ff that the note on the sweep's window step at ff describes, met at one more event. It costs CPU: the bench took 13.2 minutes of CPU at ff at a load of 3 to 4, against 6.6 minutes at ss with doubled loads and 7.0 at tt at a load of 6 to 14.
 
-Attempt 3 is the repair proposed. It was not run on the ring bench at ss and ff with the stated loads, nor on the skew bench at ss and ff, nor on the div, pfdsign, model or loop benches at ss and ff. In the band search a window that waits for the next edge holds fb high from the opening until the window closes, so the PFD sees the ring late for up to a reference period, which is the sign the search needs. The pfdsign bench judges that case and was not run.
+The skew bench at ss on commit 866ba0d gives −3.39 ps (refbuf to mux +1.09, mux −3.01, div gate −1.31, PFD input −0.15 ps) at code 194 and 0.4150 V, against −3.44 ps (+1.06, −3.07, −1.29, −0.14 ps) on main in the clean-clone run of ef27f21 and −3.26 ps with the bench's own band on 25caa8e. ref_gate's later rise therefore costs nothing at ss that the bench can resolve.
+
+Attempt 3 is the repair proposed. It was not run on the ring bench at ss and ff with the stated loads, nor on the skew bench at ff, nor on the div, pfdsign, model or loop benches at ss and ff. In the band search a window that waits for the next edge holds fb high from the opening until the window closes, so the PFD sees the ring late for up to a reference period, which is the sign the search needs. The pfdsign bench judges that case and was not run.
