@@ -256,9 +256,10 @@ measurement code, logic, flow, CI and the sign-off run. Findings 10 to 28 are be
      - blocks lock detection under mismatch
      - Every threshold-setting device of ``acqcmp`` has at least 8 fins, and its integrating currents come
        from the ring bias.
-     - Pump bench (commit bb9636a, on the repaired PFD): the fast half-step cases (+2.2 and +2.8 ps a cycle)
-       give BYPASS where SUB is expected at every corner, and the lock case gives ADD at ss. The comparator's
-       trim predates the PFD repair and stands in ``signoff/pending``. T over seeds is not built.
+     - ``comparator`` bench over ten seeds of 30 mV/√nfin (signoff sim on commit 6ab88b4, schematic, Ctrim
+       cut from 0.3 to 0.15 fF to centre the zero on the repaired PFD): 0, 1 and 0 wrong decisions at tt,
+       ss and ff, and T off its design value by up to 63.7, 85.2 and 43.4 % against 30 %. The 8-fin
+       threshold devices are not enough, and both rows stand in ``signoff/pending``.
    * - 19
      - n4 was not connected inside div, every deck tied n0 to n3 low, and the div bench instanced 16 of 17
        ports, so only N = 16 was ever run.
