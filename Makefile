@@ -73,8 +73,7 @@ CROSSINGS := slow-cold:ss:temp=-40 fast-hot:ff:temp=125,vdd=0.665 ss-passives-lo
   ff-passives-high:ff:cscale=1.15,rscale=1.2
 
 wireload: setup netlists
-	@mkdir -p $(WIRELOAD_OUT)
-	echo "signoff sim of $(WIRELOAD_BENCHES) with wscale = 2 on commit $$(git rev-parse --short HEAD)" > $(WIRELOAD_OUT)/run.txt
+	echo "signoff sim of $(WIRELOAD_BENCHES) with wscale = 2 on commit $$(git rev-parse --short HEAD)" > $(WIRELOAD_OUT).run
 	signoff sim $(CONFIG) $(WIRELOAD_BENCHES) --corner tt,ss,ff --at wscale=2 --out $(WIRELOAD_OUT); \
 	status=$$?; $(MAKE) margins || exit 1; exit $$status
 
@@ -93,14 +92,14 @@ crossings: setup netlists
 	tail -n 3 $(CROSSINGS_OUT)/*.log; \
 	$(MAKE) margins || exit 1; exit $$status
 
-# every $(BUILD)/wireload* and $(BUILD)/crossings* folder is a run that names itself in run.txt, so
+# every doubled run names itself in $(BUILD)/wireload*.run and every crossing run in its run.txt, so
 # benches added later can run on their own beside an earlier run
 margins: setup
 	@test -d $(BASE)/spec || { echo "no whole sign-off run in $(BASE), run make corners first"; exit 1; }
-	@ls $(BUILD)/wireload*/run.txt > /dev/null 2>&1 || { echo "no doubled run in $(BUILD)/wireload*, run make wireload first"; exit 1; }
+	@ls $(BUILD)/wireload*.run > /dev/null 2>&1 || { echo "no doubled run in $(BUILD)/wireload*, run make wireload first"; exit 1; }
 	set -- --base $(BASE)/spec --base-run "$${BASE_RUN:-the whole sign-off run in $(BASE)}"; \
-	for f in $(BUILD)/wireload*/run.txt; do \
-	  set -- "$$@" --doubled "$${f%/run.txt}/spec" --doubled-run "$$(cat $$f)"; \
+	for f in $(BUILD)/wireload*.run; do \
+	  set -- "$$@" --doubled "$${f%.run}/spec" --doubled-run "$$(cat $$f)"; \
 	done; \
 	for f in $(BUILD)/crossings*/*/spec; do \
 	  [ -d $$f ] && set -- "$$@" --crossing "$$(basename $$(dirname $$f))" "$$f"; \
