@@ -40,11 +40,12 @@ def code_sources(before, after=None, t_switch=None):
     return "\n".join(lines)
 
 
-def deck(title, env, t_first, t_stop, vctrl, codes, t_release, control):
+def deck(title, env, t_first, t_stop, vctrl, codes, t_release, control, extra=""):
     """A deck of the timing core of spice/mdll.spice at N = 16 with its logic nets driven by sources.
 
     The loop filter node is held at vctrl, and the divider and the PFD leave reset at t_release.
-    The pump and the comparator are not in the core, so up and dn carry only their routes.
+    The pump and the comparator are not in the core, so up and dn carry only their routes unless
+    the lines in extra add them.
     """
     word = "\n".join(f"Vn{bit} n{bit} vss {{{(N >> bit) & 1}*vdd}}" for bit in range(5))
     release = f"{t_release * 1e12:.0f}p"
@@ -72,7 +73,7 @@ Vctrl vctrl vss {vctrl:.5f}
 Xmdll {PORTS} mdll_core
 Cload clk_out vss {{20f*cscale}}
 Cclr_logic clr vss {{0.5f*cscale}}
-
+{extra}
 .control
 set num_threads=1
 option method=trap

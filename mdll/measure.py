@@ -195,15 +195,95 @@ def static_phase_error(out_edges, ref_edges, n, cycles=10, delay=0.0):
     if index.size < cycles + 1:
         raise ValueError(f"{index.size} injected edges, {cycles + 1} needed")
 
-    index = index[-(cycles + 1):]
+    return float(np.mean(_period_errors(out_edges, index[-(cycles + 1):], n)))
+
+
+def injected_period_errors(out_edges, ref_edges, n, delay=0.0):
+    """Injected period error in seconds for each reference cycle, measured as static_phase_error is.
+
+    Each cycle runs from the injected edge of one reference edge to that of
+    the next, so ref_edges gives one error fewer than it holds edges.
+    """
+    out_edges = np.asarray(out_edges, dtype=float)
+    index = injected_edges(out_edges, ref_edges, delay)
+    if index.size < 2:
+        raise ValueError(f"{index.size} injected edges, two or more needed")
+    return _period_errors(out_edges, index, n)
+
+
+def _period_errors(out_edges, index, n):
     if np.any(np.diff(index) != n):
         raise ValueError(f"not {n} output periods between every pair of injected edges")
-
     errors = []
     for last in index[1:]:
         cycle = np.diff(out_edges[last - n:last + 1])
         errors.append(cycle[-1] - cycle[:-1].mean())
-    return float(np.mean(errors))
+    return np.array(errors)
+
+
+def sawtooth_spur_dbc(error, f_out):
+    """Reference spur in dBc of a static phase error of error seconds, 20 log10(f_out |error|).
+
+    The error repeats as a sawtooth of N steps each reference cycle, whose
+    fundamental reference_spur_dbc reads within 0.06 dB of this for N = 16.
+    """
+    if not all(isinstance(x, (int, float, np.floating)) and math.isfinite(x) for x in (error, f_out)):
+        raise ValueError(f"error {error!r} and f_out {f_out!r} must be finite numbers")
+    if f_out <= 0:
+        raise ValueError(f"f_out {f_out!r} is not a positive frequency")
+    if error == 0:
+        return -math.inf
+    return 20 * math.log10(f_out * abs(error))
+
+
+def value_at_zero(x, y, near, reach):
+    """y where x is zero, from points (x, y) such as cycles of an open-loop bench.
+
+    A point within near of zero gives its own y. Otherwise y is interpolated
+    between the closest points on either side, or, with all points on one
+    side, extended linearly from the closest and the closest that lies at
+    least near from it in x, provided the closest lies within reach.
+    """
+    x = _samples(x, "x")
+    y = _samples(y, "y")
+    if x.size != y.size:
+        raise ValueError(f"{x.size} x values against {y.size} y values")
+    if not (near > 0 and reach >= near):
+        raise ValueError(f"near {near!r} and reach {reach!r} must be positive, reach at least near")
+    closest = int(np.argmin(np.abs(x)))
+    if abs(x[closest]) <= near:
+        return float(y[closest])
+    below, above = np.flatnonzero(x < 0), np.flatnonzero(x > 0)
+    if below.size and above.size:
+        first = below[np.argmax(x[below])]
+        second = above[np.argmin(x[above])]
+    else:
+        apart = [k for k in np.argsort(np.abs(x)) if abs(x[k] - x[closest]) >= near]
+        if abs(x[closest]) > reach or not apart:
+            raise ValueError("the points neither bracket nor come near x = 0")
+        first, second = closest, apart[0]
+    share = -x[first] / (x[second] - x[first])
+    return float(y[first] + share * (y[second] - y[first]))
+
+
+def worst_magnitude(values):
+    """The value of largest magnitude, with its sign. Every value must be a finite number."""
+    values = _samples(values, "worst")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def charge(time, current, t_from, t_to):
+    """Charge in coulombs that current carries from t_from to t_to, by the trapezoid rule."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.shape != current.shape or time.ndim != 1 or time.size < 2:
+        raise ValueError("time and current must be equal-length arrays of two or more samples")
+    if not time[0] <= t_from < t_to <= time[-1]:
+        raise ValueError(f"window {t_from} to {t_to} s is outside the record")
+    inside = (time > t_from) & (time < t_to)
+    t = np.concatenate(([t_from], time[inside], [t_to]))
+    i = np.concatenate(([np.interp(t_from, time, current)], current[inside], [np.interp(t_to, time, current)]))
+    return float(np.sum((i[1:] + i[:-1]) / 2 * np.diff(t)))
 
 
 def reference_spur_dbc(out_edges, f_ref, n, cycles=10):

@@ -540,7 +540,12 @@ def band_in(currents, table, target):
 
 
 def band_for(target, upper=UPPER_POINTS):
-    """band_in from the dc currents and those levels of the ring bench's sweep that reach target.
+    """band_in from the dc currents and those levels of the ring bench's sweep that reach target."""
+    return band_in(*band_table(target, upper), target)
+
+
+def band_table(target, upper=UPPER_POINTS):
+    """Every code's currents and the frequency table of the ring bench's sweep over the levels that reach target.
 
     The top upper levels are swept first, and the lower ones only when the lowest of those is not
     clearly below target. The levels are the ring bench's own, so the two benches interpolate alike.
@@ -559,7 +564,7 @@ def band_for(target, upper=UPPER_POINTS):
         progress(f"sweep: isum {current * 1e6:7.1f} uA  f {f / 1e9:.4f} GHz")
     if CLOSED_RUNS:
         raise BenchError(f"the sweep ran with sel closed ({', '.join(CLOSED_RUNS)}), so it gives no injected band")
-    return band_in(currents, table, target)
+    return currents, table
 
 
 def main():

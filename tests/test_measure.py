@@ -536,3 +536,126 @@ def test_power_rejects_window_outside_record():
         measure.power_mw([0.0, 1e-9], [1e-3, 1e-3], 0.7, 0.5e-9, 2e-9)
     with pytest.raises(ValueError):
         measure.power_mw([0.0, 1e-9], [1e-3, 1e-3], 0.7, 0.6e-9, 0.5e-9)
+
+
+# injected period error
+
+@pytest.mark.parametrize("e", [2e-12, -4e-12])
+def test_injected_period_errors_each_cycle(e):
+    ref, out = mdll_edges(e, cycles=4)
+    errors = measure.injected_period_errors(out, ref, N)
+    assert errors.size == 4
+    assert errors == pytest.approx(np.full(4, e), abs=1e-16)
+
+
+def test_injected_period_errors_follow_a_changing_error():
+    ref, out = mdll_edges(0.0, cycles=3)
+    out = out.copy()
+    # the second injected edge 3 ps late: its cycle reads +3 ps, and the next one's first ordinary period is short
+    out[2 * N] += 3e-12
+    errors = measure.injected_period_errors(out, ref, N)
+    assert errors[0] == pytest.approx(0.0, abs=1e-16)
+    assert errors[1] == pytest.approx(3e-12, abs=1e-16)
+    assert errors[2] == pytest.approx(3e-12 / (N - 1), abs=1e-16)
+
+
+def test_injected_period_errors_agree_with_static_phase_error():
+    ref, out = mdll_edges(-3e-12)
+    assert np.mean(measure.injected_period_errors(out, ref[-11:], N)) == pytest.approx(
+        measure.static_phase_error(out, ref, N), abs=1e-16)
+
+
+def test_injected_period_errors_need_counted_cycles():
+    ref, out = mdll_edges(3e-12, cycles=4)
+    with pytest.raises(ValueError):
+        measure.injected_period_errors(np.delete(out, N + 3), ref, N)
+    with pytest.raises(ValueError):
+        measure.injected_period_errors(out, ref[:1], N)
+
+
+# sawtooth spur
+
+def test_sawtooth_spur_of_the_plan():
+    assert measure.sawtooth_spur_dbc(5e-12, 4e9) == pytest.approx(-33.98, abs=0.01)
+    assert measure.sawtooth_spur_dbc(-5e-12, 4e9) == measure.sawtooth_spur_dbc(5e-12, 4e9)
+    assert measure.sawtooth_spur_dbc(6.3e-12, 4e9) == pytest.approx(-31.97, abs=0.01)
+    assert measure.sawtooth_spur_dbc(10e-12, 4e9) - measure.sawtooth_spur_dbc(5e-12, 4e9) == pytest.approx(6.02, abs=0.01)
+    assert measure.sawtooth_spur_dbc(0.0, 4e9) == -math.inf
+
+
+@pytest.mark.parametrize("e", [1e-12, -5e-12, 7e-12])
+def test_sawtooth_spur_matches_the_loop_figure(e):
+    ref, out = mdll_edges(e)
+    assert measure.sawtooth_spur_dbc(e, N * F_REF) == pytest.approx(measure.reference_spur_dbc(out, F_REF, N), abs=0.06)
+
+
+def test_sawtooth_spur_of_garbled_input_fails():
+    for error, f_out in ((float("nan"), 4e9), (5e-12, 0.0), ("5e-12", 4e9), (5e-12, None)):
+        with pytest.raises(ValueError):
+            measure.sawtooth_spur_dbc(error, f_out)
+
+
+# value at zero
+
+def test_value_at_zero_takes_a_near_point():
+    assert measure.value_at_zero([9, 0.3, -30], [-6, -4, 2], near=0.5, reach=5) == -4
+
+
+def test_value_at_zero_interpolates_in_either_order():
+    for x, y in (([8, -12, -30], [-6, -2, 2]), ([-30, -12, 8], [2, -2, -6])):
+        assert measure.value_at_zero(x, y, near=2, reach=5) == pytest.approx(-4.4)
+
+
+def test_value_at_zero_extends_the_closest_in_either_order():
+    for x, y in (([-4, -4.5, -14], [-6, -5.9, -3]), ([-14, -4], [-3, -6])):
+        assert measure.value_at_zero(x, y, near=2, reach=5) == pytest.approx(-7.2)
+
+
+def test_value_at_zero_without_a_bracket_or_a_near_point_fails():
+    with pytest.raises(ValueError):
+        measure.value_at_zero([8, 19], [-6, -6], near=2, reach=5)
+    with pytest.raises(ValueError):
+        measure.value_at_zero([-4, -4.5], [-6, -5.9], near=2, reach=5)
+    with pytest.raises(ValueError):
+        measure.value_at_zero([], [], near=2, reach=5)
+    with pytest.raises(ValueError):
+        measure.value_at_zero([1, 2], [1], near=0.5, reach=5)
+    with pytest.raises(ValueError):
+        measure.value_at_zero([1, float("nan")], [1, 2], near=0.5, reach=5)
+
+
+# worst magnitude
+
+def test_worst_magnitude_keeps_the_sign_in_either_order():
+    assert measure.worst_magnitude([-6.1, 5.2, 0.3]) == -6.1
+    assert measure.worst_magnitude([0.3, 5.2, -6.1]) == -6.1
+    assert measure.worst_magnitude([4.0, -3.9]) == 4.0
+    assert measure.worst_magnitude([-3.9, 4.0]) == 4.0
+
+
+def test_worst_magnitude_of_a_missing_value_fails():
+    with pytest.raises(ValueError):
+        measure.worst_magnitude([-1.0, float("nan"), 2.0])
+    with pytest.raises(ValueError):
+        measure.worst_magnitude([])
+    with pytest.raises(ValueError):
+        measure.worst_magnitude(["x"])
+
+
+# charge
+
+def test_charge_of_a_pulse():
+    t = np.array([0.0, 1e-9, 1.01e-9, 1.03e-9, 1.04e-9, 4e-9])
+    i = np.array([0.0, 0.0, 50e-6, 50e-6, 0.0, 0.0])
+    assert measure.charge(t, i, 0.0, 4e-9) == pytest.approx(50e-6 * 30e-12, rel=1e-9)
+    assert measure.charge(t, -i, 0.5e-9, 1.02e-9) == pytest.approx(-50e-6 * 15e-12, rel=1e-9)
+
+
+def test_charge_outside_the_record_fails():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        measure.charge(t, np.ones(11), 0.5e-9, 2e-9)
+    with pytest.raises(ValueError):
+        measure.charge(t, np.ones(10), 0.0, 1e-9)
+    with pytest.raises(ValueError):
+        measure.charge(t, np.ones(11), 0.6e-9, 0.5e-9)

@@ -1,0 +1,320 @@
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import skew  # noqa: E402
+from mdll import core, measure, mismatch, ringsweep, spice  # noqa: E402
+
+FIRST_CYCLE = 2
+CYCLES = 5
+
+# the loop bench's step cap, so that the nominal case stands for the loop's own figure
+STEP_CAP = 2.5e-12
+
+# Trims follow reference edges 1 to CYCLES, each TRIM_AFTER the edge, once the pump's pulses have ended.
+# The first sets the ring's own period from the PERIOD_COUNT periods after edge 0, because with mismatch
+# the ring can be late enough at the band's vctrl to lose fb. The later ones align the PFD's input stages
+# in the nominal case. In a seed's they move towards zero net charge, along the charge slope of the two
+# cycles before where their PFD inputs lie SECANT_SPAN apart, within SECANT_RANGE of the nominal case's
+# slope, and along the nominal slope otherwise, because mismatch can weaken one side of the pump several
+# times over. The injected edge moves with the ring's error of the cycle before, so a trim can overshoot,
+# and each one is held within TRIM_LIMIT of PFD error.
+TRIM_AFTER = 0.4e-9
+PERIOD_COUNT = 14
+TRIM_LIMIT = 15e-12
+SECANT_SPAN = 3e-12
+SECANT_RANGE = (0.2, 2.0)
+
+# a cycle's charge is read from CHARGE_AFTER the previous trim, because the step of the held vctrl charges
+# the pump's output, to just before the next trim
+CHARGE_AFTER = 0.2e-9
+CHARGE_BEFORE = TRIM_AFTER - 0.05e-9
+STOP_AFTER = 0.6e-9
+
+# the cycles' net charge, in ps of PFD error through their own charge slope, is zero within NEAR; the slope
+# needs cycles SLOPE_SPAN apart and must lie in SLOPE_RANGE
+SLOPE_SPAN = 2e-12
+SLOPE_RANGE = (10e-6, 400e-6)
+NEAR = 0.5e-12
+REACH = 5e-12
+
+PROBES = {"out": "clk_out", "rpfd": "rpfd", "fb": "fb", "sel": "xmdll.sel", "bref": "xmdll.xpfd.bref",
+          "bfb": "xmdll.xpfd.bfb", "pump": "i(vpump)"}
+
+
+class BenchError(Exception):
+    pass
+
+
+def reference_edge(k):
+    return skew.FIRST_EDGE + k * core.T_REF
+
+
+def charge_window(k):
+    return reference_edge(k) - core.T_REF + TRIM_AFTER + CHARGE_AFTER, reference_edge(k) + CHARGE_BEFORE
+
+
+def stop_time():
+    return spice.on_grid(reference_edge(FIRST_CYCLE + CYCLES - 1) + STOP_AFTER)
+
+
+def loads(vdd):
+    """The pump and the comparator on the PFD, with the logic's pins and the routes of mdll."""
+    clear = f"{reference_edge(1) * 1e12:.0f}p"
+    cleared = f"{(reference_edge(1) + core.EDGE) * 1e12:.0f}p"
+    return f""".include {spice.ROOT}/build/netlists/kitcells.spice
+
+* pump at the held vctrl, its output current read by Vpump
+Vpump vctrl vcp 0
+Xcp up up_b dn dn_b vbn cp_en preset vmid vcp vdd vss cp
+Vcp_en cp_en vss {{vdd}}
+Vpreset preset vss 0
+
+* comparator, cleared through the first reference cycle by a kit inverter as from mdll_ctrl
+Vcmp_clr ncmp_clr vss pwl(0 0 {clear} 0 {cleared} {{vdd}})
+Xcmp_clr vss vdd ncmp_clr cmp_clr INVx1_ASAP7_75t_R
+Xacqcmp up up_b dn dn_b cmp_clr vbn sub bypass vdd vss acqcmp
+
+* logic input pins and routes
+Cclk ref_pfd vss {{0.5f*cscale}}
+Csub sub vss {{0.5f*cscale}}
+Cbypass bypass vss {{0.5f*cscale}}
+Cw_vmid vmid vss {{0.5f*wscale*cscale}}
+Cw_sub sub vss {{0.5f*wscale*cscale}}
+Cw_bypass bypass vss {{0.5f*wscale*cscale}}
+Cw_cp_en cp_en vss {{0.5f*wscale*cscale}}
+Cw_preset preset vss {{0.5f*wscale*cscale}}
+Cw_cmp_clr cmp_clr vss {{0.5f*wscale*cscale}}
+"""
+
+
+def ring_span(level):
+    """A meas of the PERIOD_COUNT ring periods that follow the injected edge of reference edge 0."""
+    after = f"td={(reference_edge(0) + TRIM_AFTER) * 1e12:.0f}p"
+    return (f"meas tran ring_span trig v(clk_out) val={level} rise=1 {after} "
+            f"targ v(clk_out) val={level} rise={PERIOD_COUNT + 1} {after}")
+
+
+def control(band, t_stop, level, slope=None):
+    """Runs the transient and trims the held vctrl after each cycle but the last, as the loop would.
+
+    Without slope the trims after the first align the PFD's input stages, and with it they null the
+    pump's net charge.
+    """
+    probes = " ".join(name if name.startswith("i(") else f"v({name})" for name in PROBES.values())
+    gain = skew.TRIM_SHARE * core.F_OUT ** 2 / (core.N * band["kvco"])
+    lines = [f"let vctrl_now = {band['vctrl']:.5f}"]
+    for k in range(1, FIRST_CYCLE + CYCLES - 1):
+        start, end = charge_window(k)
+        lines += [f"stop when time > {(reference_edge(k) + TRIM_AFTER) * 1e12:.0f}p"]
+        lines += [f"tran {STEP_CAP * 1e12:.1f}p {t_stop * 1e12:.0f}p 0 {STEP_CAP * 1e12:.1f}p" if k == 1 else "resume"]
+        if k == 1:
+            lines += [ring_span(level),
+                      f"let error = {core.N} * (ring_span / {PERIOD_COUNT} - {1 / core.F_OUT:.6e})",
+                      "let aligned = 0",
+                      "let net = 0"]
+        else:
+            lines += [f"meas tran bref_at when v(xmdll.xpfd.bref)={level} fall=LAST",
+                      f"meas tran bfb_at when v(xmdll.xpfd.bfb)={level} fall=LAST",
+                      f"meas tran pump_charge integ i(vpump) from={start * 1e12:.0f}p to={end * 1e12:.0f}p",
+                      "let aligned = bfb_at - bref_at",
+                      "let net = -pump_charge",
+                      "let error = aligned"]
+        if k > 1 and slope is not None:
+            lines += [f"let slope = {slope:.6e}"]
+            if k > FIRST_CYCLE:
+                low, high = (share * slope for share in SECANT_RANGE)
+                lines += ["let span = aligned - aligned_before",
+                          f"if abs(span) > {SECANT_SPAN:g}",
+                          "let secant = (net - net_before) / span",
+                          f"if secant > {low:.6e} & secant < {high:.6e}",
+                          "let slope = secant",
+                          "end",
+                          "end"]
+            lines += ["let error = net / slope"]
+        lines += [f"if error > {TRIM_LIMIT:g}",
+                  f"let error = {TRIM_LIMIT:g}",
+                  "end",
+                  f"if error < {-TRIM_LIMIT:g}",
+                  f"let error = {-TRIM_LIMIT:g}",
+                  "end",
+                  f"let vctrl_now = vctrl_now + error * {gain:.6e}",
+                  "echo trim $&error $&aligned $&net $&vctrl_now",
+                  "alter vctrl dc = $&vctrl_now",
+                  "let aligned_before = aligned",
+                  "let net_before = net",
+                  "delete all"]
+    lines += ["resume", f"wrdata offset.txt {probes}"]
+    return "\n".join(lines)
+
+
+def cycles_of(wave, vdd):
+    """Per injected cycle: the PFD inputs' alignment, the PFD error, the pump's net charge and the injected
+    period error, from the first measured cycle on."""
+    t = wave["time"]
+    level = vdd / 2
+    edges = {(name, kind): measure.crossings(t, wave[name], level, kind)
+             for name in ("out", "rpfd", "fb", "bref", "bfb") for kind in ("rise", "fall")}
+    period = 1 / core.F_OUT
+    numbers = range(FIRST_CYCLE - 1, FIRST_CYCLE + CYCLES)
+    rpfd = [skew.first_after(edges["rpfd", "rise"], reference_edge(k), period) for k in numbers]
+    for k, at in zip(numbers, rpfd):
+        if np.max(wave["sel"][(t > at - period) & (t < at)], initial=0.0) <= level:
+            raise BenchError(f"sel is closed at reference edge {k} ({at * 1e9:.3f} ns), so it injects nothing")
+    errors = measure.injected_period_errors(edges["out", "rise"], rpfd, core.N)
+    if errors.size != len(rpfd) - 1:
+        raise BenchError(f"{errors.size} injected periods, {len(rpfd) - 1} expected")
+
+    cycles = []
+    for k, at, spe in zip(numbers[1:], rpfd[1:], errors):
+        fb = edges["fb", "rise"][np.argmin(np.abs(edges["fb", "rise"] - at))]
+        if abs(fb - at) > period:
+            raise BenchError(f"no fb edge within a ring period of rpfd at {at * 1e9:.4f} ns")
+        bref = skew.first_after(edges["bref", "fall"], at, period)
+        bfb = skew.first_after(edges["bfb", "fall"], fb, period)
+        net = -measure.charge(t, wave["pump"], *charge_window(k))
+        cycles.append({"at": at, "aligned": bfb - bref, "pfd_error": fb - at, "charge": net, "spe": spe})
+    return cycles
+
+
+def at_zero_charge(cycles):
+    """The figures where the pump's net charge is zero, as in lock, with the cycles' charge slope."""
+    aligned = np.array([cycle["aligned"] for cycle in cycles])
+    charge = np.array([cycle["charge"] for cycle in cycles])
+    if np.ptp(aligned) < SLOPE_SPAN:
+        raise BenchError("the cycles' PFD inputs lie too close together for a charge slope")
+    slope = float(np.polyfit(aligned, charge, 1)[0])
+    if not SLOPE_RANGE[0] < slope < SLOPE_RANGE[1]:
+        raise BenchError(f"the cycles' charge slope of {slope * 1e6:.1f} uA lies outside "
+                         f"{SLOPE_RANGE[0] * 1e6:.0f} to {SLOPE_RANGE[1] * 1e6:.0f} uA")
+    balance = charge / slope
+    result = {name: measure.value_at_zero(balance, [cycle[name] for cycle in cycles], NEAR, REACH)
+              for name in ("spe", "aligned", "pfd_error")}
+    result["slope"] = slope
+    return result
+
+
+def run_case(env, folder, band, name, slope=None):
+    """One open-loop run at the band, trimmed as control does, and its figures at zero net charge."""
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.write_spiceinit(folder)
+    t_stop = stop_time()
+    path = folder / "offset.sp"
+    path.write_text(deck(env, band, name, t_stop, control(band, t_stop, env["vdd"] / 2, slope)))
+    log = spice.run(path, folder, tstop=t_stop)
+
+    trims = [line.split()[1:] for line in log.splitlines() if line.startswith("trim ")]
+    if len(trims) != FIRST_CYCLE + CYCLES - 2:
+        raise BenchError(f"{name}: {len(trims)} vctrl trims in the log, {FIRST_CYCLE + CYCLES - 2} expected")
+    vctrl = [float(trim[-1]) for trim in trims]
+    print(f"{name}: vctrl trimmed to " + ", ".join(f"{v:.4f}" for v in vctrl) + " V", file=sys.stderr)
+    inside = skew.LOCK_WINDOW[0] <= vctrl[-1] <= skew.LOCK_WINDOW[1]
+    if name == "nominal" and not inside:
+        raise BenchError(f"the nominal case settles at vctrl {vctrl[-1]:.4f} V, outside the {skew.LOCK_WINDOW[0]:.2f} "
+                         f"to {skew.LOCK_WINDOW[1]:.2f} V lock window, so code {band['code']} is not the loop's band")
+    if not inside:
+        # the loop's search would put such a seed on a neighbouring band, which moves vctrl and not the paths
+        print(f"{name}: vctrl {vctrl[-1]:.4f} V lies outside the lock window on the nominal band", file=sys.stderr)
+
+    wave = measure.read_wrdata(folder / "offset.txt", list(PROBES))
+    cycles = cycles_of(wave, env["vdd"])
+    for cycle in cycles:
+        print(f"{name}: cycle at {cycle['at'] * 1e9:.2f} ns, pfd inputs {cycle['aligned'] * 1e12:+.2f} ps apart, "
+              f"pfd error {cycle['pfd_error'] * 1e12:+.2f} ps, net charge {cycle['charge'] * 1e15:+.4f} fC, "
+              f"injected period error {cycle['spe'] * 1e12:+.2f} ps", file=sys.stderr)
+    result = at_zero_charge(cycles)
+    result["vctrl"] = vctrl[-1]
+    return result
+
+
+def deck(env, band, name, t_stop, control_lines):
+    return core.deck(f"reference paths, pfd and pump open loop at 4.0 GHz, {name}", env, skew.FIRST_EDGE, t_stop,
+                     band["vctrl"], core.code_sources(band["code"]), skew.RESET_END, control_lines,
+                     extra=loads(env["vdd"]))
+
+
+def seed_band(env, folder, band, currents, table, name):
+    """The band that the loop's search would give this seed, from its ring's frequency on the nominal band.
+
+    Mismatch moves the ring's frequency by a few percent, more than the fine range, so the seed's ring is
+    taken as the nominal table scaled by its own frequency at the nominal band's code and vctrl.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.write_spiceinit(folder)
+    t_stop = spice.on_grid(reference_edge(1) + TRIM_AFTER)
+    path = folder / "period.sp"
+    path.write_text(deck(env, band, f"{name}, ring period", t_stop,
+                         f"tran {STEP_CAP * 1e12:.1f}p {t_stop * 1e12:.0f}p 0 {STEP_CAP * 1e12:.1f}p\n"
+                         f"{ring_span(env['vdd'] / 2)}\necho period $&ring_span"))
+    log = spice.run(path, folder, tstop=t_stop)
+    found = [line.split()[1] for line in log.splitlines() if line.startswith("period ")]
+    if len(found) != 1:
+        raise BenchError(f"{name}: no ring period in {path.name}'s log")
+    frequency = PERIOD_COUNT / float(found[0])
+    scaled = table.copy()
+    scaled[:, 1] *= frequency / core.F_OUT
+    own = ringsweep.band_in(currents, scaled, core.F_OUT)
+    print(f"{name}: the ring runs at {frequency / 1e9:.4f} GHz on the nominal band, so code {own['code']} at "
+          f"vctrl {own['vctrl']:.4f} V", file=sys.stderr)
+    return own
+
+
+def cpu_seconds():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
+def main():
+    env = spice.corner_environment()
+    folder = env["dir"]
+    spice.write_spiceinit(folder)
+
+    began = cpu_seconds()
+    currents, table = ringsweep.band_table(core.F_OUT)
+    band = ringsweep.band_in(currents, table, core.F_OUT)
+    band_cpu = cpu_seconds() - began
+    print(f"band: code {band['code']} covers {band['f_low'] / 1e9:.4f} to {band['f_high'] / 1e9:.4f} GHz over the "
+          f"lock window, {core.F_OUT / 1e9:.1f} GHz at vctrl {band['vctrl']:.4f} V with a gain of "
+          f"{band['kvco'] / 1e6:.0f} MHz/V")
+
+    results = {}
+    for seed in (None,) + mismatch.SEEDS:
+        before, wall = cpu_seconds(), time.monotonic()
+        if seed is None:
+            name, case_env, case_band = "nominal", env, band
+        else:
+            name = f"seed {seed}"
+            case_env = mismatch.write(env, folder / f"seed{seed}", seed)
+            case_band = seed_band(case_env, folder / f"seed{seed}" / "period", band, currents, table, name)
+        slope = None if seed is None else results["nominal"]["slope"]
+        result = run_case(case_env, folder / name.replace(" ", ""), case_band, name, slope)
+        results[name] = result
+        print(f"{name}: static offset {result['spe'] * 1e12:+.2f} ps at zero net charge, where the pfd inputs lie "
+              f"{result['aligned'] * 1e12:+.2f} ps apart and the pfd error is {result['pfd_error'] * 1e12:+.2f} ps, "
+              f"charge slope {result['slope'] * 1e6:.1f} uA, code {case_band['code']}, vctrl {result['vctrl']:.4f} V, "
+              f"{cpu_seconds() - before:.0f} s of cpu in {time.monotonic() - wall:.0f} s")
+
+    nominal = results["nominal"]["spe"]
+    seeds = [results[f"seed {seed}"]["spe"] for seed in mismatch.SEEDS]
+    worst = measure.worst_magnitude(seeds)
+    print(f"nominal: static offset {nominal * 1e12:+.2f} ps, spur "
+          f"{measure.sawtooth_spur_dbc(nominal, core.F_OUT):.2f} dBc")
+    print("seeds: static offset " + " ".join(f"{spe * 1e12:+.2f}" for spe in seeds) + " ps")
+    print(f"cpu: {band_cpu:.0f} s for the band, {cpu_seconds() - began - band_cpu:.0f} s for the nominal case and "
+          f"{len(seeds)} seeds")
+    print(f"spe_mismatch_ps = {worst * 1e12:.3f}")
+    print(f"spur_mismatch_dbc = {measure.sawtooth_spur_dbc(worst, core.F_OUT):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, skew.BenchError, ringsweep.BenchError, spice.SimulationError, ValueError) as error:
+        print(f"offset bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
