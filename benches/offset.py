@@ -18,18 +18,19 @@ CYCLES = 5
 STEP_CAP = 2.5e-12
 
 # Trims follow reference edges 1 to CYCLES, each TRIM_AFTER the edge, once the pump's pulses have ended.
-# The first sets the ring's own period from the PERIOD_COUNT periods after edge 0, because with mismatch
-# the ring can be late enough at the band's vctrl to lose fb. The later ones align the PFD's input stages
-# in the nominal case. In a seed's they move towards zero net charge, along the charge slope of the two
-# cycles before where their PFD inputs lie SECANT_SPAN apart, within SECANT_RANGE of the nominal case's
-# slope, and along the nominal slope otherwise, because mismatch can weaken one side of the pump several
-# times over. The injected edge moves with the ring's error of the cycle before, so a trim can overshoot,
-# and each one is held within TRIM_LIMIT of PFD error.
+# The first sets the ring's own period from PERIOD_COUNT free periods after PERIOD_FROM, which end before
+# the divider's first window for rings of 3.7 to 4.6 GHz, because with mismatch the ring can be late enough
+# at the band's vctrl to lose fb. The later ones align the PFD's input stages
+# in the nominal case. In a seed's they move towards zero net charge along SLOPE_SHARE of the nominal
+# case's charge slope, because mismatch can weaken one side of the pump several times over, and a trim
+# that overshoots still brackets zero charge. The injected edge moves with the ring's error of the cycle
+# before, which two cycles' secant cannot tell from the slope. Each trim after the first is held within
+# TRIM_LIMIT of PFD error.
 TRIM_AFTER = 0.4e-9
-PERIOD_COUNT = 14
+PERIOD_FROM = 0.6e-9
+PERIOD_COUNT = 12
+SLOPE_SHARE = 0.5
 TRIM_LIMIT = 15e-12
-SECANT_SPAN = 3e-12
-SECANT_RANGE = (0.2, 2.0)
 
 # a cycle's charge is read from CHARGE_AFTER the previous trim, because the step of the held vctrl charges
 # the pump's output, to just before the next trim
@@ -95,8 +96,8 @@ Cw_cmp_clr cmp_clr vss {{0.5f*wscale*cscale}}
 
 
 def ring_span(level):
-    """A meas of the PERIOD_COUNT ring periods that follow the injected edge of reference edge 0."""
-    after = f"td={(reference_edge(0) + TRIM_AFTER) * 1e12:.0f}p"
+    """A meas of PERIOD_COUNT free ring periods from PERIOD_FROM."""
+    after = f"td={PERIOD_FROM * 1e12:.0f}p"
     return (f"meas tran ring_span trig v(clk_out) val={level} rise=1 {after} "
             f"targ v(clk_out) val={level} rise={PERIOD_COUNT + 1} {after}")
 
@@ -127,28 +128,17 @@ def control(band, t_stop, level, slope=None):
                       "let net = -pump_charge",
                       "let error = aligned"]
         if k > 1 and slope is not None:
-            lines += [f"let slope = {slope:.6e}"]
-            if k > FIRST_CYCLE:
-                low, high = (share * slope for share in SECANT_RANGE)
-                lines += ["let span = aligned - aligned_before",
-                          f"if abs(span) > {SECANT_SPAN:g}",
-                          "let secant = (net - net_before) / span",
-                          f"if secant > {low:.6e} & secant < {high:.6e}",
-                          "let slope = secant",
-                          "end",
-                          "end"]
-            lines += ["let error = net / slope"]
-        lines += [f"if error > {TRIM_LIMIT:g}",
-                  f"let error = {TRIM_LIMIT:g}",
-                  "end",
-                  f"if error < {-TRIM_LIMIT:g}",
-                  f"let error = {-TRIM_LIMIT:g}",
-                  "end",
-                  f"let vctrl_now = vctrl_now + error * {gain:.6e}",
+            lines += [f"let error = net / {SLOPE_SHARE * slope:.6e}"]
+        if k > 1:
+            lines += [f"if error > {TRIM_LIMIT:g}",
+                      f"let error = {TRIM_LIMIT:g}",
+                      "end",
+                      f"if error < {-TRIM_LIMIT:g}",
+                      f"let error = {-TRIM_LIMIT:g}",
+                      "end"]
+        lines += [f"let vctrl_now = vctrl_now + error * {gain:.6e}",
                   "echo trim $&error $&aligned $&net $&vctrl_now",
                   "alter vctrl dc = $&vctrl_now",
-                  "let aligned_before = aligned",
-                  "let net_before = net",
                   "delete all"]
     lines += ["resume", f"wrdata offset.txt {probes}"]
     return "\n".join(lines)
@@ -239,16 +229,12 @@ def deck(env, band, name, t_stop, control_lines):
                      extra=loads(env["vdd"]))
 
 
-def seed_band(env, folder, band, currents, table, name):
-    """The band that the loop's search would give this seed, from its ring's frequency on the nominal band.
-
-    Mismatch moves the ring's frequency by a few percent, more than the fine range, so the seed's ring is
-    taken as the nominal table scaled by its own frequency at the nominal band's code and vctrl.
-    """
+def ring_frequency(env, folder, band, name):
+    """The ring's frequency over its PERIOD_COUNT free periods from PERIOD_FROM, at the band."""
     folder.mkdir(parents=True, exist_ok=True)
     spice.write_spiceinit(folder)
     t_stop = spice.on_grid(reference_edge(1) + TRIM_AFTER)
-    path = folder / "period.sp"
+    path = folder / f"period_{band['code']}.sp"
     path.write_text(deck(env, band, f"{name}, ring period", t_stop,
                          f"tran {STEP_CAP * 1e12:.1f}p {t_stop * 1e12:.0f}p 0 {STEP_CAP * 1e12:.1f}p\n"
                          f"{ring_span(env['vdd'] / 2)}\necho period $&ring_span"))
@@ -257,12 +243,33 @@ def seed_band(env, folder, band, currents, table, name):
     if len(found) != 1:
         raise BenchError(f"{name}: no ring period in {path.name}'s log")
     frequency = PERIOD_COUNT / float(found[0])
+    print(f"{name}: the ring runs at {frequency / 1e9:.4f} GHz at code {band['code']} and vctrl "
+          f"{band['vctrl']:.4f} V", file=sys.stderr)
+    return frequency
+
+
+def seed_band(env, folder, band, currents, table, name):
+    """The band that the loop's search would give this seed.
+
+    Mismatch moves the ring's frequency by a few percent, more than the fine range, and partly through
+    the bias currents, so a table scaled by the seed's frequency on the nominal band only guesses the
+    code. The seed's ring is run at that guess too, and the code is interpolated between the two.
+    """
+    first = ring_frequency(env, folder, band, name)
     scaled = table.copy()
-    scaled[:, 1] *= frequency / core.F_OUT
-    own = ringsweep.band_in(currents, scaled, core.F_OUT)
-    print(f"{name}: the ring runs at {frequency / 1e9:.4f} GHz on the nominal band, so code {own['code']} at "
-          f"vctrl {own['vctrl']:.4f} V", file=sys.stderr)
-    return own
+    scaled[:, 1] *= first / core.F_OUT
+    guess = ringsweep.band_in(currents, scaled, core.F_OUT)
+    if guess["code"] == band["code"]:
+        return guess
+    second = ring_frequency(env, folder, dict(band, code=guess["code"]), name)
+    per_code = (second - first) / (guess["code"] - band["code"])
+    if per_code <= 0:
+        raise BenchError(f"{name}: the ring's frequency does not rise with the code")
+    code = band["code"] + int(round((core.F_OUT - first) / per_code))
+    kvco = band["kvco"] * first / core.F_OUT
+    vctrl = band["vctrl"] + (core.F_OUT - first - per_code * (code - band["code"])) / kvco
+    print(f"{name}: code {code} at vctrl {vctrl:.4f} V", file=sys.stderr)
+    return dict(band, code=code, vctrl=vctrl, kvco=kvco)
 
 
 def cpu_seconds():
