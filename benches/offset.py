@@ -19,18 +19,16 @@ STEP_CAP = 2.5e-12
 
 # Trims follow reference edges 1 to CYCLES, each TRIM_AFTER the edge, once the pump's pulses have ended.
 # The first sets the ring's own period from PERIOD_COUNT free periods after PERIOD_FROM, which end before
-# the divider's first window for rings of 3.7 to 4.6 GHz, because with mismatch the ring can be late enough
-# at the band's vctrl to lose fb. The later ones align the PFD's input stages
-# in the nominal case. In a seed's they move towards zero net charge along SLOPE_SHARE of the nominal
-# case's charge slope, because mismatch can weaken one side of the pump several times over, and a trim
-# that overshoots still brackets zero charge. The injected edge moves with the ring's error of the cycle
-# before, which two cycles' secant cannot tell from the slope. Each trim after the first is held within
-# TRIM_LIMIT of PFD error.
+# the divider's first window for rings of 3.7 to 4.6 GHz, because with mismatch the ring can be late
+# enough at the band's vctrl to lose fb. The later ones align the PFD's input stages in the nominal case
+# and move towards zero net charge along the nominal case's charge slope in a seed's. A secant from the
+# seed's own cycles is not used, because the injected edge carries part of each cycle's error into the
+# next. Each trim after the first is held within TRIM_LIMIT of PFD error, because at ff a ring some
+# 20 ps late loses fb.
 TRIM_AFTER = 0.4e-9
 PERIOD_FROM = 0.6e-9
 PERIOD_COUNT = 12
-SLOPE_SHARE = 0.5
-TRIM_LIMIT = 15e-12
+TRIM_LIMIT = 10e-12
 
 # a cycle's charge is read from CHARGE_AFTER the previous trim, because the step of the held vctrl charges
 # the pump's output, to just before the next trim
@@ -65,7 +63,7 @@ def stop_time():
     return spice.on_grid(reference_edge(FIRST_CYCLE + CYCLES - 1) + STOP_AFTER)
 
 
-def loads(vdd):
+def loads():
     """The pump and the comparator on the PFD, with the logic's pins and the routes of mdll."""
     clear = f"{reference_edge(1) * 1e12:.0f}p"
     cleared = f"{(reference_edge(1) + core.EDGE) * 1e12:.0f}p"
@@ -128,7 +126,7 @@ def control(band, t_stop, level, slope=None):
                       "let net = -pump_charge",
                       "let error = aligned"]
         if k > 1 and slope is not None:
-            lines += [f"let error = net / {SLOPE_SHARE * slope:.6e}"]
+            lines += [f"let error = net / {slope:.6e}"]
         if k > 1:
             lines += [f"if error > {TRIM_LIMIT:g}",
                       f"let error = {TRIM_LIMIT:g}",
@@ -226,7 +224,7 @@ def run_case(env, folder, band, name, slope=None):
 def deck(env, band, name, t_stop, control_lines):
     return core.deck(f"reference paths, pfd and pump open loop at 4.0 GHz, {name}", env, skew.FIRST_EDGE, t_stop,
                      band["vctrl"], core.code_sources(band["code"]), skew.RESET_END, control_lines,
-                     extra=loads(env["vdd"]))
+                     extra=loads())
 
 
 def ring_frequency(env, folder, band, name):
