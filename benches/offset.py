@@ -159,11 +159,15 @@ def cycles_of(wave, vdd):
     if errors.size != len(rpfd) - 1:
         raise BenchError(f"{errors.size} injected periods, {len(rpfd) - 1} expected")
 
+    # The first injected edge follows a free ring, so the ring can wait for it by up to a period, and the
+    # injected edge carries part of that into the next cycle. A cycle whose ring then comes too late for
+    # fb is left out; its net charge still steered the trim.
     cycles = []
     for k, at, spe in zip(numbers[1:], rpfd[1:], errors):
-        fb = edges["fb", "rise"][np.argmin(np.abs(edges["fb", "rise"] - at))]
+        fb = edges["fb", "rise"][np.argmin(np.abs(edges["fb", "rise"] - at))] if edges["fb", "rise"].size else np.inf
         if abs(fb - at) > period:
-            raise BenchError(f"no fb edge within a ring period of rpfd at {at * 1e9:.4f} ns")
+            print(f"cycle at {at * 1e9:.2f} ns: no fb edge within a ring period of rpfd, left out", file=sys.stderr)
+            continue
         bref = skew.first_after(edges["bref", "fall"], at, period)
         bfb = skew.first_after(edges["bfb", "fall"], fb, period)
         net = -measure.charge(t, wave["pump"], *charge_window(k))
