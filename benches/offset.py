@@ -291,17 +291,25 @@ def main():
           f"lock window, {core.F_OUT / 1e9:.1f} GHz at vctrl {band['vctrl']:.4f} V with a gain of "
           f"{band['kvco'] / 1e6:.0f} MHz/V")
 
-    results = {}
+    # a seed that gives no figure fails the bench, but the others still run, so that the log holds them all
+    results, failed = {}, {}
     for seed in (None,) + mismatch.SEEDS:
         before, wall = cpu_seconds(), time.monotonic()
-        if seed is None:
-            name, case_env, case_band = "nominal", env, band
-        else:
-            name = f"seed {seed}"
-            case_env = mismatch.write(env, folder / f"seed{seed}", seed)
-            case_band = seed_band(case_env, folder / f"seed{seed}" / "period", band, currents, table, name)
-        slope = None if seed is None else results["nominal"]["slope"]
-        result = run_case(case_env, folder / name.replace(" ", ""), case_band, name, slope)
+        name = "nominal" if seed is None else f"seed {seed}"
+        try:
+            if seed is None:
+                case_env, case_band = env, band
+            else:
+                case_env = mismatch.write(env, folder / f"seed{seed}", seed)
+                case_band = seed_band(case_env, folder / f"seed{seed}" / "period", band, currents, table, name)
+            slope = None if seed is None else results["nominal"]["slope"]
+            result = run_case(case_env, folder / name.replace(" ", ""), case_band, name, slope)
+        except (BenchError, skew.BenchError, ringsweep.BenchError, spice.SimulationError, ValueError) as error:
+            if seed is None:
+                raise
+            failed[name] = str(error)
+            print(f"{name}: no figure, {error}")
+            continue
         results[name] = result
         print(f"{name}: static offset {result['spe'] * 1e12:+.2f} ps at zero net charge, where the pfd inputs lie "
               f"{result['aligned'] * 1e12:+.2f} ps apart and the pfd error is {result['pfd_error'] * 1e12:+.2f} ps, "
@@ -309,13 +317,17 @@ def main():
               f"{cpu_seconds() - before:.0f} s of cpu in {time.monotonic() - wall:.0f} s")
 
     nominal = results["nominal"]["spe"]
-    seeds = [results[f"seed {seed}"]["spe"] for seed in mismatch.SEEDS]
-    worst = measure.worst_magnitude(seeds)
     print(f"nominal: static offset {nominal * 1e12:+.2f} ps, spur "
           f"{measure.sawtooth_spur_dbc(nominal, core.F_OUT):.2f} dBc")
-    print("seeds: static offset " + " ".join(f"{spe * 1e12:+.2f}" for spe in seeds) + " ps")
+    offsets = [f"{results[name]['spe'] * 1e12:+.2f}" if name in results else "none"
+               for name in (f"seed {seed}" for seed in mismatch.SEEDS)]
+    print("seeds: static offset " + " ".join(offsets) + " ps")
     print(f"cpu: {band_cpu:.0f} s for the band, {cpu_seconds() - began - band_cpu:.0f} s for the nominal case and "
-          f"{len(seeds)} seeds")
+          f"{len(mismatch.SEEDS)} seeds")
+    if failed:
+        raise BenchError(f"{len(failed)} of {len(mismatch.SEEDS)} seeds gave no figure: "
+                         + "; ".join(f"{name}: {reason}" for name, reason in failed.items()))
+    worst = measure.worst_magnitude([results[f"seed {seed}"]["spe"] for seed in mismatch.SEEDS])
     print(f"spe_mismatch_ps = {worst * 1e12:.3f}")
     print(f"spur_mismatch_dbc = {measure.sawtooth_spur_dbc(worst, core.F_OUT):.3f}")
     return 0

@@ -7,3 +7,5 @@ Mismatch moves the ring's frequency by more than its fine range, so in the loop 
 The 14 periods that an earlier build read after 1.6 ns reached the divider's first window, where the ring waits for the reference. At ff seed 1 that read 3.818 GHz at code 216 and 3.739 GHz at code 233, so the code search failed, and at tt seed 2 it gave code 240, where the first trim drove vctrl to 1.01 V.
 
 Trimming each seed towards zero net pump charge along a slope taken from its two cycles before failed too. On seed 1 at tt that secant read 20 µA where the nominal case has 54 µA, because the injected edge carries part of the previous cycle's error into the next. The trim that followed moved vctrl by −52 mV, the ring lost fb again and the bench failed. Half the nominal case's slope, so that a trim which overshoots still brackets zero charge, ran all ten seeds at tt (commit a2d120a) but failed seed 1 at ff: its trims swung between the 15 ps limits, and at 0.3664 V the ring lost fb. The seeds now trim along the nominal case's own slope, and every trim after the first is held within 10 ps of PFD error.
+
+At ss, seed 1 on code 207 lost fb in the first measured cycle (commit b698579), because the ring had waited for the first injected edge and the injected edge carried part of that wait into the next cycle. Its net charge, all UP, still steered the trim the right way, and the three cycles after it had fb. A cycle without fb is now left out of the figures.
