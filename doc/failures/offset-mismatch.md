@@ -18,7 +18,13 @@ The offset bench gives the loop's static offset for the nominal circuit and ten 
 | seed 9 | −3.58 | −0.72 | 80.5 | 193 |
 | seed 10 | −12.61 | +5.37 | 20.1 | 178 |
 
-The worst seed at tt gives −12.61 ps and a reference spur of −25.95 dBc against ±5 ps and −32 dBc. The nominal case already misses at −6.49 ps, and at ss (commit 955e71f) the nominal case gives −2.48 ps.
+The worst seed at tt gives −12.61 ps and a reference spur of −25.95 dBc against ±5 ps and −32 dBc. The nominal case already misses at −6.49 ps.
+
+| Corner (schematic) | Nominal (ps) | Seeds 1 to 10 (ps) | Worst (ps) | Spur of the worst (dBc) |
+|---|---|---|---|---|
+| tt, commit a2d120a | −6.49 | −11.96, −0.66, −9.57, −7.23, −7.77, −4.18, −6.26, −7.37, −3.58, −12.61 | −12.61 | −25.95 |
+| ss, commit 955e71f | −2.48 | −0.45, −0.22, −6.87, −2.18, −9.55, −3.30, −4.42, −7.00, +2.44, −5.79 | −9.55 | −28.36 |
+| ff, commit d599571 | −7.61 | no figure, +1.68, −9.98, −18.81, −1.53, and the rest in the run's log | none | none |
 
 ## Cause
 
