@@ -24,13 +24,13 @@ The worst seed at tt gives −12.61 ps and a reference spur of −25.95 dBc agai
 |---|---|---|---|---|
 | tt, commit a2d120a | −6.49 | −11.96, −0.66, −9.57, −7.23, −7.77, −4.18, −6.26, −7.37, −3.58, −12.61 | −12.61 | −25.95 |
 | ss, commit 955e71f | −2.48 | −0.45, −0.22, −6.87, −2.18, −9.55, −3.30, −4.42, −7.00, +2.44, −5.79 | −9.55 | −28.36 |
-| ff, commit d599571 | −7.61 | no figure, +1.68, −9.98, −18.81, −1.53, and the rest in the run's log | none | none |
+| ff, commit d599571 | −7.61 | none, +1.68, −9.98, −18.81, −1.53, none, −6.18, −2.78, −5.14, none | none | none |
 
 ## Cause
 
 The static offset is the injected path's skew against the compared path, less the PFD error at which the pump's net charge is zero. The nominal skew is set by the charge that the mux's ring branch holds on mx_ra (the path-skew notes). Under mismatch the pump's balance point moves from +0.7 ps to between −5.4 and +10.8 ps at tt, and the charge slope through the PFD spreads from 20 to 112 µA against 55 µA nominal, so one side of the pump is several times weaker than the other in some seeds. The path part, the static offset plus the PFD error at zero charge, spreads from −7.4 to −1.1 ps against −5.8 ps nominal. The plan's budget holds pump mismatch at 1.0 ps.
 
-At ff, seed 1's net charge moved by only 0.07 fC while its PFD error went from −2.2 to +10.8 ps (commit 955e71f), a charge slope of 4.6 µA against 27 µA nominal, so the bench found no zero of the charge within reach and gave no figure for that seed.
+At ff, seed 1's net charge moved by only 0.07 fC while its PFD error went from −2.2 to +10.8 ps (commit 955e71f), a charge slope of 4.6 µA against 27 µA nominal, so the bench found no zero of the charge within reach and gave no figure for that seed. Seeds 6 and 10 at ff gave 7.0 and 9.9 µA and no figure either, and seed 4 balanced at +14.4 ps of PFD error with 11.4 µA.
 
 ## Fix
 
