@@ -18,6 +18,7 @@ RESET_END = 0.5e-9
 CASES = ((8, 2.0e9, RESET_END), (12, 3.0e9, RESET_END), (16, 4.0e9, RESET_END), (16, 4.6e9, 1.3e-9))
 R_SOURCE = 500
 MAX_STEP = 2e-12
+IDLE_ISUM = 400e-6
 
 # One natural cycle of ph1 and ph5 of the loaded ring at 4.0 GHz (skew bench, tt), from a ph1 rise,
 # in 32 samples as fractions of vdd. ph1 is the starved mux output and never reaches the rails. A
@@ -98,8 +99,10 @@ Rrefd refd_src refd {R_SOURCE}
 Xdiv ph1 ph3 ph5 n0 n1 n2 n3 n4 rst_b refd sel sel_b fb rpfd clr vdd vss div
 
 * next stages: the ring's mux selects (ring idle) and the pfd, with their routes
+* the idle ring is biased at the lowest band's isum, because with its sources off the replicas float
+* on the shunt and the window latch behind them stops the operating point at ff
 Xmux isum_idle vss vss sel sel_b vss vbn_idle mux_ph1 mux_ph2 mux_ph3 mux_ph4 mux_ph5 mux_refd vdd vss ring
-Visum isum_idle vss {{vdd}}
+Iisum isum_idle vss {IDLE_ISUM * 1e6:.0f}u
 Xpfd rpfd fb vss clr vbn_idle up up_b dn dn_b vdd vss pfd
 Cw_sel sel vss {{0.5f*wscale*cscale}}
 Cw_sel_b sel_b vss {{0.5f*wscale*cscale}}
