@@ -125,14 +125,23 @@ def ring_fits(slow_ns, fast_ns, period=core.T_REF):
     return slow_ns >= 1.05 * period * 1e9 and fast_ns <= 0.95 * period * 1e9
 
 
-def run_case(env, folder, codes, name):
-    control = (f"tran 0.5p {T_STOP * 1e12:.0f}p 0 {MAX_STEP:.0e}\n"
+def run_case(env, folder, codes, name, step=MAX_STEP):
+    control = (f"tran 0.5p {T_STOP * 1e12:.0f}p 0 {step:.2g}\n"
                f"wrdata {name}.txt v(up) v(dn) v(xmdll.ph5) v(rpfd) v(fb) v(xmdll.sel)")
     path = folder / f"{name}.sp"
     path.write_text(core.deck("pfd sign after a step from a slow to a fast band under injection", env, T_FIRST,
                               T_STOP, VCTRL, core.code_sources(*codes, T_SWITCH), T_RELEASE, control))
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.run(path, folder, tstop=T_STOP)
+
+    # at ff the step control can fail as the window latch sets inside a waiting window; the run is
+    # made once more at half the cap, and a second stop fails the bench
+    try:
+        spice.run(path, folder, tstop=T_STOP)
+    except spice.SimulationError as error:
+        if step < MAX_STEP:
+            raise
+        print(f"{name} stopped ({error}); it is run again at half the step cap", file=sys.stderr)
+        return run_case(env, folder, codes, name + "_fine", step / 2)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
     wave = measure.read_wrdata(folder / f"{name}.txt", ["up", "dn", "ph5", "rpfd", "fb", "sel"])
