@@ -125,6 +125,21 @@ gives each device's thermal and flicker current, and a sampled model of injectio
 to the output. `doc/phase_noise_tt.png` shows the phase noise by source of an earlier estimate (commit
 7994604). The DAC is over its 1.0 ps share because of flicker in its reference stack.
 
+### Mismatch
+
+The kit has no mismatch models, so the benches that judge matching add a threshold shift to every device,
+`delvtrand` drawn from a Gaussian of σ = 30 mV/√(nfin·nf) (`mdll/mismatch.py`), the figure the plan gives
+for the output buffer. Each such bench runs ten fixed seeds (1 to 10), one seeded deck each, and prints the
+worst seed. ngspice draws the shifts in the order the devices appear in the deck, so a seed names one sample
+of one deck, not of one device.
+
+| Row | Bench | What the seeds shift |
+|---|---|---|
+| `band_overlap_mismatch`, `band_monotonic_mismatch` | `ring` | DAC and V-to-I, from a `.dc` per seed mapped through the ring's table without mismatch |
+| `static_phase_error_mismatch`, `reference_spur_mismatch` | `offset` | refbuf, mux, fb gate, PFD and pump, open loop with the loop's loads; the bench's nominal offset stands for the loop's own |
+| `comparator_decisions`, `comparator_threshold` | `comparator` | acqcmp beside one pump on the PFD; the two refbufs stay nominal so that zero error is exact |
+| `duty_cycle` (stretch) | `outbuf` | the free ring at 4.0 GHz and outbuf, each seed on its own band |
+
 ### Wire loads and crossings
 
 `doc/margins.md` (written by `tools/margins.py`) holds every row with the stated wire loads and with every
@@ -333,7 +348,9 @@ Further targets:
 | `make pump CORNER=tt` | The pump, PFD and comparator bench (12 to 15 minutes of one core, outside CI) |
 | `make acquire CORNER=tt` | The transistor loop from code 0x800 through the band search to lock (about 85 minutes of one core) |
 | `make corners` | The whole sign-off |
-| `make wireload` | The ring, skew, pfdsign, div, loop and model benches at every corner with every wire load doubled, and `doc/margins.md` against the last whole sign-off run (`tools/margins.py`) |
+| `make wireload` | Every corner bench at every corner with every wire load doubled, and `doc/margins.md` against the last whole sign-off run (`tools/margins.py`) |
+| `make crossings` | The ring, skew, div, pfdsign, outbuf and comparator benches at slow and cold, fast and hot, and with the passives opposite the devices, then `doc/margins.md` |
+| `make margins` | `doc/margins.md` alone, from the whole run in `BASE` (default `build/signoff/mdll`) and every doubled and crossing run under `build/` |
 
 `signoff sim signoff/mdll.toml loop --corner tt --at step_cap_ps=1.25` repeats the loop with a finer step
 cap.
@@ -352,8 +369,8 @@ that is not met yet stands in `signoff/pending` with its reason, which CI prints
 | `xschem/` | One schematic a leaf cell, and the project's device symbols |
 | `spice/` | The top level `mdll.spice` and the logic harness `ctrl.spice` |
 | `rtl/` | `mdll_ctrl.sv` |
-| `benches/` | Command benches of the sign-off (`ring`, `div`, `skew`, `pfdsign`, `loop`, `model`, `logic`, `flow`), the pump bench and its configuration (`pump.py`, `blocks.toml`), the configuration of the acquisition run (`acquire.toml`), the co-simulation wrapper, and the behavioural loop (`loop_behavioural.sp`) |
-| `mdll/` | Measurement code (`measure.py`), the ring sweep (`ringsweep.py`), the deck of the timing core (`core.py`) and the ngspice runner (`spice.py`) |
+| `benches/` | Command benches of the sign-off (`ring`, `div`, `skew`, `pfdsign`, `outbuf`, `comparator`, `offset`, `loop`, `model`, `logic`, `flow`), the pump bench and its configuration (`pump.py`, `blocks.toml`), the configuration of the acquisition run (`acquire.toml`), the co-simulation wrapper, and the behavioural loop (`loop_behavioural.sp`) |
+| `mdll/` | Measurement code (`measure.py`), the ring sweep (`ringsweep.py`), the deck of the timing core (`core.py`), threshold mismatch (`mismatch.py`) and the ngspice runner (`spice.py`) |
 | `model/` | The sampled loop model (`loop.py`), cold lock and relock of `mdll_ctrl` run in Icarus around the model (`acquire.py`, `harness.py`), the block fits (`fit.py`) and the jitter estimate (`jitter.py`) |
 | `flow/` | The OpenROAD flow configuration and constraints of `mdll_ctrl` |
 | `tools/kitcells.py` | Copies the kit's INVx1 into a form that ngspice with the OSDI BSIM-CMG model reads, with junction areas |

@@ -8,7 +8,7 @@ The ring bench stopped with "no whole injection cycle between 1.500e-09 and 2.95
 
 A level's hold is two injection cycles and one reference period, with the cycle length taken from a low guess of the frequency from isum. That guess is 0.92 × (4.3 MHz/uA × isum − 0.15 GHz), 1.366 GHz at 380 uA, but at this crossing the ring runs at 1.197 GHz there, 12 % below the guess, and it stays below the guess at every level (4.392 GHz at 1222 uA against 4.695 GHz). At ff with cscale 1.15 and rscale 1.2 the lowest level also runs below the guess (1.246 GHz at 379 uA). The short hold went unnoticed while every window injected at once, and the latch's wait of up to a reference period used up the rest.
 
-The guess is now 0.92 × (3.8 MHz/uA × isum − 0.25 GHz), below every sweep level of the corners and crossings read here, which lengthens the holds. The sweep deck grows from 122.39 to 140.26 ns at this crossing and from 123.25 to 141.36 ns at tt. The sweep still averages over whole injection cycles, so a longer level adds cycles but no other change.
+The proposed guess is 0.92 × (3.8 MHz/uA × isum − 0.25 GHz), below every sweep level of the corners and crossings read here, which lengthens the holds. It was run on a branch only and is not in `mdll/ringsweep.py`, because every bench that sweeps the ring would then run longer and no whole sign-off run was made with it, so the ring bench at fast and hot still stops. The sweep deck grows from 122.39 to 140.26 ns at this crossing and from 123.25 to 141.36 ns at tt. The sweep still averages over whole injection cycles, so a longer level adds cycles but no other change.
 
 ## Div bench at ff, cscale 1.15, rscale 1.2
 
