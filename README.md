@@ -63,6 +63,19 @@ The project's own rows:
 | Whole path skew, injected against compared (`path_skew`, ps) | ±1.5 | −6.83 | −3.44 | −7.23 | `skew`, schematic | pending |
 | Settled vctrl (`loop_vctrl_window`, V) | 0.30 to 0.50 | 0.382 | 0.387 | 0.394 | `loop`, schematic | met |
 
+The rows over ten seeds of threshold mismatch (see Mismatch below) come from the clean-clone run of `.ci/run` on
+commit a3eaeb1 (SIGNOFF OPEN, schematic):
+
+| Row | Limit | tt | ss | ff | Source | Status |
+|---|---|---|---|---|---|---|
+| Least band overlap over seeds (`band_overlap_mismatch`, %) | ≥ 30 | 234.0 | 173.4 | 312.6 | `ring` | met |
+| Falling band steps over seeds (`band_monotonic_mismatch`) | 0 | 0 | 0 | 0 | `ring` | met |
+| Static phase error over seeds (`static_phase_error_mismatch`, ps) | ±5 | −10.16 | −6.82 | no figure | `offset` | pending |
+| Reference spur over seeds (`reference_spur_mismatch`, dBc) | ≤ −32 | −27.82 | −31.28 | no figure | `offset` | pending |
+| Wrong comparator decisions over seeds (`comparator_decisions`) | 0 | 0 | 3 | 0 | `comparator` | pending |
+| Comparator threshold off its design value (`comparator_threshold`, %) | ≤ 30 | 45.8 | 65.4 | 50.7 | `comparator` | pending |
+| Output duty cycle, worst seed (`duty_cycle`, stretch, %) | 48 to 52 | 45.80 | 46.70 | 45.41 | `outbuf` | pending |
+
 The static phase error and the spur are set by the path skew, whose mux part is charge that the mux's ring
 branch holds and passes to the injected edge. The same mux makes the injected edge follow the ring's own
 error. The model bench's in-situ run, with vctrl held and the reference stepped 20 ps each way, measures a
@@ -142,23 +155,24 @@ of one deck, not of one device.
 
 ### Wire loads and crossings
 
-`doc/margins.md` (written by `tools/margins.py`) holds every row with the stated wire loads and with every
-wire load doubled, at each corner, and the div and pfdsign benches at the crossings of the ranges. With doubled
-loads (signoff sim on commit 6760db5, same circuits as ef27f21) the loop still locks at every corner, but
-the reference spur misses at tt (−31.30 dBc) and ff (−31.36 dBc), following the static phase error, and the
-ring bench stops at ss and ff. A repair of the ring's window (a delay line and a latch, so that a window that
-opens on a reference already high waits for its next edge) ran the ring bench at ss and ff with doubled
-loads, but moved the loop at tt with the stated loads to −9.46 ps and −28.07 dBc (loop bench on commit
-a29461e, schematic), so it is not merged. The skew bench now finds its own band, and gives −7.57, −3.80 and
-−7.97 ps at tt, ss and ff with doubled loads (commit 96fe93e); the model bench's bias deck now runs at ff
-with doubled loads. With the stated loads the bands reach 1.524 to 4.866, 1.631 to 4.445 and 1.309 to
-4.484 GHz at tt, ss and ff, so 0.48, 0.37 and 0.69 GHz of range are left below 2.0 GHz and 0.87, 0.45 and
-0.48 GHz above 4.0 GHz. With doubled loads the present ring reaches 1.473 to 4.691 GHz at tt (0.53 and
-0.69 GHz left); at ss and ff only the unmerged repair ran, reaching 1.563 to 4.256 and 1.274 to 4.365 GHz
-(ring bench runs on commits 9be0c71 and a29461e, schematic). These stand in `signoff/pending`
-(`make-wireload`). At the crossings the divider holds its count everywhere, and pfdsign, which now places its
-codes again where the corner's table gives no slow and fast ring, gives 0 wrong-sign cycles at slow and cold
-(signoff sim on commit 7725dea with that change).
+`doc/margins.md` (written by `tools/margins.py`) holds every row with the stated wire loads (the clean-clone
+run of commit a3eaeb1) and with every wire load doubled (`make wireload`, signoff sim on commit f93afe7,
+whose circuits are those of a3eaeb1), and the block benches at the crossings of the ranges (`make crossings`
+on commit 2b7bf42, and the div and pfdsign benches again at ff with the passives high on commit 0801ae9).
+With doubled loads the loop locks at every corner, but the static phase error (−6.10 and −7.15 ps) and the
+spur (−31.27 and −31.28 dBc) miss at tt and ff, following the path skew, whose cause is the mux. pfdsign
+gives one wrong-sign cycle at ss with doubled loads, the cycle after the step, where a window that opened on
+a high reference waits for the next edge.
+
+The ring's window latch (`doc/failures/ring-window-high-reference.md`) lets the ring bench run at every
+corner with doubled loads. The bands then reach 1.472 to 4.694, 1.563 to 4.257 and 1.274 to 4.382 GHz at
+tt, ss and ff, so 0.53, 0.44 and 0.73 GHz of range are left below 2.0 GHz and 0.69, 0.26 and 0.38 GHz
+above 4.0 GHz. With the stated loads they reach 1.524 to 4.867, 1.631 to 4.447 and 1.310 to 4.504 GHz
+(0.48, 0.37 and 0.69 GHz below, 0.87, 0.45 and 0.50 GHz above). At the crossings the slow and cold runs of
+the ring, skew, outbuf and comparator benches did not finish inside their time-outs, and the ring bench at
+fast and hot stops because its sweep's level holds are too short there
+(`doc/failures/ring-window-latch-crossings.md`). These stand in `signoff/pending` (`make-wireload`,
+`make-crossings`).
 
 ### Logic bench and planted search bugs
 
