@@ -435,18 +435,8 @@ def power_mw(time, supply_current, vdd, t_from, t_to):
     The sign of the current is dropped, because ngspice reports the current
     delivered by a supply source as negative.
     """
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(supply_current, dtype=float)
-    if time.shape != current.shape or time.size < 2:
-        raise ValueError("time and current must be equal-length arrays of two or more samples")
-    if not time[0] <= t_from < t_to <= time[-1]:
-        raise ValueError(f"window {t_from} to {t_to} s is outside the record")
-
-    inside = (time > t_from) & (time < t_to)
-    t = np.concatenate(([t_from], time[inside], [t_to]))
-    i = np.concatenate(([np.interp(t_from, time, current)], current[inside], [np.interp(t_to, time, current)]))
-    charge = np.sum((i[1:] + i[:-1]) / 2 * np.diff(t))
-    return abs(charge) / (t_to - t_from) * vdd * 1e3
+    charge_in_window = charge(time, supply_current, t_from, t_to)
+    return abs(charge_in_window) / (t_to - t_from) * vdd * 1e3
 
 
 def duty_cycles(rises, falls):
