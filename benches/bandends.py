@@ -13,8 +13,8 @@ from mdll.ringsweep import BenchError  # noqa: E402
 
 # the ring runs free with the reference live, so each end is read over whole reference periods once the
 # DAC's operating point has taken the ring's own isum ripple
-READ_FROM = 4.0e-9
-READ_TO = 12.0e-9
+READ_FROM = 4.5e-9
+READ_TO = 9.2e-9
 STEP = 4e-12
 ENDS = (("fmin", 0x00, 0.30), ("fmax", 0xFF, 0.50))
 

@@ -71,7 +71,7 @@ SWEEP_SETTLE = T_REF / 2
 # because a stale code costs a second sweep: `signoff sim signoff/mdll.toml loop --corner ss
 # --at band_only=1` runs only the sweeps and prints the code. When 4 GHz lies beyond a code's
 # neighbours, codes COARSE apart are swept until they bracket it.
-EXPECTED_CODE = {"tt": 178, "ss": 193, "ff": 215}
+EXPECTED_CODE = {"tt": 150, "ss": 175, "ff": 178}
 COARSE = 6
 SEARCH_ROUNDS = 4
 CENTRE_ROUNDS = 4

@@ -25,7 +25,7 @@ GRID = 0.1e-12
 FLOOR = 100e-12
 
 # slow and fast codes at each corner: at 0.40 V, 16 ring cycles take about 4.6 ns and 3.5 ns
-CODES = {"tt": (137, 222), "ss": (137, 255), "ff": (171, 255)}
+CODES = {"tt": (119, 191), "ss": (128, 247), "ff": (145, 219)}
 
 
 def net_dn(time, up, dn, level, centres, period=core.T_REF, grid=GRID):

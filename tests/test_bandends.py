@@ -5,7 +5,7 @@ from benches import bandends
 from mdll.ringsweep import BenchError
 
 
-def ring(f=3.2e9, isum=500e-6, stop=12.5e-9, dt=1e-12, vdd=0.7):
+def ring(f=3.2e9, isum=500e-6, stop=9.6e-9, dt=1e-12, vdd=0.7):
     time = np.arange(0.0, stop, dt)
     ph1 = np.where((time * f) % 1.0 < 0.5, vdd, 0.0)
     return time, ph1, np.full_like(time, isum), np.full_like(time, vdd)
@@ -26,7 +26,7 @@ def test_end_reads_the_mean_current_of_the_reading_only():
 
 def test_a_ring_that_stops_fails():
     time, ph1, imeas, vdd = ring()
-    ph1 = np.where(time > 9.5e-9, 0.0, ph1)
+    ph1 = np.where(time > 7.5e-9, 0.0, ph1)
     with pytest.raises(BenchError, match="stopped"):
         bandends.measure_end(time, ph1, imeas, vdd)
 
