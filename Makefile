@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlists/%.spice) $(BUILD)/netlists/kitcells.spic
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 CONFIG := signoff/mdll.toml
 
-.PHONY: all setup netlists loop loop-behavioural acquire pump model model-case model-step test logic corners wireload crossings margins plots clean
+.PHONY: all setup netlists loop loop-crossing loop-behavioural acquire pump model model-case model-step test logic corners wireload crossings margins plots clean
 
 all: netlists
 
@@ -36,6 +36,12 @@ $(BUILD)/netlists/kitcells.spice: tools/kitcells.py | $(VENV)/.done
 
 loop: setup netlists
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# the loop where the injected path's skew is largest: slow devices, cold and low supply
+LOOP_CROSSING_OUT := $(BUILD)/loop-crossing
+loop-crossing: setup netlists
+	echo "signoff sim of loop at ss, -40 C, 0.665 V on commit $$(git rev-parse --short HEAD)" > $(LOOP_CROSSING_OUT).run
+	signoff sim $(CONFIG) loop --corner ss --at temp=-40 --at vdd=0.665 --out $(LOOP_CROSSING_OUT)
 
 acquire: setup netlists
 	signoff sim benches/acquire.toml loop --corner $(CORNER) --at acquire=1

@@ -530,3 +530,23 @@ and mutants. Findings 41 to 43 concern the third mux, which returns in later wor
      - silent wrong netlist
      - ``.DELETE_ON_ERROR`` in the Makefile.
      - ``make netlists``.
+
+Findings at the crossings of the ranges
+---------------------------------------
+
+The blocks were run at every combination of −40 and 125 C with 0.665 and 0.735 V at tt, ss and ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 45
+     - Code 255 gave 3.83 GHz at ff, 125 C, 0.735 V and code 0 2.08 GHz at ss, −40 C, 0.665 V.
+     - blocks N = 16 and N = 8 there
+     - DAC range widened to 84 to 339 units of 4 µA.
+     - ``range_low_crossings``, ``range_high_crossings``

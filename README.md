@@ -272,7 +272,7 @@ reference and feedback routes 1.0 fF.
 | `pfd` | ref fb rst clr vbn up up_b dn dn_b | Tri-state PFD with a balanced set gate (two 6-fin stacks with their inputs in swapped order, so each flip-flop sees one upper and one lower device), 6-fin evaluation stacks and equal loads on both flip-flops, so the UP and DN charge slopes near lock agree. Its reset passes a stage starved from the ring bias, for an overlap of 15 to 25 ps. rst holds it cleared and clr clears it after every injection |
 | `cp` | up up_b dn dn_b vbn en preset vmid vctrl | Source-switched pump. Its bias is the ring's vbn current through a super-low-Vt diode (Nbpd, 9 fins) copied by a regular-Vt device (Nbpo, 60 fins) near its threshold, so Icp rises with temperature and slow process against the V-to-I's gm, then ×4 through a replica of its down source and switch. UP and DN are replica-matched, and a preset switch ties vctrl to vmid |
 | `v2i` | vctrl isum | One 1-fin super-low-Vt NMOS, not stacked |
-| `dac` | b0..b3 t1..t15 iref isum | Sink mirrored from the 20 uA iref: four binary bits, 15 thermometer segments of 16 units switched by the lines t1..t15 that `mdll_ctrl` decodes from the top four bits (tk high when code[7:4] ≥ k), and a base of 125 units. 188 devices, each current cell a stack of eight for unit matching |
+| `dac` | b0..b3 t1..t15 iref isum | Sink mirrored from the 20 uA iref in units of 4 uA: four binary bits, 15 thermometer segments of 16 units switched by the lines t1..t15 that `mdll_ctrl` decodes from the top four bits (tk high when code[7:4] ≥ k), and a base of 84 units, so codes 0 and 255 reach 2.0 and 4.0 GHz at every crossing of temperature and supply. 188 devices, each current cell a stack of eight for unit matching |
 | `outbuf` | in out | Inverter chain driving 20 fF |
 | `acqcmp` | up up_b dn dn_b clr vbn sub bypass | One integrator charged by up·dn_b and discharged by dn·up_b from currents of the ring bias, Schmitt triggers at ±T on 8-fin devices that latch until clr |
 | `ctrl` (`spice/ctrl.spice`) | clk rst_n sub bypass div_clr b0..b3 t1..t15 cp_en preset inj_en cmp_clr pfd_rst rst_b | `rtl/mdll_ctrl.sv` in d_cosim under Icarus, each output through a kit INVx1_ASAP7_75t_R. The register bus is written by the co-simulation wrapper (N = 16, the preset code and the mode) |
