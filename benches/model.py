@@ -153,8 +153,11 @@ def main():
             relock_times.append(result["time_s"])
             print(f"{case.replace('relock_', 'relock_us_')} = {result['time_s'] * 1e6:.4g}")
 
+    # the jitter row is typical, so runs at other temperatures or supplies skip the estimate
     jitter_cpu = 0.0
-    if corner == "tt":
+    typical = (corner == "tt" and abs(float(os.environ.get("SIGNOFF_TEMP", "25")) - 25) < 1e-6
+               and abs(env["vdd"] - 0.70) < 1e-6)
+    if typical:
         try:
             from model import jitter
         except ImportError as error:

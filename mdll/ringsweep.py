@@ -22,7 +22,11 @@ TEMP_STEP = 20.0
 SWEEP_POINTS = 7
 UPPER_POINTS = 4
 LOWER_SWEEP_SHARE = 0.97
-DC_FROM, DC_TO, DC_STEP, DC_COARSE = 0.15, 0.65, 0.004, 0.02
+# every isum sweep starts at DC_MID and runs out to both ends, because at ss and -40 C the operating
+# point at either end fails from scratch and solves from its neighbour; the top stays DC_HEADROOM below
+# vdd, where a v2i copy in deep subthreshold leaves the matrix singular
+DC_FROM, DC_MID, DC_TO, DC_STEP, DC_COARSE = 0.12, 0.40, 0.65, 0.004, 0.02
+DC_HEADROOM = 0.05
 MAX_STEP = 5e-12
 START = 1.0e-9
 RELEASE = 0.35e-9
@@ -244,42 +248,75 @@ def bias_point(load, sink):
     return load[i] + share * (load[i + 1] - load[i]), i + share
 
 
+def sweep_top(vdd):
+    """Top of the isum sweeps, on the coarse grid from DC_MID."""
+    steps = np.floor((min(DC_TO, vdd - DC_HEADROOM) - DC_MID) / DC_COARSE + 1e-6)
+    if steps < 1:
+        raise BenchError(f"no isum sweep above {DC_MID} V at a supply of {vdd} V")
+    return DC_MID + DC_COARSE * steps
+
+
+def split_sweep(step, name, probes, vdd):
+    """Control lines of one isum sweep from DC_MID up and from DC_MID down, each to its own file."""
+    return (f"dc Vsweep {DC_MID} {sweep_top(vdd):.4f} {step}\nwrdata {name}_up.txt {probes}\n"
+            f"dc Vsweep {DC_MID} {DC_FROM} {-step}\nwrdata {name}_down.txt {probes}\n")
+
+
+def read_split(name, columns, step, vdd):
+    """Both halves of a split sweep joined on a rising isum axis; a half that stopped short fails."""
+    up, down = read_dc(f"{name}_up.txt", columns, rising=True), read_dc(f"{name}_down.txt", columns, rising=False)
+    for half, end in ((up, sweep_top(vdd)), (down, DC_FROM)):
+        count = int(round(abs(end - DC_MID) / step)) + 1
+        if half.shape[0] != count or abs(half[0, 0] - DC_MID) > 1e-6:
+            raise BenchError(f"{name}: a half sweep has {half.shape[0]} points from {half[0, 0]:.4f} V, "
+                             f"{count} from {DC_MID} V expected")
+    return np.vstack([down[:0:-1], up])
+
+
 def dc_currents():
     """Every code's isum at every control voltage, from superposition solved against the ring's isum load.
 
-    One dac copy is stepped through the superposition codes by alter, each on
-    a coarser isum grid, because the operating point of many dac copies side
-    by side costs minutes.
+    The ring's load and the V-to-I copies are swept in one deck and the DAC alone in another, where
+    one copy is stepped through the superposition codes by alter, each on a coarser isum grid. The
+    operating point of the DAC beside the ring fails from scratch at ss and -40 C, and the ring's
+    devices would be evaluated for nothing in every DAC sweep.
     """
     vctrls = vctrl_points()
     codes = dac_copy_codes()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    text = deck_head("isum load and sink currents against the isum voltage") + ring_instance("isum_ring")
-    text += "Vsweep isum 0 0.4\nVring isum isum_ring 0\nVdacm isum sink 0\n"
-    text += "".join(f"V{line} {line} 0 0\n" for line in DAC_LINES)
-    text += f"Xdac {' '.join(DAC_LINES)} iref sink dac_vdd 0 dac\n"
-    probes = ["i(Vring)", "i(Vdacm)"]
+    text = deck_head("isum load and v2i currents against the isum voltage") + ring_instance("isum_ring")
+    text += "Vsweep isum 0 0.4\nVring isum isum_ring 0\n"
+    probes = ["i(Vring)"]
     for index, vctrl in enumerate(vctrls.values()):
         text += f"Vc{index} vctrl{index} 0 {vctrl}\nVv2i{index} isum v2i{index} 0\nXv2i{index} vctrl{index} v2i{index} 0 v2i\n"
         probes.append(f"i(Vv2i{index})")
-    text += f"\n.control\nset num_threads=1\nset wr_singlescale\ndc Vsweep {DC_FROM} {DC_TO} {DC_STEP}\n"
-    text += f"wrdata isum_dc.txt {' '.join(probes)}\n"
+    text += "\n.control\nset num_threads=1\nset wr_singlescale\n"
+    text += split_sweep(DC_STEP, "isum_dc", " ".join(probes), vdd) + ".endc\n.end\n"
+    run_deck("ring_dc", text)
+
+    text = deck_head("dac sink current against the isum voltage") + "Vsweep isum 0 0.4\nVdacm isum sink 0\n"
+    text += "".join(f"V{line} {line} 0 0\n" for line in DAC_LINES)
+    text += f"Xdac {' '.join(DAC_LINES)} iref sink dac_vdd 0 dac\n"
+    text += "\n.control\nset num_threads=1\nset wr_singlescale\n" + split_sweep(DC_STEP, "dac_0", "i(Vdacm)", vdd)
     for code in codes[1:]:
         text += "".join(f"alter v{line} = {vdd * level:g}\n" for line, level in zip(DAC_LINES, dac_levels(code)))
-        text += f"dc Vsweep {DC_FROM} {DC_TO} {DC_COARSE}\nwrdata dac_{code}.txt i(Vdacm)\n"
-    text += ".endc\n.end\n"
-    run_deck("ring_dc", text)
-    data = read_dc("isum_dc.txt", 1 + len(probes))
+        text += split_sweep(DC_COARSE, f"dac_{code}", "i(Vdacm)", vdd)
+    run_deck("dac_dc", text + ".endc\n.end\n")
+
+    data = read_split("isum_dc", 1 + len(probes), DC_STEP, vdd)
     voltage, load = data[:, 0], -data[:, 1]
-    copies = [data[:, 2]]
+    base = read_split("dac_0", 2, DC_STEP, vdd)
+    if not np.allclose(base[:, 0], voltage, atol=1e-6):
+        raise BenchError("the dac's sweep and the ring's load are on different isum grids")
+    copies = [base[:, 1]]
     for code in codes[1:]:
-        coarse = read_dc(f"dac_{code}.txt", 2)
+        coarse = read_split(f"dac_{code}", 2, DC_COARSE, vdd)
         copies.append(np.interp(voltage, coarse[:, 0], coarse[:, 1]))
     base, bits, segments = copies[0], copies[1:5], copies[5:]
     dac = [superpose(base, bits, segments, code) for code in range(256)]
     currents, voltages, v2i = {}, {}, {}
     for index, tag in enumerate(vctrls):
-        v2i[tag] = data[:, 3 + index]
+        v2i[tag] = data[:, 2 + index]
         solved = [bias_point(load, dac[code] + v2i[tag]) for code in range(256)]
         currents[tag] = np.array([current for current, _ in solved])
         voltages[tag] = np.interp([position for _, position in solved], np.arange(len(voltage)), voltage)
@@ -287,12 +324,13 @@ def dc_currents():
             "load": load}
 
 
-def read_dc(name, columns):
+def read_dc(name, columns, rising=True):
     path = os.path.join(os.environ["SIGNOFF_DIR"], name)
     if not os.path.exists(path):
         raise BenchError(f"{name} was not written")
     data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != columns or data.shape[0] < 3 or np.any(np.diff(data[:, 0]) <= 0):
+    steps = np.diff(data[:, 0]) if data.shape[0] > 1 else np.zeros(1)
+    if data.shape[1] != columns or data.shape[0] < 3 or np.any(steps <= 0 if rising else steps >= 0):
         raise BenchError(f"{name} has an unexpected shape {data.shape}")
     return data
 
@@ -637,7 +675,7 @@ def dac_branches(name, voltage, env=None):
     """
     switches = [DAC_BASE_SWITCH, *DAC_SWITCHES]
     probes = [f"@n.xdac.{switch.lower()}[ids]" for switch in switches]
-    sweep = f"dc Vsweep {DC_FROM} {DC_TO} {DC_STEP}\n"
+    vdd = float(os.environ["SIGNOFF_VDD"])
     text = deck_head("dac branch and v2i currents against the isum voltage", env=env)
 
     # a step is 0.3 % of the top code's current, so reltol must sit far below the default 1e-3
@@ -647,20 +685,19 @@ def dac_branches(name, voltage, env=None):
     text += "".join(f"V{line} {line} 0 {{vdd}}\n" for line in DAC_LINES)
     text += "\n.control\nset num_threads=1\nset wr_singlescale\n"
     text += f"save i(Vsweep) i(Vv2i) {' '.join(probes)}\n"
-    text += sweep + f"wrdata {name}_on.txt i(Vsweep) i(Vv2i) {' '.join(probes)}\n"
-    text += f"alter Vctrl = {VCTRL_HIGH}\n" + sweep + f"wrdata {name}_high.txt i(Vv2i)\n"
+    text += split_sweep(DC_STEP, f"{name}_on", f"i(Vsweep) i(Vv2i) {' '.join(probes)}", vdd)
+    text += f"alter Vctrl = {VCTRL_HIGH}\n" + split_sweep(DC_STEP, f"{name}_high", "i(Vv2i)", vdd)
     text += "".join(f"alter V{line} = 0\n" for line in DAC_LINES)
-    text += sweep + f"wrdata {name}_off.txt {' '.join(probes)}\n"
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    text += split_sweep(DC_STEP, f"{name}_off", " ".join(probes), vdd)
     for code in BRANCH_CHECK_CODES:
         text += "".join(f"alter V{line} = {vdd * level:g}\n" for line, level in zip(DAC_LINES, dac_levels(code)))
-        text += sweep + f"wrdata {name}_code{code}.txt i(Vsweep)\n"
+        text += split_sweep(DC_STEP, f"{name}_code{code}", "i(Vsweep)", vdd)
     run_deck(name, text + ".endc\n.end\n")
 
-    on = read_dc(f"{name}_on.txt", 1 + 2 + len(probes))
-    high = read_dc(f"{name}_high.txt", 2)
-    off = read_dc(f"{name}_off.txt", 1 + len(probes))
-    whole = [read_dc(f"{name}_code{code}.txt", 2) for code in BRANCH_CHECK_CODES]
+    on = read_split(f"{name}_on", 1 + 2 + len(probes), DC_STEP, vdd)
+    high = read_split(f"{name}_high", 2, DC_STEP, vdd)
+    off = read_split(f"{name}_off", 1 + len(probes), DC_STEP, vdd)
+    whole = [read_split(f"{name}_code{code}", 2, DC_STEP, vdd) for code in BRANCH_CHECK_CODES]
     for data in (on, high, off, *whole):
         if data.shape[0] != len(voltage) or not np.allclose(data[:, 0], voltage, atol=1e-6):
             raise BenchError(f"{name}: {data.shape[0]} isum points where the ring's load has {len(voltage)}")

@@ -46,7 +46,9 @@ def run(deck, folder, tstop=None):
     folder = Path(folder)
     log = folder / (Path(deck).stem + ".log")
     result, text = _ngspice(deck, folder, log)
-    if result.returncode != 0 and OP_FAILED in text:
+    # a transient deck whose operating point failed can still exit 0 after ngspice's own transient
+    # operating point fails too; a .dc deck is never rerun this way
+    if OP_FAILED in text and (result.returncode != 0 or tstop is not None):
         result, text = _transient_op_rerun(deck, folder, log)
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {deck}; see {log}")

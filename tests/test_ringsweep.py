@@ -364,7 +364,8 @@ def test_bias_point_without_a_crossing_fails(offset):
 
 # seeds of mismatch
 
-VOLTAGE = np.linspace(0.15, 0.65, 126)
+# the split sweep of 0.12 to 0.64 V at a supply of 0.7 V
+VOLTAGE = np.round(np.arange(0.12, 0.64 + 1e-9, 0.004), 6)
 
 
 def run_folder(tmp_path, monkeypatch):
@@ -373,7 +374,7 @@ def run_folder(tmp_path, monkeypatch):
         monkeypatch.setenv(name, value)
 
 
-def branch_files(monkeypatch, tmp_path, points=126, skip=None):
+def branch_files(monkeypatch, tmp_path, points=len(VOLTAGE), skip=None):
     # base 400 uA, line k carries k + 1 uA when high and k nA when low, v2i 10 and 25 uA
     run_folder(tmp_path, monkeypatch)
     on_lines = np.arange(1, 20) * 1e-6
@@ -381,8 +382,12 @@ def branch_files(monkeypatch, tmp_path, points=126, skip=None):
     voltage = VOLTAGE[:points]
 
     def write(name, *columns):
-        if name != skip:
-            np.savetxt(tmp_path / name, np.column_stack([voltage, *columns]))
+        if name == skip:
+            return
+        data = np.column_stack([voltage, *columns])
+        middle = int(np.argmin(np.abs(voltage - ringsweep.DC_MID)))
+        np.savetxt(tmp_path / name.replace(".txt", "_up.txt"), data[middle:])
+        np.savetxt(tmp_path / name.replace(".txt", "_down.txt"), data[middle::-1])
 
     def run_deck(name, text, t_stop=None):
         full = np.ones_like(voltage)
@@ -402,6 +407,7 @@ def branch_files(monkeypatch, tmp_path, points=126, skip=None):
 def test_branches_read_from_their_columns(tmp_path, monkeypatch):
     branch_files(monkeypatch, tmp_path)
     branches = ringsweep.dac_branches("branches", VOLTAGE)
+    assert branches["base"].shape == VOLTAGE.shape
     assert branches["base"] == pytest.approx(400e-6)
     assert branches["on"][0] == pytest.approx(1e-6)
     assert branches["on"][18] == pytest.approx(19e-6)
@@ -419,7 +425,7 @@ def test_branches_with_a_missing_sweep_fail(tmp_path, monkeypatch, skip):
 
 
 def test_branches_with_a_skipped_point_fail(tmp_path, monkeypatch):
-    branch_files(monkeypatch, tmp_path, points=125)
+    branch_files(monkeypatch, tmp_path, points=len(VOLTAGE) - 1)
     with pytest.raises(BenchError):
         ringsweep.dac_branches("branches", VOLTAGE)
 
@@ -429,8 +435,9 @@ def seed_branches(short=None, check=0.0):
     on = [3e-6 * (1 << b) for b in range(4)] + [48e-6] * 15
     if short is not None:
         on[3 + short[0]] -= short[1] * 1e-6
-    return {"base": np.full(126, 400e-6), "on": [np.full(126, value) for value in on],
-            "off": [np.zeros(126)] * 19, "v2i": {"low": np.full(126, 10e-6), "high": np.full(126, 25e-6)},
+    points = len(VOLTAGE)
+    return {"base": np.full(points, 400e-6), "on": [np.full(points, value) for value in on],
+            "off": [np.zeros(points)] * 19, "v2i": {"low": np.full(points, 10e-6), "high": np.full(points, 25e-6)},
             "check_lsb": check}
 
 
@@ -641,3 +648,50 @@ def test_direct_run_spans_two_windows(tmp_path, monkeypatch):
         ringsweep.direct_run("ring_direct0", 0, 0.4, 2.5e9)
     # release, 32 periods at 0.97 of 2.5 GHz, a whole reference period and 0.3 ns
     assert "tran 5e-12 17850p 0 5e-12" in decks[0][1]
+
+
+# split isum sweeps
+
+def write_half(folder, name, start, stop, step, column=lambda v: 2 * v):
+    volts = np.arange(start, stop + np.sign(step) * 1e-9, step)
+    np.savetxt(folder / name, np.column_stack([volts, column(volts)]))
+
+
+def test_sweep_top_keeps_headroom_on_the_coarse_grid():
+    assert ringsweep.sweep_top(0.70) == pytest.approx(0.64)
+    assert ringsweep.sweep_top(0.665) == pytest.approx(0.60)
+    assert ringsweep.sweep_top(0.735) == pytest.approx(0.64)
+
+
+def test_split_sweep_joins_both_halves_rising(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_half(tmp_path, "s_up.txt", 0.40, 0.64, 0.02)
+    write_half(tmp_path, "s_down.txt", 0.40, 0.12, -0.02)
+    data = ringsweep.read_split("s", 2, 0.02, 0.70)
+    assert data[0, 0] == pytest.approx(0.12) and data[-1, 0] == pytest.approx(0.64)
+    assert np.all(np.diff(data[:, 0]) > 0)
+    assert data.shape[0] == 27
+    assert np.allclose(data[:, 1], 2 * data[:, 0])
+
+
+def test_a_half_sweep_that_stopped_short_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_half(tmp_path, "s_up.txt", 0.40, 0.58, 0.02)
+    write_half(tmp_path, "s_down.txt", 0.40, 0.12, -0.02)
+    with pytest.raises(BenchError, match="half sweep"):
+        ringsweep.read_split("s", 2, 0.02, 0.70)
+
+
+def test_a_half_sweep_in_the_wrong_direction_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_half(tmp_path, "s_up.txt", 0.40, 0.64, 0.02)
+    write_half(tmp_path, "s_down.txt", 0.12, 0.40, 0.02)
+    with pytest.raises(BenchError, match="unexpected shape"):
+        ringsweep.read_split("s", 2, 0.02, 0.70)
+
+
+def test_a_missing_half_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_half(tmp_path, "s_up.txt", 0.40, 0.64, 0.02)
+    with pytest.raises(BenchError, match="not written"):
+        ringsweep.read_split("s", 2, 0.02, 0.70)

@@ -76,6 +76,26 @@ def test_failed_operating_point_reruns_from_a_transient(tmp_path, monkeypatch):
     assert (tmp_path / "rc.newton.log").is_file()
 
 
+OP_FAILS_EXIT_0_WITHOUT_OPTRAN = OP_FAILS_WITHOUT_OPTRAN.replace("exit 1\n", "exit 0\n")
+
+
+def test_failed_operating_point_of_a_transient_reruns_although_ngspice_exits_0(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, OP_FAILS_EXIT_0_WITHOUT_OPTRAN)
+    deck = tmp_path / "rc.cir"
+    deck.write_text((CASES / "spice_rc_full.cir").read_text())
+    log = spice.run(deck, tmp_path, tstop=1e-9)
+    assert log.startswith("operating point from a 20 ns transient")
+
+
+def test_failed_operating_point_of_a_dc_deck_fails_without_a_rerun(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, OP_FAILS_EXIT_0_WITHOUT_OPTRAN)
+    deck = tmp_path / "rc.cir"
+    deck.write_text((CASES / "spice_rc_full.cir").read_text())
+    with pytest.raises(SimulationError, match="operating point could not be simulated"):
+        spice.run(deck, tmp_path)
+    assert not (tmp_path / "rc.newton.log").exists()
+
+
 def test_operating_point_that_fails_twice_fails(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "echo 'Error: The operating point could not be simulated successfully.'\nexit 1\n")
     deck = tmp_path / "rc.cir"
