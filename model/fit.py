@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import resource
@@ -25,6 +26,10 @@ VDD_STEP = 0.02
 SWEEP_LEVELS = 9
 SWEEP_SETTLE = 0.6e-9
 SWEEP_RAMP = 50e-12
+# a level is read over enough whole reference periods for SWEEP_EDGES ring edges, from a frequency guess
+# below the slowest seen per current (0.89 GHz at 346 uA at ff, 125 C, 0.735 V)
+SWEEP_EDGES = 6
+SWEEP_HZ_PER_A = 2.4e12
 INSITU_RELEASE = 1.1e-9
 FREQUENCY_STEP = 5e-12
 SETTLED_PS = 3.0
@@ -359,14 +364,15 @@ def divider_sources(n, run_from=None):
 def sweep_deck(bench, lowest, highest):
     """Free-running ring against an ideal isum staircase, reference live and the divider held in reset."""
     levels = np.linspace(lowest, highest, SWEEP_LEVELS)
-    # each level is measured over one whole reference period after it settles
+    # each level is measured over whole reference periods after it settles
     t, points, windows = 0.0, [], []
     for index, level in enumerate(levels):
         start = t
         settle = 1e-9 + SWEEP_SETTLE if index == 0 else SWEEP_SETTLE
-        windows.append((start + settle, start + settle + T_REF))
+        length = T_REF * max(1, math.ceil(SWEEP_EDGES / (SWEEP_HZ_PER_A * level * T_REF)))
+        windows.append((start + settle, start + settle + length))
         points += [(start + (SWEEP_RAMP if index else 0), level)]
-        t = start + settle + T_REF
+        t = start + settle + length
         points += [(t, level)]
     t_stop = t + 0.1e-9
     pwl = " ".join(f"{ps_grid(a)} {b:.5e}" for a, b in points)
