@@ -19,19 +19,26 @@ STEP = 4e-12
 ENDS = (("fmin", 0x00, 0.30), ("fmax", 0xFF, 0.50))
 
 
-def end_deck(name, code, vctrl):
+def end_deck(name, code, vctrl, step=STEP):
     bits = "".join(f"V{line} {line} 0 {{{level}*vdd}}\n" for line, level in zip(DAC_LINES, dac_levels(code)))
     length = READ_TO + 0.2e-9
     text = ringsweep.deck_head(f"free ring, dac and v2i at code {code} and {vctrl} V") + \
         ringsweep.ring_instance("isum", length, divider=False) + ringsweep.sinks(bits) + \
         f"Vctrl vctrl 0 {vctrl}\n" + \
-        ringsweep.transient_control(length, ["v(ph1)", "i(Vmeas)", "v(vdd)"], name, STEP)
+        ringsweep.transient_control(length, ["v(ph1)", "i(Vmeas)", "v(vdd)"], name, step)
     return text, length
 
 
 def end_frequency(name, code, vctrl):
+    # a run that stops is made once more at half the step cap, and only the second run counts
     text, length = end_deck(name, code, vctrl)
-    ringsweep.run_deck(name, text, length)
+    try:
+        ringsweep.run_deck(name, text, length)
+    except BenchError as error:
+        ringsweep.progress(f"{name} stopped ({error}); it is run again at half the step cap")
+        name += "_fine"
+        text, length = end_deck(name, code, vctrl, STEP / 2)
+        ringsweep.run_deck(name, text, length)
     time, (ph1, imeas, vdd) = ringsweep.load_columns(f"{name}.txt", 3)
     return measure_end(time, ph1, imeas, vdd)
 

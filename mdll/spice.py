@@ -13,6 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 OP_FAILED = "The operating point could not be simulated successfully"
 TRANSIENT_OP = 20e-9
 TRANSIENT_OP_STEP = 10e-12
+# looser than ngspice's 1 pA and 1 uV, still far below the currents and levels that any figure reads
+RELAXED = "abstol=1e-10 vntol=1e-5"
 
 
 def corner_environment():
@@ -50,6 +52,8 @@ def run(deck, folder, tstop=None):
     # operating point fails too; a .dc deck is never rerun this way
     if OP_FAILED in text and (result.returncode != 0 or tstop is not None):
         result, text = _transient_op_rerun(deck, folder, log)
+        if OP_FAILED in text:
+            result, text = _relaxed_rerun(deck, folder, log)
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {deck}; see {log}")
     # a singular matrix during gmin stepping is only a warning: the
@@ -89,6 +93,21 @@ def _transient_op_rerun(deck, folder, log):
     log.rename(log.with_suffix(".newton.log"))
     result, text = _ngspice(rerun, folder, log)
     return result, f"operating point from a {TRANSIENT_OP * 1e9:g} ns transient\n" + text
+
+
+def _relaxed_rerun(deck, folder, log):
+    """Reruns a transient deck whose operating point failed twice, with looser absolute tolerances.
+
+    At ff and -20 C the DAC beside the ring's injection mux sends Newton to NaN from every start,
+    transient operating point included, and solves at once with these tolerances.
+    """
+    deck = Path(deck)
+    title, _, body = deck.read_text().partition("\n")
+    rerun = deck.with_name(deck.stem + "_relaxed.sp")
+    rerun.write_text(f"{title}\n.option {RELAXED}\n{body}")
+    log.rename(log.with_suffix(".transient_op.log"))
+    result, text = _ngspice(rerun, folder, log)
+    return result, f"operating point with {RELAXED}\n" + text
 
 
 def end_time(text, log):
