@@ -37,11 +37,12 @@ $(BUILD)/netlists/kitcells.spice: tools/kitcells.py | $(VENV)/.done
 loop: setup netlists
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-# the loop where the injected path's skew is largest: slow devices, cold and low supply
+# the loop where the injected path's skew is largest: slow devices, cold and low supply; the loop is
+# slow there, so its window comes 80 cycles after the pump's first edge
 LOOP_CROSSING_OUT := $(BUILD)/loop-crossing
 loop-crossing: setup netlists
-	echo "signoff sim of loop at ss, -40 C, 0.665 V on commit $$(git rev-parse --short HEAD)" > $(LOOP_CROSSING_OUT).run
-	signoff sim $(CONFIG) loop --corner ss --at temp=-40 --at vdd=0.665 --out $(LOOP_CROSSING_OUT)
+	echo "signoff sim of loop at ss, -40 C, 0.665 V, window 80 cycles after the pump, on commit $$(git rev-parse --short HEAD)" > $(LOOP_CROSSING_OUT).run
+	signoff sim $(CONFIG) loop --corner ss --at temp=-40 --at vdd=0.665 --at after_step=80 --out $(LOOP_CROSSING_OUT)
 
 acquire: setup netlists
 	signoff sim benches/acquire.toml loop --corner $(CORNER) --at acquire=1

@@ -77,9 +77,17 @@ SEARCH_ROUNDS = 4
 CENTRE_ROUNDS = 4
 
 
+def after_step():
+    """Cycles from the pump's first edge to the window; a slow loop at a crossing may ask for more."""
+    cycles = int(float(os.environ.get("SIGNOFF_AFTER_STEP", AFTER_STEP)))
+    if cycles < AFTER_STEP:
+        raise spice.SimulationError(f"a window {cycles} cycles after the pump's first edge, {AFTER_STEP} at least")
+    return cycles
+
+
 def stop_time():
     """End of the loop case, a quarter period after the window's last reference edge."""
-    last_edge = PUMP_EDGE + AFTER_STEP + CYCLES
+    last_edge = PUMP_EDGE + after_step() + CYCLES
     return spice.on_grid(T_FIRST + last_edge * T_REF + T_REF / 4)
 
 
@@ -405,9 +413,9 @@ def start_response(result, vdd):
     earlier = np.array([min(edge, fb[np.argmin(np.abs(fb - edge))]) if fb.size else edge for edge in ref])
     acting = np.flatnonzero(earlier > enabled[0] + T_REF / 4)
     window = ref.size - CYCLES - 1
-    if acting.size == 0 or window - acting[0] < AFTER_STEP:
+    if acting.size == 0 or window - acting[0] < after_step():
         raise spice.SimulationError(f"the pump is enabled at {enabled[0] * 1e9:.1f} ns, which leaves fewer than "
-                                    f"{AFTER_STEP} cycles before the window")
+                                    f"{after_step()} cycles before the window")
     first = int(acting[0])
     return float(enabled[0]), first, measure.pfd_errors(ref[first:], fb)
 

@@ -331,3 +331,15 @@ def test_report_of_a_start_without_fb_gives_no_samples(monkeypatch, capsys):
     transistor = loop.report_loop({"vdd": 0.7}, 180, 0.48, record, 2.5e-12)
     assert transistor["samples"] is None and transistor["poles"] is None
     assert "no fb edge of its own" in capsys.readouterr().out
+
+
+def test_a_later_window_moves_the_stop(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_AFTER_STEP", "80")
+    last_edge = (loop.stop_time() - loop.T_FIRST) / loop.T_REF
+    assert int(last_edge) == loop.PUMP_EDGE + 80 + loop.CYCLES
+
+
+def test_a_window_before_the_start_has_settled_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_AFTER_STEP", "10")
+    with pytest.raises(loop.spice.SimulationError, match="at least"):
+        loop.stop_time()
