@@ -272,9 +272,10 @@ reference and feedback routes 1.0 fF.
 | `pfd` | ref fb rst clr vbn up up_b dn dn_b | Tri-state PFD with a balanced set gate (two 6-fin stacks with their inputs in swapped order, so each flip-flop sees one upper and one lower device), 6-fin evaluation stacks and equal loads on both flip-flops, so the UP and DN charge slopes near lock agree. Its reset passes a stage starved from the ring bias, for an overlap of 15 to 25 ps. rst holds it cleared and clr clears it after every injection |
 | `cp` | up up_b dn dn_b vbn en preset vmid vctrl | Source-switched pump. Its bias is the ring's vbn current through a super-low-Vt diode (Nbpd, 9 fins) copied by a regular-Vt device (Nbpo, 60 fins) near its threshold, so Icp rises with temperature and slow process against the V-to-I's gm, then ×4 through a replica of its down source and switch. UP and DN are replica-matched, and a preset switch ties vctrl to vmid |
 | `v2i` | vctrl isum | One 1-fin super-low-Vt NMOS, not stacked |
-| `dac` | b0..b3 t1..t15 iref isum | Sink mirrored from the 20 uA iref in units of 4 uA: four binary bits, 15 thermometer segments of 16 units switched by the lines t1..t15 that `mdll_ctrl` decodes from the top four bits (tk high when code[7:4] ≥ k), and a base of 84 units, so codes 0 and 255 reach 2.0 and 4.0 GHz at every crossing of temperature and supply. 188 devices, each current cell a stack of eight for unit matching |
+| `dac` | b0..b3 t1..t15 iref isum | Sink mirrored from the 20 uA iref in units of 4 uA: four binary bits, 15 thermometer segments of 16 units switched by the lines t1..t15 that `mdll_ctrl` decodes from the top four bits (tk high when code[7:4] ≥ k), and a base of 84 units, so codes 0 and 255 reach 2.0 and 4.0 GHz at every crossing of temperature and supply. iref is 20 µA from a temperature-independent (bandgap) reference, and every figure is for exactly that. 188 devices, each current cell a stack of eight for unit matching |
 | `outbuf` | in out | Inverter chain driving 20 fF |
 | `acqcmp` | up up_b dn dn_b clr vbn sub bypass | One integrator charged by up·dn_b and discharged by dn·up_b from currents of the ring bias, Schmitt triggers at ±T on 8-fin devices that latch until clr |
+| `mdll` (`spice/mdll.spice`) | ref_in iref rst_n n0..n4 clk_out | The IP: the timing core, the pump and filter, the comparator and the logic. ref_in takes the 250 MHz reference, iref the 20 uA bias current, rst_n the reset, n0..n4 the divide ratio and clk_out gives the output clock |
 | `ctrl` (`spice/ctrl.spice`) | clk rst_n sub bypass div_clr b0..b3 t1..t15 cp_en preset inj_en cmp_clr pfd_rst rst_b | `rtl/mdll_ctrl.sv` in d_cosim under Icarus, each output through a kit INVx1_ASAP7_75t_R. The register bus is written by the co-simulation wrapper (N = 16, the preset code and the mode) |
 
 The filter is a capacitor of 75 fF (`{cf*cscale}`) from vctrl to vss. It is set from the model bench's fits, which take the pump's charge slope through the PFD with one pump and the comparator, and the injected ring's gain with the mux's delay in it. The present mux's injected edge follows the ring's own error (phase memory m of −0.13 to −0.23), which slows the loop's slow pole, so Cf was cut from 102 fF to keep the bandwidth at ff and 0.30 V above 6 MHz. g = Kvco·Icp·N/(Cf·f0²) is then 0.24 to 0.32 at tt, 0.22 to 0.27 at ss and 0.19 to 0.25 at ff over the lock window (model bench runs on commit 0d14263), above the 0.28 that a first-order loop allows for the peaking row. `tools/loop_gain.py` reads g from a loop run's free ring periods around the start, which leaves the mux's delay out.
@@ -333,7 +334,7 @@ the reference clock.
 
 | Address | Name | Bits | Access | Reset |
 |---|---|---|---|---|
-| 0 | DIVIDE | [4:0] N from 8 to 16. Any other value is refused, N is kept and STATUS.refused is set | R/W | 16 |
+| 0 | DIVIDE | [4:0] N from 8 to 16. Any other value is refused, N is kept and STATUS.refused is set. DIVIDE sets `mdll_ctrl`'s output n only, which must drive the pins n0..n4 of `mdll`. The divider takes N from those pins (8 to 15 in binary on n3..n0, 16 with n4 alone) | R/W | 16 |
 | 1 | MODE | [0] preset (load PRESET instead of searching), [1] track (band tracking on). Read at the end of divider reset and at every wake | R/W | 0x02 |
 | 2 | PRESET | [7:0] band code for preset mode | R/W | 0x80 |
 | 3 | STANDBY | [0] standby request. Clearing it wakes the loop | R/W | 0 |
