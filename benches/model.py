@@ -82,6 +82,10 @@ def lock_point(params, code):
     return loop.vctrl, errors[-1]
 
 
+# each sign-off corner's own temperature (C) and supply (V), as the limits file sets them
+OWN_CONDITION = {"tt": (25, 0.70), "ss": (125, 0.665), "ff": (-40, 0.735)}
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--write-case", action="store_true",
@@ -186,7 +190,14 @@ def main():
         print(f"coldlock_us = {cold['time_s'] * 1e6:.4g}")
     print(f"cpu: fit {fit_cpu:.0f} s, jitter {jitter_cpu:.0f} s")
 
-    if write_case:
+    # a test case is the corner at its own temperature and supply; rows at other conditions
+    # (the bandwidth row at 125 C and 0.735 V) run with the same switch and write nothing
+    own = OWN_CONDITION.get(corner)
+    at_own = own is not None and abs(float(os.environ.get("SIGNOFF_TEMP", "nan")) - own[0]) < 1e-6 \
+        and abs(env["vdd"] - own[1]) < 1e-6
+    if write_case and not at_own:
+        print(f"no test case written: {corner} off its own temperature and supply")
+    if write_case and at_own:
         path = ROOT / "tests/cases" / f"model_{corner}.json"
         params.save(path)
         print(f"wrote {path.relative_to(ROOT)}")

@@ -13,8 +13,9 @@ ROOT = Path(__file__).resolve().parent.parent
 OP_FAILED = "The operating point could not be simulated successfully"
 TRANSIENT_OP = 20e-9
 TRANSIENT_OP_STEP = 10e-12
-# looser than ngspice's 1 pA and 1 uV, still far below the currents and levels that any figure reads
-RELAXED = "abstol=1e-10 vntol=1e-5"
+# looser than ngspice's 1 pA and 1 uV, tried in this order; the looser 1 nA and 100 uV are still
+# below reltol's share of every current and level that a figure reads (0.1 % of 1 uA and of 0.1 V)
+RELAXED = ("abstol=1e-10 vntol=1e-5", "abstol=1e-9 vntol=1e-4")
 
 
 def corner_environment():
@@ -52,8 +53,10 @@ def run(deck, folder, tstop=None):
     # operating point fails too; a .dc deck is never rerun this way
     if OP_FAILED in text and (result.returncode != 0 or tstop is not None):
         result, text = _transient_op_rerun(deck, folder, log)
-        if OP_FAILED in text:
-            result, text = _relaxed_rerun(deck, folder, log)
+        for options in RELAXED:
+            if OP_FAILED not in text:
+                break
+            result, text = _relaxed_rerun(deck, folder, log, options)
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {deck}; see {log}")
     # a singular matrix during gmin stepping is only a warning: the
@@ -95,19 +98,22 @@ def _transient_op_rerun(deck, folder, log):
     return result, f"operating point from a {TRANSIENT_OP * 1e9:g} ns transient\n" + text
 
 
-def _relaxed_rerun(deck, folder, log):
-    """Reruns a transient deck whose operating point failed twice, with looser absolute tolerances.
+def _relaxed_rerun(deck, folder, log, options):
+    """Reruns a transient deck whose operating point failed, with looser absolute tolerances.
 
     At ff and -20 C the DAC beside the ring's injection mux sends Newton to NaN from every start,
-    transient operating point included, and solves at once with these tolerances.
+    transient operating point included, and solves at once with the first of RELAXED; the live
+    band sweep of the whole loop at ss, -40 C and 0.665 V needs the second.
     """
     deck = Path(deck)
     title, _, body = deck.read_text().partition("\n")
-    rerun = deck.with_name(deck.stem + "_relaxed.sp")
-    rerun.write_text(f"{title}\n.option {RELAXED}\n{body}")
-    log.rename(log.with_suffix(".transient_op.log"))
+    level = RELAXED.index(options) + 1
+    rerun = deck.with_name(f"{deck.stem}_relaxed{level}.sp")
+    rerun.write_text(f"{title}\n.option {options}\n{body}")
+    # keep the failed run's log under the name of what it tried
+    log.rename(log.with_suffix(".transient_op.log" if level == 1 else f".relaxed{level - 1}.log"))
     result, text = _ngspice(rerun, folder, log)
-    return result, f"operating point with {RELAXED}\n" + text
+    return result, f"operating point with {options}\n" + text
 
 
 def end_time(text, log):
