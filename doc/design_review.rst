@@ -523,8 +523,9 @@ and mutants. Findings 41 to 43 concern the third mux, which returns in later wor
      - The present mux passes charge on mx_ra into ph1, so the injected edge is 6 ps early at lock and
        follows the ring's own edge.
      - static phase error at tt and ff; peaking
-     - Open: the third mux with 41 and 42.
-     - ``path_skew`` and ``static_phase_error`` (pending), and the measured m that the model carries.
+     - The fourth mux: each branch with its own starve pair and its selects next to ph1, and a tie
+       holding the reference branch's node low until its edge.
+     - ``path_skew``, ``path_skew_cold_low_supply`` and ``static_phase_error``.
    * - 44
      - A failed xschem run left a partial netlist that the next make accepted.
      - silent wrong netlist
@@ -550,3 +551,13 @@ The blocks were run at every combination of −40 and 125 C with 0.665 and 0.735
      - blocks N = 16 and N = 8 there
      - DAC range widened to 84 to 339 units of 4 µA.
      - ``range_low_crossings``, ``range_high_crossings``
+   * - 46
+     - The mux's charge on mx_ra made the injected path 8.35 ps early at ss, −40 C, 0.665 V.
+     - spur at that crossing
+     - The fourth mux (finding 43).
+     - ``path_skew_cold_low_supply``, and ``make loop-crossing``.
+   * - 47
+     - The pump's near-threshold bias copy grows with heat and supply: 31.6 MHz at tt, 125 C, 0.735 V.
+     - bandwidth and peaking there
+     - Open: three bias attempts failed; a flat part from iref is proposed.
+     - ``bandwidth_hot_high_supply`` (pending).

@@ -96,37 +96,24 @@ def test_failed_operating_point_of_a_dc_deck_fails_without_a_rerun(tmp_path, mon
     assert not (tmp_path / "rc.newton.log").exists()
 
 
-OP_FAILS_UNLESS_RELAXED = """if grep -q 'abstol=1e-10 vntol=1e-5' "$2"; then echo 'tran_end 1e-09'; exit 0; fi
-echo 'Error: The operating point could not be simulated successfully.'
-exit 1
-"""
+def op_fails_unless(options):
+    """A fake ngspice whose operating point solves only with these options in the deck."""
+    return (f"if grep -q '{options}' \"$2\"; then echo 'tran_end 1e-09'; exit 0; fi\n"
+            "echo 'Error: The operating point could not be simulated successfully.'\nexit 1\n")
 
 
-def test_operating_point_that_fails_from_a_transient_reruns_with_looser_tolerances(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, OP_FAILS_UNLESS_RELAXED)
+@pytest.mark.parametrize("level", [1, 2])
+def test_operating_point_that_fails_from_a_transient_reruns_with_looser_tolerances(tmp_path, monkeypatch, level):
+    options = spice.RELAXED[level - 1]
+    fake_ngspice(tmp_path, monkeypatch, op_fails_unless(options))
     deck = tmp_path / "rc.cir"
     deck.write_text((CASES / "spice_rc_full.cir").read_text())
     log = spice.run(deck, tmp_path, tstop=1e-9)
-    assert log.startswith("operating point with abstol=1e-10 vntol=1e-5")
+    assert log.startswith(f"operating point with {options}")
     assert (tmp_path / "rc.newton.log").is_file() and (tmp_path / "rc.transient_op.log").is_file()
-    relaxed = (tmp_path / "rc_relaxed1.sp").read_text().splitlines()
-    assert relaxed[0] == deck.read_text().splitlines()[0] and relaxed[1] == ".option abstol=1e-10 vntol=1e-5"
-
-
-OP_FAILS_UNLESS_LOOSEST = """if grep -q 'abstol=1e-9 vntol=1e-4' "$2"; then echo 'tran_end 1e-09'; exit 0; fi
-echo 'Error: The operating point could not be simulated successfully.'
-exit 1
-"""
-
-
-def test_operating_point_that_fails_with_the_first_looser_tolerances_tries_the_second(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, OP_FAILS_UNLESS_LOOSEST)
-    deck = tmp_path / "rc.cir"
-    deck.write_text((CASES / "spice_rc_full.cir").read_text())
-    log = spice.run(deck, tmp_path, tstop=1e-9)
-    assert log.startswith("operating point with abstol=1e-9 vntol=1e-4")
-    assert (tmp_path / "rc.relaxed1.log").is_file() and (tmp_path / "rc.transient_op.log").is_file()
-    assert (tmp_path / "rc_relaxed2.sp").read_text().splitlines()[1] == ".option abstol=1e-9 vntol=1e-4"
+    assert (tmp_path / "rc.relaxed1.log").is_file() == (level == 2)
+    relaxed = (tmp_path / f"rc_relaxed{level}.sp").read_text().splitlines()
+    assert relaxed[0] == deck.read_text().splitlines()[0] and relaxed[1] == f".option {options}"
 
 
 def test_operating_point_that_fails_twice_fails(tmp_path, monkeypatch):

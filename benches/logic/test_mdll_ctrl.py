@@ -558,10 +558,13 @@ async def standby_in_fail(dut):
     bench.finish()
 
 
-# Locked at ff and 60 C near the top band, a standby that ends 40 C hotter puts the target past the
-# DAC's end. The short search or a recentre after it pushes the top clamp twice and fails.
+# Locked at ff and 60 C, a standby that ends 40 C hotter with the reference a fifth above 250 MHz puts
+# the target past the DAC's end (inside the specification's ranges the top band reaches 4.0 GHz at every
+# crossing, so the reference carries the case). The short search or a recentre after it pushes the top
+# clamp twice and fails.
 @cocotb.test(timeout_time=60, timeout_unit="us")
 async def wake_past_dac_end(dut):
+    from dataclasses import replace
     params = linear_tempco(parameters("ff"))
     bench = Bench(dut, loop_model(params, 16))
     bench.loop.temp = 60.0
@@ -573,9 +576,11 @@ async def wake_past_dac_end(dut):
     await bench.cycles(100)
     bench.loop.vctrl = params.equilibrium(standby=True)
     bench.loop.temp += 40.0
+    bench.loop.params = replace(params, f_ref=1.2 * params.f_ref)
     goal = params.ring_frequency(255, params.vmid, bench.loop.temp)
-    dut._log.info("wake from code %#04x at %.0f C, top band %.3f GHz at vmid", code, bench.loop.temp, goal / 1e9)
-    bench.check(goal < 16 * params.f_ref, "target not past the top band")
+    dut._log.info("wake from code %#04x at %.0f C with the reference at %.0f MHz, top band %.3f GHz at vmid",
+                  code, bench.loop.temp, bench.loop.params.f_ref / 1e6, goal / 1e9)
+    bench.check(goal < 16 * bench.loop.params.f_ref, "target not past the top band")
 
     woken = await bench.wake()
     waited = await bench.until("fail", 1, 3000)

@@ -12,3 +12,5 @@ With the parameters fitted at tt by the model bench (schematic netlists of commi
 There the comparator's offset and the pump's zero differ by about 2 ps a cycle, so SUB fires in every window of the locked loop and two such windows step the band.
 The same run with the comparator threshold raised by 30 % stayed on 0xb0 at 0.419 V, and with the threshold lowered by 30 % it never asserted lock.
 A shorter integration window in tracking than in the search would raise the error that tracking needs above that offset, but it changes the plan's windows and was not made.
+
+With the fourth mux (commit 9917172) the model bench's fit at tt gives the comparator an error offset of −0.93 ps, where it was +1.11 ps, so its dead band lies about symmetric about zero error (ADD above +2.6 ps a cycle, SUB below −2.6 ps). The case `band_tracking_temperature_and_supply` then ends the ramp to 125 C on code 0xab with vctrl at 0.658 V and a locked error of +1.88 ps, inside the dead band, and fails its lock-window check (logic bench on the parameter files refitted on the circuits of commit a1ddb5c). This is the miss foreseen above. The logic bench keeps the case, runs it and lists it as a miss, counted apart from its failures, until the logic has a sense of vctrl.
