@@ -42,7 +42,7 @@ loop: setup netlists
 LOOP_CROSSING_OUT := $(BUILD)/loop-crossing
 loop-crossing: setup netlists
 	echo "signoff sim of loop at ss, -40 C, 0.665 V, window 80 cycles after the pump, on commit $$(git rev-parse --short HEAD)" > $(LOOP_CROSSING_OUT).run
-	signoff sim $(CONFIG) loop --corner ss --at temp=-40 --at vdd=0.665 --at after_step=80 --out $(LOOP_CROSSING_OUT)
+	signoff sim benches/crossing.toml loop --corner ss --at temp=-40 --at vdd=0.665 --at after_step=80 --out $(LOOP_CROSSING_OUT)
 
 acquire: setup netlists
 	signoff sim benches/acquire.toml loop --corner $(CORNER) --at acquire=1

@@ -240,15 +240,32 @@ def sweep_windows(count):
 
 
 def live_sweep(env, folder, points, cap):
-    """Ring frequency with the reference live at each (code, vctrl) point."""
+    """Ring frequency with the reference live at each (code, vctrl) point.
+
+    A transient that stops with a time step too small runs once more at half the step cap, in files
+    of its own, so the stopped run's deck and log are kept.
+    """
     starts = sweep_windows(len(points))
     t_stop = spice.on_grid(starts[-1] + T_REF + 0.2e-9)
-    path = folder / "sweep_live.sp"
-    path.write_text(sweep_deck(env, points, t_stop, cap))
-    spice.run(path, folder, tstop=t_stop)
-    wave = measure.read_wrdata(folder / "sweep_live.txt", ["out"])
+    name = "sweep_live"
+    try:
+        run_sweep(env, folder, points, t_stop, cap, name)
+    except spice.SimulationError as error:
+        log = folder / f"{name}.log"
+        if "timestep too small" not in (log.read_text(errors="replace").lower() if log.is_file() else ""):
+            raise
+        print(f"band: the live sweep stopped ({error}); it runs again at half the step cap")
+        name = "sweep_live_fine"
+        run_sweep(env, folder, points, t_stop, cap / 2, name)
+    wave = measure.read_wrdata(folder / f"{name}.txt", ["out"])
     edges = measure.crossings(wave["time"], wave["out"], env["vdd"] / 2, "rise")
     return {point: measure.mean_frequency(edges, start, start + T_REF) for point, start in zip(points, starts)}
+
+
+def run_sweep(env, folder, points, t_stop, cap, name):
+    path = folder / f"{name}.sp"
+    path.write_text(sweep_deck(env, points, t_stop, cap).replace("wrdata sweep_live.txt", f"wrdata {name}.txt"))
+    spice.run(path, folder, tstop=t_stop)
 
 
 def lock_point(frequency, code):

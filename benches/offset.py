@@ -39,6 +39,9 @@ STOP_AFTER = 0.6e-9
 # the cycles' net charge, in ps of PFD error through their own charge slope, is zero within NEAR; the slope
 # needs cycles SLOPE_SPAN apart and must lie in SLOPE_RANGE
 SLOPE_SPAN = 2e-12
+# the nominal case's first two alignment trims aim this far to either side of aligned inputs, so that
+# its cycles span a charge slope even where the first trim already lands within a fraction of a ps
+DITHER = (3e-12, -3e-12)
 SLOPE_RANGE = (10e-6, 400e-6)
 NEAR = 0.5e-12
 REACH = 5e-12
@@ -103,8 +106,8 @@ def ring_span(level):
 def control(band, t_stop, level, slope=None):
     """Runs the transient and trims the held vctrl after each cycle but the last, as the loop would.
 
-    Without slope the trims after the first align the PFD's input stages, and with it they null the
-    pump's net charge.
+    Without slope the trims after the first align the PFD's input stages, the first two of them aimed
+    DITHER to either side, and with it they null the pump's net charge.
     """
     probes = " ".join(name if name.startswith("i(") else f"v({name})" for name in PROBES.values())
     gain = skew.TRIM_SHARE * core.F_OUT ** 2 / (core.N * band["kvco"])
@@ -124,7 +127,7 @@ def control(band, t_stop, level, slope=None):
                       f"meas tran pump_charge integ i(vpump) from={start * 1e12:.0f}p to={end * 1e12:.0f}p",
                       "let aligned = bfb_at - bref_at",
                       "let net = -pump_charge",
-                      "let error = aligned"]
+                      f"let error = aligned - {DITHER[k - 2] if slope is None and k - 2 < len(DITHER) else 0:g}"]
         if k > 1 and slope is not None:
             lines += [f"let error = net / {slope:.6e}"]
         if k > 1:

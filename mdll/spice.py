@@ -13,6 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 OP_FAILED = "The operating point could not be simulated successfully"
 TRANSIENT_OP = 20e-9
 TRANSIENT_OP_STEP = 10e-12
+TRANSIENT_OP_FINE = 5e-9
+TRANSIENT_OP_FINE_STEP = 1e-12
 # looser than ngspice's 1 pA and 1 uV, tried in this order; the looser 1 nA and 100 uV are still
 # below reltol's share of every current and level that a figure reads (0.1 % of 1 uA and of 0.1 V)
 RELAXED = ("abstol=1e-10 vntol=1e-5", "abstol=1e-9 vntol=1e-4")
@@ -52,11 +54,15 @@ def run(deck, folder, tstop=None):
     # a transient deck whose operating point failed can still exit 0 after ngspice's own transient
     # operating point fails too; a .dc deck is never rerun this way
     if OP_FAILED in text and (result.returncode != 0 or tstop is not None):
-        result, text = _transient_op_rerun(deck, folder, log)
-        for options in RELAXED:
+        tried = "newton"
+        for name, change, note in FALLBACKS:
             if OP_FAILED not in text:
                 break
-            result, text = _relaxed_rerun(deck, folder, log, options)
+            # every rerun writes its own deck, and the failed run's log keeps the name of what it tried
+            log.rename(log.with_suffix(f".{tried}.log"))
+            result, text = _rerun(deck, folder, log, name, change)
+            text = note + "\n" + text
+            tried = name
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {deck}; see {log}")
     # a singular matrix during gmin stepping is only a warning: the
@@ -79,41 +85,44 @@ def _ngspice(deck, folder, log):
     return result, log.read_text(errors="replace")
 
 
-def _transient_op_rerun(deck, folder, log):
-    """Reruns a deck whose operating point failed, with the operating point from a short transient.
+def _optran(step, span):
+    """A deck change that takes the operating point from a transient from zero, in steps of step over span."""
+    def change(deck, text):
+        if not re.search(r"^\.control\s*$", text, flags=re.M):
+            raise SimulationError(f"{deck}: no .control section for the transient operating point")
+        return re.sub(r"^\.control\s*$", f".control\noptran 0 0 0 {step:g} {span:g} 0", text, count=1, flags=re.M)
+    return change
 
-    ngspice's own transient operating point starts from the failed stepping's last iterate and
-    steps by 100 ns, and it fails on the whole loop at ff. From zero, with 10 ps steps over
-    TRANSIENT_OP, it converges. Decks that solve by Newton or stepping never come here.
-    """
+
+def _options(options):
+    """A deck change that puts options on the line after the title."""
+    def change(deck, text):
+        title, _, body = text.partition("\n")
+        return f"{title}\n.option {options}\n{body}"
+    return change
+
+
+# What a transient deck whose operating point failed tries next, in order, each from the deck as written.
+# ngspice's own transient operating point starts from the failed stepping's last iterate and steps by
+# 100 ns, and it fails on the whole loop at ff; from zero, with 10 ps steps over 20 ns, it converges.
+# At ff and -20 C the DAC beside the ring's injection mux sends Newton to NaN from every start, transient
+# operating point included, and solves at once with the first of RELAXED; the live band sweep of the
+# whole loop at ss, -40 C and 0.665 V needs the second. The outbuf bench's fourth mismatch seed at ff
+# solves only from a transient in 1 ps steps.
+FALLBACKS = [
+    ("transient_op", _optran(TRANSIENT_OP_STEP, TRANSIENT_OP), f"operating point from a {TRANSIENT_OP * 1e9:g} ns transient"),
+    ("relaxed1", _options(RELAXED[0]), f"operating point with {RELAXED[0]}"),
+    ("relaxed2", _options(RELAXED[1]), f"operating point with {RELAXED[1]}"),
+    ("transient_op_fine", _optran(TRANSIENT_OP_FINE_STEP, TRANSIENT_OP_FINE),
+     f"operating point from a {TRANSIENT_OP_FINE * 1e9:g} ns transient in {TRANSIENT_OP_FINE_STEP * 1e12:g} ps steps"),
+]
+
+
+def _rerun(deck, folder, log, name, change):
     deck = Path(deck)
-    text = deck.read_text()
-    if not re.search(r"^\.control\s*$", text, flags=re.M):
-        raise SimulationError(f"{deck}: no .control section for the transient operating point")
-    rerun = deck.with_name(deck.stem + "_transient_op.sp")
-    rerun.write_text(re.sub(r"^\.control\s*$", f".control\noptran 0 0 0 {TRANSIENT_OP_STEP:g} {TRANSIENT_OP:g} 0",
-                            text, count=1, flags=re.M))
-    log.rename(log.with_suffix(".newton.log"))
-    result, text = _ngspice(rerun, folder, log)
-    return result, f"operating point from a {TRANSIENT_OP * 1e9:g} ns transient\n" + text
-
-
-def _relaxed_rerun(deck, folder, log, options):
-    """Reruns a transient deck whose operating point failed, with looser absolute tolerances.
-
-    At ff and -20 C the DAC beside the ring's injection mux sends Newton to NaN from every start,
-    transient operating point included, and solves at once with the first of RELAXED; the live
-    band sweep of the whole loop at ss, -40 C and 0.665 V needs the second.
-    """
-    deck = Path(deck)
-    title, _, body = deck.read_text().partition("\n")
-    level = RELAXED.index(options) + 1
-    rerun = deck.with_name(f"{deck.stem}_relaxed{level}.sp")
-    rerun.write_text(f"{title}\n.option {options}\n{body}")
-    # keep the failed run's log under the name of what it tried
-    log.rename(log.with_suffix(".transient_op.log" if level == 1 else f".relaxed{level - 1}.log"))
-    result, text = _ngspice(rerun, folder, log)
-    return result, f"operating point with {options}\n" + text
+    rerun = deck.with_name(f"{deck.stem}_{name}.sp")
+    rerun.write_text(change(deck, deck.read_text()))
+    return _ngspice(rerun, folder, log)
 
 
 def end_time(text, log):

@@ -116,6 +116,17 @@ def test_operating_point_that_fails_from_a_transient_reruns_with_looser_toleranc
     assert relaxed[0] == deck.read_text().splitlines()[0] and relaxed[1] == f".option {options}"
 
 
+def test_operating_point_that_fails_with_looser_tolerances_reruns_from_a_transient_in_fine_steps(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, op_fails_unless("optran 0 0 0 1e-12 5e-09 0"))
+    deck = tmp_path / "rc.cir"
+    deck.write_text((CASES / "spice_rc_full.cir").read_text())
+    log = spice.run(deck, tmp_path, tstop=1e-9)
+    assert log.startswith("operating point from a 5 ns transient in 1 ps steps")
+    for tried in ("newton", "transient_op", "relaxed1", "relaxed2"):
+        assert (tmp_path / f"rc.{tried}.log").is_file()
+    assert not (tmp_path / "rc_transient_op_fine.sp").read_text().count(".option abstol")
+
+
 def test_operating_point_that_fails_twice_fails(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "echo 'Error: The operating point could not be simulated successfully.'\nexit 1\n")
     deck = tmp_path / "rc.cir"
