@@ -71,7 +71,7 @@ SWEEP_SETTLE = T_REF / 2
 # because a stale code costs a second sweep: `signoff sim signoff/mdll.toml loop --corner ss
 # --at band_only=1` runs only the sweeps and prints the code. When 4 GHz lies beyond a code's
 # neighbours, codes COARSE apart are swept until they bracket it.
-EXPECTED_CODE = {"tt": 150, "ss": 175, "ff": 178}
+EXPECTED_CODE = {"tt": 152, "ss": 174, "ff": 182}
 COARSE = 6
 SEARCH_ROUNDS = 4
 CENTRE_ROUNDS = 4
@@ -242,8 +242,9 @@ def sweep_windows(count):
 def live_sweep(env, folder, points, cap):
     """Ring frequency with the reference live at each (code, vctrl) point.
 
-    A transient that stops with a time step too small runs once more at half the step cap, in files
-    of its own, so the stopped run's deck and log are kept.
+    A transient that stops with a time step too small runs once more with Gear integration, in files
+    of its own, so the stopped run's deck and log are kept. At ff the sweep around code 181 stops at the
+    corner of a reference edge's ramp with the trapezoidal rule, at 2.5 ps and at 1.25 ps step caps alike.
     """
     starts = sweep_windows(len(points))
     t_stop = spice.on_grid(starts[-1] + T_REF + 0.2e-9)
@@ -254,17 +255,20 @@ def live_sweep(env, folder, points, cap):
         log = folder / f"{name}.log"
         if "timestep too small" not in (log.read_text(errors="replace").lower() if log.is_file() else ""):
             raise
-        print(f"band: the live sweep stopped ({error}); it runs again at half the step cap")
-        name = "sweep_live_fine"
-        run_sweep(env, folder, points, t_stop, cap / 2, name)
+        print(f"band: the live sweep stopped ({error}); it runs again with Gear integration")
+        name = "sweep_live_gear"
+        run_sweep(env, folder, points, t_stop, cap, name, method="gear")
     wave = measure.read_wrdata(folder / f"{name}.txt", ["out"])
     edges = measure.crossings(wave["time"], wave["out"], env["vdd"] / 2, "rise")
     return {point: measure.mean_frequency(edges, start, start + T_REF) for point, start in zip(points, starts)}
 
 
-def run_sweep(env, folder, points, t_stop, cap, name):
+def run_sweep(env, folder, points, t_stop, cap, name, method="trap"):
+    text = sweep_deck(env, points, t_stop, cap).replace("wrdata sweep_live.txt", f"wrdata {name}.txt")
+    if method != "trap":
+        text = text.replace(".option method=trap", f".option method={method}")
     path = folder / f"{name}.sp"
-    path.write_text(sweep_deck(env, points, t_stop, cap).replace("wrdata sweep_live.txt", f"wrdata {name}.txt"))
+    path.write_text(text)
     spice.run(path, folder, tstop=t_stop)
 
 

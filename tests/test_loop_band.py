@@ -343,3 +343,40 @@ def test_a_window_before_the_start_has_settled_fails(monkeypatch):
     monkeypatch.setenv("SIGNOFF_AFTER_STEP", "10")
     with pytest.raises(loop.spice.SimulationError, match="at least"):
         loop.stop_time()
+
+
+def _sweep_run(tmp_path, monkeypatch, stops_with_trap, text="Error: timestep too small\n"):
+    """live_sweep with spice.run faked: the trapezoidal deck stops as given, a Gear deck always runs."""
+    decks = []
+
+    def run(path, folder, tstop=None):
+        decks.append(path.name)
+        deck = path.read_text()
+        if stops_with_trap and ".option method=trap" in deck:
+            (folder / (path.stem + ".log")).write_text(text)
+            raise loop.spice.SimulationError(f"ngspice exited 1 on {path}")
+        name = deck.split("wrdata ")[1].split()[0]
+        (folder / name).write_text("0 0\n1e-9 0\n")
+        return ""
+
+    monkeypatch.setattr(loop.spice, "run", run)
+    monkeypatch.setattr(loop, "sweep_deck", lambda env, points, t_stop, cap:
+                        ".option method=trap\nwrdata sweep_live.txt v(clk_out)\n")
+    monkeypatch.setattr(loop.measure, "read_wrdata", lambda path, names: {"name": path.name, "time": [0.0], "out": [0.0]})
+    monkeypatch.setattr(loop.measure, "crossings", lambda time, wave, level, kind: [])
+    monkeypatch.setattr(loop.measure, "mean_frequency", lambda edges, start, end: 4e9)
+    result = loop.live_sweep({"vdd": 0.7}, tmp_path, [(150, 0.4)], 2.5e-12)
+    return decks, result
+
+
+def test_live_sweep_that_stops_runs_again_with_gear(tmp_path, monkeypatch):
+    decks, result = _sweep_run(tmp_path, monkeypatch, stops_with_trap=True)
+    assert decks == ["sweep_live.sp", "sweep_live_gear.sp"] and result == {(150, 0.4): 4e9}
+    gear = (tmp_path / "sweep_live_gear.sp").read_text()
+    assert ".option method=gear" in gear and "wrdata sweep_live_gear.txt" in gear
+    assert (tmp_path / "sweep_live.sp").is_file()
+
+
+def test_live_sweep_that_fails_otherwise_is_not_run_again(tmp_path, monkeypatch):
+    with pytest.raises(loop.spice.SimulationError):
+        _sweep_run(tmp_path, monkeypatch, stops_with_trap=True, text="Error: no such vector\n")

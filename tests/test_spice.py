@@ -67,24 +67,18 @@ exit 1
 """
 
 
-def test_failed_operating_point_reruns_from_a_transient(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, OP_FAILS_WITHOUT_OPTRAN)
+OP_FAILS_EXIT_0_WITHOUT_OPTRAN = OP_FAILS_WITHOUT_OPTRAN.replace("exit 1\n", "exit 0\n")
+
+
+# ngspice can exit 0 after its own transient operating point fails too
+@pytest.mark.parametrize("script", [OP_FAILS_WITHOUT_OPTRAN, OP_FAILS_EXIT_0_WITHOUT_OPTRAN])
+def test_failed_operating_point_of_a_transient_reruns_from_a_transient(tmp_path, monkeypatch, script):
+    fake_ngspice(tmp_path, monkeypatch, script)
     deck = tmp_path / "rc.cir"
     deck.write_text((CASES / "spice_rc_full.cir").read_text())
     log = spice.run(deck, tmp_path, tstop=1e-9)
     assert log.startswith("operating point from a 20 ns transient")
     assert (tmp_path / "rc.newton.log").is_file()
-
-
-OP_FAILS_EXIT_0_WITHOUT_OPTRAN = OP_FAILS_WITHOUT_OPTRAN.replace("exit 1\n", "exit 0\n")
-
-
-def test_failed_operating_point_of_a_transient_reruns_although_ngspice_exits_0(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, OP_FAILS_EXIT_0_WITHOUT_OPTRAN)
-    deck = tmp_path / "rc.cir"
-    deck.write_text((CASES / "spice_rc_full.cir").read_text())
-    log = spice.run(deck, tmp_path, tstop=1e-9)
-    assert log.startswith("operating point from a 20 ns transient")
 
 
 def test_failed_operating_point_of_a_dc_deck_fails_without_a_rerun(tmp_path, monkeypatch):
