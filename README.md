@@ -68,8 +68,11 @@ and the table gives the worst one:
 | Bandwidth at N = 16 at 125 C and 0.735 V (`bandwidth_hot_high_supply`, MHz) | 6 to 25 | fails at tt, 125 C, 0.735 V with 49.84 MHz and at ss, 125 C, 0.735 V with 21.53 MHz (inside); at ff, 125 C, 0.735 V the model's fit stops, because the comparator's SUB trigger trips within two cycles of a −5 ps error, so there is no figure | `model`, model | pending |
 
 The bandwidth fails at tt, 125 C and 0.735 V because the pump's current grows with heat and supply through
-its near-threshold bias copy (`doc/failures/cp-bias-crossings.md`). The loop at ss, −40 C and 0.665 V
-(`make loop-crossing`) has no figure on the present circuits yet (`loop-crossing` in `signoff/pending`).
+its near-threshold bias copy (`doc/failures/cp-bias-crossings.md`). The whole loop at ss, −40 C and
+0.665 V (`make loop-crossing`, the loop bench with its window 80 cycles after the pump's first edge, on
+the working tree committed as 6356d00, schematic) locks with a static phase error of −0.81 ps, a spur of
+−50.79 dBc, vctrl at 0.395 V, 1.03 mW and a model comparison of 1.84 %; its start decays by about 0.92 a
+cycle, because the pump's bias is weak when cold.
 
 The project's own rows:
 
