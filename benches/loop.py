@@ -171,7 +171,7 @@ wrdata loop.txt v(clk_out) v(xmdll.rpfd) v(xmdll.fb) v(xmdll.vctrl) i(vdd) v(xmd
 """
 
 
-def sweep_deck(env, points, t_stop, cap):
+def sweep_deck(env, points, t_stop, cap, name="sweep_live", method="trap"):
     """The whole top level with the logic replaced by static levels, the
     divider and PFD held in reset and vctrl from a source, so the ring runs
     free with the reference live, stepping through (code, vctrl) points."""
@@ -209,7 +209,7 @@ Xrst_b vss vdd div_rst rst_b INVx1_ASAP7_75t_R
 .ends
 
 .option rshunt=1e10
-.option method=trap
+.option method={method}
 .option klu
 
 Vdd vdd 0 {{vdd}}
@@ -227,7 +227,7 @@ set num_threads=1
 tran 1p {t_stop:.4e} 0 {cap:.4e}
 let tend = time[length(time)-1]
 echo tran_end $&tend
-wrdata sweep_live.txt v(clk_out)
+wrdata {name}.txt v(clk_out)
 .endc
 .end
 """
@@ -264,11 +264,8 @@ def live_sweep(env, folder, points, cap):
 
 
 def run_sweep(env, folder, points, t_stop, cap, name, method="trap"):
-    text = sweep_deck(env, points, t_stop, cap).replace("wrdata sweep_live.txt", f"wrdata {name}.txt")
-    if method != "trap":
-        text = text.replace(".option method=trap", f".option method={method}")
     path = folder / f"{name}.sp"
-    path.write_text(text)
+    path.write_text(sweep_deck(env, points, t_stop, cap, name, method))
     spice.run(path, folder, tstop=t_stop)
 
 

@@ -122,12 +122,13 @@ def control(band, t_stop, level, slope=None):
                       "let aligned = 0",
                       "let net = 0"]
         else:
+            target = DITHER[k - 2] if slope is None and k - 2 < len(DITHER) else 0.0
             lines += [f"meas tran bref_at when v(xmdll.xpfd.bref)={level} fall=LAST",
                       f"meas tran bfb_at when v(xmdll.xpfd.bfb)={level} fall=LAST",
                       f"meas tran pump_charge integ i(vpump) from={start * 1e12:.0f}p to={end * 1e12:.0f}p",
                       "let aligned = bfb_at - bref_at",
                       "let net = -pump_charge",
-                      f"let error = aligned - {DITHER[k - 2] if slope is None and k - 2 < len(DITHER) else 0:g}"]
+                      f"let error = aligned - {target:g}"]
         if k > 1 and slope is not None:
             lines += [f"let error = net / {slope:.6e}"]
         if k > 1:

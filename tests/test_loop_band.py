@@ -360,8 +360,8 @@ def _sweep_run(tmp_path, monkeypatch, stops_with_trap, text="Error: timestep too
         return ""
 
     monkeypatch.setattr(loop.spice, "run", run)
-    monkeypatch.setattr(loop, "sweep_deck", lambda env, points, t_stop, cap:
-                        ".option method=trap\nwrdata sweep_live.txt v(clk_out)\n")
+    monkeypatch.setattr(loop, "sweep_deck", lambda env, points, t_stop, cap, name, method:
+                        f".option method={method}\nwrdata {name}.txt v(clk_out)\n")
     monkeypatch.setattr(loop.measure, "read_wrdata", lambda path, names: {"name": path.name, "time": [0.0], "out": [0.0]})
     monkeypatch.setattr(loop.measure, "crossings", lambda time, wave, level, kind: [])
     monkeypatch.setattr(loop.measure, "mean_frequency", lambda edges, start, end: 4e9)
