@@ -40,8 +40,9 @@ STOP_AFTER = 0.6e-9
 # needs cycles SLOPE_SPAN apart and must lie in SLOPE_RANGE
 SLOPE_SPAN = 2e-12
 # the nominal case's first two alignment trims aim this far to either side of aligned inputs, so that
-# its cycles span a charge slope even where the first trim already lands within a fraction of a ps
-DITHER = (3e-12, -3e-12)
+# its cycles span a charge slope even where the first trim already lands within a fraction of a ps; the
+# cycle after a trim shows only part of its step at ss, so they aim three times SLOPE_SPAN
+DITHER = (6e-12, -6e-12)
 SLOPE_RANGE = (10e-6, 400e-6)
 NEAR = 0.5e-12
 REACH = 5e-12

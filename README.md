@@ -35,7 +35,9 @@ CPU (35,910 s of user and system time) on eight cores, beside about five benches
 from the loop bench at ff, whose live band sweep stopped with a time step too small; its rerun with Gear
 integration came with commit ac9702c, and the loop rows at ff are from `signoff sim` of the loop
 bench on the working tree of that commit with its band search starting from code 181 (same circuits). The comparator and offset benches ran into their time-outs at tt in
-that run. Rows that are not met stand in `signoff/pending` with their reasons.
+that run. The clean-clone run of `.ci/run` on commit d91796e (2026-12-23, empty HOME) ended in SIGNOFF OPEN with
+26 of 32 items met; its loop figures at tt, ss and ff and the model's peaking are the same as below. Rows that
+are not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -83,25 +85,29 @@ The project's own rows:
 | Whole path skew, injected against compared (`path_skew`, ps) | ±1.5 | −0.48 | −0.45 | +0.45 | `skew`, schematic | met |
 | Settled vctrl (`loop_vctrl_window`, V) | 0.30 to 0.50 | 0.404 | 0.404 | 0.387 | `loop`, schematic | met |
 
-The rows over ten seeds of threshold mismatch (see Mismatch below), from the same run where it gave a
-figure:
+The rows over ten seeds of threshold mismatch (see Mismatch below). The ring's and outbuf's rows come from the
+same run. The offset and comparator rows come from the clean-clone run of `.ci/run` on commit d91796e
+(2026-12-23, empty HOME, SIGNOFF OPEN, schematic), which ran with nothing else on the machine:
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
 | Least band overlap over seeds (`band_overlap_mismatch`, %) | ≥ 30 | 174.0 | 138.1 | 240.6 | `ring` | met |
 | Falling band steps over seeds (`band_monotonic_mismatch`) | 0 | 0 | 0 | 0 | `ring` | met |
-| Static phase error over seeds (`static_phase_error_mismatch`, ps) | ±5 | no figure (time-out) | −6.55 | no figure (time-out) | `offset` | pending |
-| Reference spur over seeds (`reference_spur_mismatch`, dBc) | ≤ −32 | no figure (time-out) | −31.64 | no figure (time-out) | `offset` | pending |
-| Wrong comparator decisions over seeds (`comparator_decisions`) | 0 | no figure (time-out) | 2 | no figure (time-out) | `comparator` | pending |
-| Comparator threshold off its design value (`comparator_threshold`, %) | ≤ 30 | no figure (time-out) | 76.35 | no figure (time-out) | `comparator` | pending |
+| Static phase error over seeds (`static_phase_error_mismatch`, ps) | ±5 | no figure (seed 1) | no figure (nominal case) | no figure (six seeds) | `offset` | pending |
+| Reference spur over seeds (`reference_spur_mismatch`, dBc) | ≤ −32 | no figure | no figure | no figure | `offset` | pending |
+| Wrong comparator decisions over seeds (`comparator_decisions`) | 0 | 0 | 2 | 0 | `comparator` | pending at ss |
+| Comparator threshold off its design value (`comparator_threshold`, %) | ≤ 30 | 50.34 | 76.35 | 51.43 | `comparator` | pending |
 | Output duty cycle, worst seed (`duty_cycle`, stretch, %) | 48 to 52 | 47.36 | 47.84 | no figure | `outbuf` | pending |
 
-The offset bench's nominal case gives a static offset of +0.07 ps at ss, so the seeds' spread, −6.55 to
-+5.03 ps, is the pump's balance point moving under mismatch. At ff, run alone on the benches of commit
-6356d00 (`signoff sim signoff/mdll.toml offset --corner ff`), the nominal offset is +2.42 ps and the seeds
-that finished before the 60-minute time-out give +8.32, +5.25, −0.14 and +27.63 ps. At ff the outbuf bench found no operating
-point for seed 4 in that run; the runner's transient operating point in 1 ps steps now solves it, and run
-again, seed 10's ring stayed at 4.489 GHz after two retargets, so ff still has no figure.
+In the run of d91796e the offset bench gave these figures:
+
+- **tt:** the nominal offset is +1.09 ps. Nine seeds give −5.93 to +10.15 ps. Seed 1's points neither bracket nor come near zero net charge.
+- **ss:** the nominal case's cycles spanned 1.77 ps, short of the 2 ps its charge slope needs, so no seed ran. The run of f57c0bd, before the nominal case's first trims were dithered, gave −6.55 to +5.03 ps about a nominal +0.07 ps.
+- **ff:** the nominal offset is +2.42 ps. Four seeds give +8.32, +5.25, −0.14 and +27.63 ps; the other six have charge slopes outside 10 to 400 µA or no zero within reach.
+
+The dither is now 6 ps to either side (`doc/failures/offset-nominal-slope.md`). With it the nominal case gives +1.24, +0.25 and +2.42 ps (`signoff sim signoff/mdll.toml offset --corner tt,ss,ff` on the working tree of the commit after d91796e, stopped after the nominal cases). The seeds' spread is the pump's balance point moving under mismatch.
+
+At ff the outbuf bench's seed 10 ring stayed at 4.489 GHz after two retargets in both runs, so ff has no figure.
 
 The injection mux has a ring branch and a reference branch, each with its own starve pair and its selects
 next to ph1, so a blocked branch has no node that passes charge into ph1, and a small tie holds the
@@ -227,23 +233,22 @@ a refit of the parameter files can move which cases see it.
 
 ### CPU
 
-CPU of the run, by bench and corner (seconds, from each bench's own count, at a load near 16 on eight
-cores with about five benches run by hand beside it). The ring and band-ends benches print no count of
-their own.
+CPU of the clean-clone run of `.ci/run` on commit d91796e, by bench and corner. The figures are seconds, from
+each bench's own count, on eight cores with nothing else running. The ring and band-ends benches print no
+count of their own.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `loop` (band sweeps + loop deck; the model fit runs beside it) | 861 + 1518 | 569 + 1366 | stopped in its band sweep |
-| `model` (fit + jitter) | 1233 + 541 | 1183 | 1939 |
-| `model` at 125 C and 0.735 V (fit) | 1291 | 1256 | stopped in its fit |
-| `offset` | did not finish in 60 minutes | 3235 | stopped: no charge slope |
-| `comparator` | did not finish in 60 minutes | 866 | did not finish in 60 minutes |
+| `loop` (band sweeps + loop deck; the model fit runs beside it) | 238 + 940, fit 394 | 228 + 872, fit 400 | 693 + 1057, fit 731 |
+| `model` (fit + jitter) | 910 + 312 | 845 | 1130 |
+| `model` at 125 C and 0.735 V (fit) | 805 | 760 | stopped in its fit |
+| `offset` | 2455 | stopped: no charge slope | 3428 |
+| `comparator` | 595 | 454 | 577 |
 
-The whole run took 121 minutes and 598 core-minutes, against the aim of 30 minutes and 150 core-minutes
-and over the 200 core-minutes that a two-core machine allows (`loop-ci-cpu` in `signoff/pending`). The loop
-bench's band search now starts from codes 152, 174 and 182, which saves the coarse sweeps that tt and ff
-needed in that run. The loop bench at ff, run on the working tree of commit ac9702c beside other runs, reran two of its
-live sweeps with Gear integration.
+The run took 91.4 minutes of wall time and 431 core-minutes (25,837 s of user and system time, from
+`/usr/bin/time`). The aim is 30 minutes and 150 core-minutes, and the run is also over the 200 core-minutes
+that a two-core machine allows (`loop-ci-cpu` in `signoff/pending`). At ff the loop bench reran its live
+sweep with Gear integration.
 
 ### Acquisition on transistors
 
