@@ -557,7 +557,7 @@ The blocks were run at every combination of −40 and 125 C with 0.665 and 0.735
      - The fourth mux (finding 43).
      - ``path_skew_cold_low_supply``, and ``make loop-crossing``.
    * - 47
-     - The pump's near-threshold bias copy grows with heat and supply: 31.6 MHz at tt, 125 C, 0.735 V.
-     - bandwidth and peaking there
+     - The pump's near-threshold bias copy grows with heat and supply: g spreads from 0.059 to 0.853 over the crossings (DC estimate).
+     - bandwidth high at tt and ff, 125 C, 0.735 V; low at ss, −40 C, 0.665 V
      - Open: three bias attempts failed; a flat part from iref is proposed.
      - ``bandwidth_hot_high_supply`` (pending).
