@@ -70,12 +70,12 @@ and the table gives the worst one:
 | Bandwidth at N = 16 at the crossings (`bandwidth_hot_high_supply` judges 125 C and 0.735 V, MHz) | 6 to 25 | fails high at tt, 125 C, 0.735 V with 49.84 MHz, and at ff, 125 C, 0.735 V with g = 0.853 against at most 0.467 (about 76 MHz first order), where the model's fit stops because the comparator's SUB trigger trips within two cycles of a −5 ps error; fails low at ss, −40 C, 0.665 V with g = 0.059 against at least 0.140 (about 2.4 MHz), and the whole loop's start there decays by about 0.92 a cycle (about 3.3 MHz); inside at ss, 125 C, 0.735 V with 21.53 MHz | `model`, model, at tt and ss, 125 C; the DC estimate of g in `doc/failures/cp-bias-crossings.md` (scratch runs on the circuits of commit 9917172, which are the present ones, schematic) for the g figures; `make loop-crossing` (below), schematic, for the decay | pending |
 
 The bandwidth misses at both ends because the pump's current follows its near-threshold bias copy, which
-grows with heat and supply (`doc/failures/cp-bias-crossings.md`): over the crossings the DC estimate spreads
-g by 14.4, from 0.059 to 0.853, against the 3.33 (0.140 to 0.467) that 6 to 25 MHz allow. The whole loop at
-ss, −40 C and 0.665 V (`make loop-crossing`, the loop bench with its window 80 cycles after the pump's first
-edge, on the working tree committed as 6356d00, schematic) locks with a static phase error of −0.81 ps, a
-spur of −50.79 dBc, vctrl at 0.395 V, 1.03 mW and a model comparison of 1.84 %; its start's decay is the
-low-end bandwidth figure in the table above.
+grows with heat and supply (`doc/failures/cp-bias-crossings.md`): over the crossings the DC estimate
+spreads g by 14.4, against the 3.33 that 6 to 25 MHz allow. The whole loop at ss, −40 C and 0.665 V (`make
+loop-crossing`, the loop bench with its window 80 cycles after the pump's first edge, on the working tree
+committed as 6356d00, schematic) locks with a static phase error of −0.81 ps, a spur of −50.79 dBc, vctrl
+at 0.395 V, 1.03 mW and a model comparison of 1.84 %; its start's decay is the low-end bandwidth figure in
+the table above.
 
 The project's own rows:
 
